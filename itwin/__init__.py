@@ -1,0 +1,1 @@
+"""itwin: setup and hold characterisation of sky130_fd_sc_hd sequential cells."""
