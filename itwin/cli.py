@@ -1,0 +1,157 @@
+"""itwin command line."""
+
+import argparse
+import os
+import shlex
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from itwin import cells as cells_module
+from itwin import kit, liberty
+from itwin.job import Job, result_path
+
+SPECIFICATION = Path("signoff/itwin.limits.toml")
+
+
+def specification_corners(path=SPECIFICATION):
+    if not path.exists():
+        raise SystemExit(f"itwin: {path} is missing; copy the locked specification first")
+    return [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
+
+
+def plain_netlist():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("itwin: PDK_ROOT is not set")
+    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def _job(cell_name, corner, options, command):
+    cell = cells_module.load_cells(options.cells_file)[cell_name]
+    netlist = Path(options.netlists) / f"{cell_name}.spice"
+    job = Job(cell, corner, netlist, build=options.build, study=options.study,
+              plain=plain_netlist() if options.study else None, command=command,
+              progress=lambda text: print(text, flush=True))
+    return job.run()
+
+
+def _selection(options):
+    known = cells_module.load_cells(options.cells_file)
+    names = options.cells or list(known)
+    full = []
+    for name in names:
+        match = name if name in known else f"sky130_fd_sc_hd__{name}"
+        if match not in known:
+            raise SystemExit(f"itwin: cell {name} is not in {options.cells_file}")
+        full.append(match)
+    corners = options.corners or specification_corners()
+    known_corners = kit.kit_corners()
+    for corner in corners:
+        if corner not in known_corners:
+            raise SystemExit(f"itwin: the kit has no corner {corner}")
+    return [(cell, corner) for corner in corners for cell in full]
+
+
+def _job_command(cell, corner, options):
+    words = ["itwin", "characterise", "--cells", cell, "--corners", corner, "--jobs", "1", "--no-liberty",
+             "--build", options.build]
+    if options.study:
+        words.append("--study")
+    return " ".join(shlex.quote(word) for word in words)
+
+
+def characterise(options):
+    jobs = _selection(options)
+    if options.resume:
+        done = [job for job in jobs if result_path(options.build, job[1], job[0]).exists()]
+        for cell, corner in done:
+            print(f"itwin: {corner} {cell} done before, kept", flush=True)
+        jobs = [job for job in jobs if job not in done]
+    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs) or 1))
+    print(f"itwin: {len(jobs)} jobs on {workers} workers", flush=True)
+
+    failed = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_job, cell, corner, options, _job_command(cell, corner, options)):
+                   (cell, corner) for cell, corner in jobs}
+        for future in as_completed(futures):
+            cell, corner = futures[future]
+            try:
+                future.result()
+                print(f"itwin: {corner} {cell} finished", flush=True)
+            except Exception as error:
+                failed.append((cell, corner, error))
+                print(f"itwin: {corner} {cell} FAILED: {error}", flush=True)
+
+    if not options.no_liberty:
+        write_libraries(options, sorted({corner for _, corner in jobs}))
+    if failed:
+        raise SystemExit(f"itwin: {len(failed)} of {len(jobs)} jobs failed")
+
+
+def write_libraries(options, corners):
+    """Per-cell libraries of the finished jobs, and the merged library of each corner."""
+    command = " ".join(["itwin"] + sys.argv[1:])
+    for corner in corners:
+        library = None
+        written = []
+        for cell in cells_module.load_cells(options.cells_file):
+            path = result_path(options.build, corner, cell)
+            if not path.exists():
+                continue
+            if library is None:
+                library = kit.read_kit(corner, [])
+            target = Path(options.lib) / corner / f"{cell}.lib"
+            left_out = liberty.write_cell(liberty.load_result(path), library.header, target, command)
+            for arc in left_out or []:
+                print(f"itwin: {corner} {cell}: arc left out: {arc}", flush=True)
+            written.append(target)
+            print(f"itwin: wrote {target}", flush=True)
+        if written:
+            merged = Path(options.lib) / f"itwin_{corner}.lib"
+            liberty.merge(corner, written, library.header, merged, command)
+            print(f"itwin: wrote {merged}", flush=True)
+
+
+def jobs(options):
+    for cell, corner in _selection(options):
+        print(_job_command(cell, corner, options))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="itwin")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def common(command):
+        command.add_argument("--cells", nargs="*", help="cell names (default: every cell of cells.toml)")
+        command.add_argument("--corners", nargs="*", help="corners (default: the specification's)")
+        command.add_argument("--cells-file", default="cells.toml")
+        command.add_argument("--netlists", default="build/extracted")
+        command.add_argument("--build", default="build")
+        command.add_argument("--lib", default="lib")
+        command.add_argument("--study", action="store_true", help="add the study point")
+
+    run = commands.add_parser("characterise", help="run jobs and write Liberty")
+    common(run)
+    run.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    run.add_argument("--resume", action="store_true", help="keep finished jobs")
+    run.add_argument("--no-liberty", action="store_true", help="write no Liberty")
+    run.set_defaults(handler=characterise)
+
+    listing = commands.add_parser("jobs", help="print one command line per job")
+    common(listing)
+    listing.set_defaults(handler=jobs)
+
+    writer = commands.add_parser("liberty", help="write Liberty from finished jobs")
+    common(writer)
+    writer.set_defaults(handler=lambda options: write_libraries(
+        options, options.corners or specification_corners()))
+
+    options = parser.parse_args(argv)
+    options.handler(options)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,200 @@
+"""Decks and probe waveforms."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from itwin.cells import SUPPLY_NODES
+
+SKEW_MARGIN = 0.3e-9
+
+PAIRINGS = {
+    # captured value, setup edge, hold edge
+    "A": (1, "rise", "fall"),
+    "B": (0, "fall", "rise"),
+}
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Electrical:
+    """Supply, thresholds and slew convention of one corner."""
+    vdd: float
+    input_threshold: dict
+    output_threshold: dict
+    slew_lower: dict
+    slew_upper: dict
+    slew_derate: float
+
+    @classmethod
+    def from_header(cls, header):
+        return cls(vdd=header.voltage, input_threshold=dict(header.input_threshold),
+                   output_threshold=dict(header.output_threshold),
+                   slew_lower=dict(header.slew_lower), slew_upper=dict(header.slew_upper),
+                   slew_derate=header.slew_derate)
+
+    def full_ramp(self, transition, edge):
+        """Full-swing time of a straight ramp with this Liberty transition."""
+        span = self.slew_upper[edge] - self.slew_lower[edge]
+        if not span > 0:
+            raise DeckError(f"slew thresholds of {edge} edges do not span: {span}")
+        return transition * self.slew_derate / span
+
+    def input_level(self, edge):
+        return self.input_threshold[edge] * self.vdd
+
+    def output_level(self, edge):
+        return self.output_threshold[edge] * self.vdd
+
+
+def models_file():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.exists():
+        raise DeckError(f"{path}: no such model file")
+    return path
+
+
+def source_names(pin):
+    pin = pin.lower()
+    return f"vs_{pin}", f"vh_{pin}"
+
+
+def build_deck(cell, corner, netlist, template=None, load=None):
+    """Deck text for one cell at one corner, every input at 0 V until a probe alters it."""
+    template = Path(template or cell.deck)
+    if not template.exists():
+        raise DeckError(f"{template}: no such deck template")
+    if not Path(netlist).exists():
+        raise DeckError(f"{netlist}: no such netlist")
+
+    # two series sources per input
+    sources = []
+    for pin in cell.inputs:
+        first, second = source_names(pin)
+        node = pin.lower()
+        sources.append(f"{first} {node} {node}_mid pwl(0 0)")
+        sources.append(f"{second} {node}_mid 0 pwl(0 0)")
+
+    # ports in the netlist's order
+    nodes = [SUPPLY_NODES.get(port, port.lower()) for port in cell.ports]
+    return template.read_text().format(
+        models=models_file(), process=corner.process, netlist=Path(netlist).resolve(),
+        temperature=corner.temperature, vdd=corner.vdd, sources="\n".join(sources),
+        nodes=" ".join(nodes), cell=cell.name, output=cell.output.lower(),
+        load=f"{load if load is not None else cell.load:.6e}")
+
+
+def ramp(t_cross, full, start_level, end_level, cross_level):
+    """Two PWL points of a straight ramp that passes cross_level at t_cross."""
+    if not full > 0:
+        raise DeckError(f"ramp time must be positive, got {full}")
+    fraction = (cross_level - start_level) / (end_level - start_level)
+    begin = t_cross - fraction * full
+    return [(begin, start_level), (begin + full, end_level)]
+
+
+def pwl(initial, ramps):
+    """PWL points of one source: a level, then ramps that each start where the last ended."""
+    points = [(0.0, initial)]
+    for ramp_points in ramps:
+        begin = ramp_points[0][0]
+        if begin <= points[-1][0]:
+            raise DeckError(f"ramp at {begin:.4e} s does not follow the point at {points[-1][0]:.4e} s")
+        points += ramp_points
+    return points
+
+
+def alter_command(source, points):
+    values = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+    return f"alter @{source}[pwl] = [ {values} ]"
+
+
+@dataclass
+class Window:
+    """Timing of one flip-flop probe: a priming edge, then the capturing edge."""
+    clock_ramp: float
+    data_ramp: float
+    reach: float
+    settle: float
+    step: float
+
+    @property
+    def priming_start(self):
+        return 0.05e-9
+
+    @property
+    def clock_fall(self):
+        return self.priming_start + self.clock_ramp + self.settle
+
+    @property
+    def capture_start(self):
+        return self.clock_fall + self.clock_ramp + self.reach + self.data_ramp
+
+    @property
+    def stop(self):
+        return self.capture_start + self.clock_ramp + self.reach + self.data_ramp + self.settle
+
+
+def flip_flop_window(electrical, clock_transition, data_transition, reach):
+    """Window for skews within reach of the capturing edge at one grid point."""
+    clock_ramp = electrical.full_ramp(clock_transition, "rise")
+    data_ramp = electrical.full_ramp(data_transition, "rise")
+    reach = max(reach, 2 * (clock_ramp + data_ramp + SKEW_MARGIN))
+    settle = 1.5e-9 + 2 * clock_ramp
+    step = min(5e-12, max(1e-12, min(clock_ramp, data_ramp) / 4))
+    return Window(clock_ramp, data_ramp, reach, settle, step)
+
+
+def capture_time(electrical, window, clock_edge):
+    """Time at which the capturing clock edge crosses its input threshold."""
+    vdd = electrical.vdd
+    start, end = (0.0, vdd) if clock_edge == "rise" else (vdd, 0.0)
+    fraction = (electrical.input_level(clock_edge) - start) / (end - start)
+    return window.capture_start + fraction * window.clock_ramp
+
+
+def clock_points(electrical, window, clock_edge):
+    """Priming edge, opposite edge, then the capturing edge."""
+    vdd = electrical.vdd
+    idle, active = (0.0, vdd) if clock_edge == "rise" else (vdd, 0.0)
+    ramp_time = window.clock_ramp
+    t_capture = capture_time(electrical, window, clock_edge)
+    return pwl(idle, [
+        [(window.priming_start, idle), (window.priming_start + ramp_time, active)],
+        [(window.clock_fall, active), (window.clock_fall + ramp_time, idle)],
+        [(window.capture_start, idle), (window.capture_start + ramp_time, active)],
+    ]), t_capture
+
+
+def data_points(electrical, window, t_capture, pairing, setup, hold):
+    """The two series sources of the constrained pin: setup ramp, then the opposite hold ramp."""
+    if pairing not in PAIRINGS:
+        raise DeckError(f"unknown pairing {pairing!r}")
+    for name, skew in (("setup", setup), ("hold", hold)):
+        if abs(skew) > window.reach:
+            raise DeckError(f"{name} skew {skew * 1e12:.1f} ps is outside the window's reach "
+                            f"of {window.reach * 1e12:.1f} ps")
+
+    vdd = electrical.vdd
+    captured, setup_edge, hold_edge = PAIRINGS[pairing]
+    start = 0.0 if captured else vdd
+
+    # setup ramp from the old level to the captured one
+    setup_ramp = ramp(t_capture - setup, window.data_ramp, start, vdd - start,
+                      electrical.input_level(setup_edge))
+
+    # hold ramp, the opposite swing, on the second source from 0 V
+    swing = -vdd if captured else vdd
+    hold_cross = electrical.input_level(hold_edge) - (vdd - start)
+    hold_ramp = ramp(t_capture + hold, window.data_ramp, 0.0, swing, hold_cross)
+    return pwl(start, [setup_ramp]), pwl(0.0, [hold_ramp])
+
+
+def level_points(level):
+    return [(0.0, level)]

@@ -1,0 +1,146 @@
+"""One ngspice process in pipe mode."""
+
+import os
+import re
+import selectors
+import subprocess
+from pathlib import Path
+
+MARKER = "@@itwin-done"
+VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+TROUBLE = re.compile(r"warning|error|fail|abort|singular|too small|not found|unknown|cannot",
+                     re.IGNORECASE)
+MODEL_CHECK = re.compile(r"^(Checking parameters for BSIM [\d.]+ model \S+|"
+                         r"Warning: \w+ = [-+\d.eE]+ is (negative|too small|too large)[^,;]*\.?)$")
+
+
+class SessionError(Exception):
+    pass
+
+
+class Session:
+    """An ngspice -p process in its own run folder, fed control commands."""
+
+    def __init__(self, deck_text, folder, program="ngspice"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck_text)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+        self.log = open(self.folder / "session.log", "w")
+        self.commands = 0
+
+        # keep ngspice on one thread
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(
+                [program, "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                stdout=subprocess.PIPE, stderr=subprocess.PIPE, env=environment)
+        except FileNotFoundError as error:
+            raise SessionError(f"{program} is not installed") from error
+
+        # load the deck and note the model cards' own parameter checks
+        self.notes = set()
+        output, errors = self._exchange("op")
+        startup = [line for line in output + errors if TROUBLE.search(PROMPT.sub("", line))
+                   and not PROMPT.match(line)]
+        unexpected = [line for line in startup if not MODEL_CHECK.match(line)]
+        if unexpected:
+            self.close()
+            raise SessionError(f"{self.folder}: ngspice could not load the deck: "
+                               + " | ".join(unexpected[:5]))
+        self.notes = set(startup)
+
+    def _exchange(self, commands):
+        """Send commands, return stdout and stderr lines up to the marker."""
+        if self.process.poll() is not None:
+            raise SessionError(f"{self.folder}: ngspice has exited ({self.process.returncode})")
+        text = commands.rstrip("\n") + f"\necho {MARKER}\n"
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SessionError(f"{self.folder}: ngspice has exited") from error
+        self.commands += 1
+
+        # read both streams so that neither pipe fills
+        selector = selectors.DefaultSelector()
+        selector.register(self.process.stdout, selectors.EVENT_READ, "out")
+        selector.register(self.process.stderr, selectors.EVENT_READ, "err")
+        buffers = {"out": b"", "err": b""}
+        while True:
+            if (b"\n" + MARKER.encode() + b"\n") in (b"\n" + buffers["out"]):
+                break
+            events = selector.select()
+            for key, _ in events:
+                chunk = os.read(key.fileobj.fileno(), 65536)
+                if not chunk:
+                    selector.close()
+                    self.log.write(buffers["out"].decode(errors="replace"))
+                    raise SessionError(f"{self.folder}: ngspice ended during a command: "
+                                       + buffers["err"].decode(errors="replace")[-500:])
+                buffers[key.data] += chunk
+
+        # take what stderr already holds, which ngspice wrote before the marker
+        os.set_blocking(self.process.stderr.fileno(), False)
+        try:
+            while chunk := os.read(self.process.stderr.fileno(), 65536):
+                buffers["err"] += chunk
+        except BlockingIOError:
+            chunk = b""
+        os.set_blocking(self.process.stderr.fileno(), True)
+        selector.close()
+
+        output = buffers["out"].decode(errors="replace")
+        errors = buffers["err"].decode(errors="replace")
+        self.log.write(output)
+        if errors:
+            self.log.write("stderr: " + errors)
+        lines = [line.strip("\r ") for line in output.split("\n")]
+        lines = lines[:lines.index(MARKER)]
+        return lines, [line for line in errors.splitlines() if line.strip()]
+
+    def run(self, commands):
+        """Run commands; any warning or error that ngspice prints is an error of the run.
+
+        The model cards of some process sections warn about their own parameters at every
+        analysis. Those lines, exactly as the first analysis printed them, are kept as notes.
+        """
+        output, errors = self._exchange(commands)
+        trouble = [line for line in errors + output
+                   if TROUBLE.search(PROMPT.sub("", line)) and not PROMPT.match(line)
+                   and line not in self.notes]
+        if trouble:
+            raise SessionError("ngspice: " + " | ".join(trouble[:5]))
+        return output
+
+    def measure(self, commands, names):
+        """Run commands and return the named values they print."""
+        output = self.run(commands)
+        values = {}
+        for line in output:
+            match = VALUE.match(PROMPT.sub("", line))
+            if match and match.group(1).lower() in names:
+                values[match.group(1).lower()] = float(match.group(2))
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SessionError(f"ngspice printed no value for {', '.join(missing)}")
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -1,0 +1,90 @@
+"""Probes on the extracted dfrtp_4 at tt_025C_1v80."""
+
+import numpy
+import pytest
+
+from itwin import deck, modes
+from itwin.session import SessionError
+
+FAST = 0.01e-9
+
+
+def test_no_transition_is_a_failure(flop):
+    session, probe, electrical = flop
+    probe.configure(FAST, FAST, "A", 0.5e-9)
+    late = -(electrical.full_ramp(FAST, "rise") * 2 + 0.2e-9)
+    outcome = probe.measure(late, 0.5e-9)
+    print(f"data edge after the clock: {outcome}")
+    assert outcome == modes.Outcome(False, "no transition")
+
+
+def test_ngspice_warning_is_an_error(flop):
+    session, probe, electrical = flop
+    first, _ = deck.source_names("D")
+    planted = f"alter @{first}[pwl] = [ 0 0 2n 0 1n 1.8 ]\ntran 5p 3n"
+    with pytest.raises(SessionError, match="non-increasing"):
+        session.run(planted)
+    print("planted warning gave an error")
+
+    # a clean probe still works afterwards
+    probe.configure(FAST, FAST, "A", 0.5e-9)
+    assert probe.measure(0.5e-9, 0.5e-9).passed
+
+
+def waveform(session, path):
+    session.run(f"set wr_singlescale\nset wr_vecnames\nwrdata {path} v(clk) v(d) v(q)")
+    return numpy.loadtxt(path, skiprows=1)
+
+
+def crossing(time, values, level, rising, after=0.0, last=False):
+    """Time of a crossing of level, read from the raw samples."""
+    above = values >= level
+    edges = numpy.nonzero(above[1:] != above[:-1])[0]
+    edges = [i for i in edges if time[i] >= after and bool(above[i + 1]) == rising]
+    if not edges:
+        return None
+    i = edges[-1] if last else edges[0]
+    return time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
+
+
+def test_pushout_against_the_waveform(flop, tmp_path):
+    session, probe, electrical = flop
+    relaxed = modes.relax(probe, FAST, FAST, "A", "hand check")
+    failing, passing, known = modes.bracket_guess(None, relaxed.skew, probe)
+    found, _ = modes.searched(probe, "setup", relaxed.skew, relaxed.reference,
+                              failing, passing, known, "hand check")
+    setup = found.result
+    half = 0.9
+    start = probe.window.capture_start
+
+    # reference delay
+    probe.measure(relaxed.skew, relaxed.skew)
+    data = waveform(session, tmp_path / "reference.txt")
+    time, clock, pin, output = data.T
+    t_clock = crossing(time, clock, half, True, after=start)
+    reference = crossing(time, output, half, True, last=True) - t_clock
+    print(f"reference: probe {relaxed.reference * 1e12:.2f} ps, waveform {reference * 1e12:.2f} ps")
+    assert abs(reference - relaxed.reference) < 0.5e-12
+    threshold = 1.1 * reference
+
+    # found setup: the data rises before the clock by the setup, Q rises near the threshold
+    probe.measure(setup, relaxed.skew)
+    data = waveform(session, tmp_path / "setup.txt")
+    time, clock, pin, output = data.T
+    t_clock = crossing(time, clock, half, True, after=start)
+    t_data = crossing(time, pin, half, True, after=probe.window.clock_fall)
+    assert t_data is not None and crossing(time, pin, half, False, after=t_data) is not None
+    delay = crossing(time, output, half, True, last=True) - t_clock
+    print(f"setup {setup * 1e12:.2f} ps, waveform {(t_clock - t_data) * 1e12:.2f} ps, "
+          f"delay {delay * 1e12:.2f} ps against {threshold * 1e12:.2f} ps")
+    assert abs((t_clock - t_data) - setup) < 0.1e-12
+    assert threshold - 2e-12 <= delay <= threshold
+
+    # just below: later than the threshold, or no rise at all
+    probe.measure(setup - 0.2e-12, relaxed.skew)
+    data = waveform(session, tmp_path / "below.txt")
+    time, clock, pin, output = data.T
+    rise = crossing(time, output, half, True, last=True)
+    late = None if rise is None else rise - crossing(time, clock, half, True, after=start)
+    print(f"0.2 ps below: delay {late}")
+    assert late is None or late > threshold
