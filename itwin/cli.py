@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import kit, liberty
+from itwin import kit, liberty, study
 from itwin.job import Job, result_path
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
@@ -56,7 +56,7 @@ def _selection(options):
 
 def _job_command(cell, corner, options):
     words = ["itwin", "characterise", "--cells", cell, "--corners", corner, "--jobs", "1", "--no-liberty",
-             "--build", options.build]
+             "--build", options.build, "--netlists", options.netlists, "--cells-file", options.cells_file]
     if options.study:
         words.append("--study")
     return " ".join(shlex.quote(word) for word in words)
@@ -86,7 +86,7 @@ def characterise(options):
                 print(f"itwin: {corner} {cell} FAILED: {error}", flush=True)
 
     if not options.no_liberty:
-        write_libraries(options, sorted({corner for _, corner in jobs}))
+        write_libraries(options, sorted({corner for _, corner in _selection(options)}))
     if failed:
         raise SystemExit(f"itwin: {len(failed)} of {len(jobs)} jobs failed")
 
@@ -113,6 +113,20 @@ def write_libraries(options, corners):
             merged = Path(options.lib) / f"itwin_{corner}.lib"
             liberty.merge(corner, written, library.header, merged, command)
             print(f"itwin: wrote {merged}", flush=True)
+
+
+def study_reports(options):
+    """Study report of each corner from its finished jobs and the last signoff run."""
+    command = " ".join(["itwin"] + sys.argv[1:])
+    for corner in options.corners or specification_corners():
+        paths = [result_path(options.build, corner, cell)
+                 for cell in cells_module.load_cells(options.cells_file)]
+        missing = [path for path in paths if not path.exists()]
+        if missing:
+            raise SystemExit(f"itwin: no result file {missing[0]}; run itwin characterise --study first")
+        target = Path(options.reports) / corner / "study.md"
+        study.write_study(corner, paths, Path(options.signoff_report), target, command)
+        print(f"itwin: wrote {target}", flush=True)
 
 
 def jobs(options):
@@ -148,6 +162,12 @@ def main(argv=None):
     common(writer)
     writer.set_defaults(handler=lambda options: write_libraries(
         options, options.corners or specification_corners()))
+
+    reports = commands.add_parser("study", help="write the study reports")
+    common(reports)
+    reports.add_argument("--reports", default="reports")
+    reports.add_argument("--signoff-report", default="build/signoff/itwin/report.json")
+    reports.set_defaults(handler=study_reports)
 
     options = parser.parse_args(argv)
     options.handler(options)

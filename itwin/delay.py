@@ -28,8 +28,8 @@ def _clock_train(electrical, ramp_time, phase, edges, clock_edge):
     return deck.pwl(idle, ramps), times, start
 
 
-def clock_to_output(session, cell, electrical, transition, load):
-    """Delay and transition of the output for a captured 1 and a captured 0."""
+def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_START):
+    """Delay and transition of the output for a captured 1 and a captured 0, and the phase used."""
     clock_source, _ = deck.source_names(cell.clock)
     data_first, data_second = deck.source_names(cell.constrained[0])
     output = cell.output.lower()
@@ -37,7 +37,6 @@ def clock_to_output(session, cell, electrical, transition, load):
     ramp_time = electrical.full_ramp(transition, "rise")
     session.run(f"alter cload {load:.6e}")
 
-    phase = SETTLE_START
     for _ in range(SETTLE_DOUBLINGS + 1):
         # priming edge captures 0, then 1 is captured and then 0 again
         clock, times, stop = _clock_train(electrical, ramp_time, phase, 5, cell.clock_edge)
@@ -87,15 +86,18 @@ def clock_to_output(session, cell, electrical, transition, load):
         "rise_transition": (crossing["rhigh"] - crossing["rlow"]) / derate,
         "cell_fall": crossing["fmid"] - capture_zero,
         "fall_transition": (crossing["flow"] - crossing["fhigh"]) / derate,
-    }
+    }, phase
 
 
 def delay_tables(session, cell, electrical, transitions, loads, progress=None):
     tables = {kind: [] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     for transition in transitions:
         rows = {kind: [] for kind in tables}
+
+        # start each load from the phase that settled the last, smaller one
+        phase = SETTLE_START
         for load in loads:
-            values = clock_to_output(session, cell, electrical, transition, load)
+            values, phase = clock_to_output(session, cell, electrical, transition, load, phase)
             for kind in tables:
                 rows[kind].append(values[kind])
         for kind in tables:

@@ -43,7 +43,7 @@ def run_info(command):
         return done.stdout.strip() if done.returncode == 0 else ""
 
     commit = git("rev-parse", "--short=12", "HEAD") or "none"
-    if git("status", "--porcelain", "--untracked-files=no", "--", "itwin", "decks", "cells.toml"):
+    if git("status", "--porcelain", "--", "itwin", "decks", "cells.toml"):
         commit += "-modified"
     return {"command": command, "commit": commit, "cores": os.cpu_count(),
             "started": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")}
@@ -154,12 +154,18 @@ class Job:
         return pins
 
     def _degrade(self, kit_cell, pin):
-        """The kit's violation_delay_degrade_pct of the pin's setup arc, as a fraction."""
-        timing = kit_cell.timing(pin, self.cell.clock, timing_type(self.cell, "setup"))
-        if timing.degrade is None:
-            raise kit.KitError(f"{self.cell.name} {pin}: the kit's setup arc has no "
-                               "violation_delay_degrade_pct")
-        return timing.degrade
+        """The kit's violation_delay_degrade_pct of the pin's setup and hold arcs, as a fraction."""
+        degrades = {}
+        for check in ("setup", "hold"):
+            timing = kit_cell.timing(pin, self.cell.clock, timing_type(self.cell, check))
+            if timing.degrade is None:
+                raise kit.KitError(f"{self.cell.name} {pin}: the kit's {check} arc has no "
+                                   "violation_delay_degrade_pct")
+            degrades[check] = timing.degrade
+        if degrades["setup"] != degrades["hold"]:
+            raise kit.KitError(f"{self.cell.name} {pin}: the kit's setup and hold arcs give "
+                               f"different violation_delay_degrade_pct: {degrades}")
+        return degrades["setup"]
 
     def _delays(self, session, electrical, transitions, loads, unit, load_unit):
         entry = {"pin": self.cell.output, "related_pin": self.cell.clock,
@@ -209,15 +215,16 @@ class Job:
                         started = time.monotonic()
                         count = probe.count
                         try:
-                            found, _ = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
-                                                      failing, passing, known, f"{where} {edge}")
+                            found, trace = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
+                                                          failing, passing, known, f"{where} {edge}")
                         except FAILURES as error:
                             errors[(pairing, edge)] = f"{where} {edge}: {error}"
                             self.say(f"{edge} search failed: {error}")
                             continue
                         values[(pairing, edge)][row][column] = found.result
                         point[edge] = {"value": found.result, "probes": probe.count - count,
-                                       "seconds": round(time.monotonic() - started, 2)}
+                                       "seconds": round(time.monotonic() - started, 2),
+                                       "trace": trace}
                         self.say(f"{pin} {pairing} {edge} at ({clock_transition * 1e9:g}, "
                                  f"{data_transition * 1e9:g}) ns: {found.result * 1e12:.1f} ps "
                                  f"in {probe.count - count} probes")

@@ -146,17 +146,17 @@ def relax(probe, clock_transition, data_transition, pairing, where):
 
 
 def searched(probe, edge, fixed, reference, failing, passing, known, where):
-    """Least passing skew of one edge with the other edge held at fixed."""
-    reasons = []
+    """Least passing skew of one edge with the other edge held at fixed, and every probe's outcome."""
+    trace = []
 
     def passes(skew):
         setup, hold = (skew, fixed) if edge == "setup" else (fixed, skew)
         outcome = probe.passes(setup, hold, reference)
-        reasons.append(outcome.reason)
+        trace.append([skew, outcome.reason, outcome.delay])
         return outcome.passed
 
     found = search(passes, failing, passing, known=known, where=where)
-    return found, reasons
+    return found, trace
 
 
 def cold_failing(probe):

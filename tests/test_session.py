@@ -88,3 +88,34 @@ def test_pushout_against_the_waveform(flop, tmp_path):
     late = None if rise is None else rise - crossing(time, clock, half, True, after=start)
     print(f"0.2 ps below: delay {late}")
     assert late is None or late > threshold
+
+
+def test_dependent_setup_against_the_waveform(flop, tmp_path):
+    session, probe, electrical = flop
+    from itwin import job
+    relaxed = modes.relax(probe, FAST, FAST, "A", "dependent check")
+    found = {}
+    for edge in ("setup", "hold"):
+        failing, passing, known = modes.bracket_guess(None, relaxed.skew, probe)
+        found[edge] = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
+                                     failing, passing, known, "dependent check")[0].result
+    values = job.dependent(probe, FAST, FAST, "A", relaxed.skew, found["setup"], found["hold"],
+                           "dependent check")
+    setup = values["dependent_setup"]["value"]
+    start = probe.window.capture_start
+    print(f"independent setup {found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps, "
+          f"dependent setup {setup * 1e12:.2f} ps")
+
+    # reference with the hold edge in place, read from the waveform
+    delays = {}
+    for name, skew in (("reference", relaxed.skew), ("setup", setup), ("below", setup - 0.2e-12)):
+        probe.measure(skew, found["hold"])
+        time, clock, pin, output = waveform(session, tmp_path / f"{name}.txt").T
+        rise = crossing(time, output, 0.9, True, last=True)
+        delays[name] = None if rise is None else rise - crossing(time, clock, 0.9, True, after=start)
+    print(f"waveform delays: {delays}")
+    assert abs(delays["reference"] - values["dependent_setup"]["reference"]) < 0.5e-12
+    assert delays["reference"] > relaxed.reference
+    threshold = 1.1 * delays["reference"]
+    assert threshold - 2e-12 <= delays["setup"] <= threshold
+    assert delays["below"] is None or delays["below"] > threshold

@@ -1,0 +1,433 @@
+"""Study point report."""
+
+import bisect
+import json
+import math
+import tomllib
+from pathlib import Path
+
+from itwin import kit, liberty
+from itwin.job import ARCS
+
+SPECIFICATION = Path("signoff/itwin.limits.toml")
+PAPER = ('"Methodology of calculating dependent timing constraints for libraries of standard '
+         'digital cells"')
+STEP_LIMIT = 0.05e-12
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Table 1 row of each pairing's setup and hold, in the order the paper lists them
+ROWS = sorted((f"{edge}_{kind.split('_')[0]}", pairing, edge)
+              for (pairing, edge), (_, kind) in ARCS.items())
+SUMS = [(("A", "hold"), ("A", "setup")), (("B", "hold"), ("B", "setup"))]
+
+
+class StudyError(Exception):
+    """A study report that cannot be written in full."""
+
+
+def interpolate(index_1, index_2, values, x, y):
+    """Bilinear value of a two-axis table, extrapolated linearly beyond its ends as OpenSTA does."""
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise StudyError(f"a table of {len(index_1)} by {len(index_2)} entries holds "
+                         f"{[len(row) for row in values]} values per row")
+    for index in (index_1, index_2):
+        if not index or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise StudyError(f"the table index {index} does not rise strictly")
+
+    # pick the interval of each axis, the first or last one outside the grid
+    def interval(index, value):
+        if len(index) == 1:
+            return 0, 0, 0.0
+        low = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+        return low, low + 1, (value - index[low]) / (index[low + 1] - index[low])
+
+    row, next_row, along_1 = interval(index_1, x)
+    column, next_column, along_2 = interval(index_2, y)
+
+    def across(line):
+        return values[line][column] + along_2 * (values[line][next_column] - values[line][column])
+
+    return across(row) + along_1 * (across(next_row) - across(row))
+
+
+def median(values):
+    """Median of a list of numbers."""
+    ordered = sorted(values)
+    if not ordered:
+        raise StudyError("the median of an empty list was asked for")
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return ordered[middle]
+    return 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def signoff_figure(report_path, name):
+    """One figure of a signoff report.json."""
+    path = Path(report_path)
+    if not path.is_file():
+        raise StudyError(f"the signoff report {path} is missing, so the figure {name} cannot be read")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise StudyError(f"the signoff report {path} is not valid JSON ({error})") from error
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise StudyError(f"the signoff report {path} holds no figures")
+    return figure(figures, name, f"the signoff report {path}")
+
+
+def figure(figures, name, source):
+    """One named number of a mapping of figures."""
+    if name not in figures:
+        raise StudyError(f"{source} lacks the figure {name}")
+    value = figures[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"the figure {name} in {source} is {value!r}, not a number")
+    return float(value)
+
+
+def unlike_kit(corner, specification=SPECIFICATION):
+    """The specification's reason why a corner is unlike the kit, or None."""
+    path = Path(specification)
+    if not path.is_file():
+        raise StudyError(f"the specification {path} is missing")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"the specification {path} does not parse ({error})") from error
+    found = [entry for entry in entries if entry.get("name") == corner]
+    if len(found) != 1:
+        raise StudyError(f"the specification {path} has {len(found)} entries of corner {corner}")
+    return found[0].get("unlike_kit")
+
+
+def load(path, corner):
+    """Read one result file and check it holds the study."""
+    try:
+        result = liberty.load_result(path)
+    except liberty.LibertyError as error:
+        raise StudyError(str(error)) from error
+    where = f"cell {result['cell']} at corner {result['corner']}"
+    if result["corner"] != corner:
+        raise StudyError(f"{where}: result file {path} is not of corner {corner}")
+    for key in ("run", "points", "constraints", "delays", "budget"):
+        if key not in result:
+            raise StudyError(f"{where}: result file {path} has no {key}")
+    if not result.get("study"):
+        raise StudyError(f"{where}: result file {path} holds no study point (run with --study)")
+    if not result.get("plain"):
+        raise StudyError(f"{where}: result file {path} holds no plain netlist values")
+    for entry in result["study"] + result["plain"]:
+        if "error" in entry:
+            raise StudyError(f"{where}: pin {entry.get('pin')} pairing {entry.get('pairing')} "
+                             f"ended in an error ({entry['error']})")
+    return result
+
+
+def study_points(result):
+    """Per pin, the study, plain and independent values of each pairing."""
+    where = f"cell {result['cell']} at corner {result['corner']}"
+    pins = {}
+    for entry in result["study"]:
+        pin, pairing = entry["pin"], entry["pairing"]
+        point = [candidate for candidate in result["points"]
+                 if candidate["pin"] == pin and candidate["pairing"] == pairing
+                 and candidate["clock_transition"] == entry["clock_transition"]
+                 and candidate["data_transition"] == entry["data_transition"]]
+        plain = [candidate for candidate in result["plain"]
+                 if candidate["pin"] == pin and candidate["pairing"] == pairing]
+        if len(point) != 1 or len(plain) != 1:
+            raise StudyError(f"{where}: pin {pin} pairing {pairing} has {len(point)} grid points "
+                             f"and {len(plain)} plain entries at the study point, expected one each")
+        for key in ("setup", "hold", "relaxed", "reference"):
+            if key not in point[0]:
+                raise StudyError(f"{where}: pin {pin} pairing {pairing} has no independent "
+                                 f"{key} at the study point")
+        pins.setdefault(pin, {})[pairing] = {"study": entry, "point": point[0], "plain": plain[0]}
+    for pin, pairings in pins.items():
+        if sorted(pairings) != ["A", "B"]:
+            raise StudyError(f"{where}: pin {pin} has the study pairings {sorted(pairings)}, "
+                             "expected A and B")
+    return pins
+
+
+def constraint_values(pairing):
+    """Independent and dependent setup and hold of one pairing, extracted and plain, in seconds."""
+    study, point, plain = pairing["study"], pairing["point"], pairing["plain"]
+    return {edge: {"independent": point[edge]["value"],
+                   "dependent": study[f"dependent_{edge}"]["value"],
+                   "plain_independent": plain[edge],
+                   "plain_dependent": plain[f"dependent_{edge}"]["value"]}
+            for edge in ("setup", "hold")}
+
+
+def kit_errors(result, kit_cell, header, family):
+    """Relative error of every written constraint or delay entry against the kit's table."""
+    where = f"cell {result['cell']} at corner {result['corner']}"
+    errors = []
+    for arc in result[family]:
+        if arc.get("status") != "ok":
+            continue
+        if family == "constraints":
+            written = {arc["kind"]: arc["values"]}
+        else:
+            written = {kind: arc[kind] for kind in DELAY_KINDS if kind in arc}
+        for kind, values in written.items():
+            name = f"{kind} table of {arc['pin']} against {arc['related_pin']} ({arc['timing_type']})"
+
+            # kit arcs of the same pins, type and table
+            pin = kit_cell.pins.get(arc["pin"])
+            twins = [timing.tables[kind] for timing in (pin.timings if pin else [])
+                     if arc["related_pin"] in timing.related_pin.split()
+                     and timing.timing_type == arc["timing_type"] and kind in timing.tables]
+            if not twins:
+                raise StudyError(f"{where}: the kit has no {name} to compare with")
+
+            for row, first in enumerate(arc["index_1"]):
+                for column, second in enumerate(arc["index_2"]):
+                    # take the largest kit value where several arcs match, as signoff does
+                    wanted = max(kit_value(table, family, header, first, second) for table in twins)
+
+                    # Divide by at least 1 fs as signoff does, so that a zero kit entry stays finite
+                    errors.append(abs(values[row][column] - wanted) / max(abs(wanted), 1e-15))
+    return errors
+
+
+def kit_value(table, family, header, first, second):
+    """A kit table interpolated at a written point, in seconds."""
+    variables = kit.CONSTRAINT_VARIABLES if family == "constraints" else kit.DELAY_VARIABLES
+    if set(table.variables) != set(variables) or not table.index_1 or not table.index_2:
+        raise StudyError(f"the kit {table.kind} table over {table.variables} has no own grid "
+                         f"of {' and '.join(variables)}")
+
+    # convert the point to kit units, in the order of the kit table's own axes
+    point = {variables[0]: first / header.time_unit, variables[1]: second / header.time_unit}
+    if family == "delays":
+        point[variables[1]] = second / header.capacitance_unit
+    x, y = (point[name] for name in table.variables)
+    return interpolate(table.index_1, table.index_2, table.values, x, y) * header.time_unit
+
+
+def budget(result):
+    """Probe counts per search, time per probe at the largest grid point and the wall time."""
+    where = f"cell {result['cell']} at corner {result['corner']}"
+    points = result["points"]
+    searches = [point[edge] for point in points for edge in ("setup", "hold") if edge in point]
+    relaxed = [point["relax_probes"] for point in points if "relax_probes" in point]
+    if not searches or not relaxed:
+        raise StudyError(f"{where}: no finished search to count probes of")
+
+    # searches at the largest clock and data transition
+    largest = max((point["clock_transition"], point["data_transition"]) for point in points)
+    last = [point[edge] for point in points for edge in ("setup", "hold")
+            if (point["clock_transition"], point["data_transition"]) == largest and edge in point]
+    if not last:
+        raise StudyError(f"{where}: no search finished at the largest grid point")
+    if "wall_s" not in result["budget"]:
+        raise StudyError(f"{where}: the result has no wall time")
+
+    counts = [search["probes"] for search in searches]
+    return {"searches": (min(counts), median(counts), max(counts), len(counts)),
+            "relaxed": (min(relaxed), median(relaxed), max(relaxed), len(relaxed)),
+            "largest": largest,
+            "per_probe": sum(search["seconds"] for search in last) / sum(search["probes"] for search in last),
+            "wall": result["budget"]["wall_s"]}
+
+
+def picoseconds(value):
+    return f"{value * 1e12:.2f}"
+
+
+def table(header, rows):
+    """Markdown table lines."""
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def cell_section(result):
+    """The study point, its tables, the step check and the budget of one cell."""
+    run = result["run"]
+    lines = [f"## {result['cell']}", "", "The values of this cell were measured by the run below.", ""]
+    lines += table(["Run", "Value"], [
+        ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")],
+        ["Started", run.get("started")], ["Finished", run.get("finished")],
+        ["Cores", run.get("cores")]])
+
+    pins = study_points(result)
+    for pin, pairings in sorted(pins.items()):
+        study = pairings["A"]["study"]
+        lines += [f"### Pin {pin}", "",
+                  f"The study point of pin {pin} is the centre point of the kit's constraint grid, "
+                  f"a clock transition of {study['clock_transition'] * 1e9:g} ns and a data "
+                  f"transition of {study['data_transition'] * 1e9:g} ns.", ""]
+
+        # setup and hold as Table 1
+        values = {pairing: constraint_values(entry) for pairing, entry in pairings.items()}
+        lines += [f"The table below follows Table 1 of {PAPER} (Section IV). Pairing A gives "
+                  "setup_rise and hold_fall, pairing B gives setup_fall and hold_rise. Values are in ps.", ""]
+        rows = []
+        for name, pairing, edge in ROWS:
+            found = values[pairing][edge]
+            rows.append([name, pairing] + [picoseconds(found[key]) for key in
+                                           ("independent", "dependent", "plain_independent", "plain_dependent")])
+        lines += table(["Constraint", "Pairing", "Independent", "Dependent", "Plain independent",
+                        "Plain dependent"], rows)
+
+        # reference delays and relaxed skew
+        rows = []
+        for pairing in ("A", "B"):
+            entry = pairings[pairing]
+            for netlist, source, setup, hold in (
+                    ("extracted", entry["point"], entry["study"]["dependent_setup"],
+                     entry["study"]["dependent_hold"]),
+                    ("plain", entry["plain"], entry["plain"]["dependent_setup"],
+                     entry["plain"]["dependent_hold"])):
+                rows.append([pairing, netlist, picoseconds(source["relaxed"]),
+                             picoseconds(source["reference"]), picoseconds(setup["reference"]),
+                             picoseconds(hold["reference"])])
+        lines += ["The dependent setup was searched with the hold edge at the independent hold, and "
+                  "the dependent hold with the setup edge at the independent setup. Each search used "
+                  "its own reference delay t0, recomputed with that edge in place. Values are in ps.", ""]
+        lines += table(["Pairing", "Netlist", "Relaxed skew R", "t0 at R", "t0 of dependent setup",
+                        "t0 of dependent hold"], rows)
+
+        # sums as Table 2
+        rows = []
+        for hold, setup in SUMS:
+            name = next(row for row, pairing, edge in ROWS if (pairing, edge) == hold)
+            name += " + " + next(row for row, pairing, edge in ROWS if (pairing, edge) == setup)
+            rows.append([name] + [picoseconds(values[hold[0]][hold[1]][key] + values[setup[0]][setup[1]][key])
+                                  for key in ("independent", "dependent", "plain_independent",
+                                              "plain_dependent")])
+        lines += ["The sums follow Table 2 of the same section. Values are in ps.", ""]
+        lines += table(["Sum", "Independent", "Dependent", "Plain independent", "Plain dependent"], rows)
+
+        # step check
+        rows = []
+        for pairing in ("A", "B"):
+            check = pairings[pairing]["study"].get("step_check")
+            if not check:
+                raise StudyError(f"cell {result['cell']} pin {pin} pairing {pairing} has no step check")
+            if check["limit"] != STEP_LIMIT:
+                raise StudyError(f"cell {result['cell']} pin {pin} pairing {pairing}: the step check "
+                                 f"used a limit of {check['limit'] * 1e12:g} ps, not "
+                                 f"{STEP_LIMIT * 1e12:g} ps")
+            crossings = check["crossings"]
+            rows.append([pairing, picoseconds(check["step"]), picoseconds(crossings["step"]["crossing"]),
+                         picoseconds(crossings["half_step"]["crossing"]), f"{check['moved'] * 1e12:.4f}",
+                         f"{STEP_LIMIT * 1e12:.2f}", "pass" if check["moved"] < STEP_LIMIT else "FAIL"])
+        lines += ["The setup crossing of the pushout threshold was found again with the time step "
+                  "halved. It must move by less than the limit.", ""]
+        lines += table(["Pairing", "Step (ps)", "Crossing at step (ps)", "Crossing at half step (ps)",
+                        "Moved (ps)", "Limit (ps)", "Result"], rows)
+
+    # measured budget
+    spent = budget(result)
+    searches, relaxed = spent["searches"], spent["relaxed"]
+    clock, data = spent["largest"]
+    lines += ["### Budget", "", "The budget below was measured in the same run.", ""]
+    lines += table(["Figure", "Value"], [
+        [f"Probes per independent search, min, median, max of {searches[3]}",
+         f"{searches[0]}, {searches[1]:g}, {searches[2]}"],
+        [f"Probes per relaxed-skew search, min, median, max of {relaxed[3]}",
+         f"{relaxed[0]}, {relaxed[1]:g}, {relaxed[2]}"],
+        [f"Time per probe at ({clock * 1e9:g} ns, {data * 1e9:g} ns)",
+         f"{spent['per_probe']:.2f} s"],
+        ["Job wall time", f"{spent['wall']:.1f} s"]])
+    return lines
+
+
+def kit_section(corner, results, library, signoff_report, specification):
+    """The kit comparison of every cell, as a gate at a corner like the kit, else as a finding."""
+    reason = unlike_kit(corner, specification)
+    name = f"kit_median_error_{corner}_constraints_pct"
+    signoff = None
+    if not reason:
+        if signoff_report is None:
+            raise StudyError(f"corner {corner} is compared with the kit, but no signoff report was given")
+        if isinstance(signoff_report, dict):
+            signoff = figure(signoff_report, name, "the signoff figures given")
+        else:
+            signoff = signoff_figure(signoff_report, name)
+
+    # interpolate the kit at every written entry
+    rows = []
+    every = {"constraints": [], "delays": []}
+    for result in results:
+        try:
+            kit_cell = library.cell(result["cell"])
+        except kit.KitError as error:
+            raise StudyError(str(error)) from error
+        found = {family: kit_errors(result, kit_cell, library.header, family)
+                 for family in ("constraints", "delays")}
+        for key, errors in found.items():
+            if not errors:
+                raise StudyError(f"cell {result['cell']} at corner {corner} has no written {key} "
+                                 "entry to compare with the kit")
+            every[key] += errors
+        rows.append([result["cell"], len(found["constraints"]), f"{100 * median(found['constraints']):.1f}",
+                     len(found["delays"]), f"{100 * median(found['delays']):.1f}"])
+    if len(results) > 1:
+        rows.append(["All cells", len(every["constraints"]), f"{100 * median(every['constraints']):.1f}",
+                     len(every["delays"]), f"{100 * median(every['delays']):.1f}"])
+
+    lines = ["## Kit comparison", ""]
+    lines += ["itwin's own computation below interpolates the kit's table bilinearly at every "
+              "written entry of every written table and gives the median of the relative errors "
+              "`|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, "
+              "rise_transition and fall_transition.", ""]
+    lines += table(["Cell", "Constraint entries", "Constraint median (%)", "Delay entries",
+                    "Delay median (%)"], rows)
+    left_out = [f"{arc['kind']} of {arc['pin']} ({arc['timing_type']})" if "kind" in arc
+                else f"{arc['pin']} from {arc['related_pin']} ({arc['timing_type']})"
+                for result in results for arc in result["constraints"] + result["delays"]
+                if arc.get("status") != "ok"]
+    if left_out:
+        lines += [f"These arcs ended in an error, so they are not written and not compared: "
+                  f"{', '.join(left_out)}.", ""]
+    if reason:
+        lines += [f"At {corner} these medians are findings, not gates, because the locked "
+                  f"specification marks the corner unlike the kit ({reason}).", ""]
+    else:
+        lines += table(["Constraint median", "Value (%)"], [
+            [f"Signoff ({name})", f"{signoff:.1f}"],
+            ["itwin's own computation", f"{100 * median(every['constraints']):.1f}"]])
+    return lines
+
+
+def write_study(corner, result_paths, signoff_report, path, command, library=None,
+                specification=SPECIFICATION):
+    """Write the study report of one corner.
+
+    signoff_report is the path of signoff's report.json or a mapping of its figures. It is
+    needed only at a corner that the specification does not mark unlike_kit.
+    """
+    if not result_paths:
+        raise StudyError(f"no result file of corner {corner} was given")
+    results = sorted((load(result_path, corner) for result_path in result_paths),
+                     key=lambda result: result["cell"])
+    if library is None:
+        try:
+            library = kit.read_kit(corner, [result["cell"] for result in results])
+        except kit.KitError as error:
+            raise StudyError(str(error)) from error
+
+    lines = [f"# Dependent setup and hold at {corner}", "",
+             "This report gives the setup and hold of each cell at its study point, measured "
+             "independently and dependently on the extracted netlist and on the plain kit netlist. "
+             f"It was written by `{command}` from the result files of the runs named below.", ""]
+
+    # name the part of a result whose structure cannot be read
+    try:
+        for result in results:
+            part = f"cell {result['cell']}"
+            lines += cell_section(result)
+        part = "the kit comparison"
+        lines += kit_section(corner, results, library, signoff_report, specification)
+    except (KeyError, IndexError, TypeError, AttributeError) as error:
+        raise StudyError(f"corner {corner}: the result of {part} is garbled "
+                         f"({type(error).__name__} {error})") from error
+
+    liberty.write_text(path, "\n".join(lines).rstrip() + "\n")
+    return Path(path)

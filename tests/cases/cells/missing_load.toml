@@ -1,0 +1,9 @@
+# written for the tests: a cell without its load
+[cell.sky130_fd_sc_hd__dfrtp_4]
+kind = "flip_flop"
+deck = "decks/flip_flop.sp"
+clock = "CLK"
+clock_edge = "rise"
+output = "Q"
+constrained = ["D"]
+ff = { names = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }

@@ -1,0 +1,200 @@
+"""Study report tests."""
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from itwin import kit
+from itwin.study import StudyError, interpolate, median, signoff_figure, write_study
+
+CASES = Path(__file__).parent / "cases" / "study"
+CORNER = "tt_025C_1v80"
+CELL = "casecell_ff"
+FIGURE = f"kit_median_error_{CORNER}_constraints_pct"
+COMMAND = "itwin study tt_025C_1v80"
+
+
+@pytest.fixture
+def library():
+    return kit.read_kit(CORNER, [CELL], path=CASES / "kit.lib")
+
+
+def case_result(folder, corner=CORNER, change=None):
+    """Copy the case result under folder, at a corner and with a change applied."""
+    result = json.loads((CASES / CORNER / CELL / "result.json").read_text())
+    result["corner"] = corner
+    if change:
+        change(result)
+    path = folder / corner / CELL / "result.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+    return path
+
+
+def signoff_report(folder, figures):
+    path = folder / "report.json"
+    path.write_text(json.dumps({"verdict": "PASS", "figures": figures, "checks": {}}))
+    return path
+
+
+def write(folder, library, result_paths, report, corner=CORNER):
+    return write_study(corner, result_paths, report, folder / "study.md", COMMAND,
+                       library=library, specification=CASES / "limits.toml")
+
+
+def rows(text, first):
+    """The cells of every table row whose first cell is given."""
+    found = []
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("|") and cells[0] == first:
+            found.append(cells)
+    return found
+
+
+def test_interpolate():
+    # corner values differ in every cell of the grid
+    index_1, index_2 = [1.0, 2.0, 4.0], [10.0, 20.0]
+    values = [[1.0, 3.0], [2.0, 7.0], [5.0, 6.0]]
+
+    print("on the grid and off it in both axes")
+    assert interpolate(index_1, index_2, values, 2.0, 20.0) == pytest.approx(7.0)
+    # rows at y 15 are 2 and 4.5, halfway between them
+    assert interpolate(index_1, index_2, values, 1.5, 15.0) == pytest.approx(3.25)
+
+    print("in the last interval and beyond it")
+    # rows at y 12 are 3 and 5.2, x halfway across the last interval
+    assert interpolate(index_1, index_2, values, 3.0, 12.0) == pytest.approx(4.1)
+    # rows at y 25 are 9.5 and 6.5, x 1.5 intervals past index 2
+    assert interpolate(index_1, index_2, values, 5.0, 25.0) == pytest.approx(5.0)
+    # below both first points, rows at y 5 are 0 and -0.5
+    assert interpolate(index_1, index_2, values, 0.5, 5.0) == pytest.approx(0.25)
+
+    print("a ragged table and a falling index are refused")
+    with pytest.raises(StudyError, match="values per row"):
+        interpolate(index_1, index_2, [[1.0, 3.0], [2.0], [5.0, 6.0]], 1.5, 15.0)
+    with pytest.raises(StudyError, match="does not rise"):
+        interpolate([1.0, 4.0, 2.0], index_2, values, 1.5, 15.0)
+
+
+def test_median():
+    print("odd count in both orders")
+    assert median([5.0, 1.0, 4.0]) == 4.0
+    assert median([4.0, 1.0, 5.0]) == 4.0
+
+    print("even count in both orders")
+    assert median([10.0, 1.0, 3.0, 4.0]) == 3.5
+    assert median([4.0, 3.0, 1.0, 10.0]) == 3.5
+
+    print("an empty list is refused")
+    with pytest.raises(StudyError, match="empty"):
+        median([])
+
+
+def test_write_study(tmp_path, library):
+    print("writing the case report at tt with a made-up signoff report")
+    report = signoff_report(tmp_path, {FIGURE: 19.5})
+    path = write(tmp_path, library, [CASES / CORNER / CELL / "result.json"], report)
+    text = path.read_text()
+    assert text.startswith(f"# Dependent setup and hold at {CORNER}")
+    assert "| Commit | 0123abcd4567 |" in text
+
+    print("checking the Table 1 rows and their pairings")
+    # the case's pairing A setup at the study point is 137.5 ps, pairing B's is 200 ps
+    assert rows(text, "setup_rise") == [["setup_rise", "A", "137.50", "151.50", "120.00", "131.00"]]
+    assert rows(text, "setup_fall") == [["setup_fall", "B", "200.00", "221.00", "170.00", "183.00"]]
+    assert rows(text, "hold_fall") == [["hold_fall", "A", "-50.00", "-33.00", "-30.00", "-22.00"]]
+    assert rows(text, "hold_rise") == [["hold_rise", "B", "-78.00", "-61.00", "-50.00", "-41.00"]]
+
+    print("checking the Table 2 sums")
+    for name, (hold, setup) in {"hold_fall + setup_rise": ("hold_fall", "setup_rise"),
+                                "hold_rise + setup_fall": ("hold_rise", "setup_fall")}.items():
+        found = [float(cell) for cell in rows(text, name)[0][1:]]
+        parts = [[float(cell) for cell in rows(text, row)[0][2:]] for row in (hold, setup)]
+        assert found == pytest.approx([a + b for a, b in zip(*parts)], abs=0.006)
+    assert rows(text, "hold_fall + setup_rise")[0][1:3] == ["87.50", "118.50"]
+
+    print("checking the step check, budget and kit comparison")
+    assert rows(text, "A")[-1][-1] == "pass"
+    assert rows(text, "B")[-1][-1] == "FAIL"
+    assert rows(text, "Probes per independent search, min, median, max of 22")[0][1] == "7, 9, 11"
+    assert rows(text, "Probes per relaxed-skew search, min, median, max of 12")[0][1] == "3, 3, 4"
+    assert rows(text, "Time per probe at (1.5 ns, 1.5 ns)")[0][1] == "2.00 s"
+    assert rows(text, "Job wall time")[0][1] == "1234.5 s"
+    # constraint errors are six each of 10, 20 and 30%, delay errors eight each of 2 and 4%
+    assert rows(text, CELL)[0][1:] == ["18", "20.0", "16", "3.0"]
+    assert rows(text, f"Signoff ({FIGURE})")[0][1] == "19.5"
+    assert rows(text, "itwin's own computation")[0][1] == "20.0"
+    assert "fall_constraint of D (hold_rising)" in text
+
+
+def test_unlike_kit(tmp_path, library):
+    print("writing the case report at a corner unlike the kit, with no signoff report")
+    result_path = case_result(tmp_path, "ss_100C_1v60")
+    text = write(tmp_path, library, [result_path], None, "ss_100C_1v60").read_text()
+    assert "findings, not gates" in text
+    assert "the case models give delays 10% shorter" in text
+    assert rows(text, CELL)[0][1:] == ["18", "20.0", "16", "3.0"]
+    assert "Signoff (" not in text
+
+
+def test_step_limit(tmp_path, library):
+    print("moves just past and just short of 0.05 ps")
+    for moved, verdict in ((0.0501e-12, "FAIL"), (0.0499e-12, "pass")):
+        def change(result):
+            result["study"][0]["step_check"]["moved"] = moved
+        path = write(tmp_path, library, [case_result(tmp_path, change=change)], {FIGURE: 19.5})
+        assert [row for row in rows(path.read_text(), "A") if len(row) == 7][0][-1] == verdict
+
+
+def test_signoff_figure(tmp_path, library):
+    print("reading a figure, then a missing report and a missing figure")
+    assert signoff_figure(signoff_report(tmp_path, {FIGURE: 19.5}), FIGURE) == 19.5
+    with pytest.raises(StudyError, match="is missing"):
+        signoff_figure(tmp_path / "none.json", FIGURE)
+    with pytest.raises(StudyError, match=f"lacks the figure {FIGURE}"):
+        signoff_figure(signoff_report(tmp_path, {"other_pct": 1.0}), FIGURE)
+
+    print("a report without the figure stops write_study before it writes")
+    with pytest.raises(StudyError, match=f"lacks the figure {FIGURE}"):
+        write(tmp_path, library, [CASES / CORNER / CELL / "result.json"],
+              signoff_report(tmp_path, {"other_pct": 1.0}))
+    with pytest.raises(StudyError, match="no signoff report"):
+        write(tmp_path, library, [CASES / CORNER / CELL / "result.json"], None)
+    assert not (tmp_path / "study.md").exists()
+
+
+def test_refusals(tmp_path, library):
+    figures = {FIGURE: 19.5}
+
+    print("a missing and a garbled result file")
+    with pytest.raises(StudyError, match="is missing"):
+        write(tmp_path, library, [tmp_path / CORNER / CELL / "result.json"], figures)
+    garbled = case_result(tmp_path)
+    garbled.write_text(garbled.read_text()[:200])
+    with pytest.raises(StudyError, match="not valid JSON"):
+        write(tmp_path, library, [garbled], figures)
+
+    def drop_dependent(result):
+        del result["study"][1]["dependent_setup"]
+    with pytest.raises(StudyError, match=f"the result of cell {CELL} is garbled"):
+        write(tmp_path, library, [case_result(tmp_path, change=drop_dependent)], figures)
+
+    print("a result without the study point")
+    with pytest.raises(StudyError, match="no study point"):
+        write(tmp_path, library, [case_result(tmp_path, change=lambda result: result.pop("study"))],
+              figures)
+
+    def drop_point(result):
+        result["points"] = [point for point in result["points"]
+                            if (point["row"], point["column"], point["pairing"]) != (1, 1, "B")]
+    with pytest.raises(StudyError, match="pairing B has 0 grid points"):
+        write(tmp_path, library, [case_result(tmp_path, change=drop_point)], figures)
+
+    print("a kit table missing for a written arc")
+    timing = library.cell(CELL).timing("D", "CLK", "setup_rising")
+    del timing.tables["fall_constraint"]
+    with pytest.raises(StudyError, match=re.escape("no fall_constraint table of D against CLK")):
+        write(tmp_path, library, [CASES / CORNER / CELL / "result.json"], figures)
