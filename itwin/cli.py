@@ -13,6 +13,7 @@ from itwin import kit, liberty, study
 from itwin.job import Job, result_path
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
+PENDING = Path("signoff/pending")
 
 
 def specification_corners(path=SPECIFICATION):
@@ -91,9 +92,25 @@ def characterise(options):
         raise SystemExit(f"itwin: {len(failed)} of {len(jobs)} jobs failed")
 
 
+def pending_key(arc):
+    return f"spec:arc:{arc.cell}/{arc.pin}/{arc.timing_type}/{arc.kind}/{arc.corner}"
+
+
+def pending_keys(path=None):
+    path = path or PENDING
+    if not path.exists():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
 def write_libraries(options, corners):
-    """Per-cell libraries of the finished jobs, and the merged library of each corner."""
+    """Per-cell libraries of the finished jobs, and the merged library of each corner.
+
+    An arc left out of a library must stand in the pending list, so it is never lost.
+    """
     command = " ".join(["itwin"] + sys.argv[1:])
+    unlisted = []
     for corner in corners:
         library = None
         written = []
@@ -106,13 +123,18 @@ def write_libraries(options, corners):
             target = Path(options.lib) / corner / f"{cell}.lib"
             left_out = liberty.write_cell(liberty.load_result(path), library.header, target, command)
             for arc in left_out or []:
-                print(f"itwin: {corner} {cell}: arc left out: {arc}", flush=True)
+                print(f"itwin: {corner} {cell}: {arc}", flush=True)
+                if pending_key(arc) not in pending_keys():
+                    unlisted.append(pending_key(arc))
             written.append(target)
             print(f"itwin: wrote {target}", flush=True)
         if written:
             merged = Path(options.lib) / f"itwin_{corner}.lib"
             liberty.merge(corner, written, library.header, merged, command)
             print(f"itwin: wrote {merged}", flush=True)
+    if unlisted:
+        raise SystemExit("itwin: arcs left out of the libraries but not in signoff/pending: "
+                         + ", ".join(unlisted))
 
 
 def study_reports(options):

@@ -145,8 +145,8 @@ def flip_flop_window(electrical, clock_transition, data_transition, reach):
     """Window for skews within reach of the capturing edge at one grid point."""
     clock_ramp = electrical.full_ramp(clock_transition, "rise")
     data_ramp = electrical.full_ramp(data_transition, "rise")
-    reach = max(reach, 2 * (clock_ramp + data_ramp + SKEW_MARGIN))
-    settle = 1.5e-9 + 2 * clock_ramp
+    reach = max(reach, 1.5 * (clock_ramp + data_ramp + SKEW_MARGIN))
+    settle = 1.5e-9 + clock_ramp
     step = min(5e-12, max(1e-12, min(clock_ramp, data_ramp) / 4))
     return Window(clock_ramp, data_ramp, reach, settle, step)
 

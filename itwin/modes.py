@@ -126,7 +126,7 @@ def relax(probe, clock_transition, data_transition, pairing, where):
     """Skew at which a further doubling moves the output delay by less than 0.05 ps."""
     clock_ramp = probe.electrical.full_ramp(clock_transition, "rise")
     data_ramp = probe.electrical.full_ramp(data_transition, "rise")
-    skew = max(RELAX_START, clock_ramp + data_ramp)
+    skew = max(RELAX_START, 0.5 * (clock_ramp + data_ramp))
     count = 0
     previous = None
     for _ in range(RELAX_DOUBLINGS + 1):

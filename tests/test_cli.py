@@ -1,0 +1,48 @@
+"""Library writing from finished jobs, and the pending list."""
+
+import argparse
+import shutil
+
+import pytest
+
+from itwin import cli
+from conftest import CASES
+
+CELL_ENTRY = """
+[cell.casecell_ff]
+kind = "flip_flop"
+deck = "decks/flip_flop.sp"
+clock = "CLK"
+clock_edge = "rise"
+output = "Q"
+load_pf = 0.0005
+constrained = ["D"]
+ff = { names = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
+"""
+
+
+def options_for(tmp_path):
+    cells_file = tmp_path / "cells.toml"
+    cells_file.write_text(CELL_ENTRY)
+    run = tmp_path / "build/runs/tt_025C_1v80/casecell_ff"
+    run.mkdir(parents=True)
+    shutil.copy(CASES / "liberty/tt_025C_1v80/casecell_ff/result.json", run / "result.json")
+    return argparse.Namespace(cells_file=str(cells_file), build=str(tmp_path / "build"),
+                              lib=str(tmp_path / "lib"))
+
+
+def test_left_out_arc_must_be_pending(tmp_path, monkeypatch):
+    options = options_for(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    with pytest.raises(SystemExit, match="spec:arc:casecell_ff/D/hold_rising/fall_constraint/tt_025C_1v80"):
+        cli.write_libraries(options, ["tt_025C_1v80"])
+    print("an unlisted arc stops the run")
+
+    pending.write_text("spec:arc:casecell_ff/D/hold_rising/fall_constraint/tt_025C_1v80  case error\n"
+                       "spec:arc:casecell_ff/Q/clear/delay/tt_025C_1v80  case error\n")
+    cli.write_libraries(options, ["tt_025C_1v80"])
+    written = (tmp_path / "lib/tt_025C_1v80/casecell_ff.lib").read_text()
+    assert "setup_rising" in written and (tmp_path / "lib/itwin_tt_025C_1v80.lib").exists()
+    print("a listed arc is left out and the rest is written")
