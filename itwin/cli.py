@@ -55,6 +55,14 @@ def _selection(options):
     return [(cell, corner) for corner in corners for cell in full]
 
 
+def _complete(path):
+    """A finished job with no failed arc, which --resume keeps."""
+    if not path.exists():
+        return False
+    result = liberty.load_result(path)
+    return all(entry.get("status") == "ok" for entry in result["constraints"] + result["delays"])
+
+
 def _job_command(cell, corner, options):
     words = ["itwin", "characterise", "--cells", cell, "--corners", corner, "--jobs", "1", "--no-liberty",
              "--build", options.build, "--netlists", options.netlists, "--cells-file", options.cells_file]
@@ -66,7 +74,7 @@ def _job_command(cell, corner, options):
 def characterise(options):
     jobs = _selection(options)
     if options.resume:
-        done = [job for job in jobs if result_path(options.build, job[1], job[0]).exists()]
+        done = [job for job in jobs if _complete(result_path(options.build, job[1], job[0]))]
         for cell, corner in done:
             print(f"itwin: {corner} {cell} done before, kept", flush=True)
         jobs = [job for job in jobs if job not in done]
@@ -110,7 +118,7 @@ def write_libraries(options, corners):
     An arc left out of a library must stand in the pending list, so it is never lost.
     """
     command = " ".join(["itwin"] + sys.argv[1:])
-    unlisted = []
+    unlisted, stale = [], []
     for corner in corners:
         library = None
         written = []
@@ -126,6 +134,11 @@ def write_libraries(options, corners):
                 print(f"itwin: {corner} {cell}: {arc}", flush=True)
                 if pending_key(arc) not in pending_keys():
                     unlisted.append(pending_key(arc))
+
+            # a pending row of an arc that is now written must go
+            prefix = f"spec:arc:{cell}/"
+            stale += [key for key in pending_keys() if key.startswith(prefix)
+                      and key.endswith(f"/{corner}") and key not in map(pending_key, left_out or [])]
             written.append(target)
             print(f"itwin: wrote {target}", flush=True)
         if written:
@@ -135,11 +148,15 @@ def write_libraries(options, corners):
     if unlisted:
         raise SystemExit("itwin: arcs left out of the libraries but not in signoff/pending: "
                          + ", ".join(unlisted))
+    if stale:
+        raise SystemExit("itwin: rows of signoff/pending whose arcs are now written: "
+                         + ", ".join(stale))
 
 
 def study_reports(options):
     """Study report of each corner from its finished jobs and the last signoff run."""
     command = " ".join(["itwin"] + sys.argv[1:])
+    failed = []
     for corner in options.corners or specification_corners():
         paths = [result_path(options.build, corner, cell)
                  for cell in cells_module.load_cells(options.cells_file)]
@@ -149,6 +166,15 @@ def study_reports(options):
         target = Path(options.reports) / corner / "study.md"
         study.write_study(corner, paths, Path(options.signoff_report), target, command)
         print(f"itwin: wrote {target}", flush=True)
+
+        # a step check that failed makes the run fail, after its report is written
+        for path in paths:
+            for entry in liberty.load_result(path).get("study", []):
+                check = entry.get("step_check")
+                if check is None or not check["passed"]:
+                    failed.append(f"{corner} {entry['pin']} pairing {entry['pairing']}")
+    if failed:
+        raise SystemExit("itwin: the step check failed or is missing at " + ", ".join(failed))
 
 
 def jobs(options):

@@ -40,9 +40,10 @@ def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_ST
     for _ in range(SETTLE_DOUBLINGS + 1):
         # priming edge captures 0, then 1 is captured and then 0 again
         clock, times, stop = _clock_train(electrical, ramp_time, phase, 5, cell.clock_edge)
+        # data moves in the middle of the settled half-period, clear of the clock ramp
         priming, _, capture_one, _, capture_zero = times
-        rise_at = priming + 0.5 * phase
-        fall_at = capture_one + 0.5 * phase
+        rise_at = priming + 0.5 * ramp_time + 0.5 * phase
+        fall_at = capture_one + 0.5 * ramp_time + 0.5 * phase
         first = deck.pwl(0.0, [deck.ramp(rise_at, DATA_RAMP, 0.0, vdd, 0.5 * vdd)])
         second = deck.pwl(0.0, [deck.ramp(fall_at, DATA_RAMP, 0.0, -vdd, -0.5 * vdd)])
         stop += phase

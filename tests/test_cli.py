@@ -46,3 +46,15 @@ def test_left_out_arc_must_be_pending(tmp_path, monkeypatch):
     written = (tmp_path / "lib/tt_025C_1v80/casecell_ff.lib").read_text()
     assert "setup_rising" in written and (tmp_path / "lib/itwin_tt_025C_1v80.lib").exists()
     print("a listed arc is left out and the rest is written")
+
+
+def test_pending_row_of_a_written_arc_must_go(tmp_path, monkeypatch):
+    options = options_for(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("spec:arc:casecell_ff/D/hold_rising/fall_constraint/tt_025C_1v80  case error\n"
+                       "spec:arc:casecell_ff/Q/clear/delay/tt_025C_1v80  case error\n"
+                       "spec:arc:casecell_ff/D/setup_rising/rise_constraint/tt_025C_1v80  stale\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    with pytest.raises(SystemExit, match="now written: spec:arc:casecell_ff/D/setup_rising"):
+        cli.write_libraries(options, ["tt_025C_1v80"])
+    print("a stale row stops the run")
