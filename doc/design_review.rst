@@ -180,3 +180,101 @@ names exists in the project, and partly covered when some of them do.
        the figure in ``reports/tt_025C_1v80/study.md``, which ``tests/test_study.py`` reads from a
        signoff report and refuses when it is missing.
      - covered
+
+Review of the changes made while building dfrtp_4
+-------------------------------------------------
+
+One further reviewer read the statement of work, the architecture and a list of the changes made
+while building dfrtp_4 (model-card messages, cold bracket and reach, relaxed skew, window and step,
+pass and fail, delay tables, pin capacitance, p, left-out arcs, result files), without the code.
+Each finding was then checked against the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 17
+     - Once the relaxed-skew search doubles, its larger skew lies outside a window sized for the
+       smaller one, so no doubling could succeed (ss, (0.01 ns, 0.01 ns), pairing B).
+     - high
+     - None needed: each relaxed-skew probe sizes its own window from its own skew, and the searches
+       then use the window of the kept skew.
+     - ``tests/test_modes.py`` (a settling tail that needs two doublings; a tail just inside and
+       just past the doubling limit).
+     - covered
+   * - 18
+     - The step is 4.2 to 5 ps at every point and the window grows with the ramps, so probes at the
+       ss corner's largest point take several seconds each and the budget's figures do not hold.
+     - high
+     - The windows were shortened (reach 1.5 (Tc + Td + 0.3 ns), settle 1.5 ns + Tc, relaxed skew
+       from half the ramps). The step stays at 5 ps or less, because the step check at the study
+       point is the only evidence for it. Budgets are reported as measured.
+     - The measured budget in ``reports/CORNER/study.md`` (probes per search, time per probe at the
+       largest grid point, job wall time) and the CI time in the closing note.
+     - covered
+   * - 19
+     - A failed arc drops one table. STA then checks no hold for that data edge, and the library
+       still passes signoff's liberty check.
+     - high
+     - The architecture writes the cell's other arcs. A left-out arc must stand in
+       ``signoff/pending`` under ``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER``, or ``itwin
+       characterise`` and ``itwin liberty`` stop, and a row whose arc is written again stops them
+       too. The error, grid point and pairing are kept in the result file, and no release is made
+       while the list holds a row. A failed relaxed skew or reference delay drops both arcs of its
+       pairing.
+     - ``tests/test_cli.py`` (an unlisted left-out arc stops the run, a listed one is left out and
+       the rest written, a stale row stops the run). ``tests/test_liberty.py`` (an arc with an error
+       is left out and named).
+     - covered
+   * - 20
+     - In the delay tables, the data edge half a phase after a slow clock's threshold crossing lies
+       inside the clock ramp, near the hold of the priming edge at ss (5.0 ns clock).
+     - medium
+     - The data edges are placed in the middle of the settled half-period, half a ramp and half a
+       phase after the clock's threshold crossing. Before each capturing edge the output must hold
+       the value the previous edge captured, or the phase doubles, at most four times, and then the
+       run fails.
+     - signoff's arcs check, which simulates delays and slews at and between grid points at every
+       corner.
+     - covered
+   * - 21
+     - The step check covers only the setup crossing at the study point. It says nothing of the hold
+       searches, whose boundary is often a lost value rather than a pushout, of the fastest-slew
+       point, or of the delay probes, and a failed check does not stop the job.
+     - medium
+     - A failed or missing step check now makes ``itwin study`` fail after it writes the report.
+       The delay probes are judged by signoff's arcs check. The hold side and the fastest-slew point
+       have no step check yet.
+     - ``reports/CORNER/study.md``. The hold side is a listed miss in the closing note of this
+       issue.
+     - partly covered
+   * - 22
+     - A failed study or audit search could remove arcs whose own searches passed.
+     - medium
+     - None needed: only the relaxed skew, reference delay and independent searches decide what is
+       written. A study search that fails is kept as an error in the study entry only.
+     - the study entries of ``build/runs/CORNER/CELL/result.json`` and ``reports/CORNER/study.md``
+     - covered
+   * - 23
+     - The model cards' messages name instances of one circuit, so the plain netlist's probes at ss
+       and ff would print lines never recorded.
+     - low
+     - None needed: the plain netlist runs in its own ngspice session, which records its own lines
+       at its first analysis. Only lines of the two model-check forms are accepted there.
+     - the plain netlist values in ``reports/ss_100C_1v60/study.md`` and
+       ``reports/ff_n40C_1v95/study.md``
+     - covered
+   * - 24
+     - ``--resume`` keeps a job whose result holds a failed arc, so the arc stays out after its cause
+       is fixed.
+     - low
+     - ``--resume`` keeps only jobs whose every arc is ``ok``.
+     - ``tests/test_cli.py`` (a job with a failed arc is run again, a complete one is kept, a
+       missing one is run)
+     - covered

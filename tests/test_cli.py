@@ -58,3 +58,17 @@ def test_pending_row_of_a_written_arc_must_go(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="now written: spec:arc:casecell_ff/D/setup_rising"):
         cli.write_libraries(options, ["tt_025C_1v80"])
     print("a stale row stops the run")
+
+
+def test_resume_keeps_only_complete_jobs(tmp_path):
+    import json
+    options = options_for(tmp_path)
+    path = tmp_path / "build/runs/tt_025C_1v80/casecell_ff/result.json"
+    assert not cli._complete(path)
+    result = json.loads(path.read_text())
+    for entry in result["constraints"] + result["delays"]:
+        entry["status"] = "ok"
+    path.write_text(json.dumps(result))
+    assert cli._complete(path)
+    assert not cli._complete(tmp_path / "absent.json")
+    print("a job with a failed arc is run again, a complete one is kept")
