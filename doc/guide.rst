@@ -12,7 +12,8 @@ Every constraint is found by a search over one data-to-clock skew, judged by the
 pushout criterion of "Methodology of calculating dependent timing constraints for libraries of
 standard digital cells" (Section III). A probe passes when the output delay is at most
 (1 + p) t0, where t0 is the reference delay and p is the kit's ``violation_delay_degrade_pct`` of
-the pin's setup arc divided by 100 (10% in this kit).
+the pin's setup and hold arcs divided by 100 (10% in this kit). The two arcs must give the same
+value, and a job stops with an error when they differ.
 
 The data pin makes two edges in every probe. The setup edge moves the pin to the captured value
 before the clock, and the hold edge moves it back after the clock. The setup skew s is the time of
@@ -41,11 +42,11 @@ in two pairings.
      - setup ``fall_constraint``, hold ``rise_constraint``
 
 At every grid point and for each pairing, itwin first finds the relaxed skew R. Both edges are
-placed at the larger of 0.3 ns and the sum of the clock and data ramp times, and the skew is doubled
-until a doubling moves the output delay by less than 0.05 ps, at most 8 times. The smaller skew of
-the last two is R, and its delay is the reference delay t0. The reference is simulated again in the
-same session for every grid point and pairing before any search uses it, and it is never taken from
-a Liberty file.
+placed at the larger of 0.3 ns and half the sum of the full-swing clock and data ramps (see
+Stimulus), and the skew is doubled until a doubling moves the output delay by less than 0.05 ps, at
+most 8 times. The smaller skew of the last two is R, and its delay is the reference delay t0. The
+reference is simulated again in the same session for every grid point and pairing before any search
+uses it, and it is never taken from a Liberty file.
 
 The independent setup is then searched with the hold edge at R, and the independent hold with the
 setup edge at R. These independent values are the ones written to Liberty, which is the convention
@@ -93,17 +94,18 @@ the corner. Every input is driven by two PWL sources in series, and each probe e
 Every input is a straight ramp. A transition index T of the kit becomes a full-swing ramp of
 T x derate / (upper - lower slew threshold), which is T / 0.6 with this kit's 20% and 80%
 thresholds and a derate of 1. The clock makes a priming edge, which stores the old value, the
-opposite edge and then the capturing edge. The window leaves room for a data edge at the largest
-skew on either side of the capturing edge, and 1.5 ns plus two clock ramps for the output to
-settle.
+opposite edge and then the capturing edge. The window leaves room for a setup edge at the reach
+before the capturing edge and for a hold edge at the reach after it. The output is given 1.5 ns
+plus one clock ramp to settle after the priming edge, and the same again after a hold edge at the
+reach.
 
 On the constrained pin, the first source ramps from the old level to the captured level and places
 the setup edge. The second source starts at 0 V and ramps by the opposite swing, which places the
 hold edge. The pin voltage is the sum of the two, so the waveform is defined for every pair of
 skews. Edges closer than one ramp form a runt pulse that never reaches the rail. When s + h is below
 zero the hold ramp starts first, and the pin moves away from its old level in the wrong direction
-and returns. Both are valid probes that fail. The reach of the window is at least R and at least twice
-the sum of the clock ramp, the data ramp and 0.3 ns, and a skew beyond it is refused with an
+and returns. Both are valid probes that fail. The reach of the window is the larger of R and 1.5
+times the sum of the clock ramp, the data ramp and 0.3 ns, and a skew beyond it is refused with an
 error.
 
 The transient step is set per grid point to a quarter of the shorter ramp, kept between 1 and 5 ps.
@@ -165,8 +167,9 @@ be a skew at which the cell was seen to fail.
 
 A search that runs out of probes, cannot form a bracket or receives a result that is neither pass
 nor fail stops with an error that names the cell, pin, corner, pairing, grid point and edge. Results
-and errors are kept per arc. An arc that fails is left out of the Liberty, with a comment in the cell
-that names it and its error, and the other arcs of the cell are still written.
+and errors are kept per arc. An arc that fails is left out of the Liberty, with a comment in the
+cell that names it and its error, and the other arcs of the cell are still written. A failed
+clock-to-output measurement leaves out the whole delay arc of the output.
 
 Sessions and jobs
 -----------------
@@ -179,15 +182,17 @@ once, and each probe is a short control script followed by an echoed marker, aft
 values are read back. With ``--study`` a second session in ``plain/`` runs the plain kit netlist at
 the study point, for comparison only.
 
-Within a job, itwin measures the pin capacitances, the clock-to-output tables, the constraint tables
-grid point by grid point with both pairings, and last the study point. It prints a progress line for
-every finished search. ``result.json`` is written only when the job is complete, through a temporary
-name, so a stopped run keeps every finished job.
+Within a job, itwin measures the pin capacitances and the clock-to-output tables. Then, for each
+constrained pin, it measures the constraint tables grid point by grid point with both pairings,
+followed by the pin's study point when you give ``--study``. The plain netlist session runs last. It
+prints a progress line for every finished search. ``result.json`` is written only when the job is
+complete, through a temporary name, so a stopped run keeps every finished job.
 
 ``itwin characterise`` runs the jobs in a pool of ``--jobs N`` workers (by default, one per core)
 and then writes the Liberty files. The cells default to every cell of ``cells.toml`` and the corners
-to those of the specification. With ``--resume`` it skips every job that already has a
-``result.json``. Delete that file to run a job again.
+to those of the specification. With ``--resume`` it keeps every job whose ``result.json`` exists
+and has no arc that ended in an error, and it runs every other job again. Delete ``result.json`` to
+run a finished job again.
 
 ``itwin jobs`` prints one command line per job, each with ``--jobs 1 --no-liberty``. You can hand
 these lines to GNU Parallel or a Slurm job array, run them from the project root, and then write the
@@ -211,7 +216,7 @@ names the command, the commit, the start and finish of each job, and its core co
    * - index values of every table
      - the index of the kit's own table of that cell, pin and arc at that corner
    * - table templates
-     - written by itwin, named after their index values
+     - written by itwin, named by their size and a hash of their variables and index values
    * - area
      - the cell's size in the kit LEF
    * - pins and directions
@@ -233,18 +238,30 @@ names the command, the commit, the start and finish of each job, and its core co
 No value of a kit table enters a written Liberty. Only the index values are taken from the kit
 tables, so the kit's entries and yours can be compared point by point.
 
+Every arc that is left out of a library must have a row in ``signoff/pending`` whose key is
+``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER``. KIND is ``rise_constraint`` or ``fall_constraint``
+for a constraint, and ``delay`` for the clock-to-output arc. ``itwin characterise`` and
+``itwin liberty`` write every library and then stop with an error when a left-out arc has no such
+row, or when a row of that form names an arc that is now written. You then add or remove the row.
+
 The clock-to-output delay is measured from the clock's crossing of its input threshold to the
 output's crossing of its output threshold. The transition is the time between the slew thresholds
 divided by the slew derate. The clock makes five edges, so that the cell captures 0, then 1, then 0
-again, and the time between edges starts at 2 ns and doubles, at most 4 times, until the output
-settles within 1% of its rail.
+again. The data pin moves with a 50 ps ramp, placed half a clock ramp and half a phase after the
+threshold crossing of the priming edge and of the edge that captures 1, so it stays clear of the
+clock ramps. The phase is the time between clock edges. It starts at 2 ns for the smallest load of
+each transition, and at the phase that settled the previous load for every larger load. It doubles,
+at most 4 times, until the output is within 1% of VDD of its expected rail at the two later
+capturing edges and at the end of the run.
 
 Study report
 ------------
 
 ``itwin study`` writes ``reports/CORNER/study.md`` from the result files of jobs run with
-``--study``. For each cell, the report first names the run that measured it (command, commit, start,
-finish and cores), and then gives the following tables for each constrained pin at its study point.
+``--study``, and it needs the result file of every cell of ``cells.toml`` at each corner. For each
+cell, the report first names the run that measured it (command, commit, start, finish and cores),
+then gives the first four tables below for each constrained pin at its study point, and ends with
+the budget table of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -271,18 +288,21 @@ finish and cores), and then gives the following tables for each constrained pin 
 
 The independent values on the extracted netlist are the centre entries of the written tables. A
 dependent value larger than the independent one shows how much the restrained edge at its own limit
-costs the searched edge. The reference delay of a dependent search is longer than t0, because the
-restrained edge already pushes the output out. The plain netlist columns are a comparison only and
+costs the searched edge. The reference delay of a dependent search is normally longer than t0,
+because the restrained edge at its own limit already pushes the output out by up to p. The plain netlist columns are a comparison only and
 never enter a written Liberty.
 
 The step check finds the crossing of the pushout threshold near the found setup with the point's
 step and with half of it, interpolated between the found setup and 0.1 ps below it. A row marked
 FAIL means that the step is too coarse at that point, so you should not trust the values of that
-pairing.
+pairing. After writing the reports, ``itwin study`` stops with an error when the step check of any
+pairing failed or is missing.
 
 The report ends with the kit comparison. itwin interpolates the kit's table at every entry of every
 written table and gives the median of the relative errors for constraints and for delays. At
 tt_025C_1v80 the report also gives signoff's own figure
-``kit_median_error_tt_025C_1v80_constraints_pct``, read from the report of a signoff run, which is
-the figure that the specification's goal bounds. The ss and ff corners are marked ``unlike_kit`` in
-the specification, so their medians are findings and not gates.
+``kit_median_error_tt_025C_1v80_constraints_pct``, which is the figure that the specification's goal
+bounds. It is read from the report of the last signoff run, ``build/signoff/itwin/report.json``
+unless you give ``--signoff-report``, so ``make audit`` runs signoff before ``itwin study``. The ss
+and ff corners are marked ``unlike_kit`` in the specification, so their medians are findings and not
+gates.

@@ -2,7 +2,7 @@
 
 itwin measures the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each constraint is found by bisection over the data-to-clock skew and judged by the 10% clock-to-output pushout criterion of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" (Section III). The cells are simulated on the kit's layout extracted with capacitance, which is the netlist that signoff also simulates. The written Liberty holds the independent setup and hold of every grid point. The dependent values at the centre grid point are published in a study report beside them.
 
-The user guide is in `doc/guide.rst`, and the review of the design, with the test that covers each finding, is in `doc/design_review.rst`.
+The itwin user guide and the design review, which names the test or run that covers each finding, are in the `doc` folder.
 
 ## What the machine needs
 
@@ -26,9 +26,9 @@ make audit
 make test
 ```
 
-`make audit` runs the main job with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml`, characterises every cell of `cells.toml` at each corner of the specification with the study point, writes the Liberty files and then writes the study reports. `make test` runs the tests (`python3 -m pytest -q`).
+`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a step check failed or is missing. `make test` runs the tests (`python3 -m pytest -q`).
 
-Every file that itwin writes is generated and says so in its header comment, which names the command and run that wrote it.
+Every library and study report that itwin writes names the command and the runs that wrote it. The libraries also say in their header comment that they are generated.
 
 | Path | Contents |
 |---|---|
@@ -38,8 +38,10 @@ Every file that itwin writes is generated and says so in its header comment, whi
 | `lib/itwin_CORNER.lib` | the merged library of a corner |
 | `reports/CORNER/study.md` | the study report of a corner |
 
-A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job writes its `result.json` only when it is complete, and `itwin characterise --resume` skips every job that has one.
+A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and runs every other job again.
 
 ## Sign-off
 
 `make signoff` runs `signoff run signoff/itwin.toml`, which judges the committed libraries `lib/itwin_CORNER.lib`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, where the parts that are not built yet stand.
+
+An arc that itwin leaves out of a library must have its own row in `signoff/pending`, keyed `spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER`. `itwin characterise` and `itwin liberty` write the libraries and then stop with an error when a left-out arc has no row, or when such a row names an arc that is now written. The itwin user guide gives the key in full under Liberty output.
