@@ -324,24 +324,20 @@ def dependent(probe, clock_transition, data_transition, pairing, relaxed, setup,
     """Plain dependent setup and hold, each with the reference recomputed with its restrained edge."""
     probe.configure(clock_transition, data_transition, pairing, relaxed)
     values = {}
+    independent = {"setup": setup, "hold": hold}
+    for edge, restrained in (("setup", "hold"), ("hold", "setup")):
+        # reference with the restrained edge at its independent value
+        fixed = independent[restrained]
+        skews = (relaxed, fixed) if edge == "setup" else (fixed, relaxed)
+        reference = probe.measure(*skews)
+        if not reference.passed:
+            raise modes.ProbeError(f"{where}: fails with the {restrained} edge at {fixed * 1e12:.1f} ps")
 
-    # setup with the hold edge at the independent hold
-    reference = probe.measure(relaxed, hold)
-    if not reference.passed:
-        raise modes.ProbeError(f"{where}: fails with the hold edge at {hold * 1e12:.1f} ps")
-    found, _ = modes.searched(probe, "setup", hold, reference.delay, setup - 10e-12, relaxed,
-                              {relaxed: True}, f"{where} dependent setup")
-    values["dependent_setup"] = {"value": found.result, "reference": reference.delay,
-                                 "probes": found.count + 1}
-
-    # hold with the setup edge at the independent setup
-    reference = probe.measure(setup, relaxed)
-    if not reference.passed:
-        raise modes.ProbeError(f"{where}: fails with the setup edge at {setup * 1e12:.1f} ps")
-    found, _ = modes.searched(probe, "hold", setup, reference.delay, hold - 10e-12, relaxed,
-                              {relaxed: True}, f"{where} dependent hold")
-    values["dependent_hold"] = {"value": found.result, "reference": reference.delay,
-                                "probes": found.count + 1}
+        # the searched edge from just below its independent value
+        found, _ = modes.searched(probe, edge, fixed, reference.delay, independent[edge] - 10e-12,
+                                  relaxed, {relaxed: True}, f"{where} dependent {edge}")
+        values[f"dependent_{edge}"] = {"value": found.result, "reference": reference.delay,
+                                       "probes": found.count + 1}
     return values
 
 
