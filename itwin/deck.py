@@ -145,9 +145,11 @@ def flip_flop_window(electrical, clock_transition, data_transition, reach):
     """Window for skews within reach of the capturing edge at one grid point."""
     clock_ramp = electrical.full_ramp(clock_transition, "rise")
     data_ramp = electrical.full_ramp(data_transition, "rise")
-    reach = max(reach, 1.5 * (clock_ramp + data_ramp + SKEW_MARGIN))
-    settle = 1.5e-9 + clock_ramp
-    step = min(5e-12, max(1e-12, min(clock_ramp, data_ramp) / 4))
+    reach = max(reach, 1.1 * (clock_ramp + data_ramp + SKEW_MARGIN))
+    settle = 1.5e-9 + 0.5 * clock_ramp
+
+    # the cap keeps the hold within the step check's limit at the study point
+    step = min(2.5e-12, max(1e-12, min(clock_ramp, data_ramp) / 8))
     return Window(clock_ramp, data_ramp, reach, settle, step)
 
 

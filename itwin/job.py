@@ -14,6 +14,7 @@ from itwin.search import SearchError
 from itwin.session import Session, SessionError
 
 FAILURES = (SearchError, modes.ProbeError, SessionError, deck.DeckError)
+FINE_TOLERANCE = 0.01e-12
 
 # Liberty table of each pairing's setup and hold result
 ARCS = {
@@ -258,9 +259,9 @@ class Job:
                 study.update(dependent(probe, related[row], constrained[column], pairing,
                                        point["relaxed"], point["setup"]["value"],
                                        point["hold"]["value"], where))
-                study["step_check"] = step_check(probe, related[row], constrained[column],
-                                                 pairing, point["relaxed"],
-                                                 point["setup"]["value"])
+                study["step_check"] = step_check(
+                    probe, related[row], constrained[column], pairing, point["relaxed"],
+                    {edge: point[edge]["value"] for edge in ("setup", "hold")})
             except FAILURES as error:
                 study["error"] = str(error)
             self.say(f"{pin} {pairing} study point: {json.dumps(study, default=str)[:200]}")
@@ -341,27 +342,31 @@ def dependent(probe, clock_transition, data_transition, pairing, relaxed, setup,
     return values
 
 
-def step_check(probe, clock_transition, data_transition, pairing, relaxed, setup, limit=0.05e-12):
-    """Setup crossing of the pushout threshold with the step and with half of it.
+def step_check(probe, clock_transition, data_transition, pairing, relaxed, found, limit=0.05e-12):
+    """Setup and hold searched again finely with the step and with half of it.
 
-    The crossing is interpolated between the found setup and 0.1 ps below it, so that the
-    comparison resolves finer than the search's own tolerance.
+    Both searches start from a bracket around the found value and stop at 0.01 ps, so that the
+    comparison resolves finer than the characterisation's own tolerance. The reference delay is
+    simulated again at each step.
     """
     probe.configure(clock_transition, data_transition, pairing, relaxed)
     step = probe.window.step
-    crossings = {}
-    for name, trial in (("step", step), ("half_step", step / 2)):
-        probe.window.step = trial
-        reference = probe.measure(relaxed, relaxed).delay
-        target = (1 + probe.degrade) * reference
-        near = probe.measure(setup, relaxed)
-        below = probe.measure(setup - 0.1e-12, relaxed)
-        if near.delay is None or below.delay is None or near.delay == below.delay:
-            raise modes.ProbeError(f"step check: no pushout slope at the found setup "
-                                   f"({near.reason}, {below.reason})")
-        slope = (near.delay - below.delay) / 0.1e-12
-        crossings[name] = {"reference": reference, "crossing": setup + (target - near.delay) / slope}
-    probe.window.step = step
-    moved = abs(crossings["step"]["crossing"] - crossings["half_step"]["crossing"])
-    return {"step": step, "limit": limit, "crossings": crossings, "moved": moved,
-            "passed": moved < limit}
+    edges = {}
+    try:
+        for edge in ("setup", "hold"):
+            values = {}
+            for name, trial in (("step", step), ("half_step", step / 2)):
+                probe.window.step = trial
+                reference = probe.measure(relaxed, relaxed)
+                if not reference.passed:
+                    raise modes.ProbeError(f"step check: fails at relaxed skews ({reference.reason})")
+                result, _ = modes.searched(probe, edge, relaxed, reference.delay,
+                                           found[edge] - 0.2e-12, found[edge] + 0.2e-12, {},
+                                           f"step check {edge} at {name}", tolerance=FINE_TOLERANCE)
+                values[name] = result.result
+            edges[edge] = {**values, "moved": abs(values["step"] - values["half_step"])}
+    finally:
+        probe.window.step = step
+    moved = max(entry["moved"] for entry in edges.values())
+    return {"step": step, "limit": limit, "tolerance": FINE_TOLERANCE, "edges": edges,
+            "moved": moved, "passed": moved < limit}

@@ -145,7 +145,7 @@ def relax(probe, clock_transition, data_transition, pairing, where):
                      f"of the skews, to {skew * 1e12:.0f} ps")
 
 
-def searched(probe, edge, fixed, reference, failing, passing, known, where):
+def searched(probe, edge, fixed, reference, failing, passing, known, where, **limits):
     """Least passing skew of one edge with the other edge held at fixed, and every probe's outcome."""
     trace = []
 
@@ -155,7 +155,7 @@ def searched(probe, edge, fixed, reference, failing, passing, known, where):
         trace.append([skew, outcome.reason, outcome.delay])
         return outcome.passed
 
-    found = search(passes, failing, passing, known=known, where=where)
+    found = search(passes, failing, passing, known=known, where=where, **limits)
     return found, trace
 
 

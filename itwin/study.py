@@ -313,13 +313,15 @@ def cell_section(result):
                 raise StudyError(f"cell {result['cell']} pin {pin} pairing {pairing}: the step check "
                                  f"used a limit of {check['limit'] * 1e12:g} ps, not "
                                  f"{STEP_LIMIT * 1e12:g} ps")
-            crossings = check["crossings"]
-            rows.append([pairing, picoseconds(check["step"]), picoseconds(crossings["step"]["crossing"]),
-                         picoseconds(crossings["half_step"]["crossing"]), f"{check['moved'] * 1e12:.4f}",
-                         f"{STEP_LIMIT * 1e12:.2f}", "pass" if check["moved"] < STEP_LIMIT else "FAIL"])
-        lines += ["The setup crossing of the pushout threshold was found again with the time step "
-                  "halved. It must move by less than the limit.", ""]
-        lines += table(["Pairing", "Step (ps)", "Crossing at step (ps)", "Crossing at half step (ps)",
+            for edge in ("setup", "hold"):
+                entry = check["edges"][edge]
+                rows.append([pairing, edge, picoseconds(check["step"]), picoseconds(entry["step"]),
+                             picoseconds(entry["half_step"]), f"{entry['moved'] * 1e12:.4f}",
+                             f"{STEP_LIMIT * 1e12:.2f}", "pass" if entry["moved"] < STEP_LIMIT else "FAIL"])
+        lines += ["The independent setup and hold were searched again to 0.01 ps from a bracket "
+                  "around the found values, with the time step and with half of it, the reference "
+                  "delay simulated again at each step. Each must move by less than the limit.", ""]
+        lines += table(["Pairing", "Edge", "Step (ps)", "At step (ps)", "At half step (ps)",
                         "Moved (ps)", "Limit (ps)", "Result"], rows)
 
     # measured budget

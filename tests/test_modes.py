@@ -26,7 +26,7 @@ class FakeProbe:
 
     def measure(self, setup, hold):
         self.count += 1
-        delay = self.delay_of(setup, self.window.step)
+        delay = self.delay_of(setup, hold, self.window.step)
         if delay is None:
             return modes.Outcome(False, "no transition")
         return modes.Outcome(True, "pass", delay)
@@ -40,7 +40,7 @@ class FakeProbe:
 
 def settling(tail):
     """Delay 300 ps plus a tail that halves with every doubling of the skew."""
-    return lambda setup, step: 300e-12 + tail * (0.3e-9 / setup)
+    return lambda setup, hold, step: 300e-12 + tail * (0.3e-9 / setup)
 
 
 def test_relaxed_skew_converges():
@@ -65,38 +65,48 @@ def test_relaxed_skew_past_the_doubling_limit():
 
 def test_relaxed_skew_that_fails():
     with pytest.raises(modes.ProbeError, match="fails at relaxed skews"):
-        modes.relax(FakeProbe(lambda setup, step: None), 0.01e-9, 0.01e-9, "A", "case")
+        modes.relax(FakeProbe(lambda setup, hold, step: None), 0.01e-9, 0.01e-9, "A", "case")
 
 
-def knee(setup, step):
-    """Pushout that grows as the setup shrinks below 100 ps, shifted by the step."""
-    shift = 0.2 * step
-    if setup + shift < 20e-12:
-        return None
-    return 300e-12 + max(0.0, 100e-12 - (setup + shift)) * 0.8
+def shifting(setup_shift, hold_shift):
+    """Setup bound by pushout, hold by a lost value, both boundaries moving with the step."""
+    def delay(setup, hold, step):
+        if hold < -50e-12 + hold_shift * step:
+            return None
+        return 300e-12 + max(0.0, 100e-12 - (setup + setup_shift * step)) * 0.8
+    return delay
 
 
-def test_step_check_measures_the_crossing():
-    probe = FakeProbe(knee)
+def boundaries(probe, setup_shift, hold_shift):
+    step = probe.window.step
+    return {"setup": 100e-12 - 30e-12 / 0.8 - setup_shift * step,
+            "hold": -50e-12 + hold_shift * step}
+
+
+def test_step_check_finds_both_boundaries():
+    probe = FakeProbe(shifting(0.02, 0.004))
     probe.configure(0.5e-9, 0.5e-9, "A", 1e-9)
     step = probe.window.step
-    # delay 330 ps where 0.8 * (100 ps - s - 0.2 step) = 30 ps
-    crossing = lambda trial: 100e-12 - 30e-12 / 0.8 - 0.2 * trial
-    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, crossing(step) + 0.05e-12)
-    print(f"step {step * 1e12:.1f} ps, moved {check['moved'] * 1e12:.3f} ps")
-    assert check["crossings"]["step"]["crossing"] == pytest.approx(crossing(step), abs=1e-16)
-    assert check["crossings"]["half_step"]["crossing"] == pytest.approx(crossing(step / 2), abs=1e-16)
-    assert check["moved"] == pytest.approx(0.1 * step, rel=1e-6)
-    assert check["passed"] == (0.1 * step < 0.05e-12)
+    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, boundaries(probe, 0.02, 0.004))
+    print(f"step {step * 1e12:.1f} ps, moved {check['edges']['setup']['moved'] * 1e12:.3f} and "
+          f"{check['edges']['hold']['moved'] * 1e12:.3f} ps")
+    assert check["edges"]["setup"]["moved"] == pytest.approx(0.01 * step, abs=0.02e-12)
+    assert check["edges"]["hold"]["moved"] == pytest.approx(0.002 * step, abs=0.02e-12)
+    assert check["moved"] == check["edges"]["setup"]["moved"]
+    assert probe.window.step == step
 
 
-def test_step_check_limit_both_ways():
-    probe = FakeProbe(knee)
+@pytest.mark.parametrize("shifts", [(0.02, 0.004), (0.004, 0.02)])
+def test_step_check_takes_the_larger_move(shifts):
+    # the larger of the two moves decides, whichever edge has it
+    probe = FakeProbe(shifting(*shifts))
     probe.configure(0.5e-9, 0.5e-9, "A", 1e-9)
-    moved = 0.1 * probe.window.step
-    setup = 100e-12 - 30e-12 / 0.8 - 0.2 * probe.window.step
-    assert job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, setup, limit=moved * 1.01)["passed"]
-    assert not job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, setup, limit=moved * 0.99)["passed"]
+    larger = 0.01 * probe.window.step
+    found = boundaries(probe, *shifts)
+    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, found)
+    assert check["moved"] == pytest.approx(larger, abs=0.02e-12)
+    assert job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, found, limit=larger + 0.03e-12)["passed"]
+    assert not job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, found, limit=larger - 0.03e-12)["passed"]
 
 
 def test_pairings_match_the_liberty_tables():

@@ -117,8 +117,9 @@ def test_write_study(tmp_path, library):
     assert rows(text, "hold_fall + setup_rise")[0][1:3] == ["87.50", "118.50"]
 
     print("checking the step check, budget and kit comparison")
-    assert rows(text, "A")[-1][-1] == "pass"
-    assert rows(text, "B")[-1][-1] == "FAIL"
+    checks = {(row[0], row[1]): row[-1] for row in rows(text, "A") + rows(text, "B") if len(row) == 8}
+    assert checks == {("A", "setup"): "pass", ("A", "hold"): "pass",
+                      ("B", "setup"): "FAIL", ("B", "hold"): "pass"}
     assert rows(text, "Probes per independent search, min, median, max of 22")[0][1] == "7, 9, 11"
     assert rows(text, "Probes per relaxed-skew search, min, median, max of 12")[0][1] == "3, 3, 4"
     assert rows(text, "Time per probe at (1.5 ns, 1.5 ns)")[0][1] == "2.00 s"
@@ -144,9 +145,10 @@ def test_step_limit(tmp_path, library):
     print("moves just past and just short of 0.05 ps")
     for moved, verdict in ((0.0501e-12, "FAIL"), (0.0499e-12, "pass")):
         def change(result):
-            result["study"][0]["step_check"]["moved"] = moved
+            result["study"][0]["step_check"]["edges"]["hold"]["moved"] = moved
         path = write(tmp_path, library, [case_result(tmp_path, change=change)], {FIGURE: 19.5})
-        assert [row for row in rows(path.read_text(), "A") if len(row) == 7][0][-1] == verdict
+        hold_rows = [row for row in rows(path.read_text(), "A") if len(row) == 8 and row[1] == "hold"]
+        assert hold_rows[0][-1] == verdict
 
 
 def test_signoff_figure(tmp_path, library):
