@@ -91,28 +91,33 @@ def test_pushout_against_the_waveform(flop, tmp_path):
 
 
 def test_dependent_setup_against_the_waveform(flop, tmp_path):
+    # pairing B relaxes at 1.2 ns here, pairing A only near 10 ns
     session, probe, electrical = flop
     from itwin import job
-    relaxed = modes.relax(probe, FAST, FAST, "A", "dependent check")
+    relaxed = modes.relax(probe, FAST, FAST, "B", "dependent check")
     found = {}
     for edge in ("setup", "hold"):
         failing, passing, known = modes.bracket_guess(None, relaxed.skew, probe)
         found[edge] = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
                                      failing, passing, known, "dependent check")[0].result
-    values = job.dependent(probe, FAST, FAST, "A", relaxed.skew, found["setup"], found["hold"],
+    values = job.dependent(probe, FAST, FAST, "B", relaxed.skew, found["setup"], found["hold"],
                            "dependent check")
     setup = values["dependent_setup"]["value"]
     start = probe.window.capture_start
     print(f"independent setup {found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps, "
           f"dependent setup {setup * 1e12:.2f} ps")
 
-    # reference with the hold edge in place, read from the waveform
+    # reference with the hold edge in place, read from the waveform; Q falls in pairing B
     delays = {}
     for name, skew in (("reference", relaxed.skew), ("setup", setup), ("below", setup - 0.2e-12)):
         probe.measure(skew, found["hold"])
         time, clock, pin, output = waveform(session, tmp_path / f"{name}.txt").T
-        rise = crossing(time, output, 0.9, True, last=True)
-        delays[name] = None if rise is None else rise - crossing(time, clock, 0.9, True, after=start)
+        t_clock = crossing(time, clock, 0.9, True, after=start)
+        if name == "setup":
+            t_data = crossing(time, pin, 0.9, False, after=probe.window.clock_fall)
+            assert abs((t_clock - t_data) - setup) < 0.1e-12
+        fall = crossing(time, output, 0.9, False, last=True)
+        delays[name] = None if fall is None or fall < t_clock else fall - t_clock
     print(f"waveform delays: {delays}")
     assert abs(delays["reference"] - values["dependent_setup"]["reference"]) < 0.5e-12
     assert delays["reference"] > relaxed.reference
