@@ -212,9 +212,9 @@ Each finding was then checked against the code.
      - The step is 4.2 to 5 ps at every point and the window grows with the ramps, so probes at the
        ss corner's largest point take several seconds each and the budget's figures do not hold.
      - high
-     - The windows were shortened (reach 1.5 (Tc + Td + 0.3 ns), settle 1.5 ns + Tc, relaxed skew
-       from half the ramps). The step stays at 5 ps or less, because the step check at the study
-       point is the only evidence for it. Budgets are reported as measured.
+     - The windows were shortened (reach 1.1 (Tc + Td + 0.3 ns), settle 1.5 ns + Tc / 2, relaxed
+       skew from half the ramps). The step stays at 2.5 ps or less, because the step check at the
+       study point is the only evidence for it (row 21). Budgets are reported as measured.
      - The measured budget in ``reports/CORNER/study.md`` (probes per search, time per probe at the
        largest grid point, job wall time) and the CI time in the closing note.
      - covered
@@ -248,11 +248,16 @@ Each finding was then checked against the code.
        searches, whose boundary is often a lost value rather than a pushout, of the fastest-slew
        point, or of the delay probes, and a failed check does not stop the job.
      - medium
-     - A failed or missing step check now makes ``itwin study`` fail after it writes the report.
-       The delay probes are judged by signoff's arcs check. The hold side and the fastest-slew point
-       have no step check yet.
-     - ``reports/CORNER/study.md``. The hold side is a listed miss in the closing note of this
-       issue.
+     - The step check now searches both the setup and the hold again to 0.01 ps, from a bracket
+       around the found values, with the step and with half of it, the reference simulated again
+       at each step. A failed or missing check makes ``itwin study`` fail after it writes the
+       report. With a 5 ps step the hold of pairing A at the tt study point moved by 0.05 ps, the
+       limit, in a probe run while building, so the constraint step is capped at 2.5 ps. The delay
+       probes are judged by signoff's arcs check. The fastest-slew point has no step check.
+     - ``tests/test_modes.py`` (boundaries that move with the step, the larger move in both
+       orders, a limit just above and just below). The step check rows of
+       ``reports/CORNER/study.md``. The fastest-slew point is a listed miss in the closing note of
+       this issue.
      - partly covered
    * - 22
      - A failed study or audit search could remove arcs whose own searches passed.

@@ -96,19 +96,20 @@ T x derate / (upper - lower slew threshold), which is T / 0.6 with this kit's 20
 thresholds and a derate of 1. The clock makes a priming edge, which stores the old value, the
 opposite edge and then the capturing edge. The window leaves room for a setup edge at the reach
 before the capturing edge and for a hold edge at the reach after it. The output is given 1.5 ns
-plus one clock ramp to settle after the priming edge, and the same again after a hold edge at the
-reach.
+plus half a clock ramp to settle after the priming edge, and the same again after a hold edge at
+the reach.
 
 On the constrained pin, the first source ramps from the old level to the captured level and places
 the setup edge. The second source starts at 0 V and ramps by the opposite swing, which places the
 hold edge. The pin voltage is the sum of the two, so the waveform is defined for every pair of
 skews. Edges closer than one ramp form a runt pulse that never reaches the rail. When s + h is below
 zero the hold ramp starts first, and the pin moves away from its old level in the wrong direction
-and returns. Both are valid probes that fail. The reach of the window is the larger of R and 1.5
+and returns. Both are valid probes that fail. The reach of the window is the larger of R and 1.1
 times the sum of the clock ramp, the data ramp and 0.3 ns, and a skew beyond it is refused with an
 error.
 
-The transient step is set per grid point to a quarter of the shorter ramp, kept between 1 and 5 ps.
+The transient step is set per grid point to an eighth of the shorter ramp, kept between 1 and
+2.5 ps. The delay and capacitance probes use 5 ps.
 
 Pass and fail
 -------------
@@ -280,8 +281,8 @@ the budget table of the cell.
      - ``hold_fall + setup_rise`` and ``hold_rise + setup_fall`` in the same four columns, as in
        Table 2 of the same section
    * - step check
-     - per pairing, the step, the two crossings, how far the crossing moved, the 0.05 ps limit and
-       pass or FAIL
+     - per pairing and edge, the step, the value found with the step and with half of it, how far
+       it moved, the 0.05 ps limit and pass or FAIL
    * - budget
      - probes per independent search and per relaxed-skew search (least, median, most), time per
        probe at the largest grid point, and the wall time of the job
@@ -289,11 +290,12 @@ the budget table of the cell.
 The independent values on the extracted netlist are the centre entries of the written tables. A
 dependent value larger than the independent one shows how much the restrained edge at its own limit
 costs the searched edge. The reference delay of a dependent search is normally longer than t0,
-because the restrained edge at its own limit already pushes the output out by up to p. The plain netlist columns are a comparison only and
-never enter a written Liberty.
+because the restrained edge at its own limit already pushes the output out by up to p. The plain
+netlist columns are a comparison only and never enter a written Liberty.
 
-The step check finds the crossing of the pushout threshold near the found setup with the point's
-step and with half of it, interpolated between the found setup and 0.1 ps below it. A row marked
+The step check searches the setup and the hold again to 0.01 ps, from a bracket of 0.2 ps either
+side of the found values, with the point's step and with half of it, and simulates the reference
+delay again at each step. A row marked
 FAIL means that the step is too coarse at that point, so you should not trust the values of that
 pairing. After writing the reports, ``itwin study`` stops with an error when the step check of any
 pairing failed or is missing.
