@@ -115,6 +115,12 @@ def alter_command(source, points):
     return f"alter @{source}[pwl] = [ {values} ]"
 
 
+def transient(sources, step, stop):
+    """Commands of one probe: drop the last results, set the sources, simulate."""
+    return (["destroy all"] + [alter_command(source, points) for source, points in sources.items()]
+            + [f"tran {step:.4e} {stop:.6e}"])
+
+
 @dataclass
 class Window:
     """Timing of one flip-flop probe: a priming edge, then the capturing edge."""

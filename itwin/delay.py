@@ -48,12 +48,8 @@ def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_ST
         second = deck.pwl(0.0, [deck.ramp(fall_at, DATA_RAMP, 0.0, -vdd, -0.5 * vdd)])
         stop += phase
         step = STEP
-        commands = [
-            "destroy all",
-            deck.alter_command(clock_source, clock),
-            deck.alter_command(data_first, first),
-            deck.alter_command(data_second, second),
-            f"tran {step:.4e} {stop:.6e}",
+        commands = deck.transient({clock_source: clock, data_first: first, data_second: second},
+                                  step, stop) + [
             f"meas tran qone find v({output}) at={capture_one:.6e}",
             f"meas tran qzero find v({output}) at={capture_zero:.6e}",
             f"meas tran qlast find v({output}) at={stop - step:.6e}",
@@ -122,11 +118,7 @@ def pin_capacitance(session, cell, electrical, pin, transition):
     points = deck.pwl(0.0, [deck.ramp(rise_start + 0.5 * ramp_time, ramp_time, 0.0, vdd, 0.5 * vdd)])
     back = deck.pwl(0.0, [deck.ramp(fall_start + 0.5 * ramp_time, ramp_time, 0.0, -vdd, -0.5 * vdd)])
     step = STEP
-    commands = [
-        "destroy all",
-        deck.alter_command(first, points),
-        deck.alter_command(second, back),
-        f"tran {step:.4e} {stop:.6e}",
+    commands = deck.transient({first: points, second: back}, step, stop) + [
         f"meas tran qrise integ i({first}) from={rise_start:.6e} to={fall_start:.6e}",
         f"meas tran qfall integ i({first}) from={fall_start:.6e} to={stop - step:.6e}",
     ]

@@ -74,12 +74,8 @@ class FlipFlopProbe:
 
         # simulate, then read values every run has
         peak = "max" if captured else "min"
-        commands = [
-            "destroy all",
-            deck.alter_command(clock_source, clock),
-            deck.alter_command(first, setup_points),
-            deck.alter_command(second, hold_points),
-            f"tran {window.step:.4e} {window.stop:.6e}",
+        commands = deck.transient({clock_source: clock, first: setup_points, second: hold_points},
+                                  window.step, window.stop) + [
             f"meas tran qstart find v({output}) at={t_capture:.6e}",
             f"meas tran qend find v({output}) at={window.stop - window.step:.6e}",
             f"meas tran qpeak {peak} v({output}) from={t_capture:.6e} to={window.stop:.6e}",
