@@ -283,3 +283,16 @@ Each finding was then checked against the code.
      - ``tests/test_cli.py`` (a job with a failed arc is run again, a complete one is kept, a
        missing one is run)
      - covered
+   * - 25
+     - At ss_100C_1v60 the cold bracket's failing hold guess, -(Tc + Td + 0.3 ns) with the setup
+       edge at R, puts the hold ramp several ns before the setup ramp, so the pin swings outside
+       the rails. On the plain kit netlist at the study point the setup search then stopped on
+       ngspice "timestep too small", and the plain comparison of both pairings is missing. The same
+       corner's step check moved the hold by up to 0.125 ps with a 2.5 ps step.
+     - medium
+     - Not fixed in this issue. A failing guess no lower than -R keeps s + h at or above zero, and a
+       finer step or tighter tolerances at the slow corner would be judged by the step check. Both
+       stand in ``signoff/pending`` with their measured values, and ``itwin study`` fails on them.
+     - ``reports/ss_100C_1v60/study.md`` (the run of ``itwin characterise --study`` at commit
+       522ec03)
+     - not covered yet

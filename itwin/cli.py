@@ -167,14 +167,18 @@ def study_reports(options):
         study.write_study(corner, paths, Path(options.signoff_report), target, command)
         print(f"itwin: wrote {target}", flush=True)
 
-        # a step check that failed makes the run fail, after its report is written
+        # a failed step check or plain comparison makes the run fail, after its report is written
         for path in paths:
-            for entry in liberty.load_result(path).get("study", []):
+            result = liberty.load_result(path)
+            for entry in result.get("study", []):
                 check = entry.get("step_check")
                 if check is None or not check["passed"]:
-                    failed.append(f"{corner} {entry['pin']} pairing {entry['pairing']}")
+                    failed.append(f"step check at {corner} {entry['pin']} pairing {entry['pairing']}")
+            for entry in result.get("plain", []):
+                if "error" in entry:
+                    failed.append(f"plain netlist at {corner} {entry['pin']} pairing {entry['pairing']}")
     if failed:
-        raise SystemExit("itwin: the step check failed or is missing at " + ", ".join(failed))
+        raise SystemExit("itwin: failed or missing: " + ", ".join(failed))
 
 
 def jobs(options):

@@ -117,7 +117,8 @@ def load(path, corner):
         raise StudyError(f"{where}: result file {path} holds no study point (run with --study)")
     if not result.get("plain"):
         raise StudyError(f"{where}: result file {path} holds no plain netlist values")
-    for entry in result["study"] + result["plain"]:
+    # a plain netlist comparison that failed is reported, not refused
+    for entry in result["study"]:
         if "error" in entry:
             raise StudyError(f"{where}: pin {entry.get('pin')} pairing {entry.get('pairing')} "
                              f"ended in an error ({entry['error']})")
@@ -156,8 +157,8 @@ def constraint_values(pairing):
     study, point, plain = pairing["study"], pairing["point"], pairing["plain"]
     return {edge: {"independent": point[edge]["value"],
                    "dependent": study[f"dependent_{edge}"]["value"],
-                   "plain_independent": plain[edge],
-                   "plain_dependent": plain[f"dependent_{edge}"]["value"]}
+                   "plain_independent": plain_value(plain, edge),
+                   "plain_dependent": plain_value(plain, f"dependent_{edge}", "value")}
             for edge in ("setup", "hold")}
 
 
@@ -235,7 +236,18 @@ def budget(result):
 
 
 def picoseconds(value):
-    return f"{value * 1e12:.2f}"
+    return "error" if value is None else f"{value * 1e12:.2f}"
+
+
+def total(first, second):
+    return None if first is None or second is None else first + second
+
+
+def plain_value(plain, key, field=None):
+    """A plain netlist value, or None where its comparison ended in an error."""
+    if "error" in plain:
+        return None
+    return plain[key] if field is None else plain[key][field]
 
 
 def table(header, rows):
@@ -273,6 +285,10 @@ def cell_section(result):
                                            ("independent", "dependent", "plain_independent", "plain_dependent")])
         lines += table(["Constraint", "Pairing", "Independent", "Dependent", "Plain independent",
                         "Plain dependent"], rows)
+        for pairing in ("A", "B"):
+            if "error" in pairings[pairing]["plain"]:
+                lines += [f"The plain netlist comparison of pairing {pairing} ended in an error, so its "
+                          f"columns read error: {pairings[pairing]['plain']['error']}", ""]
 
         # reference delays and relaxed skew
         rows = []
@@ -281,11 +297,11 @@ def cell_section(result):
             for netlist, source, setup, hold in (
                     ("extracted", entry["point"], entry["study"]["dependent_setup"],
                      entry["study"]["dependent_hold"]),
-                    ("plain", entry["plain"], entry["plain"]["dependent_setup"],
-                     entry["plain"]["dependent_hold"])):
-                rows.append([pairing, netlist, picoseconds(source["relaxed"]),
-                             picoseconds(source["reference"]), picoseconds(setup["reference"]),
-                             picoseconds(hold["reference"])])
+                    ("plain", entry["plain"], entry["plain"].get("dependent_setup", {}),
+                     entry["plain"].get("dependent_hold", {}))):
+                rows.append([pairing, netlist, picoseconds(source.get("relaxed")),
+                             picoseconds(source.get("reference")), picoseconds(setup.get("reference")),
+                             picoseconds(hold.get("reference"))])
         lines += ["The dependent setup was searched with the hold edge at the independent hold, and "
                   "the dependent hold with the setup edge at the independent setup. Each search used "
                   "its own reference delay t0, recomputed with that edge in place. Values are in ps.", ""]
@@ -297,7 +313,8 @@ def cell_section(result):
         for hold, setup in SUMS:
             name = next(row for row, pairing, edge in ROWS if (pairing, edge) == hold)
             name += " + " + next(row for row, pairing, edge in ROWS if (pairing, edge) == setup)
-            rows.append([name] + [picoseconds(values[hold[0]][hold[1]][key] + values[setup[0]][setup[1]][key])
+            rows.append([name] + [picoseconds(total(values[hold[0]][hold[1]][key],
+                                                    values[setup[0]][setup[1]][key]))
                                   for key in ("independent", "dependent", "plain_independent",
                                               "plain_dependent")])
         lines += ["The sums follow Table 2 of the same section. Values are in ps.", ""]

@@ -200,3 +200,15 @@ def test_refusals(tmp_path, library):
     del timing.tables["fall_constraint"]
     with pytest.raises(StudyError, match=re.escape("no fall_constraint table of D against CLK")):
         write(tmp_path, library, [CASES / CORNER / CELL / "result.json"], figures)
+
+
+def test_plain_error_is_reported(tmp_path, library):
+    print("a plain netlist comparison that failed is written as an error, not refused")
+
+    def change(result):
+        result["plain"][1] = {"pin": "D", "pairing": "B", "error": "case timestep too small"}
+    path = write(tmp_path, library, [case_result(tmp_path, change=change)], {FIGURE: 19.5})
+    text = path.read_text()
+    assert "pairing B ended in an error, so its columns read error: case timestep too small" in text
+    assert rows(text, "setup_fall")[0][-2:] == ["error", "error"]
+    assert rows(text, "setup_rise")[0][-1] != "error"
