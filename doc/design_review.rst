@@ -249,8 +249,8 @@ Each finding was then checked against the code.
        point, or of the delay probes, and a failed check does not stop the job.
      - medium
      - The step check now searches both the setup and the hold again to 0.01 ps, from a bracket
-       around the found values, with the step and with half of it, the reference simulated again
-       at each step. A failed or missing check makes ``itwin study`` fail after it writes the
+       around the found values, with the step and with half of it, each against the reference
+       delay of its own step, simulated once at half the step. A failed or missing check makes ``itwin study`` fail after it writes the
        report. With a 5 ps step the hold of pairing A at the tt study point moved by 0.05 ps, the
        limit, in a probe run while building, so the constraint step is capped at 2.5 ps. The delay
        probes are judged by signoff's arcs check. The fastest-slew point has no step check.

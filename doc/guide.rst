@@ -294,8 +294,9 @@ because the restrained edge at its own limit already pushes the output out by up
 netlist columns are a comparison only and never enter a written Liberty.
 
 The step check searches the setup and the hold again to 0.01 ps, from a bracket of 0.2 ps either
-side of the found values, with the point's step and with half of it, and simulates the reference
-delay again at each step. A row marked
+side of the found values, with the point's step and with half of it. Each search is judged against the reference
+delay of its own step: the one already measured at the point's step, and one simulated at half the
+step. A row marked
 FAIL means that the step is too coarse at that point, so you should not trust the values of that
 pairing. After writing the reports, ``itwin study`` stops with an error when the step check of any
 pairing failed or is missing.

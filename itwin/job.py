@@ -116,18 +116,18 @@ class Job:
             # constraint tables of each constrained pin
             for pin in self.cell.constrained:
                 degrade = self._degrade(kit_cell, pin)
-                related, constrained = kit_cell.constraint_grid(pin, self.cell.clock)
+                related, constrained = (
+                    [value * unit for value in axis]
+                    for axis in kit_cell.constraint_grid(pin, self.cell.clock))
                 probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
-                points, tables = self._constraints(probe, pin, [v * unit for v in related],
-                                                   [v * unit for v in constrained])
+                points, tables = self._constraints(probe, pin, related, constrained)
                 for table in tables:
                     table["degrade_pct"] = round(degrade * 100, 6)
                 result["points"] += points
                 result["constraints"] += tables
                 if self.study:
                     result.setdefault("study", []).extend(
-                        self._study(probe, pin, points, [v * unit for v in related],
-                                    [v * unit for v in constrained]))
+                        self._study(probe, pin, points, related, constrained))
             result["budget"]["exchanges"] = session.commands
             result["model_notes"] = sorted(session.notes)
 
@@ -261,7 +261,7 @@ class Job:
                                        point["hold"]["value"], where))
                 study["step_check"] = step_check(
                     probe, related[row], constrained[column], pairing, point["relaxed"],
-                    {edge: point[edge]["value"] for edge in ("setup", "hold")})
+                    point["reference"], {edge: point[edge]["value"] for edge in ("setup", "hold")})
             except FAILURES as error:
                 study["error"] = str(error)
             self.say(f"{pin} {pairing} study point: {json.dumps(study, default=str)[:200]}")
@@ -342,31 +342,34 @@ def dependent(probe, clock_transition, data_transition, pairing, relaxed, setup,
     return values
 
 
-def step_check(probe, clock_transition, data_transition, pairing, relaxed, found, limit=0.05e-12):
+def step_check(probe, clock_transition, data_transition, pairing, relaxed, reference, found,
+               limit=0.05e-12):
     """Setup and hold searched again finely with the step and with half of it.
 
     Both searches start from a bracket around the found value and stop at 0.01 ps, so that the
-    comparison resolves finer than the characterisation's own tolerance. The reference delay is
-    simulated again at each step.
+    comparison resolves finer than the characterisation's own tolerance. The reference delay at the
+    point's own step is the one already measured there; at half the step it is simulated once.
     """
     probe.configure(clock_transition, data_transition, pairing, relaxed)
     step = probe.window.step
-    edges = {}
+    edges = {edge: {} for edge in ("setup", "hold")}
     try:
-        for edge in ("setup", "hold"):
-            values = {}
-            for name, trial in (("step", step), ("half_step", step / 2)):
-                probe.window.step = trial
-                reference = probe.measure(relaxed, relaxed)
-                if not reference.passed:
-                    raise modes.ProbeError(f"step check: fails at relaxed skews ({reference.reason})")
-                result, _ = modes.searched(probe, edge, relaxed, reference.delay,
+        for name, trial in (("step", step), ("half_step", step / 2)):
+            probe.window.step = trial
+            if name == "half_step":
+                outcome = probe.measure(relaxed, relaxed)
+                if not outcome.passed:
+                    raise modes.ProbeError(f"step check: fails at relaxed skews ({outcome.reason})")
+                reference = outcome.delay
+            for edge in edges:
+                result, _ = modes.searched(probe, edge, relaxed, reference,
                                            found[edge] - 0.2e-12, found[edge] + 0.2e-12, {},
                                            f"step check {edge} at {name}", tolerance=FINE_TOLERANCE)
-                values[name] = result.result
-            edges[edge] = {**values, "moved": abs(values["step"] - values["half_step"])}
+                edges[edge][name] = result.result
     finally:
         probe.window.step = step
+    for entry in edges.values():
+        entry["moved"] = abs(entry["step"] - entry["half_step"])
     moved = max(entry["moved"] for entry in edges.values())
     return {"step": step, "limit": limit, "tolerance": FINE_TOLERANCE, "edges": edges,
             "moved": moved, "passed": moved < limit}

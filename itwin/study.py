@@ -336,8 +336,8 @@ def cell_section(result):
                              picoseconds(entry["half_step"]), f"{entry['moved'] * 1e12:.4f}",
                              f"{STEP_LIMIT * 1e12:.2f}", "pass" if entry["moved"] < STEP_LIMIT else "FAIL"])
         lines += ["The independent setup and hold were searched again to 0.01 ps from a bracket "
-                  "around the found values, with the time step and with half of it, the reference "
-                  "delay simulated again at each step. Each must move by less than the limit.", ""]
+                  "around the found values, with the time step and with half of it, each with the "
+                  "reference delay of its own step. Each must move by less than the limit.", ""]
         lines += table(["Pairing", "Edge", "Step (ps)", "At step (ps)", "At half step (ps)",
                         "Moved (ps)", "Limit (ps)", "Result"], rows)
 

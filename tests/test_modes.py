@@ -87,7 +87,10 @@ def test_step_check_finds_both_boundaries():
     probe = FakeProbe(shifting(0.02, 0.004))
     probe.configure(0.5e-9, 0.5e-9, "A", 1e-9)
     step = probe.window.step
-    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, boundaries(probe, 0.02, 0.004))
+    reference = probe.measure(1e-9, 1e-9).delay
+    count = probe.count
+    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, boundaries(probe, 0.02, 0.004))
+    print(f"{probe.count - count} probes, one of them the reference at half the step")
     print(f"step {step * 1e12:.1f} ps, moved {check['edges']['setup']['moved'] * 1e12:.3f} and "
           f"{check['edges']['hold']['moved'] * 1e12:.3f} ps")
     assert check["edges"]["setup"]["moved"] == pytest.approx(0.01 * step, abs=0.02e-12)
@@ -103,10 +106,13 @@ def test_step_check_takes_the_larger_move(shifts):
     probe.configure(0.5e-9, 0.5e-9, "A", 1e-9)
     larger = 0.01 * probe.window.step
     found = boundaries(probe, *shifts)
-    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, found)
+    reference = probe.measure(1e-9, 1e-9).delay
+    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, found)
     assert check["moved"] == pytest.approx(larger, abs=0.02e-12)
-    assert job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, found, limit=larger + 0.03e-12)["passed"]
-    assert not job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, found, limit=larger - 0.03e-12)["passed"]
+    assert job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, found,
+                          limit=larger + 0.03e-12)["passed"]
+    assert not job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, found,
+                              limit=larger - 0.03e-12)["passed"]
 
 
 def test_pairings_match_the_liberty_tables():

@@ -43,7 +43,7 @@ The sums follow Table 2 of the same section. Values are in ps.
 | hold_fall + setup_rise | -72.61 | 939.01 | -119.99 | 958.80 |
 | hold_rise + setup_fall | 163.67 | 1218.97 | 162.50 | 1068.59 |
 
-The independent setup and hold were searched again to 0.01 ps from a bracket around the found values, with the time step and with half of it, the reference delay simulated again at each step. Each must move by less than the limit.
+The independent setup and hold were searched again to 0.01 ps from a bracket around the found values, with the time step and with half of it, each with the reference delay of its own step. Each must move by less than the limit.
 
 | Pairing | Edge | Step (ps) | At step (ps) | At half step (ps) | Moved (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|

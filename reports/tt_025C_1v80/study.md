@@ -43,7 +43,7 @@ The sums follow Table 2 of the same section. Values are in ps.
 | hold_fall + setup_rise | -24.96 | 1003.41 | -87.43 | 1007.31 |
 | hold_rise + setup_fall | 147.13 | 1483.15 | 150.11 | 1199.64 |
 
-The independent setup and hold were searched again to 0.01 ps from a bracket around the found values, with the time step and with half of it, the reference delay simulated again at each step. Each must move by less than the limit.
+The independent setup and hold were searched again to 0.01 ps from a bracket around the found values, with the time step and with half of it, each with the reference delay of its own step. Each must move by less than the limit.
 
 | Pairing | Edge | Step (ps) | At step (ps) | At half step (ps) | Moved (ps) | Limit (ps) | Result |
 |---|---|---|---|---|---|---|---|
