@@ -34,7 +34,7 @@ def _job(cell_name, corner, options, command):
     netlist = Path(options.netlists) / f"{cell_name}.spice"
     job = Job(cell, corner, netlist, build=options.build, study=options.study,
               plain=plain_netlist() if options.study else None, command=command,
-              progress=lambda text: print(text, flush=True))
+              progress=lambda text: print(text, flush=True), resume=options.resume)
     return job.run()
 
 
@@ -68,6 +68,8 @@ def _job_command(cell, corner, options):
              "--build", options.build, "--netlists", options.netlists, "--cells-file", options.cells_file]
     if options.study:
         words.append("--study")
+    if getattr(options, "resume", False):
+        words.append("--resume")
     return " ".join(shlex.quote(word) for word in words)
 
 
@@ -167,13 +169,18 @@ def study_reports(options):
         study.write_study(corner, paths, Path(options.signoff_report), target, command)
         print(f"itwin: wrote {target}", flush=True)
 
-        # a failed step check or plain comparison makes the run fail, after its report is written
+        # a failed or missing check or plain comparison fails the run, after its report is written
         for path in paths:
             result = liberty.load_result(path)
             for entry in result.get("study", []):
-                check = entry.get("step_check")
-                if check is None or not check["passed"]:
-                    failed.append(f"step check at {corner} {entry['pin']} pairing {entry['pairing']}")
+                checked = [check for check in result.get("checks", [])
+                           if check.get("pin") == entry["pin"] and check.get("pairing") == entry["pairing"]]
+                if not checked:
+                    failed.append(f"checks at {corner} {entry['pin']} pairing {entry['pairing']}")
+                for check in checked:
+                    if study.check_verdict(check) != "pass":
+                        failed.append(f"{check['where']} {check['mode']} {check['edge']} check at {corner} "
+                                      f"{check['pin']} pairing {check['pairing']}")
             for entry in result.get("plain", []):
                 if "error" in entry:
                     failed.append(f"plain netlist at {corner} {entry['pin']} pairing {entry['pairing']}")
@@ -202,7 +209,8 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="run jobs and write Liberty")
     common(run)
     run.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
-    run.add_argument("--resume", action="store_true", help="keep finished jobs")
+    run.add_argument("--resume", action="store_true",
+                     help="keep finished jobs and continue the others from their journals")
     run.add_argument("--no-liberty", action="store_true", help="write no Liberty")
     run.set_defaults(handler=characterise)
 

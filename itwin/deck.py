@@ -8,6 +8,9 @@ from itwin.cells import SUPPLY_NODES
 
 SKEW_MARGIN = 0.3e-9
 
+# PWL times are written to 1 fs, so ramps that touch within it are apart
+OVERLAP_TOLERANCE = 1e-15
+
 PAIRINGS = {
     # captured value, setup edge, hold edge
     "A": (1, "rise", "fall"),
@@ -110,15 +113,52 @@ def pwl(initial, ramps):
     return points
 
 
+def time_text(value):
+    """A time in seconds to 1 fs up to 10 us."""
+    return f"{value:.9e}"
+
+
 def alter_command(source, points):
-    values = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+    values = " ".join(f"{time_text(time)} {level:.6g}" for time, level in points)
     return f"alter @{source}[pwl] = [ {values} ]"
 
 
-def transient(sources, step, stop):
-    """Commands of one probe: drop the last results, set the sources, simulate."""
+@dataclass(frozen=True)
+class Integrator:
+    """Transient settings of a probe: tolerances, and TMAX or a fixed step."""
+    reltol: float = 1e-4
+    chgtol: float = 1e-17
+    trtol: float = 1.0
+    tmax: float = 100e-12
+    fixed: bool = False
+
+    def tighter(self):
+        """Every knob twice as tight."""
+        return Integrator(self.reltol / 2, self.chgtol / 2, self.trtol, self.tmax / 2, self.fixed)
+
+    def option(self):
+        return f"option reltol={self.reltol:g} chgtol={self.chgtol:g} trtol={self.trtol:g}"
+
+    def tran(self, step, stop):
+        # a fixed step sets TMAX to the step, which is how the first landing ran
+        tmax = step if self.fixed else self.tmax
+        return f"tran {step:.4e} {time_text(stop)} 0 {tmax:.4e}"
+
+    def describe(self):
+        return {"reltol": self.reltol, "chgtol": self.chgtol, "trtol": self.trtol,
+                "tmax": None if self.fixed else self.tmax, "fixed_step": self.fixed}
+
+
+PRODUCTION = Integrator()
+
+# ngspice's default tolerances with TMAX at the step, as the first landing ran
+FIXED_STEP = Integrator(reltol=1e-3, chgtol=1e-14, trtol=7.0, tmax=None, fixed=True)
+
+
+def transient(sources, step, stop, integrator=PRODUCTION):
+    """Commands of one probe: drop the last results, set the sources and tolerances, simulate."""
     return (["destroy all"] + [alter_command(source, points) for source, points in sources.items()]
-            + [f"tran {step:.4e} {stop:.6e}"])
+            + [integrator.option(), integrator.tran(step, stop)])
 
 
 @dataclass
@@ -154,7 +194,7 @@ def flip_flop_window(electrical, clock_transition, data_transition, reach):
     reach = max(reach, 1.1 * (clock_ramp + data_ramp + SKEW_MARGIN))
     settle = 1.5e-9 + 0.5 * clock_ramp
 
-    # the cap keeps the hold within the step check's limit at the study point
+    # print step, and the fixed step of the first landing's settings
     step = min(2.5e-12, max(1e-12, min(clock_ramp, data_ramp) / 8))
     return Window(clock_ramp, data_ramp, reach, settle, step)
 
@@ -180,8 +220,12 @@ def clock_points(electrical, window, clock_edge):
     ]), t_capture
 
 
-def data_points(electrical, window, t_capture, pairing, setup, hold):
-    """The two series sources of the constrained pin: setup ramp, then the opposite hold ramp."""
+def data_points(electrical, window, t_capture, pairing, setup, hold, apart=False):
+    """The two series sources of the constrained pin: setup ramp, then the opposite hold ramp.
+
+    With apart set, ramps that overlap are refused, because the pulse between them would never
+    reach the rail.
+    """
     if pairing not in PAIRINGS:
         raise DeckError(f"unknown pairing {pairing!r}")
     for name, skew in (("setup", setup), ("hold", hold)):
@@ -201,7 +245,25 @@ def data_points(electrical, window, t_capture, pairing, setup, hold):
     swing = -vdd if captured else vdd
     hold_cross = electrical.input_level(hold_edge) - (vdd - start)
     hold_ramp = ramp(t_capture + hold, window.data_ramp, 0.0, swing, hold_cross)
+    if apart and setup_ramp[-1][0] - hold_ramp[0][0] > OVERLAP_TOLERANCE:
+        raise DeckError(f"data ramps overlap by {(setup_ramp[-1][0] - hold_ramp[0][0]) * 1e12:.3f} ps "
+                        f"at setup {setup * 1e12:.2f} ps and hold {hold * 1e12:.2f} ps "
+                        f"(ramp {window.data_ramp * 1e12:.1f} ps, pairing {pairing})")
     return pwl(start, [setup_ramp]), pwl(0.0, [hold_ramp])
+
+
+def clearance(electrical, pairing, data_ramp):
+    """Least setup plus hold skew at which the two data ramps do not overlap."""
+    if pairing not in PAIRINGS:
+        raise DeckError(f"unknown pairing {pairing!r}")
+    _, setup_edge, hold_edge = PAIRINGS[pairing]
+
+    # share of each ramp before its threshold crossing
+    def before(edge):
+        threshold = electrical.input_threshold[edge]
+        return threshold if edge == "rise" else 1 - threshold
+
+    return (1 - before(setup_edge) + before(hold_edge)) * data_ramp
 
 
 def level_points(level):

@@ -1,5 +1,7 @@
 """One cell at one corner."""
 
+import dataclasses
+import hashlib
 import json
 import os
 import subprocess
@@ -10,11 +12,11 @@ from pathlib import Path
 
 from itwin import cells as cells_module
 from itwin import deck, delay, kit, modes
+from itwin.journal import Journal
 from itwin.search import SearchError
 from itwin.session import Session, SessionError
 
 FAILURES = (SearchError, modes.ProbeError, SessionError, deck.DeckError)
-FINE_TOLERANCE = 0.01e-12
 
 # Liberty table of each pairing's setup and hold result
 ARCS = {
@@ -62,7 +64,7 @@ class Job:
     """Characterise one cell at one corner in its own ngspice session."""
 
     def __init__(self, cell, corner_name, netlist, build="build", study=False, plain=None,
-                 command="", progress=print, lef=None):
+                 command="", progress=print, lef=None, resume=False, integrator=deck.PRODUCTION):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -72,7 +74,11 @@ class Job:
         self.command = command
         self.progress = progress
         self.lef = lef
+        self.resume = resume
+        self.integrator = integrator
         self.folder = self.build / "runs" / corner_name / cell.name
+        self.total = self.done = self.simulated = 0
+        self.spent = 0.0
 
     def say(self, text):
         self.progress(f"[{self.corner_name} {self.cell.short}] {text}")
@@ -89,25 +95,33 @@ class Job:
 
         result = {
             "cell": self.cell.name, "corner": self.corner_name, "netlist": "extracted",
-            "run": info, "area": self.cell.area,
+            "run": info, "area": self.cell.area, "integrator": self.integrator.describe(),
             "pins": self._pins(), "pg_pins": dict(kit_cell.pg_pins), "ff": self.cell.ff,
             "capacitance": {}, "delays": [], "constraints": [], "points": [], "budget": {},
         }
 
-        # one session for the whole job
+        # journal of finished searches, kept only under the same commit, deck and settings
         text = deck.build_deck(self.cell, corner, self.netlist)
+        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
+                    "integrator": self.integrator.describe()}
+        self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+        transitions, loads = kit_cell.delay_grid(self.cell.output, self.cell.clock)
+        grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
+        self.total = self._plan(grids)
+
+        # one session for the whole job
         with Session(text, self.folder) as session:
-            self.say(f"session open in {self.folder}")
+            self.say(f"session open in {self.folder}, {self.total} searches planned"
+                     + (f", {len(self.journal.entries)} in the journal" if self.journal.entries else ""))
             modes.set_idle(session, self.cell, electrical)
 
             # pin capacitances at the middle transition of the delay grid
-            transitions, loads = kit_cell.delay_grid(self.cell.output, self.cell.clock)
             unit, load_unit = header.time_unit, header.capacitance_unit
             middle = transitions[len(transitions) // 2] * unit
             for pin in self.cell.inputs:
-                result["capacitance"][pin] = delay.pin_capacitance(
-                    session, self.cell, electrical, pin, middle)
-            self.say("pin capacitances done")
+                result["capacitance"][pin] = self._step(
+                    f"capacitance/{pin}", f"capacitance of {pin}",
+                    lambda pin=pin: delay.pin_capacitance(session, self.cell, electrical, pin, middle))
 
             # clock-to-output tables on the kit's own grid
             result["delays"].append(self._delays(session, electrical, transitions, loads,
@@ -116,30 +130,67 @@ class Job:
             # constraint tables of each constrained pin
             for pin in self.cell.constrained:
                 degrade = self._degrade(kit_cell, pin)
-                related, constrained = (
-                    [value * unit for value in axis]
-                    for axis in kit_cell.constraint_grid(pin, self.cell.clock))
-                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                related, constrained = ([value * unit for value in axis] for axis in grids[pin])
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin,
+                                            self.integrator)
                 points, tables = self._constraints(probe, pin, related, constrained)
                 for table in tables:
                     table["degrade_pct"] = round(degrade * 100, 6)
                 result["points"] += points
                 result["constraints"] += tables
                 if self.study:
-                    result.setdefault("study", []).extend(
-                        self._study(probe, pin, points, related, constrained))
+                    studies = self._study(probe, pin, points, related, constrained)
+                    result.setdefault("study", []).extend(studies)
+                    result.setdefault("checks", []).extend(
+                        self._checks(probe, pin, points, studies, related, constrained))
+                    result["budget"].setdefault("per_probe", []).append(
+                        self._timing(probe, pin, points, related, constrained))
             result["budget"]["exchanges"] = session.commands
             result["model_notes"] = sorted(session.notes)
 
         # plain kit netlist at the study point, for comparison only
         if self.study and self.plain:
-            result["plain"] = self._plain(corner, electrical, kit_cell, unit, result["points"])
+            result["plain"] = self._plain(corner, electrical, kit_cell, unit)
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
         result["budget"]["wall_s"] = round(time.monotonic() - started, 1)
+        result["budget"]["journal_reused"] = self.journal.reused
         self._write(result)
         self.say(f"done in {result['budget']['wall_s']:.0f} s")
         return result
+
+    def _plan(self, grids):
+        """Count of the searches this job will run, for the progress lines."""
+        count = len(self.cell.inputs) + 1
+        for related, constrained in grids.values():
+            count += len(related) * len(constrained) * 2 * 3
+            if self.study:
+                # dependent values, then baseline, relaxation and convergence of each checked value
+                count += 2 * 2
+                count += 2 * 2 * 3 + 2 * 2 * 3
+                count += 2 * 2 * 2 * len(related) + 2 * 2
+                count += 1
+        if self.study and self.plain:
+            count += 2 * len(grids)
+        return count
+
+    def _step(self, key, label, compute):
+        """One search through the journal, with a progress line."""
+        started = time.monotonic()
+        reused = key in self.journal.entries
+        try:
+            return self.journal.step(key, compute)
+        finally:
+            self.done += 1
+            if not reused:
+                self.spent += time.monotonic() - started
+                self.simulated += 1
+            left = ""
+            if self.simulated:
+                seconds = self.spent / self.simulated * max(0, self.total - self.done)
+                left = f", about {seconds / 60:.0f} min left" if seconds >= 60 else f", about {seconds:.0f} s left"
+            self.say(f"{self.done}/{self.total} searches{left}: {label}"
+                     + (" (from the journal)" if reused else ""))
 
     def _pins(self):
         pins = {}
@@ -174,8 +225,9 @@ class Job:
                  "timing_sense": "non_unate",
                  "index_1": [v * unit for v in transitions], "index_2": [v * load_unit for v in loads]}
         try:
-            tables = delay.delay_tables(session, self.cell, electrical, entry["index_1"],
-                                        entry["index_2"], progress=self.say)
+            tables = self._step(f"delays/{self.cell.output}", f"delay tables of {self.cell.output}",
+                                lambda: delay.delay_tables(session, self.cell, electrical, entry["index_1"],
+                                                           entry["index_2"], progress=self.say))
             entry.update(tables, status="ok")
         except FAILURES as error:
             entry.update(status="error", error=str(error))
@@ -183,7 +235,7 @@ class Job:
         return entry
 
     def _constraints(self, probe, pin, related, constrained):
-        """Relaxed skew, reference delay, independent setup and hold at every grid point."""
+        """Placement of the fixed edge, t0, independent setup and hold at every grid point."""
         check_type = {check: timing_type(self.cell, check) for check in ("setup", "hold")}
         values = {arc: [[None] * len(constrained) for _ in related] for arc in ARCS}
         errors = {}
@@ -191,8 +243,9 @@ class Job:
         for row, clock_transition in enumerate(related):
             for column, data_transition in enumerate(constrained):
                 for pairing in ("A", "B"):
-                    where = (f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at "
-                             f"({clock_transition * 1e9:g} ns, {data_transition * 1e9:g} ns)")
+                    grid = f"({clock_transition * 1e9:g} ns, {data_transition * 1e9:g} ns)"
+                    where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
+                    key = f"{pin}/{pairing}/{row}/{column}"
                     point = {"pin": pin, "pairing": pairing, "row": row, "column": column,
                              "clock_transition": clock_transition,
                              "data_transition": data_transition}
@@ -201,34 +254,38 @@ class Job:
                     if not pending:
                         continue
                     try:
-                        relaxed = modes.relax(probe, clock_transition, data_transition, pairing, where)
+                        placed = self._step(f"{key}/place", f"{pin} {pairing} placement at {grid}",
+                                            lambda: dataclasses.asdict(modes.place(
+                                                probe, clock_transition, data_transition, pairing, where)))
                     except FAILURES as error:
                         for edge in pending:
                             errors[(pairing, edge)] = f"{where}: {error}"
-                        self.say(f"relaxed skew failed: {error}")
+                        self.say(f"placement failed: {error}")
                         continue
-                    point.update(relaxed=relaxed.skew, reference=relaxed.reference,
-                                 relax_probes=relaxed.probes, step=probe.window.step)
+                    placement = modes.Placement(**placed)
+                    point.update(relaxed=placement.relaxed, fixed=placement.fixed,
+                                 reference=placement.reference, relax_probes=placement.probes)
                     for edge in pending:
                         estimate = _extrapolate(values[(pairing, edge)], row, column,
                                                 related, constrained)
-                        failing, passing, known = modes.bracket_guess(estimate, relaxed.skew, probe)
-                        started = time.monotonic()
-                        count = probe.count
+
+                        def independent(edge=edge, estimate=estimate):
+                            started, count = time.monotonic(), probe.count
+                            found, trace = modes.independent(probe, placement, edge, estimate,
+                                                             f"{where} {edge}")
+                            return {"value": found.result, "probes": probe.count - count,
+                                    "seconds": round(time.monotonic() - started, 2), "trace": trace}
+
                         try:
-                            found, trace = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
-                                                          failing, passing, known, f"{where} {edge}")
+                            point[edge] = self._step(f"{key}/{edge}", f"{pin} {pairing} {edge} at {grid}",
+                                                     independent)
                         except FAILURES as error:
                             errors[(pairing, edge)] = f"{where} {edge}: {error}"
                             self.say(f"{edge} search failed: {error}")
                             continue
-                        values[(pairing, edge)][row][column] = found.result
-                        point[edge] = {"value": found.result, "probes": probe.count - count,
-                                       "seconds": round(time.monotonic() - started, 2),
-                                       "trace": trace}
-                        self.say(f"{pin} {pairing} {edge} at ({clock_transition * 1e9:g}, "
-                                 f"{data_transition * 1e9:g}) ns: {found.result * 1e12:.1f} ps "
-                                 f"in {probe.count - count} probes")
+                        values[(pairing, edge)][row][column] = point[edge]["value"]
+                        self.say(f"{pin} {pairing} {edge} at {grid}: {point[edge]['value'] * 1e12:.1f} ps "
+                                 f"in {point[edge]['probes']} probes")
 
         tables = []
         for arc, (check, kind) in ARCS.items():
@@ -242,32 +299,125 @@ class Job:
         return points, tables
 
     def _study(self, probe, pin, points, related, constrained):
-        """Dependent setup and hold at the centre grid point, and the step check."""
+        """Dependent setup and hold at the centre grid point."""
         row, column = len(related) // 2, len(constrained) // 2
         studies = []
         for pairing in ("A", "B"):
-            point = next(p for p in points if p["pin"] == pin and p["pairing"] == pairing
-                         and p["row"] == row and p["column"] == column)
+            point = _point(points, pin, pairing, row, column)
             study = {"pin": pin, "pairing": pairing, "clock_transition": related[row],
                      "data_transition": constrained[column]}
             studies.append(study)
             if "setup" not in point or "hold" not in point:
                 study["error"] = "independent setup or hold missing at the study point"
                 continue
+            placement = _placement(point)
             where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} study point"
-            try:
-                study.update(dependent(probe, related[row], constrained[column], pairing,
-                                       point["relaxed"], point["setup"]["value"],
-                                       point["hold"]["value"], where))
-                study["step_check"] = step_check(
-                    probe, related[row], constrained[column], pairing, point["relaxed"],
-                    point["reference"], {edge: point[edge]["value"] for edge in ("setup", "hold")})
-            except FAILURES as error:
-                study["error"] = str(error)
-            self.say(f"{pin} {pairing} study point: {json.dumps(study, default=str)[:200]}")
+            for edge, restrained in (("setup", "hold"), ("hold", "setup")):
+                try:
+                    study[f"dependent_{edge}"] = self._step(
+                        f"{pin}/{pairing}/study/dependent_{edge}", f"{pin} {pairing} dependent {edge}",
+                        lambda edge=edge, restrained=restrained: modes.dependent(
+                            probe, placement, edge, point[restrained]["value"], point[edge]["value"],
+                            where))
+                except FAILURES as error:
+                    study["error"] = f"{where} dependent {edge}: {error}"
+                    break
         return studies
 
-    def _plain(self, corner, electrical, kit_cell, unit, points):
+    def _checks(self, probe, pin, points, studies, related, constrained):
+        """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline.
+
+        The relaxation check doubles the distance of the relaxed edge at the study point and at the
+        slowest data transition. The convergence check tightens every integrator knob at the study
+        point and at the largest grid point.
+        """
+        centre = (len(related) // 2, len(constrained) // 2)
+        slowest = len(constrained) - 1
+        items = []
+        for pairing in ("A", "B"):
+            for mode in ("independent", "dependent"):
+                for edge in ("setup", "hold"):
+                    items.append((centre, pairing, mode, edge, ("relaxation", "convergence"), "study point"))
+            for row in range(len(related)):
+                if (row, slowest) == centre:
+                    continue
+                largest = row == len(related) - 1
+                for edge in ("setup", "hold"):
+                    items.append(((row, slowest), pairing, "independent", edge,
+                                  ("relaxation", "convergence") if largest else ("relaxation",),
+                                  "largest grid point" if largest else "slowest data transition"))
+
+        checks = []
+        for (row, column), pairing, mode, edge, kinds, label in items:
+            point = _point(points, pin, pairing, row, column)
+            grid = f"({related[row] * 1e9:g} ns, {constrained[column] * 1e9:g} ns)"
+            entry = {"pin": pin, "pairing": pairing, "mode": mode, "edge": edge, "where": label,
+                     "clock_transition": related[row], "data_transition": constrained[column]}
+            checks.append(entry)
+            other = "hold" if edge == "setup" else "setup"
+            study = next((item for item in studies if item["pairing"] == pairing), {})
+            if edge not in point or other not in point:
+                entry["error"] = f"no independent {edge} at {grid}"
+                continue
+            if mode == "dependent" and f"dependent_{edge}" not in study:
+                entry["error"] = f"no dependent {edge} at {grid}"
+                continue
+            value = point[edge]["value"] if mode == "independent" else study[f"dependent_{edge}"]["value"]
+            restrained = point[other]["value"] if mode == "dependent" else None
+            placement = _placement(point)
+            key = f"{pin}/{pairing}/{row}/{column}/{mode}_{edge}"
+            variants = {"baseline": {}, "relaxation": {"distance": 2.0},
+                        "convergence": {"integrator": probe.integrator.tighter()}}
+            entry["value"] = value
+            try:
+                found = {}
+                for name in ("baseline",) + kinds:
+                    found[name] = self._step(
+                        f"{key}/{name}", f"{pin} {pairing} {mode} {edge} {name} at {grid}",
+                        lambda name=name: modes.fine(probe, placement, mode, edge, value, restrained,
+                                                     **variants[name]))
+                entry["baseline"] = found["baseline"][0]
+                for name in kinds:
+                    entry[name] = modes.movement(found["baseline"][0], found[name][0])
+                entry["probes"] = sum(count for _, count in found.values())
+            except FAILURES as error:
+                entry["error"] = f"{self.cell.name} {pin} {self.corner_name} {key}: {error}"
+        return checks
+
+    def _timing(self, probe, pin, points, related, constrained):
+        """Time per probe with the first landing's fixed step and with the adaptive step, in one run,
+        on the same five skews around the independent setup of pairing A at the largest grid point."""
+        point = _point(points, pin, "A", len(related) - 1, len(constrained) - 1)
+        entry = {"pin": pin, "pairing": "A", "edge": "setup", "clock_transition": related[-1],
+                 "data_transition": constrained[-1]}
+        if "setup" not in point:
+            entry["error"] = "no independent setup at the largest grid point"
+            return entry
+        placement = _placement(point)
+        skews = [point["setup"]["value"] + step * 0.1e-12 for step in (-2, -1, 0, 1, 2)]
+
+        def measure():
+            found = {"skews": skews}
+            for name, integrator in (("old", deck.FIXED_STEP), ("new", probe.integrator)):
+                saved = probe.integrator
+                placement.configure(probe)
+                probe.integrator = integrator
+                started = time.monotonic()
+                try:
+                    for skew in skews:
+                        probe.passes(skew, placement.fixed, placement.reference, apart=True)
+                    found[name] = {"seconds_per_probe": round((time.monotonic() - started) / len(skews), 3),
+                                   "settings": integrator.describe(), "step": probe.window.step}
+                except FAILURES as error:
+                    found[name] = {"error": str(error), "settings": integrator.describe()}
+                finally:
+                    probe.integrator = saved
+            return found
+
+        entry.update(self._step(f"{pin}/timing", f"{pin} time per probe, old and new settings", measure))
+        return entry
+
+    def _plain(self, corner, electrical, kit_cell, unit):
         """Independent and dependent values at the study point on the plain kit netlist."""
         folder = self.folder / "plain"
         cell = cells_module.attach_views(
@@ -280,24 +430,31 @@ class Job:
                 related = [v * unit for v in related]
                 constrained = [v * unit for v in constrained]
                 row, column = len(related) // 2, len(constrained) // 2
-                probe = modes.FlipFlopProbe(session, cell, electrical, self._degrade(kit_cell, pin), pin)
+                probe = modes.FlipFlopProbe(session, cell, electrical, self._degrade(kit_cell, pin), pin,
+                                            self.integrator)
                 for pairing in ("A", "B"):
                     where = f"{cell.name} {pin} {self.corner_name} plain netlist pairing {pairing}"
-                    entry = {"pin": pin, "pairing": pairing}
-                    try:
-                        relaxed = modes.relax(probe, related[row], constrained[column], pairing, where)
-                        entry.update(relaxed=relaxed.skew, reference=relaxed.reference)
-                        for edge in ("setup", "hold"):
-                            failing, passing, known = modes.bracket_guess(None, relaxed.skew, probe)
-                            result, _ = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
-                                                       failing, passing, known, f"{where} {edge}")
-                            entry[edge] = result.result
-                        entry.update(dependent(probe, related[row], constrained[column], pairing,
-                                               relaxed.skew, entry["setup"], entry["hold"], where))
-                    except FAILURES as error:
-                        entry["error"] = str(error)
+
+                    def compare(pin=pin, pairing=pairing, where=where):
+                        entry = {"pin": pin, "pairing": pairing}
+                        try:
+                            placement = modes.place(probe, related[row], constrained[column], pairing, where)
+                            entry.update(relaxed=placement.relaxed, fixed=placement.fixed,
+                                         reference=placement.reference)
+                            for edge in ("setup", "hold"):
+                                result, _ = modes.independent(probe, placement, edge, None, f"{where} {edge}")
+                                entry[edge] = result.result
+                            for edge, restrained in (("setup", "hold"), ("hold", "setup")):
+                                entry[f"dependent_{edge}"] = modes.dependent(
+                                    probe, placement, edge, entry[restrained], entry[edge], where)
+                        except FAILURES as error:
+                            entry["error"] = str(error)
+                        return entry
+
+                    entry = self._step(f"plain/{pin}/{pairing}", f"plain netlist {pin} {pairing}", compare)
                     found.append(entry)
-                    self.say(f"plain netlist {pin} {pairing}: {entry}")
+                    self.say(f"plain netlist {pin} {pairing}: "
+                             + ("error " + entry["error"] if "error" in entry else "done"))
         return found
 
     def _write(self, result):
@@ -306,6 +463,16 @@ class Job:
         temporary = path.with_suffix(".json.part")
         temporary.write_text(json.dumps(result, indent=1))
         os.replace(temporary, path)
+
+
+def _point(points, pin, pairing, row, column):
+    return next(point for point in points if point["pin"] == pin and point["pairing"] == pairing
+                and point["row"] == row and point["column"] == column)
+
+
+def _placement(point):
+    return modes.Placement(point["clock_transition"], point["data_transition"], point["pairing"],
+                           point["relaxed"], point["fixed"], point["reference"], point["relax_probes"])
 
 
 def _extrapolate(table, row, column, related, constrained):
@@ -321,55 +488,3 @@ def _extrapolate(table, row, column, related, constrained):
     return None
 
 
-def dependent(probe, clock_transition, data_transition, pairing, relaxed, setup, hold, where):
-    """Plain dependent setup and hold, each with the reference recomputed with its restrained edge."""
-    probe.configure(clock_transition, data_transition, pairing, relaxed)
-    values = {}
-    independent = {"setup": setup, "hold": hold}
-    for edge, restrained in (("setup", "hold"), ("hold", "setup")):
-        # reference with the restrained edge at its independent value
-        fixed = independent[restrained]
-        skews = (relaxed, fixed) if edge == "setup" else (fixed, relaxed)
-        reference = probe.measure(*skews)
-        if not reference.passed:
-            raise modes.ProbeError(f"{where}: fails with the {restrained} edge at {fixed * 1e12:.1f} ps")
-
-        # the searched edge from just below its independent value
-        found, _ = modes.searched(probe, edge, fixed, reference.delay, independent[edge] - 10e-12,
-                                  relaxed, {relaxed: True}, f"{where} dependent {edge}")
-        values[f"dependent_{edge}"] = {"value": found.result, "reference": reference.delay,
-                                       "probes": found.count + 1}
-    return values
-
-
-def step_check(probe, clock_transition, data_transition, pairing, relaxed, reference, found,
-               limit=0.05e-12):
-    """Setup and hold searched again finely with the step and with half of it.
-
-    Both searches start from a bracket around the found value and stop at 0.01 ps, so that the
-    comparison resolves finer than the characterisation's own tolerance. The reference delay at the
-    point's own step is the one already measured there; at half the step it is simulated once.
-    """
-    probe.configure(clock_transition, data_transition, pairing, relaxed)
-    step = probe.window.step
-    edges = {edge: {} for edge in ("setup", "hold")}
-    try:
-        for name, trial in (("step", step), ("half_step", step / 2)):
-            probe.window.step = trial
-            if name == "half_step":
-                outcome = probe.measure(relaxed, relaxed)
-                if not outcome.passed:
-                    raise modes.ProbeError(f"step check: fails at relaxed skews ({outcome.reason})")
-                reference = outcome.delay
-            for edge in edges:
-                result, _ = modes.searched(probe, edge, relaxed, reference,
-                                           found[edge] - 0.2e-12, found[edge] + 0.2e-12, {},
-                                           f"step check {edge} at {name}", tolerance=FINE_TOLERANCE)
-                edges[edge][name] = result.result
-    finally:
-        probe.window.step = step
-    for entry in edges.values():
-        entry["moved"] = abs(entry["step"] - entry["half_step"])
-    moved = max(entry["moved"] for entry in edges.values())
-    return {"step": step, "limit": limit, "tolerance": FINE_TOLERANCE, "edges": edges,
-            "moved": moved, "passed": moved < limit}

@@ -4,11 +4,13 @@ from dataclasses import dataclass
 
 from itwin import deck
 from itwin.search import search
-from itwin.session import SessionError
 
 RELAX_START = deck.SKEW_MARGIN
 RELAX_TOLERANCE = 0.05e-12
 RELAX_DOUBLINGS = 8
+FINE_TOLERANCE = 0.01e-12
+FINE_SPAN = 0.2e-12
+CHECK_LIMIT = 0.05e-12
 
 
 class ProbeError(Exception):
@@ -38,47 +40,47 @@ class Outcome:
 class FlipFlopProbe:
     """One transient run at a setup and hold skew, judged by the pushout criterion."""
 
-    def __init__(self, session, cell, electrical, degrade, pin):
+    def __init__(self, session, cell, electrical, degrade, pin, integrator=deck.PRODUCTION):
         self.session = session
         self.cell = cell
         self.electrical = electrical
         self.degrade = degrade
         self.pin = pin
+        self.integrator = integrator
         self.count = 0
         self.window = None
         set_idle(session, cell, electrical)
 
-    def configure(self, clock_transition, data_transition, pairing, reach, step=None):
+    def configure(self, clock_transition, data_transition, pairing, reach):
         self.clock_transition = clock_transition
         self.data_transition = data_transition
         self.pairing = pairing
         self.window = deck.flip_flop_window(self.electrical, clock_transition, data_transition, reach)
-        if step is not None:
-            self.window.step = step
 
-    def measure(self, setup, hold):
+    def measure(self, setup, hold, apart=False):
         """Run one probe and return its outcome with the output delay, without a criterion."""
-        self.count += 1
         electrical, window = self.electrical, self.window
         vdd = electrical.vdd
         captured, _, _ = deck.PAIRINGS[self.pairing]
         clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge)
         setup_points, hold_points = deck.data_points(electrical, window, t_capture,
-                                                     self.pairing, setup, hold)
+                                                     self.pairing, setup, hold, apart)
         clock_source, _ = deck.source_names(self.cell.clock)
         first, second = deck.source_names(self.pin)
         output = self.cell.output.lower()
         final = vdd * captured
         old = vdd - final
         band = self.degrade * vdd
+        at = deck.time_text
+        self.count += 1
 
         # simulate, then read values every run has
         peak = "max" if captured else "min"
         commands = deck.transient({clock_source: clock, first: setup_points, second: hold_points},
-                                  window.step, window.stop) + [
-            f"meas tran qstart find v({output}) at={t_capture:.6e}",
-            f"meas tran qend find v({output}) at={window.stop - window.step:.6e}",
-            f"meas tran qpeak {peak} v({output}) from={t_capture:.6e} to={window.stop:.6e}",
+                                  window.step, window.stop, self.integrator) + [
+            f"meas tran qstart find v({output}) at={at(t_capture)}",
+            f"meas tran qend find v({output}) at={at(window.stop - window.step)}",
+            f"meas tran qpeak {peak} v({output}) from={at(t_capture)} to={at(window.stop)}",
         ]
         values = self.session.measure("\n".join(commands), ["qstart", "qend", "qpeak"])
         if abs(values["qstart"] - old) > band:
@@ -95,7 +97,7 @@ class FlipFlopProbe:
         arrive = final - band if captured else final + band
         threshold = electrical.output_level(direction)
         commands = [
-            f"meas tran tfirst when v({output})={arrive:.6g} {direction}=1 td={t_capture:.6e}",
+            f"meas tran tfirst when v({output})={arrive:.6g} {direction}=1 td={at(t_capture)}",
             f"meas tran tlast when v({output})={arrive:.6g} cross=last",
             f"meas tran tout when v({output})={threshold:.6g} cross=last",
         ]
@@ -104,11 +106,19 @@ class FlipFlopProbe:
             return Outcome(False, "excursion", times["tout"] - t_capture)
         return Outcome(True, "pass", times["tout"] - t_capture)
 
-    def passes(self, setup, hold, reference):
-        outcome = self.measure(setup, hold)
+    def passes(self, setup, hold, reference, apart=False):
+        outcome = self.measure(setup, hold, apart)
         if outcome.passed and outcome.delay > (1 + self.degrade) * reference:
             outcome = Outcome(False, "pushout", outcome.delay)
         return outcome
+
+    def reference(self, setup, hold, where):
+        """Output delay with both data ramps apart, which must pass."""
+        outcome = self.measure(setup, hold, apart=True)
+        if not outcome.passed:
+            raise ProbeError(f"{where}: the reference probe at setup {setup * 1e12:.1f} ps and hold "
+                             f"{hold * 1e12:.1f} ps fails ({outcome.reason})")
+        return outcome.delay
 
 
 @dataclass
@@ -127,7 +137,7 @@ def relax(probe, clock_transition, data_transition, pairing, where):
     previous = None
     for _ in range(RELAX_DOUBLINGS + 1):
         probe.configure(clock_transition, data_transition, pairing, skew)
-        outcome = probe.measure(skew, skew)
+        outcome = probe.measure(skew, skew, apart=True)
         count += 1
         if not outcome.passed:
             raise ProbeError(f"{where}: fails at relaxed skews of {skew * 1e12:.0f} ps ({outcome.reason})")
@@ -141,18 +151,20 @@ def relax(probe, clock_transition, data_transition, pairing, where):
                      f"of the skews, to {skew * 1e12:.0f} ps")
 
 
-def searched(probe, edge, fixed, reference, failing, passing, known, where, **limits):
-    """Least passing skew of one edge with the other edge held at fixed, and every probe's outcome."""
-    trace = []
+@dataclass
+class Placement:
+    """Where the fixed edge of the independent modes sits, and t0 with both edges there."""
+    clock_transition: float
+    data_transition: float
+    pairing: str
+    relaxed: float
+    fixed: float
+    reference: float
+    probes: int
 
-    def passes(skew):
-        setup, hold = (skew, fixed) if edge == "setup" else (fixed, skew)
-        outcome = probe.passes(setup, hold, reference)
-        trace.append([skew, outcome.reason, outcome.delay])
-        return outcome.passed
-
-    found = search(passes, failing, passing, known=known, where=where, **limits)
-    return found, trace
+    def configure(self, probe, fixed=None):
+        probe.configure(self.clock_transition, self.data_transition, self.pairing,
+                        self.fixed if fixed is None else fixed)
 
 
 def cold_failing(probe):
@@ -166,8 +178,112 @@ def cold_failing(probe):
              + electrical.full_ramp(probe.data_transition, "rise") + RELAX_START)
 
 
-def bracket_guess(estimate, relaxed_skew, probe, width=10e-12):
-    """Failing and passing guesses around an estimate, or the cold bracket."""
+def fixed_distance(probe, relaxed_skew, lowest):
+    """F: at least R, and far enough that no probe down to lowest brings the ramps together."""
+    return max(relaxed_skew, deck.clearance(probe.electrical, probe.pairing, probe.window.data_ramp)
+               - lowest)
+
+
+def place(probe, clock_transition, data_transition, pairing, where):
+    """Relaxed skew R, the fixed edge F beyond every probe of the cold bracket, and t0 at F."""
+    relaxed = relax(probe, clock_transition, data_transition, pairing, where)
+    fixed = fixed_distance(probe, relaxed.skew, cold_failing(probe))
+    probe.configure(clock_transition, data_transition, pairing, fixed)
+    reference = probe.reference(fixed, fixed, where)
+    return Placement(clock_transition, data_transition, pairing, relaxed.skew, fixed, reference,
+                     relaxed.probes + 1)
+
+
+def searched(probe, edge, fixed, reference, failing, passing, known, where, apart=False, **limits):
+    """Least passing skew of one edge with the other edge held at fixed, and every probe's outcome."""
+    trace = []
+
+    def passes(skew):
+        setup, hold = (skew, fixed) if edge == "setup" else (fixed, skew)
+        outcome = probe.passes(setup, hold, reference, apart)
+        trace.append([skew, outcome.reason, outcome.delay])
+        return outcome.passed
+
+    found = search(passes, failing, passing, known=known, where=where, **limits)
+    return found, trace
+
+
+def independent(probe, placement, edge, estimate, where):
+    """Independent setup or hold with the other edge at F, from an estimate or the cold bracket."""
+    placement.configure(probe)
     if estimate is None:
-        return cold_failing(probe), relaxed_skew, {relaxed_skew: True}
-    return estimate - width, estimate + width, {}
+        failing, passing = cold_failing(probe), placement.fixed
+    else:
+        failing, passing = estimate - 10e-12, estimate + 10e-12
+    known = {placement.fixed: True} if passing == placement.fixed else {}
+    return searched(probe, edge, placement.fixed, placement.reference, failing, passing, known,
+                    where, apart=True)
+
+
+def dependent_distance(probe, relaxed_skew, restrained):
+    """Relaxed end of a dependent search: a full data ramp beyond the restrained edge, and at least R."""
+    return max(relaxed_skew, deck.clearance(probe.electrical, probe.pairing, probe.window.data_ramp)
+               - restrained)
+
+
+def dependent_reference(probe, placement, edge, restrained, where, relaxed_end=None):
+    """Relaxed end of the searched edge and the reference delay with the restrained edge in place."""
+    placement.configure(probe)
+    end = relaxed_end or dependent_distance(probe, placement.relaxed, restrained)
+    probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
+                    max(end, abs(restrained), placement.relaxed))
+    skews = (end, restrained) if edge == "setup" else (restrained, end)
+    return end, probe.reference(*skews, f"{where} dependent {edge} reference")
+
+
+def dependent(probe, placement, edge, restrained, estimate, where):
+    """Dependent setup or hold with the other edge at its independent value."""
+    end, reference = dependent_reference(probe, placement, edge, restrained, where)
+    found, trace = searched(probe, edge, restrained, reference, estimate - 10e-12, end,
+                            {end: True}, f"{where} dependent {edge}")
+    return {"value": found.result, "reference": reference, "relaxed_end": end, "restrained": restrained,
+            "probes": found.count + 1, "trace": trace}
+
+
+def refine(probe, edge, fixed, reference, around, where, apart):
+    """A search again from 0.2 ps either side of a found value down to 0.01 ps."""
+    found, _ = searched(probe, edge, fixed, reference, around - FINE_SPAN, around + FINE_SPAN, {},
+                        where, apart=apart, tolerance=FINE_TOLERANCE)
+    return found
+
+
+def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, integrator=None):
+    """One fine search of an independent or dependent value, with the relaxed edge's distance
+    scaled and the integrator set as asked; returns the value and its probe count.
+
+    The reference is simulated again in each variant, so that the search is judged against the
+    delay of its own placement and settings.
+    """
+    where = f"{mode} {edge} check"
+    saved = probe.integrator
+    probe.integrator = integrator or saved
+    start = probe.count
+    try:
+        if mode == "independent":
+            fixed = placement.fixed * distance
+            placement.configure(probe, fixed)
+            reference = probe.reference(fixed, fixed, where)
+            found = refine(probe, edge, fixed, reference, value, where, apart=True)
+        else:
+            placement.configure(probe)
+            end = dependent_distance(probe, placement.relaxed, restrained) * distance
+            _, reference = dependent_reference(probe, placement, edge, restrained, where, end)
+            found = refine(probe, edge, restrained, reference, value, where, apart=False)
+    finally:
+        probe.integrator = saved
+    return found.result, probe.count - start
+
+
+def movement(baseline, variant, limit=CHECK_LIMIT):
+    """How far a check moved a value, and whether that is inside the limit."""
+    for name, value in (("baseline", baseline), ("variant", variant)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise ProbeError(f"the {name} value of a check is {value!r}, not a number")
+    moved = abs(variant - baseline)
+    return {"baseline": baseline, "variant": variant, "moved": moved, "limit": limit,
+            "passed": moved < limit}

@@ -12,7 +12,8 @@ from itwin.job import ARCS
 SPECIFICATION = Path("signoff/itwin.limits.toml")
 PAPER = ('"Methodology of calculating dependent timing constraints for libraries of standard '
          'digital cells"')
-STEP_LIMIT = 0.05e-12
+CHECK_LIMIT = 0.05e-12
+CHECK_KINDS = ("relaxation", "convergence")
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # Table 1 row of each pairing's setup and hold, in the order the paper lists them
@@ -228,11 +229,38 @@ def budget(result):
         raise StudyError(f"{where}: the result has no wall time")
 
     counts = [search["probes"] for search in searches]
+    timings = result["budget"].get("per_probe")
+    if not timings:
+        raise StudyError(f"{where}: the result has no time per probe with the old and new settings")
     return {"searches": (min(counts), median(counts), max(counts), len(counts)),
             "relaxed": (min(relaxed), median(relaxed), max(relaxed), len(relaxed)),
             "largest": largest,
             "per_probe": sum(search["seconds"] for search in last) / sum(search["probes"] for search in last),
+            "timings": timings,
             "wall": result["budget"]["wall_s"]}
+
+
+def check_verdict(entry):
+    """pass, FAIL or error of one relaxation and convergence check entry."""
+    if "error" in entry:
+        return "error"
+    kinds = [kind for kind in CHECK_KINDS if kind in entry]
+    if not kinds:
+        raise StudyError(f"a check of {entry.get('mode')} {entry.get('edge')} holds no relaxation "
+                         "or convergence result")
+    passed = True
+    for kind in kinds:
+        found = entry[kind]
+        for key in ("moved", "limit"):
+            value = found.get(key) if isinstance(found, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise StudyError(f"the {kind} check of {entry.get('mode')} {entry.get('edge')} has "
+                                 f"{key} {value!r}, not a number")
+        if found["limit"] != CHECK_LIMIT:
+            raise StudyError(f"the {kind} check of {entry.get('mode')} {entry.get('edge')} used a limit "
+                             f"of {found['limit'] * 1e12:g} ps, not {CHECK_LIMIT * 1e12:g} ps")
+        passed &= found["moved"] < CHECK_LIMIT
+    return "pass" if passed else "FAIL"
 
 
 def picoseconds(value):
@@ -258,7 +286,7 @@ def table(header, rows):
 
 
 def cell_section(result):
-    """The study point, its tables, the step check and the budget of one cell."""
+    """The study point, its tables, the relaxation and convergence checks and the budget of one cell."""
     run = result["run"]
     lines = [f"## {result['cell']}", "", "The values of this cell were measured by the run below.", ""]
     lines += table(["Run", "Value"], [
@@ -300,13 +328,16 @@ def cell_section(result):
                     ("plain", entry["plain"], entry["plain"].get("dependent_setup", {}),
                      entry["plain"].get("dependent_hold", {}))):
                 rows.append([pairing, netlist, picoseconds(source.get("relaxed")),
-                             picoseconds(source.get("reference")), picoseconds(setup.get("reference")),
-                             picoseconds(hold.get("reference"))])
-        lines += ["The dependent setup was searched with the hold edge at the independent hold, and "
-                  "the dependent hold with the setup edge at the independent setup. Each search used "
-                  "its own reference delay t0, recomputed with that edge in place. Values are in ps.", ""]
-        lines += table(["Pairing", "Netlist", "Relaxed skew R", "t0 at R", "t0 of dependent setup",
-                        "t0 of dependent hold"], rows)
+                             picoseconds(source.get("fixed")), picoseconds(source.get("reference")),
+                             picoseconds(setup.get("reference")), picoseconds(hold.get("reference"))])
+        lines += ["The independent searches held the other edge at F, at least R and a full data ramp "
+                  "beyond every probe of the searched edge, and t0 was simulated with both edges at F. "
+                  "The dependent setup was searched with the hold edge at the independent hold, and "
+                  "the dependent hold with the setup edge at the independent setup. Each dependent "
+                  "search used its own reference delay, recomputed with that edge in place and the "
+                  "searched edge a full data ramp beyond it. Values are in ps.", ""]
+        lines += table(["Pairing", "Netlist", "Relaxed skew R", "Fixed edge F", "t0 at F",
+                        "t0 of dependent setup", "t0 of dependent hold"], rows)
 
         # sums as Table 2
         rows = []
@@ -320,26 +351,32 @@ def cell_section(result):
         lines += ["The sums follow Table 2 of the same section. Values are in ps.", ""]
         lines += table(["Sum", "Independent", "Dependent", "Plain independent", "Plain dependent"], rows)
 
-        # step check
+        # relaxation and convergence checks
+        entries = [entry for entry in result.get("checks", []) if entry.get("pin") == pin]
+        if not entries:
+            raise StudyError(f"cell {result['cell']} pin {pin} has no relaxation or convergence check")
         rows = []
-        for pairing in ("A", "B"):
-            check = pairings[pairing]["study"].get("step_check")
-            if not check:
-                raise StudyError(f"cell {result['cell']} pin {pin} pairing {pairing} has no step check")
-            if check["limit"] != STEP_LIMIT:
-                raise StudyError(f"cell {result['cell']} pin {pin} pairing {pairing}: the step check "
-                                 f"used a limit of {check['limit'] * 1e12:g} ps, not "
-                                 f"{STEP_LIMIT * 1e12:g} ps")
-            for edge in ("setup", "hold"):
-                entry = check["edges"][edge]
-                rows.append([pairing, edge, picoseconds(check["step"]), picoseconds(entry["step"]),
-                             picoseconds(entry["half_step"]), f"{entry['moved'] * 1e12:.4f}",
-                             f"{STEP_LIMIT * 1e12:.2f}", "pass" if entry["moved"] < STEP_LIMIT else "FAIL"])
-        lines += ["The independent setup and hold were searched again to 0.01 ps from a bracket "
-                  "around the found values, with the time step and with half of it, each with the "
-                  "reference delay of its own step. Each must move by less than the limit.", ""]
-        lines += table(["Pairing", "Edge", "Step (ps)", "At step (ps)", "At half step (ps)",
-                        "Moved (ps)", "Limit (ps)", "Result"], rows)
+        for entry in entries:
+            verdict = check_verdict(entry)
+            moved = [f"{entry[kind]['moved'] * 1e12:.3f}" if kind in entry else "" for kind in CHECK_KINDS]
+            if verdict == "error":
+                moved = ["error", "error"]
+            rows.append([f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g}) "
+                         f"{entry['where']}", entry["pairing"], entry["mode"], entry["edge"],
+                         picoseconds(entry.get("value")), picoseconds(entry.get("baseline")), *moved,
+                         verdict])
+        lines += ["Each checked value was searched again to 0.01 ps from 0.2 ps either side of it "
+                  "(baseline). The relaxation check doubled the distance of the relaxed edge (F, or "
+                  "the relaxed end of a dependent search) and simulated its reference again; the "
+                  "convergence check made every integrator knob twice as tight (TMAX, reltol, "
+                  f"chgtol). Each must move the value by less than {CHECK_LIMIT * 1e12:.2f} ps. "
+                  "Values are in ps.", ""]
+        lines += table(["Point (ns)", "Pairing", "Mode", "Edge", "Value", "Baseline", "Relaxation moved",
+                        "Convergence moved", "Result"], rows)
+        for entry in entries:
+            if "error" in entry:
+                lines += [f"The {entry['mode']} {entry['edge']} check of pairing {entry['pairing']} "
+                          f"ended in an error: {entry['error']}", ""]
 
     # measured budget
     spent = budget(result)
@@ -351,9 +388,31 @@ def cell_section(result):
          f"{searches[0]}, {searches[1]:g}, {searches[2]}"],
         [f"Probes per relaxed-skew search, min, median, max of {relaxed[3]}",
          f"{relaxed[0]}, {relaxed[1]:g}, {relaxed[2]}"],
-        [f"Time per probe at ({clock * 1e9:g} ns, {data * 1e9:g} ns)",
+        [f"Time per probe of the independent searches at ({clock * 1e9:g} ns, {data * 1e9:g} ns)",
          f"{spent['per_probe']:.2f} s"],
         ["Job wall time", f"{spent['wall']:.1f} s"]])
+
+    # old and new integrator settings
+    rows = []
+    for timing in spent["timings"]:
+        point = f"({timing['clock_transition'] * 1e9:g} ns, {timing['data_transition'] * 1e9:g} ns)"
+        if "error" in timing:
+            rows.append([timing["pin"], point, "error", "error", "error"])
+            continue
+        found = []
+        for name in ("old", "new"):
+            found.append(f"{timing[name]['seconds_per_probe']:.2f} s" if "seconds_per_probe" in timing[name]
+                         else f"error ({timing[name]['error'][:80]})")
+        ratio = (f"{timing['old']['seconds_per_probe'] / timing['new']['seconds_per_probe']:.1f}"
+                 if all("seconds_per_probe" in timing[name] for name in ("old", "new")) else "error")
+        rows.append([timing["pin"], point, *found, ratio])
+    new = result.get("integrator", {})
+    lines += ["The time per probe below was measured in the same run on the same five skews around "
+              "the independent setup of pairing A at the largest grid point. The old settings are "
+              "those of the first landing: ngspice's default tolerances with TMAX at the fixed step. "
+              f"The new ones are reltol {new.get('reltol')}, chgtol {new.get('chgtol')}, trtol "
+              f"{new.get('trtol')} and an adaptive step with TMAX {picoseconds(new.get('tmax'))} ps.", ""]
+    lines += table(["Pin", "Point", "Old settings", "New settings", "Old over new"], rows)
     return lines
 
 

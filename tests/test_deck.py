@@ -74,3 +74,56 @@ def test_skew_outside_the_window():
 def test_ramps_out_of_order_are_refused():
     with pytest.raises(deck.DeckError, match="does not follow"):
         deck.pwl(0.0, [[(2e-9, 0.0), (3e-9, 1.8)], [(2.5e-9, 1.8), (3.5e-9, 0.0)]])
+
+
+@pytest.mark.parametrize("pairing", ["A", "B"])
+def test_ramps_apart_by_a_little(pairing):
+    # with 50% thresholds the ramps touch where setup plus hold equals one full ramp
+    window = deck.flip_flop_window(ELECTRICAL, 0.5e-9, 0.5e-9, 2e-9)
+    ramp = window.data_ramp
+    assert deck.clearance(ELECTRICAL, pairing, ramp) == pytest.approx(ramp)
+    hold = ramp - 300e-12
+    deck.data_points(ELECTRICAL, window, 5e-9, pairing, 300e-12 + 0.01e-12, hold, apart=True)
+    print(f"pairing {pairing}: ramps 0.01 ps clear are accepted")
+    with pytest.raises(deck.DeckError, match="data ramps overlap by 0.010 ps"):
+        deck.data_points(ELECTRICAL, window, 5e-9, pairing, 300e-12 - 0.01e-12, hold, apart=True)
+    deck.data_points(ELECTRICAL, window, 5e-9, pairing, 300e-12 - 0.01e-12, hold)
+    print(f"pairing {pairing}: ramps 0.01 ps over are refused apart, and form a runt pulse otherwise")
+
+
+def test_clearance_with_unequal_thresholds():
+    # a rising ramp crossing at 30% has 70% of its time after the crossing, a falling one 70% before
+    electrical = deck.Electrical(vdd=1.8, input_threshold={"rise": 0.3, "fall": 0.3},
+                                 output_threshold={"rise": 0.5, "fall": 0.5},
+                                 slew_lower={"rise": 0.2, "fall": 0.2},
+                                 slew_upper={"rise": 0.8, "fall": 0.8}, slew_derate=1.0)
+    assert deck.clearance(electrical, "A", 1e-9) == pytest.approx(1.4e-9)
+    assert deck.clearance(electrical, "B", 1e-9) == pytest.approx(0.6e-9)
+    window = deck.flip_flop_window(electrical, 0.5e-9, 0.6e-9, 3e-9)
+    for pairing in ("A", "B"):
+        need = deck.clearance(electrical, pairing, window.data_ramp)
+        deck.data_points(electrical, window, 5e-9, pairing, 1e-9, need - 1e-9 + 0.01e-12, apart=True)
+        with pytest.raises(deck.DeckError, match="overlap"):
+            deck.data_points(electrical, window, 5e-9, pairing, 1e-9, need - 1e-9 - 0.01e-12, apart=True)
+    print("clearance follows the thresholds of both edges")
+
+
+def test_pwl_times_keep_a_femtosecond_near_90_ns():
+    points = [(0.0, 0.0), (89.999999e-9, 0.0), (89.999999e-9 + 1e-15, 1.8)]
+    text = deck.alter_command("vs_d", points)
+    times = [float(word) for word in text.split("= [")[1].split("]")[0].split()[::2]]
+    print(text)
+    assert times[2] - times[1] == pytest.approx(1e-15, abs=1e-18)
+    assert times[1] == pytest.approx(89.999999e-9, abs=1e-18)
+
+
+def test_integrator_commands():
+    fixed = deck.FIXED_STEP.tran(2.5e-12, 50e-9)
+    adaptive = deck.PRODUCTION.tran(2.5e-12, 50e-9)
+    tight = deck.PRODUCTION.tighter()
+    print(fixed, "|", adaptive, "|", tight.option())
+    assert fixed.endswith(" 0 2.5000e-12")
+    assert adaptive.endswith(" 0 1.0000e-10")
+    assert tight.reltol == deck.PRODUCTION.reltol / 2 and tight.chgtol == deck.PRODUCTION.chgtol / 2
+    assert tight.tmax == deck.PRODUCTION.tmax / 2
+    assert "chgtol=1e-17" in deck.PRODUCTION.option()

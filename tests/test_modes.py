@@ -1,4 +1,4 @@
-"""Relaxed skew, step check and the pairing map, on synthetic probes."""
+"""Relaxed skew, placement, the checks and the pairing map, on synthetic probes."""
 
 import pytest
 
@@ -17,30 +17,34 @@ class FakeProbe:
         self.delay_of = delay_of
         self.electrical = ELECTRICAL
         self.degrade = degrade
+        self.integrator = deck.PRODUCTION
         self.window = None
         self.count = 0
+        self.skews = []
 
-    def configure(self, clock_transition, data_transition, pairing, reach, step=None):
+    def configure(self, clock_transition, data_transition, pairing, reach):
         self.clock_transition, self.data_transition = clock_transition, data_transition
+        self.pairing = pairing
         self.window = deck.flip_flop_window(ELECTRICAL, clock_transition, data_transition, reach)
 
-    def measure(self, setup, hold):
+    def measure(self, setup, hold, apart=False):
+        # the real deck refuses what it would refuse in a probe
+        t_capture = deck.capture_time(ELECTRICAL, self.window, "rise")
+        deck.data_points(ELECTRICAL, self.window, t_capture, self.pairing, setup, hold, apart)
         self.count += 1
-        delay = self.delay_of(setup, hold, self.window.step)
+        self.skews.append((setup, hold))
+        delay = self.delay_of(setup, hold, self.integrator)
         if delay is None:
             return modes.Outcome(False, "no transition")
         return modes.Outcome(True, "pass", delay)
 
-    def passes(self, setup, hold, reference):
-        outcome = self.measure(setup, hold)
-        if outcome.passed and outcome.delay > (1 + self.degrade) * reference:
-            return modes.Outcome(False, "pushout", outcome.delay)
-        return outcome
+    passes = modes.FlipFlopProbe.passes
+    reference = modes.FlipFlopProbe.reference
 
 
 def settling(tail):
     """Delay 300 ps plus a tail that halves with every doubling of the skew."""
-    return lambda setup, hold, step: 300e-12 + tail * (0.3e-9 / setup)
+    return lambda setup, hold, integrator: 300e-12 + tail * (0.3e-9 / setup)
 
 
 def test_relaxed_skew_converges():
@@ -65,54 +69,99 @@ def test_relaxed_skew_past_the_doubling_limit():
 
 def test_relaxed_skew_that_fails():
     with pytest.raises(modes.ProbeError, match="fails at relaxed skews"):
-        modes.relax(FakeProbe(lambda setup, hold, step: None), 0.01e-9, 0.01e-9, "A", "case")
+        modes.relax(FakeProbe(lambda setup, hold, integrator: None), 0.01e-9, 0.01e-9, "A", "case")
 
 
-def shifting(setup_shift, hold_shift):
-    """Setup bound by pushout, hold by a lost value, both boundaries moving with the step."""
-    def delay(setup, hold, step):
-        if hold < -50e-12 + hold_shift * step:
+def bounded(setup_at, hold_at, setup_shift=0.0, hold_shift=0.0, reach_tail=0.0):
+    """Setup bound by pushout, hold by a lost value, both limits moved by the integrator's TMAX
+    and, through reach_tail, by how far away the other edge sits."""
+    def delay(setup, hold, integrator):
+        shift = integrator.tmax / deck.PRODUCTION.tmax
+        if hold < hold_at + hold_shift * shift + reach_tail / setup:
             return None
-        return 300e-12 + max(0.0, 100e-12 - (setup + setup_shift * step)) * 0.8
+        return 300e-12 + max(0.0, setup_at + setup_shift * shift + reach_tail / hold - setup) * 0.8
     return delay
 
 
-def boundaries(probe, setup_shift, hold_shift):
-    step = probe.window.step
-    return {"setup": 100e-12 - 30e-12 / 0.8 - setup_shift * step,
-            "hold": -50e-12 + hold_shift * step}
+def test_placement_keeps_the_ramps_apart():
+    probe = FakeProbe(bounded(100e-12, -50e-12))
+    placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
+    data_ramp = 1.5e-9 / 0.6
+    cold = -(0.5e-9 / 0.6 + data_ramp + modes.RELAX_START)
+    print(f"R {placement.relaxed * 1e12:.0f} ps, F {placement.fixed * 1e12:.0f} ps")
+    assert placement.fixed == pytest.approx(data_ramp - cold)
+    assert placement.fixed > placement.relaxed
+    assert probe.skews[-1] == (placement.fixed, placement.fixed)
+
+    # every probe of both searches keeps the ramps apart, down to the cold failing end
+    for edge, limit in (("setup", 100e-12 - 30e-12 / 0.8), ("hold", -50e-12)):
+        found, _ = modes.independent(probe, placement, edge, None, "case")
+        assert 0 <= found.result - limit < 0.1e-12
+        print(f"{edge} {found.result * 1e12:.2f} ps")
+    probed = [pair for pair in probe.skews]
+    assert min(setup + hold for setup, hold in probed) >= data_ramp - 1e-15
 
 
-def test_step_check_finds_both_boundaries():
-    probe = FakeProbe(shifting(0.02, 0.004))
-    probe.configure(0.5e-9, 0.5e-9, "A", 1e-9)
-    step = probe.window.step
-    reference = probe.measure(1e-9, 1e-9).delay
-    count = probe.count
-    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, boundaries(probe, 0.02, 0.004))
-    print(f"{probe.count - count} probes, one of them the reference at half the step")
-    print(f"step {step * 1e12:.1f} ps, moved {check['edges']['setup']['moved'] * 1e12:.3f} and "
-          f"{check['edges']['hold']['moved'] * 1e12:.3f} ps")
-    assert check["edges"]["setup"]["moved"] == pytest.approx(0.01 * step, abs=0.02e-12)
-    assert check["edges"]["hold"]["moved"] == pytest.approx(0.002 * step, abs=0.02e-12)
-    assert check["moved"] == check["edges"]["setup"]["moved"]
-    assert probe.window.step == step
+def test_dependent_reference_apart():
+    probe = FakeProbe(bounded(100e-12, -50e-12))
+    placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
+    data_ramp = 1.5e-9 / 0.6
+    end, _ = modes.dependent_reference(probe, placement, "setup", -50e-12, "case")
+    print(f"dependent setup relaxed end {end * 1e12:.0f} ps with the hold at -50 ps")
+    assert end == pytest.approx(max(placement.relaxed, data_ramp + 50e-12))
+    assert probe.skews[-1] == (end, -50e-12)
+
+    print("a reference probe whose ramps would overlap is refused")
+    with pytest.raises(deck.DeckError, match="overlap"):
+        modes.dependent_reference(probe, placement, "setup", -50e-12, "case", relaxed_end=data_ramp)
 
 
-@pytest.mark.parametrize("shifts", [(0.02, 0.004), (0.004, 0.02)])
-def test_step_check_takes_the_larger_move(shifts):
-    # the larger of the two moves decides, whichever edge has it
-    probe = FakeProbe(shifting(*shifts))
-    probe.configure(0.5e-9, 0.5e-9, "A", 1e-9)
-    larger = 0.01 * probe.window.step
-    found = boundaries(probe, *shifts)
-    reference = probe.measure(1e-9, 1e-9).delay
-    check = job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, found)
-    assert check["moved"] == pytest.approx(larger, abs=0.02e-12)
-    assert job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, found,
-                          limit=larger + 0.03e-12)["passed"]
-    assert not job.step_check(probe, 0.5e-9, 0.5e-9, "A", 1e-9, reference, found,
-                              limit=larger - 0.03e-12)["passed"]
+@pytest.mark.parametrize("tail", [0.0, 0.8e-21])
+def test_relaxation_check_sees_a_near_edge(tail):
+    # a hold limit that moves by 0.1 ps when the setup edge goes from F to 2F is caught
+    probe = FakeProbe(bounded(100e-12, -50e-12, reach_tail=tail))
+    placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
+    found, _ = modes.independent(probe, placement, "hold", None, "case")
+    baseline, _ = modes.fine(probe, placement, "independent", "hold", found.result)
+    doubled, count = modes.fine(probe, placement, "independent", "hold", found.result, distance=2.0)
+    check = modes.movement(baseline, doubled)
+    print(f"tail {tail}: moved {check['moved'] * 1e12:.3f} ps in {count} probes")
+    assert check["moved"] == pytest.approx(tail / placement.fixed / 2, abs=0.011e-12)
+    assert check["passed"] == (tail == 0.0)
+
+
+def test_convergence_check_tightens_every_knob():
+    seen = []
+
+    def delay(setup, hold, integrator):
+        seen.append(integrator)
+        return bounded(100e-12, -50e-12, setup_shift=0.12e-12)(setup, hold, integrator)
+
+    probe = FakeProbe(delay)
+    placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
+    found, _ = modes.independent(probe, placement, "setup", None, "case")
+    baseline, _ = modes.fine(probe, placement, "independent", "setup", found.result)
+    tight, _ = modes.fine(probe, placement, "independent", "setup", found.result,
+                          integrator=probe.integrator.tighter())
+    check = modes.movement(baseline, tight)
+    print(f"moved {check['moved'] * 1e12:.3f} ps")
+    assert check["moved"] == pytest.approx(0.06e-12, abs=0.011e-12) and not check["passed"]
+    assert seen[-1] == deck.PRODUCTION.tighter() and probe.integrator == deck.PRODUCTION
+
+
+def test_movement_limit():
+    print("just past and just inside 0.05 ps, in both orders")
+    for first, second in ((0.0, 0.0501e-12), (0.0501e-12, 0.0)):
+        assert not modes.movement(first, second)["passed"]
+    for first, second in ((0.0, 0.0499e-12), (0.0499e-12, 0.0)):
+        assert modes.movement(first, second)["passed"]
+
+    print("a missing or garbled value fails")
+    for garbled in (None, "0.01", float("nan"), True):
+        with pytest.raises(modes.ProbeError, match="not a number"):
+            modes.movement(0.0, garbled)
+        with pytest.raises(modes.ProbeError, match="not a number"):
+            modes.movement(garbled, 0.0)
 
 
 def test_pairings_match_the_liberty_tables():

@@ -3,8 +3,11 @@
 import numpy
 import pytest
 
-from itwin import deck, modes
-from itwin.session import SessionError
+from conftest import CASES, DFRTP, FIXTURES
+from itwin import cells, deck, kit, modes
+from itwin.job import corner_of
+from itwin.modes import FlipFlopProbe
+from itwin.session import Session, SessionError
 
 FAST = 0.01e-9
 
@@ -49,26 +52,24 @@ def crossing(time, values, level, rising, after=0.0, last=False):
 
 def test_pushout_against_the_waveform(flop, tmp_path):
     session, probe, electrical = flop
-    relaxed = modes.relax(probe, FAST, FAST, "A", "hand check")
-    failing, passing, known = modes.bracket_guess(None, relaxed.skew, probe)
-    found, _ = modes.searched(probe, "setup", relaxed.skew, relaxed.reference,
-                              failing, passing, known, "hand check")
-    setup = found.result
+    placement = modes.place(probe, FAST, FAST, "A", "hand check")
+    found, _ = modes.independent(probe, placement, "setup", None, "hand check")
+    setup, fixed = found.result, placement.fixed
     half = 0.9
     start = probe.window.capture_start
 
-    # reference delay
-    probe.measure(relaxed.skew, relaxed.skew)
+    # reference delay with both edges at F
+    probe.measure(fixed, fixed)
     data = waveform(session, tmp_path / "reference.txt")
     time, clock, pin, output = data.T
     t_clock = crossing(time, clock, half, True, after=start)
     reference = crossing(time, output, half, True, last=True) - t_clock
-    print(f"reference: probe {relaxed.reference * 1e12:.2f} ps, waveform {reference * 1e12:.2f} ps")
-    assert abs(reference - relaxed.reference) < 0.5e-12
+    print(f"reference: probe {placement.reference * 1e12:.2f} ps, waveform {reference * 1e12:.2f} ps")
+    assert abs(reference - placement.reference) < 0.5e-12
     threshold = 1.1 * reference
 
     # found setup: the data rises before the clock by the setup, Q rises near the threshold
-    probe.measure(setup, relaxed.skew)
+    probe.measure(setup, fixed)
     data = waveform(session, tmp_path / "setup.txt")
     time, clock, pin, output = data.T
     t_clock = crossing(time, clock, half, True, after=start)
@@ -81,7 +82,7 @@ def test_pushout_against_the_waveform(flop, tmp_path):
     assert threshold - 2e-12 <= delay <= threshold
 
     # just below: later than the threshold, or no rise at all
-    probe.measure(setup - 0.2e-12, relaxed.skew)
+    probe.measure(setup - 0.2e-12, fixed)
     data = waveform(session, tmp_path / "below.txt")
     time, clock, pin, output = data.T
     rise = crossing(time, output, half, True, last=True)
@@ -91,25 +92,22 @@ def test_pushout_against_the_waveform(flop, tmp_path):
 
 
 def test_dependent_setup_against_the_waveform(flop, tmp_path):
-    # pairing B relaxes at 1.2 ns here, pairing A only near 10 ns
     session, probe, electrical = flop
-    from itwin import job
-    relaxed = modes.relax(probe, FAST, FAST, "B", "dependent check")
-    found = {}
-    for edge in ("setup", "hold"):
-        failing, passing, known = modes.bracket_guess(None, relaxed.skew, probe)
-        found[edge] = modes.searched(probe, edge, relaxed.skew, relaxed.reference,
-                                     failing, passing, known, "dependent check")[0].result
-    values = job.dependent(probe, FAST, FAST, "B", relaxed.skew, found["setup"], found["hold"],
-                           "dependent check")
-    setup = values["dependent_setup"]["value"]
+    placement = modes.place(probe, FAST, FAST, "B", "dependent check")
+    found = {edge: modes.independent(probe, placement, edge, None, "dependent check")[0].result
+             for edge in ("setup", "hold")}
+    values = modes.dependent(probe, placement, "setup", found["hold"], found["setup"], "dependent check")
+    setup, end = values["value"], values["relaxed_end"]
     start = probe.window.capture_start
     print(f"independent setup {found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps, "
-          f"dependent setup {setup * 1e12:.2f} ps")
+          f"dependent setup {setup * 1e12:.2f} ps, relaxed end {end * 1e12:.1f} ps")
+
+    # the relaxed end keeps the reference's ramps a full data ramp apart
+    assert end + found["hold"] >= electrical.full_ramp(FAST, "rise") - 1e-15
 
     # reference with the hold edge in place, read from the waveform; Q falls in pairing B
     delays = {}
-    for name, skew in (("reference", relaxed.skew), ("setup", setup), ("below", setup - 0.2e-12)):
+    for name, skew in (("reference", end), ("setup", setup), ("below", setup - 0.2e-12)):
         probe.measure(skew, found["hold"])
         time, clock, pin, output = waveform(session, tmp_path / f"{name}.txt").T
         t_clock = crossing(time, clock, 0.9, True, after=start)
@@ -119,8 +117,80 @@ def test_dependent_setup_against_the_waveform(flop, tmp_path):
         fall = crossing(time, output, 0.9, False, last=True)
         delays[name] = None if fall is None or fall < t_clock else fall - t_clock
     print(f"waveform delays: {delays}")
-    assert abs(delays["reference"] - values["dependent_setup"]["reference"]) < 0.5e-12
-    assert delays["reference"] > relaxed.reference
+    assert abs(delays["reference"] - values["reference"]) < 0.5e-12
+    assert delays["reference"] > placement.reference
     threshold = 1.1 * delays["reference"]
     assert threshold - 2e-12 <= delays["setup"] <= threshold
     assert delays["below"] is None or delays["below"] > threshold
+
+
+def test_reference_with_overlapping_ramps_is_refused(flop):
+    session, probe, electrical = flop
+    placement = modes.place(probe, FAST, 0.5e-9, "A", "overlap check")
+    ramp = electrical.full_ramp(0.5e-9, "rise")
+    print(f"a reference probe with the ramps 1 ps short of apart ({ramp * 1e12:.1f} ps ramp)")
+    with pytest.raises(deck.DeckError, match="overlap"):
+        probe.reference(placement.fixed, ramp - placement.fixed - 1e-12, "overlap check")
+    with pytest.raises(deck.DeckError, match="overlap"):
+        modes.dependent_reference(probe, placement, "hold", ramp - 300e-12, "overlap check",
+                                  relaxed_end=299e-12)
+
+
+def test_adaptive_step_passes_the_skew_that_aborted(flop):
+    # with the fixed 2.5 ps step this setup aborted with "Timestep too small" at vh_reset_b
+    session, probe, electrical = flop
+    placement = modes.place(probe, 1.5e-9, 1.5e-9, "A", "abort check")
+    for setup in (151.24e-12, 151.25e-12, 151.26e-12):
+        outcome = probe.measure(setup, placement.fixed, apart=True)
+        print(f"setup {setup * 1e12:.2f} ps: {outcome}")
+        assert outcome.reason in ("pass", "no transition", "excursion")
+
+
+def test_aborting_probe_is_an_error(flop):
+    # the probe of the first landing's settings that ngspice aborts, sent as it was sent then
+    session, probe, electrical = flop
+    lines = (CASES / "decks" / "aborting_probe.control").read_text().splitlines()
+    commands = "\n".join(line for line in lines if not line.startswith("*"))
+    print("a transient that ngspice aborts must raise, never return a failure")
+    with pytest.raises(SessionError, match="Timestep too small"):
+        session.run(commands)
+
+    # and through the probe, with the same settings, window and skews
+    old = FlipFlopProbe(session, probe.cell, electrical, 0.1, "D", deck.FIXED_STEP)
+    old.configure(1.5e-9, 1.5e-9, "A", 6e-9)
+    with pytest.raises(SessionError, match="Timestep too small"):
+        old.passes(151.25e-12, 6e-9, 600e-12)
+    print("the aborted probe raised in both forms")
+
+
+@pytest.fixture(scope="module")
+def cold_flop(tmp_path_factory):
+    """A session of dfrtp_4 at ff_n40C_1v95 on the extracted fixture netlist."""
+    library = kit.read_kit("ff_n40C_1v95", [DFRTP])
+    electrical = deck.Electrical.from_header(library.header)
+    cell = cells.load_cells()[DFRTP]
+    netlist = FIXTURES / f"{DFRTP}.spice"
+    cells.attach_views(cell, netlist)
+    text = deck.build_deck(cell, corner_of(library.header, "ff_n40C_1v95"), netlist)
+    print("loading the ff models, about 10 s")
+    with Session(text, tmp_path_factory.mktemp("cold_flop")) as session:
+        yield FlipFlopProbe(session, cell, electrical, 0.1, "D")
+
+
+def test_hold_does_not_move_when_the_fixed_edge_doubles(cold_flop):
+    # with the setup edge at R = 1258 ps the data pulse peaked at 43% and the hold read -176 ps
+    probe = cold_flop
+    placement = modes.place(probe, FAST, 1.5e-9, "A", "ff hold")
+    found, _ = modes.independent(probe, placement, "hold", None, "ff hold")
+    baseline, _ = modes.fine(probe, placement, "independent", "hold", found.result)
+    doubled, _ = modes.fine(probe, placement, "independent", "hold", found.result, distance=2.0)
+    check = modes.movement(baseline, doubled)
+    print(f"R {placement.relaxed * 1e12:.1f} ps, F {placement.fixed * 1e12:.1f} ps, hold "
+          f"{found.result * 1e12:.2f} ps, at 2F {doubled * 1e12:.3f} ps, moved {check['moved'] * 1e12:.3f} ps")
+    assert placement.fixed >= electrical_ramp(probe, 1.5e-9) - modes.cold_failing(probe) - 1e-15
+    assert check["passed"]
+    assert abs(found.result - (-400.9e-12)) < 3e-12
+
+
+def electrical_ramp(probe, transition):
+    return probe.electrical.full_ramp(transition, "rise")

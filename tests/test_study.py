@@ -116,13 +116,15 @@ def test_write_study(tmp_path, library):
         assert found == pytest.approx([a + b for a, b in zip(*parts)], abs=0.006)
     assert rows(text, "hold_fall + setup_rise")[0][1:3] == ["87.50", "118.50"]
 
-    print("checking the step check, budget and kit comparison")
-    checks = {(row[0], row[1]): row[-1] for row in rows(text, "A") + rows(text, "B") if len(row) == 8}
-    assert checks == {("A", "setup"): "pass", ("A", "hold"): "pass",
-                      ("B", "setup"): "FAIL", ("B", "hold"): "pass"}
+    print("checking the relaxation and convergence checks, budget and kit comparison")
+    checks = {(row[1], row[2], row[3]): row[-3:] for row in rows(text, "(0.5, 1.5) study point")}
+    assert len(checks) == 8
+    assert checks[("A", "independent", "setup")] == ["0.010", "0.020", "pass"]
+    assert checks[("B", "independent", "setup")] == ["0.010", "0.080", "FAIL"]
     assert rows(text, "Probes per independent search, min, median, max of 22")[0][1] == "7, 9, 11"
     assert rows(text, "Probes per relaxed-skew search, min, median, max of 12")[0][1] == "3, 3, 4"
-    assert rows(text, "Time per probe at (1.5 ns, 1.5 ns)")[0][1] == "2.00 s"
+    assert rows(text, "Time per probe of the independent searches at (1.5 ns, 1.5 ns)")[0][1] == "2.00 s"
+    assert rows(text, "D")[0][1:] == ["(1.5 ns, 1.5 ns)", "4.50 s", "0.50 s", "9.0"]
     assert rows(text, "Job wall time")[0][1] == "1234.5 s"
     # constraint errors are six each of 10, 20 and 30%, delay errors eight each of 2 and 4%
     assert rows(text, CELL)[0][1:] == ["18", "20.0", "16", "3.0"]
@@ -141,14 +143,51 @@ def test_unlike_kit(tmp_path, library):
     assert "Signoff (" not in text
 
 
-def test_step_limit(tmp_path, library):
-    print("moves just past and just short of 0.05 ps")
+def check_change(kind, moved):
+    def change(result):
+        entry = result["checks"][1]
+        entry[kind]["moved"] = moved
+    return change
+
+
+@pytest.mark.parametrize("kind", ["relaxation", "convergence"])
+def test_check_limit(tmp_path, library, kind):
+    print(f"{kind} moves just past and just short of 0.05 ps")
     for moved, verdict in ((0.0501e-12, "FAIL"), (0.0499e-12, "pass")):
-        def change(result):
-            result["study"][0]["step_check"]["edges"]["hold"]["moved"] = moved
-        path = write(tmp_path, library, [case_result(tmp_path, change=change)], {FIGURE: 19.5})
-        hold_rows = [row for row in rows(path.read_text(), "A") if len(row) == 8 and row[1] == "hold"]
-        assert hold_rows[0][-1] == verdict
+        path = write(tmp_path, library, [case_result(tmp_path, change=check_change(kind, moved))],
+                     {FIGURE: 19.5})
+        hold = [row for row in rows(path.read_text(), "(0.5, 1.5) study point")
+                if row[1:4] == ["A", "independent", "hold"]]
+        assert hold[0][-1] == verdict
+
+
+def test_check_garbled_or_missing(tmp_path, library):
+    figures = {FIGURE: 19.5}
+    print("a movement that is not a number, a check with no result and a limit other than 0.05 ps")
+    with pytest.raises(StudyError, match="not a number"):
+        write(tmp_path, library, [case_result(tmp_path, change=check_change("convergence", "0.01"))], figures)
+
+    def empty(result):
+        for kind in ("relaxation", "convergence"):
+            del result["checks"][0][kind]
+    with pytest.raises(StudyError, match="holds no relaxation or convergence result"):
+        write(tmp_path, library, [case_result(tmp_path, change=empty)], figures)
+
+    def eased(result):
+        result["checks"][0]["relaxation"]["limit"] = 0.1e-12
+    with pytest.raises(StudyError, match="used a limit of 0.1 ps"):
+        write(tmp_path, library, [case_result(tmp_path, change=eased)], figures)
+    with pytest.raises(StudyError, match="has no relaxation or convergence check"):
+        write(tmp_path, library, [case_result(tmp_path, change=lambda result: result.pop("checks"))],
+              figures)
+
+    print("a check that ended in an error is written as an error")
+    def broken(result):
+        result["checks"][2] = {key: value for key, value in result["checks"][2].items()
+                               if key not in ("relaxation", "convergence", "baseline")}
+        result["checks"][2]["error"] = "case session ended"
+    text = write(tmp_path, library, [case_result(tmp_path, change=broken)], figures).read_text()
+    assert "ended in an error: case session ended" in text
 
 
 def test_signoff_figure(tmp_path, library):
