@@ -1,23 +1,35 @@
 # itwin build targets
 
 PYTHON ?= python3
-ITWIN ?= $(PYTHON) -m itwin.cli
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+ITWIN ?= $(VENV_PYTHON) -m itwin.cli
 
-.PHONY: install netlists audit test signoff
+# signoff's fault check runs python3, which must be the one of the virtual environment
+SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-install:
-	$(PYTHON) -m pip install -e .
+.PHONY: install venv netlists audit test signoff
+
+# make the virtual environment once, and again when the pins or the package change
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV_PYTHON) -m pip install -q -r requirements.txt -e .
+	touch $@
+
+install: venv
 
 netlists:
 	signoff extract signoff/itwin.toml --to build/extracted
 
-audit: netlists
+audit: venv netlists
 	$(ITWIN) characterise --study
-	signoff run signoff/itwin.toml
+	$(SIGNOFF) run signoff/itwin.toml
 	$(ITWIN) study
 
-test:
-	$(PYTHON) -m pytest -q
+test: venv
+	$(VENV_PYTHON) -m pytest -q
 
-signoff:
-	signoff run signoff/itwin.toml
+signoff: venv
+	$(SIGNOFF) run signoff/itwin.toml

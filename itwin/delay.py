@@ -106,7 +106,7 @@ def delay_tables(session, cell, electrical, transitions, loads, progress=None):
 
 
 def pin_capacitance(session, cell, electrical, pin, transition):
-    """Charge over swing of one input pin, rising and falling, with the other inputs idle."""
+    """Charge over swing of one input pin during its rising and its falling ramp, other inputs idle."""
     set_idle(session, cell, electrical)
     first, second = deck.source_names(pin)
     vdd = electrical.vdd
@@ -118,9 +118,12 @@ def pin_capacitance(session, cell, electrical, pin, transition):
     points = deck.pwl(0.0, [deck.ramp(rise_start + 0.5 * ramp_time, ramp_time, 0.0, vdd, 0.5 * vdd)])
     back = deck.pwl(0.0, [deck.ramp(fall_start + 0.5 * ramp_time, ramp_time, 0.0, -vdd, -0.5 * vdd)])
     step = STEP
+
+    # Integrate over each ramp alone. Charge that the cell draws after the edge, while its
+    # internal nodes settle, does not slow the cell that drives the pin.
     commands = deck.transient({first: points, second: back}, step, stop) + [
-        f"meas tran qrise integ i({first}) from={rise_start:.6e} to={fall_start:.6e}",
-        f"meas tran qfall integ i({first}) from={fall_start:.6e} to={stop - step:.6e}",
+        f"meas tran qrise integ i({first}) from={deck.time_text(rise_start)} to={deck.time_text(rise_start + ramp_time)}",
+        f"meas tran qfall integ i({first}) from={deck.time_text(fall_start)} to={deck.time_text(fall_start + ramp_time)}",
     ]
     charge = session.measure("\n".join(commands), ["qrise", "qfall"])
 

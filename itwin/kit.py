@@ -56,6 +56,7 @@ class Header:
     slew_lower: dict[str, float]
     slew_upper: dict[str, float]
     slew_derate: float
+    max_transition: float
     operating_conditions: str
     process: float
     voltage: float
@@ -345,6 +346,13 @@ def _read_header(library, text, path):
         raise KitError(f"slew_derate_from_library in the header of {path} is {derate}, "
                        "outside 0 to 1")
 
+    # read the design rule in seconds
+    max_transition = number("default_max_transition", attribute("default_max_transition"))
+    if not max_transition > 0.0:
+        raise KitError(f"default_max_transition in the header of {path} is {max_transition}, "
+                       "not positive")
+    max_transition *= time_unit
+
     # read the operating conditions
     conditions = _name(attribute("default_operating_conditions"))
     groups = library.get_groups("operating_conditions", conditions)
@@ -365,7 +373,8 @@ def _read_header(library, text, path):
                   input_threshold=fractions["input_threshold"],
                   output_threshold=fractions["output_threshold"],
                   slew_lower=fractions["slew_lower"], slew_upper=fractions["slew_upper"],
-                  slew_derate=derate, operating_conditions=conditions,
+                  slew_derate=derate, max_transition=max_transition,
+                  operating_conditions=conditions,
                   process=values["process"], voltage=values["voltage"],
                   temperature=values["temperature"], attributes=simple, text=text)
 

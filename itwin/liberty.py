@@ -284,6 +284,18 @@ def format_cell(result, header, voltages, checker, templates, left_out):
     for text, pin in format_constraints(result, header, checker, templates, left_out):
         timings[pin].append(text)
 
+    # find the slew and load limits from the written arcs
+    transition_limits = max_transitions(result, header)
+    capacitance_limits = max_capacitances(result, header, transition_limits, checker)
+    limits = {name: [f"max_transition : {number_text(value)};"] for name, value in transition_limits.items()}
+    for name, pin in pins.items():
+        if pin.get("direction") not in ("output", "inout"):
+            continue
+        if name in capacitance_limits:
+            limits.setdefault(name, []).append(f"max_capacitance : {number_text(capacitance_limits[name])};")
+        else:
+            limits.setdefault(name, []).append(f"/* no max_capacitance, no delay arc of {name} is written */")
+
     lines = [f'cell ("{cell}") {{']
     lines += [f"{INDENT}/* {comment_text(str(arc))} */" for arc in left_out]
     area = checker.number(checker.require(result, "area", "result"), "area")
@@ -313,7 +325,7 @@ def format_cell(result, header, voltages, checker, templates, left_out):
             checker.fail(f"capacitance is given for {name}, which is not a pin")
     for name in sorted(pins):
         lines += indent_lines(format_pin(name, pins[name], capacitances, power[0], ground[0],
-                                         timings[name], header, checker))
+                                         timings[name], limits.get(name, []), header, checker))
     lines.append("}")
     return "\n".join(lines)
 
@@ -333,7 +345,7 @@ def format_storage(storage, group, checker):
     return lines
 
 
-def format_pin(name, pin, capacitances, power, ground, timings, header, checker):
+def format_pin(name, pin, capacitances, power, ground, timings, limits, header, checker):
     """Return the lines of one signal pin."""
     direction = checker.require(pin, "direction", f"pin {name}")
     if direction not in ("input", "output", "inout"):
@@ -352,6 +364,8 @@ def format_pin(name, pin, capacitances, power, ground, timings, header, checker)
         lines += [f"{INDENT}capacitance : {number_text((rise + fall) / 2)};",
                   f"{INDENT}rise_capacitance : {number_text(rise)};",
                   f"{INDENT}fall_capacitance : {number_text(fall)};"]
+
+    lines += [f"{INDENT}{line}" for line in limits]
 
     if "function" in pin:
         if not isinstance(pin["function"], str):
@@ -460,6 +474,95 @@ def format_constraints(result, header, checker, templates, left_out):
             lines += indent_lines(format_table(kind, template, index_1, index_2, grid))
         lines.append("}")
         yield "\n".join(lines), pin
+
+
+def max_transitions(result, header):
+    """Return the max_transition of every input pin, in the library's time unit.
+
+    The limit is the kit's default_max_transition, capped by the last transition index of every
+    written table of the pin: index_1 of a delay arc or constraint that it is the related pin of,
+    and index_2 of a constraint on the pin itself. STA extrapolates a table past its last index
+    without a message, so a transition beyond it must be reported as a violation. A pin without a
+    written table gets the kit value alone. Call it after the arcs have been checked.
+    """
+    unit = header.time_unit
+    limits = {name: [header.max_transition / unit] for name, pin in result["pins"].items()
+              if pin.get("direction") in ("input", "inout")}
+    for arc in written_arcs(result["delays"]):
+        if arc["related_pin"] in limits:
+            limits[arc["related_pin"]].append(arc["index_1"][-1] / unit)
+    for arc in written_arcs(result["constraints"]):
+        if arc["related_pin"] in limits:
+            limits[arc["related_pin"]].append(arc["index_1"][-1] / unit)
+        if arc["pin"] in limits:
+            limits[arc["pin"]].append(arc["index_2"][-1] / unit)
+    return {name: written(min(values)) for name, values in limits.items()}
+
+
+def max_capacitances(result, header, transition_limits, checker):
+    """Return the max_capacitance of every output with a written delay arc, in the load unit.
+
+    The limit of an output is the least over its written delay arcs of capacitance_limit, taken on
+    the tables as written, with the kit's default_max_transition as the limit of the output's own
+    transition. An output whose every delay arc was left out gets no max_capacitance, because no
+    measured table is left to take it from. Call it after the arcs have been checked.
+    """
+    time_unit, load_unit = header.time_unit, header.capacitance_unit
+    limit = written(header.max_transition / time_unit)
+    limits = {}
+    for arc in written_arcs(result["delays"]):
+        pin, related = arc["pin"], arc["related_pin"]
+        where = f"max_capacitance of {pin} from the delay of {pin} from {related} ({arc['timing_type']})"
+        tables = {kind: [[written(value / time_unit) for value in row] for row in arc[kind]]
+                  for kind in ("rise_transition", "fall_transition") if kind in arc}
+        transitions = [written(value / time_unit) for value in arc["index_1"]]
+        loads = [written(value / load_unit) for value in arc["index_2"]]
+        value = capacitance_limit(transitions, loads, tables, transition_limits.get(related, limit),
+                                  limit, checker, where)
+        limits[pin] = min(limits.get(pin, value), value)
+    return limits
+
+
+def capacitance_limit(transitions, loads, tables, related_limit, limit, checker, where):
+    """Return the least load at which an output transition table reaches limit.
+
+    The rows are every input transition up to the related pin's max_transition, and the row at
+    that max_transition, interpolated linearly between its neighbours. A larger input transition
+    already breaks the related pin's own limit, and within the rows that remain the worst case lies
+    on one of them, because STA interpolates linearly between rows. Along each row the load is
+    interpolated linearly, as STA reads the table, so the result is never past the last load index,
+    and a row that never reaches the limit gives the last load index. A row that already exceeds
+    the limit at the first load index is an error, because any limit below it would be unmeasured.
+    """
+    within = min(max(related_limit, transitions[0]), transitions[-1])
+    least = loads[-1]
+    for kind, grid in tables.items():
+        rows = [(f"row {index:g}", row) for index, row in zip(transitions, grid) if index <= within]
+        rows.append((f"row {within:g}", [float(numpy.interp(within, transitions, column))
+                                         for column in zip(*grid)]))
+        for name, row in rows:
+            if row[0] > limit:
+                checker.fail(f"{where}: the {kind} {name} is {row[0]:g} at the first load index "
+                             f"{loads[0]:g}, above the limit {limit:g}")
+            for column, value in enumerate(row):
+                if value >= limit:
+                    crossing = loads[0]
+                    if column > 0:
+                        fraction = (limit - row[column - 1]) / (value - row[column - 1])
+                        crossing = loads[column - 1] + fraction * (loads[column] - loads[column - 1])
+                    least = min(least, crossing)
+                    break
+    return least
+
+
+def written_arcs(arcs):
+    """Return the arcs that a library writes."""
+    return [arc for arc in arcs if arc.get("status") == "ok"]
+
+
+def written(value):
+    """Return a number as the library text gives it."""
+    return float(number_text(value))
 
 
 def check_pins(result, pin, related, direction, where, checker):

@@ -43,6 +43,7 @@ def test_kit_header(typical):
     assert header.slew_lower == {"rise": 0.2, "fall": 0.2}
     assert header.slew_upper == {"rise": 0.8, "fall": 0.8}
     assert header.slew_derate == 1.0
+    assert header.max_transition == pytest.approx(1.5e-9)
     assert header.operating_conditions == "tt_025C_1v80"
     assert (header.process, header.voltage, header.temperature) == (1.0, 1.8, 25.0)
     assert "cell (" not in header.text
@@ -86,6 +87,7 @@ def test_case_cell():
     cell = library.cell(CASE_CELL)
     print(f"case cell: area {cell.area}, pins {sorted(cell.pins)}, braces in a string and a comment")
     assert library.header.capacitance_unit == pytest.approx(1e-15)
+    assert library.header.max_transition == pytest.approx(2.5e-9)
     assert library.header.text.rstrip().endswith("*/")
     assert cell.pins["D"].capacitance == 0.001
     assert cell.pg_pins == {"VPWR": "primary_power"}
@@ -163,3 +165,23 @@ def test_case_edits(tmp_path, old, new, refused):
         assert refused in refusal(lambda: read_kit("casekit_tt", [CASE_CELL], path=path))
     else:
         read_kit("casekit_tt", [CASE_CELL], path=path)
+
+
+@pytest.mark.parametrize("value, refused", [
+    (None, "lacks default_max_transition"),
+    ("0.0", "is 0.0, not positive"),
+    ("-0.01", "is -0.01, not positive"),
+    ('"fast"', 'is "fast", not a number'),
+    ("0.01", None),
+])
+def test_max_transition_edits(tmp_path, value, refused):
+    line = "default_max_transition : 2.5;"
+    new = "" if value is None else f"default_max_transition : {value};"
+    print(f"case file with default_max_transition {value or 'left out'}: {'refused' if refused else 'accepted'}")
+    path = edited_case(tmp_path, line, new)
+    if refused:
+        message = refusal(lambda: read_kit("casekit_tt", [CASE_CELL], path=path))
+        assert refused in message and str(path) in message
+    else:
+        header = read_kit("casekit_tt", [CASE_CELL], path=path).header
+        assert header.max_transition == pytest.approx(0.01e-9)

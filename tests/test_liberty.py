@@ -11,7 +11,7 @@ import liberty.parser
 import pytest
 
 from itwin import kit
-from itwin.liberty import LibertyError, load_result, merge, write_cell
+from itwin.liberty import Checker, LibertyError, capacitance_limit, load_result, merge, write_cell
 
 CORNER = "tt_025C_1v80"
 CASE = Path(__file__).parent / "cases" / "liberty" / CORNER / "casecell_ff" / "result.json"
@@ -241,3 +241,142 @@ def test_merge_refusals(header, result, tmp_path):
     print("refusing a header of another corner")
     with pytest.raises(LibertyError, match="kit header given is of corner"):
         merge("nokit", [first], header, tmp_path / "nokit.lib", "itwin merge")
+
+
+SLOW = "ss_100C_1v60"
+SLOW_CASE = Path(__file__).parent / "cases" / "liberty" / SLOW / "casecell_ff" / "result.json"
+
+# corners all differ, rise above fall, output transition growing with input transition
+TRANSITIONS = [0.1, 0.5, 1.3]
+LOADS = [0.01, 0.05, 0.2]
+RISE = [[0.20, 0.60, 1.70], [0.25, 0.70, 1.90], [0.30, 0.80, 2.30]]
+FALL = [[0.15, 0.50, 1.40], [0.18, 0.55, 1.50], [0.22, 0.62, 1.65]]
+
+
+def pin_limits(path):
+    """Return the max_transition and max_capacitance of every pin of the only cell."""
+    cell = liberty.parser.parse_liberty(path.read_text()).get_groups("cell")[0]
+    limits = {}
+    for group in cell.get_groups("pin"):
+        found = {key: group[key] for key in ("max_transition", "max_capacitance") if group[key] is not None}
+        limits[name(group.args[0])] = found
+    return limits
+
+
+def limit_of(tables, related_limit, limit):
+    return capacitance_limit(TRANSITIONS, LOADS, tables, related_limit, limit, Checker("case table"), "Q")
+
+
+def test_capacitance_limit_interpolation():
+    # max_capacitance is taken on the worst row up to the related pin's max_transition, the row
+    # at that limit interpolated, rather than on the one row at the limit
+    # The row at 0.9 lies halfway between 0.5 and 1.3, so it is 0.275, 0.75, 2.10 on rise and
+    # 0.20, 0.585, 1.575 on fall. Rise reaches 1.5 first, in the last load interval.
+    print("crossing off the grid on both axes, in the last load interval")
+    expected = 0.05 + 0.15 * (1.5 - 0.75) / (2.10 - 0.75)
+    assert limit_of({"rise_transition": RISE, "fall_transition": FALL}, 0.9, 1.5) == pytest.approx(expected)
+    assert limit_of({"fall_transition": FALL, "rise_transition": RISE}, 0.9, 1.5) == pytest.approx(expected)
+
+    print("row 1.3 lies past the related limit, so its earlier crossing is not taken")
+    assert expected > 0.05 + 0.15 * (1.5 - 0.80) / (2.30 - 0.80)
+
+    print("fall alone reaches 1.5 only on its interpolated row")
+    assert limit_of({"fall_transition": FALL}, 0.9, 1.5) == pytest.approx(
+        0.05 + 0.15 * (1.5 - 0.585) / (1.575 - 0.585))
+
+    print("worst row on the grid when the output slows with a faster input")
+    falling = {"rise_transition": RISE[::-1]}
+    assert limit_of(falling, 0.9, 1.5) == pytest.approx(0.05 + 0.15 * (1.5 - 0.80) / (2.30 - 0.80))
+
+    print("related limit past the last index and below the first")
+    assert limit_of({"rise_transition": RISE}, 5.0, 1.5) == pytest.approx(0.05 + 0.15 * (1.5 - 0.80) / 1.50)
+    assert limit_of({"rise_transition": RISE}, 0.05, 1.5) == pytest.approx(0.05 + 0.15 * (1.5 - 0.60) / 1.10)
+
+    print("a transition that never reaches the limit gives the last load index")
+    assert limit_of({"rise_transition": RISE, "fall_transition": FALL}, 1.3, 2.31) == 0.2
+    assert limit_of({"rise_transition": RISE, "fall_transition": FALL}, 1.3, 2.30) == pytest.approx(0.2)
+    assert limit_of({"rise_transition": RISE, "fall_transition": FALL}, 1.3, 2.29) < 0.2
+
+    print("a limit just above the first column, and just below it")
+    assert limit_of({"rise_transition": RISE}, 1.3, 0.31) == pytest.approx(0.01 + 0.04 * 0.01 / 0.50)
+    with pytest.raises(LibertyError, match="rise_transition row 1.3 is 0.3 at the first load index"):
+        limit_of({"rise_transition": RISE}, 1.3, 0.29)
+
+
+def test_max_transition(header, result, tmp_path):
+    path = tmp_path / "casecell_ff.lib"
+
+    # CLK's last index is 0.5 on its delay arc and 1.5 on its constraints, D's is 1.5
+    for kit_value, expected in [
+        (1.5, {"CLK": 0.5, "D": 1.5, "RESET_B": 1.5}),
+        (0.501, {"CLK": 0.5, "D": 0.501, "RESET_B": 0.501}),
+        (0.499, {"CLK": 0.499, "D": 0.499, "RESET_B": 0.499}),
+    ]:
+        print(f"kit default_max_transition {kit_value} ns: {expected}")
+        write_cell(result, dataclasses.replace(header, max_transition=kit_value * 1e-9), path, COMMAND)
+        limits = pin_limits(path)
+        assert {pin: limits[pin].get("max_transition") for pin in expected} == expected
+        assert "max_transition" not in limits["Q"]
+
+    print("the constraint's last index below the delay's")
+    result["delays"][0]["index_1"] = [1e-11, 2e-9]
+    for arc in result["constraints"]:
+        if "index_1" in arc:
+            arc["index_1"] = [1e-11, 5e-10, 1.2e-9]
+    write_cell(result, dataclasses.replace(header, max_transition=3e-9), path, COMMAND)
+    limits = pin_limits(path)
+    assert {pin: limits[pin]["max_transition"] for pin in ("CLK", "D", "RESET_B")} == {
+        "CLK": 1.2, "D": 1.5, "RESET_B": 3.0}
+
+
+def test_max_capacitance_over_arcs(header, result, tmp_path):
+    path = tmp_path / "casecell_ff.lib"
+    clear = result["delays"][1]
+    clear.update(status="ok", index_1=[1e-11, 4e-10], index_2=[5e-16, 2e-15, 8e-15],
+                 cell_fall=[[1e-10, 2e-10, 4e-10], [1.5e-10, 2.5e-10, 4.5e-10]])
+    del clear["error"]
+
+    print("the clear arc reaches 1.5 ns first, on its row at RESET_B's 0.4 ns limit")
+    clear["fall_transition"] = [[2e-10, 9e-10, 1.8e-9], [2.5e-10, 1e-9, 2e-9]]
+    write_cell(result, header, path, COMMAND)
+    limits = pin_limits(path)
+    assert limits["RESET_B"]["max_transition"] == 0.4
+    assert limits["Q"]["max_capacitance"] == pytest.approx(0.002 + 0.006 * (1.5 - 1.0) / (2.0 - 1.0))
+
+    print("the clock arc reaches 1.5 ns first, on its row at CLK's 0.5 ns limit")
+    clear["fall_transition"] = [[2e-11, 3e-11, 5e-11], [2.5e-11, 3.5e-11, 5.5e-11]]
+    result["delays"][0]["rise_transition"] = [[2e-10, 8e-10, 1.6e-9], [3e-10, 9e-10, 1.9e-9]]
+    write_cell(result, header, path, COMMAND)
+    assert pin_limits(path)["Q"]["max_capacitance"] == pytest.approx(0.002 + 0.006 * (1.5 - 0.9) / (1.9 - 0.9))
+
+
+def test_max_capacitance_without_arcs(header, result, tmp_path):
+    path = tmp_path / "casecell_ff.lib"
+
+    print("the clock arc never reaches 1.5 ns, so Q gets the last load index")
+    write_cell(result, header, path, COMMAND)
+    assert pin_limits(path)["Q"] == {"max_capacitance": 0.008}
+
+    print("every delay arc of Q left out")
+    result["delays"][0] = {key: result["delays"][0][key] for key in ("pin", "related_pin", "timing_type")}
+    result["delays"][0].update(status="error", error="output never crossed 50 percent")
+    left_out = write_cell(result, header, path, COMMAND)
+    assert [(arc.pin, arc.related_pin) for arc in left_out][:2] == [("Q", "CLK"), ("Q", "RESET_B")]
+    assert pin_limits(path)["Q"] == {}
+    assert "/* no max_capacitance, no delay arc of Q is written */" in path.read_text()
+    assert pin_limits(path)["CLK"]["max_transition"] == 1.5
+    assert read_with_sta(path, tmp_path) == ["casecell_ff"]
+    read_with_yosys(path)
+
+
+def test_slow_output_limit(tmp_path):
+    # The CLK row at its 1.5 ns limit lies a third of the way from the 1 ns row to the 2.5 ns row:
+    # rise 0.08, 0.52, 1.77 ns at 0.0005, 0.1, 0.4 pF. Fall stays below 1.5 ns.
+    path = tmp_path / "casecell_ff.lib"
+    write_cell(load_result(SLOW_CASE), kit.read_kit(SLOW, []).header, path, COMMAND)
+    limits = pin_limits(path)
+    print(f"{SLOW} case: {limits}")
+    assert {pin: limits[pin]["max_transition"] for pin in ("CLK", "D", "RESET_B")} == {
+        "CLK": 1.5, "D": 1.5, "RESET_B": 1.5}
+    assert limits["Q"]["max_capacitance"] == pytest.approx(0.1 + 0.3 * (1.5 - 0.52) / (1.77 - 0.52))
+    assert limits["Q"]["max_capacitance"] == pytest.approx(0.3352)

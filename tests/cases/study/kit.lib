@@ -36,6 +36,7 @@ library ("casekit_study") {
     slew_upper_threshold_pct_rise : 80.0;
     slew_upper_threshold_pct_fall : 80.0;
     slew_derate_from_library : 1.0;
+    default_max_transition : 2.5;
     cell ("casecell_ff") {
         area : 12.5;
         pg_pin ("VPWR") { pg_type : "primary_power"; }

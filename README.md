@@ -8,40 +8,43 @@ The itwin user guide and the design review, which names the test or run that cov
 
 | Tool | Used for |
 |---|---|
+| make | running `make audit` and `make test` |
+| git | the commit that every run records, and the test of a fresh clone |
+| Python 3.11 with its `venv` module | the virtual environment `build/venv`, made with `python3 -m venv` |
+| GNU patch | the fault check of `signoff`, which patches the code before it runs a test |
 | ngspice | every simulation |
-| OpenSTA (`sta`) | reading the written Liberty in the tests |
+| OpenSTA (`sta`) | reading the written Liberty and checking its slew and load limits in the tests |
 | Yosys | reading the written Liberty in the tests |
-| sky130A under `$PDK_ROOT` | kit models, Liberty, LEF and SPICE netlists, read where they are installed |
-| Python 3.11 with the packages of `pyproject.toml` | itwin itself (numpy, scipy, liberty-parser, matplotlib, pytest) |
 | `signoff` | extracting the netlists and judging the written libraries |
+| `PDK_ROOT` | the folder that holds sky130A, whose models, Liberty, LEF and SPICE netlists are read where they are installed |
 
-`make install` installs the package in editable mode, which puts the `itwin` command on your path. The Makefile runs itwin as `python3 -m itwin.cli`, so `make audit` also works before that.
+Both commands first make the virtual environment `build/venv` with `python3 -m venv` and install into it the package in editable mode and the pinned packages of `requirements.txt` (numpy, scipy, liberty-parser, matplotlib, pytest) from PyPI. The environment is made once and used again by every later run, and it is installed again when `requirements.txt` or `pyproject.toml` changes. The Makefile runs itwin as `build/venv/bin/python -m itwin.cli`. To run the `itwin` command yourself, put `build/venv/bin` on your path. `make install` makes the environment alone.
 
 ## Running it
 
-These two commands work on a fresh machine that has the tools above:
+These two commands work on a fresh machine that has the tools above and can reach PyPI:
 
 ```sh
 make audit
 make test
 ```
 
-`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a step check failed or is missing. `make test` runs the tests (`python3 -m pytest -q`).
+`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, or a plain netlist comparison failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
 
 Every library and study report that itwin writes names the command and the runs that wrote it. The libraries also say in their header comment that they are generated.
 
 | Path | Contents |
 |---|---|
 | `build/extracted/CELL.spice` | extracted netlists |
-| `build/runs/CORNER/CELL/` | one run folder per job, with its deck, the ngspice session log and `result.json` |
+| `build/runs/CORNER/CELL/` | one run folder per job, with its deck, the ngspice session log, the journal and `result.json` |
 | `lib/CORNER/CELL.lib` | one library per characterised cell |
 | `lib/itwin_CORNER.lib` | the merged library of a corner |
 | `reports/CORNER/study.md` | the study report of a corner |
 
-A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and runs every other job again.
+A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the deck and the integrator settings, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck or integrator settings. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left.
 
 ## Sign-off
 
-`make signoff` runs `signoff run signoff/itwin.toml`, which judges the committed libraries `lib/itwin_CORNER.lib`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, where the parts that are not built yet stand.
+`make signoff` runs `signoff run signoff/itwin.toml`, which judges the committed libraries `lib/itwin_CORNER.lib`. The Makefile puts `build/venv/bin` first on the path of every signoff run, because the fault check runs the tests with `python3`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, where the parts that are not built yet stand.
 
 An arc that itwin leaves out of a library must have its own row in `signoff/pending`, keyed `spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER`. `itwin characterise` and `itwin liberty` write the libraries and then stop with an error when a left-out arc has no row, or when such a row names an arc that is now written. The itwin user guide gives the key in full under Liberty output.
