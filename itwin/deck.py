@@ -151,6 +151,10 @@ class Integrator:
 
 PRODUCTION = Integrator()
 
+# The dependent limits sit where the delay barely moves with the skew, so each 0.05 ps of delay
+# error moves them by about 0.5 ps. They need tolerances 20 times tighter to converge.
+DEPENDENT = Integrator(reltol=5e-6, chgtol=5e-19)
+
 # ngspice's default tolerances with TMAX at the step, as the first landing ran
 FIXED_STEP = Integrator(reltol=1e-3, chgtol=1e-14, trtol=7.0, tmax=None, fixed=True)
 

@@ -121,9 +121,10 @@ def pin_capacitance(session, cell, electrical, pin, transition):
 
     # Integrate over each ramp alone. Charge that the cell draws after the edge, while its
     # internal nodes settle, does not slow the cell that drives the pin.
+    at = deck.time_text
     commands = deck.transient({first: points, second: back}, step, stop) + [
-        f"meas tran qrise integ i({first}) from={deck.time_text(rise_start)} to={deck.time_text(rise_start + ramp_time)}",
-        f"meas tran qfall integ i({first}) from={deck.time_text(fall_start)} to={deck.time_text(fall_start + ramp_time)}",
+        f"meas tran qrise integ i({first}) from={at(rise_start)} to={at(rise_start + ramp_time)}",
+        f"meas tran qfall integ i({first}) from={at(fall_start)} to={at(fall_start + ramp_time)}",
     ]
     charge = session.measure("\n".join(commands), ["qrise", "qfall"])
 

@@ -45,9 +45,12 @@ def run_info(command):
         done = subprocess.run(["git", *arguments], capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else ""
 
+    # name uncommitted changes by a hash of their diff, so that two work trees stay apart
     commit = git("rev-parse", "--short=12", "HEAD") or "none"
     if git("status", "--porcelain", "--", "itwin", "decks", "cells.toml"):
-        commit += "-modified"
+        changes = git("diff", "HEAD", "--", "itwin", "decks", "cells.toml")
+        changes += git("status", "--porcelain", "--untracked-files=all", "--", "itwin", "decks", "cells.toml")
+        commit += "-modified-" + hashlib.sha256(changes.encode()).hexdigest()[:8]
     return {"command": command, "commit": commit, "cores": os.cpu_count(),
             "started": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")}
 
@@ -96,6 +99,7 @@ class Job:
         result = {
             "cell": self.cell.name, "corner": self.corner_name, "netlist": "extracted",
             "run": info, "area": self.cell.area, "integrator": self.integrator.describe(),
+            "integrator_dependent": deck.DEPENDENT.describe(),
             "pins": self._pins(), "pg_pins": dict(kit_cell.pg_pins), "ff": self.cell.ff,
             "capacitance": {}, "delays": [], "constraints": [], "points": [], "budget": {},
         }
@@ -103,7 +107,8 @@ class Job:
         # journal of finished searches, kept only under the same commit, deck and settings
         text = deck.build_deck(self.cell, corner, self.netlist)
         settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
-                    "integrator": self.integrator.describe()}
+                    "integrator": self.integrator.describe(),
+                    "integrator_dependent": deck.DEPENDENT.describe()}
         self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
         transitions, loads = kit_cell.delay_grid(self.cell.output, self.cell.clock)
         grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
@@ -188,7 +193,8 @@ class Job:
             left = ""
             if self.simulated:
                 seconds = self.spent / self.simulated * max(0, self.total - self.done)
-                left = f", about {seconds / 60:.0f} min left" if seconds >= 60 else f", about {seconds:.0f} s left"
+                left = (f", about {seconds / 60:.0f} min left" if seconds >= 60
+                        else f", about {seconds:.0f} s left")
             self.say(f"{self.done}/{self.total} searches{left}: {label}"
                      + (" (from the journal)" if reused else ""))
 
@@ -364,10 +370,13 @@ class Job:
                 continue
             value = point[edge]["value"] if mode == "independent" else study[f"dependent_{edge}"]["value"]
             restrained = point[other]["value"] if mode == "dependent" else None
+            end = study[f"dependent_{edge}"]["relaxed_end"] if mode == "dependent" else None
             placement = _placement(point)
             key = f"{pin}/{pairing}/{row}/{column}/{mode}_{edge}"
-            variants = {"baseline": {}, "relaxation": {"distance": 2.0},
-                        "convergence": {"integrator": probe.integrator.tighter()}}
+            integrator = probe.integrator if mode == "independent" else deck.DEPENDENT
+            variants = {"baseline": {"integrator": integrator},
+                        "relaxation": {"distance": 2.0, "integrator": integrator},
+                        "convergence": {"integrator": integrator.tighter()}}
             entry["value"] = value
             try:
                 found = {}
@@ -375,7 +384,7 @@ class Job:
                     found[name] = self._step(
                         f"{key}/{name}", f"{pin} {pairing} {mode} {edge} {name} at {grid}",
                         lambda name=name: modes.fine(probe, placement, mode, edge, value, restrained,
-                                                     **variants[name]))
+                                                     relaxed_end=end, **variants[name]))
                 entry["baseline"] = found["baseline"][0]
                 for name in kinds:
                     entry[name] = modes.movement(found["baseline"][0], found[name][0])

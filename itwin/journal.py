@@ -20,6 +20,9 @@ class Journal:
         if resume and self.path.exists():
             self._load()
         else:
+            # keep the last journal, so that a run started without --resume loses nothing
+            if self.path.exists() and self.path.stat().st_size:
+                os.replace(self.path, self.path.with_name(self.path.name + ".previous"))
             self.path.write_text("")
         self.reused = 0
 
@@ -54,11 +57,16 @@ class Journal:
                                      + "\n" for key, value in self.entries.items()))
 
     def step(self, key, compute):
-        """The journalled value of key, or compute it and append it."""
+        """The journalled value of key, or compute it and append it.
+
+        A value that holds an error is returned but not kept, so that a resumed run tries again.
+        """
         if key in self.entries:
             self.reused += 1
             return self.entries[key]
         value = compute()
+        if holds_error(value):
+            return value
         line = json.dumps({"key": key, "settings": self.settings, "value": value}) + "\n"
         with open(self.path, "a") as journal:
             journal.write(line)
@@ -66,3 +74,10 @@ class Journal:
             os.fsync(journal.fileno())
         self.entries[key] = value
         return value
+
+
+def holds_error(value):
+    """Tell whether a mapping, or one nested in it, has an error entry."""
+    if not isinstance(value, dict):
+        return False
+    return "error" in value or any(holds_error(item) for item in value.values())

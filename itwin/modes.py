@@ -96,15 +96,17 @@ class FlipFlopProbe:
         direction = "rise" if captured else "fall"
         arrive = final - band if captured else final + band
         threshold = electrical.output_level(direction)
+        # The delay is measured from the capturing edge by trig and targ, because ngspice keeps
+        # a measured time to 7 digits, which is 10 fs at the end of a long window.
         commands = [
             f"meas tran tfirst when v({output})={arrive:.6g} {direction}=1 td={at(t_capture)}",
             f"meas tran tlast when v({output})={arrive:.6g} cross=last",
-            f"meas tran tout when v({output})={threshold:.6g} cross=last",
+            f"meas tran tout trig at={at(t_capture)} targ v({output}) val={threshold:.6g} cross=last",
         ]
         times = self.session.measure("\n".join(commands), ["tfirst", "tlast", "tout"])
         if times["tlast"] - times["tfirst"] > 1e-15:
-            return Outcome(False, "excursion", times["tout"] - t_capture)
-        return Outcome(True, "pass", times["tout"] - t_capture)
+            return Outcome(False, "excursion", times["tout"])
+        return Outcome(True, "pass", times["tout"])
 
     def passes(self, setup, hold, reference, apart=False):
         outcome = self.measure(setup, hold, apart)
@@ -227,22 +229,45 @@ def dependent_distance(probe, relaxed_skew, restrained):
 
 
 def dependent_reference(probe, placement, edge, restrained, where, relaxed_end=None):
-    """Relaxed end of the searched edge and the reference delay with the restrained edge in place."""
+    """Relaxed end of the searched edge and the reference delay with the restrained edge in place.
+
+    Without a given end, the end starts a full data ramp beyond the restrained edge, and at least
+    at R, and doubles until a doubling moves the reference by less than 0.05 ps. The restrained
+    edge at its own limit makes the delay far more sensitive to the searched edge than at R.
+    """
     placement.configure(probe)
     end = relaxed_end or dependent_distance(probe, placement.relaxed, restrained)
-    probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
-                    max(end, abs(restrained), placement.relaxed))
-    skews = (end, restrained) if edge == "setup" else (restrained, end)
-    return end, probe.reference(*skews, f"{where} dependent {edge} reference")
+    previous = None
+    for _ in range(RELAX_DOUBLINGS + 1):
+        probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
+                        max(end, abs(restrained), placement.relaxed))
+        skews = (end, restrained) if edge == "setup" else (restrained, end)
+        reference = probe.reference(*skews, f"{where} dependent {edge} reference")
+        if relaxed_end is not None:
+            return end, reference
+        if previous is not None and abs(reference - previous[1]) < RELAX_TOLERANCE:
+            probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
+                            max(previous[0], abs(restrained), placement.relaxed))
+            return previous
+        previous = (end, reference)
+        end *= 2
+    raise ProbeError(f"{where}: the dependent {edge} reference still moves after {RELAX_DOUBLINGS} "
+                     f"doublings of its relaxed end, to {end * 1e12:.0f} ps")
 
 
-def dependent(probe, placement, edge, restrained, estimate, where):
+def dependent(probe, placement, edge, restrained, estimate, where, integrator=deck.DEPENDENT):
     """Dependent setup or hold with the other edge at its independent value."""
-    end, reference = dependent_reference(probe, placement, edge, restrained, where)
-    found, trace = searched(probe, edge, restrained, reference, estimate - 10e-12, end,
-                            {end: True}, f"{where} dependent {edge}")
+    saved = probe.integrator
+    probe.integrator = integrator
+    try:
+        start = probe.count
+        end, reference = dependent_reference(probe, placement, edge, restrained, where)
+        found, trace = searched(probe, edge, restrained, reference, estimate - 10e-12, end,
+                                {end: True}, f"{where} dependent {edge}")
+    finally:
+        probe.integrator = saved
     return {"value": found.result, "reference": reference, "relaxed_end": end, "restrained": restrained,
-            "probes": found.count + 1, "trace": trace}
+            "probes": probe.count - start, "trace": trace}
 
 
 def refine(probe, edge, fixed, reference, around, where, apart):
@@ -252,12 +277,14 @@ def refine(probe, edge, fixed, reference, around, where, apart):
     return found
 
 
-def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, integrator=None):
+def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, integrator=None,
+         relaxed_end=None):
     """One fine search of an independent or dependent value, with the relaxed edge's distance
     scaled and the integrator set as asked; returns the value and its probe count.
 
     The reference is simulated again in each variant, so that the search is judged against the
-    delay of its own placement and settings.
+    delay of its own placement and settings. A dependent value needs the relaxed end its own search
+    used.
     """
     where = f"{mode} {edge} check"
     saved = probe.integrator
@@ -270,9 +297,10 @@ def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, int
             reference = probe.reference(fixed, fixed, where)
             found = refine(probe, edge, fixed, reference, value, where, apart=True)
         else:
-            placement.configure(probe)
-            end = dependent_distance(probe, placement.relaxed, restrained) * distance
-            _, reference = dependent_reference(probe, placement, edge, restrained, where, end)
+            if relaxed_end is None:
+                raise ProbeError(f"{where}: no relaxed end of the dependent search was given")
+            _, reference = dependent_reference(probe, placement, edge, restrained, where,
+                                               relaxed_end * distance)
             found = refine(probe, edge, restrained, reference, value, where, apart=False)
     finally:
         probe.integrator = saved

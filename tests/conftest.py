@@ -1,5 +1,6 @@
 """Shared test set-up."""
 
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -14,16 +15,22 @@ CASES = Path(__file__).parent / "cases"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 
 
-@pytest.fixture(scope="module")
-def flop(tmp_path_factory):
-    """A session of dfrtp_4 at tt_025C_1v80 on the extracted fixture netlist."""
-    library = kit.read_kit("tt_025C_1v80", [DFRTP])
+@contextmanager
+def flop_session(corner, folder):
+    """A session of dfrtp_4 at a corner on the extracted fixture netlist, with its D probe."""
+    library = kit.read_kit(corner, [DFRTP])
     electrical = deck.Electrical.from_header(library.header)
     cell = cells.load_cells()[DFRTP]
     netlist = FIXTURES / f"{DFRTP}.spice"
     cells.attach_views(cell, netlist)
-    text = deck.build_deck(cell, corner_of(library.header, "tt_025C_1v80"), netlist)
-    print("loading the models, about 10 s")
-    with Session(text, tmp_path_factory.mktemp("flop")) as session:
-        probe = FlipFlopProbe(session, cell, electrical, 0.1, "D")
-        yield session, probe, electrical
+    text = deck.build_deck(cell, corner_of(library.header, corner), netlist)
+    print(f"loading the {corner} models, about 10 s")
+    with Session(text, folder) as session:
+        yield session, FlipFlopProbe(session, cell, electrical, 0.1, "D"), electrical
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    """A session of dfrtp_4 at tt_025C_1v80."""
+    with flop_session("tt_025C_1v80", tmp_path_factory.mktemp("flop")) as opened:
+        yield opened

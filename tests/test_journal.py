@@ -98,3 +98,16 @@ def test_fresh_run_starts_a_new_journal(tmp_path):
     journal.step("capacitance/D", lambda: {"rise": 1e-15, "fall": 1e-15})
     fresh = Journal(tmp_path / "journal.jsonl", SETTINGS, resume=False)
     assert fresh.entries == {} and (tmp_path / "journal.jsonl").read_text() == ""
+    print("the journal of the run before is kept beside it")
+    kept = (tmp_path / "journal.jsonl.previous").read_text()
+    assert json.loads(kept)["key"] == "capacitance/D"
+
+
+def test_errors_are_not_kept(tmp_path):
+    journal = Journal(tmp_path / "journal.jsonl", SETTINGS)
+    journal.step("plain/D/A", lambda: {"pin": "D", "error": "case timestep too small"})
+    journal.step("D/timing", lambda: {"old": {"error": "case abort"}, "new": {"seconds_per_probe": 0.3}})
+    journal.step("plain/D/B", lambda: {"pin": "D", "setup": 1e-10})
+    again = Journal(tmp_path / "journal.jsonl", SETTINGS, resume=True)
+    print(f"kept {list(again.entries)}")
+    assert list(again.entries) == ["plain/D/B"]

@@ -3,11 +3,10 @@
 import numpy
 import pytest
 
-from conftest import CASES, DFRTP, FIXTURES
-from itwin import cells, deck, kit, modes
-from itwin.job import corner_of
+from conftest import CASES, flop_session
+from itwin import deck, modes
 from itwin.modes import FlipFlopProbe
-from itwin.session import Session, SessionError
+from itwin.session import SessionError
 
 FAST = 0.01e-9
 
@@ -105,17 +104,22 @@ def test_dependent_setup_against_the_waveform(flop, tmp_path):
     # the relaxed end keeps the reference's ramps a full data ramp apart
     assert end + found["hold"] >= electrical.full_ramp(FAST, "rise") - 1e-15
 
-    # reference with the hold edge in place, read from the waveform; Q falls in pairing B
+    # reference with the hold edge in place, read from the waveform with the dependent tolerances;
+    # Q falls in pairing B
     delays = {}
-    for name, skew in (("reference", end), ("setup", setup), ("below", setup - 0.2e-12)):
-        probe.measure(skew, found["hold"])
-        time, clock, pin, output = waveform(session, tmp_path / f"{name}.txt").T
-        t_clock = crossing(time, clock, 0.9, True, after=start)
-        if name == "setup":
-            t_data = crossing(time, pin, 0.9, False, after=probe.window.clock_fall)
-            assert abs((t_clock - t_data) - setup) < 0.1e-12
-        fall = crossing(time, output, 0.9, False, last=True)
-        delays[name] = None if fall is None or fall < t_clock else fall - t_clock
+    probe.integrator = deck.DEPENDENT
+    try:
+        for name, skew in (("reference", end), ("setup", setup), ("below", setup - 0.2e-12)):
+            probe.measure(skew, found["hold"])
+            time, clock, pin, output = waveform(session, tmp_path / f"{name}.txt").T
+            t_clock = crossing(time, clock, 0.9, True, after=start)
+            if name == "setup":
+                t_data = crossing(time, pin, 0.9, False, after=probe.window.clock_fall)
+                assert abs((t_clock - t_data) - setup) < 0.1e-12
+            fall = crossing(time, output, 0.9, False, last=True)
+            delays[name] = None if fall is None or fall < t_clock else fall - t_clock
+    finally:
+        probe.integrator = deck.PRODUCTION
     print(f"waveform delays: {delays}")
     assert abs(delays["reference"] - values["reference"]) < 0.5e-12
     assert delays["reference"] > placement.reference
@@ -165,16 +169,9 @@ def test_aborting_probe_is_an_error(flop):
 
 @pytest.fixture(scope="module")
 def cold_flop(tmp_path_factory):
-    """A session of dfrtp_4 at ff_n40C_1v95 on the extracted fixture netlist."""
-    library = kit.read_kit("ff_n40C_1v95", [DFRTP])
-    electrical = deck.Electrical.from_header(library.header)
-    cell = cells.load_cells()[DFRTP]
-    netlist = FIXTURES / f"{DFRTP}.spice"
-    cells.attach_views(cell, netlist)
-    text = deck.build_deck(cell, corner_of(library.header, "ff_n40C_1v95"), netlist)
-    print("loading the ff models, about 10 s")
-    with Session(text, tmp_path_factory.mktemp("cold_flop")) as session:
-        yield FlipFlopProbe(session, cell, electrical, 0.1, "D")
+    """A session of dfrtp_4 at ff_n40C_1v95."""
+    with flop_session("ff_n40C_1v95", tmp_path_factory.mktemp("cold_flop")) as (_, probe, _):
+        yield probe
 
 
 def test_hold_does_not_move_when_the_fixed_edge_doubles(cold_flop):
