@@ -44,18 +44,35 @@ in two pairings.
 At every grid point and for each pairing, itwin first finds the relaxed skew R. Both edges are
 placed at the larger of 0.3 ns and half the sum of the full-swing clock and data ramps (see
 Stimulus), and the skew is doubled until a doubling moves the output delay by less than 0.05 ps, at
-most 8 times. The smaller skew of the last two is R, and its delay is the reference delay t0. The
-reference is simulated again in the same session for every grid point and pairing before any search
-uses it, and it is never taken from a Liberty file.
+most 8 times. The smaller skew of the last two is R.
 
-The independent setup is then searched with the hold edge at R, and the independent hold with the
-setup edge at R. These independent values are the ones written to Liberty, which is the convention
+R alone is not far enough for the independent searches. With a slow data ramp, a hold edge probed
+below zero comes within one ramp of a setup edge at R, and the data pulse between them never reaches
+the rail, so the search would find where a runt pulse is still captured. The other edge is therefore
+held at F, which is at least R and far enough that the two data ramps never overlap at any probe
+down to the failing end of the cold bracket (see Search). F is the larger of R and the clearance
+minus that failing end. The clearance is the least s + h at which the two ramps do not overlap. It
+follows from the input thresholds of the two edges, and with this kit's 50% thresholds it is one
+full data ramp, so F is the larger of R and Tc + 2 Td + 0.3 ns, where Tc and Td are the full-swing
+clock and data ramps.
+
+The reference delay t0 is measured with both edges at F. It is simulated in the same session for
+every grid point and pairing before any search uses it, and it is never taken from a Liberty file.
+The independent setup is then searched with the hold edge at F, and the independent hold with the
+setup edge at F. These independent values are the ones written to Liberty, which is the convention
 of the kit's own tables and of the separate setup and hold checks of STA.
 
 At the study point, which is the centre point of the grid, ``--study`` adds the dependent modes. The
 restrained edge is placed at its own independent limit, so it already pushes the output out. The
-reference is therefore simulated again with that edge in place, and the searched edge is allowed p
-on top of it.
+relaxed end of the searched edge lies at F, or one clearance (one full data ramp) beyond the
+restrained edge where that is farther. At F the restrained edge's own limit was found, so the
+reference there is the delay at that limit, while nearer the clock the searched edge still adds to
+the pushout. The reference is simulated there with the restrained edge in place, and the searched
+edge is allowed p on top of it.
+
+In the independent modes and in every reference probe the deck refuses data ramps that overlap,
+and the probe is an error. Within a dependent search the searched edge may come closer, and the runt
+pulse it then forms is a valid probe that fails.
 
 .. list-table::
    :header-rows: 1
@@ -64,22 +81,27 @@ on top of it.
      - Fixed edge
      - Searched edge
      - Reference
+     - Overlapping ramps
    * - Independent setup
-     - hold edge at R
+     - hold edge at F
      - setup edge
-     - t0
+     - t0, both edges at F
+     - refused
    * - Independent hold
-     - setup edge at R
+     - setup edge at F
      - hold edge
-     - t0
+     - t0, both edges at F
+     - refused
    * - Dependent setup
      - hold edge at the independent hold
      - setup edge
-     - setup edge at R, hold edge in place
+     - setup edge at its relaxed end, hold edge in place
+     - refused in the reference, a failing probe in the search
    * - Dependent hold
      - setup edge at the independent setup
      - hold edge
-     - hold edge at R, setup edge in place
+     - hold edge at its relaxed end, setup edge in place
+     - refused in the reference, a failing probe in the search
 
 Stimulus
 --------
@@ -104,12 +126,30 @@ the setup edge. The second source starts at 0 V and ramps by the opposite swing,
 hold edge. The pin voltage is the sum of the two, so the waveform is defined for every pair of
 skews. Edges closer than one ramp form a runt pulse that never reaches the rail. When s + h is below
 zero the hold ramp starts first, and the pin moves away from its old level in the wrong direction
-and returns. Both are valid probes that fail. The reach of the window is the larger of R and 1.1
-times the sum of the clock ramp, the data ramp and 0.3 ns, and a skew beyond it is refused with an
-error.
+and returns. Where the deck allows them (see Method), both are valid probes that fail. The reach of
+the window is the larger of the farthest placed edge (F, or the relaxed end or restrained edge of a
+dependent search) and 1.1 times the sum of the clock ramp, the data ramp and 0.3 ns, and a skew
+beyond it is refused with an error.
 
-The transient step is set per grid point to an eighth of the shorter ramp, kept between 1 and
-2.5 ps. The delay and capacitance probes use 5 ps.
+PWL and measurement times are written to 1 fs (10 significant digits), so two ramps placed exactly
+one clearance apart touch without overlapping, even late in a long window. Ramps that overlap by no
+more than 1 fs count as apart.
+
+Every probe sets ``option reltol=1e-4 chgtol=1e-17 trtol=1`` and runs ``tran STEP STOP 0 TMAX``
+with TMAX 100 ps, so ngspice chooses its own time step below TMAX. The default chgtol of 1e-14 C is
+above the charge of every node of the extracted netlist, so with the default the truncation-error
+control did nothing and only a tiny fixed step was accurate. STEP is the print step, an eighth of
+the shorter ramp kept between 1 and 2.5 ps. The delay and capacitance probes use the same settings
+with a print step of 5 ps. The dependent searches and their checks use ``reltol=5e-6
+chgtol=5e-19``, because a dependent limit lies where the delay barely moves with the skew. At ff
+(0.5 ns, 0.5 ns) the dependent setup of pairing B moved by 0.41, 0.25, 0.14 and 0.08 ps for each
+halving of reltol and chgtol from the production settings, while TMAX made no difference. The
+convergence check of the study judges both settings (see Study report).
+
+The output delay of a probe is measured by ``meas tran ... trig at=T targ v(q) ... cross=last``,
+with T the capturing clock's threshold crossing. ngspice keeps a ``when`` time to 7 significant
+digits, which is 10 fs late in a long window, while the difference that trig and targ return keeps
+its own 7 digits.
 
 Pass and fail
 -------------
@@ -128,7 +168,7 @@ stage has passed.
      - output at the capturing clock edge, within p x VDD of the old value
      - error of the probe
    * - final level
-     - output one step before the end of the window, within p x VDD of the captured value
+     - output one print step before the end of the window, within p x VDD of the captured value
      - failure, "no transition" when the output is still at the old level, otherwise "wrong final
        level"
    * - excursion
@@ -154,13 +194,15 @@ Search
 A search works on a bracket of one failing and one passing skew. When the neighbouring grid point
 of the same table has a result, the bracket is placed 10 ps either side of an estimate from it
 (extrapolated along the row from two results, or taken from one result, or from the row above).
-Otherwise the bracket runs from the relaxed skew R, which is known to pass, down to minus the sum of
-the clock ramp, the data ramp and 0.3 ns.
+Otherwise the cold bracket runs from F, which is known to pass because it is the t0 probe, down to
+minus the sum of the full-swing clock ramp, the data ramp and 0.3 ns.
 
 Each end is probed before use. When the passing end fails, the bracket moves up by its width and
 the width doubles, and a failing end that passes moves the bracket down in the same way, at most 8
 times each. The bracket is then halved until it is narrower than 0.1 ps. A search may use at most 40
-probes, counting the probes of the ends.
+probes, counting the probes of the ends. In the independent modes, a bracket that moves below the
+cold bracket's failing end can bring the ramps together, and the deck then refuses the probe, so the
+search stops with an error.
 
 The search returns the passing end of its last bracket. Only that end was simulated and seen to
 work. The failing end lies less than 0.1 ps closer to the true limit, but a table entry there would
@@ -177,27 +219,47 @@ Sessions and jobs
 
 A job is one cell at one corner, and it runs in exactly one ``ngspice -p`` process in its run folder
 ``build/runs/CORNER/CELL/``. The folder holds the deck, a ``.spiceinit`` that sets
-``num_threads=1``, and ``session.log``, which records every command sent and everything ngspice
-printed. ``OMP_NUM_THREADS=1`` is set as well, so each job uses one core. The deck loads the models
-once, and each probe is a short control script followed by an echoed marker, after which the printed
-values are read back. With ``--study`` a second session in ``plain/`` runs the plain kit netlist at
-the study point, for comparison only.
+``num_threads=1``, ``session.log``, which records every command sent and everything ngspice
+printed, and the journal ``journal.jsonl``. ``OMP_NUM_THREADS=1`` is set as well, so each job uses
+one core. The deck loads the models once, and each probe is a short control script followed by an
+echoed marker, after which the printed values are read back. With ``--study`` a second session in
+``plain/`` runs the plain kit netlist at the study point, for comparison only.
 
 Within a job, itwin measures the pin capacitances and the clock-to-output tables. Then, for each
-constrained pin, it measures the constraint tables grid point by grid point with both pairings,
-followed by the pin's study point when you give ``--study``. The plain netlist session runs last. It
-prints a progress line for every finished search. ``result.json`` is written only when the job is
-complete, through a temporary name, so a stopped run keeps every finished job.
+constrained pin, it places the fixed edge and measures the constraint tables grid point by grid
+point with both pairings. With ``--study`` the pin's dependent searches, its relaxation and
+convergence checks and the time per probe with the old and new integrator settings follow. The
+plain netlist session runs last. ``result.json`` is written only when the job is complete, through
+a temporary name, so a stopped run keeps every finished job.
+
+Every finished search is appended to the journal as one JSON line, with the commit, a hash of the
+deck and the integrator settings it was made under. A search here is any step that the job
+journals: a pin capacitance, the delay tables of an output, a placement, an independent or
+dependent search, one search of a check, the time per probe, and the plain netlist comparison of a
+pairing. After each one the job prints a progress line of the form
+``N/T searches, about M min left: LABEL``, with the time left in seconds when it is below a minute.
+The estimate is the mean time of the searches simulated so far times the searches still to run.
 
 ``itwin characterise`` runs the jobs in a pool of ``--jobs N`` workers (by default, one per core)
 and then writes the Liberty files. The cells default to every cell of ``cells.toml`` and the corners
-to those of the specification. With ``--resume`` it keeps every job whose ``result.json`` exists
-and has no arc that ended in an error, and it runs every other job again. Delete ``result.json`` to
-run a finished job again.
+to those of the specification. Without ``--resume`` every job it runs starts a new journal. With
+``--resume`` it keeps every job whose ``result.json`` exists and has no arc that ended in an error,
+and it continues every other job from its journal. A search found there is read back and marked
+"(from the journal)" in its progress line, and every other search runs. A journal with an entry
+made under another commit, deck or integrator settings is refused with an error, and that job
+fails. A last line cut off while it was written is dropped, so that search runs again. A search that
+stopped with an error, or a plain netlist comparison or time per probe that holds an error, is not
+journalled and runs again. Delete ``result.json`` to run a finished job again.
+
+The commit that a run records is the one checked out. When ``itwin/``, ``decks/`` or
+``cells.toml`` hold uncommitted changes, ``-modified-`` and the first 8 digits of a hash of those
+changes are added, so two work trees with different changes record different commits. Resuming
+needs a run from the same commit. A run without ``--resume`` moves the job's last journal to
+``journal.jsonl.previous`` before it starts a new one, so a forgotten flag does not lose it.
 
 ``itwin jobs`` prints one command line per job, each with ``--jobs 1 --no-liberty``. You can hand
 these lines to GNU Parallel or a Slurm job array, run them from the project root, and then write the
-libraries with ``itwin liberty``.
+libraries with ``itwin liberty``. Add ``--resume`` to a line to continue its job from its journal.
 
 Liberty output
 --------------
@@ -227,8 +289,13 @@ names the command, the commit, the start and finish of each job, and its core co
    * - ``ff`` group and output function
      - ``cells.toml``
    * - pin capacitance
-     - measured as charge over swing at the middle transition of the delay grid, rising and
-       falling, with ``capacitance`` their mean
+     - measured at the middle transition of the delay grid, rising and falling (see below), with
+       ``capacitance`` their mean
+   * - ``max_transition`` of every input pin
+     - the kit's ``default_max_transition``, capped by the last transition index of the pin's own
+       written tables
+   * - ``max_capacitance`` of every output with a written delay arc
+     - the pin's own rise and fall transition tables, against ``default_max_transition``
    * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
      - measured on the kit's delay grid, as a ``rising_edge`` arc from the clock (``falling_edge``
        for a cell clocked on the falling edge)
@@ -238,6 +305,26 @@ names the command, the commit, the start and finish of each job, and its core co
 
 No value of a kit table enters a written Liberty. Only the index values are taken from the kit
 tables, so the kit's entries and yours can be compared point by point.
+
+Every input pin carries ``max_transition``, which is the kit's ``default_max_transition`` capped by
+the last transition index of the pin's own written tables, so STA reports a slew violation instead
+of extrapolating a table past its grid. These tables are the delay and constraint arcs that the pin
+is the related pin of, and the constraints on the pin itself. A pin with no written table gets the
+kit's value alone.
+
+Every output with a written delay arc carries ``max_capacitance``, the least load at which its rise
+or fall transition reaches ``default_max_transition``. It is interpolated linearly along the load
+axis on the worst row up to the related pin's ``max_transition``, with the row at that limit
+interpolated, and it is the last load index when the transition never reaches the limit. An output
+whose every delay arc was left out gets no ``max_capacitance`` and carries the comment
+``/* no max_capacitance, no delay arc of PIN is written */`` instead. A transition row that is
+already above the limit at the first load index stops the library with an error, because a smaller
+limit would lie off the measured grid.
+
+Pin capacitance is the charge drawn during the input ramp alone, from its start to its end, divided
+by VDD, measured separately for the rising and the falling ramp, with the other inputs idle. Charge
+that the cell draws after the ramp, while its internal nodes settle, is left out, because it does
+not slow the cell that drives the pin.
 
 Every arc that is left out of a library must have a row in ``signoff/pending`` whose key is
 ``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER``. KIND is ``rise_constraint`` or ``fall_constraint``
@@ -261,8 +348,8 @@ Study report
 ``itwin study`` writes ``reports/CORNER/study.md`` from the result files of jobs run with
 ``--study``, and it needs the result file of every cell of ``cells.toml`` at each corner. For each
 cell, the report first names the run that measured it (command, commit, start, finish and cores),
-then gives the first four tables below for each constrained pin at its study point, and ends with
-the budget table of the cell.
+then gives the first four tables below for each constrained pin, and ends with the last two tables
+of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -275,17 +362,20 @@ the budget table of the cell.
        Table 1 of "Methodology of calculating dependent timing constraints for libraries of
        standard digital cells" (Section IV)
    * - reference delays
-     - per pairing and netlist, the relaxed skew R, t0 at R, and the reference delay of each
-       dependent search
+     - per pairing and netlist, the relaxed skew R, the fixed edge F, t0 at F, and the reference
+       delay of each dependent search
    * - sums
      - ``hold_fall + setup_rise`` and ``hold_rise + setup_fall`` in the same four columns, as in
        Table 2 of the same section
-   * - step check
-     - per pairing and edge, the step, the value found with the step and with half of it, how far
-       it moved, the 0.05 ps limit and pass or FAIL
+   * - relaxation and convergence checks
+     - per checked value, its grid point, pairing, mode and edge, the value, the baseline, how far
+       each check moved it, and pass, FAIL or error
    * - budget
      - probes per independent search and per relaxed-skew search (least, median, most), time per
-       probe at the largest grid point, and the wall time of the job
+       probe of the independent searches at the largest grid point, and the wall time of the job
+   * - old and new settings
+     - time per probe with the first landing's integrator settings and with the production
+       settings, and their ratio
 
 The independent values on the extracted netlist are the centre entries of the written tables. A
 dependent value larger than the independent one shows how much the restrained edge at its own limit
@@ -293,13 +383,42 @@ costs the searched edge. The reference delay of a dependent search is normally l
 because the restrained edge at its own limit already pushes the output out by up to p. The plain
 netlist columns are a comparison only and never enter a written Liberty.
 
-The step check searches the setup and the hold again to 0.01 ps, from a bracket of 0.2 ps either
-side of the found values, with the point's step and with half of it. Each search is judged against the reference
-delay of its own step: the one already measured at the point's step, and one simulated at half the
-step. A row marked
-FAIL means that the step is too coarse at that point, so you should not trust the values of that
-pairing. After writing the reports, ``itwin study`` stops with an error when the step check of any
-pairing failed or is missing.
+Each checked value is searched again from 0.2 ps either side of it down to 0.01 ps, once with the
+production placement and settings (the baseline) and once for each check. The relaxation check
+doubles the distance of the relaxed edge (F, or the relaxed end of a dependent search) and
+simulates the reference again there. The convergence check makes every integrator knob twice as
+tight (TMAX, reltol and chgtol) and simulates the reference again with those settings. A check
+passes when it moves the value by less than 0.05 ps from the baseline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid point
+     - Values checked
+     - Checks
+   * - study point
+     - independent and dependent setup and hold of both pairings
+     - relaxation and convergence
+   * - every grid point at the slowest data transition, except the largest
+     - independent setup and hold of both pairings
+     - relaxation
+   * - largest grid point
+     - independent setup and hold of both pairings
+     - relaxation and convergence
+
+A relaxation FAIL means that the relaxed edge still disturbs the value, and a convergence FAIL that
+the integrator settings are too loose at that point. In either case you should not trust the values
+of that pairing.
+
+The last table of a cell compares the integrator settings. The old settings are those of the first
+landing, which ran with ngspice's default tolerances and TMAX at the fixed print step. The new ones
+are the production settings of Stimulus. Both are timed in the same run on the same five skews
+around the independent setup of pairing A at the largest grid point (the found value, and 0.1 and
+0.2 ps either side).
+
+After writing the reports, ``itwin study`` fails when any check failed, ended in an error or is
+missing, or when a plain netlist comparison failed. A pin with no check at all, a garbled check or a
+dependent search that ended in an error stops it before the report is written.
 
 The report ends with the kit comparison. itwin interpolates the kit's table at every entry of every
 written table and gives the median of the relative errors for constraints and for delays. At

@@ -173,6 +173,8 @@ def study_reports(options):
         for path in paths:
             result = liberty.load_result(path)
             for entry in result.get("study", []):
+                if "error" in entry:
+                    failed.append(f"dependent search at {corner} {entry['pin']} pairing {entry['pairing']}")
                 checked = [check for check in result.get("checks", [])
                            if check.get("pin") == entry["pin"] and check.get("pairing") == entry["pairing"]]
                 if not checked:

@@ -222,37 +222,24 @@ def independent(probe, placement, edge, estimate, where):
                     where, apart=True)
 
 
-def dependent_distance(probe, relaxed_skew, restrained):
-    """Relaxed end of a dependent search: a full data ramp beyond the restrained edge, and at least R."""
-    return max(relaxed_skew, deck.clearance(probe.electrical, probe.pairing, probe.window.data_ramp)
-               - restrained)
+def dependent_distance(probe, placement, restrained):
+    """Relaxed end of a dependent search: a full data ramp beyond the restrained edge, and at least F.
+
+    At F the restrained edge's independent limit was found, so the reference there is the delay at
+    that limit. Nearer the clock the searched edge still adds to the pushout.
+    """
+    return max(placement.fixed,
+               deck.clearance(probe.electrical, probe.pairing, probe.window.data_ramp) - restrained)
 
 
 def dependent_reference(probe, placement, edge, restrained, where, relaxed_end=None):
-    """Relaxed end of the searched edge and the reference delay with the restrained edge in place.
-
-    Without a given end, the end starts a full data ramp beyond the restrained edge, and at least
-    at R, and doubles until a doubling moves the reference by less than 0.05 ps. The restrained
-    edge at its own limit makes the delay far more sensitive to the searched edge than at R.
-    """
+    """Relaxed end of the searched edge and the reference delay with the restrained edge in place."""
     placement.configure(probe)
-    end = relaxed_end or dependent_distance(probe, placement.relaxed, restrained)
-    previous = None
-    for _ in range(RELAX_DOUBLINGS + 1):
-        probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
-                        max(end, abs(restrained), placement.relaxed))
-        skews = (end, restrained) if edge == "setup" else (restrained, end)
-        reference = probe.reference(*skews, f"{where} dependent {edge} reference")
-        if relaxed_end is not None:
-            return end, reference
-        if previous is not None and abs(reference - previous[1]) < RELAX_TOLERANCE:
-            probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
-                            max(previous[0], abs(restrained), placement.relaxed))
-            return previous
-        previous = (end, reference)
-        end *= 2
-    raise ProbeError(f"{where}: the dependent {edge} reference still moves after {RELAX_DOUBLINGS} "
-                     f"doublings of its relaxed end, to {end * 1e12:.0f} ps")
+    end = relaxed_end or dependent_distance(probe, placement, restrained)
+    probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
+                    max(end, abs(restrained), placement.relaxed))
+    skews = (end, restrained) if edge == "setup" else (restrained, end)
+    return end, probe.reference(*skews, f"{where} dependent {edge} reference")
 
 
 def dependent(probe, placement, edge, restrained, estimate, where, integrator=deck.DEPENDENT):

@@ -118,11 +118,6 @@ def load(path, corner):
         raise StudyError(f"{where}: result file {path} holds no study point (run with --study)")
     if not result.get("plain"):
         raise StudyError(f"{where}: result file {path} holds no plain netlist values")
-    # a plain netlist comparison that failed is reported, not refused
-    for entry in result["study"]:
-        if "error" in entry:
-            raise StudyError(f"{where}: pin {entry.get('pin')} pairing {entry.get('pairing')} "
-                             f"ended in an error ({entry['error']})")
     return result
 
 
@@ -157,7 +152,7 @@ def constraint_values(pairing):
     """Independent and dependent setup and hold of one pairing, extracted and plain, in seconds."""
     study, point, plain = pairing["study"], pairing["point"], pairing["plain"]
     return {edge: {"independent": point[edge]["value"],
-                   "dependent": study[f"dependent_{edge}"]["value"],
+                   "dependent": study_value(study, f"dependent_{edge}"),
                    "plain_independent": plain_value(plain, edge),
                    "plain_dependent": plain_value(plain, f"dependent_{edge}", "value")}
             for edge in ("setup", "hold")}
@@ -271,6 +266,13 @@ def total(first, second):
     return None if first is None or second is None else first + second
 
 
+def study_value(study, key):
+    """A dependent value, or None where its search ended in an error and is missing."""
+    if key not in study and "error" in study:
+        return None
+    return study[key]["value"]
+
+
 def plain_value(plain, key, field=None):
     """A plain netlist value, or None where its comparison ended in an error."""
     if "error" in plain:
@@ -314,6 +316,9 @@ def cell_section(result):
         lines += table(["Constraint", "Pairing", "Independent", "Dependent", "Plain independent",
                         "Plain dependent"], rows)
         for pairing in ("A", "B"):
+            if "error" in pairings[pairing]["study"]:
+                lines += [f"A dependent search of pairing {pairing} ended in an error, so its missing "
+                          f"values read error: {pairings[pairing]['study']['error']}", ""]
             if "error" in pairings[pairing]["plain"]:
                 lines += [f"The plain netlist comparison of pairing {pairing} ended in an error, so its "
                           f"columns read error: {pairings[pairing]['plain']['error']}", ""]
@@ -323,8 +328,8 @@ def cell_section(result):
         for pairing in ("A", "B"):
             entry = pairings[pairing]
             for netlist, source, setup, hold in (
-                    ("extracted", entry["point"], entry["study"]["dependent_setup"],
-                     entry["study"]["dependent_hold"]),
+                    ("extracted", entry["point"], entry["study"].get("dependent_setup", {}),
+                     entry["study"].get("dependent_hold", {})),
                     ("plain", entry["plain"], entry["plain"].get("dependent_setup", {}),
                      entry["plain"].get("dependent_hold", {}))):
                 rows.append([pairing, netlist, picoseconds(source.get("relaxed")),

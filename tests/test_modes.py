@@ -106,32 +106,21 @@ def test_dependent_reference_apart():
     probe = FakeProbe(bounded(100e-12, -50e-12))
     placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
     data_ramp = 1.5e-9 / 0.6
+
+    print("the relaxed end sits at F where that keeps a data ramp from the restrained edge")
     end, _ = modes.dependent_reference(probe, placement, "setup", -50e-12, "case")
-    print(f"dependent setup relaxed end {end * 1e12:.0f} ps with the hold at -50 ps")
-    assert end == pytest.approx(max(placement.relaxed, data_ramp + 50e-12))
-    assert probe.skews[-2:] == [(end, -50e-12), (2 * end, -50e-12)]
+    assert end == placement.fixed
+    assert probe.skews[-1] == (end, -50e-12)
+
+    print("and a data ramp beyond a restrained edge far below the cold failing end")
+    far = -(placement.fixed - data_ramp) - 400e-12
+    end, _ = modes.dependent_reference(probe, placement, "hold", far, "case")
+    assert end == pytest.approx(data_ramp - far)
+    assert probe.skews[-1] == (far, end)
 
     print("a reference probe whose ramps would overlap is refused")
     with pytest.raises(deck.DeckError, match="overlap"):
         modes.dependent_reference(probe, placement, "setup", -50e-12, "case", relaxed_end=data_ramp)
-
-
-def test_dependent_reference_doubles_until_relaxed():
-    # with the hold edge in place the delay falls as tail / setup, 0.196, 0.098 and 0.049 ps per
-    # doubling from 2550 ps
-    tail = 1e-21
-    probe = FakeProbe(lambda setup, hold, integrator: 300e-12 + (tail / setup if hold < 0 else 0.0))
-    placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
-    end, reference = modes.dependent_reference(probe, placement, "setup", -50e-12, "case")
-    print(f"relaxed end {end * 1e12:.0f} ps, reference {reference * 1e12:.4f} ps")
-    assert end == pytest.approx(4 * 2550e-12)
-    assert reference == pytest.approx(300e-12 + tail / end)
-    assert probe.window.reach >= end
-
-    print("a reference that never settles is an error")
-    probe = FakeProbe(lambda setup, hold, integrator: 300e-12 + (1e-12 * setup / 1e-9 if hold < 0 else 0.0))
-    with pytest.raises(modes.ProbeError, match="still moves after"):
-        modes.dependent_reference(probe, placement, "setup", -50e-12, "case")
 
 
 @pytest.mark.parametrize("tail", [0.0, 0.8e-21])

@@ -251,3 +251,17 @@ def test_plain_error_is_reported(tmp_path, library):
     assert "pairing B ended in an error, so its columns read error: case timestep too small" in text
     assert rows(text, "setup_fall")[0][-2:] == ["error", "error"]
     assert rows(text, "setup_rise")[0][-1] != "error"
+
+
+def test_dependent_error_is_reported(tmp_path, library):
+    print("a dependent search that ended in an error is written as an error, not refused")
+
+    def change(result):
+        del result["study"][0]["dependent_setup"]
+        result["study"][0]["error"] = "case reference fails"
+    path = write(tmp_path, library, [case_result(tmp_path, change=change)], {FIGURE: 19.5})
+    text = path.read_text()
+    assert "A dependent search of pairing A ended in an error, so its missing values read error: " \
+           "case reference fails" in text
+    assert rows(text, "setup_rise")[0][3] == "error"
+    assert rows(text, "hold_fall")[0][3] == "-33.00"
