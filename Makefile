@@ -8,7 +8,7 @@ ITWIN ?= $(VENV_PYTHON) -m itwin.cli
 # signoff's fault check runs python3, which must be the one of the virtual environment
 SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: install venv netlists audit test signoff
+.PHONY: install venv netlists sample audit test signoff
 
 # make the virtual environment once, and again when the pins or the package change
 venv: $(VENV)/.installed
@@ -23,8 +23,14 @@ install: venv
 netlists:
 	signoff extract signoff/itwin.toml --to build/extracted
 
+# the cells that signoff's rebuilt check compares with the committed ones, Liberty path only
+sample: venv netlists
+	$(ITWIN) characterise --cells dfrtp_4 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 \
+	    --build build/ci --lib build/lib
+
 audit: venv netlists
 	$(ITWIN) characterise --study
+	$(MAKE) sample
 	$(SIGNOFF) run signoff/itwin.toml
 	$(ITWIN) study
 

@@ -1,11 +1,15 @@
 Design review
 =============
 
-This table keeps each finding of the "Design review of the first plan", with the failing case, its
-severity, the fix and the test or run that covers it. The current issue builds dfrtp_4 only, with
-independent and dependent searches by bisection, Liberty and signoff. A finding on a part that is not
-built yet names that part and stands as not covered yet. A row is covered when every test or run it
-names exists in the project, and partly covered when some of them do.
+This file keeps each finding of the "Design review of the first plan", with the failing case, its
+severity, the fix and the test or run that covers it. The project holds dfrtp_4 at its three
+corners: the independent setup and hold by bisection with the other edge placed clear of the
+searched one, the dependent values at the study point with their relaxation and convergence checks,
+the clock-to-output tables, the pin capacitances and the slew and load limits, a journal of
+finished searches, Liberty, the study reports and signoff. The other cells, the margin sweeps, the
+contour, the audit and the verification are not built yet. A finding on a part that is not built
+yet names that part and stands as not covered yet. A row is covered when every test or run it names
+exists in the project, and partly covered when some of them do.
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +90,12 @@ names exists in the project, and partly covered when some of them do.
      - high
      - Budgets are counted in probes. Only the study point runs the margin search. CI
        characterises dfrtp_4 at tt and ff through the Liberty path only, in two jobs. ss is judged
-       in CI by signoff and an unseen-skew sample. The step is set per point and checked by halving.
-       Each closing note states the CI time and core count.
+       in CI by signoff and an unseen-skew sample. The probes run with an adaptive step, which the
+       convergence check judges (row 19). Each closing note states the CI time and core count.
      - ``.ci/run`` (the two sample jobs, with its time and core count for the closing note). The
-       step check in ``reports/CORNER/study.md``, whose computation ``tests/test_modes.py`` tests on
-       a synthetic probe and whose 0.05 ps limit ``tests/test_study.py`` tests both ways. The
-       unseen-skew sample is not built.
+       convergence check in ``reports/CORNER/study.md``, whose computation ``tests/test_modes.py``
+       tests on a synthetic probe and whose 0.05 ps limit ``tests/test_study.py`` tests both ways.
+       The unseen-skew sample is not built.
      - partly covered
    * - 8
      - The kit's own tt setup fall table of D curves enough that linear interpolation between its 3
@@ -187,7 +191,141 @@ Review of the changes made while building dfrtp_4
 One further reviewer read the statement of work, the architecture and a list of the changes made
 while building dfrtp_4 (model-card messages, cold bracket and reach, relaxed skew, window and step,
 pass and fail, delay tables, pin capacitance, p, left-out arcs, result files), without the code.
-Each finding was then checked against the code.
+Each finding was then checked against the code. Its rows carried the numbers 17 to 25 before and
+were renumbered 30 to 38, because the design review of the first plan gives 17 to 29 to its findings
+on the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 30
+     - Once the relaxed-skew search doubles, its larger skew lies outside a window sized for the
+       smaller one, so no doubling could succeed (ss, (0.01 ns, 0.01 ns), pairing B).
+     - high
+     - None needed: each relaxed-skew probe sizes its own window from its own skew, and the searches
+       then use the window of the fixed edge F, which is at least the kept skew.
+     - ``tests/test_modes.py`` (a settling tail that needs two doublings; a tail just inside and
+       just past the doubling limit).
+     - covered
+   * - 31
+     - The step is 4.2 to 5 ps at every point and the window grows with the ramps, so probes at the
+       ss corner's largest point take several seconds each and the budget's figures do not hold.
+     - high
+     - The windows were shortened (reach 1.1 (Tc + Td + 0.3 ns), settle 1.5 ns + Tc / 2, relaxed
+       skew from half the ramps). The placement at F (row 17) lengthens the reach again where F is
+       the larger. The probes run with an adaptive step under tight tolerances (row 18), and the
+       print step stays at an eighth of the shorter ramp within 1 to 2.5 ps. Budgets are reported as
+       measured.
+     - The measured budget in ``reports/CORNER/study.md`` (probes per search, time per probe at the
+       largest grid point with the old and new settings, job wall time) and the CI time in the
+       closing note.
+     - covered
+   * - 32
+     - A failed arc drops one table. STA then checks no hold for that data edge, and the library
+       still passes signoff's liberty check.
+     - high
+     - The architecture writes the cell's other arcs. A left-out arc must stand in
+       ``signoff/pending`` under ``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER``, or ``itwin
+       characterise`` and ``itwin liberty`` stop, and a row whose arc is written again stops them
+       too. The error, grid point and pairing are kept in the result file, and no release is made
+       while the list holds a row. A failed placement (relaxed skew, F and t0) drops both arcs of
+       its pairing.
+     - ``tests/test_cli.py`` (an unlisted left-out arc stops the run, a listed one is left out and
+       the rest written, a stale row stops the run). ``tests/test_liberty.py`` (an arc with an error
+       is left out and named).
+     - covered
+   * - 33
+     - In the delay tables, the data edge half a phase after a slow clock's threshold crossing lies
+       inside the clock ramp, near the hold of the priming edge at ss (5.0 ns clock).
+     - medium
+     - The data edges are placed in the middle of the settled half-period, half a ramp and half a
+       phase after the clock's threshold crossing. Before each capturing edge the output must hold
+       the value the previous edge captured, or the phase doubles, at most four times, and then the
+       run fails.
+     - signoff's arcs check, which simulates delays and slews at and between grid points at every
+       corner.
+     - covered
+   * - 34
+     - The step check covers only the setup crossing at the study point. It says nothing of the hold
+       searches, whose boundary is often a lost value rather than a pushout, of the fastest-slew
+       point, or of the delay probes, and a failed check does not stop the job.
+     - medium
+     - The step check is gone. The probes run with an adaptive step under tight tolerances
+       (row 18), and the independent searches hold the other edge at F (row 17). The relaxation and
+       convergence checks search the setup and the hold again from 0.2 ps either side of the found
+       value down to 0.01 ps, against a baseline search made the same way. Both checks run at the
+       study point on the independent and dependent values of both pairings and at the largest
+       grid point, and the relaxation check also at every grid point of the slowest data
+       transition. Each must move the value by less than 0.05 ps, and a check that failed, ended in
+       an error or is missing makes ``itwin study`` fail after it writes the report. The delay
+       probes are judged by signoff's arcs check. The fastest-slew point has no check.
+     - ``tests/test_modes.py`` (``test_relaxation_check_sees_a_near_edge``,
+       ``test_convergence_check_tightens_every_knob``, ``test_movement_limit``).
+       ``tests/test_study.py`` (``test_check_limit``, ``test_check_garbled_or_missing``). The
+       relaxation and convergence checks in ``reports/CORNER/study.md``. No test or run checks the
+       fastest-slew point.
+     - partly covered
+   * - 35
+     - A failed study or audit search could remove arcs whose own searches passed.
+     - medium
+     - None needed: only the placement (R, F and t0) and the independent searches decide what is
+       written. A study search or check that fails is kept as an error in its own study or check
+       entry only.
+     - the study and check entries of ``build/runs/CORNER/CELL/result.json`` and
+       ``reports/CORNER/study.md``
+     - covered
+   * - 36
+     - The model cards' messages name instances of one circuit, so the plain netlist's probes at ss
+       and ff would print lines never recorded.
+     - low
+     - None needed: the plain netlist runs in its own ngspice session, which records its own lines
+       at its first analysis. Only lines of the two model-check forms are accepted there.
+     - the plain netlist values in ``reports/ss_100C_1v60/study.md`` and
+       ``reports/ff_n40C_1v95/study.md``
+     - covered
+   * - 37
+     - ``--resume`` keeps a job whose result holds a failed arc, so the arc stays out after its cause
+       is fixed.
+     - low
+     - ``--resume`` keeps only jobs whose every arc is ``ok``. It continues every other job from its
+       journal, which holds no search that stopped with an error, so a failed arc is searched again
+       (row 39).
+     - ``tests/test_cli.py`` (a job with a failed arc is run again, a complete one is kept, a
+       missing one is run)
+     - covered
+   * - 38
+     - At ss_100C_1v60 the cold bracket's failing hold guess, -(Tc + Td + 0.3 ns) with the setup
+       edge at R, puts the hold ramp several ns before the setup ramp, so the pin swings outside
+       the rails. On the plain kit netlist at the study point the setup search then stopped on
+       ngspice "timestep too small", and the plain comparison of both pairings is missing. The same
+       corner's step check moved the hold by up to 0.125 ps with a 2.5 ps step.
+     - medium
+     - The independent searches hold the other edge at F (row 17), so at the cold bracket's failing
+       end the two ramps stay apart and the pin stays within the rails. The deck refuses a probe of
+       the independent modes whose ramps overlap. The adaptive step passes the probes that aborted
+       with a fixed step (row 20), and the convergence check replaces the step check at the slow
+       corner (row 19). ``itwin study`` fails when a check or the plain comparison fails.
+     - ``reports/ss_100C_1v60/study.md`` (the run of ``itwin characterise --study`` at commit
+       b86fc52: the plain netlist comparison of both pairings is complete and every convergence
+       check passes, while relaxation checks of pairing A miss by up to 0.656 ps, row 43, and stand
+       in ``signoff/pending``)
+     - covered
+
+Review of the first landing
+---------------------------
+
+After dfrtp_4 landed at the three corners, one reviewer read the code against the methodology
+paper, a second run timed probes under other integrator settings, and a separate probe measured
+random points between the grid points. Findings 17 to 24 come from that review, and 25 to 29 from a
+review of the revised plan that followed it. Row 39 is case 3 of the review of the plan for these
+changes.
 
 .. list-table::
    :header-rows: 1
@@ -200,99 +338,298 @@ Each finding was then checked against the code.
      - Covered by
      - Status
    * - 17
-     - Once the relaxed-skew search doubles, its larger skew lies outside a window sized for the
-       smaller one, so no doubling could succeed (ss, (0.01 ns, 0.01 ns), pairing B).
+     - ff_n40C_1v95 at (0.01 ns, 1.5 ns), pairing A. The independent hold was searched with the
+       setup edge at R = 1258 ps, while the full data ramp is 2500 ps. At the written hold of
+       -176.0 ps the data pulse peaked at 43% of VDD, so the search found where a runt pulse was
+       still captured. With the setup edge at 4R the hold is -400.9 ps. 9 of the 18 tt hold
+       entries carried such a runt (tt (0.5, 1.5) hold_rise -70.7 ps against -122.2 ps), and STA
+       would have demanded 225 ps of needless hold at ff.
      - high
-     - None needed: each relaxed-skew probe sizes its own window from its own skew, and the searches
-       then use the window of the kept skew.
-     - ``tests/test_modes.py`` (a settling tail that needs two doublings; a tail just inside and
-       just past the doubling limit).
+     - The independent searches hold the other edge at F, the larger of R and the clearance minus
+       the cold bracket's failing end, so the ramps never overlap at any probe, and t0 is measured
+       with both edges at F. The deck refuses overlapping ramps in the independent modes. The
+       relaxation check doubles F and must move the value by less than 0.05 ps.
+     - ``tests/test_session.py`` (``test_hold_does_not_move_when_the_fixed_edge_doubles``: at ff
+       (0.01, 1.5) pairing A the hold lies within 3 ps of -400.9 ps and moves by less than 0.05 ps
+       when F doubles). ``tests/test_modes.py`` (``test_placement_keeps_the_ramps_apart``).
+       ``tests/test_deck.py`` (``test_ramps_apart_by_a_little``,
+       ``test_clearance_with_unequal_thresholds``). The relaxation check in
+       ``reports/CORNER/study.md``.
      - covered
    * - 18
-     - The step is 4.2 to 5 ps at every point and the window grows with the ramps, so probes at the
-       ss corner's largest point take several seconds each and the budget's figures do not hold.
+     - The fixed 1 to 2.5 ps step set TMAX, and ngspice's default chgtol of 1e-14 C is above the
+       charge of every extracted node (0.1 fF median, 2.1 fF largest), so the truncation-error
+       control did nothing. A probe took 4.67 s at tt (1.5, 1.5) and 12.5 s at ss (5, 5), so a tt
+       job took 40 minutes and an ss job 106 minutes for one cell on a 3 x 3 grid. Grid growth and
+       five more cells could not fit any budget.
      - high
-     - The windows were shortened (reach 1.1 (Tc + Td + 0.3 ns), settle 1.5 ns + Tc / 2, relaxed
-       skew from half the ramps). The step stays at 2.5 ps or less, because the step check at the
-       study point is the only evidence for it (row 21). Budgets are reported as measured.
-     - The measured budget in ``reports/CORNER/study.md`` (probes per search, time per probe at the
-       largest grid point, job wall time) and the CI time in the closing note.
+     - Every probe runs with ``option reltol=1e-4 chgtol=1e-17 trtol=1`` and an adaptive step
+       (``tran STEP STOP 0 TMAX``, TMAX 100 ps). The convergence check judges these settings
+       (row 19).
+     - The time per probe with the old and new settings in each ``reports/CORNER/study.md``.
+       ``tests/test_deck.py`` (``test_integrator_commands``).
      - covered
    * - 19
-     - A failed arc drops one table. STA then checks no hold for that data edge, and the library
-       still passes signoff's liberty check.
-     - high
-     - The architecture writes the cell's other arcs. A left-out arc must stand in
-       ``signoff/pending`` under ``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER``, or ``itwin
-       characterise`` and ``itwin liberty`` stop, and a row whose arc is written again stops them
-       too. The error, grid point and pairing are kept in the result file, and no release is made
-       while the list holds a row. A failed relaxed skew or reference delay drops both arcs of its
-       pairing.
-     - ``tests/test_cli.py`` (an unlisted left-out arc stops the run, a listed one is left out and
-       the rest written, a stale row stops the run). ``tests/test_liberty.py`` (an arc with an error
-       is left out and named).
+     - Halving a fixed step cannot show 0.05 ps. The half-step search was itself 0.08 to 0.11 ps
+       from the quarter-step one, and the first landing's settings moved 0.18 ps at tt (1.5, 1.5)
+       and 0.15 ps at ss (5, 5). Only the centre point was checked, where tt happened to pass.
+     - medium
+     - The convergence check makes every integrator knob twice as tight (TMAX, reltol, chgtol) at
+       the study point and at the largest grid point, and the value must move by less than
+       0.05 ps. ``itwin study`` fails after it writes the report when a check fails.
+     - ``tests/test_modes.py`` (``test_convergence_check_tightens_every_knob``,
+       ``test_movement_limit``). ``tests/test_study.py`` (``test_check_limit``,
+       ``test_check_garbled_or_missing``). The convergence check in each
+       ``reports/CORNER/study.md``.
      - covered
    * - 20
-     - In the delay tables, the data edge half a phase after a slow clock's threshold crossing lies
-       inside the clock ramp, near the hold of the priming edge at ss (5.0 ns clock).
+     - With a fixed step, a PWL corner half a step between time points aborted the run with
+       "Timestep too small". At tt (1.5, 1.5) pairing A the setup of 151.25 ps aborted while
+       151.24 and 151.26 ps passed. It ended 5 of 6 test sessions and the plain netlist comparison
+       at ss.
      - medium
-     - The data edges are placed in the middle of the settled half-period, half a ramp and half a
-       phase after the clock's threshold crossing. Before each capturing edge the output must hold
-       the value the previous edge captured, or the phase doubles, at most four times, and then the
-       run fails.
-     - signoff's arcs check, which simulates delays and slews at and between grid points at every
-       corner.
+     - The adaptive step passes the same probes. A probe that ngspice aborts stays an error of the
+       run, never a failure.
+     - ``tests/test_session.py`` (``test_adaptive_step_passes_the_skew_that_aborted``, and
+       ``test_aborting_probe_is_an_error`` with ``tests/cases/decks/aborting_probe.control``).
      - covered
    * - 21
-     - The step check covers only the setup crossing at the study point. It says nothing of the hold
-       searches, whose boundary is often a lost value rather than a pushout, of the fastest-slew
-       point, or of the delay probes, and a failed check does not stop the job.
+     - No pin carried ``max_transition`` or ``max_capacitance``, so OpenSTA reported no slew or load
+       violation on these cells and extrapolated the constraint tables past 1.5 ns without a word.
      - medium
-     - The step check now searches both the setup and the hold again to 0.01 ps, from a bracket
-       around the found values, with the step and with half of it, each against the reference
-       delay of its own step, simulated once at half the step. A failed or missing check makes ``itwin study`` fail after it writes the
-       report. With a 5 ps step the hold of pairing A at the tt study point moved by 0.05 ps, the
-       limit, in a probe run while building, so the constraint step is capped at 2.5 ps. The delay
-       probes are judged by signoff's arcs check. The fastest-slew point has no step check.
-     - ``tests/test_modes.py`` (boundaries that move with the step, the larger move in both
-       orders, a limit just above and just below). The step check rows of
-       ``reports/CORNER/study.md``. The fastest-slew point is a listed miss in the closing note of
-       this issue.
-     - partly covered
+     - Every input pin carries ``max_transition``, the kit's ``default_max_transition`` capped by
+       the last transition index of the pin's own written tables. Every output with a written delay
+       arc carries ``max_capacitance`` (row 26).
+     - ``tests/test_sta.py`` (``test_max_slew``: OpenSTA reports a slew violation just above each
+       input's limit and none just below it, at tt and ss, on ``lib/itwin_CORNER.lib`` and on a
+       written case library). ``tests/test_liberty.py`` (``test_max_transition``). ``.ci/run``
+       runs them with ``make test``.
+     - covered
    * - 22
-     - A failed study or audit search could remove arcs whose own searches passed.
-     - medium
-     - None needed: only the relaxed skew, reference delay and independent searches decide what is
-       written. A study search that fails is kept as an error in the study entry only.
-     - the study entries of ``build/runs/CORNER/CELL/result.json`` and ``reports/CORNER/study.md``
+     - Pin capacitance was integrated from one ramp start to the next, over 2 ns of settling, so
+       rise and fall came out equal (CLK 2.0708 against 2.0709 fF) and 7 to 21% above the kit's.
+       Charge drawn after the edge does not load the driver.
+     - low
+     - The charge is integrated over the input ramp alone, from its start to its end, and divided
+       by VDD, separately for the rising and the falling ramp.
+     - ``tests/test_delay.py`` (``test_plain_capacitor``: a 10 fF capacitor within 1% on both
+       edges; ``test_rise_and_fall_apart``: a resistor to VPWR moves rise and fall apart by the
+       charge it supplies). ``.ci/run`` runs them with ``make test``.
      - covered
    * - 23
-     - The model cards' messages name instances of one circuit, so the plain netlist's probes at ss
-       and ff would print lines never recorded.
-     - low
-     - None needed: the plain netlist runs in its own ngspice session, which records its own lines
-       at its first analysis. Only lines of the two model-check forms are accepted there.
-     - the plain netlist values in ``reports/ss_100C_1v60/study.md`` and
-       ``reports/ff_n40C_1v95/study.md``
+     - On a fresh clone ``make test`` failed with "No module named pytest" and ``make audit`` with
+       "No module named 'liberty'", although the README said both work on a fresh machine.
+     - medium
+     - Both targets first make the virtual environment ``build/venv`` with the pinned packages of
+       ``requirements.txt`` and the package in editable mode.
+     - ``tests/test_setup.py`` (``test_fresh_clone_makes_its_environment``). ``.ci/run`` runs
+       ``make test``, which makes the environment first.
      - covered
    * - 24
-     - ``--resume`` keeps a job whose result holds a failed arc, so the arc stays out after its cause
-       is fixed.
-     - low
-     - ``--resume`` keeps only jobs whose every arc is ``ok``.
-     - ``tests/test_cli.py`` (a job with a failed arc is run again, a complete one is kept, a
-       missing one is run)
-     - covered
+     - 14 random points between the grid points (seed 20261220), each measured with a separate
+       probe: 13 missed B, the worst by +18.1 ps at tt, +15.6 ps at ff and +72.4 ps at ss, all from
+       bilinear interpolation on the 3 x 3 grid. This confirms finding 8 on the written tables.
+     - high
+     - Grid growth as in finding 8, which the adaptive step makes affordable.
+     - The off-grid check with grid growth is not built. The off-grid check of the verification
+       report will cover it.
+     - not covered yet
    * - 25
-     - At ss_100C_1v60 the cold bracket's failing hold guess, -(Tc + Td + 0.3 ns) with the setup
-       edge at R, puts the hold ramp several ns before the setup ramp, so the pin swings outside
-       the rails. On the plain kit netlist at the study point the setup search then stopped on
-       ngspice "timestep too small", and the plain comparison of both pairings is missing. The same
-       corner's step check moved the hold by up to 0.125 ps with a 2.5 ps step.
+     - With grid growth, proving that a grown 6 x 6 grid misses nowhere takes about 4,000 probes
+       per CI job, 27 to 40 minutes at 0.4 to 0.6 s per probe, so CI would take 47 to 60 minutes.
+     - high
+     - CI rebuilds the sample on the committed index points with no growth rounds. Growth runs in
+       the committed verification run, and CI keeps its off-grid sample.
+     - The CI sample on the committed index points and the verification run are not built.
+     - not covered yet
+   * - 26
+     - At ss_100C_1v60 the last characterised index would give max_transition 5.0 ns on CLK and D
+       and max_capacitance 1.186 pF on Q, while Q's own transition passes 1.5 ns near 0.35 pF. A
+       dfrtp_4 driving 1.0 pF would pass OpenSTA's checks, and RESET_B, with no characterised grid,
+       would get no limit.
      - medium
-     - Not fixed in this issue. A failing guess no lower than -R keeps s + h at or above zero, and a
-       finer step or tighter tolerances at the slow corner would be judged by the step check. Both
-       stand in ``signoff/pending`` with their measured values, and ``itwin study`` fails on them.
-     - ``reports/ss_100C_1v60/study.md`` (the run of ``itwin characterise --study`` at commit
-       522ec03)
+     - ``max_transition`` starts from the kit's ``default_max_transition``, so every input,
+       RESET_B included, gets a limit. ``max_capacitance`` is the least load at which the output's
+       rise or fall transition reaches ``default_max_transition``, interpolated linearly along the
+       load axis on the worst row up to the related pin's ``max_transition``, and the last load
+       index when the transition never reaches it.
+     - ``tests/test_sta.py`` (``test_max_capacitance``: at ss OpenSTA reports a load violation
+       just above Q's limit and none just below it, on ``lib/itwin_ss_100C_1v60.lib`` and on a
+       written case library). ``tests/test_liberty.py`` (``test_capacitance_limit_interpolation``,
+       ``test_max_capacitance_over_arcs``, ``test_max_capacitance_without_arcs``,
+       ``test_slow_output_limit``).
+     - covered
+   * - 27
+     - The dependent setup at the ss study point simulated its reference with the hold edge at
+       iH = -505.9 ps and the setup edge at R = 4166.7 ps, less than one data ramp apart, so the
+       reference pulse peaked at 88% of VDD (93% in pairing B, 85% at tt, 83% at ff). With iH
+       corrected by finding 17, the reference pulse would peak at 34% and the reference probe would
+       fail.
+     - high
+     - The relaxed end of the searched edge lies at least one full data ramp beyond the restrained
+       edge and at least at R, and the reference is simulated there with the restrained edge in
+       place. The deck refuses overlapping ramps in every reference probe. The relaxation check
+       covers the dependent values at the study point.
+     - ``tests/test_modes.py`` (``test_dependent_reference_apart``). ``tests/test_session.py``
+       (``test_reference_with_overlapping_ramps_is_refused``,
+       ``test_dependent_setup_against_the_waveform``). The relaxation check of the dependent values
+       in each ``reports/CORNER/study.md``.
+     - covered
+   * - 28
+     - In the dependent modes of an arc bound by the excursion clause (the latch's D hold, and the
+       still pairing B of sdlclkp_2 GATE and SCE and of edfxtp_1 DE), the excursion at iH already
+       sits at p x swing. The searched edge is left only the last 0.1 ps of the hold bisection, so
+       the dependent value depends on where that bisection stopped.
+     - medium
+     - For an edge bound by the excursion clause, the excursion is simulated again with the
+       restrained edge in place, and p x swing is allowed on top of it, as for the delay reference.
+       The study report names the clause that bound each dependent value.
+     - The latch and the still arcs are not built.
+     - not covered yet
+   * - 29
+     - At the ss study point the margin sweep, starting at 1 ps and doubling at most 10 times,
+       reaches 1024 ps, while the span from the independent to the dependent values there is
+       2355 ps (setup, pairing A) to 2819 ps (hold, pairing B), so the sweep always stops at its
+       cap.
+     - medium
+     - The starting margin is 1 ps per nanosecond of full data ramp, and at least 1 ps.
+     - The margin sweep is not built.
+     - not covered yet
+   * - 39
+     - A job wrote its results only when it was complete, so a stopped run lost hours of finished
+       searches.
+     - medium
+     - Every finished search is appended to the job's journal, and ``--resume`` continues the job
+       from it, so a stopped run loses at most the search in progress. The suggested split of a
+       job into one pin and side state per run folder is not built, because dfrtp_4 has one
+       constrained pin.
+     - ``tests/test_journal.py`` (``test_stopped_job_resumes_without_repeating``: a job stopped
+       during its fourth search resumes and repeats none of the first three). The split is not
+       built.
+     - partly covered
+
+The same review found two lesser faults. The relaxation and convergence checks compared searches
+that stop at 0.1 ps against a 0.05 ps limit, so a check could read only 0 or at least 0.095 ps.
+Both checks now search again from 0.2 ps either side of the found value down to 0.01 ps
+(``modes.fine``), against a baseline made the same way. A journal entry must also record what it was
+made under. Each entry carries the commit, a hash of the deck and the integrator settings, and
+``--resume`` refuses a journal made under others (``tests/test_journal.py``,
+``test_other_settings_are_refused``, ``test_cut_off_and_garbled_lines``).
+
+Findings of the repair runs
+---------------------------
+
+The first full run of the repaired method at the three corners, short probes that followed it, and
+one fresh reviewer who read only the requirements and a summary of the plan changes (placement,
+dependent modes, integrator, checks, journal, limits) gave the rows below. The reviewer's other
+points did not hold against the design. The reference probe is judged on level and excursion only,
+and the searched edge is allowed p on top of it, as the architecture says. The relaxed-skew loop
+stops after 8 doublings. A probe whose output never switches fails before any crossing is measured.
+The fine searches of the checks widen their bracket by doubling, as every search does, and found
+moves of several ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 40
+     - The dependent limits moved under the convergence check: by 0.056 to 0.444 ps at
+       ss_100C_1v60 (2.5 ns, 2.5 ns) and by 0.375 ps for the dependent setup of pairing B at
+       ff_n40C_1v95 (0.5 ns, 0.5 ns). That setup moved 0.41, 0.25, 0.14 and 0.08 ps for each
+       halving of reltol and chgtol from 1e-4 and 1e-17, and by less than 0.01 ps when TMAX alone
+       went from 100 to 10 ps. A dependent limit lies where the delay barely moves with the skew.
+     - medium
+     - The dependent searches and their checks run with ``reltol=5e-6 chgtol=5e-19``. At those
+       settings the same probe runs moved the dependent values of both pairings by 0.037 ps or less
+       when the settings were halved again, at the ss, ff and tt study points.
+     - The convergence rows of the dependent values in ``reports/CORNER/study.md``.
+       ``tests/test_session.py`` (``test_dependent_setup_against_the_waveform`` reads the threshold
+       from waveforms made with the same settings).
+     - covered
+   * - 41
+     - The relaxed end of a dependent search one data ramp beyond the restrained edge is not relaxed
+       when the restrained edge sits at its own limit. At ff_n40C_1v95 (0.5 ns, 0.5 ns), pairing B,
+       the reference with the setup edge at 881 ps and the hold edge at iH was 433.01 ps against a
+       t0 of 388.46 ps, and doubling the relaxed end moved the dependent setup by 3.45 ps. Doubling
+       the end until the reference settled did not work either: with the data-history drift of
+       row 43 the reference still moved after 8 doublings at ss_100C_1v60 pairing A and on the
+       plain netlist at every corner.
+     - high
+     - The relaxed end lies at F, where the restrained edge's own limit was found, or a full data
+       ramp beyond the restrained edge where that is farther. In the run at commit b86fc52 the
+       relaxation check then moved the dependent setup of ff pairing B by 0.206 ps, and that miss
+       stands in ``signoff/pending``.
+     - ``tests/test_modes.py`` (``test_dependent_reference_apart``: the end at F, and a data ramp
+       beyond a restrained edge far below the cold failing end). The relaxation rows of the
+       dependent values in ``reports/CORNER/study.md``.
+     - partly covered
+   * - 42
+     - ngspice keeps a measured ``when`` time to 7 significant digits, so an output crossing late in
+       a window longer than 10 ns (every ss window) was known to 10 fs only.
+     - low
+     - The delay is measured by trig at the clock's crossing and targ at the output's, whose
+       difference keeps 7 digits of its own.
+     - ``tests/test_session.py`` (the pushout check against the probe waveform, with the delay read
+       from the waveform within 0.5 ps). No test resolves the 10 fs step itself.
+     - partly covered
+   * - 43
+     - At ss_100C_1v60 (2.5 ns, 2.5 ns), pairing A, the independent hold moved by 0.35, 0.63 and
+       1.1 ps for successive doublings of F from 12.8 ns to 102.4 ns, and did not settle. t0 fell by
+       0.04, 0.07 and 0.11 ps the longer the data had been high before the clock, at every integrator
+       setting tried (TMAX 10 to 100 ps, reltol 1e-5 to 1e-4). Moving only the clock's idle time
+       changed nothing. At (5 ns, 5 ns) the moves were 0.65, 1.15 and 1.9 ps.
+     - medium
+     - None yet: the cause, a node inside the cell that settles over more than 100 ns at 100 C,
+       is not found. The relaxation check reports each miss, and each stands in ``signoff/pending``
+       with its measured movement. The direct runs of the verification must place the fixed edge at
+       the same F as the characterisation.
+     - ``reports/ss_100C_1v60/study.md`` (the relaxation rows of pairing A, at commit b86fc52)
+     - not covered yet
+   * - 44
+     - R stops when a doubling moves t0 by less than 0.05 ps, but at the ss hold boundary a t0 move
+       of 0.04 ps moved the hold by 0.35 ps, about nine times as much. Between the checked points
+       (the study point, the slowest data transition and the largest grid point) no check sees it.
+     - medium
+     - None yet. The checked points show where it matters (row 43).
+     - The relaxation rows of ``reports/CORNER/study.md``, at the checked points only.
+     - partly covered
+   * - 45
+     - A warm bracket that widens below the cold bracket's failing end, -(Tc + Td + 0.3 ns), brings
+       the ramps together and is refused, so the arc fails, although F could be placed farther.
+       A cell whose hold lies below that end would fail the same way. Not seen on dfrtp_4.
+     - low
+     - None yet. The failed arc is left out and listed, so it cannot pass unseen.
+     - ``tests/test_deck.py`` (overlapping ramps refused). No test of a hold below the cold end.
+     - not covered yet
+   * - 46
+     - A run started without ``--resume`` emptied the job's journal, and two work trees with
+       different uncommitted changes on one commit recorded the same commit, so a journal made
+       under one could be resumed under the other.
+     - medium
+     - A fresh run moves the last journal to ``journal.jsonl.previous``. The recorded commit of a
+       modified tree carries the first 8 digits of a hash of its changes.
+     - ``tests/test_journal.py`` (``test_fresh_run_starts_a_new_journal``). No test of the commit
+       label.
+     - partly covered
+   * - 47
+     - A comparison with settings twice as tight does not prove convergence. With moves shrinking
+       by a ratio of 0.57 per halving, a step of 0.036 ps passes while about 0.08 ps of error
+       remains.
+     - low
+     - None. The check is the specification's. The dependent settings were chosen one halving
+       beyond the first that passed (row 40).
+     - no test
+     - not covered yet
+   * - 48
+     - ngspice may merge PWL breakpoints closer than a fraction of TMAX, which could be coarser than
+       the 10 fs steps of the fine searches.
+     - low
+     - Not measured yet.
+     - no test or run
      - not covered yet

@@ -380,3 +380,22 @@ def test_slow_output_limit(tmp_path):
         "CLK": 1.5, "D": 1.5, "RESET_B": 1.5}
     assert limits["Q"]["max_capacitance"] == pytest.approx(0.1 + 0.3 * (1.5 - 0.52) / (1.77 - 0.52))
     assert limits["Q"]["max_capacitance"] == pytest.approx(0.3352)
+
+
+def test_committed_ss_q_limit_by_hand():
+    # Q's rise_transition row at a 0.01 ns clock is the worst row, and it passes 1.5 ns between the
+    # 0.324849 pF and 1.18638 pF columns, where it reads 1.196327 and 4.26917 ns
+    path = Path(__file__).parent.parent / "lib" / f"itwin_{SLOW}.lib"
+    hand = 0.324849 + (1.5 - 1.196327) / (4.26917 - 1.196327) * (1.18638 - 0.324849)
+    print(f"hand interpolation {hand:.6f} pF")
+    cell = liberty.parser.parse_liberty(path.read_text()).get_groups("cell")[0]
+    pin = [group for group in cell.get_groups("pin") if name(group.args[0]) == "Q"][0]
+    timing = [group for group in pin.get_groups("timing") if name(group["timing_type"]) == "rising_edge"][0]
+    index_1, index_2, rise = table(timing, "rise_transition")
+    assert index_1[0] == 0.01 and index_2[5:] == [0.324849, 1.18638]
+    assert rise[0][5:] == [1.196327, 4.26917]
+    assert float(pin["max_capacitance"]) == pytest.approx(hand, abs=2e-7)
+
+    # well below the last load index
+    assert float(pin["max_capacitance"]) < 0.5 * 1.18638
+    print(f"written {float(pin['max_capacitance'])} pF")

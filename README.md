@@ -29,7 +29,7 @@ make audit
 make test
 ```
 
-`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, or a plain netlist comparison failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
+`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, or a plain netlist comparison failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
 
 Every library and study report that itwin writes names the command and the runs that wrote it. The libraries also say in their header comment that they are generated.
 

@@ -9,9 +9,9 @@ The values of this cell were measured by the run below.
 | Run | Value |
 |---|---|
 | Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | 522ec03d293b |
-| Started | 2026-12-19T23:22:33Z |
-| Finished | 2026-12-20T01:08:53Z |
+| Commit | b86fc52aacd0 |
+| Started | 2026-12-20T05:06:53Z |
+| Finished | 2026-12-20T05:17:02Z |
 | Cores | 8 |
 
 ### Pin D
@@ -22,39 +22,51 @@ The table below follows Table 1 of "Methodology of calculating dependent timing 
 
 | Constraint | Pairing | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|---|
-| hold_fall | A | -505.93 | 2189.48 | error | error |
-| hold_rise | B | -274.41 | 2544.99 | error | error |
-| setup_fall | B | 714.23 | 3285.52 | error | error |
-| setup_rise | A | 337.04 | 2691.65 | error | error |
+| hold_fall | A | -506.47 | 2189.25 | -605.24 | 2179.74 |
+| hold_rise | B | -274.41 | 2544.97 | -245.32 | 2326.92 |
+| setup_fall | B | 714.31 | 3285.46 | 705.89 | 2966.71 |
+| setup_rise | A | 337.10 | 2692.41 | 260.78 | 2695.20 |
 
-The plain netlist comparison of pairing A ended in an error, so its columns read error: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.95362e-08, timestep = 3.125e-24: trouble with node "vh_reset_b#branch" | tran simulation(s) aborted | Error: measure  qend  find(AT) : out of interval | meas tran qend find v(q) at=4.704083e-08 failed!
+The independent searches held the other edge at F, at least R and a full data ramp beyond every probe of the searched edge, and t0 was simulated with both edges at F. The dependent setup was searched with the hold edge at the independent hold, and the dependent hold with the setup edge at the independent setup. Each dependent search used its own reference delay, recomputed with that edge in place and the searched edge a full data ramp beyond it. Values are in ps.
 
-The plain netlist comparison of pairing B ended in an error, so its columns read error: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.90862e-08, timestep = 3.125e-24: trouble with node "vh_reset_b#branch" | tran simulation(s) aborted | Error: measure  qend  find(AT) : out of interval | meas tran qend find v(q) at=4.704083e-08 failed!
-
-The dependent setup was searched with the hold edge at the independent hold, and the dependent hold with the setup edge at the independent setup. Each search used its own reference delay t0, recomputed with that edge in place. Values are in ps.
-
-| Pairing | Netlist | Relaxed skew R | t0 at R | t0 of dependent setup | t0 of dependent hold |
-|---|---|---|---|---|---|
-| A | extracted | 4166.67 | 1244.76 | 1369.14 | 1369.17 |
-| A | plain | 4166.67 | 781.78 | error | error |
-| B | extracted | 4166.67 | 1379.41 | 1517.20 | 1517.02 |
-| B | plain | 4166.67 | 853.65 | error | error |
+| Pairing | Netlist | Relaxed skew R | Fixed edge F | t0 at F | t0 of dependent setup | t0 of dependent hold |
+|---|---|---|---|---|---|---|
+| A | extracted | 4166.67 | 12800.00 | 1244.76 | 1369.12 | 1368.96 |
+| A | plain | 4166.67 | 12800.00 | 781.83 | 860.03 | 859.67 |
+| B | extracted | 4166.67 | 12800.00 | 1379.45 | 1517.17 | 1516.89 |
+| B | plain | 4166.67 | 12800.00 | 853.66 | 939.08 | 938.52 |
 
 The sums follow Table 2 of the same section. Values are in ps.
 
 | Sum | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|
-| hold_fall + setup_rise | -168.89 | 4881.14 | error | error |
-| hold_rise + setup_fall | 439.82 | 5830.51 | error | error |
+| hold_fall + setup_rise | -169.37 | 4881.66 | -344.45 | 4874.94 |
+| hold_rise + setup_fall | 439.90 | 5830.42 | 460.57 | 5293.62 |
 
-The independent setup and hold were searched again to 0.01 ps from a bracket around the found values, with the time step and with half of it, each with the reference delay of its own step. Each must move by less than the limit.
+Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (baseline). The relaxation check doubled the distance of the relaxed edge (F, or the relaxed end of a dependent search) and simulated its reference again; the convergence check made every integrator knob twice as tight (TMAX, reltol, chgtol). Each must move the value by less than 0.05 ps. Values are in ps.
 
-| Pairing | Edge | Step (ps) | At step (ps) | At half step (ps) | Moved (ps) | Limit (ps) | Result |
-|---|---|---|---|---|---|---|---|
-| A | setup | 2.50 | 337.02 | 336.96 | 0.0563 | 0.05 | FAIL |
-| A | hold | 2.50 | -505.99 | -506.12 | 0.1250 | 0.05 | FAIL |
-| B | setup | 2.50 | 714.17 | 714.19 | 0.0188 | 0.05 | pass |
-| B | hold | 2.50 | -274.42 | -274.34 | 0.0813 | 0.05 | FAIL |
+| Point (ns) | Pairing | Mode | Edge | Value | Baseline | Relaxation moved | Convergence moved | Result |
+|---|---|---|---|---|---|---|---|---|
+| (2.5, 2.5) study point | A | independent | setup | 337.10 | 337.03 | 0.019 | 0.000 | pass |
+| (2.5, 2.5) study point | A | independent | hold | -506.47 | -506.54 | 0.350 | 0.013 | FAIL |
+| (2.5, 2.5) study point | A | dependent | setup | 2692.41 | 2692.35 | 0.056 | 0.000 | FAIL |
+| (2.5, 2.5) study point | A | dependent | hold | 2189.25 | 2189.20 | 0.000 | 0.006 | pass |
+| (0.01, 5) slowest data transition | A | independent | setup | 901.02 | 900.97 | 0.050 |  | FAIL |
+| (0.01, 5) slowest data transition | A | independent | hold | -1392.41 | -1392.45 | 0.656 |  | FAIL |
+| (2.5, 5) slowest data transition | A | independent | setup | 525.69 | 525.66 | 0.025 |  | pass |
+| (2.5, 5) slowest data transition | A | independent | hold | -1125.20 | -1125.25 | 0.550 |  | FAIL |
+| (5, 5) largest grid point | A | independent | setup | 436.82 | 436.78 | 0.031 | 0.006 | pass |
+| (5, 5) largest grid point | A | independent | hold | -939.09 | -939.14 | 0.644 | 0.025 | FAIL |
+| (2.5, 2.5) study point | B | independent | setup | 714.31 | 714.24 | 0.025 | 0.000 | pass |
+| (2.5, 2.5) study point | B | independent | hold | -274.41 | -274.46 | 0.044 | 0.006 | pass |
+| (2.5, 2.5) study point | B | dependent | setup | 3285.46 | 3285.46 | 0.312 | 0.044 | FAIL |
+| (2.5, 2.5) study point | B | dependent | hold | 2544.97 | 2544.88 | 0.069 | 0.000 | FAIL |
+| (0.01, 5) slowest data transition | B | independent | setup | 1974.17 | 1974.14 | 0.006 |  | pass |
+| (0.01, 5) slowest data transition | B | independent | hold | -706.82 | -706.83 | 0.025 |  | pass |
+| (2.5, 5) slowest data transition | B | independent | setup | 1420.83 | 1420.77 | 0.013 |  | pass |
+| (2.5, 5) slowest data transition | B | independent | hold | -435.31 | -435.37 | 0.050 |  | FAIL |
+| (5, 5) largest grid point | B | independent | setup | 1192.39 | 1192.35 | 0.025 | 0.006 | pass |
+| (5, 5) largest grid point | B | independent | hold | -375.93 | -375.96 | 0.050 | 0.013 | FAIL |
 
 ### Budget
 
@@ -63,9 +75,15 @@ The budget below was measured in the same run.
 | Figure | Value |
 |---|---|
 | Probes per independent search, min, median, max of 36 | 12, 17, 21 |
-| Probes per relaxed-skew search, min, median, max of 18 | 2, 2, 5 |
-| Time per probe at (5 ns, 5 ns) | 12.54 s |
-| Job wall time | 6379.7 s |
+| Probes per relaxed-skew search, min, median, max of 18 | 3, 3, 6 |
+| Time per probe of the independent searches at (5 ns, 5 ns) | 0.33 s |
+| Job wall time | 608.5 s |
+
+The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
+
+| Pin | Point | Old settings | New settings | Old over new |
+|---|---|---|---|---|
+| D | (5 ns, 5 ns) | 5.38 s | 0.29 s | 18.3 |
 
 ## Kit comparison
 
@@ -73,6 +91,6 @@ itwin's own computation below interpolates the kit's table bilinearly at every w
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 36 | 25.7 | 196 | 14.0 |
+| sky130_fd_sc_hd__dfrtp_4 | 36 | 25.8 | 196 | 14.0 |
 
 At ss_100C_1v60 these medians are findings, not gates, because the locked specification marks the corner unlike the kit (the ss models here give dfrtp_4 clock-to-Q delays and transitions 12 to 23% shorter than the kit ss tables, while tt agrees to a median of 2.8%).
