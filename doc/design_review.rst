@@ -633,3 +633,48 @@ moves of several ps.
      - Not measured yet.
      - no test or run
      - not covered yet
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review read the plan and the specification without simulating. Its case 3 is row 39.
+The other three cases hold for the plan and concern parts not built yet, so each rule stands in the
+description of its row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 49
+     - sdfxtp_1 SCE and edfxtp_1 DE measured for one captured value only. With D = 0 and SCD = 1
+       fixed, SCE's setup is never measured for capturing 0 through the other data path, so a
+       larger constraint there would be written short and STA would pass a failing path.
+     - high
+     - SCE is measured with both opposite assignments of D and SCD, and DE with both Q states
+       (D opposite to Q), and the larger value is written.
+     - The scan and enable flip-flops are not built. Their rows of ``signoff/pending`` carry the
+       rule.
+     - not covered yet
+   * - 50
+     - The off-grid and timed-path samples of CI cover dfrtp_4 at tt and ff only, so a table of
+       another cell or of ss that interpolates 30 ps wrong in its last interval passes CI.
+     - high
+     - CI probes one off-grid point of every committed constraint table of every cell and corner at
+       its interpolated value plus and minus B, and times a path at ss_100C_1v60 as well.
+     - The CI samples are not built. The row ``spec:method:ci_samples`` of ``signoff/pending``
+       carries the rule.
+     - not covered yet
+   * - 51
+     - The plan keeps recovery, removal, minimum pulse width and the clear arc out of the first
+       release and on the pending list, while no release may be made while the list holds a row.
+     - medium
+     - These arcs are not outside the first release. Their rows stand as not built yet, and no
+       release is made until they are built and their rows are gone.
+     - The rows ``spec:arc:...`` of ``signoff/pending``.
+     - not covered yet
