@@ -384,7 +384,8 @@ because the restrained edge at its own limit already pushes the output out by up
 netlist columns are a comparison only and never enter a written Liberty.
 
 Each checked value is searched again from 0.2 ps either side of it down to 0.01 ps, once with the
-production placement and settings (the baseline) and once for each check. The relaxation check
+production placement and settings against the reference the value was found with (the
+baseline), and once for each check. The relaxation check
 doubles the distance of the relaxed edge (F, or the relaxed end of a dependent search) and
 simulates the reference again there. The convergence check makes every integrator knob twice as
 tight (TMAX, reltol and chgtol) and simulates the reference again with those settings. A check

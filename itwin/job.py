@@ -170,11 +170,9 @@ class Job:
         for related, constrained in grids.values():
             count += len(related) * len(constrained) * 2 * 3
             if self.study:
-                # dependent values, then baseline, relaxation and convergence of each checked value
-                count += 2 * 2
-                count += 2 * 2 * 3 + 2 * 2 * 3
-                count += 2 * 2 * 2 * len(related) + 2 * 2
-                count += 1
+                # dependent values, each check's baseline and variants, and the time per probe
+                count += 2 * 2 + 1
+                count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained))
         if self.study and self.plain:
             count += 2 * len(grids)
         return count
@@ -331,28 +329,8 @@ class Job:
         return studies
 
     def _checks(self, probe, pin, points, studies, related, constrained):
-        """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline.
-
-        The relaxation check doubles the distance of the relaxed edge at the study point and at the
-        slowest data transition. The convergence check tightens every integrator knob at the study
-        point and at the largest grid point.
-        """
-        centre = (len(related) // 2, len(constrained) // 2)
-        slowest = len(constrained) - 1
-        items = []
-        for pairing in ("A", "B"):
-            for mode in ("independent", "dependent"):
-                for edge in ("setup", "hold"):
-                    items.append((centre, pairing, mode, edge, ("relaxation", "convergence"), "study point"))
-            for row in range(len(related)):
-                if (row, slowest) == centre:
-                    continue
-                largest = row == len(related) - 1
-                for edge in ("setup", "hold"):
-                    items.append(((row, slowest), pairing, "independent", edge,
-                                  ("relaxation", "convergence") if largest else ("relaxation",),
-                                  "largest grid point" if largest else "slowest data transition"))
-
+        """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline."""
+        items = check_items(related, constrained)
         checks = []
         for (row, column), pairing, mode, edge, kinds, label in items:
             point = _point(points, pin, pairing, row, column)
@@ -374,7 +352,9 @@ class Job:
             placement = _placement(point)
             key = f"{pin}/{pairing}/{row}/{column}/{mode}_{edge}"
             integrator = probe.integrator if mode == "independent" else deck.DEPENDENT
-            variants = {"baseline": {"integrator": integrator},
+            reference = (placement.reference if mode == "independent"
+                         else study[f"dependent_{edge}"]["reference"])
+            variants = {"baseline": {"integrator": integrator, "reference": reference},
                         "relaxation": {"distance": 2.0, "integrator": integrator},
                         "convergence": {"integrator": integrator.tighter()}}
             entry["value"] = value
@@ -472,6 +452,31 @@ class Job:
         temporary = path.with_suffix(".json.part")
         temporary.write_text(json.dumps(result, indent=1))
         os.replace(temporary, path)
+
+
+def check_items(related, constrained):
+    """Grid point, pairing, mode, edge, checks and label of every checked value.
+
+    The relaxation check doubles the distance of the relaxed edge at the study point and at the
+    slowest data transition. The convergence check tightens every integrator knob at the study
+    point and at the largest grid point.
+    """
+    centre = (len(related) // 2, len(constrained) // 2)
+    slowest = len(constrained) - 1
+    items = []
+    for pairing in ("A", "B"):
+        for mode in ("independent", "dependent"):
+            for edge in ("setup", "hold"):
+                items.append((centre, pairing, mode, edge, ("relaxation", "convergence"), "study point"))
+        for row in range(len(related)):
+            if (row, slowest) == centre:
+                continue
+            largest = row == len(related) - 1
+            for edge in ("setup", "hold"):
+                items.append(((row, slowest), pairing, "independent", edge,
+                              ("relaxation", "convergence") if largest else ("relaxation",),
+                              "largest grid point" if largest else "slowest data transition"))
+    return items
 
 
 def _point(points, pin, pairing, row, column):

@@ -190,6 +190,9 @@ def place(probe, clock_transition, data_transition, pairing, where):
     """Relaxed skew R, the fixed edge F beyond every probe of the cold bracket, and t0 at F."""
     relaxed = relax(probe, clock_transition, data_transition, pairing, where)
     fixed = fixed_distance(probe, relaxed.skew, cold_failing(probe))
+    if fixed == relaxed.skew:
+        return Placement(clock_transition, data_transition, pairing, relaxed.skew, fixed,
+                         relaxed.reference, relaxed.probes)
     probe.configure(clock_transition, data_transition, pairing, fixed)
     reference = probe.reference(fixed, fixed, where)
     return Placement(clock_transition, data_transition, pairing, relaxed.skew, fixed, reference,
@@ -265,13 +268,13 @@ def refine(probe, edge, fixed, reference, around, where, apart):
 
 
 def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, integrator=None,
-         relaxed_end=None):
+         relaxed_end=None, reference=None):
     """One fine search of an independent or dependent value, with the relaxed edge's distance
     scaled and the integrator set as asked; returns the value and its probe count.
 
-    The reference is simulated again in each variant, so that the search is judged against the
-    delay of its own placement and settings. A dependent value needs the relaxed end its own search
-    used.
+    A variant simulates its reference again, so that the search is judged against the delay of its
+    own placement and settings. A baseline takes the reference its value was found with. A dependent
+    value needs the relaxed end its own search used.
     """
     where = f"{mode} {edge} check"
     saved = probe.integrator
@@ -281,13 +284,18 @@ def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, int
         if mode == "independent":
             fixed = placement.fixed * distance
             placement.configure(probe, fixed)
-            reference = probe.reference(fixed, fixed, where)
+            if reference is None:
+                reference = probe.reference(fixed, fixed, where)
             found = refine(probe, edge, fixed, reference, value, where, apart=True)
         else:
             if relaxed_end is None:
                 raise ProbeError(f"{where}: no relaxed end of the dependent search was given")
-            _, reference = dependent_reference(probe, placement, edge, restrained, where,
-                                               relaxed_end * distance)
+            end = relaxed_end * distance
+            if reference is None:
+                _, reference = dependent_reference(probe, placement, edge, restrained, where, end)
+            else:
+                probe.configure(placement.clock_transition, placement.data_transition,
+                                placement.pairing, max(end, abs(restrained), placement.relaxed))
             found = refine(probe, edge, restrained, reference, value, where, apart=False)
     finally:
         probe.integrator = saved

@@ -188,3 +188,31 @@ def test_extrapolation_along_the_row():
     assert estimate == pytest.approx(30e-12 + 20e-12 / 0.49e-9 * 1.0e-9)
     assert job._extrapolate(table, 1, 0, axis, axis) == 10e-12
     assert job._extrapolate([[None]], 0, 0, axis, axis) is None
+
+
+def test_baseline_takes_the_known_reference():
+    probe = FakeProbe(bounded(100e-12, -50e-12))
+    placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
+    found, _ = modes.independent(probe, placement, "setup", None, "case")
+    again, simulated = modes.fine(probe, placement, "independent", "setup", found.result)
+    known, reused = modes.fine(probe, placement, "independent", "setup", found.result,
+                               reference=placement.reference)
+    print(f"{simulated} probes with the reference simulated again, {reused} with it taken")
+    assert known == again and reused == simulated - 1
+
+    print("the same for a dependent value at its own relaxed end")
+    value = modes.dependent(probe, placement, "hold", found.result, -50e-12, "case")
+    again, simulated = modes.fine(probe, placement, "dependent", "hold", value["value"], found.result,
+                                  relaxed_end=value["relaxed_end"])
+    known, reused = modes.fine(probe, placement, "dependent", "hold", value["value"], found.result,
+                               relaxed_end=value["relaxed_end"], reference=value["reference"])
+    assert known == again and reused == simulated - 1
+
+
+def test_placement_at_r_takes_the_relaxed_reference():
+    # with a fast data ramp and a slow settling tail, R lies beyond the clearance below the cold end
+    probe = FakeProbe(settling(3e-12))
+    placement = modes.place(probe, 0.01e-9, 0.01e-9, "A", "case")
+    print(f"R {placement.relaxed * 1e12:.0f} ps, F {placement.fixed * 1e12:.0f} ps, {probe.count} probes")
+    assert placement.fixed == placement.relaxed
+    assert probe.count == placement.probes
