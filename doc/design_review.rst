@@ -313,7 +313,7 @@ on the first landing.
        with a fixed step (row 20), and the convergence check replaces the step check at the slow
        corner (row 19). ``itwin study`` fails when a check or the plain comparison fails.
      - ``reports/ss_100C_1v60/study.md`` (the run of ``itwin characterise --study`` at commit
-       b86fc52: the plain netlist comparison of both pairings is complete and every convergence
+       6af846c: the plain netlist comparison of both pairings is complete and every convergence
        check passes, while relaxation checks of pairing A miss by up to 0.656 ps, row 43, and stand
        in ``signoff/pending``)
      - covered
@@ -562,7 +562,7 @@ moves of several ps.
        plain netlist at every corner.
      - high
      - The relaxed end lies at F, where the restrained edge's own limit was found, or a full data
-       ramp beyond the restrained edge where that is farther. In the run at commit b86fc52 the
+       ramp beyond the restrained edge where that is farther. In the run at commit 6af846c the
        relaxation check then moved the dependent setup of ff pairing B by 0.206 ps, and that miss
        stands in ``signoff/pending``.
      - ``tests/test_modes.py`` (``test_dependent_reference_apart``: the end at F, and a data ramp
@@ -589,7 +589,7 @@ moves of several ps.
        is not found. The relaxation check reports each miss, and each stands in ``signoff/pending``
        with its measured movement. The direct runs of the verification must place the fixed edge at
        the same F as the characterisation.
-     - ``reports/ss_100C_1v60/study.md`` (the relaxation rows of pairing A, at commit b86fc52)
+     - ``reports/ss_100C_1v60/study.md`` (the relaxation rows of pairing A, at commit 6af846c)
      - not covered yet
    * - 44
      - R stops when a doubling moves t0 by less than 0.05 ps, but at the ss hold boundary a t0 move

@@ -9,9 +9,9 @@ The values of this cell were measured by the run below.
 | Run | Value |
 |---|---|
 | Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | b86fc52aacd0 |
-| Started | 2026-12-20T05:06:53Z |
-| Finished | 2026-12-20T05:17:02Z |
+| Commit | 6af846c8e8ea |
+| Started | 2026-12-20T05:51:17Z |
+| Finished | 2026-12-20T06:06:23Z |
 | Cores | 8 |
 
 ### Pin D
@@ -75,15 +75,15 @@ The budget below was measured in the same run.
 | Figure | Value |
 |---|---|
 | Probes per independent search, min, median, max of 36 | 12, 17, 21 |
-| Probes per relaxed-skew search, min, median, max of 18 | 3, 3, 6 |
-| Time per probe of the independent searches at (5 ns, 5 ns) | 0.33 s |
-| Job wall time | 608.5 s |
+| Probes per relaxed-skew search, min, median, max of 18 | 3, 3, 5 |
+| Time per probe of the independent searches at (5 ns, 5 ns) | 0.56 s |
+| Job wall time | 906.8 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (5 ns, 5 ns) | 5.38 s | 0.29 s | 18.3 |
+| D | (5 ns, 5 ns) | 8.39 s | 0.53 s | 15.8 |
 
 ## Kit comparison
 

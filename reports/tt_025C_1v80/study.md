@@ -9,9 +9,9 @@ The values of this cell were measured by the run below.
 | Run | Value |
 |---|---|
 | Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | b86fc52aacd0 |
-| Started | 2026-12-20T05:06:53Z |
-| Finished | 2026-12-20T05:15:24Z |
+| Commit | 6af846c8e8ea |
+| Started | 2026-12-20T05:51:17Z |
+| Finished | 2026-12-20T06:03:40Z |
 | Cores | 8 |
 
 ### Pin D
@@ -75,15 +75,15 @@ The budget below was measured in the same run.
 | Figure | Value |
 |---|---|
 | Probes per independent search, min, median, max of 36 | 10, 15, 18 |
-| Probes per relaxed-skew search, min, median, max of 18 | 3, 3.5, 8 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.25 s |
-| Job wall time | 510.5 s |
+| Probes per relaxed-skew search, min, median, max of 18 | 3, 3.5, 7 |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.34 s |
+| Job wall time | 743.8 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 1.84 s | 0.25 s | 7.3 |
+| D | (1.5 ns, 1.5 ns) | 2.08 s | 0.30 s | 6.9 |
 
 ## Kit comparison
 
