@@ -70,6 +70,34 @@ reference there is the delay at that limit, while nearer the clock the searched 
 the pushout. The reference is simulated there with the restrained edge in place, and the searched
 edge is allowed p on top of it.
 
+The study point also runs the two margin sweeps of Section IV of "Methodology of calculating
+dependent timing constraints for libraries of standard digital cells". In the Dependent-Setup mode
+the hold edge is placed at the independent hold plus a margin m and the setup is searched, which
+gives the sum iH + m + dS(m). In the Dependent-Hold mode the setup edge is placed at the independent
+setup plus m and the hold is searched, for iS + m + dH(m). Unlike the plain dependent modes, every
+margin search is judged against t0 at F, the reference of the independent searches, so that every
+result is a point of one setup-hold contour, the line where the output delay is exactly (1 + p) t0.
+At m = 0 no setup would pass, because the hold edge alone already pushes the output out by p.
+
+The first margin is 1 ps per ns of full data ramp, and at least 1 ps. It doubles until one doubling
+moves the searched result by less than 1 ps, or until it has doubled 10 times, in which case the
+sweep is reported as stopped at its cap and not as converged. The step with the least sum in either
+sweep marks the part of the contour that matters. Between that step's two neighbours, 7 more
+contour points of each mode are searched at evenly spaced restrained edges.
+
+The sum is flat around its least, so the least-sum step alone places the split between setup and
+hold only to tens of ps. A hyperbola is therefore fitted by least squares to the sum s + h against
+the difference h - s over every contour point between the neighbours. Where the contour's slope is
+-1 the fitted sum has its least. The fit is refused when fewer than 6 points lie in the window,
+when the fitted sum has no least among the points, or when the fitted contour turns (the sum's
+slope reaches 1 in size) anywhere in the window. The least-sum pair is then the contour point
+searched with the restrained edge at its fitted value, so the pair itself passes. A direct run in
+the window of that search must pass at the pair and fail with either edge 3 ps short.
+
+Every contour search places the searched edge's relaxed end one full data ramp beyond the
+restrained edge, and at least F, and that end must pass, or the search stops with an error. The
+contour searches run with the tighter integrator settings of the dependent searches.
+
 In the independent modes and in every reference probe the deck refuses data ramps that overlap,
 and the probe is an error. Within a dependent search the searched edge may come closer, and the runt
 pulse it then forms is a valid probe that fails.
@@ -102,6 +130,16 @@ pulse it then forms is a valid probe that fails.
      - hold edge
      - hold edge at its relaxed end, setup edge in place
      - refused in the reference, a failing probe in the search
+   * - Dependent-Setup, margin m
+     - hold edge at the independent hold plus m
+     - setup edge
+     - t0, both edges at F
+     - a failing probe
+   * - Dependent-Hold, margin m
+     - setup edge at the independent setup plus m
+     - hold edge
+     - t0, both edges at F
+     - a failing probe
 
 Stimulus
 --------
@@ -367,12 +405,26 @@ of the cell.
    * - sums
      - ``hold_fall + setup_rise`` and ``hold_rise + setup_fall`` in the same four columns, as in
        Table 2 of the same section
+   * - margin values and sums
+     - the setup and hold at the least-sum step of each margin sweep and the least-sum pair, beside
+       the independent and dependent ones, and their sums, as in Tables 1 and 2
+   * - sweeps
+     - per pairing and mode, the margins run, whether the sweep settled or stopped at its cap, the
+       last move, and the margin and sum of its least-sum step, then every step of each pairing
+   * - least-sum pairs
+     - per pairing, the pair, the edge searched at it, the fitted pair, the count of fitted points
+       and the rms residual of the fit, the hold span over which the fitted sum stays within 1 ps of
+       its least, and the direct run
+   * - plots
+     - per pairing, the sums against margin in both modes (as Figures 9 and 10 of the paper) and
+       the contour with its fit, the pair and the kit's pair, as PNG files beside the report
    * - relaxation and convergence checks
      - per checked value, its grid point, pairing, mode and edge, the value, the baseline, how far
        each check moved it, and pass, FAIL or error
    * - budget
      - probes per independent search and per relaxed-skew search (least, median, most), time per
-       probe of the independent searches at the largest grid point, and the wall time of the job
+       probe of the independent searches at the largest grid point, probes per contour search and
+       their time per probe, and the wall time of the job
    * - old and new settings
      - time per probe with the first landing's integrator settings and with the production
        settings, and their ratio
@@ -417,8 +469,16 @@ are the production settings of Stimulus. Both are timed in the same run on the s
 around the independent setup of pairing A at the largest grid point (the found value, and 0.1 and
 0.2 ps either side).
 
+The hold span of a pair tells you how freely the sum can be split. A team that times
+interdependent pairs can take any split in that span at a cost of at most 1 ps of sum, and the
+pairs are also written to ``reports/CORNER/pairs.csv``, one row per cell, pin and pairing whose
+direct run passed. The file begins with a comment line that names its generator. The least-sum
+pairs never enter a written Liberty, because a data pulse narrower than its ramps never reaches the
+rail, so least-sum pairs would fail every hold check whose setup edge arrived early.
+
 After writing the reports, ``itwin study`` fails when any check failed, ended in an error or is
-missing, or when a plain netlist comparison failed. A pin with no check at all, a garbled check or a
+missing, when a plain netlist comparison failed, when the margin sweeps ended in an error, or when
+the direct run at a least-sum pair failed. A pin with no check at all, a garbled check or a
 dependent search that ended in an error stops it before the report is written.
 
 The report ends with the kit comparison. itwin interpolates the kit's table at every entry of every

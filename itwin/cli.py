@@ -175,6 +175,12 @@ def study_reports(options):
             for entry in result.get("study", []):
                 if "error" in entry:
                     failed.append(f"dependent search at {corner} {entry['pin']} pairing {entry['pairing']}")
+                margins = study.margins_of(entry, f"{corner} {entry['pin']} pairing {entry['pairing']}")
+                if margins is None:
+                    failed.append(f"margin sweeps at {corner} {entry['pin']} pairing {entry['pairing']}")
+                elif study.pair_verdict(margins) != "pass":
+                    failed.append(f"direct run at the least-sum pair at {corner} {entry['pin']} "
+                                  f"pairing {entry['pairing']}")
                 checked = [check for check in result.get("checks", [])
                            if check.get("pin") == entry["pin"] and check.get("pairing") == entry["pairing"]]
                 if not checked:

@@ -11,12 +11,12 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import deck, delay, kit, modes
+from itwin import contour, deck, delay, kit, modes
 from itwin.journal import Journal
 from itwin.search import SearchError
 from itwin.session import Session, SessionError
 
-FAILURES = (SearchError, modes.ProbeError, SessionError, deck.DeckError)
+FAILURES = (SearchError, modes.ProbeError, SessionError, deck.DeckError, contour.ContourError)
 
 # Liberty table of each pairing's setup and hold result
 ARCS = {
@@ -172,6 +172,8 @@ class Job:
             if self.study:
                 # dependent values, each check's baseline and variants, and the time per probe
                 count += 2 * 2 + 1
+                # margin sweeps at their cap, contour fill, least-sum pair and its direct run
+                count += 2 * (3 + 2 * (contour.DOUBLINGS + 1) + 2 * contour.FILL + 2)
                 count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained))
         if self.study and self.plain:
             count += 2 * len(grids)
@@ -326,7 +328,91 @@ class Job:
                 except FAILURES as error:
                     study["error"] = f"{where} dependent {edge}: {error}"
                     break
+            try:
+                study["margins"] = self._margins(probe, pin, pairing, point, placement, where)
+            except FAILURES as error:
+                study["margins_error"] = f"{where} margin sweeps: {error}"
+                self.say(f"margin sweeps failed: {error}")
         return studies
+
+    def _margins(self, probe, pin, pairing, point, placement, where):
+        """Both margin sweeps, the contour around the least-sum step, its fit and the least-sum pair,
+        which is checked by a direct run."""
+        prefix = f"{pin}/{pairing}/study"
+        first = contour.first_margin(probe.electrical, placement.data_transition)
+
+        # t0 and the independent values again with the contour's integrator settings, so that every
+        # point of the contour is judged by one set of settings
+        reference = self._step(f"{prefix}/contour_reference", f"{pin} {pairing} t0 for the contour",
+                               lambda: modes.contour_reference(probe, placement, where))
+        placement = dataclasses.replace(placement, reference=reference)
+        independent = {}
+        for edge in contour.EDGES:
+            found = self._step(
+                f"{prefix}/contour_{edge}", f"{pin} {pairing} independent {edge} for the contour",
+                lambda edge=edge: modes.contour_independent(probe, placement, edge, point[edge]["value"],
+                                                            f"{where} contour independent {edge}"))
+            independent[edge] = found["value"]
+
+        # doubling sweeps of each mode
+        sweeps = {}
+        for edge in contour.EDGES:
+            name = contour.MODE_NAMES[edge]
+
+            def search_at(margin, steps, edge=edge, name=name):
+                restrained = independent[contour.other(edge)] + margin
+                bracket = contour.warm_bracket(steps, independent[edge])
+                return self._step(
+                    f"{prefix}/margin_{edge}/{len(steps)}",
+                    f"{pin} {pairing} {name} at a margin of {margin * 1e12:.2f} ps",
+                    lambda: modes.contour_point(probe, placement, edge, restrained, bracket,
+                                                f"{where} {name} margin {margin * 1e12:.2f} ps"))
+
+            sweeps[edge] = contour.sweep(search_at, independent[contour.other(edge)], first,
+                                         f"{where} {name}")
+            steps = sweeps[edge]["steps"]
+            self.say(f"{pin} {pairing} {name}: {len(steps)} margins, stopped at "
+                     f"{'its cap' if sweeps[edge]['stopped'] == 'cap' else 'a settled result'}, "
+                     f"least sum {min(step['sum'] for step in steps) * 1e12:.1f} ps")
+
+        # contour searches that fill the window around the least-sum step
+        least = contour.least_step(sweeps)
+        span = contour.window(sweeps, least)
+        fills = []
+        for index, target in enumerate(contour.fill_targets(span)):
+            name = contour.MODE_NAMES[target["edge"]]
+            found = self._step(
+                f"{prefix}/fill/{index}", f"{pin} {pairing} contour point {index + 1} ({name})",
+                lambda target=target, name=name: modes.contour_point(
+                    probe, placement, target["edge"], target["restrained"], target["bracket"],
+                    f"{where} contour {name}"))
+            fills.append({**found, "edge": target["edge"]})
+
+        # fit, then the contour point at the fitted restrained edge
+        points = [contour.point_of(edge, step) for edge in contour.EDGES for step in sweeps[edge]["steps"]]
+        points += [contour.point_of(entry["edge"], entry) for entry in fills]
+        fitted = contour.fit(points, span)
+        edge = least[0]
+        restrained = fitted[contour.other(edge)]
+        pair = self._step(
+            f"{prefix}/pair", f"{pin} {pairing} least-sum pair",
+            lambda: modes.contour_point(probe, placement, edge, restrained,
+                                        (fitted[edge] - 2e-12, fitted[edge] + 2e-12),
+                                        f"{where} least-sum pair"))
+        setup, hold = contour.point_of(edge, pair)["setup"], contour.point_of(edge, pair)["hold"]
+        check = self._step(
+            f"{prefix}/pair_check", f"{pin} {pairing} direct run at the least-sum pair",
+            lambda: modes.pair_check(probe, placement, setup, hold, edge, f"{where} pair check",
+                                     short=contour.PAIR_SHORT))
+        self.say(f"{pin} {pairing} least-sum pair: setup {setup * 1e12:.1f} ps, hold {hold * 1e12:.1f} ps, "
+                 f"sum {(setup + hold) * 1e12:.1f} ps, direct run {'passes' if check['passed'] else 'FAILS'}")
+        return {"first": first, "reference": reference, "independent": independent,
+                "production_independent": {edge: point[edge]["value"] for edge in contour.EDGES},
+                "sweeps": sweeps,
+                "least": {"edge": least[0], "index": least[1]}, "window": span, "fill": fills,
+                "fit": fitted, "pair": {**pair, "edge": edge, "setup": setup, "hold": hold,
+                                        "sum": setup + hold},
+                "check": check}
 
     def _checks(self, probe, pin, points, studies, related, constrained):
         """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline."""

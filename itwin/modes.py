@@ -1,5 +1,6 @@
 """Probes and search modes of a flip-flop."""
 
+import time
 from dataclasses import dataclass
 
 from itwin import deck
@@ -310,3 +311,88 @@ def movement(baseline, variant, limit=CHECK_LIMIT):
     moved = abs(variant - baseline)
     return {"baseline": baseline, "variant": variant, "moved": moved, "limit": limit,
             "passed": moved < limit}
+
+
+def contour_reference(probe, placement, where, integrator=deck.DEPENDENT):
+    """t0 with both edges at F, simulated with the contour's integrator settings."""
+    saved = probe.integrator
+    probe.integrator = integrator
+    try:
+        placement.configure(probe)
+        return probe.reference(placement.fixed, placement.fixed, f"{where} contour reference")
+    finally:
+        probe.integrator = saved
+
+
+def contour_independent(probe, placement, edge, estimate, where, integrator=deck.DEPENDENT):
+    """An independent value searched again with the contour's settings, from the production one."""
+    saved = probe.integrator
+    probe.integrator = integrator
+    start, started = probe.count, time.monotonic()
+    try:
+        found, trace = independent(probe, placement, edge, estimate, where)
+    finally:
+        probe.integrator = saved
+    return {"value": found.result, "probes": probe.count - start,
+            "seconds": round(time.monotonic() - started, 2), "trace": trace}
+
+
+def contour_point(probe, placement, edge, restrained, bracket, where, integrator=deck.DEPENDENT):
+    """Least passing skew of one edge with the other at restrained, judged against t0 as the
+    independent searches are, so that the result lies on their contour.
+
+    The searched edge's relaxed end sits a full data ramp beyond the restrained edge, and at least F.
+    It must pass, or the restrained edge lies inside its own limit.
+    """
+    saved = probe.integrator
+    probe.integrator = integrator
+    start, started = probe.count, time.monotonic()
+    try:
+        placement.configure(probe)
+        end = dependent_distance(probe, placement, restrained)
+        probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
+                        max(end, abs(restrained), placement.relaxed))
+
+        # the relaxed end first
+        skews = (end, restrained) if edge == "setup" else (restrained, end)
+        outcome = probe.passes(*skews, placement.reference)
+        trace = [[end, outcome.reason, outcome.delay]]
+        if not outcome.passed:
+            raise ProbeError(f"{where}: fails ({outcome.reason}) with the {edge} edge relaxed at "
+                             f"{end * 1e12:.1f} ps and the other edge at {restrained * 1e12:.1f} ps")
+
+        # then the bracket, kept inside the relaxed end
+        failing, passing = bracket
+        passing = end if passing is None else min(passing, end)
+        if not failing < passing:
+            failing = passing - 10e-12
+        found, steps = searched(probe, edge, restrained, placement.reference, failing, passing,
+                                {end: True}, where)
+    finally:
+        probe.integrator = saved
+    return {"value": found.result, "restrained": restrained, "relaxed_end": end,
+            "reach": probe.window.reach, "probes": probe.count - start,
+            "seconds": round(time.monotonic() - started, 2), "trace": trace + steps}
+
+
+def pair_check(probe, placement, setup, hold, edge, where, short=3e-12, integrator=deck.DEPENDENT):
+    """A setup and hold pair passes, and fails with either edge short by short, in the window that
+    the search of its edge used."""
+    saved = probe.integrator
+    probe.integrator = integrator
+    try:
+        restrained = hold if edge == "setup" else setup
+        placement.configure(probe)
+        end = dependent_distance(probe, placement, restrained)
+        probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
+                        max(end, abs(restrained), placement.relaxed))
+        runs = {}
+        for name, skews in (("pair", (setup, hold)), ("setup_short", (setup - short, hold)),
+                            ("hold_short", (setup, hold - short))):
+            outcome = probe.passes(*skews, placement.reference)
+            runs[name] = {"setup": skews[0], "hold": skews[1], "passed": outcome.passed,
+                          "reason": outcome.reason, "delay": outcome.delay}
+    finally:
+        probe.integrator = saved
+    passed = runs["pair"]["passed"] and not runs["setup_short"]["passed"] and not runs["hold_short"]["passed"]
+    return {"short": short, "reach": probe.window.reach, "runs": runs, "passed": passed}

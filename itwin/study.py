@@ -1,12 +1,14 @@
 """Study point report."""
 
 import bisect
+import csv
+import io
 import json
 import math
 import tomllib
 from pathlib import Path
 
-from itwin import kit, liberty
+from itwin import contour, kit, liberty
 from itwin.job import ARCS
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
@@ -224,6 +226,12 @@ def budget(result):
         raise StudyError(f"{where}: the result has no wall time")
 
     counts = [search["probes"] for search in searches]
+    contours = []
+    for study in result.get("study", []):
+        margins = study.get("margins")
+        if margins:
+            contours += [step for edge in contour.EDGES for step in margins["sweeps"][edge]["steps"]]
+            contours += margins["fill"] + [margins["pair"]]
     timings = result["budget"].get("per_probe")
     if not timings:
         raise StudyError(f"{where}: the result has no time per probe with the old and new settings")
@@ -232,7 +240,20 @@ def budget(result):
             "largest": largest,
             "per_probe": sum(search["seconds"] for search in last) / sum(search["probes"] for search in last),
             "timings": timings,
+            "contours": contours,
             "wall": result["budget"]["wall_s"]}
+
+
+def contour_budget(searches, settings):
+    """Rows of the contour searches' probe counts and time per probe."""
+    if not searches:
+        return []
+    counts = [search["probes"] for search in searches]
+    seconds = sum(search["seconds"] for search in searches)
+    return [[f"Probes per contour search (sweeps, fill and pair), min, median, max of {len(counts)}",
+             f"{min(counts)}, {median(counts):g}, {max(counts)}"],
+            [f"Time per probe of the contour searches at the study point (reltol {settings.get('reltol')}, "
+             f"chgtol {settings.get('chgtol')})", f"{seconds / sum(counts):.2f} s"]]
 
 
 def check_verdict(entry):
@@ -287,7 +308,289 @@ def table(header, rows):
     return lines + [""]
 
 
-def cell_section(result):
+def margins_of(study, where):
+    """The margin sweeps of one pairing, or None where they ended in an error."""
+    if "margins" not in study:
+        if "margins_error" in study:
+            return None
+        raise StudyError(f"{where}: no margin sweeps at the study point (run itwin characterise "
+                         "--study with this version)")
+    margins = study["margins"]
+    for key in ("first", "reference", "independent", "production_independent", "sweeps", "least",
+                "window", "fill", "fit", "pair", "check"):
+        if key not in margins:
+            raise StudyError(f"{where}: the margin sweeps have no {key}")
+    for edge in contour.EDGES:
+        steps = margins["sweeps"].get(edge, {}).get("steps")
+        if not steps:
+            raise StudyError(f"{where}: the {contour.MODE_NAMES[edge]} sweep has no step")
+        for step in steps:
+            for key in ("margin", "restrained", "value", "sum", "probes"):
+                contour.number(step.get(key), f"{where}: {key} of a {contour.MODE_NAMES[edge]} step")
+    for key in ("setup", "hold", "sum"):
+        contour.number(margins["pair"].get(key), f"{where}: {key} of the least-sum pair")
+    if not isinstance(margins["check"].get("passed"), bool):
+        raise StudyError(f"{where}: the direct run at the least-sum pair has no verdict")
+    return margins
+
+
+def least_of(sweep):
+    """The step of one sweep with the least sum."""
+    return min(sweep["steps"], key=lambda step: step["sum"])
+
+
+def pair_verdict(margins):
+    """pass or FAIL of the direct run at the least-sum pair, with the runs that decided it."""
+    runs = margins["check"]["runs"]
+    wrong = [name for name, expected in (("pair", True), ("setup_short", False), ("hold_short", False))
+             if runs[name]["passed"] != expected]
+    if margins["check"]["passed"] != (not wrong):
+        raise StudyError("the direct run at the least-sum pair disagrees with its own runs")
+    return "pass" if not wrong else "FAIL (" + ", ".join(
+        f"{name.replace('_', ' ')} {'passes' if runs[name]['passed'] else 'fails'}" for name in wrong) + ")"
+
+
+def kit_pair(result, library, pin, pairing, clock, data):
+    """The kit's setup and hold of one pairing at the study point, in seconds, or None."""
+    if library is None:
+        return None
+    try:
+        kit_cell = library.cell(result["cell"])
+    except kit.KitError:
+        return None
+    found = {}
+    for arc in result["constraints"]:
+        if arc["pin"] != pin or arc.get("pairing") != pairing:
+            continue
+        kit_pin = kit_cell.pins.get(pin)
+        twins = [timing.tables[arc["kind"]] for timing in (kit_pin.timings if kit_pin else [])
+                 if arc["related_pin"] in timing.related_pin.split()
+                 and timing.timing_type == arc["timing_type"] and arc["kind"] in timing.tables]
+        if not twins:
+            return None
+        found[arc["timing_type"].split("_")[0]] = max(
+            kit_value(table, "constraints", library.header, clock, data) for table in twins)
+    return found if set(found) == {"setup", "hold"} else None
+
+
+def margin_section(result, pin, pairings, library, folder):
+    """Margin sweeps, the least-sum pairs and their plots of one pin."""
+    from itwin import plots
+
+    short = result["cell"].replace("sky130_fd_sc_hd__", "")
+    where = f"cell {result['cell']} at corner {result['corner']} pin {pin}"
+    found = {pairing: margins_of(entry["study"], f"{where} pairing {pairing}")
+             for pairing, entry in pairings.items()}
+    study = pairings["A"]["study"]
+    first = next((margins["first"] for margins in found.values() if margins), None)
+    lines = [f"#### Margin sweeps and the least setup plus hold sum", "",
+             f"The margin sweeps follow Section IV of {PAPER}. In the Dependent-Setup mode the hold "
+             "edge is placed at the independent hold plus a margin and the setup is searched; in the "
+             "Dependent-Hold mode the setup edge is placed at the independent setup plus a margin and "
+             "the hold is searched. Every search is judged against t0 at F, as the independent ones "
+             "are, so every result is a point of the same setup-hold contour. The plain dependent "
+             "values above are judged against a reference recomputed with the restrained edge in "
+             "place, so they do not lie on it.", "",
+             f"The first margin is 1 ps per ns of full data ramp and at least 1 ps"
+             + (f", {first * 1e12:.2f} ps here" if first is not None else "")
+             + f". It doubles at most {contour.DOUBLINGS} times, until a doubling moves the result by "
+             f"less than {contour.SETTLED * 1e12:g} ps. Around the step with the least sum, "
+             f"{contour.FILL} more contour points of each mode fill the contour between that step's "
+             "two neighbours. A hyperbola is fitted there to the sum against the difference of hold "
+             "and setup, and the least sum is taken where the contour's slope is -1. The least-sum pair "
+             "is the contour point searched at the fitted value of the restrained edge. A direct run "
+             f"in that search's window must pass at the pair and fail with either edge "
+             f"{contour.PAIR_SHORT * 1e12:g} ps short.", ""]
+    for pairing, margins in found.items():
+        if margins is None:
+            lines += [f"The margin sweeps of pairing {pairing} ended in an error, so their values "
+                      f"read error: {pairings[pairing]['study']['margins_error']}", ""]
+
+    # values as Table 1, beside the independent and dependent ones
+    def value(pairing, edge, source):
+        margins = found[pairing]
+        if margins is None:
+            return None
+        if source == "pair":
+            return margins["pair"][edge]
+        step = least_of(margins["sweeps"][source])
+        return contour.point_of(source, step)[edge]
+
+    values = {pairing: constraint_values(entry) for pairing, entry in pairings.items()}
+    rows = []
+    for name, pairing, edge in ROWS:
+        rows.append([name, pairing, picoseconds(values[pairing][edge]["independent"]),
+                     picoseconds(values[pairing][edge]["dependent"])]
+                    + [picoseconds(value(pairing, edge, source)) for source in ("setup", "hold", "pair")])
+    heads = ["Independent", "Dependent", "Dependent-Setup least step", "Dependent-Hold least step",
+             "Least-sum pair"]
+    lines += ["The table below gives the values at the least-sum step of each mode and the least-sum pair, beside the "
+              "independent and dependent values as in Table 1. Values are in ps.", ""]
+    lines += table(["Constraint", "Pairing"] + heads, rows)
+
+    rows = []
+    for hold, setup in SUMS:
+        pairing = hold[0]
+        name = next(row for row, p, e in ROWS if (p, e) == hold)
+        name += " + " + next(row for row, p, e in ROWS if (p, e) == setup)
+        rows.append([name, picoseconds(total(values[pairing]["hold"]["independent"],
+                                             values[pairing]["setup"]["independent"])),
+                     picoseconds(total(values[pairing]["hold"]["dependent"],
+                                       values[pairing]["setup"]["dependent"]))]
+                    + [picoseconds(total(value(pairing, "hold", source), value(pairing, "setup", source)))
+                       for source in ("setup", "hold", "pair")])
+    lines += ["The sums as in Table 2. Values are in ps.", ""]
+    lines += table(["Sum"] + heads, rows)
+
+    # t0 and the independent values with the contour's settings
+    rows = []
+    for pairing, margins in found.items():
+        if margins is None:
+            continue
+        point = pairings[pairing]["point"]
+        rows.append([pairing, picoseconds(point["reference"]), picoseconds(margins["reference"])]
+                    + [picoseconds(value) for edge in contour.EDGES
+                       for value in (margins["production_independent"][edge], margins["independent"][edge])])
+    settings = result.get("integrator_dependent", {})
+    lines += ["The contour searches run with the tighter settings of the dependent searches (reltol "
+              f"{settings.get('reltol')}, chgtol {settings.get('chgtol')}), so t0 and the independent "
+              "setup and hold are simulated again with those settings at the study point, and the "
+              "margins are added to those values. Values are in ps.", ""]
+    lines += table(["Pairing", "t0 at F", "t0 for the contour", "Independent setup", "Setup for the contour",
+                    "Independent hold", "Hold for the contour"], rows)
+
+    # the sweeps
+    rows = []
+    for pairing, margins in found.items():
+        if margins is None:
+            continue
+        for edge in contour.EDGES:
+            sweep = margins["sweeps"][edge]
+            least = least_of(sweep)
+            stopped = ("settled" if sweep["stopped"] == "settled"
+                       else f"cap of {contour.DOUBLINGS} doublings")
+            rows.append([pairing, contour.MODE_NAMES[edge], len(sweep["steps"]), stopped,
+                         picoseconds(sweep.get("moved")),
+                         picoseconds(sweep["steps"][-1]["value"] - margins["independent"][edge]),
+                         picoseconds(least["margin"]), picoseconds(least["sum"])])
+    lines += ["Each sweep stops where a doubling moves its result by less than "
+              f"{contour.SETTLED * 1e12:g} ps (settled) or after its last doubling (cap). A sweep that "
+              "stopped at its cap is not converged, whatever its last result. The last result is also "
+              "given as its distance from the independent value of its own edge. Values are in ps.", ""]
+    lines += table(["Pairing", "Mode", "Margins", "Stopped at", "Last move", "Last result from independent",
+                    "Least-sum margin", "Least sum"], rows)
+    for pairing, margins in found.items():
+        if margins is None:
+            continue
+        rows = []
+        for edge in contour.EDGES:
+            for step in margins["sweeps"][edge]["steps"]:
+                point = contour.point_of(edge, step)
+                rows.append([contour.MODE_NAMES[edge], picoseconds(step["margin"]),
+                             picoseconds(point["setup"]), picoseconds(point["hold"]),
+                             picoseconds(step["sum"]), step["probes"]])
+        lines += [f"The steps of pairing {pairing}. Values are in ps.", ""]
+        lines += table(["Mode", "Margin", "Setup", "Hold", "Sum", "Probes"], rows)
+
+    # the pairs
+    rows = []
+    for pairing, margins in found.items():
+        if margins is None:
+            continue
+        pair, fitted = margins["pair"], margins["fit"]
+        low, high = fitted["flat_holds"]
+        measured = [contour.point_of(edge, step) for edge in contour.EDGES
+                    for step in margins["sweeps"][edge]["steps"]]
+        measured += [contour.point_of(entry["edge"], entry) for entry in margins["fill"]]
+        least_measured = min(point["setup"] + point["hold"] for point in measured)
+        rows.append([pairing, picoseconds(pair["setup"]), picoseconds(pair["hold"]),
+                     picoseconds(pair["sum"]), pair["edge"], picoseconds(fitted["setup"]),
+                     picoseconds(fitted["hold"]), picoseconds(fitted["sum"]), picoseconds(least_measured),
+                     fitted["points"], f"{fitted['rms'] * 1e12:.2f}", f"{low * 1e12:.1f} to {high * 1e12:.1f}",
+                     pair_verdict(margins)])
+    lines += ["The least-sum pair of each pairing, the fit it came from and the direct run. The "
+              "searched edge is the one searched at the pair. The least measured sum is the least of "
+              "every sweep and contour point, each of which lies up to the 0.1 ps search tolerance "
+              "beyond the contour. The hold span is where the fitted sum "
+              f"stays within {contour.FLAT * 1e12:g} ps of its least, so a split between setup and "
+              "hold anywhere in it gives nearly the same sum. Values are in ps.", ""]
+    lines += table(["Pairing", "Setup", "Hold", "Sum", "Searched edge", "Fitted setup", "Fitted hold",
+                    "Fitted sum", "Least measured sum", "Fit points", "Fit rms", "Hold span within 1 ps",
+                    "Direct run"], rows)
+
+    # plots
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for pairing, margins in found.items():
+        if margins is None:
+            continue
+        clock, data = pairings[pairing]["study"]["clock_transition"], pairings[pairing]["study"]["data_transition"]
+        name = f"{short}_{pin}_{pairing}"
+        title = f"{short} {pin} pairing {pairing}, {result['corner']}, ({clock * 1e9:g} ns, {data * 1e9:g} ns)"
+        plots.sums_plot(margins, title, Path(folder) / f"{name}_sums.png")
+        kit = kit_pair(result, library, pin, pairing, clock, data)
+        dependent = []
+        for edge in contour.EDGES:
+            searched = pairings[pairing]["study"].get(f"dependent_{edge}")
+            if searched:
+                point = {edge: searched["value"], contour.other(edge): searched["restrained"]}
+                dependent.append(point)
+        plots.contour_plot(margins, kit, dependent, title, Path(folder) / f"{name}_contour.png")
+        mark = ("with the kit's pair marked" if kit is not None
+                else "without the kit's pair, which the kit does not give")
+        lines += [f"Pairing {pairing}: the sums against margin (as Figures 9 and 10) and the contour "
+                  f"{mark}.", "", f"![sums of pairing {pairing}]({name}_sums.png)", "",
+                  f"![contour of pairing {pairing}]({name}_contour.png)", ""]
+    return lines
+
+
+def pair_rows(result):
+    """pairs.csv rows of one cell: the least-sum pairs whose direct run passed."""
+    rows = []
+    pins = study_points(result)
+    for pin, pairings in sorted(pins.items()):
+        for pairing, entry in sorted(pairings.items()):
+            margins = margins_of(entry["study"], f"cell {result['cell']} pin {pin} pairing {pairing}")
+            if margins is None or pair_verdict(margins) != "pass":
+                continue
+            setup_name = next(row for row, p, e in ROWS if (p, e) == (pairing, "setup"))
+            hold_name = next(row for row, p, e in ROWS if (p, e) == (pairing, "hold"))
+            least_edge, index = margins["least"]["edge"], margins["least"]["index"]
+            pair, fitted = margins["pair"], margins["fit"]
+            rows.append({
+                "cell": result["cell"], "pin": pin,
+                "related_pin": next(arc["related_pin"] for arc in result["constraints"] if arc["pin"] == pin),
+                "pairing": pairing, "setup_constraint": setup_name, "hold_constraint": hold_name,
+                "clock_transition_ns": f"{entry['study']['clock_transition'] * 1e9:g}",
+                "data_transition_ns": f"{entry['study']['data_transition'] * 1e9:g}",
+                "setup_ps": f"{pair['setup'] * 1e12:.2f}", "hold_ps": f"{pair['hold'] * 1e12:.2f}",
+                "sum_ps": f"{pair['sum'] * 1e12:.2f}",
+                "least_step_mode": contour.MODE_NAMES[least_edge],
+                "least_step_margin_ps": f"{margins['sweeps'][least_edge]['steps'][index]['margin'] * 1e12:.2f}",
+                "flat_hold_low_ps": f"{fitted['flat_holds'][0] * 1e12:.1f}",
+                "flat_hold_high_ps": f"{fitted['flat_holds'][1] * 1e12:.1f}",
+                "commit": result["run"].get("commit")})
+    return rows
+
+
+PAIR_COLUMNS = ["cell", "pin", "related_pin", "pairing", "setup_constraint", "hold_constraint",
+                "clock_transition_ns", "data_transition_ns", "setup_ps", "hold_ps", "sum_ps",
+                "least_step_mode", "least_step_margin_ps", "flat_hold_low_ps", "flat_hold_high_ps",
+                "commit"]
+
+
+def pairs_text(results, command):
+    """pairs.csv: a comment line that names the generator, then one row per least-sum pair."""
+    buffer = io.StringIO()
+    buffer.write(f"# generated by {command} from the runs named in study.md; least-sum pairs "
+                 "whose direct run passed\n")
+    writer = csv.DictWriter(buffer, fieldnames=PAIR_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for result in results:
+        writer.writerows(pair_rows(result))
+    return buffer.getvalue()
+
+
+def cell_section(result, library=None, folder=None):
     """The study point, its tables, the relaxation and convergence checks and the budget of one cell."""
     run = result["run"]
     lines = [f"## {result['cell']}", "", "The values of this cell were measured by the run below.", ""]
@@ -356,6 +659,9 @@ def cell_section(result):
         lines += ["The sums follow Table 2 of the same section. Values are in ps.", ""]
         lines += table(["Sum", "Independent", "Dependent", "Plain independent", "Plain dependent"], rows)
 
+        # margin sweeps, pairs and plots
+        lines += margin_section(result, pin, pairings, library, folder)
+
         # relaxation and convergence checks
         entries = [entry for entry in result.get("checks", []) if entry.get("pin") == pin]
         if not entries:
@@ -394,8 +700,9 @@ def cell_section(result):
         [f"Probes per relaxed-skew search, min, median, max of {relaxed[3]}",
          f"{relaxed[0]}, {relaxed[1]:g}, {relaxed[2]}"],
         [f"Time per probe of the independent searches at ({clock * 1e9:g} ns, {data * 1e9:g} ns)",
-         f"{spent['per_probe']:.2f} s"],
-        ["Job wall time", f"{spent['wall']:.1f} s"]])
+         f"{spent['per_probe']:.2f} s"]]
+        + contour_budget(spent["contours"], result.get("integrator_dependent", {}))
+        + [["Job wall time", f"{spent['wall']:.1f} s"]])
 
     # old and new integrator settings
     rows = []
@@ -505,7 +812,7 @@ def write_study(corner, result_paths, signoff_report, path, command, library=Non
     try:
         for result in results:
             part = f"cell {result['cell']}"
-            lines += cell_section(result)
+            lines += cell_section(result, library, Path(path).parent)
         part = "the kit comparison"
         lines += kit_section(corner, results, library, signoff_report, specification)
     except (KeyError, IndexError, TypeError, AttributeError) as error:
@@ -513,4 +820,5 @@ def write_study(corner, result_paths, signoff_report, path, command, library=Non
                          f"({type(error).__name__} {error})") from error
 
     liberty.write_text(path, "\n".join(lines).rstrip() + "\n")
+    liberty.write_text(Path(path).parent / "pairs.csv", pairs_text(results, command))
     return Path(path)
