@@ -6,8 +6,8 @@ severity, the fix and the test or run that covers it. The project holds dfrtp_4 
 corners: the independent setup and hold by bisection with the other edge placed clear of the
 searched one, the dependent values at the study point with their relaxation and convergence checks,
 the clock-to-output tables, the pin capacitances and the slew and load limits, a journal of
-finished searches, Liberty, the study reports and signoff. The other cells, the margin sweeps, the
-contour, the audit and the verification are not built yet. A finding on a part that is not built
+finished searches, Liberty, the study reports with the margin sweeps, the contour and the
+least-sum pairs, and signoff. The other cells, the audit and the verification are not built yet. A finding on a part that is not built
 yet names that part and stands as not covered yet. A row is covered when every test or run it names
 exists in the project, and partly covered when some of them do.
 
@@ -81,9 +81,11 @@ exists in the project, and partly covered when some of them do.
      - medium
      - The least-sum pair is taken from a smooth fit of the traced contour where its slope is -1,
        at the study point of each arc. It is reported, not written.
-     - The margin sweeps and the least sum are not built. A fit test on a synthetic contour with a
-       known slope -1 point will cover it.
-     - not covered yet
+     - ``tests/test_contour.py`` (the fit on a hyperbola with a known least, and on another shape
+       with 0.1 ps noise, where the hold must come within 2 ps and the sum within 0.2 ps). The pairs
+       table of ``reports/CORNER/study.md``, which gives the hold span over which the fitted sum
+       stays within 1 ps of its least (row 54).
+     - covered
    * - 7
      - One job per cell and corner cannot be split, and the ss job with its slow ramps and the margin
        search runs longer than the 60-minute CI limit.
@@ -115,9 +117,9 @@ exists in the project, and partly covered when some of them do.
      - The Liberty holds the independent setup and hold. Dependent, margin and contour results go
        to the study and findings reports and to ``pairs.csv``.
      - The signoff goal ``kit_median_error_tt_025C_1v80_constraints_pct`` in every ``.ci/run``. The
-       independent and dependent values in ``reports/CORNER/study.md``. The margin sweeps, contour
-       and ``pairs.csv`` are not built.
-     - partly covered
+       independent, dependent and least-sum values in ``reports/CORNER/study.md``, and
+       ``reports/CORNER/pairs.csv``.
+     - covered
    * - 10
      - On the plain kit netlist (no diffusion areas, no wiring capacitance), dfrtp_4's clock-to-Q
        and constraints are far from the kit's tables, which were made on extracted layouts.
@@ -677,4 +679,121 @@ description of its row of ``signoff/pending``.
      - These arcs are not outside the first release. Their rows stand as not built yet, and no
        release is made until they are built and their rows are gone.
      - The rows ``spec:arc:...`` of ``signoff/pending``.
+     - not covered yet
+
+
+Findings of the margin sweeps
+-----------------------------
+
+Exploratory runs on this machine traced the contour of the extracted dfrtp_4 at the study point of
+each corner and pairing before the sweeps were built (not committed), and one fresh reviewer read
+only the requirements and the plan for the sweeps, the fit and the least-sum pair, with those
+numbers. The rows below come from both. The committed run is the one named in each
+``reports/CORNER/study.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 52
+     - If the margin searches took the plain dependent modes' reference, recomputed with the
+       restrained edge in place, each margin pair would allow up to (1 + p) squared times t0, no
+       sweep point would lie on the contour of the independent values, the slope -1 fit would mix
+       points of different contours, and a least-sum pair would fail a direct run against t0.
+     - high
+     - Every margin and contour search is judged against t0 at F, as the independent searches are.
+       The plain dependent values keep their own reference, and the contour plot marks them apart.
+     - The direct run at every least-sum pair in ``reports/CORNER/study.md``.
+       ``tests/test_contour.py`` (a contour search and a pair check on a synthetic flop).
+       ``tests/test_pairs.py`` (the committed tt pair in a fresh session).
+     - covered
+   * - 53
+     - The contour searches run with the tighter settings of the dependent searches, while t0, iS and
+       iH came from the production settings. A difference between the two larger than the first
+       margin (1 ps at tt and ff) would place the restrained edge inside its own limit at the first
+       step, so the relaxed end would fail. In the exploratory runs the two settings gave iS and iH
+       within 0.08 ps and t0 within 0.03 ps of each other at the six study points.
+     - medium
+     - t0, iS and iH are simulated again with the contour's settings at the study point, and the
+       margins are added to those values. The report gives both sets.
+     - The t0 and independent table of the margin sweeps in ``reports/CORNER/study.md``.
+     - covered
+   * - 54
+     - The sum is flat at its least (finding 6). In the exploratory runs, polynomials of degree 2
+       to 4 fitted to the sum against the difference of hold and setup moved the split by up to
+       47 ps at ss_100C_1v60 pairing B while the least sum moved by less than 3.5 ps, and a
+       smoothing spline with its weight chosen by cross-validation followed the 0.1 ps noise of
+       the searches. The hold span where the fitted sum stays within 1 ps of its least was 25 to
+       98 ps.
+     - medium
+     - A hyperbola with a tilt term (five parameters, convex) is fitted. It is refused with fewer
+       than 6 points, with no least among the points, or where the contour turns in the window. The
+       report gives the hold span within 1 ps, the least measured sum and the fit's rms residual.
+       In the run at commit 5e5209c one fit over the whole window of ff_n40C_1v95 pairing B (23
+       points, rms 1.75 ps) put its least 2.05 ps above the least measured sum. Fitted again over
+       the 9 points nearest the first least, the same points gave rms 0.02 to 0.13 ps and a least
+       within 0.2 ps of the least measured sum at all six study points, so the fit is now made in
+       those two stages.
+     - ``tests/test_contour.py`` (known least, another shape with noise on a narrow and on a wide
+       window, the refusals, and a slope of the sum of 0.999 and 1.001 at the window's ends). The
+       pairs table of each study report.
+     - covered
+   * - 55
+     - Every sweep of the exploratory runs ran its 10 doublings except where the last doubling
+       happened to move its result by less than 1 ps. The searched edge settles only once the
+       restrained edge is about a full data ramp beyond its own limit: at tt pairing A the
+       Dependent-Setup result moved 24.8 ps between the margins of 512 and 1024 ps and then equalled
+       iS within 0.01 ps.
+     - low
+     - None to the count limit, which the specification sets. A sweep that stops at its cap is
+       reported so, with its last move and its last result's distance from the independent value.
+       The least-sum steps lie at margins of 128 to 533 ps, well inside the sweeps, and the sums
+       rise after them.
+     - The sweep table of each study report. ``tests/test_contour.py`` (a sweep that settles at
+       exactly its tenth doubling and one that stops at its cap).
+     - covered
+   * - 56
+     - With the least sum at the first or last step of a sweep, the window has one neighbour only,
+       and the slope -1 point may lie outside the traced contour.
+     - low
+     - The window then runs from that step to its only neighbour, and a least outside the points
+       refuses the fit. The margin sweeps of that pairing then end in an error, the report says so,
+       ``itwin study`` fails and ``pairs.csv`` leaves the pair out. The window is not widened by
+       more searches.
+     - ``tests/test_contour.py`` (the window at the first step, and the refusal of a least outside
+       the points). ``tests/test_study.py`` (margin sweeps that ended in an error).
+     - covered
+   * - 57
+     - The direct run at the pair repeats the last probe of the search that found it, in the same
+       window, and its 3 ps checks show only that the pair lies on the contour, not that its sum is
+       the least.
+     - medium
+     - ``tests/test_pairs.py`` runs the committed tt pair of pairing A again in a fresh session, with
+       t0 simulated again. The report gives the least measured sum of every contour point beside
+       the pair's sum. Direct searches at the pair's hold plus and minus 40 ps, which would test the
+       least, are not built.
+     - ``tests/test_pairs.py``. The pairs table of each study report.
+     - partly covered
+   * - 58
+     - The issue starts the margin at 1 ps, while the architecture starts it at 1 ps per ns of full
+       data ramp and at least 1 ps (finding 29).
+     - low
+     - The architecture's rule is used. It gives 1 ps at the tt and ff study points and 4.17 ps at
+       the ss one.
+     - ``tests/test_contour.py`` (first margins at 0.5, 0.6, 0.61 and 2.5 ns). The first margin in
+       each study report.
+     - covered
+   * - 59
+     - The contour points and the least-sum pairs carry no relaxation or convergence check, while
+       the plain dependent values at the same study points moved by up to 0.312 ps when their
+       relaxed end was doubled.
+     - medium
+     - None yet.
+     - Not covered.
      - not covered yet

@@ -86,11 +86,13 @@ sweep marks the part of the contour that matters. Between that step's two neighb
 contour points of each mode are searched at evenly spaced restrained edges.
 
 The sum is flat around its least, so the least-sum step alone places the split between setup and
-hold only to tens of ps. A hyperbola is therefore fitted by least squares to the sum s + h against
-the difference h - s over every contour point between the neighbours. Where the contour's slope is
--1 the fitted sum has its least. The fit is refused when fewer than 6 points lie in the window,
-when the fitted sum has no least among the points, or when the fitted contour turns (the sum's
-slope reaches 1 in size) anywhere in the window. The least-sum pair is then the contour point
+hold only to tens of ps. A hyperbola with a tilt term is therefore fitted by least squares to the
+sum s + h against the difference h - s, first over every contour point between the neighbours and
+then again over the 9 points nearest the first fit's least, because one hyperbola follows a wide
+window only roughly. Where the contour's slope is -1 the fitted sum has its least. The fit is
+refused when fewer than 6 points lie in the window, when a fitted sum has no least among its
+points, or when a fitted contour turns (the sum's slope reaches 1 in size) in the window or among
+the nearest points. The least-sum pair is then the contour point
 searched with the restrained edge at its fitted value, so the pair itself passes. A direct run in
 the window of that search must pass at the pair and fail with either edge 3 ps short.
 

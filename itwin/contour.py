@@ -11,6 +11,7 @@ DOUBLINGS = 10
 SETTLED = 1e-12
 FILL = 7
 FIT_LEAST_POINTS = 6
+FIT_LOCAL_POINTS = 9
 FLAT = 1e-12
 PAIR_SHORT = 3e-12
 EDGES = ("setup", "hold")
@@ -167,26 +168,11 @@ def monotonic(parameters, differences):
                                f"{slope:.4f} at a difference of {difference:.1f} ps)")
 
 
-def fit(points, span, flat=FLAT):
-    """Least setup plus hold sum of the contour, where a fitted curve has slope -1.
-
-    The fit works on the sum against the difference of hold and setup, in which slope -1 of the
-    contour is the least of the curve. The curve is a hyperbola, convex everywhere. The contour is
-    monotonic where the curve's slope lies between -1 and 1, which must hold over the whole window.
-    """
-    chosen = [point for point in points if inside(point, span)]
-    if len(chosen) < FIT_LEAST_POINTS:
-        raise ContourError(f"{len(chosen)} contour points lie in the window, at least "
-                           f"{FIT_LEAST_POINTS} are needed for the fit")
-
-    # work in ps
-    setup = numpy.array([number(point["setup"], "a contour setup") for point in chosen]) * 1e12
-    hold = numpy.array([number(point["hold"], "a contour hold") for point in chosen]) * 1e12
+def fit_curve(setup, hold):
+    """Least-squares hyperbola of the sum against the difference, from several starts; in ps."""
     difference, total = hold - setup, hold + setup
     least = int(numpy.argmin(total))
     spread = max(float(numpy.ptp(total)), 1.0)
-
-    # fit from several starts and keep the best
     best = None
     for slope in FIT_STARTS:
         start = [total[least] - spread, difference[least], 0.0, spread, slope]
@@ -196,33 +182,63 @@ def fit(points, span, flat=FLAT):
     if best is None:
         raise ContourError("the contour fit did not converge")
     level, centre, tilt, width, slope = best.x
-    width, slope = abs(width), abs(slope)
-    parameters = (level, centre, tilt, width, slope)
-    if not slope > abs(tilt):
-        raise ContourError(f"the fitted sum has no least (tilt {tilt:.3f}, slope {slope:.3f})")
+    parameters = (float(level), float(centre), float(tilt), abs(float(width)), abs(float(slope)))
+    if not parameters[4] > abs(parameters[2]):
+        raise ContourError(f"the fitted sum has no least (tilt {parameters[2]:.3f}, slope {parameters[4]:.3f})")
+    residual = total - sum_curve(parameters, difference)
+    return parameters, float(numpy.sqrt(numpy.mean(residual ** 2)))
 
-    # monotonic over the window, whose ends hold the sum's steepest slopes
-    monotonic(parameters, (span["hold"][0] * 1e12 - span["setup"][1] * 1e12,
-                           span["hold"][1] * 1e12 - span["setup"][0] * 1e12))
 
-    # least of the curve, which must lie among the points
+def least_of_curve(parameters, difference, where):
+    """Difference and sum at the least of a fitted curve, which must lie among the points."""
+    level, centre, tilt, width, slope = parameters
     depth = math.sqrt(slope ** 2 - tilt ** 2)
     at = centre - tilt * width / (slope * depth)
-    least_sum = level + width * depth / slope
     if not difference.min() <= at <= difference.max():
-        raise ContourError(f"the fitted least sum lies at a difference of {at:.1f} ps, outside the "
-                           f"points ({difference.min():.1f} to {difference.max():.1f} ps)")
+        raise ContourError(f"the least of the {where} fit lies at a difference of {at:.1f} ps, outside "
+                           f"its points ({difference.min():.1f} to {difference.max():.1f} ps)")
+    return at, level + width * depth / slope
+
+
+def fit(points, span, flat=FLAT, local=FIT_LOCAL_POINTS):
+    """Least setup plus hold sum of the contour, where a fitted curve has slope -1.
+
+    The fit works on the sum against the difference of hold and setup, in which slope -1 of the
+    contour is the least of the curve. The curve is a hyperbola, convex everywhere. It is fitted
+    first over the whole window, which must hold no turn of the contour, and then again over the
+    points nearest that first least, because one hyperbola follows a wide window only roughly.
+    """
+    chosen = [point for point in points if inside(point, span)]
+    if len(chosen) < FIT_LEAST_POINTS:
+        raise ContourError(f"{len(chosen)} contour points lie in the window, at least "
+                           f"{FIT_LEAST_POINTS} are needed for the fit")
+
+    # over the window, in ps
+    setup = numpy.array([number(point["setup"], "a contour setup") for point in chosen]) * 1e12
+    hold = numpy.array([number(point["hold"], "a contour hold") for point in chosen]) * 1e12
+    window_parameters, window_rms = fit_curve(setup, hold)
+    monotonic(window_parameters, (span["hold"][0] * 1e12 - span["setup"][1] * 1e12,
+                                  span["hold"][1] * 1e12 - span["setup"][0] * 1e12))
+    first, window_sum = least_of_curve(window_parameters, hold - setup, "window")
+
+    # again over the points nearest the first least
+    nearest = numpy.argsort(numpy.abs((hold - setup) - first), kind="stable")[:max(local, FIT_LEAST_POINTS)]
+    setup, hold = setup[nearest], hold[nearest]
+    parameters, rms = fit_curve(setup, hold)
+    difference = hold - setup
+    monotonic(parameters, (difference.min(), difference.max()))
+    at, least_sum = least_of_curve(parameters, difference, "local")
 
     # span of differences where the sum stays within flat of its least
+    level, centre, tilt, width, slope = parameters
     rise = least_sum + flat * 1e12 - level
     a, b, c = slope ** 2 - tilt ** 2, 2 * tilt * rise, width ** 2 - rise ** 2
     root = math.sqrt(b * b - 4 * a * c)
     offsets = sorted(((-b - root) / (2 * a), (-b + root) / (2 * a)))
     flat_holds = [(least_sum + flat * 1e12 + centre + offset) / 2 for offset in offsets]
 
-    residual = total - sum_curve(parameters, difference)
     return {"setup": (least_sum - at) / 2 * 1e-12, "hold": (least_sum + at) / 2 * 1e-12,
-            "sum": least_sum * 1e-12, "points": len(chosen),
-            "rms": float(numpy.sqrt(numpy.mean(residual ** 2))) * 1e-12,
-            "parameters": [float(value) for value in parameters],
+            "sum": least_sum * 1e-12, "points": len(nearest), "rms": rms * 1e-12,
+            "parameters": list(parameters), "window_points": len(chosen), "window_rms": window_rms * 1e-12,
+            "window_sum": window_sum * 1e-12, "window_parameters": list(window_parameters),
             "flat": flat, "flat_holds": [float(value) * 1e-12 for value in flat_holds]}

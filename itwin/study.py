@@ -506,16 +506,20 @@ def margin_section(result, pin, pairings, library, folder):
         rows.append([pairing, picoseconds(pair["setup"]), picoseconds(pair["hold"]),
                      picoseconds(pair["sum"]), pair["edge"], picoseconds(fitted["setup"]),
                      picoseconds(fitted["hold"]), picoseconds(fitted["sum"]), picoseconds(least_measured),
-                     fitted["points"], f"{fitted['rms'] * 1e12:.2f}", f"{low * 1e12:.1f} to {high * 1e12:.1f}",
-                     pair_verdict(margins)])
+                     f"{fitted['window_points']}, {fitted['points']}",
+                     f"{fitted['window_rms'] * 1e12:.2f}, {fitted['rms'] * 1e12:.2f}",
+                     f"{low * 1e12:.1f} to {high * 1e12:.1f}", pair_verdict(margins)])
     lines += ["The least-sum pair of each pairing, the fit it came from and the direct run. The "
-              "searched edge is the one searched at the pair. The least measured sum is the least of "
+              "searched edge is the one searched at the pair. The fit is made over the window and "
+              f"again over the {contour.FIT_LOCAL_POINTS} points nearest its least, and both counts "
+              "of points and rms residuals are given. The least measured sum is the least of "
               "every sweep and contour point, each of which lies up to the 0.1 ps search tolerance "
               "beyond the contour. The hold span is where the fitted sum "
               f"stays within {contour.FLAT * 1e12:g} ps of its least, so a split between setup and "
               "hold anywhere in it gives nearly the same sum. Values are in ps.", ""]
     lines += table(["Pairing", "Setup", "Hold", "Sum", "Searched edge", "Fitted setup", "Fitted hold",
-                    "Fitted sum", "Least measured sum", "Fit points", "Fit rms", "Hold span within 1 ps",
+                    "Fitted sum", "Least measured sum", "Fit points, window and local",
+                    "Fit rms, window and local", "Hold span within 1 ps",
                     "Direct run"], rows)
 
     # plots
@@ -563,7 +567,7 @@ def pair_rows(result):
                 "clock_transition_ns": f"{entry['study']['clock_transition'] * 1e9:g}",
                 "data_transition_ns": f"{entry['study']['data_transition'] * 1e9:g}",
                 "setup_ps": f"{pair['setup'] * 1e12:.2f}", "hold_ps": f"{pair['hold'] * 1e12:.2f}",
-                "sum_ps": f"{pair['sum'] * 1e12:.2f}",
+                "sum_ps": f"{pair['sum'] * 1e12:.2f}", "searched_edge": pair["edge"],
                 "least_step_mode": contour.MODE_NAMES[least_edge],
                 "least_step_margin_ps": f"{margins['sweeps'][least_edge]['steps'][index]['margin'] * 1e12:.2f}",
                 "flat_hold_low_ps": f"{fitted['flat_holds'][0] * 1e12:.1f}",
@@ -573,7 +577,7 @@ def pair_rows(result):
 
 
 PAIR_COLUMNS = ["cell", "pin", "related_pin", "pairing", "setup_constraint", "hold_constraint",
-                "clock_transition_ns", "data_transition_ns", "setup_ps", "hold_ps", "sum_ps",
+                "clock_transition_ns", "data_transition_ns", "setup_ps", "hold_ps", "sum_ps", "searched_edge",
                 "least_step_mode", "least_step_margin_ps", "flat_hold_low_ps", "flat_hold_high_ps",
                 "commit"]
 

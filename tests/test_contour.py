@@ -160,6 +160,24 @@ def test_fit_on_another_shape():
     assert found["flat_holds"][0] < found["hold"] < found["flat_holds"][1]
 
 
+def test_fit_on_a_wide_window():
+    # the same shape over a window four times as wide, where one hyperbola follows it only roughly
+    hold_at = (2e6) ** (1 / 3) - 200
+    setup_at = 100 + 1e6 / (hold_at + 200) ** 2
+    points = []
+    for index, hold in enumerate(numpy.linspace(-160, 250, 21)):
+        noise = 0.1 * (1 if index % 2 else -1)
+        points.append({"setup": (100 + 1e6 / (hold + 200) ** 2 + noise) * PS, "hold": hold * PS,
+                       "searched": "setup"})
+    found = contour.fit(points, span_of(points))
+    print(f"window fit sum {found['window_sum'] / PS:.2f} ps (rms {found['window_rms'] / PS:.2f} ps), "
+          f"local fit {found['setup'] / PS:.2f}, {found['hold'] / PS:.2f} ps, sum {found['sum'] / PS:.2f} ps "
+          f"against {setup_at + hold_at:.2f} ps")
+    assert found["points"] == 9
+    assert found["sum"] / PS == pytest.approx(setup_at + hold_at, abs=0.2)
+    assert found["hold"] / PS == pytest.approx(hold_at, abs=2)
+
+
 def test_fit_refusals():
     parameters = (400.0, -300.0, 0.1, 30.0, 0.6)
 
@@ -172,7 +190,7 @@ def test_fit_refusals():
 
     # every point on one side of the least
     points = hyperbola_points(parameters, numpy.linspace(-200, -100, 10))
-    with pytest.raises(contour.ContourError, match="outside the points"):
+    with pytest.raises(contour.ContourError, match="outside its points"):
         contour.fit(points, span_of(points))
 
     # a sum whose slope passes 1 in the window

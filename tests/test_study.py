@@ -284,8 +284,8 @@ def test_margin_tables(tmp_path, library):
     assert sweeps[("A", "Dependent-Setup")] == ["4", "settled", "0.50", "111.80", "4.00", "204.00"]
     assert sweeps[("B", "Dependent-Hold")] == ["3", "settled", "0.20", "97.60", "2.00", "222.00"]
     pairs = {row[0]: row[1:] for row in rows(text, "A") + rows(text, "B") if len(row) == 13}
-    assert pairs["A"] == ["252.05", "-47.00", "205.05", "setup", "252.00", "-47.00", "205.00", "204.00", "8",
-                          "0.10", "-49.0 to -45.0", "pass"]
+    assert pairs["A"] == ["252.05", "-47.00", "205.05", "setup", "252.00", "-47.00", "205.00", "204.00", "11, 8",
+                          "0.30, 0.10", "-49.0 to -45.0", "pass"]
     contours = {row[0]: row[1:] for row in rows(text, "A") + rows(text, "B") if len(row) == 7}
     assert contours["A"][1:] == ["300.05", "137.50", "137.70", "-50.00", "-49.80"]
     assert pairs["B"][-1] == "FAIL (hold short passes)"

@@ -1,6 +1,6 @@
 # itwin
 
-itwin measures the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each constraint is found by bisection over the data-to-clock skew and judged by the 10% clock-to-output pushout criterion of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" (Section III). The cells are simulated on the kit's layout extracted with capacitance, which is the netlist that signoff also simulates. The written Liberty holds the independent setup and hold of every grid point. The dependent values at the centre grid point are published in a study report beside them.
+itwin measures the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each constraint is found by bisection over the data-to-clock skew and judged by the 10% clock-to-output pushout criterion of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" (Section III). The cells are simulated on the kit's layout extracted with capacitance, which is the netlist that signoff also simulates. The written Liberty holds the independent setup and hold of every grid point. The dependent values at the centre grid point, the Dependent-Setup and Dependent-Hold margin sweeps of the same paper (Section IV), the setup-hold contour and the least setup plus hold sum are published in a study report beside them, with plots and a table of least-sum pairs.
 
 The itwin user guide and the design review, which names the test or run that covers each finding, are in the `doc` folder.
 
@@ -29,7 +29,7 @@ make audit
 make test
 ```
 
-`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, or a plain netlist comparison failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
+`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, a plain netlist comparison failed, the margin sweeps ended in an error, or the direct run at a least-sum pair failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
 
 On this 8-core machine, from fresh clones of commit b4c9028 with an empty HOME on 2026-12-20, `make test` took 121 s, of which the environment from PyPI took about 27 s and the 124 tests 94 s. `make audit` took 884 s: the three corners' jobs side by side, then the two sample jobs, signoff and the study reports. It ended with exit 2, because `itwin study` fails while the relaxation checks listed in `signoff/pending` miss. `.ci/run` took 298 s in the same conditions. The times on a 2-core machine were not measured.
 
@@ -42,6 +42,8 @@ Every library and study report that itwin writes names the command and the runs 
 | `lib/CORNER/CELL.lib` | one library per characterised cell |
 | `lib/itwin_CORNER.lib` | the merged library of a corner |
 | `reports/CORNER/study.md` | the study report of a corner |
+| `reports/CORNER/pairs.csv` | the least-sum setup and hold pairs of a corner whose direct run passed |
+| `reports/CORNER/CELL_PIN_PAIRING_sums.png`, `..._contour.png` | the sums against margin, and the contour with the kit's pair |
 
 A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the deck and the integrator settings, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck or integrator settings. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left.
 
