@@ -8,7 +8,7 @@ ITWIN ?= $(VENV_PYTHON) -m itwin.cli
 # signoff's fault check runs python3, which must be the one of the virtual environment
 SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: install venv netlists sample audit test signoff
+.PHONY: install venv netlists sample audit test signoff verify verify-sample
 
 # make the virtual environment once, and again when the pins or the package change
 venv: $(VENV)/.installed
@@ -39,3 +39,11 @@ test: venv
 
 signoff: venv
 	$(SIGNOFF) run signoff/itwin.toml
+
+# the unseen-skew sample of every committed library, at the study point of each table
+verify-sample: venv netlists
+	$(ITWIN) verify --sample --jobs 2 --build build/ci
+
+# every written constraint against a fresh sweep, reports/CORNER/verify.md
+verify: venv netlists
+	$(ITWIN) verify

@@ -196,6 +196,121 @@ def study_reports(options):
         raise SystemExit("itwin: failed or missing: " + ", ".join(failed))
 
 
+def _verify(cell_name, corner, options, command):
+    from itwin import verify
+
+    cell = cells_module.load_cells(options.cells_file)[cell_name]
+    netlist = Path(options.netlists) / f"{cell_name}.spice"
+    library = Path(options.lib) / corner / f"{cell_name}.lib"
+    run = verify.Verification(cell, corner, netlist, library, build=options.build, sample=options.sample,
+                              command=command, progress=lambda text: print(text, flush=True),
+                              resume=options.resume)
+    return run.run()
+
+
+def _unbuilt_cells(path=PENDING):
+    """Cells whose whole library is listed as not built in signoff/pending."""
+    if not path.exists():
+        return set()
+    found = set()
+    for line in path.read_text().splitlines():
+        key = line.split("#", 1)[0].split()
+        if key and key[0].startswith("itwin:liberty:") and key[0].endswith("/*/present"):
+            found.add(key[0][len("itwin:liberty:"):-len("/*/present")])
+    return found
+
+
+def verify_libraries(options):
+    """Sweep every written constraint, or in sample mode probe the study point at plus and minus B."""
+    from itwin import verify
+
+    command = " ".join(["itwin"] + sys.argv[1:])
+    jobs = []
+    for cell, corner in _selection(options):
+        if (Path(options.lib) / corner / f"{cell}.lib").is_file():
+            jobs.append((cell, corner))
+        elif cell not in _unbuilt_cells():
+            raise SystemExit(f"itwin: {cell} has no library at {corner} and no row in {PENDING}")
+        else:
+            print(f"itwin: {corner} {cell} has no library; it is listed in {PENDING} as not built", flush=True)
+    if not jobs:
+        raise SystemExit("itwin: no written library to verify")
+    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs)))
+    results, failed = {}, []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_verify, cell, corner, options, command): (cell, corner) for cell, corner in jobs}
+        for future in as_completed(futures):
+            cell, corner = futures[future]
+            try:
+                result = future.result()
+            except Exception as error:
+                failed.append(f"{corner} {cell}: {error}")
+                print(f"itwin: verification of {corner} {cell} FAILED: {error}", flush=True)
+                continue
+            results.setdefault(corner, []).append(result)
+            for entry in result["values"]:
+                if not entry["passed"]:
+                    failed.append(f"{corner} {verify.describe(entry)}")
+    if not options.sample:
+        for corner, found in sorted(results.items()):
+            target = Path(options.reports) / corner / "verify.md"
+            verify.write_report(corner, found, target, command)
+            print(f"itwin: wrote {target}", flush=True)
+    if failed:
+        raise SystemExit("itwin: verification failed: " + "; ".join(failed))
+    print(f"itwin: every verified value lies within B ({sum(len(found) for found in results.values())} "
+          "cell and corner runs)", flush=True)
+
+
+def _grow(cell_name, corner, options, command):
+    import argparse as arguments
+
+    from itwin import grow
+
+    cell = cells_module.load_cells(options.cells_file)[cell_name]
+    netlist = Path(options.netlists) / f"{cell_name}.spice"
+    runs = str(Path(options.build) / "grown")
+
+    def characterise(name, at):
+        job = Job(cells_module.load_cells(options.cells_file)[name], at, netlist, build=runs, command=command,
+                  progress=lambda text: print(text, flush=True), resume=True)
+        job.run()
+        write_libraries(arguments.Namespace(**{**vars(options), "build": runs}), [at])
+
+    growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
+                         command=command, progress=lambda text: print(text, flush=True),
+                         characterise=characterise)
+    return growth.run()
+
+
+def grow_grids(options):
+    """Off-grid checks of every written library, with the grid grown where they miss."""
+    command = " ".join(["itwin"] + sys.argv[1:])
+    jobs = [(cell, corner) for cell, corner in _selection(options)
+            if (Path(options.lib) / corner / f"{cell}.lib").is_file()]
+    if not jobs:
+        raise SystemExit("itwin: no written library to check between its grid points")
+    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs)))
+    failed = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_grow, cell, corner, options, command): (cell, corner) for cell, corner in jobs}
+        for future in as_completed(futures):
+            cell, corner = futures[future]
+            try:
+                result = future.result()
+            except Exception as error:
+                failed.append(f"{corner} {cell}: {error}")
+                print(f"itwin: growth of {corner} {cell} FAILED: {error}", flush=True)
+                continue
+            last = result["rounds"][-1]
+            for pin, entry in last["pins"].items():
+                if entry["missed"]:
+                    failed.append(f"{corner} {cell} {pin}: {len(entry['missed'])} cells still miss after "
+                                  f"{len(result['rounds']) - 1} growth rounds")
+    if failed:
+        raise SystemExit("itwin: " + "; ".join(failed))
+
+
 def jobs(options):
     for cell, corner in _selection(options):
         print(_job_command(cell, corner, options))
@@ -236,6 +351,20 @@ def main(argv=None):
     reports.add_argument("--reports", default="reports")
     reports.add_argument("--signoff-report", default="build/signoff/itwin/report.json")
     reports.set_defaults(handler=study_reports)
+
+    checker = commands.add_parser("verify", help="check the written constraints against direct runs")
+    common(checker)
+    checker.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    checker.add_argument("--sample", action="store_true",
+                         help="only the study point of every table, at the value plus and minus B")
+    checker.add_argument("--resume", action="store_true", help="continue from the journals")
+    checker.add_argument("--reports", default="reports")
+    checker.set_defaults(handler=verify_libraries)
+
+    grower = commands.add_parser("grow", help="check between grid points and grow the grids that miss")
+    common(grower)
+    grower.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    grower.set_defaults(handler=grow_grids)
 
     options = parser.parse_args(argv)
     options.handler(options)

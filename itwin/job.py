@@ -11,7 +11,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import contour, deck, delay, kit, modes
+from itwin import contour, deck, delay, grids as grids_module, kit, modes
 from itwin.journal import Journal
 from itwin.search import SearchError
 from itwin.session import Session, SessionError
@@ -111,8 +111,19 @@ class Job:
                     "integrator_dependent": deck.DEPENDENT.describe()}
         self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
         transitions, loads = kit_cell.delay_grid(self.cell.output, self.cell.clock)
-        grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
+        kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
+        grids = {pin: grids_module.grid_for(kit_grids[pin], self.corner_name, self.cell.name, pin)
+                 for pin in self.cell.constrained}
+
+        # the study point is the centre of the kit's own grid, wherever it sits in a grown one
+        self.centres = {}
+        for pin, (kit_related, kit_constrained) in kit_grids.items():
+            related, constrained = grids[pin]
+            self.centres[pin] = (_index(related, kit_related[len(kit_related) // 2]),
+                                 _index(constrained, kit_constrained[len(kit_constrained) // 2]))
         self.total = self._plan(grids)
+        result["grids"] = {pin: {"axes": grids[pin], "added": grids_module.added(kit_grids[pin], grids[pin])}
+                           for pin in grids}
 
         # one session for the whole job
         with Session(text, self.folder) as session:
@@ -167,14 +178,15 @@ class Job:
     def _plan(self, grids):
         """Count of the searches this job will run, for the progress lines."""
         count = len(self.cell.inputs) + 1
-        for related, constrained in grids.values():
+        for pin, (related, constrained) in grids.items():
             count += len(related) * len(constrained) * 2 * 3
             if self.study:
                 # dependent values, each check's baseline and variants, and the time per probe
                 count += 2 * 2 + 1
                 # margin sweeps at their cap, contour fill, least-sum pair and its direct run
                 count += 2 * (3 + 2 * (contour.DOUBLINGS + 1) + 2 * contour.FILL + 2)
-                count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained))
+                count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained,
+                                                                              self.centres[pin]))
         if self.study and self.plain:
             count += 2 * len(grids)
         return count
@@ -251,7 +263,7 @@ class Job:
                 for pairing in ("A", "B"):
                     grid = f"({clock_transition * 1e9:g} ns, {data_transition * 1e9:g} ns)"
                     where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
-                    key = f"{pin}/{pairing}/{row}/{column}"
+                    key = f"{pin}/{pairing}/{clock_transition * 1e9:g}/{data_transition * 1e9:g}"
                     point = {"pin": pin, "pairing": pairing, "row": row, "column": column,
                              "clock_transition": clock_transition,
                              "data_transition": data_transition}
@@ -306,7 +318,7 @@ class Job:
 
     def _study(self, probe, pin, points, related, constrained):
         """Dependent setup and hold at the centre grid point."""
-        row, column = len(related) // 2, len(constrained) // 2
+        row, column = self.centres[pin]
         studies = []
         for pairing in ("A", "B"):
             point = _point(points, pin, pairing, row, column)
@@ -416,7 +428,7 @@ class Job:
 
     def _checks(self, probe, pin, points, studies, related, constrained):
         """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline."""
-        items = check_items(related, constrained)
+        items = check_items(related, constrained, self.centres[pin])
         checks = []
         for (row, column), pairing, mode, edge, kinds, label in items:
             point = _point(points, pin, pairing, row, column)
@@ -436,7 +448,7 @@ class Job:
             restrained = point[other]["value"] if mode == "dependent" else None
             end = study[f"dependent_{edge}"]["relaxed_end"] if mode == "dependent" else None
             placement = _placement(point)
-            key = f"{pin}/{pairing}/{row}/{column}/{mode}_{edge}"
+            key = f"{pin}/{pairing}/{related[row] * 1e9:g}/{constrained[column] * 1e9:g}/{mode}_{edge}"
             integrator = probe.integrator if mode == "independent" else deck.DEPENDENT
             reference = (placement.reference if mode == "independent"
                          else study[f"dependent_{edge}"]["reference"])
@@ -540,14 +552,14 @@ class Job:
         os.replace(temporary, path)
 
 
-def check_items(related, constrained):
+def check_items(related, constrained, centre=None):
     """Grid point, pairing, mode, edge, checks and label of every checked value.
 
     The relaxation check doubles the distance of the relaxed edge at the study point and at the
     slowest data transition. The convergence check tightens every integrator knob at the study
     point and at the largest grid point.
     """
-    centre = (len(related) // 2, len(constrained) // 2)
+    centre = centre or (len(related) // 2, len(constrained) // 2)
     slowest = len(constrained) - 1
     items = []
     for pairing in ("A", "B"):
@@ -563,6 +575,13 @@ def check_items(related, constrained):
                               ("relaxation", "convergence") if largest else ("relaxation",),
                               "largest grid point" if largest else "slowest data transition"))
     return items
+
+
+def _index(values, wanted):
+    found = [index for index, value in enumerate(values) if abs(value - wanted) < 1e-9]
+    if len(found) != 1:
+        raise grids_module.GridError(f"the grid {values} holds the kit's centre {wanted} {len(found)} times")
+    return found[0]
 
 
 def _point(points, pin, pairing, row, column):

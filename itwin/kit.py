@@ -191,8 +191,11 @@ def kit_corners(directory=None) -> list[str]:
     return corners
 
 
-def read_kit(corner: str, cells: list[str], directory=None, path=None) -> KitLibrary:
-    """Read the header and the named cells of one corner."""
+def read_kit(corner: str, cells: list[str], directory=None, path=None, design_rules=True) -> KitLibrary:
+    """Read the header and the named cells of one corner.
+
+    A library written here gives its design rules per pin, so it is read with design_rules off.
+    """
     if path is None:
         directory = Path(directory) if directory is not None else kit_directory()
         known = kit_corners(directory)
@@ -224,7 +227,7 @@ def read_kit(corner: str, cells: list[str], directory=None, path=None) -> KitLib
                        f"{getattr(error, 'e', error)!r}") from error
 
     # read the header and the cells
-    header = _read_header(library, text[:header_end], path)
+    header = _read_header(library, text[:header_end], path, design_rules)
     templates = _templates(library)
     read = {}
     for group in library.get_groups("cell"):
@@ -302,7 +305,7 @@ def _file_line(text, pieces, cut_line):
     return " at its end"
 
 
-def _read_header(library, text, path):
+def _read_header(library, text, path, design_rules=True):
     def attribute(name):
         value = library.get_attributes(name)
         if not value:
@@ -347,11 +350,13 @@ def _read_header(library, text, path):
                        "outside 0 to 1")
 
     # read the design rule in seconds
-    max_transition = number("default_max_transition", attribute("default_max_transition"))
-    if not max_transition > 0.0:
-        raise KitError(f"default_max_transition in the header of {path} is {max_transition}, "
-                       "not positive")
-    max_transition *= time_unit
+    max_transition = None
+    if design_rules:
+        max_transition = number("default_max_transition", attribute("default_max_transition"))
+        if not max_transition > 0.0:
+            raise KitError(f"default_max_transition in the header of {path} is {max_transition}, "
+                           "not positive")
+        max_transition *= time_unit
 
     # read the operating conditions
     conditions = _name(attribute("default_operating_conditions"))

@@ -1,0 +1,180 @@
+"""Off-grid checks and grid growth."""
+
+import fcntl
+import hashlib
+import json
+import os
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from itwin import cells as cells_module
+from itwin import deck, grids, kit, modes
+from itwin.job import FAILURES, Job, corner_of, run_info
+from itwin.journal import Journal
+from itwin.session import Session
+from itwin.study import interpolate
+from itwin.verify import VerifyError, bound, degrade_of, written_tables
+
+ROUNDS = 3
+
+
+def centres(index_1, index_2):
+    """The centre of every cell of a grid, with the intervals it lies in."""
+    return [(first, second, 0.5 * (index_1[first] + index_1[first + 1]),
+             0.5 * (index_2[second] + index_2[second + 1]))
+            for first in range(len(index_1) - 1) for second in range(len(index_2) - 1)]
+
+
+def compare(found, table, clock, data):
+    """An off-grid search result against the written table interpolated as OpenSTA does."""
+    interpolated = interpolate(table["index_1"], table["index_2"], table["values"], clock, data)
+    difference = interpolated - found
+    limit = bound(found)
+    return {"value": found, "interpolated": interpolated, "difference": difference, "bound": limit,
+            "passed": abs(difference) <= limit}
+
+
+def check_point(probe, tables, clock, data, pairing, where):
+    """Independent setup and hold at one point between grid points, against the tables."""
+    placement = modes.place(probe, clock, data, pairing, where)
+    entries = []
+    for edge in ("setup", "hold"):
+        if (pairing, edge) not in tables:
+            continue
+        table = tables[(pairing, edge)]
+        estimate = interpolate(table["index_1"], table["index_2"], table["values"], clock, data)
+        found, _ = modes.independent(probe, placement, edge, estimate, f"{where} {edge}")
+        entries.append({"edge": edge, "timing_type": table["timing_type"], "kind": table["kind"],
+                        **compare(found.result, table, clock, data)})
+    return entries
+
+
+def split(grid, missed):
+    """The grid with the midpoint of each interval that holds a missed centre, in both axes."""
+    first = grids.midpoints(grid[0], [item[0] for item in missed])
+    second = grids.midpoints(grid[1], [item[1] for item in missed])
+    return first, second
+
+
+def update_grid(corner, cell, pin, grid, path=grids.GRIDS):
+    """Store one grown grid in grids.toml under a lock, since several corners grow at once."""
+    path = Path(path)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        found = grids.load(path)
+        found[(corner, cell, pin)] = {"axes": grid}
+        grids.save(found, path)
+
+
+class Growth:
+    """Check one cell at one corner between its grid points, and grow the grid where it misses."""
+
+    def __init__(self, cell, corner_name, netlist, library_folder="lib", build="build", command="",
+                 progress=print, grid_file=grids.GRIDS, characterise=None):
+        self.cell = cell
+        self.corner_name = corner_name
+        self.netlist = Path(netlist)
+        self.library_folder = Path(library_folder)
+        self.build = Path(build)
+        self.command = command
+        self.progress = progress
+        self.grid_file = Path(grid_file)
+        self.characterise = characterise
+        self.folder = self.build / "grow" / corner_name / cell.name
+
+    def say(self, text):
+        self.progress(f"[grow {self.corner_name} {self.cell.short}] {text}")
+
+    def library(self):
+        return self.library_folder / self.corner_name / f"{self.cell.name}.lib"
+
+    def run(self):
+        started = time.monotonic()
+        info = run_info(self.command)
+        kit_library = kit.read_kit(self.corner_name, [self.cell.name])
+        kit_cell = kit_library.cell(self.cell.name)
+        electrical = deck.Electrical.from_header(kit_library.header)
+        corner = corner_of(kit_library.header, self.corner_name)
+        cells_module.attach_views(self.cell, self.netlist)
+        text = deck.build_deck(self.cell, corner, self.netlist)
+        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
+                    "integrator": deck.PRODUCTION.describe()}
+        journal = Journal(self.folder / "journal.jsonl", settings, resume=True)
+        result = {"cell": self.cell.name, "corner": self.corner_name, "run": info, "rounds": []}
+
+        for number in range(ROUNDS + 1):
+            library = kit.read_kit(self.corner_name, [self.cell.name], path=self.library(), design_rules=False)
+            written = hashlib.sha256(self.library().read_bytes()).hexdigest()[:16]
+            round_entry = {"round": number, "library_hash": written, "pins": {}}
+            result["rounds"].append(round_entry)
+            grown = False
+            with Session(text, self.folder / f"round{number}") as session:
+                modes.set_idle(session, self.cell, electrical)
+                for pin in self.cell.constrained:
+                    tables = written_tables(library, self.cell, pin)
+                    if not tables:
+                        raise VerifyError(f"{self.library()} holds no constraint table of {self.cell.name} {pin}")
+                    first = next(iter(tables.values()))
+                    grid = ([value / kit_library.header.time_unit for value in first["index_1"]],
+                            [value / kit_library.header.time_unit for value in first["index_2"]])
+                    probe = modes.FlipFlopProbe(session, self.cell, electrical,
+                                                degrade_of(kit_cell, self.cell, pin), pin)
+                    entries = self._check(probe, pin, tables, journal)
+                    missed = sorted({(entry["interval_1"], entry["interval_2"]) for entry in entries
+                                     if not entry["passed"]})
+                    pin_entry = {"grid": grid, "checked": entries, "missed": missed}
+                    round_entry["pins"][pin] = pin_entry
+                    self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
+                             f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
+                    if missed and number < ROUNDS:
+                        new_grid = split(grid, missed)
+                        pin_entry["grown"] = new_grid
+                        update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
+                        grown = True
+            if not grown:
+                break
+
+            # characterise again on the grown grid, which writes the library
+            self.say(f"round {number}: characterising again on the grown grid")
+            self.characterise(self.cell.name, self.corner_name)
+
+        info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        result["wall_s"] = round(time.monotonic() - started, 1)
+        path = self.folder / "result.json"
+        temporary = path.with_suffix(".json.part")
+        temporary.write_text(json.dumps(result, indent=1))
+        os.replace(temporary, path)
+        return result
+
+    def _check(self, probe, pin, tables, journal):
+        first = next(iter(tables.values()))
+        entries = []
+        for interval_1, interval_2, clock, data in centres(first["index_1"], first["index_2"]):
+            for pairing in ("A", "B"):
+                where = (f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} off the grid at "
+                         f"({clock * 1e9:g} ns, {data * 1e9:g} ns)")
+
+                def measure(clock=clock, data=data, pairing=pairing, where=where):
+                    start = probe.count
+                    try:
+                        found = check_point(probe, tables, clock, data, pairing, where)
+                    except FAILURES as error:
+                        return {"error": f"{where}: {error}"}
+                    return {"entries": found, "probes": probe.count - start}
+
+                found = journal.step(f"{pin}/{pairing}/{clock * 1e9:.6g}/{data * 1e9:.6g}", measure)
+                if "error" in found:
+                    raise VerifyError(found["error"])
+                for entry in found["entries"]:
+                    # judge against the table as it is now written
+                    table = tables[(pairing, entry["edge"])]
+                    entry = {**entry, **compare(entry["value"], table, clock, data)}
+                    entry.update(pin=pin, pairing=pairing, clock_transition=clock, data_transition=data,
+                                 interval_1=interval_1, interval_2=interval_2, probes=found["probes"])
+                    entries.append(entry)
+                    self.say(f"{pin} {entry['timing_type']} {entry['kind']} at ({clock * 1e9:g}, "
+                             f"{data * 1e9:g}) ns: search {entry['value'] * 1e12:.2f} ps, table "
+                             f"{entry['interpolated'] * 1e12:.2f} ps, difference "
+                             f"{entry['difference'] * 1e12:+.2f} ps" + ("" if entry["passed"] else " MISS"))
+        return entries

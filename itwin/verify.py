@@ -1,0 +1,363 @@
+"""Direct-run verification of the written constraints."""
+
+import hashlib
+import json
+import math
+import os
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from itwin import cells as cells_module
+from itwin import deck, kit, modes
+from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type
+from itwin.journal import Journal
+from itwin.session import Session
+
+SPAN = 4e-12
+STEP = 0.5e-12
+OFFSET = 0.25e-12
+
+
+class VerifyError(Exception):
+    pass
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise VerifyError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+def bound(value):
+    """B: the tighter of 3 ps and the larger of 5% and 2 ps."""
+    value = number(value, "a written constraint")
+    return min(3e-12, max(0.05 * abs(value), 2e-12))
+
+
+def sweep_skews(value, span=SPAN, step=STEP, offset=OFFSET):
+    """Skews from span below to span above a written value, offset by a quarter step from it."""
+    count = int(round(2 * span / step))
+    return [value - span + offset + index * step for index in range(count)]
+
+
+def crossing(samples, threshold, where):
+    """Skew where a sweep turns from failing to passing, with the delay interpolated between the two.
+
+    samples are (skew, passed, reason, delay) in rising skew order. Below the crossing every
+    sample must fail and above it every sample must pass. Where the failing neighbour is not a
+    pushout, no delay reaches the limit between the two, so the crossing is taken at the failing
+    sample, the farthest it can lie.
+    """
+    if not samples:
+        raise VerifyError(f"{where}: the sweep is empty")
+    skews = [number(sample[0], f"{where}: a sweep skew") for sample in samples]
+    if any(later <= earlier for earlier, later in zip(skews, skews[1:])):
+        raise VerifyError(f"{where}: the sweep skews do not rise")
+    verdicts = []
+    for skew, passed, *_ in samples:
+        if not isinstance(passed, bool):
+            raise VerifyError(f"{where}: the probe at {skew * 1e12:.2f} ps gave {passed!r}, not pass or fail")
+        verdicts.append(passed)
+    if True not in verdicts:
+        raise VerifyError(f"{where}: no probe of the sweep passes, up to {skews[-1] * 1e12:.2f} ps")
+    first = verdicts.index(True)
+    if first == 0:
+        raise VerifyError(f"{where}: every probe of the sweep passes, down to {skews[0] * 1e12:.2f} ps")
+    if not all(verdicts[first:]):
+        raise VerifyError(f"{where}: the sweep passes and fails more than once")
+
+    # interpolate the delay to the limit
+    low, _, reason, low_delay = samples[first - 1]
+    high, _, _, high_delay = samples[first]
+    high_delay = number(high_delay, f"{where}: the delay of the passing probe at {high * 1e12:.2f} ps")
+    if reason != "pushout":
+        return low
+    low_delay = number(low_delay, f"{where}: the delay of the failing probe at {low * 1e12:.2f} ps")
+    if not low_delay > threshold >= high_delay:
+        raise VerifyError(f"{where}: the delays {low_delay * 1e12:.3f} and {high_delay * 1e12:.3f} ps "
+                          f"do not straddle the limit {threshold * 1e12:.3f} ps")
+    return low + (high - low) * (low_delay - threshold) / (low_delay - high_delay)
+
+
+def judge(value, found):
+    """Error of a written value against the crossing of its sweep, and whether it lies within B."""
+    value, found = number(value, "a written value"), number(found, "a crossing")
+    difference = value - found
+    limit = bound(value)
+    return {"value": value, "crossing": found, "difference": difference, "bound": limit,
+            "passed": abs(difference) <= limit}
+
+
+def worst(entries):
+    """The entry whose written value lies farthest from its crossing."""
+    if not entries:
+        raise VerifyError("no verified value to pick the worst of")
+    chosen = None
+    for entry in entries:
+        size = abs(number(entry.get("difference"), "a difference"))
+        if chosen is None or size > abs(chosen["difference"]):
+            chosen = entry
+    return chosen
+
+
+def written_tables(library, cell, pin):
+    """(pairing, edge) -> the written constraint table of one pin, in seconds."""
+    kit_cell = library.cell(cell.name)
+    unit = library.header.time_unit
+    tables = {}
+    for (pairing, edge), (check, kind) in ARCS.items():
+        timings = [timing for timing in kit_cell.pins[pin].timings
+                   if cell.clock in timing.related_pin.split()
+                   and timing.timing_type == timing_type(cell, check) and kind in timing.tables]
+        if len(timings) > 1:
+            raise VerifyError(f"{cell.name} {pin}: {len(timings)} written {kind} tables of "
+                              f"{timing_type(cell, check)}")
+        if timings:
+            table = timings[0].tables[kind]
+            tables[(pairing, edge)] = {
+                "timing_type": timing_type(cell, check), "kind": kind,
+                "index_1": [value * unit for value in table.index_1],
+                "index_2": [value * unit for value in table.index_2],
+                "values": [[value * unit for value in row] for row in table.values]}
+    return tables
+
+
+def degrade_of(kit_cell, cell, pin):
+    found = {kit_cell.timing(pin, cell.clock, timing_type(cell, check)).degrade for check in ("setup", "hold")}
+    if len(found) != 1 or None in found:
+        raise kit.KitError(f"{cell.name} {pin}: the kit's setup and hold arcs give the degrades {found}")
+    return found.pop()
+
+
+def sweep_value(probe, placement, edge, value, where):
+    """A fresh sweep around one written value with the other edge at F, judged against t0."""
+    placement.configure(probe)
+    threshold = (1 + probe.degrade) * placement.reference
+    samples = []
+    for skew in sweep_skews(value):
+        skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
+        outcome = probe.passes(*skews, placement.reference, apart=True)
+        samples.append((skew, outcome.passed, outcome.reason, outcome.delay))
+    found = crossing(samples, threshold, where)
+    return {**judge(value, found), "samples": [list(sample) for sample in samples]}
+
+
+def sample_value(probe, placement, edge, value, where):
+    """The CI probe pair: the written value plus B must pass, and minus B must fail."""
+    placement.configure(probe)
+    limit = bound(value)
+    runs = {}
+    for name, skew in (("plus", value + limit), ("minus", value - limit)):
+        skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
+        outcome = probe.passes(*skews, placement.reference, apart=True)
+        runs[name] = {"skew": skew, "passed": outcome.passed, "reason": outcome.reason,
+                      "delay": outcome.delay}
+    return {"value": value, "bound": limit, "runs": runs,
+            "passed": runs["plus"]["passed"] and not runs["minus"]["passed"]}
+
+
+class Verification:
+    """The written constraints of one cell at one corner against fresh direct runs."""
+
+    def __init__(self, cell, corner_name, netlist, library_path, build="build", sample=False,
+                 command="", progress=print, resume=False):
+        self.cell = cell
+        self.corner_name = corner_name
+        self.netlist = Path(netlist)
+        self.library_path = Path(library_path)
+        self.sample = sample
+        self.command = command
+        self.progress = progress
+        self.resume = resume
+        self.folder = Path(build) / ("verify-sample" if sample else "verify") / corner_name / cell.name
+
+    def say(self, text):
+        self.progress(f"[verify {self.corner_name} {self.cell.short}] {text}")
+
+    def run(self):
+        started = time.monotonic()
+        info = run_info(self.command)
+        library = kit.read_kit(self.corner_name, [self.cell.name], path=self.library_path, design_rules=False)
+        kit_library = kit.read_kit(self.corner_name, [self.cell.name])
+        electrical = deck.Electrical.from_header(kit_library.header)
+        corner = corner_of(kit_library.header, self.corner_name)
+        cells_module.attach_views(self.cell, self.netlist)
+        text = deck.build_deck(self.cell, corner, self.netlist)
+        written = hashlib.sha256(self.library_path.read_bytes()).hexdigest()[:16]
+        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
+                    "integrator": deck.PRODUCTION.describe(), "library": written}
+        journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+        result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,
+                  "library": str(self.library_path), "library_hash": written, "sample": self.sample,
+                  "values": []}
+
+        with Session(text, self.folder) as session:
+            modes.set_idle(session, self.cell, electrical)
+            for pin in self.cell.constrained:
+                tables = written_tables(library, self.cell, pin)
+                if not tables:
+                    raise VerifyError(f"{self.library_path} holds no constraint table of "
+                                      f"{self.cell.name} {pin}")
+                probe = modes.FlipFlopProbe(session, self.cell, electrical,
+                                            degrade_of(kit_library.cell(self.cell.name), self.cell, pin),
+                                            pin)
+                result["values"] += self._pin(probe, pin, tables, journal)
+
+        info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        result["wall_s"] = round(time.monotonic() - started, 1)
+        path = self.folder / "result.json"
+        temporary = path.with_suffix(".json.part")
+        temporary.write_text(json.dumps(result, indent=1))
+        os.replace(temporary, path)
+        return result
+
+    def _pin(self, probe, pin, tables, journal):
+        index_1, index_2 = next(iter(tables.values()))["index_1"], next(iter(tables.values()))["index_2"]
+        for table in tables.values():
+            if table["index_1"] != index_1 or table["index_2"] != index_2:
+                raise VerifyError(f"{self.cell.name} {pin}: the written constraint tables of one pin "
+                                  "do not share their grid")
+        points = [(row, column) for row in range(len(index_1)) for column in range(len(index_2))]
+        if self.sample:
+            points = [(len(index_1) // 2, len(index_2) // 2)]
+        values = []
+        for row, column in points:
+            clock, data = index_1[row], index_2[column]
+            grid = f"({clock * 1e9:g} ns, {data * 1e9:g} ns)"
+            for pairing in ("A", "B"):
+                edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
+                if not edges:
+                    continue
+                where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
+
+                def measure(pairing=pairing, edges=edges, where=where, clock=clock, data=data,
+                            row=row, column=column):
+                    start = probe.count
+                    entries = []
+                    try:
+                        placement = modes.place(probe, clock, data, pairing, where)
+                    except FAILURES as error:
+                        placement, failure = None, f"{where}: {error}"
+                    for edge in edges:
+                        value = tables[(pairing, edge)]["values"][row][column]
+                        check = sample_value if self.sample else sweep_value
+                        try:
+                            if placement is None:
+                                raise VerifyError(failure)
+                            entry = check(probe, placement, edge, value, f"{where} {edge}")
+                        except (VerifyError, *FAILURES) as error:
+                            entry = {"value": value, "bound": bound(value), "error": str(error),
+                                     "passed": False}
+                        entries.append({"edge": edge, **entry})
+                    found = {"entries": entries, "probes": probe.count - start}
+                    failed = [entry["error"] for entry in entries if "error" in entry]
+                    if failed:
+                        # an entry holding an error is not kept by the journal
+                        found["error"] = failed[0]
+                    return found
+
+                found = journal.step(f"{pin}/{pairing}/{clock * 1e9:g}/{data * 1e9:g}", measure)
+                for entry in found["entries"]:
+                    table = tables[(pairing, entry["edge"])]
+                    entry.update(pin=pin, pairing=pairing, timing_type=table["timing_type"],
+                                 kind=table["kind"], clock_transition=clock, data_transition=data)
+                    values.append(entry)
+                    self.say(describe(entry))
+        return values
+
+
+def describe(entry):
+    where = (f"{entry['pin']} {entry['timing_type']} {entry['kind']} at "
+             f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g}) ns")
+    if "error" in entry:
+        return f"{where}: ERROR {entry['error']}"
+    if "runs" in entry:
+        return (f"{where}: {entry['value'] * 1e12:.2f} ps, plus B {'passes' if entry['runs']['plus']['passed'] else 'FAILS'}, "
+                f"minus B {'fails' if not entry['runs']['minus']['passed'] else 'PASSES'}")
+    return (f"{where}: written {entry['value'] * 1e12:.2f} ps, crossing {entry['crossing'] * 1e12:.2f} ps, "
+            f"difference {entry['difference'] * 1e12:+.2f} ps, bound {entry['bound'] * 1e12:.2f} ps"
+            + ("" if entry["passed"] else " MISS"))
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def picoseconds(value):
+    return f"{value * 1e12:.2f}"
+
+
+def verdict(entry):
+    if "error" in entry:
+        return "error"
+    return "pass" if entry["passed"] else "MISS"
+
+
+def write_report(corner, results, path, command):
+    """reports/CORNER/verify.md from the results of the verification runs of one corner."""
+    if not results:
+        raise VerifyError(f"no verification result of corner {corner}")
+    lines = [f"# Direct-run verification at {corner}", "",
+             "Every written setup and hold value was compared with a fresh sweep of direct ngspice "
+             f"runs from {SPAN * 1e12:g} ps below to {SPAN * 1e12:g} ps above it in {STEP * 1e12:g} ps "
+             f"steps, offset by {OFFSET * 1e12:g} ps from the value itself. The other data edge sat at F "
+             "and the criterion was the 10% pushout against t0, both simulated again for the sweep. "
+             "The crossing is where the output delay reaches its limit, interpolated between the last "
+             "failing and the first passing probe. The difference is the written value minus the "
+             "crossing, so a negative difference is optimistic. The bound B is the tighter of 3 ps and "
+             f"the larger of 5% and 2 ps. It was written by `{command}` from the runs named below.", ""]
+    for result in sorted(results, key=lambda item: item["cell"]):
+        run = result["run"]
+        lines += [f"## {result['cell']}", ""]
+        lines += table(["Run", "Value"], [
+            ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")],
+            ["Started", run.get("started")], ["Finished", run.get("finished")], ["Cores", run.get("cores")],
+            ["Library", f"`{result['library']}` (sha256 {result['library_hash']})"],
+            ["Wall time", f"{result['wall_s']:.0f} s"]])
+
+        # worst per table
+        groups = {}
+        for entry in result["values"]:
+            groups.setdefault((entry["pin"], entry["timing_type"], entry["kind"], entry["pairing"]), []).append(entry)
+        rows = []
+        for (pin, timing, kind, pairing), entries in sorted(groups.items()):
+            measured = [entry for entry in entries if "error" not in entry]
+            failed = len(entries) - len(measured)
+            misses = sum(1 for entry in measured if not entry["passed"])
+            if measured:
+                chosen = worst(measured)
+                rows.append([pin, timing, kind, pairing, len(entries), picoseconds(chosen["difference"]),
+                             f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g})",
+                             picoseconds(chosen["bound"]), misses, failed])
+            else:
+                rows.append([pin, timing, kind, pairing, len(entries), "error", "", "", misses, failed])
+        lines += ["The worst difference of each written table. Values are in ps, points in ns.", ""]
+        lines += table(["Pin", "Timing type", "Table", "Pairing", "Values", "Worst difference", "At",
+                        "Bound there", "Misses", "Errors"], rows)
+
+        # every value
+        rows = []
+        for entry in result["values"]:
+            point = f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g})"
+            if "error" in entry:
+                rows.append([entry["pin"], entry["timing_type"], entry["kind"], point,
+                             picoseconds(entry["value"]), "error", "", picoseconds(entry["bound"]), "error"])
+                continue
+            rows.append([entry["pin"], entry["timing_type"], entry["kind"], point, picoseconds(entry["value"]),
+                         picoseconds(entry["crossing"]), picoseconds(entry["difference"]),
+                         picoseconds(entry["bound"]), verdict(entry)])
+        lines += ["Every written value. Values are in ps, points in ns.", ""]
+        lines += table(["Pin", "Timing type", "Table", "Point", "Written", "Crossing", "Difference", "Bound",
+                        "Result"], rows)
+        for entry in result["values"]:
+            if "error" in entry:
+                lines += [f"The sweep of {entry['pin']} {entry['timing_type']} {entry['kind']} ended in an "
+                          f"error: {entry['error']}", ""]
+    lines += ["The off-grid checks and grid growth are not built yet, so no point between grid points "
+              "was verified here.", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+    return Path(path)

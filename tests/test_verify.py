@@ -1,0 +1,166 @@
+"""Verification of written constraints: the bound, the sweep crossing, the worst pick and the report."""
+
+import pytest
+
+from itwin import modes, verify
+from test_modes import FakeProbe
+
+PS = 1e-12
+
+
+def test_bound_limits():
+    # 2 ps within 40 ps of zero, 5% between 40 and 60 ps, 3 ps above, either sign
+    cases = [(0.0, 2.0), (39.9, 2.0), (40.0, 2.0), (40.2, 2.01), (50.0, 2.5), (-50.0, 2.5),
+             (59.8, 2.99), (60.2, 3.0), (400.0, 3.0)]
+    for value, expected in cases:
+        assert verify.bound(value * PS) / PS == pytest.approx(expected)
+    with pytest.raises(verify.VerifyError, match="not a number"):
+        verify.bound("12")
+    print("B is 2 ps to 40 ps, 5% to 60 ps and 3 ps above")
+
+
+def test_sweep_skews():
+    skews = verify.sweep_skews(100 * PS)
+    assert len(skews) == 16
+    assert skews[0] == pytest.approx(96.25 * PS) and skews[-1] == pytest.approx(103.75 * PS)
+    assert all(abs(skew - 100 * PS) >= 0.25 * PS - 1e-18 for skew in skews)
+
+
+def samples_with(limit, passing_from, delays):
+    """A sweep around 100 ps that passes from passing_from on, with the given delays."""
+    found = []
+    for skew in verify.sweep_skews(100 * PS):
+        passed = skew >= passing_from
+        reason = "pass" if passed else "pushout"
+        found.append((skew, passed, reason, delays(skew)))
+    return found
+
+
+def test_crossing_by_hand():
+    # delay falls 2 ps per ps of skew through the limit of 330 ps at 99.4 ps
+    def delays(skew):
+        return 330 * PS + 2 * (99.4 * PS - skew)
+    samples = samples_with(330 * PS, 99.4 * PS, delays)
+    found = verify.crossing(samples, 330 * PS, "case")
+    assert found == pytest.approx(99.4 * PS, abs=1e-6 * PS)
+
+    # the failing neighbour without a delay gives the failing sample's skew
+    samples[6] = (samples[6][0], False, "no transition", None)
+    assert verify.crossing(samples, 330 * PS, "case") == pytest.approx(99.25 * PS)
+    print("interpolated crossing at 99.40 ps; without a delay at 99.25 ps")
+
+
+def test_crossing_refusals():
+    def delays(skew):
+        return 330 * PS + 2 * (99.4 * PS - skew)
+    good = samples_with(330 * PS, 99.4 * PS, delays)
+    cases = {
+        "no probe of the sweep passes": [(skew, False, "pushout", 400 * PS) for skew, *_ in good],
+        "every probe of the sweep passes": [(skew, True, "pass", 300 * PS) for skew, *_ in good],
+        "more than once": good[:9] + [(good[9][0], False, "pushout", 340 * PS)] + good[10:],
+        "not pass or fail": good[:5] + [(good[5][0], "fail", "pushout", 340 * PS)] + good[6:],
+        "not a number": good[:7] + [(good[7][0], True, "pass", "330")] + good[8:],
+        "do not straddle": good[:6] + [(good[6][0], False, "pushout", 320 * PS)] + good[7:],
+        "empty": [],
+        "do not rise": list(reversed(good)),
+    }
+    for message, samples in cases.items():
+        with pytest.raises(verify.VerifyError, match=message):
+            verify.crossing(samples, 330 * PS, "case")
+        print(f"refused: {message}")
+
+
+def test_judge_just_past_the_bound():
+    # B is 3 ps at 100 ps
+    assert verify.judge(100 * PS, 97.01 * PS)["passed"]
+    assert not verify.judge(100 * PS, 96.99 * PS)["passed"]
+    assert verify.judge(100 * PS, 102.99 * PS)["passed"]
+    assert not verify.judge(100 * PS, 103.01 * PS)["passed"]
+    assert verify.judge(100 * PS, 103.01 * PS)["difference"] == pytest.approx(-3.01 * PS)
+    print("3.01 ps off fails on either side, 2.99 ps passes")
+
+
+def test_worst_both_orders():
+    entries = [{"difference": -2.0 * PS, "name": "first"}, {"difference": 1.5 * PS, "name": "second"}]
+    assert verify.worst(entries)["name"] == "first"
+    assert verify.worst(list(reversed(entries)))["name"] == "first"
+    entries = [{"difference": 0.5 * PS, "name": "first"}, {"difference": -2.5 * PS, "name": "second"}]
+    assert verify.worst(entries)["name"] == "second"
+    assert verify.worst(list(reversed(entries)))["name"] == "second"
+    with pytest.raises(verify.VerifyError):
+        verify.worst([])
+    with pytest.raises(verify.VerifyError, match="not a number"):
+        verify.worst([{"difference": None}])
+
+
+def setup_limit(limit):
+    """Delay of a synthetic flop whose setup is bound by pushout at limit."""
+    def delay(setup, hold, integrator):
+        if setup < limit - 30 * PS:
+            return None
+        return 300 * PS * (1 + 0.1 * min(5.0, 30 * PS / max(setup - limit + 30 * PS, 1e-15)))
+    return delay
+
+
+def placement_for(probe):
+    probe.configure(0.01e-9, 0.01e-9, "A", 2e-9)
+    return modes.Placement(0.01e-9, 0.01e-9, "A", 1e-9, 1e-9, 300 * PS, 0)
+
+
+def test_sweep_and_sample_on_a_synthetic_flop():
+    probe = FakeProbe(setup_limit(100 * PS))
+    placement = placement_for(probe)
+    found = verify.sweep_value(probe, placement, "setup", 101 * PS, "case")
+    assert found["crossing"] == pytest.approx(100 * PS, abs=0.05 * PS)
+    assert found["passed"] and found["difference"] == pytest.approx(1 * PS, abs=0.05 * PS)
+
+    # the sample pair of a value within B passes, of one 4 ps long it does not
+    assert verify.sample_value(probe, placement, "setup", 101 * PS, "case")["passed"]
+    long = verify.sample_value(probe, placement, "setup", 104 * PS, "case")
+    assert not long["passed"] and long["runs"]["minus"]["passed"]
+    short = verify.sample_value(probe, placement, "setup", 96 * PS, "case")
+    assert not short["passed"] and not short["runs"]["plus"]["passed"]
+    print(f"crossing {found['crossing'] / PS:.3f} ps; a value 4 ps long or short is caught")
+
+
+def test_report(tmp_path):
+    entry = {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "pairing": "A",
+             "clock_transition": 0.5e-9, "data_transition": 0.5e-9, "edge": "setup"}
+    values = [dict(entry, value=100 * PS, crossing=99.9 * PS, difference=0.1 * PS, bound=3 * PS, passed=True),
+              dict(entry, clock_transition=1.5e-9, value=50 * PS, crossing=53 * PS, difference=-3 * PS,
+                   bound=2.5 * PS, passed=False),
+              dict(entry, data_transition=1.5e-9, value=80 * PS, bound=3 * PS, error="case session ended",
+                   passed=False)]
+    result = {"cell": "casecell_ff", "corner": "tt_025C_1v80", "library": "lib/case.lib",
+              "library_hash": "0123", "wall_s": 12.0, "values": values,
+              "run": {"command": "itwin verify", "commit": "abc", "started": "s", "finished": "f", "cores": 2}}
+    text = verify.write_report("tt_025C_1v80", [result], tmp_path / "verify.md", "itwin verify").read_text()
+    assert "| D | setup_rising | rise_constraint | A | 3 | -3.00 | (1.5, 0.5) | 2.50 | 1 | 1 |" in text
+    assert "| D | setup_rising | rise_constraint | (1.5, 0.5) | 50.00 | 53.00 | -3.00 | 2.50 | MISS |" in text
+    assert "ended in an error: case session ended" in text
+    with pytest.raises(verify.VerifyError):
+        verify.write_report("tt_025C_1v80", [], tmp_path / "none.md", "itwin verify")
+
+
+def test_sweep_against_the_committed_value(tmp_path):
+    # a second simulation of one written value: the sweep's crossing must lie within the bisection's
+    # 0.1 ps of the committed tt setup of pairing A at the study point
+    from pathlib import Path
+
+    from conftest import DFRTP, flop_session
+    from itwin import cells, kit
+
+    cell = cells.load_cells()[DFRTP]
+    path = Path(__file__).parent.parent / "lib" / "tt_025C_1v80" / f"{DFRTP}.lib"
+    library = kit.read_kit("tt_025C_1v80", [DFRTP], path=path, design_rules=False)
+    table = verify.written_tables(library, cell, "D")[("A", "setup")]
+    value = table["values"][1][1]
+    clock, data = table["index_1"][1], table["index_2"][1]
+    print(f"committed setup_rising rise_constraint at ({clock * 1e9:g}, {data * 1e9:g}) ns: {value / PS:.3f} ps")
+    with flop_session("tt_025C_1v80", tmp_path) as (session, probe, electrical):
+        placement = modes.place(probe, clock, data, "A", "sweep test")
+        found = verify.sweep_value(probe, placement, "setup", value, "sweep test")
+    print(f"crossing {found['crossing'] / PS:.3f} ps, difference {found['difference'] / PS:+.3f} ps")
+    # the passing end lies up to 0.1 ps above the crossing, and the straight line between two probes
+    # 0.5 ps apart moves the crossing by hundredths of a ps
+    assert -0.05 * PS < found["difference"] < 0.15 * PS
