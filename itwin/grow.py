@@ -50,11 +50,44 @@ def check_point(probe, tables, clock, data, pairing, where):
     return entries
 
 
-def split(grid, missed):
-    """The grid with the midpoint of each interval that holds a missed centre, in both axes."""
-    first = grids.midpoints(grid[0], [item[0] for item in missed])
-    second = grids.midpoints(grid[1], [item[1] for item in missed])
-    return first, second
+def edges(index_1, index_2, interval_1, interval_2):
+    """The midpoints of the four edges of one cell: two along each axis, on the grid lines."""
+    middle_1 = 0.5 * (index_1[interval_1] + index_1[interval_1 + 1])
+    middle_2 = 0.5 * (index_2[interval_2] + index_2[interval_2 + 1])
+    return [(1, middle_1, index_2[interval_2]), (1, middle_1, index_2[interval_2 + 1]),
+            (2, index_1[interval_1], middle_2), (2, index_1[interval_1 + 1], middle_2)]
+
+
+def intervals_to_split(missed, edge_entries):
+    """Intervals of each axis to split, from the edge midpoints of every cell whose centre missed.
+
+    An interval is split where an edge midpoint on it misses. Where the centre misses but no edge
+    midpoint does, the errors of the two axes add up at the centre, and the axis with the larger
+    edge error is split, or both where they are equal.
+    """
+    first, second = set(), set()
+    for interval_1, interval_2 in missed:
+        found = [entry for entry in edge_entries
+                 if (entry["interval_1"], entry["interval_2"]) == (interval_1, interval_2)]
+        if not found:
+            raise VerifyError(f"no edge midpoint of the cell ({interval_1}, {interval_2}) was checked")
+        worst = {axis: max((abs(entry["difference"]) for entry in found if entry["axis"] == axis), default=None)
+                 for axis in (1, 2)}
+        if None in worst.values():
+            raise VerifyError(f"the cell ({interval_1}, {interval_2}) lacks the edge midpoints of an axis")
+        misses = {entry["axis"] for entry in found if not entry["passed"]}
+        if not misses:
+            misses = {axis for axis in (1, 2) if worst[axis] == max(worst.values())}
+        if 1 in misses:
+            first.add(interval_1)
+        if 2 in misses:
+            second.add(interval_2)
+    return sorted(first), sorted(second)
+
+
+def split(grid, first, second):
+    """The grid with the midpoint of each listed interval inserted."""
+    return grids.midpoints(grid[0], first), grids.midpoints(grid[1], second)
 
 
 def update_grid(corner, cell, pin, grid, path=grids.GRIDS):
@@ -120,7 +153,10 @@ class Growth:
                             [value / kit_library.header.time_unit for value in first["index_2"]])
                     probe = modes.FlipFlopProbe(session, self.cell, electrical,
                                                 degrade_of(kit_cell, self.cell, pin), pin)
-                    entries = self._check(probe, pin, tables, journal)
+                    first = next(iter(tables.values()))
+                    points = [(interval_1, interval_2, None, clock, data) for interval_1, interval_2, clock, data
+                              in centres(first["index_1"], first["index_2"])]
+                    entries = self._check(probe, pin, tables, journal, points)
                     missed = sorted({(entry["interval_1"], entry["interval_2"]) for entry in entries
                                      if not entry["passed"]})
                     pin_entry = {"grid": grid, "checked": entries, "missed": missed}
@@ -128,7 +164,15 @@ class Growth:
                     self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
                              f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
                     if missed and number < ROUNDS:
-                        new_grid = split(grid, missed)
+                        # the edge midpoints of the cells that missed tell which axis to split
+                        points = [(interval_1, interval_2, axis, clock, data) for interval_1, interval_2 in missed
+                                  for axis, clock, data in edges(first["index_1"], first["index_2"],
+                                                                 interval_1, interval_2)]
+                        pin_entry["edges"] = self._check(probe, pin, tables, journal, points)
+                        split_1, split_2 = intervals_to_split(missed, pin_entry["edges"])
+                        new_grid = split(grid, split_1, split_2)
+                        self.say(f"round {number} {pin}: splitting intervals {split_1} of the clock "
+                                 f"transition and {split_2} of the data transition")
                         pin_entry["grown"] = new_grid
                         update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
                         grown = True
@@ -147,10 +191,9 @@ class Growth:
         os.replace(temporary, path)
         return result
 
-    def _check(self, probe, pin, tables, journal):
-        first = next(iter(tables.values()))
+    def _check(self, probe, pin, tables, journal, points):
         entries = []
-        for interval_1, interval_2, clock, data in centres(first["index_1"], first["index_2"]):
+        for interval_1, interval_2, axis, clock, data in points:
             for pairing in ("A", "B"):
                 where = (f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} off the grid at "
                          f"({clock * 1e9:g} ns, {data * 1e9:g} ns)")
@@ -171,7 +214,8 @@ class Growth:
                     table = tables[(pairing, entry["edge"])]
                     entry = {**entry, **compare(entry["value"], table, clock, data)}
                     entry.update(pin=pin, pairing=pairing, clock_transition=clock, data_transition=data,
-                                 interval_1=interval_1, interval_2=interval_2, probes=found["probes"])
+                                 interval_1=interval_1, interval_2=interval_2, axis=axis,
+                                 probes=found["probes"])
                     entries.append(entry)
                     self.say(f"{pin} {entry['timing_type']} {entry['kind']} at ({clock * 1e9:g}, "
                              f"{data * 1e9:g}) ns: search {entry['value'] * 1e12:.2f} ps, table "

@@ -14,14 +14,45 @@ def test_centres_cover_every_cell():
     assert found[0][2:] == pytest.approx((0.255, 0.255))
 
 
-def test_split_inserts_midpoints_in_both_axes():
+def test_split_inserts_midpoints():
     grid = ([0.01, 0.5, 1.5], [0.01, 2.5, 5.0])
-    first, second = grow.split(grid, [(1, 1)])
+    first, second = grow.split(grid, [1], [1])
     assert first == [0.01, 0.5, 1.0, 1.5] and second == [0.01, 2.5, 3.75, 5.0]
-    first, second = grow.split(grid, [(0, 1), (1, 1)])
-    assert first == [0.01, 0.255, 0.5, 1.0, 1.5] and second == [0.01, 2.5, 3.75, 5.0]
+    first, second = grow.split(grid, [0, 1], [])
+    assert first == [0.01, 0.255, 0.5, 1.0, 1.5] and second == [0.01, 2.5, 5.0]
     with pytest.raises(grids.GridError, match="outside"):
         grids.midpoints([0.01, 0.5], [1])
+
+
+def test_edges_of_a_cell():
+    found = grow.edges([0.01, 0.5, 1.5], [0.01, 2.5, 5.0], 1, 0)
+    assert found == [(1, 1.0, 0.01), (1, 1.0, 2.5), (2, 0.5, 1.255), (2, 1.5, 1.255)]
+
+
+def edge(interval_1, interval_2, axis, difference, limit=3.0):
+    return {"interval_1": interval_1, "interval_2": interval_2, "axis": axis,
+            "difference": difference * PS, "passed": abs(difference) <= limit}
+
+
+def test_intervals_to_split():
+    # an edge midpoint that misses splits its own axis only, in both orders of the axes
+    assert grow.intervals_to_split([(0, 1)], [edge(0, 1, 1, 4.0), edge(0, 1, 2, 1.0)]) == ([0], [])
+    assert grow.intervals_to_split([(0, 1)], [edge(0, 1, 1, 1.0), edge(0, 1, 2, -4.0)]) == ([], [1])
+
+    # just past and just inside B on one axis
+    assert grow.intervals_to_split([(1, 1)], [edge(1, 1, 1, 3.01), edge(1, 1, 2, 0.2)]) == ([1], [])
+    assert grow.intervals_to_split([(1, 1)], [edge(1, 1, 1, 2.99), edge(1, 1, 2, 0.2)]) == ([1], [])
+
+    # no edge misses: the larger edge error picks the axis, both when they are equal
+    assert grow.intervals_to_split([(1, 0)], [edge(1, 0, 1, 1.0), edge(1, 0, 2, 2.0)]) == ([], [0])
+    assert grow.intervals_to_split([(1, 0)], [edge(1, 0, 1, -2.0), edge(1, 0, 2, 1.0)]) == ([1], [])
+    assert grow.intervals_to_split([(1, 0)], [edge(1, 0, 1, 2.0), edge(1, 0, 2, -2.0)]) == ([1], [0])
+
+    # a cell without its edge midpoints, or without one axis of them
+    with pytest.raises(grow.VerifyError):
+        grow.intervals_to_split([(1, 0)], [])
+    with pytest.raises(grow.VerifyError, match="lacks"):
+        grow.intervals_to_split([(1, 0)], [edge(1, 0, 1, 4.0)])
 
 
 def table_with_corners():
