@@ -745,16 +745,16 @@ numbers. The rows below come from both. The committed run is the one named in ea
        pairs table of each study report.
      - covered
    * - 55
-     - Every sweep of the exploratory runs ran its 10 doublings except where the last doubling
-       happened to move its result by less than 1 ps. The searched edge settles only once the
-       restrained edge is about a full data ramp beyond its own limit: at tt pairing A the
-       Dependent-Setup result moved 24.8 ps between the margins of 512 and 1024 ps and then equalled
-       iS within 0.01 ps.
+     - In the run at commit 0759a7c, 11 of the 12 sweeps stopped at their cap. Only the
+       Dependent-Hold sweep of tt pairing A settled, on its tenth doubling (0.72 ps). The searched
+       edge settles only once the restrained edge is about a full data ramp beyond its own limit: at
+       tt pairing A the Dependent-Setup result moved 24.8 ps between the margins of 512 and 1024 ps
+       and then equalled iS within 0.01 ps.
      - low
      - None to the count limit, which the specification sets. A sweep that stops at its cap is
        reported so, with its last move and its last result's distance from the independent value.
-       The least-sum steps lie at margins of 128 to 533 ps, well inside the sweeps, and the sums
-       rise after them.
+       The least-sum step of each sweep is its eighth or ninth of eleven (margins of 128 and 256 ps
+       at tt and ff, 533 to 2133 ps at ss), and the sums rise after it.
      - The sweep table of each study report. ``tests/test_contour.py`` (a sweep that settles at
        exactly its tenth doubling and one that stops at its cap).
      - covered

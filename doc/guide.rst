@@ -382,6 +382,39 @@ each transition, and at the phase that settled the previous load for every large
 at most 4 times, until the output is within 1% of VDD of its expected rail at the two later
 capturing edges and at the end of the run.
 
+Verification
+------------
+
+``itwin verify`` checks every written setup and hold value against its own direct runs. For each
+value it places the fixed edge at F and simulates t0 again, as the independent search did, and then
+sweeps the searched edge from 4 ps below to 4 ps above the written value in 0.5 ps steps. The sweep
+is offset by 0.25 ps, so that no probe lands on the value that the bisection returned. The crossing
+is where the output delay reaches (1 + p) t0, interpolated linearly between the last failing and the
+first passing probe. Where that failing probe is not a pushout (the output never switched, or an
+excursion), the failing probe's skew is taken as the crossing, which is the farthest it can lie. A
+sweep with no passing or no failing probe, or one that passes and fails more than once, is an error.
+
+The difference is the written value minus the crossing, so a negative difference means the written
+value is optimistic. Each difference must lie within the bound B, the tighter of 3 ps and the larger
+of 5% and 2 ps (2 ps for values within 40 ps of zero, 5% between 40 and 60 ps, 3 ps above).
+``reports/CORNER/verify.md`` gives the worst difference of each written table and every value, and
+names the run and the library (with its hash) that it checked. ``itwin verify`` fails when a value
+misses B or its sweep ended in an error.
+
+With ``--sample``, ``itwin verify`` probes only the study point of every committed table, once at
+the written value plus B, which must pass, and once at the value minus B, which must fail. ``make
+verify-sample`` runs it on every committed library, and ``.ci/run`` runs it after the sample.
+
+``itwin grow`` checks each written library between its grid points. At the centre of every cell of
+the grid, in both axes and in the last interval, it runs the independent searches of both pairings
+and compares each result with the written table interpolated bilinearly, as OpenSTA does. A centre
+whose value misses B marks its two intervals, the midpoint of each marked interval is inserted into
+its axis, and the cell is characterised again on the grown grid, which rewrites its library. The
+centres of the new cells are then checked. The grid grows at most three times, and a check after
+the last growth shows what still misses. The grown grids are kept in ``grids.toml``, which every
+later run reads, so the kit's own points always stay in the grid and CI rebuilds its sample on the
+committed points without growing. The off-grid results are kept under ``build/grow``.
+
 Study report
 ------------
 

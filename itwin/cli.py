@@ -166,7 +166,9 @@ def study_reports(options):
         if missing:
             raise SystemExit(f"itwin: no result file {missing[0]}; run itwin characterise --study first")
         target = Path(options.reports) / corner / "study.md"
-        study.write_study(corner, paths, Path(options.signoff_report), target, command)
+        written = {cell: Path(options.lib) / corner / f"{cell}.lib" for cell in cells_module.load_cells(options.cells_file)
+                   if (Path(options.lib) / corner / f"{cell}.lib").is_file()}
+        study.write_study(corner, paths, Path(options.signoff_report), target, command, written=written)
         print(f"itwin: wrote {target}", flush=True)
 
         # a failed or missing check or plain comparison fails the run, after its report is written

@@ -732,8 +732,41 @@ def cell_section(result, library=None, folder=None):
     return lines
 
 
-def kit_section(corner, results, library, signoff_report, specification):
-    """The kit comparison of every cell, as a gate at a corner like the kit, else as a finding."""
+def written_constraints(result, path):
+    """The constraint arcs of a result with the values and grid of its written library.
+
+    A grown grid is written by itwin grow after the study run, so the kit comparison reads the
+    library that signoff reads.
+    """
+    try:
+        library = kit.read_kit(result["corner"], [result["cell"]], path=path, design_rules=False)
+        written = library.cell(result["cell"])
+    except kit.KitError as error:
+        raise StudyError(str(error)) from error
+    unit = library.header.time_unit
+    arcs = []
+    for arc in result["constraints"]:
+        pin = written.pins.get(arc["pin"])
+        found = [timing.tables[arc["kind"]] for timing in (pin.timings if pin else [])
+                 if arc["related_pin"] in timing.related_pin.split()
+                 and timing.timing_type == arc["timing_type"] and arc["kind"] in timing.tables]
+        if len(found) != 1:
+            if arc.get("status") != "ok":
+                continue
+            raise StudyError(f"{path} holds {len(found)} {arc['kind']} tables of {arc['pin']} "
+                             f"({arc['timing_type']}), expected one")
+        table = found[0]
+        arcs.append({**arc, "status": "ok", "index_1": [value * unit for value in table.index_1],
+                     "index_2": [value * unit for value in table.index_2],
+                     "values": [[value * unit for value in row] for row in table.values]})
+    return arcs
+
+
+def kit_section(corner, results, library, signoff_report, specification, written=None):
+    """The kit comparison of every cell, as a gate at a corner like the kit, else as a finding.
+
+    written maps a cell to its written library, whose constraint tables are then compared.
+    """
     reason = unlike_kit(corner, specification)
     name = f"kit_median_error_{corner}_constraints_pct"
     signoff = None
@@ -748,12 +781,17 @@ def kit_section(corner, results, library, signoff_report, specification):
     # interpolate the kit at every written entry
     rows = []
     every = {"constraints": [], "delays": []}
+    sources = []
     for result in results:
         try:
             kit_cell = library.cell(result["cell"])
         except kit.KitError as error:
             raise StudyError(str(error)) from error
-        found = {family: kit_errors(result, kit_cell, library.header, family)
+        compared = result
+        if written and result["cell"] in written:
+            compared = {**result, "constraints": written_constraints(result, written[result["cell"]])}
+            sources.append(f"`{written[result['cell']]}`")
+        found = {family: kit_errors(compared, kit_cell, library.header, family)
                  for family in ("constraints", "delays")}
         for key, errors in found.items():
             if not errors:
@@ -770,7 +808,9 @@ def kit_section(corner, results, library, signoff_report, specification):
     lines += ["itwin's own computation below interpolates the kit's table bilinearly at every "
               "written entry of every written table and gives the median of the relative errors "
               "`|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, "
-              "rise_transition and fall_transition.", ""]
+              "rise_transition and fall_transition."
+              + (f" The constraint entries are those of the written libraries {', '.join(sources)}, "
+                 "on their own grids, which signoff also reads." if sources else ""), ""]
     lines += table(["Cell", "Constraint entries", "Constraint median (%)", "Delay entries",
                     "Delay median (%)"], rows)
     left_out = [f"{arc['kind']} of {arc['pin']} ({arc['timing_type']})" if "kind" in arc
@@ -791,7 +831,7 @@ def kit_section(corner, results, library, signoff_report, specification):
 
 
 def write_study(corner, result_paths, signoff_report, path, command, library=None,
-                specification=SPECIFICATION):
+                specification=SPECIFICATION, written=None):
     """Write the study report of one corner.
 
     signoff_report is the path of signoff's report.json or a mapping of its figures. It is
@@ -818,7 +858,7 @@ def write_study(corner, result_paths, signoff_report, path, command, library=Non
             part = f"cell {result['cell']}"
             lines += cell_section(result, library, Path(path).parent)
         part = "the kit comparison"
-        lines += kit_section(corner, results, library, signoff_report, specification)
+        lines += kit_section(corner, results, library, signoff_report, specification, written)
     except (KeyError, IndexError, TypeError, AttributeError) as error:
         raise StudyError(f"corner {corner}: the result of {part} is garbled "
                          f"({type(error).__name__} {error})") from error

@@ -334,3 +334,15 @@ def test_margin_refusals(tmp_path, library):
         in text
     assert rows(text, "setup_fall")[1][-3:] == ["error", "error", "error"]
     assert len((tmp_path / "pairs.csv").read_text().splitlines()) == 3
+
+
+def test_kit_comparison_of_the_written_library(tmp_path, library):
+    # the case kit library read as the written one: every constraint entry equals the kit's own, and
+    # it also holds the tables that the case result lost to an error, so 24 entries are compared
+    print("comparing the constraint tables of a written library with the kit")
+    path = write_study(CORNER, [CASES / CORNER / CELL / "result.json"], {FIGURE: 19.5}, tmp_path / "study.md",
+                       COMMAND, library=library, specification=CASES / "limits.toml",
+                       written={CELL: CASES / "kit.lib"})
+    text = path.read_text()
+    assert rows(text, CELL)[0][1:3] == ["24", "0.0"]
+    assert "which signoff also reads" in text

@@ -9,9 +9,9 @@ The values of this cell were measured by the run below.
 | Run | Value |
 |---|---|
 | Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | 6af846c8e8ea |
-| Started | 2026-12-20T05:51:17Z |
-| Finished | 2026-12-20T06:06:23Z |
+| Commit | 0759a7c46cca |
+| Started | 2026-12-20T08:41:09Z |
+| Finished | 2026-12-20T09:20:11Z |
 | Cores | 8 |
 
 ### Pin D
@@ -42,6 +42,117 @@ The sums follow Table 2 of the same section. Values are in ps.
 |---|---|---|---|---|
 | hold_fall + setup_rise | -169.37 | 4881.66 | -344.45 | 4874.94 |
 | hold_rise + setup_fall | 439.90 | 5830.42 | 460.57 | 5293.62 |
+
+#### Margin sweeps and the least setup plus hold sum
+
+The margin sweeps follow Section IV of "Methodology of calculating dependent timing constraints for libraries of standard digital cells". In the Dependent-Setup mode the hold edge is placed at the independent hold plus a margin and the setup is searched; in the Dependent-Hold mode the setup edge is placed at the independent setup plus a margin and the hold is searched. Every search is judged against t0 at F, as the independent ones are, so every result is a point of the same setup-hold contour. The plain dependent values above are judged against a reference recomputed with the restrained edge in place, so they do not lie on it.
+
+The first margin is 1 ps per ns of full data ramp and at least 1 ps, 4.17 ps here. It doubles at most 10 times, until a doubling moves the result by less than 1 ps. Around the step with the least sum, 7 more contour points of each mode fill the contour between that step's two neighbours. A hyperbola is fitted there to the sum against the difference of hold and setup, and the least sum is taken where the contour's slope is -1. The least-sum pair is the contour point searched at the fitted value of the restrained edge. A direct run in that search's window must pass at the pair and fail with either edge 3 ps short.
+
+The table below gives the values at the least-sum step of each mode and the least-sum pair, beside the independent and dependent values as in Table 1. Values are in ps.
+
+| Constraint | Pairing | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
+|---|---|---|---|---|---|---|
+| hold_fall | A | -506.47 | 2189.25 | 26.86 | -329.11 | -17.80 |
+| hold_rise | B | -274.41 | 2544.97 | 258.93 | 876.42 | 175.54 |
+| setup_fall | B | 714.31 | 3285.46 | 2354.44 | 1780.90 | 2435.72 |
+| setup_rise | A | 337.10 | 2692.41 | 2059.40 | 2470.36 | 2103.36 |
+
+The sums as in Table 2. Values are in ps.
+
+| Sum | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
+|---|---|---|---|---|---|
+| hold_fall + setup_rise | -169.37 | 4881.66 | 2086.26 | 2141.25 | 2085.55 |
+| hold_rise + setup_fall | 439.90 | 5830.42 | 2613.37 | 2657.32 | 2611.27 |
+
+The contour searches run with the tighter settings of the dependent searches (reltol 5e-06, chgtol 5e-19), so t0 and the independent setup and hold are simulated again with those settings at the study point, and the margins are added to those values. Values are in ps.
+
+| Pairing | t0 at F | t0 for the contour | Independent setup | Setup for the contour | Independent hold | Hold for the contour |
+|---|---|---|---|---|---|---|
+| A | 1244.76 | 1244.75 | 337.10 | 337.02 | -506.47 | -506.47 |
+| B | 1379.45 | 1379.43 | 714.31 | 714.23 | -274.41 | -274.41 |
+
+Each sweep stops where a doubling moves its result by less than 1 ps (settled) or after its last doubling (cap). A sweep that stopped at its cap is not converged, whatever its last result. The last result is also given as its distance from the independent value of its own edge. Values are in ps.
+
+| Pairing | Mode | Margins | Stopped at | Last move | Last result from independent | Least-sum margin | Least sum |
+|---|---|---|---|---|---|---|---|
+| A | Dependent-Setup | 11 | cap of 10 doublings | 337.86 | 0.02 | 533.33 | 2086.26 |
+| A | Dependent-Hold | 11 | cap of 10 doublings | 177.12 | 0.25 | 2133.33 | 2141.25 |
+| B | Dependent-Setup | 11 | cap of 10 doublings | 314.44 | 0.06 | 533.33 | 2613.37 |
+| B | Dependent-Hold | 11 | cap of 10 doublings | 159.60 | 0.02 | 1066.67 | 2657.32 |
+
+The steps of pairing A. Values are in ps.
+
+| Mode | Margin | Setup | Hold | Sum | Probes |
+|---|---|---|---|---|---|
+| Dependent-Setup | 4.17 | 2730.80 | -502.31 | 2228.49 | 19 |
+| Dependent-Setup | 8.33 | 2720.23 | -498.14 | 2222.09 | 18 |
+| Dependent-Setup | 16.67 | 2703.21 | -489.81 | 2213.40 | 11 |
+| Dependent-Setup | 33.33 | 2675.00 | -473.14 | 2201.86 | 12 |
+| Dependent-Setup | 66.67 | 2624.48 | -439.81 | 2184.67 | 13 |
+| Dependent-Setup | 133.33 | 2529.91 | -373.14 | 2156.77 | 13 |
+| Dependent-Setup | 266.67 | 2355.47 | -239.81 | 2115.66 | 14 |
+| Dependent-Setup | 533.33 | 2059.40 | 26.86 | 2086.26 | 15 |
+| Dependent-Setup | 1066.67 | 1562.28 | 560.19 | 2122.47 | 16 |
+| Dependent-Setup | 2133.33 | 674.90 | 1626.86 | 2301.76 | 17 |
+| Dependent-Setup | 4266.67 | 337.04 | 3760.19 | 4097.24 | 15 |
+| Dependent-Hold | 4.17 | 341.19 | 2317.56 | 2658.75 | 20 |
+| Dependent-Hold | 8.33 | 345.36 | 2278.82 | 2624.17 | 18 |
+| Dependent-Hold | 16.67 | 353.69 | 2230.76 | 2584.45 | 13 |
+| Dependent-Hold | 33.33 | 370.36 | 2167.49 | 2537.85 | 13 |
+| Dependent-Hold | 66.67 | 403.69 | 2078.14 | 2481.83 | 14 |
+| Dependent-Hold | 133.33 | 470.36 | 1943.62 | 2413.97 | 14 |
+| Dependent-Hold | 266.67 | 603.69 | 1728.83 | 2332.51 | 15 |
+| Dependent-Hold | 533.33 | 870.36 | 1369.15 | 2239.50 | 16 |
+| Dependent-Hold | 1066.67 | 1403.69 | 738.04 | 2141.73 | 16 |
+| Dependent-Hold | 2133.33 | 2470.36 | -329.11 | 2141.25 | 17 |
+| Dependent-Hold | 4266.67 | 4603.69 | -506.23 | 4097.46 | 14 |
+
+The steps of pairing B. Values are in ps.
+
+| Mode | Margin | Setup | Hold | Sum | Probes |
+|---|---|---|---|---|---|
+| Dependent-Setup | 4.17 | 3312.62 | -270.24 | 3042.38 | 19 |
+| Dependent-Setup | 8.33 | 3250.13 | -266.07 | 2984.06 | 18 |
+| Dependent-Setup | 16.67 | 3188.07 | -257.74 | 2930.33 | 14 |
+| Dependent-Setup | 33.33 | 3121.35 | -241.07 | 2880.28 | 14 |
+| Dependent-Setup | 66.67 | 3036.41 | -207.74 | 2828.67 | 14 |
+| Dependent-Setup | 133.33 | 2897.73 | -141.07 | 2756.65 | 14 |
+| Dependent-Setup | 266.67 | 2665.24 | -7.74 | 2657.50 | 15 |
+| Dependent-Setup | 533.33 | 2354.44 | 258.93 | 2613.37 | 16 |
+| Dependent-Setup | 1066.67 | 1856.26 | 792.26 | 2648.52 | 16 |
+| Dependent-Setup | 2133.33 | 1028.73 | 1858.93 | 2887.66 | 17 |
+| Dependent-Setup | 4266.67 | 714.29 | 3992.26 | 4706.55 | 15 |
+| Dependent-Hold | 4.17 | 718.40 | 2639.70 | 3358.10 | 19 |
+| Dependent-Hold | 8.33 | 722.56 | 2594.64 | 3317.20 | 18 |
+| Dependent-Hold | 16.67 | 730.90 | 2534.57 | 3265.46 | 13 |
+| Dependent-Hold | 33.33 | 747.56 | 2453.47 | 3201.03 | 14 |
+| Dependent-Hold | 66.67 | 780.90 | 2342.23 | 3123.13 | 14 |
+| Dependent-Hold | 133.33 | 847.56 | 2181.94 | 3029.50 | 15 |
+| Dependent-Hold | 266.67 | 980.90 | 1936.27 | 2917.16 | 15 |
+| Dependent-Hold | 533.33 | 1247.56 | 1539.19 | 2786.75 | 16 |
+| Dependent-Hold | 1066.67 | 1780.90 | 876.42 | 2657.32 | 16 |
+| Dependent-Hold | 2133.33 | 2847.56 | -114.79 | 2732.78 | 17 |
+| Dependent-Hold | 4266.67 | 4980.90 | -274.38 | 4706.51 | 14 |
+
+The least-sum pair of each pairing, the fit it came from and the direct run. The searched edge is the one searched at the pair. The fit is made over the window and again over the 9 points nearest its least, and both counts of points and rms residuals are given. The least measured sum is the least of every sweep and contour point, each of which lies up to the 0.1 ps search tolerance beyond the contour. The hold span is where the fitted sum stays within 1 ps of its least, so a split between setup and hold anywhere in it gives nearly the same sum. Values are in ps.
+
+| Pairing | Setup | Hold | Sum | Searched edge | Fitted setup | Fitted hold | Fitted sum | Least measured sum | Fit points, window and local | Fit rms, window and local | Hold span within 1 ps | Direct run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A | 2103.36 | -17.80 | 2085.55 | setup | 2103.42 | -17.80 | 2085.62 | 2085.83 | 17, 9 | 0.49, 0.04 | -61.4 to 40.3 | pass |
+| B | 2435.72 | 175.54 | 2611.27 | setup | 2435.72 | 175.54 | 2611.27 | 2611.41 | 17, 9 | 0.63, 0.03 | 140.0 to 227.2 | pass |
+
+Pairing A: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
+
+![sums of pairing A](dfrtp_4_D_A_sums.png)
+
+![contour of pairing A](dfrtp_4_D_A_contour.png)
+
+Pairing B: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
+
+![sums of pairing B](dfrtp_4_D_B_sums.png)
+
+![contour of pairing B](dfrtp_4_D_B_contour.png)
 
 Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (baseline). The relaxation check doubled the distance of the relaxed edge (F, or the relaxed end of a dependent search) and simulated its reference again; the convergence check made every integrator knob twice as tight (TMAX, reltol, chgtol). Each must move the value by less than 0.05 ps. Values are in ps.
 
@@ -76,18 +187,20 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 36 | 12, 17, 21 |
 | Probes per relaxed-skew search, min, median, max of 18 | 3, 3, 5 |
-| Time per probe of the independent searches at (5 ns, 5 ns) | 0.56 s |
-| Job wall time | 906.8 s |
+| Time per probe of the independent searches at (5 ns, 5 ns) | 0.60 s |
+| Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 16, 20 |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.23 s |
+| Job wall time | 2341.5 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (5 ns, 5 ns) | 8.39 s | 0.53 s | 15.8 |
+| D | (5 ns, 5 ns) | 8.30 s | 0.50 s | 16.5 |
 
 ## Kit comparison
 
-itwin's own computation below interpolates the kit's table bilinearly at every written entry of every written table and gives the median of the relative errors `|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, rise_transition and fall_transition.
+itwin's own computation below interpolates the kit's table bilinearly at every written entry of every written table and gives the median of the relative errors `|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, rise_transition and fall_transition. The constraint entries are those of the written libraries `lib/ss_100C_1v60/sky130_fd_sc_hd__dfrtp_4.lib`, on their own grids, which signoff also reads.
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|

@@ -9,9 +9,9 @@ The values of this cell were measured by the run below.
 | Run | Value |
 |---|---|
 | Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | 6af846c8e8ea |
-| Started | 2026-12-20T05:51:17Z |
-| Finished | 2026-12-20T06:03:40Z |
+| Commit | 0759a7c46cca |
+| Started | 2026-12-20T08:41:09Z |
+| Finished | 2026-12-20T09:16:52Z |
 | Cores | 8 |
 
 ### Pin D
@@ -42,6 +42,117 @@ The sums follow Table 2 of the same section. Values are in ps.
 |---|---|---|---|---|
 | hold_fall + setup_rise | -24.88 | 1003.40 | -88.06 | 1008.29 |
 | hold_rise + setup_fall | 147.13 | 1483.27 | 149.57 | 1213.87 |
+
+#### Margin sweeps and the least setup plus hold sum
+
+The margin sweeps follow Section IV of "Methodology of calculating dependent timing constraints for libraries of standard digital cells". In the Dependent-Setup mode the hold edge is placed at the independent hold plus a margin and the setup is searched; in the Dependent-Hold mode the setup edge is placed at the independent setup plus a margin and the hold is searched. Every search is judged against t0 at F, as the independent ones are, so every result is a point of the same setup-hold contour. The plain dependent values above are judged against a reference recomputed with the restrained edge in place, so they do not lie on it.
+
+The first margin is 1 ps per ns of full data ramp and at least 1 ps, 1.00 ps here. It doubles at most 10 times, until a doubling moves the result by less than 1 ps. Around the step with the least sum, 7 more contour points of each mode fill the contour between that step's two neighbours. A hyperbola is fitted there to the sum against the difference of hold and setup, and the least sum is taken where the contour's slope is -1. The least-sum pair is the contour point searched at the fitted value of the restrained edge. A direct run in that search's window must pass at the pair and fail with either edge 3 ps short.
+
+The table below gives the values at the least-sum step of each mode and the least-sum pair, beside the independent and dependent values as in Table 1. Values are in ps.
+
+| Constraint | Pairing | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
+|---|---|---|---|---|---|---|
+| hold_fall | A | -128.95 | 418.65 | -0.95 | 73.18 | 14.45 |
+| hold_rise | B | -75.49 | 502.92 | 52.51 | 122.46 | 64.79 |
+| setup_fall | B | 222.62 | 980.35 | 544.27 | 478.62 | 531.24 |
+| setup_rise | A | 104.07 | 584.75 | 432.07 | 360.07 | 416.19 |
+
+The sums as in Table 2. Values are in ps.
+
+| Sum | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
+|---|---|---|---|---|---|
+| hold_fall + setup_rise | -24.88 | 1003.40 | 431.12 | 433.25 | 430.64 |
+| hold_rise + setup_fall | 147.13 | 1483.27 | 596.78 | 601.07 | 596.02 |
+
+The contour searches run with the tighter settings of the dependent searches (reltol 5e-06, chgtol 5e-19), so t0 and the independent setup and hold are simulated again with those settings at the study point, and the margins are added to those values. Values are in ps.
+
+| Pairing | t0 at F | t0 for the contour | Independent setup | Setup for the contour | Independent hold | Hold for the contour |
+|---|---|---|---|---|---|---|
+| A | 499.66 | 499.64 | 104.07 | 104.07 | -128.95 | -128.95 |
+| B | 590.76 | 590.74 | 222.62 | 222.62 | -75.49 | -75.49 |
+
+Each sweep stops where a doubling moves its result by less than 1 ps (settled) or after its last doubling (cap). A sweep that stopped at its cap is not converged, whatever its last result. The last result is also given as its distance from the independent value of its own edge. Values are in ps.
+
+| Pairing | Mode | Margins | Stopped at | Last move | Last result from independent | Least-sum margin | Least sum |
+|---|---|---|---|---|---|---|---|
+| A | Dependent-Setup | 11 | cap of 10 doublings | 24.80 | -0.01 | 128.00 | 431.12 |
+| A | Dependent-Hold | 11 | settled | 0.72 | -0.01 | 256.00 | 433.25 |
+| B | Dependent-Setup | 11 | cap of 10 doublings | 26.81 | -0.01 | 128.00 | 596.78 |
+| B | Dependent-Hold | 11 | cap of 10 doublings | 30.69 | 0.12 | 256.00 | 601.07 |
+
+The steps of pairing A. Values are in ps.
+
+| Mode | Margin | Setup | Hold | Sum | Probes |
+|---|---|---|---|---|---|
+| Dependent-Setup | 1.00 | 602.01 | -127.95 | 474.06 | 17 |
+| Dependent-Setup | 2.00 | 598.23 | -126.95 | 471.27 | 16 |
+| Dependent-Setup | 4.00 | 592.67 | -124.95 | 467.72 | 10 |
+| Dependent-Setup | 8.00 | 584.44 | -120.95 | 463.49 | 10 |
+| Dependent-Setup | 16.00 | 571.56 | -112.95 | 458.60 | 11 |
+| Dependent-Setup | 32.00 | 548.96 | -96.95 | 452.01 | 12 |
+| Dependent-Setup | 64.00 | 507.19 | -64.95 | 442.24 | 12 |
+| Dependent-Setup | 128.00 | 432.07 | -0.95 | 431.12 | 13 |
+| Dependent-Setup | 256.00 | 311.62 | 127.05 | 438.66 | 14 |
+| Dependent-Setup | 512.00 | 128.86 | 383.05 | 511.90 | 15 |
+| Dependent-Setup | 1024.00 | 104.06 | 895.05 | 999.10 | 12 |
+| Dependent-Hold | 1.00 | 105.07 | 473.09 | 578.16 | 17 |
+| Dependent-Hold | 2.00 | 106.07 | 461.28 | 567.35 | 16 |
+| Dependent-Hold | 4.00 | 108.07 | 446.87 | 554.93 | 11 |
+| Dependent-Hold | 8.00 | 112.07 | 428.62 | 540.69 | 12 |
+| Dependent-Hold | 16.00 | 120.07 | 403.88 | 523.95 | 12 |
+| Dependent-Hold | 32.00 | 136.07 | 368.08 | 504.15 | 12 |
+| Dependent-Hold | 64.00 | 168.07 | 313.22 | 481.28 | 13 |
+| Dependent-Hold | 128.00 | 232.07 | 224.05 | 456.12 | 14 |
+| Dependent-Hold | 256.00 | 360.07 | 73.18 | 433.25 | 14 |
+| Dependent-Hold | 512.00 | 616.07 | -129.68 | 486.39 | 15 |
+| Dependent-Hold | 1024.00 | 1128.07 | -128.96 | 999.11 | 10 |
+
+The steps of pairing B. Values are in ps.
+
+| Mode | Margin | Setup | Hold | Sum | Probes |
+|---|---|---|---|---|---|
+| Dependent-Setup | 1.00 | 1048.57 | -74.49 | 974.09 | 17 |
+| Dependent-Setup | 2.00 | 987.14 | -73.49 | 913.65 | 17 |
+| Dependent-Setup | 4.00 | 924.73 | -71.49 | 853.24 | 14 |
+| Dependent-Setup | 8.00 | 861.13 | -67.49 | 793.65 | 14 |
+| Dependent-Setup | 16.00 | 796.92 | -59.49 | 737.43 | 14 |
+| Dependent-Setup | 32.00 | 730.69 | -43.49 | 687.20 | 14 |
+| Dependent-Setup | 64.00 | 648.51 | -11.49 | 637.02 | 14 |
+| Dependent-Setup | 128.00 | 544.27 | 52.51 | 596.78 | 14 |
+| Dependent-Setup | 256.00 | 427.93 | 180.51 | 608.44 | 15 |
+| Dependent-Setup | 512.00 | 249.41 | 436.51 | 685.92 | 15 |
+| Dependent-Setup | 1024.00 | 222.61 | 948.51 | 1171.12 | 12 |
+| Dependent-Hold | 1.00 | 223.62 | 562.09 | 785.71 | 17 |
+| Dependent-Hold | 2.00 | 224.62 | 546.76 | 771.37 | 16 |
+| Dependent-Hold | 4.00 | 226.62 | 526.03 | 752.65 | 12 |
+| Dependent-Hold | 8.00 | 230.62 | 499.59 | 730.20 | 12 |
+| Dependent-Hold | 16.00 | 238.62 | 466.96 | 705.57 | 13 |
+| Dependent-Hold | 32.00 | 254.62 | 424.32 | 678.93 | 13 |
+| Dependent-Hold | 64.00 | 286.62 | 364.92 | 651.53 | 13 |
+| Dependent-Hold | 128.00 | 350.62 | 274.18 | 624.80 | 14 |
+| Dependent-Hold | 256.00 | 478.62 | 122.46 | 601.07 | 14 |
+| Dependent-Hold | 512.00 | 734.62 | -44.67 | 689.95 | 15 |
+| Dependent-Hold | 1024.00 | 1246.62 | -75.36 | 1171.25 | 12 |
+
+The least-sum pair of each pairing, the fit it came from and the direct run. The searched edge is the one searched at the pair. The fit is made over the window and again over the 9 points nearest its least, and both counts of points and rms residuals are given. The least measured sum is the least of every sweep and contour point, each of which lies up to the 0.1 ps search tolerance beyond the contour. The hold span is where the fitted sum stays within 1 ps of its least, so a split between setup and hold anywhere in it gives nearly the same sum. Values are in ps.
+
+| Pairing | Setup | Hold | Sum | Searched edge | Fitted setup | Fitted hold | Fitted sum | Least measured sum | Fit points, window and local | Fit rms, window and local | Hold span within 1 ps | Direct run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A | 416.19 | 14.45 | 430.64 | setup | 416.19 | 14.45 | 430.64 | 430.69 | 18, 9 | 0.09, 0.02 | -7.4 to 46.9 | pass |
+| B | 531.24 | 64.79 | 596.02 | setup | 531.30 | 64.79 | 596.09 | 596.12 | 18, 9 | 0.21, 0.02 | 50.3 to 84.7 | pass |
+
+Pairing A: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
+
+![sums of pairing A](dfrtp_4_D_A_sums.png)
+
+![contour of pairing A](dfrtp_4_D_A_contour.png)
+
+Pairing B: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
+
+![sums of pairing B](dfrtp_4_D_B_sums.png)
+
+![contour of pairing B](dfrtp_4_D_B_contour.png)
 
 Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (baseline). The relaxation check doubled the distance of the relaxed edge (F, or the relaxed end of a dependent search) and simulated its reference again; the convergence check made every integrator knob twice as tight (TMAX, reltol, chgtol). Each must move the value by less than 0.05 ps. Values are in ps.
 
@@ -76,18 +187,20 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 36 | 10, 15, 18 |
 | Probes per relaxed-skew search, min, median, max of 18 | 3, 3.5, 7 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.34 s |
-| Job wall time | 743.8 s |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.44 s |
+| Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 14, 17 |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.31 s |
+| Job wall time | 2143.0 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 2.08 s | 0.30 s | 6.9 |
+| D | (1.5 ns, 1.5 ns) | 2.51 s | 0.46 s | 5.4 |
 
 ## Kit comparison
 
-itwin's own computation below interpolates the kit's table bilinearly at every written entry of every written table and gives the median of the relative errors `|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, rise_transition and fall_transition.
+itwin's own computation below interpolates the kit's table bilinearly at every written entry of every written table and gives the median of the relative errors `|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, rise_transition and fall_transition. The constraint entries are those of the written libraries `lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib`, on their own grids, which signoff also reads.
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
