@@ -43,6 +43,7 @@ signoff: venv
 # the unseen-skew sample of every committed library, at the study point of each table
 verify-sample: venv netlists
 	$(ITWIN) verify --sample --jobs 2 --build build/ci
+	$(ITWIN) verify --sample --jobs 2 --build build/ci-rebuilt --lib build/lib --corners tt_025C_1v80 ff_n40C_1v95
 
 # every written constraint against a fresh sweep, reports/CORNER/verify.md
 verify: venv netlists

@@ -401,9 +401,11 @@ of 5% and 2 ps (2 ps for values within 40 ps of zero, 5% between 40 and 60 ps, 3
 names the run and the library (with its hash) that it checked. ``itwin verify`` fails when a value
 misses B or its sweep ended in an error.
 
-With ``--sample``, ``itwin verify`` probes only the study point of every committed table, once at
-the written value plus B, which must pass, and once at the value minus B, which must fail. ``make
-verify-sample`` runs it on every committed library, and ``.ci/run`` runs it after the sample.
+With ``--sample``, ``itwin verify`` probes two points of every committed table: the study point,
+once at the written value plus B, which must pass, and once at the value minus B, which must fail,
+and the centre of the last cell of the grid, off the grid in the last interval of both axes, at the
+bilinearly interpolated value plus and minus B in the same way. ``make verify-sample`` runs it on
+every committed library and on the sample that ``.ci/run`` has just rebuilt in ``build/lib``.
 
 ``itwin grow`` checks each written library between its grid points. At the centre of every cell of
 the grid, in both axes and in the last interval, it runs the independent searches of both pairings

@@ -13,6 +13,7 @@ from itwin import deck, kit, modes
 from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type
 from itwin.journal import Journal
 from itwin.session import Session
+from itwin.study import interpolate
 
 SPAN = 4e-12
 STEP = 0.5e-12
@@ -192,6 +193,9 @@ class Verification:
                   "library": str(self.library_path), "library_hash": written, "sample": self.sample,
                   "values": []}
 
+        kit_cell = kit_library.cell(self.cell.name)
+        self.kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
+        self.time_unit = kit_library.header.time_unit
         with Session(text, self.folder) as session:
             modes.set_idle(session, self.cell, electrical)
             for pin in self.cell.constrained:
@@ -218,12 +222,29 @@ class Verification:
             if table["index_1"] != index_1 or table["index_2"] != index_2:
                 raise VerifyError(f"{self.cell.name} {pin}: the written constraint tables of one pin "
                                   "do not share their grid")
-        points = [(row, column) for row in range(len(index_1)) for column in range(len(index_2))]
+        # every grid point, or in a sample the study point and the centre of the last cell
+        def at_grid(row, column):
+            return lambda table: table["values"][row][column]
+
+        def between(clock, data):
+            return lambda table: interpolate(table["index_1"], table["index_2"], table["values"], clock, data)
+
+        points = [(index_1[row], index_2[column], at_grid(row, column), "grid point")
+                  for row in range(len(index_1)) for column in range(len(index_2))]
         if self.sample:
-            points = [(len(index_1) // 2, len(index_2) // 2)]
+            kit_1, kit_2 = self.kit_grids[pin]
+            unit = self.time_unit
+            clock = kit_1[len(kit_1) // 2] * unit
+            data = kit_2[len(kit_2) // 2] * unit
+            row = min(range(len(index_1)), key=lambda index: abs(index_1[index] - clock))
+            column = min(range(len(index_2)), key=lambda index: abs(index_2[index] - data))
+            if abs(index_1[row] - clock) > 1e-15 or abs(index_2[column] - data) > 1e-15:
+                raise VerifyError(f"{self.cell.name} {pin}: the written grid lacks the study point")
+            last = (0.5 * (index_1[-2] + index_1[-1]), 0.5 * (index_2[-2] + index_2[-1]))
+            points = [(clock, data, at_grid(row, column), "study point"),
+                      (*last, between(*last), "off the grid in the last interval")]
         values = []
-        for row, column in points:
-            clock, data = index_1[row], index_2[column]
+        for clock, data, value_of, label in points:
             grid = f"({clock * 1e9:g} ns, {data * 1e9:g} ns)"
             for pairing in ("A", "B"):
                 edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
@@ -232,7 +253,7 @@ class Verification:
                 where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
 
                 def measure(pairing=pairing, edges=edges, where=where, clock=clock, data=data,
-                            row=row, column=column):
+                            value_of=value_of):
                     start = probe.count
                     entries = []
                     try:
@@ -240,7 +261,7 @@ class Verification:
                     except FAILURES as error:
                         placement, failure = None, f"{where}: {error}"
                     for edge in edges:
-                        value = tables[(pairing, edge)]["values"][row][column]
+                        value = value_of(tables[(pairing, edge)])
                         check = sample_value if self.sample else sweep_value
                         try:
                             if placement is None:
@@ -261,7 +282,8 @@ class Verification:
                 for entry in found["entries"]:
                     table = tables[(pairing, entry["edge"])]
                     entry.update(pin=pin, pairing=pairing, timing_type=table["timing_type"],
-                                 kind=table["kind"], clock_transition=clock, data_transition=data)
+                                 kind=table["kind"], clock_transition=clock, data_transition=data,
+                                 where=label)
                     values.append(entry)
                     self.say(describe(entry))
         return values
@@ -269,7 +291,8 @@ class Verification:
 
 def describe(entry):
     where = (f"{entry['pin']} {entry['timing_type']} {entry['kind']} at "
-             f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g}) ns")
+             f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g}) ns"
+             + (f", {entry['where']}" if entry.get("where", "grid point") != "grid point" else ""))
     if "error" in entry:
         return f"{where}: ERROR {entry['error']}"
     if "runs" in entry:
