@@ -198,7 +198,7 @@ def study_reports(options):
         raise SystemExit("itwin: failed or missing: " + ", ".join(failed))
 
 
-def _verify(cell_name, corner, options, command):
+def _verify(cell_name, corner, options, command, pairings=("A", "B")):
     from itwin import verify
 
     cell = cells_module.load_cells(options.cells_file)[cell_name]
@@ -206,7 +206,7 @@ def _verify(cell_name, corner, options, command):
     library = Path(options.lib) / corner / f"{cell_name}.lib"
     run = verify.Verification(cell, corner, netlist, library, build=options.build, sample=options.sample,
                               command=command, progress=lambda text: print(text, flush=True),
-                              resume=options.resume)
+                              resume=options.resume, pairings=pairings)
     return run.run()
 
 
@@ -237,10 +237,12 @@ def verify_libraries(options):
             print(f"itwin: {corner} {cell} has no library; it is listed in {PENDING} as not built", flush=True)
     if not jobs:
         raise SystemExit("itwin: no written library to verify")
-    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs)))
+    parts = [("A",), ("B",)] if options.split else [("A", "B")]
+    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs) * len(parts)))
     results, failed = {}, []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_verify, cell, corner, options, command): (cell, corner) for cell, corner in jobs}
+        futures = {pool.submit(_verify, cell, corner, options, command, part): (cell, corner)
+                   for cell, corner in jobs for part in parts}
         for future in as_completed(futures):
             cell, corner = futures[future]
             try:
@@ -256,7 +258,7 @@ def verify_libraries(options):
     if not options.sample:
         for corner, found in sorted(results.items()):
             target = Path(options.reports) / corner / "verify.md"
-            verify.write_report(corner, found, target, command)
+            verify.write_report(corner, verify.merge(found), target, command)
             print(f"itwin: wrote {target}", flush=True)
     if failed:
         raise SystemExit("itwin: verification failed: " + "; ".join(failed))
@@ -360,6 +362,8 @@ def main(argv=None):
     checker.add_argument("--sample", action="store_true",
                          help="only the study point of every table, at the value plus and minus B")
     checker.add_argument("--resume", action="store_true", help="continue from the journals")
+    checker.add_argument("--split", action="store_true",
+                         help="run each pairing of a cell and corner in its own session")
     checker.add_argument("--reports", default="reports")
     checker.set_defaults(handler=verify_libraries)
 

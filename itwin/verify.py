@@ -162,7 +162,7 @@ class Verification:
     """The written constraints of one cell at one corner against fresh direct runs."""
 
     def __init__(self, cell, corner_name, netlist, library_path, build="build", sample=False,
-                 command="", progress=print, resume=False):
+                 command="", progress=print, resume=False, pairings=("A", "B")):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -171,7 +171,10 @@ class Verification:
         self.command = command
         self.progress = progress
         self.resume = resume
+        self.pairings = tuple(pairings)
         self.folder = Path(build) / ("verify-sample" if sample else "verify") / corner_name / cell.name
+        if self.pairings != ("A", "B"):
+            self.folder /= "".join(self.pairings)
 
     def say(self, text):
         self.progress(f"[verify {self.corner_name} {self.cell.short}] {text}")
@@ -191,7 +194,7 @@ class Verification:
         journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,
                   "library": str(self.library_path), "library_hash": written, "sample": self.sample,
-                  "values": []}
+                  "pairings": list(self.pairings), "values": []}
 
         kit_cell = kit_library.cell(self.cell.name)
         self.kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
@@ -246,7 +249,7 @@ class Verification:
         values = []
         for clock, data, value_of, label in points:
             grid = f"({clock * 1e9:g} ns, {data * 1e9:g} ns)"
-            for pairing in ("A", "B"):
+            for pairing in self.pairings:
                 edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
                 if not edges:
                     continue
@@ -333,13 +336,15 @@ def write_report(corner, results, path, command):
              "crossing, so a negative difference is optimistic. The bound B is the tighter of 3 ps and "
              f"the larger of 5% and 2 ps. It was written by `{command}` from the runs named below.", ""]
     for result in sorted(results, key=lambda item: item["cell"]):
-        run = result["run"]
         lines += [f"## {result['cell']}", ""]
-        lines += table(["Run", "Value"], [
-            ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")],
-            ["Started", run.get("started")], ["Finished", run.get("finished")], ["Cores", run.get("cores")],
+        for run in result.get("runs", [result["run"]]):
+            lines += table(["Run", "Value"], [
+                ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")],
+                ["Started", run.get("started")], ["Finished", run.get("finished")], ["Cores", run.get("cores")]])
+        lines += table(["Checked", "Value"], [
             ["Library", f"`{result['library']}` (sha256 {result['library_hash']})"],
-            ["Wall time", f"{result['wall_s']:.0f} s"]])
+            ["Pairings", ", ".join(sorted(result.get("pairings", ["A", "B"])))],
+            ["Longest wall time of a run", f"{result['wall_s']:.0f} s"]])
 
         # worst per table
         groups = {}
@@ -384,3 +389,25 @@ def write_report(corner, results, path, command):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return Path(path)
+
+
+def merge(results):
+    """One result per cell and corner from runs that each took some pairings of the same library."""
+    merged = {}
+    for result in results:
+        key = (result["cell"], result["corner"])
+        if key not in merged:
+            merged[key] = {**result, "values": list(result["values"]), "runs": [result["run"]],
+                           "pairings": list(result.get("pairings", []))}
+            continue
+        entry = merged[key]
+        if entry["library_hash"] != result["library_hash"]:
+            raise VerifyError(f"{result['cell']} at {result['corner']}: the runs checked different libraries")
+        entry["values"] += result["values"]
+        entry["runs"].append(result["run"])
+        entry["pairings"] += result.get("pairings", [])
+        entry["wall_s"] = max(entry["wall_s"], result["wall_s"])
+    for entry in merged.values():
+        entry["values"].sort(key=lambda value: (value["pin"], value["clock_transition"], value["data_transition"],
+                                                value["pairing"], value["edge"]))
+    return list(merged.values())

@@ -164,3 +164,17 @@ def test_sweep_against_the_committed_value(tmp_path):
     # the passing end lies up to 0.1 ps above the crossing, and the straight line between two probes
     # 0.5 ps apart moves the crossing by hundredths of a ps
     assert -0.05 * PS < found["difference"] < 0.15 * PS
+
+
+def test_merge_of_pairing_runs():
+    base = {"cell": "casecell_ff", "corner": "tt_025C_1v80", "library": "lib/case.lib", "library_hash": "0123",
+            "wall_s": 10.0, "run": {"commit": "abc"}}
+    first = dict(base, pairings=["A"], values=[{"pin": "D", "clock_transition": 1, "data_transition": 1,
+                                                  "pairing": "A", "edge": "setup"}])
+    second = dict(base, pairings=["B"], wall_s=12.0,
+                  values=[{"pin": "D", "clock_transition": 0, "data_transition": 1, "pairing": "B", "edge": "hold"}])
+    merged = verify.merge([first, second])
+    assert len(merged) == 1 and merged[0]["pairings"] == ["A", "B"] and merged[0]["wall_s"] == 12.0
+    assert [value["pairing"] for value in merged[0]["values"]] == ["B", "A"]
+    with pytest.raises(verify.VerifyError, match="different libraries"):
+        verify.merge([first, dict(second, library_hash="4567")])
