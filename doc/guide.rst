@@ -409,13 +409,20 @@ every committed library and on the sample that ``.ci/run`` has just rebuilt in `
 
 ``itwin grow`` checks each written library between its grid points. At the centre of every cell of
 the grid, in both axes and in the last interval, it runs the independent searches of both pairings
-and compares each result with the written table interpolated bilinearly, as OpenSTA does. A centre
-whose value misses B marks its two intervals, the midpoint of each marked interval is inserted into
-its axis, and the cell is characterised again on the grown grid, which rewrites its library. The
+and compares each result with the written table interpolated bilinearly, as OpenSTA does. Where a
+centre misses B, the midpoints of the four edges of its cell are searched as well, two on each axis.
+An interval whose edge midpoint misses B is split at its midpoint. Where the centre misses but no
+edge midpoint does, the errors of the two axes add up at the centre, and the interval of the axis
+with the larger edge error is split (both where they are equal). Splitting only the axis that
+misses keeps a curvature near the smallest transitions from splitting every interval of the other
+axis. The cell is then characterised again on the grown grid, which rewrites its library. The
 centres of the new cells are then checked. The grid grows at most three times, and a check after
 the last growth shows what still misses. The grown grids are kept in ``grids.toml``, which every
 later run reads, so the kit's own points always stay in the grid and CI rebuilds its sample on the
-committed points without growing. The off-grid results are kept under ``build/grow``.
+committed points without growing. The off-grid results are kept under ``build/grow``, and
+``itwin verify`` adds them to ``reports/CORNER/verify.md``, round by round with the index points
+each round added. ``itwin verify`` also refuses a library whose grid is not the one of
+``grids.toml`` or the kit, because such a library is stale.
 
 Study report
 ------------

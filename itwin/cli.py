@@ -1,6 +1,7 @@
 """itwin command line."""
 
 import argparse
+import json
 import os
 import shlex
 import sys
@@ -258,7 +259,9 @@ def verify_libraries(options):
     if not options.sample:
         for corner, found in sorted(results.items()):
             target = Path(options.reports) / corner / "verify.md"
-            verify.write_report(corner, verify.merge(found), target, command)
+            growth = [json.loads(path.read_text())
+                      for path in sorted((Path(options.build) / "grow" / corner).glob("*/result.json"))]
+            verify.write_report(corner, verify.merge(found), target, command, growth)
             print(f"itwin: wrote {target}", flush=True)
     if failed:
         raise SystemExit("itwin: verification failed: " + "; ".join(failed))
@@ -281,14 +284,49 @@ def _grow(cell_name, corner, options, command):
         job.run()
         write_libraries(arguments.Namespace(**{**vars(options), "build": runs}), [at])
 
+    def settle(name, at, entries):
+        path = result_path(runs, at, name)
+        if not path.exists():
+            raise SystemExit(f"itwin: no result file {path} of the grown grid to leave the missing arcs out of")
+        result = liberty.load_result(path)
+        marked = grow.leave_out(result, entries)
+        path.write_text(json.dumps(result, indent=1))
+        for arc in marked:
+            print(f"itwin: {at} {name}: left out {arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}",
+                  flush=True)
+        write_libraries(arguments.Namespace(**{**vars(options), "build": runs}), [at])
+        return [f"{arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}" for arc in marked]
+
     growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
                          command=command, progress=lambda text: print(text, flush=True),
-                         characterise=characterise)
+                         characterise=characterise, rounds=options.rounds, settle=settle)
     return growth.run()
+
+
+def settle_grown(options):
+    """Leave out the arcs that missed in the last round of a finished growth, without simulating."""
+    from itwin import grow
+
+    for cell, corner in _selection(options):
+        path = Path(options.build) / "grow" / corner / cell / "result.json"
+        if not path.exists():
+            continue
+        growth = json.loads(path.read_text())
+        last = [entry for found in growth["rounds"][-1]["pins"].values() for entry in found["checked"]]
+        runs = str(Path(options.build) / "grown")
+        target = result_path(runs, corner, cell)
+        result = liberty.load_result(target)
+        for arc in grow.leave_out(result, last):
+            print(f"itwin: {corner} {cell}: left out {arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}",
+                  flush=True)
+        target.write_text(json.dumps(result, indent=1))
+        write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [corner])
 
 
 def grow_grids(options):
     """Off-grid checks of every written library, with the grid grown where they miss."""
+    if options.settle:
+        return settle_grown(options)
     command = " ".join(["itwin"] + sys.argv[1:])
     jobs = [(cell, corner) for cell, corner in _selection(options)
             if (Path(options.lib) / corner / f"{cell}.lib").is_file()]
@@ -307,10 +345,9 @@ def grow_grids(options):
                 print(f"itwin: growth of {corner} {cell} FAILED: {error}", flush=True)
                 continue
             last = result["rounds"][-1]
-            for pin, entry in last["pins"].items():
-                if entry["missed"]:
-                    failed.append(f"{corner} {cell} {pin}: {len(entry['missed'])} cells still miss after "
-                                  f"{len(result['rounds']) - 1} growth rounds")
+            for text in last.get("left_out", []):
+                print(f"itwin: {corner} {cell}: left out after {len(result['rounds']) - 1} growth rounds: {text}",
+                      flush=True)
     if failed:
         raise SystemExit("itwin: " + "; ".join(failed))
 
@@ -370,6 +407,10 @@ def main(argv=None):
     grower = commands.add_parser("grow", help="check between grid points and grow the grids that miss")
     common(grower)
     grower.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    grower.add_argument("--rounds", type=int, default=3, choices=range(4),
+                        help="growth rounds at most (default 3, the specification's)")
+    grower.add_argument("--settle", action="store_true",
+                        help="only leave out the arcs that missed in the last round of a finished growth")
     grower.set_defaults(handler=grow_grids)
 
     options = parser.parse_args(argv)

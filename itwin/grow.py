@@ -100,11 +100,32 @@ def update_grid(corner, cell, pin, grid, path=grids.GRIDS):
         grids.save(found, path)
 
 
+def leave_out(result, entries):
+    """Mark every constraint arc of a result whose off-grid checks missed B as an error.
+
+    The Liberty writer then leaves the arc out, and it must stand in signoff/pending by name.
+    """
+    marked = []
+    for arc in result["constraints"]:
+        missed = [entry for entry in entries if not entry["passed"] and entry["pin"] == arc["pin"]
+                  and (entry["timing_type"], entry["kind"]) == (arc["timing_type"], arc["kind"])]
+        if not missed or arc.get("status") != "ok":
+            continue
+        chosen = max(missed, key=lambda entry: abs(entry["difference"]) / entry["bound"])
+        arc["status"] = "error"
+        arc["error"] = (f"off the grid the table misses B at {len(missed)} points, worst "
+                        f"{chosen['difference'] * 1e12:+.2f} ps against {chosen['bound'] * 1e12:.2f} ps at "
+                        f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g}) ns")
+        arc.pop("values", None)
+        marked.append(arc)
+    return marked
+
+
 class Growth:
     """Check one cell at one corner between its grid points, and grow the grid where it misses."""
 
     def __init__(self, cell, corner_name, netlist, library_folder="lib", build="build", command="",
-                 progress=print, grid_file=grids.GRIDS, characterise=None):
+                 progress=print, grid_file=grids.GRIDS, characterise=None, rounds=ROUNDS, settle=None):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -114,6 +135,8 @@ class Growth:
         self.progress = progress
         self.grid_file = Path(grid_file)
         self.characterise = characterise
+        self.rounds = rounds
+        self.settle = settle
         self.folder = self.build / "grow" / corner_name / cell.name
 
     def say(self, text):
@@ -136,7 +159,7 @@ class Growth:
         journal = Journal(self.folder / "journal.jsonl", settings, resume=True)
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info, "rounds": []}
 
-        for number in range(ROUNDS + 1):
+        for number in range(self.rounds + 1):
             library = kit.read_kit(self.corner_name, [self.cell.name], path=self.library(), design_rules=False)
             written = hashlib.sha256(self.library().read_bytes()).hexdigest()[:16]
             round_entry = {"round": number, "library_hash": written, "pins": {}}
@@ -163,7 +186,7 @@ class Growth:
                     round_entry["pins"][pin] = pin_entry
                     self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
                              f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
-                    if missed and number < ROUNDS:
+                    if missed and number < self.rounds:
                         # the edge midpoints of the cells that missed tell which axis to split
                         points = [(interval_1, interval_2, axis, clock, data) for interval_1, interval_2 in missed
                                   for axis, clock, data in edges(first["index_1"], first["index_2"],
@@ -177,6 +200,10 @@ class Growth:
                         update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
                         grown = True
             if not grown:
+                # arcs that still miss are left out of the library
+                last = [entry for found in round_entry["pins"].values() for entry in found["checked"]]
+                if any(not entry["passed"] for entry in last):
+                    round_entry["left_out"] = self.settle(self.cell.name, self.corner_name, last)
                 break
 
             # characterise again on the grown grid, which writes the library

@@ -9,7 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import deck, kit, modes
+from itwin import deck, grids, kit, modes
 from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type
 from itwin.journal import Journal
 from itwin.session import Session
@@ -43,12 +43,12 @@ def sweep_skews(value, span=SPAN, step=STEP, offset=OFFSET):
 
 
 def crossing(samples, threshold, where):
-    """Skew where a sweep turns from failing to passing, with the delay interpolated between the two.
+    """Skews between which a sweep turns from failing to passing, as (low, high).
 
     samples are (skew, passed, reason, delay) in rising skew order. Below the crossing every
-    sample must fail and above it every sample must pass. Where the failing neighbour is not a
-    pushout, no delay reaches the limit between the two, so the crossing is taken at the failing
-    sample, the farthest it can lie.
+    sample must fail and above it every sample must pass. Where the failing neighbour is a
+    pushout, the delay is interpolated to its limit and both ends are that skew. Otherwise no delay
+    reaches the limit between the two probes, and the crossing can lie anywhere between them.
     """
     if not samples:
         raise VerifyError(f"{where}: the sweep is empty")
@@ -73,32 +73,39 @@ def crossing(samples, threshold, where):
     high, _, _, high_delay = samples[first]
     high_delay = number(high_delay, f"{where}: the delay of the passing probe at {high * 1e12:.2f} ps")
     if reason != "pushout":
-        return low
+        return low, high
     low_delay = number(low_delay, f"{where}: the delay of the failing probe at {low * 1e12:.2f} ps")
     if not low_delay > threshold >= high_delay:
         raise VerifyError(f"{where}: the delays {low_delay * 1e12:.3f} and {high_delay * 1e12:.3f} ps "
                           f"do not straddle the limit {threshold * 1e12:.3f} ps")
-    return low + (high - low) * (low_delay - threshold) / (low_delay - high_delay)
+    found = low + (high - low) * (low_delay - threshold) / (low_delay - high_delay)
+    return found, found
 
 
 def judge(value, found):
-    """Error of a written value against the crossing of its sweep, and whether it lies within B."""
-    value, found = number(value, "a written value"), number(found, "a crossing")
-    difference = value - found
+    """Difference of a written value from the crossing of its sweep, and whether it lies within B.
+
+    Where the crossing is known only between two skews, the end farther from the value is taken.
+    """
+    value = number(value, "a written value")
+    ends = found if isinstance(found, (tuple, list)) else (found, found)
+    ends = [number(end, "a crossing") for end in ends]
+    farthest = max(ends, key=lambda end: abs(value - end))
+    difference = value - farthest
     limit = bound(value)
-    return {"value": value, "crossing": found, "difference": difference, "bound": limit,
-            "passed": abs(difference) <= limit}
+    return {"value": value, "crossing": farthest, "crossing_span": ends, "difference": difference,
+            "bound": limit, "passed": abs(difference) <= limit}
 
 
 def worst(entries):
-    """The entry whose written value lies farthest from its crossing."""
+    """The entry whose difference is the largest share of its own bound."""
     if not entries:
         raise VerifyError("no verified value to pick the worst of")
-    chosen = None
+    chosen, share = None, None
     for entry in entries:
-        size = abs(number(entry.get("difference"), "a difference"))
-        if chosen is None or size > abs(chosen["difference"]):
-            chosen = entry
+        size = abs(number(entry.get("difference"), "a difference")) / number(entry.get("bound"), "a bound")
+        if chosen is None or size > share:
+            chosen, share = entry, size
     return chosen
 
 
@@ -116,6 +123,9 @@ def written_tables(library, cell, pin):
                               f"{timing_type(cell, check)}")
         if timings:
             table = timings[0].tables[kind]
+            if tuple(table.variables) != kit.CONSTRAINT_VARIABLES:
+                raise VerifyError(f"{cell.name} {pin}: the written {kind} table of {timing_type(cell, check)} "
+                                  f"has the variables {table.variables}, expected {kit.CONSTRAINT_VARIABLES}")
             tables[(pairing, edge)] = {
                 "timing_type": timing_type(cell, check), "kind": kind,
                 "index_1": [value * unit for value in table.index_1],
@@ -225,6 +235,15 @@ class Verification:
             if table["index_1"] != index_1 or table["index_2"] != index_2:
                 raise VerifyError(f"{self.cell.name} {pin}: the written constraint tables of one pin "
                                   "do not share their grid")
+
+        # a library on another grid than the kit's or the grown one is stale
+        expected = grids.grid_for(self.kit_grids[pin], self.corner_name, self.cell.name, pin)
+        for axis, values, wanted in zip(grids.AXES, (index_1, index_2), expected):
+            if len(values) != len(wanted) or any(abs(value / self.time_unit - point) > 1e-6
+                                                 for value, point in zip(values, wanted)):
+                raise VerifyError(f"{self.library_path}: the {axis} index of {pin} "
+                                  f"{[round(value / self.time_unit, 6) for value in values]} is not the grid "
+                                  f"{wanted} of {grids.GRIDS} or the kit, so the library is stale")
         # every grid point, or in a sample the study point and the centre of the last cell
         def at_grid(row, column):
             return lambda table: table["values"][row][column]
@@ -322,7 +341,49 @@ def verdict(entry):
     return "pass" if entry["passed"] else "MISS"
 
 
-def write_report(corner, results, path, command):
+def growth_section(result):
+    """The off-grid checks of itwin grow for one cell, round by round, and the last round's worst."""
+    run = result["run"]
+    lines = [f"## {result['cell']} between grid points", "",
+             f"`{run.get('command', '')}` at commit {run.get('commit')} ({run.get('started')} to "
+             f"{run.get('finished')}, {run.get('cores')} cores) ran the independent searches at the centre of "
+             "every cell of the grid and compared them with the written table interpolated bilinearly. "
+             "Where a centre missed B, the midpoints of that cell's four edges were searched as well, and "
+             "each interval whose edge midpoint missed was split, or the axis with the larger edge error "
+             "where none missed.", ""]
+    rows, last = [], None
+    for entry in result["rounds"]:
+        for pin, found in sorted(entry["pins"].items()):
+            grid = found["grid"]
+            split = found.get("grown")
+            added = ("" if not split else
+                     "clock " + ", ".join(f"{value:g}" for value in split[0] if value not in grid[0])
+                     + "; data " + ", ".join(f"{value:g}" for value in split[1] if value not in grid[1]))
+            rows.append([entry["round"], pin, f"{len(grid[0])} x {len(grid[1])}", len(found["checked"]),
+                         len(found["missed"]), len(found.get("edges", [])), added or "none"])
+            last = (pin, found)
+    lines += ["Each round, with the index points it added (ns).", ""]
+    lines += table(["Round", "Pin", "Grid", "Off-grid values", "Cells missed", "Edge midpoints", "Added"], rows)
+
+    # the last round's checks, worst per table
+    for pin, found in [item for item in [last] if item]:
+        groups = {}
+        for entry in found["checked"]:
+            groups.setdefault((entry["timing_type"], entry["kind"], entry["pairing"]), []).append(entry)
+        rows = []
+        for (timing, kind, pairing), entries in sorted(groups.items()):
+            chosen = worst(entries)
+            rows.append([pin, timing, kind, pairing, len(entries), picoseconds(chosen["difference"]),
+                         f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g})",
+                         picoseconds(chosen["bound"]), sum(1 for entry in entries if not entry["passed"])])
+        lines += ["The worst difference of each table at the cell centres of the last round, the table "
+                  "interpolated minus the search. Values are in ps, points in ns.", ""]
+        lines += table(["Pin", "Timing type", "Table", "Pairing", "Centres", "Worst difference", "At",
+                        "Bound there", "Misses"], rows)
+    return lines
+
+
+def write_report(corner, results, path, command, growth=None):
     """reports/CORNER/verify.md from the results of the verification runs of one corner."""
     if not results:
         raise VerifyError(f"no verification result of corner {corner}")
@@ -384,8 +445,11 @@ def write_report(corner, results, path, command):
             if "error" in entry:
                 lines += [f"The sweep of {entry['pin']} {entry['timing_type']} {entry['kind']} ended in an "
                           f"error: {entry['error']}", ""]
-    lines += ["The off-grid checks and grid growth are not built yet, so no point between grid points "
-              "was verified here.", ""]
+    for result in sorted(growth or [], key=lambda item: item["cell"]):
+        lines += growth_section(result)
+    if not growth:
+        lines += ["No off-grid result of `itwin grow` was given, so no point between grid points is "
+                  "reported here.", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return Path(path)

@@ -104,3 +104,20 @@ def test_grid_file(tmp_path):
     path.write_text('[[grid]]\ncorner = "c"\n')
     with pytest.raises(grids.GridError, match="garbled"):
         grids.load(path)
+
+
+def test_leave_out_marks_the_arcs_that_miss():
+    result = {"constraints": [
+        {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "status": "ok", "values": [[1]]},
+        {"pin": "D", "timing_type": "hold_rising", "kind": "fall_constraint", "status": "ok", "values": [[1]]}]}
+    entries = [{"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "passed": False,
+                "difference": 3.5 * PS, "bound": 3 * PS, "clock_transition": 1e-9, "data_transition": 1e-9},
+               {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "passed": False,
+                "difference": -4.0 * PS, "bound": 3 * PS, "clock_transition": 0.2e-9, "data_transition": 1e-9},
+               {"pin": "D", "timing_type": "hold_rising", "kind": "fall_constraint", "passed": True,
+                "difference": 2.9 * PS, "bound": 3 * PS, "clock_transition": 1e-9, "data_transition": 1e-9}]
+    marked = grow.leave_out(result, entries)
+    assert [arc["timing_type"] for arc in marked] == ["setup_rising"]
+    assert result["constraints"][0]["status"] == "error" and "values" not in result["constraints"][0]
+    assert "2 points, worst -4.00 ps against 3.00 ps at (0.2, 1) ns" in result["constraints"][0]["error"]
+    assert result["constraints"][1]["status"] == "ok"

@@ -42,12 +42,20 @@ def test_crossing_by_hand():
         return 330 * PS + 2 * (99.4 * PS - skew)
     samples = samples_with(330 * PS, 99.4 * PS, delays)
     found = verify.crossing(samples, 330 * PS, "case")
-    assert found == pytest.approx(99.4 * PS, abs=1e-6 * PS)
+    assert found == pytest.approx((99.4 * PS, 99.4 * PS), abs=1e-6 * PS)
 
-    # the failing neighbour without a delay gives the failing sample's skew
+    # the failing neighbour without a delay leaves the crossing anywhere between the two probes
     samples[6] = (samples[6][0], False, "no transition", None)
-    assert verify.crossing(samples, 330 * PS, "case") == pytest.approx(99.25 * PS)
-    print("interpolated crossing at 99.40 ps; without a delay at 99.25 ps")
+    assert verify.crossing(samples, 330 * PS, "case") == pytest.approx((99.25 * PS, 99.75 * PS))
+    print("interpolated crossing at 99.40 ps; without a delay between 99.25 and 99.75 ps")
+
+
+def test_judge_takes_the_far_end_of_a_span():
+    # a value of 20 ps (B 2 ps) below a crossing known only between 21.9 and 22.4 ps
+    found = verify.judge(20 * PS, (21.9 * PS, 22.4 * PS))
+    assert found["difference"] == pytest.approx(-2.4 * PS) and not found["passed"]
+    assert verify.judge(20 * PS, (21.4 * PS, 21.9 * PS))["passed"]
+    assert verify.judge(20 * PS, (17.6 * PS, 18.1 * PS))["difference"] == pytest.approx(2.4 * PS)
 
 
 def test_crossing_refusals():
@@ -81,16 +89,25 @@ def test_judge_just_past_the_bound():
 
 
 def test_worst_both_orders():
-    entries = [{"difference": -2.0 * PS, "name": "first"}, {"difference": 1.5 * PS, "name": "second"}]
+    bound = 3 * PS
+    entries = [{"difference": -2.0 * PS, "bound": bound, "name": "first"},
+               {"difference": 1.5 * PS, "bound": bound, "name": "second"}]
     assert verify.worst(entries)["name"] == "first"
     assert verify.worst(list(reversed(entries)))["name"] == "first"
-    entries = [{"difference": 0.5 * PS, "name": "first"}, {"difference": -2.5 * PS, "name": "second"}]
+    entries = [{"difference": 0.5 * PS, "bound": bound, "name": "first"},
+               {"difference": -2.5 * PS, "bound": bound, "name": "second"}]
     assert verify.worst(entries)["name"] == "second"
     assert verify.worst(list(reversed(entries)))["name"] == "second"
+
+    # across the 40 ps step of B: 2.1 ps at 10 ps (B 2 ps) is worse than 2.5 ps at 100 ps (B 3 ps)
+    entries = [{"difference": 2.5 * PS, "bound": 3 * PS, "name": "large"},
+               {"difference": -2.1 * PS, "bound": 2 * PS, "name": "small"}]
+    assert verify.worst(entries)["name"] == "small"
+    assert verify.worst(list(reversed(entries)))["name"] == "small"
     with pytest.raises(verify.VerifyError):
         verify.worst([])
     with pytest.raises(verify.VerifyError, match="not a number"):
-        verify.worst([{"difference": None}])
+        verify.worst([{"difference": None, "bound": bound}])
 
 
 def setup_limit(limit):
@@ -178,3 +195,30 @@ def test_merge_of_pairing_runs():
     assert [value["pairing"] for value in merged[0]["values"]] == ["B", "A"]
     with pytest.raises(verify.VerifyError, match="different libraries"):
         verify.merge([first, dict(second, library_hash="4567")])
+
+
+def test_report_of_the_growth(tmp_path):
+    def centre(clock, data, difference, passed):
+        return {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "pairing": "A",
+                "clock_transition": clock, "data_transition": data, "difference": difference * PS,
+                "bound": 3 * PS, "passed": passed}
+    growth = {"cell": "casecell_ff", "run": {"command": "itwin grow", "commit": "abc", "started": "s",
+                                             "finished": "f", "cores": 2},
+              "rounds": [{"round": 0, "pins": {"D": {
+                  "grid": [[0.01, 0.5, 1.5], [0.01, 0.5, 1.5]], "missed": [(0, 0)],
+                  "checked": [centre(0.255e-9, 0.255e-9, 5.0, False), centre(1e-9, 1e-9, 1.0, True)],
+                  "edges": [{}, {}, {}, {}], "grown": [[0.01, 0.255, 0.5, 1.5], [0.01, 0.5, 1.5]]}}},
+                  {"round": 1, "pins": {"D": {
+                      "grid": [[0.01, 0.255, 0.5, 1.5], [0.01, 0.5, 1.5]], "missed": [],
+                      "checked": [centre(0.1325e-9, 0.255e-9, -1.5, True), centre(1e-9, 1e-9, 1.0, True)]}}}]}
+    entry = {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "pairing": "A",
+             "clock_transition": 0.5e-9, "data_transition": 0.5e-9, "edge": "setup", "value": 100 * PS,
+             "crossing": 99.9 * PS, "difference": 0.1 * PS, "bound": 3 * PS, "passed": True}
+    result = {"cell": "casecell_ff", "corner": "tt_025C_1v80", "library": "lib/case.lib",
+              "library_hash": "0123", "wall_s": 12.0, "values": [entry],
+              "run": {"command": "itwin verify", "commit": "abc", "started": "s", "finished": "f", "cores": 2}}
+    text = verify.write_report("tt_025C_1v80", [result], tmp_path / "verify.md", "itwin verify",
+                               [growth]).read_text()
+    assert "| 0 | D | 3 x 3 | 2 | 1 | 4 | clock 0.255; data  |" in text
+    assert "| 1 | D | 4 x 3 | 2 | 0 | 0 | none |" in text
+    assert "| D | setup_rising | rise_constraint | A | 2 | -1.50 | (0.1325, 0.255) | 3.00 | 0 |" in text
