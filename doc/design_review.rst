@@ -797,3 +797,98 @@ numbers. The rows below come from both. The committed run is the one named in ea
      - None yet.
      - Not covered.
      - not covered yet
+
+
+Findings of the verification
+----------------------------
+
+The unseen-skew sweeps and the off-grid checks of dfrtp_4 at the three corners, and one fresh
+reviewer who read only the requirements and the plan for ``itwin verify``, its CI sample and
+``itwin grow``, gave the rows below. The runs are the ones named in ``reports/CORNER/verify.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 60
+     - Splitting both intervals of every cell whose centre misses spreads a curvature near the
+       smallest transitions over the whole grid. In a first growth run at tt and ff, the 7 cells
+       that missed on the 5 x 5 grid lay along the first row and the first column, so every interval
+       of both axes was split (9 x 9), and a third round could have reached 17 x 17, which no CI job
+       could rebuild in 60 minutes.
+     - high
+     - The four edge midpoints of each cell whose centre misses are searched too. An interval is
+       split where its edge midpoint misses, else the axis with the larger edge error.
+     - ``tests/test_grow.py`` (the split in both orders of the axes, and a centre that misses with
+       no edge that does). The rounds of each ``reports/CORNER/verify.md``.
+     - covered
+   * - 61
+     - A table that still misses B between its grid points after the third growth would stay in the
+       library with nothing but a failed check, although a model that misses must be left out and
+       listed by name with its error. Leaving out one table of a timing group makes OpenSTA skip
+       that check without a message.
+     - high
+     - The constraint arc that still misses is marked as an error in the result, so the Liberty
+       writer leaves it out, and ``itwin liberty`` refuses to write it without its row in
+       ``signoff/pending`` keyed by the arc, whose reason gives the measured error.
+     - ``tests/test_grow.py`` (an arc whose checks miss is marked with its worst error, and one
+       whose checks pass is kept).
+     - covered
+   * - 62
+     - The constraint median against the kit moves with the grown grid, because signoff
+       interpolates the kit's 3 x 3 table at every inserted point, and the study report computed it
+       from the result files of the study run on the kit's grid.
+     - high
+     - The study report's kit comparison reads the constraint tables of the written libraries,
+       which signoff reads, and gives signoff's own figure beside it.
+     - ``tests/test_study.py`` (a written library compared with the kit). The kit comparison of
+       ``reports/tt_025C_1v80/study.md`` and the signoff goal in every ``.ci/run``.
+     - covered
+   * - 63
+     - Where the failing probe next to the crossing is not a pushout, no delay can be
+       interpolated, and taking the failing probe's skew as the crossing is lenient for an
+       optimistic value: a 20 ps value 2.4 ps below its crossing would read -1.9 ps and pass.
+     - medium
+     - The crossing is then known only between the two probes, and the value is judged against the
+       end farther from it.
+     - ``tests/test_verify.py`` (that case, and one on either side).
+     - covered
+   * - 64
+     - The worst difference of a table was ranked by its size, while B depends on the value, so a
+       2.1 ps difference at 10 ps (B 2 ps) would rank below a passing 2.5 ps at 100 ps (B 3 ps).
+     - low
+     - The worst is the largest share of its own bound.
+     - ``tests/test_verify.py`` (both orders, across the 40 ps step of B).
+     - covered
+   * - 65
+     - A committed library on an older grid than ``grids.toml`` would be checked by CI at two
+       points only, and only the tt and ff sample is rebuilt.
+     - low
+     - ``itwin verify`` refuses a library whose grid is not the one of ``grids.toml`` or the kit,
+       in the sample of CI too.
+     - ``make verify-sample`` in ``.ci/run``.
+     - covered
+   * - 66
+     - The bilinear interpolation that the off-grid checks use is tested only against a hand
+       calculation, so a swap of the two axes that OpenSTA and itwin would read differently could
+       pass on a square grid.
+     - medium
+     - The variables of every written table must be related_pin_transition then
+       constrained_pin_transition, or verification stops. A cross-check against OpenSTA's own
+       interpolation at an off-grid point is not built.
+     - ``tests/test_grow.py`` (bilinear by hand on a table whose corners all differ, in the last
+       interval of both axes).
+     - partly covered
+   * - 67
+     - The relaxation checks of the slowest data transition ran on the study run's kit grid, so the
+       rows that growth added at that data transition carry no relaxation check.
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet

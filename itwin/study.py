@@ -750,9 +750,12 @@ def written_constraints(result, path):
         found = [timing.tables[arc["kind"]] for timing in (pin.timings if pin else [])
                  if arc["related_pin"] in timing.related_pin.split()
                  and timing.timing_type == arc["timing_type"] and arc["kind"] in timing.tables]
+        if not found:
+            # left out of the written library, which the Liberty writer allows only with its row
+            # in signoff/pending
+            arcs.append({**arc, "status": "error", "error": f"left out of {path}"})
+            continue
         if len(found) != 1:
-            if arc.get("status") != "ok":
-                continue
             raise StudyError(f"{path} holds {len(found)} {arc['kind']} tables of {arc['pin']} "
                              f"({arc['timing_type']}), expected one")
         table = found[0]
@@ -760,6 +763,11 @@ def written_constraints(result, path):
                      "index_2": [value * unit for value in table.index_2],
                      "values": [[value * unit for value in row] for row in table.values]})
     return arcs
+
+
+def percent_median(errors):
+    """Median relative error in percent, or none where no entry is written."""
+    return f"{100 * median(errors):.1f}" if errors else "none written"
 
 
 def kit_section(corner, results, library, signoff_report, specification, written=None):
@@ -779,6 +787,7 @@ def kit_section(corner, results, library, signoff_report, specification, written
             signoff = signoff_figure(signoff_report, name)
 
     # interpolate the kit at every written entry
+    left = []
     rows = []
     every = {"constraints": [], "delays": []}
     sources = []
@@ -794,15 +803,19 @@ def kit_section(corner, results, library, signoff_report, specification, written
         found = {family: kit_errors(compared, kit_cell, library.header, family)
                  for family in ("constraints", "delays")}
         for key, errors in found.items():
-            if not errors:
+            if not errors and (key == "delays" or not reason):
                 raise StudyError(f"cell {result['cell']} at corner {corner} has no written {key} "
                                  "entry to compare with the kit")
             every[key] += errors
-        rows.append([result["cell"], len(found["constraints"]), f"{100 * median(found['constraints']):.1f}",
-                     len(found["delays"]), f"{100 * median(found['delays']):.1f}"])
+        rows.append([result["cell"], len(found["constraints"]), percent_median(found["constraints"]),
+                     len(found["delays"]), percent_median(found["delays"])])
+        if written and result["cell"] in written:
+            left += [f"{arc['kind']} of {arc['pin']} ({arc['timing_type']}) at {corner}"
+                     for arc in compared["constraints"] if arc.get("status") != "ok"
+                     and arc.get("error", "").startswith("left out of")]
     if len(results) > 1:
-        rows.append(["All cells", len(every["constraints"]), f"{100 * median(every['constraints']):.1f}",
-                     len(every["delays"]), f"{100 * median(every['delays']):.1f}"])
+        rows.append(["All cells", len(every["constraints"]), percent_median(every["constraints"]),
+                     len(every["delays"]), percent_median(every["delays"])])
 
     lines = ["## Kit comparison", ""]
     lines += ["itwin's own computation below interpolates the kit's table bilinearly at every "
@@ -820,6 +833,9 @@ def kit_section(corner, results, library, signoff_report, specification, written
     if left_out:
         lines += [f"These arcs ended in an error, so they are not written and not compared: "
                   f"{', '.join(left_out)}.", ""]
+    if left:
+        lines += [f"These arcs are left out of the written libraries and stand in `signoff/pending` "
+                  f"with their errors, so they are not compared: {', '.join(left)}.", ""]
     if reason:
         lines += [f"At {corner} these medians are findings, not gates, because the locked "
                   f"specification marks the corner unlike the kit ({reason}).", ""]

@@ -24,6 +24,14 @@ class VerifyError(Exception):
     pass
 
 
+def pending_keys(path=Path("signoff/pending")):
+    """Keys of the rows of signoff/pending."""
+    if not path.exists():
+        return set()
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
 def number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise VerifyError(f"{what} is {value!r}, not a number")
@@ -213,9 +221,16 @@ class Verification:
             modes.set_idle(session, self.cell, electrical)
             for pin in self.cell.constrained:
                 tables = written_tables(library, self.cell, pin)
+                missing = [f"spec:arc:{self.cell.name}/{pin}/{timing_type(self.cell, check)}/{kind}/{self.corner_name}"
+                           for arc, (check, kind) in ARCS.items() if arc not in tables]
+                unlisted = [key for key in missing if key not in pending_keys()]
+                if unlisted:
+                    raise VerifyError(f"{self.library_path} lacks the constraint tables {', '.join(unlisted)}, "
+                                      "which signoff/pending does not list")
+                for key in missing:
+                    self.say(f"{key} is left out of the library and listed in signoff/pending, so it is not verified")
                 if not tables:
-                    raise VerifyError(f"{self.library_path} holds no constraint table of "
-                                      f"{self.cell.name} {pin}")
+                    continue
                 probe = modes.FlipFlopProbe(session, self.cell, electrical,
                                             degrade_of(kit_library.cell(self.cell.name), self.cell, pin),
                                             pin)
@@ -351,6 +366,17 @@ def growth_section(result):
              "Where a centre missed B, the midpoints of that cell's four edges were searched as well, and "
              "each interval whose edge midpoint missed was split, or the axis with the larger edge error "
              "where none missed.", ""]
+    # the grid as it now stands against the kit's own
+    kit_cell = kit.read_kit(result["corner"], [result["cell"]]).cell(result["cell"])
+    cell = cells_module.load_cells()[result["cell"]]
+    for pin in cell.constrained:
+        kit_grid = kit_cell.constraint_grid(pin, cell.clock)
+        grid = grids.grid_for(kit_grid, result["corner"], result["cell"], pin)
+        added = grids.added(kit_grid, grid)
+        lines += [f"The constraint grid of {pin} is {len(grid[0])} x {len(grid[1])} points. The points added to "
+                  f"the kit's own are {', '.join(f'{value:g}' for value in added[0]) or 'none'} ns of clock "
+                  f"transition and {', '.join(f'{value:g}' for value in added[1]) or 'none'} ns of data "
+                  "transition.", ""]
     rows, last = [], None
     for entry in result["rounds"]:
         for pin, found in sorted(entry["pins"].items()):
@@ -362,8 +388,12 @@ def growth_section(result):
             rows.append([entry["round"], pin, f"{len(grid[0])} x {len(grid[1])}", len(found["checked"]),
                          len(found["missed"]), len(found.get("edges", [])), added or "none"])
             last = (pin, found)
-    lines += ["Each round, with the index points it added (ns).", ""]
+    lines += ["Each round of this run, with the index points it added (ns).", ""]
     lines += table(["Round", "Pin", "Grid", "Off-grid values", "Cells missed", "Edge midpoints", "Added"], rows)
+    for entry in result["rounds"]:
+        for text in entry.get("left_out", []):
+            lines += [f"Left out of the library after round {entry['round']}, and listed in `signoff/pending`: "
+                      f"{text}.", ""]
 
     # the last round's checks, worst per table
     for pin, found in [item for item in [last] if item]:

@@ -202,7 +202,7 @@ def test_report_of_the_growth(tmp_path):
         return {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "pairing": "A",
                 "clock_transition": clock, "data_transition": data, "difference": difference * PS,
                 "bound": 3 * PS, "passed": passed}
-    growth = {"cell": "casecell_ff", "run": {"command": "itwin grow", "commit": "abc", "started": "s",
+    growth = {"cell": "sky130_fd_sc_hd__dfrtp_4", "corner": "tt_025C_1v80", "run": {"command": "itwin grow", "commit": "abc", "started": "s",
                                              "finished": "f", "cores": 2},
               "rounds": [{"round": 0, "pins": {"D": {
                   "grid": [[0.01, 0.5, 1.5], [0.01, 0.5, 1.5]], "missed": [(0, 0)],
@@ -220,5 +220,6 @@ def test_report_of_the_growth(tmp_path):
     text = verify.write_report("tt_025C_1v80", [result], tmp_path / "verify.md", "itwin verify",
                                [growth]).read_text()
     assert "| 0 | D | 3 x 3 | 2 | 1 | 4 | clock 0.255; data  |" in text
+    assert "The constraint grid of D is" in text
     assert "| 1 | D | 4 x 3 | 2 | 0 | 0 | none |" in text
     assert "| D | setup_rising | rise_constraint | A | 2 | -1.50 | (0.1325, 0.255) | 3.00 | 0 |" in text
