@@ -106,9 +106,11 @@ exists in the project, and partly covered when some of them do.
      - high
      - The grid grows by midpoint insertion where the off-grid check misses, at most three times,
        keeping the kit's points.
-     - The off-grid check and grid growth are not built. The off-grid check in every corner's
-       verification report will cover it.
-     - not covered yet
+     - ``itwin grow`` and ``grids.toml``, with the rounds in each ``reports/CORNER/verify.md``: after
+       three growths tt_025C_1v80 (10 x 8) and ff_n40C_1v95 (9 x 8) miss B nowhere between their
+       grid points. At ss_100C_1v60 one growth (9 x 9) left 27 of 64 cells missing, so its four
+       constraint arcs are left out and listed in ``signoff/pending`` until rounds 2 and 3 run.
+     - partly covered
    * - 9
      - Written to Liberty, least-sum pairs would miss the kit's tables by over 100% at slow data
        slews and fail hold checks whose setup edge arrived early, because a pulse narrower than the
@@ -163,8 +165,11 @@ exists in the project, and partly covered when some of them do.
      - high
      - The constraint bound B is the tighter of 3 ps and max(5%, 2 ps). CI adds an off-grid sample
        per table and a register-to-register timed path per sample corner.
-     - The CI off-grid and timed-path samples are not built.
-     - not covered yet
+     - ``make verify-sample`` in ``.ci/run`` (the study point at the written value and one point in
+       the last cell at the interpolated value, each plus and minus B, of every committed table and
+       of the rebuilt sample), with ``tests/test_verify.py`` for B just past its limits. The
+       timed-path sample is not built.
+     - partly covered
    * - 15
      - At the failing end of the first bracket Q never rises and the crossing measurement fails.
        With every ngspice error a run error, no bracket could form and no table could be written.
@@ -433,17 +438,18 @@ changes.
        bilinear interpolation on the 3 x 3 grid. This confirms finding 8 on the written tables.
      - high
      - Grid growth as in finding 8, which the adaptive step makes affordable.
-     - The off-grid check with grid growth is not built. The off-grid check of the verification
-       report will cover it.
-     - not covered yet
+     - The off-grid rounds of each ``reports/CORNER/verify.md``, as for finding 8. The four arcs of
+       ss_100C_1v60 stay left out until its growth is finished.
+     - partly covered
    * - 25
      - With grid growth, proving that a grown 6 x 6 grid misses nowhere takes about 4,000 probes
        per CI job, 27 to 40 minutes at 0.4 to 0.6 s per probe, so CI would take 47 to 60 minutes.
      - high
      - CI rebuilds the sample on the committed index points with no growth rounds. Growth runs in
        the committed verification run, and CI keeps its off-grid sample.
-     - The CI sample on the committed index points and the verification run are not built.
-     - not covered yet
+     - ``make sample`` reads ``grids.toml``, and ``make verify-sample`` probes the rebuilt sample.
+       The measured CI time is given with its core count in the closing note of the change.
+     - covered
    * - 26
      - At ss_100C_1v60 the last characterised index would give max_transition 5.0 ns on CLK and D
        and max_capacitance 1.186 pF on Q, while Q's own transition passes 1.5 ns near 0.35 pF. A

@@ -416,8 +416,13 @@ edge midpoint does, the errors of the two axes add up at the centre, and the int
 with the larger edge error is split (both where they are equal). Splitting only the axis that
 misses keeps a curvature near the smallest transitions from splitting every interval of the other
 axis. The cell is then characterised again on the grown grid, which rewrites its library. The
-centres of the new cells are then checked. The grid grows at most three times, and a check after
-the last growth shows what still misses. The grown grids are kept in ``grids.toml``, which every
+centres of the new cells are then checked. The grid grows at most three times (fewer with
+``--rounds``), and a check after the last growth shows what still misses. Every constraint arc that
+still misses is then left out of the library, and ``itwin liberty`` writes it only once its row
+``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER`` stands in ``signoff/pending`` with the measured error,
+which the tool prints. ``itwin grow --settle`` does the same from the last round of a finished
+growth without simulating. A table that is left out is not verified, and ``itwin verify`` stops
+when a table is missing from a library without its row. The grown grids are kept in ``grids.toml``, which every
 later run reads, so the kit's own points always stay in the grid and CI rebuilds its sample on the
 committed points without growing. The off-grid results are kept under ``build/grow``, and
 ``itwin verify`` adds them to ``reports/CORNER/verify.md``, round by round with the index points

@@ -239,23 +239,14 @@ def verify_libraries(options):
     if not jobs:
         raise SystemExit("itwin: no written library to verify")
     parts = [("A",), ("B",)] if options.split else [("A", "B")]
-    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs) * len(parts)))
-    results, failed = {}, []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_verify, cell, corner, options, command, part): (cell, corner)
-                   for cell, corner in jobs for part in parts}
-        for future in as_completed(futures):
-            cell, corner = futures[future]
-            try:
-                result = future.result()
-            except Exception as error:
-                failed.append(f"{corner} {cell}: {error}")
-                print(f"itwin: verification of {corner} {cell} FAILED: {error}", flush=True)
-                continue
-            results.setdefault(corner, []).append(result)
-            for entry in result["values"]:
-                if not entry["passed"]:
-                    failed.append(f"{corner} {verify.describe(entry)}")
+    done, failed = _pool(_verify, [(cell, corner, options, command, part) for cell, corner in jobs for part in parts],
+                         options.jobs, "verification")
+    results = {}
+    for (cell, corner, *_), result in done:
+        results.setdefault(corner, []).append(result)
+        for entry in result["values"]:
+            if not entry["passed"]:
+                failed.append(f"{corner} {verify.describe(entry)}")
     if not options.sample:
         for corner, found in sorted(results.items()):
             target = Path(options.reports) / corner / "verify.md"
@@ -267,6 +258,22 @@ def verify_libraries(options):
         raise SystemExit("itwin: verification failed: " + "; ".join(failed))
     print(f"itwin: every verified value lies within B ({sum(len(found) for found in results.values())} "
           "cell and corner runs)", flush=True)
+
+
+def _pool(function, tasks, jobs, label):
+    """Run tasks of (cell, corner, ...) in a process pool; the results and the failures as text."""
+    workers = max(1, min(jobs or os.cpu_count(), len(tasks)))
+    done, failed = [], []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *task): task for task in tasks}
+        for future in as_completed(futures):
+            task = futures[future]
+            try:
+                done.append((task, future.result()))
+            except Exception as error:
+                failed.append(f"{task[1]} {task[0]}: {error}")
+                print(f"itwin: {label} of {task[1]} {task[0]} FAILED: {error}", flush=True)
+    return done, failed
 
 
 def _grow(cell_name, corner, options, command):
@@ -332,22 +339,12 @@ def grow_grids(options):
             if (Path(options.lib) / corner / f"{cell}.lib").is_file()]
     if not jobs:
         raise SystemExit("itwin: no written library to check between its grid points")
-    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs)))
-    failed = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_grow, cell, corner, options, command): (cell, corner) for cell, corner in jobs}
-        for future in as_completed(futures):
-            cell, corner = futures[future]
-            try:
-                result = future.result()
-            except Exception as error:
-                failed.append(f"{corner} {cell}: {error}")
-                print(f"itwin: growth of {corner} {cell} FAILED: {error}", flush=True)
-                continue
-            last = result["rounds"][-1]
-            for text in last.get("left_out", []):
-                print(f"itwin: {corner} {cell}: left out after {len(result['rounds']) - 1} growth rounds: {text}",
-                      flush=True)
+    done, failed = _pool(_grow, [(cell, corner, options, command) for cell, corner in jobs], options.jobs,
+                         "growth")
+    for (cell, corner, *_), result in done:
+        for text in result["rounds"][-1].get("left_out", []):
+            print(f"itwin: {corner} {cell}: left out after {len(result['rounds']) - 1} growth rounds: {text}",
+                  flush=True)
     if failed:
         raise SystemExit("itwin: " + "; ".join(failed))
 
@@ -397,7 +394,7 @@ def main(argv=None):
     common(checker)
     checker.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
     checker.add_argument("--sample", action="store_true",
-                         help="only the study point of every table, at the value plus and minus B")
+                         help="the study point and the centre of the last cell of every table, at plus and minus B")
     checker.add_argument("--resume", action="store_true", help="continue from the journals")
     checker.add_argument("--split", action="store_true",
                          help="run each pairing of a cell and corner in its own session")

@@ -2,15 +2,13 @@
 
 import fcntl
 import hashlib
-import json
-import os
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
-from itwin.job import FAILURES, Job, corner_of, run_info
+from itwin.job import FAILURES, corner_of, run_info, write_result
 from itwin.journal import Journal
 from itwin.session import Session
 from itwin.study import interpolate
@@ -212,10 +210,7 @@ class Growth:
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
         result["wall_s"] = round(time.monotonic() - started, 1)
-        path = self.folder / "result.json"
-        temporary = path.with_suffix(".json.part")
-        temporary.write_text(json.dumps(result, indent=1))
-        os.replace(temporary, path)
+        write_result(self.folder / "result.json", result)
         return result
 
     def _check(self, probe, pin, tables, journal, points):

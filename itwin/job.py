@@ -545,11 +545,16 @@ class Job:
         return found
 
     def _write(self, result):
-        path = result_path(self.build, self.corner_name, self.cell.name)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".json.part")
-        temporary.write_text(json.dumps(result, indent=1))
-        os.replace(temporary, path)
+        write_result(result_path(self.build, self.corner_name, self.cell.name), result)
+
+
+def write_result(path, result):
+    """Write a result file whole or not at all, so that a stopped run leaves no half file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".json.part")
+    temporary.write_text(json.dumps(result, indent=1))
+    os.replace(temporary, path)
 
 
 def check_items(related, constrained, centre=None):

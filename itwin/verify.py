@@ -1,16 +1,14 @@
 """Direct-run verification of the written constraints."""
 
 import hashlib
-import json
 import math
-import os
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
-from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type
+from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type, write_result
 from itwin.journal import Journal
 from itwin.session import Session
 from itwin.study import interpolate
@@ -238,10 +236,7 @@ class Verification:
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
         result["wall_s"] = round(time.monotonic() - started, 1)
-        path = self.folder / "result.json"
-        temporary = path.with_suffix(".json.part")
-        temporary.write_text(json.dumps(result, indent=1))
-        os.replace(temporary, path)
+        write_result(self.folder / "result.json", result)
         return result
 
     def _pin(self, probe, pin, tables, journal):
