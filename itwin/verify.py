@@ -384,7 +384,7 @@ def growth_section(result):
                          len(found["missed"]), len(found.get("edges", [])), added or "none"])
             last = (pin, found)
     lines += ["Each round of this run, with the index points it added (ns).", ""]
-    lines += table(["Round", "Pin", "Grid", "Off-grid values", "Cells missed", "Edge midpoints", "Added"], rows)
+    lines += table(["Round", "Pin", "Grid", "Off-grid values", "Cells missed", "Edge midpoint values", "Added"], rows)
     for entry in result["rounds"]:
         for text in entry.get("left_out", []):
             lines += [f"Left out of the library after round {entry['round']}, and listed in `signoff/pending`: "
