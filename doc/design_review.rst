@@ -108,8 +108,8 @@ exists in the project, and partly covered when some of them do.
        keeping the kit's points.
      - ``itwin grow`` and ``grids.toml``, with the rounds in each ``reports/CORNER/verify.md``: after
        three growths tt_025C_1v80 (10 x 8) and ff_n40C_1v95 (9 x 8) miss B nowhere between their
-       grid points. At ss_100C_1v60 one growth (9 x 9) left 27 of 64 cells missing, so its four
-       constraint arcs are left out and listed in ``signoff/pending`` until rounds 2 and 3 run.
+       grid points. At ss_100C_1v60 two growths (9 x 9) left 27 of 64 cells missing, so its four
+       constraint arcs are left out and listed in ``signoff/pending`` until the third growth runs.
      - partly covered
    * - 9
      - Written to Liberty, least-sum pairs would miss the kit's tables by over 100% at slow data

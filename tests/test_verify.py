@@ -171,8 +171,11 @@ def test_sweep_against_the_committed_value(tmp_path):
     path = Path(__file__).parent.parent / "lib" / "tt_025C_1v80" / f"{DFRTP}.lib"
     library = kit.read_kit("tt_025C_1v80", [DFRTP], path=path, design_rules=False)
     table = verify.written_tables(library, cell, "D")[("A", "setup")]
-    value = table["values"][1][1]
-    clock, data = table["index_1"][1], table["index_2"][1]
+    row = min(range(len(table["index_1"])), key=lambda index: abs(table["index_1"][index] - 0.5e-9))
+    column = min(range(len(table["index_2"])), key=lambda index: abs(table["index_2"][index] - 0.5e-9))
+    value = table["values"][row][column]
+    clock, data = table["index_1"][row], table["index_2"][column]
+    assert (clock, data) == pytest.approx((0.5e-9, 0.5e-9))
     print(f"committed setup_rising rise_constraint at ({clock * 1e9:g}, {data * 1e9:g}) ns: {value / PS:.3f} ps")
     with flop_session("tt_025C_1v80", tmp_path) as (session, probe, electrical):
         placement = modes.place(probe, clock, data, "A", "sweep test")

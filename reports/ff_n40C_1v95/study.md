@@ -204,6 +204,6 @@ itwin's own computation below interpolates the kit's table bilinearly at every w
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 36 | 11.7 | 196 | 15.3 |
+| sky130_fd_sc_hd__dfrtp_4 | 288 | 15.4 | 196 | 15.3 |
 
 At ff_n40C_1v95 these medians are findings, not gates, because the locked specification marks the corner unlike the kit (the ff models here give dfrtp_4 clock-to-Q delays and transitions a median 14% off the kit ff tables, while tt agrees to a median of 2.8%).

@@ -204,6 +204,8 @@ itwin's own computation below interpolates the kit's table bilinearly at every w
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 36 | 25.8 | 196 | 14.0 |
+| sky130_fd_sc_hd__dfrtp_4 | 0 | none written | 196 | 14.0 |
+
+These arcs are left out of the written libraries and stand in `signoff/pending` with their errors, so they are not compared: rise_constraint of D (setup_rising) at ss_100C_1v60, fall_constraint of D (setup_rising) at ss_100C_1v60, rise_constraint of D (hold_rising) at ss_100C_1v60, fall_constraint of D (hold_rising) at ss_100C_1v60.
 
 At ss_100C_1v60 these medians are findings, not gates, because the locked specification marks the corner unlike the kit (the ss models here give dfrtp_4 clock-to-Q delays and transitions 12 to 23% shorter than the kit ss tables, while tt agrees to a median of 2.8%).

@@ -204,9 +204,9 @@ itwin's own computation below interpolates the kit's table bilinearly at every w
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 36 | 15.1 | 196 | 3.2 |
+| sky130_fd_sc_hd__dfrtp_4 | 320 | 14.2 | 196 | 3.2 |
 
 | Constraint median | Value (%) |
 |---|---|
-| Signoff (kit_median_error_tt_025C_1v80_constraints_pct) | 15.1 |
-| itwin's own computation | 15.1 |
+| Signoff (kit_median_error_tt_025C_1v80_constraints_pct) | 14.2 |
+| itwin's own computation | 14.2 |
