@@ -31,7 +31,7 @@ make test
 
 `make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point and writes the Liberty files (`itwin characterise --study`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, a plain netlist comparison failed, the margin sweeps ended in an error, or the direct run at a least-sum pair failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
 
-On this 8-core machine, from fresh clones of commit b4c9028 with an empty HOME on 2026-12-20, `make test` took 121 s, of which the environment from PyPI took about 27 s and the 124 tests 94 s. `make audit` took 884 s: the three corners' jobs side by side, then the two sample jobs, signoff and the study reports. It ended with exit 2, because `itwin study` fails while the relaxation checks listed in `signoff/pending` miss. `.ci/run` took 298 s in the same conditions. The times on a 2-core machine were not measured.
+On this 8-core machine, in the run at commit 0759a7c, the three corner jobs of `itwin characterise --study` ran side by side and took 2143 s (tt), 2255 s (ff) and 2342 s (ss), about two thirds of it in the margin sweeps and the contour. `make sample` on the grown grids of `grids.toml` (10 x 8 points at tt, 9 x 8 at ff) took 1500 s at commit bea3353, with its two jobs side by side, and the 173 tests of `make test` took 155 to 200 s at commit 9d5d3c5. The time of `.ci/run` on two cores is measured for every change and given with its core count in the closing note of that change.
 
 Every library and study report that itwin writes names the command and the runs that wrote it. The libraries also say in their header comment that they are generated.
 
