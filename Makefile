@@ -30,6 +30,7 @@ sample: venv netlists
 
 audit: venv netlists
 	$(ITWIN) characterise --study
+	$(ITWIN) verify --split
 	$(MAKE) sample
 	$(SIGNOFF) run signoff/itwin.toml
 	$(ITWIN) study
