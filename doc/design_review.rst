@@ -7,8 +7,9 @@ corners: the independent setup and hold by bisection with the other edge placed 
 searched one, the dependent values at the study point with their relaxation and convergence checks,
 the clock-to-output tables, the pin capacitances and the slew and load limits, a journal of
 finished searches, Liberty, the study reports with the margin sweeps, the contour and the
-least-sum pairs, and signoff. The other cells, the audit and the verification are not built yet. A finding on a part that is not built
-yet names that part and stands as not covered yet. A row is covered when every test or run it names
+least-sum pairs, the verification of the written constraints at unseen skews and between grid
+points with grid growth, and signoff. The other cells, the timed paths and the audit are not built
+yet. A finding on a part that is not built yet names that part and stands as not covered yet. A row is covered when every test or run it names
 exists in the project, and partly covered when some of them do.
 
 .. list-table::
@@ -97,8 +98,8 @@ exists in the project, and partly covered when some of them do.
      - ``.ci/run`` (the two sample jobs, with its time and core count for the closing note). The
        convergence check in ``reports/CORNER/study.md``, whose computation ``tests/test_modes.py``
        tests on a synthetic probe and whose 0.05 ps limit ``tests/test_study.py`` tests both ways.
-       The unseen-skew sample is not built.
-     - partly covered
+       The unseen-skew sample of ``make verify-sample`` runs in ``.ci/run``.
+     - covered
    * - 8
      - The kit's own tt setup fall table of D curves enough that linear interpolation between its 3
        points misses by about 22 ps at a 1.0 ns data slew, so a 3x3 grid cannot meet 3 ps between
@@ -675,9 +676,11 @@ description of its row of ``signoff/pending``.
      - high
      - CI probes one off-grid point of every committed constraint table of every cell and corner at
        its interpolated value plus and minus B, and times a path at ss_100C_1v60 as well.
-     - The CI samples are not built. The row ``spec:method:ci_samples`` of ``signoff/pending``
-       carries the rule.
-     - not covered yet
+     - ``make verify-sample`` in ``.ci/run`` probes the centre of the last cell of every committed
+       constraint table of every cell and corner at its interpolated value plus and minus B. The
+       timed path at ss_100C_1v60 is not built, and the row ``spec:method:ci_samples`` of
+       ``signoff/pending`` carries it.
+     - partly covered
    * - 51
      - The plan keeps recovery, removal, minimum pulse width and the clear arc out of the first
        release and on the pending list, while no release may be made while the list holds a row.
