@@ -11,7 +11,7 @@ from pathlib import Path
 
 from itwin import cells as cells_module
 from itwin import kit, liberty, study
-from itwin.job import Job, result_path
+from itwin.job import Job, result_path, write_result
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
 PENDING = Path("signoff/pending")
@@ -276,9 +276,25 @@ def _pool(function, tasks, jobs, label):
     return done, failed
 
 
-def _grow(cell_name, corner, options, command):
-    import argparse as arguments
+def _settle(options, cell_name, corner, entries):
+    """Leave the arcs whose off-grid checks missed out of the grown result, and write the libraries."""
+    from itwin import grow
 
+    runs = Path(options.build) / "grown"
+    path = result_path(runs, corner, cell_name)
+    if not path.exists():
+        raise SystemExit(f"itwin: no result file {path} of the grown grid to leave the missing arcs out of")
+    result = liberty.load_result(path)
+    marked = grow.leave_out(result, entries)
+    write_result(path, result)
+    for arc in marked:
+        print(f"itwin: {corner} {cell_name}: left out {arc['pin']} {arc['timing_type']} {arc['kind']}: "
+              f"{arc['error']}", flush=True)
+    write_libraries(argparse.Namespace(**{**vars(options), "build": str(runs)}), [corner])
+    return [f"{arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}" for arc in marked]
+
+
+def _grow(cell_name, corner, options, command):
     from itwin import grow
 
     cell = cells_module.load_cells(options.cells_file)[cell_name]
@@ -289,45 +305,24 @@ def _grow(cell_name, corner, options, command):
         job = Job(cells_module.load_cells(options.cells_file)[name], at, netlist, build=runs, command=command,
                   progress=lambda text: print(text, flush=True), resume=True)
         job.run()
-        write_libraries(arguments.Namespace(**{**vars(options), "build": runs}), [at])
-
-    def settle(name, at, entries):
-        path = result_path(runs, at, name)
-        if not path.exists():
-            raise SystemExit(f"itwin: no result file {path} of the grown grid to leave the missing arcs out of")
-        result = liberty.load_result(path)
-        marked = grow.leave_out(result, entries)
-        path.write_text(json.dumps(result, indent=1))
-        for arc in marked:
-            print(f"itwin: {at} {name}: left out {arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}",
-                  flush=True)
-        write_libraries(arguments.Namespace(**{**vars(options), "build": runs}), [at])
-        return [f"{arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}" for arc in marked]
+        write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [at])
 
     growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
                          command=command, progress=lambda text: print(text, flush=True),
-                         characterise=characterise, rounds=options.rounds, settle=settle)
+                         characterise=characterise, rounds=options.rounds,
+                         settle=lambda name, at, entries: _settle(options, name, at, entries))
     return growth.run()
 
 
 def settle_grown(options):
     """Leave out the arcs that missed in the last round of a finished growth, without simulating."""
-    from itwin import grow
-
     for cell, corner in _selection(options):
         path = Path(options.build) / "grow" / corner / cell / "result.json"
         if not path.exists():
             continue
         growth = json.loads(path.read_text())
         last = [entry for found in growth["rounds"][-1]["pins"].values() for entry in found["checked"]]
-        runs = str(Path(options.build) / "grown")
-        target = result_path(runs, corner, cell)
-        result = liberty.load_result(target)
-        for arc in grow.leave_out(result, last):
-            print(f"itwin: {corner} {cell}: left out {arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}",
-                  flush=True)
-        target.write_text(json.dumps(result, indent=1))
-        write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [corner])
+        _settle(options, cell, corner, last)
 
 
 def grow_grids(options):

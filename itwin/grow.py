@@ -174,7 +174,6 @@ class Growth:
                             [value / kit_library.header.time_unit for value in first["index_2"]])
                     probe = modes.FlipFlopProbe(session, self.cell, electrical,
                                                 degrade_of(kit_cell, self.cell, pin), pin)
-                    first = next(iter(tables.values()))
                     points = [(interval_1, interval_2, None, clock, data) for interval_1, interval_2, clock, data
                               in centres(first["index_1"], first["index_2"])]
                     entries = self._check(probe, pin, tables, journal, points)
@@ -197,6 +196,8 @@ class Growth:
                         pin_entry["grown"] = new_grid
                         update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
                         grown = True
+            # keep every finished round, so that a stopped growth can still be settled and reported
+            write_result(self.folder / "result.json", result)
             if not grown:
                 # arcs that still miss are left out of the library
                 last = [entry for found in round_entry["pins"].values() for entry in found["checked"]]

@@ -486,19 +486,16 @@ class Job:
         def measure():
             found = {"skews": skews}
             for name, integrator in (("old", deck.FIXED_STEP), ("new", probe.integrator)):
-                saved = probe.integrator
                 placement.configure(probe)
-                probe.integrator = integrator
                 started = time.monotonic()
                 try:
-                    for skew in skews:
-                        probe.passes(skew, placement.fixed, placement.reference, apart=True)
+                    with modes.settings(probe, integrator):
+                        for skew in skews:
+                            probe.passes(skew, placement.fixed, placement.reference, apart=True)
                     found[name] = {"seconds_per_probe": round((time.monotonic() - started) / len(skews), 3),
                                    "settings": integrator.describe(), "step": probe.window.step}
                 except FAILURES as error:
                     found[name] = {"error": str(error), "settings": integrator.describe()}
-                finally:
-                    probe.integrator = saved
             return found
 
         entry.update(self._step(f"{pin}/timing", f"{pin} time per probe, old and new settings", measure))

@@ -75,6 +75,13 @@ class Table:
     values: list[list[float]]
 
 
+def in_seconds(table, unit):
+    """The index and values of a time table, scaled from the library's time unit to seconds."""
+    return {"index_1": [value * unit for value in table.index_1],
+            "index_2": [value * unit for value in table.index_2],
+            "values": [[value * unit for value in row] for row in table.values]}
+
+
 @dataclass
 class Timing:
     pin: str
@@ -115,6 +122,13 @@ class KitCell:
             raise KitError(f"{self.name} has {len(found)} {timing_type} timing groups of pin "
                            f"{pin} against {related_pin}, expected exactly one")
         return found[0]
+
+    def tables(self, pin, related_pin, timing_type, kind) -> list:
+        """Every table of one kind in the timing groups of one pin, related pin and timing type."""
+        found = self.pins.get(pin)
+        return [timing.tables[kind] for timing in (found.timings if found else [])
+                if related_pin in timing.related_pin.split()
+                and timing.timing_type == timing_type and kind in timing.tables]
 
     def constraint_grid(self, pin, related_pin) -> tuple[list, list]:
         """Return (related_pin_transition, constrained_pin_transition) of setup and hold."""

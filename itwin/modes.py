@@ -1,6 +1,7 @@
 """Probes and search modes of a flip-flop."""
 
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 from itwin import deck
@@ -236,27 +237,40 @@ def dependent_distance(probe, placement, restrained):
                deck.clearance(probe.electrical, probe.pairing, probe.window.data_ramp) - restrained)
 
 
-def dependent_reference(probe, placement, edge, restrained, where, relaxed_end=None):
-    """Relaxed end of the searched edge and the reference delay with the restrained edge in place."""
+@contextmanager
+def settings(probe, integrator):
+    """Run the probes inside with these integrator settings, and the probe's own ones after."""
+    saved = probe.integrator
+    probe.integrator = integrator or saved
+    try:
+        yield
+    finally:
+        probe.integrator = saved
+
+
+def restrained_window(probe, placement, restrained, relaxed_end=None):
+    """Window of a search against a restrained edge; returns the searched edge's relaxed end."""
     placement.configure(probe)
     end = relaxed_end or dependent_distance(probe, placement, restrained)
     probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
                     max(end, abs(restrained), placement.relaxed))
+    return end
+
+
+def dependent_reference(probe, placement, edge, restrained, where, relaxed_end=None):
+    """Relaxed end of the searched edge and the reference delay with the restrained edge in place."""
+    end = restrained_window(probe, placement, restrained, relaxed_end)
     skews = (end, restrained) if edge == "setup" else (restrained, end)
     return end, probe.reference(*skews, f"{where} dependent {edge} reference")
 
 
 def dependent(probe, placement, edge, restrained, estimate, where, integrator=deck.DEPENDENT):
     """Dependent setup or hold with the other edge at its independent value."""
-    saved = probe.integrator
-    probe.integrator = integrator
-    try:
-        start = probe.count
+    start = probe.count
+    with settings(probe, integrator):
         end, reference = dependent_reference(probe, placement, edge, restrained, where)
         found, trace = searched(probe, edge, restrained, reference, estimate - 10e-12, end,
                                 {end: True}, f"{where} dependent {edge}")
-    finally:
-        probe.integrator = saved
     return {"value": found.result, "reference": reference, "relaxed_end": end, "restrained": restrained,
             "probes": probe.count - start, "trace": trace}
 
@@ -278,10 +292,8 @@ def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, int
     value needs the relaxed end its own search used.
     """
     where = f"{mode} {edge} check"
-    saved = probe.integrator
-    probe.integrator = integrator or saved
     start = probe.count
-    try:
+    with settings(probe, integrator):
         if mode == "independent":
             fixed = placement.fixed * distance
             placement.configure(probe, fixed)
@@ -295,11 +307,8 @@ def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, int
             if reference is None:
                 _, reference = dependent_reference(probe, placement, edge, restrained, where, end)
             else:
-                probe.configure(placement.clock_transition, placement.data_transition,
-                                placement.pairing, max(end, abs(restrained), placement.relaxed))
+                restrained_window(probe, placement, restrained, end)
             found = refine(probe, edge, restrained, reference, value, where, apart=False)
-    finally:
-        probe.integrator = saved
     return found.result, probe.count - start
 
 
@@ -315,24 +324,16 @@ def movement(baseline, variant, limit=CHECK_LIMIT):
 
 def contour_reference(probe, placement, where, integrator=deck.DEPENDENT):
     """t0 with both edges at F, simulated with the contour's integrator settings."""
-    saved = probe.integrator
-    probe.integrator = integrator
-    try:
+    with settings(probe, integrator):
         placement.configure(probe)
         return probe.reference(placement.fixed, placement.fixed, f"{where} contour reference")
-    finally:
-        probe.integrator = saved
 
 
 def contour_independent(probe, placement, edge, estimate, where, integrator=deck.DEPENDENT):
     """An independent value searched again with the contour's settings, from the production one."""
-    saved = probe.integrator
-    probe.integrator = integrator
     start, started = probe.count, time.monotonic()
-    try:
+    with settings(probe, integrator):
         found, trace = independent(probe, placement, edge, estimate, where)
-    finally:
-        probe.integrator = saved
     return {"value": found.result, "probes": probe.count - start,
             "seconds": round(time.monotonic() - started, 2), "trace": trace}
 
@@ -344,14 +345,9 @@ def contour_point(probe, placement, edge, restrained, bracket, where, integrator
     The searched edge's relaxed end sits a full data ramp beyond the restrained edge, and at least F.
     It must pass, or the restrained edge lies inside its own limit.
     """
-    saved = probe.integrator
-    probe.integrator = integrator
     start, started = probe.count, time.monotonic()
-    try:
-        placement.configure(probe)
-        end = dependent_distance(probe, placement, restrained)
-        probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
-                        max(end, abs(restrained), placement.relaxed))
+    with settings(probe, integrator):
+        end = restrained_window(probe, placement, restrained)
 
         # the relaxed end first
         skews = (end, restrained) if edge == "setup" else (restrained, end)
@@ -368,8 +364,6 @@ def contour_point(probe, placement, edge, restrained, bracket, where, integrator
             failing = passing - 10e-12
         found, steps = searched(probe, edge, restrained, placement.reference, failing, passing,
                                 {end: True}, where)
-    finally:
-        probe.integrator = saved
     return {"value": found.result, "restrained": restrained, "relaxed_end": end,
             "reach": probe.window.reach, "probes": probe.count - start,
             "seconds": round(time.monotonic() - started, 2), "trace": trace + steps}
@@ -378,21 +372,13 @@ def contour_point(probe, placement, edge, restrained, bracket, where, integrator
 def pair_check(probe, placement, setup, hold, edge, where, short=3e-12, integrator=deck.DEPENDENT):
     """A setup and hold pair passes, and fails with either edge short by short, in the window that
     the search of its edge used."""
-    saved = probe.integrator
-    probe.integrator = integrator
-    try:
-        restrained = hold if edge == "setup" else setup
-        placement.configure(probe)
-        end = dependent_distance(probe, placement, restrained)
-        probe.configure(placement.clock_transition, placement.data_transition, placement.pairing,
-                        max(end, abs(restrained), placement.relaxed))
+    with settings(probe, integrator):
+        restrained_window(probe, placement, hold if edge == "setup" else setup)
         runs = {}
         for name, skews in (("pair", (setup, hold)), ("setup_short", (setup - short, hold)),
                             ("hold_short", (setup, hold - short))):
             outcome = probe.passes(*skews, placement.reference)
             runs[name] = {"setup": skews[0], "hold": skews[1], "passed": outcome.passed,
                           "reason": outcome.reason, "delay": outcome.delay}
-    finally:
-        probe.integrator = saved
     passed = runs["pair"]["passed"] and not runs["setup_short"]["passed"] and not runs["hold_short"]["passed"]
     return {"short": short, "reach": probe.window.reach, "runs": runs, "passed": passed}

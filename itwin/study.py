@@ -175,10 +175,7 @@ def kit_errors(result, kit_cell, header, family):
             name = f"{kind} table of {arc['pin']} against {arc['related_pin']} ({arc['timing_type']})"
 
             # kit arcs of the same pins, type and table
-            pin = kit_cell.pins.get(arc["pin"])
-            twins = [timing.tables[kind] for timing in (pin.timings if pin else [])
-                     if arc["related_pin"] in timing.related_pin.split()
-                     and timing.timing_type == arc["timing_type"] and kind in timing.tables]
+            twins = kit_cell.tables(arc["pin"], arc["related_pin"], arc["timing_type"], kind)
             if not twins:
                 raise StudyError(f"{where}: the kit has no {name} to compare with")
 
@@ -362,10 +359,7 @@ def kit_pair(result, library, pin, pairing, clock, data):
     for arc in result["constraints"]:
         if arc["pin"] != pin or arc.get("pairing") != pairing:
             continue
-        kit_pin = kit_cell.pins.get(pin)
-        twins = [timing.tables[arc["kind"]] for timing in (kit_pin.timings if kit_pin else [])
-                 if arc["related_pin"] in timing.related_pin.split()
-                 and timing.timing_type == arc["timing_type"] and arc["kind"] in timing.tables]
+        twins = kit_cell.tables(pin, arc["related_pin"], arc["timing_type"], arc["kind"])
         if not twins:
             return None
         found[arc["timing_type"].split("_")[0]] = max(
@@ -746,10 +740,7 @@ def written_constraints(result, path):
     unit = library.header.time_unit
     arcs = []
     for arc in result["constraints"]:
-        pin = written.pins.get(arc["pin"])
-        found = [timing.tables[arc["kind"]] for timing in (pin.timings if pin else [])
-                 if arc["related_pin"] in timing.related_pin.split()
-                 and timing.timing_type == arc["timing_type"] and arc["kind"] in timing.tables]
+        found = written.tables(arc["pin"], arc["related_pin"], arc["timing_type"], arc["kind"])
         if not found:
             # left out of the written library, which the Liberty writer allows only with its row
             # in signoff/pending
@@ -758,10 +749,7 @@ def written_constraints(result, path):
         if len(found) != 1:
             raise StudyError(f"{path} holds {len(found)} {arc['kind']} tables of {arc['pin']} "
                              f"({arc['timing_type']}), expected one")
-        table = found[0]
-        arcs.append({**arc, "status": "ok", "index_1": [value * unit for value in table.index_1],
-                     "index_2": [value * unit for value in table.index_2],
-                     "values": [[value * unit for value in row] for row in table.values]})
+        arcs.append({**arc, "status": "ok", **kit.in_seconds(found[0], unit)})
     return arcs
 
 

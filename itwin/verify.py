@@ -121,22 +121,17 @@ def written_tables(library, cell, pin):
     unit = library.header.time_unit
     tables = {}
     for (pairing, edge), (check, kind) in ARCS.items():
-        timings = [timing for timing in kit_cell.pins[pin].timings
-                   if cell.clock in timing.related_pin.split()
-                   and timing.timing_type == timing_type(cell, check) and kind in timing.tables]
-        if len(timings) > 1:
-            raise VerifyError(f"{cell.name} {pin}: {len(timings)} written {kind} tables of "
+        found = kit_cell.tables(pin, cell.clock, timing_type(cell, check), kind)
+        if len(found) > 1:
+            raise VerifyError(f"{cell.name} {pin}: {len(found)} written {kind} tables of "
                               f"{timing_type(cell, check)}")
-        if timings:
-            table = timings[0].tables[kind]
+        if found:
+            table = found[0]
             if tuple(table.variables) != kit.CONSTRAINT_VARIABLES:
                 raise VerifyError(f"{cell.name} {pin}: the written {kind} table of {timing_type(cell, check)} "
                                   f"has the variables {table.variables}, expected {kit.CONSTRAINT_VARIABLES}")
-            tables[(pairing, edge)] = {
-                "timing_type": timing_type(cell, check), "kind": kind,
-                "index_1": [value * unit for value in table.index_1],
-                "index_2": [value * unit for value in table.index_2],
-                "values": [[value * unit for value in row] for row in table.values]}
+            tables[(pairing, edge)] = {"timing_type": timing_type(cell, check), "kind": kind,
+                                       **kit.in_seconds(table, unit)}
     return tables
 
 
