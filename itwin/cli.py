@@ -35,7 +35,8 @@ def _job(cell_name, corner, options, command):
     netlist = Path(options.netlists) / f"{cell_name}.spice"
     job = Job(cell, corner, netlist, build=options.build, study=options.study,
               plain=plain_netlist() if options.study else None, command=command,
-              progress=lambda text: print(text, flush=True), resume=options.resume)
+              progress=lambda text: print(text, flush=True), resume=options.resume,
+              workers=options.workers)
     return job.run()
 
 
@@ -71,6 +72,8 @@ def _job_command(cell, corner, options):
         words.append("--study")
     if getattr(options, "resume", False):
         words.append("--resume")
+    if getattr(options, "workers", 1) > 1:
+        words += ["--workers", str(options.workers)]
     return " ".join(shlex.quote(word) for word in words)
 
 
@@ -303,14 +306,15 @@ def _grow(cell_name, corner, options, command):
 
     def characterise(name, at):
         job = Job(cells_module.load_cells(options.cells_file)[name], at, netlist, build=runs, command=command,
-                  progress=lambda text: print(text, flush=True), resume=True)
+                  progress=lambda text: print(text, flush=True), resume=True, workers=options.workers)
         job.run()
         write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [at])
 
     growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
                          command=command, progress=lambda text: print(text, flush=True),
                          characterise=characterise, rounds=options.rounds,
-                         settle=lambda name, at, entries: _settle(options, name, at, entries))
+                         settle=lambda name, at, entries: _settle(options, name, at, entries),
+                         workers=options.workers)
     return growth.run()
 
 
@@ -349,6 +353,16 @@ def jobs(options):
         print(_job_command(cell, corner, options))
 
 
+def _positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is not a positive count")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="itwin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -367,6 +381,8 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
     run.add_argument("--resume", action="store_true",
                      help="keep finished jobs and continue the others from their journals")
+    run.add_argument("--workers", type=_positive, default=1,
+                     help="ngspice sessions of each job that search the rows of a grid side by side (default 1)")
     run.add_argument("--no-liberty", action="store_true", help="write no Liberty")
     run.set_defaults(handler=characterise)
 
@@ -401,6 +417,8 @@ def main(argv=None):
     grower.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
     grower.add_argument("--rounds", type=int, default=3, choices=range(4),
                         help="growth rounds at most (default 3, the specification's)")
+    grower.add_argument("--workers", type=_positive, default=1,
+                        help="ngspice sessions of each growth that check points side by side (default 1)")
     grower.add_argument("--settle", action="store_true",
                         help="only leave out the arcs that missed in the last round of a finished growth")
     grower.set_defaults(handler=grow_grids)

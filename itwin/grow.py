@@ -10,7 +10,7 @@ from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
 from itwin.job import FAILURES, corner_of, run_info, write_result
 from itwin.journal import Journal
-from itwin.session import Session
+from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
 from itwin.verify import VerifyError, bound, degrade_of, written_tables
 
@@ -123,7 +123,8 @@ class Growth:
     """Check one cell at one corner between its grid points, and grow the grid where it misses."""
 
     def __init__(self, cell, corner_name, netlist, library_folder="lib", build="build", command="",
-                 progress=print, grid_file=grids.GRIDS, characterise=None, rounds=ROUNDS, settle=None):
+                 progress=print, grid_file=grids.GRIDS, characterise=None, rounds=ROUNDS, settle=None,
+                 workers=1):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -135,6 +136,7 @@ class Growth:
         self.characterise = characterise
         self.rounds = rounds
         self.settle = settle
+        self.workers = workers
         self.folder = self.build / "grow" / corner_name / cell.name
 
     def say(self, text):
@@ -163,39 +165,45 @@ class Growth:
             round_entry = {"round": number, "library_hash": written, "pins": {}}
             result["rounds"].append(round_entry)
             grown = False
-            with Session(text, self.folder / f"round{number}") as session:
+            folder = self.folder / f"round{number}"
+            with Session(text, folder) as session:
                 modes.set_idle(session, self.cell, electrical)
                 for pin in self.cell.constrained:
+                    degrade = degrade_of(kit_cell, self.cell, pin)
                     tables = written_tables(library, self.cell, pin)
                     if not tables:
                         raise VerifyError(f"{self.library()} holds no constraint table of {self.cell.name} {pin}")
                     first = next(iter(tables.values()))
                     grid = ([value / kit_library.header.time_unit for value in first["index_1"]],
                             [value / kit_library.header.time_unit for value in first["index_2"]])
-                    probe = modes.FlipFlopProbe(session, self.cell, electrical,
-                                                degrade_of(kit_cell, self.cell, pin), pin)
-                    points = [(interval_1, interval_2, None, clock, data) for interval_1, interval_2, clock, data
-                              in centres(first["index_1"], first["index_2"])]
-                    entries = self._check(probe, pin, tables, journal, points)
-                    missed = sorted({(entry["interval_1"], entry["interval_2"]) for entry in entries
-                                     if not entry["passed"]})
-                    pin_entry = {"grid": grid, "checked": entries, "missed": missed}
-                    round_entry["pins"][pin] = pin_entry
-                    self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
-                             f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
-                    if missed and number < self.rounds:
-                        # the edge midpoints of the cells that missed tell which axis to split
-                        points = [(interval_1, interval_2, axis, clock, data) for interval_1, interval_2 in missed
-                                  for axis, clock, data in edges(first["index_1"], first["index_2"],
-                                                                 interval_1, interval_2)]
-                        pin_entry["edges"] = self._check(probe, pin, tables, journal, points)
-                        split_1, split_2 = intervals_to_split(missed, pin_entry["edges"])
-                        new_grid = split(grid, split_1, split_2)
-                        self.say(f"round {number} {pin}: splitting intervals {split_1} of the clock "
-                                 f"transition and {split_2} of the data transition")
-                        pin_entry["grown"] = new_grid
-                        update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
-                        grown = True
+                    probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                    others = Workers(text, folder, self.workers - 1, lambda worker: modes.FlipFlopProbe(
+                        worker, self.cell, electrical, degrade, pin))
+                    with others:
+                        probes = [probe] + others.workers
+                        points = [(interval_1, interval_2, None, clock, data) for interval_1, interval_2, clock, data
+                                  in centres(first["index_1"], first["index_2"])]
+                        entries = self._check(probes, pin, tables, journal, points)
+                        missed = sorted({(entry["interval_1"], entry["interval_2"]) for entry in entries
+                                         if not entry["passed"]})
+                        pin_entry = {"grid": grid, "checked": entries, "missed": missed}
+                        round_entry["pins"][pin] = pin_entry
+                        self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
+                                 f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
+                        if missed and number < self.rounds:
+                            # the edge midpoints of the cells that missed tell which axis to split
+                            points = [(interval_1, interval_2, axis, clock, data)
+                                      for interval_1, interval_2 in missed
+                                      for axis, clock, data in edges(first["index_1"], first["index_2"],
+                                                                     interval_1, interval_2)]
+                            pin_entry["edges"] = self._check(probes, pin, tables, journal, points)
+                            split_1, split_2 = intervals_to_split(missed, pin_entry["edges"])
+                            new_grid = split(grid, split_1, split_2)
+                            self.say(f"round {number} {pin}: splitting intervals {split_1} of the clock "
+                                     f"transition and {split_2} of the data transition")
+                            pin_entry["grown"] = new_grid
+                            update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
+                            grown = True
             # keep every finished round, so that a stopped growth can still be settled and reported
             write_result(self.folder / "result.json", result)
             if not grown:
@@ -214,9 +222,10 @@ class Growth:
         write_result(self.folder / "result.json", result)
         return result
 
-    def _check(self, probe, pin, tables, journal, points):
-        entries = []
-        for interval_1, interval_2, axis, clock, data in points:
+    def _check(self, probes, pin, tables, journal, points):
+        def measure_point(probe, place):
+            clock, data = place
+            found = {}
             for pairing in ("A", "B"):
                 where = (f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} off the grid at "
                          f"({clock * 1e9:g} ns, {data * 1e9:g} ns)")
@@ -224,21 +233,31 @@ class Growth:
                 def measure(clock=clock, data=data, pairing=pairing, where=where):
                     start = probe.count
                     try:
-                        found = check_point(probe, tables, clock, data, pairing, where)
+                        entries = check_point(probe, tables, clock, data, pairing, where)
                     except FAILURES as error:
                         return {"error": f"{where}: {error}"}
-                    return {"entries": found, "probes": probe.count - start}
+                    return {"entries": entries, "probes": probe.count - start}
 
-                found = journal.step(f"{pin}/{pairing}/{clock * 1e9:.6g}/{data * 1e9:.6g}", measure)
-                if "error" in found:
-                    raise VerifyError(found["error"])
-                for entry in found["entries"]:
+                found[pairing] = journal.step(f"{pin}/{pairing}/{clock * 1e9:.6g}/{data * 1e9:.6g}", measure)
+                if "error" in found[pairing]:
+                    raise VerifyError(found[pairing]["error"])
+            self.say(f"{pin} checked at ({clock * 1e9:g}, {data * 1e9:g}) ns")
+            return found
+
+        # an edge midpoint shared by two cells is searched once
+        places = list(dict.fromkeys((clock, data) for *_, clock, data in points))
+        measured = dict(zip(places, side_by_side(probes, measure_point, places)))
+        entries = []
+        for interval_1, interval_2, axis, clock, data in points:
+            found = measured[(clock, data)]
+            for pairing in ("A", "B"):
+                for entry in found[pairing]["entries"]:
                     # judge against the table as it is now written
                     table = tables[(pairing, entry["edge"])]
                     entry = {**entry, **compare(entry["value"], table, clock, data)}
                     entry.update(pin=pin, pairing=pairing, clock_transition=clock, data_transition=data,
                                  interval_1=interval_1, interval_2=interval_2, axis=axis,
-                                 probes=found["probes"])
+                                 probes=found[pairing]["probes"])
                     entries.append(entry)
                     self.say(f"{pin} {entry['timing_type']} {entry['kind']} at ({clock * 1e9:g}, "
                              f"{data * 1e9:g}) ns: search {entry['value'] * 1e12:.2f} ps, table "

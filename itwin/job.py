@@ -5,6 +5,7 @@ import hashlib
 import json
 import os
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -14,7 +15,7 @@ from itwin import cells as cells_module
 from itwin import contour, deck, delay, grids as grids_module, kit, modes
 from itwin.journal import Journal
 from itwin.search import SearchError
-from itwin.session import Session, SessionError
+from itwin.session import Session, SessionError, Workers, side_by_side
 
 FAILURES = (SearchError, modes.ProbeError, SessionError, deck.DeckError, contour.ContourError)
 
@@ -67,7 +68,8 @@ class Job:
     """Characterise one cell at one corner in its own ngspice session."""
 
     def __init__(self, cell, corner_name, netlist, build="build", study=False, plain=None,
-                 command="", progress=print, lef=None, resume=False, integrator=deck.PRODUCTION):
+                 command="", progress=print, lef=None, resume=False, integrator=deck.PRODUCTION,
+                 workers=1):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -79,6 +81,10 @@ class Job:
         self.lef = lef
         self.resume = resume
         self.integrator = integrator
+        if workers < 1:
+            raise ValueError(f"a job needs at least one session, not {workers}")
+        self.workers = workers
+        self.lock = threading.Lock()
         self.folder = self.build / "runs" / corner_name / cell.name
         self.total = self.done = self.simulated = 0
         self.spent = 0.0
@@ -130,6 +136,7 @@ class Job:
             self.say(f"session open in {self.folder}, {self.total} searches planned"
                      + (f", {len(self.journal.entries)} in the journal" if self.journal.entries else ""))
             modes.set_idle(session, self.cell, electrical)
+            exchanges, notes = 0, set()
 
             # pin capacitances at the middle transition of the delay grid
             unit, load_unit = header.time_unit, header.capacitance_unit
@@ -149,7 +156,12 @@ class Job:
                 related, constrained = ([value * unit for value in axis] for axis in grids[pin])
                 probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin,
                                             self.integrator)
-                points, tables = self._constraints(probe, pin, related, constrained)
+                with Workers(text, self.folder, self.workers - 1,
+                             lambda worker: modes.FlipFlopProbe(worker, self.cell, electrical, degrade, pin,
+                                                                self.integrator)) as others:
+                    points, tables = self._constraints([probe] + others.workers, pin, related, constrained)
+                    exchanges += others.commands
+                    notes |= others.notes
                 for table in tables:
                     table["degrade_pct"] = round(degrade * 100, 6)
                 result["points"] += points
@@ -161,8 +173,8 @@ class Job:
                         self._checks(probe, pin, points, studies, related, constrained))
                     result["budget"].setdefault("per_probe", []).append(
                         self._timing(probe, pin, points, related, constrained))
-            result["budget"]["exchanges"] = session.commands
-            result["model_notes"] = sorted(session.notes)
+            result["budget"]["exchanges"] = session.commands + exchanges
+            result["model_notes"] = sorted(session.notes | notes)
 
         # plain kit netlist at the study point, for comparison only
         if self.study and self.plain:
@@ -171,6 +183,7 @@ class Job:
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
         result["budget"]["wall_s"] = round(time.monotonic() - started, 1)
         result["budget"]["journal_reused"] = self.journal.reused
+        result["budget"]["workers"] = self.workers
         self._write(result)
         self.say(f"done in {result['budget']['wall_s']:.0f} s")
         return result
@@ -198,13 +211,14 @@ class Job:
         try:
             return self.journal.step(key, compute)
         finally:
-            self.done += 1
-            if not reused:
-                self.spent += time.monotonic() - started
-                self.simulated += 1
+            with self.lock:
+                self.done += 1
+                if not reused:
+                    self.spent += time.monotonic() - started
+                    self.simulated += 1
             left = ""
             if self.simulated:
-                seconds = self.spent / self.simulated * max(0, self.total - self.done)
+                seconds = self.spent / self.simulated * max(0, self.total - self.done) / self.workers
                 left = (f", about {seconds / 60:.0f} min left" if seconds >= 60
                         else f", about {seconds:.0f} s left")
             self.say(f"{self.done}/{self.total} searches{left}: {label}"
@@ -252,58 +266,81 @@ class Job:
             self.say(f"delay tables failed: {error}")
         return entry
 
-    def _constraints(self, probe, pin, related, constrained):
-        """Placement of the fixed edge, t0, independent setup and hold at every grid point."""
+    def _constraints(self, probes, pin, related, constrained):
+        """Placement of the fixed edge, t0, independent setup and hold at every grid point.
+
+        probes holds one probe per session; the job's own session comes first.
+        """
         check_type = {check: timing_type(self.cell, check) for check in ("setup", "hold")}
         values = {arc: [[None] * len(constrained) for _ in related] for arc in ARCS}
         errors = {}
-        points = []
-        for row, clock_transition in enumerate(related):
-            for column, data_transition in enumerate(constrained):
-                for pairing in ("A", "B"):
-                    grid = f"({clock_transition * 1e9:g} ns, {data_transition * 1e9:g} ns)"
-                    where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
-                    key = f"{pin}/{pairing}/{clock_transition * 1e9:g}/{data_transition * 1e9:g}"
-                    point = {"pin": pin, "pairing": pairing, "row": row, "column": column,
-                             "clock_transition": clock_transition,
-                             "data_transition": data_transition}
-                    points.append(point)
-                    pending = [edge for edge in ("setup", "hold") if (pairing, edge) not in errors]
-                    if not pending:
-                        continue
-                    try:
-                        placed = self._step(f"{key}/place", f"{pin} {pairing} placement at {grid}",
-                                            lambda: dataclasses.asdict(modes.place(
-                                                probe, clock_transition, data_transition, pairing, where)))
-                    except FAILURES as error:
-                        for edge in pending:
-                            errors[(pairing, edge)] = f"{where}: {error}"
-                        self.say(f"placement failed: {error}")
-                        continue
-                    placement = modes.Placement(**placed)
-                    point.update(relaxed=placement.relaxed, fixed=placement.fixed,
-                                 reference=placement.reference, relax_probes=placement.probes)
+        points = [[[] for _ in constrained] for _ in related]
+
+        def grid_point(probe, row, column):
+            clock_transition, data_transition = related[row], constrained[column]
+            for pairing in ("A", "B"):
+                grid = f"({clock_transition * 1e9:g} ns, {data_transition * 1e9:g} ns)"
+                where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
+                key = f"{pin}/{pairing}/{clock_transition * 1e9:g}/{data_transition * 1e9:g}"
+                point = {"pin": pin, "pairing": pairing, "row": row, "column": column,
+                         "clock_transition": clock_transition,
+                         "data_transition": data_transition}
+                points[row][column].append(point)
+                pending = [edge for edge in ("setup", "hold") if (pairing, edge) not in errors]
+                if not pending:
+                    continue
+                try:
+                    placed = self._step(f"{key}/place", f"{pin} {pairing} placement at {grid}",
+                                        lambda: dataclasses.asdict(modes.place(
+                                            probe, clock_transition, data_transition, pairing, where)))
+                except FAILURES as error:
                     for edge in pending:
-                        estimate = _extrapolate(values[(pairing, edge)], row, column,
-                                                related, constrained)
+                        errors[(pairing, edge)] = f"{where}: {error}"
+                    self.say(f"placement failed: {error}")
+                    continue
+                placement = modes.Placement(**placed)
+                point.update(relaxed=placement.relaxed, fixed=placement.fixed,
+                             reference=placement.reference, relax_probes=placement.probes)
+                for edge in pending:
+                    estimate = _extrapolate(values[(pairing, edge)], row, column,
+                                            related, constrained)
 
-                        def independent(edge=edge, estimate=estimate):
-                            started, count = time.monotonic(), probe.count
-                            found, trace = modes.independent(probe, placement, edge, estimate,
-                                                             f"{where} {edge}")
-                            return {"value": found.result, "probes": probe.count - count,
-                                    "seconds": round(time.monotonic() - started, 2), "trace": trace}
+                    def independent(edge=edge, estimate=estimate):
+                        started, count = time.monotonic(), probe.count
+                        found, trace = modes.independent(probe, placement, edge, estimate,
+                                                         f"{where} {edge}")
+                        return {"value": found.result, "probes": probe.count - count,
+                                "seconds": round(time.monotonic() - started, 2), "trace": trace}
 
-                        try:
-                            point[edge] = self._step(f"{key}/{edge}", f"{pin} {pairing} {edge} at {grid}",
-                                                     independent)
-                        except FAILURES as error:
-                            errors[(pairing, edge)] = f"{where} {edge}: {error}"
-                            self.say(f"{edge} search failed: {error}")
-                            continue
-                        values[(pairing, edge)][row][column] = point[edge]["value"]
-                        self.say(f"{pin} {pairing} {edge} at {grid}: {point[edge]['value'] * 1e12:.1f} ps "
-                                 f"in {point[edge]['probes']} probes")
+                    try:
+                        point[edge] = self._step(f"{key}/{edge}", f"{pin} {pairing} {edge} at {grid}",
+                                                 independent)
+                    except FAILURES as error:
+                        errors[(pairing, edge)] = f"{where} {edge}: {error}"
+                        self.say(f"{edge} search failed: {error}")
+                        continue
+                    values[(pairing, edge)][row][column] = point[edge]["value"]
+                    self.say(f"{pin} {pairing} {edge} at {grid}: {point[edge]['value'] * 1e12:.1f} ps "
+                             f"in {point[edge]['probes']} probes")
+
+        probe = probes[0]
+        if len(probes) == 1:
+            for row in range(len(related)):
+                for column in range(len(constrained)):
+                    grid_point(probe, row, column)
+        else:
+            # The first column of each row starts from the row above, and every other point only from
+            # its own row, so the first column runs here and the rows after it run side by side with
+            # the same estimates, and the same results, as in one session.
+            for row in range(len(related)):
+                grid_point(probe, row, 0)
+
+            def rest_of_row(worker, row):
+                for column in range(1, len(constrained)):
+                    grid_point(worker, row, column)
+
+            side_by_side(probes, rest_of_row, range(len(related)))
+        points = [point for row in points for found in row for point in found]
 
         tables = []
         for arc, (check, kind) in ARCS.items():

@@ -2,6 +2,7 @@
 
 import json
 import os
+import threading
 from pathlib import Path
 
 
@@ -25,6 +26,7 @@ class Journal:
                 os.replace(self.path, self.path.with_name(self.path.name + ".previous"))
             self.path.write_text("")
         self.reused = 0
+        self.lock = threading.Lock()
 
     def _load(self):
         text = self.path.read_text()
@@ -68,11 +70,14 @@ class Journal:
         if holds_error(value):
             return value
         line = json.dumps({"key": key, "settings": self.settings, "value": value}) + "\n"
-        with open(self.path, "a") as journal:
-            journal.write(line)
-            journal.flush()
-            os.fsync(journal.fileno())
-        self.entries[key] = value
+
+        # append whole lines, since worker threads finish searches at the same time
+        with self.lock:
+            with open(self.path, "a") as journal:
+                journal.write(line)
+                journal.flush()
+                os.fsync(journal.fileno())
+            self.entries[key] = value
         return value
 
 

@@ -4,6 +4,8 @@ import os
 import re
 import selectors
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 MARKER = "@@itwin-done"
@@ -144,3 +146,90 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+class Workers:
+    """Further sessions of one deck, each in its own run folder, for searches run side by side."""
+
+    def __init__(self, deck_text, folder, count, prepare, program="ngspice"):
+        if count < 0:
+            raise ValueError(f"a count of sessions cannot be negative ({count})")
+        self.deck_text = deck_text
+        self.folder = Path(folder)
+        self.count = count
+        self.prepare = prepare
+        self.program = program
+        self.sessions = []
+        self.workers = []
+
+    def __enter__(self):
+        # load the models of every session at once
+        def open_one(number):
+            return Session(self.deck_text, self.folder / f"worker{number}", self.program)
+
+        failures = []
+        with ThreadPoolExecutor(max(1, self.count)) as pool:
+            for future in [pool.submit(open_one, number) for number in range(1, self.count + 1)]:
+                try:
+                    self.sessions.append(future.result())
+                except SessionError as error:
+                    failures.append(str(error))
+        if failures:
+            self.close()
+            raise SessionError("; ".join(failures))
+        self.workers = [self.prepare(session) for session in self.sessions]
+        return self
+
+    @property
+    def commands(self):
+        return sum(session.commands for session in self.sessions)
+
+    @property
+    def notes(self):
+        return set().union(*(session.notes for session in self.sessions))
+
+    def close(self):
+        for session in self.sessions:
+            session.close()
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def side_by_side(workers, function, items):
+    """function(worker, item) for every item, with each worker driven from its own thread.
+
+    A worker takes the next item when it is free, and the results come back in the order of items.
+    The threads only wait on their ngspice pipes, so one Python process keeps every session busy.
+    After an exception no new item is started, and the first exception is raised once every running
+    item has finished.
+    """
+    items = list(items)
+    results = [None] * len(items)
+    lock = threading.Lock()
+    state = {"next": 0, "error": None}
+
+    def serve(worker):
+        while True:
+            with lock:
+                if state["error"] is not None or state["next"] >= len(items):
+                    return
+                index = state["next"]
+                state["next"] += 1
+            try:
+                results[index] = function(worker, items[index])
+            except BaseException as error:
+                with lock:
+                    state["error"] = state["error"] or error
+                return
+
+    if len(workers) == 1:
+        return [function(workers[0], item) for item in items]
+    threads = [threading.Thread(target=serve, args=(worker,)) for worker in workers]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if state["error"] is not None:
+        raise state["error"]
+    return results

@@ -1,6 +1,7 @@
 """Journal of finished searches, and a job that resumes from it."""
 
 import json
+import threading
 
 import pytest
 
@@ -21,6 +22,7 @@ def job_in(folder, resume):
     job.cell, job.corner_name = None, "tt_025C_1v80"
     job.progress = print
     job.total, job.done, job.simulated, job.spent = 6, 0, 0, 0.0
+    job.lock, job.workers = threading.Lock(), 1
     job.say = lambda text: print(text)
     job.journal = Journal(folder / "journal.jsonl", SETTINGS, resume)
     return job
