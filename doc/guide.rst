@@ -297,6 +297,18 @@ changes are added, so two work trees with different changes record different com
 needs a run from the same commit. A run without ``--resume`` moves the job's last journal to
 ``journal.jsonl.previous`` before it starts a new one, so a forgotten flag does not lose it.
 
+A long job can spread its constraint grid over more sessions with ``--workers N`` (default 1),
+so that one cell at the ss corner does not keep a single core busy for an hour. The job's own
+session searches the first column of every row, because each of those points starts its bracket
+from the row above. The rest of each row starts only from the points before it in the same row, so
+the rows then run side by side in N sessions, one thread each driving one ``ngspice -p`` process in
+``worker1/``, ``worker2/`` and so on under the run folder. Every search therefore starts from the
+same estimate as in one session, and the results are the same. The capacitances, the delay tables
+and the study point stay in the job's own session. A job then uses up to N cores, so choose
+``--jobs`` times ``--workers`` no larger than the cores you have. ``itwin grow --workers N`` checks
+the points between grid points in the same way, since each of those searches starts from the
+written table.
+
 ``itwin jobs`` prints one command line per job, each with ``--jobs 1 --no-liberty``. You can hand
 these lines to GNU Parallel or a Slurm job array, run them from the project root, and then write the
 libraries with ``itwin liberty``. Add ``--resume`` to a line to continue its job from its journal.

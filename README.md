@@ -49,7 +49,7 @@ Every library and study report that itwin writes names the command and the runs 
 
 `make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `itwin grow` checks every written library between its grid points and grows the grids that miss into `grids.toml`, which every later characterisation reads. The itwin user guide describes both under Verification.
 
-A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the deck and the integrator settings, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck or integrator settings. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left.
+A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the deck and the integrator settings, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck or integrator settings. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left. `--workers N` lets one job search the rows of its constraint grids in N ngspice sessions side by side, with the same results as in one session; the itwin user guide gives the order that keeps them equal.
 
 ## Sign-off
 
