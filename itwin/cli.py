@@ -210,7 +210,7 @@ def _verify(cell_name, corner, options, command, pairings=("A", "B")):
     library = Path(options.lib) / corner / f"{cell_name}.lib"
     run = verify.Verification(cell, corner, netlist, library, build=options.build, sample=options.sample,
                               command=command, progress=lambda text: print(text, flush=True),
-                              resume=options.resume, pairings=pairings)
+                              resume=options.resume, pairings=pairings, workers=options.workers)
     return run.run()
 
 
@@ -407,6 +407,8 @@ def main(argv=None):
     checker.add_argument("--sample", action="store_true",
                          help="the study point and the centre of the last cell of every table, at plus and minus B")
     checker.add_argument("--resume", action="store_true", help="continue from the journals")
+    checker.add_argument("--workers", type=_positive, default=1,
+                         help="ngspice sessions of each run that sweep values side by side (default 1)")
     checker.add_argument("--split", action="store_true",
                          help="run each pairing of a cell and corner in its own session")
     checker.add_argument("--reports", default="reports")

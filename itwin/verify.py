@@ -10,7 +10,7 @@ from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
 from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type, write_result
 from itwin.journal import Journal
-from itwin.session import Session
+from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
 
 SPAN = 4e-12
@@ -173,7 +173,7 @@ class Verification:
     """The written constraints of one cell at one corner against fresh direct runs."""
 
     def __init__(self, cell, corner_name, netlist, library_path, build="build", sample=False,
-                 command="", progress=print, resume=False, pairings=("A", "B")):
+                 command="", progress=print, resume=False, pairings=("A", "B"), workers=1):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -183,6 +183,7 @@ class Verification:
         self.progress = progress
         self.resume = resume
         self.pairings = tuple(pairings)
+        self.workers = workers
         self.folder = Path(build) / ("verify-sample" if sample else "verify") / corner_name / cell.name
         if self.pairings != ("A", "B"):
             self.folder /= "".join(self.pairings)
@@ -224,17 +225,18 @@ class Verification:
                     self.say(f"{key} is left out of the library and listed in signoff/pending, so it is not verified")
                 if not tables:
                     continue
-                probe = modes.FlipFlopProbe(session, self.cell, electrical,
-                                            degrade_of(kit_library.cell(self.cell.name), self.cell, pin),
-                                            pin)
-                result["values"] += self._pin(probe, pin, tables, journal)
+                degrade = degrade_of(kit_library.cell(self.cell.name), self.cell, pin)
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                with Workers(text, self.folder, self.workers - 1, lambda worker: modes.FlipFlopProbe(
+                        worker, self.cell, electrical, degrade, pin)) as others:
+                    result["values"] += self._pin([probe] + others.workers, pin, tables, journal)
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
         result["wall_s"] = round(time.monotonic() - started, 1)
         write_result(self.folder / "result.json", result)
         return result
 
-    def _pin(self, probe, pin, tables, journal):
+    def _pin(self, probes, pin, tables, journal):
         index_1, index_2 = next(iter(tables.values()))["index_1"], next(iter(tables.values()))["index_2"]
         for table in tables.values():
             if table["index_1"] != index_1 or table["index_2"] != index_2:
@@ -270,50 +272,52 @@ class Verification:
             last = (0.5 * (index_1[-2] + index_1[-1]), 0.5 * (index_2[-2] + index_2[-1]))
             points = [(clock, data, at_grid(row, column), "study point"),
                       (*last, between(*last), "off the grid in the last interval")]
-        values = []
-        for clock, data, value_of, label in points:
+        items = [(clock, data, value_of, label, pairing) for clock, data, value_of, label in points
+                 for pairing in self.pairings if any((pairing, edge) in tables for edge in ("setup", "hold"))]
+
+        def measure_item(probe, item):
+            clock, data, value_of, label, pairing = item
             grid = f"({clock * 1e9:g} ns, {data * 1e9:g} ns)"
-            for pairing in self.pairings:
-                edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
-                if not edges:
-                    continue
-                where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
+            edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
+            where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
 
-                def measure(pairing=pairing, edges=edges, where=where, clock=clock, data=data,
-                            value_of=value_of):
-                    start = probe.count
-                    entries = []
+            def measure():
+                start = probe.count
+                entries = []
+                try:
+                    placement = modes.place(probe, clock, data, pairing, where)
+                except FAILURES as error:
+                    placement, failure = None, f"{where}: {error}"
+                for edge in edges:
+                    value = value_of(tables[(pairing, edge)])
+                    check = sample_value if self.sample else sweep_value
                     try:
-                        placement = modes.place(probe, clock, data, pairing, where)
-                    except FAILURES as error:
-                        placement, failure = None, f"{where}: {error}"
-                    for edge in edges:
-                        value = value_of(tables[(pairing, edge)])
-                        check = sample_value if self.sample else sweep_value
-                        try:
-                            if placement is None:
-                                raise VerifyError(failure)
-                            entry = check(probe, placement, edge, value, f"{where} {edge}")
-                        except (VerifyError, *FAILURES) as error:
-                            entry = {"value": value, "bound": bound(value), "error": str(error),
-                                     "passed": False}
-                        entries.append({"edge": edge, **entry})
-                    found = {"entries": entries, "probes": probe.count - start}
-                    failed = [entry["error"] for entry in entries if "error" in entry]
-                    if failed:
-                        # an entry holding an error is not kept by the journal
-                        found["error"] = failed[0]
-                    return found
+                        if placement is None:
+                            raise VerifyError(failure)
+                        entry = check(probe, placement, edge, value, f"{where} {edge}")
+                    except (VerifyError, *FAILURES) as error:
+                        entry = {"value": value, "bound": bound(value), "error": str(error),
+                                 "passed": False}
+                    entries.append({"edge": edge, **entry})
+                found = {"entries": entries, "probes": probe.count - start}
+                failed = [entry["error"] for entry in entries if "error" in entry]
+                if failed:
+                    # an entry holding an error is not kept by the journal
+                    found["error"] = failed[0]
+                return found
 
-                found = journal.step(f"{pin}/{pairing}/{clock * 1e9:g}/{data * 1e9:g}", measure)
-                for entry in found["entries"]:
-                    table = tables[(pairing, entry["edge"])]
-                    entry.update(pin=pin, pairing=pairing, timing_type=table["timing_type"],
-                                 kind=table["kind"], clock_transition=clock, data_transition=data,
-                                 where=label)
-                    values.append(entry)
-                    self.say(describe(entry))
-        return values
+            found = journal.step(f"{pin}/{pairing}/{clock * 1e9:g}/{data * 1e9:g}", measure)
+            entries = []
+            for entry in found["entries"]:
+                table = tables[(pairing, entry["edge"])]
+                entry.update(pin=pin, pairing=pairing, timing_type=table["timing_type"],
+                             kind=table["kind"], clock_transition=clock, data_transition=data,
+                             where=label)
+                entries.append(entry)
+                self.say(describe(entry))
+            return entries
+
+        return [entry for found in side_by_side(probes, measure_item, items) for entry in found]
 
 
 def describe(entry):
