@@ -909,10 +909,11 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - medium
      - ``--workers N`` runs the first column of every row in the job's own session, then the rest of
        each row in one of N sessions, each in its own run folder, so every search starts from the
-       estimate it has in one session. A growth checks its off-grid points side by side in the same
-       way, since each starts from the written table.
+       estimate it has in one session. A growth checks its off-grid points, and ``itwin verify``
+       sweeps its values, side by side in the same way, since each starts from the written table.
      - ``tests/test_workers.py`` (a 4 x 5 grid in one and three sessions with a search whose result
        depends on its estimate: equal estimates and values). dfrtp_4 at tt_025C_1v80 on the kit's
        3 x 3 grid at commit 15ed87d with ``--workers 1`` and ``--workers 2``: every constraint, point
-       and delay equal (255 s against 202 s).
+       and delay equal (255 s against 202 s). ``itwin verify --sample`` of the committed tt library
+       at commit 5eb2b50 with one and two sessions: every value and probe equal.
      - covered

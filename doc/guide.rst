@@ -306,8 +306,8 @@ the rows then run side by side in N sessions, one thread each driving one ``ngsp
 same estimate as in one session, and the results are the same. The capacitances, the delay tables
 and the study point stay in the job's own session. A job then uses up to N cores, so choose
 ``--jobs`` times ``--workers`` no larger than the cores you have. ``itwin grow --workers N`` checks
-the points between grid points in the same way, since each of those searches starts from the
-written table.
+the points between grid points, and ``itwin verify --workers N`` sweeps the written values, in the
+same way, since each of those searches starts from the written table.
 
 ``itwin jobs`` prints one command line per job, each with ``--jobs 1 --no-liberty``. You can hand
 these lines to GNU Parallel or a Slurm job array, run them from the project root, and then write the
