@@ -303,8 +303,11 @@ session searches the first column of every row, because each of those points sta
 from the row above. The rest of each row starts only from the points before it in the same row, so
 the rows then run side by side in N sessions, one thread each driving one ``ngspice -p`` process in
 ``worker1/``, ``worker2/`` and so on under the run folder. Every search therefore starts from the
-same estimate as in one session, and the results are the same. The capacitances, the delay tables
-and the study point stay in the job's own session. A job then uses up to N cores, so choose
+same estimate as in one session, and the results are the same. With ``--study`` the two pairings of
+the study point, each with its dependent searches, margin sweeps and contour, run side by side in
+two of the sessions, and the relaxation and convergence checks in all of them, since each check
+starts from its own baseline value. The capacitances, the delay tables and the time per probe stay
+in the job's own session. A job then uses up to N cores, so choose
 ``--jobs`` times ``--workers`` no larger than the cores you have. ``itwin grow --workers N`` checks
 the points between grid points, and ``itwin verify --workers N`` sweeps the written values, in the
 same way, since each of those searches starts from the written table.

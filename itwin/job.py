@@ -159,20 +159,21 @@ class Job:
                 with Workers(text, self.folder, self.workers - 1,
                              lambda worker: modes.FlipFlopProbe(worker, self.cell, electrical, degrade, pin,
                                                                 self.integrator)) as others:
-                    points, tables = self._constraints([probe] + others.workers, pin, related, constrained)
+                    probes = [probe] + others.workers
+                    points, tables = self._constraints(probes, pin, related, constrained)
+                    for table in tables:
+                        table["degrade_pct"] = round(degrade * 100, 6)
+                    result["points"] += points
+                    result["constraints"] += tables
+                    if self.study:
+                        studies = self._study(probes, pin, points, related, constrained)
+                        result.setdefault("study", []).extend(studies)
+                        result.setdefault("checks", []).extend(
+                            self._checks(probes, pin, points, studies, related, constrained))
+                        result["budget"].setdefault("per_probe", []).append(
+                            self._timing(probe, pin, points, related, constrained))
                     exchanges += others.commands
                     notes |= others.notes
-                for table in tables:
-                    table["degrade_pct"] = round(degrade * 100, 6)
-                result["points"] += points
-                result["constraints"] += tables
-                if self.study:
-                    studies = self._study(probe, pin, points, related, constrained)
-                    result.setdefault("study", []).extend(studies)
-                    result.setdefault("checks", []).extend(
-                        self._checks(probe, pin, points, studies, related, constrained))
-                    result["budget"].setdefault("per_probe", []).append(
-                        self._timing(probe, pin, points, related, constrained))
             result["budget"]["exchanges"] = session.commands + exchanges
             result["model_notes"] = sorted(session.notes | notes)
 
@@ -353,18 +354,17 @@ class Job:
             tables.append(entry)
         return points, tables
 
-    def _study(self, probe, pin, points, related, constrained):
+    def _study(self, probes, pin, points, related, constrained):
         """Dependent setup and hold at the centre grid point."""
         row, column = self.centres[pin]
-        studies = []
-        for pairing in ("A", "B"):
+
+        def study_of(probe, pairing):
             point = _point(points, pin, pairing, row, column)
             study = {"pin": pin, "pairing": pairing, "clock_transition": related[row],
                      "data_transition": constrained[column]}
-            studies.append(study)
             if "setup" not in point or "hold" not in point:
                 study["error"] = "independent setup or hold missing at the study point"
-                continue
+                return study
             placement = _placement(point)
             where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} study point"
             for edge, restrained in (("setup", "hold"), ("hold", "setup")):
@@ -382,7 +382,10 @@ class Job:
             except FAILURES as error:
                 study["margins_error"] = f"{where} margin sweeps: {error}"
                 self.say(f"margin sweeps failed: {error}")
-        return studies
+            return study
+
+        # the two pairings share no search, so they run side by side
+        return side_by_side(probes, study_of, ("A", "B"))
 
     def _margins(self, probe, pin, pairing, point, placement, where):
         """Both margin sweeps, the contour around the least-sum step, its fit and the least-sum pair,
@@ -463,24 +466,25 @@ class Job:
                                         "sum": setup + hold},
                 "check": check}
 
-    def _checks(self, probe, pin, points, studies, related, constrained):
-        """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline."""
-        items = check_items(related, constrained, self.centres[pin])
-        checks = []
-        for (row, column), pairing, mode, edge, kinds, label in items:
+    def _checks(self, probes, pin, points, studies, related, constrained):
+        """Relaxation and convergence checks, each a search again to 0.01 ps against a baseline.
+
+        Each check starts from its own baseline value, so the checks run side by side in every session.
+        """
+        def check(probe, item):
+            (row, column), pairing, mode, edge, kinds, label = item
             point = _point(points, pin, pairing, row, column)
             grid = f"({related[row] * 1e9:g} ns, {constrained[column] * 1e9:g} ns)"
             entry = {"pin": pin, "pairing": pairing, "mode": mode, "edge": edge, "where": label,
                      "clock_transition": related[row], "data_transition": constrained[column]}
-            checks.append(entry)
             other = "hold" if edge == "setup" else "setup"
             study = next((item for item in studies if item["pairing"] == pairing), {})
             if edge not in point or other not in point:
                 entry["error"] = f"no independent {edge} at {grid}"
-                continue
+                return entry
             if mode == "dependent" and f"dependent_{edge}" not in study:
                 entry["error"] = f"no dependent {edge} at {grid}"
-                continue
+                return entry
             value = point[edge]["value"] if mode == "independent" else study[f"dependent_{edge}"]["value"]
             restrained = point[other]["value"] if mode == "dependent" else None
             end = study[f"dependent_{edge}"]["relaxed_end"] if mode == "dependent" else None
@@ -506,7 +510,9 @@ class Job:
                 entry["probes"] = sum(count for _, count in found.values())
             except FAILURES as error:
                 entry["error"] = f"{self.cell.name} {pin} {self.corner_name} {key}: {error}"
-        return checks
+            return entry
+
+        return side_by_side(probes, check, check_items(related, constrained, self.centres[pin]))
 
     def _timing(self, probe, pin, points, related, constrained):
         """Time per probe with the first landing's fixed step and with the adaptive step, in one run,

@@ -6,8 +6,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from itwin import modes
-from itwin.job import ARCS, Job
+from itwin import deck, modes
+from itwin.job import ARCS, Job, check_items
 from itwin.journal import Journal
 from itwin.session import Workers, side_by_side
 
@@ -20,6 +20,7 @@ class FakeProbe:
     def __init__(self, name):
         self.name = name
         self.count = 0
+        self.integrator = deck.PRODUCTION
 
 
 def job_in(folder, workers):
@@ -117,3 +118,36 @@ def test_a_negative_count_of_sessions_is_refused(tmp_path):
 def test_no_further_session_opens_nothing(tmp_path):
     with Workers("* deck\n", tmp_path, 0, lambda session: session) as others:
         assert others.workers == [] and others.commands == 0 and others.notes == set()
+
+
+def test_study_and_checks_side_by_side_keep_their_order(tmp_path, monkeypatch):
+    print("the study point's two pairings and the checks in two sessions come back in order")
+    seen = {}
+    stub_searches(monkeypatch, seen)
+    job = job_in(tmp_path, 2)
+    job.centres = {"D": (1, 2)}
+    probes = [FakeProbe("session 0"), FakeProbe("session 1")]
+    points, _ = job._constraints(probes, "D", RELATED, CONSTRAINED)
+
+    def dependent(probe, placement, edge, restrained, estimate, where):
+        return {"value": estimate + (1e-12 if placement.pairing == "A" else 2e-12), "reference": 3e-10,
+                "relaxed_end": 2e-9, "session": probe.name}
+
+    def fine(probe, placement, mode, edge, value, restrained=None, **settings):
+        time.sleep(0.001 * (len(edge) % 2))
+        moved = 0.02e-12 if settings.get("distance") else 0.0
+        return value + moved, 3
+
+    monkeypatch.setattr(modes, "dependent", dependent)
+    monkeypatch.setattr(modes, "fine", fine)
+    monkeypatch.setattr(Job, "_margins", lambda self, *arguments: {"stub": True})
+    studies = job._study(probes, "D", points, RELATED, CONSTRAINED)
+    assert [study["pairing"] for study in studies] == ["A", "B"]
+    assert {study["dependent_setup"]["session"] for study in studies} == {"session 0", "session 1"}
+
+    checks = job._checks(probes, "D", points, studies, RELATED, CONSTRAINED)
+    expected = [(pairing, mode, edge, label) for _, pairing, mode, edge, _, label in
+                check_items(RELATED, CONSTRAINED, (1, 2))]
+    assert [(check["pairing"], check["mode"], check["edge"], check["where"]) for check in checks] == expected
+    assert all("error" not in check for check in checks)
+    assert all(abs(check["relaxation"]["moved"] - 0.02e-12) < 1e-18 for check in checks if "relaxation" in check)
