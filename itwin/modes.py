@@ -39,6 +39,49 @@ class Outcome:
     delay: float = None
 
 
+def judge(session, electrical, degrade, output, captured, t_capture, window, commands, where):
+    """Simulate, then judge the output after the capturing edge, first by its levels and then by
+    its crossings; returns the outcome with the output delay, without a pushout criterion."""
+    vdd = electrical.vdd
+    final = vdd * captured
+    old = vdd - final
+    band = degrade * vdd
+    at = deck.time_text
+
+    # simulate, then read values every run has
+    peak = "max" if captured else "min"
+    commands = list(commands) + [
+        f"meas tran qstart find v({output}) at={at(t_capture)}",
+        f"meas tran qend find v({output}) at={at(window.stop - window.step)}",
+        f"meas tran qpeak {peak} v({output}) from={at(t_capture)} to={at(window.stop)}",
+    ]
+    values = session.measure("\n".join(commands), ["qstart", "qend", "qpeak"])
+    if abs(values["qstart"] - old) > band:
+        raise ProbeError(f"{where}: output at {values['qstart']:.3f} V "
+                         f"before the capturing edge, not at its old level {old:.2f} V")
+    if abs(values["qend"] - final) > band:
+        reason = "no transition" if abs(values["qend"] - old) <= band else "wrong final level"
+        return Outcome(False, reason)
+    if abs(values["qpeak"] - final) > band:
+        return Outcome(False, "excursion")
+
+    # crossings, which exist once the output has reached its captured level
+    direction = "rise" if captured else "fall"
+    arrive = final - band if captured else final + band
+    threshold = electrical.output_level(direction)
+    # The delay is measured from the capturing edge by trig and targ, because ngspice keeps
+    # a measured time to 7 digits, which is 10 fs at the end of a long window.
+    commands = [
+        f"meas tran tfirst when v({output})={arrive:.6g} {direction}=1 td={at(t_capture)}",
+        f"meas tran tlast when v({output})={arrive:.6g} cross=last",
+        f"meas tran tout trig at={at(t_capture)} targ v({output}) val={threshold:.6g} cross=last",
+    ]
+    times = session.measure("\n".join(commands), ["tfirst", "tlast", "tout"])
+    if times["tlast"] - times["tfirst"] > 1e-15:
+        return Outcome(False, "excursion", times["tout"])
+    return Outcome(True, "pass", times["tout"])
+
+
 class FlipFlopProbe:
     """One transient run at a setup and hold skew, judged by the pushout criterion."""
 
@@ -62,53 +105,17 @@ class FlipFlopProbe:
     def measure(self, setup, hold, apart=False):
         """Run one probe and return its outcome with the output delay, without a criterion."""
         electrical, window = self.electrical, self.window
-        vdd = electrical.vdd
         captured, _, _ = deck.PAIRINGS[self.pairing]
         clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge)
         setup_points, hold_points = deck.data_points(electrical, window, t_capture,
                                                      self.pairing, setup, hold, apart)
         clock_source, _ = deck.source_names(self.cell.clock)
         first, second = deck.source_names(self.pin)
-        output = self.cell.output.lower()
-        final = vdd * captured
-        old = vdd - final
-        band = self.degrade * vdd
-        at = deck.time_text
         self.count += 1
-
-        # simulate, then read values every run has
-        peak = "max" if captured else "min"
         commands = deck.transient({clock_source: clock, first: setup_points, second: hold_points},
-                                  window.step, window.stop, self.integrator) + [
-            f"meas tran qstart find v({output}) at={at(t_capture)}",
-            f"meas tran qend find v({output}) at={at(window.stop - window.step)}",
-            f"meas tran qpeak {peak} v({output}) from={at(t_capture)} to={at(window.stop)}",
-        ]
-        values = self.session.measure("\n".join(commands), ["qstart", "qend", "qpeak"])
-        if abs(values["qstart"] - old) > band:
-            raise ProbeError(f"{self.cell.short} {self.pin}: output at {values['qstart']:.3f} V "
-                             f"before the capturing edge, not at its old level {old:.2f} V")
-        if abs(values["qend"] - final) > band:
-            reason = "no transition" if abs(values["qend"] - old) <= band else "wrong final level"
-            return Outcome(False, reason)
-        if abs(values["qpeak"] - final) > band:
-            return Outcome(False, "excursion")
-
-        # crossings, which exist once the output has reached its captured level
-        direction = "rise" if captured else "fall"
-        arrive = final - band if captured else final + band
-        threshold = electrical.output_level(direction)
-        # The delay is measured from the capturing edge by trig and targ, because ngspice keeps
-        # a measured time to 7 digits, which is 10 fs at the end of a long window.
-        commands = [
-            f"meas tran tfirst when v({output})={arrive:.6g} {direction}=1 td={at(t_capture)}",
-            f"meas tran tlast when v({output})={arrive:.6g} cross=last",
-            f"meas tran tout trig at={at(t_capture)} targ v({output}) val={threshold:.6g} cross=last",
-        ]
-        times = self.session.measure("\n".join(commands), ["tfirst", "tlast", "tout"])
-        if times["tlast"] - times["tfirst"] > 1e-15:
-            return Outcome(False, "excursion", times["tout"])
-        return Outcome(True, "pass", times["tout"])
+                                  window.step, window.stop, self.integrator)
+        return judge(self.session, electrical, self.degrade, self.cell.output.lower(), captured,
+                     t_capture, window, commands, f"{self.cell.short} {self.pin}")
 
     def passes(self, setup, hold, reference, apart=False):
         outcome = self.measure(setup, hold, apart)
