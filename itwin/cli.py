@@ -344,6 +344,47 @@ def grow_grids(options):
         raise SystemExit("itwin: " + "; ".join(failed))
 
 
+def _path(cell_name, corner, options, command):
+    from itwin import paths
+
+    cell = cells_module.load_cells(options.cells_file)[cell_name]
+    netlist = Path(options.netlists) / f"{cell_name}.spice"
+    library = Path(options.lib) / f"itwin_{corner}.lib"
+    run = paths.PathRun(cell, corner, netlist, library, build=options.build, command=command,
+                        progress=lambda text: print(text, flush=True))
+    result = run.run()
+    write_result(Path(options.build) / "paths" / corner / cell_name / "result.json", result)
+    return result
+
+
+def time_paths(options):
+    """A register-to-register path of each cell at each corner, OpenSTA on the written library
+    against ngspice, with reports/CORNER/paths.md."""
+    from itwin import paths
+
+    command = " ".join(["itwin"] + sys.argv[1:])
+    tasks = [(cell, corner, options, command) for cell, corner in _selection(options)]
+    done, failed = _pool(_path, tasks, options.jobs, "path")
+    results = {}
+    for (cell, corner, *_), result in done:
+        results.setdefault(corner, []).append(result)
+        for figure, row in result["comparison"].items():
+            verdict = "pass" if row["passed"] else "MISS"
+            print(f"itwin: {corner} {cell} {paths.FIGURE_NAMES[figure]}: ngspice {row['ngspice'] * 1e12:.2f} ps, "
+                  f"OpenSTA {row['sta'] * 1e12:.2f} ps, {row['percent']:+.2f}% {verdict}", flush=True)
+            if not row["passed"]:
+                failed.append(f"{corner} {cell}: the OpenSTA {paths.FIGURE_NAMES[figure]} misses ngspice by "
+                              f"{row['percent']:+.2f}%, bound {paths.BOUND * 100:g}%")
+    for corner, found in sorted(results.items()):
+        target = Path(options.reports) / corner / "paths.md"
+        paths.write_report(corner, found, target)
+        print(f"itwin: wrote {target}", flush=True)
+    if failed:
+        raise SystemExit("itwin: timed paths failed: " + "; ".join(failed))
+    print(f"itwin: every timed path lies within {paths.BOUND * 100:g}% of ngspice "
+          f"({sum(len(found) for found in results.values())} cell and corner runs)", flush=True)
+
+
 def jobs(options):
     for cell, corner in _selection(options):
         print(_job_command(cell, corner, options))
@@ -404,6 +445,17 @@ def main(argv=None):
     grower.add_argument("--settle", action="store_true",
                         help="only leave out the arcs that missed in the last round of a finished growth")
     grower.set_defaults(handler=grow_grids)
+
+    timer = commands.add_parser("paths", help="time a register-to-register path with OpenSTA against ngspice")
+    timer.add_argument("--cells", nargs="*", help="cell names (default: every cell of cells.toml)")
+    timer.add_argument("--corners", nargs="*", help="corners (default: the specification's)")
+    timer.add_argument("--cells-file", default="cells.toml")
+    timer.add_argument("--netlists", default="build/extracted")
+    timer.add_argument("--build", default="build")
+    timer.add_argument("--lib", default="lib")
+    timer.add_argument("--reports", default="reports")
+    timer.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    timer.set_defaults(handler=time_paths)
 
     options = parser.parse_args(argv)
     options.handler(options)

@@ -1,0 +1,659 @@
+"""Timed register-to-register paths."""
+
+import hashlib
+import math
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from itwin import cells as cells_module
+from itwin import deck, kit, modes
+from itwin.cells import SUPPLY_NODES
+from itwin.delay import DATA_RAMP
+from itwin.job import corner_of, run_info, timing_type
+from itwin.search import search
+from itwin.session import Session
+from itwin.verify import degrade_of
+
+TEMPLATE = Path("decks/path.sp")
+STA_SCRIPT = Path("sta/path.tcl")
+STA_NETLIST = Path("sta/path.v")
+BOUND = 0.10
+SETTLE = 1.5e-9
+STA_PERIOD = 20.0
+STA_DIGITS = 6
+
+# launched value before and after the launch edge, per edge of the launch flop's output
+DIRECTIONS = {"rise": (0, 1), "fall": (1, 0)}
+
+# figure of each test, and which of the two directions is the worse
+FIGURES = {"setup": ("least_period", max), "hold": ("breaking_skew", min)}
+FIGURE_NAMES = {"least_period": "least clock period", "breaking_skew": "hold-breaking skew"}
+
+LAUNCH_NODES = {"clock": "clk_launch", "data": "d_launch", "output": "q_launch"}
+CAPTURE_NODES = {"clock": "clk_capture", "data": "q_launch", "output": "q_capture"}
+SOURCES = {"clk_launch": "vclk_launch", "clk_capture": "vclk_capture", "d_launch": "vd_launch"}
+
+
+class PathError(Exception):
+    pass
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PathError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+def data_pin(cell):
+    if len(cell.constrained) != 1:
+        raise PathError(f"{cell.name} has the constrained pins {cell.constrained}; a path needs exactly one")
+    return cell.constrained[0]
+
+
+def instance_nodes(cell, nodes):
+    """Nodes of one flop in the netlist's port order, with the fixed pins on their own nodes."""
+    pins = {cell.clock: nodes["clock"], data_pin(cell): nodes["data"], cell.output: nodes["output"]}
+    found = []
+    for port in cell.ports:
+        if port in SUPPLY_NODES:
+            found.append(SUPPLY_NODES[port])
+        elif port in pins:
+            found.append(pins[port])
+        elif port in cell.fixed:
+            found.append(port.lower())
+        else:
+            raise PathError(f"{cell.name}: port {port} is neither the clock, the data pin, the output, "
+                            "a supply nor a fixed pin of cells.toml")
+    return found
+
+
+def build_deck(cell, corner, netlist, template=TEMPLATE):
+    """Deck text of two flops of one cell, the launch flop's output on the capture flop's data pin."""
+    template = Path(template)
+    if not template.exists():
+        raise deck.DeckError(f"{template}: no such deck template")
+    if not Path(netlist).exists():
+        raise deck.DeckError(f"{netlist}: no such netlist")
+
+    # clocks and launch data at 0 V until a probe alters them, fixed pins at their level
+    sources = [f"{name} {node} 0 pwl(0 0)" for node, name in SOURCES.items()]
+    for pin, level in sorted(cell.fixed.items()):
+        sources.append(f"vfixed_{pin.lower()} {pin.lower()} 0 {corner.vdd * level:g}")
+    return template.read_text().format(
+        models=deck.models_file(), process=corner.process, netlist=Path(netlist).resolve(),
+        temperature=corner.temperature, vdd=corner.vdd, sources="\n".join(sources),
+        launch=" ".join(instance_nodes(cell, LAUNCH_NODES)),
+        capture=" ".join(instance_nodes(cell, CAPTURE_NODES)), cell=cell.name,
+        output=CAPTURE_NODES["output"], load=f"{cell.load:.6e}")
+
+
+@dataclass
+class PathWindow:
+    """Timing of one path probe: the priming edges, then the launch edge and the capture edge."""
+    clock_ramp: float
+    reach: float
+    gap: float
+    step: float
+    first: float
+
+    @property
+    def capture_priming(self):
+        return self.first + 2 * self.gap
+
+    @property
+    def old(self):
+        return self.first + 4 * self.gap
+
+    @property
+    def launch(self):
+        return self.first + 6 * self.gap + self.reach
+
+    @property
+    def stop(self):
+        return self.launch + self.reach + self.gap
+
+
+def path_window(electrical, clock_transition, reach, clock_edge="rise"):
+    """Window for capture edges within reach of the launch edge."""
+    clock_ramp = electrical.full_ramp(clock_transition, "rise")
+    gap = SETTLE + clock_ramp
+    step = min(2.5e-12, max(1e-12, min(clock_ramp, DATA_RAMP) / 8))
+    idle, active = (0.0, 1.0) if clock_edge == "rise" else (1.0, 0.0)
+    fraction = (electrical.input_threshold[clock_edge] - idle) / (active - idle)
+    return PathWindow(clock_ramp, reach, gap, step, 0.05e-9 + fraction * clock_ramp)
+
+
+def clock_edges(electrical, window, clock_edge, actives):
+    """PWL points of a clock with an active edge at each time and the idle edge one gap after each
+    but the last; times are threshold crossings."""
+    vdd = electrical.vdd
+    idle, active = (0.0, vdd) if clock_edge == "rise" else (vdd, 0.0)
+    back = "fall" if clock_edge == "rise" else "rise"
+    ramps = []
+    for index, crossing in enumerate(actives):
+        ramps.append(deck.ramp(crossing, window.clock_ramp, idle, active, electrical.input_level(clock_edge)))
+        if index < len(actives) - 1:
+            ramps.append(deck.ramp(crossing + window.gap, window.clock_ramp, active, idle,
+                                   electrical.input_level(back)))
+    return deck.pwl(idle, ramps)
+
+
+@dataclass
+class PathOutcome(modes.Outcome):
+    launch: float = None
+    launch_transition: float = None
+
+
+class PathProbe:
+    """One transient run of the path at one capture skew, judged at the capture flop's output."""
+
+    def __init__(self, session, cell, electrical, degrade, clock_transition, integrator=deck.PRODUCTION):
+        self.session = session
+        self.cell = cell
+        self.electrical = electrical
+        self.degrade = degrade
+        self.clock_transition = clock_transition
+        self.integrator = integrator
+        self.count = 0
+        self.window = None
+
+    def configure(self, reach):
+        self.window = path_window(self.electrical, self.clock_transition, reach, self.cell.clock_edge)
+
+    def stimulus(self, test, direction, skew):
+        """Sources of one probe, the times of the launch and capture edges and the captured value.
+
+        In the setup test the capture flop is primed with the old value and captures the new one.
+        In the hold test it is primed with the new value and captures the old one.
+        """
+        if test not in FIGURES:
+            raise PathError(f"unknown test {test!r}")
+        if direction not in DIRECTIONS:
+            raise PathError(f"unknown direction {direction!r}")
+        window, electrical = self.window, self.electrical
+        if abs(skew) > window.reach:
+            raise deck.DeckError(f"capture skew {skew * 1e12:.1f} ps is outside the window's reach "
+                                 f"of {window.reach * 1e12:.1f} ps")
+        old, new = DIRECTIONS[direction]
+        primed = old if test == "setup" else new
+        vdd = electrical.vdd
+        edge = self.cell.clock_edge
+        t_capture = window.launch + skew
+        launch_clock = clock_edges(electrical, window, edge, [window.first, window.old, window.launch])
+        capture_clock = clock_edges(electrical, window, edge, [window.capture_priming, t_capture])
+
+        # launch data: the primed value, then the old one, then the new one, each moved between edges
+        levels = [primed, old, new]
+        moves = [window.first + 1.5 * window.gap, window.old + 1.5 * window.gap]
+        ramps = []
+        for before, after, at in zip(levels, levels[1:], moves):
+            if before != after:
+                swing = "rise" if after > before else "fall"
+                ramps.append(deck.ramp(at, DATA_RAMP, before * vdd, after * vdd,
+                                       electrical.input_level(swing)))
+        data = deck.pwl(primed * vdd, ramps)
+        sources = {SOURCES["clk_launch"]: launch_clock, SOURCES["clk_capture"]: capture_clock,
+                   SOURCES["d_launch"]: data}
+        captured = new if test == "setup" else old
+        return sources, window.launch, t_capture, captured
+
+    def measure(self, test, direction, skew):
+        """Run one probe; the outcome at the capture flop, without a criterion, and the launch delay."""
+        sources, t_launch, t_capture, captured = self.stimulus(test, direction, skew)
+        electrical, window = self.electrical, self.window
+        where = f"{self.cell.short} path {test} {direction} at {skew * 1e12:.2f} ps"
+        self.count += 1
+        commands = deck.transient(sources, window.step, window.stop, self.integrator)
+        outcome = modes.judge(self.session, electrical, self.degrade, CAPTURE_NODES["output"], captured,
+                              t_capture, window, commands, where)
+
+        # the launch flop must have launched the new value at the launch edge
+        old, new = DIRECTIONS[direction]
+        vdd = electrical.vdd
+        band = self.degrade * vdd
+        node = LAUNCH_NODES["output"]
+        at = deck.time_text
+        lower, upper = (electrical.slew_lower[direction] * vdd, electrical.slew_upper[direction] * vdd)
+        values = self.session.measure("\n".join([
+            f"meas tran lstart find v({node}) at={at(t_launch)}",
+            f"meas tran lend find v({node}) at={at(window.stop - window.step)}",
+        ]), ["lstart", "lend"])
+        if abs(values["lstart"] - old * vdd) > band or abs(values["lend"] - new * vdd) > band:
+            raise modes.ProbeError(f"{where}: the launch flop's output is {values['lstart']:.3f} V at the "
+                                   f"launch edge and {values['lend']:.3f} V at the end, not {old * vdd:.2f} V "
+                                   f"and then {new * vdd:.2f} V")
+        times = self.session.measure("\n".join([
+            f"meas tran tlaunch trig at={at(t_launch)} targ v({node}) "
+            f"val={electrical.output_level(direction):.6g} cross=last",
+            f"meas tran tlower when v({node})={lower:.6g} cross=last",
+            f"meas tran tupper when v({node})={upper:.6g} cross=last",
+        ]), ["tlaunch", "tlower", "tupper"])
+        transition = abs(times["tupper"] - times["tlower"]) / electrical.slew_derate
+        return PathOutcome(outcome.passed, outcome.reason, outcome.delay, times["tlaunch"], transition)
+
+    def passes(self, test, direction, skew, reference):
+        outcome = self.measure(test, direction, skew)
+        if outcome.passed and outcome.delay > (1 + self.degrade) * reference:
+            outcome.passed, outcome.reason = False, "pushout"
+        return outcome
+
+
+def skew_of(test, margin, launch):
+    """Capture skew at which the launched value arrives margin before (setup) or after (hold) the
+    capture edge."""
+    return launch + margin if test == "setup" else launch - margin
+
+
+def relax(probe, test, direction, launch, where):
+    """Capture skew at which a further doubling of the margin at D moves the capture flop's
+    clock-to-output by less than 0.05 ps, with its outcome and the probes spent."""
+    clock_ramp = probe.electrical.full_ramp(probe.clock_transition, probe.cell.clock_edge)
+    margin, previous, count = max(modes.RELAX_START, 0.5 * clock_ramp), None, 0
+    for _ in range(modes.RELAX_DOUBLINGS + 1):
+        skew = skew_of(test, margin, launch)
+        probe.configure(abs(skew))
+        outcome = probe.measure(test, direction, skew)
+        count += 1
+        if not outcome.passed:
+            raise modes.ProbeError(f"{where}: fails with the launched value {margin * 1e12:.0f} ps "
+                                   f"clear of the capture edge ({outcome.reason})")
+        if previous is not None and abs(outcome.delay - previous[1].delay) < modes.RELAX_TOLERANCE:
+            return previous[0], previous[1], count
+        previous = (skew, outcome)
+        margin *= 2
+    raise modes.ProbeError(f"{where}: the capture delay still moves after {modes.RELAX_DOUBLINGS} "
+                           f"doublings of the margin, to {margin * 1e12:.0f} ps")
+
+
+def path_search(probe, test, direction, launch, where):
+    """Least passing period (setup) or greatest passing skew (hold) of one direction, from its
+    relaxed reference down to a capture edge that meets the launched value on the wrong side."""
+    started, start = time.monotonic(), probe.count
+    relaxed, first, relax_probes = relax(probe, test, direction, launch, where)
+
+    # The hold search runs on the negated skew, so that larger values pass in both tests. Its failing
+    # end places the capture edge one clock ramp on the wrong side of the launched value.
+    sign = 1.0 if test == "setup" else -1.0
+    margin = max(modes.RELAX_START, probe.window.clock_ramp)
+    passing = sign * relaxed
+    failing = sign * skew_of(test, -margin, first.launch)
+    width = passing - failing
+    probe.configure(max(abs(passing), abs(failing) + width))
+
+    # t0 again in the window of the search
+    reference = probe.measure(test, direction, relaxed)
+    if not reference.passed:
+        raise modes.ProbeError(f"{where}: the reference probe at {relaxed * 1e12:.1f} ps fails "
+                               f"({reference.reason})")
+    trace = []
+
+    def passes(value):
+        outcome = probe.passes(test, direction, sign * value, reference.delay)
+        trace.append([sign * value, outcome.reason, outcome.delay, outcome.launch, outcome.launch_transition])
+        return outcome.passed
+
+    found = search(passes, failing, passing, known={passing: True}, where=where)
+    value = sign * found.result
+    at_value = next((step for step in reversed(trace) if step[0] == value), None)
+    return {"test": test, "direction": direction, "value": value, "reference": reference.delay,
+            "relaxed": relaxed, "reach": probe.window.reach,
+            "launch": at_value[3] if at_value else reference.launch,
+            "launch_transition": at_value[4] if at_value else reference.launch_transition,
+            "reference_launch": reference.launch, "reference_launch_transition": reference.launch_transition,
+            "relax_probes": relax_probes, "probes": probe.count - start,
+            "seconds": round(time.monotonic() - started, 2), "trace": trace}
+
+
+def worst(results, test):
+    """The direction that gives the figure of a test: the largest least period, the least breaking
+    skew."""
+    _, pick = FIGURES[test]
+    found = [entry for entry in results if entry.get("test") == test]
+    directions = sorted(entry.get("direction") for entry in found)
+    if directions != sorted(DIRECTIONS):
+        raise PathError(f"the {test} test has the directions {directions}, expected {sorted(DIRECTIONS)}")
+    values = {entry["direction"]: number(entry.get("value"), f"the {test} value of {entry['direction']}")
+              for entry in found}
+    chosen = pick(values, key=lambda direction: (values[direction], direction))
+    return chosen, values[chosen]
+
+
+def figures(results):
+    """Least clock period and hold-breaking skew, each with the direction that gives it."""
+    found = {}
+    for test, (figure, _) in FIGURES.items():
+        direction, value = worst(results, test)
+        found[figure] = {"value": value, "direction": direction}
+    return found
+
+
+def compare(simulated, timed, bound=BOUND):
+    """Each figure of OpenSTA against ngspice, within bound of the ngspice value."""
+    rows = {}
+    for figure in FIGURE_NAMES:
+        if figure not in simulated or figure not in timed:
+            raise PathError(f"the {FIGURE_NAMES[figure]} is missing from "
+                            f"{'ngspice' if figure not in simulated else 'OpenSTA'}")
+        reference = number(simulated[figure]["value"], f"the ngspice {FIGURE_NAMES[figure]}")
+        value = number(timed[figure]["value"], f"the OpenSTA {FIGURE_NAMES[figure]}")
+        difference = value - reference
+        limit = bound * abs(reference)
+        rows[figure] = {"ngspice": reference, "sta": value, "difference": difference,
+                        "percent": 100 * difference / reference if reference else math.inf,
+                        "limit": limit, "passed": abs(difference) <= limit}
+    return rows
+
+
+# OpenSTA side
+
+def library_cell(path, corner, cell):
+    """The cell of a written library, which must hold every table that the path needs."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"the written library {path} is missing")
+    library = kit.read_kit(corner, [cell.name], path=path, design_rules=False)
+    written = library.cell(cell.name)
+    pin = data_pin(cell)
+    missing = []
+    for check in ("setup", "hold"):
+        for kind in kit.CONSTRAINT_KINDS:
+            if len(written.tables(pin, cell.clock, timing_type(cell, check), kind)) != 1:
+                missing.append(f"{timing_type(cell, check)} {kind} of {pin}")
+    edge = "rising_edge" if cell.clock_edge == "rise" else "falling_edge"
+    for kind in kit.DELAY_KINDS:
+        if len(written.tables(cell.output, cell.clock, edge, kind)) != 1:
+            missing.append(f"{edge} {kind} of {cell.output}")
+    if missing:
+        raise PathError(f"{path} lacks the table{'s' if len(missing) > 1 else ''} {', '.join(missing)} "
+                        f"of {cell.name}, so the path cannot be timed")
+    return library
+
+
+STA_ROW = re.compile(r"^((?:-?\d+\.\d+\s+)+)(?:([v^])\s+)?([^\d\s.+-].*)$")
+STA_HEADINGS = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
+STA_COLUMNS = re.compile(r"^(Slew\s+)?Delay\s+Time\s+Description$")
+STA_REPORTS = [f"itwin: {test} {direction}" for test in FIGURES for direction in DIRECTIONS]
+
+
+def parse_sta(text, period):
+    """Arrival, library constraint, slack and launch slew of each report of sta/path.tcl; every line
+    between the first report and the end must be read."""
+    lines = [line.strip() for line in text.splitlines()]
+    if "itwin: end" not in lines:
+        raise PathError("OpenSTA did not reach the end of sta/path.tcl")
+    begin = next((index for index, line in enumerate(lines) if line in STA_REPORTS), None)
+    if begin is None:
+        raise PathError("OpenSTA printed no path report")
+    reports, current = {}, None
+    for line in lines[begin:lines.index("itwin: end")]:
+        if line in STA_REPORTS:
+            _, test, direction = line.split()
+            if (test, direction) in reports:
+                raise PathError(f"OpenSTA printed the {test} {direction} report twice")
+            current = reports[(test, direction)] = {"test": test, "direction": direction, "rows": []}
+            continue
+        if not line or STA_COLUMNS.match(line) or set(line) == {"-"}:
+            continue
+        heading = STA_HEADINGS.match(line)
+        row = STA_ROW.match(line)
+        if heading:
+            current[heading.group(1)] = heading.group(2)
+        elif row:
+            current["rows"].append(([float(value) for value in row.group(1).split()], row.group(2),
+                                    row.group(3)))
+        else:
+            raise PathError(f"unparsed line of OpenSTA: {line!r}")
+    found = [_report(reports.get((test, direction)), test, direction, period)
+             for test in FIGURES for direction in DIRECTIONS]
+    return found
+
+
+def _report(report, test, direction, period):
+    where = f"the OpenSTA {test} report of the {direction} direction"
+    if report is None:
+        raise PathError(f"{where} is missing")
+    for name, wanted in (("Startpoint", "launch"), ("Endpoint", "capture"),
+                         ("Path Type", "max" if test == "setup" else "min")):
+        if report.get(name, "").split(" ")[0] != wanted:
+            raise PathError(f"{where} has the {name.lower()} {report.get(name)!r}, expected {wanted}")
+
+    def row(description, count, mark=None):
+        found = [(values, edge) for values, edge, text in report["rows"]
+                 if text == description or text.startswith(description + " (")]
+        if not found:
+            raise PathError(f"{where} has no row {description!r}")
+        values, edge = found[0]
+        if len(values) != count:
+            raise PathError(f"{where} has {len(values)} numbers in the row {description!r}, expected {count}")
+        if mark is not None and edge != mark:
+            raise PathError(f"{where} has the edge {edge!r} at {description}, expected {mark!r}")
+        return values
+
+    check = "setup" if test == "setup" else "hold"
+    arrival = row("data arrival time", 1)[0]
+    constraint = row(f"library {check} time", 2)[0]
+    slack_rows = [(values, text) for values, _, text in report["rows"] if text.startswith("slack (")]
+    if len(slack_rows) != 1 or len(slack_rows[0][0]) != 1:
+        raise PathError(f"{where} has no single slack row")
+    slack = slack_rows[0][0][0]
+    launched = row("launch/Q", 3, "^" if direction == "rise" else "v")
+    row("capture/D", 3, "^" if direction == "rise" else "v")
+
+    # the data is due a setup time before the next edge, or a hold time after this one
+    if test == "setup":
+        value = arrival - constraint
+        consistent = abs((period - slack) - value) < 2 * 10 ** -STA_DIGITS
+    else:
+        value = slack
+        consistent = abs((arrival - constraint) - slack) < 2 * 10 ** -STA_DIGITS
+    if not consistent:
+        raise PathError(f"{where}: arrival {arrival}, library {check} time {constraint} and slack {slack} "
+                        "do not agree")
+    return {"test": test, "direction": direction, "arrival": arrival, "launch_transition": launched[0],
+            "constraint": -constraint if test == "setup" else constraint, "slack": slack, "value": value}
+
+
+def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, period=STA_PERIOD):
+    """Run sta/path.tcl on a written library and read its reports, in the library's time unit."""
+    if shutil.which("sta") is None:
+        raise PathError("OpenSTA (sta) is not installed")
+    for path in (library, netlist, script):
+        if not Path(path).is_file():
+            raise PathError(f"{path} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "path.tcl"
+    wrapper.write_text(f"set liberty {Path(library).resolve()}\nset netlist {Path(netlist).resolve()}\n"
+                       f"set transition {transition:.6g}\nset load {load:.6g}\nset period {period:g}\n"
+                       f"set digits {STA_DIGITS}\nsource {Path(script).resolve()}\n")
+    try:
+        run = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True,
+                             timeout=300)
+    except subprocess.TimeoutExpired as error:
+        raise PathError(f"OpenSTA did not finish {wrapper} within 300 s") from error
+    output = run.stdout + run.stderr
+    (folder / "sta.log").write_text(output)
+    if run.returncode != 0:
+        raise PathError(f"OpenSTA ended with {run.returncode}: {output[-500:]}")
+    trouble = [line for line in output.splitlines() if re.search(r"\b(warning|error)\b", line, re.I)]
+    if trouble:
+        raise PathError("OpenSTA: " + " | ".join(trouble[:5]))
+    return parse_sta(run.stdout, period)
+
+
+# the run of one corner
+
+def study_clock_transition(kit_cell, cell):
+    """The clock transition of the study point: the centre of the kit's own constraint grid."""
+    related, _ = kit_cell.constraint_grid(data_pin(cell), cell.clock)
+    return related[len(related) // 2]
+
+
+class PathRun:
+    """One cell's path at one corner: OpenSTA on the written library against ngspice."""
+
+    def __init__(self, cell, corner_name, netlist, library_path, build="build", command="", progress=print):
+        self.cell = cell
+        self.corner_name = corner_name
+        self.netlist = Path(netlist)
+        self.library_path = Path(library_path)
+        self.command = command
+        self.progress = progress
+        self.folder = Path(build) / "paths" / corner_name / cell.name
+
+    def say(self, text):
+        self.progress(f"[paths {self.corner_name} {self.cell.short}] {text}")
+
+    def run(self):
+        started = time.monotonic()
+        info = run_info(self.command)
+        kit_library = kit.read_kit(self.corner_name, [self.cell.name])
+        kit_cell = kit_library.cell(self.cell.name)
+        electrical = deck.Electrical.from_header(kit_library.header)
+        corner = corner_of(kit_library.header, self.corner_name)
+        cells_module.attach_views(self.cell, self.netlist)
+        pin = data_pin(self.cell)
+        degrade = degrade_of(kit_cell, self.cell, pin)
+        transition = study_clock_transition(kit_cell, self.cell) * kit_library.header.time_unit
+
+        # the written library and OpenSTA first, which take seconds
+        if f" {self.cell.name} " not in STA_NETLIST.read_text():
+            raise PathError(f"{STA_NETLIST} holds no {self.cell.name} registers, so its path cannot be timed")
+        written = library_cell(self.library_path, self.corner_name, self.cell).header
+        library_hash = hashlib.sha256(self.library_path.read_bytes()).hexdigest()[:16]
+        timed = run_sta(self.library_path, STA_NETLIST, transition / written.time_unit,
+                        self.cell.load / written.capacitance_unit, self.folder / "sta")
+        for entry in timed:
+            for key in ("arrival", "launch_transition", "constraint", "slack", "value"):
+                entry[key] *= written.time_unit
+            self.say(f"OpenSTA {entry['test']} {entry['direction']}: {entry['value'] * 1e12:.2f} ps")
+
+        # ngspice, every search in one session
+        text = build_deck(self.cell, corner, self.netlist)
+        simulated = []
+        with Session(text, self.folder / "ngspice") as session:
+            probe = PathProbe(session, self.cell, electrical, degrade, transition)
+            # The hold search starts with the capture edge before the launch edge, so it needs no
+            # launch delay. The setup search starts from the launch delay that the hold search measured.
+            launch = {}
+            for direction in DIRECTIONS:
+                for test in ("hold", "setup"):
+                    where = f"{self.cell.name} {self.corner_name} path {test} {direction}"
+                    found = path_search(probe, test, direction, launch.get(direction, 0.0), where)
+                    launch[direction] = found["reference_launch"]
+                    simulated.append(found)
+                    self.say(f"ngspice {test} {direction}: {found['value'] * 1e12:.2f} ps, "
+                             f"{found['probes']} probes in {found['seconds']:.0f} s")
+            notes = sorted(session.notes)
+
+        info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,
+                  "library": str(self.library_path),
+                  "library_hash": library_hash,
+                  "netlist": str(self.netlist), "clock_transition": transition, "load": self.cell.load,
+                  "degrade": degrade, "integrator": deck.PRODUCTION.describe(), "model_notes": notes,
+                  "ngspice": simulated, "sta": timed,
+                  "figures": {"ngspice": figures(simulated), "sta": figures(timed)}}
+        result["comparison"] = compare(result["figures"]["ngspice"], result["figures"]["sta"])
+        result["wall_s"] = round(time.monotonic() - started, 1)
+        return result
+
+
+# report
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def _ps(value, sign=False):
+    return f"{value * 1e12:+.2f}" if sign else f"{value * 1e12:.2f}"
+
+
+def write_report(corner, results, path):
+    """reports/CORNER/paths.md from the path runs of one corner."""
+    if not results:
+        raise PathError(f"no path result of corner {corner}")
+    commands = sorted({result["run"].get("command", "") for result in results})
+    lines = [f"# Timed register-to-register path at {corner}", "",
+             "Two flops of one cell form the path, the launch flop's Q driving the capture flop's D "
+             "directly, with both clocks at the clock transition of the study point and the capture "
+             "flop's Q at the load of the constraint tables. OpenSTA timed the path with the written "
+             "library named below. Its least clock period is the arrival at D plus the library setup "
+             "time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture "
+             "clock may come after the launch clock. ngspice simulated the same path on the extracted "
+             "netlists in one session. Its least period is the least capture edge time, with the launch "
+             "edge at 0, at which the capture flop's clock-to-output stays within the kit's "
+             "violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest "
+             "capture edge time after the launch edge at which the capture flop still takes the old value "
+             "by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched "
+             "value, and the worse edge gives the figure. Each OpenSTA figure must lie within "
+             f"{BOUND * 100:g}% of the ngspice figure. The report was written by "
+             + " and ".join(f"`{command}`" for command in commands) + ".", ""]
+    for result in sorted(results, key=lambda item: item["cell"]):
+        lines += _section(result)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines).rstrip() + "\n")
+    return path
+
+
+def _section(result):
+    run = result["run"]
+    lines = [f"## {result['cell']}", ""]
+    lines += _table(["Run", "Value"], [
+        ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")], ["Started", run.get("started")],
+        ["Finished", run.get("finished")], ["Cores", run.get("cores")]])
+    lines += _table(["Checked", "Value"], [
+        ["Library", f"`{result['library']}` (sha256 {result['library_hash']})"],
+        ["Netlist", f"`{result['netlist']}`"],
+        ["Clock transition", f"{result['clock_transition'] * 1e9:g} ns"],
+        ["Capture load", f"{result['load'] * 1e12:g} pF"],
+        ["Criterion", f"{result['degrade'] * 100:g}% pushout"],
+        ["Wall time", f"{result['wall_s']:.0f} s"]])
+
+    lines += ["The figures, in ps.", ""]
+    rows = []
+    for figure, row in result["comparison"].items():
+        rows.append([FIGURE_NAMES[figure], _ps(row["ngspice"]),
+                     result["figures"]["ngspice"][figure]["direction"], _ps(row["sta"]),
+                     result["figures"]["sta"][figure]["direction"], _ps(row["difference"], True),
+                     f"{row['percent']:+.2f}%", _ps(row["limit"]), "pass" if row["passed"] else "MISS"])
+    lines += _table(["Figure", "ngspice", "Launched edge", "OpenSTA", "Launched edge", "Difference",
+                     "Share", "Bound", "Result"], rows)
+
+    lines += ["Each edge of the launched value, in ps. The launch delay and transition are those of the "
+              "launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival "
+              "and slew. The library constraint is the setup or hold time that OpenSTA looked up.", ""]
+    timed = {(entry["test"], entry["direction"]): entry for entry in result["sta"]}
+    rows = []
+    for entry in result["ngspice"]:
+        other = timed[(entry["test"], entry["direction"])]
+        rows.append([FIGURE_NAMES[FIGURES[entry["test"]][0]], entry["direction"], _ps(entry["value"]),
+                     _ps(other["value"]), f"{100 * (other['value'] - entry['value']) / entry['value']:+.2f}%",
+                     _ps(entry["launch"]), _ps(other["arrival"]), _ps(entry["launch_transition"]),
+                     _ps(other["launch_transition"]), _ps(other["constraint"]), _ps(entry["reference"])])
+    lines += _table(["Figure", "Launched edge", "ngspice", "OpenSTA", "Share", "ngspice launch delay",
+                     "OpenSTA arrival", "ngspice launch transition", "OpenSTA slew at D",
+                     "Library constraint", "ngspice t0"], rows)
+
+    lines += ["The ngspice searches. Each relaxed its reference by doubling the margin at D until the "
+              "capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, "
+              "and then bisected from there.", ""]
+    rows = []
+    for entry in result["ngspice"]:
+        rows.append([FIGURE_NAMES[FIGURES[entry["test"]][0]], entry["direction"], _ps(entry["relaxed"]),
+                     entry["relax_probes"], len(entry["trace"]), entry["probes"], f"{entry['seconds']:.1f}",
+                     f"{entry['seconds'] / entry['probes']:.2f}"])
+    lines += _table(["Figure", "Launched edge", "Relaxed skew (ps)", "Relaxation probes", "Search probes",
+                     "All probes", "Time (s)", "Time per probe (s)"], rows)
+    misses = [FIGURE_NAMES[figure] for figure, row in result["comparison"].items() if not row["passed"]]
+    lines += [("The OpenSTA " + " and ".join(misses) + f" miss the ngspice figure by more than {BOUND * 100:g}%."
+               if misses else f"Both OpenSTA figures lie within {BOUND * 100:g}% of ngspice."), ""]
+    return lines

@@ -1,0 +1,343 @@
+"""Timed register-to-register paths: OpenSTA's report, the comparison and the ngspice probe."""
+
+import argparse
+import math
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+
+from conftest import CASES, DFRTP, FIXTURES
+from itwin import cells, cli, deck, kit, modes, paths
+from itwin.job import corner_of
+from itwin.session import Session
+from itwin.study import interpolate
+
+ROOT = Path(__file__).parent.parent
+STA_CASE = CASES / "paths" / "sta_tt_025C_1v80.txt"
+TT = "tt_025C_1v80"
+TT_LIBRARY = ROOT / "lib" / f"itwin_{TT}.lib"
+SS_LIBRARY = ROOT / "lib" / "itwin_ss_100C_1v60.lib"
+CLOCK = 0.5
+LOAD = 0.0005
+
+
+def tt_cell():
+    cell = cells.load_cells(ROOT / "cells.toml")[DFRTP]
+    return cells.attach_views(cell, FIXTURES / f"{DFRTP}.spice")
+
+
+# OpenSTA's report
+
+def test_sta_report_is_read():
+    found = {(entry["test"], entry["direction"]): entry for entry in paths.parse_sta(STA_CASE.read_text(), 20.0)}
+    print(", ".join(f"{test} {direction} {entry['value']:.6f} ns" for (test, direction), entry in found.items()))
+    assert found[("setup", "rise")]["arrival"] == 0.502863
+    assert found[("setup", "rise")]["constraint"] == pytest.approx(0.013378)
+    assert found[("setup", "rise")]["value"] == pytest.approx(0.516241)
+    assert found[("setup", "fall")]["value"] == pytest.approx(0.593011 + 0.027773)
+    assert found[("hold", "rise")]["value"] == pytest.approx(0.494999)
+    assert found[("hold", "fall")]["constraint"] == pytest.approx(0.052995)
+    assert found[("hold", "fall")]["launch_transition"] == pytest.approx(0.056808)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (("-0.013378   19.986622   library setup time", "-0.0133x8   19.986622   library setup time"), "unparsed"),
+    (("20.000000   clock network delay (ideal)", "2O.000000   clock network delay (ideal)"), "unparsed"),
+    (("itwin: end", "itwin: ending"), "did not reach the end"),
+    (("itwin: hold fall", "itwin: hold falling"), "unparsed"),
+    (("0.593011 v launch/Q", "0.593011 ^ launch/Q"), "edge"),
+    (("0.540017   slack (MET)", "0.541017   slack (MET)"), "do not agree"),
+    (("19.483759   slack (MET)", "19.483759   slack (MET)\nNo paths found."), "unparsed"),
+    (("Endpoint: capture", "Endpoint: launch"), "endpoint"),
+])
+def test_garbled_sta_report_fails(garble, message):
+    old, new = garble
+    text = STA_CASE.read_text()
+    assert old in text
+    print(f"{old!r} becomes {new!r}")
+    with pytest.raises(paths.PathError, match=message):
+        paths.parse_sta(text.replace(old, new, 1), 20.0)
+
+
+def test_missing_sta_report_fails():
+    text = STA_CASE.read_text()
+    cut = text[:text.index("itwin: hold fall")] + "itwin: end\n"
+    with pytest.raises(paths.PathError, match="hold report of the fall direction is missing"):
+        paths.parse_sta(cut, 20.0)
+    with pytest.raises(paths.PathError, match="no path report"):
+        paths.parse_sta("OpenSTA 3.1.0\nitwin: end\n", 20.0)
+    print("a missing report fails")
+
+
+# the comparison and the worst direction
+
+def figure(value, direction="rise"):
+    return {"value": value, "direction": direction}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bound_just_past_ten_percent(sign):
+    simulated = {"least_period": figure(600e-12), "breaking_skew": figure(500e-12)}
+    for share, passed in ((0.0999, True), (0.1001, False)):
+        timed = {"least_period": figure(600e-12 * (1 + sign * share)),
+                 "breaking_skew": figure(500e-12)}
+        rows = paths.compare(simulated, timed)
+        print(f"least period {sign * share:+.2%} off: {'pass' if rows['least_period']['passed'] else 'MISS'}")
+        assert rows["least_period"]["passed"] == passed and rows["breaking_skew"]["passed"]
+        timed = {"least_period": figure(600e-12), "breaking_skew": figure(500e-12 * (1 + sign * share))}
+        rows = paths.compare(simulated, timed)
+        print(f"breaking skew {sign * share:+.2%} off: {'pass' if rows['breaking_skew']['passed'] else 'MISS'}")
+        assert rows["breaking_skew"]["passed"] == passed and rows["least_period"]["passed"]
+
+
+def test_garbled_or_missing_figure_fails():
+    simulated = {"least_period": figure(600e-12), "breaking_skew": figure(500e-12)}
+    for garbled in (None, "0.6", float("nan"), True):
+        with pytest.raises(paths.PathError, match="not a number"):
+            paths.compare(simulated, {"least_period": figure(garbled), "breaking_skew": figure(500e-12)})
+    with pytest.raises(paths.PathError, match="missing from OpenSTA"):
+        paths.compare(simulated, {"least_period": figure(600e-12)})
+    print("a garbled or missing figure fails")
+
+
+def entries(setup, hold):
+    return ([{"test": "setup", "direction": direction, "value": value} for direction, value in setup.items()]
+            + [{"test": "hold", "direction": direction, "value": value} for direction, value in hold.items()])
+
+
+def test_worst_direction_in_both_orders():
+    for rise, fall in ((520e-12, 625e-12), (625e-12, 520e-12)):
+        found = paths.figures(entries({"rise": rise, "fall": fall},
+                                      {"rise": fall - 100e-12, "fall": rise - 100e-12}))
+        print(f"least periods {rise * 1e12:.0f} and {fall * 1e12:.0f} ps: {found}")
+        assert found["least_period"]["value"] == max(rise, fall)
+        assert found["least_period"]["direction"] == ("fall" if fall > rise else "rise")
+        assert found["breaking_skew"]["value"] == min(rise, fall) - 100e-12
+        assert found["breaking_skew"]["direction"] == ("fall" if rise < fall else "rise")
+
+    print("both orders of the list give the same figures")
+    listed = entries({"rise": 520e-12, "fall": 625e-12}, {"rise": 500e-12, "fall": 544e-12})
+    assert paths.figures(listed) == paths.figures(list(reversed(listed)))
+
+
+def test_missing_or_garbled_direction_fails():
+    with pytest.raises(paths.PathError, match="directions"):
+        paths.figures(entries({"rise": 520e-12}, {"rise": 500e-12, "fall": 544e-12}))
+    with pytest.raises(paths.PathError, match="not a number"):
+        paths.figures(entries({"rise": 520e-12, "fall": None}, {"rise": 500e-12, "fall": 544e-12}))
+    print("a missing direction or value fails")
+
+
+# the written library
+
+def test_missing_library_or_table_fails(tmp_path):
+    cell = tt_cell()
+    with pytest.raises(paths.PathError, match="is missing"):
+        paths.library_cell(tmp_path / "absent.lib", TT, cell)
+    print("a missing library fails")
+
+    # the ss library leaves out its four D constraint tables
+    with pytest.raises(paths.PathError, match="lacks the tables setup_rising rise_constraint of D.*cannot be timed"):
+        paths.library_cell(SS_LIBRARY, "ss_100C_1v60", cell)
+    print("the ss library without its D constraints fails")
+
+    # a library whose hold group is gone
+    cut = tmp_path / "no_hold.lib"
+    cut.write_text(TT_LIBRARY.read_text().replace('timing_type : "hold_rising";', 'timing_type : "removal_rising";'))
+    with pytest.raises(paths.PathError, match="hold_rising rise_constraint of D, hold_rising fall_constraint"):
+        paths.library_cell(cut, TT, cell)
+    print("a library without hold tables fails")
+
+
+def test_corner_without_constraints_fails_in_the_command(tmp_path):
+    options = argparse.Namespace(cells=["dfrtp_4"], corners=["ss_100C_1v60"], cells_file=str(ROOT / "cells.toml"),
+                                 netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(ROOT / "lib"),
+                                 reports=str(tmp_path / "reports"), jobs=1)
+    with pytest.raises(SystemExit, match="ss_100C_1v60.*lacks the tables .* so the path cannot be timed"):
+        cli.time_paths(options)
+    assert not (tmp_path / "reports").exists()
+    print("the ss corner fails with its reason and writes no report")
+
+
+def test_sta_that_is_not_installed_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(paths.PathError, match="not installed"):
+        paths.run_sta(TT_LIBRARY, ROOT / paths.STA_NETLIST, CLOCK, LOAD, tmp_path)
+
+
+# OpenSTA against a hand calculation from the Liberty
+
+def test_sta_against_the_liberty_by_hand(tmp_path):
+    found = {(entry["test"], entry["direction"]): entry
+             for entry in paths.run_sta(TT_LIBRARY, ROOT / paths.STA_NETLIST, CLOCK, LOAD, tmp_path,
+                                        script=ROOT / paths.STA_SCRIPT)}
+    written = kit.read_kit(TT, [DFRTP], path=TT_LIBRARY, design_rules=False).cell(DFRTP)
+
+    def lookup(pin, related, timing, kind, x, y):
+        table, = written.tables(pin, related, timing, kind)
+        return interpolate(table.index_1, table.index_2, table.values, x, y)
+
+    for direction in ("rise", "fall"):
+        # the launch flop drives the capture flop's D, whose capacitance is that of the edge
+        load = getattr(written.pins["D"], f"{direction}_capacitance")
+        arrival = lookup("Q", "CLK", "rising_edge", f"cell_{direction}", CLOCK, load)
+        slew = lookup("Q", "CLK", "rising_edge", f"{direction}_transition", CLOCK, load)
+        setup = lookup("D", "CLK", "setup_rising", f"{direction}_constraint", CLOCK, slew)
+        hold = lookup("D", "CLK", "hold_rising", f"{direction}_constraint", CLOCK, slew)
+        timed = found[("setup", direction)], found[("hold", direction)]
+        print(f"{direction}: arrival {arrival:.6f} ns, slew {slew:.6f} ns; least period by hand "
+              f"{arrival + setup:.6f} ns, OpenSTA {timed[0]['value']:.6f} ns; breaking skew by hand "
+              f"{arrival - hold:.6f} ns, OpenSTA {timed[1]['value']:.6f} ns")
+        assert timed[0]["arrival"] == pytest.approx(arrival, abs=2e-6)
+        assert timed[0]["launch_transition"] == pytest.approx(slew, abs=2e-6)
+        assert timed[0]["value"] == pytest.approx(arrival + setup, abs=5e-6)
+        assert timed[1]["value"] == pytest.approx(arrival - hold, abs=5e-6)
+
+
+# the path deck and its stimulus
+
+def level_at(points, when):
+    """Level of a PWL source at a time."""
+    times, levels = zip(*points)
+    return float(numpy.interp(when, times, levels))
+
+
+def test_deck_joins_the_launch_output_to_the_capture_data():
+    cell = tt_cell()
+    corner = corner_of(kit.read_kit(TT, []).header, TT)
+    text = paths.build_deck(cell, corner, FIXTURES / f"{DFRTP}.spice", ROOT / paths.TEMPLATE)
+    print("\n".join(line for line in text.splitlines() if line.startswith(("x", "v", "c"))))
+    assert f"xlaunch clk_launch d_launch reset_b vgnd vgnd vpwr vpwr q_launch {DFRTP}" in text
+    assert f"xcapture clk_capture q_launch reset_b vgnd vgnd vpwr vpwr q_capture {DFRTP}" in text
+    assert "vfixed_reset_b reset_b 0 1.8" in text and "cload q_capture 0 5.000000e-16" in text
+
+
+@pytest.mark.parametrize("test", ["setup", "hold"])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_stimulus_primes_launches_and_captures(test, direction):
+    electrical = deck.Electrical.from_header(kit.read_kit(TT, []).header)
+    cell = tt_cell()
+    probe = paths.PathProbe(None, cell, electrical, 0.1, CLOCK * 1e-9)
+    probe.configure(1e-9)
+    skew = 0.6e-9 if test == "setup" else -0.4e-9
+    sources, t_launch, t_capture, captured = probe.stimulus(test, direction, skew)
+    window, vdd = probe.window, electrical.vdd
+    old, new = paths.DIRECTIONS[direction]
+    primed = old if test == "setup" else new
+    assert t_capture - t_launch == pytest.approx(skew, abs=1e-15)
+    assert captured == (new if test == "setup" else old)
+
+    # the launch flop takes the primed, the old and then the new value, each long before its edge
+    data, launch, capture = (sources[name] for name in ("vd_launch", "vclk_launch", "vclk_capture"))
+    for edge, value in ((window.first, primed), (window.old, old), (window.launch, new)):
+        assert level_at(data, edge - 0.5e-9) == level_at(data, edge + 0.5e-9) == value * vdd
+        assert level_at(launch, edge) == pytest.approx(electrical.input_level("rise"))
+        assert level_at(launch, edge - 0.5e-9) == 0 and level_at(launch, edge + 0.5e-9) == vdd
+
+    # the capture flop's priming edge comes while the launch flop holds the primed value
+    assert window.first + 0.5e-9 < window.capture_priming < window.old - 0.5e-9
+    for edge in (window.capture_priming, t_capture):
+        assert level_at(capture, edge) == pytest.approx(electrical.input_level("rise"))
+        assert level_at(capture, edge - 0.5e-9) == 0 and level_at(capture, edge + 0.5e-9) == vdd
+    print(f"{test} {direction}: launch data {primed}, {old}, {new}; captured {captured}")
+
+    with pytest.raises(deck.DeckError, match="outside the window"):
+        probe.stimulus(test, direction, 1.01e-9)
+
+
+# the search on a synthetic probe
+
+class FakePathProbe(paths.PathProbe):
+    """Capture delay t0 pushed out by 10% exactly at a margin limit at D, and lost below a floor."""
+
+    def __init__(self, limits, launch=500e-12, t0=550e-12):
+        electrical = deck.Electrical.from_header(kit.read_kit(TT, []).header)
+        super().__init__(None, tt_cell(), electrical, 0.1, CLOCK * 1e-9)
+        self.limits, self.launch, self.t0 = limits, launch, t0
+
+    def measure(self, test, direction, skew):
+        self.stimulus(test, direction, skew)
+        self.count += 1
+        margin = skew - self.launch if test == "setup" else self.launch - skew
+        limit = self.limits[(test, direction)]
+        if margin < limit - 30e-12:
+            return paths.PathOutcome(False, "no transition", None, self.launch, 50e-12)
+        delay = self.t0 * (1 + 0.1 * math.exp(-(margin - limit) / 5e-12))
+        return paths.PathOutcome(True, "pass", delay, self.launch, 50e-12)
+
+
+def test_search_finds_the_limits_to_a_tenth_of_a_picosecond():
+    limits = {("setup", "rise"): 15e-12, ("setup", "fall"): 30e-12,
+              ("hold", "rise"): -6e-12, ("hold", "fall"): 45e-12}
+    probe = FakePathProbe(limits)
+    found = []
+    for (test, direction), limit in limits.items():
+        entry = paths.path_search(probe, test, direction, probe.launch, "case")
+        found.append(entry)
+        # the period passes at and above its limit, the skew at and below its own
+        exact = probe.launch + limit if test == "setup" else probe.launch - limit
+        print(f"{test} {direction}: {entry['value'] * 1e12:.3f} ps against {exact * 1e12:.3f} ps, "
+              f"{entry['probes']} probes")
+        if test == "setup":
+            assert 0 <= entry["value"] - exact < 0.1e-12
+        else:
+            assert 0 <= exact - entry["value"] < 0.1e-12
+        assert entry["reference"] == pytest.approx(probe.t0, abs=0.05e-12)
+    figures = paths.figures(found)
+    assert figures["least_period"] == {"value": found[1]["value"], "direction": "fall"}
+    assert figures["breaking_skew"] == {"value": found[3]["value"], "direction": "fall"}
+
+
+# one ngspice point read by hand from the waveform
+
+def crossing(time, values, level, rising, after):
+    """First crossing of level in one sense after a time, from the raw samples."""
+    above = values >= level
+    edges = [index for index in numpy.nonzero(above[1:] != above[:-1])[0]
+             if time[index] >= after and bool(above[index + 1]) == rising]
+    if not edges:
+        return None
+    index = edges[0]
+    slope = (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+    return time[index] + (level - values[index]) / slope
+
+
+def test_path_probe_against_the_waveform(tmp_path):
+    library = kit.read_kit(TT, [DFRTP])
+    electrical = deck.Electrical.from_header(library.header)
+    cell = tt_cell()
+    text = paths.build_deck(cell, corner_of(library.header, TT), FIXTURES / f"{DFRTP}.spice", ROOT / paths.TEMPLATE)
+    half = 0.5 * electrical.vdd
+    print("loading the tt models for the path deck, about 6 s")
+    with Session(text, tmp_path / "path") as session:
+        probe = paths.PathProbe(session, cell, electrical, 0.1, CLOCK * 1e-9)
+        readings = {}
+        # a relaxed reference and a period a few ps above the least one, then a hold skew
+        for name, test, direction, skew in (("reference", "setup", "fall", 1.4e-9),
+                                            ("near", "setup", "fall", 0.628e-9),
+                                            ("hold", "hold", "rise", 0.49e-9)):
+            probe.configure(1.5e-9)
+            outcome = probe.measure(test, direction, skew)
+            session.run(f"set wr_singlescale\nset wr_vecnames\nwrdata {tmp_path / name}.txt "
+                        "v(clk_launch) v(clk_capture) v(q_launch) v(q_capture)")
+            time, launch, capture, launched, captured = numpy.loadtxt(tmp_path / f"{name}.txt", skiprows=1).T
+            window = probe.window
+            t_launch = crossing(time, launch, half, True, after=window.launch - window.clock_ramp)
+            t_capture = crossing(time, capture, half, True, after=window.launch - window.reach - window.clock_ramp)
+            old, new = paths.DIRECTIONS[direction]
+            t_data = crossing(time, launched, half, new > old, after=t_launch)
+            t_output = crossing(time, captured, half, (new if test == "setup" else old) > 0.5, after=t_capture)
+            assert None not in (t_launch, t_capture, t_data, t_output)
+            readings[name] = (outcome, t_output - t_capture)
+            print(f"{name}: probe {outcome}; waveform skew {(t_capture - t_launch) * 1e12:.3f} ps, launch "
+                  f"{(t_data - t_launch) * 1e12:.2f} ps, capture {(t_output - t_capture) * 1e12:.2f} ps")
+            assert t_capture - t_launch == pytest.approx(skew, abs=0.05e-12)
+            assert t_data - t_launch == pytest.approx(outcome.launch, abs=0.2e-12)
+            assert t_output - t_capture == pytest.approx(outcome.delay, abs=0.2e-12)
+
+    # the capture flop takes the launched value within 10% of the reference, read from the waveform
+    (near, near_delay), (_, reference_delay) = readings["near"], readings["reference"]
+    assert near.passed and reference_delay < near_delay <= 1.1 * reference_delay
+    assert readings["hold"][0].passed
