@@ -291,7 +291,7 @@ fails. A last line cut off while it was written is dropped, so that search runs 
 stopped with an error, or a plain netlist comparison or time per probe that holds an error, is not
 journalled and runs again. Delete ``result.json`` to run a finished job again.
 
-The commit that a run records is the one checked out. When ``itwin/``, ``decks/`` or
+The commit that a run records is the one checked out. When ``itwin/``, ``decks/``, ``sta/`` or
 ``cells.toml`` hold uncommitted changes, ``-modified-`` and the first 8 digits of a hash of those
 changes are added, so two work trees with different changes record different commits. Resuming
 needs a run from the same commit. A run without ``--resume`` moves the job's last journal to
@@ -428,6 +428,78 @@ committed points without growing. The off-grid results are kept under ``build/gr
 ``itwin verify`` adds them to ``reports/CORNER/verify.md``, round by round with the index points
 each round added. ``itwin verify`` also refuses a library whose grid is not the one of
 ``grids.toml`` or the kit, because such a library is stale.
+
+Timed paths
+-----------
+
+``itwin paths`` times one register-to-register path of each cell at each corner, once with OpenSTA
+on the written library and once with ngspice on the extracted netlists, and compares the two. The
+path is two flops of the cell, the launch flop's Q driving the capture flop's D directly, with
+RESET_B high (the fixed pins of ``cells.toml``). Both clocks have the clock transition of the study
+point (0.5 ns at tt_025C_1v80 and ff_n40C_1v95), and the capture flop's Q carries the load of
+``cells.toml``, the one the constraint tables were measured with. The launch flop's Q carries
+only the capture flop's D, with no wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - OpenSTA
+     - ngspice
+     - Worse edge
+   * - least clock period
+     - arrival at D plus the library setup time
+     - least capture edge time, with the launch edge at 0, at which the capture flop still takes
+       the launched value
+     - the larger
+   * - hold-breaking skew
+     - hold slack at zero skew
+     - greatest capture edge time after the launch edge at which the capture flop still takes the
+       old value
+     - the smaller
+
+Each figure is found for both edges of the launched value (the launch flop's Q rising and falling),
+and the worse edge gives it. Each OpenSTA figure must lie within 10% of the ngspice figure, and
+``itwin paths`` exits with an error after writing its reports when one misses.
+
+The deck template ``decks/path.sp`` holds the two flops, a PWL clock for each and a PWL source on
+the launch flop's D. The launch clock makes three edges. The first stores the value that primes the
+capture flop, the second the old value and the third, the launch edge, the new value. The capture
+flop takes the primed value at its own first edge and then captures at the capture edge, which can
+be placed at any time within reach of the launch edge. Every edge is at least one clock ramp plus
+1.5 ns from the next, and the launch data moves half that time after each idle edge of the launch
+clock. In the setup test
+the capture flop is primed with the old value and must capture the new one. In the hold test it is
+primed with the new value and must capture the old one, while the new value launched at the same
+edge races towards D.
+
+A probe is judged at the capture flop's Q exactly as a constraint probe (see Pass and fail), against
+the reference t0 of its test and edge. The launch flop must hold the old value at the launch edge
+and the new one at the end of the window, or the probe is an error. Before each search, the margin
+between the launched value's arrival at D and the capture edge is doubled from the larger of
+0.3 ns and half a clock ramp until a doubling moves the capture delay by less than 0.05 ps, at most
+8 times, and t0 is simulated again at the smaller margin in the window of the search. The search
+then bisects to 0.1 ps between that capture edge and one that sits a clock ramp (at least 0.3 ns)
+on the wrong side of the arrival, with the limits of Search. Every probe uses the production
+integrator settings.
+
+On the OpenSTA side, ``sta/path.tcl`` reads the merged library ``lib/itwin_CORNER.lib`` and the
+two-register netlist ``sta/path.v``, makes one ideal clock with ``set_clock_transition`` and loads
+the capture flop's Q. ``report_checks`` then reports the setup and the hold check of each edge into
+the capture flop's D. itwin reads every line of those reports and fails on a line it cannot read, a
+missing report, an edge other than the one asked for, or an arrival, constraint and slack that do
+not add up. A warning or an error of OpenSTA fails the run too.
+
+A library that lacks a setup or hold table of the data pin, or a delay table of the output, cannot
+time the path, and ``itwin paths`` fails at that corner with that reason before it simulates,
+whether or not the table is listed in ``signoff/pending``. At ss_100C_1v60 this is so while its
+four constraint tables of D are left out.
+
+``reports/CORNER/paths.md`` names the command, the commit, the run and the library with its hash,
+then gives both figures with their difference and the bound, each edge with the launch delay and
+transition of both sides, and the probes and time of each search. The run folders are
+``build/paths/CORNER/CELL/ngspice`` and ``build/paths/CORNER/CELL/sta``, with the result in
+``build/paths/CORNER/CELL/result.json``. One corner's path takes about 80 probes in one session.
 
 Study report
 ------------

@@ -47,9 +47,9 @@ def run_info(command):
 
     # name uncommitted changes by a hash of their diff, so that two work trees stay apart
     commit = git("rev-parse", "--short=12", "HEAD") or "none"
-    if git("status", "--porcelain", "--", "itwin", "decks", "cells.toml"):
-        changes = git("diff", "HEAD", "--", "itwin", "decks", "cells.toml")
-        changes += git("status", "--porcelain", "--untracked-files=all", "--", "itwin", "decks", "cells.toml")
+    if git("status", "--porcelain", "--", "itwin", "decks", "sta", "cells.toml"):
+        changes = git("diff", "HEAD", "--", "itwin", "decks", "sta", "cells.toml")
+        changes += git("status", "--porcelain", "--untracked-files=all", "--", "itwin", "decks", "sta", "cells.toml")
         commit += "-modified-" + hashlib.sha256(changes.encode()).hexdigest()[:8]
     return {"command": command, "commit": commit, "cores": os.cpu_count(),
             "started": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")}
