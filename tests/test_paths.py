@@ -18,7 +18,6 @@ ROOT = Path(__file__).parent.parent
 STA_CASE = CASES / "paths" / "sta_tt_025C_1v80.txt"
 TT = "tt_025C_1v80"
 TT_LIBRARY = ROOT / "lib" / f"itwin_{TT}.lib"
-SS_LIBRARY = ROOT / "lib" / "itwin_ss_100C_1v60.lib"
 CLOCK = 0.5
 LOAD = 0.0005
 
@@ -132,33 +131,44 @@ def test_missing_or_garbled_direction_fails():
 
 # the written library
 
+def without(tmp_path, name, *timing_types):
+    """The committed tt library with the named timing groups turned into removal checks."""
+    text = TT_LIBRARY.read_text()
+    for timing_type in timing_types:
+        text = text.replace(f'timing_type : "{timing_type}";', 'timing_type : "removal_rising";')
+    path = tmp_path / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def test_missing_library_or_table_fails(tmp_path):
     cell = tt_cell()
     with pytest.raises(paths.PathError, match="is missing"):
         paths.library_cell(tmp_path / "absent.lib", TT, cell)
     print("a missing library fails")
 
-    # the ss library leaves out its four D constraint tables
+    # a library without its D constraints, as ss_100C_1v60 is while they are left out
+    cut = without(tmp_path, "no_constraints.lib", "setup_rising", "hold_rising")
     with pytest.raises(paths.PathError, match="lacks the tables setup_rising rise_constraint of D.*cannot be timed"):
-        paths.library_cell(SS_LIBRARY, "ss_100C_1v60", cell)
-    print("the ss library without its D constraints fails")
+        paths.library_cell(cut, TT, cell)
+    print("a library without D constraints fails")
 
-    # a library whose hold group is gone
-    cut = tmp_path / "no_hold.lib"
-    cut.write_text(TT_LIBRARY.read_text().replace('timing_type : "hold_rising";', 'timing_type : "removal_rising";'))
-    with pytest.raises(paths.PathError, match="hold_rising rise_constraint of D, hold_rising fall_constraint"):
+    cut = without(tmp_path, "no_hold.lib", "hold_rising")
+    with pytest.raises(paths.PathError, match="lacks the tables hold_rising rise_constraint of D, hold_rising fall"):
         paths.library_cell(cut, TT, cell)
     print("a library without hold tables fails")
 
 
 def test_corner_without_constraints_fails_in_the_command(tmp_path):
-    options = argparse.Namespace(cells=["dfrtp_4"], corners=["ss_100C_1v60"], cells_file=str(ROOT / "cells.toml"),
-                                 netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(ROOT / "lib"),
+    without(tmp_path, f"lib/itwin_{TT}.lib", "setup_rising")
+    options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
+                                 netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(tmp_path / "lib"),
                                  reports=str(tmp_path / "reports"), jobs=1)
-    with pytest.raises(SystemExit, match="ss_100C_1v60.*lacks the tables .* so the path cannot be timed"):
+    with pytest.raises(SystemExit, match=f"{TT}.*lacks the tables setup_rising .* so the path cannot be timed"):
         cli.time_paths(options)
-    assert not (tmp_path / "reports").exists()
-    print("the ss corner fails with its reason and writes no report")
+    assert not (tmp_path / "reports").exists() and not (tmp_path / "build/paths" / TT / DFRTP / "ngspice").exists()
+    print("the corner fails with its reason before it simulates, and writes no report")
 
 
 def test_sta_that_is_not_installed_fails(tmp_path, monkeypatch):
