@@ -140,24 +140,37 @@ class Relaxed:
 
 
 def relax(probe, clock_transition, data_transition, pairing, where):
-    """Skew at which a further doubling moves the output delay by less than 0.05 ps."""
+    """Skew at which a further doubling moves the output delay by less than 0.05 ps.
+
+    A setup or hold beyond the first skew (a fast clock with a slow data edge at ss) makes the first
+    probes fail, so the skews double until both edges pass, within the same count of doublings.
+    """
     clock_ramp = probe.electrical.full_ramp(clock_transition, "rise")
     data_ramp = probe.electrical.full_ramp(data_transition, "rise")
     skew = max(RELAX_START, 0.5 * (clock_ramp + data_ramp))
     count = 0
     previous = None
+    failed = None
     for _ in range(RELAX_DOUBLINGS + 1):
         probe.configure(clock_transition, data_transition, pairing, skew)
         outcome = probe.measure(skew, skew, apart=True)
         count += 1
         if not outcome.passed:
-            raise ProbeError(f"{where}: fails at relaxed skews of {skew * 1e12:.0f} ps ({outcome.reason})")
+            if previous is not None:
+                raise ProbeError(f"{where}: fails at relaxed skews of {skew * 1e12:.0f} ps ({outcome.reason}) "
+                                 f"after passing at {previous[0] * 1e12:.0f} ps")
+            failed = (skew, outcome.reason)
+            skew *= 2
+            continue
         if previous is not None and abs(outcome.delay - previous[1]) < RELAX_TOLERANCE:
             # keep the smaller skew, in the window it was measured in
             probe.configure(clock_transition, data_transition, pairing, previous[0])
             return Relaxed(previous[0], previous[1], count)
         previous = (skew, outcome.delay)
         skew *= 2
+    if previous is None:
+        raise ProbeError(f"{where}: fails at relaxed skews of {failed[0] * 1e12:.0f} ps ({failed[1]}), "
+                         f"the last of {RELAX_DOUBLINGS} doublings")
     raise ProbeError(f"{where}: output delay still moves after {RELAX_DOUBLINGS} doublings "
                      f"of the skews, to {skew * 1e12:.0f} ps")
 

@@ -68,8 +68,35 @@ def test_relaxed_skew_past_the_doubling_limit():
 
 
 def test_relaxed_skew_that_fails():
-    with pytest.raises(modes.ProbeError, match="fails at relaxed skews"):
+    with pytest.raises(modes.ProbeError, match="fails at relaxed skews .* the last of"):
         modes.relax(FakeProbe(lambda setup, hold, integrator: None), 0.01e-9, 0.01e-9, "A", "case")
+
+
+def test_relaxed_skew_beyond_a_setup_larger_than_the_first_skew():
+    # a setup of 400 ps: the first skew of 300 ps fails, 600 ps passes, and the tail settles after it
+    def delay(setup, hold, integrator):
+        return None if setup < 400e-12 else 300e-12 + 0.32e-12 * (0.3e-9 / setup)
+
+    probe = FakeProbe(delay)
+    relaxed = modes.relax(probe, 0.01e-9, 0.01e-9, "A", "case")
+    print(f"relaxed at {relaxed.skew * 1e12:.0f} ps after {relaxed.probes} probes, the first failing")
+    assert probe.skews[0][0] == pytest.approx(300e-12)
+    assert relaxed.skew == pytest.approx(1.2e-9)
+    assert relaxed.probes == 4
+
+    # just past the limit: the setup lies beyond the last doubling
+    last = modes.RELAX_START * 2 ** modes.RELAX_DOUBLINGS
+    with pytest.raises(modes.ProbeError, match="fails at relaxed skews"):
+        modes.relax(FakeProbe(lambda setup, hold, integrator: None if setup < last * 1.01 else 300e-12),
+                    0.01e-9, 0.01e-9, "A", "case")
+
+
+def test_relaxed_skew_that_fails_after_passing():
+    def delay(setup, hold, integrator):
+        return 300e-12 + 1e-12 * (0.3e-9 / setup) if setup < 1e-9 else None
+
+    with pytest.raises(modes.ProbeError, match="after passing at 600 ps"):
+        modes.relax(FakeProbe(delay), 0.01e-9, 0.01e-9, "A", "case")
 
 
 def bounded(setup_at, hold_at, setup_shift=0.0, hold_shift=0.0, reach_tail=0.0):
