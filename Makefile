@@ -8,7 +8,7 @@ ITWIN ?= $(VENV_PYTHON) -m itwin.cli
 # signoff's fault check runs python3, which must be the one of the virtual environment
 SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: install venv netlists sample audit test signoff verify verify-sample
+.PHONY: install venv netlists sample audit test signoff verify verify-sample paths paths-sample
 
 # make the virtual environment once, and again when the pins or the package change
 venv: $(VENV)/.installed
@@ -32,6 +32,7 @@ audit: venv netlists
 	$(ITWIN) characterise --study
 	$(ITWIN) verify --split
 	$(MAKE) sample
+	$(ITWIN) paths
 	$(SIGNOFF) run signoff/itwin.toml
 	$(ITWIN) study
 
@@ -49,3 +50,12 @@ verify-sample: venv netlists
 # every written constraint against a fresh sweep, reports/CORNER/verify.md
 verify: venv netlists
 	$(ITWIN) verify
+
+# a register-to-register path of each corner, OpenSTA on the committed library against ngspice
+paths: venv netlists
+	$(ITWIN) paths
+
+# the same path at the sample corners on the rebuilt libraries, as .ci/run does
+paths-sample: venv netlists
+	$(ITWIN) paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build build/ci-rebuilt --lib build/lib \
+	    --reports build/ci-rebuilt/reports

@@ -474,8 +474,14 @@ only the capture flop's D, with no wire.
      - the smaller
 
 Each figure is found for both edges of the launched value (the launch flop's Q rising and falling),
-and the worse edge gives it. Each OpenSTA figure must lie within 10% of the ngspice figure, and
-``itwin paths`` exits with an error after writing its reports when one misses.
+and the worse edge gives it. Each OpenSTA figure, and the figure of each edge on its own, must lie
+within 10% of the ngspice figure, and ``itwin paths`` exits with an error after writing its reports
+when one misses. Each edge is held to the bound because a library with its rise and fall tables
+swapped gives the same worse edge. The report also gives the constraint part of each edge, the
+least period less the launch delay or the launch delay less the breaking skew, against the setup or
+hold time that OpenSTA looked up. That difference is shown beside B and is not a check, because the
+data edge at the capture flop is the launch flop's own waveform and not the ramp the tables were
+measured with.
 
 The deck template ``decks/path.sp`` holds the two flops, a PWL clock for each and a PWL source on
 the launch flop's D. The launch clock makes three edges. The first stores the value that primes the

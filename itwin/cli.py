@@ -379,6 +379,10 @@ def time_paths(options):
             if not row["passed"]:
                 failed.append(f"{corner} {cell}: the OpenSTA {paths.FIGURE_NAMES[figure]} misses ngspice by "
                               f"{row['percent']:+.2f}%, bound {paths.BOUND * 100:g}%")
+        for row in result["edges"]:
+            if not row["passed"]:
+                failed.append(f"{corner} {cell}: the OpenSTA {row['test']} path of the {row['direction']} edge "
+                              f"misses ngspice by {row['percent']:+.2f}%, bound {paths.BOUND * 100:g}%")
     for corner, found in sorted(results.items()):
         target = Path(options.reports) / corner / "paths.md"
         paths.write_report(corner, found, target)

@@ -17,7 +17,7 @@ from itwin.delay import DATA_RAMP
 from itwin.job import corner_of, run_info, timing_type
 from itwin.search import search
 from itwin.session import Session
-from itwin.verify import degrade_of
+from itwin.verify import bound as constraint_bound, degrade_of
 
 TEMPLATE = Path("decks/path.sp")
 STA_SCRIPT = Path("sta/path.tcl")
@@ -349,6 +349,40 @@ def compare(simulated, timed, bound=BOUND):
     return rows
 
 
+def compare_edges(simulated, timed, bound=BOUND):
+    """Each edge of each test, OpenSTA against ngspice within bound, and the constraint part alone.
+
+    The worse edge alone would pass a library whose rise and fall tables were swapped, so every edge
+    is held to the bound. The constraint part is the figure less the launch delay of its own side
+    (the least period less the launch delay, or the launch delay less the breaking skew), against
+    the library constraint that OpenSTA looked up. It is reported beside B and not held to it,
+    because the data edge at the capture flop is the launch flop's own waveform and not the ramp
+    the tables were measured with.
+    """
+    found = {(entry.get("test"), entry.get("direction")): entry for entry in timed}
+    rows = []
+    for entry in simulated:
+        key = (entry.get("test"), entry.get("direction"))
+        if key not in found:
+            raise PathError(f"OpenSTA reported no {key[0]} path of the {key[1]} direction")
+        name = f"{key[0]} {key[1]}"
+        reference = number(entry.get("value"), f"the ngspice {name} value")
+        value = number(found[key].get("value"), f"the OpenSTA {name} value")
+        launch = number(entry.get("launch"), f"the ngspice {name} launch delay")
+        constraint = number(found[key].get("constraint"), f"the OpenSTA {name} library constraint")
+        part = reference - launch if key[0] == "setup" else launch - reference
+        difference = value - reference
+        limit = bound * abs(reference)
+        rows.append({"test": key[0], "direction": key[1], "ngspice": reference, "sta": value,
+                     "difference": difference, "percent": 100 * difference / reference if reference else math.inf,
+                     "limit": limit, "passed": abs(difference) <= limit,
+                     "constraint_ngspice": part, "constraint_library": constraint,
+                     "constraint_difference": constraint - part, "constraint_bound": constraint_bound(part)})
+    if len(rows) != len(FIGURES) * len(DIRECTIONS):
+        raise PathError(f"{len(rows)} edges were simulated, not {len(FIGURES) * len(DIRECTIONS)}")
+    return rows
+
+
 # OpenSTA side
 
 def library_cell(path, corner, cell):
@@ -560,6 +594,7 @@ class PathRun:
                   "ngspice": simulated, "sta": timed,
                   "figures": {"ngspice": figures(simulated), "sta": figures(timed)}}
         result["comparison"] = compare(result["figures"]["ngspice"], result["figures"]["sta"])
+        result["edges"] = compare_edges(simulated, timed)
         result["wall_s"] = round(time.monotonic() - started, 1)
         return result
 
@@ -593,7 +628,7 @@ def write_report(corner, results, path):
              "violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest "
              "capture edge time after the launch edge at which the capture flop still takes the old value "
              "by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched "
-             "value, and the worse edge gives the figure. Each OpenSTA figure must lie within "
+             "value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within "
              f"{BOUND * 100:g}% of the ngspice figure. The report was written by "
              + " and ".join(f"`{command}`" for command in commands) + ".", ""]
     for result in sorted(results, key=lambda item: item["cell"]):
@@ -628,20 +663,33 @@ def _section(result):
     lines += _table(["Figure", "ngspice", "Launched edge", "OpenSTA", "Launched edge", "Difference",
                      "Share", "Bound", "Result"], rows)
 
-    lines += ["Each edge of the launched value, in ps. The launch delay and transition are those of the "
-              "launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival "
-              "and slew. The library constraint is the setup or hold time that OpenSTA looked up.", ""]
+    lines += ["Each edge of the launched value, in ps, each held to the same bound. The launch delay and "
+              "transition are those of the launch flop's Q at D, from the ngspice probe at the found value "
+              "and from OpenSTA's arrival and slew.", ""]
     timed = {(entry["test"], entry["direction"]): entry for entry in result["sta"]}
+    edges = {(row["test"], row["direction"]): row for row in result.get("edges", [])}
     rows = []
     for entry in result["ngspice"]:
         other = timed[(entry["test"], entry["direction"])]
+        edge = edges.get((entry["test"], entry["direction"]))
         rows.append([FIGURE_NAMES[FIGURES[entry["test"]][0]], entry["direction"], _ps(entry["value"]),
                      _ps(other["value"]), f"{100 * (other['value'] - entry['value']) / entry['value']:+.2f}%",
+                     ("pass" if edge["passed"] else "MISS") if edge else "not compared",
                      _ps(entry["launch"]), _ps(other["arrival"]), _ps(entry["launch_transition"]),
-                     _ps(other["launch_transition"]), _ps(other["constraint"]), _ps(entry["reference"])])
-    lines += _table(["Figure", "Launched edge", "ngspice", "OpenSTA", "Share", "ngspice launch delay",
-                     "OpenSTA arrival", "ngspice launch transition", "OpenSTA slew at D",
-                     "Library constraint", "ngspice t0"], rows)
+                     _ps(other["launch_transition"]), _ps(entry["reference"])])
+    lines += _table(["Figure", "Launched edge", "ngspice", "OpenSTA", "Share", "Result", "ngspice launch delay",
+                     "OpenSTA arrival", "ngspice launch transition", "OpenSTA slew at D", "ngspice t0"], rows)
+
+    if edges:
+        lines += ["The constraint part of each edge, in ps: the least period less the launch delay, or the "
+                  "launch delay less the breaking skew, from ngspice, against the setup or hold time that "
+                  "OpenSTA looked up in the written library. The difference is given beside B for "
+                  "reference and is not a check, because the data edge at the capture flop is the launch "
+                  "flop's own waveform and not the ramp that the tables were measured with.", ""]
+        lines += _table(["Figure", "Launched edge", "ngspice", "Library", "Difference", "B"], [
+            [FIGURE_NAMES[FIGURES[row["test"]][0]], row["direction"], _ps(row["constraint_ngspice"]),
+             _ps(row["constraint_library"]), _ps(row["constraint_difference"], True), _ps(row["constraint_bound"])]
+            for row in result["edges"]])
 
     lines += ["The ngspice searches. Each relaxed its reference by doubling the margin at D until the "
               "capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, "
@@ -654,6 +702,8 @@ def _section(result):
     lines += _table(["Figure", "Launched edge", "Relaxed skew (ps)", "Relaxation probes", "Search probes",
                      "All probes", "Time (s)", "Time per probe (s)"], rows)
     misses = [FIGURE_NAMES[figure] for figure, row in result["comparison"].items() if not row["passed"]]
-    lines += [("The OpenSTA " + " and ".join(misses) + f" miss the ngspice figure by more than {BOUND * 100:g}%."
-               if misses else f"Both OpenSTA figures lie within {BOUND * 100:g}% of ngspice."), ""]
+    misses += [f"{FIGURE_NAMES[FIGURES[row['test']][0]]} of the {row['direction']} edge"
+               for row in result.get("edges", []) if not row["passed"]]
+    lines += [("The OpenSTA " + " and ".join(misses) + f" miss ngspice by more than {BOUND * 100:g}%."
+               if misses else f"Both OpenSTA figures, and each edge, lie within {BOUND * 100:g}% of ngspice."), ""]
     return lines

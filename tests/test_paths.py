@@ -351,3 +351,73 @@ def test_path_probe_against_the_waveform(tmp_path):
     (near, near_delay), (_, reference_delay) = readings["near"], readings["reference"]
     assert near.passed and reference_delay < near_delay <= 1.1 * reference_delay
     assert readings["hold"][0].passed
+
+
+# each edge on its own
+
+def edge_entries(values, launch):
+    return [{"test": test, "direction": direction, "value": value, "launch": launch[direction]}
+            for (test, direction), value in values.items()]
+
+
+def timed_entries(values, constraints):
+    return [{"test": test, "direction": direction, "value": value, "constraint": constraints[(test, direction)]}
+            for (test, direction), value in values.items()]
+
+
+SIMULATED = {("setup", "rise"): 521.71e-12, ("setup", "fall"): 625.28e-12,
+             ("hold", "rise"): 500.40e-12, ("hold", "fall"): 544.09e-12}
+LAUNCH = {"rise": 506.37e-12, "fall": 597.14e-12}
+CONSTRAINTS = {("setup", "rise"): 13.38e-12, ("setup", "fall"): 27.77e-12,
+               ("hold", "rise"): 7.87e-12, ("hold", "fall"): 53.00e-12}
+
+
+def test_swapped_edges_pass_on_the_worse_edge_and_fail_on_each_edge():
+    print("a library with rise and fall swapped: the worse edges agree, each edge misses")
+    swapped = {("setup", "rise"): SIMULATED[("setup", "fall")], ("setup", "fall"): SIMULATED[("setup", "rise")],
+               ("hold", "rise"): SIMULATED[("hold", "fall")], ("hold", "fall"): SIMULATED[("hold", "rise")]}
+    simulated = edge_entries(SIMULATED, {"rise": LAUNCH["rise"], "fall": LAUNCH["fall"]})
+    timed = timed_entries(swapped, CONSTRAINTS)
+    assert all(row["passed"] for row in paths.compare(paths.figures(simulated), paths.figures(timed)).values())
+    rows = paths.compare_edges(simulated, timed)
+    assert [row["passed"] for row in rows if row["test"] == "setup"] == [False, False]
+    assert all(row["passed"] for row in paths.compare_edges(simulated, timed_entries(SIMULATED, CONSTRAINTS)))
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_each_edge_just_past_ten_percent(direction):
+    simulated = edge_entries(SIMULATED, LAUNCH)
+    for share, passed in ((0.0999, True), (0.1001, False), (-0.0999, True), (-0.1001, False)):
+        values = dict(SIMULATED)
+        values[("hold", direction)] *= 1 + share
+        rows = {(row["test"], row["direction"]): row for row in
+                paths.compare_edges(simulated, timed_entries(values, CONSTRAINTS))}
+        print(f"hold {direction} {share:+.2%} off: {'pass' if rows[('hold', direction)]['passed'] else 'MISS'}")
+        assert rows[("hold", direction)]["passed"] == passed
+        assert all(row["passed"] for key, row in rows.items() if key != ("hold", direction))
+
+
+def test_constraint_part_by_hand():
+    # setup: least period less launch delay; hold: launch delay less breaking skew
+    rows = {(row["test"], row["direction"]): row
+            for row in paths.compare_edges(edge_entries(SIMULATED, LAUNCH), timed_entries(SIMULATED, CONSTRAINTS))}
+    setup, hold = rows[("setup", "fall")], rows[("hold", "rise")]
+    print(f"setup fall part {setup['constraint_ngspice'] * 1e12:.2f} ps, hold rise part "
+          f"{hold['constraint_ngspice'] * 1e12:.2f} ps")
+    assert setup["constraint_ngspice"] == pytest.approx(625.28e-12 - 597.14e-12, abs=1e-16)
+    assert hold["constraint_ngspice"] == pytest.approx(506.37e-12 - 500.40e-12, abs=1e-16)
+    assert setup["constraint_difference"] == pytest.approx(27.77e-12 - 28.14e-12, abs=1e-16)
+    assert hold["constraint_bound"] == pytest.approx(2e-12)
+
+
+def test_missing_or_garbled_edge_fails():
+    simulated = edge_entries(SIMULATED, LAUNCH)
+    timed = timed_entries(SIMULATED, CONSTRAINTS)
+    with pytest.raises(paths.PathError, match="no hold path of the fall direction"):
+        paths.compare_edges(simulated, [entry for entry in timed
+                                        if (entry["test"], entry["direction"]) != ("hold", "fall")])
+    timed[0]["constraint"] = "13.4"
+    with pytest.raises(paths.PathError, match="not a number"):
+        paths.compare_edges(simulated, timed)
+    with pytest.raises(paths.PathError, match="3 edges were simulated"):
+        paths.compare_edges(simulated[:3], timed_entries(SIMULATED, CONSTRAINTS))

@@ -44,10 +44,13 @@ Every library and study report that itwin writes names the command and the runs 
 | `grids.toml` | the grown constraint grids, written by `itwin grow` |
 | `reports/CORNER/study.md` | the study report of a corner |
 | `reports/CORNER/verify.md` | the direct-run verification of the written constraints of a corner |
+| `reports/CORNER/paths.md` | the timed register-to-register path of a corner, OpenSTA against ngspice |
 | `reports/CORNER/pairs.csv` | the least-sum setup and hold pairs of a corner whose direct run passed |
 | `reports/CORNER/CELL_PIN_PAIRING_sums.png`, `..._contour.png` | the sums against margin, and the contour with the kit's pair |
 
-`make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `itwin grow` checks every written library between its grid points and grows the grids that miss into `grids.toml`, which every later characterisation reads. The itwin user guide describes both under Verification.
+`make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `make paths` runs `itwin paths`, which times a register-to-register path of two dfrtp_4 at every corner with OpenSTA on the written library and with ngspice on the extracted netlists, and writes `reports/CORNER/paths.md`. It fails when OpenSTA's least clock period or hold-breaking skew, for either edge of the launched value, lies more than 10% from ngspice, or when the library lacks a table that the path needs. `make paths-sample` does the same on the rebuilt tt and ff libraries, as `.ci/run` does. The itwin user guide describes it under Timed paths.
+
+`itwin grow` checks every written library between its grid points and grows the grids that miss into `grids.toml`, which every later characterisation reads. The itwin user guide describes both under Verification.
 
 A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the deck and the integrator settings, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck or integrator settings. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left. `--workers N` lets one job search the rows of its constraint grids in N ngspice sessions side by side, with the same results as in one session; the itwin user guide gives the order that keeps them equal.
 
