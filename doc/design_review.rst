@@ -917,3 +917,45 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        and delay equal (255 s against 202 s). ``itwin verify --sample`` of the committed tt library
        at commit 5eb2b50 with one and two sessions: every value and probe equal.
      - covered
+   * - 69
+     - A timed path held to 10% of its total mostly tests clock-to-Q: at tt a hold-breaking skew of
+       about 500 ps lets 50 ps of hold error pass, and the worse edge alone would pass a library
+       whose rise and fall tables were swapped, since both worse edges agree.
+     - high
+     - Each edge of the launched value is held to 10% on its own. The constraint part of each edge
+       (the least period less the launch delay, or the launch delay less the breaking skew) is
+       reported beside B against the library's setup or hold. It is not held to B, because the data
+       edge at the capture flop is the launch flop's own waveform, not the ramp of the tables.
+     - ``tests/test_paths.py`` (a swapped library passes on the worse edges and fails on each edge,
+       each edge just past 10% in both directions, the constraint part by hand). The constraint part
+       in ``reports/CORNER/paths.md``.
+     - partly covered
+   * - 70
+     - The timed path runs at one clock transition, and the launch flop's Q reaches the capture D
+       with a 35 to 57 ps transition, so only the first interval of the data axis of the constraint
+       tables is ever timed against ngspice.
+     - medium
+     - None yet. More clock transitions and a load on the launch Q net would reach the slower data
+       transitions, where the grids were grown.
+     - Not covered.
+     - not covered yet
+   * - 71
+     - The clock-to-Q arcs of the written library could come from the kit, whose ff tables were made
+       with other models, and then the timed path at ff would compare the kit's arrival with
+       ngspice.
+     - high
+     - None needed: every delay table in the written library is measured by the project's own
+       ngspice runs, and the path report gives each edge's ngspice launch delay beside OpenSTA's
+       arrival.
+     - ``reports/tt_025C_1v80/paths.md`` and ``reports/ff_n40C_1v95/paths.md`` (launch delay against
+       arrival within 4.1 ps at commit 02b47b2).
+     - covered
+   * - 72
+     - At ss and ff the kit is unlike the installed models, so no kit comparison would see a deck
+       that ran ff models at 27 C or 1.80 V.
+     - medium
+     - The deck takes its temperature and supply from the kit library of the corner. A test holds
+       them, and the process section, to the corner's own name.
+     - ``tests/test_deck.py`` (the three corners: process, temperature and supply of the header and
+       of the deck against the name).
+     - covered

@@ -1,5 +1,8 @@
 """Probe waveforms of the two series data sources."""
 
+import re
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -127,3 +130,23 @@ def test_integrator_commands():
     assert tight.reltol == deck.PRODUCTION.reltol / 2 and tight.chgtol == deck.PRODUCTION.chgtol / 2
     assert tight.tmax == deck.PRODUCTION.tmax / 2
     assert "chgtol=1e-17" in deck.PRODUCTION.option()
+
+
+@pytest.mark.parametrize("corner, process, temperature, vdd", [
+    ("tt_025C_1v80", "tt", 25.0, 1.80), ("ff_n40C_1v95", "ff", -40.0, 1.95), ("ss_100C_1v60", "ss", 100.0, 1.60)])
+def test_deck_runs_at_the_corner_of_its_name(corner, process, temperature, vdd):
+    # the kit's operating conditions, not the name, set the deck, so both must agree
+    from itwin import cells, kit
+    from itwin.job import corner_of
+
+    library = kit.read_kit(corner, [])
+    found = corner_of(library.header, corner)
+    print(f"{corner}: process {found.process}, {found.temperature:g} C, {found.vdd:g} V")
+    assert (found.process, found.temperature, found.vdd) == (process, pytest.approx(temperature),
+                                                             pytest.approx(vdd))
+    cell = cells.load_cells()["sky130_fd_sc_hd__dfrtp_4"]
+    netlist = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfrtp_4.spice"
+    cells.attach_views(cell, netlist)
+    text = deck.build_deck(cell, found, netlist)
+    assert f".temp {found.temperature}" in text and f"vpwr vpwr 0 {found.vdd}" in text
+    assert re.search(rf"^\.lib \S+ {process}$", text, re.MULTILINE)
