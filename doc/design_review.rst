@@ -889,11 +889,14 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        pass on a square grid.
      - medium
      - The variables of every written table must be related_pin_transition then
-       constrained_pin_transition, or verification stops. A cross-check against OpenSTA's own
-       interpolation at an off-grid point is not built.
+       constrained_pin_transition, or verification stops. OpenSTA's own lookups of the committed tt
+       library on the timed path are held to itwin's bilinear interpolation.
      - ``tests/test_grow.py`` (bilinear by hand on a table whose corners all differ, in the last
-       interval of both axes).
-     - partly covered
+       interval of both axes). ``tests/test_paths.py`` (OpenSTA's arrival, slew, setup and hold
+       against itwin's interpolation within 5 fs, at clock transitions of 0.5, 0.6 and 1.4 ns: on
+       the grid, off it in both axes, and in the last clock interval; the data transition of the
+       path, 46 to 57 ps, lies in the first interval only).
+     - covered
    * - 67
      - The relaxation checks of the slowest data transition ran on the study run's kit grid, so the
        rows that growth added at that data transition carry no relaxation check.

@@ -179,9 +179,11 @@ def test_sta_that_is_not_installed_fails(tmp_path, monkeypatch):
 
 # OpenSTA against a hand calculation from the Liberty
 
-def test_sta_against_the_liberty_by_hand(tmp_path):
+# on a grid point, off the grid, and in the last interval of the clock axis of every table
+@pytest.mark.parametrize("clock", [CLOCK, 0.6, 1.4])
+def test_sta_against_the_liberty_by_hand(tmp_path, clock):
     found = {(entry["test"], entry["direction"]): entry
-             for entry in paths.run_sta(TT_LIBRARY, ROOT / paths.STA_NETLIST, CLOCK, LOAD, tmp_path,
+             for entry in paths.run_sta(TT_LIBRARY, ROOT / paths.STA_NETLIST, clock, LOAD, tmp_path,
                                         script=ROOT / paths.STA_SCRIPT)}
     written = kit.read_kit(TT, [DFRTP], path=TT_LIBRARY, design_rules=False).cell(DFRTP)
 
@@ -189,13 +191,16 @@ def test_sta_against_the_liberty_by_hand(tmp_path):
         table, = written.tables(pin, related, timing, kind)
         return interpolate(table.index_1, table.index_2, table.values, x, y)
 
+    # the grown tt grid has 1.25 and 1.5 ns as its last clock interval, and 0.5 and 0.75 ns around 0.6 ns
+    table, = written.tables("D", "CLK", "setup_rising", "rise_constraint")
+    assert (clock in table.index_1) == (clock == CLOCK) and table.index_1[-2] < 1.4 < table.index_1[-1]
     for direction in ("rise", "fall"):
         # the launch flop drives the capture flop's D, whose capacitance is that of the edge
         load = getattr(written.pins["D"], f"{direction}_capacitance")
-        arrival = lookup("Q", "CLK", "rising_edge", f"cell_{direction}", CLOCK, load)
-        slew = lookup("Q", "CLK", "rising_edge", f"{direction}_transition", CLOCK, load)
-        setup = lookup("D", "CLK", "setup_rising", f"{direction}_constraint", CLOCK, slew)
-        hold = lookup("D", "CLK", "hold_rising", f"{direction}_constraint", CLOCK, slew)
+        arrival = lookup("Q", "CLK", "rising_edge", f"cell_{direction}", clock, load)
+        slew = lookup("Q", "CLK", "rising_edge", f"{direction}_transition", clock, load)
+        setup = lookup("D", "CLK", "setup_rising", f"{direction}_constraint", clock, slew)
+        hold = lookup("D", "CLK", "hold_rising", f"{direction}_constraint", clock, slew)
         timed = found[("setup", direction)], found[("hold", direction)]
         print(f"{direction}: arrival {arrival:.6f} ns, slew {slew:.6f} ns; least period by hand "
               f"{arrival + setup:.6f} ns, OpenSTA {timed[0]['value']:.6f} ns; breaking skew by hand "
