@@ -276,6 +276,55 @@ def _pool(function, tasks, jobs, label):
     return done, failed
 
 
+def _audit(cell_name, corner, options, command):
+    from itwin import audit
+
+    cell = cells_module.load_cells(options.cells_file)[cell_name]
+    run = audit.Audit(cell, corner, Path(options.netlists) / f"{cell_name}.spice",
+                      Path(options.lib) / corner / f"{cell_name}.lib",
+                      Path(options.reports) / corner / "pairs.csv", build=options.build, command=command,
+                      progress=lambda text: print(text, flush=True), resume=options.resume)
+    return run.run()
+
+
+def audit_tables(options):
+    """Judge every shipped setup and hold entry and pair of the kit, and write the findings reports."""
+    from itwin import audit
+
+    command = " ".join(["itwin"] + sys.argv[1:])
+    jobs = []
+    for cell, corner in _selection(options):
+        if (Path(options.lib) / corner / f"{cell}.lib").is_file():
+            jobs.append((cell, corner))
+        elif cell not in _unbuilt_cells():
+            raise SystemExit(f"itwin: {cell} has no library at {corner} and no row in {PENDING}")
+        else:
+            print(f"itwin: {corner} {cell} has no library; it is listed in {PENDING} as not built", flush=True)
+    if not jobs:
+        raise SystemExit("itwin: no written library to audit")
+    if options.report_only:
+        done, failed = [], []
+        for cell, corner in jobs:
+            path = Path(options.build) / "audit" / corner / cell / "result.json"
+            if not path.is_file():
+                raise SystemExit(f"itwin: no audit result {path}; run itwin audit without --report-only first")
+            done.append(((cell, corner), json.loads(path.read_text())))
+    else:
+        done, failed = _pool(_audit, [(cell, corner, options, command) for cell, corner in jobs], options.jobs,
+                             "audit")
+    results = {}
+    for _, result in done:
+        results.setdefault(result["corner"], []).append(result)
+        failed += audit.failures(result, options.as_it_stands)
+    for corner, found in sorted(results.items()):
+        target = Path(options.reports) / corner / "findings.md"
+        audit.write_report(corner, found, target, command, study.unlike_kit(corner))
+        print(f"itwin: wrote {target}", flush=True)
+    if failed:
+        raise SystemExit("itwin: audit failed: " + "; ".join(failed))
+    print(f"itwin: every shipped entry and pair was judged ({len(done)} cell and corner runs)", flush=True)
+
+
 def _settle(options, cell_name, corner, entries):
     """Leave the arcs whose off-grid checks missed out of the grown result, and write the libraries."""
     from itwin import grow
@@ -404,6 +453,17 @@ def main(argv=None):
     grower.add_argument("--settle", action="store_true",
                         help="only leave out the arcs that missed in the last round of a finished growth")
     grower.set_defaults(handler=grow_grids)
+
+    auditor = commands.add_parser("audit", help="judge the kit's constraint tables against the written ones")
+    common(auditor)
+    auditor.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    auditor.add_argument("--resume", action="store_true", help="continue from the journals")
+    auditor.add_argument("--reports", default="reports")
+    auditor.add_argument("--as-it-stands", action="store_true",
+                         help="report an arc left out and listed in signoff/pending as not audited, without failing")
+    auditor.add_argument("--report-only", action="store_true",
+                         help="write the findings reports from the last audit results, without simulating")
+    auditor.set_defaults(handler=audit_tables)
 
     options = parser.parse_args(argv)
     options.handler(options)

@@ -83,3 +83,29 @@ def contour_plot(margins, kit_pair, dependent, title, path):
     figure.tight_layout()
     figure.savefig(path, metadata=METADATA)
     pyplot.close(figure)
+
+
+def errors_plot(bins, errors, title, path):
+    """Histogram of the signed errors of one kit table, stacked by flag."""
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
+    edges = [row["from"] / PS for row in bins]
+    width = (bins[0]["to"] - bins[0]["from"]) / PS
+    bottom = numpy.zeros(len(bins))
+    for verdict, colour, label in (("optimistic", "tab:red", "optimistic"), ("agrees", "tab:grey", "agrees"),
+                                   ("pessimistic", "tab:blue", "pessimistic")):
+        counts = numpy.array([row["counts"][verdict] for row in bins])
+        axes.bar(edges, counts, width=width, bottom=bottom, align="edge", color=colour, edgecolor="black",
+                 linewidth=0.5, label=label)
+        bottom += counts
+    for limit in (-3, 3):
+        axes.axvline(limit, color="black", linestyle=":", linewidth=1)
+    axes.plot([error / PS for error in errors], [0] * len(errors), "|", color="black", markersize=12)
+    axes.set_xlabel("kit minus independent value (ps)")
+    axes.set_ylabel("entries")
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8)
+    axes.text(0.01, 0.97, "dotted: 3 ps, the threshold up to 60 ps", transform=axes.transAxes, fontsize=7,
+              va="top")
+    figure.tight_layout()
+    figure.savefig(path, metadata=METADATA)
+    pyplot.close(figure)

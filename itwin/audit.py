@@ -1,0 +1,749 @@
+"""Audit of the kit's constraint tables."""
+
+import csv
+import dataclasses
+import hashlib
+import math
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from itwin import cells as cells_module
+from itwin import contour, deck, kit, liberty, modes, plots, study
+from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type, write_result
+from itwin.journal import Journal
+from itwin.session import Session
+from itwin.verify import degrade_of, pending_keys
+
+THRESHOLD_LEAST = 3e-12
+THRESHOLD_SHARE = 0.05
+PAIR_SHORT = contour.PAIR_SHORT
+VERDICTS = ("optimistic", "pessimistic", "agrees")
+PAIRINGS = {"A": (("A", "setup"), ("A", "hold")), "B": (("B", "setup"), ("B", "hold"))}
+PLACEMENT_NAMES = {"setup": "setup searched, hold at the kit's hold",
+                   "hold": "hold searched, setup at the kit's setup"}
+
+# A value exactly at its threshold agrees. The comparison allows this share of the threshold for
+# the rounding of values read in ns and subtracted in seconds, and nothing more.
+ROUNDING = 1e-9
+
+
+class AuditError(Exception):
+    """An input of the audit is missing or garbled."""
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise AuditError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+def threshold(own):
+    """The larger of 3 ps and 5% of the independent value."""
+    return max(THRESHOLD_LEAST, THRESHOLD_SHARE * abs(number(own, "an independent value")))
+
+
+def judge_entry(kit_value, own):
+    """Signed error of a shipped entry against its own independent value, and its verdict."""
+    kit_value = number(kit_value, "a kit entry")
+    own = number(own, "an independent value")
+    error = kit_value - own
+    limit = threshold(own)
+    if abs(error) <= limit * (1 + ROUNDING):
+        verdict = "agrees"
+    else:
+        verdict = "optimistic" if error < 0 else "pessimistic"
+    return {"kit": kit_value, "own": own, "error": error, "threshold": limit, "verdict": verdict}
+
+
+def share(entry):
+    return abs(number(entry.get("error"), "an error")) / number(entry.get("threshold"), "a threshold")
+
+
+def worst(entries):
+    """The entry whose error is the largest share of its own threshold."""
+    chosen, largest = None, None
+    for entry in entries:
+        size = share(entry)
+        if chosen is None or size > largest:
+            chosen, largest = entry, size
+    if chosen is None:
+        raise AuditError("no audited entry to pick the worst of")
+    return chosen
+
+
+def least_sum(candidates):
+    """The least of the measured sums, as (sum, source); candidates without a sum are skipped."""
+    chosen = None
+    for total, source in candidates:
+        if total is None:
+            continue
+        total = number(total, f"the sum of {source}")
+        if chosen is None or total < chosen[0]:
+            chosen = (total, source)
+    return chosen or (None, None)
+
+
+def judge_pair(passed, kit_sum, least):
+    """Verdict of a shipped pair from its direct run and the least measured sum at its point.
+
+    A pair that fails is optimistic. A pair that passes is pessimistic when its sum lies above the
+    least measured sum by more than the larger of 3 ps and 5% of that sum.
+    """
+    if not isinstance(passed, bool):
+        raise AuditError(f"the direct run gave {passed!r}, not pass or fail")
+    kit_sum = number(kit_sum, "the sum of a kit pair")
+    if least is not None:
+        least = number(least, "the least measured sum")
+    shortfall = None if least is None else least - kit_sum
+    limit = None if least is None else threshold(least)
+    if not passed:
+        verdict = "optimistic"
+    elif least is None:
+        verdict = "not judged"
+    elif -shortfall > limit * (1 + ROUNDING):
+        verdict = "pessimistic"
+    else:
+        verdict = "agrees"
+    return {"verdict": verdict, "shortfall": shortfall, "threshold": limit}
+
+
+def worst_pair(pairs):
+    """The optimistic pair with the largest shortfall; a pair without a measured sum comes last."""
+    chosen = None
+    for pair in pairs:
+        if pair.get("verdict") != "optimistic":
+            continue
+        if chosen is None or (pair.get("shortfall") is not None
+                              and (chosen.get("shortfall") is None or pair["shortfall"] > chosen["shortfall"])):
+            chosen = pair
+    return chosen
+
+
+def median(values):
+    return study.median(values) if values else None
+
+
+def relative(error, own):
+    """Signed error over the independent value, at least 1 fs, so an entry near zero stays finite."""
+    return error / max(abs(own), 1e-15)
+
+
+# tables of the kit and of the written library
+
+def constraint_table(cell_tables, name, unit):
+    """One constraint table in seconds from the tables a library holds for an arc, or None.
+
+    More than one table, other variables, an index that does not rise or a value that is not a
+    finite number stop the audit with the table's name.
+    """
+    if len(cell_tables) > 1:
+        raise AuditError(f"{name}: {len(cell_tables)} tables, expected one")
+    if not cell_tables:
+        return None
+    table = cell_tables[0]
+    if tuple(table.variables) != kit.CONSTRAINT_VARIABLES:
+        raise AuditError(f"{name}: the variables are {table.variables}, expected {kit.CONSTRAINT_VARIABLES}")
+    for axis, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+        if not index:
+            raise AuditError(f"{name}: no own {axis}")
+        for value in index:
+            number(value, f"{name}: a value of {axis}")
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise AuditError(f"{name}: the {axis} {index} does not rise")
+    if len(table.values) != len(table.index_1) or any(len(row) != len(table.index_2) for row in table.values):
+        raise AuditError(f"{name}: {[len(row) for row in table.values]} values per row, expected "
+                         f"{len(table.index_1)} rows of {len(table.index_2)}")
+    for row in table.values:
+        for value in row:
+            number(value, f"{name}: an entry")
+    return kit.in_seconds(table, unit)
+
+
+def point_index(index, value, name, axis):
+    found = [position for position, point in enumerate(index) if abs(point - value) <= 1e-15]
+    if len(found) != 1:
+        raise AuditError(f"{name}: the {axis} lacks the kit's index point {value * 1e9:g} ns")
+    return found[0]
+
+
+def entry_errors(kit_table, own_table, name):
+    """Every entry of a kit table against the written table at the same index point."""
+    entries = []
+    for row, clock in enumerate(kit_table["index_1"]):
+        for column, data in enumerate(kit_table["index_2"]):
+            own_row = point_index(own_table["index_1"], clock, name, "related_pin_transition")
+            own_column = point_index(own_table["index_2"], data, name, "constrained_pin_transition")
+            entry = judge_entry(kit_table["values"][row][column], own_table["values"][own_row][own_column])
+            entries.append({"row": row, "column": column, "clock_transition": clock,
+                            "data_transition": data, **entry})
+    return entries
+
+
+def pin_tables(kit_cell, kit_unit, written_cell, written_unit, cell, pin, corner, written_path,
+               pending=None):
+    """Kit and written tables of one pin, with the entry errors of each arc, and the arcs not audited.
+
+    A kit table must be there. A written table that is left out must stand in signoff/pending,
+    or the audit stops with its key.
+    """
+    pending = pending_keys() if pending is None else pending
+    tables, left_out = {}, []
+    for (pairing, edge), (check, kind) in ARCS.items():
+        kind_of = timing_type(cell, check)
+        arc = f"{cell.name} {pin} {kind_of} {kind}"
+        kit_table = constraint_table(kit_cell.tables(pin, cell.clock, kind_of, kind), f"the kit's {arc} at {corner}",
+                                     kit_unit)
+        if kit_table is None:
+            raise AuditError(f"the kit's {arc} at {corner} is missing")
+        own_table = None
+        if written_cell is not None:
+            own_table = constraint_table(written_cell.tables(pin, cell.clock, kind_of, kind),
+                                         f"the {arc} of {written_path}", written_unit)
+        entry = {"pin": pin, "pairing": pairing, "edge": edge, "timing_type": kind_of, "kind": kind,
+                 "kit": kit_table}
+        if own_table is None:
+            key = f"spec:arc:{cell.name}/{pin}/{kind_of}/{kind}/{corner}"
+            if key not in pending:
+                raise AuditError(f"the {arc} is missing from {written_path}, and signoff/pending has no row {key}")
+            entry["not_audited"] = f"left out of {written_path} and listed in signoff/pending as {key}"
+            left_out.append(key)
+        else:
+            entry["own"] = own_table
+            entry["entries"] = entry_errors(kit_table, own_table, f"the {arc} of {written_path}")
+        tables[(pairing, edge)] = entry
+    grids = {(tuple(entry["kit"]["index_1"]), tuple(entry["kit"]["index_2"])) for entry in tables.values()}
+    if len(grids) != 1:
+        raise AuditError(f"the kit's constraint tables of {cell.name} {pin} at {corner} do not share their grid")
+    return tables, left_out
+
+
+def study_pair(path, cell, pin, pairing, clock, data):
+    """The least-sum pair of pairs.csv at the study point, in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise AuditError(f"{path} is missing, so the least-sum pair of {cell} {pin} pairing {pairing} cannot be read")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = [row for row in csv.DictReader(lines)
+            if (row.get("cell"), row.get("pin"), row.get("pairing")) == (cell, pin, pairing)]
+    if len(rows) != 1:
+        raise AuditError(f"{path} holds {len(rows)} rows of {cell} {pin} pairing {pairing}, expected one")
+    row = rows[0]
+    try:
+        found = {name: float(row[name]) for name in ("setup_ps", "hold_ps", "sum_ps",
+                                                     "clock_transition_ns", "data_transition_ns")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise AuditError(f"{path}: the row of {cell} {pin} pairing {pairing} is garbled ({error})") from error
+    for name, value in found.items():
+        number(value, f"{path}: {name} of {cell} {pin} pairing {pairing}")
+    if abs(found["clock_transition_ns"] * 1e-9 - clock) > 1e-15 or abs(found["data_transition_ns"] * 1e-9 - data) > 1e-15:
+        raise AuditError(f"{path}: the pair of {cell} {pin} pairing {pairing} is at "
+                         f"({found['clock_transition_ns']:g}, {found['data_transition_ns']:g}) ns, not at the "
+                         f"study point ({clock * 1e9:g}, {data * 1e9:g}) ns")
+    if abs(found["setup_ps"] + found["hold_ps"] - found["sum_ps"]) > 0.011:
+        raise AuditError(f"{path}: the sum of {cell} {pin} pairing {pairing} is not its setup plus hold")
+    return {"setup": found["setup_ps"] * 1e-12, "hold": found["hold_ps"] * 1e-12, "sum": found["sum_ps"] * 1e-12}
+
+
+# simulation of one shipped pair
+
+def contour_placement(probe, placement, edge, restrained, guess, floor, where):
+    """The searched edge's contour value with the other edge at a kit entry, or no pass at all.
+
+    The relaxed end of the searched edge is probed first. Where it fails, the restrained edge alone
+    pushes the output out, so no skew of the searched edge passes and no number is returned.
+    """
+    start, started = probe.count, time.monotonic()
+    with modes.settings(probe, deck.DEPENDENT):
+        end = modes.restrained_window(probe, placement, restrained)
+        skews = (end, restrained) if edge == "setup" else (restrained, end)
+        outcome = probe.passes(*skews, placement.reference)
+    if not outcome.passed:
+        return {"passes": False, "restrained": restrained, "relaxed_end": end, "reason": outcome.reason,
+                "delay": outcome.delay, "probes": probe.count - start,
+                "seconds": round(time.monotonic() - started, 2)}
+
+    # a warm bracket from the written independent value, or from the kit's entry
+    failing = floor - 1e-12 if floor is not None else guess - 10e-12
+    passing = max(guess, failing + 10e-12) + 10e-12
+    found = modes.contour_point(probe, placement, edge, restrained, (failing, passing), where)
+    return {"passes": True, **found, "probes": probe.count - start,
+            "seconds": round(time.monotonic() - started, 2)}
+
+
+def simulate_pair(probe, step, clock, data, pairing, kit_pair, own_pair, where):
+    """Direct run at a kit pair and the two contour placements of the modes table.
+
+    step(name, label, compute) runs one search through the journal.
+    """
+    placed = step("place", "placement", lambda: dataclasses.asdict(modes.place(probe, clock, data, pairing, where)))
+    placement = modes.Placement(**placed)
+    reference = step("reference", "t0 with the contour's settings",
+                     lambda: modes.contour_reference(probe, placement, where))
+    placement = dataclasses.replace(placement, reference=reference)
+
+    def direct():
+        start, started = probe.count, time.monotonic()
+        found = modes.pair_check(probe, placement, kit_pair["setup"], kit_pair["hold"], "setup",
+                                 f"{where} kit pair", short=PAIR_SHORT)
+        return {**found, "probes": probe.count - start, "seconds": round(time.monotonic() - started, 2)}
+
+    found = {"placement": placed, "reference": reference,
+             "direct": step("direct", "direct run at the kit pair", direct)}
+    for edge in contour.EDGES:
+        restrained = kit_pair[contour.other(edge)]
+        found[f"contour_{edge}"] = step(
+            f"contour_{edge}", f"contour, {PLACEMENT_NAMES[edge]}",
+            lambda edge=edge, restrained=restrained: contour_placement(
+                probe, placement, edge, restrained, kit_pair[edge], own_pair.get(edge),
+                f"{where} contour {edge} at the kit's {contour.other(edge)}"))
+    return found
+
+
+def pair_sums(found, kit_pair, pairs_entry=None):
+    """Measured sums at one point: each contour placement that passes, and the least-sum pair."""
+    candidates = []
+    for edge in contour.EDGES:
+        placement = found[f"contour_{edge}"]
+        total = (placement["value"] + kit_pair[contour.other(edge)]) if placement["passes"] else None
+        candidates.append((total, f"contour, {PLACEMENT_NAMES[edge]}"))
+    if pairs_entry is not None:
+        candidates.append((pairs_entry["sum"], "least-sum pair of pairs.csv"))
+    return candidates
+
+
+class Audit:
+    """Every shipped setup and hold entry and pair of one cell at one corner."""
+
+    def __init__(self, cell, corner_name, netlist, library_path, pairs_path, build="build", command="",
+                 progress=print, resume=False, kit_path=None, pending=None):
+        self.cell = cell
+        self.corner_name = corner_name
+        self.netlist = Path(netlist)
+        self.library_path = Path(library_path)
+        self.pairs_path = Path(pairs_path)
+        self.command = command
+        self.progress = progress
+        self.resume = resume
+        self.kit_path = kit_path
+        self.pending = pending
+        self.folder = Path(build) / "audit" / corner_name / cell.name
+
+    def say(self, text):
+        self.progress(f"[audit {self.corner_name} {self.cell.short}] {text}")
+
+    def tables(self):
+        """Kit library, tables of every constrained pin and the arcs not audited, without simulating."""
+        try:
+            kit_library = kit.read_kit(self.corner_name, [self.cell.name], path=self.kit_path)
+            written = kit.read_kit(self.corner_name, [self.cell.name], path=self.library_path, design_rules=False)
+        except kit.KitError as error:
+            raise AuditError(str(error)) from error
+        kit_cell = kit_library.cell(self.cell.name)
+        written_cell = written.cell(self.cell.name)
+        pins, left_out = {}, []
+        for pin in self.cell.constrained:
+            pins[pin], missing = pin_tables(kit_cell, kit_library.header.time_unit, written_cell,
+                                            written.header.time_unit, self.cell, pin, self.corner_name,
+                                            self.library_path, self.pending)
+            left_out += missing
+        return kit_library, pins, left_out
+
+    def run(self):
+        started = time.monotonic()
+        info = run_info(self.command)
+        kit_library, pins, left_out = self.tables()
+        for key in left_out:
+            self.say(f"{key} is left out of the library and listed in signoff/pending, so its entries are not audited")
+        kit_cell = kit_library.cell(self.cell.name)
+        electrical = deck.Electrical.from_header(kit_library.header)
+        corner = corner_of(kit_library.header, self.corner_name)
+        cells_module.attach_views(self.cell, self.netlist)
+        text = deck.build_deck(self.cell, corner, self.netlist)
+        shipped = hashlib.sha256(repr(sorted((pin, arc, entry["kit"]["values"]) for pin, tables in pins.items()
+                                             for arc, entry in tables.items())).encode()).hexdigest()[:16]
+        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
+                    "integrator": deck.PRODUCTION.describe(), "integrator_dependent": deck.DEPENDENT.describe(),
+                    "kit_tables": shipped}
+        journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+        result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,
+                  "library": str(self.library_path), "kit": str(kit_library.path), "pairs_file": str(self.pairs_path),
+                  "entries": [], "not_audited": [], "pairs": []}
+        for pin, tables in pins.items():
+            for entry in tables.values():
+                if "not_audited" in entry:
+                    result["not_audited"].append({key: entry[key] for key in
+                                                  ("pin", "pairing", "edge", "timing_type", "kind", "not_audited")})
+                for item in entry.get("entries", []):
+                    result["entries"].append({"pin": pin, "pairing": entry["pairing"], "edge": entry["edge"],
+                                              "timing_type": entry["timing_type"], "kind": entry["kind"], **item})
+
+        with Session(text, self.folder) as session:
+            modes.set_idle(session, self.cell, electrical)
+            for pin, tables in pins.items():
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade_of(kit_cell, self.cell, pin), pin)
+                result["pairs"] += self._pin(probe, pin, tables, kit_cell, journal)
+
+        info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        result["wall_s"] = round(time.monotonic() - started, 1)
+        result["journal_reused"] = journal.reused
+        write_result(self.folder / "result.json", result)
+        return result
+
+    def _pin(self, probe, pin, tables, kit_cell, journal):
+        kit_grid = next(iter(tables.values()))["kit"]
+        index_1, index_2 = kit_grid["index_1"], kit_grid["index_2"]
+        centre = (len(index_1) // 2, len(index_2) // 2)
+        pairs = []
+        total = len(index_1) * len(index_2) * len(PAIRINGS)
+        for row, clock in enumerate(index_1):
+            for column, data in enumerate(index_2):
+                for pairing, arcs in PAIRINGS.items():
+                    grid = f"({clock * 1e9:g} ns, {data * 1e9:g} ns)"
+                    where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
+                    kit_pair = {edge: tables[(pairing, edge)]["kit"]["values"][row][column] for _, edge in arcs}
+                    own_pair = {edge: tables[(pairing, edge)]["own"]["values"][
+                                    point_index(tables[(pairing, edge)]["own"]["index_1"], clock, where, "index_1")][
+                                    point_index(tables[(pairing, edge)]["own"]["index_2"], data, where, "index_2")]
+                                for _, edge in arcs if "own" in tables[(pairing, edge)]}
+                    entry = {"pin": pin, "pairing": pairing, "row": row, "column": column, "clock_transition": clock,
+                             "data_transition": data, "study_point": (row, column) == centre,
+                             "setup_table": f"{tables[(pairing, 'setup')]['timing_type']} {tables[(pairing, 'setup')]['kind']}",
+                             "hold_table": f"{tables[(pairing, 'hold')]['timing_type']} {tables[(pairing, 'hold')]['kind']}",
+                             "kit_setup": kit_pair["setup"], "kit_hold": kit_pair["hold"],
+                             "kit_sum": kit_pair["setup"] + kit_pair["hold"]}
+                    key = f"{pin}/{pairing}/{clock * 1e9:g}/{data * 1e9:g}"
+
+                    def step(name, label, compute, key=key, grid=grid, pairing=pairing):
+                        value = journal.step(f"{key}/{name}", compute)
+                        self.say(f"{len(pairs) + 1}/{total} {pin} {pairing} at {grid}: {label} done")
+                        return value
+
+                    try:
+                        pairs_entry = (study_pair(self.pairs_path, self.cell.name, pin, pairing, clock, data)
+                                       if entry["study_point"] else None)
+                        found = simulate_pair(probe, step, clock, data, pairing, kit_pair, own_pair, where)
+                        least, source = least_sum(pair_sums(found, kit_pair, pairs_entry))
+                        direct = found["direct"]["runs"]["pair"]
+                        entry.update(found, least_sum=least, least_source=source, study_pair=pairs_entry,
+                                     direct_passed=direct["passed"], direct_reason=direct["reason"],
+                                     **judge_pair(direct["passed"], entry["kit_sum"], least))
+                    except (AuditError, *FAILURES) as error:
+                        entry["error"] = f"{where}: {error}"
+                    pairs.append(entry)
+                    self.say(describe_pair(entry))
+        return pairs
+
+
+def picoseconds(value, digits=2):
+    return "" if value is None else f"{value * 1e12:.{digits}f}"
+
+
+def describe_pair(entry):
+    where = f"{entry['pin']} pairing {entry['pairing']} at ({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g}) ns"
+    if "error" in entry:
+        return f"{where}: ERROR {entry['error']}"
+    return (f"{where}: kit pair {picoseconds(entry['kit_setup'])} + {picoseconds(entry['kit_hold'])} = "
+            f"{picoseconds(entry['kit_sum'])} ps, direct run {'passes' if entry['direct_passed'] else 'fails (' + entry['direct_reason'] + ')'}, "
+            f"least measured sum {picoseconds(entry['least_sum']) or 'none'} ps, {entry['verdict']}")
+
+
+# report
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def histogram(errors, bins=None):
+    """Bin edges of a step of 1, 2 or 5 times a power of ten, with 0 on an edge, and the count in each bin.
+
+    errors are (value, verdict) in seconds; the counts are per verdict.
+    """
+    values = [number(value, "an error") for value, _ in errors]
+    if not values:
+        raise AuditError("no error to bin")
+    low, high = min(values + [0.0]), max(values + [0.0])
+    span = max(high - low, 1e-12)
+    width = None
+    for power in range(-15, -6):
+        for mantissa in (1, 2, 5):
+            candidate = mantissa * 10.0 ** power
+            if span / candidate <= (bins or 10):
+                width = candidate
+                break
+        if width:
+            break
+    first = math.floor(low / width + 1e-9)
+    last = math.ceil(high / width - 1e-9)
+    if last == first:
+        last += 1
+    rows = []
+    for index in range(first, last):
+        start, end = index * width, (index + 1) * width
+        final = index == last - 1
+        counts = {verdict: 0 for verdict in VERDICTS}
+        for value, verdict in errors:
+            if start <= value < end or (final and value == end):
+                counts[verdict] += 1
+        rows.append({"from": start, "to": end, "counts": counts})
+    return rows
+
+
+def histogram_lines(rows):
+    lines = ["| From (ps) | To (ps) | Optimistic | Agree | Pessimistic | |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        counts = row["counts"]
+        bar = "-" * counts["optimistic"] + "=" * counts["agrees"] + "+" * counts["pessimistic"]
+        lines.append(f"| {row['from'] * 1e12:g} | {row['to'] * 1e12:g} | {counts['optimistic']} | "
+                     f"{counts['agrees']} | {counts['pessimistic']} | `{bar}` |")
+    return lines + ["", "In the bar, `-` is an optimistic entry, `=` one that agrees and `+` a pessimistic one. "
+                        "A bin holds its lower edge, and the last bin its upper edge too.", ""]
+
+
+def arc_name(entry):
+    return f"{entry['pin']} {entry['timing_type']} {entry['kind']}"
+
+
+def image_name(cell, entry):
+    short = cell.split("__")[-1]
+    return f"{short}_{entry['pin']}_{entry['timing_type']}_{entry['kind'].split('_')[0]}_errors.png"
+
+
+def count_row(items):
+    counts = {verdict: 0 for verdict in VERDICTS + ("not judged",)}
+    for item in items:
+        counts[item["verdict"]] += 1
+    return counts
+
+
+def write_report(corner, results, path, command, reason=None):
+    """reports/CORNER/findings.md and the histogram plots beside it.
+
+    reason is the specification's reason why the corner is unlike the kit, or None.
+    """
+    if not results:
+        raise AuditError(f"no audit result of corner {corner}")
+    path = Path(path)
+    folder = path.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    results = sorted(results, key=lambda item: item["cell"])
+    lines = [f"# Audit of the kit's constraint tables at {corner}", "",
+             "Each shipped setup and hold entry of the kit is judged against its own independent value, "
+             "the entry of the written library at the same index point, which is the limit of the measured "
+             "contour with the partner edge relaxed. The signed error is the kit's entry minus the "
+             "independent value. An entry is optimistic when its error lies below minus the larger of "
+             "3 ps and 5% of the independent value, pessimistic when it lies above that, and it agrees "
+             "otherwise, a value exactly at the threshold included.", "",
+             "The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup "
+             "fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct "
+             "run places both data edges at the kit's pair and judges it against t0 at F, simulated again "
+             "with the contour's integrator settings, as the direct run at a least-sum pair is. The pair "
+             "is optimistic when that run fails. Two contour placements are searched at the same point, "
+             "one with the hold edge at the kit's hold and the setup searched, and one with the setup "
+             "edge at the kit's setup and the hold searched. The least measured sum is the least of the "
+             "sums of those contour points, and at the study point also of the least-sum pair of "
+             "`pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive "
+             "shortfall is a kit sum below every measured one. A pair that passes is pessimistic when "
+             "its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. "
+             "A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp "
+             "never reaches the rail, so pair flags are reported once per pair and apart from the "
+             "entry flags.", "",
+             f"This report was written by `{command}` from the runs named below.", ""]
+
+    # summary counts
+    rows = []
+    for result in results:
+        groups = {}
+        for entry in result["entries"]:
+            groups.setdefault(arc_name(entry), []).append(entry)
+        for name, entries in sorted(groups.items()):
+            counts = count_row(entries)
+            rows.append([result["cell"], name, "entries", counts["optimistic"], counts["pessimistic"],
+                         counts["agrees"], "", ""])
+        for item in result["not_audited"]:
+            rows.append([result["cell"], arc_name(item), "entries", "", "", "", "not audited", ""])
+        pairs = {}
+        for pair in result["pairs"]:
+            pairs.setdefault((pair["pin"], pair["pairing"], pair["setup_table"], pair["hold_table"]), []).append(pair)
+        for (pin, pairing, setup_table, hold_table), found in sorted(pairs.items()):
+            judged = [pair for pair in found if "error" not in pair]
+            counts = count_row(judged)
+            rows.append([result["cell"], f"{pin} pairing {pairing} ({setup_table} with {hold_table})", "pairs",
+                         counts["optimistic"], counts["pessimistic"], counts["agrees"],
+                         counts["not judged"] or "", len(found) - len(judged) or ""])
+    lines += [f"## Summary at {corner}", ""]
+    lines += table(["Cell", "Arc", "Judged", "Optimistic", "Pessimistic", "Agree", "Not judged", "Errors"], rows)
+
+    # runs
+    lines += ["## Runs", ""]
+    for result in results:
+        run = result["run"]
+        probes = [search for pair in result["pairs"] if "error" not in pair
+                  for search in [pair["direct"]] + [pair[f"contour_{edge}"] for edge in contour.EDGES]]
+        contours = [pair[f"contour_{edge}"] for pair in result["pairs"] if "error" not in pair
+                    for edge in contour.EDGES if pair[f"contour_{edge}"]["passes"]]
+        counts = sorted(search["probes"] for search in contours)
+        seconds = sum(search["seconds"] for search in probes)
+        total = sum(search["probes"] for search in probes)
+        lines += table(["Run", "Value"], [
+            ["Cell", result["cell"]], ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")],
+            ["Started", run.get("started")], ["Finished", run.get("finished")], ["Cores", run.get("cores")],
+            ["Kit library", f"`{result['kit']}`"], ["Written library", f"`{result['library']}`"],
+            ["Least-sum pairs", f"`{result['pairs_file']}`"],
+            ["Wall time", f"{result['wall_s']:.0f} s" + (f", {result['journal_reused']} searches from the journal"
+                                                         if result.get("journal_reused") else "")],
+            ["Probes per contour search, min, median, max",
+             f"{counts[0]}, {study.median(counts):g}, {counts[-1]} of {len(counts)}" if counts else "none"],
+            ["Time per probe of the direct runs and contour searches",
+             f"{seconds / total:.2f} s over {total} probes" if total else "none"]])
+
+    # entries not audited
+    for result in results:
+        for item in result["not_audited"]:
+            lines += [f"The {arc_name(item)} table of {result['cell']} is not audited: {item['not_audited']}.", ""]
+
+    # medians
+    lines += ["## Kit medians", ""]
+    rows = []
+    for result in results:
+        groups = {}
+        for entry in result["entries"]:
+            groups.setdefault(arc_name(entry), []).append(entry)
+        every = []
+        for name, entries in sorted(groups.items()):
+            errors = [relative(entry["error"], entry["own"]) for entry in entries]
+            every += errors
+            rows.append([result["cell"], name, len(entries), f"{100 * median(errors):+.1f}",
+                         f"{100 * median([abs(error) for error in errors]):.1f}",
+                         picoseconds(median([entry["error"] for entry in entries]))])
+        if every:
+            rows.append([result["cell"], "every entry", len(every), f"{100 * median(every):+.1f}",
+                         f"{100 * median([abs(error) for error in every]):.1f}",
+                         picoseconds(median([entry["error"] for entry in result["entries"]]))])
+        sums = [pair for pair in result["pairs"] if "error" not in pair and pair["least_sum"] is not None]
+        if sums:
+            errors = [relative(-pair["shortfall"], pair["least_sum"]) for pair in sums]
+            rows.append([result["cell"], "pair sums against the least measured sum", len(sums),
+                         f"{100 * median(errors):+.1f}", f"{100 * median([abs(error) for error in errors]):.1f}",
+                         picoseconds(median([-pair["shortfall"] for pair in sums]))])
+    lines += ["The relative error of an entry is its signed error over its independent value, and that of a "
+              "pair sum is the kit's sum minus the least measured sum, over the least measured sum. A "
+              "denominator below 1 fs is taken as 1 fs. Entries near zero give large relative errors, so "
+              "the medians of the signed errors in ps are given beside them.", ""]
+    lines += table(["Cell", "Entries", "Count", "Median relative error (%)", "Median of its size (%)",
+                    "Median signed error (ps)"], rows)
+    if reason:
+        lines += [f"At {corner} these medians are findings, not a gate, because the locked specification marks "
+                  f"the corner unlike the kit ({reason}).", ""]
+    else:
+        lines += [f"At {corner} the kit is gated by signoff's own constraint median, which interpolates the kit "
+                  "at the written entries and divides by the kit's value. The medians here are findings.", ""]
+
+    # entry flags
+    lines += ["## Entry flags", ""]
+    for result in results:
+        flags = [entry for entry in result["entries"] if entry["verdict"] != "agrees"]
+        if not result["entries"]:
+            lines += [f"No entry of {result['cell']} was audited at {corner}.", ""]
+            continue
+        if not flags:
+            lines += [f"Every audited entry of {result['cell']} agrees with its independent value.", ""]
+            continue
+        lines += [f"Every flagged entry of {result['cell']}. Values are in ps, points in ns.", ""]
+        lines += table(["Arc", "Point", "Kit", "Independent", "Error", "Threshold", "Flag"], [
+            [arc_name(entry), f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g})",
+             picoseconds(entry["kit"]), picoseconds(entry["own"]), f"{entry['error'] * 1e12:+.2f}",
+             picoseconds(entry["threshold"]), entry["verdict"]] for entry in flags])
+
+        # the table of each flag, with its histogram
+        groups = {}
+        for entry in result["entries"]:
+            groups.setdefault(arc_name(entry), []).append(entry)
+        for name, entries in sorted(groups.items()):
+            flagged = [entry for entry in entries if entry["verdict"] != "agrees"]
+            if not flagged:
+                continue
+            first = entries[0]
+            clocks = sorted({entry["clock_transition"] for entry in entries})
+            datas = sorted({entry["data_transition"] for entry in entries})
+            lines += [f"### {result['cell']} {name}", "",
+                      f"{len(flagged)} of its {len(entries)} entries are flagged. The signed error of every "
+                      "entry, in ps, by clock transition (rows) and data transition (columns) in ns, with the "
+                      "flag of each entry after it (o optimistic, p pessimistic).", ""]
+            grid = []
+            for clock in clocks:
+                cells = []
+                for data in datas:
+                    entry = next(item for item in entries if item["clock_transition"] == clock
+                                 and item["data_transition"] == data)
+                    mark = {"optimistic": " o", "pessimistic": " p", "agrees": ""}[entry["verdict"]]
+                    cells.append(f"{entry['error'] * 1e12:+.2f}{mark}")
+                grid.append([f"{clock * 1e9:g}"] + cells)
+            lines += table(["Clock \\ data"] + [f"{data * 1e9:g}" for data in datas], grid)
+            chosen = worst(entries)
+            lines += [f"The worst entry, the largest share of its own threshold, is at "
+                      f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g}) ns: kit "
+                      f"{picoseconds(chosen['kit'])} ps against {picoseconds(chosen['own'])} ps, error "
+                      f"{chosen['error'] * 1e12:+.2f} ps, threshold {picoseconds(chosen['threshold'])} ps.", ""]
+            bins = histogram([(entry["error"], entry["verdict"]) for entry in entries])
+            image = image_name(result["cell"], first)
+            plots.errors_plot(bins, [entry["error"] for entry in entries],
+                              f"{result['cell'].split('__')[-1]} {name} at {corner}", folder / image)
+            lines += ["The histogram of those errors.", ""] + histogram_lines(bins)
+            lines += [f"![{name} errors]({image})", ""]
+
+    # pairs
+    lines += ["## Pairs", ""]
+    for result in results:
+        lines += [f"Every shipped pair of {result['cell']}, once each. The contour columns give the searched "
+                  "edge's value at the kit's partner entry, or none where no skew of the searched edge passes. "
+                  "Values are in ps, points in ns.", ""]
+        rows = []
+        for pair in result["pairs"]:
+            point = f"({pair['clock_transition'] * 1e9:g}, {pair['data_transition'] * 1e9:g})" + (
+                " study point" if pair["study_point"] else "")
+            if "error" in pair:
+                rows.append([pair["pin"], pair["pairing"], point, picoseconds(pair["kit_setup"]),
+                             picoseconds(pair["kit_hold"]), picoseconds(pair["kit_sum"]), "error", "", "", "", "", "",
+                             "error"])
+                continue
+            contours = []
+            for edge in contour.EDGES:
+                found = pair[f"contour_{edge}"]
+                contours.append(picoseconds(found["value"]) if found["passes"] else f"none ({found['reason']})")
+            direct = "passes" if pair["direct_passed"] else f"fails ({pair['direct_reason']})"
+            rows.append([pair["pin"], pair["pairing"], point, picoseconds(pair["kit_setup"]),
+                         picoseconds(pair["kit_hold"]), picoseconds(pair["kit_sum"]), direct, *contours,
+                         picoseconds(pair["least_sum"]) or "none", pair["least_source"] or "",
+                         picoseconds(pair["shortfall"]), pair["verdict"]])
+        lines += table(["Pin", "Pairing", "Point", "Kit setup", "Kit hold", "Kit sum", "Direct run",
+                        "Setup at the kit's hold", "Hold at the kit's setup", "Least measured sum", "Least from",
+                        "Shortfall", "Flag"], rows)
+        errors = [pair for pair in result["pairs"] if "error" in pair]
+        for pair in errors:
+            lines += [f"The judgement of {pair['pin']} pairing {pair['pairing']} at ({pair['clock_transition'] * 1e9:g}, "
+                      f"{pair['data_transition'] * 1e9:g}) ns ended in an error: {pair['error']}", ""]
+        flagged = [pair for pair in result["pairs"] if pair.get("verdict") in ("optimistic", "pessimistic")]
+        lines += [f"{len(flagged)} of the {len(result['pairs'])} pairs of {result['cell']} are flagged: "
+                  f"{sum(1 for pair in flagged if pair['verdict'] == 'optimistic')} optimistic and "
+                  f"{sum(1 for pair in flagged if pair['verdict'] == 'pessimistic')} pessimistic.", ""]
+        chosen = worst_pair(result["pairs"])
+        if chosen is not None:
+            lines += [f"The optimistic pair with the largest shortfall is {chosen['pin']} pairing {chosen['pairing']} "
+                      f"at ({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g}) ns, "
+                      + (f"{picoseconds(chosen['shortfall'])} ps below the least measured sum."
+                         if chosen["shortfall"] is not None else "with no measured sum at its point."), ""]
+    liberty.write_text(path, "\n".join(lines).rstrip() + "\n")
+    return path
+
+
+def failures(result, as_it_stands=False):
+    """What makes an audit run fail: a judgement that ended in an error, and an arc not audited
+    unless the corner is reported as it stands."""
+    found = [f"{result['corner']} {pair['error']}" for pair in result["pairs"] if "error" in pair]
+    if not as_it_stands:
+        found += [f"{result['corner']} {result['cell']} {arc_name(item)} is not audited ({item['not_audited']})"
+                  for item in result["not_audited"]]
+    return found
