@@ -142,6 +142,11 @@ pulse it then forms is a valid probe that fails.
      - hold edge
      - t0, both edges at F
      - a failing probe
+   * - Contour placement, for the audit at every grid point of the kit
+     - hold edge at the kit's hold, or setup edge at the kit's setup
+     - the other edge
+     - t0, both edges at F
+     - a failing probe
 
 Stimulus
 --------
@@ -538,3 +543,60 @@ bounds. It is read from the report of the last signoff run, ``build/signoff/itwi
 unless you give ``--signoff-report``, so ``make audit`` runs signoff before ``itwin study``. The ss
 and ff corners are marked ``unlike_kit`` in the specification, so their medians are findings and not
 gates.
+
+Audit
+-----
+
+``itwin audit`` judges the kit's own setup and hold tables of every cell and corner. Each shipped
+entry is compared with its own independent value, which is the entry of your written library at the
+same index point, the limit of the measured contour with the partner edge relaxed. Because the
+grown grids keep every index point of the kit, no value is interpolated. The signed error is the
+kit's entry minus the independent value, so a negative error is optimistic for setup and hold alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flag
+     - Rule
+   * - optimistic entry
+     - the error lies below minus the larger of 3 ps and 5% of the independent value
+   * - pessimistic entry
+     - the error lies above the larger of 3 ps and 5% of the independent value
+   * - entry that agrees
+     - every other entry, one exactly at its threshold included
+   * - optimistic pair
+     - the direct run at the kit's pair fails
+   * - pessimistic pair
+     - the direct run passes and the kit's sum lies above the least measured sum by more than the
+       larger of 3 ps and 5% of that sum
+
+The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup fall
+with hold rise) are judged once more as a pair at every grid point of the kit. A direct run places
+both data edges at the kit's pair, as the direct run at a least-sum pair does, and judges it against
+t0 at F simulated again with the contour's integrator settings. Two contour placements (see Method)
+are searched at the same point, with the searched edge's relaxed end probed first. Where that end
+fails, the kit's entry of the fixed edge alone pushes the output out, and the report gives no value
+for that placement. The least measured sum is the least of the sums of the placements that pass,
+and at the study point also of the least-sum pair of ``reports/CORNER/pairs.csv``. The report names
+which of them it is. The shortfall is the least measured sum minus the kit's sum.
+
+A slow data ramp makes most shipped pairs fail as pairs, because a pulse narrower than the ramp never
+reaches the rail, so the pairs are reported apart from the entry flags, once per pair.
+``reports/CORNER/findings.md`` begins with the counts of optimistic, pessimistic and agreeing entries
+and pairs per cell, arc and corner, and names the command, the commit and the runs. It gives every
+flagged entry, and for each table with a flag the signed error of every entry and their histogram,
+as a text table and as ``reports/CORNER/CELL_PIN_TIMING_TYPE_EDGE_errors.png``. The pairs follow
+with the direct run, both placements, the sum, the least measured sum, its source and the shortfall.
+The report also gives the medians of the relative errors of the entries and of the pair sums. At
+ss_100C_1v60 and ff_n40C_1v95, which the specification marks unlike the kit, those medians are
+findings and not a gate.
+
+The searches go through a journal in ``build/audit/CORNER/CELL/``, so ``--resume`` continues a
+stopped run. ``--report-only`` writes the reports again from the last results without simulating.
+
+A kit table that is missing or garbled stops the audit with its name, and so does a written table
+that is garbled, lacks one of the kit's index points, or is missing without its row in
+``signoff/pending``. A written table that is left out and listed there is reported as not audited
+with its key. The run then fails after writing the report, unless you give ``--as-it-stands``,
+which reports the corner as it stands. A pair judgement that ended in an error fails the run as
+well. The flags themselves are findings about the kit and never fail the run.

@@ -479,15 +479,13 @@ def histogram(errors, bins=None):
     last = math.ceil(high / width - 1e-9)
     if last == first:
         last += 1
-    rows = []
-    for index in range(first, last):
-        start, end = index * width, (index + 1) * width
-        final = index == last - 1
-        counts = {verdict: 0 for verdict in VERDICTS}
-        for value, verdict in errors:
-            if start <= value < end or (final and value == end):
-                counts[verdict] += 1
-        rows.append({"from": start, "to": end, "counts": counts})
+    counts = {index: {verdict: 0 for verdict in VERDICTS} for index in range(first, last)}
+    for value, verdict in errors:
+        # a value on an edge goes to the bin above it, and the largest value to the last bin
+        index = min(max(math.floor(value / width + 1e-9), first), last - 1)
+        counts[index][verdict] += 1
+    rows = [{"from": index * width, "to": (index + 1) * width, "counts": counts[index]}
+            for index in range(first, last)]
     return rows
 
 
@@ -550,7 +548,8 @@ def write_report(corner, results, path, command, reason=None):
              "A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp "
              "never reaches the rail, so pair flags are reported once per pair and apart from the "
              "entry flags.", "",
-             f"This report was written by `{command}` from the runs named below.", ""]
+             f"This report was written by `{command}` at commit {run_info(command)['commit']} from the "
+             "results of the runs named below.", ""]
 
     # summary counts
     rows = []
