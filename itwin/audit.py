@@ -12,6 +12,7 @@ from itwin import cells as cells_module
 from itwin import contour, deck, kit, liberty, modes, plots, study
 from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type, write_result
 from itwin.journal import Journal
+from itwin.search import SearchError
 from itwin.session import Session
 from itwin.verify import degrade_of, pending_keys
 
@@ -266,7 +267,12 @@ def contour_placement(probe, placement, edge, restrained, guess, floor, where):
     # a warm bracket from the written independent value, or from the kit's entry
     failing = floor - 1e-12 if floor is not None else guess - 10e-12
     passing = max(guess, failing + 10e-12) + 10e-12
-    found = modes.contour_point(probe, placement, edge, restrained, (failing, passing), where)
+    try:
+        found = modes.contour_point(probe, placement, edge, restrained, (failing, passing), where)
+    except SearchError:
+        # The warm bracket widens from 20 ps and stops about 10 ns on, short of a contour value
+        # that lies farther out at the slowest ramps, so search again up to the relaxed end.
+        found = modes.contour_point(probe, placement, edge, restrained, (failing, None), where)
     return {"passes": True, **found, "probes": probe.count - start,
             "seconds": round(time.monotonic() - started, 2)}
 
@@ -593,8 +599,12 @@ def write_report(corner, results, path, command, reason=None):
             ["Least-sum pairs", f"`{result['pairs_file']}`"],
             ["Wall time", f"{result['wall_s']:.0f} s" + (f", {result['journal_reused']} searches from the journal"
                                                          if result.get("journal_reused") else "")],
-            ["Probes per contour search, min, median, max",
-             f"{counts[0]}, {study.median(counts):g}, {counts[-1]} of {len(counts)}" if counts else "none"],
+            ["Probes per contour search that found a value (least, median, most)",
+             f"{counts[0]}, {study.median(counts):g}, {counts[-1]} over {len(counts)} searches" if counts else "none"],
+            ["Probes per contour placement whose relaxed end failed",
+             ", ".join(sorted({str(search["probes"]) for pair in result["pairs"] if "error" not in pair
+                               for search in [pair[f"contour_{edge}"] for edge in contour.EDGES]
+                               if not search["passes"]})) or "none"],
             ["Time per probe of the direct runs and contour searches",
              f"{seconds / total:.2f} s over {total} probes" if total else "none"]])
 

@@ -6,6 +6,7 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 from itwin import contour  # noqa: E402
 
@@ -100,12 +101,12 @@ def errors_plot(bins, errors, title, path):
     for limit in (-3, 3):
         axes.axvline(limit, color="black", linestyle=":", linewidth=1)
     axes.plot([error / PS for error in errors], [0] * len(errors), "|", color="black", markersize=12)
-    axes.set_xlabel("kit minus independent value (ps)")
+    axes.set_ylim(0, bottom.max() + 1)
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_xlabel("kit minus independent value (ps), dotted at 3 ps, the threshold up to 60 ps")
     axes.set_ylabel("entries")
     axes.set_title(title, fontsize=10)
-    axes.legend(fontsize=8)
-    axes.text(0.01, 0.97, "dotted: 3 ps, the threshold up to 60 ps", transform=axes.transAxes, fontsize=7,
-              va="top")
+    axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
     figure.savefig(path, metadata=METADATA)
     pyplot.close(figure)

@@ -1,0 +1,316 @@
+"""Audit of the kit's constraint tables: thresholds, worst picks, refusals, a hand calculation and a
+pair judgement against a second simulation."""
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import DFRTP, flop_session
+from itwin import audit, cells, contour, deck, kit, modes
+from test_modes import FakeProbe
+
+PS = 1e-12
+ROOT = Path(__file__).parent.parent
+WRITTEN = ROOT / "lib" / "tt_025C_1v80" / f"{DFRTP}.lib"
+AT_HOLD = "Setup at the kit's hold"
+FINDINGS = ROOT / "reports" / "tt_025C_1v80" / "findings.md"
+
+
+def test_entry_just_past_each_threshold():
+    # 3 ps up to an independent value of 60 ps, 5% above it, of either sign
+    cases = [
+        (40.0, 36.99, "optimistic"), (40.0, 37.0, "agrees"), (40.0, 43.0, "agrees"), (40.0, 43.01, "pessimistic"),
+        (-40.0, -43.01, "optimistic"), (-40.0, -36.99, "pessimistic"),
+        (200.0, 189.99, "optimistic"), (200.0, 190.0, "agrees"), (200.0, 210.0, "agrees"),
+        (200.0, 210.01, "pessimistic"), (-200.0, -210.01, "optimistic"), (-200.0, -189.99, "pessimistic"),
+        (60.0, 56.99, "optimistic"), (60.0, 63.01, "pessimistic"),
+    ]
+    for own, shipped, expected in cases:
+        found = audit.judge_entry(shipped * PS, own * PS)
+        print(f"own {own:g} ps, kit {shipped:g} ps: error {found['error'] / PS:+.2f} ps, threshold "
+              f"{found['threshold'] / PS:.2f} ps, {found['verdict']}")
+        assert found["verdict"] == expected
+        assert found["error"] == pytest.approx((shipped - own) * PS)
+    assert audit.threshold(200 * PS) == pytest.approx(10 * PS)
+    assert audit.threshold(20 * PS) == pytest.approx(3 * PS)
+    for value in ("12", None, math.nan, True):
+        with pytest.raises(audit.AuditError, match="not a number"):
+            audit.judge_entry(value, 40 * PS)
+
+
+def test_pair_just_past_its_threshold():
+    # a failing pair is optimistic whatever its sum
+    found = audit.judge_pair(False, 400 * PS, 430 * PS)
+    assert found["verdict"] == "optimistic" and found["shortfall"] == pytest.approx(30 * PS)
+    assert audit.judge_pair(False, 500 * PS, 430 * PS)["shortfall"] == pytest.approx(-70 * PS)
+    assert audit.judge_pair(False, 500 * PS, None)["shortfall"] is None
+
+    # a passing pair: 5% of 200 ps is 10 ps, 3 ps below 60 ps
+    assert audit.judge_pair(True, 210 * PS, 200 * PS)["verdict"] == "agrees"
+    assert audit.judge_pair(True, 210.01 * PS, 200 * PS)["verdict"] == "pessimistic"
+    assert audit.judge_pair(True, 43 * PS, 40 * PS)["verdict"] == "agrees"
+    assert audit.judge_pair(True, 43.01 * PS, 40 * PS)["verdict"] == "pessimistic"
+    assert audit.judge_pair(True, 43 * PS, None)["verdict"] == "not judged"
+    with pytest.raises(audit.AuditError, match="not pass or fail"):
+        audit.judge_pair("fails", 43 * PS, 40 * PS)
+    print("a failing pair is optimistic, a passing one pessimistic just past the threshold of its least sum")
+
+
+def test_worst_and_least_in_both_orders():
+    # -5 ps against 3 ps is a larger share than +12 ps against 10 ps
+    small = {"error": -5 * PS, "threshold": 3 * PS}
+    large = {"error": 12 * PS, "threshold": 10 * PS}
+    assert audit.worst([small, large]) is small and audit.worst([large, small]) is small
+    with pytest.raises(audit.AuditError, match="no audited entry"):
+        audit.worst([])
+
+    first = [(464.9 * PS, "contour"), (None, "no pass"), (430.6 * PS, "pairs.csv")]
+    assert audit.least_sum(first) == (430.6 * PS, "pairs.csv")
+    assert audit.least_sum(list(reversed(first))) == (430.6 * PS, "pairs.csv")
+    assert audit.least_sum([(None, "no pass")]) == (None, None)
+
+    deep = {"verdict": "optimistic", "shortfall": 40 * PS}
+    shallow = {"verdict": "optimistic", "shortfall": 4 * PS}
+    unknown = {"verdict": "optimistic", "shortfall": None}
+    passing = {"verdict": "pessimistic", "shortfall": -90 * PS}
+    for order in ([deep, shallow, unknown, passing], [passing, unknown, shallow, deep]):
+        assert audit.worst_pair(order) is deep
+    assert audit.worst_pair([unknown, passing]) is unknown
+    print("worst entry, least sum and worst pair picked the same in both orders")
+
+
+def table(values, index=(0.01, 0.5, 1.5)):
+    return kit.Table(kind="rise_constraint", template="vio_3_3_1", variables=kit.CONSTRAINT_VARIABLES,
+                     index_1=list(index), index_2=list(index), values=values)
+
+
+def kit_cell(tables):
+    """A dfrtp_4 with one setup and one hold timing group of D, holding the given tables."""
+    timings = [kit.Timing(pin="D", related_pin="CLK", timing_type=check, timing_sense=None, when=None,
+                          degrade=0.1, tables={kind: tables[(check, kind)] for kind in kit.CONSTRAINT_KINDS
+                                               if (check, kind) in tables})
+               for check in ("setup_rising", "hold_rising")]
+    pin = kit.KitPin(name="D", direction="input", capacitance=None, rise_capacitance=None,
+                     fall_capacitance=None, timings=timings)
+    return kit.KitCell(name=DFRTP, area=1.0, pins={"D": pin}, pg_pins={})
+
+
+def full_tables(value=0.1):
+    return {(check, kind): table([[value] * 3] * 3) for check in ("setup_rising", "hold_rising")
+            for kind in kit.CONSTRAINT_KINDS}
+
+
+def test_missing_or_garbled_kit_table_fails():
+    cell = cells.load_cells()[DFRTP]
+    written = kit_cell(full_tables())
+    cases = {
+        "is missing": {key: item for key, item in full_tables().items()
+                       if key != ("hold_rising", "fall_constraint")},
+        "values per row": {**full_tables(), ("setup_rising", "rise_constraint"): table([[0.1] * 3, [0.1] * 2, [0.1] * 3])},
+        "not a number": {**full_tables(), ("setup_rising", "fall_constraint"): table([[0.1, math.nan, 0.1]] + [[0.1] * 3] * 2)},
+        "does not rise": {**full_tables(), ("hold_rising", "rise_constraint"): table([[0.1] * 3] * 3, (0.01, 1.5, 0.5))},
+    }
+    for message, tables in cases.items():
+        with pytest.raises(audit.AuditError, match=message) as raised:
+            audit.pin_tables(kit_cell(tables), 1e-9, written, 1e-9, cell, "D", "tt_025C_1v80", "own.lib",
+                             pending=set())
+        assert "the kit's" in str(raised.value)
+        print(f"refused: {raised.value}")
+
+    # two tables of one arc
+    doubled = kit_cell(full_tables())
+    doubled.pins["D"].timings.append(doubled.pins["D"].timings[0])
+    with pytest.raises(audit.AuditError, match="2 tables"):
+        audit.pin_tables(doubled, 1e-9, written, 1e-9, cell, "D", "tt_025C_1v80", "own.lib", pending=set())
+
+
+def test_garbled_kit_file_fails(tmp_path):
+    # a copy of the written library stands in for the kit, with one constraint row cut short
+    text = WRITTEN.read_text()
+    opening = text.index("{") + 1
+    text = text[:opening] + "\n  default_max_transition : 1.5;" + text[opening:]
+    start = text.index("rise_constraint")
+    row = text.index('values ("', start) + len('values ("')
+    garbled = text[:row] + "0.1, zero, " + text[text.index(",", row) + 1:]
+    path = tmp_path / "garbled.lib"
+    path.write_text(garbled)
+    cell = cells.load_cells()[DFRTP]
+    run = audit.Audit(cell, "tt_025C_1v80", "none.spice", WRITTEN, "none.csv", kit_path=path)
+    with pytest.raises(audit.AuditError, match="garbled values"):
+        run.tables()
+    run = audit.Audit(cell, "tt_025C_1v80", "none.spice", WRITTEN, "none.csv", kit_path=tmp_path / "nokit.lib")
+    with pytest.raises(audit.AuditError, match="missing"):
+        run.tables()
+    print("a garbled and a missing kit file stop the audit")
+
+
+def test_written_table_left_out():
+    cell = cells.load_cells()[DFRTP]
+    shipped = kit_cell(full_tables())
+    written = kit_cell({key: item for key, item in full_tables().items()
+                        if key != ("setup_rising", "rise_constraint")})
+    key = f"spec:arc:{DFRTP}/D/setup_rising/rise_constraint/ss_100C_1v60"
+    with pytest.raises(audit.AuditError, match="signoff/pending has no row"):
+        audit.pin_tables(shipped, 1e-9, written, 1e-9, cell, "D", "ss_100C_1v60", "own.lib", pending=set())
+    tables, left_out = audit.pin_tables(shipped, 1e-9, written, 1e-9, cell, "D", "ss_100C_1v60", "own.lib",
+                                        pending={key})
+    assert left_out == [key] and "not_audited" in tables[("A", "setup")]
+    assert len(tables[("A", "hold")]["entries"]) == 9
+
+    # the run fails on it unless the corner is reported as it stands
+    result = {"corner": "ss_100C_1v60", "cell": DFRTP, "pairs": [], "not_audited": [
+        {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint",
+         "not_audited": tables[("A", "setup")]["not_audited"]}]}
+    assert len(audit.failures(result)) == 1 and audit.failures(result, as_it_stands=True) == []
+
+    # a written grid without the kit's index point
+    other = kit_cell({key: table([[0.1] * 3] * 3, (0.01, 0.6, 1.5)) for key in full_tables()})
+    with pytest.raises(audit.AuditError, match="lacks the kit's index point 0.5 ns"):
+        audit.pin_tables(shipped, 1e-9, other, 1e-9, cell, "D", "tt_025C_1v80", "own.lib", pending=set())
+    print("a left-out table is not audited, and the run fails on it without --as-it-stands")
+
+
+def test_flag_by_hand():
+    # tt setup_rising rise_constraint at (0.5, 0.5) ns, read by hand from the kit Liberty and from
+    # lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib: kit 0.0898906 ns, written 0.1040689 ns
+    cell = cells.load_cells()[DFRTP]
+    run = audit.Audit(cell, "tt_025C_1v80", "none.spice", WRITTEN, "none.csv")
+    _, pins, left_out = run.tables()
+    assert left_out == []
+    entry = next(item for item in pins["D"][("A", "setup")]["entries"]
+                 if (item["row"], item["column"]) == (1, 1))
+    print(f"kit {entry['kit'] / PS:.4f} ps, written {entry['own'] / PS:.4f} ps, error {entry['error'] / PS:+.4f} ps")
+    assert entry["kit"] == pytest.approx(89.8906 * PS, abs=1e-6 * PS)
+    assert entry["own"] == pytest.approx(104.0689 * PS, abs=1e-6 * PS)
+    assert entry["error"] == pytest.approx((89.8906 - 104.0689) * PS, abs=1e-6 * PS)
+    assert entry["threshold"] == pytest.approx(0.05 * 104.0689 * PS)
+    assert entry["verdict"] == "optimistic"
+    assert pins["D"][("A", "setup")]["timing_type"] == "setup_rising"
+    assert pins["D"][("A", "setup")]["kind"] == "rise_constraint"
+
+
+def contour_delay(setup_limit, hold_limit):
+    """Delay that grows as either edge nears its limit, and no capture inside a limit."""
+    def delay(setup, hold, integrator):
+        if setup <= setup_limit or hold <= hold_limit:
+            return None
+        return 300 * PS + 3 * PS * (20 * PS / (setup - setup_limit)) + 3 * PS * (20 * PS / (hold - hold_limit))
+    return delay
+
+
+def test_placement_with_no_passing_skew():
+    # with the hold edge placed inside its own limit, no setup passes
+    probe = FakeProbe(contour_delay(100 * PS, 10 * PS))
+    placement = modes.place(probe, 0.5e-9, 0.5e-9, "A", "case")
+    found = audit.contour_placement(probe, placement, "setup", 5 * PS, 90 * PS, None, "case")
+    print(f"hold at 5 ps: {found}")
+    assert found["passes"] is False and found["reason"] == "no transition" and "value" not in found
+
+    # and with the hold edge clear of it, the setup is found on the contour
+    found = audit.contour_placement(probe, placement, "setup", 60 * PS, 90 * PS, 100 * PS, "case")
+    expected = probe.delay_of(1e-9, 60 * PS, None)
+    assert found["passes"] is True
+    assert probe.delay_of(found["value"], 60 * PS, None) <= 1.1 * placement.reference
+    assert probe.delay_of(found["value"] - 0.1 * PS, 60 * PS, None) > 1.1 * placement.reference
+    print(f"hold at 60 ps: setup {found['value'] / PS:.2f} ps in {found['probes']} probes "
+          f"(relaxed delay {expected / PS:.2f} ps)")
+
+
+def flagged_entries():
+    """Nine entries of one table against 100 ps, whose threshold is 5 ps."""
+    entries = [{"pin": "D", "pairing": "A", "edge": "setup", "timing_type": "setup_rising",
+                "kind": "rise_constraint", "row": row, "column": column,
+                "clock_transition": clock * 1e-9, "data_transition": data * 1e-9,
+                **audit.judge_entry((100 + error) * PS, 100 * PS)}
+               for (row, clock), (column, data), error in zip(
+                   [(0, 0.01)] * 3 + [(1, 0.5)] * 3 + [(2, 1.5)] * 3, [(0, 0.01), (1, 0.5), (2, 1.5)] * 3,
+                   [-12, -4, 0, 1, 2, 5.5, 6, -5, 3])]
+    return entries
+
+
+def test_histogram():
+    rows = audit.histogram([(-12 * PS, "optimistic"), (0.0, "agrees"), (6 * PS, "pessimistic"),
+                            (10 * PS, "pessimistic")])
+    width = rows[0]["to"] - rows[0]["from"]
+    assert width == pytest.approx(5 * PS)
+    assert rows[0]["from"] == pytest.approx(-15 * PS) and rows[-1]["to"] == pytest.approx(10 * PS)
+    assert sum(sum(row["counts"].values()) for row in rows) == 4
+    assert rows[-1]["counts"]["pessimistic"] == 2
+    assert rows[0]["counts"]["optimistic"] == 1 and rows[3]["counts"]["agrees"] == 1
+
+    # every entry of a table lands in a bin, those on an edge and at either end too
+    entries = flagged_entries()
+    rows = audit.histogram([(entry["error"], entry["verdict"]) for entry in entries])
+    assert sum(sum(row["counts"].values()) for row in rows) == len(entries)
+    assert rows[0]["counts"]["optimistic"] == 1 and rows[-1]["counts"]["pessimistic"] >= 1
+    with pytest.raises(audit.AuditError, match="no error"):
+        audit.histogram([])
+
+
+def test_report(tmp_path):
+    entries = flagged_entries()
+    result = {"cell": DFRTP, "corner": "ff_n40C_1v95", "run": {"command": "itwin audit", "commit": "abc",
+                                                                "started": "s", "finished": "f", "cores": 8},
+              "kit": "kit.lib", "library": "own.lib", "pairs_file": "pairs.csv", "wall_s": 1.0,
+              "entries": entries, "not_audited": [], "pairs": []}
+    path = audit.write_report("ff_n40C_1v95", [result], tmp_path / "findings.md", "itwin audit", "unlike")
+    text = path.read_text()
+    assert "findings, not a gate" in text
+    assert "| sky130_fd_sc_hd__dfrtp_4 | D setup_rising rise_constraint | entries | 1 | 2 | 6 |  |  |" in text
+    assert (tmp_path / "dfrtp_4_D_setup_rising_rise_errors.png").is_file()
+    print(text[:400])
+
+
+def findings_row(pin, pairing, point):
+    """One row of the pairs table of the committed findings report at tt_025C_1v80, by its header."""
+    lines = FINDINGS.read_text().splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith("| Pin | Pairing | Point |"))
+    header = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        row = dict(zip(header, [cell.strip() for cell in line.strip("|").split("|")]))
+        if (row["Pin"], row["Pairing"], row["Point"]) == (pin, pairing, point):
+            return row
+    raise AssertionError(f"{FINDINGS} has no pair row of {pin} pairing {pairing} at {point}")
+
+
+def test_pair_judgement_against_a_second_simulation(tmp_path):
+    row = findings_row("D", "A", "(0.5, 0.5) study point")
+    setup, hold = float(row["Kit setup"]) * PS, float(row["Kit hold"]) * PS
+    contour_setup = float(row[AT_HOLD]) * PS
+    print(f"committed: kit pair {row['Kit setup']} + {row['Kit hold']} ps, direct run {row['Direct run']}, "
+          f"setup at the kit's hold {row[AT_HOLD]} ps, flag {row['Flag']}")
+    assert row["Direct run"].startswith("fails") and row["Flag"] == "optimistic"
+
+    # t0 again in a fresh session, the kit pair, and the contour point at the kit's hold with its
+    # setup 3 ps short
+    with flop_session("tt_025C_1v80", tmp_path) as (session, probe, electrical):
+        placement = modes.place(probe, 0.5e-9, 0.5e-9, "A", "audit test")
+        placement.reference = modes.contour_reference(probe, placement, "audit test")
+        direct = modes.pair_check(probe, placement, setup, hold, "setup", "audit test", short=contour.PAIR_SHORT)
+        point = modes.pair_check(probe, placement, contour_setup, hold, "setup", "audit test",
+                                 short=contour.PAIR_SHORT, integrator=deck.DEPENDENT)
+    for name, check in (("kit pair", direct), ("contour point", point)):
+        for run, found in check["runs"].items():
+            print(f"{name} {run}: setup {found['setup'] / PS:.2f} ps, hold {found['hold'] / PS:.2f} ps, "
+                  f"{found['reason']}")
+    assert not direct["runs"]["pair"]["passed"], "the kit pair passes a second direct run"
+    assert point["runs"]["pair"]["passed"], "the contour point at the kit's hold fails a second run"
+    assert not point["runs"]["setup_short"]["passed"], "the contour point passes with its setup 3 ps short"
+
+
+def test_placement_far_beyond_the_warm_bracket():
+    # at 5 ns ramps the hold edge 2 ps clear of its limit puts the setup about 12 ns out, past the
+    # reach of the warm bracket's widenings, so the search goes on up to the relaxed end
+    probe = FakeProbe(contour_delay(100 * PS, 10 * PS))
+    placement = modes.place(probe, 5e-9, 5e-9, "A", "case")
+    found = audit.contour_placement(probe, placement, "setup", 12 * PS, 90 * PS, None, "case")
+    limit = 1.1 * placement.reference
+    print(f"relaxed end {found['relaxed_end'] / PS:.0f} ps, setup {found['value'] / PS:.1f} ps in "
+          f"{found['probes']} probes")
+    assert found["passes"] is True and found["value"] > 10e-9
+    assert probe.delay_of(found["value"], 12 * PS, None) <= limit
+    assert probe.delay_of(found["value"] - 0.1 * PS, 12 * PS, None) > limit
