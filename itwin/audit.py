@@ -264,13 +264,13 @@ def contour_placement(probe, placement, edge, restrained, guess, floor, where):
                 "delay": outcome.delay, "probes": probe.count - start,
                 "seconds": round(time.monotonic() - started, 2)}
 
-    # a warm bracket from the written independent value, or from the kit's entry
+    # start from the written independent value, or from the kit's entry
     failing = floor - 1e-12 if floor is not None else guess - 10e-12
     passing = max(guess, failing + 10e-12) + 10e-12
     try:
         found = modes.contour_point(probe, placement, edge, restrained, (failing, passing), where)
     except SearchError:
-        # The warm bracket widens from 20 ps and stops about 10 ns on, short of a contour value
+        # The warm bracket widens from 20 ps and stops about 5 ns on, short of a contour value
         # that lies farther out at the slowest ramps, so search again up to the relaxed end.
         found = modes.contour_point(probe, placement, edge, restrained, (failing, None), where)
     return {"passes": True, **found, "probes": probe.count - start,
@@ -366,12 +366,16 @@ class Audit:
         corner = corner_of(kit_library.header, self.corner_name)
         cells_module.attach_views(self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
+
+        # journal kept only under the same commit, deck, settings and kit tables
         shipped = hashlib.sha256(repr(sorted((pin, arc, entry["kit"]["values"]) for pin, tables in pins.items()
                                              for arc, entry in tables.items())).encode()).hexdigest()[:16]
         settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
                     "integrator": deck.PRODUCTION.describe(), "integrator_dependent": deck.DEPENDENT.describe(),
                     "kit_tables": shipped}
         journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+
+        # keep the entry errors, which need no simulation
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,
                   "library": str(self.library_path), "kit": str(kit_library.path), "pairs_file": str(self.pairs_path),
                   "entries": [], "not_audited": [], "pairs": []}
@@ -384,6 +388,7 @@ class Audit:
                     result["entries"].append({"pin": pin, "pairing": entry["pairing"], "edge": entry["edge"],
                                               "timing_type": entry["timing_type"], "kind": entry["kind"], **item})
 
+        # judge every shipped pair in one session
         with Session(text, self.folder) as session:
             modes.set_idle(session, self.cell, electrical)
             for pin, tables in pins.items():
@@ -557,7 +562,7 @@ def write_report(corner, results, path, command, reason=None):
              f"This report was written by `{command}` at commit {run_info(command)['commit']} from the "
              "results of the runs named below.", ""]
 
-    # summary counts
+    # count the flags per cell and arc
     rows = []
     for result in results:
         groups = {}
@@ -581,7 +586,7 @@ def write_report(corner, results, path, command, reason=None):
     lines += [f"## Summary at {corner}", ""]
     lines += table(["Cell", "Arc", "Judged", "Optimistic", "Pessimistic", "Agree", "Not judged", "Errors"], rows)
 
-    # runs
+    # name the runs
     lines += ["## Runs", ""]
     for result in results:
         run = result["run"]
@@ -608,12 +613,12 @@ def write_report(corner, results, path, command, reason=None):
             ["Time per probe of the direct runs and contour searches",
              f"{seconds / total:.2f} s over {total} probes" if total else "none"]])
 
-    # entries not audited
+    # name the tables not audited
     for result in results:
         for item in result["not_audited"]:
             lines += [f"The {arc_name(item)} table of {result['cell']} is not audited: {item['not_audited']}.", ""]
 
-    # medians
+    # give the kit medians
     lines += ["## Kit medians", ""]
     rows = []
     for result in results:
@@ -650,7 +655,7 @@ def write_report(corner, results, path, command, reason=None):
         lines += [f"At {corner} the kit is gated by signoff's own constraint median, which interpolates the kit "
                   "at the written entries and divides by the kit's value. The medians here are findings.", ""]
 
-    # entry flags
+    # list the entry flags
     lines += ["## Entry flags", ""]
     for result in results:
         flags = [entry for entry in result["entries"] if entry["verdict"] != "agrees"]
@@ -666,7 +671,7 @@ def write_report(corner, results, path, command, reason=None):
              picoseconds(entry["kit"]), picoseconds(entry["own"]), f"{entry['error'] * 1e12:+.2f}",
              picoseconds(entry["threshold"]), entry["verdict"]] for entry in flags])
 
-        # the table of each flag, with its histogram
+        # give the table of each flag, with its histogram
         groups = {}
         for entry in result["entries"]:
             groups.setdefault(arc_name(entry), []).append(entry)
@@ -703,7 +708,7 @@ def write_report(corner, results, path, command, reason=None):
             lines += ["The histogram of those errors.", ""] + histogram_lines(bins)
             lines += [f"![{name} errors]({image})", ""]
 
-    # pairs
+    # list the pairs, once each
     lines += ["## Pairs", ""]
     for result in results:
         lines += [f"Every shipped pair of {result['cell']}, once each. The contour columns give the searched "

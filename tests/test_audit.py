@@ -293,6 +293,10 @@ def test_pair_judgement_against_a_second_simulation(tmp_path):
         direct = modes.pair_check(probe, placement, setup, hold, "setup", "audit test", short=contour.PAIR_SHORT)
         point = modes.pair_check(probe, placement, contour_setup, hold, "setup", "audit test",
                                  short=contour.PAIR_SHORT, integrator=deck.DEPENDENT)
+        relaxed = audit.contour_placement(probe, placement, "hold", setup, hold, None, "audit test")
+    print(f"hold relaxed to {relaxed['relaxed_end'] / PS:.1f} ps with the setup at the kit's: {relaxed['reason']}")
+    assert row["Hold at the kit's setup"].startswith("none")
+    assert relaxed["passes"] is False, "a hold passes with the setup edge at the kit's setup"
     for name, check in (("kit pair", direct), ("contour point", point)):
         for run, found in check["runs"].items():
             print(f"{name} {run}: setup {found['setup'] / PS:.2f} ps, hold {found['hold'] / PS:.2f} ps, "
