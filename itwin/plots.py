@@ -6,6 +6,7 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 from itwin import contour  # noqa: E402
 
@@ -80,6 +81,32 @@ def contour_plot(margins, kit_pair, dependent, title, path):
     axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, metadata=METADATA)
+    pyplot.close(figure)
+
+
+def errors_plot(bins, errors, title, path):
+    """Histogram of the signed errors of one kit table, stacked by flag."""
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
+    edges = [row["from"] / PS for row in bins]
+    width = (bins[0]["to"] - bins[0]["from"]) / PS
+    bottom = numpy.zeros(len(bins))
+    for verdict, colour, label in (("optimistic", "tab:red", "optimistic"), ("agrees", "tab:grey", "agrees"),
+                                   ("pessimistic", "tab:blue", "pessimistic")):
+        counts = numpy.array([row["counts"][verdict] for row in bins])
+        axes.bar(edges, counts, width=width, bottom=bottom, align="edge", color=colour, edgecolor="black",
+                 linewidth=0.5, label=label)
+        bottom += counts
+    for limit in (-3, 3):
+        axes.axvline(limit, color="black", linestyle=":", linewidth=1)
+    axes.plot([error / PS for error in errors], [0] * len(errors), "|", color="black", markersize=12)
+    axes.set_ylim(0, bottom.max() + 1)
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_xlabel("kit minus independent value (ps), dotted at 3 ps, the threshold up to 60 ps")
+    axes.set_ylabel("entries")
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
     figure.savefig(path, metadata=METADATA)
     pyplot.close(figure)
