@@ -28,13 +28,14 @@ sample: venv netlists
 	$(ITWIN) characterise --cells dfrtp_4 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 \
 	    --build build/ci --lib build/lib
 
+# the whole flow; the audit reads the pairs that the study writes, and runs even when a study figure is unmet
 audit: venv netlists
 	$(ITWIN) characterise --study
 	$(ITWIN) verify --split
-	$(MAKE) sample
 	$(ITWIN) paths
+	$(MAKE) sample
 	$(SIGNOFF) run signoff/itwin.toml
-	$(ITWIN) study
+	$(ITWIN) study; status=$$?; $(ITWIN) audit && exit $$status
 
 test: venv
 	$(VENV_PYTHON) -m pytest -q

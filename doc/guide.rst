@@ -670,7 +670,8 @@ t0 at F simulated again with the contour's integrator settings. Two contour plac
 are searched at the same point, with the searched edge's relaxed end probed first. Where that end
 fails, the kit's entry of the fixed edge alone pushes the output out, and the report gives no value
 for that placement. The least measured sum is the least of the sums of the placements that pass,
-and at the study point also of the least-sum pair of ``reports/CORNER/pairs.csv``. The report names
+of the kit pair itself when its direct run passes, and at the study point also of the least-sum
+pair of ``reports/CORNER/pairs.csv``, so a pair that passes never lies below it. The report names
 which of them it is. The shortfall is the least measured sum minus the kit's sum.
 
 A slow data ramp makes most shipped pairs fail as pairs, because a pulse narrower than the ramp never

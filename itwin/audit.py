@@ -307,8 +307,14 @@ def simulate_pair(probe, step, clock, data, pairing, kit_pair, own_pair, where):
 
 
 def pair_sums(found, kit_pair, pairs_entry=None):
-    """Measured sums at one point: each contour placement that passes, and the least-sum pair."""
+    """Measured sums at one point: each contour placement that passes, the kit pair itself when its
+    direct run passes, and the least-sum pair.
+
+    A kit pair that passes is a measured pair, so it can never lie below the least measured sum.
+    """
     candidates = []
+    if found["direct"]["runs"]["pair"]["passed"]:
+        candidates.append((kit_pair["setup"] + kit_pair["hold"], "the kit pair's direct run"))
     for edge in contour.EDGES:
         placement = found[f"contour_{edge}"]
         total = (placement["value"] + kit_pair[contour.other(edge)]) if placement["passes"] else None
@@ -552,8 +558,8 @@ def write_report(corner, results, path, command, reason=None):
              "is optimistic when that run fails. Two contour placements are searched at the same point, "
              "one with the hold edge at the kit's hold and the setup searched, and one with the setup "
              "edge at the kit's setup and the hold searched. The least measured sum is the least of the "
-             "sums of those contour points, and at the study point also of the least-sum pair of "
-             "`pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive "
+             "sums of those contour points, of the kit pair itself when its direct run passes, and at "
+             "the study point also of the least-sum pair of `pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive "
              "shortfall is a kit sum below every measured one. A pair that passes is pessimistic when "
              "its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. "
              "A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp "

@@ -81,6 +81,22 @@ def test_worst_and_least_in_both_orders():
     print("worst entry, least sum and worst pair picked the same in both orders")
 
 
+def test_a_passing_kit_pair_is_a_measured_sum():
+    def found(passed, setup_passes):
+        return {"direct": {"runs": {"pair": {"passed": passed}}},
+                "contour_setup": {"passes": setup_passes, "value": 420 * PS},
+                "contour_hold": {"passes": False, "value": None}}
+
+    kit_pair = {"setup": 300 * PS, "hold": 100 * PS}
+    least, source = audit.least_sum(audit.pair_sums(found(True, True), kit_pair))
+    print(f"a passing kit pair of 400 ps against a contour point of 520 ps: least {least / PS:.0f} ps "
+          f"from {source}")
+    assert (round(least / PS, 6), source) == (400, "the kit pair's direct run")
+    assert audit.judge_pair(True, 400 * PS, least)["verdict"] == "agrees"
+    assert audit.least_sum(audit.pair_sums(found(False, True), kit_pair))[0] == pytest.approx(520 * PS)
+    assert audit.least_sum(audit.pair_sums(found(False, False), kit_pair)) == (None, None)
+
+
 def table(values, index=(0.01, 0.5, 1.5)):
     return kit.Table(kind="rise_constraint", template="vio_3_3_1", variables=kit.CONSTRAINT_VARIABLES,
                      index_1=list(index), index_2=list(index), values=values)

@@ -29,7 +29,7 @@ make audit
 make test
 ```
 
-`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point, on the grids of `grids.toml` where they are grown, and writes the Liberty files (`itwin characterise --study`), then sweeps every written constraint (`itwin verify --split`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, and last writes the study reports (`itwin study`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, a plain netlist comparison failed, the margin sweeps ended in an error, or the direct run at a least-sum pair failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
+`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` at each corner of the specification with the study point, on the grids of `grids.toml` where they are grown, and writes the Liberty files (`itwin characterise --study`), then sweeps every written constraint (`itwin verify --split`) and times a register-to-register path at every corner (`itwin paths`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, then writes the study reports (`itwin study`), and last audits the kit's tables (`itwin audit`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin audit` runs after the study even when the study fails, and `make audit` then ends with the study's failure. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, a plain netlist comparison failed, the margin sweeps ended in an error, or the direct run at a least-sum pair failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
 
 On this 8-core machine, in the run at commit 0759a7c, the three corner jobs of `itwin characterise --study` ran side by side and took 2143 s (tt), 2255 s (ff) and 2342 s (ss), about two thirds of it in the margin sweeps and the contour. `make sample` on the grown grids of `grids.toml` (10 x 8 points at tt, 9 x 8 at ff) took 1500 s at commit bea3353, with its two jobs side by side, and the 173 tests of `make test` took 155 to 200 s at commit 9d5d3c5. The time of `.ci/run` on two cores is measured for every change and given with its core count in the closing note of that change.
 
@@ -45,10 +45,14 @@ Every library and study report that itwin writes names the command and the runs 
 | `reports/CORNER/study.md` | the study report of a corner |
 | `reports/CORNER/verify.md` | the direct-run verification of the written constraints of a corner |
 | `reports/CORNER/paths.md` | the timed register-to-register path of a corner, OpenSTA against ngspice |
+| `reports/CORNER/findings.md` | the audit of the kit's constraint tables: entry and pair flags, and the kit medians |
+| `reports/CORNER/CELL_PIN_TIMINGTYPE_EDGE_errors.png` | the histogram of the signed errors of a flagged kit table |
 | `reports/CORNER/pairs.csv` | the least-sum setup and hold pairs of a corner whose direct run passed |
 | `reports/CORNER/CELL_PIN_PAIRING_sums.png`, `..._contour.png` | the sums against margin, and the contour with the kit's pair |
 
 `make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `make paths` runs `itwin paths`, which times a register-to-register path of two dfrtp_4 at every corner with OpenSTA on the written library and with ngspice on the extracted netlists, and writes `reports/CORNER/paths.md`. It fails when OpenSTA's least clock period or hold-breaking skew, for either edge of the launched value, lies more than 10% from ngspice, or when the library lacks a table that the path needs. `make paths-sample` does the same on the rebuilt tt and ff libraries, as `.ci/run` does. The itwin user guide describes it under Timed paths.
+
+`itwin audit` judges every shipped setup and hold entry of the kit against the written independent value at the same point, and every shipped pair by a direct run and by its sum's distance below the least measured sum, and writes `reports/CORNER/findings.md`. Flags are findings about the kit and never fail the run; an error, or an arc that is left out of the written library, does, unless `--as-it-stands` is given for a corner whose left-out arcs are listed in `signoff/pending`. `make audit` runs it last. The itwin user guide describes it under Audit.
 
 `itwin grow` checks every written library between its grid points and grows the grids that miss into `grids.toml`, which every later characterisation reads. The itwin user guide describes both under Verification.
 
