@@ -141,7 +141,9 @@ exists in the project, and partly covered when some of them do.
        measured reason, and only tt is compared with the kit by signoff. The audit reports the ss
        and ff medians as findings.
      - signoff's reference check at tt in every ``.ci/run``. The ss and ff kit medians in
-       ``reports/CORNER/study.md``. The findings reports are not built (the audit).
+       ``reports/CORNER/study.md`` and ``reports/CORNER/findings.md`` (``itwin audit``): at ff the
+       entry and pair-sum medians; at ss the entry medians only once its four constraint arcs are
+       written again.
      - partly covered
    * - 12
      - Placing each kit entry on the contour at its partner's value flags both entries of a pair
@@ -149,9 +151,11 @@ exists in the project, and partly covered when some of them do.
      - high
      - Each shipped entry is flagged against its own independent value. The shipped pair is judged
        once more, as a pair, and reported apart from the entry flags.
-     - The audit is not built. Audit tests with an entry just past each threshold in both
-       directions and the findings reports will cover it.
-     - not covered yet
+     - ``tests/test_audit.py`` (an entry just past each threshold in both directions at 3 ps and
+       5%, worst entry, least sum and worst pair in both orders, missing and garbled kit tables, a
+       flag by hand, the tt study-point pair of pairing A against a second simulation, a passing
+       kit pair counted as a measured sum). ``reports/CORNER/findings.md`` at the three corners.
+     - covered
    * - 13
      - Written as ``rising_edge``, sdlclkp_2's CLK to GCLK arc stops the clock in OpenSTA, so every
        register behind the gate is unclocked.
@@ -962,3 +966,31 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - ``tests/test_deck.py`` (the three corners: process, temperature and supply of the header and
        of the deck against the name).
      - covered
+   * - 73
+     - At ss (2.5, 5) ns pairing A the contour placement's warm bracket widened only about 5 ns and
+       stopped short of a contour value that lies farther out at the slowest ramps, so the audit
+       failed there.
+     - medium
+     - The placement searches again up to the searched edge's relaxed end when the warm bracket
+       finds no pass.
+     - ``tests/test_audit.py`` (a placement far beyond the warm bracket).
+     - covered
+   * - 74
+     - Away from the study point the least measured sum comes from one or two contour placements on
+       the arms of the contour, and 21 of 36 placements at tt had no pass, because a kit entry below
+       its own independent value leaves the partner's placement with no passing skew. The shortfall
+       then overstates the distance to the contour's own least sum (34 ps above the least-sum pair
+       at the tt study point).
+     - medium
+     - A passing kit pair counts as a measured sum, so a passing pair never lies below it. A knee
+       placement at every kit point (both edges moved out from their own independent values by a
+       common offset) is not built, and the report names the source of each least sum.
+     - ``tests/test_audit.py`` (a passing kit pair counted). The knee placement is not built.
+     - partly covered
+   * - 75
+     - The audit's contour placements and direct runs carry no relaxation or convergence check, as
+       the contour points of the study do not (row 59).
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet
