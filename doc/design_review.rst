@@ -8,8 +8,8 @@ searched one, the dependent values at the study point with their relaxation and 
 the clock-to-output tables, the pin capacitances and the slew and load limits, a journal of
 finished searches, Liberty, the study reports with the margin sweeps, the contour and the
 least-sum pairs, the verification of the written constraints at unseen skews and between grid
-points with grid growth, and signoff. The other cells, the timed paths and the audit are not built
-yet. A finding on a part that is not built yet names that part and stands as not covered yet. A row is covered when every test or run it names
+points with grid growth, the timed register-to-register paths, the audit of the kit's tables, and
+signoff. The other cells are not built yet. A finding on a part that is not built yet names that part and stands as not covered yet. A row is covered when every test or run it names
 exists in the project, and partly covered when some of them do.
 
 .. list-table::
