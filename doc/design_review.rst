@@ -938,14 +938,15 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        in ``reports/CORNER/paths.md``.
      - partly covered
    * - 70
-     - The timed path runs at one clock transition, and the launch flop's Q reaches the capture D
+     - The timed path ran at one clock transition, and the launch flop's Q reaches the capture D
        with a 35 to 57 ps transition, so only the first interval of the data axis of the constraint
        tables is ever timed against ngspice.
      - medium
-     - None yet. More clock transitions and a load on the launch Q net would reach the slower data
-       transitions, where the grids were grown.
-     - Not covered.
-     - not covered yet
+     - The path is timed at every clock transition of the kit's grid. A load on the launch Q net,
+       which would reach the slower data transitions where the grids were grown, is not built.
+     - ``reports/CORNER/paths.md`` (three clock transitions per corner); ``make paths-sample`` in
+       ``.ci/run``. The data axis beyond its first interval is not covered.
+     - partly covered
    * - 71
      - The clock-to-Q arcs of the written library could come from the kit, whose ff tables were made
        with other models, and then the timed path at ff would compare the kit's arrival with

@@ -455,8 +455,10 @@ Timed paths
 ``itwin paths`` times one register-to-register path of each cell at each corner, once with OpenSTA
 on the written library and once with ngspice on the extracted netlists, and compares the two. The
 path is two flops of the cell, the launch flop's Q driving the capture flop's D directly, with
-RESET_B high (the fixed pins of ``cells.toml``). Both clocks have the clock transition of the study
-point (0.5 ns at tt_025C_1v80 and ff_n40C_1v95), and the capture flop's Q carries the load of
+RESET_B high (the fixed pins of ``cells.toml``). The path is timed once at every clock transition of
+the kit's constraint grid (0.01, 0.5 and 1.5 ns at tt_025C_1v80 and ff_n40C_1v95, 0.01, 2.5 and
+5 ns at ss_100C_1v60), with both clocks at that transition, or with ``--study-point`` at the study
+point's alone. The capture flop's Q carries the load of
 ``cells.toml``, the one the constraint tables were measured with. The launch flop's Q carries
 only the capture flop's D, with no wire.
 

@@ -397,17 +397,34 @@ def grow_grids(options):
         raise SystemExit("itwin: " + "; ".join(failed))
 
 
-def _path(cell_name, corner, options, command):
+def _path(cell_name, corner, options, command, transition=None):
     from itwin import paths
 
     cell = cells_module.load_cells(options.cells_file)[cell_name]
     netlist = Path(options.netlists) / f"{cell_name}.spice"
     library = Path(options.lib) / f"itwin_{corner}.lib"
     run = paths.PathRun(cell, corner, netlist, library, build=options.build, command=command,
-                        progress=lambda text: print(text, flush=True))
+                        progress=lambda text: print(text, flush=True), clock_transition=transition)
     result = run.run()
-    write_result(Path(options.build) / "paths" / corner / cell_name / "result.json", result)
+    write_result(run.folder / "result.json", result)
     return result
+
+
+def _path_tasks(options, command):
+    """One task per cell, corner and clock transition of the kit's constraint grid, or the study
+    point's alone."""
+    from itwin import paths
+
+    tasks = []
+    for cell_name, corner in _selection(options):
+        if options.study_point:
+            tasks.append((cell_name, corner, options, command, None))
+            continue
+        cell = cells_module.load_cells(options.cells_file)[cell_name]
+        kit_cell = kit.read_kit(corner, [cell_name]).cell(cell_name)
+        for transition in paths.kit_clock_transitions(kit_cell, cell):
+            tasks.append((cell_name, corner, options, command, transition))
+    return tasks
 
 
 def time_paths(options):
@@ -416,8 +433,7 @@ def time_paths(options):
     from itwin import paths
 
     command = " ".join(["itwin"] + sys.argv[1:])
-    tasks = [(cell, corner, options, command) for cell, corner in _selection(options)]
-    done, failed = _pool(_path, tasks, options.jobs, "path")
+    done, failed = _pool(_path, _path_tasks(options, command), options.jobs, "path")
     results = {}
     for (cell, corner, *_), result in done:
         results.setdefault(corner, []).append(result)
@@ -528,6 +544,8 @@ def main(argv=None):
     timer.add_argument("--lib", default="lib")
     timer.add_argument("--reports", default="reports")
     timer.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
+    timer.add_argument("--study-point", action="store_true",
+                       help="the study point's clock transition alone (default: every one of the kit's grid)")
     timer.set_defaults(handler=time_paths)
 
     auditor = commands.add_parser("audit", help="judge the kit's constraint tables against the written ones")

@@ -528,20 +528,31 @@ def study_clock_transition(kit_cell, cell):
     return related[len(related) // 2]
 
 
+def kit_clock_transitions(kit_cell, cell):
+    """Every clock transition of the kit's own constraint grid, in the kit's time unit."""
+    related, _ = kit_cell.constraint_grid(data_pin(cell), cell.clock)
+    return list(related)
+
+
 class PathRun:
     """One cell's path at one corner: OpenSTA on the written library against ngspice."""
 
-    def __init__(self, cell, corner_name, netlist, library_path, build="build", command="", progress=print):
+    def __init__(self, cell, corner_name, netlist, library_path, build="build", command="", progress=print,
+                 clock_transition=None):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
         self.library_path = Path(library_path)
         self.command = command
         self.progress = progress
+        self.clock_transition = clock_transition
         self.folder = Path(build) / "paths" / corner_name / cell.name
+        if clock_transition is not None:
+            self.folder /= f"clock_{clock_transition:g}"
 
     def say(self, text):
-        self.progress(f"[paths {self.corner_name} {self.cell.short}] {text}")
+        where = "" if self.clock_transition is None else f" clock {self.clock_transition:g} ns"
+        self.progress(f"[paths {self.corner_name} {self.cell.short}{where}] {text}")
 
     def run(self):
         started = time.monotonic()
@@ -553,7 +564,8 @@ class PathRun:
         cells_module.attach_views(self.cell, self.netlist)
         pin = data_pin(self.cell)
         degrade = degrade_of(kit_cell, self.cell, pin)
-        transition = study_clock_transition(kit_cell, self.cell) * kit_library.header.time_unit
+        transition = (self.clock_transition if self.clock_transition is not None
+                      else study_clock_transition(kit_cell, self.cell)) * kit_library.header.time_unit
 
         # the written library and OpenSTA first, which take seconds
         if f" {self.cell.name} " not in STA_NETLIST.read_text():
@@ -577,7 +589,8 @@ class PathRun:
             launch = {}
             for direction in DIRECTIONS:
                 for test in ("hold", "setup"):
-                    where = f"{self.cell.name} {self.corner_name} path {test} {direction}"
+                    where = (f"{self.cell.name} {self.corner_name} path {test} {direction} at a clock "
+                             f"transition of {transition * 1e9:g} ns")
                     found = path_search(probe, test, direction, launch.get(direction, 0.0), where)
                     launch[direction] = found["reference_launch"]
                     simulated.append(found)
@@ -618,7 +631,7 @@ def write_report(corner, results, path):
     commands = sorted({result["run"].get("command", "") for result in results})
     lines = [f"# Timed register-to-register path at {corner}", "",
              "Two flops of one cell form the path, the launch flop's Q driving the capture flop's D "
-             "directly, with both clocks at the clock transition of the study point and the capture "
+             "directly, with both clocks at one clock transition of the kit's constraint grid and the capture "
              "flop's Q at the load of the constraint tables. OpenSTA timed the path with the written "
              "library named below. Its least clock period is the arrival at D plus the library setup "
              "time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture "
@@ -631,7 +644,7 @@ def write_report(corner, results, path):
              "value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within "
              f"{BOUND * 100:g}% of the ngspice figure. The report was written by "
              + " and ".join(f"`{command}`" for command in commands) + ".", ""]
-    for result in sorted(results, key=lambda item: item["cell"]):
+    for result in sorted(results, key=lambda item: (item["cell"], item["clock_transition"])):
         lines += _section(result)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -641,7 +654,7 @@ def write_report(corner, results, path):
 
 def _section(result):
     run = result["run"]
-    lines = [f"## {result['cell']}", ""]
+    lines = [f"## {result['cell']}, clock transition {result['clock_transition'] * 1e9:g} ns", ""]
     lines += _table(["Run", "Value"], [
         ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")], ["Started", run.get("started")],
         ["Finished", run.get("finished")], ["Cores", run.get("cores")]])

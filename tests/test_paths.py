@@ -164,10 +164,11 @@ def test_corner_without_constraints_fails_in_the_command(tmp_path):
     without(tmp_path, f"lib/itwin_{TT}.lib", "setup_rising")
     options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
                                  netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(tmp_path / "lib"),
-                                 reports=str(tmp_path / "reports"), jobs=1)
+                                 reports=str(tmp_path / "reports"), jobs=1, study_point=False)
     with pytest.raises(SystemExit, match=f"{TT}.*lacks the tables setup_rising .* so the path cannot be timed"):
         cli.time_paths(options)
-    assert not (tmp_path / "reports").exists() and not (tmp_path / "build/paths" / TT / DFRTP / "ngspice").exists()
+    assert not (tmp_path / "reports").exists()
+    assert not list((tmp_path / "build").glob(f"paths/{TT}/{DFRTP}/*/ngspice"))
     print("the corner fails with its reason before it simulates, and writes no report")
 
 
@@ -426,3 +427,14 @@ def test_missing_or_garbled_edge_fails():
         paths.compare_edges(simulated, timed)
     with pytest.raises(paths.PathError, match="3 edges were simulated"):
         paths.compare_edges(simulated[:3], timed_entries(SIMULATED, CONSTRAINTS))
+
+
+def test_a_path_at_every_clock_transition_of_the_kit_grid():
+    options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT, "ss_100C_1v60"], cells_file=str(ROOT / "cells.toml"),
+                                 study_point=False)
+    found = [(corner, transition) for _, corner, _, _, transition in cli._path_tasks(options, "itwin paths")]
+    print(f"path tasks: {found}")
+    assert found == [(TT, 0.01), (TT, 0.5), (TT, 1.5), ("ss_100C_1v60", 0.01), ("ss_100C_1v60", 2.5),
+                     ("ss_100C_1v60", 5.0)]
+    options.study_point = True
+    assert [task[4] for task in cli._path_tasks(options, "itwin paths")] == [None, None]
