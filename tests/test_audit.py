@@ -189,8 +189,8 @@ def test_written_table_left_out():
 
 
 def test_flag_by_hand():
-    # tt setup_rising rise_constraint at (0.5, 0.5) ns, read by hand from the kit Liberty and from
-    # lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib: kit 0.0898906 ns, written 0.1040689 ns
+    # tt setup_rising rise_constraint at (0.5, 0.5) ns as the kit Liberty and
+    # lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib print it: kit 0.0898906 ns, written 0.1040689 ns
     cell = cells.load_cells()[DFRTP]
     run = audit.Audit(cell, "tt_025C_1v80", "none.spice", WRITTEN, "none.csv")
     _, pins, left_out = run.tables()
