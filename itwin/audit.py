@@ -8,9 +8,8 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from itwin import cells as cells_module
 from itwin import contour, deck, kit, liberty, modes, plots, study
-from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type, write_result
+from itwin.job import ARCS, FAILURES, run_info, setting, timing_type, write_result
 from itwin.journal import Journal
 from itwin.search import SearchError
 from itwin.session import Session
@@ -368,9 +367,7 @@ class Audit:
         for key in left_out:
             self.say(f"{key} is left out of the library and listed in signoff/pending, so its entries are not audited")
         kit_cell = kit_library.cell(self.cell.name)
-        electrical = deck.Electrical.from_header(kit_library.header)
-        corner = corner_of(kit_library.header, self.corner_name)
-        cells_module.attach_views(self.cell, self.netlist)
+        electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
 
         # journal kept only under the same commit, deck, settings and kit tables

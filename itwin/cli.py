@@ -226,11 +226,8 @@ def _unbuilt_cells(path=PENDING):
     return found
 
 
-def verify_libraries(options):
-    """Sweep every written constraint, or in sample mode probe the study point at plus and minus B."""
-    from itwin import verify
-
-    command = " ".join(["itwin"] + sys.argv[1:])
+def _written(options, action):
+    """Cells and corners with a written library; a cell without one must be listed as not built."""
     jobs = []
     for cell, corner in _selection(options):
         if (Path(options.lib) / corner / f"{cell}.lib").is_file():
@@ -240,7 +237,16 @@ def verify_libraries(options):
         else:
             print(f"itwin: {corner} {cell} has no library; it is listed in {PENDING} as not built", flush=True)
     if not jobs:
-        raise SystemExit("itwin: no written library to verify")
+        raise SystemExit(f"itwin: no written library to {action}")
+    return jobs
+
+
+def verify_libraries(options):
+    """Sweep every written constraint, or in sample mode probe the study point at plus and minus B."""
+    from itwin import verify
+
+    command = " ".join(["itwin"] + sys.argv[1:])
+    jobs = _written(options, "verify")
     parts = [("A",), ("B",)] if options.split else [("A", "B")]
     done, failed = _pool(_verify, [(cell, corner, options, command, part) for cell, corner in jobs for part in parts],
                          options.jobs, "verification")
@@ -295,16 +301,7 @@ def audit_tables(options):
     from itwin import audit
 
     command = " ".join(["itwin"] + sys.argv[1:])
-    jobs = []
-    for cell, corner in _selection(options):
-        if (Path(options.lib) / corner / f"{cell}.lib").is_file():
-            jobs.append((cell, corner))
-        elif cell not in _unbuilt_cells():
-            raise SystemExit(f"itwin: {cell} has no library at {corner} and no row in {PENDING}")
-        else:
-            print(f"itwin: {corner} {cell} has no library; it is listed in {PENDING} as not built", flush=True)
-    if not jobs:
-        raise SystemExit("itwin: no written library to audit")
+    jobs = _written(options, "audit")
     if options.report_only:
         done, failed = [], []
         for cell, corner in jobs:

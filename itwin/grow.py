@@ -6,9 +6,8 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
-from itwin.job import FAILURES, corner_of, run_info, write_result
+from itwin.job import FAILURES, run_info, setting, write_result
 from itwin.journal import Journal
 from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
@@ -150,9 +149,7 @@ class Growth:
         info = run_info(self.command)
         kit_library = kit.read_kit(self.corner_name, [self.cell.name])
         kit_cell = kit_library.cell(self.cell.name)
-        electrical = deck.Electrical.from_header(kit_library.header)
-        corner = corner_of(kit_library.header, self.corner_name)
-        cells_module.attach_views(self.cell, self.netlist)
+        electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
         settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
                     "integrator": deck.PRODUCTION.describe()}

@@ -41,6 +41,12 @@ def corner_of(header, name):
     return Corner(name=name, process=name[:2], vdd=header.voltage, temperature=header.temperature)
 
 
+def setting(library, corner_name, cell, netlist, lef=None):
+    """Electrical values and corner of a kit library, with the cell's netlist and LEF views attached."""
+    cells_module.attach_views(cell, netlist, lef)
+    return deck.Electrical.from_header(library.header), corner_of(library.header, corner_name)
+
+
 def run_info(command):
     def git(*arguments):
         done = subprocess.run(["git", *arguments], capture_output=True, text=True)
@@ -98,9 +104,7 @@ class Job:
         library = kit.read_kit(self.corner_name, [self.cell.name])
         kit_cell = library.cell(self.cell.name)
         header = library.header
-        electrical = deck.Electrical.from_header(header)
-        corner = corner_of(header, self.corner_name)
-        cells_module.attach_views(self.cell, self.netlist, self.lef)
+        electrical, corner = setting(library, self.corner_name, self.cell, self.netlist, self.lef)
 
         result = {
             "cell": self.cell.name, "corner": self.corner_name, "netlist": "extracted",

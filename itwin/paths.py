@@ -10,11 +10,10 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from itwin import cells as cells_module
 from itwin import deck, kit, modes
 from itwin.cells import SUPPLY_NODES
 from itwin.delay import DATA_RAMP
-from itwin.job import corner_of, run_info, timing_type
+from itwin.job import run_info, setting, timing_type
 from itwin.search import search
 from itwin.session import Session
 from itwin.verify import bound as constraint_bound, degrade_of
@@ -559,9 +558,7 @@ class PathRun:
         info = run_info(self.command)
         kit_library = kit.read_kit(self.corner_name, [self.cell.name])
         kit_cell = kit_library.cell(self.cell.name)
-        electrical = deck.Electrical.from_header(kit_library.header)
-        corner = corner_of(kit_library.header, self.corner_name)
-        cells_module.attach_views(self.cell, self.netlist)
+        electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         pin = data_pin(self.cell)
         degrade = degrade_of(kit_cell, self.cell, pin)
         transition = (self.clock_transition if self.clock_transition is not None

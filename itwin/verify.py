@@ -8,7 +8,7 @@ from pathlib import Path
 
 from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
-from itwin.job import ARCS, FAILURES, corner_of, run_info, timing_type, write_result
+from itwin.job import ARCS, FAILURES, run_info, setting, timing_type, write_result
 from itwin.journal import Journal
 from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
@@ -196,9 +196,7 @@ class Verification:
         info = run_info(self.command)
         library = kit.read_kit(self.corner_name, [self.cell.name], path=self.library_path, design_rules=False)
         kit_library = kit.read_kit(self.corner_name, [self.cell.name])
-        electrical = deck.Electrical.from_header(kit_library.header)
-        corner = corner_of(kit_library.header, self.corner_name)
-        cells_module.attach_views(self.cell, self.netlist)
+        electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
         written = hashlib.sha256(self.library_path.read_bytes()).hexdigest()[:16]
         settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
