@@ -1,15 +1,70 @@
 # Timed register-to-register path at tt_025C_1v80
 
-Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at the clock transition of the study point and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2`.
+Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2`.
 
-## sky130_fd_sc_hd__dfrtp_4
+## sky130_fd_sc_hd__dfrtp_4, clock transition 0.01 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 446d5e9faa8b |
-| Started | 2026-12-20T13:19:56Z |
-| Finished | 2026-12-20T13:23:00Z |
+| Commit | 673945b7a3c9 |
+| Started | 2026-12-20T13:32:42Z |
+| Finished | 2026-12-20T13:34:44Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 323515369d0c9d19) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
+| Clock transition | 0.01 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 122 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 601.79 | fall | 601.08 | fall | -0.71 | -0.12% | 60.18 | pass |
+| hold-breaking skew | 429.66 | rise | 428.56 | rise | -1.11 | -0.26% | 42.97 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 429.66 | 428.56 | -0.26% | pass | 377.07 | 377.97 | 46.07 | 45.57 | 465.44 |
+| least clock period | rise | 464.06 | 462.73 | -0.29% | pass | 377.16 | 377.97 | 46.09 | 45.57 | 370.81 |
+| hold-breaking skew | fall | 521.39 | 521.38 | -0.00% | pass | 471.72 | 471.81 | 57.05 | 56.79 | 370.83 |
+| least clock period | fall | 601.79 | 601.08 | -0.12% | pass | 471.90 | 471.81 | 57.26 | 56.79 | 465.40 |
+
+The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+
+| Figure | Launched edge | ngspice | Library | Difference | B |
+|---|---|---|---|---|---|
+| hold-breaking skew | rise | -52.59 | -50.59 | +2.01 | 2.63 |
+| least clock period | rise | 86.90 | 84.76 | -2.14 | 3.00 |
+| hold-breaking skew | fall | -49.68 | -49.57 | +0.11 | 2.48 |
+| least clock period | fall | 129.89 | 129.27 | -0.62 | 3.00 |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 28.4 | 1.58 |
+| least clock period | rise | 676.87 | 2 | 14 | 17 | 29.5 | 1.74 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 33.8 | 1.88 |
+| least clock period | fall | 1071.66 | 3 | 15 | 19 | 24.9 | 1.31 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+
+## sky130_fd_sc_hd__dfrtp_4, clock transition 0.5 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
+| Commit | 673945b7a3c9 |
+| Started | 2026-12-20T13:32:42Z |
+| Finished | 2026-12-20T13:34:50Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -19,7 +74,7 @@ Two flops of one cell form the path, the launch flop's Q driving the capture flo
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 184 s |
+| Wall time | 128 s |
 
 The figures, in ps.
 
@@ -50,9 +105,64 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 60.8 | 3.20 |
-| least clock period | rise | 1339.41 | 3 | 16 | 20 | 38.0 | 1.90 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 36.9 | 1.94 |
-| least clock period | fall | 1430.34 | 3 | 16 | 20 | 32.0 | 1.60 |
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 33.1 | 1.74 |
+| least clock period | rise | 1339.41 | 3 | 16 | 20 | 32.6 | 1.63 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 29.9 | 1.57 |
+| least clock period | fall | 1430.34 | 3 | 16 | 20 | 24.8 | 1.24 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+
+## sky130_fd_sc_hd__dfrtp_4, clock transition 1.5 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
+| Commit | 0e2343bc781e-modified-ae811639 |
+| Started | 2026-12-20T13:34:44Z |
+| Finished | 2026-12-20T13:38:26Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 323515369d0c9d19) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
+| Clock transition | 1.5 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 221 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 648.39 | fall | 648.21 | fall | -0.18 | -0.03% | 64.84 | pass |
+| hold-breaking skew | 570.31 | fall | 570.30 | fall | -0.01 | -0.00% | 57.03 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 589.99 | 588.89 | -0.19% | pass | 600.96 | 601.72 | 46.18 | 45.62 | 679.86 |
+| least clock period | rise | 609.00 | 607.90 | -0.18% | pass | 600.97 | 601.72 | 46.15 | 45.62 | 594.49 |
+| hold-breaking skew | fall | 570.31 | 570.30 | -0.00% | pass | 685.98 | 686.28 | 57.05 | 56.81 | 594.49 |
+| least clock period | fall | 648.39 | 648.21 | -0.03% | pass | 686.14 | 686.28 | 57.21 | 56.81 | 679.86 |
+
+The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+
+| Figure | Launched edge | ngspice | Library | Difference | B |
+|---|---|---|---|---|---|
+| hold-breaking skew | rise | 10.96 | 12.83 | +1.87 | 2.00 |
+| least clock period | rise | 8.03 | 6.18 | -1.85 | 2.00 |
+| hold-breaking skew | fall | 115.67 | 115.98 | +0.31 | 3.00 |
+| least clock period | fall | -37.75 | -38.07 | -0.32 | 2.00 |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 34.2 | 1.71 |
+| least clock period | rise | 1850.68 | 2 | 17 | 20 | 39.4 | 1.97 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 92.1 | 4.61 |
+| least clock period | fall | 1936.13 | 2 | 17 | 20 | 48.5 | 2.42 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice.
