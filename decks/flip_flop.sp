@@ -11,7 +11,7 @@ vgnd vgnd 0 0
 * inputs, each the sum of two ramps in series, edited by each probe with alter
 {sources}
 
-* cell under test and its load
+* cell under test and the load of each output
 xcell {nodes} {cell}
-cload {output} 0 {load}
+{loads}
 .end

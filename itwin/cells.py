@@ -30,10 +30,34 @@ class Cell:
     ports: list = field(default_factory=list)
     area: float = 0.0
     directions: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
 
     @property
     def short(self):
         return self.name.removeprefix("sky130_fd_sc_hd__")
+
+    @property
+    def outputs(self):
+        """Every characterised output with its load in farads, the judged output first."""
+        found = {self.output: self.load}
+        found.update((pin, load) for pin, load in self.loads.items() if pin != self.output)
+        return found
+
+    @property
+    def clock_idle(self):
+        """Level of the clock between capturing edges, as a fraction of VDD."""
+        return 0 if self.clock_edge == "rise" else 1
+
+    def follows(self, output):
+        """True when an output takes the captured value, False when it takes its inverse."""
+        names = self.ff.get("names", [])
+        function = self.functions.get(output)
+        if len(names) == 2 and function == names[0]:
+            return True
+        if len(names) == 2 and function == names[1]:
+            return False
+        raise CellError(f"{self.name}: output {output} has the function {function!r}, "
+                        f"neither storage variable of {names}")
 
     @property
     def inputs(self):
@@ -59,21 +83,37 @@ def load_cells(path="cells.toml"):
 
 
 def _cell(name, entry, path):
-    needed = ("kind", "deck", "clock", "clock_edge", "output", "load_pf", "constrained", "ff")
+    needed = ("kind", "deck", "clock", "clock_edge", "output", "constrained", "ff")
     missing = [key for key in needed if key not in entry]
     if missing:
         raise CellError(f"{path}: {name} lacks {', '.join(missing)}")
+
+    # one output with load_pf, or every output with its own load
+    if ("load_pf" in entry) == ("outputs" in entry):
+        raise CellError(f"{path}: {name} " + ("gives both load_pf and outputs" if "load_pf" in entry
+                                               else "lacks load_pf or outputs"))
+    loads = entry.get("outputs", {entry["output"]: entry.get("load_pf")})
+    if not isinstance(loads, dict) or entry["output"] not in loads:
+        raise CellError(f"{path}: {name} outputs must map every output to its load, {entry['output']} included")
+    for pin, load in loads.items():
+        if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
+            raise CellError(f"{path}: {name} load of {pin} must be a positive number of pF, not {load!r}")
     if entry["kind"] not in KINDS:
         raise CellError(f"{path}: {name} has kind {entry['kind']!r}; known: {', '.join(KINDS)}")
     if entry["clock_edge"] not in ("rise", "fall"):
         raise CellError(f"{path}: {name} clock_edge must be rise or fall")
-    if not entry["load_pf"] > 0:
-        raise CellError(f"{path}: {name} load_pf must be positive")
-    return Cell(name=name, kind=entry["kind"], deck=Path(entry["deck"]), clock=entry["clock"],
+    cell = Cell(name=name, kind=entry["kind"], deck=Path(entry["deck"]), clock=entry["clock"],
                 clock_edge=entry["clock_edge"], output=entry["output"],
-                load=entry["load_pf"] * 1e-12, fixed=dict(entry.get("fixed", {})),
+                load=loads[entry["output"]] * 1e-12, fixed=dict(entry.get("fixed", {})),
                 constrained=list(entry["constrained"]), ff=dict(entry["ff"]),
-                functions=dict(entry.get("functions", {})))
+                functions=dict(entry.get("functions", {})),
+                loads={pin: load * 1e-12 for pin, load in loads.items()})
+
+    # every further output must say whether it takes the captured value or its inverse
+    for pin in cell.loads:
+        if pin != cell.output:
+            cell.follows(pin)
+    return cell
 
 
 def subckt_ports(netlist, cell_name):
@@ -130,7 +170,7 @@ def attach_views(cell, netlist, lef=None):
     unknown = [port for port in cell.ports if port not in cell.directions]
     if unknown:
         raise CellError(f"{cell.name}: ports {unknown} of the netlist are not in the LEF")
-    for pin in [cell.clock, cell.output, *cell.constrained, *cell.fixed]:
+    for pin in [cell.clock, *cell.outputs, *cell.constrained, *cell.fixed]:
         if pin not in cell.ports:
             raise CellError(f"{cell.name}: pin {pin} of cells.toml is not a port of the netlist")
     return cell

@@ -68,7 +68,11 @@ def source_names(pin):
     return f"vs_{pin}", f"vh_{pin}"
 
 
-def build_deck(cell, corner, netlist, template=None, load=None):
+def load_name(pin):
+    return f"cload_{pin.lower()}"
+
+
+def build_deck(cell, corner, netlist, template=None):
     """Deck text for one cell at one corner, every input at 0 V until a probe alters it."""
     template = Path(template or cell.deck)
     if not template.exists():
@@ -89,8 +93,8 @@ def build_deck(cell, corner, netlist, template=None, load=None):
     return template.read_text().format(
         models=models_file(), process=corner.process, netlist=Path(netlist).resolve(),
         temperature=corner.temperature, vdd=corner.vdd, sources="\n".join(sources),
-        nodes=" ".join(nodes), cell=cell.name, output=cell.output.lower(),
-        load=f"{load if load is not None else cell.load:.6e}")
+        nodes=" ".join(nodes), cell=cell.name,
+        loads="\n".join(f"{load_name(pin)} {pin.lower()} 0 {load:.6e}" for pin, load in cell.outputs.items()))
 
 
 def ramp(t_cross, full, start_level, end_level, cross_level):
@@ -203,18 +207,23 @@ def flip_flop_window(electrical, clock_transition, data_transition, reach):
     return Window(clock_ramp, data_ramp, reach, settle, step)
 
 
+def clock_levels(electrical, clock_edge):
+    """Idle and active level of a clock that captures on this edge."""
+    if clock_edge not in ("rise", "fall"):
+        raise DeckError(f"a clock captures on rise or fall, not {clock_edge!r}")
+    return (0.0, electrical.vdd) if clock_edge == "rise" else (electrical.vdd, 0.0)
+
+
 def capture_time(electrical, window, clock_edge):
     """Time at which the capturing clock edge crosses its input threshold."""
-    vdd = electrical.vdd
-    start, end = (0.0, vdd) if clock_edge == "rise" else (vdd, 0.0)
+    start, end = clock_levels(electrical, clock_edge)
     fraction = (electrical.input_level(clock_edge) - start) / (end - start)
     return window.capture_start + fraction * window.clock_ramp
 
 
 def clock_points(electrical, window, clock_edge):
     """Priming edge, opposite edge, then the capturing edge."""
-    vdd = electrical.vdd
-    idle, active = (0.0, vdd) if clock_edge == "rise" else (vdd, 0.0)
+    idle, active = clock_levels(electrical, clock_edge)
     ramp_time = window.clock_ramp
     t_capture = capture_time(electrical, window, clock_edge)
     return pwl(idle, [

@@ -24,9 +24,7 @@ def set_idle(session, cell, electrical):
     commands = []
     for pin in cell.inputs:
         first, second = deck.source_names(pin)
-        level = electrical.vdd * cell.fixed.get(pin, 0)
-        if pin == cell.clock and cell.clock_edge == "fall":
-            level = electrical.vdd
+        level = electrical.vdd * (cell.clock_idle if pin == cell.clock else cell.fixed.get(pin, 0))
         commands.append(deck.alter_command(first, deck.level_points(level)))
         commands.append(deck.alter_command(second, deck.level_points(0.0)))
     session.run("\n".join(commands))
