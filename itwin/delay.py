@@ -13,7 +13,7 @@ DATA_RAMP = 50e-12
 def _clock_train(electrical, ramp_time, phase, edges, clock_edge):
     """Clock that starts idle and makes `edges` alternating edges, each a phase apart."""
     vdd = electrical.vdd
-    idle, active = (0.0, vdd) if clock_edge == "rise" else (vdd, 0.0)
+    idle, active = deck.clock_levels(electrical, clock_edge)
     ramps, times = [], []
     level = idle
     start = 0.05e-9
@@ -28,14 +28,20 @@ def _clock_train(electrical, ramp_time, phase, edges, clock_edge):
     return deck.pwl(idle, ramps), times, start
 
 
-def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_START):
-    """Delay and transition of the output for a captured 1 and a captured 0, and the phase used."""
+def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_START, output=None):
+    """Delay and transition of an output for a captured 1 and a captured 0, and the phase used.
+
+    An output that takes the inverse of the captured value rises when 0 is captured.
+    """
+    output = output or cell.output
+    follows = cell.follows(output)
     clock_source, _ = deck.source_names(cell.clock)
     data_first, data_second = deck.source_names(cell.constrained[0])
-    output = cell.output.lower()
+    capacitor = deck.load_name(output)
+    output = output.lower()
     vdd = electrical.vdd
     ramp_time = electrical.full_ramp(transition, "rise")
-    session.run(f"alter cload {load:.6e}")
+    session.run(f"alter {capacitor} {load:.6e}")
 
     for _ in range(SETTLE_DOUBLINGS + 1):
         # priming edge captures 0, then 1 is captured and then 0 again
@@ -55,8 +61,11 @@ def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_ST
             f"meas tran qlast find v({output}) at={stop - step:.6e}",
         ]
         levels = session.measure("\n".join(commands), ["qone", "qzero", "qlast"])
-        settled = (abs(levels["qone"]) < SETTLED * vdd and abs(levels["qzero"] - vdd) < SETTLED * vdd
-                   and abs(levels["qlast"]) < SETTLED * vdd)
+
+        # before capturing 1 the output holds the captured 0, and before capturing 0 the 1
+        low, high = (0.0, vdd) if follows else (vdd, 0.0)
+        settled = (abs(levels["qone"] - low) < SETTLED * vdd and abs(levels["qzero"] - high) < SETTLED * vdd
+                   and abs(levels["qlast"] - low) < SETTLED * vdd)
         if settled:
             break
         phase *= 2
@@ -65,43 +74,50 @@ def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_ST
                          f"at {transition * 1e9:.4f} ns and {load * 1e12:.4f} pF")
 
     # crossings of both output edges
+    rise_at, fall_at = (capture_one, capture_zero) if follows else (capture_zero, capture_one)
     lower = {edge: electrical.slew_lower[edge] * vdd for edge in ("rise", "fall")}
     upper = {edge: electrical.slew_upper[edge] * vdd for edge in ("rise", "fall")}
     commands = [
-        f"meas tran rmid when v({output})={electrical.output_level('rise'):.6g} rise=1 td={capture_one:.6e}",
-        f"meas tran rlow when v({output})={lower['rise']:.6g} rise=1 td={capture_one:.6e}",
-        f"meas tran rhigh when v({output})={upper['rise']:.6g} rise=1 td={capture_one:.6e}",
-        f"meas tran fmid when v({output})={electrical.output_level('fall'):.6g} fall=1 td={capture_zero:.6e}",
-        f"meas tran fhigh when v({output})={upper['fall']:.6g} fall=1 td={capture_zero:.6e}",
-        f"meas tran flow when v({output})={lower['fall']:.6g} fall=1 td={capture_zero:.6e}",
+        f"meas tran rmid when v({output})={electrical.output_level('rise'):.6g} rise=1 td={rise_at:.6e}",
+        f"meas tran rlow when v({output})={lower['rise']:.6g} rise=1 td={rise_at:.6e}",
+        f"meas tran rhigh when v({output})={upper['rise']:.6g} rise=1 td={rise_at:.6e}",
+        f"meas tran fmid when v({output})={electrical.output_level('fall'):.6g} fall=1 td={fall_at:.6e}",
+        f"meas tran fhigh when v({output})={upper['fall']:.6g} fall=1 td={fall_at:.6e}",
+        f"meas tran flow when v({output})={lower['fall']:.6g} fall=1 td={fall_at:.6e}",
     ]
     names = ["rmid", "rlow", "rhigh", "fmid", "fhigh", "flow"]
     crossing = session.measure("\n".join(commands), names)
     derate = electrical.slew_derate
     return {
-        "cell_rise": crossing["rmid"] - capture_one,
+        "cell_rise": crossing["rmid"] - rise_at,
         "rise_transition": (crossing["rhigh"] - crossing["rlow"]) / derate,
-        "cell_fall": crossing["fmid"] - capture_zero,
+        "cell_fall": crossing["fmid"] - fall_at,
         "fall_transition": (crossing["flow"] - crossing["fhigh"]) / derate,
     }, phase
 
 
-def delay_tables(session, cell, electrical, transitions, loads, progress=None):
+def delay_tables(session, cell, electrical, transitions, loads, progress=None, output=None):
+    """Tables of one output on its own grid, every other output at its own load."""
+    output = output or cell.output
+    if output not in cell.outputs:
+        raise ProbeError(f"{cell.short}: {output} is not an output of cells.toml")
     tables = {kind: [] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    for transition in transitions:
-        rows = {kind: [] for kind in tables}
+    try:
+        for transition in transitions:
+            rows = {kind: [] for kind in tables}
 
-        # start each load from the phase that settled the last, smaller one
-        phase = SETTLE_START
-        for load in loads:
-            values, phase = clock_to_output(session, cell, electrical, transition, load, phase)
+            # start each load from the phase that settled the last, smaller one
+            phase = SETTLE_START
+            for load in loads:
+                values, phase = clock_to_output(session, cell, electrical, transition, load, phase, output)
+                for kind in tables:
+                    rows[kind].append(values[kind])
             for kind in tables:
-                rows[kind].append(values[kind])
-        for kind in tables:
-            tables[kind].append(rows[kind])
-        if progress:
-            progress(f"{cell.short} delays at {transition * 1e9:.4f} ns done")
-    session.run(f"alter cload {cell.load:.6e}")
+                tables[kind].append(rows[kind])
+            if progress:
+                progress(f"{cell.short} {output} delays at {transition * 1e9:.4f} ns done")
+    finally:
+        session.run(f"alter {deck.load_name(output)} {cell.outputs[output]:.6e}")
     return tables
 
 

@@ -64,6 +64,11 @@ def timing_type(cell, check):
     return f"{check}_{'rising' if cell.clock_edge == 'rise' else 'falling'}"
 
 
+def edge_type(cell):
+    """Timing type of the clock-to-output arcs."""
+    return "rising_edge" if cell.clock_edge == "rise" else "falling_edge"
+
+
 class Job:
     """Characterise one cell at one corner in its own ngspice session."""
 
@@ -116,7 +121,8 @@ class Job:
                     "integrator": self.integrator.describe(),
                     "integrator_dependent": deck.DEPENDENT.describe()}
         self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
-        transitions, loads = kit_cell.delay_grid(self.cell.output, self.cell.clock)
+        delay_grids = {output: kit_cell.delay_grid(output, self.cell.clock) for output in self.cell.outputs}
+        transitions = delay_grids[self.cell.output][0]
         kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
         grids = {pin: grids_module.grid_for(kit_grids[pin], self.corner_name, self.cell.name, pin)
                  for pin in self.cell.constrained}
@@ -146,9 +152,10 @@ class Job:
                     f"capacitance/{pin}", f"capacitance of {pin}",
                     lambda pin=pin: delay.pin_capacitance(session, self.cell, electrical, pin, middle))
 
-            # clock-to-output tables on the kit's own grid
-            result["delays"].append(self._delays(session, electrical, transitions, loads,
-                                                 unit, load_unit))
+            # clock-to-output tables of each output on the kit's own grid of that output
+            for output, (output_transitions, loads) in delay_grids.items():
+                result["delays"].append(self._delays(session, electrical, output, output_transitions,
+                                                     loads, unit, load_unit))
 
             # constraint tables of each constrained pin
             for pin in self.cell.constrained:
@@ -191,7 +198,7 @@ class Job:
 
     def _plan(self, grids):
         """Count of the searches this job will run, for the progress lines."""
-        count = len(self.cell.inputs) + 1
+        count = len(self.cell.inputs) + len(self.cell.outputs)
         for pin, (related, constrained) in grids.items():
             count += len(related) * len(constrained) * 2 * 3
             if self.study:
@@ -252,19 +259,19 @@ class Job:
                                f"different violation_delay_degrade_pct: {degrades}")
         return degrades["setup"]
 
-    def _delays(self, session, electrical, transitions, loads, unit, load_unit):
-        entry = {"pin": self.cell.output, "related_pin": self.cell.clock,
-                 "timing_type": "rising_edge" if self.cell.clock_edge == "rise" else "falling_edge",
+    def _delays(self, session, electrical, output, transitions, loads, unit, load_unit):
+        entry = {"pin": output, "related_pin": self.cell.clock, "timing_type": edge_type(self.cell),
                  "timing_sense": "non_unate",
                  "index_1": [v * unit for v in transitions], "index_2": [v * load_unit for v in loads]}
         try:
-            tables = self._step(f"delays/{self.cell.output}", f"delay tables of {self.cell.output}",
+            tables = self._step(f"delays/{output}", f"delay tables of {output}",
                                 lambda: delay.delay_tables(session, self.cell, electrical, entry["index_1"],
-                                                           entry["index_2"], progress=self.say))
+                                                           entry["index_2"], progress=self.say,
+                                                           output=output))
             entry.update(tables, status="ok")
         except FAILURES as error:
             entry.update(status="error", error=str(error))
-            self.say(f"delay tables failed: {error}")
+            self.say(f"delay tables of {output} failed: {error}")
         return entry
 
     def _constraints(self, probes, pin, related, constrained):
