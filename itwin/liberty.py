@@ -45,6 +45,12 @@ OPTIONAL_HEADER_ATTRIBUTES = ("technology", "current_unit", "pulling_resistance_
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 EDGE_TIMING_TYPES = ("rising_edge", "falling_edge")
+STORAGE_ATTRIBUTES = {
+    "ff": ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
+    "latch": ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
+}
+STORAGE_NEEDED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+CLEAR_PRESET_VALUES = ("L", "H", "N", "T", "X")
 
 
 class LibertyError(Exception):
@@ -335,12 +341,26 @@ def format_storage(storage, group, checker):
     names = checker.require(group, "names", storage)
     if not isinstance(names, list) or len(names) != 2 or not all(isinstance(name, str) for name in names):
         checker.fail(f"{storage} names must be two strings ({names!r})")
+    for key in STORAGE_NEEDED[storage]:
+        checker.require(group, key, storage)
     lines = [f'{storage} ("{names[0]}", "{names[1]}") {{']
     for key, value in group.items():
-        if key != "names":
-            if not isinstance(value, str):
-                checker.fail(f"{storage} {key} is not a string ({value!r})")
-            lines.append(f'{INDENT}{key} : "{value}";')
+        if key == "names":
+            continue
+        if key not in STORAGE_ATTRIBUTES[storage]:
+            checker.fail(f"{storage} has the attribute {key}, not one of {', '.join(STORAGE_ATTRIBUTES[storage])}")
+        if not isinstance(value, str):
+            checker.fail(f"{storage} {key} is not a string ({value!r})")
+        lines.append(f'{INDENT}{key} : "{value}";')
+
+    # the state with clear and preset both asserted exists only when both do
+    for key in ("clear_preset_var1", "clear_preset_var2"):
+        if key not in group:
+            continue
+        if "clear" not in group or "preset" not in group:
+            checker.fail(f"{storage} gives {key} without both clear and preset")
+        if group[key] not in CLEAR_PRESET_VALUES:
+            checker.fail(f"{storage} {key} is {group[key]!r}, not one of {', '.join(CLEAR_PRESET_VALUES)}")
     lines.append("}")
     return lines
 
