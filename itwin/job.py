@@ -121,8 +121,7 @@ class Job:
                     "integrator": self.integrator.describe(),
                     "integrator_dependent": deck.DEPENDENT.describe()}
         self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
-        delay_grids = {output: kit_cell.delay_grid(output, self.cell.clock) for output in self.cell.outputs}
-        transitions = delay_grids[self.cell.output][0]
+        transitions, _ = kit_cell.delay_grid(self.cell.output, self.cell.clock)
         kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
         grids = {pin: grids_module.grid_for(kit_grids[pin], self.corner_name, self.cell.name, pin)
                  for pin in self.cell.constrained}
@@ -152,10 +151,8 @@ class Job:
                     f"capacitance/{pin}", f"capacitance of {pin}",
                     lambda pin=pin: delay.pin_capacitance(session, self.cell, electrical, pin, middle))
 
-            # clock-to-output tables of each output on the kit's own grid of that output
-            for output, (output_transitions, loads) in delay_grids.items():
-                result["delays"].append(self._delays(session, electrical, output, output_transitions,
-                                                     loads, unit, load_unit))
+            # clock-to-output tables on the kit's own grid
+            result["delays"] += self._output_delays(session, electrical, kit_cell, unit, load_unit)
 
             # constraint tables of each constrained pin
             for pin in self.cell.constrained:
@@ -258,6 +255,12 @@ class Job:
             raise kit.KitError(f"{self.cell.name} {pin}: the kit's setup and hold arcs give "
                                f"different violation_delay_degrade_pct: {degrades}")
         return degrades["setup"]
+
+    def _output_delays(self, session, electrical, kit_cell, unit, load_unit):
+        """Delay arcs of every output, each on the kit's delay grid of that output."""
+        return [self._delays(session, electrical, output, *kit_cell.delay_grid(output, self.cell.clock),
+                             unit, load_unit)
+                for output in self.cell.outputs]
 
     def _delays(self, session, electrical, output, transitions, loads, unit, load_unit):
         entry = {"pin": output, "related_pin": self.cell.clock, "timing_type": edge_type(self.cell),
