@@ -195,9 +195,12 @@ class Window:
         return self.capture_start + self.clock_ramp + self.reach + self.data_ramp + self.settle
 
 
-def flip_flop_window(electrical, clock_transition, data_transition, reach):
-    """Window for skews within reach of the capturing edge at one grid point."""
-    clock_ramp = electrical.full_ramp(clock_transition, "rise")
+def flip_flop_window(electrical, clock_transition, data_transition, reach, clock_edge="rise"):
+    """Window for skews within reach of the capturing edge at one grid point.
+
+    The clock transition is the one of the capturing edge, so its slew thresholds set every clock ramp.
+    """
+    clock_ramp = electrical.full_ramp(clock_transition, clock_edge)
     data_ramp = electrical.full_ramp(data_transition, "rise")
     reach = max(reach, 1.1 * (clock_ramp + data_ramp + SKEW_MARGIN))
     settle = 1.5e-9 + 0.5 * clock_ramp

@@ -40,7 +40,7 @@ def clock_to_output(session, cell, electrical, transition, load, phase=SETTLE_ST
     capacitor = deck.load_name(output)
     output = output.lower()
     vdd = electrical.vdd
-    ramp_time = electrical.full_ramp(transition, "rise")
+    ramp_time = electrical.full_ramp(transition, cell.clock_edge)
     session.run(f"alter {capacitor} {load:.6e}")
 
     for _ in range(SETTLE_DOUBLINGS + 1):

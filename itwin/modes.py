@@ -98,7 +98,8 @@ class FlipFlopProbe:
         self.clock_transition = clock_transition
         self.data_transition = data_transition
         self.pairing = pairing
-        self.window = deck.flip_flop_window(self.electrical, clock_transition, data_transition, reach)
+        self.window = deck.flip_flop_window(self.electrical, clock_transition, data_transition, reach,
+                                            self.cell.clock_edge)
 
     def measure(self, setup, hold, apart=False):
         """Run one probe and return its outcome with the output delay, without a criterion."""
