@@ -1,0 +1,12 @@
+# written for the tests: a falling-edge cell that gives load_pf and outputs
+[cell.sky130_fd_sc_hd__dfbbn_1]
+kind = "flip_flop"
+deck = "decks/flip_flop.sp"
+clock = "CLK_N"
+clock_edge = "fall"
+output = "Q"
+load_pf = 0.0005
+outputs = { Q = 0.0005, Q_N = 0.0005 }
+constrained = ["D"]
+ff = { names = ["IQ", "IQ_N"], clocked_on = "!CLK_N", next_state = "D" }
+functions = { Q = "IQ", Q_N = "IQ_N" }

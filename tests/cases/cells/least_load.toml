@@ -1,0 +1,11 @@
+# written for the tests: a falling-edge cell with the least positive load on Q_N, which loads
+[cell.sky130_fd_sc_hd__dfbbn_1]
+kind = "flip_flop"
+deck = "decks/flip_flop.sp"
+clock = "CLK_N"
+clock_edge = "fall"
+output = "Q"
+outputs = { Q = 0.0005, Q_N = 1e-09 }
+constrained = ["D"]
+ff = { names = ["IQ", "IQ_N"], clocked_on = "!CLK_N", next_state = "D" }
+functions = { Q = "IQ", Q_N = "IQ_N" }
