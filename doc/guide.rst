@@ -148,14 +148,42 @@ Stimulus
 
 The deck template ``decks/flip_flop.sp`` holds a title line, the kit models from
 ``libs.tech/combined`` with the process section named by the corner's first two letters, the
-extracted netlist of the cell, the supplies, the input sources and the output load of
-``cells.toml``. The voltage and temperature come from the operating conditions of the kit Liberty of
-the corner. Every input is driven by two PWL sources in series, and each probe edits them with
+extracted netlist of the cell, the supplies, the input sources and a load capacitor on every output
+of ``cells.toml``. The voltage and temperature come from the operating conditions of the kit Liberty
+of the corner. Every input is driven by two PWL sources in series, and each probe edits them with
 ``alter``.
+
+Each cell of ``cells.toml`` names its clock, the edge that captures and the output that the
+constraint probes judge. The load of each output is the smallest load index of the kit's delay
+table of that output. A cell with one output gives it as ``load_pf``, and a cell with more gives
+every output with its load under ``outputs``. Between probes every input sits at its fixed level
+or low, and the clock sits at its idle level, which is low for a rising clock and high for a
+falling one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Clock and capturing edge
+     - Fixed inputs
+     - Outputs and loads
+     - Judged output
+   * - dfrtp_4
+     - CLK, rising
+     - RESET_B = 1
+     - Q, 0.5 fF
+     - Q
+   * - dfbbn_1
+     - CLK_N, falling
+     - SET_B = 1, RESET_B = 1
+     - Q and Q_N, 0.5 fF each
+     - Q
 
 Every input is a straight ramp. A transition index T of the kit becomes a full-swing ramp of
 T x derate / (upper - lower slew threshold), which is T / 0.6 with this kit's 20% and 80%
-thresholds and a derate of 1. The clock makes a priming edge, which stores the old value, the
+thresholds and a derate of 1. Every clock ramp takes the slew thresholds of the capturing edge,
+because the clock transition of a table is that of the edge it is related to. The clock makes a
+priming edge, which stores the old value, the
 opposite edge and then the capturing edge. The window leaves room for a setup edge at the reach
 before the capturing edge and for a hold edge at the reach after it. The output is given 1.5 ns
 plus half a clock ramp to settle after the priming edge, and the same again after a hold edge at
@@ -342,7 +370,8 @@ names the command, the commit, the start and finish of each job, and its core co
    * - ``pg_pin`` names and types
      - the kit Liberty cell
    * - ``ff`` group and output function
-     - ``cells.toml``
+     - ``cells.toml``, where the comment of each cell says how its group was read from the kit's
+       Verilog model
    * - pin capacitance
      - measured at the middle transition of the delay grid, rising and falling (see below), with
        ``capacitance`` their mean
@@ -352,8 +381,8 @@ names the command, the commit, the start and finish of each job, and its core co
    * - ``max_capacitance`` of every output with a written delay arc
      - the pin's own rise and fall transition tables, against ``default_max_transition``
    * - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
-     - measured on the kit's delay grid, as a ``rising_edge`` arc from the clock (``falling_edge``
-       for a cell clocked on the falling edge)
+     - measured for every output on the kit's delay grid of that output, as a ``rising_edge`` arc
+       from the clock (``falling_edge`` for a cell clocked on the falling edge)
    * - ``setup_rising`` and ``hold_rising`` tables (``_falling`` for a falling clock)
      - the independent searches on the kit's constraint grid, with the kit's
        ``violation_delay_degrade_pct``
@@ -396,6 +425,16 @@ clock ramps. The phase is the time between clock edges. It starts at 2 ns for th
 each transition, and at the phase that settled the previous load for every larger load. It doubles,
 at most 4 times, until the output is within 1% of VDD of its expected rail at the two later
 capturing edges and at the end of the run.
+
+An output whose function is the inverted storage variable (Q_N of dfbbn_1) rises when 0 is
+captured and falls when 1 is, so its ``cell_rise`` is measured from the edge that captures 0. While
+one output is measured on its grid, every other output carries its own load of ``cells.toml``, and
+the measured output is set back to its own load afterwards, also when its tables end in an error.
+
+The ``ff`` group may hold ``clocked_on``, ``next_state``, ``clear``, ``preset``,
+``clear_preset_var1`` and ``clear_preset_var2``, and the first two must be given. A
+``clear_preset_var`` must be one of L, H, N, T and X, and it is written only with both ``clear`` and
+``preset``. The writer refuses any other group.
 
 Verification
 ------------
