@@ -70,6 +70,11 @@ def timing_type(cell, check):
     return f"{check}_{'rising' if cell.clock_edge == 'rise' else 'falling'}"
 
 
+def edge_type(cell):
+    """Timing type of the clock-to-output arcs."""
+    return "rising_edge" if cell.clock_edge == "rise" else "falling_edge"
+
+
 class Job:
     """Characterise one cell at one corner in its own ngspice session."""
 
@@ -120,7 +125,7 @@ class Job:
                     "integrator": self.integrator.describe(),
                     "integrator_dependent": deck.DEPENDENT.describe()}
         self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
-        transitions, loads = kit_cell.delay_grid(self.cell.output, self.cell.clock)
+        transitions, _ = kit_cell.delay_grid(self.cell.output, self.cell.clock)
         kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
         grids = {pin: grids_module.grid_for(kit_grids[pin], self.corner_name, self.cell.name, pin)
                  for pin in self.cell.constrained}
@@ -151,8 +156,7 @@ class Job:
                     lambda pin=pin: delay.pin_capacitance(session, self.cell, electrical, pin, middle))
 
             # clock-to-output tables on the kit's own grid
-            result["delays"].append(self._delays(session, electrical, transitions, loads,
-                                                 unit, load_unit))
+            result["delays"] += self._output_delays(session, electrical, kit_cell, unit, load_unit)
 
             # constraint tables of each constrained pin
             for pin in self.cell.constrained:
@@ -195,7 +199,7 @@ class Job:
 
     def _plan(self, grids):
         """Count of the searches this job will run, for the progress lines."""
-        count = len(self.cell.inputs) + 1
+        count = len(self.cell.inputs) + len(self.cell.outputs)
         for pin, (related, constrained) in grids.items():
             count += len(related) * len(constrained) * 2 * 3
             if self.study:
@@ -256,19 +260,25 @@ class Job:
                                f"different violation_delay_degrade_pct: {degrades}")
         return degrades["setup"]
 
-    def _delays(self, session, electrical, transitions, loads, unit, load_unit):
-        entry = {"pin": self.cell.output, "related_pin": self.cell.clock,
-                 "timing_type": "rising_edge" if self.cell.clock_edge == "rise" else "falling_edge",
+    def _output_delays(self, session, electrical, kit_cell, unit, load_unit):
+        """Delay arcs of every output, each on the kit's delay grid of that output."""
+        return [self._delays(session, electrical, output, *kit_cell.delay_grid(output, self.cell.clock),
+                             unit, load_unit)
+                for output in self.cell.outputs]
+
+    def _delays(self, session, electrical, output, transitions, loads, unit, load_unit):
+        entry = {"pin": output, "related_pin": self.cell.clock, "timing_type": edge_type(self.cell),
                  "timing_sense": "non_unate",
                  "index_1": [v * unit for v in transitions], "index_2": [v * load_unit for v in loads]}
         try:
-            tables = self._step(f"delays/{self.cell.output}", f"delay tables of {self.cell.output}",
+            tables = self._step(f"delays/{output}", f"delay tables of {output}",
                                 lambda: delay.delay_tables(session, self.cell, electrical, entry["index_1"],
-                                                           entry["index_2"], progress=self.say))
+                                                           entry["index_2"], progress=self.say,
+                                                           output=output))
             entry.update(tables, status="ok")
         except FAILURES as error:
             entry.update(status="error", error=str(error))
-            self.say(f"delay tables failed: {error}")
+            self.say(f"delay tables of {output} failed: {error}")
         return entry
 
     def _constraints(self, probes, pin, related, constrained):

@@ -24,9 +24,7 @@ def set_idle(session, cell, electrical):
     commands = []
     for pin in cell.inputs:
         first, second = deck.source_names(pin)
-        level = electrical.vdd * cell.fixed.get(pin, 0)
-        if pin == cell.clock and cell.clock_edge == "fall":
-            level = electrical.vdd
+        level = electrical.vdd * (cell.clock_idle if pin == cell.clock else cell.fixed.get(pin, 0))
         commands.append(deck.alter_command(first, deck.level_points(level)))
         commands.append(deck.alter_command(second, deck.level_points(0.0)))
     session.run("\n".join(commands))
@@ -100,7 +98,8 @@ class FlipFlopProbe:
         self.clock_transition = clock_transition
         self.data_transition = data_transition
         self.pairing = pairing
-        self.window = deck.flip_flop_window(self.electrical, clock_transition, data_transition, reach)
+        self.window = deck.flip_flop_window(self.electrical, clock_transition, data_transition, reach,
+                                            self.cell.clock_edge)
 
     def measure(self, setup, hold, apart=False):
         """Run one probe and return its outcome with the output delay, without a criterion."""
