@@ -995,3 +995,47 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - None yet.
      - Not covered.
      - not covered yet
+   * - 76
+     - A delay table that failed left the output's load capacitor at its last grid load, so every
+       later constraint probe of the job ran at that load.
+     - medium
+     - The load is set back whether or not the table succeeds, and each output has its own
+       capacitor.
+     - ``tests/test_falling.py`` (each output keeps its own load).
+     - covered
+   * - 77
+     - A falling clock's ramps took the rise slew thresholds.
+     - low
+     - The window and the delay tables take the thresholds of the capturing edge. The relaxed
+       skew, the cold bracket, the pin capacitance and the timed path still size their margins with
+       the rise thresholds, which equal the fall ones in this kit (20% and 80%).
+     - ``tests/test_falling.py`` (the clock ramp of the capturing edge).
+     - partly covered
+   * - 78
+     - An inverted output (Q_N) measured as if it followed the captured value would write its rise
+       and fall tables swapped.
+     - high
+     - Whether an output takes the captured value or its inverse is read from its function, and
+       the inverted output's cell_rise is measured from the edge that captures 0.
+     - ``tests/test_falling.py`` (inverted output delays; swapping either output's polarity fails).
+       ``tests/test_falling_liberty.py`` (the kit's Verilog model simulated with Icarus Verilog
+       against the written ff group and the Q and Q_N functions).
+     - covered
+   * - 79
+     - dfbbn_1 at tt_025C_1v80 on the kit's 3 x 3 grid (trial run at commit d2fb4a1): constraints
+       20.4% and delays 8.0% from the kit in median, Q's rise transition at the largest load 1783
+       against 1502 ps, and the off-grid sample misses at (1, 1) ns in all four tables.
+     - high
+     - None yet. The cell is not committed: its grid is not grown and ss and ff are not run, and
+       the cause of the slow delays is not found.
+     - Not covered.
+     - not covered yet
+   * - 80
+     - The timed path deck and its OpenSTA netlist hold dfrtp_4 only, so a new cell has no timed
+       path, and the kit's non_seq_setup and non_seq_hold arcs between SET_B and RESET_B of
+       dfbbn_1 are in no list.
+     - medium
+     - ``itwin paths`` times only cells with a written library, and fails plainly for a cell that
+       its netlist does not hold. The non_seq arcs are not built.
+     - Not covered.
+     - not covered yet

@@ -413,7 +413,7 @@ def _path_tasks(options, command):
     from itwin import paths
 
     tasks = []
-    for cell_name, corner in _selection(options):
+    for cell_name, corner in _written(options, "time"):
         if options.study_point:
             tasks.append((cell_name, corner, options, command, None))
             continue

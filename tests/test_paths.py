@@ -162,6 +162,7 @@ def test_missing_library_or_table_fails(tmp_path):
 
 def test_corner_without_constraints_fails_in_the_command(tmp_path):
     without(tmp_path, f"lib/itwin_{TT}.lib", "setup_rising")
+    without(tmp_path, f"lib/{TT}/{DFRTP}.lib", "setup_rising")
     options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
                                  netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(tmp_path / "lib"),
                                  reports=str(tmp_path / "reports"), jobs=1, study_point=False)
@@ -431,6 +432,7 @@ def test_missing_or_garbled_edge_fails():
 
 def test_a_path_at_every_clock_transition_of_the_kit_grid():
     options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT, "ss_100C_1v60"], cells_file=str(ROOT / "cells.toml"),
+                                 lib=str(ROOT / "lib"),
                                  study_point=False)
     found = [(corner, transition) for _, corner, _, _, transition in cli._path_tasks(options, "itwin paths")]
     print(f"path tasks: {found}")

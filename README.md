@@ -15,6 +15,7 @@ The itwin user guide and the design review, which names the test or run that cov
 | ngspice | every simulation |
 | OpenSTA (`sta`) | reading the written Liberty and checking its slew and load limits in the tests |
 | Yosys | reading the written Liberty in the tests |
+| Icarus Verilog (`iverilog`, `vvp`) | simulating the kit's Verilog model of a cell in the tests, against the `ff` group of the written Liberty |
 | `signoff` | extracting the netlists and judging the written libraries |
 | `PDK_ROOT` | the folder that holds sky130A, whose models, Liberty, LEF and SPICE netlists are read where they are installed |
 
