@@ -1039,3 +1039,13 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        its netlist does not hold. The non_seq arcs are not built.
      - Not covered.
      - not covered yet
+   * - 81
+     - A growth that brings back arcs left out by an earlier one stopped right after its
+       characterisation, because their rows in ``signoff/pending`` were then stale, so its check
+       round never ran (ss_100C_1v60 at commit 74959d4, after the 12 x 12 characterisation).
+     - medium
+     - Within a growth a stale row is reported and the libraries are still written. The rows are
+       checked once the growth ends, and a stale one then stops the run.
+     - ``tests/test_cli.py`` (a stale row within a growth, and at the end of one that missed
+       nowhere).
+     - covered

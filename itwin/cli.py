@@ -118,10 +118,11 @@ def pending_keys(path=None):
             if line.strip() and not line.startswith("#")}
 
 
-def write_libraries(options, corners):
+def write_libraries(options, corners, stale_ok=False):
     """Per-cell libraries of the finished jobs, and the merged library of each corner.
 
-    An arc left out of a library must stand in the pending list, so it is never lost.
+    An arc left out of a library must stand in the pending list, so it is never lost. A row of an arc
+    that is now written is an error, except within a growth, which checks the rows once it ends.
     """
     command = " ".join(["itwin"] + sys.argv[1:])
     unlisted, stale = [], []
@@ -154,7 +155,10 @@ def write_libraries(options, corners):
     if unlisted:
         raise SystemExit("itwin: arcs left out of the libraries but not in signoff/pending: "
                          + ", ".join(unlisted))
-    if stale:
+    if stale and stale_ok:
+        print("itwin: rows of signoff/pending whose arcs are now written, checked again when the growth "
+              "ends: " + ", ".join(stale), flush=True)
+    elif stale:
         raise SystemExit("itwin: rows of signoff/pending whose arcs are now written: "
                          + ", ".join(stale))
 
@@ -354,7 +358,7 @@ def _grow(cell_name, corner, options, command):
         job = Job(cells_module.load_cells(options.cells_file)[name], at, netlist, build=runs, command=command,
                   progress=lambda text: print(text, flush=True), resume=True, workers=options.workers)
         job.run()
-        write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [at])
+        write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [at], stale_ok=True)
 
     growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
                          command=command, progress=lambda text: print(text, flush=True),
@@ -392,6 +396,13 @@ def grow_grids(options):
                   flush=True)
     if failed:
         raise SystemExit("itwin: " + "; ".join(failed))
+
+    # a grown library that misses nowhere may have brought back arcs whose rows must now go
+    grown = sorted({corner for (_, corner, *_), result in done
+                    if len(result["rounds"]) > 1 and "left_out" not in result["rounds"][-1]})
+    if grown:
+        write_libraries(argparse.Namespace(**{**vars(options), "build": str(Path(options.build) / "grown")}),
+                        grown)
 
 
 def _path(cell_name, corner, options, command, transition=None):

@@ -59,6 +59,39 @@ def test_pending_row_of_a_written_arc_must_go(tmp_path, monkeypatch):
         cli.write_libraries(options, ["tt_025C_1v80"])
     print("a stale row stops the run")
 
+    # within a growth the row is reported and the libraries are still written
+    (tmp_path / "lib/tt_025C_1v80/casecell_ff.lib").unlink()
+    cli.write_libraries(options, ["tt_025C_1v80"], stale_ok=True)
+    assert (tmp_path / "lib/tt_025C_1v80/casecell_ff.lib").exists()
+    print("within a growth a stale row waits for the growth's end")
+
+
+def test_a_growth_that_ends_checks_the_rows_once(tmp_path, monkeypatch):
+    # the last round misses nowhere after a growth, so the rows of arcs now written must go
+    options = options_for(tmp_path)
+    grown = tmp_path / "build/grown/runs/tt_025C_1v80/casecell_ff"
+    grown.mkdir(parents=True)
+    shutil.copy(CASES / "liberty/tt_025C_1v80/casecell_ff/result.json", grown / "result.json")
+    (tmp_path / "lib/tt_025C_1v80").mkdir(parents=True)
+    (tmp_path / "lib/tt_025C_1v80/casecell_ff.lib").write_text("library (case) { }\n")
+    pending = tmp_path / "pending"
+    pending.write_text("spec:arc:casecell_ff/D/hold_rising/fall_constraint/tt_025C_1v80  case error\n"
+                       "spec:arc:casecell_ff/Q/clear/delay/tt_025C_1v80  case error\n"
+                       "spec:arc:casecell_ff/D/setup_rising/rise_constraint/tt_025C_1v80  stale\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    rounds = {"cell": "casecell_ff", "corner": "tt_025C_1v80", "rounds": [{"round": 0}, {"round": 1}]}
+    monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label: ([(tasks[0], rounds)], []))
+    options = argparse.Namespace(**{**vars(options), "cells": ["casecell_ff"], "corners": ["tt_025C_1v80"],
+                                    "settle": False, "jobs": 1})
+    monkeypatch.setattr(cli, "_selection", lambda options: [("casecell_ff", "tt_025C_1v80")])
+    with pytest.raises(SystemExit, match="now written: spec:arc:casecell_ff/D/setup_rising"):
+        cli.grow_grids(options)
+
+    # a growth whose last round left arcs out was settled, with its own check
+    rounds["rounds"][-1]["left_out"] = ["D hold_rising fall_constraint: case"]
+    cli.grow_grids(options)
+    print("a growth that ended without a miss checks the rows, one that left arcs out does not again")
+
 
 def test_resume_keeps_only_complete_jobs(tmp_path):
     import json
