@@ -263,8 +263,10 @@ def verify_libraries(options):
     if not options.sample:
         for corner, found in sorted(results.items()):
             target = Path(options.reports) / corner / "verify.md"
-            growth = [json.loads(path.read_text())
-                      for path in sorted((Path(options.build) / "grow" / corner).glob("*/result.json"))]
+            # every growth of each cell, the earlier ones first
+            growth = sorted((json.loads(path.read_text())
+                             for path in (Path(options.build) / "grow" / corner).glob("*/result*.json")),
+                            key=lambda found: (found["cell"], found["run"].get("started", "")))
             verify.write_report(corner, verify.merge(found), target, command, growth)
             print(f"itwin: wrote {target}", flush=True)
     if failed:

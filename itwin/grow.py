@@ -2,6 +2,7 @@
 
 import fcntl
 import hashlib
+import json
 import time
 from datetime import datetime, timezone
 from pathlib import Path
@@ -87,6 +88,19 @@ def split(grid, first, second):
     return grids.midpoints(grid[0], first), grids.midpoints(grid[1], second)
 
 
+def keep_earlier(folder):
+    """Keep the result of an earlier growth beside the new one, named by the time it started."""
+    earlier = Path(folder) / "result.json"
+    if not earlier.exists():
+        return None
+    started = json.loads(earlier.read_text()).get("run", {}).get("started")
+    if not started:
+        raise VerifyError(f"{earlier} names no start time, so it cannot be kept beside a new growth")
+    kept = earlier.with_name(f"result-{started.replace(':', '')}.json")
+    earlier.replace(kept)
+    return kept
+
+
 def update_grid(corner, cell, pin, grid, path=grids.GRIDS):
     """Store one grown grid in grids.toml under a lock, since several corners grow at once."""
     path = Path(path)
@@ -155,6 +169,8 @@ class Growth:
                     "integrator": deck.PRODUCTION.describe()}
         journal = Journal(self.folder / "journal.jsonl", settings, resume=True)
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info, "rounds": []}
+
+        keep_earlier(self.folder)
 
         for number in range(self.rounds + 1):
             library = kit.read_kit(self.corner_name, [self.cell.name], path=self.library(), design_rules=False)

@@ -467,7 +467,7 @@ def write_report(corner, results, path, command, growth=None):
             if "error" in entry:
                 lines += [f"The sweep of {entry['pin']} {entry['timing_type']} {entry['kind']} ended in an "
                           f"error: {entry['error']}", ""]
-    for result in sorted(growth or [], key=lambda item: item["cell"]):
+    for result in sorted(growth or [], key=lambda item: (item["cell"], item["run"].get("started", ""))):
         lines += growth_section(result)
     if not growth:
         lines += ["No off-grid result of `itwin grow` was given, so no point between grid points is "

@@ -121,3 +121,14 @@ def test_leave_out_marks_the_arcs_that_miss():
     assert result["constraints"][0]["status"] == "error" and "values" not in result["constraints"][0]
     assert "2 points, worst -4.00 ps against 3.00 ps at (0.2, 1) ns" in result["constraints"][0]["error"]
     assert result["constraints"][1]["status"] == "ok"
+
+
+def test_an_earlier_growth_is_kept_beside_the_new_one(tmp_path):
+    print("the result of an earlier growth is renamed by its start time, a nameless one is refused")
+    assert grow.keep_earlier(tmp_path) is None
+    (tmp_path / "result.json").write_text('{"run": {"started": "2026-12-20T13:03:27Z"}, "rounds": []}')
+    kept = grow.keep_earlier(tmp_path)
+    assert kept.name == "result-2026-12-20T130327Z.json" and not (tmp_path / "result.json").exists()
+    (tmp_path / "result.json").write_text('{"run": {}, "rounds": []}')
+    with pytest.raises(grow.VerifyError, match="names no start time"):
+        grow.keep_earlier(tmp_path)

@@ -226,3 +226,10 @@ def test_report_of_the_growth(tmp_path):
     assert "The constraint grid of D is" in text
     assert "| 1 | D | 4 x 3 | 2 | 0 | 0 | none |" in text
     assert "| D | setup_rising | rise_constraint | A | 2 | -1.50 | (0.1325, 0.255) | 3.00 | 0 |" in text
+
+    # two growths of one cell, given in either order, appear the earlier first
+    later = dict(growth, run=dict(growth["run"], command="itwin grow --rounds 0", started="t"))
+    for order in ([growth, later], [later, growth]):
+        text = verify.write_report("tt_025C_1v80", [result], tmp_path / "verify.md", "itwin verify",
+                                   order).read_text()
+        assert text.index("`itwin grow` at commit") < text.index("`itwin grow --rounds 0` at commit")
