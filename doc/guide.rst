@@ -485,7 +485,10 @@ when a table is missing from a library without its row. The grown grids are kept
 later run reads, so the kit's own points always stay in the grid and CI rebuilds its sample on the
 committed points without growing. The off-grid results are kept under ``build/grow``, and
 ``itwin verify`` adds them to ``reports/CORNER/verify.md``, round by round with the index points
-each round added. ``itwin verify`` also refuses a library whose grid is not the one of
+each round added. A growth run again on a grown library keeps the result of the earlier run beside
+its own, named by its start time, and the report gives every run of a cell, the earlier first.
+Within a growth, a row of ``signoff/pending`` whose arc is written again is only reported, because
+the check after the growth may still leave that arc out. The rows are checked once the growth ends. ``itwin verify`` also refuses a library whose grid is not the one of
 ``grids.toml`` or the kit, because such a library is stale.
 
 Timed paths
