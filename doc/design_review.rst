@@ -1024,11 +1024,19 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
    * - 79
      - dfbbn_1 at tt_025C_1v80 on the kit's 3 x 3 grid (trial run at commit d2fb4a1): constraints
        20.4% and delays 8.0% from the kit in median, Q's rise transition at the largest load 1783
-       against 1502 ps, and the off-grid sample misses at (1, 1) ns in all four tables.
+       against 1502 ps, and the off-grid sample misses at (1, 1) ns in all four tables. The
+       extracted netlist that signoff writes gives no device its diffusion lengths (sa, sb, sd), so
+       every device runs at the models' reference length with the stress effect off. A single-finger
+       W = 1 um pfet then carries 133.7 uA against 154.3 uA with sa = sb = 0.27 um, and dfbbn_1's
+       single-finger output stages rise slowly, while dfrtp_4's four-finger stage sits near the
+       reference. With sa = sb = 0.27 um set on every device in a scratch session (not a fix, the
+       netlist untouched), dfbbn_1's delays came within 1.4% of the kit in median.
      - high
-     - None yet. The cell is not committed: its grid is not grown and ss and ff are not run, and
-       the cause of the slow delays is not found.
-     - Not covered.
+     - tool: the extraction is signoff's, and is neither edited nor worked round. The row stands in
+       ``signoff/pending``, and the cell is not committed: its grid is not grown and ss and ff are
+       not run.
+     - The plain against extracted comparison and the device currents at commit 801812b (scratch
+       runs, not committed).
      - not covered yet
    * - 80
      - The timed path deck and its OpenSTA netlist hold dfrtp_4 only, so a new cell has no timed
