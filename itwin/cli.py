@@ -168,8 +168,14 @@ def study_reports(options):
     command = " ".join(["itwin"] + sys.argv[1:])
     failed = []
     for corner in options.corners or specification_corners():
-        paths = [result_path(options.build, corner, cell)
-                 for cell in cells_module.load_cells(options.cells_file)]
+        # a cell listed in signoff/pending as not built has no study yet
+        paths = []
+        for cell in cells_module.load_cells(options.cells_file):
+            path = result_path(options.build, corner, cell)
+            if not path.exists() and cell in _unbuilt_cells():
+                print(f"itwin: {corner} {cell} has no result; it is listed in {PENDING} as not built", flush=True)
+                continue
+            paths.append(path)
         missing = [path for path in paths if not path.exists()]
         if missing:
             raise SystemExit(f"itwin: no result file {missing[0]}; run itwin characterise --study first")
@@ -218,8 +224,9 @@ def _verify(cell_name, corner, options, command, pairings=("A", "B")):
     return run.run()
 
 
-def _unbuilt_cells(path=PENDING):
+def _unbuilt_cells(path=None):
     """Cells whose whole library is listed as not built in signoff/pending."""
+    path = Path(path or PENDING)
     if not path.exists():
         return set()
     found = set()

@@ -2,6 +2,7 @@
 
 import argparse
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -105,3 +106,26 @@ def test_resume_keeps_only_complete_jobs(tmp_path):
     assert cli._complete(path)
     assert not cli._complete(tmp_path / "absent.json")
     print("a job with a failed arc is run again, a complete one is kept")
+
+
+def test_study_skips_a_cell_listed_as_not_built(tmp_path, monkeypatch):
+    options = options_for(tmp_path)
+    cells_file = Path(options.cells_file)
+    cells_file.write_text(cells_file.read_text() + CELL_ENTRY.replace("casecell_ff", "othercell_ff"))
+    pending = tmp_path / "pending"
+    monkeypatch.setattr(cli, "PENDING", pending)
+    written = []
+    monkeypatch.setattr(cli.study, "write_study", lambda corner, paths, *rest, **named: written.append(paths))
+    options = argparse.Namespace(**{**vars(options), "corners": ["tt_025C_1v80"], "reports": str(tmp_path / "reports"),
+                                    "signoff_report": str(tmp_path / "report.json")})
+
+    # a cell without a result and without its row stops the run
+    pending.write_text("# open items\n")
+    with pytest.raises(SystemExit, match="no result file .*othercell_ff"):
+        cli.study_reports(options)
+    print("a cell without a result and without a row stops the study")
+
+    pending.write_text("itwin:liberty:othercell_ff/*/present   not built yet: case\n")
+    cli.study_reports(options)
+    assert [path.parent.name for path in written[-1]] == ["casecell_ff"]
+    print("a cell listed as not built is left out of the study")
