@@ -905,9 +905,13 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - The relaxation checks of the slowest data transition ran on the study run's kit grid, so the
        rows that growth added at that data transition carry no relaxation check.
      - medium
-     - None yet.
-     - Not covered.
-     - not covered yet
+     - The study runs again on the grown grids, so every row of the slowest data transition is
+       checked. At tt every check passed (60), at ff one at the study point did not (0.206 ps), and
+       at ss pairing A's independent hold moved 0.49 to 0.68 ps on every row at 5 ns, against the
+       0.05 ps limit. The unmet figures are listed in ``signoff/pending``.
+     - ``itwin characterise --study`` on the grown grids at commit eb23d25 (tt, ff) and 74959d4
+       (ss), ``reports/CORNER/study.md``.
+     - covered
    * - 68
      - One session per job kept an ss job on a 9 x 9 grid on one core for about an hour, and rows
        searched side by side would start the first point of each row from no estimate instead of

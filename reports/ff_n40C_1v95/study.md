@@ -8,10 +8,10 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | 0759a7c46cca |
-| Started | 2026-12-20T08:41:09Z |
-| Finished | 2026-12-20T09:18:44Z |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 2` |
+| Commit | eb23d259d35d |
+| Started | 2026-12-20T13:09:48Z |
+| Finished | 2026-12-20T13:54:46Z |
 | Cores | 8 |
 
 ### Pin D
@@ -162,22 +162,46 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (0.5, 0.5) study point | A | independent | hold | -142.37 | -142.37 | 0.025 | 0.013 | pass |
 | (0.5, 0.5) study point | A | dependent | setup | 544.61 | 544.53 | 0.006 | 0.000 | pass |
 | (0.5, 0.5) study point | A | dependent | hold | 394.45 | 394.45 | 0.006 | 0.000 | pass |
-| (0.01, 1.5) slowest data transition | A | independent | setup | 100.09 | 100.07 | 0.006 |  | pass |
-| (0.01, 1.5) slowest data transition | A | independent | hold | -400.84 | -400.86 | 0.019 |  | pass |
-| (0.5, 1.5) slowest data transition | A | independent | setup | 48.92 | 48.91 | 0.006 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | setup | 100.08 | 100.07 | 0.006 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | hold | -400.81 | -400.86 | 0.019 |  | pass |
+| (0.07125, 1.5) slowest data transition | A | independent | setup | 78.93 | 78.87 | 0.000 |  | pass |
+| (0.07125, 1.5) slowest data transition | A | independent | hold | -391.75 | -391.78 | 0.013 |  | pass |
+| (0.1325, 1.5) slowest data transition | A | independent | setup | 64.59 | 64.53 | 0.000 |  | pass |
+| (0.1325, 1.5) slowest data transition | A | independent | hold | -386.01 | -386.04 | 0.013 |  | pass |
+| (0.255, 1.5) slowest data transition | A | independent | setup | 51.66 | 51.64 | 0.006 |  | pass |
+| (0.255, 1.5) slowest data transition | A | independent | hold | -376.20 | -376.22 | 0.019 |  | pass |
+| (0.3775, 1.5) slowest data transition | A | independent | setup | 48.11 | 48.04 | 0.000 |  | pass |
+| (0.3775, 1.5) slowest data transition | A | independent | hold | -370.02 | -370.09 | 0.013 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | setup | 48.94 | 48.92 | 0.006 |  | pass |
 | (0.5, 1.5) slowest data transition | A | independent | hold | -366.36 | -366.44 | 0.013 |  | pass |
-| (1.5, 1.5) largest grid point | A | independent | setup | 100.72 | 100.66 | 0.012 | 0.000 | pass |
-| (1.5, 1.5) largest grid point | A | independent | hold | -379.79 | -379.82 | 0.019 | 0.025 | pass |
+| (0.75, 1.5) slowest data transition | A | independent | setup | 57.05 | 56.98 | 0.006 |  | pass |
+| (0.75, 1.5) slowest data transition | A | independent | hold | -364.25 | -364.25 | 0.019 |  | pass |
+| (1, 1.5) slowest data transition | A | independent | setup | 69.37 | 69.30 | 0.006 |  | pass |
+| (1, 1.5) slowest data transition | A | independent | hold | -366.79 | -366.79 | 0.025 |  | pass |
+| (1.5, 1.5) largest grid point | A | independent | setup | 100.67 | 100.65 | 0.013 | 0.000 | pass |
+| (1.5, 1.5) largest grid point | A | independent | hold | -379.79 | -379.82 | 0.025 | 0.019 | pass |
 | (0.5, 0.5) study point | B | independent | setup | 211.22 | 211.17 | 0.006 | 0.006 | pass |
 | (0.5, 0.5) study point | B | independent | hold | -48.33 | -48.35 | 0.006 | 0.000 | pass |
 | (0.5, 0.5) study point | B | dependent | setup | 793.97 | 793.93 | 0.206 | 0.025 | FAIL |
 | (0.5, 0.5) study point | B | dependent | hold | 455.19 | 455.12 | 0.012 | 0.000 | pass |
-| (0.01, 1.5) slowest data transition | B | independent | setup | 523.60 | 523.57 | 0.006 |  | pass |
-| (0.01, 1.5) slowest data transition | B | independent | hold | -41.35 | -41.35 | 0.006 |  | pass |
-| (0.5, 1.5) slowest data transition | B | independent | setup | 469.81 | 469.80 | 0.006 |  | pass |
-| (0.5, 1.5) slowest data transition | B | independent | hold | -17.30 | -17.37 | 0.000 |  | pass |
-| (1.5, 1.5) largest grid point | B | independent | setup | 482.80 | 482.73 | 0.006 | 0.019 | pass |
-| (1.5, 1.5) largest grid point | B | independent | hold | -74.67 | -74.73 | 0.006 | 0.006 | pass |
+| (0.01, 1.5) slowest data transition | B | independent | setup | 523.63 | 523.57 | 0.006 |  | pass |
+| (0.01, 1.5) slowest data transition | B | independent | hold | -41.32 | -41.35 | 0.006 |  | pass |
+| (0.07125, 1.5) slowest data transition | B | independent | setup | 508.50 | 508.50 | 0.006 |  | pass |
+| (0.07125, 1.5) slowest data transition | B | independent | hold | -25.32 | -25.32 | 0.000 |  | pass |
+| (0.1325, 1.5) slowest data transition | B | independent | setup | 497.45 | 497.37 | 0.000 |  | pass |
+| (0.1325, 1.5) slowest data transition | B | independent | hold | -17.79 | -17.83 | 0.006 |  | pass |
+| (0.255, 1.5) slowest data transition | B | independent | setup | 483.17 | 483.17 | 0.006 |  | pass |
+| (0.255, 1.5) slowest data transition | B | independent | hold | -13.41 | -13.41 | 0.006 |  | pass |
+| (0.3775, 1.5) slowest data transition | B | independent | setup | 474.76 | 474.74 | 0.006 |  | pass |
+| (0.3775, 1.5) slowest data transition | B | independent | hold | -14.12 | -14.17 | 0.006 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | setup | 469.80 | 469.80 | 0.006 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | hold | -17.33 | -17.36 | 0.006 |  | pass |
+| (0.75, 1.5) slowest data transition | B | independent | setup | 466.16 | 466.11 | 0.000 |  | pass |
+| (0.75, 1.5) slowest data transition | B | independent | hold | -27.96 | -27.98 | 0.000 |  | pass |
+| (1, 1.5) slowest data transition | B | independent | setup | 468.16 | 468.16 | 0.006 |  | pass |
+| (1, 1.5) slowest data transition | B | independent | hold | -41.73 | -41.75 | 0.006 |  | pass |
+| (1.5, 1.5) largest grid point | B | independent | setup | 482.77 | 482.73 | 0.006 | 0.019 | pass |
+| (1.5, 1.5) largest grid point | B | independent | hold | -74.71 | -74.73 | 0.006 | 0.006 | pass |
 
 ### Budget
 
@@ -185,18 +209,18 @@ The budget below was measured in the same run.
 
 | Figure | Value |
 |---|---|
-| Probes per independent search, min, median, max of 36 | 10, 14, 17 |
-| Probes per relaxed-skew search, min, median, max of 18 | 3, 3, 5 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.48 s |
+| Probes per independent search, min, median, max of 288 | 10, 10, 16 |
+| Probes per relaxed-skew search, min, median, max of 144 | 3, 3, 5 |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.72 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 14, 17 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.42 s |
-| Job wall time | 2254.8 s |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.99 s |
+| Job wall time | 2698.3 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 2.35 s | 0.30 s | 7.7 |
+| D | (1.5 ns, 1.5 ns) | 3.81 s | 0.52 s | 7.3 |
 
 ## Kit comparison
 

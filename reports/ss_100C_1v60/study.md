@@ -8,10 +8,10 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | 0759a7c46cca |
-| Started | 2026-12-20T08:41:09Z |
-| Finished | 2026-12-20T09:20:11Z |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build/study --netlists build/extracted --cells-file cells.toml --study --resume --workers 4` |
+| Commit | 74959d4ff42d |
+| Started | 2026-12-20T13:58:18Z |
+| Finished | 2026-12-20T14:17:42Z |
 | Cores | 8 |
 
 ### Pin D
@@ -163,21 +163,57 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (2.5, 2.5) study point | A | dependent | setup | 2692.41 | 2692.35 | 0.056 | 0.000 | FAIL |
 | (2.5, 2.5) study point | A | dependent | hold | 2189.25 | 2189.20 | 0.000 | 0.006 | pass |
 | (0.01, 5) slowest data transition | A | independent | setup | 901.02 | 900.97 | 0.050 |  | FAIL |
-| (0.01, 5) slowest data transition | A | independent | hold | -1392.41 | -1392.45 | 0.656 |  | FAIL |
-| (2.5, 5) slowest data transition | A | independent | setup | 525.69 | 525.66 | 0.025 |  | pass |
-| (2.5, 5) slowest data transition | A | independent | hold | -1125.20 | -1125.25 | 0.550 |  | FAIL |
-| (5, 5) largest grid point | A | independent | setup | 436.82 | 436.78 | 0.031 | 0.006 | pass |
-| (5, 5) largest grid point | A | independent | hold | -939.09 | -939.14 | 0.644 | 0.025 | FAIL |
+| (0.01, 5) slowest data transition | A | independent | hold | -1392.41 | -1392.45 | 0.650 |  | FAIL |
+| (0.32125, 5) slowest data transition | A | independent | setup | 773.30 | 773.28 | 0.044 |  | pass |
+| (0.32125, 5) slowest data transition | A | independent | hold | -1378.77 | -1378.79 | 0.681 |  | FAIL |
+| (0.6325, 5) slowest data transition | A | independent | setup | 701.21 | 701.15 | 0.031 |  | pass |
+| (0.6325, 5) slowest data transition | A | independent | hold | -1353.88 | -1353.88 | 0.531 |  | FAIL |
+| (0.94375, 5) slowest data transition | A | independent | setup | 653.76 | 653.73 | 0.019 |  | pass |
+| (0.94375, 5) slowest data transition | A | independent | hold | -1309.62 | -1309.64 | 0.519 |  | FAIL |
+| (1.255, 5) slowest data transition | A | independent | setup | 617.88 | 617.82 | 0.031 |  | pass |
+| (1.255, 5) slowest data transition | A | independent | hold | -1266.59 | -1266.64 | 0.494 |  | FAIL |
+| (1.56625, 5) slowest data transition | A | independent | setup | 588.80 | 588.72 | 0.025 |  | pass |
+| (1.56625, 5) slowest data transition | A | independent | hold | -1226.84 | -1226.89 | 0.525 |  | FAIL |
+| (1.8775, 5) slowest data transition | A | independent | setup | 564.41 | 564.41 | 0.019 |  | pass |
+| (1.8775, 5) slowest data transition | A | independent | hold | -1190.28 | -1190.29 | 0.531 |  | FAIL |
+| (2.5, 5) slowest data transition | A | independent | setup | 525.72 | 525.66 | 0.025 |  | pass |
+| (2.5, 5) slowest data transition | A | independent | hold | -1125.22 | -1125.25 | 0.544 |  | FAIL |
+| (3.125, 5) slowest data transition | A | independent | setup | 495.86 | 495.85 | 0.025 |  | pass |
+| (3.125, 5) slowest data transition | A | independent | hold | -1069.05 | -1069.11 | 0.556 |  | FAIL |
+| (3.75, 5) slowest data transition | A | independent | setup | 472.18 | 472.12 | 0.019 |  | pass |
+| (3.75, 5) slowest data transition | A | independent | hold | -1020.23 | -1020.28 | 0.600 |  | FAIL |
+| (4.375, 5) slowest data transition | A | independent | setup | 452.72 | 452.70 | 0.044 |  | pass |
+| (4.375, 5) slowest data transition | A | independent | hold | -977.26 | -977.30 | 0.619 |  | FAIL |
+| (5, 5) largest grid point | A | independent | setup | 436.85 | 436.78 | 0.031 | 0.006 | pass |
+| (5, 5) largest grid point | A | independent | hold | -939.14 | -939.14 | 0.644 | 0.019 | FAIL |
 | (2.5, 2.5) study point | B | independent | setup | 714.31 | 714.24 | 0.025 | 0.000 | pass |
 | (2.5, 2.5) study point | B | independent | hold | -274.41 | -274.46 | 0.044 | 0.006 | pass |
 | (2.5, 2.5) study point | B | dependent | setup | 3285.46 | 3285.46 | 0.312 | 0.044 | FAIL |
 | (2.5, 2.5) study point | B | dependent | hold | 2544.97 | 2544.88 | 0.069 | 0.000 | FAIL |
 | (0.01, 5) slowest data transition | B | independent | setup | 1974.17 | 1974.14 | 0.006 |  | pass |
-| (0.01, 5) slowest data transition | B | independent | hold | -706.82 | -706.83 | 0.025 |  | pass |
-| (2.5, 5) slowest data transition | B | independent | setup | 1420.83 | 1420.77 | 0.013 |  | pass |
-| (2.5, 5) slowest data transition | B | independent | hold | -435.31 | -435.37 | 0.050 |  | FAIL |
-| (5, 5) largest grid point | B | independent | setup | 1192.39 | 1192.35 | 0.025 | 0.006 | pass |
-| (5, 5) largest grid point | B | independent | hold | -375.93 | -375.96 | 0.050 | 0.013 | FAIL |
+| (0.01, 5) slowest data transition | B | independent | hold | -706.80 | -706.83 | 0.025 |  | pass |
+| (0.32125, 5) slowest data transition | B | independent | setup | 1842.83 | 1842.76 | 0.006 |  | pass |
+| (0.32125, 5) slowest data transition | B | independent | hold | -618.27 | -618.31 | 0.044 |  | pass |
+| (0.6325, 5) slowest data transition | B | independent | setup | 1745.07 | 1745.06 | 0.013 |  | pass |
+| (0.6325, 5) slowest data transition | B | independent | hold | -569.89 | -569.94 | 0.044 |  | pass |
+| (0.94375, 5) slowest data transition | B | independent | setup | 1669.90 | 1669.85 | 0.025 |  | pass |
+| (0.94375, 5) slowest data transition | B | independent | hold | -534.73 | -534.80 | 0.044 |  | pass |
+| (1.255, 5) slowest data transition | B | independent | setup | 1606.99 | 1606.96 | 0.006 |  | pass |
+| (1.255, 5) slowest data transition | B | independent | hold | -507.06 | -507.06 | 0.037 |  | pass |
+| (1.56625, 5) slowest data transition | B | independent | setup | 1552.45 | 1552.41 | 0.006 |  | pass |
+| (1.56625, 5) slowest data transition | B | independent | hold | -484.32 | -484.34 | 0.038 |  | pass |
+| (1.8775, 5) slowest data transition | B | independent | setup | 1504.08 | 1504.03 | 0.019 |  | pass |
+| (1.8775, 5) slowest data transition | B | independent | hold | -465.34 | -465.34 | 0.031 |  | pass |
+| (2.5, 5) slowest data transition | B | independent | setup | 1420.78 | 1420.77 | 0.012 |  | pass |
+| (2.5, 5) slowest data transition | B | independent | hold | -435.33 | -435.37 | 0.044 |  | pass |
+| (3.125, 5) slowest data transition | B | independent | setup | 1350.60 | 1350.58 | 0.044 |  | pass |
+| (3.125, 5) slowest data transition | B | independent | hold | -413.14 | -413.15 | 0.044 |  | pass |
+| (3.75, 5) slowest data transition | B | independent | setup | 1290.51 | 1290.46 | 0.031 |  | pass |
+| (3.75, 5) slowest data transition | B | independent | hold | -396.66 | -396.66 | 0.038 |  | pass |
+| (4.375, 5) slowest data transition | B | independent | setup | 1238.23 | 1238.21 | 0.006 |  | pass |
+| (4.375, 5) slowest data transition | B | independent | hold | -384.55 | -384.56 | 0.038 |  | pass |
+| (5, 5) largest grid point | B | independent | setup | 1192.36 | 1192.35 | 0.025 | 0.000 | pass |
+| (5, 5) largest grid point | B | independent | hold | -375.96 | -375.96 | 0.044 | 0.013 | pass |
 
 ### Budget
 
@@ -185,18 +221,18 @@ The budget below was measured in the same run.
 
 | Figure | Value |
 |---|---|
-| Probes per independent search, min, median, max of 36 | 12, 17, 21 |
-| Probes per relaxed-skew search, min, median, max of 18 | 3, 3, 5 |
-| Time per probe of the independent searches at (5 ns, 5 ns) | 0.60 s |
+| Probes per independent search, min, median, max of 576 | 10, 10, 17 |
+| Probes per relaxed-skew search, min, median, max of 288 | 3, 3, 5 |
+| Time per probe of the independent searches at (5 ns, 5 ns) | 0.46 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 16, 20 |
 | Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.23 s |
-| Job wall time | 2341.5 s |
+| Job wall time | 1164.5 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (5 ns, 5 ns) | 8.30 s | 0.50 s | 16.5 |
+| D | (5 ns, 5 ns) | 6.91 s | 0.39 s | 17.7 |
 
 ## Kit comparison
 

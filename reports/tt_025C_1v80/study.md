@@ -8,10 +8,10 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
-| Commit | 0759a7c46cca |
-| Started | 2026-12-20T08:41:09Z |
-| Finished | 2026-12-20T09:16:52Z |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 2` |
+| Commit | eb23d259d35d |
+| Started | 2026-12-20T13:09:48Z |
+| Finished | 2026-12-20T13:52:58Z |
 | Cores | 8 |
 
 ### Pin D
@@ -162,21 +162,49 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (0.5, 0.5) study point | A | independent | hold | -128.95 | -129.01 | 0.025 | 0.000 | pass |
 | (0.5, 0.5) study point | A | dependent | setup | 584.75 | 584.71 | 0.006 | 0.000 | pass |
 | (0.5, 0.5) study point | A | dependent | hold | 418.65 | 418.57 | 0.012 | 0.000 | pass |
-| (0.01, 1.5) slowest data transition | A | independent | setup | 262.38 | 262.34 | 0.000 |  | pass |
-| (0.01, 1.5) slowest data transition | A | independent | hold | -483.54 | -483.61 | 0.019 |  | pass |
-| (0.5, 1.5) slowest data transition | A | independent | setup | 166.40 | 166.37 | 0.000 |  | pass |
-| (0.5, 1.5) slowest data transition | A | independent | hold | -406.39 | -406.39 | 0.031 |  | pass |
-| (1.5, 1.5) largest grid point | A | independent | setup | 150.20 | 150.19 | 0.006 | 0.000 | pass |
-| (1.5, 1.5) largest grid point | A | independent | hold | -343.84 | -343.85 | 0.031 | 0.031 | pass |
+| (0.01, 1.5) slowest data transition | A | independent | setup | 262.37 | 262.35 | 0.006 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | hold | -483.58 | -483.60 | 0.025 |  | pass |
+| (0.07125, 1.5) slowest data transition | A | independent | setup | 238.11 | 238.05 | 0.000 |  | pass |
+| (0.07125, 1.5) slowest data transition | A | independent | hold | -469.43 | -469.48 | 0.006 |  | pass |
+| (0.1325, 1.5) slowest data transition | A | independent | setup | 217.02 | 216.96 | 0.006 |  | pass |
+| (0.1325, 1.5) slowest data transition | A | independent | hold | -459.39 | -459.39 | 0.025 |  | pass |
+| (0.255, 1.5) slowest data transition | A | independent | setup | 190.81 | 190.75 | 0.000 |  | pass |
+| (0.255, 1.5) slowest data transition | A | independent | hold | -438.62 | -438.64 | 0.006 |  | pass |
+| (0.3775, 1.5) slowest data transition | A | independent | setup | 175.97 | 175.90 | 0.006 |  | pass |
+| (0.3775, 1.5) slowest data transition | A | independent | hold | -420.97 | -421.04 | 0.025 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | setup | 166.39 | 166.37 | 0.000 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | hold | -406.35 | -406.40 | 0.031 |  | pass |
+| (0.75, 1.5) slowest data transition | A | independent | setup | 155.10 | 155.06 | 0.006 |  | pass |
+| (0.75, 1.5) slowest data transition | A | independent | hold | -383.08 | -383.09 | 0.019 |  | pass |
+| (1, 1.5) slowest data transition | A | independent | setup | 150.00 | 149.99 | 0.006 |  | pass |
+| (1, 1.5) slowest data transition | A | independent | hold | -365.96 | -366.03 | 0.019 |  | pass |
+| (1.25, 1.5) slowest data transition | A | independent | setup | 148.82 | 148.75 | 0.000 |  | pass |
+| (1.25, 1.5) slowest data transition | A | independent | hold | -353.29 | -353.32 | 0.031 |  | pass |
+| (1.5, 1.5) largest grid point | A | independent | setup | 150.22 | 150.19 | 0.006 | 0.006 | pass |
+| (1.5, 1.5) largest grid point | A | independent | hold | -343.80 | -343.85 | 0.038 | 0.031 | pass |
 | (0.5, 0.5) study point | B | independent | setup | 222.62 | 222.58 | 0.000 | 0.000 | pass |
 | (0.5, 0.5) study point | B | independent | hold | -75.49 | -75.53 | 0.000 | 0.006 | pass |
 | (0.5, 0.5) study point | B | dependent | setup | 980.35 | 980.34 | 0.000 | 0.013 | pass |
 | (0.5, 0.5) study point | B | dependent | hold | 502.92 | 502.84 | 0.000 | 0.000 | pass |
-| (0.01, 1.5) slowest data transition | B | independent | setup | 664.16 | 664.16 | 0.000 |  | pass |
-| (0.01, 1.5) slowest data transition | B | independent | hold | -190.57 | -190.61 | 0.000 |  | pass |
-| (0.5, 1.5) slowest data transition | B | independent | setup | 548.96 | 548.93 | 0.006 |  | pass |
-| (0.5, 1.5) slowest data transition | B | independent | hold | -122.20 | -122.22 | 0.006 |  | pass |
-| (1.5, 1.5) largest grid point | B | independent | setup | 473.84 | 473.83 | 0.000 | 0.019 | pass |
+| (0.01, 1.5) slowest data transition | B | independent | setup | 664.21 | 664.16 | 0.000 |  | pass |
+| (0.01, 1.5) slowest data transition | B | independent | hold | -190.57 | -190.61 | 0.006 |  | pass |
+| (0.07125, 1.5) slowest data transition | B | independent | setup | 641.18 | 641.16 | 0.006 |  | pass |
+| (0.07125, 1.5) slowest data transition | B | independent | hold | -170.18 | -170.23 | 0.006 |  | pass |
+| (0.1325, 1.5) slowest data transition | B | independent | setup | 621.19 | 621.15 | 0.000 |  | pass |
+| (0.1325, 1.5) slowest data transition | B | independent | hold | -156.04 | -156.06 | 0.000 |  | pass |
+| (0.255, 1.5) slowest data transition | B | independent | setup | 590.21 | 590.16 | 0.000 |  | pass |
+| (0.255, 1.5) slowest data transition | B | independent | hold | -139.27 | -139.32 | 0.000 |  | pass |
+| (0.3775, 1.5) slowest data transition | B | independent | setup | 567.30 | 567.23 | 0.006 |  | pass |
+| (0.3775, 1.5) slowest data transition | B | independent | hold | -129.02 | -129.09 | 0.000 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | setup | 548.94 | 548.92 | 0.006 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | hold | -122.22 | -122.22 | 0.000 |  | pass |
+| (0.75, 1.5) slowest data transition | B | independent | setup | 520.70 | 520.66 | 0.000 |  | pass |
+| (0.75, 1.5) slowest data transition | B | independent | hold | -114.33 | -114.40 | 0.006 |  | pass |
+| (1, 1.5) slowest data transition | B | independent | setup | 500.23 | 500.18 | 0.006 |  | pass |
+| (1, 1.5) slowest data transition | B | independent | hold | -111.69 | -111.70 | 0.006 |  | pass |
+| (1.25, 1.5) slowest data transition | B | independent | setup | 485.10 | 485.05 | 0.006 |  | pass |
+| (1.25, 1.5) slowest data transition | B | independent | hold | -112.32 | -112.33 | 0.006 |  | pass |
+| (1.5, 1.5) largest grid point | B | independent | setup | 473.88 | 473.83 | 0.006 | 0.019 | pass |
 | (1.5, 1.5) largest grid point | B | independent | hold | -115.30 | -115.32 | 0.006 | 0.000 | pass |
 
 ### Budget
@@ -185,18 +213,18 @@ The budget below was measured in the same run.
 
 | Figure | Value |
 |---|---|
-| Probes per independent search, min, median, max of 36 | 10, 15, 18 |
-| Probes per relaxed-skew search, min, median, max of 18 | 3, 3.5, 7 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.44 s |
+| Probes per independent search, min, median, max of 320 | 10, 10, 18 |
+| Probes per relaxed-skew search, min, median, max of 160 | 3, 3, 7 |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.41 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 14, 17 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.31 s |
-| Job wall time | 2143.0 s |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.83 s |
+| Job wall time | 2590.3 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 2.51 s | 0.46 s | 5.4 |
+| D | (1.5 ns, 1.5 ns) | 2.61 s | 0.38 s | 6.9 |
 
 ## Kit comparison
 
