@@ -314,7 +314,9 @@ pairing. After each one the job prints a progress line of the form
 The estimate is the mean time of the searches simulated so far times the searches still to run.
 
 ``itwin characterise`` runs the jobs in a pool of ``--jobs N`` workers (by default, one per core)
-and then writes the Liberty files. The cells default to every cell of ``cells.toml`` and the corners
+and then writes the Liberty files. The cells default to every cell of ``cells.toml`` whose library
+``signoff/pending`` does not list as not built (such a cell runs only when you name it with
+``--cells``, for a trial), and the corners
 to those of the specification. Without ``--resume`` every job it runs starts a new journal. With
 ``--resume`` it keeps every job whose ``result.json`` exists and has no arc that ended in an error,
 and it continues every other job from its journal. A search found there is read back and marked

@@ -79,6 +79,14 @@ def _job_command(cell, corner, options):
 
 def characterise(options):
     jobs = _selection(options)
+
+    # a cell listed as not built runs only when it is named
+    if not options.cells:
+        unbuilt = _unbuilt_cells()
+        for cell in sorted({cell for cell, _ in jobs if cell in unbuilt}):
+            print(f"itwin: {cell} is listed in {PENDING} as not built, so it runs only when named with --cells",
+                  flush=True)
+        jobs = [job for job in jobs if job[0] not in unbuilt]
     if options.resume:
         done = [job for job in jobs if _complete(result_path(options.build, job[1], job[0]))]
         for cell, corner in done:

@@ -129,3 +129,35 @@ def test_study_skips_a_cell_listed_as_not_built(tmp_path, monkeypatch):
     cli.study_reports(options)
     assert [path.parent.name for path in written[-1]] == ["casecell_ff"]
     print("a cell listed as not built is left out of the study")
+
+
+def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(monkeypatch):
+    ran = []
+
+    class Inline:
+        def __init__(self, max_workers):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+        def submit(self, function, *arguments):
+            from concurrent.futures import Future
+            future = Future()
+            future.set_result(function(*arguments))
+            return future
+
+    monkeypatch.setattr(cli, "ProcessPoolExecutor", Inline)
+    monkeypatch.setattr(cli, "_job", lambda cell, corner, options, command: ran.append(cell))
+    monkeypatch.setattr(cli, "_unbuilt_cells", lambda: {"sky130_fd_sc_hd__dfbbn_1"})
+    for named, expected in ((None, ["sky130_fd_sc_hd__dfrtp_4"]),
+                            (["dfbbn_1"], ["sky130_fd_sc_hd__dfbbn_1"])):
+        ran.clear()
+        options = argparse.Namespace(cells=named, corners=["tt_025C_1v80"], cells_file="cells.toml", jobs=1,
+                                     resume=False, no_liberty=True, study=False, build="build", netlists="x")
+        cli.characterise(options)
+        print(f"cells {named}: ran {ran}")
+        assert ran == expected
