@@ -16,12 +16,13 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 
 
 @contextmanager
-def flop_session(corner, folder):
-    """A session of dfrtp_4 at a corner on the extracted fixture netlist, with its D probe."""
-    library = kit.read_kit(corner, [DFRTP])
+def flop_session(corner, folder, name=DFRTP):
+    """A session of a flop (dfrtp_4 unless named) at a corner on its extracted fixture netlist, with
+    its D probe."""
+    library = kit.read_kit(corner, [name])
     electrical = deck.Electrical.from_header(library.header)
-    cell = cells.load_cells()[DFRTP]
-    netlist = FIXTURES / f"{DFRTP}.spice"
+    cell = cells.load_cells()[name]
+    netlist = FIXTURES / f"{name}.spice"
     cells.attach_views(cell, netlist)
     text = deck.build_deck(cell, corner_of(library.header, corner), netlist)
     print(f"loading the {corner} models, about 10 s")

@@ -6,9 +6,9 @@ import threading
 import pytest
 
 from itwin import cells, deck, delay, kit, modes
-from itwin.job import Job, corner_of, edge_type, timing_type
+from itwin.job import Job, edge_type, timing_type
 from itwin.session import Session
-from conftest import CASES, FIXTURES
+from conftest import CASES, FIXTURES, flop_session
 
 DFBBN = "sky130_fd_sc_hd__dfbbn_1"
 TT = "tt_025C_1v80"
@@ -17,16 +17,9 @@ TRANSITION = 0.5e-9
 
 @pytest.fixture(scope="module")
 def falling(tmp_path_factory):
-    """A session of dfbbn_1 at tt_025C_1v80 on the extracted fixture netlist, with its D probe."""
-    library = kit.read_kit(TT, [DFBBN])
-    electrical = deck.Electrical.from_header(library.header)
-    cell = cells.load_cells()[DFBBN]
-    netlist = FIXTURES / f"{DFBBN}.spice"
-    cells.attach_views(cell, netlist)
-    text = deck.build_deck(cell, corner_of(library.header, TT), netlist)
-    print(f"loading the {TT} models, about 10 s")
-    with Session(text, tmp_path_factory.mktemp("falling")) as session:
-        yield session, FlipFlop(session, cell, electrical)
+    """A session of dfbbn_1 at tt_025C_1v80 on the extracted fixture netlist."""
+    with flop_session(TT, tmp_path_factory.mktemp("falling"), DFBBN) as (session, probe, electrical):
+        yield session, FlipFlop(session, probe.cell, electrical)
 
 
 @dataclasses.dataclass
