@@ -4,6 +4,7 @@ import csv
 import dataclasses
 import hashlib
 import math
+import os
 import time
 from datetime import datetime, timezone
 from pathlib import Path
@@ -449,6 +450,14 @@ class Audit:
         return pairs
 
 
+def kit_path(path):
+    """A kit file named from $PDK_ROOT, so that a report does not depend on where the kit lies."""
+    root = os.environ.get("PDK_ROOT")
+    if root and str(path).startswith(root.rstrip("/") + "/"):
+        return "$PDK_ROOT/" + str(path)[len(root.rstrip("/")) + 1:]
+    return str(path)
+
+
 def picoseconds(value, digits=2):
     return "" if value is None else f"{value * 1e12:.{digits}f}"
 
@@ -603,7 +612,7 @@ def write_report(corner, results, path, command, reason=None):
         lines += table(["Run", "Value"], [
             ["Cell", result["cell"]], ["Command", f"`{run.get('command', '')}`"], ["Commit", run.get("commit")],
             ["Started", run.get("started")], ["Finished", run.get("finished")], ["Cores", run.get("cores")],
-            ["Kit library", f"`{result['kit']}`"], ["Written library", f"`{result['library']}`"],
+            ["Kit library", f"`{kit_path(result['kit'])}`"], ["Written library", f"`{result['library']}`"],
             ["Least-sum pairs", f"`{result['pairs_file']}`"],
             ["Wall time", f"{result['wall_s']:.0f} s" + (f", {result['journal_reused']} searches from the journal"
                                                          if result.get("journal_reused") else "")],

@@ -343,7 +343,13 @@ def audit_tables(options):
         print(f"itwin: wrote {target}", flush=True)
     if failed:
         raise SystemExit("itwin: audit failed: " + "; ".join(failed))
-    print(f"itwin: every shipped entry and pair was judged ({len(done)} cell and corner runs)", flush=True)
+    skipped = [f"{result['corner']} {result['cell']} {audit.arc_name(item)}"
+               for _, result in done for item in result["not_audited"]]
+    if skipped:
+        print("itwin: every shipped entry and pair was judged except the tables left out of the written "
+              f"libraries, reported as not audited: {', '.join(skipped)}", flush=True)
+    else:
+        print(f"itwin: every shipped entry and pair was judged ({len(done)} cell and corner runs)", flush=True)
 
 
 def _settle(options, cell_name, corner, entries):

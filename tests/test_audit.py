@@ -334,3 +334,10 @@ def test_placement_far_beyond_the_warm_bracket():
     assert found["passes"] is True and found["value"] > 10e-9
     assert probe.delay_of(found["value"], 12 * PS, None) <= limit
     assert probe.delay_of(found["value"] - 0.1 * PS, 12 * PS, None) > limit
+
+
+def test_kit_path_named_from_the_kit_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk/")
+    assert audit.kit_path("/opt/pdk/sky130A/libs.ref/x.lib") == "$PDK_ROOT/sky130A/libs.ref/x.lib"
+    assert audit.kit_path("/elsewhere/x.lib") == "/elsewhere/x.lib"
+    assert audit.kit_path("/opt/pdkother/x.lib") == "/opt/pdkother/x.lib"
