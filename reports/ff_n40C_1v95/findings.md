@@ -4,7 +4,7 @@ Each shipped setup and hold entry of the kit is judged against its own independe
 
 The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct run places both data edges at the kit's pair and judges it against t0 at F, simulated again with the contour's integrator settings, as the direct run at a least-sum pair is. The pair is optimistic when that run fails. Two contour placements are searched at the same point, one with the hold edge at the kit's hold and the setup searched, and one with the setup edge at the kit's setup and the hold searched. The least measured sum is the least of the sums of those contour points, of the kit pair itself when its direct run passes, and at the study point also of the least-sum pair of `pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive shortfall is a kit sum below every measured one. A pair that passes is pessimistic when its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp never reaches the rail, so pair flags are reported once per pair and apart from the entry flags.
 
-This report was written by `itwin audit --report-only --corners tt_025C_1v80 ff_n40C_1v95` at commit 75d9184db02f from the results of the runs named below.
+This report was written by `itwin audit --report-only --corners tt_025C_1v80 ff_n40C_1v95` at commit ac39286bfbc1 from the results of the runs named below.
 
 ## Summary at ff_n40C_1v95
 
@@ -27,7 +27,7 @@ This report was written by `itwin audit --report-only --corners tt_025C_1v80 ff_
 | Started | 2026-12-20T13:04:44Z |
 | Finished | 2026-12-20T13:15:40Z |
 | Cores | 8 |
-| Kit library | `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
+| Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Written library | `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfrtp_4.lib` |
 | Least-sum pairs | `reports/ff_n40C_1v95/pairs.csv` |
 | Wall time | 656 s |
