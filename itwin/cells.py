@@ -14,6 +14,39 @@ class CellError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Side:
+    """Levels of the other inputs while one constrained pin is measured.
+
+    prime holds the inputs, the constrained pin included, that take another level at the priming
+    clock edge, so that the stored value before the capturing edge is set.
+    """
+    levels: tuple = ()
+    prime: tuple = ()
+
+    @property
+    def label(self):
+        text = ",".join(f"{pin}={level}" for pin, level in self.levels)
+        if self.prime:
+            text += " primed " + ",".join(f"{pin}={level}" for pin, level in self.prime)
+        return text
+
+    def describe(self):
+        return {"levels": dict(self.levels), "prime": dict(self.prime)}
+
+
+@dataclass(frozen=True)
+class Capture:
+    """Stored value before the capturing edge, after it, and after it with the pin's hold edge early."""
+    old: int
+    captured: int
+    released: int
+
+    @property
+    def still(self):
+        return self.captured == self.old
+
+
 @dataclass
 class Cell:
     name: str
@@ -31,6 +64,8 @@ class Cell:
     area: float = 0.0
     directions: dict = field(default_factory=dict)
     loads: dict = field(default_factory=dict)
+    sides: dict = field(default_factory=dict)
+    test_cell: dict = None
 
     @property
     def short(self):
@@ -59,10 +94,120 @@ class Cell:
         raise CellError(f"{self.name}: output {output} has the function {function!r}, "
                         f"neither storage variable of {names}")
 
+    def side_states(self, pin):
+        """Every side state a constrained pin is measured in, one empty state when it has none."""
+        return self.sides.get(pin) or [Side()]
+
+    def capture(self, pin, side, level):
+        """Stored values of a probe in which the pin moves from 1 - level to level before the clock.
+
+        The inputs sit at their fixed level, at the side state's level or low, and the priming edge
+        stores the next state at the side state's priming levels.
+        """
+        where = f"{self.name} {pin} {side.label or 'without side inputs'}"
+        names = self.ff.get("names", [])
+        if len(names) != 2:
+            raise CellError(f"{where}: the ff group needs two storage variables, not {names!r}")
+        inputs = {name: 0 for name in self.inputs}
+        inputs.update(self.fixed)
+        inputs.update(side.levels)
+        inputs[self.clock] = self.clock_idle
+
+        # the priming edge, with the state unknown before it
+        primed = {**inputs, pin: 1 - level, **dict(side.prime)}
+        old = self._next_state(primed, None, f"{where} at the priming edge")
+        if old is None:
+            raise CellError(f"{where}: the priming edge leaves the stored value unknown; "
+                            "give the side state prime levels that set it")
+        captured = self._next_state({**inputs, pin: level}, old, f"{where} at the capturing edge")
+        released = self._next_state({**inputs, pin: 1 - level}, old, f"{where} with the hold edge early")
+        before = self._next_state({**inputs, pin: 1 - level}, old, f"{where} with the setup edge late")
+        if None in (captured, released, before):
+            raise CellError(f"{where}: the next state is unknown at the capturing edge")
+        if captured == before:
+            raise CellError(f"{where}: the edge of {pin} does not change the captured value, so it has "
+                            "no setup or hold; set the other inputs so that it selects another value")
+        return Capture(old, captured, released)
+
+    def _next_state(self, inputs, stored, where):
+        names = self.ff["names"]
+        values = {**inputs, names[0]: stored, names[1]: None if stored is None else 1 - stored}
+        for key in ("clear", "preset"):
+            if key in self.ff and evaluate(self.ff[key], values, where) != 0:
+                raise CellError(f"{where}: {key} {self.ff[key]!r} is not held inactive")
+        return evaluate(self.ff["next_state"], values, where)
+
     @property
     def inputs(self):
         return [port for port in self.ports
                 if self.directions.get(port) == "input" and port not in SUPPLY_NODES]
+
+
+def evaluate(expression, values, where="expression"):
+    """A Liberty boolean expression of !, &, *, |, +, ^ and parentheses: 1, 0, or None when unknown."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[!&*|+^()']|\S", expression)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise CellError(f"{where}: {expression!r} ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            other = exclusive()
+            value = 1 if 1 in (value, other) else (None if None in (value, other) else 0)
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            other = both()
+            value = None if None in (value, other) else value ^ other
+        return value
+
+    def both():
+        value = single()
+        while peek() in ("&", "*"):
+            take()
+            other = single()
+            value = 0 if 0 in (value, other) else (None if None in (value, other) else 1)
+        return value
+
+    def single():
+        token = take()
+        if token == "!":
+            value = single()
+        elif token == "(":
+            value = either()
+            if peek() != ")":
+                raise CellError(f"{where}: {expression!r} has an unclosed parenthesis")
+            take()
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token in values:
+            value = values[token]
+        else:
+            raise CellError(f"{where}: {expression!r} names {token}, which is neither an input nor a "
+                            "storage variable")
+        # a trailing quote inverts, as ! does before
+        while peek() == "'":
+            take()
+            value = None if value is None else 1 - value
+        return None if value is None else (1 - value if token == "!" else value)
+
+    value = either()
+    if position != len(tokens):
+        raise CellError(f"{where}: {expression!r} has a stray {tokens[position]!r}")
+    return value
 
 
 def load_cells(path="cells.toml"):
@@ -107,13 +252,74 @@ def _cell(name, entry, path):
                 load=loads[entry["output"]] * 1e-12, fixed=dict(entry.get("fixed", {})),
                 constrained=list(entry["constrained"]), ff=dict(entry["ff"]),
                 functions=dict(entry.get("functions", {})),
-                loads={pin: load * 1e-12 for pin, load in loads.items()})
+                loads={pin: load * 1e-12 for pin, load in loads.items()},
+                sides=_sides(name, entry, path), test_cell=_test_cell(name, entry, path))
 
     # every further output must say whether it takes the captured value or its inverse
     for pin in cell.loads:
         if pin != cell.output:
             cell.follows(pin)
     return cell
+
+
+def _level(value, where):
+    if isinstance(value, bool) or value not in (0, 1):
+        raise CellError(f"{where} must be 0 or 1, not {value!r}")
+    return value
+
+
+def _sides(name, entry, path):
+    """Side states of each constrained pin: a list of tables of input levels, with prime levels."""
+    table = entry.get("sides", {})
+    if not isinstance(table, dict):
+        raise CellError(f"{path}: {name} sides must map constrained pins to lists of side states")
+    sides = {}
+    for pin, states in table.items():
+        where = f"{path}: {name} sides of {pin}"
+        if pin not in entry["constrained"]:
+            raise CellError(f"{where}: {pin} is not a constrained pin")
+        if not isinstance(states, list) or not states:
+            raise CellError(f"{where} must be a list of at least one side state")
+        found = []
+        for number, state in enumerate(states):
+            place = f"{where}, state {number + 1}"
+            if not isinstance(state, dict):
+                raise CellError(f"{place} is not a table of input levels")
+            prime = state.get("prime", {})
+            if not isinstance(prime, dict):
+                raise CellError(f"{place}: prime is not a table of input levels")
+            levels = {other: _level(level, f"{place}: {other}") for other, level in state.items()
+                      if other != "prime"}
+            prime = {other: _level(level, f"{place}: prime {other}") for other, level in prime.items()}
+            for other in levels:
+                if other in (pin, entry["clock"]):
+                    raise CellError(f"{place} sets {other}, which is the pin itself or the clock")
+                if other in entry.get("fixed", {}):
+                    raise CellError(f"{place} sets {other}, which is a fixed input")
+            if entry["clock"] in prime:
+                raise CellError(f"{place}: prime sets the clock {entry['clock']}")
+            side = Side(tuple(sorted(levels.items())), tuple(sorted(prime.items())))
+            if side in found:
+                raise CellError(f"{place} repeats an earlier state")
+            found.append(side)
+        sides[pin] = found
+    return sides
+
+
+def _test_cell(name, entry, path):
+    """The ff group and signal types of a scan cell's test_cell group, or None."""
+    group = entry.get("test_cell")
+    if group is None:
+        return None
+    where = f"{path}: {name} test_cell"
+    if not isinstance(group, dict) or set(group) != {"ff", "signal_type"}:
+        raise CellError(f"{where} must give exactly ff and signal_type")
+    if not isinstance(group["ff"], dict) or "next_state" not in group["ff"]:
+        raise CellError(f"{where} ff must be a table with next_state")
+    types = group["signal_type"]
+    if not isinstance(types, dict) or not types or not all(isinstance(value, str) for value in types.values()):
+        raise CellError(f"{where} signal_type must map pins to signal types")
+    return {"ff": dict(group["ff"]), "signal_type": dict(types)}
 
 
 def subckt_ports(netlist, cell_name):
@@ -173,4 +379,17 @@ def attach_views(cell, netlist, lef=None):
     for pin in [cell.clock, *cell.outputs, *cell.constrained, *cell.fixed]:
         if pin not in cell.ports:
             raise CellError(f"{cell.name}: pin {pin} of cells.toml is not a port of the netlist")
+
+    # every side input is an input, and every side state gives each pairing a known capture
+    for pin in cell.constrained:
+        for side in cell.side_states(pin):
+            for other, _ in side.levels + side.prime:
+                if other not in cell.inputs:
+                    raise CellError(f"{cell.name}: side input {other} of {pin} is not an input of the netlist")
+            for level in (0, 1):
+                cell.capture(pin, side, level)
+    if cell.test_cell:
+        for pin in cell.test_cell["signal_type"]:
+            if pin not in cell.ports:
+                raise CellError(f"{cell.name}: test_cell pin {pin} is not a port of the netlist")
     return cell

@@ -8,6 +8,9 @@ from itwin.cells import SUPPLY_NODES
 
 SKEW_MARGIN = 0.3e-9
 
+# ramp of the level changes after the priming edge, which no measurement sees
+PRIME_RAMP = 50e-12
+
 # PWL times are written to 1 fs, so ramps that touch within it are apart
 OVERLAP_TOLERANCE = 1e-15
 
@@ -236,11 +239,24 @@ def clock_points(electrical, window, clock_edge):
     ]), t_capture
 
 
-def data_points(electrical, window, t_capture, pairing, setup, hold, apart=False):
+def prime_time(window):
+    """Time of the level changes that follow the priming edge, halfway through its settling."""
+    return window.priming_start + window.clock_ramp + 0.5 * window.settle
+
+
+def side_points(electrical, window, level, prime=None):
+    """An input held at level, or at prime through the priming edge and then at level."""
+    vdd = electrical.vdd
+    if prime is None or prime == level:
+        return level_points(level * vdd)
+    return pwl(prime * vdd, [ramp(prime_time(window), PRIME_RAMP, prime * vdd, level * vdd, 0.5 * vdd)])
+
+
+def data_points(electrical, window, t_capture, pairing, setup, hold, apart=False, prime=None):
     """The two series sources of the constrained pin: setup ramp, then the opposite hold ramp.
 
     With apart set, ramps that overlap are refused, because the pulse between them would never
-    reach the rail.
+    reach the rail. With prime given, the pin sits at that level through the priming edge.
     """
     if pairing not in PAIRINGS:
         raise DeckError(f"unknown pairing {pairing!r}")
@@ -265,7 +281,10 @@ def data_points(electrical, window, t_capture, pairing, setup, hold, apart=False
         raise DeckError(f"data ramps overlap by {(setup_ramp[-1][0] - hold_ramp[0][0]) * 1e12:.3f} ps "
                         f"at setup {setup * 1e12:.2f} ps and hold {hold * 1e12:.2f} ps "
                         f"(ramp {window.data_ramp * 1e12:.1f} ps, pairing {pairing})")
-    return pwl(start, [setup_ramp]), pwl(0.0, [hold_ramp])
+    if prime is None or prime * vdd == start:
+        return pwl(start, [setup_ramp]), pwl(0.0, [hold_ramp])
+    priming = ramp(prime_time(window), PRIME_RAMP, prime * vdd, start, 0.5 * vdd)
+    return pwl(prime * vdd, [priming, setup_ramp]), pwl(0.0, [hold_ramp])
 
 
 def clearance(electrical, pairing, data_ramp):

@@ -102,6 +102,11 @@ def delay_tables(session, cell, electrical, transitions, loads, progress=None, o
     if output not in cell.outputs:
         raise ProbeError(f"{cell.short}: {output} is not an output of cells.toml")
     tables = {kind: [] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+    # hold the side inputs that let the first constrained pin reach the storage
+    levels = dict(cell.side_states(cell.constrained[0])[0].levels)
+    if levels:
+        set_idle(session, cell, electrical, levels)
     try:
         for transition in transitions:
             rows = {kind: [] for kind in tables}
@@ -118,6 +123,8 @@ def delay_tables(session, cell, electrical, transitions, loads, progress=None, o
                 progress(f"{cell.short} {output} delays at {transition * 1e9:.4f} ns done")
     finally:
         session.run(f"alter {deck.load_name(output)} {cell.outputs[output]:.6e}")
+        if levels:
+            set_idle(session, cell, electrical)
     return tables
 
 

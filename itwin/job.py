@@ -201,7 +201,7 @@ class Job:
         """Count of the searches this job will run, for the progress lines."""
         count = len(self.cell.inputs) + len(self.cell.outputs)
         for pin, (related, constrained) in grids.items():
-            count += len(related) * len(constrained) * 2 * 3
+            count += len(related) * len(constrained) * 2 * 3 * len(self.cell.side_states(pin))
             if self.study:
                 # dependent values, each check's baseline and variants, and the time per probe
                 count += 2 * 2 + 1
@@ -287,25 +287,37 @@ class Job:
         probes holds one probe per session; the job's own session comes first.
         """
         check_type = {check: timing_type(self.cell, check) for check in ("setup", "hold")}
-        values = {arc: [[None] * len(constrained) for _ in related] for arc in ARCS}
+        sides = self.cell.side_states(pin)
+        values = {(side, arc): [[None] * len(constrained) for _ in related] for side in sides for arc in ARCS}
         errors = {}
         points = [[[] for _ in constrained] for _ in related]
 
         def grid_point(probe, row, column):
+            for side in sides:
+                probe.use(side)
+                side_point(probe, row, column, side)
+
+        def side_point(probe, row, column, side):
             clock_transition, data_transition = related[row], constrained[column]
+            label = f" ({side.label})" if side.label else ""
             for pairing in ("A", "B"):
                 grid = f"({clock_transition * 1e9:g} ns, {data_transition * 1e9:g} ns)"
-                where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}"
-                key = f"{pin}/{pairing}/{clock_transition * 1e9:g}/{data_transition * 1e9:g}"
+                where = f"{self.cell.name} {pin}{label} {self.corner_name} pairing {pairing} at {grid}"
+                key = (f"{pin}{'@' + side.label if side.label else ''}/{pairing}/"
+                       f"{clock_transition * 1e9:g}/{data_transition * 1e9:g}")
                 point = {"pin": pin, "pairing": pairing, "row": row, "column": column,
                          "clock_transition": clock_transition,
                          "data_transition": data_transition}
+                if side.label:
+                    point["side"] = side.describe()
+                    point["criterion"] = "still" if self.cell.capture(
+                        pin, side, deck.PAIRINGS[pairing][0]).still else "pushout"
                 points[row][column].append(point)
                 pending = [edge for edge in ("setup", "hold") if (pairing, edge) not in errors]
                 if not pending:
                     continue
                 try:
-                    placed = self._step(f"{key}/place", f"{pin} {pairing} placement at {grid}",
+                    placed = self._step(f"{key}/place", f"{pin}{label} {pairing} placement at {grid}",
                                         lambda: dataclasses.asdict(modes.place(
                                             probe, clock_transition, data_transition, pairing, where)))
                 except FAILURES as error:
@@ -317,7 +329,7 @@ class Job:
                 point.update(relaxed=placement.relaxed, fixed=placement.fixed,
                              reference=placement.reference, relax_probes=placement.probes)
                 for edge in pending:
-                    estimate = _extrapolate(values[(pairing, edge)], row, column,
+                    estimate = _extrapolate(values[(side, (pairing, edge))], row, column,
                                             related, constrained)
 
                     def independent(edge=edge, estimate=estimate):
@@ -328,14 +340,14 @@ class Job:
                                 "seconds": round(time.monotonic() - started, 2), "trace": trace}
 
                     try:
-                        point[edge] = self._step(f"{key}/{edge}", f"{pin} {pairing} {edge} at {grid}",
+                        point[edge] = self._step(f"{key}/{edge}", f"{pin}{label} {pairing} {edge} at {grid}",
                                                  independent)
                     except FAILURES as error:
                         errors[(pairing, edge)] = f"{where} {edge}: {error}"
                         self.say(f"{edge} search failed: {error}")
                         continue
-                    values[(pairing, edge)][row][column] = point[edge]["value"]
-                    self.say(f"{pin} {pairing} {edge} at {grid}: {point[edge]['value'] * 1e12:.1f} ps "
+                    values[(side, (pairing, edge))][row][column] = point[edge]["value"]
+                    self.say(f"{pin}{label} {pairing} {edge} at {grid}: {point[edge]['value'] * 1e12:.1f} ps "
                              f"in {point[edge]['probes']} probes")
 
         probe = probes[0]
@@ -364,13 +376,30 @@ class Job:
             if arc in errors:
                 entry.update(status="error", error=errors[arc])
             else:
-                entry.update(status="ok", values=values[arc])
+                entry.update(status="ok", values=larger([values[(side, arc)] for side in sides]))
+            if len(sides) > 1 or sides[0].label:
+                entry["sides"] = [{**side.describe(), "criterion": "still" if self.cell.capture(
+                                       pin, side, deck.PAIRINGS[arc[0]][0]).still else "pushout",
+                                   "values": None if arc in errors else values[(side, arc)]}
+                                  for side in sides]
             tables.append(entry)
         return points, tables
+
+    def _unserved(self, pin):
+        """Why the study of a pin is not built, or None."""
+        sides = self.cell.side_states(pin)
+        if len(sides) > 1 or sides[0].label:
+            return (f"the study of {pin}, measured in side states ({', '.join(side.label for side in sides)}), "
+                    "is not built")
+        return None
 
     def _study(self, probes, pin, points, related, constrained):
         """Dependent setup and hold at the centre grid point."""
         row, column = self.centres[pin]
+        if self._unserved(pin):
+            return [{"pin": pin, "pairing": pairing, "clock_transition": related[row],
+                     "data_transition": constrained[column], "error": self._unserved(pin)}
+                    for pairing in ("A", "B")]
 
         def study_of(probe, pairing):
             point = _point(points, pin, pairing, row, column)
@@ -491,6 +520,9 @@ class Job:
             grid = f"({related[row] * 1e9:g} ns, {constrained[column] * 1e9:g} ns)"
             entry = {"pin": pin, "pairing": pairing, "mode": mode, "edge": edge, "where": label,
                      "clock_transition": related[row], "data_transition": constrained[column]}
+            if self._unserved(pin):
+                entry["error"] = self._unserved(pin)
+                return entry
             other = "hold" if edge == "setup" else "setup"
             study = next((item for item in studies if item["pairing"] == pairing), {})
             if edge not in point or other not in point:
@@ -534,6 +566,9 @@ class Job:
         point = _point(points, pin, "A", len(related) - 1, len(constrained) - 1)
         entry = {"pin": pin, "pairing": "A", "edge": "setup", "clock_transition": related[-1],
                  "data_transition": constrained[-1]}
+        if self._unserved(pin):
+            entry["error"] = self._unserved(pin)
+            return entry
         if "setup" not in point:
             entry["error"] = "no independent setup at the largest grid point"
             return entry
@@ -567,6 +602,9 @@ class Job:
         found = []
         with Session(text, folder) as session:
             for pin in cell.constrained:
+                if self._unserved(pin):
+                    found += [{"pin": pin, "pairing": pairing, "error": self._unserved(pin)} for pairing in ("A", "B")]
+                    continue
                 related, constrained = kit_cell.constraint_grid(pin, cell.clock)
                 related = [v * unit for v in related]
                 constrained = [v * unit for v in constrained]
@@ -634,6 +672,16 @@ def check_items(related, constrained, centre=None):
                               ("relaxation", "convergence") if largest else ("relaxation",),
                               "largest grid point" if largest else "slowest data transition"))
     return items
+
+
+def larger(tables):
+    """Entry by entry, the larger constraint of tables measured in different side states."""
+    first = tables[0]
+    for table in tables[1:]:
+        if len(table) != len(first) or any(len(row) != len(other) for row, other in zip(table, first)):
+            raise ValueError("side-state tables of different shapes")
+    return [[max(table[row][column] for table in tables) for column in range(len(first[row]))]
+            for row in range(len(first))]
 
 
 def _index(values, wanted):

@@ -19,12 +19,13 @@ class ProbeError(Exception):
     pass
 
 
-def set_idle(session, cell, electrical):
-    """Every input at its fixed level, or low, with the clock idle."""
+def set_idle(session, cell, electrical, levels=None):
+    """Every input at its fixed level, at the level given, or low, with the clock idle."""
+    held = {**cell.fixed, **(levels or {})}
     commands = []
     for pin in cell.inputs:
         first, second = deck.source_names(pin)
-        level = electrical.vdd * (cell.clock_idle if pin == cell.clock else cell.fixed.get(pin, 0))
+        level = electrical.vdd * (cell.clock_idle if pin == cell.clock else held.get(pin, 0))
         commands.append(deck.alter_command(first, deck.level_points(level)))
         commands.append(deck.alter_command(second, deck.level_points(0.0)))
     session.run("\n".join(commands))
@@ -37,14 +38,20 @@ class Outcome:
     delay: float = None
 
 
-def judge(session, electrical, degrade, output, captured, t_capture, window, commands, where):
+def judge(session, electrical, degrade, output, captured, t_capture, window, commands, where, stored=None):
     """Simulate, then judge the output after the capturing edge, first by its levels and then by
-    its crossings; returns the outcome with the output delay, without a pushout criterion."""
+    its crossings; returns the outcome with the output delay, without a pushout criterion.
+
+    stored is the output's level before the capturing edge, by default the opposite of captured.
+    Where the two are equal the output is judged still.
+    """
     vdd = electrical.vdd
     final = vdd * captured
-    old = vdd - final
+    old = vdd - final if stored is None else vdd * stored
     band = degrade * vdd
     at = deck.time_text
+    if old == final:
+        return judge_still(session, output, old, band, t_capture, window, commands, where)
 
     # simulate, then read values every run has
     peak = "max" if captured else "min"
@@ -80,10 +87,34 @@ def judge(session, electrical, degrade, output, captured, t_capture, window, com
     return Outcome(True, "pass", times["tout"])
 
 
-class FlipFlopProbe:
-    """One transient run at a setup and hold skew, judged by the pushout criterion."""
+def judge_still(session, output, old, band, t_capture, window, commands, where):
+    """Judge an output that keeps its value: it passes while it stays within p x swing of its rail
+    from the start of the capturing clock ramp to the end of the window."""
+    at = deck.time_text
+    commands = list(commands) + [
+        f"meas tran qstart find v({output}) at={at(t_capture)}",
+        f"meas tran qhigh max v({output}) from={at(window.capture_start)} to={at(window.stop)}",
+        f"meas tran qlow min v({output}) from={at(window.capture_start)} to={at(window.stop)}",
+    ]
+    values = session.measure("\n".join(commands), ["qstart", "qhigh", "qlow"])
+    if abs(values["qstart"] - old) > band:
+        raise ProbeError(f"{where}: output at {values['qstart']:.3f} V "
+                         f"before the capturing edge, not at its old level {old:.2f} V")
+    return still_outcome(values["qhigh"], values["qlow"], old, band)
 
-    def __init__(self, session, cell, electrical, degrade, pin, integrator=deck.PRODUCTION):
+
+def still_outcome(high, low, rail, band):
+    """Pass while neither extreme of the output departs from its rail by more than band."""
+    if high - rail > band or rail - low > band:
+        return Outcome(False, "departure")
+    return Outcome(True, "pass")
+
+
+class FlipFlopProbe:
+    """One transient run at a setup and hold skew, judged by the pushout criterion, or by the still
+    criterion where the captured value is the one already stored."""
+
+    def __init__(self, session, cell, electrical, degrade, pin, integrator=deck.PRODUCTION, side=None):
         self.session = session
         self.cell = cell
         self.electrical = electrical
@@ -92,7 +123,39 @@ class FlipFlopProbe:
         self.integrator = integrator
         self.count = 0
         self.window = None
+        self.pairing = None
+        self.use(side)
         set_idle(session, cell, electrical)
+
+    def use(self, side=None):
+        """Measure in this side state; without one, the pin must have exactly one."""
+        states = self.cell.side_states(self.pin)
+        if side is None:
+            if len(states) != 1:
+                raise ProbeError(f"{self.cell.short} {self.pin} is measured in {len(states)} side states, "
+                                 "and no one of them was chosen")
+            side = states[0]
+        if side not in states:
+            raise ProbeError(f"{self.cell.short} {self.pin}: {side.label} is not one of its side states")
+        self.side = side
+
+    @property
+    def capture(self):
+        level, _, _ = deck.PAIRINGS[self.pairing]
+        return self.cell.capture(self.pin, self.side, level)
+
+    def _side_sources(self):
+        """Every other input at its side, fixed or idle level, through the priming edge as well."""
+        held = {**self.cell.fixed, **dict(self.side.levels)}
+        prime = dict(self.side.prime)
+        sources = {}
+        for pin in self.cell.inputs:
+            if pin in (self.cell.clock, self.pin):
+                continue
+            first, second = deck.source_names(pin)
+            sources[first] = deck.side_points(self.electrical, self.window, held.get(pin, 0), prime.get(pin))
+            sources[second] = deck.level_points(0.0)
+        return sources
 
     def configure(self, clock_transition, data_transition, pairing, reach):
         self.clock_transition = clock_transition
@@ -104,22 +167,33 @@ class FlipFlopProbe:
     def measure(self, setup, hold, apart=False):
         """Run one probe and return its outcome with the output delay, without a criterion."""
         electrical, window = self.electrical, self.window
-        captured, _, _ = deck.PAIRINGS[self.pairing]
+        capture = self.capture
         clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge)
         setup_points, hold_points = deck.data_points(electrical, window, t_capture,
-                                                     self.pairing, setup, hold, apart)
+                                                     self.pairing, setup, hold, apart,
+                                                     dict(self.side.prime).get(self.pin))
         clock_source, _ = deck.source_names(self.cell.clock)
         first, second = deck.source_names(self.pin)
+        sources = {clock_source: clock, first: setup_points, second: hold_points}
+
+        # a cell with side inputs sets every other input in each probe, because its pins share them
+        if self.cell.sides:
+            sources.update(self._side_sources())
         self.count += 1
-        commands = deck.transient({clock_source: clock, first: setup_points, second: hold_points},
-                                  window.step, window.stop, self.integrator)
-        return judge(self.session, electrical, self.degrade, self.cell.output.lower(), captured,
-                     t_capture, window, commands, f"{self.cell.short} {self.pin}")
+        commands = deck.transient(sources, window.step, window.stop, self.integrator)
+        where = f"{self.cell.short} {self.pin}" + (f" ({self.side.label})" if self.side.label else "")
+        return judge(self.session, electrical, self.degrade, self.cell.output.lower(), capture.captured,
+                     t_capture, window, commands, where, stored=capture.old)
 
     def passes(self, setup, hold, reference, apart=False):
+        """Judge a probe against the reference delay; a still probe has no delay and no reference."""
         outcome = self.measure(setup, hold, apart)
-        if outcome.passed and outcome.delay > (1 + self.degrade) * reference:
-            outcome = Outcome(False, "pushout", outcome.delay)
+        if outcome.passed and outcome.delay is not None:
+            if reference is None:
+                raise ProbeError(f"{self.cell.short} {self.pin}: a delay of {outcome.delay * 1e12:.1f} ps "
+                                 "and no reference delay to judge it against")
+            if outcome.delay > (1 + self.degrade) * reference:
+                outcome = Outcome(False, "pushout", outcome.delay)
         return outcome
 
     def reference(self, setup, hold, where):
@@ -161,6 +235,10 @@ def relax(probe, clock_transition, data_transition, pairing, where):
             failed = (skew, outcome.reason)
             skew *= 2
             continue
+
+        # a still output has no delay to settle, so its first passing skew is R
+        if outcome.delay is None:
+            return Relaxed(skew, None, count)
         if previous is not None and abs(outcome.delay - previous[1]) < RELAX_TOLERANCE:
             # keep the smaller skew, in the window it was measured in
             probe.configure(clock_transition, data_transition, pairing, previous[0])

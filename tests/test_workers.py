@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from itwin import deck, modes
+from itwin import cells, deck, modes
 from itwin.job import ARCS, Job, check_items
 from itwin.journal import Journal
 from itwin.session import Workers, side_by_side
@@ -21,11 +21,16 @@ class FakeProbe:
         self.name = name
         self.count = 0
         self.integrator = deck.PRODUCTION
+        self.side = cells.Side()
+
+    def use(self, side):
+        self.side = side
 
 
 def job_in(folder, workers):
     job = Job.__new__(Job)
-    job.cell = SimpleNamespace(name="sky130_fd_sc_hd__dfrtp_4", clock="CLK", clock_edge="rise")
+    job.cell = SimpleNamespace(name="sky130_fd_sc_hd__dfrtp_4", clock="CLK", clock_edge="rise",
+                               side_states=lambda pin: [cells.Side()])
     job.corner_name = "tt_025C_1v80"
     job.total, job.done, job.simulated, job.spent = 0, 0, 0, 0.0
     job.lock, job.workers = threading.Lock(), workers
