@@ -118,6 +118,8 @@ class Job:
             "pins": self._pins(), "pg_pins": dict(kit_cell.pg_pins), "ff": self.cell.ff,
             "capacitance": {}, "delays": [], "constraints": [], "points": [], "budget": {},
         }
+        if self.cell.test_cell:
+            result["test_cell"] = self.cell.test_cell
 
         # journal of finished searches, kept only under the same commit, deck and settings
         text = deck.build_deck(self.cell, corner, self.netlist)
