@@ -183,6 +183,69 @@ falling one.
      - SET_B = 1, RESET_B = 1
      - Q and Q_N, 0.5 fF each
      - Q
+   * - sdfxtp_1
+     - CLK, rising
+     - none, side states per pin (see Side inputs)
+     - Q, 0.5 fF
+     - Q
+   * - edfxtp_1
+     - CLK, rising
+     - none, side states per pin (see Side inputs)
+     - Q, 0.5 fF
+     - Q
+
+Side inputs
+~~~~~~~~~~~
+
+A constrained pin of a cell with more than one data path is measured in side states, which
+``cells.toml`` gives under ``sides.PIN`` as a list of tables of input levels. Every search of the
+pin runs once in each state, and each written table entry is the larger of the states' values at
+that grid point. A side state may also give ``prime``, the levels that inputs (the constrained pin
+included) take through the priming clock edge, so that the stored value before the capturing edge is
+set. Halfway through the settling after the priming edge those inputs move to their levels for the
+capture with a 50 ps ramp, while the clock is still at its active level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Side states
+     - Kind of pin
+   * - sdfxtp_1
+     - D
+     - SCE = 0 with SCD = 0, and with SCD = 1
+     - data
+   * - sdfxtp_1
+     - SCD
+     - SCE = 1 with D = 0, and with D = 1
+     - data
+   * - sdfxtp_1
+     - SCE
+     - D = 0 with SCD = 1, and D = 1 with SCD = 0
+     - select
+   * - edfxtp_1
+     - D
+     - DE = 1
+     - data
+   * - edfxtp_1
+     - DE
+     - D = 1 with 0 stored, and D = 0 with 1 stored (primed with DE = 1 and D at the stored value)
+     - select
+
+A select pin is measured with its two data sources at opposite levels, so that its edge changes the
+captured value. The stored value before the capturing edge, the captured value and the value an
+early hold edge would capture all follow from the ``next_state`` of the cell's ``ff`` group,
+evaluated at the levels of each state. Loading the cell fails when a side level is not 0 or 1, when
+a state sets the clock, a fixed input or the pin itself, when it names an input the netlist lacks,
+when the priming edge leaves the stored value unknown, or when the pin's edge does not change the
+captured value. The delay tables are measured in the first side state of the first constrained pin,
+so that the data pin reaches the storage.
+
+The study of a pin with side states is not built. Its study, check and time-per-probe entries hold
+an error, so ``itwin study`` fails on it. ``itwin verify``, ``itwin grow`` and ``itwin audit`` cannot
+measure a pin with more than one side state yet, because each probe must be given its state and a
+probe without one is refused with an error. ``itwin paths`` needs a cell with one constrained pin.
 
 Every input is a straight ramp. A transition index T of the kit becomes a full-swing ramp of
 T x derate / (upper - lower slew threshold), which is T / 0.6 with this kit's 20% and 80%
@@ -252,6 +315,14 @@ stage has passed.
    * - pushout
      - last crossing of the output threshold minus the clock's crossing of its input threshold
      - failure "pushout" when the delay exceeds (1 + p) t0
+
+Where the captured value is the one the output already holds, no delay exists and the probe is
+judged by the still criterion instead (edfxtp_1 DE in pairing B, where DE falls before the clock and
+selects the stored value). The output at the capturing clock edge must be within p x VDD of its
+rail, or the probe is an error. From the start of the capturing clock ramp to the end of the window,
+the highest and lowest output voltage must both stay within p x VDD of that rail, or the probe fails
+with "departure". Such an arc has no t0. Its relaxed skew R is the first skew at which both edges
+pass, and every mode runs with the still criterion in place of the pushout criterion.
 
 Any other trouble is an error of the probe, never a failure. Every line that ngspice prints on its
 output or its error stream during a probe is scanned for warnings and errors, and one such line
@@ -435,6 +506,12 @@ An output whose function is the inverted storage variable (Q_N of dfbbn_1) rises
 captured and falls when 1 is, so its ``cell_rise`` is measured from the edge that captures 0. While
 one output is measured on its grid, every other output carries its own load of ``cells.toml``, and
 the measured output is set back to its own load afterwards, also when its tables end in an error.
+
+A scan cell carries a ``test_cell`` group after its pins, given in ``cells.toml`` as its own
+``ff`` group and the ``signal_type`` of each scan pin. The ``test_cell`` group repeats every signal
+pin with its direction and the function of each output, and the ``ff`` group there holds the
+function with scan off (``next_state : "D"`` for sdfxtp_1). A ``signal_type`` must be one of the
+Liberty test signal types and name a pin of the cell.
 
 The ``ff`` group may hold ``clocked_on``, ``next_state``, ``clear``, ``preset``,
 ``clear_preset_var1`` and ``clear_preset_var2``, and the first two must be given. A
