@@ -164,11 +164,12 @@ class Job:
             for pin in self.cell.constrained:
                 degrade = self._degrade(kit_cell, pin)
                 related, constrained = ([value * unit for value in axis] for axis in grids[pin])
+                side = self.cell.side_states(pin)[0]
                 probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin,
-                                            self.integrator)
+                                            self.integrator, side)
                 with Workers(text, self.folder, self.workers - 1,
                              lambda worker: modes.FlipFlopProbe(worker, self.cell, electrical, degrade, pin,
-                                                                self.integrator)) as others:
+                                                                self.integrator, side)) as others:
                     probes = [probe] + others.workers
                     points, tables = self._constraints(probes, pin, related, constrained)
                     for table in tables:
