@@ -51,6 +51,9 @@ STORAGE_ATTRIBUTES = {
 }
 STORAGE_NEEDED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 CLEAR_PRESET_VALUES = ("L", "H", "N", "T", "X")
+SIGNAL_TYPES = ("test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted",
+                "test_scan_enable", "test_scan_enable_inverted", "test_scan_clock", "test_scan_clock_a",
+                "test_scan_clock_b", "test_clock")
 
 
 class LibertyError(Exception):
@@ -332,8 +335,43 @@ def format_cell(result, header, voltages, checker, templates, left_out):
     for name in sorted(pins):
         lines += indent_lines(format_pin(name, pins[name], capacitances, power[0], ground[0],
                                          timings[name], limits.get(name, []), header, checker))
+
+    # write the function of a scan cell in test mode
+    if "test_cell" in result:
+        lines += indent_lines(format_test_cell(result["test_cell"], pins, checker))
     lines.append("}")
     return "\n".join(lines)
+
+
+def format_test_cell(group, pins, checker):
+    """Return the test_cell group: its ff group, and every signal pin with its direction, the
+    function of each output and the scan role of each pin that has one."""
+    if not isinstance(group, dict):
+        checker.fail("test_cell is not a mapping")
+    storage = checker.require(group, "ff", "test_cell")
+    types = checker.require(group, "signal_type", "test_cell")
+    if not isinstance(types, dict) or not types:
+        checker.fail("test_cell signal_type is not a mapping of pins to signal types")
+    for name, kind in types.items():
+        if name not in pins:
+            checker.fail(f"test_cell gives a signal_type for {name}, which is not a pin")
+        if kind not in SIGNAL_TYPES:
+            checker.fail(f"test_cell signal_type of {name} is {kind!r}, not one of {', '.join(SIGNAL_TYPES)}")
+    lines = ["test_cell () {"]
+    lines += indent_lines(format_storage("ff", storage, checker))
+    for name in sorted(pins):
+        pin = pins[name]
+        lines.append(f'{INDENT}pin ("{name}") {{')
+        lines.append(f'{INDENT * 2}direction : "{pin["direction"]}";')
+        if pin["direction"] in ("output", "inout"):
+            if not isinstance(pin.get("function"), str):
+                checker.fail(f"test_cell output {name} has no function")
+            lines.append(f'{INDENT * 2}function : "{pin["function"]}";')
+        if name in types:
+            lines.append(f'{INDENT * 2}signal_type : "{types[name]}";')
+        lines.append(f"{INDENT}}}")
+    lines.append("}")
+    return lines
 
 
 def format_storage(storage, group, checker):
