@@ -271,3 +271,48 @@ def test_priming_levels_in_the_deck():
     plain = deck.data_points(ELECTRICAL, window, t_capture, "A", 0.2e-9, 0.2e-9)
     assert deck.data_points(ELECTRICAL, window, t_capture, "A", 0.2e-9, 0.2e-9, prime=0) == plain
     assert first[-2:] == plain[0][-2:] and second == plain[1]
+
+
+class QuietSession:
+    """Takes the commands of a session without simulating."""
+
+    commands = 0
+    notes = set()
+
+    def __init__(self, *arguments, **options):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def run(self, text):
+        pass
+
+
+class QuietWorkers(QuietSession):
+    def __init__(self, text, folder, count, prepare):
+        self.workers = [prepare(QuietSession()) for _ in range(count)]
+
+
+def test_job_run_starts_every_probe_in_a_side_state(tmp_path, monkeypatch):
+    import itwin.job as job_module
+    from itwin import delay
+    cell = cells.load_cells()[EDF]
+    seen = []
+
+    def constraints(self, probes, pin, related, constrained):
+        seen.append((pin, [probe.side for probe in probes]))
+        return [], []
+
+    monkeypatch.setattr(job_module, "Session", QuietSession)
+    monkeypatch.setattr(job_module, "Workers", QuietWorkers)
+    monkeypatch.setattr(delay, "pin_capacitance", lambda *arguments: {"rise": 1e-15, "fall": 1e-15})
+    monkeypatch.setattr(Job, "_output_delays", lambda self, *arguments: [])
+    monkeypatch.setattr(Job, "_constraints", constraints)
+    job = Job(cell, "tt_025C_1v80", FIXTURES / f"{EDF}.spice", build=tmp_path, progress=print, workers=2)
+    job.run()
+    print(f"probes of each pin start in {seen}")
+    assert seen == [("D", [side(DE=1)] * 2), ("DE", [cell.side_states("DE")[0]] * 2)]
