@@ -322,7 +322,7 @@ selects the stored value). The output at the capturing clock edge must be within
 rail, or the probe is an error. From the start of the capturing clock ramp to the end of the window,
 the highest and lowest output voltage must both stay within p x VDD of that rail, or the probe fails
 with "departure". Such an arc has no t0. Its relaxed skew R is the first skew at which both edges
-pass, and every mode runs with the still criterion in place of the pushout criterion.
+pass, and the independent searches run with the still criterion in place of the pushout criterion.
 
 Any other trouble is an error of the probe, never a failure. Every line that ngspice prints on its
 output or its error stream during a probe is scanned for warnings and errors, and one such line
