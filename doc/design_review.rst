@@ -52,10 +52,12 @@ exists in the project, and partly covered when some of them do.
      - A still arc has its own pass test, in which the output never departs from its rail by more
        than p x swing. Results and errors are kept per arc, so a failed arc is listed by name and
        the rest of the cell is written.
-     - The still arcs are not built (scan flip-flop, enable flip-flop, clock gate). The per-arc part
-       is tested by ``tests/test_liberty.py`` (an arc with an error is left out and named, and the
-       cell's other arcs are written).
-     - not covered yet
+     - ``tests/test_still.py`` (an excursion just inside and just past p x swing from both rails;
+       edfxtp_1 DE pairing B passes when relaxed and fails for a late setup and an early hold on its
+       extracted netlist). ``tests/test_sides.py`` (a failed side state leaves its arc out by name).
+       ``tests/test_liberty.py`` (an arc with an error is left out and named). edfxtp_1 at
+       tt_025C_1v80 on the kit's grid in a trial run at commit bb15381. The clock gate is not built.
+     - partly covered
    * - 4
      - The planted bisection fault (returning the failing end) moves every result by less than the
        0.1 ps tolerance, below every accuracy bound, so no accuracy check can catch it.
@@ -671,9 +673,11 @@ description of its row of ``signoff/pending``.
      - high
      - SCE is measured with both opposite assignments of D and SCD, and DE with both Q states
        (D opposite to Q), and the larger value is written.
-     - The scan and enable flip-flops are not built. Their rows of ``signoff/pending`` carry the
-       rule.
-     - not covered yet
+     - ``tests/test_sides.py`` (the larger of two side states per entry, in both orders, through
+       the job in one and two sessions). sdfxtp_1 and edfxtp_1 at tt_025C_1v80 on the kit's grid in
+       trial runs at commit bb15381: SCE hold fall differs by 100 ps between its two states, DE
+       setup rise by 127 ps. Verification of these pins is not built.
+     - partly covered
    * - 50
      - The off-grid and timed-path samples of CI cover dfrtp_4 at tt and ff only, so a table of
        another cell or of ss that interpolates 30 ps wrong in its last interval passes CI.
@@ -1061,3 +1065,40 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - ``tests/test_cli.py`` (a stale row within a growth, and at the end of one that missed
        nowhere).
      - covered
+   * - 82
+     - A job started the probes of a pin with side states in the idle state, not its first side
+       state, so the first edfxtp_1 trial measured DE with D at the wrong level.
+     - medium
+     - The probes of each pin start in its first side state.
+     - ``tests/test_sides.py`` (every pin's probes start in a side state; the test fails on the
+       earlier code).
+     - covered
+   * - 83
+     - Delay tables and pin capacitances of sdfxtp_1 and edfxtp_1 are measured in one side state
+       only (SCE = 0 and SCD = 0, or DE = 1), with the other inputs low.
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet
+   * - 84
+     - edfxtp_1 D setup fall at tt (0.5, 0.5) ns is 395.6 ps against the kit's 309.6 ps, 107 ps in
+       median over that table, with no cause found (trial run at commit bb15381).
+     - medium
+     - None yet. The cell is not committed.
+     - Not covered.
+     - not covered yet
+   * - 85
+     - The written Liberty names neither the side state nor the criterion behind each table, and
+       leaves out ``nextstate_type``, which the kit's cells carry.
+     - low
+     - None yet.
+     - Not covered.
+     - not covered yet
+   * - 86
+     - The study point, ``itwin verify``, ``itwin grow``, the audit and the timed path cannot serve a
+       pin with side states, so sdfxtp_1 and edfxtp_1 cannot go through the whole method yet.
+     - high
+     - Those commands leave out a cell listed as not built, and ``itwin characterise`` runs it only
+       when named, so ``make audit`` keeps to the built cells. The support is not built.
+     - Not covered.
+     - not covered yet

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from itwin import cli
+from itwin import cells, cli
 from conftest import CASES
 
 CELL_ENTRY = """
@@ -152,7 +152,8 @@ def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(monkeypatc
 
     monkeypatch.setattr(cli, "ProcessPoolExecutor", Inline)
     monkeypatch.setattr(cli, "_job", lambda cell, corner, options, command: ran.append(cell))
-    monkeypatch.setattr(cli, "_unbuilt_cells", lambda: {"sky130_fd_sc_hd__dfbbn_1"})
+    # every cell but dfrtp_4 is listed as not built
+    monkeypatch.setattr(cli, "_unbuilt_cells", lambda: set(cells.load_cells()) - {"sky130_fd_sc_hd__dfrtp_4"})
     for named, expected in ((None, ["sky130_fd_sc_hd__dfrtp_4"]),
                             (["dfbbn_1"], ["sky130_fd_sc_hd__dfbbn_1"])):
         ran.clear()
