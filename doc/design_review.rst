@@ -1102,3 +1102,46 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        when named, so ``make audit`` keeps to the built cells. The support is not built.
      - Not covered.
      - not covered yet
+   * - 87
+     - A still arc's relaxed skew is the first skew that passes, so the other edge of its searches
+       may sit within one step of its own limit, and the searched value then carries the two edges'
+       interaction that only the study point should show.
+     - high
+     - None yet. A relaxation check of the still arcs (R, 2R and 4R agreeing within 0.2 ps) would
+       show it.
+     - Not covered.
+     - not covered yet
+   * - 88
+     - The ff group's clear_preset_var values and the test_cell group are checked only against the
+       kit's Verilog model, so a netlist that gives Q = Q_N = 1 with SET_B and RESET_B both low would
+       go unseen.
+     - medium
+     - None yet. An ngspice case with both asynchronous inputs asserted and released in each order
+       would check the netlist itself.
+     - ``tests/test_falling_liberty.py`` and ``tests/test_select_liberty.py`` (the groups against the
+       Verilog model). The netlist is not checked.
+     - partly covered
+   * - 89
+     - Pin capacitances are measured with the other inputs low, which deselects some inputs (edfxtp_1
+       D with DE = 0, sdfxtp_1 SCD with SCE = 0) and asserts both of dfbbn_1's asynchronous inputs,
+       so the written input loads may be the smallest of the cell's states.
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet
+   * - 90
+     - dfbbn_1's constraints are judged on Q alone, so a Q_N that pushes out more or glitches near
+       the boundary is not seen.
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet
+   * - 91
+     - Bisection assumes one boundary between pass and fail. A pass island near the boundary, or a
+       probe verdict flipped by integrator noise, would be written without a warning.
+     - low
+     - ``itwin verify`` sweeps 4 ps either side of every written value in 0.5 ps steps and fails on
+       a second crossing. A wider dense scan is not built.
+     - ``tests/test_verify.py`` and ``reports/CORNER/verify.md`` (tt and ff). The cells other than
+       dfrtp_4 are not verified.
+     - partly covered
