@@ -1145,3 +1145,12 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - ``tests/test_verify.py`` and ``reports/CORNER/verify.md`` (tt and ff). The cells other than
        dfrtp_4 are not verified.
      - partly covered
+   * - 92
+     - dfbbn_1 at ss_100C_1v60, pairing A at the 5 ns clock transition: the output delay still moves
+       by more than 0.05 ps after 8 doublings of the relaxed skew (to 3.2 us), so the placement fails
+       and the setup_falling rise and hold_falling fall arcs cannot be measured there (trial growth
+       at commit 9e8d9f5).
+     - medium
+     - None yet. The cause is not looked into; the cell is not committed.
+     - Not covered.
+     - not covered yet
