@@ -1,7 +1,6 @@
 """Written Liberty of the falling-edge flop dfbbn_1 against the kit's Verilog model, OpenSTA and Yosys."""
 
 import copy
-import os
 import re
 import shutil
 import subprocess
@@ -13,6 +12,7 @@ import pytest
 from itwin import cells, kit
 from itwin.liberty import LibertyError, load_result, write_cell
 from test_liberty import name, read_with_sta, read_with_yosys, table, timing_groups
+from conftest import simulate_model
 
 DFBBN = "sky130_fd_sc_hd__dfbbn_1"
 TT = "tt_025C_1v80"
@@ -63,50 +63,9 @@ def result():
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
-    """Q and Q_N of the kit's Verilog model at every step of the sequence, simulated by Icarus Verilog."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"Icarus Verilog ({tool}) is not installed, so the kit's model cannot be simulated")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit's Verilog model cannot be read")
-    folder = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    sources = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-    for source in sources:
-        if not source.is_file():
-            pytest.fail(f"the kit's Verilog model {source} is missing")
-
-    # drive the cell step by step and print its inputs and outputs after each one
-    lines = ["`timescale 1ns / 1ps", "module bench;", "  reg D, CLK_N, SET_B, RESET_B;", "  wire Q, Q_N;",
-             f"  {DFBBN} flop (.Q(Q), .Q_N(Q_N), .D(D), .CLK_N(CLK_N), .SET_B(SET_B), .RESET_B(RESET_B));",
-             "  initial begin"]
-    for step in SEQUENCE:
-        lines.append("    " + " ".join(f"{pin} = {value};" for pin, value in zip(INPUTS, step)))
-        lines.append('    #10 $display("step %b %b %b %b %b %b", D, CLK_N, SET_B, RESET_B, Q, Q_N);')
-    lines += ["    $finish;", "  end", "endmodule"]
-    work = tmp_path_factory.mktemp("model")
-    (work / "bench.v").write_text("\n".join(lines) + "\n")
-
-    # The functional model is simulated, because the timing model drives its D, clock, set and reset
-    # through delayed copies that only a simulator with negative timing checks connects.
-    print(f"simulating the kit's Verilog model of {DFBBN} with Icarus Verilog")
-    compiled = subprocess.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(work / "bench.vvp"),
-                               str(work / "bench.v"), *map(str, sources)], capture_output=True, text=True, timeout=300)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(work / "bench.vvp")], capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = []
-    for line in run.stdout.splitlines():
-        if line.startswith("step "):
-            words = line.split()[1:]
-            if len(words) != 6 or any(word not in ("0", "1", "x", "z") for word in words):
-                pytest.fail(f"unparsed line of the model's simulation: {line!r}")
-            found.append(tuple(words))
-        elif line.strip() and "$finish called" not in line:
-            pytest.fail(f"unexpected line of the model's simulation: {line!r}")
-    if [tuple(int(word) for word in words[:4]) for words in found] != SEQUENCE:
-        pytest.fail(f"the model's simulation printed {len(found)} steps, not the {len(SEQUENCE)} driven")
-    return [(words[4], words[5]) for words in found]
+    """Q and Q_N of the kit's Verilog model at every step of the sequence."""
+    return [tuple(outputs) for outputs in simulate_model(DFBBN, INPUTS, ["Q", "Q_N"], SEQUENCE,
+                                                          tmp_path_factory.mktemp("model"))]
 
 
 def written(result, header, folder):

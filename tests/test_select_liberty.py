@@ -2,9 +2,6 @@
 model, OpenSTA and Yosys."""
 
 import copy
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import liberty.parser
@@ -14,6 +11,7 @@ from itwin import cells, kit
 from itwin.liberty import LibertyError, load_result, write_cell
 from test_falling_liberty import evaluate
 from test_liberty import name, read_with_sta, read_with_yosys, timing_groups
+from conftest import simulate_model
 
 SDF = "sky130_fd_sc_hd__sdfxtp_1"
 EDF = "sky130_fd_sc_hd__edfxtp_1"
@@ -82,49 +80,8 @@ def case(cell):
 
 
 def simulate(cell, inputs, sequence, folder):
-    """Q of the kit's Verilog model at every step of a sequence, simulated by Icarus Verilog."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"Icarus Verilog ({tool}) is not installed, so the kit's model cannot be simulated")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit's Verilog model cannot be read")
-    source = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    sources = [source / "primitives.v", source / "sky130_fd_sc_hd.v"]
-    for path in sources:
-        if not path.is_file():
-            pytest.fail(f"the kit's Verilog model {path} is missing")
-
-    # drive the cell step by step and print its inputs and Q after each one
-    ports = ", ".join(f".{pin}({pin})" for pin in inputs)
-    lines = ["`timescale 1ns / 1ps", "module bench;", f"  reg {', '.join(inputs)};", "  wire Q;",
-             f"  {cell} flop (.Q(Q), {ports});", "  initial begin"]
-    for step in sequence:
-        lines.append("    " + " ".join(f"{pin} = {value};" for pin, value in zip(inputs, step)))
-        lines.append(f'    #10 $display("step{" %b" * len(inputs)} %b", {", ".join(inputs)}, Q);')
-    lines += ["    $finish;", "  end", "endmodule"]
-    (folder / "bench.v").write_text("\n".join(lines) + "\n")
-
-    # the functional model, because the timing model connects its delayed inputs only under
-    # negative timing checks
-    print(f"simulating the kit's Verilog model of {cell} with Icarus Verilog")
-    compiled = subprocess.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(folder / "bench.vvp"),
-                               str(folder / "bench.v"), *map(str, sources)], capture_output=True, text=True, timeout=300)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = []
-    for line in run.stdout.splitlines():
-        if line.startswith("step "):
-            words = line.split()[1:]
-            if len(words) != len(inputs) + 1 or any(word not in ("0", "1", "x", "z") for word in words):
-                pytest.fail(f"unparsed line of the model's simulation: {line!r}")
-            found.append(tuple(words))
-        elif line.strip() and "$finish called" not in line:
-            pytest.fail(f"unexpected line of the model's simulation: {line!r}")
-    if [tuple(int(word) for word in words[:-1]) for words in found] != sequence:
-        pytest.fail(f"the model's simulation printed {len(found)} steps, not the {len(sequence)} driven")
-    return [words[-1] for words in found]
+    """Q of the kit's Verilog model at every step of a sequence."""
+    return [outputs[0] for outputs in simulate_model(cell, inputs, ["Q"], sequence, folder)]
 
 
 @pytest.fixture(scope="module")

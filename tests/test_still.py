@@ -1,13 +1,9 @@
 """The still criterion, where the captured value is the one the output already holds."""
 
-from pathlib import Path
-
 import pytest
 
-from itwin import cells, deck, kit, modes
-from itwin.job import corner_of
-from itwin.session import Session
-from conftest import FIXTURES
+from itwin import deck, modes
+from conftest import flop_session
 from test_modes import ELECTRICAL
 
 EDF = "sky130_fd_sc_hd__edfxtp_1"
@@ -111,16 +107,8 @@ def test_passes_with_and_without_a_reference():
 
 @pytest.fixture(scope="module")
 def enable_flop(tmp_path_factory):
-    corner = "tt_025C_1v80"
-    library = kit.read_kit(corner, [EDF])
-    electrical = deck.Electrical.from_header(library.header)
-    cell = cells.load_cells()[EDF]
-    netlist = FIXTURES / f"{EDF}.spice"
-    cells.attach_views(cell, netlist)
-    text = deck.build_deck(cell, corner_of(library.header, corner), netlist)
-    print("loading the tt_025C_1v80 models for edfxtp_1, about 10 s")
-    with Session(text, Path(tmp_path_factory.mktemp("enable"))) as session:
-        yield session, cell, electrical
+    with flop_session("tt_025C_1v80", tmp_path_factory.mktemp("enable"), EDF) as (session, probe, electrical):
+        yield session, probe.cell, electrical
 
 
 @pytest.mark.parametrize("state", [0, 1])
