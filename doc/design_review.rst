@@ -1041,8 +1041,10 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        netlist untouched), dfbbn_1's delays came within 1.4% of the kit in median.
      - high
      - tool: the extraction is signoff's, and is neither edited nor worked round. The row stands in
-       ``signoff/pending``, and the cell is not committed: its grid is not grown and ss and ff are
-       not run.
+       ``signoff/pending``, and the cell is not committed. Its grids were grown by ``itwin grow`` at
+       commit 9e8d9f5 (kept in ``grids.toml``): 8 x 10 points at tt with one cell still missing
+       (setup_falling rise_constraint 2.11 ps against 2.00 ps at (0.1325, 0.040625) ns) and at ff
+       with none; at ss the growth stopped (row 92).
      - The plain against extracted comparison and the device currents at commit 801812b (scratch
        runs, not committed).
      - not covered yet
