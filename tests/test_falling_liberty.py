@@ -76,52 +76,11 @@ def written(result, header, folder):
 
 
 def evaluate(expression, values):
-    """A Liberty boolean expression of !, &, *, |, + and parentheses, 1, 0 or None when unknown."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[!&*|+()]|\S", expression)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def either():
-        value = both()
-        while peek() in ("|", "+"):
-            take()
-            other = both()
-            value = 1 if 1 in (value, other) else (None if None in (value, other) else 0)
-        return value
-
-    def both():
-        value = single()
-        while peek() in ("&", "*"):
-            take()
-            other = single()
-            value = 0 if 0 in (value, other) else (None if None in (value, other) else 1)
-        return value
-
-    def single():
-        token = take() if peek() is not None else pytest.fail(f"{expression!r} ends early")
-        if token == "!":
-            value = single()
-            return None if value is None else 1 - value
-        if token == "(":
-            value = either()
-            if take() != ")":
-                pytest.fail(f"{expression!r} has an unclosed parenthesis")
-            return value
-        if token not in values:
-            pytest.fail(f"{expression!r} names {token}, which is neither an input nor a storage variable")
-        return values[token]
-
-    value = either()
-    if position != len(tokens):
-        pytest.fail(f"{expression!r} has a stray {tokens[position]!r}")
-    return value
+    """A written Liberty expression evaluated as itwin reads its own, a garbled one failing the test."""
+    try:
+        return cells.evaluate(expression, values)
+    except cells.CellError as error:
+        pytest.fail(str(error))
 
 
 def storage_sequence(ff, functions):
