@@ -545,26 +545,40 @@ and the centre of the last cell of the grid, off the grid in the last interval o
 bilinearly interpolated value plus and minus B in the same way. ``make verify-sample`` runs it on
 every committed library and on the sample that ``.ci/run`` has just rebuilt in ``build/lib``.
 
-``itwin grow`` checks each written library between its grid points. At the centre of every cell of
-the grid, in both axes and in the last interval, it runs the independent searches of both pairings
-and compares each result with the written table interpolated bilinearly, as OpenSTA does. Where a
-centre misses B, the midpoints of the four edges of its cell are searched as well, two on each axis.
-An interval whose edge midpoint misses B is split at its midpoint. Where the centre misses but no
-edge midpoint does, the errors of the two axes add up at the centre, and the interval of the axis
-with the larger edge error is split (both where they are equal). Splitting only the axis that
-misses keeps a curvature near the smallest transitions from splitting every interval of the other
-axis. The cell is then characterised again on the grown grid, which rewrites its library. The
-centres of the new cells are then checked. The grid grows at most three times (fewer with
-``--rounds``), and a check after the last growth shows what still misses. Every constraint arc that
-still misses is then left out of the library, and ``itwin liberty`` writes it only once its row
+``itwin grow`` places the constraint index of each written library from measured curvature and
+then checks it between its grid points. It first scans each axis at the first and last index of the
+other axis, at 12 points spaced geometrically from the fastest ramp to the slowest, and searches the
+independent setup and hold of both pairings there to 0.01 ps. At every inner scan point the second
+difference f'' of neighbouring results is divided by the bound B of the least of them, and the
+largest of these demands over the four tables and both lines is kept. Between each pair of the
+kit's own index points, as few points are placed as keep h^2 |f''| / 8 below B / 2 in every
+interval of length h, with the demand taken as linear between scan points, and they are spread
+evenly. Bilinear interpolation misses a smooth curve by about h^2 |f''| / 8, and the errors of the
+two axes can add at a cell centre, so each axis gets half of B. The cell is then characterised on
+the placed grid.
+
+At the centre of every cell of the grid, in both axes and in the last interval, ``itwin grow`` then
+runs the independent searches of both pairings and compares each result with the written table
+interpolated bilinearly, as OpenSTA does. Where a centre misses B, the midpoints of the four edges
+of its cell are searched as well, two on each axis. An interval whose edge midpoint misses B is
+split at its midpoint. Where the centre misses but no edge midpoint does, the errors of the two
+axes add up at the centre, and the interval of the axis with the larger edge error is split (both
+where they are equal). The cell is characterised again on the grown grid, and the centres of the
+new grid are checked, for as many rounds as it takes, while no axis holds more than 24 points.
+Every characterisation of a growth is a full pass over the whole index in its own run folder
+(``build/grown/roundN``), in the order that CI rebuilds it, because a search's bracket and F depend
+on its neighbours and a library pieced together from searches made while the index grew would
+differ from the rebuilt one. Every constraint arc that still misses when an axis would pass 24
+points is left out of the library, and ``itwin liberty`` writes it only once its row
 ``spec:arc:CELL/PIN/TIMING_TYPE/KIND/CORNER`` stands in ``signoff/pending`` with the measured error,
-which the tool prints. ``itwin grow --settle`` does the same from the last round of a finished
-growth without simulating. A table that is left out is not verified, and ``itwin verify`` stops
-when a table is missing from a library without its row. The grown grids are kept in ``grids.toml``, which every
-later run reads, so the kit's own points always stay in the grid and CI rebuilds its sample on the
-committed points without growing. The off-grid results are kept under ``build/grow``, and
-``itwin verify`` adds them to ``reports/CORNER/verify.md``, round by round with the index points
-each round added. A growth run again on a grown library keeps the result of the earlier run beside
+which the tool prints. ``itwin grow --resume`` continues a stopped growth from its journals, and
+``itwin grow --settle`` leaves out the arcs that missed in the last round of a finished growth
+without simulating. A table that is left out is not verified, and ``itwin verify`` stops when a
+table is missing from a library without its row. The placed and grown grids are kept in
+``grids.toml``, which every later run reads, so the kit's own points always stay in the grid and CI
+rebuilds its sample on the committed points without growing. The line scans and off-grid results
+are kept under ``build/grow``, and ``itwin verify`` adds them to ``reports/CORNER/verify.md``: the
+demand at every scan point, the placed index, and each round with the index points it added. A growth run again on a grown library keeps the result of the earlier run beside
 its own, named by its start time, and the report gives every run of a cell, the earlier first.
 Within a growth, a row of ``signoff/pending`` whose arc is written again is only reported, because
 the check after the growth may still leave that arc out. The rows are checked once the growth ends. ``itwin verify`` also refuses a library whose grid is not the one of

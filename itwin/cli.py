@@ -352,11 +352,11 @@ def audit_tables(options):
         print(f"itwin: every shipped entry and pair was judged ({len(done)} cell and corner runs)", flush=True)
 
 
-def _settle(options, cell_name, corner, entries):
-    """Leave the arcs whose off-grid checks missed out of the grown result, and write the libraries."""
+def _settle(options, cell_name, corner, entries, runs):
+    """Leave the arcs whose off-grid checks missed out of the result of the last growth round, and
+    write the libraries."""
     from itwin import grow
 
-    runs = Path(options.build) / "grown"
     path = result_path(runs, corner, cell_name)
     if not path.exists():
         raise SystemExit(f"itwin: no result file {path} of the grown grid to leave the missing arcs out of")
@@ -375,19 +375,18 @@ def _grow(cell_name, corner, options, command):
 
     cell = cells_module.load_cells(options.cells_file)[cell_name]
     netlist = Path(options.netlists) / f"{cell_name}.spice"
-    runs = str(Path(options.build) / "grown")
 
-    def characterise(name, at):
+    def characterise(name, at, runs):
         job = Job(cells_module.load_cells(options.cells_file)[name], at, netlist, build=runs, command=command,
-                  progress=lambda text: print(text, flush=True), resume=True, workers=options.workers)
+                  progress=lambda text: print(text, flush=True), resume=options.resume, workers=options.workers)
         job.run()
-        write_libraries(argparse.Namespace(**{**vars(options), "build": runs}), [at], stale_ok=True)
+        write_libraries(argparse.Namespace(**{**vars(options), "build": str(runs)}), [at], stale_ok=True)
 
     growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
                          command=command, progress=lambda text: print(text, flush=True),
-                         characterise=characterise, rounds=options.rounds,
-                         settle=lambda name, at, entries: _settle(options, name, at, entries),
-                         workers=options.workers)
+                         characterise=characterise,
+                         settle=lambda name, at, entries, runs: _settle(options, name, at, entries, runs),
+                         workers=options.workers, resume=options.resume)
     return growth.run()
 
 
@@ -398,12 +397,16 @@ def settle_grown(options):
         if not path.exists():
             continue
         growth = json.loads(path.read_text())
-        last = [entry for found in growth["rounds"][-1]["pins"].values() for entry in found["checked"]]
-        _settle(options, cell, corner, last)
+        if not growth["rounds"]:
+            raise SystemExit(f"itwin: the growth of {path} has no finished round to settle")
+        last = growth["rounds"][-1]
+        entries = [entry for found in last["pins"].values() for entry in found["checked"]]
+        _settle(options, cell, corner, entries, Path(last["runs"]))
 
 
 def grow_grids(options):
-    """Off-grid checks of every written library, with the grid grown where they miss."""
+    """Place the grids of every written library from line scans, and grow them where a cell
+    centre still misses."""
     if options.settle:
         return settle_grown(options)
     command = " ".join(["itwin"] + sys.argv[1:])
@@ -415,17 +418,15 @@ def grow_grids(options):
                          "growth")
     for (cell, corner, *_), result in done:
         for text in result["rounds"][-1].get("left_out", []):
-            print(f"itwin: {corner} {cell}: left out after {len(result['rounds']) - 1} growth rounds: {text}",
-                  flush=True)
+            print(f"itwin: {corner} {cell}: left out after {len(result['rounds'])} rounds: {text}", flush=True)
     if failed:
         raise SystemExit("itwin: " + "; ".join(failed))
 
     # a grown library that misses nowhere may have brought back arcs whose rows must now go
-    grown = sorted({corner for (_, corner, *_), result in done
-                    if len(result["rounds"]) > 1 and "left_out" not in result["rounds"][-1]})
-    if grown:
-        write_libraries(argparse.Namespace(**{**vars(options), "build": str(Path(options.build) / "grown")}),
-                        grown)
+    for (cell, corner, *_), result in done:
+        last = result["rounds"][-1]
+        if "left_out" not in last:
+            write_libraries(argparse.Namespace(**{**vars(options), "build": last["runs"]}), [corner])
 
 
 def _path(cell_name, corner, options, command, transition=None):
@@ -555,11 +556,11 @@ def main(argv=None):
     checker.add_argument("--reports", default="reports")
     checker.set_defaults(handler=verify_libraries)
 
-    grower = commands.add_parser("grow", help="check between grid points and grow the grids that miss")
+    grower = commands.add_parser("grow", help="place the grids from line scans and grow them where they miss")
     common(grower)
     grower.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
-    grower.add_argument("--rounds", type=int, default=3, choices=range(4),
-                        help="growth rounds at most (default 3, the specification's)")
+    grower.add_argument("--resume", action="store_true",
+                        help="continue a stopped growth from its journals")
     grower.add_argument("--workers", type=_positive, default=1,
                         help="ngspice sessions of each growth that check points side by side (default 1)")
     grower.add_argument("--settle", action="store_true",

@@ -2,19 +2,19 @@
 
 import fcntl
 import hashlib
+import itertools
 import json
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import deck, grids, kit, modes
-from itwin.job import FAILURES, run_info, setting, write_result
+from itwin.job import ARCS, FAILURES, run_info, setting, write_result
 from itwin.journal import Journal
 from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
 from itwin.verify import VerifyError, bound, degrade_of, written_tables
 
-ROUNDS = 3
 
 
 def centres(index_1, index_2):
@@ -46,6 +46,56 @@ def check_point(probe, tables, clock, data, pairing, where):
         entries.append({"edge": edge, "timing_type": table["timing_type"], "kind": table["kind"],
                         **compare(found.result, table, clock, data)})
     return entries
+
+
+def scan_lines(grid):
+    """Line scans of a grid: along each axis at the first and last index of the other axis."""
+    lines = []
+    for axis in (0, 1):
+        points = grids.scan_axis(grid[axis][0], grid[axis][-1])
+        for other in (grid[1 - axis][0], grid[1 - axis][-1]):
+            lines.append({"axis": axis, "at": other, "points": points})
+    return lines
+
+
+def line_point(line, point):
+    """Clock and data transition of one point of a line."""
+    return (point, line["at"]) if line["axis"] == 0 else (line["at"], point)
+
+
+def scan_point(probe, clock, data, pairing, estimates, where):
+    """Independent setup and hold at one point of a line scan, searched to 0.01 ps, because the
+    second difference of neighbouring results magnifies the search's own tolerance."""
+    start = probe.count
+    placement = modes.place(probe, clock, data, pairing, where)
+    found = {}
+    for edge in ("setup", "hold"):
+        search, _ = modes.independent(probe, placement, edge, estimates.get(edge), f"{where} {edge}",
+                                      tolerance=modes.FINE_TOLERANCE)
+        found[edge] = search.result
+    return {**found, "probes": probe.count - start}
+
+
+def line_estimate(values, points, index):
+    """A bracket estimate from the last two results of a line before index, extrapolated to it."""
+    known = [(points[earlier], values[earlier]) for earlier in range(index) if values[earlier] is not None][-2:]
+    if len(known) == 2:
+        (first, first_value), (second, second_value) = known
+        return second_value + (second_value - first_value) / (second - first) * (points[index] - second)
+    return known[0][1] if known else None
+
+
+def placed_grid(kit_grid, lines):
+    """The index of each axis placed from the scanned lines along it, with the demand it met."""
+    axes = []
+    for axis in (0, 1):
+        along = [line for line in lines if line["axis"] == axis]
+        points = along[0]["points"]
+        values = [line["values"][pairing][edge] for line in along for pairing, edge in ARCS]
+        inner, demands = grids.demand(points, values, bound)
+        axes.append({"inner": inner, "demand": demands,
+                     "placed": grids.place(kit_grid[axis], inner, demands)})
+    return axes
 
 
 def edges(index_1, index_2, interval_1, interval_2):
@@ -136,8 +186,8 @@ class Growth:
     """Check one cell at one corner between its grid points, and grow the grid where it misses."""
 
     def __init__(self, cell, corner_name, netlist, library_folder="lib", build="build", command="",
-                 progress=print, grid_file=grids.GRIDS, characterise=None, rounds=ROUNDS, settle=None,
-                 workers=1):
+                 progress=print, grid_file=grids.GRIDS, characterise=None, settle=None, workers=1,
+                 resume=False, limit=grids.AXIS_LIMIT):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
@@ -147,9 +197,10 @@ class Growth:
         self.progress = progress
         self.grid_file = Path(grid_file)
         self.characterise = characterise
-        self.rounds = rounds
         self.settle = settle
         self.workers = workers
+        self.resume = resume
+        self.limit = limit
         self.folder = self.build / "grow" / corner_name / cell.name
 
     def say(self, text):
@@ -157,6 +208,10 @@ class Growth:
 
     def library(self):
         return self.library_folder / self.corner_name / f"{self.cell.name}.lib"
+
+    def runs(self, number):
+        """Run folder of the characterisation of one round, so that every round is a full pass."""
+        return self.build / "grown" / f"round{number}"
 
     def run(self):
         started = time.monotonic()
@@ -167,15 +222,34 @@ class Growth:
         text = deck.build_deck(self.cell, corner, self.netlist)
         settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
                     "integrator": deck.PRODUCTION.describe()}
-        journal = Journal(self.folder / "journal.jsonl", settings, resume=True)
-        result = {"cell": self.cell.name, "corner": self.corner_name, "run": info, "rounds": []}
+        journal = Journal(self.folder / "journal.jsonl", settings, resume=self.resume)
+        result = {"cell": self.cell.name, "corner": self.corner_name, "run": info, "limit": self.limit,
+                  "placement": {}, "rounds": []}
+        unit = kit_library.header.time_unit
 
         keep_earlier(self.folder)
 
-        for number in range(self.rounds + 1):
+        # place each pin's index from line scans, then characterise on it
+        with Session(text, self.folder / "scan") as session:
+            modes.set_idle(session, self.cell, electrical)
+            for pin in self.cell.constrained:
+                degrade = degrade_of(kit_cell, self.cell, pin)
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                with Workers(text, self.folder / "scan", self.workers - 1, lambda worker: modes.FlipFlopProbe(
+                        worker, self.cell, electrical, degrade, pin)) as others:
+                    kit_grid = kit_cell.constraint_grid(pin, self.cell.clock)
+                    placement = self._place([probe] + others.workers, pin, kit_grid, journal, unit)
+                result["placement"][pin] = placement
+                update_grid(self.corner_name, self.cell.name, pin, placement["grid"], self.grid_file)
+        write_result(self.folder / "result.json", result)
+        self.say("characterising on the placed grid")
+        self.characterise(self.cell.name, self.corner_name, self.runs(0))
+
+        # check every cell centre, and insert the midpoints of the intervals that miss
+        for number in itertools.count():
             library = kit.read_kit(self.corner_name, [self.cell.name], path=self.library(), design_rules=False)
             written = hashlib.sha256(self.library().read_bytes()).hexdigest()[:16]
-            round_entry = {"round": number, "library_hash": written, "pins": {}}
+            round_entry = {"round": number, "library_hash": written, "runs": str(self.runs(number)), "pins": {}}
             result["rounds"].append(round_entry)
             grown = False
             folder = self.folder / f"round{number}"
@@ -187,8 +261,7 @@ class Growth:
                     if not tables:
                         raise VerifyError(f"{self.library()} holds no constraint table of {self.cell.name} {pin}")
                     first = next(iter(tables.values()))
-                    grid = ([value / kit_library.header.time_unit for value in first["index_1"]],
-                            [value / kit_library.header.time_unit for value in first["index_2"]])
+                    grid = ([value / unit for value in first["index_1"]], [value / unit for value in first["index_2"]])
                     probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
                     others = Workers(text, folder, self.workers - 1, lambda worker: modes.FlipFlopProbe(
                         worker, self.cell, electrical, degrade, pin))
@@ -203,37 +276,106 @@ class Growth:
                         round_entry["pins"][pin] = pin_entry
                         self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
                                  f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
-                        if missed and number < self.rounds:
-                            # the edge midpoints of the cells that missed tell which axis to split
-                            points = [(interval_1, interval_2, axis, clock, data)
-                                      for interval_1, interval_2 in missed
-                                      for axis, clock, data in edges(first["index_1"], first["index_2"],
-                                                                     interval_1, interval_2)]
-                            pin_entry["edges"] = self._check(probes, pin, tables, journal, points)
-                            split_1, split_2 = intervals_to_split(missed, pin_entry["edges"])
-                            new_grid = split(grid, split_1, split_2)
-                            self.say(f"round {number} {pin}: splitting intervals {split_1} of the clock "
-                                     f"transition and {split_2} of the data transition")
-                            pin_entry["grown"] = new_grid
-                            update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
-                            grown = True
+                        if not missed:
+                            continue
+
+                        # the edge midpoints of the cells that missed tell which axis to split
+                        points = [(interval_1, interval_2, axis, clock, data)
+                                  for interval_1, interval_2 in missed
+                                  for axis, clock, data in edges(first["index_1"], first["index_2"],
+                                                                 interval_1, interval_2)]
+                        pin_entry["edges"] = self._check(probes, pin, tables, journal, points)
+                        split_1, split_2 = intervals_to_split(missed, pin_entry["edges"])
+                        new_grid = split(grid, split_1, split_2)
+                        if max(len(axis) for axis in new_grid) > self.limit:
+                            pin_entry["limit"] = (f"splitting would give {len(new_grid[0])} x {len(new_grid[1])} "
+                                                  f"points, more than the {self.limit} an axis may hold")
+                            self.say(f"round {number} {pin}: {pin_entry['limit']}, so the grid stops growing")
+                            continue
+                        self.say(f"round {number} {pin}: splitting intervals {split_1} of the clock "
+                                 f"transition and {split_2} of the data transition")
+                        pin_entry["grown"] = new_grid
+                        update_grid(self.corner_name, self.cell.name, pin, new_grid, self.grid_file)
+                        grown = True
+
             # keep every finished round, so that a stopped growth can still be settled and reported
             write_result(self.folder / "result.json", result)
             if not grown:
                 # arcs that still miss are left out of the library
                 last = [entry for found in round_entry["pins"].values() for entry in found["checked"]]
                 if any(not entry["passed"] for entry in last):
-                    round_entry["left_out"] = self.settle(self.cell.name, self.corner_name, last)
+                    round_entry["left_out"] = self.settle(self.cell.name, self.corner_name, last,
+                                                          self.runs(number))
                 break
 
-            # characterise again on the grown grid, which writes the library
+            # characterise again on the grown grid, a full pass that writes the library
             self.say(f"round {number}: characterising again on the grown grid")
-            self.characterise(self.cell.name, self.corner_name)
+            self.characterise(self.cell.name, self.corner_name, self.runs(number + 1))
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
         result["wall_s"] = round(time.monotonic() - started, 1)
         write_result(self.folder / "result.json", result)
         return result
+
+    def _place(self, probes, pin, kit_grid, journal, unit):
+        """Line scans of one pin, the second differences along them, and the index they place."""
+        lines = scan_lines(kit_grid)
+
+        # the ends of each data line are the ends of the clock lines, so those lines leave them out
+        tasks = [(line, pairing) for line in lines for pairing in ("A", "B")]
+
+        def scan(probe, task):
+            line, pairing = task
+            points = line["points"]
+            skip = 1 if line["axis"] == 1 else 0
+            values = {"setup": [None] * len(points), "hold": [None] * len(points)}
+            spent = 0
+            for index in range(skip, len(points) - skip):
+                clock, data = line_point(line, points[index])
+                where = (f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} line scan at "
+                         f"({clock:g} ns, {data:g} ns)")
+                estimates = {edge: line_estimate(values[edge], points, index) for edge in values}
+
+                def measure(clock=clock, data=data, where=where, estimates=estimates):
+                    try:
+                        return scan_point(probe, clock * unit, data * unit, pairing, estimates, where)
+                    except FAILURES as error:
+                        return {"error": f"{where}: {error}"}
+
+                found = journal.step(f"scan/{pin}/{pairing}/{clock:.6g}/{data:.6g}", measure)
+                if "error" in found:
+                    raise VerifyError(found["error"])
+                for edge in values:
+                    values[edge][index] = found[edge]
+                spent += found["probes"]
+                self.say(f"{pin} {pairing} line scan at ({clock:g}, {data:g}) ns: setup "
+                         f"{found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps")
+            return {"values": values, "probes": spent}
+
+        scanned = side_by_side(probes, scan, tasks)
+        for line in lines:
+            line["values"] = {pairing: found["values"] for (task_line, pairing), found in zip(tasks, scanned)
+                              if task_line is line}
+            line["probes"] = sum(found["probes"] for (task_line, _), found in zip(tasks, scanned)
+                                 if task_line is line)
+
+        # the data lines take their ends from the clock lines
+        for line in lines:
+            if line["axis"] != 1:
+                continue
+            for index in (0, -1):
+                clock, data = line_point(line, line["points"][index])
+                source = next(other for other in lines if other["axis"] == 0 and other["at"] == data)
+                position = source["points"].index(clock)
+                for pairing in ("A", "B"):
+                    for edge in ("setup", "hold"):
+                        line["values"][pairing][edge][index] = source["values"][pairing][edge][position]
+
+        axes = placed_grid(kit_grid, lines)
+        grid = tuple(axis["placed"] for axis in axes)
+        self.say(f"{pin}: the line scans place {len(grid[0])} x {len(grid[1])} points")
+        return {"kit": [list(axis) for axis in kit_grid], "lines": lines, "axes": axes, "grid": grid,
+                "added": grids.added(kit_grid, grid)}
 
     def _check(self, probes, pin, tables, journal, points):
         def measure_point(probe, place):

@@ -312,7 +312,7 @@ def searched(probe, edge, fixed, reference, failing, passing, known, where, apar
     return found, trace
 
 
-def independent(probe, placement, edge, estimate, where):
+def independent(probe, placement, edge, estimate, where, **limits):
     """Independent setup or hold with the other edge at F, from an estimate or the cold bracket."""
     placement.configure(probe)
     if estimate is None:
@@ -321,7 +321,7 @@ def independent(probe, placement, edge, estimate, where):
         failing, passing = estimate - 10e-12, estimate + 10e-12
     known = {placement.fixed: True} if passing == placement.fixed else {}
     return searched(probe, edge, placement.fixed, placement.reference, failing, passing, known,
-                    where, apart=True)
+                    where, apart=True, **limits)
 
 
 def dependent_distance(probe, placement, restrained):

@@ -348,16 +348,46 @@ def verdict(entry):
     return "pass" if entry["passed"] else "MISS"
 
 
+def placement_lines(pin, placement, limit):
+    """The line scans of one pin, the demand they measured and the index it placed."""
+    names = ("clock transition", "data transition")
+    lines = [f"### Placement of {pin}", "",
+             "Each axis was scanned at the first and last index of the other axis, at points spaced "
+             "geometrically from the fastest ramp, with the independent setup and hold of both pairings "
+             "searched to 0.01 ps. At every inner scan point the demand is the largest |f''| / B over the "
+             "four tables and both lines, where f'' is the second difference of neighbouring results and "
+             "B the bound of the least of them. Points were placed between the kit's own index points so "
+             "that h^2 |f''| / 8 stays below B / 2 in every interval of length h, with the demand linear "
+             "between scan points, as few as that allows and spread evenly"
+             + (f", at most {limit} points per axis." if limit else "."), ""]
+    for axis, (name, found) in enumerate(zip(names, placement["axes"])):
+        along = [line for line in placement["lines"] if line["axis"] == axis]
+        others = ", ".join(f"{line['at']:g}" for line in along)
+        spent = sum(line.get("probes", 0) for line in along)
+        rows = [[f"{point:g}", f"{demand:.1f}", "any" if demand == 0 else f"{2 / demand ** 0.5:.4f}"]
+                for point, demand in zip(found["inner"], found["demand"])]
+        lines += [f"Along the {name} at {others} ns of the other axis ({spent} probes). The largest step "
+                  "that the rule allows at a point is 2 / sqrt(demand).", ""]
+        lines += table(["Scan point (ns)", "Demand (1/ns^2)", "Largest step (ns)"], rows)
+        lines += [f"Placed {name} index ({len(found['placed'])} points, kit's own and added): "
+                  + ", ".join(f"{value:g}" for value in found["placed"]) + " ns.", ""]
+    return lines
+
+
 def growth_section(result):
-    """The off-grid checks of itwin grow for one cell, round by round, and the last round's worst."""
+    """The line scans, placement and off-grid checks of itwin grow for one cell, round by round, and
+    the last round's worst."""
     run = result["run"]
     lines = [f"## {result['cell']} between grid points", "",
              f"`{run.get('command', '')}` at commit {run.get('commit')} ({run.get('started')} to "
-             f"{run.get('finished')}, {run.get('cores')} cores) ran the independent searches at the centre of "
+             f"{run.get('finished')}, {run.get('cores')} cores) placed the index points of each axis from line "
+             "scans, characterised the cell on them, then ran the independent searches at the centre of "
              "every cell of the grid and compared them with the written table interpolated bilinearly. "
              "Where a centre missed B, the midpoints of that cell's four edges were searched as well, and "
              "each interval whose edge midpoint missed was split, or the axis with the larger edge error "
-             "where none missed.", ""]
+             "where none missed, and the cell was characterised again on the grown grid in a full pass.", ""]
+    for pin, placement in sorted(result.get("placement", {}).items()):
+        lines += placement_lines(pin, placement, result.get("limit"))
     # the grid as it now stands against the kit's own
     kit_cell = kit.read_kit(result["corner"], [result["cell"]]).cell(result["cell"])
     cell = cells_module.load_cells()[result["cell"]]

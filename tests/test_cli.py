@@ -70,7 +70,7 @@ def test_pending_row_of_a_written_arc_must_go(tmp_path, monkeypatch):
 def test_a_growth_that_ends_checks_the_rows_once(tmp_path, monkeypatch):
     # the last round misses nowhere after a growth, so the rows of arcs now written must go
     options = options_for(tmp_path)
-    grown = tmp_path / "build/grown/runs/tt_025C_1v80/casecell_ff"
+    grown = tmp_path / "build/grown/round1/runs/tt_025C_1v80/casecell_ff"
     grown.mkdir(parents=True)
     shutil.copy(CASES / "liberty/tt_025C_1v80/casecell_ff/result.json", grown / "result.json")
     (tmp_path / "lib/tt_025C_1v80").mkdir(parents=True)
@@ -80,7 +80,9 @@ def test_a_growth_that_ends_checks_the_rows_once(tmp_path, monkeypatch):
                        "spec:arc:casecell_ff/Q/clear/delay/tt_025C_1v80  case error\n"
                        "spec:arc:casecell_ff/D/setup_rising/rise_constraint/tt_025C_1v80  stale\n")
     monkeypatch.setattr(cli, "PENDING", pending)
-    rounds = {"cell": "casecell_ff", "corner": "tt_025C_1v80", "rounds": [{"round": 0}, {"round": 1}]}
+    rounds = {"cell": "casecell_ff", "corner": "tt_025C_1v80",
+              "rounds": [{"round": 0, "runs": str(tmp_path / "build/grown/round0")},
+                         {"round": 1, "runs": str(tmp_path / "build/grown/round1")}]}
     monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label: ([(tasks[0], rounds)], []))
     options = argparse.Namespace(**{**vars(options), "cells": ["casecell_ff"], "corners": ["tt_025C_1v80"],
                                     "settle": False, "jobs": 1})

@@ -88,7 +88,7 @@ def test_grid_file(tmp_path):
     found = grids.grid_for(kit_grid, "tt_025C_1v80", "casecell_ff", "D", path)
     assert found == ([0.01, 0.255, 0.5, 1.5], [0.01, 0.5, 1.0, 1.5])
     assert grids.added(kit_grid, found) == ([0.255], [1.0])
-    assert path.read_text().startswith("# Constraint grids grown by itwin grow")
+    assert path.read_text().startswith("# Constraint grids placed by itwin grow")
 
     # a grown grid that lost a kit point, one that does not rise, and a garbled file
     grow.update_grid("tt_025C_1v80", "casecell_ff", "D", ([0.01, 1.5], [0.01, 0.5, 1.5]), path)
@@ -132,3 +132,133 @@ def test_an_earlier_growth_is_kept_beside_the_new_one(tmp_path):
     (tmp_path / "result.json").write_text('{"run": {}, "rounds": []}')
     with pytest.raises(grow.VerifyError, match="names no start time"):
         grow.keep_earlier(tmp_path)
+
+
+def test_scan_axis_is_geometric_from_the_fastest_ramp():
+    points = grids.scan_axis(0.01, 5.0)
+    assert len(points) == grids.SCAN_POINTS and points[0] == 0.01 and points[-1] == 5.0
+    ratios = [later / earlier for earlier, later in zip(points, points[1:])]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-4)
+    print(f"scan points {points}")
+    for first, last, count in ((0.0, 5.0, 12), (5.0, 0.01, 12), (0.01, 5.0, 2)):
+        with pytest.raises(grids.GridError):
+            grids.scan_axis(first, last, count)
+
+
+def test_second_difference_on_an_uneven_spacing():
+    # f = 3 x^2 + x has f'' = 6 everywhere, whatever the spacing
+    points = [0.01, 0.05, 0.2, 0.7]
+    values = [3 * x * x + x for x in points]
+    assert grids.second_differences(points, values) == pytest.approx([6.0, 6.0])
+
+    # a hand calculation at unequal steps: slopes 10 and 2 over 0.1 and 0.4 give 2 (2 - 10) / 0.5
+    assert grids.second_differences([0.0, 0.1, 0.5], [0.0, 1.0, 1.8]) == pytest.approx([-32.0])
+    with pytest.raises(grids.GridError):
+        grids.second_differences([0.0, 0.1], [0.0, 1.0])
+    with pytest.raises(grids.GridError):
+        grids.second_differences([0.0, 0.1, 0.2], [0.0, 1.0])
+
+
+def test_demand_takes_the_largest_line_and_the_tightest_bound():
+    points = [0.0, 1.0, 2.0, 3.0]
+    curved = [100 * PS, 104 * PS, 112 * PS, 124 * PS]      # f'' 4 ps/ns^2, B 3 ps
+    flatter = [200 * PS, 201 * PS, 203 * PS, 206 * PS]     # f'' 1 ps/ns^2, B 3 ps
+    near_zero = [0.0, 1 * PS, 3 * PS, 6 * PS]              # f'' 1 ps/ns^2, B 2 ps
+    bound = grow.bound
+    for lines in ([curved, flatter], [flatter, curved]):
+        inner, demands = grids.demand(points, lines, bound)
+        assert inner == [1.0, 2.0] and demands == pytest.approx([4 / 3, 4 / 3])
+    inner, demands = grids.demand(points, [flatter, near_zero], bound)
+    assert demands == pytest.approx([1 / 2, 1 / 2])
+    print("demand 4/3 per ns^2 from the more curved line in both orders, 1/2 where B is 2 ps")
+
+
+def test_worst_demand_between_and_beyond_scan_points():
+    inner, demands = [1.0, 2.0, 4.0], [10.0, 30.0, 6.0]
+    # off the scan points, in the last interval and past either end
+    assert grids.worst_demand(1.5, 1.5, inner, demands) == pytest.approx(20.0)
+    assert grids.worst_demand(3.0, 3.5, inner, demands) == pytest.approx(18.0)
+    assert grids.worst_demand(0.0, 0.5, inner, demands) == pytest.approx(10.0)
+    assert grids.worst_demand(5.0, 9.0, inner, demands) == pytest.approx(6.0)
+    # a scan point inside the interval sets its worst
+    assert grids.worst_demand(1.2, 3.9, inner, demands) == pytest.approx(30.0)
+
+
+def test_interval_fits_just_inside_and_past_the_rule():
+    # h^2 d / 8 = 1/2 exactly at h = 2 / sqrt(d)
+    inner, demands = [0.5], [400.0]
+    assert grids.interval_fits(0.0, 0.0999, inner, demands)
+    assert not grids.interval_fits(0.0, 0.1001, inner, demands)
+
+
+def test_place_keeps_the_kit_points_and_meets_the_rule_with_the_fewest_points():
+    kit_axis = [0.01, 2.5, 5.0]
+    inner = [0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.0]
+    demands = [50.0, 300.0, 550.0, 500.0, 300.0, 40.0, 4.0, 1.0]
+    axis = grids.place(kit_axis, inner, demands)
+    print(f"placed {len(axis)} points: {axis}")
+    assert all(point in axis for point in kit_axis)
+    assert axis == sorted(set(axis))
+    assert all(grids.interval_fits(low, high, inner, demands) for low, high in zip(axis, axis[1:]))
+
+    # one point fewer between the first two kit points cannot meet the rule
+    between = [point for point in axis if 0.01 < point < 2.5]
+    assert grids.greedy(0.01, 2.5, inner, demands) and len(grids.greedy(0.01, 2.5, inner, demands)) == len(between)
+
+    # a straight line needs no point, a demand past the count limit and a garbled one fail
+    assert grids.place(kit_axis, inner, [0.0] * len(inner)) == kit_axis
+    with pytest.raises(grids.GridError, match="more than|no placement"):
+        grids.place(kit_axis, inner, [40000.0] * len(inner))
+    with pytest.raises(grids.GridError, match="not one finite"):
+        grids.place(kit_axis, inner, [1.0, float("nan")] + demands[2:])
+    with pytest.raises(grids.GridError, match="not one finite"):
+        grids.place(kit_axis, inner, demands[:-1])
+
+
+def test_scan_lines_and_their_shared_ends():
+    lines = grow.scan_lines(([0.01, 2.5, 5.0], [0.01, 0.5, 1.5]))
+    assert [(line["axis"], line["at"]) for line in lines] == [(0, 0.01), (0, 1.5), (1, 0.01), (1, 5.0)]
+    assert lines[0]["points"][0] == 0.01 and lines[0]["points"][-1] == 5.0
+    assert lines[2]["points"][-1] == 1.5
+    assert grow.line_point(lines[0], 0.3) == (0.3, 0.01) and grow.line_point(lines[3], 0.3) == (5.0, 0.3)
+
+
+def test_line_estimate_extrapolates_the_last_two_results():
+    points = [1.0, 2.0, 4.0, 8.0]
+    assert grow.line_estimate([None, None, None, None], points, 2) is None
+    assert grow.line_estimate([None, 5.0, None, None], points, 2) == 5.0
+    assert grow.line_estimate([3.0, 5.0, None, None], points, 2) == pytest.approx(9.0)
+    assert grow.line_estimate([3.0, 5.0, 6.0, None], points, 3) == pytest.approx(8.0)
+
+
+def test_placed_grid_from_synthetic_lines():
+    # a bend along the clock axis only: the data axis keeps the kit's points
+    kit_grid = ([0.01, 2.5, 5.0], [0.01, 2.5, 5.0])
+    lines = grow.scan_lines(kit_grid)
+    for line in lines:
+        points = line["points"]
+        if line["axis"] == 0:
+            values = [(300 - 200 * min(point, 0.5) + 200 * max(0.0, 0.5 - point) ** 2) * PS for point in points]
+        else:
+            values = [300 * PS for _ in points]
+        line["values"] = {pairing: {"setup": values, "hold": values} for pairing in ("A", "B")}
+    axes = grow.placed_grid(kit_grid, lines)
+    assert axes[1]["placed"] == [0.01, 2.5, 5.0]
+    assert len(axes[0]["placed"]) > 3 and all(point in axes[0]["placed"] for point in kit_grid[0])
+    print(f"clock index placed at {axes[0]['placed']}")
+
+
+def test_scan_point_agrees_with_the_earlier_searches_at_ss(tmp_path):
+    # The earlier searches at data 0.788125 ns and clock 0.165625 ns (production settings) found setup
+    # 326.12 ps in pairing A and hold -259.49 ps in pairing B; the scan searches to 0.01 ps.
+    from tests.conftest import flop_session
+
+    with flop_session("ss_100C_1v60", tmp_path / "scan") as (session, probe, electrical):
+        found_a = grow.scan_point(probe, 0.165625e-9, 0.788125e-9, "A", {"setup": 326e-12, "hold": None},
+                                  "scan tie A")
+        found_b = grow.scan_point(probe, 0.165625e-9, 0.788125e-9, "B", {"setup": None, "hold": -259e-12},
+                                  "scan tie B")
+    print(f"scan: setup A {found_a['setup'] * 1e12:.2f} ps, hold B {found_b['hold'] * 1e12:.2f} ps, "
+          f"{found_a['probes'] + found_b['probes']} probes")
+    assert found_a["setup"] == pytest.approx(326.12e-12, abs=0.2e-12)
+    assert found_b["hold"] == pytest.approx(-259.49e-12, abs=0.2e-12)
