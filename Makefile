@@ -8,7 +8,7 @@ ITWIN ?= $(VENV_PYTHON) -m itwin.cli
 # signoff's fault check runs python3, which must be the one of the virtual environment
 SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: install venv netlists sample audit test signoff verify verify-sample paths paths-sample
+.PHONY: install venv netlists sample audit test signoff verify verify-sample paths paths-sample map
 
 # make the virtual environment once, and again when the pins or the package change
 venv: $(VENV)/.installed
@@ -39,6 +39,10 @@ audit: venv netlists
 
 test: venv
 	$(VENV_PYTHON) -m pytest -q
+
+# the counter of synth/ mapped with Yosys onto each merged library, and simulated against its source
+map: venv
+	$(ITWIN) map
 
 signoff: venv
 	$(SIGNOFF) run signoff/itwin.toml

@@ -490,6 +490,23 @@ def time_paths(options):
           f"({sum(len(found) for found in results.values())} cell and corner runs)", flush=True)
 
 
+def map_designs(options):
+    """Map the register design onto the merged library of each corner and simulate the netlist."""
+    from itwin import mapping
+
+    failed = []
+    for corner in options.corners or specification_corners():
+        try:
+            mapping.map_corner(corner, options.lib, options.build, Path(options.design), options.top,
+                               options.clock, options.reset, progress=lambda text: print(text, flush=True))
+        except mapping.MappingError as error:
+            failed.append(f"{corner}: {error}")
+            print(f"itwin: {corner} mapping FAILED: {error}", flush=True)
+    if failed:
+        raise SystemExit("itwin: mapping failed: " + "; ".join(failed))
+    print(f"itwin: {options.design} maps onto every written library and simulates as its source", flush=True)
+
+
 def jobs(options):
     for cell, corner in _selection(options):
         print(_job_command(cell, corner, options))
@@ -579,6 +596,17 @@ def main(argv=None):
     timer.add_argument("--study-point", action="store_true",
                        help="the study point's clock transition alone (default: every one of the kit's grid)")
     timer.set_defaults(handler=time_paths)
+
+    mapper = commands.add_parser("map", help="map a register design with Yosys onto each merged library, and "
+                                 "simulate the netlist against its source")
+    mapper.add_argument("--corners", nargs="*", help="corners (default: the specification's)")
+    mapper.add_argument("--lib", default="lib")
+    mapper.add_argument("--build", default="build")
+    mapper.add_argument("--design", default="synth/counter.v")
+    mapper.add_argument("--top", default="counter")
+    mapper.add_argument("--clock", default="clk", help="the clock input of the design")
+    mapper.add_argument("--reset", default="reset_n", help="the active-low reset input of the design")
+    mapper.set_defaults(handler=map_designs)
 
     auditor = commands.add_parser("audit", help="judge the kit's constraint tables against the written ones")
     common(auditor)
