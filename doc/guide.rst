@@ -664,6 +664,68 @@ transition of both sides, and the probes and time of each search. The run folder
 ``build/paths/CORNER/CELL/ngspice`` and ``build/paths/CORNER/CELL/sta``, with the result in
 ``build/paths/CORNER/CELL/result.json``. One corner's path takes about 80 probes in one session.
 
+Mapping
+-------
+
+``itwin map`` shows that Yosys can build a design from the written libraries. The design is the
+four-bit up and down counter ``synth/counter.v``, whose four registers count on the rising clock
+edge and are cleared at once while ``reset_n`` is low, so each of them is a rising-edge register
+with an active-low asynchronous clear (Yosys type ``$_DFF_PN0_``), the register of dfrtp_4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - clock, counts on the rising edge
+   * - ``reset_n``
+     - input
+     - asynchronous clear, active low
+   * - ``up``
+     - input
+     - counts up when high and down when low
+   * - ``count[3:0]``
+     - output
+     - the count, wrapping at 15 and 0
+
+For each corner, ``synth/map.tcl`` reads the design, runs ``synth``, maps the registers with
+``dfflibmap -liberty lib/itwin_CORNER.lib`` and the logic with ``abc -liberty`` on the kit's
+Liberty of the same corner, and writes the netlist ``build/map/CORNER/mapped.v``. ABC leaves out
+the kit's ``lpflow`` cells, which serve the isolation and keep-alive supplies of a power-managed
+design. ``itwin map`` prints Yosys's count of the written cells in the netlist and of all its cells.
+You choose the corners with ``--corners`` and the library folder with ``--lib``, and another design
+with ``--design``, ``--top``, ``--clock`` and ``--reset``. ``make map`` maps the counter at every
+corner of the specification, and ``.ci/run`` runs it after the tests.
+
+Every register of the design must match a cell of the written library directly, which is what
+``dfflibmap`` reports as a direct match for its register type. Where no written cell matches,
+Yosys would build the register from another cell and added logic, such as an inverter on the clock
+of dfrtp_4 for a falling-edge register or a gate on its D input for a synchronous set, and
+``itwin map`` refuses that with the register type and the types that the library serves. It also
+fails when the design has no register, when the netlist holds fewer written cells than the design
+has registers or any cell that Yosys left unmapped, and when Yosys ends with an error or prints a
+warning. The two notes that ABC prints on every run are known and pass: that the network is
+combinational, because ABC's scorr step is given logic without registers, and that the library
+holds multi-output cells, because ABC does not use the kit's full and half adders.
+
+The mapped netlist is then simulated against the source design in one Icarus Verilog testbench,
+with the kit's Verilog models compiled with ``-DFUNCTIONAL -DUNIT_DELAY=#1``. The testbench applies
+200 input vectors drawn with the fixed seed 130. Each vector sets the inputs while the clock is
+low, and ``reset_n`` is low in the first vector and in about one vector of 16 after it, which gave
+14 reset pulses. Both designs' outputs are printed 10 ns after the vector is applied, before the
+rising clock edge, so that an asynchronous clear is seen, and again 10 ns after the edge. Every
+printed bit must be 0 or 1 and equal on both sides, and every one of the 400 comparisons must be
+printed. A difference, an x or a z fails the run, as does a line of the simulation that itwin cannot
+read or any message of iverilog, whose clean compile prints nothing. The testbench and the simulation log are kept in ``build/map/CORNER/simulation``.
+
+The written libraries hold dfrtp_4 alone, so a design whose registers need another cell waits for
+that cell. A falling-edge register waits for dfbbn_1 and a latch for dlxtn_2, which are not
+written yet. A register with an enable, a synchronous set or reset, or no reset at all has no
+written cell either.
+
 Study report
 ------------
 

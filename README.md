@@ -14,8 +14,8 @@ The itwin user guide and the design review, which names the test or run that cov
 | GNU patch | the fault check of `signoff`, which patches the code before it runs a test |
 | ngspice | every simulation |
 | OpenSTA (`sta`) | reading the written Liberty and checking its slew and load limits in the tests |
-| Yosys | reading the written Liberty in the tests |
-| Icarus Verilog (`iverilog`, `vvp`) | simulating the kit's Verilog model of a cell in the tests, against the `ff` group of the written Liberty |
+| Yosys | reading the written Liberty in the tests, and mapping the counter of `synth/` onto every merged library (`make map`) |
+| Icarus Verilog (`iverilog`, `vvp`) | simulating the kit's Verilog model of a cell in the tests, against the `ff` group of the written Liberty, and the mapped counter against its source |
 | `signoff` | extracting the netlists and judging the written libraries |
 | `PDK_ROOT` | the folder that holds sky130A, whose models, Liberty, LEF and SPICE netlists are read where they are installed |
 
@@ -40,6 +40,7 @@ Every library and study report that itwin writes names the command and the runs 
 |---|---|
 | `build/extracted/CELL.spice` | extracted netlists |
 | `build/runs/CORNER/CELL/` | one run folder per job, with its deck, the ngspice session log, the journal and `result.json` |
+| `build/map/CORNER/` | the Yosys run of `itwin map` with its log and the mapped netlist `mapped.v`, and the testbench and simulation log under `simulation/` |
 | `lib/CORNER/CELL.lib` | one library per characterised cell |
 | `lib/itwin_CORNER.lib` | the merged library of a corner |
 | `grids.toml` | the grown constraint grids, written by `itwin grow` |
@@ -50,6 +51,8 @@ Every library and study report that itwin writes names the command and the runs 
 | `reports/CORNER/CELL_PIN_TIMINGTYPE_EDGE_errors.png` | the histogram of the signed errors of a flagged kit table |
 | `reports/CORNER/pairs.csv` | the least-sum setup and hold pairs of a corner whose direct run passed |
 | `reports/CORNER/CELL_PIN_PAIRING_sums.png`, `..._contour.png` | the sums against margin, and the contour with the kit's pair |
+
+`make map` runs `itwin map`, which maps the four-bit counter `synth/counter.v` with Yosys onto every merged library `lib/itwin_CORNER.lib`, its registers with `dfflibmap` onto the written cells and its logic with `abc` onto the kit's cells of the same corner, and prints Yosys's count of the written cells. It fails unless every register matches a written cell directly and Yosys prints no error or warning other than two known notes of ABC. The mapped netlist is then simulated with the kit's Verilog models against the source in one Icarus Verilog testbench, over 200 input vectors drawn with a fixed seed, and any difference, x or z fails. `.ci/run` runs it after the tests. The itwin user guide describes it under Mapping.
 
 `make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `make paths` runs `itwin paths`, which times a register-to-register path of two dfrtp_4 at every corner and every clock transition of the kit's constraint grid with OpenSTA on the written library and with ngspice on the extracted netlists, and writes `reports/CORNER/paths.md`. It fails when OpenSTA's least clock period or hold-breaking skew, for either edge of the launched value, lies more than 10% from ngspice, or when the library lacks a table that the path needs. `make paths-sample` does the same on the rebuilt tt and ff libraries, as `.ci/run` does. The itwin user guide describes it under Timed paths.
 
