@@ -705,8 +705,8 @@ Every register of the design must match a cell of the written library directly, 
 Yosys would build the register from another cell and added logic, such as an inverter on the clock
 of dfrtp_4 for a falling-edge register or a gate on its D input for a synchronous set, and
 ``itwin map`` refuses that with the register type and the types that the library serves. It also
-fails when the design has no register, when the netlist holds fewer written cells than the design
-has registers or any cell that Yosys left unmapped, and when Yosys ends with an error or prints a
+fails when the design has no register, when the netlist holds another count of written cells than
+the design has registers or any cell that Yosys left unmapped, and when Yosys ends with an error or prints a
 warning. The two notes that ABC prints on every run are known and pass: that the network is
 combinational, because ABC's scorr step is given logic without registers, and that the library
 holds multi-output cells, because ABC does not use the kit's full and half adders.
@@ -719,12 +719,15 @@ low, and ``reset_n`` is low in the first vector and in about one vector of 16 af
 rising clock edge, so that an asynchronous clear is seen, and again 10 ns after the edge. Every
 printed bit must be 0 or 1 and equal on both sides, and every one of the 400 comparisons must be
 printed. A difference, an x or a z fails the run, as does a line of the simulation that itwin cannot
-read or any message of iverilog, whose clean compile prints nothing. The testbench and the simulation log are kept in ``build/map/CORNER/simulation``.
+read or any message of iverilog, whose clean compile prints nothing. The testbench and the
+simulation log are kept in ``build/map/CORNER/simulation``.
 
 The written libraries hold dfrtp_4 alone, so a design whose registers need another cell waits for
 that cell. A falling-edge register waits for dfbbn_1 and a latch for dlxtn_2, which are not
-written yet. A register with an enable, a synchronous set or reset, or no reset at all has no
-written cell either.
+written yet. With the kit's Liberty, ``dfflibmap`` matches dfbbn_1 directly to a falling-edge
+register with an active-low asynchronous set and clear (``$_DFFSR_NNN_``) alone, so a falling-edge
+register with fewer controls will still have no written cell then. A register with an enable, a
+synchronous set or reset, or no reset at all has no written cell either.
 
 Study report
 ------------
