@@ -62,6 +62,33 @@ The independent setup is then searched with the hold edge at F, and the independ
 setup edge at F. These independent values are the ones written to Liberty, which is the convention
 of the kit's own tables and of the separate setup and hold checks of STA.
 
+The written values carry a stated history: the cell was clocked once by the priming edge, and the
+other data edge sits at F. Some cells remember the data's last edge for microseconds. At
+ss_100C_1v60 the node a_651_413 of dfrtp_4, between the two series pull-ups of the master feedback,
+floats about 0.19 V above VDD after the data rises, so the pairing A hold at the study point keeps
+falling as the setup edge moves farther away. When a relaxation check of a pin moves a value toward
+the permissive side (a smaller setup or hold) by 0.05 ps or more, ``--study`` therefore also
+searches every grid point of that pin from the DC operating point. Such a probe has no priming edge
+and no opposite clock edge: the clock idles until the capturing edge, which keeps its time, and
+every other input sits at its held level from t = 0. The hold is searched with no setup edge at all,
+so the data sits at its captured value from t = 0, and the setup is searched with the data at its
+old value from t = 0 and the hold edge at F. t0 is simulated again from the same start, and each
+search runs from 10 ps either side of the written value down to 0.1 ps. The written value and the
+DC-start value bound the history band of each entry. At the study point of dfrtp_4 at ss, pairing A,
+the DC-start hold is 24.6 ps below the written one and its t0 is 3.3 ps shorter.
+
+A DC-start session serves one pairing. Its deck holds a ``.nodeset`` line for the output at its old
+level, and one for every internal node of the extracted cell at the rail nearest its voltage in the
+stored state. That state is read from the reference probe with both edges at F at the study point,
+just before the capturing clock ramp starts. The output alone would not do, because no node of the
+storage loops depends on it, and the operating point would settle in whichever state the iteration
+reached. Every probe still checks that the output sits at its old level before the capturing edge,
+so an operating point in the wrong state is an error and never a pass. At the study point of each
+pairing the job also simulates the reference probe with both edges at F and at 8 F, reads every
+internal node at the capturing edge's threshold crossing and reports the node that moves most. The
+trigger, the node figures and every DC-start value are kept under ``history`` in ``result.json``,
+one entry per pin that has a permissive move.
+
 At the study point, which is the centre point of the grid, ``--study`` adds the dependent modes. The
 restrained edge is placed at its own independent limit, so it already pushes the output out. The
 relaxed end of the searched edge lies at F, or one clearance (one full data ramp) beyond the
@@ -413,7 +440,9 @@ same estimate as in one session, and the results are the same. With ``--study`` 
 the study point, each with its dependent searches, margin sweeps and contour, run side by side in
 two of the sessions, and the relaxation and convergence checks in all of them, since each check
 starts from its own baseline value. The capacitances, the delay tables and the time per probe stay
-in the job's own session. A job then uses up to N cores, so choose
+in the job's own session. The DC-start searches of a pin run once its checks are done, in sessions
+of their own under ``dc_start_PIN_A/`` and ``dc_start_PIN_B/``, with the N sessions shared between
+the two pairings and at least one for each. A job then uses up to N cores, so choose
 ``--jobs`` times ``--workers`` no larger than the cores you have. ``itwin grow --workers N`` checks
 the points between grid points, and ``itwin verify --workers N`` sweeps the written values, in the
 same way, since each of those searches starts from the written table.

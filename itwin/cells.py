@@ -343,6 +343,59 @@ def subckt_ports(netlist, cell_name):
     raise CellError(f"{netlist}: no .subckt {cell_name}")
 
 
+# count of the nodes of each two-terminal and four-terminal element
+ELEMENT_NODES = {"c": 2, "r": 2, "l": 2, "d": 2, "m": 4}
+
+
+def internal_nodes(netlist, cell_name):
+    """Nodes of a cell's .subckt that are not its ports, in the order they first appear.
+
+    A subcircuit instance (X) takes every word up to its last one without an equals sign, which is
+    the name of its subcircuit. An element of another kind cannot be read, so it is an error.
+    """
+    netlist = Path(netlist)
+    if not netlist.exists():
+        raise CellError(f"{netlist}: no such netlist")
+
+    # join continuation lines
+    lines = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # cut the subcircuit
+    start = next((number for number, line in enumerate(lines) if re.match(
+        rf"^\.subckt\s+{re.escape(cell_name)}(\s|$)", line, re.IGNORECASE)), None)
+    if start is None:
+        raise CellError(f"{netlist}: no .subckt {cell_name}")
+    ports = {port.lower() for port in lines[start].split()[2:] if "=" not in port}
+    found = []
+    for number, line in enumerate(lines[start + 1:], start + 2):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if words[0].lower().startswith(".ends"):
+            break
+        if kind == "x":
+            named = [word for word in words[1:] if "=" not in word]
+            if len(named) < 2:
+                raise CellError(f"{netlist} line {number}: instance {words[0]} has no nodes")
+            nodes = named[:-1]
+        elif kind in ELEMENT_NODES and len(words) > ELEMENT_NODES[kind]:
+            nodes = words[1:1 + ELEMENT_NODES[kind]]
+        else:
+            raise CellError(f"{netlist} line {number}: cannot read the nodes of {line.strip()!r}")
+        found += [node for node in nodes if node.lower() not in ports and node != "0" and node not in found]
+    else:
+        raise CellError(f"{netlist}: .subckt {cell_name} has no .ends")
+    if not found:
+        raise CellError(f"{netlist}: .subckt {cell_name} has no internal node")
+    return found
+
+
 def lef_view(cell_name, lef=None):
     """Area and pin directions from the kit's LEF."""
     if lef is None:

@@ -1,12 +1,17 @@
 """Decks and probe waveforms."""
 
+import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from itwin.cells import SUPPLY_NODES
 
 SKEW_MARGIN = 0.3e-9
+
+# instance of the cell in every deck template
+INSTANCE = "xcell"
 
 # ramp of the level changes after the priming edge, which no measurement sees
 PRIME_RAMP = 50e-12
@@ -75,8 +80,12 @@ def load_name(pin):
     return f"cload_{pin.lower()}"
 
 
-def build_deck(cell, corner, netlist, template=None):
-    """Deck text for one cell at one corner, every input at 0 V until a probe alters it."""
+def build_deck(cell, corner, netlist, template=None, nodesets=None):
+    """Deck text for one cell at one corner, every input at 0 V until a probe alters it.
+
+    nodesets maps node names to volts, written as .nodeset lines before .end, so that every
+    operating point of the session starts from them.
+    """
     template = Path(template or cell.deck)
     if not template.exists():
         raise DeckError(f"{template}: no such deck template")
@@ -93,11 +102,29 @@ def build_deck(cell, corner, netlist, template=None):
 
     # ports in the netlist's order
     nodes = [SUPPLY_NODES.get(port, port.lower()) for port in cell.ports]
-    return template.read_text().format(
+    text = template.read_text().format(
         models=models_file(), process=corner.process, netlist=Path(netlist).resolve(),
         temperature=corner.temperature, vdd=corner.vdd, sources="\n".join(sources),
         nodes=" ".join(nodes), cell=cell.name,
         loads="\n".join(f"{load_name(pin)} {pin.lower()} 0 {load:.6e}" for pin, load in cell.outputs.items()))
+    return with_nodesets(text, nodesets, template) if nodesets else text
+
+
+def with_nodesets(text, nodesets, where="deck"):
+    """Deck text with a .nodeset line for each node, just before its .end line."""
+    lines = []
+    for node, volts in nodesets.items():
+        if not isinstance(node, str) or not re.fullmatch(r"[A-Za-z_][\w.]*", node):
+            raise DeckError(f"{where}: {node!r} is not a node name for .nodeset")
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+            raise DeckError(f"{where}: the node set of {node} is {volts!r}, not a voltage")
+        lines.append(f".nodeset v({node})={volts:.6g}")
+
+    # the last line of a deck is its .end
+    body = text.rstrip("\n").split("\n")
+    if body[-1].strip().lower() != ".end":
+        raise DeckError(f"{where}: the deck does not end with .end, so no node set can be placed")
+    return "\n".join(body[:-1] + lines + body[-1:]) + text[len(text.rstrip("\n")):]
 
 
 def ramp(t_cross, full, start_level, end_level, cross_level):
@@ -227,15 +254,19 @@ def capture_time(electrical, window, clock_edge):
     return window.capture_start + fraction * window.clock_ramp
 
 
-def clock_points(electrical, window, clock_edge):
-    """Priming edge, opposite edge, then the capturing edge."""
+def clock_points(electrical, window, clock_edge, priming=True):
+    """Priming edge, opposite edge, then the capturing edge; without priming, the clock stays idle
+    until the capturing edge, which keeps its time."""
     idle, active = clock_levels(electrical, clock_edge)
     ramp_time = window.clock_ramp
     t_capture = capture_time(electrical, window, clock_edge)
+    capturing = [(window.capture_start, idle), (window.capture_start + ramp_time, active)]
+    if not priming:
+        return pwl(idle, [capturing]), t_capture
     return pwl(idle, [
         [(window.priming_start, idle), (window.priming_start + ramp_time, active)],
         [(window.clock_fall, active), (window.clock_fall + ramp_time, idle)],
-        [(window.capture_start, idle), (window.capture_start + ramp_time, active)],
+        capturing,
     ]), t_capture
 
 
@@ -256,11 +287,16 @@ def data_points(electrical, window, t_capture, pairing, setup, hold, apart=False
     """The two series sources of the constrained pin: setup ramp, then the opposite hold ramp.
 
     With apart set, ramps that overlap are refused, because the pulse between them would never
-    reach the rail. With prime given, the pin sits at that level through the priming edge.
+    reach the rail. With prime given, the pin sits at that level through the priming edge. With
+    setup None there is no setup edge, and the pin sits at the captured level from the start.
     """
     if pairing not in PAIRINGS:
         raise DeckError(f"unknown pairing {pairing!r}")
+    if setup is None and prime is not None:
+        raise DeckError("a pin without a setup edge has no priming level")
     for name, skew in (("setup", setup), ("hold", hold)):
+        if skew is None and name == "setup":
+            continue
         if abs(skew) > window.reach:
             raise DeckError(f"{name} skew {skew * 1e12:.1f} ps is outside the window's reach "
                             f"of {window.reach * 1e12:.1f} ps")
@@ -269,14 +305,16 @@ def data_points(electrical, window, t_capture, pairing, setup, hold, apart=False
     captured, setup_edge, hold_edge = PAIRINGS[pairing]
     start = 0.0 if captured else vdd
 
-    # setup ramp from the old level to the captured one
-    setup_ramp = ramp(t_capture - setup, window.data_ramp, start, vdd - start,
-                      electrical.input_level(setup_edge))
-
     # hold ramp, the opposite swing, on the second source from 0 V
     swing = -vdd if captured else vdd
     hold_cross = electrical.input_level(hold_edge) - (vdd - start)
     hold_ramp = ramp(t_capture + hold, window.data_ramp, 0.0, swing, hold_cross)
+    if setup is None:
+        return level_points(vdd - start), pwl(0.0, [hold_ramp])
+
+    # setup ramp from the old level to the captured one
+    setup_ramp = ramp(t_capture - setup, window.data_ramp, start, vdd - start,
+                      electrical.input_level(setup_edge))
     if apart and setup_ramp[-1][0] - hold_ramp[0][0] > OVERLAP_TOLERANCE:
         raise DeckError(f"data ramps overlap by {(setup_ramp[-1][0] - hold_ramp[0][0]) * 1e12:.3f} ps "
                         f"at setup {setup * 1e12:.2f} ps and hold {hold * 1e12:.2f} ps "

@@ -3,6 +3,7 @@
 import dataclasses
 import hashlib
 import json
+import math
 import os
 import subprocess
 import threading
@@ -179,12 +180,22 @@ class Job:
                     if self.study:
                         studies = self._study(probes, pin, points, related, constrained)
                         result.setdefault("study", []).extend(studies)
-                        result.setdefault("checks", []).extend(
-                            self._checks(probes, pin, points, studies, related, constrained))
+                        checks = self._checks(probes, pin, points, studies, related, constrained)
+                        result.setdefault("checks", []).extend(checks)
                         result["budget"].setdefault("per_probe", []).append(
                             self._timing(probe, pin, points, related, constrained))
                     exchanges += others.commands
                     notes |= others.notes
+
+                # DC-start searches once the edge-start sessions of the pin have closed
+                if self.study:
+                    history = result.setdefault("history", [])
+                    found, commands, seen = self._history(probe, corner, electrical, degrade, side, pin,
+                                                          points, checks, related, constrained)
+                    if found:
+                        history.append(found)
+                    exchanges += commands
+                    notes |= seen
             result["budget"]["exchanges"] = session.commands + exchanges
             result["model_notes"] = sorted(session.notes | notes)
 
@@ -212,6 +223,9 @@ class Job:
                 count += 2 * (3 + 2 * (contour.DOUBLINGS + 1) + 2 * contour.FILL + 2)
                 count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained,
                                                                               self.centres[pin]))
+                # DC-start searches, which a pin without a permissive move gives back
+                if not self._unserved(pin):
+                    count += history_count(related, constrained)
         if self.study and self.plain:
             count += 2 * len(grids)
         return count
@@ -563,6 +577,130 @@ class Job:
 
         return side_by_side(probes, check, check_items(related, constrained, self.centres[pin]))
 
+    def _history(self, probe, corner, electrical, degrade, side, pin, points, checks, related, constrained):
+        """DC-start setup and hold at every grid point, and the node figure at the study point, of a
+        pin whose relaxation checks moved a value toward the permissive side.
+
+        Returns the history entry or None, with the commands and notes of the DC-start sessions.
+        """
+        if self._unserved(pin):
+            return None, 0, set()
+        trigger = permissive_moves(checks)
+        if not trigger:
+            with self.lock:
+                self.total -= history_count(related, constrained)
+            self.say(f"{pin}: no relaxation check moved toward the permissive side, so no DC-start searches")
+            return None, 0, set()
+        self.say(f"{pin}: {len(trigger)} relaxation checks moved toward the permissive side, "
+                 "searching from the DC start")
+        entry = {"pin": pin, "trigger": trigger, "nodes": [], "points": []}
+        row, column = self.centres[pin]
+        try:
+            nodes = cells_module.internal_nodes(self.netlist, self.cell.name)
+        except cells_module.CellError as error:
+            nodes, unreadable = None, f"{self.cell.name}: {error}"
+
+        # node figure and stored state of each pairing at the study point, from the edge start
+        states = {}
+        for pairing in ("A", "B"):
+            point = _point(points, pin, pairing, row, column)
+            grid = f"({related[row] * 1e9:g} ns, {constrained[column] * 1e9:g} ns)"
+            where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} study point"
+            figure = {"pairing": pairing, "clock_transition": related[row], "data_transition": constrained[column]}
+            entry["nodes"].append(figure)
+            if "fixed" not in point:
+                states[pairing] = figure["error"] = f"{where}: no placement at {grid}"
+                continue
+            placement = _placement(point)
+            for key, label, measure, store in (
+                    ("node_figure", "node figure", modes.node_figure, figure),
+                    ("stored_state", "stored state", modes.stored_state, None)):
+                try:
+                    if nodes is None:
+                        raise modes.ProbeError(unreadable)
+                    found = self._step(f"{pin}/{pairing}/study/{key}", f"{pin} {pairing} {label} at {grid}",
+                                       lambda measure=measure: measure(probe, placement, nodes,
+                                                                       f"{where} {label}"))
+                except FAILURES as error:
+                    message = f"{where} {label}: {error}"
+                    if store is None:
+                        states[pairing] = message
+                    else:
+                        store["error"] = message
+                    continue
+                if store is None:
+                    states[pairing] = found
+                else:
+                    store.update(found)
+                    self.say(f"{pin} {pairing} node {found['node']} moves {found['move'] * 1e3:.1f} mV "
+                             f"from F to {modes.NODE_DISTANCE:g} F")
+
+        # every grid point of both pairings and edges, in that order
+        items = [(pairing, row, column, edge) for pairing in ("A", "B") for row in range(len(related))
+                 for column in range(len(constrained)) for edge in ("setup", "hold")]
+        entry["points"] = [None] * len(items)
+
+        def search(dc_probe, index):
+            pairing, row, column, edge = items[index]
+            grid = f"({related[row] * 1e9:g} ns, {constrained[column] * 1e9:g} ns)"
+            where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid} DC-start {edge}"
+            point = _point(points, pin, pairing, row, column)
+            found = {"pairing": pairing, "edge": edge, "row": row, "column": column,
+                     "clock_transition": related[row], "data_transition": constrained[column]}
+            entry["points"][index] = found
+            if edge not in point:
+                found["error"] = f"{where}: no written {edge} to start from"
+                return
+            found["written"] = point[edge]["value"]
+            key = f"{pin}/{pairing}/{related[row] * 1e9:g}/{constrained[column] * 1e9:g}/dc_start_{edge}"
+            try:
+                searched = self._step(key, f"{pin} {pairing} DC-start {edge} at {grid}",
+                                      lambda: modes.dc_start(dc_probe, _placement(point), edge,
+                                                             found["written"], where))
+            except FAILURES as error:
+                found["error"] = f"{where}: {error}"
+                self.say(f"DC-start {edge} search failed: {error}")
+                return
+            found.update(dc_start=searched["value"], reference=searched["reference"],
+                         probes=searched["probes"], seconds=searched["seconds"], trace=searched["trace"])
+            self.say(f"{pin} {pairing} DC-start {edge} at {grid}: {searched['value'] * 1e12:.1f} ps, "
+                     f"{(searched['value'] - found['written']) * 1e12:+.1f} ps from the written value")
+
+        # DC-start sessions of each pairing, which share the job's count of sessions
+        commands, seen = 0, set()
+        shares = {"A": max(1, (self.workers + 1) // 2), "B": max(1, self.workers // 2)}
+
+        def pairing_searches(_, pairing):
+            nonlocal commands, seen
+            indices = [index for index, item in enumerate(items) if item[0] == pairing]
+            try:
+                if isinstance(states[pairing], str):
+                    raise modes.ProbeError(states[pairing])
+                nodesets = modes.start_nodesets(self.cell, electrical, pin, pairing, states[pairing], side)
+                text = deck.build_deck(self.cell, corner, self.netlist, nodesets=nodesets)
+                with Workers(text, self.folder / f"dc_start_{pin}_{pairing}", shares[pairing],
+                             lambda session: modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin,
+                                                                 self.integrator, side, start="dc")) as group:
+                    try:
+                        side_by_side(group.workers, search, indices)
+                    finally:
+                        with self.lock:
+                            commands += group.commands
+                            seen |= group.notes
+            except FAILURES as error:
+                for index in indices:
+                    if entry["points"][index] is None:
+                        _, grid_row, grid_column, edge = items[index]
+                        entry["points"][index] = {
+                            "pairing": pairing, "edge": edge, "row": grid_row, "column": grid_column,
+                            "clock_transition": related[grid_row], "data_transition": constrained[grid_column],
+                            "error": f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} "
+                                     f"DC-start sessions: {error}"}
+                self.say(f"DC-start searches of {pin} {pairing} failed: {error}")
+
+        side_by_side([None, None], pairing_searches, ("A", "B"))
+        return entry, commands, seen
+
     def _timing(self, probe, pin, points, related, constrained):
         """Time per probe with the first landing's fixed step and with the adaptive step, in one run,
         on the same five skews around the independent setup of pairing A at the largest grid point."""
@@ -675,6 +813,33 @@ def check_items(related, constrained, centre=None):
                               ("relaxation", "convergence") if largest else ("relaxation",),
                               "largest grid point" if largest else "slowest data transition"))
     return items
+
+
+def permissive_moves(checks, limit=modes.CHECK_LIMIT):
+    """Relaxation checks that moved their value toward the permissive side (a smaller setup or hold)
+    by limit or more, with the signed move."""
+    moves = []
+    for entry in checks:
+        if "error" in entry or "relaxation" not in entry:
+            continue
+        relaxation = entry["relaxation"]
+        values = [relaxation.get(key) if isinstance(relaxation, dict) else None for key in ("baseline", "variant")]
+        for name, value in zip(("baseline", "variant"), values):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"the relaxation check of {entry.get('pairing')} {entry.get('mode')} "
+                                 f"{entry.get('edge')} has the {name} {value!r}, not a number")
+        move = values[1] - values[0]
+        if move <= -limit:
+            moves.append({"pairing": entry["pairing"], "mode": entry["mode"], "edge": entry["edge"],
+                          "clock_transition": entry["clock_transition"],
+                          "data_transition": entry["data_transition"], "move": move})
+    return moves
+
+
+def history_count(related, constrained):
+    """Searches of one pin's history: both edges of both pairings at every grid point, and the node
+    figure and stored state of each pairing."""
+    return len(related) * len(constrained) * 2 * 2 + 2 * 2
 
 
 def larger(tables):

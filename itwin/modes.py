@@ -1,5 +1,6 @@
 """Probes and search modes of a flip-flop."""
 
+import math
 import time
 from contextlib import contextmanager
 from dataclasses import dataclass
@@ -15,8 +16,41 @@ FINE_SPAN = 0.2e-12
 CHECK_LIMIT = 0.05e-12
 
 
+# a probe starts from its priming clock edge, or from the DC operating point of its session's node set
+STARTS = ("edge", "dc")
+
+# distance of the far edges in the node figure, in units of F
+NODE_DISTANCE = 8.0
+
+
 class ProbeError(Exception):
     pass
+
+
+def start_nodesets(cell, electrical, pin, pairing, state, side=None):
+    """Node set of a DC-start session for one pairing: the judged output at its old level, and each
+    internal node of the cell at the rail nearest its voltage in that pairing's stored state.
+
+    The output alone does not set the stored value, because no node of the cell's storage loops
+    depends on it, so the operating point would settle in whichever state the iteration reaches.
+    """
+    if pairing not in deck.PAIRINGS:
+        raise ProbeError(f"unknown pairing {pairing!r}")
+    states = cell.side_states(pin)
+    if side is None:
+        if len(states) != 1:
+            raise ProbeError(f"{cell.short} {pin} is measured in {len(states)} side states, "
+                             "and no one of them was chosen for the node set")
+        side = states[0]
+    if not state:
+        raise ProbeError(f"{cell.short} {pin} pairing {pairing}: no stored state to set the nodes from")
+    capture = cell.capture(pin, side, deck.PAIRINGS[pairing][0])
+    nodesets = {cell.output.lower(): capture.old * electrical.vdd}
+    for node, volts in state.items():
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+            raise ProbeError(f"{cell.short} {pin} pairing {pairing}: node {node} reads {volts!r}, not a voltage")
+        nodesets[f"{deck.INSTANCE}.{node}"] = electrical.vdd if volts >= 0.5 * electrical.vdd else 0.0
+    return nodesets
 
 
 def set_idle(session, cell, electrical, levels=None):
@@ -114,7 +148,11 @@ class FlipFlopProbe:
     """One transient run at a setup and hold skew, judged by the pushout criterion, or by the still
     criterion where the captured value is the one already stored."""
 
-    def __init__(self, session, cell, electrical, degrade, pin, integrator=deck.PRODUCTION, side=None):
+    def __init__(self, session, cell, electrical, degrade, pin, integrator=deck.PRODUCTION, side=None,
+                 start="edge"):
+        if start not in STARTS:
+            raise ProbeError(f"a probe starts from one of {', '.join(STARTS)}, not {start!r}")
+        self.start = start
         self.session = session
         self.cell = cell
         self.electrical = electrical
@@ -145,9 +183,12 @@ class FlipFlopProbe:
         return self.cell.capture(self.pin, self.side, level)
 
     def _side_sources(self):
-        """Every other input at its side, fixed or idle level, through the priming edge as well."""
+        """Every other input at its side, fixed or idle level, through the priming edge as well.
+
+        From a DC start there is no priming edge, so each input sits at its held level from t = 0.
+        """
         held = {**self.cell.fixed, **dict(self.side.levels)}
-        prime = dict(self.side.prime)
+        prime = dict(self.side.prime) if self.start == "edge" else {}
         sources = {}
         for pin in self.cell.inputs:
             if pin in (self.cell.clock, self.pin):
@@ -165,13 +206,20 @@ class FlipFlopProbe:
                                             self.cell.clock_edge)
 
     def measure(self, setup, hold, apart=False):
-        """Run one probe and return its outcome with the output delay, without a criterion."""
+        """Run one probe and return its outcome with the output delay, without a criterion.
+
+        From a DC start the clock idles until the capturing edge, and a setup of None leaves out
+        the setup edge, so the pin sits at the captured level from t = 0.
+        """
         electrical, window = self.electrical, self.window
         capture = self.capture
-        clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge)
+        edge_start = self.start == "edge"
+        if setup is None and edge_start:
+            raise ProbeError(f"{self.cell.short} {self.pin}: a probe from the priming edge needs its setup edge")
+        clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge, priming=edge_start)
+        prime = dict(self.side.prime).get(self.pin) if edge_start else None
         setup_points, hold_points = deck.data_points(electrical, window, t_capture,
-                                                     self.pairing, setup, hold, apart,
-                                                     dict(self.side.prime).get(self.pin))
+                                                     self.pairing, setup, hold, apart, prime)
         clock_source, _ = deck.source_names(self.cell.clock)
         first, second = deck.source_names(self.pin)
         sources = {clock_source: clock, first: setup_points, second: hold_points}
@@ -200,7 +248,8 @@ class FlipFlopProbe:
         """Output delay with both data ramps apart, which must pass."""
         outcome = self.measure(setup, hold, apart=True)
         if not outcome.passed:
-            raise ProbeError(f"{where}: the reference probe at setup {setup * 1e12:.1f} ps and hold "
+            shown = "no setup edge" if setup is None else f"setup {setup * 1e12:.1f} ps"
+            raise ProbeError(f"{where}: the reference probe at {shown} and hold "
                              f"{hold * 1e12:.1f} ps fails ({outcome.reason})")
         return outcome.delay
 
@@ -433,6 +482,81 @@ def contour_independent(probe, placement, edge, estimate, where, integrator=deck
         found, trace = independent(probe, placement, edge, estimate, where)
     return {"value": found.result, "probes": probe.count - start,
             "seconds": round(time.monotonic() - started, 2), "trace": trace}
+
+
+def dc_start(probe, placement, edge, estimate, where):
+    """Independent setup or hold from the DC operating point, from 10 ps either side of an estimate.
+
+    The hold is searched with no setup edge at all, the setup with the hold edge at F, and t0 is
+    simulated from the same start with the edges that the search keeps at F.
+    """
+    if probe.start != "dc":
+        raise ProbeError(f"{where}: a DC-start search needs a probe that starts from the DC operating "
+                         f"point, not from its {probe.start}")
+    if edge not in ("setup", "hold"):
+        raise ProbeError(f"{where}: no {edge!r} edge to search")
+    if isinstance(estimate, bool) or not isinstance(estimate, (int, float)) or not math.isfinite(estimate):
+        raise ProbeError(f"{where}: the estimate of a DC-start search is {estimate!r}, not a number")
+    start, started = probe.count, time.monotonic()
+    placement.configure(probe)
+    fixed = None if edge == "hold" else placement.fixed
+    reference = probe.reference(fixed, placement.fixed, f"{where} DC-start reference")
+    found, trace = searched(probe, edge, fixed, reference, estimate - 10e-12, estimate + 10e-12, {},
+                            where, apart=True)
+    return {"value": found.result, "reference": reference, "probes": probe.count - start,
+            "seconds": round(time.monotonic() - started, 2), "trace": trace}
+
+
+def node_voltages(session, nodes, at):
+    """Voltage of each internal node of the cell at one time of the last transient."""
+    names = {f"node{index}": node for index, node in enumerate(nodes)}
+    commands = [f"meas tran {name} find v({deck.INSTANCE}.{node}) at={deck.time_text(at)}"
+                for name, node in names.items()]
+    values = session.measure("\n".join(commands), list(names))
+    return {node: values[name] for name, node in names.items()}
+
+
+def largest_move(first, second):
+    """Node whose voltage differs most between two readings, with its signed move."""
+    if not first or set(first) != set(second):
+        raise ProbeError(f"node readings of {sorted(first)} and {sorted(second)} do not match")
+    for node in first:
+        for value in (first[node], second[node]):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ProbeError(f"node {node} reads {value!r}, not a voltage")
+    node = max(sorted(first), key=lambda name: abs(second[name] - first[name]))
+    return node, second[node] - first[node]
+
+
+def stored_state(probe, placement, nodes, where):
+    """Voltage of each internal node in the reference probe with both edges at F, just before the
+    capturing clock ramp starts, where the old value is stored and the data has its captured value."""
+    if probe.start != "edge":
+        raise ProbeError(f"{where}: the stored state is taken from the priming edge, not from a {probe.start} start")
+    if not nodes:
+        raise ProbeError(f"{where}: no internal nodes to read")
+    placement.configure(probe)
+    probe.reference(placement.fixed, placement.fixed, f"{where} reference")
+    return node_voltages(probe.session, nodes, probe.window.capture_start)
+
+
+def node_figure(probe, placement, nodes, where):
+    """The internal node that carries the data's history: the reference probe with the relaxed edges
+    at F and at 8 F, each read at the capturing edge's threshold crossing."""
+    if probe.start != "edge":
+        raise ProbeError(f"{where}: the node figure is taken from the priming edge, not from a {probe.start} start")
+    if not nodes:
+        raise ProbeError(f"{where}: no internal nodes to read")
+    readings = {}
+    for name, distance in (("at_fixed", 1.0), ("at_eight_fixed", NODE_DISTANCE)):
+        fixed = placement.fixed * distance
+        placement.configure(probe, fixed)
+        probe.reference(fixed, fixed, f"{where} reference at {distance:g} F")
+        at = deck.capture_time(probe.electrical, probe.window, probe.cell.clock_edge)
+        readings[name] = node_voltages(probe.session, nodes, at)
+    node, move = largest_move(readings["at_fixed"], readings["at_eight_fixed"])
+    return {"fixed": placement.fixed, "node": node, "at_fixed": readings["at_fixed"][node],
+            "at_eight_fixed": readings["at_eight_fixed"][node], "move": move}
 
 
 def contour_point(probe, placement, edge, restrained, bracket, where, integrator=deck.DEPENDENT):

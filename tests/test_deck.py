@@ -150,3 +150,93 @@ def test_deck_runs_at_the_corner_of_its_name(corner, process, temperature, vdd):
     text = deck.build_deck(cell, found, netlist)
     assert f".temp {found.temperature}" in text and f"vpwr vpwr 0 {found.vdd}" in text
     assert re.search(rf"^\.lib \S+ {process}$", text, re.MULTILINE)
+
+
+def test_dc_start_clock_has_only_the_capturing_edge():
+    window = deck.flip_flop_window(ELECTRICAL, 0.5e-9, 0.5e-9, 2e-9)
+    edge_start, t_edge = deck.clock_points(ELECTRICAL, window, "rise")
+    dc_start, t_dc = deck.clock_points(ELECTRICAL, window, "rise", priming=False)
+    print(f"edge start {len(edge_start)} points, DC start {dc_start}")
+    assert t_dc == t_edge
+    assert dc_start == [(0.0, 0.0), (window.capture_start, 0.0), (window.capture_start + window.clock_ramp, 1.8)]
+    assert edge_start[-2:] == dc_start[-2:]
+
+    print("a falling-edge clock idles high until its capturing edge")
+    falling, _ = deck.clock_points(ELECTRICAL, window, "fall", priming=False)
+    assert [level for _, level in falling] == [1.8, 1.8, 0.0]
+
+
+@pytest.mark.parametrize("pairing", ["A", "B"])
+def test_dc_start_hold_data_carries_the_hold_ramp_alone(pairing):
+    window = deck.flip_flop_window(ELECTRICAL, 0.5e-9, 0.5e-9, 2e-9)
+    _, t_capture = deck.clock_points(ELECTRICAL, window, "rise", priming=False)
+    first, second = deck.data_points(ELECTRICAL, window, t_capture, pairing, None, 0.4e-9, apart=True)
+    captured = 1.8 if pairing == "A" else 0.0
+    print(f"pairing {pairing}: setup source {first}, hold source {len(second)} points")
+    assert first == [(0.0, captured)]
+    _, edge_hold = deck.data_points(ELECTRICAL, window, t_capture, pairing, 1e-9, 0.4e-9)
+    assert second == edge_hold
+
+    # at the captured level from t = 0 up to the hold edge, then back at the old level
+    times = numpy.linspace(0, window.stop, 20001)
+    wave = sample(first, times) + sample(second, times)
+    assert numpy.all(numpy.abs(wave[times < t_capture + 0.4e-9 - window.data_ramp / 2] - captured) < 1e-9)
+    assert numpy.interp(t_capture + 0.4e-9, times, wave) == pytest.approx(0.9, abs=1e-3)
+    assert wave[-1] == pytest.approx(1.8 - captured)
+
+    print("a pin without a setup edge has no priming level")
+    with pytest.raises(deck.DeckError, match="no priming level"):
+        deck.data_points(ELECTRICAL, window, t_capture, pairing, None, 0.4e-9, prime=1)
+
+
+@pytest.mark.parametrize("pairing", ["A", "B"])
+def test_dc_start_setup_data_starts_at_the_old_level(pairing):
+    window = deck.flip_flop_window(ELECTRICAL, 0.5e-9, 0.5e-9, 2e-9)
+    _, t_capture = deck.clock_points(ELECTRICAL, window, "rise", priming=False)
+    first, second = deck.data_points(ELECTRICAL, window, t_capture, pairing, 1.0e-9, 1.5e-9, apart=True)
+    old = 0.0 if pairing == "A" else 1.8
+    times = numpy.linspace(0, window.stop, 20001)
+    wave = sample(first, times) + sample(second, times)
+    print(f"pairing {pairing}: {wave[0]:.2f} V at t = 0, {numpy.interp(t_capture, times, wave):.2f} V at the clock")
+    assert wave[0] == pytest.approx(old)
+    assert numpy.interp(t_capture - 1.0e-9, times, wave) == pytest.approx(0.9, abs=1e-3)
+    assert numpy.interp(t_capture, times, wave) == pytest.approx(1.8 - old)
+
+
+def dfrtp_deck(**options):
+    from itwin import cells, kit
+    from itwin.job import corner_of
+
+    library = kit.read_kit("ss_100C_1v60", [])
+    cell = cells.load_cells()["sky130_fd_sc_hd__dfrtp_4"]
+    netlist = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfrtp_4.spice"
+    cells.attach_views(cell, netlist)
+    return deck.build_deck(cell, corner_of(library.header, "ss_100C_1v60"), netlist, **options)
+
+
+def test_node_sets_sit_just_before_the_end():
+    plain = dfrtp_deck()
+    print("without node sets, or with none, the deck is the same text")
+    assert dfrtp_deck(nodesets=None) == plain and dfrtp_deck(nodesets={}) == plain
+    assert ".nodeset" not in plain and plain.endswith("\n.end\n")
+
+    text = dfrtp_deck(nodesets={"q": 0.0, "xcell.a_651_413": 1.6})
+    lines = text.split("\n")
+    print("\n".join(lines[-4:]))
+    assert lines[-4:] == [".nodeset v(q)=0", ".nodeset v(xcell.a_651_413)=1.6", ".end", ""]
+    assert text.replace(".nodeset v(q)=0\n.nodeset v(xcell.a_651_413)=1.6\n", "") == plain
+
+
+@pytest.mark.parametrize("nodesets, message", [
+    ({"q": None}, "not a voltage"), ({"q": float("nan")}, "not a voltage"), ({"q": "0"}, "not a voltage"),
+    ({"q": True}, "not a voltage"), ({"q q": 0.0}, "not a node name"), ({"": 0.0}, "not a node name"),
+])
+def test_garbled_node_sets_are_refused(nodesets, message):
+    with pytest.raises(deck.DeckError, match=message):
+        dfrtp_deck(nodesets=nodesets)
+
+
+def test_node_sets_need_the_end_line():
+    with pytest.raises(deck.DeckError, match="does not end with .end"):
+        deck.with_nodesets("* deck\nvpwr vpwr 0 1.6\n", {"q": 0.0})
+    print("a deck without .end takes no node set")
