@@ -193,7 +193,7 @@ def study_reports(options):
         study.write_study(corner, paths, Path(options.signoff_report), target, command, written=written)
         print(f"itwin: wrote {target}", flush=True)
 
-        # a failed or missing check or plain comparison fails the run, after its report is written
+        # a failed or missing check, plain comparison or history band fails the run, after its report is written
         for path in paths:
             result = liberty.load_result(path)
             for entry in result.get("study", []):
@@ -216,6 +216,7 @@ def study_reports(options):
             for entry in result.get("plain", []):
                 if "error" in entry:
                     failed.append(f"plain netlist at {corner} {entry['pin']} pairing {entry['pairing']}")
+            failed += study.history_failures(result)
     if failed:
         raise SystemExit("itwin: failed or missing: " + ", ".join(failed))
 

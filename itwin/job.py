@@ -555,7 +555,7 @@ class Job:
                                                      relaxed_end=end, **variants[name]))
                 entry["baseline"] = found["baseline"][0]
                 for name in kinds:
-                    entry[name] = modes.movement(found["baseline"][0], found[name][0])
+                    entry[name] = modes.movement(found["baseline"][0], found[name][0], name)
                 entry["probes"] = sum(count for _, count in found.values())
             except FAILURES as error:
                 entry["error"] = f"{self.cell.name} {pin} {self.corner_name} {key}: {error}"

@@ -13,6 +13,7 @@ RELAX_DOUBLINGS = 8
 FINE_TOLERANCE = 0.01e-12
 FINE_SPAN = 0.2e-12
 CHECK_LIMIT = 0.05e-12
+CHECKS = ("relaxation", "convergence")
 
 
 class ProbeError(Exception):
@@ -409,14 +410,25 @@ def fine(probe, placement, mode, edge, value, restrained=None, distance=1.0, int
     return found.result, probe.count - start
 
 
-def movement(baseline, variant, limit=CHECK_LIMIT):
-    """How far a check moved a value, and whether that is inside the limit."""
+def movement(baseline, variant, kind, limit=CHECK_LIMIT):
+    """How far a check moved a value (variant minus baseline), to which side, and whether that is
+    inside the limit.
+
+    The convergence check must stay inside the limit either way. The relaxation check fails only on
+    a move toward the restrictive side (a larger setup or hold), because the written value is the
+    most restrictive over every relaxed distance from F outward. A move toward the permissive side
+    is the cell's memory of the data's last edge, so it passes and is reported with its size.
+    """
+    if kind not in CHECKS:
+        raise ProbeError(f"a check of kind {kind!r}, not one of {', '.join(CHECKS)}")
     for name, value in (("baseline", baseline), ("variant", variant)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
             raise ProbeError(f"the {name} value of a check is {value!r}, not a number")
-    moved = abs(variant - baseline)
-    return {"baseline": baseline, "variant": variant, "moved": moved, "limit": limit,
-            "passed": moved < limit}
+    move = variant - baseline
+    side = "restrictive" if move > 0 else "permissive" if move < 0 else "none"
+    passed = move < limit if kind == "relaxation" else abs(move) < limit
+    return {"baseline": baseline, "variant": variant, "move": move, "moved": abs(move), "side": side,
+            "limit": limit, "passed": passed}
 
 
 def contour_reference(probe, placement, where, integrator=deck.DEPENDENT):

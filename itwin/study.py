@@ -254,26 +254,62 @@ def contour_budget(searches, settings):
 
 
 def check_verdict(entry):
-    """pass, FAIL or error of one relaxation and convergence check entry."""
+    """pass, FAIL or error of one relaxation and convergence check entry.
+
+    The convergence check fails on a move of the limit or more either way, the relaxation check only
+    on one toward the restrictive side (a larger setup or hold). A relaxation entry must give its
+    signed move, so that an entry of an earlier version, which gave only the size, is never a pass.
+    """
     if "error" in entry:
         return "error"
     kinds = [kind for kind in CHECK_KINDS if kind in entry]
+    name = f"{entry.get('mode')} {entry.get('edge')}"
     if not kinds:
-        raise StudyError(f"a check of {entry.get('mode')} {entry.get('edge')} holds no relaxation "
-                         "or convergence result")
+        raise StudyError(f"a check of {name} holds no relaxation or convergence result")
     passed = True
     for kind in kinds:
         found = entry[kind]
-        for key in ("moved", "limit"):
+        if kind == "relaxation" and isinstance(found, dict) and "move" not in found:
+            raise StudyError(f"the relaxation check of {name} holds no signed move, so the side it "
+                             "moved to is unknown")
+        for key in ("moved", "limit") + (("move",) if kind == "relaxation" else ()):
             value = found.get(key) if isinstance(found, dict) else None
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise StudyError(f"the {kind} check of {entry.get('mode')} {entry.get('edge')} has "
-                                 f"{key} {value!r}, not a number")
+                raise StudyError(f"the {kind} check of {name} has {key} {value!r}, not a number")
         if found["limit"] != CHECK_LIMIT:
-            raise StudyError(f"the {kind} check of {entry.get('mode')} {entry.get('edge')} used a limit "
+            raise StudyError(f"the {kind} check of {name} used a limit "
                              f"of {found['limit'] * 1e12:g} ps, not {CHECK_LIMIT * 1e12:g} ps")
-        passed &= found["moved"] < CHECK_LIMIT
+        if kind == "convergence":
+            passed &= found["moved"] < CHECK_LIMIT
+            continue
+
+        # the size and the side must agree with the signed move
+        if abs(abs(found["move"]) - found["moved"]) > 1e-18:
+            raise StudyError(f"the relaxation check of {name} gives a move of "
+                             f"{found['move'] * 1e12:+.3f} ps and a size of {found['moved'] * 1e12:.3f} ps")
+        side = "restrictive" if found["move"] > 0 else "permissive" if found["move"] < 0 else "none"
+        if found.get("side", side) != side:
+            raise StudyError(f"the relaxation check of {name} moved {found['move'] * 1e12:+.3f} ps "
+                             f"and names the {found['side']} side")
+        passed &= found["move"] < CHECK_LIMIT
     return "pass" if passed else "FAIL"
+
+
+def permissive(entry):
+    """A relaxation move of the limit or more toward the permissive side, or None."""
+    found = entry.get("relaxation")
+    if "error" in entry or not found or -found["move"] < CHECK_LIMIT:
+        return None
+    return found["move"]
+
+
+def grid_text(clock, data):
+    return f"({clock * 1e9:g}, {data * 1e9:g})"
+
+
+def check_name(entry):
+    return (f"pairing {entry['pairing']} {entry['mode']} {entry['edge']} at "
+            f"{grid_text(entry['clock_transition'], entry['data_transition'])} ns ({entry['where']})")
 
 
 def picoseconds(value):
@@ -541,6 +577,297 @@ def margin_section(result, pin, pairings, library, folder):
     return lines
 
 
+HISTORY_COLUMNS = ["cell", "pin", "timing_type", "kind", "clock_transition_ns", "data_transition_ns",
+                   "written_ps", "dc_start_ps"]
+
+# A point of the history must lie on its table's grid to within this, in seconds
+GRID_MATCH = 1e-15
+
+
+def checked_number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+def pin_history(result, pin):
+    """The history entry of one pin, or None where the result has none."""
+    where = f"cell {result['cell']} at corner {result['corner']}"
+    history = result.get("history", [])
+    if not isinstance(history, list) or not all(isinstance(entry, dict) for entry in history):
+        raise StudyError(f"{where}: the history is not a list of entries")
+    found = [entry for entry in history if entry.get("pin") == pin]
+    if len(found) > 1:
+        raise StudyError(f"{where}: pin {pin} has {len(found)} history entries, expected one")
+    if not found:
+        return None
+    for key in ("trigger", "nodes", "points"):
+        if not isinstance(found[0].get(key), list):
+            raise StudyError(f"{where}: the history of pin {pin} has no list of {key}")
+    return found[0]
+
+
+def history_arcs(result, pin):
+    """The constraint arc of each pairing and edge of a pin, with its timing type, kind and grid."""
+    arcs = {}
+    for (pairing, edge), (check, kind) in ARCS.items():
+        found = [arc for arc in result["constraints"] if arc["pin"] == pin and arc.get("pairing") == pairing
+                 and arc["kind"] == kind and arc["timing_type"].startswith(f"{check}_")]
+        if len(found) != 1:
+            raise StudyError(f"cell {result['cell']} pin {pin} has {len(found)} {check} {kind} arcs of "
+                             f"pairing {pairing}, expected one")
+        arcs[(pairing, edge)] = found[0]
+    return arcs
+
+
+def arc_text(arc):
+    return f"{arc['timing_type']} {arc['kind']}"
+
+
+def history_points(result, pin, entry):
+    """The history points of a pin per pairing and edge, by grid point.
+
+    A point must lie on the grid of its own table, once, and hold its values or an error.
+    """
+    where = f"cell {result['cell']} at corner {result['corner']} pin {pin}"
+    arcs = history_arcs(result, pin)
+    points = {key: {} for key in arcs}
+    for point in entry["points"]:
+        key = (point.get("pairing"), point.get("edge")) if isinstance(point, dict) else None
+        if key not in arcs:
+            raise StudyError(f"{where}: a history point is not one of pairing A or B and edge setup or hold "
+                             f"({point!r})")
+        arc = arcs[key]
+        row, column = point.get("row"), point.get("column")
+        if (any(isinstance(value, bool) or not isinstance(value, int) for value in (row, column))
+                or not 0 <= row < len(arc["index_1"]) or not 0 <= column < len(arc["index_2"])):
+            raise StudyError(f"{where}: a history point of {arc_text(arc)} lies at row {row!r}, column "
+                             f"{column!r}, off its grid")
+        for name, wanted in (("clock_transition", arc["index_1"][row]),
+                             ("data_transition", arc["index_2"][column])):
+            value = checked_number(point.get(name), f"{where}: the {name} of a history point of {arc_text(arc)}")
+            if abs(value - wanted) > GRID_MATCH:
+                raise StudyError(f"{where}: the history point of {arc_text(arc)} at row {row}, column "
+                                 f"{column} has a {name} of {value * 1e9:g} ns, not the grid's "
+                                 f"{wanted * 1e9:g} ns")
+        if (row, column) in points[key]:
+            raise StudyError(f"{where}: the history holds {arc_text(arc)} at row {row}, column {column} twice")
+        if "error" not in point:
+            for name in ("written", "dc_start", "reference", "probes"):
+                checked_number(point.get(name), f"{where}: the {name} of the history point of {arc_text(arc)} "
+                                                f"at {grid_text(arc['index_1'][row], arc['index_2'][column])} ns")
+        points[key][(row, column)] = point
+    return arcs, points
+
+
+def width(point):
+    return abs(point["dc_start"] - point["written"])
+
+
+def widest(points):
+    """The point with the widest band among those without an error, the first of equal ones, or None."""
+    chosen = None
+    for point in points:
+        if "error" in point:
+            continue
+        if chosen is None or width(point) > width(chosen):
+            chosen = point
+    return chosen
+
+
+def node_move(node, where):
+    """The signed move of a node's voltage between F and 8 F, which must match its two voltages."""
+    values = {name: checked_number(node.get(name), f"{where}: the {name} of node {node.get('node')!r}")
+              for name in ("fixed", "at_fixed", "at_eight_fixed", "move")}
+    if not isinstance(node.get("node"), str) or not node["node"]:
+        raise StudyError(f"{where}: a history node has no name ({node.get('node')!r})")
+    if abs(abs(values["move"]) - abs(values["at_eight_fixed"] - values["at_fixed"])) > 1e-9:
+        raise StudyError(f"{where}: node {node['node']} moved {values['move']:.6f} V, but its voltages "
+                         f"are {values['at_fixed']:.6f} V at F and {values['at_eight_fixed']:.6f} V at 8 F")
+    return values["move"]
+
+
+def strongest(nodes, where):
+    """The node whose voltage at the clock edge moved most between F and 8 F, the first of equal ones,
+    or None where every node entry holds an error."""
+    chosen, largest = None, None
+    for node in nodes:
+        if "error" in node:
+            continue
+        size = abs(node_move(node, where))
+        if chosen is None or size > largest:
+            chosen, largest = node, size
+    return chosen
+
+
+def history_problems(result, pin, checks):
+    """What makes the history band of a pin incomplete: a DC-start search or node reading that ended
+    in an error, a grid point without a DC-start value, and a permissive move without any."""
+    entry = pin_history(result, pin)
+    moves = [check for check in checks if permissive(check) is not None]
+    if entry is None:
+        return ([f"no DC-start search of pin {pin}, although its relaxation check moved "
+                 f"{len(moves)} value{'s' if len(moves) > 1 else ''} toward the permissive side by "
+                 f"{CHECK_LIMIT * 1e12:.2f} ps or more"] if moves else [])
+    arcs, points = history_points(result, pin, entry)
+    problems = []
+    for _, pairing, edge in ROWS:
+        key = (pairing, edge)
+        arc = arcs[key]
+        for row, clock in enumerate(arc["index_1"]):
+            for column, data in enumerate(arc["index_2"]):
+                point = points[key].get((row, column))
+                at = f"{pin} {arc_text(arc)} at {grid_text(clock, data)} ns"
+                if point is None:
+                    problems.append(f"no DC-start value of {at}")
+                elif "error" in point:
+                    problems.append(f"the DC-start search of {at} ended in an error: {point['error']}")
+    if not entry["nodes"]:
+        problems.append(f"no node voltage of pin {pin} at F and 8 F")
+    for node in entry["nodes"]:
+        if "error" in node:
+            problems.append(f"the node reading of pin {pin} pairing {node.get('pairing')} ended in an error: "
+                            f"{node['error']}")
+    return problems
+
+
+def history_failures(result):
+    """Every incomplete history band of a result, for the command to fail on after writing."""
+    found = []
+    pins = {entry.get("pin") for entry in result.get("checks", []) + result.get("history", [])}
+    for pin in sorted(pins):
+        checks = [entry for entry in result.get("checks", []) if entry.get("pin") == pin]
+        for entry in checks:
+            check_verdict(entry)
+        found += [f"{result['corner']} {result['cell']} {problem}"
+                  for problem in history_problems(result, pin, checks)]
+    return found
+
+
+def history_section(result, pin, checks):
+    """The history band of one pin: per table its largest width, every point, and the node that moved
+    most between F and 8 F."""
+    where = f"cell {result['cell']} at corner {result['corner']} pin {pin}"
+    entry = pin_history(result, pin)
+    problems = history_problems(result, pin, checks)
+    lines = ["#### History band", ""]
+    if entry is None:
+        if problems:
+            return lines + [f"The relaxation check of pin {pin} saw a permissive move of "
+                            f"{CHECK_LIMIT * 1e12:.2f} ps or more, but the result holds no DC-start search "
+                            "of the pin, so its history band is missing.", ""]
+        return lines + [f"The relaxation check of pin {pin} saw no permissive move of "
+                        f"{CHECK_LIMIT * 1e12:.2f} ps or more, so no DC-start search was run.", ""]
+    arcs, points = history_points(result, pin, entry)
+
+    # the moves that started the searches
+    triggers = []
+    for trigger in entry["trigger"]:
+        move = checked_number(trigger.get("move") if isinstance(trigger, dict) else None,
+                              f"{where}: the move of a history trigger")
+        triggers.append(f"pairing {trigger.get('pairing')} {trigger.get('mode')} {trigger.get('edge')} at "
+                        f"{grid_text(trigger['clock_transition'], trigger['data_transition'])} ns by "
+                        f"{move * 1e12:+.3f} ps")
+    lines += [f"The relaxation check of pin {pin} saw a permissive move of {CHECK_LIMIT * 1e12:.2f} ps or "
+              "more, so the cell remembers the data's last edge"
+              + (f" ({', '.join(triggers)})" if triggers else "") + ". The written setup and hold are "
+              "searched with the other data edge at F, after a priming clock edge. They were therefore "
+              "also searched from the DC start at every grid point of the four tables, with the circuit "
+              "started from its DC operating point instead of from the other data edge at F. The history "
+              "band of an entry runs between the written value and the DC-start value, and its width is "
+              "their difference. A direct run with the data settled for microseconds lands inside this "
+              "band, not within B of the written value. Values are in ps, points in ns.", ""]
+
+    # the largest width of each table
+    rows = []
+    for name, pairing, edge in ROWS:
+        arc = arcs[(pairing, edge)]
+        found = [points[(pairing, edge)][key] for key in sorted(points[(pairing, edge)])]
+        chosen = widest(found)
+        if chosen is None:
+            rows.append([arc_text(arc), name, pairing, 0, "none", "", "", ""])
+            continue
+        rows.append([arc_text(arc), name, pairing, sum(1 for point in found if "error" not in point),
+                     picoseconds(width(chosen)), grid_text(chosen["clock_transition"], chosen["data_transition"]),
+                     picoseconds(chosen["written"]), picoseconds(chosen["dc_start"])])
+    lines += table(["Table", "Constraint", "Pairing", "Points", "Largest width", "At", "Written", "DC start"],
+                   rows)
+
+    # every point of each table
+    for name, pairing, edge in ROWS:
+        arc = arcs[(pairing, edge)]
+        rows = []
+        for (row, column), point in sorted(points[(pairing, edge)].items()):
+            at = grid_text(arc["index_1"][row], arc["index_2"][column])
+            if "error" in point:
+                rows.append([at, "error", "error", "error", "error", "error"])
+                continue
+            rows.append([at, picoseconds(point["written"]), picoseconds(point["dc_start"]),
+                         picoseconds(width(point)), picoseconds(point["reference"]), point["probes"]])
+        lines += [f"Every point of {arc_text(arc)} ({name}, pairing {pairing}). t0 is the reference delay "
+                  "of the DC-start search.", ""]
+        lines += table(["Point", "Written", "DC start", "Width", "t0 from the DC start", "Probes"], rows)
+
+    # the node that moved most
+    rows = []
+    for node in entry["nodes"]:
+        at = grid_text(node["clock_transition"], node["data_transition"])
+        if "error" in node:
+            rows.append([node.get("pairing"), at, "error", "error", "error", "error", "error"])
+            continue
+        move = node_move(node, where)
+        rows.append([node["pairing"], at, f"{node['fixed'] * 1e9:g}", node["node"], f"{node['at_fixed']:.4f}",
+                     f"{node['at_eight_fixed']:.4f}", f"{move * 1e3:+.1f}"])
+    chosen = strongest(entry["nodes"], where)
+    if chosen is not None:
+        lines += [f"The node whose voltage at the clock edge moved most between F and 8 F is {chosen['node']} "
+                  f"(pairing {chosen['pairing']} at {grid_text(chosen['clock_transition'], chosen['data_transition'])} "
+                  f"ns), at {chosen['at_fixed']:.4f} V with the other data edge at F and "
+                  f"{chosen['at_eight_fixed']:.4f} V with it at 8 F. The table gives the node that moved most "
+                  "at each point read, with F in ns, voltages in V and the move in mV.", ""]
+    lines += table(["Pairing", "Point", "F", "Node", "At F", "At 8 F", "Move"], rows)
+
+    # what is missing
+    if problems:
+        lines += ["The history band of this pin is incomplete, so `itwin study` fails: "
+                  + "; ".join(problems) + ".", ""]
+    return lines
+
+
+def history_rows(result):
+    """history.csv rows of one cell: the written and DC-start value of every history point."""
+    rows = []
+    pins = sorted({entry.get("pin") for entry in result.get("history", []) if isinstance(entry, dict)})
+    for pin in pins:
+        arcs, points = history_points(result, pin, pin_history(result, pin))
+        for key, arc in sorted(arcs.items(), key=lambda item: arc_text(item[1])):
+            for (row, column), point in sorted(points[key].items()):
+                failed = "error" in point
+                rows.append({"cell": result["cell"], "pin": pin, "timing_type": arc["timing_type"],
+                             "kind": arc["kind"],
+                             "clock_transition_ns": f"{arc['index_1'][row] * 1e9:g}",
+                             "data_transition_ns": f"{arc['index_2'][column] * 1e9:g}",
+                             "written_ps": "error" if failed else f"{point['written'] * 1e12:.2f}",
+                             "dc_start_ps": "error" if failed else f"{point['dc_start'] * 1e12:.2f}"})
+    return rows
+
+
+def history_text(results, command):
+    """history.csv: a comment line that names the generator, then one row per history point, or None
+    where no result holds a history."""
+    rows = [row for result in results for row in history_rows(result)]
+    if not rows:
+        return None
+    buffer = io.StringIO()
+    buffer.write(f"# generated by {command} from the runs named in study.md; written setup and hold (other "
+                 "data edge at F) and DC-start values at every grid point of each pin whose relaxation check "
+                 "saw a permissive move\n")
+    writer = csv.DictWriter(buffer, fieldnames=HISTORY_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    return buffer.getvalue()
+
+
 def pair_rows(result):
     """pairs.csv rows of one cell: the least-sum pairs whose direct run passed."""
     rows = []
@@ -667,25 +994,45 @@ def cell_section(result, library=None, folder=None):
         rows = []
         for entry in entries:
             verdict = check_verdict(entry)
-            moved = [f"{entry[kind]['moved'] * 1e12:.3f}" if kind in entry else "" for kind in CHECK_KINDS]
+            moved = [f"{entry['relaxation']['move'] * 1e12:+.3f}" if "relaxation" in entry else "",
+                     f"{entry['convergence']['moved'] * 1e12:.3f}" if "convergence" in entry else ""]
             if verdict == "error":
                 moved = ["error", "error"]
-            rows.append([f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g}) "
+            rows.append([f"{grid_text(entry['clock_transition'], entry['data_transition'])} "
                          f"{entry['where']}", entry["pairing"], entry["mode"], entry["edge"],
                          picoseconds(entry.get("value")), picoseconds(entry.get("baseline")), *moved,
                          verdict])
-        lines += ["Each checked value was searched again to 0.01 ps from 0.2 ps either side of it "
+        lines += ["#### Relaxation and convergence checks", "",
+                  "Each checked value was searched again to 0.01 ps from 0.2 ps either side of it "
                   "(baseline). The relaxation check doubled the distance of the relaxed edge (F, or "
-                  "the relaxed end of a dependent search) and simulated its reference again; the "
+                  "the relaxed end of a dependent search) and simulated its reference again. The "
                   "convergence check made every integrator knob twice as tight (TMAX, reltol, "
-                  f"chgtol). Each must move the value by less than {CHECK_LIMIT * 1e12:.2f} ps. "
-                  "Values are in ps.", ""]
-        lines += table(["Point (ns)", "Pairing", "Mode", "Edge", "Value", "Baseline", "Relaxation moved",
+                  "chgtol). The relaxation move is the value so found less the baseline, and the "
+                  f"check fails on a move of {CHECK_LIMIT * 1e12:.2f} ps or more toward the restrictive "
+                  "side (a larger setup or hold), because the written value is the most restrictive "
+                  "over every relaxed distance from F outward. The convergence check fails on a move "
+                  f"of {CHECK_LIMIT * 1e12:.2f} ps or more either way, and its size is given. Values "
+                  "are in ps.", ""]
+        lines += table(["Point (ns)", "Pairing", "Mode", "Edge", "Value", "Baseline", "Relaxation move",
                         "Convergence moved", "Result"], rows)
         for entry in entries:
             if "error" in entry:
                 lines += [f"The {entry['mode']} {entry['edge']} check of pairing {entry['pairing']} "
                           f"ended in an error: {entry['error']}", ""]
+        moves = [entry for entry in entries if permissive(entry) is not None]
+        if moves:
+            lines += [f"The relaxation check moved {len(moves)} "
+                      f"value{'s' if len(moves) > 1 else ''} toward the permissive side by "
+                      f"{CHECK_LIMIT * 1e12:.2f} ps or more. Such a move passes, because it is the cell's "
+                      "memory of the data's last edge and not an unsettled search: "
+                      + ", ".join(f"{check_name(entry)} by {-permissive(entry) * 1e12:.3f} ps"
+                                  for entry in moves) + ".", ""]
+        else:
+            lines += ["The relaxation check moved no value toward the permissive side by "
+                      f"{CHECK_LIMIT * 1e12:.2f} ps or more.", ""]
+
+        # history band
+        lines += history_section(result, pin, entries)
 
     # measured budget
     spent = budget(result)
@@ -867,6 +1214,15 @@ def write_study(corner, result_paths, signoff_report, path, command, library=Non
         raise StudyError(f"corner {corner}: the result of {part} is garbled "
                          f"({type(error).__name__} {error})") from error
 
+    pairs = pairs_text(results, command)
+    history = history_text(results, command)
     liberty.write_text(path, "\n".join(lines).rstrip() + "\n")
-    liberty.write_text(Path(path).parent / "pairs.csv", pairs_text(results, command))
+    liberty.write_text(Path(path).parent / "pairs.csv", pairs)
+
+    # history.csv only where a history was searched, so a stale one goes
+    target = Path(path).parent / "history.csv"
+    if history is None:
+        target.unlink(missing_ok=True)
+    else:
+        liberty.write_text(target, history)
     return Path(path)

@@ -150,18 +150,21 @@ def test_dependent_reference_apart():
         modes.dependent_reference(probe, placement, "setup", -50e-12, "case", relaxed_end=data_ramp)
 
 
-@pytest.mark.parametrize("tail", [0.0, 0.8e-21])
-def test_relaxation_check_sees_a_near_edge(tail):
-    # a hold limit that moves by 0.1 ps when the setup edge goes from F to 2F is caught
+@pytest.mark.parametrize("tail, side", [(0.0, "none"), (0.8e-21, "permissive"), (-0.8e-21, "restrictive")])
+def test_relaxation_check_sees_a_near_edge(tail, side):
+    # a hold limit that falls by 0.1 ps when the setup edge goes from F to 2F is the cell's memory of
+    # the data's last edge and passes; one that rises by as much is caught
     probe = FakeProbe(bounded(100e-12, -50e-12, reach_tail=tail))
     placement = modes.place(probe, 0.5e-9, 1.5e-9, "A", "case")
     found, _ = modes.independent(probe, placement, "hold", None, "case")
     baseline, _ = modes.fine(probe, placement, "independent", "hold", found.result)
     doubled, count = modes.fine(probe, placement, "independent", "hold", found.result, distance=2.0)
-    check = modes.movement(baseline, doubled)
-    print(f"tail {tail}: moved {check['moved'] * 1e12:.3f} ps in {count} probes")
-    assert check["moved"] == pytest.approx(tail / placement.fixed / 2, abs=0.011e-12)
-    assert check["passed"] == (tail == 0.0)
+    check = modes.movement(baseline, doubled, "relaxation")
+    print(f"tail {tail}: moved {check['move'] * 1e12:+.3f} ps ({check['side']}) in {count} probes")
+    assert check["move"] == pytest.approx(-tail / placement.fixed / 2, abs=0.011e-12)
+    assert check["moved"] == pytest.approx(abs(check["move"]))
+    assert check["side"] == side or (tail == 0.0 and check["moved"] < 0.011e-12)
+    assert check["passed"] == (side != "restrictive")
 
 
 def test_convergence_check_tightens_every_knob():
@@ -177,25 +180,42 @@ def test_convergence_check_tightens_every_knob():
     baseline, _ = modes.fine(probe, placement, "independent", "setup", found.result)
     tight, _ = modes.fine(probe, placement, "independent", "setup", found.result,
                           integrator=probe.integrator.tighter())
-    check = modes.movement(baseline, tight)
-    print(f"moved {check['moved'] * 1e12:.3f} ps")
+    check = modes.movement(baseline, tight, "convergence")
+    print(f"moved {check['move'] * 1e12:+.3f} ps")
     assert check["moved"] == pytest.approx(0.06e-12, abs=0.011e-12) and not check["passed"]
     assert seen[-1] == deck.PRODUCTION.tighter() and probe.integrator == deck.PRODUCTION
 
 
 def test_movement_limit():
-    print("just past and just inside 0.05 ps, in both orders")
-    for first, second in ((0.0, 0.0501e-12), (0.0501e-12, 0.0)):
-        assert not modes.movement(first, second)["passed"]
-    for first, second in ((0.0, 0.0499e-12), (0.0499e-12, 0.0)):
-        assert modes.movement(first, second)["passed"]
+    print("relaxation: restrictive just past and just inside 0.05 ps fails and passes")
+    found = modes.movement(100e-12, 100e-12 + 0.051e-12, "relaxation")
+    assert not found["passed"] and found["side"] == "restrictive"
+    assert found["move"] == pytest.approx(0.051e-12)
+    assert modes.movement(100e-12, 100e-12 + 0.049e-12, "relaxation")["passed"]
 
-    print("a missing or garbled value fails")
+    print("relaxation: permissive just past and just inside 0.05 ps both pass, the first reported as permissive")
+    found = modes.movement(100e-12, 100e-12 - 0.051e-12, "relaxation")
+    assert found["passed"] and found["side"] == "permissive"
+    assert found["move"] == pytest.approx(-0.051e-12) and found["moved"] == pytest.approx(0.051e-12)
+    found = modes.movement(100e-12, 100e-12 - 0.049e-12, "relaxation")
+    assert found["passed"] and found["side"] == "permissive"
+    assert modes.movement(0.0, 0.0, "relaxation")["side"] == "none"
+
+    print("convergence: just past and just inside 0.05 ps, in both directions")
+    for first, second in ((0.0, 0.051e-12), (0.051e-12, 0.0)):
+        assert not modes.movement(first, second, "convergence")["passed"]
+    for first, second in ((0.0, 0.049e-12), (0.049e-12, 0.0)):
+        assert modes.movement(first, second, "convergence")["passed"]
+    assert modes.movement(100e-12, 100e-12 - 0.051e-12, "convergence")["side"] == "permissive"
+
+    print("a missing or garbled value, or an unknown check, fails")
     for garbled in (None, "0.01", float("nan"), True):
         with pytest.raises(modes.ProbeError, match="not a number"):
-            modes.movement(0.0, garbled)
+            modes.movement(0.0, garbled, "relaxation")
         with pytest.raises(modes.ProbeError, match="not a number"):
-            modes.movement(garbled, 0.0)
+            modes.movement(garbled, 0.0, "convergence")
+    with pytest.raises(modes.ProbeError, match="not one of relaxation, convergence"):
+        modes.movement(0.0, 0.0, "relaxed")
 
 
 def test_pairings_match_the_liberty_tables():

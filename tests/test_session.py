@@ -181,9 +181,9 @@ def test_hold_does_not_move_when_the_fixed_edge_doubles(cold_flop):
     found, _ = modes.independent(probe, placement, "hold", None, "ff hold")
     baseline, _ = modes.fine(probe, placement, "independent", "hold", found.result)
     doubled, _ = modes.fine(probe, placement, "independent", "hold", found.result, distance=2.0)
-    check = modes.movement(baseline, doubled)
+    check = modes.movement(baseline, doubled, "relaxation")
     print(f"R {placement.relaxed * 1e12:.1f} ps, F {placement.fixed * 1e12:.1f} ps, hold "
-          f"{found.result * 1e12:.2f} ps, at 2F {doubled * 1e12:.3f} ps, moved {check['moved'] * 1e12:.3f} ps")
+          f"{found.result * 1e12:.2f} ps, at 2F {doubled * 1e12:.3f} ps, moved {check['move'] * 1e12:+.3f} ps")
     assert placement.fixed >= electrical_ramp(probe, 1.5e-9) - modes.cold_failing(probe) - 1e-15
     assert check["passed"]
     assert abs(found.result - (-400.9e-12)) < 3e-12

@@ -1,12 +1,13 @@
 """Study report tests."""
 
+import argparse
 import json
 import re
 from pathlib import Path
 
 import pytest
 
-from itwin import kit
+from itwin import kit, study
 from itwin.study import StudyError, interpolate, median, signoff_figure, write_study
 
 CASES = Path(__file__).parent / "cases" / "study"
@@ -119,8 +120,14 @@ def test_write_study(tmp_path, library):
     print("checking the relaxation and convergence checks, budget and kit comparison")
     checks = {(row[1], row[2], row[3]): row[-3:] for row in rows(text, "(0.5, 1.5) study point")}
     assert len(checks) == 8
-    assert checks[("A", "independent", "setup")] == ["0.010", "0.020", "pass"]
-    assert checks[("B", "independent", "setup")] == ["0.010", "0.080", "FAIL"]
+    assert checks[("A", "independent", "setup")] == ["+0.010", "0.020", "pass"]
+    assert checks[("B", "independent", "setup")] == ["+0.010", "0.080", "FAIL"]
+    assert "The relaxation check moved no value toward the permissive side by 0.05 ps or more." in text
+
+    print("pin D has no history, so one sentence says no DC-start search was run")
+    assert ("The relaxation check of pin D saw no permissive move of 0.05 ps or more, so no DC-start "
+            "search was run.") in text
+    assert not (tmp_path / "history.csv").exists()
     assert rows(text, "Probes per independent search, min, median, max of 22")[0][1] == "7, 9, 11"
     assert rows(text, "Probes per relaxed-skew search, min, median, max of 12")[0][1] == "3, 3, 4"
     assert rows(text, "Time per probe of the independent searches at (1.5 ns, 1.5 ns)")[0][1] == "2.00 s"
@@ -143,29 +150,81 @@ def test_unlike_kit(tmp_path, library):
     assert "Signoff (" not in text
 
 
-def check_change(kind, moved):
+def check_change(kind, move):
     def change(result):
         entry = result["checks"][1]
-        entry[kind]["moved"] = moved
+        entry[kind]["move"] = move
+        entry[kind]["moved"] = abs(move)
+        entry[kind]["side"] = "restrictive" if move > 0 else "permissive"
     return change
 
 
-@pytest.mark.parametrize("kind", ["relaxation", "convergence"])
-def test_check_limit(tmp_path, library, kind):
-    print(f"{kind} moves just past and just short of 0.05 ps")
-    for moved, verdict in ((0.0501e-12, "FAIL"), (0.0499e-12, "pass")):
-        path = write(tmp_path, library, [case_result(tmp_path, change=check_change(kind, moved))],
+def hold_row(text):
+    return [row for row in rows(text, "(0.5, 1.5) study point") if row[1:4] == ["A", "independent", "hold"]][0]
+
+
+PERMISSIVE = "pairing A independent hold at (0.5, 1.5) ns (study point) by"
+
+
+def test_convergence_limit(tmp_path, library):
+    print("convergence moves just past and just short of 0.05 ps, either way")
+    for move, verdict in ((0.051e-12, "FAIL"), (-0.051e-12, "FAIL"), (0.049e-12, "pass"), (-0.049e-12, "pass")):
+        path = write(tmp_path, library, [case_result(tmp_path, change=check_change("convergence", move))],
                      {FIGURE: 19.5})
-        hold = [row for row in rows(path.read_text(), "(0.5, 1.5) study point")
-                if row[1:4] == ["A", "independent", "hold"]]
-        assert hold[0][-1] == verdict
+        row = hold_row(path.read_text())
+        print(f"{move * 1e12:+.3f} ps: {row[-3:]}")
+        assert row[-2:] == [f"{abs(move) * 1e12:.3f}", verdict]
+
+
+def test_relaxation_limit(tmp_path, library):
+    print("relaxation moves just past and just short of 0.05 ps on either side")
+    for move, verdict, listed in ((0.051e-12, "FAIL", False), (0.049e-12, "pass", False),
+                                  (-0.051e-12, "pass", True), (-0.049e-12, "pass", False)):
+        path = write(tmp_path, library, [case_result(tmp_path, change=check_change("relaxation", move))],
+                     {FIGURE: 19.5})
+        text = path.read_text()
+        row = hold_row(text)
+        print(f"{move * 1e12:+.3f} ps: {row[-3:]}, listed as permissive: {PERMISSIVE in text}")
+        assert row[-3] == f"{move * 1e12:+.3f}" and row[-1] == verdict
+        assert (f"{PERMISSIVE} 0.051 ps." in text) == listed
+        assert ("moved 1 value toward the permissive side by 0.05 ps or more" in text) == listed
+
+
+def test_relaxation_without_its_signed_move(tmp_path, library):
+    figures = {FIGURE: 19.5}
+    print("a relaxation entry of an earlier version, with its size alone, is refused")
+
+    def unsigned(result):
+        for entry in result["checks"]:
+            del entry["relaxation"]["move"]
+    with pytest.raises(StudyError, match="holds no signed move"):
+        write(tmp_path, library, [case_result(tmp_path, change=unsigned)], figures)
+
+    print("a move that disagrees with its size or its side is refused")
+
+    def resized(result):
+        result["checks"][1]["relaxation"]["moved"] = 0.03e-12
+    with pytest.raises(StudyError, match="and a size of 0.030 ps"):
+        write(tmp_path, library, [case_result(tmp_path, change=resized)], figures)
+
+    def sided(result):
+        result["checks"][1]["relaxation"]["side"] = "permissive"
+    with pytest.raises(StudyError, match="names the permissive side"):
+        write(tmp_path, library, [case_result(tmp_path, change=sided)], figures)
+
+    def garbled(result):
+        result["checks"][1]["relaxation"]["move"] = "-0.01"
+    with pytest.raises(StudyError, match="has move '-0.01', not a number"):
+        write(tmp_path, library, [case_result(tmp_path, change=garbled)], figures)
 
 
 def test_check_garbled_or_missing(tmp_path, library):
     figures = {FIGURE: 19.5}
     print("a movement that is not a number, a check with no result and a limit other than 0.05 ps")
+    def unnumbered(result):
+        result["checks"][1]["convergence"]["moved"] = "0.01"
     with pytest.raises(StudyError, match="not a number"):
-        write(tmp_path, library, [case_result(tmp_path, change=check_change("convergence", "0.01"))], figures)
+        write(tmp_path, library, [case_result(tmp_path, change=unnumbered)], figures)
 
     def empty(result):
         for kind in ("relaxation", "convergence"):
@@ -346,3 +405,253 @@ def test_kit_comparison_of_the_written_library(tmp_path, library):
     text = path.read_text()
     assert rows(text, CELL)[0][1:3] == ["24", "0.0"]
     assert "which signoff also reads" in text
+
+
+# band widths in ps by (row, column), and the side of the written value the DC start lies on
+WIDTHS = {("A", "setup"): ([[0.5, 1.0], [2.0, 0.5], [1.5, 0.7]], -1),
+          ("A", "hold"): ([[3.0, 24.6], [5.0, 12.0], [1.0, 2.0]], -1),
+          ("B", "setup"): ([[0.2, 0.1], [0.3, 0.9], [0.4, 0.8]], 1),
+          ("B", "hold"): ([[0.0, 0.0], [0.0, 0.0], [0.0, 0.6]], 1)}
+
+# the case's pairing A hold is left out at the slowest clock, so its written values are made up here
+LEFT_OUT_HOLDS = {(2, 0): -45e-12, (2, 1): -60e-12}
+
+
+def history_of(result):
+    """A history of pin D over the case's 3 x 2 grid, with the widths above."""
+    points = []
+    for (pairing, edge), (widths, side) in WIDTHS.items():
+        for point in result["points"]:
+            if point["pairing"] != pairing:
+                continue
+            row, column = point["row"], point["column"]
+            written = (point[edge]["value"] if edge in point
+                       else LEFT_OUT_HOLDS[(row, column)])
+            points.append({"pairing": pairing, "edge": edge, "row": row, "column": column,
+                           "clock_transition": point["clock_transition"],
+                           "data_transition": point["data_transition"], "written": written,
+                           "dc_start": written + side * widths[row][column] * 1e-12,
+                           "reference": 350e-12, "probes": 14})
+    nodes = [{"pairing": "A", "clock_transition": 0.5e-9, "data_transition": 1.5e-9, "fixed": 3.5e-9,
+              "node": "a_651_413", "at_fixed": 1.99, "at_eight_fixed": 1.81, "move": -0.18},
+             {"pairing": "B", "clock_transition": 0.5e-9, "data_transition": 1.5e-9, "fixed": 3.5e-9,
+              "node": "a_27_47", "at_fixed": 0.02, "at_eight_fixed": 0.03, "move": 0.01}]
+    trigger = [{"pairing": "A", "mode": "independent", "edge": "hold", "clock_transition": 0.5e-9,
+                "data_transition": 1.5e-9, "move": -0.35e-12}]
+    return [{"pin": "D", "trigger": trigger, "nodes": nodes, "points": points}]
+
+
+def with_history(change=None):
+    def apply(result):
+        check_change("relaxation", -0.35e-12)(result)
+        result["history"] = history_of(result)
+        if change:
+            change(result)
+    return apply
+
+
+def history_point(result, pairing, edge, row, column):
+    return next(point for point in result["history"][0]["points"]
+                if (point["pairing"], point["edge"], point["row"], point["column"]) == (pairing, edge, row, column))
+
+
+def test_history_band(tmp_path, library):
+    print("writing the case report with a history of pin D")
+    (tmp_path / "history.csv").write_text("stale\n")
+    path = write(tmp_path, library, [case_result(tmp_path, change=with_history())], {FIGURE: 19.5})
+    text = path.read_text()
+    assert f"{PERMISSIVE} 0.350 ps." in text
+    assert "A direct run with the data settled for microseconds lands inside this band, not within B of the " \
+           "written value." in text
+    assert "pairing A independent hold at (0.5, 1.5) ns by -0.350 ps" in text
+
+    print("checking the largest width of each table and where it lies")
+    assert rows(text, "hold_rising fall_constraint")[0] == [
+        "hold_rising fall_constraint", "hold_fall", "A", "6", "24.60", "(0.01, 1.5)", "-90.00", "-114.60"]
+    assert rows(text, "setup_rising rise_constraint")[0][3:] == ["6", "2.00", "(0.5, 0.01)", "88.00", "86.00"]
+    assert rows(text, "setup_rising fall_constraint")[0][3:] == ["6", "0.90", "(0.5, 1.5)", "200.00", "200.90"]
+    assert rows(text, "hold_rising rise_constraint")[0][3:] == ["6", "0.60", "(1.5, 1.5)", "-26.00", "-25.40"]
+
+    print("checking every point of each table, in the order hold_fall, hold_rise, setup_fall, setup_rise")
+    found = rows(text, "(0.01, 1.5)")
+    assert [row[1:5] for row in found] == [["-90.00", "-114.60", "24.60", "350.00"],
+                                           ["-130.00", "-130.00", "0.00", "350.00"],
+                                           ["240.00", "240.10", "0.10", "350.00"],
+                                           ["220.00", "219.00", "1.00", "350.00"]]
+    assert rows(text, "(1.5, 0.01)")[0][1:4] == ["-45.00", "-46.00", "1.00"]
+
+    print("checking the node that moved most")
+    assert "moved most between F and 8 F is a_651_413 (pairing A at (0.5, 1.5) ns), at 1.9900 V with the " \
+           "other data edge at F and 1.8100 V with it at 8 F" in text
+    assert rows(text, "A")[-1] == ["A", "(0.5, 1.5)", "3.5", "a_651_413", "1.9900", "1.8100", "-180.0"]
+    assert "is incomplete" not in text
+
+    print("checking history.csv")
+    lines = (tmp_path / "history.csv").read_text().splitlines()
+    assert lines[0].startswith(f"# generated by {COMMAND}")
+    assert lines[1] == "cell,pin,timing_type,kind,clock_transition_ns,data_transition_ns,written_ps,dc_start_ps"
+    assert len(lines) == 2 + 24
+    assert "casecell_ff,D,hold_rising,fall_constraint,0.01,1.5,-90.00,-114.60" in lines
+    assert "casecell_ff,D,setup_rising,fall_constraint,0.5,1.5,200.00,200.90" in lines
+
+    print("a complete history fails nothing")
+    result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
+    assert study.history_failures(result) == []
+
+
+def test_widest_and_strongest_in_both_orders():
+    narrow = {"written": 100e-12, "dc_start": 99e-12}
+    wide = {"written": 100e-12, "dc_start": 103e-12}
+    failed = {"error": "case"}
+    for order in ([narrow, wide, failed], [failed, wide, narrow]):
+        assert study.widest(order) is wide
+    assert study.widest([failed]) is None
+
+    small = {"node": "a", "fixed": 1e-9, "at_fixed": 1.8, "at_eight_fixed": 1.79, "move": -0.01}
+    large = {"node": "b", "fixed": 1e-9, "at_fixed": 1.6, "at_eight_fixed": 1.79, "move": 0.19}
+    for order in ([small, large, failed], [failed, large, small]):
+        assert study.strongest(order, "case") is large
+    garbled = {**small, "move": 0.5}
+    with pytest.raises(StudyError, match="moved 0.500000 V"):
+        study.strongest([large, garbled], "case")
+    print("the widest band and the node that moved most are picked the same in both orders")
+
+
+def test_history_errors_fail_after_writing(tmp_path, library):
+    figures = {FIGURE: 19.5}
+    print("a DC-start search that ended in an error and a missing grid point are written, then fail")
+
+    def broken(result):
+        point = history_point(result, "A", "hold", 1, 0)
+        for key in ("written", "dc_start", "reference", "probes"):
+            del point[key]
+        point["error"] = "case operating point fails"
+        result["history"][0]["points"].remove(history_point(result, "B", "setup", 2, 1))
+    path = write(tmp_path, library, [case_result(tmp_path, change=with_history(broken))], figures)
+    text = path.read_text()
+    assert rows(text, "hold_rising fall_constraint")[0][3] == "5"
+    assert rows(text, "(0.5, 0.01)")[0][1:] == ["error"] * 5
+    assert "The history band of this pin is incomplete" in text
+    result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
+    failures = study.history_failures(result)
+    print("\n".join(failures))
+    assert failures == [
+        f"{CORNER} {CELL} the DC-start search of D hold_rising fall_constraint at (0.5, 0.01) ns ended in an "
+        "error: case operating point fails",
+        f"{CORNER} {CELL} no DC-start value of D setup_rising fall_constraint at (1.5, 1.5) ns"]
+    assert "casecell_ff,D,hold_rising,fall_constraint,0.5,0.01,error,error" in \
+        (tmp_path / "history.csv").read_text().splitlines()
+
+    print("a permissive move without any DC-start search is written, then fails")
+    path = write(tmp_path, library, [case_result(tmp_path, change=check_change("relaxation", -0.35e-12))],
+                 figures)
+    assert "but the result holds no DC-start search of the pin" in path.read_text()
+    result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
+    assert study.history_failures(result) == [
+        f"{CORNER} {CELL} no DC-start search of pin D, although its relaxation check moved 1 value toward "
+        "the permissive side by 0.05 ps or more"]
+    assert not (tmp_path / "history.csv").exists()
+
+    print("a node reading that ended in an error, and none at all, fail")
+
+    def unread(result):
+        result["history"][0]["nodes"] = [{"pairing": "A", "clock_transition": 0.5e-9, "data_transition": 1.5e-9,
+                                          "error": "case node not found"}]
+    path = write(tmp_path, library, [case_result(tmp_path, change=with_history(unread))], figures)
+    result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
+    assert study.history_failures(result) == [
+        f"{CORNER} {CELL} the node reading of pin D pairing A ended in an error: case node not found"]
+    path = write(tmp_path, library,
+                 [case_result(tmp_path, change=with_history(lambda result: result["history"][0].update(nodes=[])))],
+                 figures)
+    result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
+    assert study.history_failures(result) == [f"{CORNER} {CELL} no node voltage of pin D at F and 8 F"]
+
+
+def test_garbled_history_is_refused(tmp_path, library):
+    figures = {FIGURE: 19.5}
+
+    def off_grid(result):
+        history_point(result, "A", "setup", 1, 1)["clock_transition"] = 0.6e-9
+
+    def unnumbered(result):
+        history_point(result, "B", "hold", 0, 0)["dc_start"] = "-39e-12"
+
+    def doubled(result):
+        result["history"][0]["points"].append(dict(history_point(result, "A", "setup", 0, 0)))
+
+    def outside(result):
+        history_point(result, "A", "setup", 0, 0)["row"] = 3
+
+    def twice(result):
+        result["history"].append(result["history"][0])
+
+    def no_points(result):
+        del result["history"][0]["points"]
+
+    cases = [(off_grid, "has a clock_transition of 0.6 ns, not the grid's 0.5 ns"),
+             (unnumbered, "dc_start of the history point of hold_rising rise_constraint at (0.01, 0.01) ns is "
+                          "'-39e-12', not a number"),
+             (doubled, "holds setup_rising rise_constraint at row 0, column 0 twice"),
+             (outside, "lies at row 3, column 0, off its grid"),
+             (twice, "has 2 history entries, expected one"),
+             (no_points, "has no list of points")]
+    for change, message in cases:
+        with pytest.raises(StudyError, match=re.escape(message)):
+            write(tmp_path, library, [case_result(tmp_path, change=with_history(change))], figures)
+        print(f"refused: {message}")
+
+
+def passing_run(result):
+    """The case result with its failing convergence check and direct run made to pass."""
+    result["checks"][4]["convergence"].update(variant=result["checks"][4]["baseline"] + 0.02e-12, move=0.02e-12,
+                                              moved=0.02e-12, side="restrictive", passed=True)
+    margins = result["study"][1]["margins"]
+    margins["check"]["runs"]["hold_short"]["passed"] = False
+    margins["check"]["passed"] = True
+
+
+def test_study_command_fails_only_on_restrictive_moves_and_errors(tmp_path, library, monkeypatch):
+    from itwin import cli
+    from test_cli import CELL_ENTRY
+
+    original = study.write_study
+    monkeypatch.setattr(study, "write_study", lambda corner, paths, report, target, command, written=None: original(
+        corner, paths, {FIGURE: 19.5}, target, command, library=library, specification=CASES / "limits.toml"))
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    (tmp_path / "cells.toml").write_text(CELL_ENTRY)
+    options = argparse.Namespace(corners=[CORNER], cells_file=str(tmp_path / "cells.toml"), build=str(tmp_path / "build"),
+                                 lib=str(tmp_path / "lib"), reports=str(tmp_path / "reports"),
+                                 signoff_report=str(tmp_path / "report.json"))
+    report = tmp_path / "reports" / CORNER / "study.md"
+
+    def run(change):
+        def both(result):
+            passing_run(result)
+            change(result)
+        case_result(tmp_path / "build" / "runs", change=both)
+        report.unlink(missing_ok=True)
+        cli.study_reports(options)
+
+    print("a permissive move of 0.35 ps with its history passes")
+    run(with_history())
+    assert (tmp_path / "reports" / CORNER / "history.csv").is_file()
+
+    print("a restrictive move of 0.051 ps fails after writing")
+    with pytest.raises(SystemExit, match="study point independent hold check at tt_025C_1v80 D pairing A"):
+        run(check_change("relaxation", 0.051e-12))
+    assert report.is_file() and not (tmp_path / "reports" / CORNER / "history.csv").exists()
+
+    print("a DC-start search that ended in an error fails after writing")
+
+    def broken(result):
+        point = history_point(result, "B", "hold", 2, 1)
+        point.clear()
+        point.update(pairing="B", edge="hold", row=2, column=1, clock_transition=1.5e-9, data_transition=1.5e-9,
+                     error="case operating point fails")
+    with pytest.raises(SystemExit, match=re.escape("the DC-start search of D hold_rising rise_constraint at "
+                                                   "(1.5, 1.5) ns ended in an error: case operating point fails")):
+        run(with_history(broken))
+    assert report.is_file()
