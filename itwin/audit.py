@@ -12,17 +12,22 @@ from pathlib import Path
 from itwin import contour, deck, kit, liberty, modes, plots, study
 from itwin.job import ARCS, FAILURES, run_info, setting, timing_type, write_result
 from itwin.journal import Journal
-from itwin.search import SearchError
+from itwin.search import TOLERANCE, SearchError
 from itwin.session import Session
 from itwin.verify import degrade_of, pending_keys
 
 THRESHOLD_LEAST = 3e-12
 THRESHOLD_SHARE = 0.05
 PAIR_SHORT = contour.PAIR_SHORT
-VERDICTS = ("optimistic", "pessimistic", "agrees")
+VERDICTS = ("optimistic", "pessimistic", "history-dependent", "agrees")
 PAIRINGS = {"A": (("A", "setup"), ("A", "hold")), "B": (("B", "setup"), ("B", "hold"))}
 PLACEMENT_NAMES = {"setup": "setup searched, hold at the kit's hold",
                    "hold": "hold searched, setup at the kit's setup"}
+
+# The written value of history.csv must match the written library's entry to within the search
+# tolerance and the rounding of the file to 0.01 ps, or the band belongs to another run
+WRITTEN_MATCH = TOLERANCE + 0.005e-12
+GRID_MATCH = 1e-15
 
 # A value exactly at its threshold agrees. The comparison allows this share of the threshold for
 # the rounding of values read in ns and subtracted in seconds, and nothing more.
@@ -55,6 +60,29 @@ def judge_entry(kit_value, own):
     else:
         verdict = "optimistic" if error < 0 else "pessimistic"
     return {"kit": kit_value, "own": own, "error": error, "threshold": limit, "verdict": verdict}
+
+
+def judge_band(kit_value, own, dc_start):
+    """Verdict of a shipped entry against the history band from its written value to its DC-start
+    value, beside its verdict against the written value alone.
+
+    The entry is optimistic only below the band's lower end by more than that end's threshold, and
+    pessimistic only above its upper end by more than that end's threshold. An entry flagged against
+    the written value alone but not against the band is history-dependent.
+    """
+    written = judge_entry(kit_value, own)
+    dc_start = number(dc_start, "a DC-start value")
+    low, high = min(written["own"], dc_start), max(written["own"], dc_start)
+    if low - written["kit"] > threshold(low) * (1 + ROUNDING):
+        verdict = "optimistic"
+    elif written["kit"] - high > threshold(high) * (1 + ROUNDING):
+        verdict = "pessimistic"
+    elif written["verdict"] != "agrees":
+        verdict = "history-dependent"
+    else:
+        verdict = "agrees"
+    return {**written, "verdict": verdict, "written_verdict": written["verdict"],
+            "band": {"dc_start": dc_start, "low": low, "high": high, "width": high - low}}
 
 
 def share(entry):
@@ -246,6 +274,105 @@ def study_pair(path, cell, pin, pairing, clock, data):
     return {"setup": found["setup_ps"] * 1e-12, "hold": found["hold_ps"] * 1e-12, "sum": found["sum_ps"] * 1e-12}
 
 
+def read_history(path):
+    """The rows of history.csv in seconds, or None where the file does not exist.
+
+    A garbled or repeated row, or a row that holds the error of its DC-start search, fails.
+    """
+    path = Path(path)
+    if not path.exists():
+        return None
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != study.HISTORY_COLUMNS:
+        raise AuditError(f"{path}: the columns are {reader.fieldnames}, expected {', '.join(study.HISTORY_COLUMNS)}")
+    rows, seen = [], set()
+    for count, row in enumerate(reader, 1):
+        if None in row or None in row.values() or not all(row[name] for name in study.HISTORY_COLUMNS[:4]):
+            raise AuditError(f"{path}: row {count} is garbled ({lines[count]!r})")
+        what = (f"{path}: the row of {row['cell']} {row['pin']} {row['timing_type']} {row['kind']} at "
+                f"({row['clock_transition_ns']}, {row['data_transition_ns']}) ns")
+        if "error" in (row["written_ps"], row["dc_start_ps"]):
+            raise AuditError(f"{what} holds the error of its DC-start search, so its band is unknown")
+        try:
+            values = {name: float(row[name]) for name in study.HISTORY_COLUMNS[4:]}
+        except ValueError as error:
+            raise AuditError(f"{what} is garbled ({error})") from error
+        for name, value in values.items():
+            number(value, f"{what}: {name}")
+        key = tuple(row[name] for name in study.HISTORY_COLUMNS[:4]) + (values["clock_transition_ns"],
+                                                                         values["data_transition_ns"])
+        if key in seen:
+            raise AuditError(f"{what} stands twice")
+        seen.add(key)
+        rows.append({"cell": row["cell"], "pin": row["pin"], "timing_type": row["timing_type"], "kind": row["kind"],
+                     "clock_transition": values["clock_transition_ns"] * 1e-9,
+                     "data_transition": values["data_transition_ns"] * 1e-9,
+                     "written": values["written_ps"] * 1e-12, "dc_start": values["dc_start_ps"] * 1e-12})
+    if not rows:
+        raise AuditError(f"{path} holds no row, and itwin study writes no history.csv without one")
+    return rows
+
+
+def widest_band(rows):
+    """The history row with the widest band, the first of equal ones."""
+    chosen = None
+    for row in rows:
+        if chosen is None or abs(row["dc_start"] - row["written"]) > abs(chosen["dc_start"] - chosen["written"]):
+            chosen = row
+    if chosen is None:
+        raise AuditError("no history row to pick the widest band of")
+    return chosen
+
+
+def apply_history(result, path):
+    """Judge the entries of an audit result against the history bands of history.csv, and keep the
+    largest width of each table's band.
+
+    Without the file every entry is judged against its written value alone. Every audited entry of a
+    pin that the file names must have its row, whose written value must match the written library.
+    """
+    rows = read_history(path)
+    result["history_file"] = None if rows is None else str(path)
+    own = [row for row in rows or [] if row["cell"] == result["cell"]]
+    pins = {row["pin"] for row in own}
+    for entry in result["entries"]:
+        for key in ("band", "written_verdict"):
+            entry.pop(key, None)
+        if entry["pin"] not in pins:
+            entry.update(judge_entry(entry["kit"], entry["own"]))
+            continue
+        where = (f"{result['cell']} {arc_name(entry)} at ({entry['clock_transition'] * 1e9:g}, "
+                 f"{entry['data_transition'] * 1e9:g}) ns")
+        found = [row for row in own if (row["pin"], row["timing_type"], row["kind"]) ==
+                 (entry["pin"], entry["timing_type"], entry["kind"])
+                 and abs(row["clock_transition"] - entry["clock_transition"]) <= GRID_MATCH
+                 and abs(row["data_transition"] - entry["data_transition"]) <= GRID_MATCH]
+        if len(found) != 1:
+            raise AuditError(f"{path} holds {len(found)} rows of {where}, expected one, because it gives the "
+                             f"history of pin {entry['pin']}")
+        apart = found[0]["written"] - entry["own"]
+        if abs(apart) > WRITTEN_MATCH:
+            raise AuditError(f"{path}: the written value of {where} is {found[0]['written'] * 1e12:.2f} ps, "
+                             f"{apart * 1e12:+.2f} ps from the written library's {entry['own'] * 1e12:.2f} ps, "
+                             f"beyond the search tolerance of {TOLERANCE * 1e12:g} ps, so its band was searched "
+                             "in another run")
+        entry.update(judge_band(entry["kit"], entry["own"], found[0]["dc_start"]))
+
+    # the largest width of each table's band over every grid point of the file
+    groups = {}
+    for row in own:
+        groups.setdefault((row["pin"], row["timing_type"], row["kind"]), []).append(row)
+    result["bands"] = []
+    for (pin, timing_type, kind), found in sorted(groups.items()):
+        chosen = widest_band(found)
+        result["bands"].append({"pin": pin, "timing_type": timing_type, "kind": kind, "points": len(found),
+                                "width": abs(chosen["dc_start"] - chosen["written"]),
+                                **{key: chosen[key] for key in ("clock_transition", "data_transition", "written",
+                                                                "dc_start")}})
+    return result
+
+
 # simulation of one shipped pair
 
 def contour_placement(probe, placement, edge, restrained, guess, floor, where):
@@ -328,12 +455,13 @@ class Audit:
     """Every shipped setup and hold entry and pair of one cell at one corner."""
 
     def __init__(self, cell, corner_name, netlist, library_path, pairs_path, build="build", command="",
-                 progress=print, resume=False, kit_path=None, pending=None):
+                 progress=print, resume=False, kit_path=None, pending=None, history_path=None):
         self.cell = cell
         self.corner_name = corner_name
         self.netlist = Path(netlist)
         self.library_path = Path(library_path)
         self.pairs_path = Path(pairs_path)
+        self.history_path = None if history_path is None else Path(history_path)
         self.command = command
         self.progress = progress
         self.resume = resume
@@ -391,6 +519,12 @@ class Audit:
                 for item in entry.get("entries", []):
                     result["entries"].append({"pin": pin, "pairing": entry["pairing"], "edge": entry["edge"],
                                               "timing_type": entry["timing_type"], "kind": entry["kind"], **item})
+
+        # judge the entries against the history bands before any simulation
+        if self.history_path is not None:
+            apply_history(result, self.history_path)
+            if result["history_file"]:
+                self.say(f"entries judged against the history bands of {self.history_path}")
 
         # judge every shipped pair in one session
         with Session(text, self.folder) as session:
@@ -513,14 +647,17 @@ def histogram(errors, bins=None):
 
 
 def histogram_lines(rows):
-    lines = ["| From (ps) | To (ps) | Optimistic | Agree | Pessimistic | |", "|---|---|---|---|---|---|"]
+    lines = ["| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         counts = row["counts"]
-        bar = "-" * counts["optimistic"] + "=" * counts["agrees"] + "+" * counts["pessimistic"]
+        bar = ("-" * counts["optimistic"] + "=" * counts["agrees"] + "~" * counts["history-dependent"]
+               + "+" * counts["pessimistic"])
         lines.append(f"| {row['from'] * 1e12:g} | {row['to'] * 1e12:g} | {counts['optimistic']} | "
-                     f"{counts['agrees']} | {counts['pessimistic']} | `{bar}` |")
-    return lines + ["", "In the bar, `-` is an optimistic entry, `=` one that agrees and `+` a pessimistic one. "
-                        "A bin holds its lower edge, and the last bin its upper edge too.", ""]
+                     f"{counts['agrees']} | {counts['history-dependent']} | {counts['pessimistic']} | `{bar}` |")
+    return lines + ["", "In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one "
+                        "and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge "
+                        "too.", ""]
 
 
 def arc_name(entry):
@@ -537,6 +674,38 @@ def count_row(items):
     for item in items:
         counts[item["verdict"]] += 1
     return counts
+
+
+def point_text(entry):
+    return f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g})"
+
+
+def history_lines(result, corner):
+    """The band of each table with its largest width, and every history-dependent entry, of one cell."""
+    cell = result["cell"]
+    if not result.get("history_file"):
+        return [f"No `history.csv` was read at {corner}, so every entry of {cell} is judged against its written "
+                "value alone.", ""]
+    if not result.get("bands"):
+        return [f"`{result['history_file']}` gives no band of {cell}, so every entry of it is judged against its "
+                "written value alone.", ""]
+    lines = [f"The history band of each table of {cell}, over every grid point of `{result['history_file']}`, "
+             "with its largest width and where it lies. Values are in ps, points in ns.", ""]
+    lines += table(["Arc", "Points", "Largest width", "At", "Written", "DC start"], [
+        [f"{band['pin']} {band['timing_type']} {band['kind']}", band["points"], picoseconds(band["width"]),
+         point_text(band), picoseconds(band["written"]), picoseconds(band["dc_start"])]
+        for band in result["bands"]])
+    depend = [entry for entry in result["entries"] if entry["verdict"] == "history-dependent"]
+    if not depend:
+        return lines + [f"No entry of {cell} is history-dependent at {corner}.", ""]
+    lines += [f"Every history-dependent entry of {cell}, which is flagged against its written value alone but "
+              "lies within the threshold of its history band. Values are in ps, points in ns.", ""]
+    lines += table(["Arc", "Point", "Kit", "Written", "DC start", "Error against written", "Threshold",
+                    "Flag against written"], [
+        [arc_name(entry), point_text(entry), picoseconds(entry["kit"]), picoseconds(entry["own"]),
+         picoseconds(entry["band"]["dc_start"]), f"{entry['error'] * 1e12:+.2f}", picoseconds(entry["threshold"]),
+         entry["written_verdict"]] for entry in depend])
+    return lines
 
 
 def write_report(corner, results, path, command, reason=None):
@@ -557,6 +726,14 @@ def write_report(corner, results, path, command, reason=None):
              "independent value. An entry is optimistic when its error lies below minus the larger of "
              "3 ps and 5% of the independent value, pessimistic when it lies above that, and it agrees "
              "otherwise, a value exactly at the threshold included.", "",
+             "Where the relaxation check of a pin saw a permissive move, the cell remembers the data's last "
+             "edge, and `history.csv` of the corner gives the DC-start value at every grid point of its "
+             "tables. The history band of an entry runs from its written value to its DC-start value. The "
+             "entry is then optimistic only when it lies below the band's lower end by more than the larger "
+             "of 3 ps and 5% of that end, and pessimistic only when it lies above the upper end by more than "
+             "the larger of 3 ps and 5% of that end. An entry that would be flagged against the written value "
+             "alone but not against the band is history-dependent, because a direct run with the data settled "
+             "for microseconds lands inside the band.", "",
              "The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup "
              "fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct "
              "run places both data edges at the kit's pair and judges it against t0 at F, simulated again "
@@ -583,9 +760,9 @@ def write_report(corner, results, path, command, reason=None):
         for name, entries in sorted(groups.items()):
             counts = count_row(entries)
             rows.append([result["cell"], name, "entries", counts["optimistic"], counts["pessimistic"],
-                         counts["agrees"], "", ""])
+                         counts["history-dependent"], counts["agrees"], "", ""])
         for item in result["not_audited"]:
-            rows.append([result["cell"], arc_name(item), "entries", "", "", "", "not audited", ""])
+            rows.append([result["cell"], arc_name(item), "entries", "", "", "", "", "not audited", ""])
         pairs = {}
         for pair in result["pairs"]:
             pairs.setdefault((pair["pin"], pair["pairing"], pair["setup_table"], pair["hold_table"]), []).append(pair)
@@ -593,10 +770,11 @@ def write_report(corner, results, path, command, reason=None):
             judged = [pair for pair in found if "error" not in pair]
             counts = count_row(judged)
             rows.append([result["cell"], f"{pin} pairing {pairing} ({setup_table} with {hold_table})", "pairs",
-                         counts["optimistic"], counts["pessimistic"], counts["agrees"],
+                         counts["optimistic"], counts["pessimistic"], "", counts["agrees"],
                          counts["not judged"] or "", len(found) - len(judged) or ""])
     lines += [f"## Summary at {corner}", ""]
-    lines += table(["Cell", "Arc", "Judged", "Optimistic", "Pessimistic", "Agree", "Not judged", "Errors"], rows)
+    lines += table(["Cell", "Arc", "Judged", "Optimistic", "Pessimistic", "History-dependent", "Agree",
+                    "Not judged", "Errors"], rows)
 
     # name the runs
     lines += ["## Runs", ""]
@@ -614,6 +792,7 @@ def write_report(corner, results, path, command, reason=None):
             ["Started", run.get("started")], ["Finished", run.get("finished")], ["Cores", run.get("cores")],
             ["Kit library", f"`{kit_path(result['kit'])}`"], ["Written library", f"`{result['library']}`"],
             ["Least-sum pairs", f"`{result['pairs_file']}`"],
+            ["History bands", f"`{result['history_file']}`" if result.get("history_file") else "none"],
             ["Wall time", f"{result['wall_s']:.0f} s" + (f", {result['journal_reused']} searches from the journal"
                                                          if result.get("journal_reused") else "")],
             ["Probes per contour search that found a value (least, median, most)",
@@ -667,21 +846,33 @@ def write_report(corner, results, path, command, reason=None):
         lines += [f"At {corner} the kit is gated by signoff's own constraint median, which interpolates the kit "
                   "at the written entries and divides by the kit's value. The medians here are findings.", ""]
 
+    # the history bands and the entries that depend on them
+    lines += ["## History bands", ""]
+    for result in results:
+        lines += history_lines(result, corner)
+
     # list the entry flags
     lines += ["## Entry flags", ""]
     for result in results:
-        flags = [entry for entry in result["entries"] if entry["verdict"] != "agrees"]
+        flags = [entry for entry in result["entries"] if entry["verdict"] in ("optimistic", "pessimistic")]
+        depend = [entry for entry in result["entries"] if entry["verdict"] == "history-dependent"]
         if not result["entries"]:
             lines += [f"No entry of {result['cell']} was audited at {corner}.", ""]
             continue
-        if not flags:
+        if not flags and not depend:
             lines += [f"Every audited entry of {result['cell']} agrees with its independent value.", ""]
             continue
-        lines += [f"Every flagged entry of {result['cell']}. Values are in ps, points in ns.", ""]
-        lines += table(["Arc", "Point", "Kit", "Independent", "Error", "Threshold", "Flag"], [
-            [arc_name(entry), f"({entry['clock_transition'] * 1e9:g}, {entry['data_transition'] * 1e9:g})",
-             picoseconds(entry["kit"]), picoseconds(entry["own"]), f"{entry['error'] * 1e12:+.2f}",
-             picoseconds(entry["threshold"]), entry["verdict"]] for entry in flags])
+        if flags:
+            lines += [f"Every optimistic and pessimistic entry of {result['cell']}, with the DC-start end of its "
+                      "history band where it has one. Values are in ps, points in ns.", ""]
+            lines += table(["Arc", "Point", "Kit", "Independent", "DC start", "Error", "Threshold", "Flag"], [
+                [arc_name(entry), point_text(entry), picoseconds(entry["kit"]), picoseconds(entry["own"]),
+                 picoseconds(entry["band"]["dc_start"]) if "band" in entry else "",
+                 f"{entry['error'] * 1e12:+.2f}", picoseconds(entry["threshold"]), entry["verdict"]]
+                for entry in flags])
+        else:
+            lines += [f"No audited entry of {result['cell']} is optimistic or pessimistic, and {len(depend)} "
+                      "are history-dependent (see History bands).", ""]
 
         # give the table of each flag, with its histogram
         groups = {}
@@ -695,16 +886,18 @@ def write_report(corner, results, path, command, reason=None):
             clocks = sorted({entry["clock_transition"] for entry in entries})
             datas = sorted({entry["data_transition"] for entry in entries})
             lines += [f"### {result['cell']} {name}", "",
-                      f"{len(flagged)} of its {len(entries)} entries are flagged. The signed error of every "
-                      "entry, in ps, by clock transition (rows) and data transition (columns) in ns, with the "
-                      "flag of each entry after it (o optimistic, p pessimistic).", ""]
+                      f"{len(flagged)} of its {len(entries)} entries are flagged or history-dependent. The "
+                      "signed error of every entry against its written value, in ps, by clock transition (rows) "
+                      "and data transition (columns) in ns, with the flag of each entry after it (o optimistic, "
+                      "p pessimistic, h history-dependent).", ""]
             grid = []
             for clock in clocks:
                 cells = []
                 for data in datas:
                     entry = next(item for item in entries if item["clock_transition"] == clock
                                  and item["data_transition"] == data)
-                    mark = {"optimistic": " o", "pessimistic": " p", "agrees": ""}[entry["verdict"]]
+                    mark = {"optimistic": " o", "pessimistic": " p", "history-dependent": " h",
+                            "agrees": ""}[entry["verdict"]]
                     cells.append(f"{entry['error'] * 1e12:+.2f}{mark}")
                 grid.append([f"{clock * 1e9:g}"] + cells)
             lines += table(["Clock \\ data"] + [f"{data * 1e9:g}" for data in datas], grid)

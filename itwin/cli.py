@@ -314,7 +314,8 @@ def _audit(cell_name, corner, options, command):
     run = audit.Audit(cell, corner, Path(options.netlists) / f"{cell_name}.spice",
                       Path(options.lib) / corner / f"{cell_name}.lib",
                       Path(options.reports) / corner / "pairs.csv", build=options.build, command=command,
-                      progress=lambda text: print(text, flush=True), resume=options.resume)
+                      progress=lambda text: print(text, flush=True), resume=options.resume,
+                      history_path=Path(options.reports) / corner / "history.csv")
     return run.run()
 
 
@@ -336,6 +337,11 @@ def audit_tables(options):
                              "audit")
     results = {}
     for _, result in done:
+        # judge the entries again against the history bands, which a report-only run reads afresh
+        try:
+            audit.apply_history(result, Path(options.reports) / result["corner"] / "history.csv")
+        except audit.AuditError as error:
+            raise SystemExit(f"itwin: {error}") from error
         results.setdefault(result["corner"], []).append(result)
         failed += audit.failures(result, options.as_it_stands)
     for corner, found in sorted(results.items()):

@@ -93,8 +93,13 @@ def errors_plot(bins, errors, title, path):
     width = (bins[0]["to"] - bins[0]["from"]) / PS
     bottom = numpy.zeros(len(bins))
     for verdict, colour, label in (("optimistic", "tab:red", "optimistic"), ("agrees", "tab:grey", "agrees"),
+                                   ("history-dependent", "tab:orange", "history-dependent"),
                                    ("pessimistic", "tab:blue", "pessimistic")):
         counts = numpy.array([row["counts"][verdict] for row in bins])
+
+        # leave the legend of a table without a history band as it was
+        if verdict == "history-dependent" and not counts.any():
+            continue
         axes.bar(edges, counts, width=width, bottom=bottom, align="edge", color=colour, edgecolor="black",
                  linewidth=0.5, label=label)
         bottom += counts
