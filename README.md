@@ -30,7 +30,7 @@ make audit
 make test
 ```
 
-`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` that `signoff/pending` does not list as not built at each corner of the specification with the study point, on the grids of `grids.toml` where they are grown, and writes the Liberty files (`itwin characterise --study`), then sweeps every written constraint (`itwin verify --split`) and times a register-to-register path at every corner (`itwin paths`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, then writes the study reports (`itwin study`), and last audits the kit's tables (`itwin audit`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin audit` runs after the study even when the study fails, and `make audit` then ends with the study's failure. `itwin study` fails after writing the reports when a relaxation or convergence check failed, ended in an error or is missing, a plain netlist comparison failed, the margin sweeps ended in an error, or the direct run at a least-sum pair failed. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
+`make audit` runs the whole flow with its defaults. It extracts the netlists with `signoff extract signoff/itwin.toml --to build/extracted`, characterises every cell of `cells.toml` that `signoff/pending` does not list as not built at each corner of the specification with the study point, on the grids of `grids.toml` where they are grown, and writes the Liberty files (`itwin characterise --study`), then sweeps every written constraint (`itwin verify --split`) and times a register-to-register path at every corner (`itwin paths`). It then characterises the sample of signoff's rebuilt check again through the Liberty path alone into `build/lib` (`make sample`, which `.ci/run` runs too), runs `signoff run signoff/itwin.toml`, whose report gives the kit comparison figure, then writes the study reports (`itwin study`), and last audits the kit's tables (`itwin audit`). Because make stops at the first command that fails, `itwin study` runs only when characterisation ended without an error and signoff did not end in FAIL or ERROR. `itwin audit` runs after the study even when the study fails, and `make audit` then ends with the study's failure. `itwin study` fails after writing the reports when a relaxation check moved a value 0.05 ps or more toward the restrictive side (a larger setup or hold), a convergence check moved it 0.05 ps or more either way, a check ended in an error or is missing, a plain netlist comparison failed, the margin sweeps ended in an error, the direct run at a least-sum pair failed, or a history band is incomplete. `make test` runs the tests (`build/venv/bin/python -m pytest -q`).
 
 On this 8-core machine, in the run at commit 0759a7c, the three corner jobs of `itwin characterise --study` on the kit's grids ran side by side, one session each, and took 2143 s (tt), 2255 s (ff) and 2342 s (ss), about two thirds of it in the margin sweeps and the contour. On the grown grids at commit eb23d25, with `--workers 2`, the tt and ff jobs took 2590 s and 2698 s while other runs kept the machine's load near 12. At commit 74959d4 the ss job on its 12 x 12 grid took 1106 s with `--workers 6`, and its study point another 1164 s with `--workers 4`, the grid read back from the journal. `itwin paths` at tt and ff (three clock transitions each, `--jobs 2`) took 122 to 270 s per run at commit 673945b, and `itwin audit` 563 s (tt), 656 s (ff) and 692 s (ss) at commit aa1e88c, its three jobs side by side. `make sample` on the grown grids of `grids.toml` (10 x 8 points at tt, 9 x 8 at ff) took 1500 s at commit bea3353, with its two jobs side by side, and the 353 tests of `make test` took 271 s in `.ci/run` at commit 517c136, held to two cores. The time of `.ci/run` on two cores is measured for every change and given with its core count in the closing note of that change.
 
