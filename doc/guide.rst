@@ -660,8 +660,8 @@ Study report
 ``itwin study`` writes ``reports/CORNER/study.md`` from the result files of jobs run with
 ``--study``, and it needs the result file of every cell of ``cells.toml`` at each corner. For each
 cell, the report first names the run that measured it (command, commit, start, finish and cores),
-then gives the first four tables below for each constrained pin, and ends with the last two tables
-of the cell.
+then gives every table below but the last two for each constrained pin, and ends with the last two
+tables of the cell.
 
 .. list-table::
    :header-rows: 1
