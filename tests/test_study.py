@@ -622,8 +622,9 @@ def test_study_command_fails_only_on_restrictive_moves_and_errors(tmp_path, libr
     pending.write_text("# open items\n")
     monkeypatch.setattr(cli, "PENDING", pending)
     (tmp_path / "cells.toml").write_text(CELL_ENTRY)
-    options = argparse.Namespace(corners=[CORNER], cells_file=str(tmp_path / "cells.toml"), build=str(tmp_path / "build"),
-                                 lib=str(tmp_path / "lib"), reports=str(tmp_path / "reports"),
+    options = argparse.Namespace(corners=[CORNER], cells_file=str(tmp_path / "cells.toml"),
+                                 build=str(tmp_path / "build"), lib=str(tmp_path / "lib"),
+                                 reports=str(tmp_path / "reports"),
                                  signoff_report=str(tmp_path / "report.json"))
     report = tmp_path / "reports" / CORNER / "study.md"
 
