@@ -243,8 +243,8 @@ def check_entry(move, pairing="A", mode="independent", edge="hold", error=None):
         entry["error"] = error
         return entry
     baseline = -506.47e-12
-    entry["relaxation"] = modes.movement(baseline, baseline + move)
-    entry["convergence"] = modes.movement(baseline, baseline)
+    entry["relaxation"] = modes.movement(baseline, baseline + move, "relaxation")
+    entry["convergence"] = modes.movement(baseline, baseline, "convergence")
     return entry
 
 
