@@ -469,25 +469,25 @@ def time_paths(options):
     results = {}
     for (cell, corner, *_), result in done:
         results.setdefault(corner, []).append(result)
+        where = f"{corner} {cell} clock {result['clock_transition'] * 1e9:g} ns"
         for figure, row in result["comparison"].items():
             verdict = "pass" if row["passed"] else "MISS"
-            print(f"itwin: {corner} {cell} {paths.FIGURE_NAMES[figure]}: ngspice {row['ngspice'] * 1e12:.2f} ps, "
+            print(f"itwin: {where} {paths.FIGURE_NAMES[figure]}: ngspice {row['ngspice'] * 1e12:.2f} ps, "
                   f"OpenSTA {row['sta'] * 1e12:.2f} ps, {row['percent']:+.2f}% {verdict}", flush=True)
-            if not row["passed"]:
-                failed.append(f"{corner} {cell}: the OpenSTA {paths.FIGURE_NAMES[figure]} misses ngspice by "
-                              f"{row['percent']:+.2f}%, bound {paths.BOUND * 100:g}%")
         for row in result["edges"]:
-            if not row["passed"]:
-                failed.append(f"{corner} {cell}: the OpenSTA {row['test']} path of the {row['direction']} edge "
-                              f"misses ngspice by {row['percent']:+.2f}%, bound {paths.BOUND * 100:g}%")
+            verdict = "pass" if row["constraint_passed"] else "MISS"
+            print(f"itwin: {where} {row['test']} {row['direction']} constraint part: ngspice "
+                  f"{row['constraint_ngspice'] * 1e12:.2f} ps, library {row['constraint_library'] * 1e12:.2f} ps, "
+                  f"bound {row['constraint_limit'] * 1e12:.2f} ps {verdict}", flush=True)
+        failed += [f"{where}: {miss}" for miss in paths.misses(result)]
     for corner, found in sorted(results.items()):
         target = Path(options.reports) / corner / "paths.md"
         paths.write_report(corner, found, target)
         print(f"itwin: wrote {target}", flush=True)
     if failed:
         raise SystemExit("itwin: timed paths failed: " + "; ".join(failed))
-    print(f"itwin: every timed path lies within {paths.BOUND * 100:g}% of ngspice "
-          f"({sum(len(found) for found in results.values())} cell and corner runs)", flush=True)
+    print(f"itwin: every timed path lies within {paths.BOUND * 100:g}% of ngspice and every constraint part "
+          f"within {paths.PART_CLASS}B ({sum(len(found) for found in results.values())} paths)", flush=True)
 
 
 def jobs(options):

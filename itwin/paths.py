@@ -22,9 +22,14 @@ TEMPLATE = Path("decks/path.sp")
 STA_SCRIPT = Path("sta/path.tcl")
 STA_NETLIST = Path("sta/path.v")
 BOUND = 0.10
+PART_CLASS = 2
 SETTLE = 1.5e-9
-STA_PERIOD = 20.0
 STA_DIGITS = 6
+CONSISTENCY_STEPS = 2
+
+# The clock period stays near the figure because OpenSTA keeps its times in single precision. One
+# float step is 0.06 fs below 1 ns and 1.9 fs at 20 ns, against the consistency limit of 2 fs.
+STA_PERIOD = 1.0
 
 # launched value before and after the launch edge, per edge of the launch flop's output
 DIRECTIONS = {"rise": (0, 1), "fall": (1, 0)}
@@ -348,15 +353,19 @@ def compare(simulated, timed, bound=BOUND):
     return rows
 
 
-def compare_edges(simulated, timed, bound=BOUND):
-    """Each edge of each test, OpenSTA against ngspice within bound, and the constraint part alone.
+def part_limit(part):
+    """2B of an ngspice constraint part: 4 ps within 40 ps of zero, 6 ps above 60 ps."""
+    return PART_CLASS * constraint_bound(part)
 
-    The worse edge alone would pass a library whose rise and fall tables were swapped, so every edge
-    is held to the bound. The constraint part is the figure less the launch delay of its own side
-    (the least period less the launch delay, or the launch delay less the breaking skew), against
-    the library constraint that OpenSTA looked up. It is reported beside B and not held to it,
-    because the data edge at the capture flop is the launch flop's own waveform and not the ramp
-    the tables were measured with.
+
+def compare_edges(simulated, timed, bound=BOUND):
+    """Each edge of each test, OpenSTA against ngspice within bound, and its constraint part
+    within 2B.
+
+    The constraint part is the figure less the launch delay of its own side (the least period less
+    the launch delay, or the launch delay less the breaking skew), against the library constraint
+    that OpenSTA looked up. A whole edge is mostly the launch clock-to-Q, so 10% of it passes a
+    library whose rise and fall tables are swapped, and the part is held to a bound of its own.
     """
     found = {(entry.get("test"), entry.get("direction")): entry for entry in timed}
     rows = []
@@ -376,10 +385,42 @@ def compare_edges(simulated, timed, bound=BOUND):
                      "difference": difference, "percent": 100 * difference / reference if reference else math.inf,
                      "limit": limit, "passed": abs(difference) <= limit,
                      "constraint_ngspice": part, "constraint_library": constraint,
-                     "constraint_difference": constraint - part, "constraint_bound": constraint_bound(part)})
+                     "constraint_difference": constraint - part, "constraint_limit": part_limit(part),
+                     "constraint_passed": abs(constraint - part) <= part_limit(part)})
     if len(rows) != len(FIGURES) * len(DIRECTIONS):
         raise PathError(f"{len(rows)} edges were simulated, not {len(FIGURES) * len(DIRECTIONS)}")
     return rows
+
+
+def judge(simulated, timed):
+    """Figures, their comparison and every edge of one path, ngspice against OpenSTA."""
+    found = {"figures": {"ngspice": figures(simulated), "sta": figures(timed)}}
+    found["comparison"] = compare(found["figures"]["ngspice"], found["figures"]["sta"])
+    found["edges"] = compare_edges(simulated, timed)
+    return found
+
+
+def misses(result):
+    """Every check of a judged path that missed its bound, one line each."""
+    for key in ("comparison", "edges"):
+        if key not in result:
+            raise PathError(f"the path result has no {key}")
+    found = []
+    for figure, row in result["comparison"].items():
+        if not row["passed"]:
+            found.append(f"the OpenSTA {FIGURE_NAMES[figure]} misses ngspice by {row['percent']:+.2f}%, "
+                         f"bound {BOUND * 100:g}%")
+    for row in result["edges"]:
+        if not row["passed"]:
+            found.append(f"the OpenSTA {row['test']} path of the {row['direction']} edge misses ngspice by "
+                         f"{row['percent']:+.2f}%, bound {BOUND * 100:g}%")
+        if "constraint_passed" not in row:
+            raise PathError(f"the {row['test']} {row['direction']} edge has no judged constraint part")
+        if not row["constraint_passed"]:
+            found.append(f"the library {row['test']} time of the {row['direction']} edge misses the ngspice "
+                         f"constraint part by {row['constraint_difference'] * 1e12:+.2f} ps, bound "
+                         f"{row['constraint_limit'] * 1e12:.2f} ps")
+    return found
 
 
 # OpenSTA side
@@ -480,11 +521,13 @@ def _report(report, test, direction, period):
     # the data is due a setup time before the next edge, or a hold time after this one
     if test == "setup":
         value = arrival - constraint
-        consistent = abs((period - slack) - value) < 2 * 10 ** -STA_DIGITS
+        apart = (period - slack) - value
     else:
         value = slack
-        consistent = abs((arrival - constraint) - slack) < 2 * 10 ** -STA_DIGITS
-    if not consistent:
+        apart = (arrival - constraint) - slack
+
+    # every printed time is a whole step of the last digit, so the sum is compared in steps
+    if round(abs(apart) * 10 ** STA_DIGITS) >= CONSISTENCY_STEPS:
         raise PathError(f"{where}: arrival {arrival}, library {check} time {constraint} and slack {slack} "
                         "do not agree")
     return {"test": test, "direction": direction, "arrival": arrival, "launch_transition": launched[0],
@@ -517,6 +560,20 @@ def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, perio
     if trouble:
         raise PathError("OpenSTA: " + " | ".join(trouble[:5]))
     return parse_sta(run.stdout, period)
+
+
+def time_library(library, corner, cell, transition, folder):
+    """OpenSTA's path of one cell on a written library at a clock transition in seconds, with its
+    times in seconds."""
+    if f" {cell.name} " not in STA_NETLIST.read_text():
+        raise PathError(f"{STA_NETLIST} holds no {cell.name} registers, so its path cannot be timed")
+    written = library_cell(library, corner, cell).header
+    timed = run_sta(library, STA_NETLIST, transition / written.time_unit, cell.load / written.capacitance_unit,
+                    folder)
+    for entry in timed:
+        for key in ("arrival", "launch_transition", "constraint", "slack", "value"):
+            entry[key] *= written.time_unit
+    return timed
 
 
 # the run of one corner
@@ -565,15 +622,9 @@ class PathRun:
                       else study_clock_transition(kit_cell, self.cell)) * kit_library.header.time_unit
 
         # the written library and OpenSTA first, which take seconds
-        if f" {self.cell.name} " not in STA_NETLIST.read_text():
-            raise PathError(f"{STA_NETLIST} holds no {self.cell.name} registers, so its path cannot be timed")
-        written = library_cell(self.library_path, self.corner_name, self.cell).header
+        timed = time_library(self.library_path, self.corner_name, self.cell, transition, self.folder / "sta")
         library_hash = hashlib.sha256(self.library_path.read_bytes()).hexdigest()[:16]
-        timed = run_sta(self.library_path, STA_NETLIST, transition / written.time_unit,
-                        self.cell.load / written.capacitance_unit, self.folder / "sta")
         for entry in timed:
-            for key in ("arrival", "launch_transition", "constraint", "slack", "value"):
-                entry[key] *= written.time_unit
             self.say(f"OpenSTA {entry['test']} {entry['direction']}: {entry['value'] * 1e12:.2f} ps")
 
         # ngspice, every search in one session
@@ -601,10 +652,8 @@ class PathRun:
                   "library_hash": library_hash,
                   "netlist": str(self.netlist), "clock_transition": transition, "load": self.cell.load,
                   "degrade": degrade, "integrator": deck.PRODUCTION.describe(), "model_notes": notes,
-                  "ngspice": simulated, "sta": timed,
-                  "figures": {"ngspice": figures(simulated), "sta": figures(timed)}}
-        result["comparison"] = compare(result["figures"]["ngspice"], result["figures"]["sta"])
-        result["edges"] = compare_edges(simulated, timed)
+                  "ngspice": simulated, "sta": timed}
+        result.update(judge(simulated, timed))
         result["wall_s"] = round(time.monotonic() - started, 1)
         return result
 
@@ -640,7 +689,17 @@ def write_report(corner, results, path):
              "by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched "
              "value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within "
              f"{BOUND * 100:g}% of the ngspice figure. The report was written by "
-             + " and ".join(f"`{command}`" for command in commands) + ".", ""]
+             + " and ".join(f"`{command}`" for command in commands) + ".", "",
+             "A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise "
+             "and fall constraint tables are swapped. The constraint part of each edge is therefore held on "
+             "its own. It is the least period less the launch delay to D, or the launch delay less the "
+             "breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within "
+             f"{PART_CLASS}B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps "
+             "of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up "
+             "to B), the error of the data slew that OpenSTA takes from the transition table, and the "
+             "difference between the launch flop's real Q waveform and the straight ramp the tables were "
+             "measured with. It measured up to 2.14 ps in the runs of the committed tt and ff libraries, so "
+             "a bound of B would fail a correct library near zero, where B is 2 ps.", ""]
     for result in sorted(results, key=lambda item: (item["cell"], item["clock_transition"])):
         lines += _section(result)
     path = Path(path)
@@ -691,14 +750,12 @@ def _section(result):
                      "OpenSTA arrival", "ngspice launch transition", "OpenSTA slew at D", "ngspice t0"], rows)
 
     if edges:
-        lines += ["The constraint part of each edge, in ps: the least period less the launch delay, or the "
-                  "launch delay less the breaking skew, from ngspice, against the setup or hold time that "
-                  "OpenSTA looked up in the written library. The difference is given beside B for "
-                  "reference and is not a check, because the data edge at the capture flop is the launch "
-                  "flop's own waveform and not the ramp that the tables were measured with.", ""]
-        lines += _table(["Figure", "Launched edge", "ngspice", "Library", "Difference", "B"], [
+        lines += ["The constraint part of each edge, in ps, from ngspice against the setup or hold time "
+                  f"that OpenSTA looked up, each held to {PART_CLASS}B.", ""]
+        lines += _table(["Figure", "Launched edge", "ngspice", "Library", "Difference", "Bound", "Result"], [
             [FIGURE_NAMES[FIGURES[row["test"]][0]], row["direction"], _ps(row["constraint_ngspice"]),
-             _ps(row["constraint_library"]), _ps(row["constraint_difference"], True), _ps(row["constraint_bound"])]
+             _ps(row["constraint_library"]), _ps(row["constraint_difference"], True), _ps(row["constraint_limit"]),
+             "pass" if row["constraint_passed"] else "MISS"]
             for row in result["edges"]])
 
     lines += ["The ngspice searches. Each relaxed its reference by doubling the margin at D until the "
@@ -711,9 +768,10 @@ def _section(result):
                      f"{entry['seconds'] / entry['probes']:.2f}"])
     lines += _table(["Figure", "Launched edge", "Relaxed skew (ps)", "Relaxation probes", "Search probes",
                      "All probes", "Time (s)", "Time per probe (s)"], rows)
-    misses = [FIGURE_NAMES[figure] for figure, row in result["comparison"].items() if not row["passed"]]
-    misses += [f"{FIGURE_NAMES[FIGURES[row['test']][0]]} of the {row['direction']} edge"
-               for row in result.get("edges", []) if not row["passed"]]
-    lines += [("The OpenSTA " + " and ".join(misses) + f" miss ngspice by more than {BOUND * 100:g}%."
-               if misses else f"Both OpenSTA figures, and each edge, lie within {BOUND * 100:g}% of ngspice."), ""]
+    missed = misses(result)
+    if missed:
+        lines += ["Missed: " + "; ".join(missed) + ".", ""]
+    else:
+        lines += [f"Both OpenSTA figures, and each edge, lie within {BOUND * 100:g}% of ngspice, and every "
+                  f"constraint part within {PART_CLASS}B.", ""]
     return lines
