@@ -2,14 +2,16 @@
 
 Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2`.
 
+A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with. It measured up to 2.14 ps in the runs of the committed tt and ff libraries, so a bound of B would fail a correct library near zero, where B is 2 ps.
+
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 0.01 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 0e2343bc781e-modified-ae811639 |
-| Started | 2026-12-20T13:34:50Z |
-| Finished | 2026-12-20T13:38:44Z |
+| Commit | f048551099b6 |
+| Started | 2026-12-20T18:53:31Z |
+| Finished | 2026-12-20T18:56:20Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -19,7 +21,7 @@ Two flops of one cell form the path, the launch flop's Q driving the capture flo
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 234 s |
+| Wall time | 170 s |
 
 The figures, in ps.
 
@@ -37,34 +39,34 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 | hold-breaking skew | fall | 359.66 | 359.76 | +0.03% | pass | 321.81 | 321.93 | 42.63 | 42.47 | 249.18 |
 | least clock period | fall | 409.19 | 408.96 | -0.06% | pass | 321.83 | 321.93 | 42.64 | 42.47 | 317.50 |
 
-The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
-| Figure | Launched edge | ngspice | Library | Difference | B |
-|---|---|---|---|---|---|
-| hold-breaking skew | rise | -31.33 | -29.48 | +1.85 | 2.00 |
-| least clock period | rise | 56.67 | 54.91 | -1.75 | 2.83 |
-| hold-breaking skew | fall | -37.84 | -37.83 | +0.01 | 2.00 |
-| least clock period | fall | 87.36 | 87.04 | -0.32 | 3.00 |
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -31.33 | -29.48 | +1.85 | 4.00 | pass |
+| least clock period | rise | 56.67 | 54.91 | -1.75 | 5.67 | pass |
+| hold-breaking skew | fall | -37.84 | -37.83 | +0.01 | 4.00 | pass |
+| least clock period | fall | 87.36 | 87.04 | -0.32 | 6.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 38.0 | 2.11 |
-| least clock period | rise | 554.16 | 2 | 14 | 17 | 42.4 | 2.49 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 87.1 | 4.84 |
-| least clock period | fall | 921.79 | 3 | 15 | 19 | 59.9 | 3.15 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 49.9 | 2.77 |
+| least clock period | rise | 554.16 | 2 | 14 | 17 | 35.2 | 2.07 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 40.9 | 2.27 |
+| least clock period | fall | 921.79 | 3 | 15 | 19 | 36.8 | 1.94 |
 
-Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 0.5 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | bde888ab5652 |
-| Started | 2026-12-20T13:38:26Z |
-| Finished | 2026-12-20T13:42:33Z |
+| Commit | f048551099b6 |
+| Started | 2026-12-20T18:56:03Z |
+| Finished | 2026-12-20T18:59:17Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -74,7 +76,7 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice.
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 248 s |
+| Wall time | 194 s |
 
 The figures, in ps.
 
@@ -92,34 +94,34 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 | hold-breaking skew | fall | 374.38 | 371.21 | -0.84% | pass | 392.63 | 389.72 | 42.56 | 42.46 | 324.71 |
 | least clock period | fall | 428.07 | 424.81 | -0.76% | pass | 392.72 | 389.72 | 42.57 | 42.46 | 388.47 |
 
-The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
-| Figure | Launched edge | ngspice | Library | Difference | B |
-|---|---|---|---|---|---|
-| hold-breaking skew | rise | -10.67 | -9.02 | +1.65 | 2.00 |
-| least clock period | rise | 25.57 | 23.87 | -1.70 | 2.00 |
-| hold-breaking skew | fall | 18.25 | 18.51 | +0.25 | 2.00 |
-| least clock period | fall | 35.35 | 35.09 | -0.26 | 2.00 |
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -10.67 | -9.02 | +1.65 | 4.00 | pass |
+| least clock period | rise | 25.57 | 23.87 | -1.70 | 4.00 | pass |
+| hold-breaking skew | fall | 18.25 | 18.51 | +0.25 | 4.00 | pass |
+| least clock period | fall | 35.35 | 35.09 | -0.26 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 59.6 | 3.31 |
-| least clock period | rise | 746.38 | 2 | 15 | 18 | 54.3 | 3.02 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 62.9 | 3.31 |
-| least clock period | fall | 1226.09 | 3 | 16 | 20 | 58.3 | 2.92 |
+| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 51.6 | 2.87 |
+| least clock period | rise | 746.38 | 2 | 15 | 18 | 46.4 | 2.58 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 51.4 | 2.71 |
+| least clock period | fall | 1226.09 | 3 | 16 | 20 | 35.3 | 1.76 |
 
-Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 1.5 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | bde888ab5652 |
-| Started | 2026-12-20T13:38:44Z |
-| Finished | 2026-12-20T13:43:14Z |
+| Commit | f048551099b6 |
+| Started | 2026-12-20T18:56:20Z |
+| Finished | 2026-12-20T18:59:37Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -129,7 +131,7 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice.
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 270 s |
+| Wall time | 197 s |
 
 The figures, in ps.
 
@@ -147,22 +149,22 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 | hold-breaking skew | fall | 392.69 | 392.67 | -0.01% | pass | 391.62 | 391.84 | 42.66 | 42.48 | 331.21 |
 | least clock period | fall | 444.89 | 444.88 | -0.00% | pass | 391.64 | 391.84 | 42.65 | 42.48 | 387.43 |
 
-The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
-| Figure | Launched edge | ngspice | Library | Difference | B |
-|---|---|---|---|---|---|
-| hold-breaking skew | rise | -64.82 | -63.13 | +1.69 | 3.00 |
-| least clock period | rise | 78.82 | 77.14 | -1.68 | 3.00 |
-| hold-breaking skew | fall | -1.06 | -0.83 | +0.24 | 2.00 |
-| least clock period | fall | 53.25 | 53.04 | -0.21 | 2.66 |
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -64.82 | -63.13 | +1.69 | 6.00 | pass |
+| least clock period | rise | 78.82 | 77.14 | -1.68 | 6.00 | pass |
+| hold-breaking skew | fall | -1.06 | -0.83 | +0.24 | 4.00 | pass |
+| least clock period | fall | 53.25 | 53.04 | -0.21 | 5.33 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 75.8 | 3.79 |
-| least clock period | rise | 1586.22 | 2 | 17 | 20 | 67.8 | 3.39 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 67.8 | 3.39 |
-| least clock period | fall | 1641.71 | 2 | 17 | 20 | 45.5 | 2.27 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 64.3 | 3.21 |
+| least clock period | rise | 1586.22 | 2 | 17 | 20 | 45.3 | 2.27 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 43.4 | 2.17 |
+| least clock period | fall | 1641.71 | 2 | 17 | 20 | 34.3 | 1.72 |
 
-Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.

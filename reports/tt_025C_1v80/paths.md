@@ -2,14 +2,16 @@
 
 Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2`.
 
+A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with. It measured up to 2.14 ps in the runs of the committed tt and ff libraries, so a bound of B would fail a correct library near zero, where B is 2 ps.
+
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 0.01 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 673945b7a3c9 |
-| Started | 2026-12-20T13:32:42Z |
-| Finished | 2026-12-20T13:34:44Z |
+| Commit | f048551099b6 |
+| Started | 2026-12-20T18:50:08Z |
+| Finished | 2026-12-20T18:53:11Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -19,7 +21,7 @@ Two flops of one cell form the path, the launch flop's Q driving the capture flo
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 122 s |
+| Wall time | 183 s |
 
 The figures, in ps.
 
@@ -37,34 +39,34 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 | hold-breaking skew | fall | 521.39 | 521.38 | -0.00% | pass | 471.72 | 471.81 | 57.05 | 56.79 | 370.83 |
 | least clock period | fall | 601.79 | 601.08 | -0.12% | pass | 471.90 | 471.81 | 57.26 | 56.79 | 465.40 |
 
-The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
-| Figure | Launched edge | ngspice | Library | Difference | B |
-|---|---|---|---|---|---|
-| hold-breaking skew | rise | -52.59 | -50.59 | +2.01 | 2.63 |
-| least clock period | rise | 86.90 | 84.76 | -2.14 | 3.00 |
-| hold-breaking skew | fall | -49.68 | -49.57 | +0.11 | 2.48 |
-| least clock period | fall | 129.89 | 129.27 | -0.62 | 3.00 |
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -52.59 | -50.59 | +2.01 | 5.26 | pass |
+| least clock period | rise | 86.90 | 84.76 | -2.14 | 6.00 | pass |
+| hold-breaking skew | fall | -49.68 | -49.57 | +0.11 | 4.97 | pass |
+| least clock period | fall | 129.89 | 129.27 | -0.62 | 6.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 28.4 | 1.58 |
-| least clock period | rise | 676.87 | 2 | 14 | 17 | 29.5 | 1.74 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 33.8 | 1.88 |
-| least clock period | fall | 1071.66 | 3 | 15 | 19 | 24.9 | 1.31 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 55.0 | 3.06 |
+| least clock period | rise | 676.87 | 2 | 14 | 17 | 42.4 | 2.49 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 37.0 | 2.05 |
+| least clock period | fall | 1071.66 | 3 | 15 | 19 | 36.6 | 1.93 |
 
-Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 0.5 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 673945b7a3c9 |
-| Started | 2026-12-20T13:32:42Z |
-| Finished | 2026-12-20T13:34:50Z |
+| Commit | f048551099b6 |
+| Started | 2026-12-20T18:50:08Z |
+| Finished | 2026-12-20T18:53:31Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -74,7 +76,7 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice.
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 128 s |
+| Wall time | 202 s |
 
 The figures, in ps.
 
@@ -92,34 +94,34 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 | hold-breaking skew | fall | 544.09 | 540.02 | -0.75% | pass | 596.85 | 593.01 | 56.92 | 56.81 | 499.94 |
 | least clock period | fall | 625.28 | 620.78 | -0.72% | pass | 597.14 | 593.01 | 57.16 | 56.81 | 590.78 |
 
-The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
-| Figure | Launched edge | ngspice | Library | Difference | B |
-|---|---|---|---|---|---|
-| hold-breaking skew | rise | 5.94 | 7.87 | +1.92 | 2.00 |
-| least clock period | rise | 15.34 | 13.38 | -1.96 | 2.00 |
-| hold-breaking skew | fall | 52.76 | 53.00 | +0.24 | 2.64 |
-| least clock period | fall | 28.13 | 27.77 | -0.36 | 2.00 |
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 5.94 | 7.87 | +1.92 | 4.00 | pass |
+| least clock period | rise | 15.34 | 13.38 | -1.96 | 4.00 | pass |
+| hold-breaking skew | fall | 52.76 | 53.00 | +0.24 | 5.28 | pass |
+| least clock period | fall | 28.13 | 27.77 | -0.36 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 33.1 | 1.74 |
-| least clock period | rise | 1339.41 | 3 | 16 | 20 | 32.6 | 1.63 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 29.9 | 1.57 |
-| least clock period | fall | 1430.34 | 3 | 16 | 20 | 24.8 | 1.24 |
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 52.6 | 2.77 |
+| least clock period | rise | 1339.41 | 3 | 16 | 20 | 63.0 | 3.15 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 45.7 | 2.40 |
+| least clock period | fall | 1430.34 | 3 | 16 | 20 | 29.1 | 1.46 |
 
-Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 1.5 ns
 
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 0e2343bc781e-modified-ae811639 |
-| Started | 2026-12-20T13:34:44Z |
-| Finished | 2026-12-20T13:38:26Z |
+| Commit | f048551099b6 |
+| Started | 2026-12-20T18:53:11Z |
+| Finished | 2026-12-20T18:56:03Z |
 | Cores | 8 |
 
 | Checked | Value |
@@ -129,7 +131,7 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice.
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 221 s |
+| Wall time | 171 s |
 
 The figures, in ps.
 
@@ -147,22 +149,22 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 | hold-breaking skew | fall | 570.31 | 570.30 | -0.00% | pass | 685.98 | 686.28 | 57.05 | 56.81 | 594.49 |
 | least clock period | fall | 648.39 | 648.21 | -0.03% | pass | 686.14 | 686.28 | 57.21 | 56.81 | 679.86 |
 
-The constraint part of each edge, in ps: the least period less the launch delay, or the launch delay less the breaking skew, from ngspice, against the setup or hold time that OpenSTA looked up in the written library. The difference is given beside B for reference and is not a check, because the data edge at the capture flop is the launch flop's own waveform and not the ramp that the tables were measured with.
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
-| Figure | Launched edge | ngspice | Library | Difference | B |
-|---|---|---|---|---|---|
-| hold-breaking skew | rise | 10.96 | 12.83 | +1.87 | 2.00 |
-| least clock period | rise | 8.03 | 6.18 | -1.85 | 2.00 |
-| hold-breaking skew | fall | 115.67 | 115.98 | +0.31 | 3.00 |
-| least clock period | fall | -37.75 | -38.07 | -0.32 | 2.00 |
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 10.96 | 12.83 | +1.87 | 4.00 | pass |
+| least clock period | rise | 8.03 | 6.18 | -1.85 | 4.00 | pass |
+| hold-breaking skew | fall | 115.67 | 115.98 | +0.31 | 6.00 | pass |
+| least clock period | fall | -37.75 | -38.07 | -0.32 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 34.2 | 1.71 |
-| least clock period | rise | 1850.68 | 2 | 17 | 20 | 39.4 | 1.97 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 92.1 | 4.61 |
-| least clock period | fall | 1936.13 | 2 | 17 | 20 | 48.5 | 2.42 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 46.9 | 2.34 |
+| least clock period | rise | 1850.68 | 2 | 17 | 20 | 34.7 | 1.74 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 45.3 | 2.27 |
+| least clock period | fall | 1936.13 | 2 | 17 | 20 | 38.0 | 1.90 |
 
-Both OpenSTA figures, and each edge, lie within 10% of ngspice.
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
