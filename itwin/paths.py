@@ -402,9 +402,9 @@ def judge(simulated, timed):
 
 def misses(result):
     """Every check of a judged path that missed its bound, one line each."""
-    for key in ("comparison", "edges"):
-        if key not in result:
-            raise PathError(f"the path result has no {key}")
+    for key, count in (("comparison", len(FIGURES)), ("edges", len(FIGURES) * len(DIRECTIONS))):
+        if len(result.get(key, [])) != count:
+            raise PathError(f"the path result has {len(result.get(key, []))} {key} rows, not {count}")
     found = []
     for figure, row in result["comparison"].items():
         if not row["passed"]:
@@ -563,8 +563,8 @@ def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, perio
 
 
 def time_library(library, corner, cell, transition, folder):
-    """OpenSTA's path of one cell on a written library at a clock transition in seconds, with its
-    times in seconds."""
+    """OpenSTA's reports of one cell's path on a written library, the clock transition and every
+    time in seconds."""
     if f" {cell.name} " not in STA_NETLIST.read_text():
         raise PathError(f"{STA_NETLIST} holds no {cell.name} registers, so its path cannot be timed")
     written = library_cell(library, corner, cell).header
