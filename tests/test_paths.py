@@ -1,8 +1,10 @@
 """Timed register-to-register paths: OpenSTA's report, the comparison and the ngspice probe."""
 
 import argparse
+import hashlib
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -30,7 +32,8 @@ def tt_cell():
 # OpenSTA's report
 
 def test_sta_report_is_read():
-    found = {(entry["test"], entry["direction"]): entry for entry in paths.parse_sta(STA_CASE.read_text(), 20.0)}
+    found = {(entry["test"], entry["direction"]): entry
+             for entry in paths.parse_sta(STA_CASE.read_text(), paths.STA_PERIOD)}
     print(", ".join(f"{test} {direction} {entry['value']:.6f} ns" for (test, direction), entry in found.items()))
     assert found[("setup", "rise")]["arrival"] == 0.502863
     assert found[("setup", "rise")]["constraint"] == pytest.approx(0.013378)
@@ -42,13 +45,13 @@ def test_sta_report_is_read():
 
 
 @pytest.mark.parametrize("garble, message", [
-    (("-0.013378   19.986622   library setup time", "-0.0133x8   19.986622   library setup time"), "unparsed"),
-    (("20.000000   clock network delay (ideal)", "2O.000000   clock network delay (ideal)"), "unparsed"),
+    (("-0.013378    0.986622   library setup time", "-0.0133x8    0.986622   library setup time"), "unparsed"),
+    (("1.000000   clock network delay (ideal)", "1.0O0000   clock network delay (ideal)"), "unparsed"),
     (("itwin: end", "itwin: ending"), "did not reach the end"),
     (("itwin: hold fall", "itwin: hold falling"), "unparsed"),
     (("0.593011 v launch/Q", "0.593011 ^ launch/Q"), "edge"),
     (("0.540017   slack (MET)", "0.541017   slack (MET)"), "do not agree"),
-    (("19.483759   slack (MET)", "19.483759   slack (MET)\nNo paths found."), "unparsed"),
+    (("0.483759   slack (MET)", "0.483759   slack (MET)\nNo paths found."), "unparsed"),
     (("Endpoint: capture", "Endpoint: launch"), "endpoint"),
 ])
 def test_garbled_sta_report_fails(garble, message):
@@ -57,17 +60,68 @@ def test_garbled_sta_report_fails(garble, message):
     assert old in text
     print(f"{old!r} becomes {new!r}")
     with pytest.raises(paths.PathError, match=message):
-        paths.parse_sta(text.replace(old, new, 1), 20.0)
+        paths.parse_sta(text.replace(old, new, 1), paths.STA_PERIOD)
 
 
 def test_missing_sta_report_fails():
     text = STA_CASE.read_text()
     cut = text[:text.index("itwin: hold fall")] + "itwin: end\n"
     with pytest.raises(paths.PathError, match="hold report of the fall direction is missing"):
-        paths.parse_sta(cut, 20.0)
+        paths.parse_sta(cut, paths.STA_PERIOD)
     with pytest.raises(paths.PathError, match="no path report"):
-        paths.parse_sta("OpenSTA 3.1.0\nitwin: end\n", 20.0)
+        paths.parse_sta("OpenSTA 3.1.0\nitwin: end\n", paths.STA_PERIOD)
     print("a missing report fails")
+
+
+def with_block(heading, replacements):
+    """The OpenSTA case with numbers of one report replaced."""
+    text = STA_CASE.read_text()
+    begin = text.index(heading)
+    end = text.index("itwin: ", begin + len(heading))
+    block = text[begin:end]
+    for old, new in replacements:
+        assert old in block
+        block = block.replace(old, new)
+    return text[:begin] + block + text[end:]
+
+
+def setup_report(arrival, setup_row, period, slack):
+    return with_block("itwin: setup rise", [
+        ("0.502863", f"{arrival:.6f}"), ("-0.013378", f"{setup_row:.6f}"),
+        ("0.986622", f"{period + setup_row:.6f}"), ("1.000000", f"{period:.6f}"), ("0.483759", f"{slack:.6f}")])
+
+
+def test_sta_consistency_at_the_reported_numbers():
+    # arrival 0.601721 ns and a library setup row of +0.043028 ns, so the path needs 0.558693 ns
+    for slack, consistent in ((0.441307, True), (0.441306, True), (0.441308, True), (0.441305, False),
+                              (0.441309, False)):
+        text = setup_report(0.601721, 0.043028, paths.STA_PERIOD, slack)
+        print(f"slack {slack:.6f} ns at {paths.STA_PERIOD:g} ns: {'accepted' if consistent else 'refused'}")
+        if consistent:
+            found = paths.parse_sta(text, paths.STA_PERIOD)[0]
+            assert (found["test"], found["direction"]) == ("setup", "rise")
+            assert found["value"] == pytest.approx(0.558693, abs=1e-9)
+        else:
+            with pytest.raises(paths.PathError, match="do not agree"):
+                paths.parse_sta(text, paths.STA_PERIOD)
+
+    # OpenSTA printed 19.441305 ns at a 20 ns period, one float step from the sum, and was refused there
+    with pytest.raises(paths.PathError, match="do not agree"):
+        paths.parse_sta(setup_report(0.601721, 0.043028, 20.0, 19.441305), 20.0)
+    assert paths.STA_PERIOD == 1.0
+    print("the slack printed at 20 ns is refused, so the period stays at 1 ns")
+
+
+def test_hold_consistency_just_past_the_limit():
+    # arrival 0.502863 ns less hold 0.007865 ns is 0.494998 ns, and OpenSTA printed 0.494999 ns
+    for slack, consistent in ((0.494999, True), (0.494997, True), (0.495000, False), (0.494996, False)):
+        text = with_block("itwin: hold rise", [("0.494999", f"{slack:.6f}")])
+        print(f"hold slack {slack:.6f} ns: {'accepted' if consistent else 'refused'}")
+        if consistent:
+            assert paths.parse_sta(text, paths.STA_PERIOD)[2]["value"] == slack
+        else:
+            with pytest.raises(paths.PathError, match="do not agree"):
+                paths.parse_sta(text, paths.STA_PERIOD)
 
 
 # the comparison and the worst direction
@@ -379,16 +433,24 @@ CONSTRAINTS = {("setup", "rise"): 13.38e-12, ("setup", "fall"): 27.77e-12,
                ("hold", "rise"): 7.87e-12, ("hold", "fall"): 53.00e-12}
 
 
-def test_swapped_edges_pass_on_the_worse_edge_and_fail_on_each_edge():
-    print("a library with rise and fall swapped: the worse edges agree, each edge misses")
-    swapped = {("setup", "rise"): SIMULATED[("setup", "fall")], ("setup", "fall"): SIMULATED[("setup", "rise")],
-               ("hold", "rise"): SIMULATED[("hold", "fall")], ("hold", "fall"): SIMULATED[("hold", "rise")]}
-    simulated = edge_entries(SIMULATED, {"rise": LAUNCH["rise"], "fall": LAUNCH["fall"]})
-    timed = timed_entries(swapped, CONSTRAINTS)
-    assert all(row["passed"] for row in paths.compare(paths.figures(simulated), paths.figures(timed)).values())
-    rows = paths.compare_edges(simulated, timed)
-    assert [row["passed"] for row in rows if row["test"] == "setup"] == [False, False]
-    assert all(row["passed"] for row in paths.compare_edges(simulated, timed_entries(SIMULATED, CONSTRAINTS)))
+def test_swapped_constraint_tables_pass_every_edge_and_miss_the_part():
+    print("rise and fall constraints swapped, launch delays unchanged: every edge within 10%, parts beyond 2B")
+    swapped = {("setup", "rise"): CONSTRAINTS[("setup", "fall")], ("setup", "fall"): CONSTRAINTS[("setup", "rise")],
+               ("hold", "rise"): CONSTRAINTS[("hold", "fall")], ("hold", "fall"): CONSTRAINTS[("hold", "rise")]}
+    simulated = edge_entries(SIMULATED, LAUNCH)
+
+    # OpenSTA adds the swapped setup to the arrival, or takes the swapped hold from it
+    values = {(test, direction): LAUNCH[direction] + (value if test == "setup" else -value)
+              for (test, direction), value in swapped.items()}
+    result = paths.judge(simulated, timed_entries(values, swapped))
+    for row in result["edges"]:
+        print(f"{row['test']} {row['direction']}: {row['percent']:+.2f}%, part {row['constraint_ngspice'] * 1e12:.2f} "
+              f"against {row['constraint_library'] * 1e12:.2f} ps, bound {row['constraint_limit'] * 1e12:.2f} ps")
+    assert all(row["passed"] for row in result["comparison"].values())
+    assert all(row["passed"] for row in result["edges"])
+    assert not any(row["constraint_passed"] for row in result["edges"])
+    assert len(paths.misses(result)) == 4
+    assert paths.misses(paths.judge(simulated, timed_entries(SIMULATED, CONSTRAINTS))) == []
 
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
@@ -404,17 +466,48 @@ def test_each_edge_just_past_ten_percent(direction):
         assert all(row["passed"] for key, row in rows.items() if key != ("hold", direction))
 
 
-def test_constraint_part_by_hand():
-    # setup: least period less launch delay; hold: launch delay less breaking skew
-    rows = {(row["test"], row["direction"]): row
-            for row in paths.compare_edges(edge_entries(SIMULATED, LAUNCH), timed_entries(SIMULATED, CONSTRAINTS))}
-    setup, hold = rows[("setup", "fall")], rows[("hold", "rise")]
-    print(f"setup fall part {setup['constraint_ngspice'] * 1e12:.2f} ps, hold rise part "
-          f"{hold['constraint_ngspice'] * 1e12:.2f} ps")
-    assert setup["constraint_ngspice"] == pytest.approx(625.28e-12 - 597.14e-12, abs=1e-16)
-    assert hold["constraint_ngspice"] == pytest.approx(506.37e-12 - 500.40e-12, abs=1e-16)
-    assert setup["constraint_difference"] == pytest.approx(27.77e-12 - 28.14e-12, abs=1e-16)
-    assert hold["constraint_bound"] == pytest.approx(2e-12)
+# parts at 20, 50 and 100 ps and their negatives, with 2B of 4, 5 and 6 ps
+@pytest.mark.parametrize("part, limit", [(20e-12, 4e-12), (-20e-12, 4e-12), (50e-12, 5e-12), (-50e-12, 5e-12),
+                                         (100e-12, 6e-12), (-100e-12, 6e-12), (40e-12, 4e-12), (60e-12, 6e-12)])
+def test_constraint_part_just_past_two_b(part, limit):
+    assert paths.part_limit(part) == pytest.approx(limit, abs=1e-18)
+    launch = {"rise": 500e-12, "fall": 600e-12}
+    values = {(test, direction): launch[direction] + part if test == "setup" else launch[direction] - part
+              for test in paths.FIGURES for direction in paths.DIRECTIONS}
+    simulated = edge_entries(values, launch)
+    for offset, passed in ((0.999, True), (1.001, False), (-0.999, True), (-1.001, False)):
+        constraints = {key: part for key in values}
+        constraints[("hold", "fall")] = part + offset * limit
+        rows = {(row["test"], row["direction"]): row
+                for row in paths.compare_edges(simulated, timed_entries(values, constraints))}
+        row = rows[("hold", "fall")]
+        print(f"part {part * 1e12:+.0f} ps, library {offset * limit * 1e12:+.3f} ps off: "
+              f"{'pass' if row['constraint_passed'] else 'MISS'}, bound {row['constraint_limit'] * 1e12:.2f} ps")
+        assert row["constraint_passed"] == passed
+        assert all(other["constraint_passed"] for key, other in rows.items() if key != ("hold", "fall"))
+
+
+def test_constraint_part_miss_is_named():
+    simulated = edge_entries(SIMULATED, LAUNCH)
+    constraints = dict(CONSTRAINTS)
+    constraints[("setup", "rise")] += 6e-12
+    found = paths.misses(paths.judge(simulated, timed_entries(SIMULATED, constraints)))
+    print(found)
+    assert found == ["the library setup time of the rise edge misses the ngspice constraint part by +4.04 ps, "
+                     "bound 4.00 ps"]
+
+    # a result without its edges, or an edge without its judged part
+    result = paths.judge(simulated, timed_entries(SIMULATED, CONSTRAINTS))
+    with pytest.raises(paths.PathError, match="0 edges rows, not 4"):
+        paths.misses({"comparison": result["comparison"]})
+    with pytest.raises(paths.PathError, match="3 edges rows, not 4"):
+        paths.misses({"comparison": result["comparison"], "edges": result["edges"][1:]})
+    with pytest.raises(paths.PathError, match="1 comparison rows, not 2"):
+        paths.misses({"comparison": {"least_period": result["comparison"]["least_period"]},
+                      "edges": result["edges"]})
+    del result["edges"][2]["constraint_passed"]
+    with pytest.raises(paths.PathError, match="no judged constraint part"):
+        paths.misses(result)
 
 
 def test_missing_or_garbled_edge_fails():
@@ -430,6 +523,56 @@ def test_missing_or_garbled_edge_fails():
         paths.compare_edges(simulated[:3], timed_entries(SIMULATED, CONSTRAINTS))
 
 
+def path_result(constraints):
+    """A judged result of one path at the 0.5 ns clock from the edges above, as the command has it."""
+    simulated = edge_entries(SIMULATED, LAUNCH)
+    timed = timed_entries(SIMULATED, constraints)
+    for entry in simulated:
+        entry.update(reference=590e-12, launch_transition=46e-12, relaxed=1.4e-9, relax_probes=3,
+                     trace=[None] * 16, probes=20, seconds=30.0)
+    for entry in timed:
+        entry.update(arrival=LAUNCH[entry["direction"]], launch_transition=46e-12)
+    result = {"cell": DFRTP, "corner": TT, "run": {"command": "itwin paths", "commit": "case"},
+              "library": f"lib/itwin_{TT}.lib", "library_hash": "case", "netlist": "case",
+              "clock_transition": CLOCK * 1e-9, "load": LOAD * 1e-12, "degrade": 0.1, "wall_s": 120.0,
+              "ngspice": simulated, "sta": timed}
+    result.update(paths.judge(simulated, timed))
+    return result
+
+
+def test_report_shows_each_constraint_part(tmp_path):
+    constraints = dict(CONSTRAINTS)
+    constraints[("hold", "rise")] -= 4.5e-12
+    text = paths.write_report(TT, [path_result(CONSTRAINTS), path_result(constraints)],
+                              tmp_path / "paths.md").read_text()
+    rows = [line for line in text.splitlines() if line.startswith("| hold-breaking skew | rise | 5.97 |")]
+    print("\n".join(rows))
+    assert rows == ["| hold-breaking skew | rise | 5.97 | 7.87 | +1.90 | 4.00 | pass |",
+                    "| hold-breaking skew | rise | 5.97 | 3.37 | -2.60 | 4.00 | pass |"]
+    constraints[("hold", "rise")] -= 1.5e-12
+    text = paths.write_report(TT, [path_result(constraints)], tmp_path / "missed.md").read_text()
+    assert "| hold-breaking skew | rise | 5.97 | 1.87 | -4.10 | 4.00 | MISS |" in text
+    assert ("Missed: the library hold time of the rise edge misses the ngspice constraint part by -4.10 ps, "
+            "bound 4.00 ps.") in text
+    assert text.count("the straight ramp the tables were measured with") == 1
+
+
+def test_constraint_part_miss_fails_the_command_after_its_report(tmp_path, monkeypatch):
+    constraints = dict(CONSTRAINTS)
+    constraints[("setup", "fall")] += 4.5e-12
+    options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
+                                 netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(ROOT / "lib"),
+                                 reports=str(tmp_path / "reports"), jobs=1, study_point=False)
+    monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label: (
+        [((DFRTP, TT, options, "itwin paths", CLOCK), path_result(constraints))], []))
+    with pytest.raises(SystemExit, match=f"{TT} {DFRTP} clock 0.5 ns: the library setup time of the fall edge "
+                                         "misses the ngspice constraint part by \\+4.13 ps, bound 4.00 ps"):
+        cli.time_paths(options)
+    report = (tmp_path / "reports" / TT / "paths.md").read_text()
+    assert "| least clock period | fall | 28.14 | 32.27 | +4.13 | 4.00 | MISS |" in report
+    print("the command fails on the constraint part after writing its report")
+
+
 def test_a_path_at_every_clock_transition_of_the_kit_grid():
     options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT, "ss_100C_1v60"], cells_file=str(ROOT / "cells.toml"),
                                  lib=str(ROOT / "lib"),
@@ -440,3 +583,161 @@ def test_a_path_at_every_clock_transition_of_the_kit_grid():
                      ("ss_100C_1v60", 5.0)]
     options.study_point = True
     assert [task[4] for task in cli._path_tasks(options, "itwin paths")] == [None, None]
+
+
+# rise and fall tables swapped in a copy of the written library, against the ngspice side of a committed run
+
+NGSPICE_CASE = CASES / "paths" / "ngspice_dfrtp_4.toml"
+SAMPLE = (TT, "ff_n40C_1v95")
+
+# swaps not caught at a clock transition where a looked-up value moved by more than 2B, as
+# (corner, clock transition in ns, timing type)
+LISTED_MISSES = set()
+
+
+def ngspice_case():
+    """Every path of the case file by corner and clock transition in ns, with its ngspice entries in
+    seconds."""
+    case = tomllib.loads(NGSPICE_CASE.read_text())
+    assert case["cell"] == DFRTP and case["command"].startswith("itwin paths") and case["commit"]
+    found = {}
+    for path in case["path"]:
+        key = (path["corner"], path["clock_transition_ns"])
+        assert key not in found, f"{key} twice in {NGSPICE_CASE.name}"
+        edges = [{"test": edge["test"], "direction": edge["direction"], "value": edge["value_ps"] * 1e-12,
+                  "launch": edge["launch_ps"] * 1e-12} for edge in path["edges"]]
+        assert sorted((edge["test"], edge["direction"]) for edge in edges) == sorted(
+            (test, direction) for test in paths.FIGURES for direction in paths.DIRECTIONS)
+        found[key] = {**path, "edges": edges}
+    return found
+
+
+def swapped_library(library, timing_type, target):
+    """A copy of a written library with the rise and fall constraint tables of one timing group
+    exchanged."""
+    groups = library.read_text().split("timing () {")
+    chosen = [index for index, group in enumerate(groups) if f'timing_type : "{timing_type}";' in group]
+    assert len(chosen) == 1, f"{library.name} has {len(chosen)} {timing_type} groups"
+    group = groups[chosen[0]]
+    groups[chosen[0]] = (group.replace("rise_constraint (", "\0").replace("fall_constraint (", "rise_constraint (")
+                         .replace("\0", "fall_constraint ("))
+    target.write_text("timing () {".join(groups))
+    return target
+
+
+def test_swapped_copy_exchanges_one_group(tmp_path):
+    for timing_type in ("setup_rising", "hold_rising"):
+        copy = swapped_library(TT_LIBRARY, timing_type, tmp_path / f"{timing_type}.lib")
+        before, after = (kit.read_kit(TT, [DFRTP], path=path, design_rules=False).cell(DFRTP)
+                         for path in (TT_LIBRARY, copy))
+        for check in ("setup_rising", "hold_rising"):
+            for kind, other in (("rise_constraint", "fall_constraint"), ("fall_constraint", "rise_constraint")):
+                table, = after.tables("D", "CLK", check, kind)
+                expected, = before.tables("D", "CLK", check, other if check == timing_type else kind)
+                assert table.values == expected.values
+        print(f"{timing_type}: rise and fall exchanged, the other group unchanged")
+
+
+@pytest.mark.parametrize("corner", SAMPLE)
+def test_case_covers_every_clock_transition(corner):
+    cell = tt_cell()
+    kit_cell = kit.read_kit(corner, [DFRTP]).cell(DFRTP)
+    wanted = paths.kit_clock_transitions(kit_cell, cell)
+    found = sorted(clock for case_corner, clock in ngspice_case() if case_corner == corner)
+    print(f"{corner}: the case holds {found}, the kit's grid {wanted}")
+    assert found == sorted(wanted)
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("corner", SAMPLE)
+def test_swapped_tables_fail_the_path(tmp_path, corner, timing_type):
+    cell = tt_cell()
+    library = ROOT / "lib" / f"itwin_{corner}.lib"
+    on_disk = hashlib.sha256(library.read_bytes()).hexdigest()
+    swapped = swapped_library(library, timing_type, tmp_path / f"swapped_{corner}.lib")
+    check = timing_type.split("_")[0]
+    time_unit = kit.read_kit(corner, []).header.time_unit
+    unlisted, listed, recovered, visited = [], [], [], []
+    for (case_corner, clock), path in sorted(ngspice_case().items()):
+        if case_corner != corner:
+            continue
+        visited.append(clock)
+        assert path["load_pf"] * 1e-12 == pytest.approx(cell.load, rel=1e-9)
+        transition = clock * time_unit
+        original = paths.time_library(library, corner, cell, transition, tmp_path / f"original_{clock:g}")
+        timed = paths.time_library(swapped, corner, cell, transition, tmp_path / f"swapped_{clock:g}")
+
+        # the written library itself passes, and the swap moves only the constraints of its own check
+        assert paths.misses(paths.judge(path["edges"], original)) == []
+        before = {(entry["test"], entry["direction"]): entry["constraint"] for entry in original}
+        after = {(entry["test"], entry["direction"]): entry["constraint"] for entry in timed}
+        assert all(after[key] == before[key] for key in before if key[0] != check)
+        assert all(after[key] != before[key] for key in before if key[0] == check)
+
+        # the swap must be caught wherever a looked-up value moved by more than 2B
+        result = paths.judge(path["edges"], timed)
+        missed = paths.misses(result)
+        beyond = []
+        for row in result["edges"]:
+            if row["test"] != check:
+                continue
+            edge = (check, row["direction"])
+            moved = after[edge] - before[edge]
+            print(f"{corner} clock {clock:g} ns {check} {row['direction']}: library {before[edge] * 1e12:.2f} ps, "
+                  f"swapped {after[edge] * 1e12:.2f} ps, moved {moved * 1e12:+.2f} ps, ngspice part "
+                  f"{row['constraint_ngspice'] * 1e12:.2f} ps, 2B {row['constraint_limit'] * 1e12:.2f} ps, "
+                  f"{'pass' if row['constraint_passed'] else 'MISS'}")
+            if abs(moved) > row["constraint_limit"]:
+                beyond.append(row["direction"])
+                if row["constraint_passed"]:
+                    print(f"{corner} clock {clock:g} ns {check} {row['direction']}: moved beyond 2B, and this edge "
+                          "passes on its own")
+        key = (corner, clock, timing_type)
+        if beyond and missed:
+            print(f"{corner} clock {clock:g} ns: the swap of {timing_type} is caught: {'; '.join(missed)}")
+        elif beyond and key in LISTED_MISSES:
+            listed.append(key)
+            print(f"LISTED MISS: {corner} clock {clock:g} ns, {timing_type} swapped, moved beyond 2B at the "
+                  f"{' and '.join(beyond)} edge, and the path check still passes")
+        elif beyond:
+            unlisted.append(key)
+            print(f"MISS: {corner} clock {clock:g} ns, {timing_type} swapped, moved beyond 2B at the "
+                  f"{' and '.join(beyond)} edge, and the path check still passes")
+        else:
+            print(f"{corner} clock {clock:g} ns: the swap of {timing_type} moves no looked-up value by more than "
+                  f"2B, so no miss is required ({'caught' if missed else 'not caught'})")
+        if key in LISTED_MISSES and not (beyond and not missed):
+            recovered.append(key)
+    print(f"{corner} {timing_type} swapped: listed misses {listed or 'none'}, misses {unlisted or 'none'}")
+    assert hashlib.sha256(library.read_bytes()).hexdigest() == on_disk
+    assert visited == paths.kit_clock_transitions(kit.read_kit(corner, [DFRTP]).cell(DFRTP), cell)
+    assert not unlisted, f"swaps not caught: {unlisted}"
+    assert not recovered, f"listed misses that no longer miss: {recovered}"
+
+
+def test_constraint_part_by_hand_from_the_case():
+    # tt_025C_1v80 at the 0.5 ns clock, the falling launched value, setup
+    path = ngspice_case()[(TT, CLOCK)]
+    entry, = [edge for edge in path["edges"] if (edge["test"], edge["direction"]) == ("setup", "fall")]
+    assert entry["value"] == pytest.approx(625.2777e-12, abs=1e-17)
+    assert entry["launch"] == pytest.approx(597.1441e-12, abs=1e-17)
+    part = 625.2777 - 597.1441
+
+    # the written setup fall row at the 0.5 ns clock, between 0.01 and 0.07125 ns of data transition,
+    # at the 0.056808 ns slew of the OpenSTA case
+    library = 0.00777181 + (0.056808 - 0.01) / (0.07125 - 0.01) * (0.03394368 - 0.00777181)
+    print(f"by hand: part 625.2777 - 597.1441 = {part:.4f} ps, library {library * 1e3:.4f} ps, "
+          f"difference {library * 1e3 - part:+.4f} ps against 2B of 4 ps")
+
+    timed = paths.parse_sta(STA_CASE.read_text(), paths.STA_PERIOD)
+    for found in timed:
+        for key in ("arrival", "launch_transition", "constraint", "slack", "value"):
+            found[key] *= 1e-9
+    rows = {(row["test"], row["direction"]): row for row in paths.compare_edges(path["edges"], timed)}
+    row = rows[("setup", "fall")]
+    print(f"itwin: part {row['constraint_ngspice'] * 1e12:.4f} ps, library {row['constraint_library'] * 1e12:.4f} ps")
+    assert row["constraint_ngspice"] * 1e12 == pytest.approx(28.1336, abs=0.001)
+    assert row["constraint_ngspice"] * 1e12 == pytest.approx(part, abs=0.001)
+    assert row["constraint_library"] * 1e9 == pytest.approx(library, abs=1e-6)
+    assert row["constraint_difference"] * 1e12 == pytest.approx(library * 1e3 - part, abs=0.002)
+    assert row["constraint_limit"] == pytest.approx(4e-12) and row["constraint_passed"]
