@@ -617,13 +617,34 @@ only the capture flop's D, with no wire.
 
 Each figure is found for both edges of the launched value (the launch flop's Q rising and falling),
 and the worse edge gives it. Each OpenSTA figure, and the figure of each edge on its own, must lie
-within 10% of the ngspice figure, and ``itwin paths`` exits with an error after writing its reports
-when one misses. Each edge is held to the bound because a library with its rise and fall tables
-swapped gives the same worse edge. The report also gives the constraint part of each edge, the
-least period less the launch delay or the launch delay less the breaking skew, against the setup or
-hold time that OpenSTA looked up. That difference is shown beside B and is not a check, because the
-data edge at the capture flop is the launch flop's own waveform and not the ramp the tables were
-measured with.
+within 10% of the ngspice figure.
+
+A whole path is mostly the launch flop's clock-to-Q (the figure is about 520 to 625 ps at tt), so
+10% of it is 52 to 62 ps, while the rise and fall setup tables differ by 14 to 45 ps. A library
+with its rise and fall setup tables swapped moves the least period by less than 10%, and passes.
+The constraint part of each edge is therefore held on its own. In ngspice it is the least period
+less the launch delay to D at the capture flop, or the launch delay less the breaking skew. The
+setup or hold time that OpenSTA looked up in the written library must lie within 2B of it, twice
+the constraint bound B (see Verification) taken at the ngspice part, which is 4 ps within 40 ps of
+zero, 10% between 40 and 60 ps, and 6 ps above.
+
+The bound is twice B because the part carries more than the table's own error (up to B). OpenSTA
+takes the data slew at D from the transition table of Q, with its own error, and the launch flop's
+real Q waveform differs from the straight ramp the tables were measured with. The part differed
+from the library's value by up to 2.14 ps in the runs of the committed tt and ff libraries, so a
+bound of B would fail a correct library near zero, where B is 2 ps.
+
+On the committed tt and ff libraries, a swap of the rise and fall tables moves the looked-up setup
+by 8 to 49 ps and the hold by 30 to 108 ps, far beyond 2B. The exception is the hold at the 0.01 ns
+clock, where the two hold tables differ by only 5 to 6 ps at the path's slews. The swap is caught
+there by one edge of the launched value, with about 2 ps to spare.
+
+``itwin paths`` exits with an error after writing its reports when a figure, an edge or a
+constraint part misses its bound. The tests swap the rise and fall setup tables, and in a second
+case the hold tables, in a copy of the written tt and ff libraries, time the path with OpenSTA on
+the copy and judge it against the ngspice side of a committed ``itwin paths`` run. The path check
+must fail at every clock transition of the kit's grid where the swap moves a looked-up value by
+more than 2B.
 
 The deck template ``decks/path.sp`` holds the two flops, a PWL clock for each and a PWL source on
 the launch flop's D. The launch clock makes three edges. The first stores the value that primes the
@@ -650,8 +671,10 @@ On the OpenSTA side, ``sta/path.tcl`` reads the merged library ``lib/itwin_CORNE
 two-register netlist ``sta/path.v``, makes one ideal clock with ``set_clock_transition`` and loads
 the capture flop's Q. ``report_checks`` then reports the setup and the hold check of each edge into
 the capture flop's D. itwin reads every line of those reports and fails on a line it cannot read, a
-missing report, an edge other than the one asked for, or an arrival, constraint and slack that do
-not add up. A warning or an error of OpenSTA fails the run too.
+missing report, an edge other than the one asked for, or an arrival, constraint and slack that
+differ by 2 fs or more from their sum. The clock period is 1 ns, near the figure, because OpenSTA
+keeps its times in single precision. At 20 ns one float step is 1.9 fs, and a correct report can
+miss the 2 fs check. A warning or an error of OpenSTA fails the run too.
 
 A library that lacks a setup or hold table of the data pin, or a delay table of the output, cannot
 time the path, and ``itwin paths`` fails at that corner with that reason before it simulates,
@@ -660,9 +683,11 @@ four constraint tables of D are left out.
 
 ``reports/CORNER/paths.md`` names the command, the commit, the run and the library with its hash,
 then gives both figures with their difference and the bound, each edge with the launch delay and
-transition of both sides, and the probes and time of each search. The run folders are
-``build/paths/CORNER/CELL/ngspice`` and ``build/paths/CORNER/CELL/sta``, with the result in
-``build/paths/CORNER/CELL/result.json``. One corner's path takes about 80 probes in one session.
+transition of both sides, the constraint part of each edge beside the library's value with its
+difference and its bound, and the probes and time of each search. The run folders of a path are
+``ngspice`` and ``sta`` in ``build/paths/CORNER/CELL/clock_T``, with the result in ``result.json``
+beside them (``build/paths/CORNER/CELL`` with ``--study-point``). Each path takes about 80 probes in
+one session.
 
 Study report
 ------------

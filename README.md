@@ -51,7 +51,7 @@ Every library and study report that itwin writes names the command and the runs 
 | `reports/CORNER/pairs.csv` | the least-sum setup and hold pairs of a corner whose direct run passed |
 | `reports/CORNER/CELL_PIN_PAIRING_sums.png`, `..._contour.png` | the sums against margin, and the contour with the kit's pair |
 
-`make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `make paths` runs `itwin paths`, which times a register-to-register path of two dfrtp_4 at every corner and every clock transition of the kit's constraint grid with OpenSTA on the written library and with ngspice on the extracted netlists, and writes `reports/CORNER/paths.md`. It fails when OpenSTA's least clock period or hold-breaking skew, for either edge of the launched value, lies more than 10% from ngspice, or when the library lacks a table that the path needs. `make paths-sample` does the same on the rebuilt tt and ff libraries, as `.ci/run` does. The itwin user guide describes it under Timed paths.
+`make verify` runs `itwin verify`, which sweeps every written setup and hold value with fresh direct runs and writes `reports/CORNER/verify.md`, and `make verify-sample` probes the study point and one point between grid points of every committed table at the written or interpolated value plus and minus B, as `.ci/run` does. `make paths` runs `itwin paths`, which times a register-to-register path of two dfrtp_4 at every corner and every clock transition of the kit's constraint grid with OpenSTA on the written library and with ngspice on the extracted netlists, and writes `reports/CORNER/paths.md`. It fails when OpenSTA's least clock period or hold-breaking skew, for either edge of the launched value, lies more than 10% from ngspice, when the setup or hold time that OpenSTA looked up for either edge lies more than 2B from the constraint part of the ngspice path (the least period less the launch delay to D, or the launch delay less the breaking skew), or when the library lacks a table that the path needs. `make paths-sample` does the same on the rebuilt tt and ff libraries, as `.ci/run` does. The itwin user guide describes it under Timed paths.
 
 `itwin audit` judges every shipped setup and hold entry of the kit against the written independent value at the same point, and every shipped pair by a direct run and by its sum's distance below the least measured sum, and writes `reports/CORNER/findings.md`. Flags are findings about the kit and never fail the run; an error, or an arc that is left out of the written library, does, unless `--as-it-stands` is given for a corner whose left-out arcs are listed in `signoff/pending`. `make audit` runs it last. The itwin user guide describes it under Audit.
 
