@@ -112,6 +112,16 @@ def test_sta_consistency_at_the_reported_numbers():
     print("the slack printed at 20 ns is refused, so the period stays at 1 ns")
 
 
+def test_path_longer_than_the_period_is_read():
+    # at ss the least period can pass 1 ns, and OpenSTA then reports a violated setup
+    text = setup_report(1.201721, -0.043028, paths.STA_PERIOD, -0.244749)
+    begin = text.index("itwin: setup rise")
+    text = text[:begin] + text[begin:].replace("slack (MET)", "slack (VIOLATED)", 1)
+    found = paths.parse_sta(text, paths.STA_PERIOD)[0]
+    print(f"setup rise at a 1 ns period: slack {found['slack']:.6f} ns, least period {found['value']:.6f} ns")
+    assert found["slack"] == -0.244749 and found["value"] == pytest.approx(1.244749, abs=1e-9)
+
+
 def test_hold_consistency_just_past_the_limit():
     # arrival 0.502863 ns less hold 0.007865 ns is 0.494998 ns, and OpenSTA printed 0.494999 ns
     for slack, consistent in ((0.494999, True), (0.494997, True), (0.495000, False), (0.494996, False)):
