@@ -937,14 +937,14 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        about 500 ps lets 50 ps of hold error pass, and the worse edge alone would pass a library
        whose rise and fall tables were swapped, since both worse edges agree.
      - high
-     - Each edge of the launched value is held to 10% on its own. The constraint part of each edge
-       (the least period less the launch delay, or the launch delay less the breaking skew) is
-       reported beside B against the library's setup or hold. It is not held to B, because the data
-       edge at the capture flop is the launch flop's own waveform, not the ramp of the tables.
-     - ``tests/test_paths.py`` (a swapped library passes on the worse edges and fails on each edge,
-       each edge just past 10% in both directions, the constraint part by hand). The constraint part
-       in ``reports/CORNER/paths.md``.
-     - partly covered
+     - Each edge of the launched value is held to 10% on its own, and the constraint part of each
+       edge (the least period less the launch delay, or the launch delay less the breaking skew) is
+       held to 2B against the library's setup or hold (row 98).
+     - ``tests/test_paths.py`` (each edge just past 10% in both directions, a swap of the setup
+       tables and of the hold tables in a copy of the library caught at every clock transition of
+       the sample, the constraint part just past 2B, and by hand from the case file). The constraint
+       part in ``reports/CORNER/paths.md`` at tt and ff.
+     - covered
    * - 70
      - The timed path ran at one clock transition, and the launch flop's Q reaches the capture D
        with a 35 to 57 ps transition, so only the first interval of the data axis of the constraint
