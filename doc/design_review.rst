@@ -1156,3 +1156,75 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - None yet. The cause is not looked into; the cell is not committed.
      - Not covered.
      - not covered yet
+
+Findings of the hot corner and the timed paths
+-----------------------------------------------
+
+A measurement of dfrtp_4 at ss_100C_1v60 along both axes of its constraint grid, a trace of the
+reference delay at the ss study point, and a swap of the rise and fall tables in a copy of the tt
+library gave the rows below. One fresh reviewer then read the requirements and the revised plan
+(relaxation and history, grid placement, the constraint part of a timed path) and recomputed the
+budgets, by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 98
+     - tt_025C_1v80, 0.01 ns clock: swapping the rise and fall setup tables of the written library
+       moved the least-period figures by +8.3% and -6.9%, inside the 10% path bound, and a swap of
+       the hold tables passed there too. The path figure is mostly the launch clock-to-Q, and
+       ``itwin verify`` reads the tables through the writer's own mapping, so no check saw a swapped
+       edge.
+     - high
+     - The constraint part of each edge of each path (the least period less the launch delay to D
+       in ngspice, or the launch delay less the hold-breaking skew) is held to 2B against the setup
+       or hold that OpenSTA looked up, and ``itwin paths`` fails on a miss.
+     - ``tests/test_paths.py``: the setup tables and, in a second case, the hold tables swapped in a
+       copy of the committed tt and ff libraries, timed by OpenSTA against the ngspice figures of the
+       run at commit f048551 (``tests/cases/paths/ngspice_dfrtp_4.toml``), fail at all six clock
+       transitions of the sample. At the 0.01 ns clock the hold swap is caught by about 2 ps only
+       (the two hold tables differ by 5 to 6 ps there), on one edge at each corner.
+     - covered
+   * - 99
+     - The constraint part carries the table's own error, the error of the data slew that OpenSTA
+       takes from a transition table and the difference between the real Q waveform and a straight
+       ramp, 2.14 ps in the committed runs, so a bound of B would fail a correct library near zero,
+       where B is 2 ps.
+     - medium
+     - One class bound of 2B (6 ps, 10% between 40 and 60 ps, 4 ps within 40 ps of zero), taken at
+       the ngspice part, with that measured reason in the guide and the report. It still catches
+       the 14 to 45 ps between the rise and fall setup tables.
+     - ``reports/tt_025C_1v80/paths.md`` and ``reports/ff_n40C_1v95/paths.md`` (run at commit
+       f048551): every constraint part within 2B, the largest difference 2.14 ps. The rise edges
+       differ one-sidedly at every clock transition (the library setup 1.68 to 2.14 ps below the
+       ngspice part, the hold 1.65 to 2.01 ps above it), the fall edges within 0.4 ps.
+       ``tests/test_paths.py`` (a part just past 2B in both directions).
+     - covered
+   * - 100
+     - ``paths._report`` compared OpenSTA's single-precision times at a 20 ns period against a 2 fs
+       consistency limit, where one float step is 1.9 fs, so a consistent report could be refused
+       (arrival 0.601721, library setup 0.043028 and slack 19.441305 ns gave a 2.0 fs difference).
+     - low
+     - The STA clock period is 1 ns, near the figure, and the check counts whole steps of the last
+       printed digit: one step is accepted, two are refused.
+     - ``tests/test_paths.py`` (the reported numbers above, and a report one and two steps off).
+     - covered
+   * - 101
+     - CI did not map a design with Yosys onto the written libraries, which the requirements ask for
+       on every landing.
+     - medium
+     - ``itwin map`` (``make map`` in ``.ci/run``) maps a four-bit counter with an active-low reset
+       onto every merged library, every register onto a written cell by ``dfflibmap`` and the logic
+       onto the kit's cells by ``abc``, fails unless every register matches a written cell directly,
+       and simulates the mapped netlist with the kit's Verilog models against the source over 200
+       seeded vectors. Designs with a falling-edge register or a latch wait for dfbbn_1 and dlxtn_2.
+     - ``tests/test_map.py`` (a register no written cell serves, a garbled library, an inverted D
+       in a copy of the mapped netlist, missing tools). ``make map`` in every ``.ci/run``.
+     - covered
