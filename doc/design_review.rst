@@ -1160,11 +1160,10 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
 Findings of the hot corner and the timed paths
 -----------------------------------------------
 
-A measurement of dfrtp_4 at ss_100C_1v60 along both axes of its constraint grid, a trace of the
-reference delay at the ss study point, and a swap of the rise and fall tables in a copy of the tt
-library gave the rows below. One fresh reviewer then read the requirements and the revised plan
-(relaxation and history, grid placement, the constraint part of a timed path) and recomputed the
-budgets, by reading only.
+This section keeps findings 30 to 36 and the lesser faults of the "Design review of the first plan"
+(sections "Review after the grown grids, the audit and the timed paths landed" and "Review of the
+revised plan (after findings 30 to 32)"), with the cases that the repairs of the hot corner and the
+timed paths found on the way.
 
 .. list-table::
    :header-rows: 1
