@@ -1,5 +1,6 @@
 """Cell descriptions."""
 
+import math
 import os
 import re
 import tomllib
@@ -213,17 +214,22 @@ def evaluate(expression, values, where="expression"):
 def load_cells(path="cells.toml"):
     path = Path(path)
     if not path.exists():
-        raise CellError(f"{path}: no such cell file")
+        raise CellError(f"{path}: no such cell file; name the cell descriptions with --cells-file")
     try:
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: not valid TOML: {error}") from error
+        raise CellError(f"{path}: not valid TOML: {error}; correct that line") from error
 
+    entries = table.get("cell", {})
+    if not isinstance(entries, dict):
+        raise CellError(f"{path}: cell is {entries!r}; describe each cell in a [cell.NAME] table")
     cells = {}
-    for name, entry in table.get("cell", {}).items():
+    for name, entry in entries.items():
+        if not isinstance(entry, dict):
+            raise CellError(f"{path}: cell.{name} is {entry!r}; describe the cell in a [cell.{name}] table")
         cells[name] = _cell(name, entry, path)
     if not cells:
-        raise CellError(f"{path}: no [cell.NAME] entries")
+        raise CellError(f"{path}: no [cell.NAME] entries; describe each cell in a [cell.NAME] table")
     return cells
 
 
@@ -231,22 +237,43 @@ def _cell(name, entry, path):
     needed = ("kind", "deck", "clock", "clock_edge", "output", "constrained", "ff")
     missing = [key for key in needed if key not in entry]
     if missing:
-        raise CellError(f"{path}: {name} lacks {', '.join(missing)}")
+        raise CellError(f"{path}: {name} lacks {', '.join(missing)}; add {'it' if len(missing) == 1 else 'them'} "
+                        f"to [cell.{name}]")
+
+    # check the kind of every value before any is used
+    for key in ("kind", "deck", "clock", "clock_edge", "output"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise CellError(f"{path}: {name} {key} must be a string in quotes, not {entry[key]!r}")
+    constrained = entry["constrained"]
+    if not isinstance(constrained, list) or not constrained or not all(
+            isinstance(pin, str) and pin for pin in constrained):
+        raise CellError(f"{path}: {name} constrained must be a list of pin names, not {constrained!r}")
+    for key in ("ff", "fixed", "functions", "outputs"):
+        if not isinstance(entry.get(key, {}), dict):
+            raise CellError(f"{path}: {name} {key} must be a table, not {entry[key]!r}")
+    for pin, level in entry.get("fixed", {}).items():
+        _level(level, f"{path}: {name} fixed level of {pin}")
+    for pin, function in entry.get("functions", {}).items():
+        if not isinstance(function, str):
+            raise CellError(f"{path}: {name} function of {pin} must be an expression in quotes, not {function!r}")
 
     # one output with load_pf, or every output with its own load
     if ("load_pf" in entry) == ("outputs" in entry):
-        raise CellError(f"{path}: {name} " + ("gives both load_pf and outputs" if "load_pf" in entry
-                                               else "lacks load_pf or outputs"))
+        raise CellError(f"{path}: {name} " + ("gives both load_pf and outputs; keep one of them" if "load_pf" in entry
+                                               else "lacks load_pf or outputs; give the output load in pF with one "
+                                               "of them"))
     loads = entry.get("outputs", {entry["output"]: entry.get("load_pf")})
     if not isinstance(loads, dict) or entry["output"] not in loads:
         raise CellError(f"{path}: {name} outputs must map every output to its load, {entry['output']} included")
     for pin, load in loads.items():
-        if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
-            raise CellError(f"{path}: {name} load of {pin} must be a positive number of pF, not {load!r}")
+        if isinstance(load, bool) or not isinstance(load, (int, float)) or not 0 < load < math.inf:
+            key = "load_pf" if "load_pf" in entry else f"outputs.{pin}"
+            raise CellError(f"{path}: {name} load of {pin} must be a positive number of pF, not {load!r}; "
+                            f"set {key} to the load in pF")
     if entry["kind"] not in KINDS:
         raise CellError(f"{path}: {name} has kind {entry['kind']!r}; known: {', '.join(KINDS)}")
     if entry["clock_edge"] not in ("rise", "fall"):
-        raise CellError(f"{path}: {name} clock_edge must be rise or fall")
+        raise CellError(f"{path}: {name} clock_edge must be rise or fall, not {entry['clock_edge']!r}")
     cell = Cell(name=name, kind=entry["kind"], deck=Path(entry["deck"]), clock=entry["clock"],
                 clock_edge=entry["clock_edge"], output=entry["output"],
                 load=loads[entry["output"]] * 1e-12, fixed=dict(entry.get("fixed", {})),

@@ -10,17 +10,34 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import kit, liberty, study
+from itwin import grids, kit, liberty, study
 from itwin.job import Job, result_path, write_result
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
 PENDING = Path("signoff/pending")
 
 
-def specification_corners(path=SPECIFICATION):
+class InputError(Exception):
+    """A command names a cell or corner that its inputs do not hold, or an input file is unusable."""
+
+
+# errors of the files and environment a command reads, reported in one line without a traceback
+INPUT_ERRORS = (InputError, cells_module.CellError, kit.KitError, grids.GridError)
+
+
+def specification_corners(path=None):
+    path = Path(path or SPECIFICATION)
     if not path.exists():
-        raise SystemExit(f"itwin: {path} is missing; copy the locked specification first")
-    return [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
+        raise InputError(f"{path} is missing; copy the locked specification first")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path} does not parse ({error}); take the locked specification back with "
+                         f"git checkout -- {path}") from error
+    if not isinstance(entries, list) or not entries or not all(
+            isinstance(entry, dict) and isinstance(entry.get("name"), str) for entry in entries):
+        raise InputError(f"{path} names no corners; give each corner a [[corner]] table with its name")
+    return [entry["name"] for entry in entries]
 
 
 def plain_netlist():
@@ -40,21 +57,71 @@ def _job(cell_name, corner, options, command):
     return job.run()
 
 
-def _selection(options):
+def selected_cells(options):
+    """The cells named with --cells, by their full names, or every cell of the cell file."""
     known = cells_module.load_cells(options.cells_file)
-    names = options.cells or list(known)
-    full = []
-    for name in names:
+    named = getattr(options, "cells", None)
+    if not named:
+        return list(known)
+    found = []
+    for name in named:
         match = name if name in known else f"sky130_fd_sc_hd__{name}"
         if match not in known:
-            raise SystemExit(f"itwin: cell {name} is not in {options.cells_file}")
-        full.append(match)
-    corners = options.corners or specification_corners()
-    known_corners = kit.kit_corners()
-    for corner in corners:
-        if corner not in known_corners:
-            raise SystemExit(f"itwin: the kit has no corner {corner}")
-    return [(cell, corner) for corner in corners for cell in full]
+            listed = ", ".join(cell.removeprefix("sky130_fd_sc_hd__") for cell in known)
+            raise InputError(f"{options.cells_file} has no cell {name}; its [cell.NAME] tables hold {listed}, so "
+                             "name one of them or add a table for the cell")
+        found.append(match)
+    return list(dict.fromkeys(found))
+
+
+def selected_corners(options, specified=False):
+    """The corners named with --corners, or the specification's, each one a corner of the kit.
+
+    specified also asks every corner to be one of the specification's, for a command that reads
+    the specification's entry of the corner.
+    """
+    known = kit.kit_corners()
+    named = options.corners or specification_corners()
+    for corner in named:
+        if corner not in known:
+            source = "" if options.corners else f" that {SPECIFICATION} names"
+            raise InputError(f"the kit has no corner {corner}{source}; its corners are the "
+                             f"{kit.LIBRARY_NAME}__CORNER.lib files in {kit.kit_directory()} "
+                             f"({', '.join(known)}), so name one of them")
+    if specified:
+        listed = specification_corners()
+        for corner in named:
+            if corner not in listed:
+                raise InputError(f"{SPECIFICATION} has no corner {corner}, whose entry there itwin "
+                                 f"{options.command} reads; its [[corner]] tables hold {', '.join(listed)}, so "
+                                 "name one of them")
+    return list(dict.fromkeys(named))
+
+
+def check_inputs(options):
+    """Check the named cells and corners and the files a command reads, before it starts."""
+    if hasattr(options, "cells_file"):
+        selected_cells(options)
+    selected_corners(options, options.specified)
+    if options.grids:
+        grids.load(grids.GRIDS)
+
+
+def _selection(options):
+    cells = selected_cells(options)
+    return [(cell, corner) for corner in selected_corners(options) for cell in cells]
+
+
+def characterised(options, note):
+    """The jobs of a characterisation. A cell listed in signoff/pending as not built runs only when
+    it is named."""
+    jobs = _selection(options)
+    if options.cells:
+        return jobs
+    unbuilt = _unbuilt_cells()
+    for cell in sorted({cell for cell, _ in jobs if cell in unbuilt}):
+        note(f"itwin: {cell} is listed in {PENDING} as not built, so it runs only when named with --cells")
+    return [job for job in jobs if job[0] not in unbuilt]
 
 
 def _complete(path):
@@ -78,15 +145,7 @@ def _job_command(cell, corner, options):
 
 
 def characterise(options):
-    jobs = _selection(options)
-
-    # a cell listed as not built runs only when it is named
-    if not options.cells:
-        unbuilt = _unbuilt_cells()
-        for cell in sorted({cell for cell, _ in jobs if cell in unbuilt}):
-            print(f"itwin: {cell} is listed in {PENDING} as not built, so it runs only when named with --cells",
-                  flush=True)
-        jobs = [job for job in jobs if job[0] not in unbuilt]
+    jobs = characterised(options, lambda text: print(text, flush=True))
     if options.resume:
         done = [job for job in jobs if _complete(result_path(options.build, job[1], job[0]))]
         for cell, corner in done:
@@ -126,19 +185,28 @@ def pending_keys(path=None):
             if line.strip() and not line.startswith("#")}
 
 
-def write_libraries(options, corners, stale_ok=False):
-    """Per-cell libraries of the finished jobs, and the merged library of each corner.
+def write_libraries(options, corners, stale_ok=False, cells=None):
+    """Per-cell libraries of the finished jobs, and the merged library of each corner; the merged
+    libraries written.
 
     An arc left out of a library must stand in the pending list, so it is never lost. A row of an arc
     that is now written is an error, except within a growth, which checks the rows once it ends.
+    With cells given, only their libraries are written, and the merged library takes the others as
+    they stand in the library folder.
     """
     command = " ".join(["itwin"] + sys.argv[1:])
-    unlisted, stale = [], []
+    unlisted, stale, merged_libraries = [], [], []
     for corner in corners:
         library = None
         written = []
         for cell in cells_module.load_cells(options.cells_file):
             path = result_path(options.build, corner, cell)
+            if cells is not None and cell not in cells:
+                kept = Path(options.lib) / corner / f"{cell}.lib"
+                if kept.is_file():
+                    written.append(kept)
+                    print(f"itwin: kept {kept}", flush=True)
+                continue
             if not path.exists():
                 continue
             if library is None:
@@ -157,8 +225,10 @@ def write_libraries(options, corners, stale_ok=False):
             written.append(target)
             print(f"itwin: wrote {target}", flush=True)
         if written:
+            library = library or kit.read_kit(corner, [])
             merged = Path(options.lib) / f"itwin_{corner}.lib"
             liberty.merge(corner, written, library.header, merged, command)
+            merged_libraries.append(merged)
             print(f"itwin: wrote {merged}", flush=True)
     if unlisted:
         raise SystemExit("itwin: arcs left out of the libraries but not in signoff/pending: "
@@ -169,18 +239,42 @@ def write_libraries(options, corners, stale_ok=False):
     elif stale:
         raise SystemExit("itwin: rows of signoff/pending whose arcs are now written: "
                          + ", ".join(stale))
+    return merged_libraries
+
+
+def write_named_libraries(options):
+    """The libraries of the named cells, or of every cell with a finished job, at each corner."""
+    corners = selected_corners(options)
+    named = selected_cells(options) if options.cells else None
+
+    # a named cell must have a finished job at every corner
+    for corner in corners:
+        for cell in named or []:
+            path = result_path(options.build, corner, cell)
+            if not path.exists():
+                raise SystemExit(f"itwin: no result file {path} of {cell} at {corner}; run itwin characterise "
+                                 f"--cells {cell} --corners {corner} first")
+    merged = write_libraries(options, corners, cells=named)
+    for corner in corners:
+        if Path(options.lib) / f"itwin_{corner}.lib" not in merged:
+            print(f"itwin: {corner} has no finished job under {Path(options.build) / 'runs' / corner}, so its "
+                  "library is left as it stands", flush=True)
+    if not merged:
+        raise SystemExit(f"itwin: no finished job under {Path(options.build) / 'runs'} at "
+                         f"{', '.join(corners)}, so no library is written; run itwin characterise first")
 
 
 def study_reports(options):
     """Study report of each corner from its finished jobs and the last signoff run."""
     command = " ".join(["itwin"] + sys.argv[1:])
     failed = []
-    for corner in options.corners or specification_corners():
-        # a cell listed in signoff/pending as not built has no study yet
+    cells = selected_cells(options)
+    for corner in selected_corners(options, specified=True):
+        # a cell listed in signoff/pending as not built has no study yet, unless it is named
         paths = []
-        for cell in cells_module.load_cells(options.cells_file):
+        for cell in cells:
             path = result_path(options.build, corner, cell)
-            if not path.exists() and cell in _unbuilt_cells():
+            if not path.exists() and not getattr(options, "cells", None) and cell in _unbuilt_cells():
                 print(f"itwin: {corner} {cell} has no result; it is listed in {PENDING} as not built", flush=True)
                 continue
             paths.append(path)
@@ -188,7 +282,7 @@ def study_reports(options):
         if missing:
             raise SystemExit(f"itwin: no result file {missing[0]}; run itwin characterise --study first")
         target = Path(options.reports) / corner / "study.md"
-        written = {cell: Path(options.lib) / corner / f"{cell}.lib" for cell in cells_module.load_cells(options.cells_file)
+        written = {cell: Path(options.lib) / corner / f"{cell}.lib" for cell in cells
                    if (Path(options.lib) / corner / f"{cell}.lib").is_file()}
         study.write_study(corner, paths, Path(options.signoff_report), target, command, written=written)
         print(f"itwin: wrote {target}", flush=True)
@@ -502,7 +596,7 @@ def map_designs(options):
     from itwin import mapping
 
     failed = []
-    for corner in options.corners or specification_corners():
+    for corner in selected_corners(options):
         try:
             mapping.map_corner(corner, options.lib, options.build, Path(options.design), options.top,
                                options.clock, options.reset, progress=lambda text: print(text, flush=True))
@@ -515,8 +609,10 @@ def map_designs(options):
 
 
 def jobs(options):
-    for cell, corner in _selection(options):
-        print(_job_command(cell, corner, options))
+    """One command line per job of itwin characterise with the same cells and corners, and its notes
+    on standard error."""
+    for cell, corner in characterised(options, lambda text: print(text, file=sys.stderr, flush=True)):
+        print(_job_command(cell, corner, options), flush=True)
 
 
 def _positive(text):
@@ -531,6 +627,9 @@ def _positive(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="itwin")
+    parser.add_argument("--debug", action="store_true",
+                        help="show the traceback of an error in the inputs, not only its message")
+    parser.set_defaults(specified=False, grids=False)
     commands = parser.add_subparsers(dest="command", required=True)
 
     def common(command):
@@ -550,22 +649,21 @@ def main(argv=None):
     run.add_argument("--workers", type=_positive, default=1,
                      help="ngspice sessions of each job that search the rows of a grid side by side (default 1)")
     run.add_argument("--no-liberty", action="store_true", help="write no Liberty")
-    run.set_defaults(handler=characterise)
+    run.set_defaults(handler=characterise, grids=True)
 
     listing = commands.add_parser("jobs", help="print one command line per job")
     common(listing)
-    listing.set_defaults(handler=jobs)
+    listing.set_defaults(handler=jobs, grids=True)
 
     writer = commands.add_parser("liberty", help="write Liberty from finished jobs")
     common(writer)
-    writer.set_defaults(handler=lambda options: write_libraries(
-        options, options.corners or specification_corners()))
+    writer.set_defaults(handler=write_named_libraries)
 
     reports = commands.add_parser("study", help="write the study reports")
     common(reports)
     reports.add_argument("--reports", default="reports")
     reports.add_argument("--signoff-report", default="build/signoff/itwin/report.json")
-    reports.set_defaults(handler=study_reports)
+    reports.set_defaults(handler=study_reports, specified=True)
 
     checker = commands.add_parser("verify", help="check the written constraints against direct runs")
     common(checker)
@@ -578,7 +676,7 @@ def main(argv=None):
     checker.add_argument("--split", action="store_true",
                          help="run each pairing of a cell and corner in its own session")
     checker.add_argument("--reports", default="reports")
-    checker.set_defaults(handler=verify_libraries)
+    checker.set_defaults(handler=verify_libraries, grids=True)
 
     grower = commands.add_parser("grow", help="place the grids from line scans and grow them where they miss")
     common(grower)
@@ -589,7 +687,7 @@ def main(argv=None):
                         help="ngspice sessions of each growth that check points side by side (default 1)")
     grower.add_argument("--settle", action="store_true",
                         help="only leave out the arcs that missed in the last round of a finished growth")
-    grower.set_defaults(handler=grow_grids)
+    grower.set_defaults(handler=grow_grids, grids=True)
 
     timer = commands.add_parser("paths", help="time a register-to-register path with OpenSTA against ngspice")
     timer.add_argument("--cells", nargs="*", help="cell names (default: every cell of cells.toml)")
@@ -624,10 +722,16 @@ def main(argv=None):
                          help="report an arc left out and listed in signoff/pending as not audited, without failing")
     auditor.add_argument("--report-only", action="store_true",
                          help="write the findings reports from the last audit results, without simulating")
-    auditor.set_defaults(handler=audit_tables)
+    auditor.set_defaults(handler=audit_tables, specified=True)
 
     options = parser.parse_args(argv)
-    options.handler(options)
+    try:
+        check_inputs(options)
+        options.handler(options)
+    except INPUT_ERRORS as error:
+        if options.debug:
+            raise
+        raise SystemExit("itwin: " + " ".join(str(error).split())) from None
 
 
 if __name__ == "__main__":

@@ -32,7 +32,10 @@ def load(path=GRIDS):
     try:
         entries = tomllib.loads(path.read_text()).get("grid", [])
     except tomllib.TOMLDecodeError as error:
-        raise GridError(f"{path} does not parse ({error})") from error
+        raise GridError(f"{path} does not parse ({error}); correct that line, or take the committed file "
+                        f"back with git checkout -- {path}") from error
+    if not isinstance(entries, list):
+        raise GridError(f"{path}: grid is {entries!r}; give each grid as a [[grid]] table")
     found = {}
     for number, entry in enumerate(entries, start=1):
         where = f"{path} grid {number}"
@@ -40,12 +43,16 @@ def load(path=GRIDS):
             key = (entry["corner"], entry["cell"], entry["pin"])
             axes = tuple([float(value) for value in entry[axis]] for axis in AXES)
         except (KeyError, TypeError, ValueError) as error:
-            raise GridError(f"{where} is garbled ({error})") from error
+            detail = f"no {error.args[0]}" if isinstance(error, KeyError) else error
+            raise GridError(f"{where} is garbled ({detail}); give it corner, cell, pin and both axes "
+                            f"{' and '.join(AXES)} as lists of numbers in ns") from error
         for axis, values in zip(AXES, axes):
-            if not values or any(later <= earlier for earlier, later in zip(values, values[1:])):
-                raise GridError(f"{where}: {axis} {values} does not rise strictly")
+            if not values or not all(map(math.isfinite, values)) or any(
+                    later <= earlier for earlier, later in zip(values, values[1:])):
+                raise GridError(f"{where}: {axis} {values} does not rise strictly; list its points in "
+                                "rising order, each once")
         if key in found:
-            raise GridError(f"{where} repeats the grid of {' '.join(key)}")
+            raise GridError(f"{where} repeats the grid of {' '.join(key)}; keep one of the two")
         found[key] = {"axes": axes}
     return found
 

@@ -186,10 +186,12 @@ def kit_directory() -> Path:
     """Return the folder of the kit Liberty files."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set, so the kit Liberty files cannot be found")
+        raise KitError("PDK_ROOT is not set, so the kit Liberty files cannot be found; set PDK_ROOT to the "
+                       "folder that holds sky130A")
     directory = Path(root) / "sky130A" / "libs.ref" / LIBRARY_NAME / "lib"
     if not directory.is_dir():
-        raise KitError(f"the kit Liberty folder {directory} is missing")
+        raise KitError(f"the kit Liberty folder {directory} is missing; set PDK_ROOT to the folder that holds "
+                       f"sky130A, not {root}")
     return directory
 
 
@@ -201,7 +203,8 @@ def kit_corners(directory=None) -> list[str]:
                      for path in directory.glob(f"{prefix}*.lib"))
     corners = [corner for corner in corners if not corner.endswith("_ccsnoise")]
     if not corners:
-        raise KitError(f"no {prefix}CORNER.lib file in {directory}")
+        raise KitError(f"the kit Liberty folder {directory} holds no {prefix}CORNER.lib file; install the "
+                       "sky130A Liberty files there, or set PDK_ROOT to the folder that holds them")
     return corners
 
 

@@ -1,14 +1,13 @@
 """Register design mapping with Yosys."""
 
 import json
-import os
 import random
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from itwin import kit
+from itwin import kit, tools
 
 SCRIPT = Path("synth/map.tcl")
 DESIGN = Path("synth/counter.v")
@@ -92,8 +91,8 @@ def run_yosys(written, kit_library, design, top, folder, script=SCRIPT):
                        + f"source {{{Path(script).resolve()}}}\n")
 
     # Give ABC a short temporary folder and a terminal type, because yosys-abc can hang on a long
-    # temporary path or on a dumb terminal.
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # temporary path or on a dumb terminal. Yosys keeps its history in the run folder.
+    environment = tools.environment(folder, TMPDIR="/tmp")
     if environment.get("TERM", "dumb") == "dumb":
         environment["TERM"] = "xterm"
     try:

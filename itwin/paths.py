@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from itwin import deck, kit, modes
+from itwin import deck, kit, modes, tools
 from itwin.cells import SUPPLY_NODES
 from itwin.delay import DATA_RAMP
 from itwin.job import run_info, setting, timing_type
@@ -506,7 +506,7 @@ def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, perio
                        f"set digits {STA_DIGITS}\nsource {Path(script).resolve()}\n")
     try:
         run = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True,
-                             timeout=300)
+                             timeout=300, env=tools.environment(folder))
     except subprocess.TimeoutExpired as error:
         raise PathError(f"OpenSTA did not finish {wrapper} within 300 s") from error
     output = run.stdout + run.stderr

@@ -1,6 +1,12 @@
 """Plots of the study point."""
 
-import matplotlib
+import os
+from pathlib import Path
+
+# keep matplotlib's configuration and font cache in build/, unless the caller has chosen a folder
+os.environ.setdefault("MPLCONFIGDIR", str(Path("build/matplotlib").resolve()))
+
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 

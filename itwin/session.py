@@ -32,8 +32,9 @@ class Session:
         self.log = open(self.folder / "session.log", "w")
         self.commands = 0
 
-        # keep ngspice on one thread
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # Keep ngspice on one thread, and give it the run folder as its home, because ngspice writes its
+        # command history to HOME/.ngspice_history when it quits.
+        environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder.resolve()))
         try:
             self.process = subprocess.Popen(
                 [program, "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,

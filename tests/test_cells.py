@@ -1,5 +1,7 @@
 """Cell descriptions and the views they read."""
 
+import re
+
 import pytest
 
 from itwin import cells
@@ -36,3 +38,54 @@ def test_view_refusals(tmp_path):
         cells.attach_views(cell, other)
     with pytest.raises(cells.CellError, match="no MACRO"):
         cells.lef_view("nokit_cell")
+
+
+ENTRY = """[cell.casecell_ff]
+kind = "flip_flop"
+deck = "decks/flip_flop.sp"
+clock = "CLK"
+clock_edge = "rise"
+output = "Q"
+load_pf = 0.0005
+fixed = { RESET_B = 1 }
+constrained = ["D"]
+ff = { names = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
+functions = { Q = "IQ" }
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('clock = "CLK"', "clock = 1", "clock must be a string in quotes, not 1"),
+    ('deck = "decks/flip_flop.sp"', 'deck = ""', "deck must be a string in quotes, not ''"),
+    ('constrained = ["D"]', 'constrained = "D"', "constrained must be a list of pin names, not 'D'"),
+    ('constrained = ["D"]', "constrained = []", "constrained must be a list of pin names, not []"),
+    ('constrained = ["D"]', 'constrained = ["D", 2]', "constrained must be a list of pin names"),
+    ("fixed = { RESET_B = 1 }", "fixed = 1", "fixed must be a table, not 1"),
+    ("fixed = { RESET_B = 1 }", "fixed = { RESET_B = 2 }", "fixed level of RESET_B must be 0 or 1, not 2"),
+    ('functions = { Q = "IQ" }', "functions = { Q = 1 }", "function of Q must be an expression in quotes"),
+    ("ff = { names", 'ff = "D"\nunused = { names', "ff must be a table, not 'D'"),
+    ('clock_edge = "rise"', 'clock_edge = "both"', "clock_edge must be rise or fall, not 'both'"),
+    ("load_pf = 0.0005", "load_pf = inf", "load of Q must be a positive number of pF, not inf"),
+    ("load_pf = 0.0005", "load_pf = nan", "load of Q must be a positive number of pF, not nan"),
+    ("load_pf = 0.0005", 'load_pf = "0.0005"', "not '0.0005'; set load_pf to the load in pF"),
+    ("load_pf = 0.0005", "outputs = { Q = -1 }", "not -1; set outputs.Q to the load in pF"),
+    ('clock = "CLK"\n', "", "lacks clock; add it to [cell.casecell_ff]"),
+    ('[cell.casecell_ff]', '[cell]\ncasecell_ff = 1\n[elsewhere]', "cell.casecell_ff is 1"),
+    ('[cell.casecell_ff]', 'cell = 1\n[elsewhere]', "cell is 1"),
+    ('[cell.casecell_ff]', '[elsewhere]', "no [cell.NAME] entries"),
+])
+def test_garbled_values_fail_on_loading(old, new, message, tmp_path):
+    assert old in ENTRY
+    path = tmp_path / "cells.toml"
+    path.write_text(ENTRY.replace(old, new, 1))
+    print(f"{new!r} in place of {old!r}: must fail with '{message}'")
+    with pytest.raises(cells.CellError, match=re.escape(message)):
+        cells.load_cells(path)
+
+
+def test_the_unchanged_entry_loads(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(ENTRY)
+    cell = cells.load_cells(path)["casecell_ff"]
+    print(f"{cell.name}: clock {cell.clock}, fixed {cell.fixed}, load {cell.load} F")
+    assert (cell.clock, cell.fixed, cell.constrained) == ("CLK", {"RESET_B": 1}, ["D"])

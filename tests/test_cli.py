@@ -164,3 +164,192 @@ def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(monkeypatc
         cli.characterise(options)
         print(f"cells {named}: ran {ran}")
         assert ran == expected
+
+
+# named cells and corners
+
+UNKNOWN_CORNER = "nokit_025C_1v80"
+COMMANDS = ["characterise", "jobs", "liberty", "study", "verify", "grow", "paths", "audit"]
+
+
+def outputs_of(command, tmp_path):
+    """Output folders of a command inside tmp_path, so that a refusal can be seen to write nothing."""
+    found = ["--build", str(tmp_path / "build"), "--lib", str(tmp_path / "lib")]
+    if command in ("study", "verify", "paths", "audit"):
+        found += ["--reports", str(tmp_path / "reports")]
+    return found
+
+
+def refusal(arguments):
+    """The message of a command that must stop, which must be one line."""
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(arguments)
+    message = stopped.value.code
+    print(f"itwin {' '.join(arguments[:1])}: {message}")
+    assert isinstance(message, str) and "\n" not in message, message
+    return message
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_unknown_cell_stops_every_command(command, tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ProcessPoolExecutor", None)
+    message = refusal([command, "--cells", "dfxtp_1", *outputs_of(command, tmp_path)])
+    assert message.startswith("itwin: cells.toml has no cell dfxtp_1;")
+    assert "dfrtp_4, dfbbn_1, sdfxtp_1, edfxtp_1" in message
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command", [*COMMANDS, "map"])
+def test_unknown_corner_stops_every_command(command, tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ProcessPoolExecutor", None)
+    arguments = [command, "--corners", "tt_025C_1v80", UNKNOWN_CORNER, *outputs_of(command, tmp_path)]
+    message = refusal(arguments)
+    assert message.startswith(f"itwin: the kit has no corner {UNKNOWN_CORNER};")
+    assert "sky130A/libs.ref/sky130_fd_sc_hd/lib" in message and "tt_025C_1v80" in message
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command", ["study", "audit"])
+def test_corner_outside_the_specification_stops_a_command_that_reads_it(command, tmp_path):
+    # ff_100C_1v65 is a corner of the kit that the specification does not hold
+    message = refusal([command, "--corners", "ff_100C_1v65", *outputs_of(command, tmp_path)])
+    assert message.startswith(f"itwin: {cli.SPECIFICATION} has no corner ff_100C_1v65,")
+    assert "tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95" in message
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_specification_corner_outside_the_kit_stops_the_run(tmp_path, monkeypatch):
+    specification = tmp_path / "limits.toml"
+    specification.write_text(f'[[corner]]\nname = "tt_025C_1v80"\n\n[[corner]]\nname = "{UNKNOWN_CORNER}"\n')
+    monkeypatch.setattr(cli, "SPECIFICATION", specification)
+    message = refusal(["jobs"])
+    assert f"the kit has no corner {UNKNOWN_CORNER} that {specification} names" in message
+
+    # a specification that does not parse or names no corner
+    for text, expected in (("[[corner]\n", "does not parse"), ("kind = 'models'\n", "names no corners"),
+                           ("[[corner]]\nprocess = 'tt'\n", "names no corners")):
+        specification.write_text(text)
+        assert expected in refusal(["jobs"])
+    specification.unlink()
+    assert "is missing" in refusal(["jobs"])
+
+
+# the jobs of itwin jobs and itwin characterise
+
+def characterised_jobs(arguments, monkeypatch):
+    """The cells and corners that itwin characterise runs with these arguments, without simulating."""
+    ran = []
+
+    class Inline:
+        def __init__(self, max_workers):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+        def submit(self, function, *arguments):
+            from concurrent.futures import Future
+            future = Future()
+            future.set_result(function(*arguments))
+            return future
+
+    with monkeypatch.context() as patch:
+        patch.setattr(cli, "ProcessPoolExecutor", Inline)
+        patch.setattr(cli, "_job", lambda cell, corner, options, command: ran.append((cell, corner)))
+        cli.main(["characterise", *arguments, "--no-liberty"])
+    return ran
+
+
+def listed_jobs(arguments, capsys):
+    capsys.readouterr()
+    cli.main(["jobs", *arguments])
+    listed = capsys.readouterr().out
+    found = []
+    for line in listed.splitlines():
+        words = line.split()
+        assert words[:2] == ["itwin", "characterise"], f"not a command line: {line!r}"
+        found.append((words[words.index("--cells") + 1], words[words.index("--corners") + 1]))
+    return found
+
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["--corners", "tt_025C_1v80", "ff_n40C_1v95"],
+    ["--cells", "dfbbn_1"],
+    ["--cells", "dfrtp_4", "sky130_fd_sc_hd__dfbbn_1", "--corners", "ss_100C_1v60"],
+])
+def test_jobs_lists_exactly_what_characterise_runs(arguments, tmp_path, monkeypatch, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("itwin:liberty:sky130_fd_sc_hd__dfbbn_1/*/present   not built yet: case\n"
+                       "itwin:liberty:sky130_fd_sc_hd__sdfxtp_1/*/present  not built yet: case\n"
+                       "itwin:liberty:sky130_fd_sc_hd__edfxtp_1/*/present  not built yet: case\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    listed = listed_jobs(arguments, capsys)
+    ran = characterised_jobs(arguments, monkeypatch)
+    print(f"{arguments}: listed {listed}")
+    assert sorted(listed) == sorted(ran) and listed
+    if "--cells" not in arguments:
+        assert {cell for cell, _ in listed} == {"sky130_fd_sc_hd__dfrtp_4"}
+    else:
+        assert "sky130_fd_sc_hd__dfbbn_1" in {cell for cell, _ in listed}
+
+
+def test_jobs_notes_the_cells_left_out_on_standard_error(tmp_path, monkeypatch, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("itwin:liberty:sky130_fd_sc_hd__dfbbn_1/*/present   not built yet: case\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    cli.main(["jobs", "--corners", "tt_025C_1v80"])
+    printed = capsys.readouterr()
+    assert "dfbbn_1 is listed in" in printed.err and "dfbbn_1" not in printed.out
+    assert len(printed.out.splitlines()) == 3
+
+
+# itwin liberty and its named cells
+
+def two_cells(tmp_path, monkeypatch):
+    """casecell_ff and othercell_ff with finished jobs at tt, and the rows of their left-out arcs."""
+    options = options_for(tmp_path)
+    cells_file = Path(options.cells_file)
+    cells_file.write_text(cells_file.read_text() + CELL_ENTRY.replace("casecell_ff", "othercell_ff"))
+    other = tmp_path / "build/runs/tt_025C_1v80/othercell_ff"
+    other.mkdir(parents=True)
+    text = (CASES / "liberty/tt_025C_1v80/casecell_ff/result.json").read_text()
+    (other / "result.json").write_text(text.replace('"casecell_ff"', '"othercell_ff"'))
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"spec:arc:{cell}/D/hold_rising/fall_constraint/tt_025C_1v80  case error\n"
+                               f"spec:arc:{cell}/Q/clear/delay/tt_025C_1v80  case error\n"
+                               for cell in ("casecell_ff", "othercell_ff")))
+    monkeypatch.setattr(cli, "PENDING", pending)
+    return ["--cells-file", str(cells_file), "--build", options.build, "--lib", options.lib,
+            "--corners", "tt_025C_1v80"]
+
+
+def test_liberty_writes_the_named_cells_alone(tmp_path, monkeypatch):
+    arguments = two_cells(tmp_path, monkeypatch)
+    lib = tmp_path / "lib/tt_025C_1v80"
+    cli.main(["liberty", "--cells", "othercell_ff", *arguments])
+    assert sorted(path.name for path in lib.iterdir()) == ["othercell_ff.lib"]
+    merged = tmp_path / "lib/itwin_tt_025C_1v80.lib"
+    assert 'cell ("othercell_ff")' in merged.read_text() and 'cell ("casecell_ff")' not in merged.read_text()
+    print("the named cell alone is written")
+
+    # the merged library keeps the cell that is not named, as its library stands
+    kept = (lib / "othercell_ff.lib").read_text()
+    cli.main(["liberty", "--cells", "casecell_ff", *arguments])
+    assert (lib / "othercell_ff.lib").read_text() == kept
+    assert 'cell ("othercell_ff")' in merged.read_text() and 'cell ("casecell_ff")' in merged.read_text()
+    print("a cell that is not named keeps its library, and the merged library holds both")
+
+
+def test_liberty_without_a_finished_job_stops(tmp_path, monkeypatch):
+    arguments = two_cells(tmp_path, monkeypatch)
+    (tmp_path / "build/runs/tt_025C_1v80/othercell_ff/result.json").unlink()
+    message = refusal(["liberty", "--cells", "othercell_ff", *arguments])
+    assert "no result file" in message and "othercell_ff" in message
+    assert not (tmp_path / "lib").exists()
+    (tmp_path / "build/runs/tt_025C_1v80/casecell_ff/result.json").unlink()
+    assert "no finished job under" in refusal(["liberty", *arguments])
+    print("a named cell without a finished job, or no finished job at all, stops itwin liberty")

@@ -9,7 +9,7 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
-from itwin import cells, kit
+from itwin import cells, kit, tools
 from itwin.liberty import LibertyError, load_result, write_cell
 from test_liberty import name, read_with_sta, read_with_yosys, table, timing_groups
 from conftest import simulate_model
@@ -251,7 +251,8 @@ def test_sta_checks_d_at_the_falling_clock(result, header, tmp_path):
                       "report_checks -path_delay min -to [get_pins flop/D] -digits 4 -no_line_splits\n"
                       "puts \"itwin: end\"\n")
     print("timing D of a dfbbn_1 against an ideal clock on CLK_N")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120,
+                         env=tools.environment(tmp_path))
     output = run.stdout + run.stderr
     print(output)
     assert run.returncode == 0, output

@@ -1,5 +1,7 @@
 """Grown grids: centres, midpoint insertion, the grid file and the off-grid comparison."""
 
+import re
+
 import pytest
 
 from itwin import grids, grow
@@ -104,6 +106,35 @@ def test_grid_file(tmp_path):
     path.write_text('[[grid]]\ncorner = "c"\n')
     with pytest.raises(grids.GridError, match="garbled"):
         grids.load(path)
+
+
+GRID = ('[[grid]]\ncorner = "tt_025C_1v80"\ncell = "casecell_ff"\npin = "D"\n'
+        "related_pin_transition = [0.01, 0.5, 1.5]\nconstrained_pin_transition = [0.01, 0.5, 1.5]\n")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('pin = "D"\n', "", "grid 1 is garbled (no pin); give it corner, cell, pin"),
+    ("related_pin_transition = [0.01, 0.5, 1.5]", "related_pin_transition = 0.5", "grid 1 is garbled"),
+    ("related_pin_transition = [0.01, 0.5, 1.5]", 'related_pin_transition = [0.01, "half"]', "grid 1 is garbled"),
+    ("related_pin_transition = [0.01, 0.5, 1.5]", "related_pin_transition = [0.01, nan, 1.5]", "does not rise"),
+    ("related_pin_transition = [0.01, 0.5, 1.5]", "related_pin_transition = [0.01, 0.5, 0.5]", "does not rise"),
+    ("related_pin_transition = [0.01, 0.5, 1.5]", "related_pin_transition = []", "does not rise"),
+    ("[[grid]]", "grid = 1\n[other]", "grids.toml: grid is 1"),
+    ("[[grid]]", "[[grid]", "does not parse"),
+])
+def test_garbled_grid_file_fails(old, new, message, tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text(GRID.replace(old, new, 1))
+    print(f"{new!r} in place of {old!r}: must fail with '{message}'")
+    with pytest.raises(grids.GridError, match=re.escape(message)):
+        grids.load(path)
+
+    # the same grid twice, and the grid unchanged
+    path.write_text(GRID + GRID)
+    with pytest.raises(grids.GridError, match="grid 2 repeats the grid of tt_025C_1v80 casecell_ff D"):
+        grids.load(path)
+    path.write_text(GRID)
+    assert grids.load(path)[("tt_025C_1v80", "casecell_ff", "D")]["axes"][0] == [0.01, 0.5, 1.5]
 
 
 def test_leave_out_marks_the_arcs_that_miss():

@@ -10,7 +10,7 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
-from itwin import kit
+from itwin import kit, tools
 from itwin.liberty import HISTORY_NOTE, Checker, LibertyError, capacitance_limit, load_result, merge, write_cell
 
 CORNER = "tt_025C_1v80"
@@ -35,7 +35,8 @@ def read_with_sta(path, folder):
     script = folder / "read.tcl"
     script.write_text(f"read_liberty {path}\n"
                       "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         env=tools.environment(folder))
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"\b(warning|error)\b", output, re.I), output
@@ -46,7 +47,8 @@ def read_with_yosys(path):
     """Read a library with Yosys and fail on any message."""
     if shutil.which("yosys") is None:
         pytest.fail("Yosys is not installed, so the written Liberty cannot be checked")
-    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                         env=tools.environment(Path(path).parent))
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"\b(warning|error)\b", output, re.I), output

@@ -8,7 +8,7 @@ from pathlib import Path
 import liberty.parser
 import pytest
 
-from itwin import kit
+from itwin import kit, tools
 from itwin.liberty import load_result, write_cell
 
 ROOT = Path(__file__).parent.parent
@@ -60,7 +60,7 @@ def check_types(library, netlist, transition, load, folder):
     script.write_text(f"set liberty {library}\nset netlist {netlist}\nset transition {transition:.6g}\n"
                       f"set load {load:.6g}\nsource {SCRIPT}\n")
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                         timeout=120)
+                         timeout=120, env=tools.environment(folder))
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"\b(warning|error)\b", output, re.I), output
