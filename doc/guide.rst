@@ -447,9 +447,12 @@ the two pairings and at least one for each. A job then uses up to N cores, so ch
 the points between grid points, and ``itwin verify --workers N`` sweeps the written values, in the
 same way, since each of those searches starts from the written table.
 
-``itwin jobs`` prints one command line per job, each with ``--jobs 1 --no-liberty``. You can hand
-these lines to GNU Parallel or a Slurm job array, run them from the project root, and then write the
-libraries with ``itwin liberty``. Add ``--resume`` to a line to continue its job from its journal.
+``itwin jobs`` prints one command line per job, each with ``--jobs 1 --no-liberty``, for exactly the
+jobs that ``itwin characterise`` runs with the same options. A cell that ``signoff/pending`` lists as
+not built is therefore left out unless you name it, and the note that says so goes to standard
+error. You can hand these lines to GNU Parallel or a Slurm job array, run them from the project
+root, and then write the libraries with ``itwin liberty``. Add ``--resume`` to a line to continue
+its job from its journal.
 
 Liberty output
 --------------
@@ -526,6 +529,11 @@ Every arc that is left out of a library must have a row in ``signoff/pending`` w
 for a constraint, and ``delay`` for the clock-to-output arc. ``itwin characterise`` and
 ``itwin liberty`` write every library and then stop with an error when a left-out arc has no such
 row, or when a row of that form names an arc that is now written. You then add or remove the row.
+
+``itwin liberty --cells`` writes the libraries of the named cells alone, and the merged library of
+each corner takes the library of every other cell as it stands in ``lib/CORNER/``. A named cell
+without a finished job at a corner stops the command, and so does a run that finds no finished job
+at any corner.
 
 The clock-to-output delay is measured from the clock's crossing of its input threshold to the
 output's crossing of its output threshold. The transition is the time between the slew thresholds
@@ -766,10 +774,11 @@ Study report
 ------------
 
 ``itwin study`` writes ``reports/CORNER/study.md`` from the result files of jobs run with
-``--study``, and it needs the result file of every cell of ``cells.toml`` at each corner. For each
-cell, the report first names the run that measured it (command, commit, start, finish and cores),
-then gives every table below but the last two for each constrained pin, and ends with the last two
-tables of the cell.
+``--study``, and it needs the result file of every cell of ``cells.toml``, or of each cell you name
+with ``--cells``, at each corner. A cell without a result file that ``signoff/pending`` lists as not
+built is left out, unless you name it. For each cell, the report first names the run that measured
+it (command, commit, start, finish and cores), then gives every table below but the last two for
+each constrained pin, and ends with the last two tables of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -990,3 +999,34 @@ that is garbled, lacks one of the kit's index points, or is missing without its 
 with its key. The run then fails after writing the report, unless you give ``--as-it-stands``,
 which reports the corner as it stands. A pair judgement that ended in an error fails the run as
 well. The flags themselves are findings about the kit and never fail the run.
+
+Inputs and errors
+-----------------
+
+Every command checks what it is given before it starts. A cell named with ``--cells`` must have a
+``[cell.NAME]`` table in ``cells.toml``, or in the file given with ``--cells-file``, and you can name
+it with or without the ``sky130_fd_sc_hd__`` prefix. A corner named with ``--corners``, or taken
+from the specification ``signoff/itwin.limits.toml`` when you name none, must have its
+``sky130_fd_sc_hd__CORNER.lib`` file in the kit's Liberty folder
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. ``itwin study`` and ``itwin audit`` read the
+specification's entry of each corner, so their corners must also be among its ``[[corner]]``
+tables. ``itwin characterise``, ``itwin jobs``, ``itwin verify`` and ``itwin grow`` read
+``grids.toml`` as well. An unknown cell or corner stops the command before it writes anything, and
+the message names it together with the known ones and where they are listed.
+
+An error in ``cells.toml``, ``grids.toml``, the specification, the kit's Liberty folder or
+``PDK_ROOT`` ends the command with exit status 1 and one line that names the file, the entry and the
+fix, for example:
+
+.. code-block:: text
+
+   itwin: cells.toml: sky130_fd_sc_hd__dfrtp_4 lacks clock_edge; add it to [cell.sky130_fd_sc_hd__dfrtp_4]
+
+Run ``itwin --debug COMMAND`` to see the traceback as well. Every other error, such as an ngspice
+failure or a fault of itwin itself, ends with its own message or traceback.
+
+itwin writes nothing to your home folder. ngspice runs with its run folder as ``HOME``, and Yosys
+and OpenSTA run with theirs as ``HOME`` and as the XDG state, cache, configuration and data
+folders, so ngspice's command history ``.ngspice_history`` and Yosys's history stay in the run
+folders. matplotlib keeps its configuration and font cache in ``build/matplotlib/`` of the folder
+you run itwin from, unless you set ``MPLCONFIGDIR``.

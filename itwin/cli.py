@@ -186,8 +186,8 @@ def pending_keys(path=None):
 
 
 def write_libraries(options, corners, stale_ok=False, cells=None):
-    """Per-cell libraries of the finished jobs, and the merged library of each corner; the merged
-    libraries written.
+    """Write the per-cell libraries of the finished jobs and the merged library of each corner, and
+    return the merged libraries.
 
     An arc left out of a library must stand in the pending list, so it is never lost. A row of an arc
     that is now written is an error, except within a growth, which checks the rows once it ends.
@@ -247,7 +247,7 @@ def write_named_libraries(options):
     corners = selected_corners(options)
     named = selected_cells(options) if options.cells else None
 
-    # a named cell must have a finished job at every corner
+    # stop at a named cell without a finished job
     for corner in corners:
         for cell in named or []:
             path = result_path(options.build, corner, cell)
