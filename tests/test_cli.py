@@ -353,3 +353,29 @@ def test_liberty_without_a_finished_job_stops(tmp_path, monkeypatch):
     (tmp_path / "build/runs/tt_025C_1v80/casecell_ff/result.json").unlink()
     assert "no finished job under" in refusal(["liberty", *arguments])
     print("a named cell without a finished job, or no finished job at all, stops itwin liberty")
+
+
+def test_study_takes_the_named_cells_alone(tmp_path, monkeypatch):
+    options = options_for(tmp_path)
+    cells_file = Path(options.cells_file)
+    cells_file.write_text(cells_file.read_text() + CELL_ENTRY.replace("casecell_ff", "othercell_ff"))
+    pending = tmp_path / "pending"
+    pending.write_text("itwin:liberty:casecell_ff/*/present   not built yet: case\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    written = []
+    monkeypatch.setattr(cli.study, "write_study", lambda corner, paths, *rest, **named: written.append(paths))
+    options = argparse.Namespace(**{**vars(options), "corners": ["tt_025C_1v80"], "reports": str(tmp_path / "reports"),
+                                    "signoff_report": str(tmp_path / "report.json")})
+
+    # othercell_ff has no result and no row, so only a study of the named cell runs
+    with pytest.raises(SystemExit, match="no result file .*othercell_ff"):
+        cli.study_reports(argparse.Namespace(**{**vars(options), "cells": None}))
+    cli.study_reports(argparse.Namespace(**{**vars(options), "cells": ["casecell_ff"]}))
+    assert [path.parent.name for path in written[-1]] == ["casecell_ff"]
+    print("the study of a named cell leaves the other cells out, even one listed as not built")
+
+    # a named cell listed as not built and without a result stops the study
+    (tmp_path / "build/runs/tt_025C_1v80/casecell_ff/result.json").unlink()
+    with pytest.raises(SystemExit, match="no result file .*casecell_ff"):
+        cli.study_reports(argparse.Namespace(**{**vars(options), "cells": ["casecell_ff"]}))
+    print("a named cell without a result stops the study, although it is listed as not built")
