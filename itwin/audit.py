@@ -10,7 +10,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import contour, deck, kit, liberty, modes, plots, study
-from itwin.job import ARCS, FAILURES, run_info, setting, timing_type, write_result
+from itwin.job import ARCS, FAILURES, journal_inputs, run_info, setting, timing_type, write_result
 from itwin.journal import Journal
 from itwin.search import TOLERANCE, SearchError
 from itwin.session import Session
@@ -451,6 +451,10 @@ def pair_sums(found, kit_pair, pairs_entry=None):
     return candidates
 
 
+def run_folder(build, corner, cell):
+    return Path(build) / "audit" / corner / cell
+
+
 class Audit:
     """Every shipped setup and hold entry and pair of one cell at one corner."""
 
@@ -467,7 +471,7 @@ class Audit:
         self.resume = resume
         self.kit_path = kit_path
         self.pending = pending
-        self.folder = Path(build) / "audit" / corner_name / cell.name
+        self.folder = run_folder(build, corner_name, cell.name)
 
     def say(self, text):
         self.progress(f"[audit {self.corner_name} {self.cell.short}] {text}")
@@ -499,13 +503,13 @@ class Audit:
         electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
 
-        # journal kept only under the same commit, deck, settings and kit tables
+        # journal kept only under the same commit, inputs, settings and kit tables
         shipped = hashlib.sha256(repr(sorted((pin, arc, entry["kit"]["values"]) for pin, tables in pins.items()
                                              for arc, entry in tables.items())).encode()).hexdigest()[:16]
-        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
-                    "integrator": deck.PRODUCTION.describe(), "integrator_dependent": deck.DEPENDENT.describe(),
-                    "kit_tables": shipped}
-        journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+        inputs, names = journal_inputs(self.cell, corner, self.netlist, text)
+        settings = {"commit": info["commit"], **inputs, "integrator": deck.PRODUCTION.describe(),
+                    "integrator_dependent": deck.DEPENDENT.describe(), "kit_tables": shipped}
+        journal = Journal(self.folder / "journal.jsonl", settings, self.resume, names)
 
         # keep the entry errors, which need no simulation
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,

@@ -1,5 +1,7 @@
 """Cell descriptions."""
 
+import hashlib
+import json
 import os
 import re
 import tomllib
@@ -66,6 +68,7 @@ class Cell:
     loads: dict = field(default_factory=dict)
     sides: dict = field(default_factory=dict)
     test_cell: dict = None
+    entry: dict = field(default=None, repr=False)
 
     @property
     def short(self):
@@ -253,13 +256,21 @@ def _cell(name, entry, path):
                 constrained=list(entry["constrained"]), ff=dict(entry["ff"]),
                 functions=dict(entry.get("functions", {})),
                 loads={pin: load * 1e-12 for pin, load in loads.items()},
-                sides=_sides(name, entry, path), test_cell=_test_cell(name, entry, path))
+                sides=_sides(name, entry, path), test_cell=_test_cell(name, entry, path), entry=entry)
 
     # every further output must say whether it takes the captured value or its inverse
     for pin in cell.loads:
         if pin != cell.output:
             cell.follows(pin)
     return cell
+
+
+def entry_digest(cell):
+    """Hash of the cell's own entry of the cells file."""
+    if cell.entry is None:
+        raise CellError(f"{cell.name} was not read from a cells file, so its entry cannot be hashed")
+    text = json.dumps(cell.entry, sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 def _level(value, where):

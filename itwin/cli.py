@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import multiprocessing
 import os
 import shlex
 import sys
@@ -10,8 +11,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import kit, liberty, study
-from itwin.job import Job, result_path, write_result
+from itwin import control, kit, liberty, study
+from itwin.job import Job, result_path, run_folder, write_result
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
 PENDING = Path("signoff/pending")
@@ -92,21 +93,10 @@ def characterise(options):
         for cell, corner in done:
             print(f"itwin: {corner} {cell} done before, kept", flush=True)
         jobs = [job for job in jobs if job not in done]
-    workers = max(1, min(options.jobs or os.cpu_count(), len(jobs) or 1))
-    print(f"itwin: {len(jobs)} jobs on {workers} workers", flush=True)
-
-    failed = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(_job, cell, corner, options, _job_command(cell, corner, options)):
-                   (cell, corner) for cell, corner in jobs}
-        for future in as_completed(futures):
-            cell, corner = futures[future]
-            try:
-                future.result()
-                print(f"itwin: {corner} {cell} finished", flush=True)
-            except Exception as error:
-                failed.append((cell, corner, error))
-                print(f"itwin: {corner} {cell} FAILED: {error}", flush=True)
+    print(f"itwin: {len(jobs)} jobs on {_pool_size(options.jobs, len(jobs))} workers", flush=True)
+    _, failed = _pool(_job, [(cell, corner, options, _job_command(cell, corner, options)) for cell, corner in jobs],
+                      options.jobs, "characterisation",
+                      [run_folder(options.build, corner, cell) for cell, corner in jobs], options.resume)
 
     if not options.no_liberty:
         write_libraries(options, sorted({corner for _, corner in _selection(options)}))
@@ -268,8 +258,10 @@ def verify_libraries(options):
     command = " ".join(["itwin"] + sys.argv[1:])
     jobs = _written(options, "verify")
     parts = [("A",), ("B",)] if options.split else [("A", "B")]
-    done, failed = _pool(_verify, [(cell, corner, options, command, part) for cell, corner in jobs for part in parts],
-                         options.jobs, "verification")
+    tasks = [(cell, corner, options, command, part) for cell, corner in jobs for part in parts]
+    done, failed = _pool(_verify, tasks, options.jobs, "verification",
+                         [verify.run_folder(options.build, corner, cell, options.sample, part)
+                          for cell, corner, _, _, part in tasks], options.resume)
     results = {}
     for (cell, corner, *_), result in done:
         results.setdefault(corner, []).append(result)
@@ -291,20 +283,79 @@ def verify_libraries(options):
           "cell and corner runs)", flush=True)
 
 
-def _pool(function, tasks, jobs, label):
-    """Run tasks of (cell, corner, ...) in a process pool; the results and the failures as text."""
-    workers = max(1, min(jobs or os.cpu_count(), len(tasks)))
-    done, failed = [], []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(function, *task): task for task in tasks}
-        for future in as_completed(futures):
-            task = futures[future]
-            try:
-                done.append((task, future.result()))
-            except Exception as error:
-                failed.append(f"{task[1]} {task[0]}: {error}")
-                print(f"itwin: {label} of {task[1]} {task[0]} FAILED: {error}", flush=True)
+def _pool_size(jobs, count):
+    """Workers of a pool: --jobs, or by default the cores this process may run on."""
+    return max(1, min(jobs or control.usable_cores(), count))
+
+
+def _pool(function, tasks, jobs, label, folders, resume=False, resumable=True):
+    """Run tasks of (cell, corner, ...) in a process pool, each with the lock of its run folder held;
+    the results and the failures as text.
+
+    At SIGTERM or SIGINT every worker and its ngspice processes are stopped, and the run ends
+    with a message that names what each task kept and the command that continues it.
+    """
+    workers = _pool_size(jobs, len(tasks))
+    command = shlex.join(["itwin", *sys.argv[1:]])
+    done, failed, futures = [], [], {}
+    with control.stop_on_signals():
+        try:
+            with control.locked(folders, command, resume, progress=lambda text: print(text, flush=True)):
+                pool = None
+                try:
+                    # start the pool whole before a signal is handled
+                    with control.held_back():
+                        pool = ProcessPoolExecutor(max_workers=workers, initializer=control.start_worker,
+                                                   initargs=(os.getpid(),))
+                        futures = {pool.submit(control.run_task, function, *task): task for task in tasks}
+                        processes = multiprocessing.active_children()
+                    for future in as_completed(futures):
+                        task = futures[future]
+                        try:
+                            done.append((task, future.result()))
+                            print(f"itwin: {label} of {task[1]} {task[0]} finished", flush=True)
+                        except Exception as error:
+                            failed.append(f"{task[1]} {task[0]}: {error}")
+                            print(f"itwin: {label} of {task[1]} {task[0]} FAILED: {error}", flush=True)
+                except control.Stopped:
+                    control.hold_back()
+                    if pool is not None:
+                        control.end_pool(pool, processes, futures)
+                    raise
+                pool.shutdown(wait=True)
+        except control.LockError as error:
+            raise SystemExit(f"itwin: {error}") from None
+        except control.Stopped as stopped:
+            raise SystemExit(_stopped(stopped, futures, label, command, resumable)) from None
     return done, failed
+
+
+def _stopped(stopped, futures, label, command, resumable):
+    """Tell what every task of a stopped pool kept and how to continue; the exit status."""
+    number = stopped.number or control.received()
+    lines = [f"itwin: {label} stopped by {control.signal_name(number)}"]
+    for future, task in futures.items():
+        if future.cancelled():
+            state = control.NOT_STARTED
+        elif not future.done():
+            state = "still running when its worker was killed"
+        elif future.exception() is None:
+            state = "finished"
+        elif isinstance(future.exception(), control.Stopped):
+            state = str(future.exception())
+            if state != control.NOT_STARTED:
+                state = f"stopped, {state}"
+        else:
+            state = f"FAILED: {future.exception()}"
+        lines.append(f"itwin: {label} of {task[1]} {task[0]} {state}")
+    if not resumable:
+        lines.append(f"itwin: this command keeps no journal; to run it again: {command}")
+    elif "--resume" in sys.argv[1:]:
+        lines.append(f"itwin: to continue, run: {command}")
+    else:
+        lines.append(f"itwin: to continue, run: {command} --resume")
+    print("\n".join(lines), file=sys.stderr, flush=True)
+    return 128 + number if number else 1
 
 
 def _audit(cell_name, corner, options, command):
@@ -334,7 +385,8 @@ def audit_tables(options):
             done.append(((cell, corner), json.loads(path.read_text())))
     else:
         done, failed = _pool(_audit, [(cell, corner, options, command) for cell, corner in jobs], options.jobs,
-                             "audit")
+                             "audit", [audit.run_folder(options.build, corner, cell) for cell, corner in jobs],
+                             options.resume)
     results = {}
     for _, result in done:
         # judge the entries again against the history bands, which a report-only run reads afresh
@@ -414,6 +466,8 @@ def settle_grown(options):
 def grow_grids(options):
     """Place the grids of every written library from line scans, and grow them where a cell
     centre still misses."""
+    from itwin import grow
+
     if options.settle:
         return settle_grown(options)
     command = " ".join(["itwin"] + sys.argv[1:])
@@ -422,7 +476,8 @@ def grow_grids(options):
     if not jobs:
         raise SystemExit("itwin: no written library to check between its grid points")
     done, failed = _pool(_grow, [(cell, corner, options, command) for cell, corner in jobs], options.jobs,
-                         "growth")
+                         "growth", [grow.run_folder(options.build, corner, cell) for cell, corner in jobs],
+                         options.resume)
     for (cell, corner, *_), result in done:
         for text in result["rounds"][-1].get("left_out", []):
             print(f"itwin: {corner} {cell}: left out after {len(result['rounds'])} rounds: {text}", flush=True)
@@ -472,7 +527,10 @@ def time_paths(options):
     from itwin import paths
 
     command = " ".join(["itwin"] + sys.argv[1:])
-    done, failed = _pool(_path, _path_tasks(options, command), options.jobs, "path")
+    tasks = _path_tasks(options, command)
+    done, failed = _pool(_path, tasks, options.jobs, "path",
+                         [paths.run_folder(options.build, corner, cell, transition)
+                          for cell, corner, _, _, transition in tasks], resumable=False)
     results = {}
     for (cell, corner, *_), result in done:
         results.setdefault(corner, []).append(result)

@@ -1,5 +1,6 @@
 """Decks and probe waveforms."""
 
+import hashlib
 import math
 import os
 import re
@@ -18,6 +19,11 @@ PRIME_RAMP = 50e-12
 
 # PWL times are written to 1 fs, so ramps that touch within it are apart
 OVERLAP_TOLERANCE = 1e-15
+
+# model files read through .include and .lib lines, one inside the other
+INCLUDE_DEPTH = 16
+INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$', re.IGNORECASE)
 
 PAIRINGS = {
     # captured value, setup edge, hold edge
@@ -69,6 +75,47 @@ def models_file():
     if not path.exists():
         raise DeckError(f"{path}: no such model file")
     return path
+
+
+def models_digest(process, path=None):
+    """Hash of the kit's model section that a deck loads: the process section of the model file
+    and every file that it includes, read as ngspice reads them."""
+    path = Path(path or models_file())
+    digest = hashlib.sha256(process.encode() + b"\n")
+    _digest_lines(section_lines(path, process), path.parent, digest, 0)
+    return digest.hexdigest()[:16]
+
+
+def section_lines(path, name):
+    """Lines of one .lib section of a model file, from its .lib line to its .endl line."""
+    lines = Path(path).read_bytes().split(b"\n")
+    text = [line.decode(errors="replace") for line in lines]
+    starts = [index for index, line in enumerate(text)
+              if re.fullmatch(rf"\s*\.lib\s+{re.escape(name)}\s*", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise DeckError(f"{path} holds {len(starts)} sections named {name}, not one")
+    for end in range(starts[0] + 1, len(text)):
+        if re.fullmatch(rf"\s*\.endl(\s+{re.escape(name)})?\s*", text[end], re.IGNORECASE):
+            return lines[starts[0]:end + 1]
+    raise DeckError(f"{path}: the section {name} has no .endl line")
+
+
+def _digest_lines(lines, folder, digest, depth):
+    if depth > INCLUDE_DEPTH:
+        raise DeckError(f"model files under {folder} include each other more than {INCLUDE_DEPTH} deep")
+    for line in lines:
+        digest.update(line + b"\n")
+        text = line.decode(errors="replace")
+        include, library = INCLUDE.match(text), LIBRARY.match(text)
+        if not include and not library:
+            continue
+
+        # ngspice reads a relative path from the folder of the file that names it
+        target = folder / (include or library).group(1)
+        if not target.is_file():
+            raise DeckError(f"{target}: no such model file, named in {folder}")
+        found = target.read_bytes().split(b"\n") if include else section_lines(target, library.group(2))
+        _digest_lines(found, target.parent, digest, depth + 1)
 
 
 def source_names(pin):

@@ -9,7 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import deck, grids, kit, modes
-from itwin.job import ARCS, FAILURES, run_info, setting, write_result
+from itwin.job import ARCS, FAILURES, journal_inputs, run_info, setting, write_result
 from itwin.journal import Journal
 from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
@@ -138,6 +138,10 @@ def split(grid, first, second):
     return grids.midpoints(grid[0], first), grids.midpoints(grid[1], second)
 
 
+def run_folder(build, corner, cell):
+    return Path(build) / "grow" / corner / cell
+
+
 def keep_earlier(folder):
     """Keep the result of an earlier growth beside the new one, named by the time it started."""
     earlier = Path(folder) / "result.json"
@@ -201,7 +205,7 @@ class Growth:
         self.workers = workers
         self.resume = resume
         self.limit = limit
-        self.folder = self.build / "grow" / corner_name / cell.name
+        self.folder = run_folder(self.build, corner_name, cell.name)
 
     def say(self, text):
         self.progress(f"[grow {self.corner_name} {self.cell.short}] {text}")
@@ -220,9 +224,9 @@ class Growth:
         kit_cell = kit_library.cell(self.cell.name)
         electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
-        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
-                    "integrator": deck.PRODUCTION.describe()}
-        journal = Journal(self.folder / "journal.jsonl", settings, resume=self.resume)
+        inputs, names = journal_inputs(self.cell, corner, self.netlist, text)
+        settings = {"commit": info["commit"], **inputs, "integrator": deck.PRODUCTION.describe()}
+        journal = Journal(self.folder / "journal.jsonl", settings, resume=self.resume, names=names)
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info, "limit": self.limit,
                   "placement": {}, "rounds": []}
         unit = kit_library.header.time_unit

@@ -13,7 +13,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import contour, deck, delay, grids as grids_module, kit, modes
+from itwin import contour, control, deck, delay, grids as grids_module, kit, modes
 from itwin.journal import Journal
 from itwin.search import SearchError
 from itwin.session import Session, SessionError, Workers, side_by_side
@@ -59,12 +59,44 @@ def run_info(command):
         changes = git("diff", "HEAD", "--", "itwin", "decks", "sta", "cells.toml")
         changes += git("status", "--porcelain", "--untracked-files=all", "--", "itwin", "decks", "sta", "cells.toml")
         commit += "-modified-" + hashlib.sha256(changes.encode()).hexdigest()[:8]
-    return {"command": command, "commit": commit, "cores": os.cpu_count(),
+    return {"command": command, "commit": commit, "cores": control.usable_cores(),
             "started": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")}
 
 
+def journal_inputs(cell, corner, netlist, text):
+    """Journal settings that name a run's inputs by their contents, with a name of each for the
+    message that refuses a changed one.
+
+    They are the deck, the netlist, the kit's model section that the deck loads with every file it
+    includes, and the cell's own entry of the cells file. A path alone would let a resumed run
+    reuse searches of an edited netlist.
+    """
+    settings = {"deck": digest(text.encode()), "netlist": digest(Path(netlist).read_bytes()),
+                "models": deck.models_digest(corner.process), "cell": cells_module.entry_digest(cell)}
+    return settings, input_names(cell, corner, netlist)
+
+
+def input_names(cell, corner, netlist, plain=None):
+    names = {"commit": "the commit", "deck": "the deck", "netlist": f"the netlist {netlist}",
+             "models": f"the kit's {corner.process} model section of {deck.models_file()} or a file it includes",
+             "cell": f"the entry of {cell.name} in the cells file", "integrator": "the integrator settings",
+             "integrator_dependent": "the integrator settings of the dependent searches",
+             "library": "the written library", "kit_tables": "the kit's constraint tables"}
+    if plain is not None:
+        names["plain_netlist"] = f"the plain netlist {plain}"
+    return names
+
+
+def digest(data):
+    return hashlib.sha256(data).hexdigest()[:16]
+
+
+def run_folder(build, corner, cell):
+    return Path(build) / "runs" / corner / cell
+
+
 def result_path(build, corner, cell):
-    return Path(build) / "runs" / corner / cell / "result.json"
+    return run_folder(build, corner, cell) / "result.json"
 
 
 def timing_type(cell, check):
@@ -97,7 +129,7 @@ class Job:
             raise ValueError(f"a job needs at least one session, not {workers}")
         self.workers = workers
         self.lock = threading.Lock()
-        self.folder = self.build / "runs" / corner_name / cell.name
+        self.folder = run_folder(self.build, corner_name, cell.name)
         self.total = self.done = self.simulated = 0
         self.spent = 0.0
 
@@ -122,12 +154,15 @@ class Job:
         if self.cell.test_cell:
             result["test_cell"] = self.cell.test_cell
 
-        # journal of finished searches, kept only under the same commit, deck and settings
+        # journal of finished searches, kept only under the same commit, inputs and settings
         text = deck.build_deck(self.cell, corner, self.netlist)
-        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
-                    "integrator": self.integrator.describe(),
+        inputs, names = journal_inputs(self.cell, corner, self.netlist, text)
+        settings = {"commit": info["commit"], **inputs, "integrator": self.integrator.describe(),
                     "integrator_dependent": deck.DEPENDENT.describe()}
-        self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+        if self.study and self.plain:
+            settings["plain_netlist"] = digest(Path(self.plain).read_bytes())
+            names = input_names(self.cell, corner, self.netlist, self.plain)
+        self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume, names)
         transitions, _ = kit_cell.delay_grid(self.cell.output, self.cell.clock)
         kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
         grids = {pin: grids_module.grid_for(kit_grids[pin], self.corner_name, self.cell.name, pin)
@@ -139,7 +174,7 @@ class Job:
             related, constrained = grids[pin]
             self.centres[pin] = (_index(related, kit_related[len(kit_related) // 2]),
                                  _index(constrained, kit_constrained[len(kit_constrained) // 2]))
-        self.total = self._plan(grids)
+        self.total = self.journal.planned = self._plan(grids)
         result["grids"] = {pin: {"axes": grids[pin], "added": grids_module.added(kit_grids[pin], grids[pin])}
                            for pin in grids}
 
@@ -234,21 +269,30 @@ class Job:
         """One search through the journal, with a progress line."""
         started = time.monotonic()
         reused = key in self.journal.entries
+
+        # a failed search counts as done, a stopped one does not
         try:
-            return self.journal.step(key, compute)
-        finally:
-            with self.lock:
-                self.done += 1
-                if not reused:
-                    self.spent += time.monotonic() - started
-                    self.simulated += 1
-            left = ""
-            if self.simulated:
-                seconds = self.spent / self.simulated * max(0, self.total - self.done) / self.workers
-                left = (f", about {seconds / 60:.0f} min left" if seconds >= 60
-                        else f", about {seconds:.0f} s left")
-            self.say(f"{self.done}/{self.total} searches{left}: {label}"
-                     + (" (from the journal)" if reused else ""))
+            value = self.journal.step(key, compute)
+        except Exception:
+            self._count(label, reused, started)
+            raise
+        self._count(label, reused, started)
+        return value
+
+    def _count(self, label, reused, started):
+        """Count one finished search, with its progress line."""
+        with self.lock:
+            self.done += 1
+            if not reused:
+                self.spent += time.monotonic() - started
+                self.simulated += 1
+        left = ""
+        if self.simulated:
+            seconds = self.spent / self.simulated * max(0, self.total - self.done) / self.workers
+            left = (f", about {seconds / 60:.0f} min left" if seconds >= 60
+                    else f", about {seconds:.0f} s left")
+        self.say(f"{self.done}/{self.total} searches{left}: {label}"
+                 + (" (from the journal)" if reused else ""))
 
     def _pins(self):
         pins = {}

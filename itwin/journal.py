@@ -6,6 +6,10 @@ import threading
 from pathlib import Path
 
 
+# journals opened in this process since the last clear, which a stopped task reports
+OPENED = []
+
+
 class JournalError(Exception):
     pass
 
@@ -13,10 +17,12 @@ class JournalError(Exception):
 class Journal:
     """One JSON line per finished search, each with the settings it was made under."""
 
-    def __init__(self, path, settings, resume=False):
+    def __init__(self, path, settings, resume=False, names=None):
         self.path = Path(path)
         self.settings = settings
+        self.names = names or {}
         self.entries = {}
+        self.planned = None
         self.path.parent.mkdir(parents=True, exist_ok=True)
         if resume and self.path.exists():
             self._load()
@@ -27,6 +33,7 @@ class Journal:
             self.path.write_text("")
         self.reused = 0
         self.lock = threading.Lock()
+        OPENED.append(self)
 
     def _load(self):
         text = self.path.read_text()
@@ -47,16 +54,20 @@ class Journal:
             if entry["settings"] != self.settings:
                 differ = sorted(name for name in set(entry["settings"]) | set(self.settings)
                                 if entry["settings"].get(name) != self.settings.get(name))
+                changes = [f"{self.names.get(name, name)} (journal {entry['settings'].get(name)}, "
+                           f"now {self.settings.get(name)})" for name in differ]
                 raise JournalError(
-                    f"{self.path} line {number} ({entry['key']}) was made under other settings "
-                    f"({', '.join(differ)}: {[entry['settings'].get(name) for name in differ]} against "
-                    f"{[self.settings.get(name) for name in differ]}); run without --resume or "
-                    "remove the journal")
+                    f"{self.path} line {number} ({entry['key']}) was made under other settings, "
+                    f"since these changed: {'; '.join(changes)}. Run without --resume to start a new "
+                    "journal, which keeps this one as journal.jsonl.previous")
             self.entries[entry["key"]] = entry["value"]
 
-        # rewrite the whole lines, so that a cut-off line is not followed by a new one
-        self.path.write_text("".join(json.dumps({"key": key, "settings": self.settings, "value": value})
+        # rewrite the whole lines, so that a cut-off line is not followed by a new one, through a
+        # temporary name, so that a run killed meanwhile keeps the journal
+        temporary = self.path.with_name(self.path.name + ".part")
+        temporary.write_text("".join(json.dumps({"key": key, "settings": self.settings, "value": value})
                                      + "\n" for key, value in self.entries.items()))
+        os.replace(temporary, self.path)
 
     def step(self, key, compute):
         """The journalled value of key, or compute it and append it.
@@ -69,16 +80,38 @@ class Journal:
         value = compute()
         if holds_error(value):
             return value
-        line = json.dumps({"key": key, "settings": self.settings, "value": value}) + "\n"
+        line = (json.dumps({"key": key, "settings": self.settings, "value": value}) + "\n").encode()
 
-        # append whole lines, since worker threads finish searches at the same time
+        # append whole lines in one write, since worker threads finish searches at the same time
         with self.lock:
-            with open(self.path, "a") as journal:
-                journal.write(line)
-                journal.flush()
-                os.fsync(journal.fileno())
+            descriptor = os.open(self.path, os.O_WRONLY | os.O_APPEND)
+            try:
+                size = os.fstat(descriptor).st_size
+                written = os.write(descriptor, line)
+
+                # take back a short write, such as on a full disk, so that no part of a line stays
+                if written != len(line):
+                    os.ftruncate(descriptor, size)
+                    raise JournalError(f"{self.path}: only {written} of {len(line)} bytes of {key} were written")
+                os.fsync(descriptor)
+            finally:
+                os.close(descriptor)
             self.entries[key] = value
         return value
+
+    def trim(self):
+        """Cut the file after its last whole line, so that a stopped run leaves no part of a line."""
+        with self.lock:
+            data = self.path.read_bytes()
+            end = data.rfind(b"\n") + 1
+            if end != len(data):
+                os.truncate(self.path, end)
+            return len(data) - end
+
+    def summary(self):
+        """The searches kept, for the message of a stopped run."""
+        planned = f" of {self.planned}" if self.planned is not None else ""
+        return f"{len(self.entries)}{planned} searches kept in {self.path}"
 
 
 def holds_error(value):

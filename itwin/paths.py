@@ -533,6 +533,11 @@ def kit_clock_transitions(kit_cell, cell):
     return list(related)
 
 
+def run_folder(build, corner, cell, clock_transition=None):
+    folder = Path(build) / "paths" / corner / cell
+    return folder if clock_transition is None else folder / f"clock_{clock_transition:g}"
+
+
 class PathRun:
     """One cell's path at one corner: OpenSTA on the written library against ngspice."""
 
@@ -545,9 +550,7 @@ class PathRun:
         self.command = command
         self.progress = progress
         self.clock_transition = clock_transition
-        self.folder = Path(build) / "paths" / corner_name / cell.name
-        if clock_transition is not None:
-            self.folder /= f"clock_{clock_transition:g}"
+        self.folder = run_folder(build, corner_name, cell.name, clock_transition)
 
     def say(self, text):
         where = "" if self.clock_transition is None else f" clock {self.clock_transition:g} ns"

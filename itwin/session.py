@@ -8,6 +8,9 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from itwin import control
+from itwin.control import Stopped
+
 MARKER = "@@itwin-done"
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
@@ -25,11 +28,12 @@ class Session:
     """An ngspice -p process in its own run folder, fed control commands."""
 
     def __init__(self, deck_text, folder, program="ngspice"):
+        control.refuse_if_stopping(f"the session in {folder}")
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck_text)
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
-        self.log = open(self.folder / "session.log", "w")
+        self.log = new_log(self.folder)
         self.commands = 0
 
         # keep ngspice on one thread
@@ -37,13 +41,21 @@ class Session:
         try:
             self.process = subprocess.Popen(
                 [program, "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                stdout=subprocess.PIPE, stderr=subprocess.PIPE, env=environment)
+                stdout=subprocess.PIPE, stderr=subprocess.PIPE, env=environment, process_group=0)
         except FileNotFoundError as error:
+            self.log.close()
             raise SessionError(f"{program} is not installed") from error
+
+        # end ngspice at a stop; it sits in its own process group, so that a Ctrl-C reaches only itwin
+        control.adopt(self.process)
 
         # load the deck and note the model cards' own parameter checks
         self.notes = set()
-        output, errors = self._exchange("op")
+        try:
+            output, errors = self._exchange("op")
+        except BaseException:
+            self.close()
+            raise
         startup = [line for line in output + errors if TROUBLE.search(PROMPT.sub("", line))
                    and not PROMPT.match(line)]
         unexpected = [line for line in startup if not MODEL_CHECK.match(line)]
@@ -56,13 +68,18 @@ class Session:
     def _exchange(self, commands):
         """Send commands, return stdout and stderr lines up to the marker."""
         if self.process.poll() is not None:
+            self._check_stopped()
             raise SessionError(f"{self.folder}: ngspice has exited ({self.process.returncode})")
         text = commands.rstrip("\n") + f"\necho {MARKER}\n"
+
+        # the log shows the command in progress, which a stopped or killed run leaves last
         self.log.write(text)
+        self.log.flush()
         try:
             self.process.stdin.write(text.encode())
             self.process.stdin.flush()
         except BrokenPipeError as error:
+            self._check_stopped()
             raise SessionError(f"{self.folder}: ngspice has exited") from error
         self.commands += 1
 
@@ -80,6 +97,7 @@ class Session:
                 if not chunk:
                     selector.close()
                     self.log.write(buffers["out"].decode(errors="replace"))
+                    self._check_stopped()
                     raise SessionError(f"{self.folder}: ngspice ended during a command: "
                                        + buffers["err"].decode(errors="replace")[-500:])
                 buffers[key.data] += chunk
@@ -99,9 +117,26 @@ class Session:
         self.log.write(output)
         if errors:
             self.log.write("stderr: " + errors)
+        self.log.flush()
         lines = [line.strip("\r ") for line in output.split("\n")]
         lines = lines[:lines.index(MARKER)]
         return lines, [line for line in errors.splitlines() if line.strip()]
+
+    def _check_stopped(self):
+        """Raise Stopped when ngspice ended because the run is stopping or was killed by a signal,
+        so that no caller takes the lost command for a failed search."""
+        if not control.stopping():
+            try:
+                self.process.wait(timeout=control.STOP_WAIT)
+            except subprocess.TimeoutExpired:
+                return
+        if control.stopping():
+            number = control.received()
+        elif control.stopped_by_signal(self.process):
+            number = -self.process.returncode
+        else:
+            return
+        raise Stopped(f"{self.folder}: ngspice ended by {control.signal_name(number)}", number)
 
     def run(self, commands):
         """Run commands; any warning or error that ngspice prints is an error of the run.
@@ -139,6 +174,7 @@ class Session:
             except (BrokenPipeError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
+        control.release(self.process)
         self.log.close()
 
     def __enter__(self):
@@ -146,6 +182,17 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def new_log(folder):
+    """Open session.log for a new session. An earlier log is kept as session.N.log, with N one
+    above the last one kept, so the logs of earlier runs and sessions count up to session.log."""
+    current = folder / "session.log"
+    if current.exists():
+        kept = [int(match.group(1)) for path in folder.glob("session.*.log")
+                if (match := re.fullmatch(r"session\.(\d+)\.log", path.name))]
+        current.rename(folder / f"session.{max(kept, default=0) + 1:03d}.log")
+    return open(current, "w")
 
 
 class Workers:
@@ -167,16 +214,18 @@ class Workers:
         def open_one(number):
             return Session(self.deck_text, self.folder / f"worker{number}", self.program)
 
-        failures = []
+        failures, stop = [], None
         with ThreadPoolExecutor(max(1, self.count)) as pool:
             for future in [pool.submit(open_one, number) for number in range(1, self.count + 1)]:
                 try:
                     self.sessions.append(future.result())
                 except SessionError as error:
                     failures.append(str(error))
-        if failures:
+                except Stopped as error:
+                    stop = error
+        if stop is not None or failures:
             self.close()
-            raise SessionError("; ".join(failures))
+            raise stop or SessionError("; ".join(failures))
         self.workers = [self.prepare(session) for session in self.sessions]
         return self
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from itwin import cells as cells_module
 from itwin import deck, grids, kit, modes
-from itwin.job import ARCS, FAILURES, run_info, setting, timing_type, write_result
+from itwin.job import ARCS, FAILURES, journal_inputs, run_info, setting, timing_type, write_result
 from itwin.journal import Journal
 from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
@@ -169,6 +169,11 @@ def sample_value(probe, placement, edge, value, where):
             "passed": runs["plus"]["passed"] and not runs["minus"]["passed"]}
 
 
+def run_folder(build, corner, cell, sample=False, pairings=("A", "B")):
+    folder = Path(build) / ("verify-sample" if sample else "verify") / corner / cell
+    return folder if tuple(pairings) == ("A", "B") else folder / "".join(pairings)
+
+
 class Verification:
     """The written constraints of one cell at one corner against fresh direct runs."""
 
@@ -184,9 +189,7 @@ class Verification:
         self.resume = resume
         self.pairings = tuple(pairings)
         self.workers = workers
-        self.folder = Path(build) / ("verify-sample" if sample else "verify") / corner_name / cell.name
-        if self.pairings != ("A", "B"):
-            self.folder /= "".join(self.pairings)
+        self.folder = run_folder(build, corner_name, cell.name, sample, self.pairings)
 
     def say(self, text):
         self.progress(f"[verify {self.corner_name} {self.cell.short}] {text}")
@@ -199,9 +202,10 @@ class Verification:
         electrical, corner = setting(kit_library, self.corner_name, self.cell, self.netlist)
         text = deck.build_deck(self.cell, corner, self.netlist)
         written = hashlib.sha256(self.library_path.read_bytes()).hexdigest()[:16]
-        settings = {"commit": info["commit"], "deck": hashlib.sha256(text.encode()).hexdigest()[:16],
-                    "integrator": deck.PRODUCTION.describe(), "library": written}
-        journal = Journal(self.folder / "journal.jsonl", settings, self.resume)
+        inputs, names = journal_inputs(self.cell, corner, self.netlist, text)
+        settings = {"commit": info["commit"], **inputs, "integrator": deck.PRODUCTION.describe(),
+                    "library": written}
+        journal = Journal(self.folder / "journal.jsonl", settings, self.resume, names)
         result = {"cell": self.cell.name, "corner": self.corner_name, "run": info,
                   "library": str(self.library_path), "library_hash": written, "sample": self.sample,
                   "pairings": list(self.pairings), "values": []}

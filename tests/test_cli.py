@@ -1,12 +1,14 @@
 """Library writing from finished jobs, and the pending list."""
 
 import argparse
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from itwin import cells, cli
+from itwin import cells, cli, control
+from itwin.job import run_info
 from conftest import CASES
 
 CELL_ENTRY = """
@@ -83,9 +85,9 @@ def test_a_growth_that_ends_checks_the_rows_once(tmp_path, monkeypatch):
     rounds = {"cell": "casecell_ff", "corner": "tt_025C_1v80",
               "rounds": [{"round": 0, "runs": str(tmp_path / "build/grown/round0")},
                          {"round": 1, "runs": str(tmp_path / "build/grown/round1")}]}
-    monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label: ([(tasks[0], rounds)], []))
+    monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label, *rest, **named: ([(tasks[0], rounds)], []))
     options = argparse.Namespace(**{**vars(options), "cells": ["casecell_ff"], "corners": ["tt_025C_1v80"],
-                                    "settle": False, "jobs": 1})
+                                    "settle": False, "jobs": 1, "resume": False})
     monkeypatch.setattr(cli, "_selection", lambda options: [("casecell_ff", "tt_025C_1v80")])
     with pytest.raises(SystemExit, match="now written: spec:arc:casecell_ff/D/setup_rising"):
         cli.grow_grids(options)
@@ -133,18 +135,15 @@ def test_study_skips_a_cell_listed_as_not_built(tmp_path, monkeypatch):
     print("a cell listed as not built is left out of the study")
 
 
-def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(monkeypatch):
+def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(tmp_path, monkeypatch):
     ran = []
 
     class Inline:
-        def __init__(self, max_workers):
+        def __init__(self, max_workers, **named):
             pass
 
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exception):
-            return False
+        def shutdown(self, wait=True, cancel_futures=False):
+            pass
 
         def submit(self, function, *arguments):
             from concurrent.futures import Future
@@ -160,7 +159,18 @@ def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(monkeypatc
                             (["dfbbn_1"], ["sky130_fd_sc_hd__dfbbn_1"])):
         ran.clear()
         options = argparse.Namespace(cells=named, corners=["tt_025C_1v80"], cells_file="cells.toml", jobs=1,
-                                     resume=False, no_liberty=True, study=False, build="build", netlists="x")
+                                     resume=False, no_liberty=True, study=False, build=str(tmp_path), netlists="x")
         cli.characterise(options)
         print(f"cells {named}: ran {ran}")
         assert ran == expected
+
+
+def test_cores_are_those_the_process_may_run_on(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 3})
+    assert control.usable_cores() == 2
+    assert run_info("case")["cores"] == 2
+    print("held to two of the machine's cores, the run records two and starts two workers by default")
+    assert cli._pool_size(None, 10) == 2
+    assert cli._pool_size(None, 1) == 1
+    assert cli._pool_size(5, 10) == 5
+    assert cli._pool_size(None, 0) == 1

@@ -1,13 +1,19 @@
 """Journal of finished searches, and a job that resumes from it."""
 
+import importlib
 import json
+import shutil
 import threading
+from pathlib import Path
 
 import pytest
 
-from itwin import deck
-from itwin.job import Job
+import itwin.job as job_module
+from conftest import FIXTURES
+from itwin import cells, deck, delay
+from itwin.job import Job, digest
 from itwin.journal import Journal, JournalError
+from test_sides import QuietSession, QuietWorkers
 
 SETTINGS = {"commit": "0123abcd4567", "deck": "case", "integrator": deck.PRODUCTION.describe()}
 
@@ -113,3 +119,133 @@ def test_errors_are_not_kept(tmp_path):
     again = Journal(tmp_path / "journal.jsonl", SETTINGS, resume=True)
     print(f"kept {list(again.entries)}")
     assert list(again.entries) == ["plain/D/B"]
+
+
+def test_trim_drops_a_cut_off_line_and_summary_counts_the_kept(tmp_path):
+    journal = Journal(tmp_path / "journal.jsonl", SETTINGS)
+    journal.planned = 5
+    for number in range(2):
+        journal.step(f"capacitance/{number}", lambda: {"rise": 1e-15})
+    with open(journal.path, "a") as cut:
+        cut.write('{"key": "capacitance/2", "set')
+    assert journal.trim() == len('{"key": "capacitance/2", "set')
+    assert journal.path.read_text().endswith("\n") and journal.trim() == 0
+    assert journal.summary() == f"2 of 5 searches kept in {journal.path}"
+    print("a stopped run leaves only whole lines")
+
+
+STUB_CELL = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def stub_job(monkeypatch, cell, netlist, build, resume):
+    """A job of dfrtp_4 whose pin capacitances are stubbed and that measures nothing else."""
+    monkeypatch.setattr(job_module, "Session", QuietSession)
+    monkeypatch.setattr(job_module, "Workers", QuietWorkers)
+    monkeypatch.setattr(delay, "pin_capacitance", lambda *arguments: {"rise": 1e-15, "fall": 1e-15})
+    monkeypatch.setattr(Job, "_output_delays", lambda self, *arguments: [])
+    monkeypatch.setattr(Job, "_constraints", lambda self, probes, pin, related, constrained: ([], []))
+    return Job(cell, "tt_025C_1v80", netlist, build=build, progress=print, resume=resume)
+
+
+def test_resume_refuses_a_changed_netlist_or_cell_entry(tmp_path, monkeypatch):
+    netlist = tmp_path / f"{STUB_CELL}.spice"
+    shutil.copy(FIXTURES / f"{STUB_CELL}.spice", netlist)
+    cell = cells.load_cells()[STUB_CELL]
+    stub_job(monkeypatch, cell, netlist, tmp_path, False).run()
+    job = stub_job(monkeypatch, cell, netlist, tmp_path, True)
+    job.run()
+    assert job.journal.reused == 3
+    print("an unchanged netlist resumes with its three capacitances")
+
+    # one capacitor of the clock net ten times larger
+    text = netlist.read_text()
+    assert "Cw1 CLK VNB 1.6209e-16\n" in text
+    netlist.write_text(text.replace("Cw1 CLK VNB 1.6209e-16\n", "Cw1 CLK VNB 1.6209e-15\n"))
+    with pytest.raises(JournalError, match=f"these changed: the netlist {netlist} ") as refused:
+        stub_job(monkeypatch, cell, netlist, tmp_path, True).run()
+    print(refused.value)
+    assert "the deck" not in str(refused.value) and "cells file" not in str(refused.value)
+    netlist.write_text(text)
+
+    print("a changed entry of the cell is refused too")
+    entries = tmp_path / "cells.toml"
+    entries.write_text(Path("cells.toml").read_text().replace(
+        'functions = { Q = "IQ" }', 'functions = { Q = "IQ" }\nsides = { D = [{ prime = { D = 1 } }] }', 1))
+    changed = cells.load_cells(entries)[STUB_CELL]
+    with pytest.raises(JournalError, match=f"these changed: the entry of {STUB_CELL} in the cells file") as refused:
+        stub_job(monkeypatch, changed, netlist, tmp_path, True).run()
+    print(refused.value)
+
+
+def models_tree(root):
+    """A model file with two sections, one of which includes a file that includes another."""
+    (root / "inner").mkdir(parents=True)
+    (root / "deep").mkdir()
+    (root / "models.spice").write_text(".lib tt\n.param one=1\n.include inner/tt.spice\n.endl tt\n\n"
+                                       ".lib ff\n.include \"inner/ff.spice\"\n.endl ff\n")
+    (root / "inner" / "tt.spice").write_text("* tt\n.include ../deep/fet.spice\n")
+    (root / "inner" / "ff.spice").write_text("* ff\n")
+    (root / "deep" / "fet.spice").write_text(".model n nmos level=54 vth0=0.4\n")
+    return root / "models.spice"
+
+
+def test_models_digest_covers_every_included_file(tmp_path):
+    path = models_tree(tmp_path)
+    tt, ff = deck.models_digest("tt", path), deck.models_digest("ff", path)
+    assert tt != ff
+
+    print("a file two includes deep changes the tt digest alone")
+    (tmp_path / "deep" / "fet.spice").write_text(".model n nmos level=54 vth0=0.41\n")
+    assert deck.models_digest("tt", path) != tt and deck.models_digest("ff", path) == ff
+
+    print("a missing included file, a missing section and a repeated section fail")
+    (tmp_path / "inner" / "ff.spice").unlink()
+    with pytest.raises(deck.DeckError, match="ff.spice: no such model file"):
+        deck.models_digest("ff", path)
+    with pytest.raises(deck.DeckError, match="holds 0 sections named ss"):
+        deck.models_digest("ss", path)
+    path.write_text(path.read_text() + ".lib tt\n.endl tt\n")
+    with pytest.raises(deck.DeckError, match="holds 2 sections named tt"):
+        deck.models_digest("tt", path)
+    path.write_text(".lib tt\n.param one=1\n")
+    with pytest.raises(deck.DeckError, match="section tt has no .endl"):
+        deck.models_digest("tt", path)
+
+
+class Recorded(Exception):
+    pass
+
+
+@pytest.mark.parametrize("kind", ["grow", "verify", "audit"])
+def test_every_journal_holds_the_inputs(kind, tmp_path, monkeypatch):
+    module = importlib.import_module(f"itwin.{kind}")
+    seen = {}
+
+    def recorder(path, settings, resume=False, names=None):
+        seen.update(settings=settings, names=names)
+        raise Recorded(kind)
+
+    monkeypatch.setattr(module, "Journal", recorder)
+    cell = cells.load_cells()[STUB_CELL]
+    netlist = FIXTURES / f"{STUB_CELL}.spice"
+    corner = "ff_n40C_1v95"
+    library = Path("lib") / corner / f"{STUB_CELL}.lib"
+    runs = {"grow": lambda: module.Growth(cell, corner, netlist, build=tmp_path),
+            "verify": lambda: module.Verification(cell, corner, netlist, library, build=tmp_path),
+            "audit": lambda: module.Audit(cell, corner, netlist, library, tmp_path / "pairs.csv", build=tmp_path)}
+    with pytest.raises(Recorded):
+        runs[kind]().run()
+    settings = seen["settings"]
+    print(f"{kind}: {sorted(settings)}")
+    assert settings["netlist"] == digest(netlist.read_bytes())
+    assert settings["models"] == deck.models_digest("ff")
+    assert settings["cell"] == cells.entry_digest(cell)
+    assert seen["names"]["netlist"] == f"the netlist {netlist}"
+
+
+def test_a_cell_not_read_from_a_cells_file_has_no_entry_digest():
+    cell = cells.load_cells()[STUB_CELL]
+    other = cells.Cell(**{**cell.__dict__, "entry": None})
+    with pytest.raises(cells.CellError, match="not read from a cells file"):
+        cells.entry_digest(other)
+    assert cells.entry_digest(cell) == cells.entry_digest(cells.load_cells()[STUB_CELL])

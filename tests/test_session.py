@@ -6,7 +6,7 @@ import pytest
 from conftest import CASES, flop_session
 from itwin import deck, modes
 from itwin.modes import FlipFlopProbe
-from itwin.session import SessionError
+from itwin.session import Session, SessionError
 
 FAST = 0.01e-9
 
@@ -191,3 +191,22 @@ def test_hold_does_not_move_when_the_fixed_edge_doubles(cold_flop):
 
 def electrical_ramp(probe, transition):
     return probe.electrical.full_ramp(transition, "rise")
+
+
+def test_every_session_keeps_the_earlier_logs(tmp_path):
+    stand_in = str(CASES / "stop" / "ngspice_stand_in.sh")
+    for number in range(3):
+        with Session("* stand-in\n", tmp_path, program=stand_in) as session:
+            session.run(f"echo run{number}")
+    kept = sorted(path.name for path in tmp_path.glob("session*.log"))
+    print(f"logs after three sessions: {kept}")
+    assert kept == ["session.001.log", "session.002.log", "session.log"]
+    for name, number in (("session.001.log", 0), ("session.002.log", 1), ("session.log", 2)):
+        assert f"echo run{number}\n" in (tmp_path / name).read_text()
+
+    print("the next kept log counts on from the last one, whatever the gaps")
+    (tmp_path / "session.001.log").unlink()
+    (tmp_path / "session.009.log").write_text("case\n")
+    with Session("* stand-in\n", tmp_path, program=stand_in):
+        pass
+    assert "echo run2\n" in (tmp_path / "session.010.log").read_text()
