@@ -8,6 +8,7 @@ import shlex
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from itwin import cells as cells_module
@@ -305,8 +306,9 @@ def _pool(function, tasks, jobs, label, folders, resume=False, resumable=True):
                 try:
                     # start the pool whole before a signal is handled
                     with control.held_back():
-                        pool = ProcessPoolExecutor(max_workers=workers, initializer=control.start_worker,
-                                                   initargs=(os.getpid(),))
+                        pool = ProcessPoolExecutor(
+                            max_workers=workers, mp_context=multiprocessing.get_context("fork"),
+                            initializer=control.start_worker, initargs=(os.getpid(),))
                         futures = {pool.submit(control.run_task, function, *task): task for task in tasks}
                         processes = multiprocessing.active_children()
                     for future in as_completed(futures):
@@ -345,6 +347,9 @@ def _stopped(stopped, futures, label, command, resumable):
             state = str(future.exception())
             if state != control.NOT_STARTED:
                 state = f"stopped, {state}"
+        elif isinstance(future.exception(), BrokenProcessPool):
+            state = (f"killed, since its worker had not ended {control.STOP_WAIT} s after the stop; its journal "
+                     "keeps every search it finished")
         else:
             state = f"FAILED: {future.exception()}"
         lines.append(f"itwin: {label} of {task[1]} {task[0]} {state}")

@@ -20,7 +20,7 @@ PRIME_RAMP = 50e-12
 # PWL times are written to 1 fs, so ramps that touch within it are apart
 OVERLAP_TOLERANCE = 1e-15
 
-# model files read through .include and .lib lines, one inside the other
+# most model files read through .include and .lib lines, one inside the other
 INCLUDE_DEPTH = 16
 INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 LIBRARY = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$', re.IGNORECASE)

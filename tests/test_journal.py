@@ -212,6 +212,23 @@ def test_models_digest_covers_every_included_file(tmp_path):
         deck.models_digest("tt", path)
 
 
+def test_models_digest_follows_includes_to_their_depth_limit(tmp_path):
+    # a chain of files each including the next, exactly as deep as allowed, then one deeper
+    (tmp_path / "models.spice").write_text(".lib tt\n.include level1.spice\n.endl tt\n")
+    for level in range(1, deck.INCLUDE_DEPTH):
+        (tmp_path / f"level{level}.spice").write_text(f"* level {level}\n.include level{level + 1}.spice\n")
+    (tmp_path / f"level{deck.INCLUDE_DEPTH}.spice").write_text("* last\n")
+    deck.models_digest("tt", tmp_path / "models.spice")
+    print(f"{deck.INCLUDE_DEPTH} files deep are read")
+    (tmp_path / f"level{deck.INCLUDE_DEPTH}.spice").write_text("* last\n.include last.spice\n")
+    (tmp_path / "last.spice").write_text("* one more\n")
+    with pytest.raises(deck.DeckError, match=f"more than {deck.INCLUDE_DEPTH} deep"):
+        deck.models_digest("tt", tmp_path / "models.spice")
+    (tmp_path / "last.spice").write_text(".include last.spice\n")
+    with pytest.raises(deck.DeckError, match=f"more than {deck.INCLUDE_DEPTH} deep"):
+        deck.models_digest("tt", tmp_path / "models.spice")
+
+
 class Recorded(Exception):
     pass
 

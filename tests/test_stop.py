@@ -249,6 +249,47 @@ def test_a_signal_stops_every_worker_and_session_of_a_pool(tmp_path, monkeypatch
     print("every worker and stand-in session ended, the cut line dropped, the locks released")
 
 
+def stubborn(folder, corner):
+    """A task that ignores SIGTERM and runs on until it is killed."""
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "started").write_text("")
+    for _ in range(READY_POLLS):
+        time.sleep(0.1)
+    return "not killed"
+
+
+def test_a_worker_that_ignores_the_stop_is_killed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["itwin", "audit"])
+    monkeypatch.setattr(control, "STOP_WAIT", 2)
+    before = set(children(os.getpid()))
+    seen = {}
+
+    def send():
+        for _ in range(READY_POLLS):
+            if (tmp_path / "started").exists():
+                seen.update(tree(os.getpid(), before))
+                os.kill(os.getpid(), signal.SIGTERM)
+                return
+            time.sleep(0.1)
+
+    sender = threading.Thread(target=send)
+    sender.start()
+    try:
+        with pytest.raises(SystemExit) as stopped:
+            cli._pool(stubborn, [(str(tmp_path), "case")], 1, "audit", [tmp_path])
+    finally:
+        sender.join()
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, control.SIGNALS)
+        left = still_running(seen)
+        end(seen)
+    err = capsys.readouterr().err
+    print(err)
+    assert len(seen) == 1 and not left
+    assert stopped.value.code == 128 + signal.SIGTERM
+    assert f"audit of case {tmp_path} killed, since its worker had not ended 2 s after the stop" in err
+
+
 HOLDER = """
 import sys
 from itwin import control
@@ -332,6 +373,20 @@ def test_a_garbled_lock_file_stops_a_run_without_resume(tmp_path):
     lock = control.RunLock(tmp_path).acquire("case")
     assert lock.taken_over is None
     lock.release()
+
+
+def test_a_lock_file_replaced_at_every_attempt_fails(tmp_path, monkeypatch):
+    real = os.stat
+
+    def moved(path, *arguments, **named):
+        found = real(path, *arguments, **named)
+        if Path(path).name != control.LOCK_NAME:
+            return found
+        return os.stat_result((found.st_mode, found.st_ino + 1, *tuple(found)[2:]))
+
+    monkeypatch.setattr(os, "stat", moved)
+    with pytest.raises(control.LockError, match=f"replaced {control.LOCK_ATTEMPTS} times"):
+        control.RunLock(tmp_path).acquire("case")
 
 
 def test_a_session_of_a_stopped_worker_is_refused_or_ended(tmp_path, monkeypatch):
