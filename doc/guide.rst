@@ -396,6 +396,12 @@ one core. The deck loads the models once, and each probe is a short control scri
 echoed marker, after which the printed values are read back. With ``--study`` a second session in
 ``plain/`` runs the plain kit netlist at the study point, for comparison only.
 
+The log is written out at every command, so the last lines of a stopped run show the command it
+was in. A session never overwrites a log. An earlier ``session.log`` in its folder is kept as
+``session.001.log``, ``session.002.log`` and so on, a higher number being a later session, so a
+resumed run keeps the logs of the run before it, and the worker sessions of each pin keep those of
+the pins before.
+
 Within a job, itwin measures the pin capacitances and the clock-to-output tables. Then, for each
 constrained pin, it places the fixed edge and measures the constraint tables grid point by grid
 point with both pairings. With ``--study`` the pin's dependent searches, its relaxation and
@@ -403,24 +409,29 @@ convergence checks and the time per probe with the old and new integrator settin
 plain netlist session runs last. ``result.json`` is written only when the job is complete, through
 a temporary name, so a stopped run keeps every finished job.
 
-Every finished search is appended to the journal as one JSON line, with the commit, a hash of the
-deck and the integrator settings it was made under. A search here is any step that the job
+Every finished search is appended to the journal as one JSON line, with the settings it was made
+under. These are the commit, the integrator settings and hashes of the job's inputs: the deck, the
+netlist's contents, the kit's model section that the deck loads (the process section of
+``sky130.lib.spice`` and every file it includes) and the cell's own entry in the cells file, with
+``--study`` the plain kit netlist as well. A search here is any step that the job
 journals: a pin capacitance, the delay tables of an output, a placement, an independent or
 dependent search, one search of a check, the time per probe, and the plain netlist comparison of a
 pairing. After each one the job prints a progress line of the form
 ``N/T searches, about M min left: LABEL``, with the time left in seconds when it is below a minute.
 The estimate is the mean time of the searches simulated so far times the searches still to run.
 
-``itwin characterise`` runs the jobs in a pool of ``--jobs N`` workers (by default, one per core)
-and then writes the Liberty files. The cells default to every cell of ``cells.toml`` whose library
+``itwin characterise`` runs the jobs in a pool of ``--jobs N`` workers and then writes the Liberty
+files. By default it starts one worker per core that the process may run on, which ``taskset`` or
+a scheduler can hold below the machine's count. That count is the one the libraries and reports
+record. The cells default to every cell of ``cells.toml`` whose library
 ``signoff/pending`` does not list as not built (such a cell runs only when you name it with
 ``--cells``, for a trial), and the corners
 to those of the specification. Without ``--resume`` every job it runs starts a new journal. With
 ``--resume`` it keeps every job whose ``result.json`` exists and has no arc that ended in an error,
 and it continues every other job from its journal. A search found there is read back and marked
 "(from the journal)" in its progress line, and every other search runs. A journal with an entry
-made under another commit, deck or integrator settings is refused with an error, and that job
-fails. A last line cut off while it was written is dropped, so that search runs again. A search that
+made under other settings is refused with an error that names what changed (for example the
+netlist, after one of its capacitors was edited), and that job fails. A last line cut off while it was written is dropped, so that search runs again. A search that
 stopped with an error, or a plain netlist comparison or time per probe that holds an error, is not
 journalled and runs again. Delete ``result.json`` to run a finished job again.
 
@@ -429,6 +440,27 @@ The commit that a run records is the one checked out. When ``itwin/``, ``decks/`
 changes are added, so two work trees with different changes record different commits. Resuming
 needs a run from the same commit. A run without ``--resume`` moves the job's last journal to
 ``journal.jsonl.previous`` before it starts a new one, so a forgotten flag does not lose it.
+
+SIGTERM, which a scheduler sends at its time limit, and SIGINT (Ctrl-C) stop a run. itwin then
+ends every worker of its pool and every ngspice session of each job, leaves each journal ending
+with its last whole line, and exits with status 128 plus the signal number (143 for SIGTERM, 130
+for SIGINT). Its last lines name, for every job, whether it finished, was stopped with the count
+of searches kept in its journal, or was not started, followed by the command that continues the
+run with ``--resume``. A worker that has not ended its job a minute after the signal is killed, so
+give a scheduler at least that long between SIGTERM and SIGKILL (``KillWait`` in Slurm). ngspice
+runs in a process group of its own, so that Ctrl-C reaches only itwin, which ends it, and a worker
+stops its job when the main itwin process is killed. ``itwin grow``, ``itwin verify``,
+``itwin audit`` and ``itwin paths`` stop in the same way. ``itwin paths`` keeps no journal, so it
+prints the command that runs it again instead.
+
+While a command works in a run folder, it holds an exclusive lock on the file ``run.lock`` there,
+which records the process id, host, start time and command of the holder. A second command on
+the same folder stops at once with an error that names that process. The lock is released and the
+file removed when the command ends, whether it finished, failed or was stopped. A ``run.lock``
+that no process holds was left by a run that was killed outright, for example by SIGKILL. The
+next run on that folder stops and says so, unless it is given ``--resume``, in which case it
+reports the file and takes the lock over. To start that folder afresh instead, remove the file
+(``itwin paths``, which has no ``--resume``, needs this).
 
 A long job can spread its constraint grid over more sessions with ``--workers N`` (default 1),
 so that one cell at the ss corner does not keep a single core busy for an hour. The job's own
@@ -456,7 +488,8 @@ Liberty output
 
 For each corner, itwin writes one library per cell as ``lib/CORNER/CELL.lib`` and merges them into
 ``lib/itwin_CORNER.lib``. Every file opens with a comment that says it was generated by itwin and
-names the command, the commit, the start and finish of each job, and its core count. The comment
+names the command, the commit, the start and finish of each job, and the count of cores it could
+run on. The comment
 also states the history of the written setup and hold: each is the independent value searched with
 the other data edge at F after a priming clock edge, the most restrictive over every relaxed
 distance from F outward. Where the cell remembers the data's last edge, the study report of the
