@@ -12,7 +12,7 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from itwin import cells as cells_module
-from itwin import control, kit, liberty, study
+from itwin import control, journal, kit, liberty, study
 from itwin.job import Job, result_path, run_folder, write_result
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
@@ -284,6 +284,24 @@ def verify_libraries(options):
           "cell and corner runs)", flush=True)
 
 
+def _task(function, *arguments):
+    """One task in a pool worker. A stopped task cuts its journals after their last whole line and
+    tells what they kept."""
+    if control.stopping():
+        raise control.Stopped(control.NOT_STARTED, control.received())
+    journal.OPENED.clear()
+    try:
+        return function(*arguments)
+    except control.Stopped as stopped:
+        kept = []
+        for opened in journal.OPENED:
+            opened.trim()
+            kept.append(opened.summary())
+        raise control.Stopped(", ".join(kept) or "stopped before its journal was opened", stopped.number) from None
+    finally:
+        journal.OPENED.clear()
+
+
 def _pool_size(jobs, count):
     """Workers of a pool: --jobs, or by default the cores this process may run on."""
     return max(1, min(jobs or control.usable_cores(), count))
@@ -309,7 +327,7 @@ def _pool(function, tasks, jobs, label, folders, resume=False, resumable=True):
                         pool = ProcessPoolExecutor(
                             max_workers=workers, mp_context=multiprocessing.get_context("fork"),
                             initializer=control.start_worker, initargs=(os.getpid(),))
-                        futures = {pool.submit(control.run_task, function, *task): task for task in tasks}
+                        futures = {pool.submit(_task, function, *task): task for task in tasks}
                         processes = multiprocessing.active_children()
                     for future in as_completed(futures):
                         task = futures[future]

@@ -13,8 +13,6 @@ from contextlib import contextmanager
 from datetime import datetime, timezone
 from pathlib import Path
 
-from itwin import journal
-
 SIGNALS = (signal.SIGTERM, signal.SIGINT)
 LOCK_NAME = "run.lock"
 NOT_STARTED = "not started"
@@ -120,27 +118,9 @@ def _stop_worker(number, frame):
     end_children()
 
 
-def refuse_if_stopping(what):
+def refuse_if_stopping(text):
     if _stop.is_set():
-        raise Stopped(f"{what} not started", received())
-
-
-def run_task(function, *arguments):
-    """One task in a pool worker. A stopped task cuts its journals after their last whole line and
-    tells what they kept."""
-    if _stop.is_set():
-        raise Stopped(NOT_STARTED, received())
-    journal.OPENED.clear()
-    try:
-        return function(*arguments)
-    except Stopped as stopped:
-        kept = []
-        for opened in journal.OPENED:
-            opened.trim()
-            kept.append(opened.summary())
-        raise Stopped(", ".join(kept) or "stopped before its journal was opened", stopped.number) from None
-    finally:
-        journal.OPENED.clear()
+        raise Stopped(text, received())
 
 
 # main process

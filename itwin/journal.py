@@ -5,6 +5,8 @@ import os
 import threading
 from pathlib import Path
 
+from itwin import control
+
 
 # journals opened in this process since the last clear, which a stopped task reports
 OPENED = []
@@ -18,6 +20,7 @@ class Journal:
     """One JSON line per finished search, each with the settings it was made under."""
 
     def __init__(self, path, settings, resume=False, names=None):
+        control.refuse_if_stopping(f"the journal {path} was not opened")
         self.path = Path(path)
         self.settings = settings
         self.names = names or {}

@@ -28,7 +28,7 @@ class Session:
     """An ngspice -p process in its own run folder, fed control commands."""
 
     def __init__(self, deck_text, folder, program="ngspice"):
-        control.refuse_if_stopping(f"the session in {folder}")
+        control.refuse_if_stopping(f"the session in {folder} was not started")
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck_text)

@@ -399,9 +399,12 @@ def test_a_session_of_a_stopped_worker_is_refused_or_ended(tmp_path, monkeypatch
         with pytest.raises(SessionError, match="ended during"):
             session.run("crash")
 
-    print("after a stop no session starts")
+    print("after a stop no session starts and no journal opens")
     stop = threading.Event()
     stop.set()
     monkeypatch.setattr(control, "_stop", stop)
-    with pytest.raises(control.Stopped, match="not started"):
+    with pytest.raises(control.Stopped, match="was not started"):
         Session("* stand-in\n", tmp_path / "late", program=STAND_IN)
+    with pytest.raises(control.Stopped, match="was not opened"):
+        Journal(tmp_path / "late" / "journal.jsonl", SETTINGS)
+    assert not (tmp_path / "late").exists()
