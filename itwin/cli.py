@@ -289,17 +289,19 @@ def _task(function, *arguments):
     tells what they kept."""
     if control.stopping():
         raise control.Stopped(control.NOT_STARTED, control.received())
-    journal.OPENED.clear()
-    try:
-        return function(*arguments)
-    except control.Stopped as stopped:
-        kept = []
-        for opened in journal.OPENED:
-            opened.trim()
-            kept.append(opened.summary())
-        raise control.Stopped(", ".join(kept) or "stopped before its journal was opened", stopped.number) from None
-    finally:
+    with control.working():
         journal.OPENED.clear()
+        try:
+            return function(*arguments)
+        except control.Stopped as stopped:
+            kept = []
+            for opened in journal.OPENED:
+                opened.trim()
+                kept.append(opened.summary())
+            raise control.Stopped(", ".join(kept) or "stopped before its journal was opened",
+                                  stopped.number) from None
+        finally:
+            journal.OPENED.clear()
 
 
 def _pool_size(jobs, count):

@@ -27,8 +27,10 @@ PR_SET_PDEATHSIG = 1
 LOCK_ATTEMPTS = 10
 
 _stop = threading.Event()
+_busy = threading.Event()
 _received = []
 _processes = {}
+_parent = []
 
 
 class Stopped(BaseException):
@@ -102,6 +104,7 @@ def start_worker(parent):
     leaves no worker running its task beside the next run.
     """
     _received.clear()
+    _parent[:] = [parent]
     for number in SIGNALS:
         signal.signal(number, _stop_worker)
     libc = ctypes.CDLL(None, use_errno=True)
@@ -116,6 +119,27 @@ def _stop_worker(number, frame):
     _received.append(number)
     _stop.set()
     end_children()
+
+    # a worker whose main process has ended has no one to report to, so an idle one ends now
+    if orphaned() and not _busy.is_set():
+        os._exit(128 + number)
+
+
+def orphaned():
+    return bool(_parent) and os.getppid() != _parent[0]
+
+
+@contextmanager
+def working():
+    """Mark a pool worker busy with a task. A worker whose main process has ended exits once its
+    task has unwound, instead of waiting for the next task."""
+    _busy.set()
+    try:
+        yield
+    finally:
+        _busy.clear()
+        if orphaned():
+            os._exit(128 + (received() or signal.SIGTERM))
 
 
 def refuse_if_stopping(text):

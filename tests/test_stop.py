@@ -194,6 +194,52 @@ def journalled_hang(folder, corner, count):
             side_by_side([session] + others.workers, lambda worker, item: worker.run("tran 1p 1n"), range(4))
 
 
+DRIVER = """
+import sys
+from pathlib import Path
+from itwin import cli
+sys.path.insert(0, "tests")
+from test_stop import journalled_hang
+folders = [Path(sys.argv[1]) / "one", Path(sys.argv[1]) / "two"]
+cli._pool(journalled_hang, [(str(folder), "case", 1) for folder in folders], 2, "verification", folders)
+"""
+
+
+def test_a_killed_main_process_leaves_no_worker_or_session(tmp_path):
+    folders = [tmp_path / "one", tmp_path / "two"]
+    with subreaper() as before:
+        process = subprocess.Popen([sys.executable, "-c", DRIVER, str(tmp_path)], cwd=ROOT,
+                                   env=dict(os.environ, PYTHONPATH=str(ROOT)))
+        seen = {}
+        try:
+            for _ in range(READY_POLLS):
+                seen.update(tree(process.pid))
+                if len(seen) == 6:
+                    break
+                time.sleep(0.1)
+            else:
+                pytest.fail(f"the pool did not start two workers with two sessions each: {seen}")
+            print(f"killing the main process {process.pid}, whose tree holds {sorted(seen)}")
+            process.kill()
+            process.wait()
+            for _ in range(STOP_POLLS):
+                seen.update(tree(os.getpid(), before))
+                if not still_running(seen):
+                    break
+                time.sleep(0.5)
+        finally:
+            left = still_running(seen)
+            end(seen)
+    assert not left, f"processes left running after their main process was killed: {left}"
+    for folder in folders:
+        assert [entry["key"] for entry in journal_lines(folder / "journal.jsonl")] == ["search/0", "search/1"]
+        record = json.loads((folder / "run.lock").read_text())
+        assert record["pid"] == process.pid
+    with pytest.raises(control.LockError, match=f"was left by process {process.pid} on "):
+        control.RunLock(folders[0]).acquire("case")
+    print("the workers ended their sessions and cut their journals, and the stale locks name the killed run")
+
+
 def noted(folder, corner):
     return folder
 
