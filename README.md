@@ -60,7 +60,7 @@ Every library and study report that itwin writes names the command and the runs 
 
 `itwin grow` checks every written library between its grid points and grows the grids that miss into `grids.toml`, which every later characterisation reads. The itwin user guide describes both under Verification.
 
-A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the deck and the integrator settings, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck, netlist, kit model section, cell entry or integrator settings, and names what changed. A run folder is locked while a command works in it, so a second run on it stops at once. SIGTERM or Ctrl-C ends every worker and ngspice session of the run and prints what each job kept and the command that continues it with `--resume`. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left. `--workers N` lets one job search the rows of its constraint grids in N ngspice sessions side by side, with the same results as in one session; the itwin user guide gives the order that keeps them equal.
+A job is one cell at one corner. `itwin jobs` prints one command line per job, so that you can run the jobs on a scheduler you already have and then write the libraries with `itwin liberty`. A job appends every finished search to `journal.jsonl` in its run folder, with the commit, the integrator settings and hashes of its inputs, and writes its `result.json` only when it is complete. `itwin characterise --resume` keeps every job whose `result.json` has no arc that ended in an error, and continues every other job from its journal, so a stopped run loses at most the searches in progress. It refuses a journal made under another commit, deck, netlist, kit model section, cell entry or integrator settings, and names what changed. A run folder is locked while a command works in it, so a second run on it stops at once. SIGTERM or Ctrl-C ends every worker and ngspice session of the run and prints what each job kept and the command that continues it with `--resume`. Each finished search prints a progress line with the count of searches done, the total and an estimate of the time left. `--workers N` lets one job search the rows of its constraint grids in N ngspice sessions side by side, with the same results as in one session; the itwin user guide gives the order that keeps them equal.
 
 ## Sign-off
 
