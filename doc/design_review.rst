@@ -1227,3 +1227,163 @@ timed paths found on the way.
      - ``tests/test_map.py`` (a register no written cell serves, a garbled library, an inverted D
        in a copy of the mapped netlist, missing tools). ``make map`` in every ``.ci/run``.
      - covered
+   * - 102
+     - A DC start with ``.nodeset`` on the output alone does not choose the stored state of dfrtp_4:
+       no node of its storage loops follows Q, so at ss_100C_1v60 the operating point lands on
+       Q = 0 whatever Q is set to, and every DC-start probe of pairing B fails its check that the
+       output sits at its old level.
+     - medium
+     - The DC-start deck of each pairing sets the output to its old level and every internal node of
+       the cell to the rail nearest its voltage just before the capturing edge in the edge-start
+       reference probe at F, at the study point of that pairing. Node sets are only the first guess
+       of the operating point, so the floating node is rounded to a rail and not copied in. The
+       check that the output sits at its old level stays, so a wrong output state is an error.
+     - ``tests/test_dc_start.py`` (pairing A with pairing B's node sets, and pairing B with only Q
+       set, raise; the DC-start hold at the ss study point 24.61 ps below the edge-start -506.47 ps
+       and t0 3.30 ps below 1244.76 ps, against 24.6 and 3.3 ps measured in the study of finding
+       30; the node figure names a_651_413). A state hidden inside the cell that the output does
+       not show is not checked.
+     - partly covered
+
+Findings of a new user's trial
+------------------------------
+
+itwin was tried as a new user would, on a fresh clone of commit 2ca7622 with an empty HOME, held to
+two cores, and each fault below was shown in a fresh copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 103
+     - ``kill -TERM`` on ``itwin characterise`` after 18 of 484 searches: itwin exited 143 with no
+       message, while its pool worker and ngspice ran on and appended to the journal (18 to 23
+       lines in 25 s) until they were stopped by their own ids. A scheduler stops a run this way at
+       its time limit.
+     - high
+     - SIGTERM and SIGINT stop the pool, whose workers end every ngspice session of their jobs
+       (each in its own process group). A session ended this way raises a stop, never a search
+       error, so nothing is journalled or recorded as failed, and each journal is cut after its
+       last whole line. The run exits with 128 plus the signal and names the searches each job kept
+       and the command with ``--resume``. grow, verify, audit and paths share the pool. A worker
+       whose main process is killed ends the same way, and one that ignores the stop is killed
+       after a minute. SIGHUP is not handled: the journal stays whole, but the lock is left stale.
+     - ``tests/test_stop.py`` (dfrtp_4 at tt_025C_1v80 on the fixture netlist with two sessions,
+       stopped by SIGTERM once its worker session searches: every process of its tree ended, by
+       process id, exit 143 with the message, every journal line parses; a pool of stand-in
+       sessions stopped by SIGTERM and by SIGINT with a line cut off in its journal, a worker that
+       ignores the stop, a killed main process).
+     - covered
+   * - 104
+     - ``--resume`` after one CLK capacitor of the extracted netlist was made ten times larger: every
+       journalled search was reused, the CLK capacitance included, because the deck hash covers the
+       netlist's path and not its contents.
+     - high
+     - The journal settings of every job, growth, verification and audit hold hashes of the deck,
+       the netlist's contents, the kit's model section that the deck loads (the process section of
+       ``sky130.lib.spice`` with every file it includes), the cell's own entry in the cells file,
+       and with ``--study`` the plain kit netlist. A resume under any other value is refused with a
+       message that names what changed. ``itwin paths`` keeps no journal.
+     - ``tests/test_journal.py`` (a copy of the dfrtp_4 netlist with one CLK capacitor ten times
+       larger is refused naming the netlist alone, a changed cells entry is refused naming the
+       entry, the model digest follows a file two includes deep and fails on a missing include or
+       section, and grow, verify and audit key their journals on the same inputs).
+     - covered
+   * - 105
+     - Two identical ``characterise`` runs on one run folder, started 1 s apart, both ran with no
+       lock or warning. The journal got every capacitance entry twice and both sessions wrote one
+       ``session.log``.
+     - high
+     - Every command holds an exclusive fcntl lock on ``run.lock`` in each run folder it works in,
+       with the holder's process id, host, start time and command in it. A second run stops at once
+       and names the holder's process id. A lock file that no process holds was left by a killed
+       run; it is reported and taken over only with ``--resume``, and without it the run stops and
+       says so. The run folders of a growth's rounds are covered by the growth's own lock only.
+     - ``tests/test_stop.py`` (a live holder stops a second ``characterise`` with and without
+       ``--resume`` and is named by process id, a holder killed by SIGKILL leaves a lock that stops
+       a run without ``--resume`` and is taken over with it, a garbled lock file, the stale locks
+       of a killed main process).
+     - covered
+   * - 106
+     - ``--resume`` of a stopped run lost no finished search but overwrote the stopped run's
+       ``session.log`` (621 KB to 67 KB).
+     - medium
+     - A session never overwrites a log. An earlier ``session.log`` is kept as ``session.001.log``,
+       ``session.002.log`` and so on, the higher number the later, in the job's own, worker,
+       DC-start and plain session folders. The log is written out at every command.
+     - ``tests/test_session.py`` (three sessions in one folder keep three logs in order, and the
+       count goes on past a gap). ``tests/test_stop.py`` (the resumed real run keeps the stopped
+       run's job and worker logs unchanged as ``session.001.log``).
+     - covered
+   * - 107
+     - A run held to two cores with ``taskset`` wrote 8 cores in the library header.
+     - low
+     - The core count in results, libraries and reports, and the default of ``--jobs``, is the
+       count the process may run on (``os.sched_getaffinity``), not the machine's.
+     - ``tests/test_cli.py`` (with the affinity patched to two cores the run records two and the
+       pool starts two workers by default).
+     - covered
+   * - 108
+     - ``itwin liberty --cells sky130_fd_sc_hd__dfxtp_1`` and ``itwin liberty --corners
+       nokit_025C_1v80`` exit 0 with no output. ``--cells`` is ignored, and an unknown corner is not
+       reported, so a flow goes on with libraries that were never written.
+     - medium
+     - Every command checks its cells against ``cells.toml`` and its corners against the kit's
+       Liberty files before it starts, and stops with a message that names the cell or corner and
+       lists the known ones. ``itwin liberty --cells`` writes the named cells alone and merges the
+       others as they stand, and stops on a named cell without a finished job or when no corner has
+       one. Without ``--cells``, the result of a trial run of a cell listed as not built under the
+       same build folder still reaches the merged library.
+     - ``tests/test_cli.py`` (an unknown cell and the corner nokit_025C_1v80 stop every command, the
+       named cells alone are written, a named cell without a finished job stops).
+     - partly covered
+   * - 109
+     - ``itwin study --corners nokit_025C_1v80`` names a missing result file instead of the unknown
+       corner.
+     - low
+     - The corners of ``itwin study`` and ``itwin audit`` are checked against the kit and the
+       specification before any file is read. ``itwin study`` takes ``--cells``.
+     - ``tests/test_cli.py`` (an unknown corner stops study, a kit corner outside the specification
+       stops study and audit, a specification corner outside the kit stops the run, the study of a
+       named cell alone).
+     - covered
+   * - 110
+     - ``itwin jobs`` with no arguments lists dfbbn_1, sdfxtp_1 and edfxtp_1, which ``itwin
+       characterise`` leaves out as not built, so a scheduler runs jobs that the default run would
+       not.
+     - medium
+     - ``itwin jobs`` and ``itwin characterise`` take their jobs from one function, so a cell that
+       ``signoff/pending`` lists as not built runs only when named. The note goes to standard error.
+     - ``tests/test_cli.py`` (the jobs listed against the jobs characterise runs, for four
+       selections, and the note on standard error).
+     - covered
+   * - 111
+     - A garbled ``cells.toml``, a missing key, a non-numeric load, a garbled ``grids.toml``, and
+       PDK_ROOT unset or pointing at an empty folder each give the right message at the end of a 19-
+       to 38-line traceback. A value of the wrong type in ``cells.toml`` gives a bare ``TypeError``.
+     - low
+     - These errors end in one line that names the file, the entry and the fix, with exit status 1,
+       and ``itwin --debug`` shows the traceback. ``cells.toml`` checks the type of every value and
+       refuses an infinite load. Other errors keep their traceback. A ``ff`` group with a missing
+       key still fails later, in the job.
+     - ``tests/test_inputs.py`` (nine input cases, each with and without ``--debug``, every command
+       on a garbled cell file and on an unset PDK_ROOT, other errors keep their traceback).
+       ``tests/test_cells.py`` and ``tests/test_grow.py`` (garbled values).
+     - covered
+   * - 112
+     - ``make test`` with an empty HOME writes ``~/.ngspice_history`` (554 KB after one job),
+       ``~/.cache/matplotlib`` and ``~/.local/state/yosys``, and signoff's Yosys runs in ``.ci/run``
+       write ``~/.local/state/yosys``.
+     - medium
+     - ngspice runs with its run folder as HOME, Yosys and OpenSTA with theirs as HOME and as the XDG
+       folders, and matplotlib keeps its folder in ``build/matplotlib`` unless MPLCONFIGDIR is set.
+       ``.ci/run`` sets XDG_STATE_HOME inside ``build/``.
+     - ``tests/test_home.py`` (one ngspice session, one plot, one Yosys and one OpenSTA run with an
+       empty HOME and empty XDG folders, which must stay empty). The whole suite with an empty HOME.
+     - covered
