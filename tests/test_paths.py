@@ -573,7 +573,7 @@ def test_constraint_part_miss_fails_the_command_after_its_report(tmp_path, monke
     options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
                                  netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(ROOT / "lib"),
                                  reports=str(tmp_path / "reports"), jobs=1, study_point=False)
-    monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label: (
+    monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label, *rest, **named: (
         [((DFRTP, TT, options, "itwin paths", CLOCK), path_result(constraints))], []))
     with pytest.raises(SystemExit, match=f"{TT} {DFRTP} clock 0.5 ns: the library setup time of the fall edge "
                                          "misses the ngspice constraint part by \\+4.13 ps, bound 4.00 ps"):
