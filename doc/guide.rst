@@ -623,13 +623,17 @@ every committed library and on the sample that ``.ci/run`` has just rebuilt in `
 then checks it between its grid points. It first scans each axis at the first and last index of the
 other axis, at 12 points spaced geometrically from the fastest ramp to the slowest, and searches the
 independent setup and hold of both pairings there to 0.01 ps. At every inner scan point the second
-difference f'' of neighbouring results is divided by the bound B of the least of them, and the
-largest of these demands over the four tables and both lines is kept. Between each pair of the
-kit's own index points, as few points are placed as keep h^2 |f''| / 8 below B / 2 in every
-interval of length h, with the demand taken as linear between scan points, and they are spread
-evenly. Bilinear interpolation misses a smooth curve by about h^2 |f''| / 8, and the errors of the
-two axes can add at a cell centre, so each axis gets half of B. The cell is then characterised on
-the placed grid.
+difference f'' of neighbouring results is divided by the tightest bound B of the three values it
+is made of (2 ps where one lies within 40 ps of zero), and the largest of these demands over the
+four tables and both lines is kept. Between each pair of the kit's own index points, as few points
+are placed as keep h^2 |f''| / 8 below B / 2 in every interval of length h, with the demand taken
+as linear between scan points and the worst demand of each interval taken. The steps therefore
+shrink where the curve bends and grow where it is straight. Each point is placed as far from the
+last as the rule allows, rounded down to 0.1 ps, and the rule is then tightened as far as that
+count of points still allows, so that the last interval of each span is not left much shorter than
+the others. Bilinear interpolation misses a smooth curve by about h^2 |f''| / 8, and the errors of
+the two axes can add at a cell centre, so each axis gets half of B. The cell is then characterised
+on the placed grid.
 
 At the centre of every cell of the grid, in both axes and in the last interval, ``itwin grow`` then
 runs the independent searches of both pairings and compares each result with the written table
@@ -637,7 +641,11 @@ interpolated bilinearly, as OpenSTA does. Where a centre misses B, the midpoints
 of its cell are searched as well, two on each axis. An interval whose edge midpoint misses B is
 split at its midpoint. Where the centre misses but no edge midpoint does, the errors of the two
 axes add up at the centre, and the interval of the axis with the larger edge error is split (both
-where they are equal). The cell is characterised again on the grown grid, and the centres of the
+where they are equal). Every line-scan value is also compared with the written table at its point,
+which lies on an outer grid line. There the table is linear between grid points, so a bend that a
+cell centre hides, where the two axes bend opposite ways and their errors cancel, still shows, and
+the interval of a scan value that misses B is split as well. No simulation is needed for this,
+because the scan values are kept. The cell is characterised again on the grown grid, and the centres of the
 new grid are checked, for as many rounds as it takes, while no axis holds more than 24 points.
 Every characterisation of a growth is a full pass over the whole index in its own run folder
 (``build/grown/roundN``), in the order that CI rebuilds it, because a search's bracket and F depend
@@ -993,16 +1001,16 @@ kit's entry minus the independent value, so a negative error is optimistic for s
    * - Flag
      - Rule
    * - optimistic entry
-     - the error lies below minus the larger of 3 ps and 5% of the independent value, or, where
-       the entry has a history band, the entry lies below the band's lower end by more than the
+     - without a history band, the error lies below minus the larger of 3 ps and 5% of the
+       independent value; with one, the entry lies below the band's lower end by more than the
        larger of 3 ps and 5% of that end
    * - pessimistic entry
-     - the error lies above the larger of 3 ps and 5% of the independent value, or, where the
-       entry has a history band, the entry lies above the band's upper end by more than the larger
-       of 3 ps and 5% of that end
+     - without a history band, the error lies above the larger of 3 ps and 5% of the independent
+       value; with one, the entry lies above the band's upper end by more than the larger of 3 ps
+       and 5% of that end
    * - history-dependent entry
-     - the entry would be optimistic or pessimistic against its independent value alone, but not
-       against its history band
+     - with a history band, the entry would be optimistic or pessimistic against its independent
+       value alone, but not against the band
    * - entry that agrees
      - every other entry, one exactly at its threshold included
    * - optimistic pair

@@ -578,7 +578,8 @@ def settle_grown(options):
         if not growth["rounds"]:
             raise SystemExit(f"itwin: the growth of {path} has no finished round to settle")
         last = growth["rounds"][-1]
-        entries = [entry for found in last["pins"].values() for entry in found["checked"]]
+        entries = [{**entry, "pin": pin} for pin, found in last["pins"].items()
+                   for entry in found["checked"] + found.get("scan", [])]
         _settle(options, cell, corner, entries, Path(last["runs"]))
 
 

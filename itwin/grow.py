@@ -1,5 +1,6 @@
 """Off-grid checks and grid growth."""
 
+import bisect
 import fcntl
 import hashlib
 import itertools
@@ -83,6 +84,32 @@ def line_estimate(values, points, index):
         (first, first_value), (second, second_value) = known
         return second_value + (second_value - first_value) / (second - first) * (points[index] - second)
     return known[0][1] if known else None
+
+
+def scan_entries(placement, tables, unit):
+    """Every line-scan value of a pin against the written table at its point.
+
+    The scan lines lie on the outer grid lines, where the table is linear between grid points, so a
+    curvature that the cell centres hide, where the two axes bend opposite ways, still shows here.
+    """
+    entries = []
+    for line in placement["lines"]:
+        axis_points = [value / unit for value in tables[("A", "setup")][f"index_{line['axis'] + 1}"]]
+        for index, point in enumerate(line["points"]):
+            clock, data = line_point(line, point)
+            interval = min(max(bisect.bisect_right(axis_points, point + 1e-9) - 1, 0), len(axis_points) - 2)
+            for pairing in ("A", "B"):
+                for edge in ("setup", "hold"):
+                    value = line["values"][pairing][edge][index]
+                    if value is None:
+                        raise VerifyError(f"the line scan at ({clock:g}, {data:g}) ns holds no {pairing} {edge}")
+                    table = tables[(pairing, edge)]
+                    entry = compare(value, table, clock * unit, data * unit)
+                    entry.update(pairing=pairing, edge=edge, timing_type=table["timing_type"], kind=table["kind"],
+                                 clock_transition=clock * unit, data_transition=data * unit,
+                                 axis=line["axis"] + 1, interval=interval)
+                    entries.append(entry)
+    return entries
 
 
 def placed_grid(kit_grid, lines):
@@ -276,11 +303,17 @@ class Growth:
                         entries = self._check(probes, pin, tables, journal, points)
                         missed = sorted({(entry["interval_1"], entry["interval_2"]) for entry in entries
                                          if not entry["passed"]})
-                        pin_entry = {"grid": grid, "checked": entries, "missed": missed}
+                        scanned = scan_entries(result["placement"][pin], tables, unit)
+                        scan_missed = {axis: sorted({entry["interval"] for entry in scanned
+                                                     if entry["axis"] == axis and not entry["passed"]})
+                                       for axis in (1, 2)}
+                        pin_entry = {"grid": grid, "checked": entries, "missed": missed, "scan": scanned}
                         round_entry["pins"][pin] = pin_entry
                         self.say(f"round {number} {pin}: {len(entries)} off-grid values on a "
-                                 f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss")
-                        if not missed:
+                                 f"{len(grid[0])} x {len(grid[1])} grid, {len(missed)} cells miss, "
+                                 f"{sum(1 for entry in scanned if not entry['passed'])} of {len(scanned)} "
+                                 "line-scan values miss")
+                        if not missed and not any(scan_missed.values()):
                             continue
 
                         # the edge midpoints of the cells that missed tell which axis to split
@@ -289,7 +322,9 @@ class Growth:
                                   for axis, clock, data in edges(first["index_1"], first["index_2"],
                                                                  interval_1, interval_2)]
                         pin_entry["edges"] = self._check(probes, pin, tables, journal, points)
-                        split_1, split_2 = intervals_to_split(missed, pin_entry["edges"])
+                        split_1, split_2 = intervals_to_split(missed, pin_entry["edges"]) if missed else ([], [])
+                        split_1 = sorted(set(split_1) | set(scan_missed[1]))
+                        split_2 = sorted(set(split_2) | set(scan_missed[2]))
                         new_grid = split(grid, split_1, split_2)
                         if max(len(axis) for axis in new_grid) > self.limit:
                             pin_entry["limit"] = (f"splitting would give {len(new_grid[0])} x {len(new_grid[1])} "
@@ -306,7 +341,8 @@ class Growth:
             write_result(self.folder / "result.json", result)
             if not grown:
                 # arcs that still miss are left out of the library
-                last = [entry for found in round_entry["pins"].values() for entry in found["checked"]]
+                last = [{**entry, "pin": pin} for pin, found in round_entry["pins"].items()
+                        for entry in found["checked"] + found["scan"]]
                 if any(not entry["passed"] for entry in last):
                     round_entry["left_out"] = self.settle(self.cell.name, self.corner_name, last,
                                                           self.runs(number))

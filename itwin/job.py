@@ -68,18 +68,35 @@ def journal_inputs(cell, corner, netlist, text):
     message that refuses a changed one.
 
     They are the deck, the netlist, the kit's model section that the deck loads with every file it
-    includes, and the cell's own entry of the cells file. A path alone would let a resumed run
+    includes, the kit Liberty of the corner (thresholds, p and index grids), the simulator's own
+    version line, and the cell's own entry of the cells file. A path alone would let a resumed run
     reuse searches of an edited netlist.
     """
+    kit_liberty = kit.kit_directory() / f"{kit.LIBRARY_NAME}__{corner.name}.lib"
     settings = {"deck": digest(text.encode()), "netlist": digest(Path(netlist).read_bytes()),
-                "models": deck.models_digest(corner.process), "cell": cells_module.entry_digest(cell)}
+                "models": deck.models_digest(corner.process), "kit_liberty": digest(kit_liberty.read_bytes()),
+                "simulator": simulator_version(), "cell": cells_module.entry_digest(cell)}
     return settings, input_names(cell, corner, netlist)
+
+
+def simulator_version(program="ngspice"):
+    """The version line that ngspice prints, such as ngspice-45."""
+    try:
+        done = subprocess.run([program, "--version"], capture_output=True, text=True, timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise SessionError(f"{program} --version could not run ({error})") from error
+    found = [line.strip("* ").strip() for line in done.stdout.splitlines() if f"{program}-" in line]
+    if done.returncode != 0 or not found:
+        raise SessionError(f"{program} --version printed no version line (exit {done.returncode})")
+    return found[0]
 
 
 def input_names(cell, corner, netlist, plain=None):
     names = {"commit": "the commit", "deck": "the deck", "netlist": f"the netlist {netlist}",
              "models": f"the kit's {corner.process} model section of {deck.models_file()} or a file it includes",
              "cell": f"the entry of {cell.name} in the cells file", "integrator": "the integrator settings",
+             "kit_liberty": f"the kit Liberty of {corner.name}", "simulator": "the ngspice version",
+             "grids": "the constraint grids of grids.toml or the kit",
              "integrator_dependent": "the integrator settings of the dependent searches",
              "library": "the written library", "kit_tables": "the kit's constraint tables"}
     if plain is not None:
@@ -162,11 +179,15 @@ class Job:
         if self.study and self.plain:
             settings["plain_netlist"] = digest(Path(self.plain).read_bytes())
             names = input_names(self.cell, corner, self.netlist, self.plain)
-        self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume, names)
         transitions, _ = kit_cell.delay_grid(self.cell.output, self.cell.clock)
         kit_grids = {pin: kit_cell.constraint_grid(pin, self.cell.clock) for pin in self.cell.constrained}
         grids = {pin: grids_module.grid_for(kit_grids[pin], self.corner_name, self.cell.name, pin)
                  for pin in self.cell.constrained}
+
+        # a search's bracket comes from its neighbours, so a resume on another grid is refused too
+        settings["grids"] = digest(json.dumps({pin: [list(axis) for axis in grid] for pin, grid in grids.items()},
+                                              sort_keys=True).encode())
+        self.journal = Journal(self.folder / "journal.jsonl", settings, self.resume, names)
 
         # the study point is the centre of the kit's own grid, wherever it sits in a grown one
         self.centres = {}

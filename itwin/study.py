@@ -583,6 +583,10 @@ HISTORY_COLUMNS = ["cell", "pin", "timing_type", "kind", "clock_transition_ns", 
 # A point of the history must lie on its table's grid to within this, in seconds
 GRID_MATCH = 1e-15
 
+# A DC-start value above the written one by more than this is a restrictive move for certain: the
+# relaxation check's limit plus the 0.1 ps tolerance of the two searches
+HISTORY_RESTRICTIVE = CHECK_LIMIT + 0.1e-12
+
 
 def checked_number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -722,6 +726,10 @@ def history_problems(result, pin, checks):
                     problems.append(f"no DC-start value of {at}")
                 elif "error" in point:
                     problems.append(f"the DC-start search of {at} ended in an error: {point['error']}")
+                elif point["dc_start"] - point["written"] > HISTORY_RESTRICTIVE:
+                    problems.append(f"the DC-start value of {at} lies {(point['dc_start'] - point['written']) * 1e12:.2f} "
+                                    "ps above the written value, so the written value is optimistic for settled "
+                                    f"data (limit {HISTORY_RESTRICTIVE * 1e12:.2f} ps)")
     if not entry["nodes"]:
         problems.append(f"no node voltage of pin {pin} at F and 8 F")
     for node in entry["nodes"]:
@@ -751,6 +759,9 @@ def history_section(result, pin, checks):
     entry = pin_history(result, pin)
     problems = history_problems(result, pin, checks)
     lines = ["#### History band", ""]
+    restrictive = (f" A DC-start value more than {HISTORY_RESTRICTIVE * 1e12:.2f} ps above the written one "
+                   "(the relaxation limit plus the tolerance of the two searches) would make the written value "
+                   "optimistic for settled data, and fails `itwin study`.")
     if entry is None:
         if problems:
             return lines + [f"The relaxation check of pin {pin} saw a permissive move of "
@@ -776,7 +787,7 @@ def history_section(result, pin, checks):
               "started from its DC operating point instead of from the other data edge at F. The history "
               "band of an entry runs between the written value and the DC-start value, and its width is "
               "their difference. A direct run with the data settled for microseconds lands inside this "
-              "band, not within B of the written value. Values are in ps, points in ns.", ""]
+              "band, not within B of the written value." + restrictive + " Values are in ps, points in ns.", ""]
 
     # the largest width of each table
     rows = []
@@ -829,7 +840,7 @@ def history_section(result, pin, checks):
 
     # what is missing
     if problems:
-        lines += ["The history band of this pin is incomplete, so `itwin study` fails: "
+        lines += ["The history band of this pin fails `itwin study`: "
                   + "; ".join(problems) + ".", ""]
     return lines
 

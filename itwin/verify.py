@@ -378,7 +378,7 @@ def placement_lines(pin, placement, limit):
     return lines
 
 
-def growth_section(result):
+def growth_section(result, library_path=None):
     """The line scans, placement and off-grid checks of itwin grow for one cell, round by round, and
     the last round's worst."""
     run = result["run"]
@@ -436,7 +436,41 @@ def growth_section(result):
                   "interpolated minus the search. Values are in ps, points in ns.", ""]
         lines += table(["Pin", "Timing type", "Table", "Pairing", "Centres", "Worst difference", "At",
                         "Bound there", "Misses"], rows)
+        lines += scan_lines(result, pin, found, library_path)
     return lines
+
+
+def scan_lines(result, pin, found, library_path):
+    """The line-scan values of a pin against the written table, from the last round of the growth or,
+    for a growth that did not compare them, against the library this report checked."""
+    from itwin import grow
+
+    placement = result.get("placement", {}).get(pin)
+    if placement is None:
+        return []
+    entries, source = found.get("scan"), "the table of the last round"
+    if entries is None:
+        if library_path is None:
+            raise VerifyError(f"the growth of {result['cell']} did not compare its line scans, and no library "
+                              "was given to compare them with")
+        library = kit.read_kit(result["corner"], [result["cell"]], path=library_path, design_rules=False)
+        cell = cells_module.load_cells()[result["cell"]]
+        entries = grow.scan_entries(placement, written_tables(library, cell, pin), library.header.time_unit)
+        source = f"the written library `{library_path}`, which this report checked"
+    groups = {}
+    for entry in entries:
+        groups.setdefault((entry["timing_type"], entry["kind"], entry["pairing"]), []).append(entry)
+    rows = []
+    for (timing, kind, pairing), grouped in sorted(groups.items()):
+        chosen = worst(grouped)
+        rows.append([pin, timing, kind, pairing, len(grouped), picoseconds(chosen["difference"]),
+                     f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g})",
+                     picoseconds(chosen["bound"]), sum(1 for entry in grouped if not entry["passed"])])
+    lines = [f"The line-scan values lie on the outer grid lines, where a curvature that the cell centres hide "
+             f"(the two axes bending opposite ways) still shows. The worst difference of each table against "
+             f"{source}, the table interpolated minus the scan. Values are in ps, points in ns.", ""]
+    return lines + table(["Pin", "Timing type", "Table", "Pairing", "Scan values", "Worst difference", "At",
+                          "Bound there", "Misses"], rows)
 
 
 def write_report(corner, results, path, command, growth=None):
@@ -501,8 +535,9 @@ def write_report(corner, results, path, command, growth=None):
             if "error" in entry:
                 lines += [f"The sweep of {entry['pin']} {entry['timing_type']} {entry['kind']} ended in an "
                           f"error: {entry['error']}", ""]
+    libraries = {result["cell"]: result["library"] for result in results}
     for result in sorted(growth or [], key=lambda item: (item["cell"], item["run"].get("started", ""))):
-        lines += growth_section(result)
+        lines += growth_section(result, libraries.get(result["cell"]))
     if not growth:
         lines += ["No off-grid result of `itwin grow` was given, so no point between grid points is "
                   "reported here.", ""]

@@ -293,3 +293,33 @@ def test_scan_point_agrees_with_the_earlier_searches_at_ss(tmp_path):
           f"{found_a['probes'] + found_b['probes']} probes")
     assert found_a["setup"] == pytest.approx(326.12e-12, abs=0.2e-12)
     assert found_b["hold"] == pytest.approx(-259.49e-12, abs=0.2e-12)
+
+
+def test_scan_entries_judge_every_scan_value_on_the_outer_grid_lines():
+    # a table whose corners all differ, and scans that follow it except one value in the last interval
+    table = table_with_corners()
+    tables = {(pairing, edge): {**table, "timing_type": f"{edge}_rising", "kind": kind}
+              for (pairing, edge), kind in ((("A", "setup"), "rise_constraint"), (("B", "setup"), "fall_constraint"),
+                                            (("B", "hold"), "rise_constraint"), (("A", "hold"), "fall_constraint"))}
+    lines = grow.scan_lines(([0.01, 0.5, 1.5], [0.01, 0.5, 1.5]))
+    for line in lines:
+        values = []
+        for point in line["points"]:
+            clock, data = grow.line_point(line, point)
+            values.append(grow.compare(0.0, table, clock * 1e-9, data * 1e-9)["interpolated"])
+        line["values"] = {pairing: {"setup": list(values), "hold": list(values)} for pairing in ("A", "B")}
+    data_line = next(line for line in lines if line["axis"] == 1 and line["at"] == 1.5)
+    data_line["values"]["B"]["hold"][-2] += 3.5 * PS
+    entries = grow.scan_entries({"lines": lines}, tables, 1e-9)
+    missed = [entry for entry in entries if not entry["passed"]]
+    print(f"{len(entries)} scan values, missed {[(entry['axis'], entry['interval']) for entry in missed]}")
+    assert len(entries) == 4 * 12 * 4
+    assert [(entry["pairing"], entry["edge"], entry["axis"], entry["interval"]) for entry in missed] == [
+        ("B", "hold", 2, 1)]
+    assert missed[0]["difference"] == pytest.approx(-3.5 * PS)
+    assert all(abs(entry["difference"]) < 1e-18 for entry in entries if entry["passed"])
+
+    # a scan without its value fails
+    data_line["values"]["A"]["setup"][3] = None
+    with pytest.raises(grow.VerifyError, match="holds no A setup"):
+        grow.scan_entries({"lines": lines}, tables, 1e-9)

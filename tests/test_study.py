@@ -410,8 +410,8 @@ def test_kit_comparison_of_the_written_library(tmp_path, library):
 # band widths in ps by (row, column), and the side of the written value the DC start lies on
 WIDTHS = {("A", "setup"): ([[0.5, 1.0], [2.0, 0.5], [1.5, 0.7]], -1),
           ("A", "hold"): ([[3.0, 24.6], [5.0, 12.0], [1.0, 2.0]], -1),
-          ("B", "setup"): ([[0.2, 0.1], [0.3, 0.9], [0.4, 0.8]], 1),
-          ("B", "hold"): ([[0.0, 0.0], [0.0, 0.0], [0.0, 0.6]], 1)}
+          ("B", "setup"): ([[0.2, 0.1], [0.3, 0.9], [0.4, 0.8]], -1),
+          ("B", "hold"): ([[0.0, 0.0], [0.0, 0.0], [0.0, 0.6]], -1)}
 
 # the case's pairing A hold is left out at the slowest clock, so its written values are made up here
 LEFT_OUT_HOLDS = {(2, 0): -45e-12, (2, 1): -60e-12}
@@ -469,14 +469,14 @@ def test_history_band(tmp_path, library):
     assert rows(text, "hold_rising fall_constraint")[0] == [
         "hold_rising fall_constraint", "hold_fall", "A", "6", "24.60", "(0.01, 1.5)", "-90.00", "-114.60"]
     assert rows(text, "setup_rising rise_constraint")[0][3:] == ["6", "2.00", "(0.5, 0.01)", "88.00", "86.00"]
-    assert rows(text, "setup_rising fall_constraint")[0][3:] == ["6", "0.90", "(0.5, 1.5)", "200.00", "200.90"]
-    assert rows(text, "hold_rising rise_constraint")[0][3:] == ["6", "0.60", "(1.5, 1.5)", "-26.00", "-25.40"]
+    assert rows(text, "setup_rising fall_constraint")[0][3:] == ["6", "0.90", "(0.5, 1.5)", "200.00", "199.10"]
+    assert rows(text, "hold_rising rise_constraint")[0][3:] == ["6", "0.60", "(1.5, 1.5)", "-26.00", "-26.60"]
 
     print("checking every point of each table, in the order hold_fall, hold_rise, setup_fall, setup_rise")
     found = rows(text, "(0.01, 1.5)")
     assert [row[1:5] for row in found] == [["-90.00", "-114.60", "24.60", "350.00"],
                                            ["-130.00", "-130.00", "0.00", "350.00"],
-                                           ["240.00", "240.10", "0.10", "350.00"],
+                                           ["240.00", "239.90", "0.10", "350.00"],
                                            ["220.00", "219.00", "1.00", "350.00"]]
     assert rows(text, "(1.5, 0.01)")[0][1:4] == ["-45.00", "-46.00", "1.00"]
 
@@ -484,7 +484,6 @@ def test_history_band(tmp_path, library):
     assert "moved most between F and 8 F is a_651_413 (pairing A at (0.5, 1.5) ns), at 1.9900 V with the " \
            "other data edge at F and 1.8100 V with it at 8 F" in text
     assert rows(text, "A")[-1] == ["A", "(0.5, 1.5)", "3.5", "a_651_413", "1.9900", "1.8100", "-180.0"]
-    assert "is incomplete" not in text
 
     print("checking history.csv")
     lines = (tmp_path / "history.csv").read_text().splitlines()
@@ -492,11 +491,31 @@ def test_history_band(tmp_path, library):
     assert lines[1] == "cell,pin,timing_type,kind,clock_transition_ns,data_transition_ns,written_ps,dc_start_ps"
     assert len(lines) == 2 + 24
     assert "casecell_ff,D,hold_rising,fall_constraint,0.01,1.5,-90.00,-114.60" in lines
-    assert "casecell_ff,D,setup_rising,fall_constraint,0.5,1.5,200.00,200.90" in lines
+    assert "casecell_ff,D,setup_rising,fall_constraint,0.5,1.5,200.00,199.10" in lines
 
-    print("a complete history fails nothing")
+    print("a complete history whose DC-start values lie below the written ones fails nothing")
     result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
     assert study.history_failures(result) == []
+    assert "The history band of this pin fails" not in text
+
+
+def test_a_dc_start_just_past_the_restrictive_limit_fails(tmp_path, library):
+    # every DC-start value at or below its written one, but one, just inside or just past 0.15 ps above
+    figures = {FIGURE: 19.5}
+    for above, failing in ((0.149e-12, 0), (0.151e-12, 1), (-30e-12, 0)):
+        def settled(result, above=above):
+            for point in result["history"][0]["points"]:
+                point["dc_start"] = point["written"] - 1e-12
+            history_point(result, "B", "hold", 1, 1)["dc_start"] += 1e-12 + above
+        path = write(tmp_path, library, [case_result(tmp_path, change=with_history(settled))], figures)
+        result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
+        failures = study.history_failures(result)
+        print(f"DC start {above * 1e12:+.3f} ps from the written value: {failures}")
+        assert len(failures) == failing
+        if failing:
+            assert failures == [f"{CORNER} {CELL} the DC-start value of D hold_rising rise_constraint at (0.5, 1.5) "
+                                "ns lies 0.15 ps above the written value, so the written value is optimistic for "
+                                "settled data (limit 0.15 ps)"]
 
 
 def test_widest_and_strongest_in_both_orders():
@@ -531,7 +550,7 @@ def test_history_errors_fail_after_writing(tmp_path, library):
     text = path.read_text()
     assert rows(text, "hold_rising fall_constraint")[0][3] == "5"
     assert rows(text, "(0.5, 0.01)")[0][1:] == ["error"] * 5
-    assert "The history band of this pin is incomplete" in text
+    assert "The history band of this pin fails `itwin study`" in text
     result = json.loads(path.parent.joinpath(CORNER, CELL, "result.json").read_text())
     failures = study.history_failures(result)
     print("\n".join(failures))
