@@ -973,7 +973,9 @@ missing, when a plain netlist comparison failed, when the margin sweeps ended in
 the direct run at a least-sum pair failed. It also fails when a DC-start search or a node reading
 ended in an error, when a grid point of a history band has no DC-start value, or when a pin's
 relaxation check saw a permissive move of 0.05 ps or more and the result holds no DC-start search
-of that pin. A pin with no check at all, a garbled check, a relaxation entry without its signed
+of that pin. It fails as well where a DC-start value lies more than 0.15 ps above the written one
+(the relaxation limit plus the 0.1 ps tolerance of the two searches), because the written value is
+then optimistic for data that has settled. A pin with no check at all, a garbled check, a relaxation entry without its signed
 move, a garbled history entry or a dependent search that ended in an error stops it before the
 report is written.
 
