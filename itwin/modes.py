@@ -11,6 +11,7 @@ from itwin.search import search
 RELAX_START = deck.SKEW_MARGIN
 RELAX_TOLERANCE = 0.05e-12
 RELAX_DOUBLINGS = 8
+SETTLE_FACTOR = 2
 FINE_TOLERANCE = 0.01e-12
 FINE_SPAN = 0.2e-12
 CHECK_LIMIT = 0.05e-12
@@ -336,12 +337,15 @@ def fixed_distance(probe, relaxed_skew, lowest):
 
 
 def place(probe, clock_transition, data_transition, pairing, where):
-    """Relaxed skew R, the fixed edge F beyond every probe of the cold bracket, and t0 at F."""
+    """Relaxed skew R, the fixed edge F one doubling beyond it and beyond every probe of the cold
+    bracket, and t0 at F.
+
+    The output delay settles before the cell's internal nodes do. At ss_100C_1v60 (0.2081, 0.01) ns
+    pairing B, t0 moved 0.004 ps from 600 to 1200 ps while a node of the master moved 162 mV and the
+    hold 8.9 ps, and one doubling further the hold moved 0.3 ps, so F is at least twice R.
+    """
     relaxed = relax(probe, clock_transition, data_transition, pairing, where)
-    fixed = fixed_distance(probe, relaxed.skew, cold_failing(probe))
-    if fixed == relaxed.skew:
-        return Placement(clock_transition, data_transition, pairing, relaxed.skew, fixed,
-                         relaxed.reference, relaxed.probes)
+    fixed = fixed_distance(probe, SETTLE_FACTOR * relaxed.skew, cold_failing(probe))
     probe.configure(clock_transition, data_transition, pairing, fixed)
     reference = probe.reference(fixed, fixed, where)
     return Placement(clock_transition, data_transition, pairing, relaxed.skew, fixed, reference,

@@ -256,10 +256,18 @@ def test_baseline_takes_the_known_reference():
     assert known == again and reused == simulated - 1
 
 
-def test_placement_at_r_takes_the_relaxed_reference():
-    # with a fast data ramp and a slow settling tail, R lies beyond the clearance below the cold end
+def test_placement_sits_one_doubling_beyond_r():
+    # with a fast data ramp and a slow settling tail, R lies beyond the clearance below the cold end,
+    # so F is twice R and t0 is simulated there once more
     probe = FakeProbe(settling(3e-12))
     placement = modes.place(probe, 0.01e-9, 0.01e-9, "A", "case")
     print(f"R {placement.relaxed * 1e12:.0f} ps, F {placement.fixed * 1e12:.0f} ps, {probe.count} probes")
-    assert placement.fixed == placement.relaxed
+    assert placement.fixed == modes.SETTLE_FACTOR * placement.relaxed
     assert probe.count == placement.probes
+
+    # with a slow data ramp the clearance below the cold end sets F, beyond twice R
+    probe = FakeProbe(settling(3e-12))
+    placement = modes.place(probe, 0.01e-9, 5.0e-9, "A", "case")
+    clearance = deck.clearance(probe.electrical, "A", probe.window.data_ramp) - modes.cold_failing(probe)
+    print(f"R {placement.relaxed * 1e12:.0f} ps, F {placement.fixed * 1e12:.0f} ps, clearance {clearance * 1e12:.0f} ps")
+    assert placement.fixed == pytest.approx(max(2 * placement.relaxed, clearance))
