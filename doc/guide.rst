@@ -46,15 +46,19 @@ placed at the larger of 0.3 ns and half the sum of the full-swing clock and data
 Stimulus), and the skew is doubled until a doubling moves the output delay by less than 0.05 ps, at
 most 8 times. The smaller skew of the last two is R.
 
-R alone is not far enough for the independent searches. With a slow data ramp, a hold edge probed
-below zero comes within one ramp of a setup edge at R, and the data pulse between them never reaches
-the rail, so the search would find where a runt pulse is still captured. The other edge is therefore
-held at F, which is at least R and far enough that the two data ramps never overlap at any probe
-down to the failing end of the cold bracket (see Search). F is the larger of R and the clearance
-minus that failing end. The clearance is the least s + h at which the two ramps do not overlap. It
-follows from the input thresholds of the two edges, and with this kit's 50% thresholds it is one
-full data ramp, so F is the larger of R and Tc + 2 Td + 0.3 ns, where Tc and Td are the full-swing
-clock and data ramps.
+R alone is not far enough for the independent searches, for two reasons. The output delay settles
+before the cell's internal nodes do. At ss_100C_1v60 and (0.2081, 0.01) ns, pairing B, t0 moved
+0.004 ps from 600 to 1200 ps, so R was 600 ps, while a node of the master moved 162 mV and the
+independent hold 8.9 ps between those two distances, and one doubling further the hold moved
+0.3 ps. A grid point whose R stopped one doubling short of its neighbours' then stood 9 ps off its
+table. And with a slow data ramp, a hold edge probed below zero comes within one ramp of a setup
+edge at R, and the data pulse between them never reaches the rail, so the search would find where a
+runt pulse is still captured. The other edge is therefore held at F, which is at least twice R and
+far enough that the two data ramps never overlap at any probe down to the failing end of the cold
+bracket (see Search). F is the larger of 2R and the clearance minus that failing end. The clearance
+is the least s + h at which the two ramps do not overlap. It follows from the input thresholds of
+the two edges, and with this kit's 50% thresholds it is one full data ramp, so F is the larger of
+2R and Tc + 2 Td + 0.3 ns, where Tc and Td are the full-swing clock and data ramps.
 
 The reference delay t0 is measured with both edges at F. It is simulated in the same session for
 every grid point and pairing before any search uses it, and it is never taken from a Liberty file.
