@@ -135,6 +135,8 @@ def test_study_and_checks_side_by_side_keep_their_order(tmp_path, monkeypatch):
     points, _ = job._constraints(probes, "D", RELATED, CONSTRAINED)
 
     def dependent(probe, placement, edge, restrained, estimate, where):
+        # hold each session long enough that the other one takes the second pairing on a loaded machine
+        time.sleep(0.2)
         return {"value": estimate + (1e-12 if placement.pairing == "A" else 2e-12), "reference": 3e-10,
                 "relaxed_end": 2e-9, "session": probe.name}
 
