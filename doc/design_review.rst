@@ -939,7 +939,7 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - high
      - Each edge of the launched value is held to 10% on its own, and the constraint part of each
        edge (the least period less the launch delay, or the launch delay less the breaking skew) is
-       held to 2B against the library's setup or hold (row 98).
+       held to 2B against the library's setup or hold (row 101).
      - ``tests/test_paths.py`` (each edge just past 10% in both directions, a swap of the setup
        tables and of the hold tables in a copy of the library caught at every clock transition of
        the sample, the constraint part just past 2B, and by hand from the case file). The constraint
@@ -1162,8 +1162,9 @@ Findings of the hot corner and the timed paths
 
 This section keeps findings 30 to 36 and the lesser faults of the "Design review of the first plan"
 (sections "Review after the grown grids, the audit and the timed paths landed" and "Review of the
-revised plan (after findings 30 to 32)"), with the cases that the repairs of the hot corner and the
-timed paths found on the way.
+revised plan (after findings 30 to 32)"), the case that the first placed growth at ss found (row 98),
+and the cases of one fresh reviewer who read only the requirements and the revised plan of the hot
+corner, the timed paths and the job control (rows 99, 100 and 106 to 108).
 
 .. list-table::
    :header-rows: 1
@@ -1175,7 +1176,103 @@ timed paths found on the way.
      - Fix
      - Covered by
      - Status
+   * - 93
+     - ss_100C_1v60, study point, pairing A: the independent hold moves 0.35, 0.63 and 1.1 ps toward
+       the permissive side as the setup edge goes from 12.8 to 102.4 ns, and never settles, because
+       node a_651_413 of the master feedback floats about 0.19 V above VDD after the data rises and
+       leaks back over microseconds. A check that failed on a move either way left 17 relaxation rows
+       standing and ``make audit`` ending in failure by design.
+     - medium
+     - The written value is the most restrictive over every relaxed distance from F outward. The
+       relaxation check fails only on a move of 0.05 ps or more toward the restrictive side, and a
+       permissive move is printed with its size. Where a pin's relaxation check sees a permissive move
+       of 0.05 ps or more, its setup and hold are also searched from the DC start at every grid point
+       and the study report gives the history band.
+     - ``tests/test_modes.py`` and ``tests/test_study.py`` (moves of plus and minus 0.049 and 0.051 ps,
+       an entry without its signed move refused). ``tests/test_history.py`` (the trigger at -0.051,
+       -0.049 and +0.06 ps). ``tests/test_dc_start.py`` (the DC-start hold at the ss study point
+       24.61 ps below the edge-start one). The relaxation tables and history bands of
+       ``reports/ss_100C_1v60/study.md`` and ``reports/ff_n40C_1v95/study.md``.
+     - covered
+   * - 94
+     - ss_100C_1v60, D tables after three midpoint growths (12 x 12 points): bilinear interpolation
+       missed by up to +10.3 ps in setup and -9.4 ps in hold (bound 3 ps), so the four tables were
+       left out and the hot corner had no setup or hold check, no timed path and no entry audit.
+     - high
+     - ``itwin grow`` places the index of each axis from a line scan at 12 geometric points on the
+       first and last index of the other axis, so that h^2 |f''| / 8 stays below B / 2 in every
+       interval, and then inserts midpoints where a cell centre or a line-scan value still misses,
+       up to 24 points per axis.
+     - ``tests/test_grow.py`` (the second difference on an uneven spacing by hand, the demand in both
+       orders of its lines, the rule just inside and past, the fewest points, the count limit, the
+       line-scan search at (0.165625, 0.788125) ns against the earlier searches: 326.10 against
+       326.12 ps and -259.51 against -259.49 ps). ``itwin grow`` at commit 2dda2d6: 17 x 17 points, all
+       256 cell centres and 192 line-scan values within B (worst +2.19 ps against 3 ps), in
+       ``reports/ss_100C_1v60/verify.md``.
+     - covered
+   * - 95
+     - A search's bracket and F depend on its neighbours, so a library pieced together from searches
+       made while the index grew differs from the one that CI rebuilds in index order.
+     - high
+     - Every characterisation of a growth is a full pass over the whole index in its own run folder
+       (``build/grown/roundN``), in the order that CI rebuilds it, and a resumed job refuses a journal
+       made on another grid.
+     - The ``[[rebuilt]]`` entries of every ``.ci/run`` (tt and ff). At ss the library of the study
+       run at commit 549cd14 was compared with the growth's own full pass at commit 2dda2d6.
+     - covered
+   * - 96
+     - ss (2.5, 2.5) ns, pairing A hold: the written value at F is 24.6 ps above the value from the
+       DC start, so a direct run with the data settled misses B by about 21 ps, and the audit would
+       flag a shipped hold for the start state of the kit's characterisation rather than the cell.
+     - high
+     - The history is stated (the other data edge at F, after a priming clock edge) in the Liberty
+       header and the guide. The study writes the history band of every grid point to
+       ``reports/CORNER/history.csv``, and the audit calls an entry optimistic only below the band
+       and names an entry flagged against the written value alone history-dependent.
+     - ``tests/test_audit.py`` (an entry just past each end of the band in both directions, a band
+       with its DC-start end above and below the written value, a garbled or missing row).
+       ``reports/ss_100C_1v60/findings.md`` and ``reports/ff_n40C_1v95/findings.md``.
+     - covered
+   * - 97
+     - A hand-placed 16-point ss index gives h^2 |f''| / 8 of 2.1 to 3.4 ps per axis between 0.32125
+       and 0.45 ns, above B / 2, so a cell centre there can miss by about 4 ps.
+     - medium
+     - No index is placed by hand. The rule places the points, and the cell-centre check judges them.
+     - ``reports/ss_100C_1v60/verify.md`` (the demand at every scan point and the placed index).
+     - covered
    * - 98
+     - ss_100C_1v60, (0.2081, 0.01) ns, pairing B: the output delay moved 0.004 ps from 600 to
+       1200 ps, so R was 600 ps, while node a_543_47 of the master moved 162 mV and the independent
+       hold 8.9 ps between those two distances. The point's R stopped one doubling short of its
+       neighbours', so its hold stood 9 ps above its table's curve, every growth round split the
+       intervals beside it again, and the first placed growth (commit 2c76dc4) went to 21 clock
+       points without the two cells beside it passing.
+     - high
+     - F is at least twice R, one doubling past the settling of the delay. One doubling further the
+       hold moved 0.3 ps at that point and 0.4 ps at (0.1656, 0.01) ns, and 0.0 ps the next.
+     - ``tests/test_modes.py`` (F at twice R, and at the clearance where that is farther). The growth
+       at commit 2dda2d6, where no cell of the placed 17 x 17 grid missed.
+     - covered
+   * - 99
+     - A DC-start value above the written one would leave the written value optimistic for data that
+       has settled, and the history band only reported it.
+     - high
+     - ``itwin study`` fails where a DC-start value lies more than 0.15 ps above the written one (the
+       relaxation limit plus the 0.1 ps tolerance of the two searches).
+     - ``tests/test_study.py`` (0.149 and 0.151 ps above, and 30 ps below). At ss and ff every
+       DC-start value lies below its written one.
+     - covered
+   * - 100
+     - Where the two axes bend opposite ways their errors cancel at a cell centre, and the edge
+       midpoints are searched only where a centre misses, so a miss along a grid line can pass.
+     - medium
+     - Every line-scan value lies on an outer grid line and is compared with the written table,
+       without simulating, and the interval of a value that misses is split too. The edge midpoints
+       of inner grid lines are still searched only where a centre misses.
+     - ``tests/test_grow.py`` (a scan value 3.5 ps off in the last interval is found on its axis and
+       interval). The line-scan table of ``reports/ss_100C_1v60/verify.md``.
+     - partly covered
+   * - 101
      - tt_025C_1v80, 0.01 ns clock: swapping the rise and fall setup tables of the written library
        moved the least-period figures by +8.3% and -6.9%, inside the 10% path bound, and a swap of
        the hold tables passed there too. The path figure is mostly the launch clock-to-Q, and
@@ -1191,7 +1288,7 @@ timed paths found on the way.
        transitions of the sample. At the 0.01 ns clock the hold swap is caught by about 2 ps only
        (the two hold tables differ by 5 to 6 ps there), on one edge at each corner.
      - covered
-   * - 99
+   * - 102
      - The constraint part carries the table's own error, the error of the data slew that OpenSTA
        takes from a transition table and the difference between the real Q waveform and a straight
        ramp, 2.14 ps in the committed runs, so a bound of B would fail a correct library near zero,
@@ -1206,7 +1303,7 @@ timed paths found on the way.
        ngspice part, the hold 1.65 to 2.01 ps above it), the fall edges within 0.4 ps.
        ``tests/test_paths.py`` (a part just past 2B in both directions).
      - covered
-   * - 100
+   * - 103
      - ``paths._report`` compared OpenSTA's single-precision times at a 20 ns period against a 2 fs
        consistency limit, where one float step is 1.9 fs, so a consistent report could be refused
        (arrival 0.601721, library setup 0.043028 and slack 19.441305 ns gave a 2.0 fs difference).
@@ -1215,7 +1312,7 @@ timed paths found on the way.
        printed digit: one step is accepted, two are refused.
      - ``tests/test_paths.py`` (the reported numbers above, and a report one and two steps off).
      - covered
-   * - 101
+   * - 104
      - CI did not map a design with Yosys onto the written libraries, which the requirements ask for
        on every landing.
      - medium
@@ -1227,7 +1324,7 @@ timed paths found on the way.
      - ``tests/test_map.py`` (a register no written cell serves, a garbled library, an inverted D
        in a copy of the mapped netlist, missing tools). ``make map`` in every ``.ci/run``.
      - covered
-   * - 102
+   * - 105
      - A DC start with ``.nodeset`` on the output alone does not choose the stored state of dfrtp_4:
        no node of its storage loops follows Q, so at ss_100C_1v60 the operating point lands on
        Q = 0 whatever Q is set to, and every DC-start probe of pairing B fails its check that the
@@ -1243,6 +1340,35 @@ timed paths found on the way.
        and t0 3.30 ps below 1244.76 ps, against 24.6 and 3.3 ps measured in the study of finding
        30; the node figure names a_651_413). A state hidden inside the cell that the output does
        not show is not checked.
+     - partly covered
+   * - 106
+     - The DC start removes the priming clock edge as well as putting the other data edge at an
+       infinite distance. At the ss study point a doubling of the setup distance from 12.8 ns moves
+       the hold 0.35 ps, so the part of the 24.6 ps band that comes from the idle clock rather than
+       from the data's last edge is not known, and a design with a free-running clock may sit nearer
+       the written value.
+     - medium
+     - None yet. A start that keeps the priming edge with the setup edge microseconds away would split
+       the two.
+     - Not covered.
+     - not covered yet
+   * - 107
+     - Both ends of a setup band start with the data at its old level from t = 0. A rising data edge
+       shortly before pairing B's falling setup edge, which is the edge that leaves a_651_413 above
+       VDD, is never simulated.
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet
+   * - 108
+     - A journal keyed on its input files alone would reuse searches after a change of grids.toml (a
+       search's bracket comes from its neighbours), of the kit Liberty (thresholds, p, index grids) or
+       of the simulator.
+     - medium
+     - The journal settings also hold hashes of the resolved constraint grids, of the kit Liberty of
+       the corner, and the ngspice version line.
+     - ``tests/test_journal.py`` (a changed netlist and cell entry refused). A changed grid, kit
+       Liberty or ngspice version has no test of its own.
      - partly covered
 
 Findings of a new user's trial
@@ -1261,7 +1387,7 @@ two cores, and each fault below was shown in a fresh copy.
      - Fix
      - Covered by
      - Status
-   * - 103
+   * - 109
      - ``kill -TERM`` on ``itwin characterise`` after 18 of 484 searches: itwin exited 143 with no
        message, while its pool worker and ngspice ran on and appended to the journal (18 to 23
        lines in 25 s) until they were stopped by their own ids. A scheduler stops a run this way at
@@ -1280,7 +1406,7 @@ two cores, and each fault below was shown in a fresh copy.
        sessions stopped by SIGTERM and by SIGINT with a line cut off in its journal, a worker that
        ignores the stop, a killed main process).
      - covered
-   * - 104
+   * - 110
      - ``--resume`` after one CLK capacitor of the extracted netlist was made ten times larger: every
        journalled search was reused, the CLK capacitance included, because the deck hash covers the
        netlist's path and not its contents.
@@ -1295,7 +1421,7 @@ two cores, and each fault below was shown in a fresh copy.
        entry, the model digest follows a file two includes deep and fails on a missing include or
        section, and grow, verify and audit key their journals on the same inputs).
      - covered
-   * - 105
+   * - 111
      - Two identical ``characterise`` runs on one run folder, started 1 s apart, both ran with no
        lock or warning. The journal got every capacitance entry twice and both sessions wrote one
        ``session.log``.
@@ -1310,7 +1436,7 @@ two cores, and each fault below was shown in a fresh copy.
        a run without ``--resume`` and is taken over with it, a garbled lock file, the stale locks
        of a killed main process).
      - covered
-   * - 106
+   * - 112
      - ``--resume`` of a stopped run lost no finished search but overwrote the stopped run's
        ``session.log`` (621 KB to 67 KB).
      - medium
@@ -1321,7 +1447,7 @@ two cores, and each fault below was shown in a fresh copy.
        count goes on past a gap). ``tests/test_stop.py`` (the resumed real run keeps the stopped
        run's job and worker logs unchanged as ``session.001.log``).
      - covered
-   * - 107
+   * - 113
      - A run held to two cores with ``taskset`` wrote 8 cores in the library header.
      - low
      - The core count in results, libraries and reports, and the default of ``--jobs``, is the
@@ -1329,7 +1455,7 @@ two cores, and each fault below was shown in a fresh copy.
      - ``tests/test_cli.py`` (with the affinity patched to two cores the run records two and the
        pool starts two workers by default).
      - covered
-   * - 108
+   * - 114
      - ``itwin liberty --cells sky130_fd_sc_hd__dfxtp_1`` and ``itwin liberty --corners
        nokit_025C_1v80`` exit 0 with no output. ``--cells`` is ignored, and an unknown corner is not
        reported, so a flow goes on with libraries that were never written.
@@ -1343,7 +1469,7 @@ two cores, and each fault below was shown in a fresh copy.
      - ``tests/test_cli.py`` (an unknown cell and the corner nokit_025C_1v80 stop every command, the
        named cells alone are written, a named cell without a finished job stops).
      - partly covered
-   * - 109
+   * - 115
      - ``itwin study --corners nokit_025C_1v80`` names a missing result file instead of the unknown
        corner.
      - low
@@ -1353,7 +1479,7 @@ two cores, and each fault below was shown in a fresh copy.
        stops study and audit, a specification corner outside the kit stops the run, the study of a
        named cell alone).
      - covered
-   * - 110
+   * - 116
      - ``itwin jobs`` with no arguments lists dfbbn_1, sdfxtp_1 and edfxtp_1, which ``itwin
        characterise`` leaves out as not built, so a scheduler runs jobs that the default run would
        not.
@@ -1363,7 +1489,7 @@ two cores, and each fault below was shown in a fresh copy.
      - ``tests/test_cli.py`` (the jobs listed against the jobs characterise runs, for four
        selections, and the note on standard error).
      - covered
-   * - 111
+   * - 117
      - A garbled ``cells.toml``, a missing key, a non-numeric load, a garbled ``grids.toml``, and
        PDK_ROOT unset or pointing at an empty folder each give the right message at the end of a 19-
        to 38-line traceback. A value of the wrong type in ``cells.toml`` gives a bare ``TypeError``.
@@ -1376,7 +1502,7 @@ two cores, and each fault below was shown in a fresh copy.
        on a garbled cell file and on an unset PDK_ROOT, other errors keep their traceback).
        ``tests/test_cells.py`` and ``tests/test_grow.py`` (garbled values).
      - covered
-   * - 112
+   * - 118
      - ``make test`` with an empty HOME writes ``~/.ngspice_history`` (554 KB after one job),
        ``~/.cache/matplotlib`` and ``~/.local/state/yosys``, and signoff's Yosys runs in ``.ci/run``
        write ``~/.local/state/yosys``.

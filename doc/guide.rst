@@ -5,6 +5,73 @@ itwin measures the setup and hold constraints of sky130_fd_sc_hd sequential cell
 writes them as Liberty. You run it from the root of the project with ``make audit``, or with
 ``itwin characterise`` and its options, and you judge what it wrote with ``make signoff``.
 
+Commands and files
+------------------
+
+``make audit`` and ``make test`` are the two commands of the README. The Makefile runs itwin as
+``build/venv/bin/python -m itwin.cli``, and the other targets below run one step each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+   * - ``make audit``
+     - the whole flow: ``signoff extract``, ``itwin characterise --study``, ``itwin verify --split``,
+       ``itwin paths``, ``make sample``, ``signoff run``, ``itwin study`` and ``itwin audit``. The
+       audit runs after the study even when the study fails, and the target then ends with the
+       study's failure
+   * - ``make test``
+     - the tests (``pytest -q``)
+   * - ``make sample``
+     - dfrtp_4 at tt_025C_1v80 and ff_n40C_1v95 afresh into ``build/lib``, Liberty path only, for
+       signoff's rebuilt check
+   * - ``make verify``, ``make verify-sample``
+     - ``itwin verify`` on every written value, or its sample at plus and minus B on every committed
+       library and on the rebuilt sample
+   * - ``make paths``, ``make paths-sample``
+     - ``itwin paths`` at every corner, or on the rebuilt tt and ff libraries and at the study point
+       of the committed ss library
+   * - ``make map``
+     - ``itwin map`` on every merged library
+   * - ``make signoff``
+     - ``signoff run signoff/itwin.toml``, with ``build/venv/bin`` first on the path because the
+       fault check runs the tests with ``python3``
+
+Every library and report that itwin writes names the command and the runs that wrote it, and the
+libraries say in their header comment that they are generated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - ``build/extracted/CELL.spice``
+     - extracted netlists
+   * - ``build/runs/CORNER/CELL/``
+     - one run folder per job, with its deck, the ngspice session logs, the journal,
+       ``result.json`` and, while a run works in it, ``run.lock``
+   * - ``build/grow/CORNER/CELL/``, ``build/grown/roundN/``
+     - the line scans and off-grid checks of a growth, and the run folder of each of its rounds
+   * - ``build/map/CORNER/``
+     - the Yosys run of ``itwin map`` and the simulation of the mapped netlist
+   * - ``lib/CORNER/CELL.lib``, ``lib/itwin_CORNER.lib``
+     - one library per characterised cell, and the merged library of a corner
+   * - ``grids.toml``
+     - the placed and grown constraint grids, written by ``itwin grow``
+   * - ``reports/CORNER/study.md``, ``pairs.csv``, ``history.csv``
+     - the study report, the least-sum pairs whose direct run passed, and the history bands
+   * - ``reports/CORNER/verify.md``
+     - the direct-run verification of the written constraints, with the growth's placement and
+       off-grid checks
+   * - ``reports/CORNER/paths.md``
+     - the timed register-to-register paths, OpenSTA against ngspice
+   * - ``reports/CORNER/findings.md``
+     - the audit of the kit's constraint tables, with the error histograms of flagged tables
+       (``CELL_PIN_TIMINGTYPE_EDGE_errors.png``)
+   * - ``reports/CORNER/CELL_PIN_PAIRING_sums.png``, ``..._contour.png``
+     - the sums against margin, and the contour with the kit's pair
+
 Method
 ------
 
