@@ -9,53 +9,53 @@ A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a libra
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | f048551099b6 |
-| Started | 2026-12-20T18:53:31Z |
-| Finished | 2026-12-20T18:56:20Z |
+| Commit | 549cd148f7e8 |
+| Started | 2026-12-20T22:02:01Z |
+| Finished | 2026-12-20T22:05:12Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 fd56efc6cbf8dbe4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 73b374e7d29c5763) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 170 s |
+| Wall time | 191 s |
 
 The figures, in ps.
 
 | Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
-| least clock period | 409.19 | fall | 408.96 | fall | -0.23 | -0.06% | 40.92 | pass |
-| hold-breaking skew | 285.59 | rise | 284.48 | rise | -1.12 | -0.39% | 28.56 | pass |
+| least clock period | 409.19 | fall | 408.98 | fall | -0.21 | -0.05% | 40.92 | pass |
+| hold-breaking skew | 285.59 | rise | 284.57 | rise | -1.02 | -0.36% | 28.56 | pass |
 
 Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
 
 | Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 285.59 | 284.48 | -0.39% | pass | 254.27 | 255.00 | 35.04 | 34.43 | 317.50 |
-| least clock period | rise | 310.99 | 309.91 | -0.35% | pass | 254.32 | 255.00 | 35.04 | 34.43 | 249.18 |
-| hold-breaking skew | fall | 359.66 | 359.76 | +0.03% | pass | 321.81 | 321.93 | 42.63 | 42.47 | 249.18 |
-| least clock period | fall | 409.19 | 408.96 | -0.06% | pass | 321.83 | 321.93 | 42.64 | 42.47 | 317.50 |
+| hold-breaking skew | rise | 285.59 | 284.57 | -0.36% | pass | 254.27 | 255.00 | 35.04 | 34.43 | 317.50 |
+| least clock period | rise | 310.99 | 309.93 | -0.34% | pass | 254.32 | 255.00 | 35.04 | 34.43 | 249.18 |
+| hold-breaking skew | fall | 359.66 | 359.77 | +0.03% | pass | 321.81 | 321.93 | 42.63 | 42.47 | 249.18 |
+| least clock period | fall | 409.19 | 408.98 | -0.05% | pass | 321.83 | 321.93 | 42.64 | 42.47 | 317.50 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
 | Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
 |---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -31.33 | -29.48 | +1.85 | 4.00 | pass |
-| least clock period | rise | 56.67 | 54.91 | -1.75 | 5.67 | pass |
-| hold-breaking skew | fall | -37.84 | -37.83 | +0.01 | 4.00 | pass |
-| least clock period | fall | 87.36 | 87.04 | -0.32 | 6.00 | pass |
+| hold-breaking skew | rise | -31.33 | -29.57 | +1.75 | 4.00 | pass |
+| least clock period | rise | 56.67 | 54.93 | -1.73 | 5.67 | pass |
+| hold-breaking skew | fall | -37.84 | -37.84 | +0.00 | 4.00 | pass |
+| least clock period | fall | 87.36 | 87.06 | -0.30 | 6.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 49.9 | 2.77 |
-| least clock period | rise | 554.16 | 2 | 14 | 17 | 35.2 | 2.07 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 40.9 | 2.27 |
-| least clock period | fall | 921.79 | 3 | 15 | 19 | 36.8 | 1.94 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 53.8 | 2.99 |
+| least clock period | rise | 554.16 | 2 | 14 | 17 | 40.2 | 2.36 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 50.2 | 2.79 |
+| least clock period | fall | 921.79 | 3 | 15 | 19 | 38.1 | 2.00 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -64,53 +64,53 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | f048551099b6 |
-| Started | 2026-12-20T18:56:03Z |
-| Finished | 2026-12-20T18:59:17Z |
+| Commit | 549cd148f7e8 |
+| Started | 2026-12-20T22:05:09Z |
+| Finished | 2026-12-20T22:08:24Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 fd56efc6cbf8dbe4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 73b374e7d29c5763) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 194 s |
+| Wall time | 195 s |
 
 The figures, in ps.
 
 | Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
-| least clock period | 428.07 | fall | 424.81 | fall | -3.26 | -0.76% | 42.81 | pass |
-| hold-breaking skew | 340.58 | rise | 336.31 | rise | -4.27 | -1.25% | 34.06 | pass |
+| least clock period | 428.07 | fall | 424.83 | fall | -3.24 | -0.76% | 42.81 | pass |
+| hold-breaking skew | 340.58 | rise | 336.29 | rise | -4.29 | -1.26% | 34.06 | pass |
 
 Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
 
 | Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 340.58 | 336.31 | -1.25% | pass | 329.92 | 327.29 | 35.18 | 34.45 | 388.47 |
-| least clock period | rise | 355.49 | 351.17 | -1.22% | pass | 329.92 | 327.29 | 35.17 | 34.45 | 324.70 |
-| hold-breaking skew | fall | 374.38 | 371.21 | -0.84% | pass | 392.63 | 389.72 | 42.56 | 42.46 | 324.71 |
-| least clock period | fall | 428.07 | 424.81 | -0.76% | pass | 392.72 | 389.72 | 42.57 | 42.46 | 388.47 |
+| hold-breaking skew | rise | 340.58 | 336.29 | -1.26% | pass | 329.92 | 327.29 | 35.18 | 34.45 | 388.47 |
+| least clock period | rise | 355.49 | 351.19 | -1.21% | pass | 329.92 | 327.29 | 35.17 | 34.45 | 324.70 |
+| hold-breaking skew | fall | 374.38 | 371.22 | -0.84% | pass | 392.63 | 389.72 | 42.56 | 42.46 | 324.71 |
+| least clock period | fall | 428.07 | 424.83 | -0.76% | pass | 392.72 | 389.72 | 42.57 | 42.46 | 388.47 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
 | Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
 |---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -10.67 | -9.02 | +1.65 | 4.00 | pass |
-| least clock period | rise | 25.57 | 23.87 | -1.70 | 4.00 | pass |
-| hold-breaking skew | fall | 18.25 | 18.51 | +0.25 | 4.00 | pass |
-| least clock period | fall | 35.35 | 35.09 | -0.26 | 4.00 | pass |
+| hold-breaking skew | rise | -10.67 | -9.00 | +1.67 | 4.00 | pass |
+| least clock period | rise | 25.57 | 23.89 | -1.68 | 4.00 | pass |
+| hold-breaking skew | fall | 18.25 | 18.50 | +0.24 | 4.00 | pass |
+| least clock period | fall | 35.35 | 35.11 | -0.24 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 51.6 | 2.87 |
-| least clock period | rise | 746.38 | 2 | 15 | 18 | 46.4 | 2.58 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 51.4 | 2.71 |
-| least clock period | fall | 1226.09 | 3 | 16 | 20 | 35.3 | 1.76 |
+| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 37.1 | 2.06 |
+| least clock period | rise | 746.38 | 2 | 15 | 18 | 34.8 | 1.93 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 48.4 | 2.55 |
+| least clock period | fall | 1226.09 | 3 | 16 | 20 | 68.0 | 3.40 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -119,52 +119,52 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 | Run | Value |
 |---|---|
 | Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | f048551099b6 |
-| Started | 2026-12-20T18:56:20Z |
-| Finished | 2026-12-20T18:59:37Z |
+| Commit | 549cd148f7e8 |
+| Started | 2026-12-20T22:05:12Z |
+| Finished | 2026-12-20T22:09:02Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 fd56efc6cbf8dbe4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 73b374e7d29c5763) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 197 s |
+| Wall time | 230 s |
 
 The figures, in ps.
 
 | Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
-| least clock period | 444.89 | fall | 444.88 | fall | -0.01 | -0.00% | 44.49 | pass |
-| hold-breaking skew | 392.69 | fall | 392.67 | fall | -0.02 | -0.01% | 39.27 | pass |
+| least clock period | 444.89 | fall | 444.82 | fall | -0.07 | -0.02% | 44.49 | pass |
+| hold-breaking skew | 392.69 | fall | 392.68 | fall | -0.01 | -0.00% | 39.27 | pass |
 
 Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
 
 | Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 401.22 | 400.20 | -0.26% | pass | 336.40 | 337.06 | 35.24 | 34.52 | 387.42 |
-| least clock period | rise | 415.24 | 414.21 | -0.25% | pass | 336.42 | 337.06 | 35.23 | 34.52 | 331.21 |
-| hold-breaking skew | fall | 392.69 | 392.67 | -0.01% | pass | 391.62 | 391.84 | 42.66 | 42.48 | 331.21 |
-| least clock period | fall | 444.89 | 444.88 | -0.00% | pass | 391.64 | 391.84 | 42.65 | 42.48 | 387.43 |
+| hold-breaking skew | rise | 401.22 | 400.18 | -0.26% | pass | 336.40 | 337.06 | 35.24 | 34.52 | 387.42 |
+| least clock period | rise | 415.24 | 414.20 | -0.25% | pass | 336.42 | 337.06 | 35.23 | 34.52 | 331.21 |
+| hold-breaking skew | fall | 392.69 | 392.68 | -0.00% | pass | 391.62 | 391.84 | 42.66 | 42.48 | 331.21 |
+| least clock period | fall | 444.89 | 444.82 | -0.02% | pass | 391.64 | 391.84 | 42.65 | 42.48 | 387.43 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
 
 | Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
 |---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -64.82 | -63.13 | +1.69 | 6.00 | pass |
-| least clock period | rise | 78.82 | 77.14 | -1.68 | 6.00 | pass |
-| hold-breaking skew | fall | -1.06 | -0.83 | +0.24 | 4.00 | pass |
-| least clock period | fall | 53.25 | 53.04 | -0.21 | 5.33 | pass |
+| hold-breaking skew | rise | -64.82 | -63.11 | +1.71 | 6.00 | pass |
+| least clock period | rise | 78.82 | 77.13 | -1.69 | 6.00 | pass |
+| hold-breaking skew | fall | -1.06 | -0.84 | +0.23 | 4.00 | pass |
+| least clock period | fall | 53.25 | 52.98 | -0.27 | 5.33 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 64.3 | 3.21 |
-| least clock period | rise | 1586.22 | 2 | 17 | 20 | 45.3 | 2.27 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 43.4 | 2.17 |
-| least clock period | fall | 1641.71 | 2 | 17 | 20 | 34.3 | 1.72 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 45.8 | 2.29 |
+| least clock period | rise | 1586.22 | 2 | 17 | 20 | 39.5 | 1.97 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 72.0 | 3.60 |
+| least clock period | fall | 1641.71 | 2 | 17 | 20 | 65.5 | 3.28 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
