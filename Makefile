@@ -60,7 +60,9 @@ verify: venv netlists
 paths: venv netlists
 	$(ITWIN) paths
 
-# the same path at the sample corners on the rebuilt libraries, as .ci/run does
+# the same path at the sample corners on the rebuilt libraries, and at the study point of the committed
+# hot corner, as .ci/run does
 paths-sample: venv netlists
 	$(ITWIN) paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build build/ci-rebuilt --lib build/lib \
 	    --reports build/ci-rebuilt/reports
+	$(ITWIN) paths --corners ss_100C_1v60 --study-point --jobs 1 --build build/ci --reports build/ci/reports
