@@ -1,79 +1,1265 @@
 # Direct-run verification at ss_100C_1v60
 
-Every written setup and hold value was compared with a fresh sweep of direct ngspice runs from 4 ps below to 4 ps above it in 0.5 ps steps, offset by 0.25 ps from the value itself. The other data edge sat at F and the criterion was the 10% pushout against t0, both simulated again for the sweep. The crossing is where the output delay reaches its limit, interpolated between the last failing and the first passing probe. The difference is the written value minus the crossing, so a negative difference is optimistic. The bound B is the tighter of 3 ps and the larger of 5% and 2 ps. It was written by `itwin verify --corners ss_100C_1v60 --jobs 1` from the runs named below.
+Every written setup and hold value was compared with a fresh sweep of direct ngspice runs from 4 ps below to 4 ps above it in 0.5 ps steps, offset by 0.25 ps from the value itself. The other data edge sat at F and the criterion was the 10% pushout against t0, both simulated again for the sweep. The crossing is where the output delay reaches its limit, interpolated between the last failing and the first passing probe. The difference is the written value minus the crossing, so a negative difference is optimistic. The bound B is the tighter of 3 ps and the larger of 5% and 2 ps. It was written by `itwin verify --split --corners ss_100C_1v60 --cells dfrtp_4 --jobs 2 --build build/verify_ss --workers 3 --resume` from the runs named below.
 
 ## sky130_fd_sc_hd__dfrtp_4
 
 | Run | Value |
 |---|---|
-| Command | `itwin verify --corners ss_100C_1v60 --jobs 1` |
-| Commit | addf1d0110f2 |
-| Started | 2026-12-20T13:59:04Z |
-| Finished | 2026-12-20T13:59:09Z |
+| Command | `itwin verify --split --corners ss_100C_1v60 --cells dfrtp_4 --jobs 2 --build build/verify_ss --workers 3 --resume` |
+| Commit | 549cd148f7e8 |
+| Started | 2026-12-20T22:49:30Z |
+| Finished | 2026-12-20T23:15:01Z |
+| Cores | 8 |
+
+| Run | Value |
+|---|---|
+| Command | `itwin verify --split --corners ss_100C_1v60 --cells dfrtp_4 --jobs 2 --build build/verify_ss --workers 3 --resume` |
+| Commit | 549cd148f7e8 |
+| Started | 2026-12-20T22:49:30Z |
+| Finished | 2026-12-20T23:19:47Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/ss_100C_1v60/sky130_fd_sc_hd__dfrtp_4.lib` (sha256 3be9a481ca9d0016) |
+| Library | `lib/ss_100C_1v60/sky130_fd_sc_hd__dfrtp_4.lib` (sha256 c42c0604a568ba21) |
 | Pairings | A, B |
-| Longest wall time of a run | 5 s |
+| Longest wall time of a run | 1816 s |
 
 The worst difference of each written table. Values are in ps, points in ns.
 
 | Pin | Timing type | Table | Pairing | Values | Worst difference | At | Bound there | Misses | Errors |
 |---|---|---|---|---|---|---|---|---|---|
+| D | hold_rising | fall_constraint | A | 289 | 0.08 | (0.7937, 0.4494) | 2.00 | 0 | 0 |
+| D | hold_rising | rise_constraint | B | 289 | 0.07 | (0.5997, 0.1163) | 2.00 | 0 | 0 |
+| D | setup_rising | fall_constraint | B | 289 | 0.07 | (3.7096, 0.8617) | 2.00 | 0 | 0 |
+| D | setup_rising | rise_constraint | A | 289 | 0.07 | (0.4451, 0.0438) | 2.00 | 0 | 0 |
 
 Every written value. Values are in ps, points in ns.
 
 | Pin | Timing type | Table | Point | Written | Crossing | Difference | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
+| D | hold_rising | fall_constraint | (0.01, 0.01) | -46.39 | -46.45 | 0.06 | 2.32 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.01) | 145.05 | 145.00 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.01) | -81.74 | -81.75 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.01) | 206.04 | 205.99 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 0.0438) | -60.92 | -60.96 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.0438) | 159.35 | 159.33 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.0438) | -96.04 | -96.11 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.0438) | 220.80 | 220.73 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 0.1163) | -96.23 | -96.26 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.1163) | 188.84 | 188.83 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.1163) | -125.53 | -125.54 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.1163) | 256.07 | 256.04 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 0.276) | -175.73 | -175.73 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.276) | 246.31 | 246.31 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.276) | -182.61 | -182.65 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.276) | 337.03 | 336.97 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 0.4494) | -258.92 | -258.99 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.4494) | 301.99 | 301.96 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.4494) | -232.87 | -232.90 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.4494) | 425.17 | 425.12 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 0.6428) | -345.22 | -345.29 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.6428) | 354.64 | 354.60 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.6428) | -279.94 | -279.94 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.6428) | 521.53 | 521.52 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 0.8617) | -432.67 | -432.74 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 0.8617) | 406.73 | 406.66 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 0.8617) | -325.71 | -325.71 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 0.8617) | 626.14 | 626.13 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 1.1129) | -523.33 | -523.38 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 1.1129) | 459.48 | 459.45 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 1.1129) | -371.21 | -371.22 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 1.1129) | 740.71 | 740.65 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 1.395) | -615.15 | -615.22 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 1.395) | 512.07 | 512.01 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 1.395) | -415.59 | -415.61 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 1.395) | 859.46 | 859.40 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 1.7162) | -708.91 | -708.99 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 1.7162) | 565.24 | 565.21 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 1.7162) | -459.55 | -459.57 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 1.7162) | 984.82 | 984.78 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 2.0906) | -806.41 | -806.46 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 2.0906) | 620.26 | 620.19 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 2.0906) | -503.92 | -503.92 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 2.0906) | 1120.86 | 1120.84 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 2.5) | -903.09 | -903.15 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 2.5) | 673.47 | 673.43 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 2.5) | -545.64 | -545.71 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 2.5) | 1260.02 | 1259.99 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 2.95) | -1001.79 | -1001.84 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 2.95) | 725.31 | 725.29 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 2.95) | -585.17 | -585.18 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 2.95) | 1403.75 | 1403.73 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 3.4625) | -1107.24 | -1107.24 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 3.4625) | 777.48 | 777.45 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 3.4625) | -623.40 | -623.44 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 3.4625) | 1557.84 | 1557.81 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 3.975) | -1206.83 | -1206.83 | -0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 3.975) | 823.56 | 823.50 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 3.975) | -655.84 | -655.85 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 3.975) | 1703.42 | 1703.40 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 4.4875) | -1301.66 | -1301.67 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 4.4875) | 864.48 | 864.44 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 4.4875) | -683.36 | -683.41 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 4.4875) | 1841.88 | 1841.84 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.01, 5) | -1392.42 | -1392.46 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.01, 5) | 901.02 | 900.97 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.01, 5) | -706.82 | -706.83 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.01, 5) | 1974.17 | 1974.14 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.01) | -27.25 | -27.32 | 0.07 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.01) | 120.44 | 120.39 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.01) | -61.35 | -61.39 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.01) | 179.86 | 179.80 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.0438) | -41.23 | -41.28 | 0.05 | 2.06 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.0438) | 134.82 | 134.78 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.0438) | -75.88 | -75.90 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.0438) | 194.55 | 194.52 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.1163) | -75.99 | -76.01 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.1163) | 164.32 | 164.26 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.1163) | -105.41 | -105.43 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.1163) | 229.88 | 229.84 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.276) | -155.06 | -155.09 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.276) | 221.89 | 221.82 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.276) | -162.64 | -162.66 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.276) | 310.84 | 310.81 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.4494) | -238.26 | -238.33 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.4494) | 277.84 | 277.81 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.4494) | -212.75 | -212.77 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.4494) | 399.28 | 399.21 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.6428) | -324.81 | -324.85 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.6428) | 330.71 | 330.70 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.6428) | -259.50 | -259.56 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.6428) | 496.21 | 496.18 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 0.8617) | -412.61 | -412.68 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 0.8617) | 383.05 | 383.01 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 0.8617) | -305.07 | -305.08 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 0.8617) | 601.39 | 601.33 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 1.1129) | -503.83 | -503.87 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 1.1129) | 436.01 | 435.98 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 1.1129) | -350.33 | -350.38 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 1.1129) | 716.22 | 716.21 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 1.395) | -596.43 | -596.49 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 1.395) | 488.68 | 488.64 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 1.395) | -394.60 | -394.64 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 1.395) | 835.34 | 835.31 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 1.7162) | -691.48 | -691.48 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 1.7162) | 541.86 | 541.82 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 1.7162) | -438.44 | -438.52 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 1.7162) | 961.05 | 961.03 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 2.0906) | -790.47 | -790.47 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 2.0906) | 596.73 | 596.71 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 2.0906) | -482.82 | -482.82 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 2.0906) | 1097.50 | 1097.44 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 2.5) | -888.24 | -888.27 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 2.5) | 649.86 | 649.83 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 2.5) | -524.56 | -524.61 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 2.5) | 1236.86 | 1236.85 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 2.95) | -987.75 | -987.81 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 2.95) | 701.54 | 701.54 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 2.95) | -564.10 | -564.11 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 2.95) | 1380.83 | 1380.77 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 3.4625) | -1093.96 | -1094.02 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 3.4625) | 753.53 | 753.52 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 3.4625) | -602.42 | -602.43 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 3.4625) | 1535.02 | 1534.98 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 3.975) | -1194.24 | -1194.32 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 3.975) | 799.41 | 799.40 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 3.975) | -634.88 | -634.92 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 3.975) | 1680.70 | 1680.65 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 4.4875) | -1289.75 | -1289.78 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 4.4875) | 840.23 | 840.17 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 4.4875) | -662.50 | -662.54 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 4.4875) | 1819.19 | 1819.12 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.0617, 5) | -1381.20 | -1381.27 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.0617, 5) | 876.58 | 876.54 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.0617, 5) | -685.98 | -686.04 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.0617, 5) | 1951.50 | 1951.45 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.01) | -4.12 | -4.14 | 0.02 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.01) | 94.97 | 94.93 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.01) | -41.59 | -41.59 | 0.01 | 2.08 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.01) | 151.51 | 151.50 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.0438) | -18.26 | -18.30 | 0.03 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.0438) | 109.58 | 109.53 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.0438) | -56.43 | -56.45 | 0.02 | 2.82 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.0438) | 166.19 | 166.18 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.1163) | -52.11 | -52.16 | 0.05 | 2.61 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.1163) | 139.20 | 139.13 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.1163) | -86.63 | -86.68 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.1163) | 201.53 | 201.49 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.276) | -130.26 | -130.33 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.276) | 196.78 | 196.73 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.276) | -143.70 | -143.72 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.276) | 282.71 | 282.66 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.4494) | -213.47 | -213.49 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.4494) | 251.97 | 251.89 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.4494) | -193.16 | -193.15 | -0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.4494) | 371.49 | 371.43 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.6428) | -300.42 | -300.45 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.6428) | 304.21 | 304.15 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.6428) | -239.11 | -239.14 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.6428) | 468.40 | 468.35 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 0.8617) | -389.00 | -389.04 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 0.8617) | 355.93 | 355.92 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 0.8617) | -283.85 | -283.87 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 0.8617) | 573.01 | 572.98 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 1.1129) | -481.27 | -481.31 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 1.1129) | 408.40 | 408.39 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 1.1129) | -328.48 | -328.51 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 1.1129) | 687.27 | 687.23 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 1.395) | -575.51 | -575.53 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 1.395) | 460.61 | 460.58 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 1.395) | -372.26 | -372.28 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 1.395) | 805.98 | 805.95 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 1.7162) | -672.97 | -673.00 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 1.7162) | 513.41 | 513.34 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 1.7162) | -415.79 | -415.84 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 1.7162) | 931.61 | 931.53 | 0.08 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 2.0906) | -775.48 | -775.49 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 2.0906) | 567.85 | 567.82 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 2.0906) | -459.97 | -460.00 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 2.0906) | 1067.97 | 1067.94 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 2.5) | -876.40 | -876.43 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 2.5) | 620.59 | 620.57 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 2.5) | -501.79 | -501.83 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 2.5) | 1207.46 | 1207.45 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 2.95) | -977.95 | -977.94 | -0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 2.95) | 671.98 | 671.93 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 2.95) | -541.50 | -541.50 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 2.95) | 1351.57 | 1351.54 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 3.4625) | -1085.57 | -1085.60 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 3.4625) | 723.65 | 723.57 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 3.4625) | -580.09 | -580.11 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 3.4625) | 1506.02 | 1505.96 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 3.975) | -1187.01 | -1187.02 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 3.975) | 769.22 | 769.16 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 3.975) | -612.91 | -612.92 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 3.975) | 1651.86 | 1651.81 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 4.4875) | -1283.53 | -1283.56 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 4.4875) | 809.71 | 809.65 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 4.4875) | -640.87 | -640.88 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 4.4875) | 1790.52 | 1790.44 | 0.08 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.1275, 5) | -1375.98 | -1376.02 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.1275, 5) | 845.75 | 845.74 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.1275, 5) | -664.70 | -664.71 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.1275, 5) | 1922.93 | 1922.87 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.01) | 25.49 | 25.42 | 0.07 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.01) | 70.21 | 70.14 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.01) | -21.51 | -21.51 | 0.00 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.01) | 119.94 | 119.88 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.0438) | 10.80 | 10.74 | 0.06 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.0438) | 84.97 | 84.92 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.0438) | -36.12 | -36.17 | 0.05 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.0438) | 134.32 | 134.26 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.1163) | -23.59 | -23.61 | 0.01 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.1163) | 115.16 | 115.14 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.1163) | -66.99 | -67.02 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.1163) | 169.29 | 169.26 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.276) | -100.92 | -100.94 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.276) | 172.91 | 172.91 | -0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.276) | -124.20 | -124.23 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.276) | 250.40 | 250.40 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.4494) | -183.47 | -183.54 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.4494) | 226.93 | 226.91 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.4494) | -173.35 | -173.41 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.4494) | 339.16 | 339.11 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.6428) | -270.70 | -270.73 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.6428) | 277.89 | 277.85 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.6428) | -218.64 | -218.71 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.6428) | 435.50 | 435.49 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 0.8617) | -359.98 | -360.05 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 0.8617) | 328.31 | 328.26 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 0.8617) | -262.64 | -262.71 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 0.8617) | 539.24 | 539.21 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 1.1129) | -453.45 | -453.52 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 1.1129) | 379.53 | 379.45 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 1.1129) | -306.64 | -306.65 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 1.1129) | 652.42 | 652.42 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 1.395) | -549.51 | -549.52 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 1.395) | 430.56 | 430.52 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 1.395) | -349.81 | -349.83 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 1.395) | 770.31 | 770.26 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 1.7162) | -649.67 | -649.70 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 1.7162) | 482.25 | 482.24 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 1.7162) | -392.87 | -392.90 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 1.7162) | 895.09 | 895.08 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 2.0906) | -756.41 | -756.47 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 2.0906) | 535.79 | 535.79 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 2.0906) | -436.65 | -436.69 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 2.0906) | 1031.00 | 1030.92 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 2.5) | -862.90 | -862.93 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 2.5) | 587.78 | 587.72 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 2.5) | -478.20 | -478.27 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 2.5) | 1170.16 | 1170.14 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 2.95) | -969.56 | -969.59 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 2.95) | 638.43 | 638.39 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 2.95) | -517.85 | -517.85 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 2.95) | 1314.13 | 1314.13 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 3.4625) | -1080.88 | -1080.88 | -0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 3.4625) | 689.40 | 689.39 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 3.4625) | -556.44 | -556.50 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 3.4625) | 1468.65 | 1468.66 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 3.975) | -1184.54 | -1184.58 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 3.975) | 734.51 | 734.45 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 3.975) | -589.41 | -589.47 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 3.975) | 1614.74 | 1614.70 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 4.4875) | -1282.73 | -1282.77 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 4.4875) | 774.54 | 774.52 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 4.4875) | -617.62 | -617.68 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 4.4875) | 1753.63 | 1753.57 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.2126, 5) | -1376.55 | -1376.56 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.2126, 5) | 810.28 | 810.28 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.2126, 5) | -641.68 | -641.75 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.2126, 5) | 1886.28 | 1886.25 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.01) | 60.25 | 60.23 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.01) | 46.93 | 46.91 | 0.01 | 2.35 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.01) | -2.21 | -2.22 | 0.01 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.01) | 84.63 | 84.58 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.0438) | 45.02 | 44.96 | 0.05 | 2.25 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.0438) | 61.69 | 61.61 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.0438) | -16.74 | -16.78 | 0.04 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.0438) | 99.01 | 98.97 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.1163) | 9.84 | 9.79 | 0.05 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.1163) | 92.11 | 92.05 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.1163) | -47.05 | -47.10 | 0.04 | 2.35 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.1163) | 133.67 | 133.66 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.276) | -67.25 | -67.27 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.276) | 150.22 | 150.15 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.276) | -104.36 | -104.36 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.276) | 214.16 | 214.11 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.4494) | -149.32 | -149.34 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.4494) | 203.46 | 203.41 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.4494) | -153.47 | -153.51 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.4494) | 302.26 | 302.25 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.6428) | -236.17 | -236.22 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.6428) | 253.32 | 253.27 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.6428) | -198.47 | -198.47 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.6428) | 397.87 | 397.86 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 0.8617) | -325.88 | -325.91 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 0.8617) | 302.41 | 302.36 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 0.8617) | -241.90 | -241.96 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 0.8617) | 500.69 | 500.63 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 1.1129) | -420.15 | -420.22 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 1.1129) | 352.25 | 352.19 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 1.1129) | -285.26 | -285.34 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 1.1129) | 612.98 | 612.94 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 1.395) | -517.50 | -517.56 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 1.395) | 401.98 | 401.97 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 1.395) | -327.94 | -327.97 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 1.395) | 730.10 | 730.02 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 1.7162) | -619.75 | -619.78 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 1.7162) | 452.51 | 452.46 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 1.7162) | -370.52 | -370.58 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 1.7162) | 854.15 | 854.13 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 2.0906) | -729.56 | -729.58 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 2.0906) | 504.84 | 504.83 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 2.0906) | -413.90 | -413.97 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 2.0906) | 989.38 | 989.34 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 2.5) | -840.34 | -840.39 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 2.5) | 555.73 | 555.67 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 2.5) | -455.24 | -455.29 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 2.5) | 1128.11 | 1128.06 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 2.95) | -952.80 | -952.83 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 2.95) | 605.35 | 605.30 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 2.95) | -494.66 | -494.70 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 2.95) | 1271.69 | 1271.68 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 3.4625) | -1070.81 | -1070.84 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 3.4625) | 655.37 | 655.32 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 3.4625) | -533.24 | -533.29 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 3.4625) | 1426.07 | 1426.00 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 3.975) | -1180.00 | -1180.01 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 3.975) | 699.61 | 699.58 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 3.975) | -566.26 | -566.32 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 3.975) | 1572.01 | 1572.01 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 4.4875) | -1282.07 | -1282.14 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 4.4875) | 739.00 | 738.98 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 4.4875) | -594.60 | -594.63 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 4.4875) | 1711.00 | 1710.99 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.3183, 5) | -1378.75 | -1378.77 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.3183, 5) | 774.18 | 774.17 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.3183, 5) | -618.87 | -618.89 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.3183, 5) | 1843.90 | 1843.85 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.01) | 96.89 | 96.83 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.01) | 25.44 | 25.37 | 0.07 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.01) | 17.24 | 17.18 | 0.06 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.01) | 47.68 | 47.68 | 0.00 | 2.38 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.0438) | 81.27 | 81.20 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.0438) | 40.05 | 39.98 | 0.07 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.0438) | 2.79 | 2.77 | 0.02 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.0438) | 62.13 | 62.12 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.1163) | 45.25 | 45.24 | 0.02 | 2.26 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.1163) | 70.37 | 70.33 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.1163) | -27.20 | -27.23 | 0.03 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.1163) | 96.80 | 96.76 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.276) | -32.05 | -32.05 | 0.00 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.276) | 128.57 | 128.51 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.276) | -84.34 | -84.35 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.276) | 176.85 | 176.82 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.4494) | -113.71 | -113.76 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.4494) | 181.37 | 181.35 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.4494) | -133.58 | -133.62 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.4494) | 264.24 | 264.18 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.6428) | -200.43 | -200.45 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.6428) | 230.57 | 230.55 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.6428) | -178.41 | -178.42 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.6428) | 358.81 | 358.74 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 0.8617) | -290.29 | -290.29 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 0.8617) | 278.67 | 278.66 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 0.8617) | -221.58 | -221.62 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 0.8617) | 460.54 | 460.54 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 1.1129) | -384.90 | -384.93 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 1.1129) | 327.40 | 327.36 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 1.1129) | -264.56 | -264.61 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 1.1129) | 572.13 | 572.06 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 1.395) | -483.10 | -483.12 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 1.395) | 376.02 | 375.95 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 1.395) | -306.81 | -306.82 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 1.395) | 688.53 | 688.51 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 1.7162) | -586.55 | -586.60 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 1.7162) | 425.29 | 425.28 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 1.7162) | -348.97 | -349.03 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 1.7162) | 812.08 | 812.04 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 2.0906) | -698.38 | -698.39 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 2.0906) | 476.47 | 476.46 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 2.0906) | -392.03 | -392.06 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 2.0906) | 946.73 | 946.70 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 2.5) | -811.76 | -811.78 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 2.5) | 526.26 | 526.21 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 2.5) | -433.10 | -433.12 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 2.5) | 1084.97 | 1084.93 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 2.95) | -927.72 | -927.73 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 2.95) | 574.82 | 574.79 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 2.95) | -472.30 | -472.36 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 2.95) | 1228.26 | 1228.19 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 3.4625) | -1050.48 | -1050.53 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 3.4625) | 623.79 | 623.73 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 3.4625) | -510.85 | -510.85 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 3.4625) | 1382.30 | 1382.24 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 3.975) | -1165.04 | -1165.12 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 3.975) | 667.14 | 667.07 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 3.975) | -543.85 | -543.90 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 3.975) | 1528.22 | 1528.15 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 4.4875) | -1272.72 | -1272.73 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 4.4875) | 705.65 | 705.64 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 4.4875) | -572.32 | -572.32 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 4.4875) | 1667.11 | 1667.11 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.4451, 5) | -1374.31 | -1374.36 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.4451, 5) | 740.09 | 740.09 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.4451, 5) | -596.66 | -596.72 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.4451, 5) | 1800.06 | 1800.02 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.01) | 135.64 | 135.64 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.01) | 4.11 | 4.04 | 0.07 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.01) | 37.16 | 37.15 | 0.01 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.01) | 8.38 | 8.32 | 0.06 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.0438) | 119.79 | 119.78 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.0438) | 18.57 | 18.53 | 0.04 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.0438) | 22.87 | 22.87 | -0.00 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.0438) | 22.99 | 22.95 | 0.04 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.1163) | 83.27 | 83.22 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.1163) | 48.71 | 48.66 | 0.05 | 2.44 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.1163) | -6.71 | -6.77 | 0.07 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.1163) | 57.76 | 57.75 | 0.01 | 2.89 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.276) | 5.48 | 5.44 | 0.04 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.276) | 106.74 | 106.69 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.276) | -63.49 | -63.53 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.276) | 137.41 | 137.36 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.4494) | -76.00 | -76.04 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.4494) | 159.29 | 159.28 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.4494) | -113.03 | -113.04 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.4494) | 224.04 | 224.03 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.6428) | -162.44 | -162.49 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.6428) | 208.13 | 208.10 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.6428) | -157.74 | -157.81 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.6428) | 317.70 | 317.63 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 0.8617) | -252.53 | -252.56 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 0.8617) | 255.52 | 255.51 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 0.8617) | -200.77 | -200.81 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 0.8617) | 418.40 | 418.38 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 1.1129) | -347.49 | -347.49 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 1.1129) | 303.34 | 303.33 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 1.1129) | -243.51 | -243.51 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 1.1129) | 529.11 | 529.05 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 1.395) | -446.07 | -446.14 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 1.395) | 351.03 | 350.96 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 1.395) | -285.41 | -285.41 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 1.395) | 644.92 | 644.87 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 1.7162) | -550.43 | -550.46 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 1.7162) | 399.31 | 399.27 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 1.7162) | -327.26 | -327.26 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 1.7162) | 767.88 | 767.83 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 2.0906) | -663.48 | -663.54 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 2.0906) | 449.42 | 449.38 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 2.0906) | -369.94 | -370.00 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 2.0906) | 902.06 | 902.00 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 2.5) | -778.66 | -778.70 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 2.5) | 498.12 | 498.06 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 2.5) | -410.76 | -410.79 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 2.5) | 1039.80 | 1039.79 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 2.95) | -896.90 | -896.91 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 2.95) | 545.63 | 545.58 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 2.95) | -449.76 | -449.83 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 2.95) | 1182.69 | 1182.67 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 3.4625) | -1022.74 | -1022.75 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 3.4625) | 593.57 | 593.49 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 3.4625) | -488.17 | -488.25 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 3.4625) | 1336.43 | 1336.43 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 3.975) | -1140.77 | -1140.80 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 3.975) | 635.88 | 635.86 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 3.975) | -521.26 | -521.27 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 3.975) | 1482.21 | 1482.17 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 4.4875) | -1252.23 | -1252.27 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 4.4875) | 673.58 | 673.56 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 4.4875) | -549.67 | -549.73 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 4.4875) | 1621.12 | 1621.06 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.5997, 5) | -1358.15 | -1358.15 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.5997, 5) | 707.30 | 707.23 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.5997, 5) | -574.25 | -574.25 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.5997, 5) | 1754.00 | 1754.00 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.01) | 178.22 | 178.16 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.01) | -18.15 | -18.18 | 0.02 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.01) | 58.49 | 58.47 | 0.03 | 2.92 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.01) | -35.21 | -35.22 | 0.00 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.0438) | 162.29 | 162.26 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.0438) | -3.78 | -3.82 | 0.04 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.0438) | 44.35 | 44.30 | 0.05 | 2.22 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.0438) | -20.29 | -20.33 | 0.04 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.1163) | 125.52 | 125.47 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.1163) | 26.04 | 26.02 | 0.02 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.1163) | 15.11 | 15.08 | 0.03 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.1163) | 14.92 | 14.87 | 0.05 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.276) | 47.12 | 47.07 | 0.05 | 2.36 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.276) | 83.75 | 83.71 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.276) | -41.24 | -41.29 | 0.05 | 2.06 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.276) | 94.43 | 94.36 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.4494) | -34.42 | -34.50 | 0.08 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.4494) | 136.18 | 136.13 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.4494) | -90.95 | -90.97 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.4494) | 180.22 | 180.22 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.6428) | -120.67 | -120.69 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.6428) | 184.74 | 184.74 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.6428) | -135.84 | -135.85 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.6428) | 272.77 | 272.77 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 0.8617) | -210.87 | -210.87 | -0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 0.8617) | 231.73 | 231.66 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 0.8617) | -178.68 | -178.77 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 0.8617) | 372.61 | 372.60 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 1.1129) | -305.95 | -305.98 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 1.1129) | 278.78 | 278.76 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 1.1129) | -221.21 | -221.26 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 1.1129) | 482.49 | 482.46 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 1.395) | -404.98 | -405.03 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 1.395) | 325.60 | 325.59 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 1.395) | -262.87 | -262.88 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 1.395) | 597.61 | 597.61 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 1.7162) | -509.93 | -509.96 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 1.7162) | 373.05 | 373.04 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 1.7162) | -304.45 | -304.44 | -0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 1.7162) | 720.01 | 719.96 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 2.0906) | -623.91 | -623.92 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 2.0906) | 422.26 | 422.20 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 2.0906) | -346.82 | -346.85 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 2.0906) | 853.63 | 853.57 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 2.5) | -740.25 | -740.27 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 2.5) | 469.98 | 469.96 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 2.5) | -387.36 | -387.38 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 2.5) | 990.98 | 990.95 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 2.95) | -860.01 | -860.07 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 2.95) | 516.66 | 516.58 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 2.95) | -426.23 | -426.24 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 2.95) | 1133.51 | 1133.49 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 3.4625) | -987.97 | -988.00 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 3.4625) | 563.48 | 563.49 | -0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 3.4625) | -464.48 | -464.52 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 3.4625) | 1287.02 | 1286.95 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 3.975) | -1108.35 | -1108.41 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 3.975) | 605.00 | 604.95 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 3.975) | -497.49 | -497.50 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 3.975) | 1432.56 | 1432.49 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 4.4875) | -1222.47 | -1222.53 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 4.4875) | 641.83 | 641.80 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 4.4875) | -525.98 | -525.98 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 4.4875) | 1571.29 | 1571.29 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (0.7937, 5) | -1331.13 | -1331.22 | 0.09 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (0.7937, 5) | 674.67 | 674.66 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (0.7937, 5) | -550.55 | -550.56 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (0.7937, 5) | 1704.25 | 1704.19 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.01) | 221.74 | 221.75 | -0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.01) | -40.11 | -40.15 | 0.04 | 2.01 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.01) | 79.59 | 79.58 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.01) | -80.45 | -80.50 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.0438) | 205.96 | 205.88 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.0438) | -25.89 | -25.90 | 0.01 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.0438) | 65.60 | 65.53 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.0438) | -65.37 | -65.39 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.1163) | 169.14 | 169.07 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.1163) | 3.60 | 3.59 | 0.01 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.1163) | 36.78 | 36.72 | 0.06 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.1163) | -29.67 | -29.70 | 0.03 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.276) | 90.30 | 90.24 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.276) | 60.88 | 60.83 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.276) | -19.06 | -19.12 | 0.06 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.276) | 49.99 | 49.93 | 0.06 | 2.50 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.4494) | 8.45 | 8.43 | 0.02 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.4494) | 113.09 | 113.08 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.4494) | -68.90 | -68.94 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.4494) | 135.23 | 135.19 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.6428) | -77.61 | -77.62 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.6428) | 161.62 | 161.61 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.6428) | -113.95 | -113.97 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.6428) | 226.71 | 226.69 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 0.8617) | -167.90 | -167.92 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 0.8617) | 208.28 | 208.21 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 0.8617) | -156.89 | -156.90 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 0.8617) | 325.64 | 325.58 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 1.1129) | -263.08 | -263.09 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 1.1129) | 254.78 | 254.77 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 1.1129) | -199.22 | -199.28 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 1.1129) | 434.72 | 434.67 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 1.395) | -362.32 | -362.36 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 1.395) | 301.00 | 300.95 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 1.395) | -240.65 | -240.72 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 1.395) | 549.32 | 549.25 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 1.7162) | -467.65 | -467.72 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 1.7162) | 347.68 | 347.65 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 1.7162) | -281.97 | -282.03 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 1.7162) | 671.06 | 671.04 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 2.0906) | -582.38 | -582.39 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 2.0906) | 396.07 | 396.02 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 2.0906) | -324.12 | -324.18 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 2.0906) | 804.13 | 804.11 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 2.5) | -699.63 | -699.70 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 2.5) | 442.98 | 442.97 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 2.5) | -364.42 | -364.48 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 2.5) | 941.05 | 941.01 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 2.95) | -820.62 | -820.66 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 2.95) | 488.83 | 488.80 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 2.95) | -403.10 | -403.11 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 2.95) | 1083.18 | 1083.17 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 3.4625) | -949.97 | -950.07 | 0.10 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 3.4625) | 534.96 | 534.91 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 3.4625) | -441.21 | -441.26 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 3.4625) | 1236.39 | 1236.35 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 3.975) | -1072.06 | -1072.14 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 3.975) | 575.70 | 575.64 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 3.975) | -474.17 | -474.18 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 3.975) | 1381.70 | 1381.70 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 4.4875) | -1187.98 | -1188.02 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 4.4875) | 611.82 | 611.79 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 4.4875) | -502.60 | -502.67 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 4.4875) | 1520.38 | 1520.38 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.0213, 5) | -1298.58 | -1298.61 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.0213, 5) | 643.97 | 643.96 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.0213, 5) | -527.27 | -527.33 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.0213, 5) | 1653.27 | 1653.24 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.01) | 267.83 | 267.77 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.01) | -62.45 | -62.52 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.01) | 101.07 | 101.06 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.01) | -128.65 | -128.70 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.0438) | 252.05 | 251.99 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.0438) | -48.31 | -48.38 | 0.07 | 2.42 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.0438) | 87.09 | 87.08 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.0438) | -113.42 | -113.45 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.1163) | 215.31 | 215.31 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.1163) | -19.23 | -19.25 | 0.02 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.1163) | 58.73 | 58.67 | 0.06 | 2.94 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.1163) | -77.30 | -77.36 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.276) | 136.25 | 136.20 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.276) | 37.49 | 37.42 | 0.06 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.276) | 3.46 | 3.46 | -0.00 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.276) | 2.56 | 2.54 | 0.03 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.4494) | 54.09 | 54.08 | 0.00 | 2.70 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.4494) | 89.54 | 89.47 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.4494) | -46.32 | -46.37 | 0.05 | 2.32 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.4494) | 87.48 | 87.46 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.6428) | -31.85 | -31.90 | 0.05 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.6428) | 138.06 | 138.00 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.6428) | -91.61 | -91.64 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.6428) | 178.05 | 178.02 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 0.8617) | -122.33 | -122.38 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 0.8617) | 184.46 | 184.39 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 0.8617) | -134.66 | -134.68 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 0.8617) | 276.04 | 276.00 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 1.1129) | -217.56 | -217.62 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 1.1129) | 230.60 | 230.53 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 1.1129) | -176.96 | -177.01 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 1.1129) | 384.26 | 384.23 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 1.395) | -317.01 | -317.05 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 1.395) | 276.17 | 276.17 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 1.395) | -218.29 | -218.32 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 1.395) | 498.22 | 498.17 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 1.7162) | -422.66 | -422.65 | -0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 1.7162) | 322.27 | 322.22 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 1.7162) | -259.42 | -259.47 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 1.7162) | 619.46 | 619.39 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 2.0906) | -537.76 | -537.82 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 2.0906) | 369.91 | 369.86 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 2.0906) | -301.33 | -301.39 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 2.0906) | 752.02 | 751.97 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 2.5) | -655.81 | -655.86 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 2.5) | 416.07 | 416.07 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 2.5) | -341.39 | -341.46 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 2.5) | 888.47 | 888.46 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 2.95) | -777.76 | -777.81 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 2.95) | 461.19 | 461.16 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 2.95) | -379.86 | -379.91 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 2.95) | 1030.24 | 1030.22 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 3.4625) | -908.43 | -908.48 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 3.4625) | 506.55 | 506.51 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 3.4625) | -417.83 | -417.89 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 3.4625) | 1183.11 | 1183.05 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 3.975) | -1031.85 | -1031.88 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 3.975) | 546.60 | 546.54 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 3.975) | -450.71 | -450.72 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 3.975) | 1328.24 | 1328.17 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 4.4875) | -1149.17 | -1149.19 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 4.4875) | 582.12 | 582.09 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 4.4875) | -479.15 | -479.17 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 4.4875) | 1466.74 | 1466.68 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.2954, 5) | -1261.25 | -1261.28 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.2954, 5) | 613.73 | 613.71 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.2954, 5) | -503.83 | -503.86 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.2954, 5) | 1599.45 | 1599.45 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.01) | 314.94 | 314.88 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.01) | -84.48 | -84.51 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.01) | 122.09 | 122.05 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.01) | -178.10 | -178.17 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.0438) | 299.24 | 299.18 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.0438) | -70.42 | -70.45 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.0438) | 108.18 | 108.15 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.0438) | -162.87 | -162.88 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.1163) | 262.66 | 262.62 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.1163) | -41.66 | -41.70 | 0.04 | 2.08 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.1163) | 80.15 | 80.12 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.1163) | -126.52 | -126.56 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.276) | 183.59 | 183.54 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.276) | 14.34 | 14.34 | -0.00 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.276) | 25.59 | 25.56 | 0.03 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.276) | -46.37 | -46.43 | 0.05 | 2.32 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.4494) | 101.24 | 101.16 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.4494) | 66.16 | 66.12 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.4494) | -24.12 | -24.15 | 0.03 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.4494) | 38.30 | 38.30 | 0.01 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.6428) | 15.18 | 15.15 | 0.03 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.6428) | 114.74 | 114.67 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.6428) | -69.64 | -69.69 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.6428) | 128.14 | 128.08 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 0.8617) | -75.43 | -75.48 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 0.8617) | 161.06 | 160.98 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 0.8617) | -112.88 | -112.89 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 0.8617) | 225.29 | 225.27 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 1.1129) | -170.82 | -170.85 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 1.1129) | 206.86 | 206.80 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 1.1129) | -155.24 | -155.29 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 1.1129) | 332.79 | 332.71 | 0.08 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 1.395) | -270.37 | -270.42 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 1.395) | 252.05 | 252.01 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 1.395) | -196.55 | -196.56 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 1.395) | 446.01 | 446.00 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 1.7162) | -376.21 | -376.23 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 1.7162) | 297.56 | 297.50 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 1.7162) | -237.50 | -237.57 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 1.7162) | 566.65 | 566.58 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 2.0906) | -491.70 | -491.72 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 2.0906) | 344.52 | 344.50 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 2.0906) | -279.29 | -279.32 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 2.0906) | 698.67 | 698.59 | 0.08 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 2.5) | -610.24 | -610.24 | -0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 2.5) | 390.09 | 390.04 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 2.5) | -319.13 | -319.18 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 2.5) | 834.67 | 834.61 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 2.95) | -732.89 | -732.92 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 2.95) | 434.47 | 434.46 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 2.95) | -357.46 | -357.46 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 2.95) | 976.04 | 976.01 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 3.4625) | -864.52 | -864.59 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 3.4625) | 479.15 | 479.13 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 3.4625) | -395.24 | -395.29 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 3.4625) | 1128.61 | 1128.53 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 3.975) | -989.12 | -989.13 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 3.975) | 518.61 | 518.54 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 3.975) | -428.03 | -428.03 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 3.975) | 1273.44 | 1273.42 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 4.4875) | -1107.62 | -1107.62 | -0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 4.4875) | 553.53 | 553.50 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 4.4875) | -456.44 | -456.44 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 4.4875) | 1411.78 | 1411.75 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (1.6153, 5) | -1220.97 | -1220.96 | -0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (1.6153, 5) | 584.62 | 584.61 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (1.6153, 5) | -481.10 | -481.12 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (1.6153, 5) | 1544.42 | 1544.41 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.01) | 368.93 | 368.87 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.01) | -108.39 | -108.45 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.01) | 144.82 | 144.77 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.01) | -234.67 | -234.72 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.0438) | 353.30 | 353.27 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.0438) | -94.40 | -94.48 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.0438) | 130.99 | 130.93 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.0438) | -219.43 | -219.47 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.1163) | 316.82 | 316.78 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.1163) | -66.13 | -66.16 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.1163) | 103.28 | 103.29 | -0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.1163) | -183.08 | -183.13 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.276) | 237.86 | 237.82 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.276) | -10.79 | -10.84 | 0.05 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.276) | 49.44 | 49.44 | -0.00 | 2.47 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.276) | -102.94 | -102.96 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.4494) | 155.41 | 155.33 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.4494) | 40.62 | 40.55 | 0.07 | 2.03 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.4494) | -0.04 | -0.06 | 0.02 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.4494) | -18.26 | -18.32 | 0.06 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.6428) | 69.38 | 69.34 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.6428) | 89.13 | 89.10 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.6428) | -45.86 | -45.87 | 0.01 | 2.29 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.6428) | 70.80 | 70.78 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 0.8617) | -21.42 | -21.45 | 0.03 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 0.8617) | 135.45 | 135.40 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 0.8617) | -89.27 | -89.30 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 0.8617) | 167.22 | 167.20 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 1.1129) | -116.87 | -116.96 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 1.1129) | 181.02 | 181.01 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 1.1129) | -131.83 | -131.84 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 1.1129) | 273.88 | 273.81 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 1.395) | -216.64 | -216.68 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 1.395) | 225.86 | 225.82 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 1.395) | -173.06 | -173.12 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 1.395) | 386.40 | 386.38 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 1.7162) | -322.67 | -322.72 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 1.7162) | 270.83 | 270.81 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 1.7162) | -214.06 | -214.06 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 1.7162) | 506.31 | 506.25 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 2.0906) | -438.44 | -438.49 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 2.0906) | 317.23 | 317.16 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 2.0906) | -255.61 | -255.69 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 2.0906) | 637.65 | 637.58 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 2.5) | -557.37 | -557.45 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 2.5) | 362.04 | 362.03 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 2.5) | -295.34 | -295.39 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 2.5) | 773.06 | 773.00 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 2.95) | -680.68 | -680.71 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 2.95) | 405.81 | 405.74 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 2.95) | -333.46 | -333.47 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 2.95) | 913.93 | 913.90 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 3.4625) | -813.15 | -813.22 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 3.4625) | 449.73 | 449.69 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 3.4625) | -371.10 | -371.12 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 3.4625) | 1066.01 | 1065.99 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 3.975) | -938.67 | -938.72 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 3.975) | 488.50 | 488.46 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 3.975) | -403.73 | -403.75 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 3.975) | 1210.66 | 1210.60 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 4.4875) | -1058.24 | -1058.27 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 4.4875) | 522.88 | 522.84 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 4.4875) | -432.07 | -432.11 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 4.4875) | 1348.83 | 1348.76 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.0361, 5) | -1172.66 | -1172.73 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.0361, 5) | 553.44 | 553.43 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.0361, 5) | -456.74 | -456.78 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.0361, 5) | 1481.37 | 1481.28 | 0.09 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.01) | 420.49 | 420.47 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.01) | -129.95 | -129.97 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.01) | 164.90 | 164.87 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.01) | -288.42 | -288.47 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.0438) | 405.02 | 404.98 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.0438) | -116.04 | -116.07 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.0438) | 151.07 | 151.06 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.0438) | -273.26 | -273.30 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.1163) | 368.48 | 368.42 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.1163) | -88.09 | -88.11 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.1163) | 123.75 | 123.75 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.1163) | -237.08 | -237.08 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.276) | 289.63 | 289.56 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.276) | -33.47 | -33.51 | 0.04 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.276) | 70.61 | 70.58 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.276) | -157.07 | -157.11 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.4494) | 207.23 | 207.21 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.4494) | 17.48 | 17.44 | 0.04 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.4494) | 21.43 | 21.38 | 0.05 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.4494) | -72.61 | -72.63 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.6428) | 121.33 | 121.27 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.6428) | 66.02 | 65.94 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.6428) | -24.60 | -24.63 | 0.02 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.6428) | 15.96 | 15.91 | 0.04 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 0.8617) | 30.43 | 30.44 | -0.00 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 0.8617) | 112.29 | 112.27 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 0.8617) | -68.27 | -68.30 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 0.8617) | 111.75 | 111.73 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 1.1129) | -65.12 | -65.19 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 1.1129) | 157.82 | 157.80 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 1.1129) | -111.03 | -111.03 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 1.1129) | 217.62 | 217.62 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 1.395) | -165.01 | -165.02 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 1.395) | 202.37 | 202.30 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 1.395) | -152.33 | -152.39 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 1.395) | 329.55 | 329.55 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 1.7162) | -271.24 | -271.27 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 1.7162) | 246.94 | 246.89 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 1.7162) | -193.26 | -193.33 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 1.7162) | 448.80 | 448.75 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 2.0906) | -387.26 | -387.27 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 2.0906) | 292.79 | 292.73 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 2.0906) | -234.80 | -234.87 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 2.0906) | 579.44 | 579.43 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 2.5) | -506.47 | -506.54 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 2.5) | 337.06 | 337.03 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 2.5) | -274.44 | -274.46 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 2.5) | 714.25 | 714.24 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 2.95) | -630.23 | -630.25 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 2.95) | 380.18 | 380.14 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 2.95) | -312.39 | -312.40 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 2.95) | 854.61 | 854.61 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 3.4625) | -763.29 | -763.36 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 3.4625) | 423.51 | 423.46 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 3.4625) | -349.91 | -349.91 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 3.4625) | 1006.26 | 1006.24 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 3.975) | -889.55 | -889.57 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 3.975) | 461.68 | 461.67 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 3.975) | -382.42 | -382.43 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 3.975) | 1150.50 | 1150.48 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 4.4875) | -1009.88 | -1009.93 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 4.4875) | 495.56 | 495.54 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 4.4875) | -410.72 | -410.72 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 4.4875) | 1288.40 | 1288.38 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (2.5, 5) | -1125.21 | -1125.25 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (2.5, 5) | 525.68 | 525.67 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (2.5, 5) | -435.34 | -435.36 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (2.5, 5) | 1420.83 | 1420.76 | 0.08 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.01) | 474.79 | 474.71 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.01) | -151.04 | -151.04 | 0.00 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.01) | 184.12 | 184.07 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.01) | -344.67 | -344.72 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.0438) | 459.39 | 459.36 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.0438) | -137.14 | -137.19 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.0438) | 170.37 | 170.31 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.0438) | -329.59 | -329.65 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.1163) | 422.55 | 422.54 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.1163) | -109.50 | -109.57 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.1163) | 143.30 | 143.27 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.1163) | -293.57 | -293.61 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.276) | 343.75 | 343.71 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.276) | -55.72 | -55.75 | 0.03 | 2.79 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.276) | 90.85 | 90.81 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.276) | -213.93 | -213.98 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.4494) | 261.69 | 261.66 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.4494) | -5.22 | -5.28 | 0.07 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.4494) | 41.95 | 41.95 | 0.01 | 2.10 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.4494) | -129.88 | -129.90 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.6428) | 175.96 | 175.90 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.6428) | 43.06 | 43.05 | 0.01 | 2.15 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.6428) | -4.14 | -4.15 | 0.01 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.6428) | -41.83 | -41.85 | 0.01 | 2.09 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 0.8617) | 85.17 | 85.14 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 0.8617) | 89.50 | 89.43 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 0.8617) | -48.04 | -48.08 | 0.04 | 2.40 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 0.8617) | 53.44 | 53.39 | 0.05 | 2.67 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 1.1129) | -10.58 | -10.58 | -0.00 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 1.1129) | 134.98 | 134.93 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 1.1129) | -90.99 | -91.05 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 1.1129) | 158.56 | 158.54 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 1.395) | -110.37 | -110.42 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 1.395) | 179.18 | 179.17 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 1.395) | -132.51 | -132.56 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 1.395) | 269.89 | 269.84 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 1.7162) | -216.73 | -216.77 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 1.7162) | 223.49 | 223.44 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 1.7162) | -173.53 | -173.56 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 1.7162) | 388.37 | 388.36 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 2.0906) | -332.96 | -333.01 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 2.0906) | 268.81 | 268.80 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 2.0906) | -215.09 | -215.08 | -0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 2.0906) | 518.35 | 518.34 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 2.5) | -452.49 | -452.58 | 0.09 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 2.5) | 312.58 | 312.54 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 2.5) | -254.52 | -254.58 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 2.5) | 652.59 | 652.53 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 2.95) | -576.60 | -576.65 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 2.95) | 355.08 | 355.07 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 2.95) | -292.40 | -292.42 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 2.95) | 792.33 | 792.30 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 3.4625) | -710.22 | -710.29 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 3.4625) | 397.77 | 397.76 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 3.4625) | -329.75 | -329.79 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 3.4625) | 943.43 | 943.38 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 3.975) | -837.04 | -837.10 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 3.975) | 435.46 | 435.40 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 3.975) | -362.19 | -362.21 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 3.975) | 1087.26 | 1087.19 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 4.4875) | -958.08 | -958.13 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 4.4875) | 468.77 | 468.77 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 4.4875) | -390.40 | -390.42 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 4.4875) | 1224.85 | 1224.78 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.0644, 5) | -1074.13 | -1074.20 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.0644, 5) | 498.50 | 498.44 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.0644, 5) | -415.02 | -415.03 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.0644, 5) | 1356.96 | 1356.89 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.01) | 527.91 | 527.83 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.01) | -169.95 | -170.01 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.01) | 200.68 | 200.64 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.01) | -399.67 | -399.72 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.0438) | 512.68 | 512.65 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.0438) | -156.12 | -156.20 | 0.08 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.0438) | 186.93 | 186.91 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.0438) | -384.67 | -384.72 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.1163) | 475.47 | 475.44 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.1163) | -128.80 | -128.88 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.1163) | 160.17 | 160.14 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.1163) | -348.82 | -348.83 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.276) | 396.47 | 396.45 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.276) | -75.74 | -75.80 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.276) | 108.34 | 108.28 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.276) | -269.55 | -269.58 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.4494) | 314.85 | 314.82 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.4494) | -25.86 | -25.89 | 0.03 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.4494) | 59.87 | 59.85 | 0.02 | 2.99 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.4494) | -185.97 | -186.04 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.6428) | 229.43 | 229.35 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.6428) | 22.28 | 22.22 | 0.06 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.6428) | 13.70 | 13.71 | -0.01 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.6428) | -98.46 | -98.46 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 0.8617) | 138.84 | 138.77 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 0.8617) | 68.63 | 68.60 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 0.8617) | -30.43 | -30.43 | 0.00 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 0.8617) | -3.71 | -3.78 | 0.07 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 1.1129) | 43.17 | 43.09 | 0.08 | 2.16 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 1.1129) | 114.09 | 114.09 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 1.1129) | -73.65 | -73.68 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 1.1129) | 100.65 | 100.64 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 1.395) | -56.62 | -56.66 | 0.04 | 2.83 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 1.395) | 158.20 | 158.12 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 1.395) | -115.39 | -115.39 | -0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 1.395) | 211.36 | 211.29 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 1.7162) | -162.97 | -163.04 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 1.7162) | 202.16 | 202.11 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 1.7162) | -156.51 | -156.51 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 1.7162) | 329.21 | 329.15 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 2.0906) | -279.35 | -279.38 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 2.0906) | 247.08 | 247.04 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 2.0906) | -198.03 | -198.07 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 2.0906) | 458.54 | 458.47 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 2.5) | -399.12 | -399.18 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 2.5) | 290.33 | 290.28 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 2.5) | -237.50 | -237.54 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 2.5) | 592.06 | 592.01 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 2.95) | -523.58 | -523.58 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 2.95) | 332.26 | 332.23 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 2.95) | -275.26 | -275.29 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 2.95) | 731.25 | 731.18 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 3.4625) | -657.59 | -657.63 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 3.4625) | 374.38 | 374.32 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 3.4625) | -312.55 | -312.57 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 3.4625) | 881.72 | 881.70 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 3.975) | -784.95 | -784.96 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 3.975) | 411.42 | 411.40 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 3.975) | -344.85 | -344.87 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 3.975) | 1025.09 | 1025.04 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 4.4875) | -906.54 | -906.56 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 4.4875) | 444.32 | 444.27 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 4.4875) | -373.01 | -373.01 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 4.4875) | 1162.28 | 1162.24 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (3.7096, 5) | -1023.20 | -1023.24 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (3.7096, 5) | 473.55 | 473.50 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (3.7096, 5) | -397.57 | -397.58 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (3.7096, 5) | 1294.15 | 1294.08 | 0.08 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.01) | 573.54 | 573.47 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.01) | -184.79 | -184.84 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.01) | 212.79 | 212.75 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.01) | -447.09 | -447.09 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.0438) | 558.54 | 558.51 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.0438) | -171.04 | -171.08 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.0438) | 199.04 | 199.05 | -0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.0438) | -432.09 | -432.12 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.1163) | 520.89 | 520.83 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.1163) | -143.97 | -144.01 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.1163) | 172.51 | 172.50 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.1163) | -396.16 | -396.21 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.276) | 441.57 | 441.56 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.276) | -91.45 | -91.50 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.276) | 121.12 | 121.07 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.276) | -317.19 | -317.26 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.4494) | 360.36 | 360.34 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.4494) | -42.08 | -42.14 | 0.06 | 2.10 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.4494) | 73.13 | 73.08 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.4494) | -234.25 | -234.29 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.6428) | 275.33 | 275.26 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.6428) | 5.72 | 5.70 | 0.02 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.6428) | 27.02 | 26.96 | 0.06 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.6428) | -147.13 | -147.15 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 0.8617) | 184.95 | 184.90 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 0.8617) | 52.01 | 52.01 | 0.00 | 2.60 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 0.8617) | -17.35 | -17.34 | -0.01 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 0.8617) | -52.91 | -52.94 | 0.03 | 2.65 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 1.1129) | 89.36 | 89.32 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 1.1129) | 97.56 | 97.49 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 1.1129) | -60.77 | -60.81 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 1.1129) | 50.85 | 50.82 | 0.03 | 2.54 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 1.395) | -10.18 | -10.22 | 0.04 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 1.395) | 141.44 | 141.39 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 1.395) | -102.74 | -102.75 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 1.395) | 160.88 | 160.87 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 1.7162) | -116.48 | -116.51 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 1.7162) | 185.15 | 185.11 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 1.7162) | -143.96 | -144.02 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 1.7162) | 278.20 | 278.13 | 0.06 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 2.0906) | -232.81 | -232.88 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 2.0906) | 229.77 | 229.71 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 2.0906) | -185.60 | -185.67 | 0.07 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 2.0906) | 406.90 | 406.86 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 2.5) | -352.75 | -352.77 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 2.5) | 272.55 | 272.53 | 0.03 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 2.5) | -225.11 | -225.14 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 2.5) | 539.89 | 539.85 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 2.95) | -477.32 | -477.37 | 0.05 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 2.95) | 314.03 | 313.99 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 2.95) | -262.84 | -262.87 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 2.95) | 678.50 | 678.48 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 3.4625) | -611.69 | -611.76 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 3.4625) | 355.56 | 355.51 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 3.4625) | -300.03 | -300.08 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 3.4625) | 828.55 | 828.47 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 3.975) | -739.42 | -739.44 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 3.975) | 392.09 | 392.08 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 3.975) | -332.23 | -332.30 | 0.08 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 3.975) | 971.41 | 971.38 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 4.4875) | -861.44 | -861.46 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 4.4875) | 424.49 | 424.48 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 4.4875) | -360.35 | -360.37 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 4.4875) | 1108.25 | 1108.23 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (4.3548, 5) | -978.55 | -978.63 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (4.3548, 5) | 453.28 | 453.27 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (4.3548, 5) | -384.89 | -384.89 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (4.3548, 5) | 1239.86 | 1239.79 | 0.07 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.01) | 613.14 | 613.11 | 0.03 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.01) | -196.36 | -196.40 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 0.01) | 221.30 | 221.28 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.01) | -488.34 | -488.39 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.0438) | 598.38 | 598.36 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.0438) | -182.61 | -182.68 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 0.0438) | 207.63 | 207.61 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.0438) | -473.42 | -473.42 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.1163) | 560.30 | 560.26 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.1163) | -155.77 | -155.84 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 0.1163) | 181.28 | 181.25 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.1163) | -437.35 | -437.38 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.276) | 480.64 | 480.59 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.276) | -103.76 | -103.79 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 0.276) | 130.25 | 130.19 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.276) | -358.52 | -358.57 | 0.05 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.4494) | 399.78 | 399.71 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.4494) | -54.87 | -54.93 | 0.06 | 2.74 | pass |
+| D | hold_rising | rise_constraint | (5, 0.4494) | 82.58 | 82.56 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.4494) | -276.13 | -276.13 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.6428) | 315.13 | 315.07 | 0.06 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.6428) | -7.38 | -7.39 | 0.01 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (5, 0.6428) | 36.60 | 36.54 | 0.06 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.6428) | -189.40 | -189.41 | 0.01 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 0.8617) | 225.02 | 224.98 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 0.8617) | 38.88 | 38.83 | 0.05 | 2.00 | pass |
+| D | hold_rising | rise_constraint | (5, 0.8617) | -7.87 | -7.90 | 0.03 | 2.00 | pass |
+| D | setup_rising | fall_constraint | (5, 0.8617) | -95.61 | -95.64 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 1.1129) | 129.52 | 129.51 | 0.00 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 1.1129) | 84.31 | 84.26 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 1.1129) | -51.55 | -51.55 | 0.00 | 2.58 | pass |
+| D | setup_rising | fall_constraint | (5, 1.1129) | 7.57 | 7.52 | 0.05 | 2.00 | pass |
+| D | hold_rising | fall_constraint | (5, 1.395) | 30.30 | 30.25 | 0.05 | 2.00 | pass |
+| D | setup_rising | rise_constraint | (5, 1.395) | 128.14 | 128.11 | 0.04 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 1.395) | -93.65 | -93.71 | 0.06 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 1.395) | 117.04 | 117.00 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 1.7162) | -75.78 | -75.86 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 1.7162) | 171.64 | 171.59 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 1.7162) | -135.11 | -135.15 | 0.05 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 1.7162) | 233.71 | 233.71 | -0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 2.0906) | -192.10 | -192.14 | 0.04 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 2.0906) | 215.94 | 215.92 | 0.02 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 2.0906) | -176.86 | -176.90 | 0.04 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 2.0906) | 361.89 | 361.89 | 0.00 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 2.5) | -312.02 | -312.04 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 2.5) | 258.36 | 258.35 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 2.5) | -216.43 | -216.43 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 2.5) | 494.40 | 494.37 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 2.95) | -436.73 | -436.74 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 2.95) | 299.45 | 299.38 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 2.95) | -254.14 | -254.15 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 2.95) | 632.55 | 632.52 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 3.4625) | -571.25 | -571.33 | 0.08 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 3.4625) | 340.45 | 340.39 | 0.06 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 3.4625) | -291.31 | -291.32 | 0.01 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 3.4625) | 782.07 | 782.04 | 0.03 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 3.975) | -699.21 | -699.29 | 0.07 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 3.975) | 376.54 | 376.47 | 0.07 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 3.975) | -323.47 | -323.50 | 0.02 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 3.975) | 924.56 | 924.55 | 0.02 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 4.4875) | -821.63 | -821.64 | 0.01 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 4.4875) | 408.41 | 408.40 | 0.01 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 4.4875) | -351.50 | -351.50 | 0.00 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 4.4875) | 1061.12 | 1061.07 | 0.04 | 3.00 | pass |
+| D | hold_rising | fall_constraint | (5, 5) | -939.12 | -939.14 | 0.02 | 3.00 | pass |
+| D | setup_rising | rise_constraint | (5, 5) | 436.84 | 436.78 | 0.05 | 3.00 | pass |
+| D | hold_rising | rise_constraint | (5, 5) | -375.93 | -375.96 | 0.03 | 3.00 | pass |
+| D | setup_rising | fall_constraint | (5, 5) | 1192.36 | 1192.35 | 0.01 | 3.00 | pass |
 
 ## sky130_fd_sc_hd__dfrtp_4 between grid points
 
-`itwin grow --cells dfrtp_4 --corners ss_100C_1v60 --rounds 1 --jobs 1 --workers 6` at commit 74959d4ff42d (2026-12-20T13:18:15Z to None, 8 cores) ran the independent searches at the centre of every cell of the grid and compared them with the written table interpolated bilinearly. Where a centre missed B, the midpoints of that cell's four edges were searched as well, and each interval whose edge midpoint missed was split, or the axis with the larger edge error where none missed.
+`itwin grow --cells dfrtp_4 --corners ss_100C_1v60 --jobs 1 --workers 5` at commit 2dda2d697b83 (2026-12-20T20:50:09Z to 2026-12-20T21:56:34Z, 8 cores) placed the index points of each axis from line scans, characterised the cell on them, then ran the independent searches at the centre of every cell of the grid and compared them with the written table interpolated bilinearly. Where a centre missed B, the midpoints of that cell's four edges were searched as well, and each interval whose edge midpoint missed was split, or the axis with the larger edge error where none missed, and the cell was characterised again on the grown grid in a full pass.
 
-The constraint grid of D is 12 x 12 points. The points added to the kit's own are 0.32125, 0.6325, 0.94375, 1.255, 1.56625, 1.8775, 3.125, 3.75, 4.375 ns of clock transition and 0.32125, 0.6325, 0.94375, 1.255, 1.56625, 1.8775, 3.125, 3.75, 4.375 ns of data transition.
+### Placement of D
+
+Each axis was scanned at the first and last index of the other axis, at points spaced geometrically from the fastest ramp, with the independent setup and hold of both pairings searched to 0.01 ps. At every inner scan point the demand is the largest |f''| / B over the four tables and both lines, where f'' is the second difference of neighbouring results and B the bound of the least of them. Points were placed between the kit's own index points so that h^2 |f''| / 8 stays below B / 2 in every interval of length h, with the demand linear between scan points, as few as that allows and spread evenly, at most 24 points per axis.
+
+Along the clock transition at 0.01, 5 ns of the other axis (1576 probes). The largest step that the rule allows at a point is 2 / sqrt(demand).
+
+| Scan point (ns) | Demand (1/ns^2) | Largest step (ns) |
+|---|---|---|
+| 0.017594 | 1255.8 | 0.0564 |
+| 0.030954 | 991.6 | 0.0635 |
+| 0.054461 | 820.3 | 0.0698 |
+| 0.095817 | 558.3 | 0.0846 |
+| 0.168579 | 342.4 | 0.1081 |
+| 0.296596 | 220.8 | 0.1346 |
+| 0.521827 | 99.1 | 0.2009 |
+| 0.918094 | 49.2 | 0.2851 |
+| 1.61528 | 19.0 | 0.4591 |
+| 2.8419 | 9.0 | 0.6653 |
+
+Placed clock transition index (17 points, kit's own and added): 0.01, 0.0617, 0.1275, 0.2126, 0.3183, 0.4451, 0.5997, 0.7937, 1.0213, 1.2954, 1.6153, 2.0361, 2.5, 3.0644, 3.7096, 4.3548, 5 ns.
+
+Along the data transition at 0.01, 5 ns of the other axis (1304 probes). The largest step that the rule allows at a point is 2 / sqrt(demand).
+
+| Scan point (ns) | Demand (1/ns^2) | Largest step (ns) |
+|---|---|---|
+| 0.017594 | 3345.9 | 0.0346 |
+| 0.030954 | 1269.6 | 0.0561 |
+| 0.054461 | 277.5 | 0.1201 |
+| 0.095817 | 158.4 | 0.1589 |
+| 0.168579 | 128.7 | 0.1763 |
+| 0.296596 | 126.9 | 0.1775 |
+| 0.521827 | 90.5 | 0.2102 |
+| 0.918094 | 55.6 | 0.2681 |
+| 1.61528 | 28.5 | 0.3746 |
+| 2.8419 | 13.8 | 0.5382 |
+
+Placed data transition index (17 points, kit's own and added): 0.01, 0.0438, 0.1163, 0.276, 0.4494, 0.6428, 0.8617, 1.1129, 1.395, 1.7162, 2.0906, 2.5, 2.95, 3.4625, 3.975, 4.4875, 5 ns.
+
+The constraint grid of D is 17 x 17 points. The points added to the kit's own are 0.0617, 0.1275, 0.2126, 0.3183, 0.4451, 0.5997, 0.7937, 1.0213, 1.2954, 1.6153, 2.0361, 3.0644, 3.7096, 4.3548 ns of clock transition and 0.0438, 0.1163, 0.276, 0.4494, 0.6428, 0.8617, 1.1129, 1.395, 1.7162, 2.0906, 2.95, 3.4625, 3.975, 4.4875 ns of data transition.
 
 Each round of this run, with the index points it added (ns).
 
 | Round | Pin | Grid | Off-grid values | Cells missed | Edge midpoint values | Added |
 |---|---|---|---|---|---|---|
-| 0 | D | 9 x 9 | 256 | 27 | 432 | clock 0.32125, 0.94375, 1.56625; data 0.32125, 0.94375, 1.56625 |
+| 0 | D | 17 x 17 | 1024 | 0 | 0 | none |
 
 The worst difference of each table at the cell centres of the last round, the table interpolated minus the search. Values are in ps, points in ns.
 
 | Pin | Timing type | Table | Pairing | Centres | Worst difference | At | Bound there | Misses |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | A | 64 | -10.70 | (0.32125, 0.32125) | 3.00 | 20 |
-| D | hold_rising | rise_constraint | B | 64 | 14.06 | (1.56625, 0.32125) | 2.00 | 21 |
-| D | setup_rising | fall_constraint | B | 64 | 20.70 | (0.32125, 0.32125) | 3.00 | 18 |
-| D | setup_rising | rise_constraint | A | 64 | 27.19 | (0.32125, 4.0625) | 3.00 | 25 |
+| D | hold_rising | fall_constraint | A | 256 | 2.19 | (0.26545, 3.20625) | 3.00 | 0 |
+| D | hold_rising | rise_constraint | B | 256 | 1.09 | (0.5224, 0.19615) | 2.33 | 0 |
+| D | setup_rising | fall_constraint | B | 256 | 1.64 | (2.7822, 0.0269) | 3.00 | 0 |
+| D | setup_rising | rise_constraint | A | 256 | -0.78 | (1.15835, 0.19615) | 2.00 | 0 |
 
-## sky130_fd_sc_hd__dfrtp_4 between grid points
+The line-scan values lie on the outer grid lines, where a curvature that the cell centres hide (the two axes bending opposite ways) still shows. The worst difference of each table against the table of the last round, the table interpolated minus the scan. Values are in ps, points in ns.
 
-`itwin grow --cells dfrtp_4 --corners ss_100C_1v60 --rounds 0 --jobs 1 --workers 6` at commit 74959d4ff42d (2026-12-20T13:50:51Z to 2026-12-20T13:56:48Z, 8 cores) ran the independent searches at the centre of every cell of the grid and compared them with the written table interpolated bilinearly. Where a centre missed B, the midpoints of that cell's four edges were searched as well, and each interval whose edge midpoint missed was split, or the axis with the larger edge error where none missed.
-
-The constraint grid of D is 12 x 12 points. The points added to the kit's own are 0.32125, 0.6325, 0.94375, 1.255, 1.56625, 1.8775, 3.125, 3.75, 4.375 ns of clock transition and 0.32125, 0.6325, 0.94375, 1.255, 1.56625, 1.8775, 3.125, 3.75, 4.375 ns of data transition.
-
-Each round of this run, with the index points it added (ns).
-
-| Round | Pin | Grid | Off-grid values | Cells missed | Edge midpoint values | Added |
-|---|---|---|---|---|---|---|
-| 0 | D | 12 x 12 | 484 | 31 | 0 | none |
-
-Left out of the library after round 0, and listed in `signoff/pending`: D setup_rising rise_constraint: off the grid the table misses B at 26 points, worst +10.31 ps against 3.00 ps at (0.165625, 0.788125) ns.
-
-Left out of the library after round 0, and listed in `signoff/pending`: D setup_rising fall_constraint: off the grid the table misses B at 8 points, worst +10.00 ps against 3.00 ps at (0.165625, 0.165625) ns.
-
-Left out of the library after round 0, and listed in `signoff/pending`: D hold_rising rise_constraint: off the grid the table misses B at 25 points, worst -9.38 ps against 3.00 ps at (0.165625, 1.72188) ns.
-
-Left out of the library after round 0, and listed in `signoff/pending`: D hold_rising fall_constraint: off the grid the table misses B at 7 points, worst -8.67 ps against 3.00 ps at (0.165625, 4.6875) ns.
-
-The worst difference of each table at the cell centres of the last round, the table interpolated minus the search. Values are in ps, points in ns.
-
-| Pin | Timing type | Table | Pairing | Centres | Worst difference | At | Bound there | Misses |
+| Pin | Timing type | Table | Pairing | Scan values | Worst difference | At | Bound there | Misses |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | A | 121 | -8.67 | (0.165625, 4.6875) | 3.00 | 7 |
-| D | hold_rising | rise_constraint | B | 121 | -9.38 | (0.165625, 1.72188) | 3.00 | 25 |
-| D | setup_rising | fall_constraint | B | 121 | 10.00 | (0.165625, 0.165625) | 3.00 | 8 |
-| D | setup_rising | rise_constraint | A | 121 | 10.31 | (0.165625, 0.788125) | 3.00 | 26 |
+| D | hold_rising | fall_constraint | A | 48 | 1.21 | (0.01, 1.61528) | 3.00 | 0 |
+| D | hold_rising | rise_constraint | B | 48 | 1.07 | (5, 0.168579) | 3.00 | 0 |
+| D | setup_rising | fall_constraint | B | 48 | 1.19 | (2.8419, 5) | 3.00 | 0 |
+| D | setup_rising | rise_constraint | A | 48 | -0.77 | (5, 0.521827) | 2.00 | 0 |
