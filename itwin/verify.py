@@ -423,21 +423,26 @@ def growth_section(result, library_path=None):
 
     # the last round's checks, worst per table
     for pin, found in [item for item in [last] if item]:
-        groups = {}
-        for entry in found["checked"]:
-            groups.setdefault((entry["timing_type"], entry["kind"], entry["pairing"]), []).append(entry)
-        rows = []
-        for (timing, kind, pairing), entries in sorted(groups.items()):
-            chosen = worst(entries)
-            rows.append([pin, timing, kind, pairing, len(entries), picoseconds(chosen["difference"]),
-                         f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g})",
-                         picoseconds(chosen["bound"]), sum(1 for entry in entries if not entry["passed"])])
         lines += ["The worst difference of each table at the cell centres of the last round, the table "
                   "interpolated minus the search. Values are in ps, points in ns.", ""]
-        lines += table(["Pin", "Timing type", "Table", "Pairing", "Centres", "Worst difference", "At",
-                        "Bound there", "Misses"], rows)
+        lines += worst_table(pin, found["checked"], "Centres")
         lines += scan_lines(result, pin, found, library_path)
     return lines
+
+
+def worst_table(pin, entries, counted):
+    """The worst difference of each table among off-grid entries, with its point and the misses."""
+    groups = {}
+    for entry in entries:
+        groups.setdefault((entry["timing_type"], entry["kind"], entry["pairing"]), []).append(entry)
+    rows = []
+    for (timing, kind, pairing), grouped in sorted(groups.items()):
+        chosen = worst(grouped)
+        rows.append([pin, timing, kind, pairing, len(grouped), picoseconds(chosen["difference"]),
+                     f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g})",
+                     picoseconds(chosen["bound"]), sum(1 for entry in grouped if not entry["passed"])])
+    return table(["Pin", "Timing type", "Table", "Pairing", counted, "Worst difference", "At", "Bound there",
+                  "Misses"], rows)
 
 
 def scan_lines(result, pin, found, library_path):
@@ -457,20 +462,10 @@ def scan_lines(result, pin, found, library_path):
         cell = cells_module.load_cells()[result["cell"]]
         entries = grow.scan_entries(placement, written_tables(library, cell, pin), library.header.time_unit)
         source = f"the written library `{library_path}`, which this report checked"
-    groups = {}
-    for entry in entries:
-        groups.setdefault((entry["timing_type"], entry["kind"], entry["pairing"]), []).append(entry)
-    rows = []
-    for (timing, kind, pairing), grouped in sorted(groups.items()):
-        chosen = worst(grouped)
-        rows.append([pin, timing, kind, pairing, len(grouped), picoseconds(chosen["difference"]),
-                     f"({chosen['clock_transition'] * 1e9:g}, {chosen['data_transition'] * 1e9:g})",
-                     picoseconds(chosen["bound"]), sum(1 for entry in grouped if not entry["passed"])])
     lines = [f"The line-scan values lie on the outer grid lines, where a curvature that the cell centres hide "
              f"(the two axes bending opposite ways) still shows. The worst difference of each table against "
              f"{source}, the table interpolated minus the scan. Values are in ps, points in ns.", ""]
-    return lines + table(["Pin", "Timing type", "Table", "Pairing", "Scan values", "Worst difference", "At",
-                          "Bound there", "Misses"], rows)
+    return lines + worst_table(pin, entries, "Scan values")
 
 
 def write_report(corner, results, path, command, growth=None):
