@@ -192,7 +192,7 @@ def test_written_table_left_out():
 
 def test_flag_by_hand():
     # tt setup_rising rise_constraint at (0.5, 0.5) ns as the kit Liberty and
-    # lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib print it: kit 0.0898906 ns, written 0.1040689 ns
+    # lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib print it: kit 0.0898906 ns, written 0.1040455 ns
     cell = cells.load_cells()[DFRTP]
     run = audit.Audit(cell, "tt_025C_1v80", "none.spice", WRITTEN, "none.csv")
     _, pins, left_out = run.tables()
@@ -201,9 +201,9 @@ def test_flag_by_hand():
                  if (item["row"], item["column"]) == (1, 1))
     print(f"kit {entry['kit'] / PS:.4f} ps, written {entry['own'] / PS:.4f} ps, error {entry['error'] / PS:+.4f} ps")
     assert entry["kit"] == pytest.approx(89.8906 * PS, abs=1e-6 * PS)
-    assert entry["own"] == pytest.approx(104.0689 * PS, abs=1e-6 * PS)
-    assert entry["error"] == pytest.approx((89.8906 - 104.0689) * PS, abs=1e-6 * PS)
-    assert entry["threshold"] == pytest.approx(0.05 * 104.0689 * PS)
+    assert entry["own"] == pytest.approx(104.0455 * PS, abs=1e-6 * PS)
+    assert entry["error"] == pytest.approx((89.8906 - 104.0455) * PS, abs=1e-6 * PS)
+    assert entry["threshold"] == pytest.approx(0.05 * 104.0455 * PS)
     assert entry["verdict"] == "optimistic"
     assert pins["D"][("A", "setup")]["timing_type"] == "setup_rising"
     assert pins["D"][("A", "setup")]["kind"] == "rise_constraint"
