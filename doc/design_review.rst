@@ -1259,8 +1259,11 @@ corner, the timed paths and the job control (rows 99, 100 and 106 to 108).
      - high
      - ``itwin study`` fails where a DC-start value lies more than 0.15 ps above the written one (the
        relaxation limit plus the 0.1 ps tolerance of the two searches).
-     - ``tests/test_study.py`` (0.149 and 0.151 ps above, and 30 ps below). At ss and ff every
-       DC-start value lies below its written one.
+     - ``tests/test_study.py`` (0.149 and 0.151 ps above, and 30 ps below). The ss study at commit
+       549cd14 found 11 of the 289 points of D setup_rising rise_constraint more than 0.15 ps above
+       (worst +0.23 ps at (5, 4.4875) ns), so ``itwin study`` fails there and the row stands in
+       ``signoff/pending``; no other table at ss or ff has a DC-start value above its written one
+       (``reports/ss_100C_1v60/history.csv``, ``reports/ff_n40C_1v95/history.csv``).
      - covered
    * - 100
      - Where the two axes bend opposite ways their errors cancel at a cell centre, and the edge
