@@ -23,10 +23,11 @@ install: venv
 netlists:
 	signoff extract signoff/itwin.toml --to build/extracted
 
-# the cells that signoff's rebuilt check compares with the committed ones, Liberty path only
+# the cell that signoff's rebuilt check compares with the committed one, Liberty path only: one pin
+# at one corner, because two corners took CI past 60 minutes on two cores (finding 37)
 sample: venv netlists
-	$(ITWIN) characterise --cells dfrtp_4 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 \
-	    --build build/ci --lib build/lib
+	$(ITWIN) characterise --cells dfrtp_4 --corners tt_025C_1v80 --jobs 1 --workers 2 --build build/ci \
+	    --lib build/lib
 
 # the whole flow; the audit reads the pairs that the study writes, and runs even when a study figure is unmet
 audit: venv netlists
@@ -50,7 +51,7 @@ signoff: venv
 # the unseen-skew sample of every committed library, at the study point of each table
 verify-sample: venv netlists
 	$(ITWIN) verify --sample --jobs 2 --build build/ci
-	$(ITWIN) verify --sample --jobs 2 --build build/ci-rebuilt --lib build/lib --corners tt_025C_1v80 ff_n40C_1v95
+	$(ITWIN) verify --sample --jobs 2 --build build/ci-rebuilt --lib build/lib --corners tt_025C_1v80
 
 # every written constraint against a fresh sweep, reports/CORNER/verify.md
 verify: venv netlists
@@ -60,9 +61,10 @@ verify: venv netlists
 paths: venv netlists
 	$(ITWIN) paths
 
-# the same path at the sample corners on the rebuilt libraries, and at the study point of the committed
-# hot corner, as .ci/run does
+# the same path on the rebuilt tt library, on the committed ff library, and at the study point of the
+# committed hot corner, as .ci/run does
 paths-sample: venv netlists
-	$(ITWIN) paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build build/ci-rebuilt --lib build/lib \
+	$(ITWIN) paths --corners tt_025C_1v80 --jobs 2 --build build/ci-rebuilt --lib build/lib \
 	    --reports build/ci-rebuilt/reports
+	$(ITWIN) paths --corners ff_n40C_1v95 --jobs 2 --build build/ci --reports build/ci/reports
 	$(ITWIN) paths --corners ss_100C_1v60 --study-point --jobs 1 --build build/ci --reports build/ci/reports

@@ -24,14 +24,14 @@ Commands and files
    * - ``make test``
      - the tests (``pytest -q``)
    * - ``make sample``
-     - dfrtp_4 at tt_025C_1v80 and ff_n40C_1v95 afresh into ``build/lib``, Liberty path only, for
-       signoff's rebuilt check
+     - dfrtp_4 at tt_025C_1v80 afresh into ``build/lib``, Liberty path only, for signoff's rebuilt
+       check
    * - ``make verify``, ``make verify-sample``
      - ``itwin verify`` on every written value, or its sample at plus and minus B on every committed
        library and on the rebuilt sample
    * - ``make paths``, ``make paths-sample``
-     - ``itwin paths`` at every corner, or on the rebuilt tt and ff libraries and at the study point
-       of the committed ss library
+     - ``itwin paths`` at every corner, or on the rebuilt tt library, the committed ff library and at
+       the study point of the committed ss library
    * - ``make map``
      - ``itwin map`` on every merged library
    * - ``make signoff``
