@@ -1370,9 +1370,9 @@ corner, the timed paths and the job control (rows 99, 100 and 106 to 108).
      - medium
      - The journal settings also hold hashes of the resolved constraint grids, of the kit Liberty of
        the corner, and the ngspice version line.
-     - ``tests/test_journal.py`` (a changed netlist and cell entry refused). A changed grid, kit
-       Liberty or ngspice version has no test of its own.
-     - partly covered
+     - ``tests/test_journal.py`` (a changed netlist, cell entry, grid, kit Liberty and ngspice
+       version each refused and named, and the job resuming once all are as they were).
+     - covered
 
 Findings of a new user's trial
 ------------------------------

@@ -177,6 +177,49 @@ def test_resume_refuses_a_changed_netlist_or_cell_entry(tmp_path, monkeypatch):
     print(refused.value)
 
 
+
+def test_resume_refuses_a_changed_grid_kit_liberty_or_simulator(tmp_path, monkeypatch):
+    from itwin import grids as grids_module, kit
+
+    netlist = tmp_path / f"{STUB_CELL}.spice"
+    shutil.copy(FIXTURES / f"{STUB_CELL}.spice", netlist)
+    cell = cells.load_cells()[STUB_CELL]
+    stub_job(monkeypatch, cell, netlist, tmp_path, False).run()
+
+    print("one index point added to the clock axis of the grid")
+    plain = grids_module.grid_for
+
+    def one_more(kit_grid, *arguments, **options):
+        related, constrained = plain(kit_grid, *arguments, **options)
+        return sorted(related + [(related[0] + related[1]) / 2]), constrained
+
+    with monkeypatch.context() as patched:
+        patched.setattr(grids_module, "grid_for", one_more)
+        with pytest.raises(JournalError, match="these changed: the constraint grids of grids.toml or the kit"):
+            stub_job(monkeypatch, cell, netlist, tmp_path, True).run()
+
+    print("another ngspice version")
+    with monkeypatch.context() as patched:
+        patched.setattr(job_module, "simulator_version", lambda program="ngspice": "ngspice-0")
+        with pytest.raises(JournalError, match="these changed: the ngspice version"):
+            stub_job(monkeypatch, cell, netlist, tmp_path, True).run()
+
+    print("the kit Liberty of the corner with one more comment line")
+    name = f"{kit.LIBRARY_NAME}__tt_025C_1v80.lib"
+    copy = tmp_path / "kit"
+    copy.mkdir()
+    (copy / name).write_bytes((kit.kit_directory() / name).read_bytes() + b"/* one more line */\n")
+    with monkeypatch.context() as patched:
+        patched.setattr(kit, "kit_directory", lambda: copy)
+        with pytest.raises(JournalError, match="these changed: the kit Liberty of tt_025C_1v80") as refused:
+            stub_job(monkeypatch, cell, netlist, tmp_path, True).run()
+        assert "the ngspice version" not in str(refused.value) and "grids" not in str(refused.value)
+
+    print("with all three as they were the job resumes")
+    job = stub_job(monkeypatch, cell, netlist, tmp_path, True)
+    job.run()
+    assert job.journal.reused == 3
+
 def models_tree(root):
     """A model file with two sections, one of which includes a file that includes another."""
     (root / "inner").mkdir(parents=True)

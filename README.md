@@ -37,6 +37,7 @@ make test
 | `itwin characterise --study` of dfrtp_4 at ss_100C_1v60 (17 x 17 points, with the DC-start searches), `--workers 6` | 5061 s | 549cd14 |
 | `itwin verify --split` at ss_100C_1v60 (1156 values), stopped once and resumed, 2 then 6 sessions | 66 min | 549cd14 |
 | `itwin paths` at tt and ff (three clock transitions each, `--jobs 2`), and at ss (`--jobs 3`) | 173 to 230 s, and 312 to 398 s per run | 549cd14, 8e090c5 |
+| `itwin audit --jobs 3` at the three corners side by side | 1021 s | f5dca5c |
 
 ## Sign-off
 
