@@ -169,6 +169,73 @@ def sample_value(probe, placement, edge, value, where):
             "passed": runs["plus"]["passed"] and not runs["minus"]["passed"]}
 
 
+def _label(side):
+    return side.label if side is not None else ""
+
+
+def sweep_sides(probe, placements, edge, value, where):
+    """A fresh sweep around one written value in each side state of its pin.
+
+    placements holds (side, placement) pairs, side None for a pin with no side states. The written
+    value is the larger of the side states' constraints, so its crossing is the largest of theirs:
+    a side whose sweep passes throughout lies below the sweep and does not bind, but one side at
+    least must cross it. With one side this is sweep_value.
+    """
+    if not placements:
+        raise VerifyError(f"{where}: no side state to sweep")
+    if len(placements) == 1:
+        side, placement = placements[0]
+        if side is not None:
+            probe.use(side)
+        return sweep_value(probe, placement, edge, value, where)
+    swept, spans = [], []
+    for side, placement in placements:
+        probe.use(side)
+        placement.configure(probe)
+        threshold = (1 + probe.degrade) * placement.reference
+        samples = []
+        for skew in sweep_skews(value):
+            skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
+            outcome = probe.passes(*skews, placement.reference, apart=True)
+            samples.append((skew, outcome.passed, outcome.reason, outcome.delay))
+        entry = {"side": _label(side), "samples": [list(sample) for sample in samples]}
+        if samples and all(passed is True for _, passed, *_ in samples):
+            entry["below"] = True
+        else:
+            span = crossing(samples, threshold, f"{where} ({_label(side)})")
+            entry["crossing_span"] = list(span)
+            spans.append((span, _label(side)))
+        swept.append(entry)
+    if not spans:
+        raise VerifyError(f"{where}: every probe of the sweep passes in every side state, down to "
+                          f"{sweep_skews(value)[0] * 1e12:.2f} ps")
+    # the largest of values known between two ends lies between the largest lows and highs
+    combined = (max(span[0] for span, _ in spans), max(span[1] for span, _ in spans))
+    binding = max(spans, key=lambda found: (found[0][1], found[0][0]))[1]
+    return {**judge(value, combined), "sides": swept, "binding": binding}
+
+
+def sample_sides(probe, placements, edge, value, where):
+    """The CI probe pair in each side state: the written value plus B must pass in every side state,
+    and minus B must fail in at least one, the one whose constraint the value is."""
+    if not placements:
+        raise VerifyError(f"{where}: no side state to probe")
+    if len(placements) == 1:
+        side, placement = placements[0]
+        if side is not None:
+            probe.use(side)
+        return sample_value(probe, placement, edge, value, where)
+    found = []
+    for side, placement in placements:
+        probe.use(side)
+        found.append({"side": _label(side), **sample_value(probe, placement, edge, value, where)})
+    plus = all(entry["runs"]["plus"]["passed"] for entry in found)
+    minus = any(not entry["runs"]["minus"]["passed"] for entry in found)
+    # the pair as a whole: plus B passes in every side state, minus B passes only if in every one
+    runs = {"plus": {"passed": plus}, "minus": {"passed": not minus}}
+    return {"value": value, "bound": bound(value), "runs": runs, "sides": found, "passed": plus and minus}
+
+
 def run_folder(build, corner, cell, sample=False, pairings=("A", "B")):
     folder = Path(build) / ("verify-sample" if sample else "verify") / corner / cell
     return folder if tuple(pairings) == ("A", "B") else folder / "".join(pairings)
@@ -274,6 +341,9 @@ class Verification:
             last = (0.5 * (index_1[-2] + index_1[-1]), 0.5 * (index_2[-2] + index_2[-1]))
             points = [(clock, data, at_grid(row, column), "study point"),
                       (*last, between(*last), "off the grid in the last interval")]
+        # a pin measured in side states is swept in each, and its written value is the larger
+        states = self.cell.side_states(pin)
+        sides = states if len(states) > 1 or states[0].label else [None]
         items = [(clock, data, value_of, label, pairing) for clock, data, value_of, label in points
                  for pairing in self.pairings if any((pairing, edge) in tables for edge in ("setup", "hold"))]
 
@@ -286,17 +356,23 @@ class Verification:
             def measure():
                 start = probe.count
                 entries = []
-                try:
-                    placement = modes.place(probe, clock, data, pairing, where)
-                except FAILURES as error:
-                    placement, failure = None, f"{where}: {error}"
+                placements, failure = [], None
+                for side in sides:
+                    try:
+                        if side is not None:
+                            probe.use(side)
+                        placements.append((side, modes.place(probe, clock, data, pairing, where + (
+                            f" ({side.label})" if side is not None else ""))))
+                    except FAILURES as error:
+                        failure = f"{where}: {error}"
+                        break
                 for edge in edges:
                     value = value_of(tables[(pairing, edge)])
-                    check = sample_value if self.sample else sweep_value
+                    check = sample_sides if self.sample else sweep_sides
                     try:
-                        if placement is None:
+                        if failure is not None:
                             raise VerifyError(failure)
-                        entry = check(probe, placement, edge, value, f"{where} {edge}")
+                        entry = check(probe, placements, edge, value, f"{where} {edge}")
                     except (VerifyError, *FAILURES) as error:
                         entry = {"value": value, "bound": bound(value), "error": str(error),
                                  "passed": False}
@@ -333,6 +409,7 @@ def describe(entry):
                 f"minus B {'fails' if not entry['runs']['minus']['passed'] else 'PASSES'}")
     return (f"{where}: written {entry['value'] * 1e12:.2f} ps, crossing {entry['crossing'] * 1e12:.2f} ps, "
             f"difference {entry['difference'] * 1e12:+.2f} ps, bound {entry['bound'] * 1e12:.2f} ps"
+            + (f", bound by {entry['binding']}" if entry.get("binding") else "")
             + ("" if entry["passed"] else " MISS"))
 
 

@@ -233,3 +233,90 @@ def test_report_of_the_growth(tmp_path):
         text = verify.write_report("tt_025C_1v80", [result], tmp_path / "verify.md", "itwin verify",
                                    order).read_text()
         assert text.index("`itwin grow` at commit") < text.index("`itwin grow --rounds 0` at commit")
+
+
+class SidedProbe(FakeProbe):
+    """A synthetic flop whose setup limit depends on its side state."""
+
+    def __init__(self, limits):
+        super().__init__(None)
+        self.limits = limits
+
+    def use(self, side):
+        self.delay_of = setup_limit(self.limits[side.label])
+
+
+class State:
+    def __init__(self, label):
+        self.label = label
+
+
+def sided(limits, order):
+    probe = SidedProbe(limits)
+    placement = placement_for(probe)
+    return probe, [(State(label), placement) for label in order]
+
+
+@pytest.mark.parametrize("order", [("SCD = 0", "SCD = 1"), ("SCD = 1", "SCD = 0")])
+def test_sweep_of_side_states_takes_the_largest_crossing(order):
+    # one side far below the sweep, in both orders
+    probe, placements = sided({"SCD = 0": 100 * PS, "SCD = 1": 90 * PS}, order)
+    found = verify.sweep_sides(probe, placements, "setup", 101 * PS, "case")
+    assert found["crossing"] == pytest.approx(100 * PS, abs=0.05 * PS) and found["passed"]
+    assert found["binding"] == "SCD = 0"
+    assert [entry.get("below", False) for entry in found["sides"]] == [label == "SCD = 1" for label in order]
+
+    # both sides cross within the sweep, 1 ps apart, in both orders
+    probe, placements = sided({"SCD = 0": 99 * PS, "SCD = 1": 100 * PS}, order)
+    found = verify.sweep_sides(probe, placements, "setup", 101 * PS, "case")
+    assert found["crossing"] == pytest.approx(100 * PS, abs=0.05 * PS) and found["binding"] == "SCD = 1"
+    assert found["difference"] == pytest.approx(1 * PS, abs=0.05 * PS)
+
+    # a value 4 ps below the binding side's constraint fails everywhere in that side
+    probe, placements = sided({"SCD = 0": 100 * PS, "SCD = 1": 90 * PS}, order)
+    with pytest.raises(verify.VerifyError, match=r"no probe of the sweep passes"):
+        verify.sweep_sides(probe, placements, "setup", 96 * PS, "case")
+
+    # a value far above both constraints passes everywhere in every side
+    with pytest.raises(verify.VerifyError, match="passes in every side state"):
+        verify.sweep_sides(probe, placements, "setup", 120 * PS, "case")
+
+
+@pytest.mark.parametrize("order", [("SCD = 0", "SCD = 1"), ("SCD = 1", "SCD = 0")])
+def test_sample_of_side_states(order):
+    probe, placements = sided({"SCD = 0": 100 * PS, "SCD = 1": 90 * PS}, order)
+    found = verify.sample_sides(probe, placements, "setup", 101 * PS, "case")
+    assert found["passed"] and found["runs"]["plus"]["passed"] and not found["runs"]["minus"]["passed"]
+    # minus B fails in the binding side only
+    assert [not side["runs"]["minus"]["passed"] for side in found["sides"]] == [label == "SCD = 0" for label in order]
+
+    # 4 ps long: minus B passes in every side; 4 ps short: plus B fails in the binding side
+    long = verify.sample_sides(probe, placements, "setup", 104 * PS, "case")
+    assert not long["passed"] and long["runs"]["minus"]["passed"]
+    short = verify.sample_sides(probe, placements, "setup", 96 * PS, "case")
+    assert not short["passed"] and not short["runs"]["plus"]["passed"]
+    print(verify.describe({"pin": "SCD", "timing_type": "setup_rising", "kind": "rise_constraint",
+                           "clock_transition": 0.5e-9, "data_transition": 0.5e-9, **short}))
+
+
+def test_side_states_missing_or_garbled():
+    with pytest.raises(verify.VerifyError, match="no side state"):
+        verify.sweep_sides(FakeProbe(setup_limit(100 * PS)), [], "setup", 101 * PS, "case")
+    with pytest.raises(verify.VerifyError, match="no side state"):
+        verify.sample_sides(FakeProbe(setup_limit(100 * PS)), [], "setup", 101 * PS, "case")
+
+    # a side state whose probe gives no verdict
+    class Garbled(SidedProbe):
+        def use(self, side):
+            super().use(side)
+            self.garbled = side.label == "SCD = 1"
+
+        def passes(self, *arguments, **options):
+            found = super().passes(*arguments, **options)
+            return modes.Outcome("maybe", found.reason, found.delay) if self.garbled else found
+
+    probe = Garbled({"SCD = 0": 100 * PS, "SCD = 1": 90 * PS})
+    placement = placement_for(probe)
+    placements = [(State("SCD = 0"), placement), (State("SCD = 1"), placement)]
+    with pytest.raises(verify.VerifyError, match=r"gave 'maybe', not pass or fail"):
+        verify.sweep_sides(probe, placements, "setup", 101 * PS, "case")
