@@ -34,18 +34,47 @@ def compare(found, table, clock, data):
             "passed": abs(difference) <= limit}
 
 
-def check_point(probe, tables, clock, data, pairing, where):
+def pin_sides(cell, pin):
+    """The side states a pin is measured in, or None alone for a pin with none."""
+    states = cell.side_states(pin)
+    return states if len(states) > 1 or states[0].label else [None]
+
+
+def in_sides(probe, sides, clock, data, pairing, where, search):
+    """Search setup and hold in each side state and keep the larger of each, as the written table
+    does. search(placement, edge, estimate) gives one value; the probe is placed afresh in each."""
+    if not sides:
+        raise VerifyError(f"{where}: no side state to search")
+    found = {}
+    for side in sides:
+        label = ""
+        if side is not None:
+            probe.use(side)
+            label = f" ({side.label})"
+        placement = modes.place(probe, clock, data, pairing, where + label)
+        for edge, value in search(placement, where + label).items():
+            found[edge] = value if edge not in found else max(found[edge], value)
+    return found
+
+
+def check_point(probe, tables, clock, data, pairing, where, sides=(None,)):
     """Independent setup and hold at one point between grid points, against the tables."""
-    placement = modes.place(probe, clock, data, pairing, where)
+    edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
+
+    def search(placement, where):
+        found = {}
+        for edge in edges:
+            table = tables[(pairing, edge)]
+            estimate = interpolate(table["index_1"], table["index_2"], table["values"], clock, data)
+            found[edge] = modes.independent(probe, placement, edge, estimate, f"{where} {edge}")[0].result
+        return found
+
+    found = in_sides(probe, sides, clock, data, pairing, where, search)
     entries = []
-    for edge in ("setup", "hold"):
-        if (pairing, edge) not in tables:
-            continue
+    for edge in edges:
         table = tables[(pairing, edge)]
-        estimate = interpolate(table["index_1"], table["index_2"], table["values"], clock, data)
-        found, _ = modes.independent(probe, placement, edge, estimate, f"{where} {edge}")
         entries.append({"edge": edge, "timing_type": table["timing_type"], "kind": table["kind"],
-                        **compare(found.result, table, clock, data)})
+                        **compare(found[edge], table, clock, data)})
     return entries
 
 
@@ -64,16 +93,16 @@ def line_point(line, point):
     return (point, line["at"]) if line["axis"] == 0 else (line["at"], point)
 
 
-def scan_point(probe, clock, data, pairing, estimates, where):
+def scan_point(probe, clock, data, pairing, estimates, where, sides=(None,)):
     """Independent setup and hold at one point of a line scan, searched to 0.01 ps, because the
     second difference of neighbouring results magnifies the search's own tolerance."""
     start = probe.count
-    placement = modes.place(probe, clock, data, pairing, where)
-    found = {}
-    for edge in ("setup", "hold"):
-        search, _ = modes.independent(probe, placement, edge, estimates.get(edge), f"{where} {edge}",
-                                      tolerance=modes.FINE_TOLERANCE)
-        found[edge] = search.result
+
+    def search(placement, where):
+        return {edge: modes.independent(probe, placement, edge, estimates.get(edge), f"{where} {edge}",
+                                        tolerance=modes.FINE_TOLERANCE)[0].result for edge in ("setup", "hold")}
+
+    found = in_sides(probe, sides, clock, data, pairing, where, search)
     return {**found, "probes": probe.count - start}
 
 
@@ -378,7 +407,8 @@ class Growth:
 
                 def measure(clock=clock, data=data, where=where, estimates=estimates):
                     try:
-                        return scan_point(probe, clock * unit, data * unit, pairing, estimates, where)
+                        return scan_point(probe, clock * unit, data * unit, pairing, estimates, where,
+                                          pin_sides(self.cell, pin))
                     except FAILURES as error:
                         return {"error": f"{where}: {error}"}
 
@@ -428,7 +458,8 @@ class Growth:
                 def measure(clock=clock, data=data, pairing=pairing, where=where):
                     start = probe.count
                     try:
-                        entries = check_point(probe, tables, clock, data, pairing, where)
+                        entries = check_point(probe, tables, clock, data, pairing, where,
+                                              pin_sides(self.cell, pin))
                     except FAILURES as error:
                         return {"error": f"{where}: {error}"}
                     return {"entries": entries, "probes": probe.count - start}

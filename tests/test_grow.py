@@ -323,3 +323,79 @@ def test_scan_entries_judge_every_scan_value_on_the_outer_grid_lines():
     data_line["values"]["A"]["setup"][3] = None
     with pytest.raises(grow.VerifyError, match="holds no A setup"):
         grow.scan_entries({"lines": lines}, tables, 1e-9)
+
+
+class SideRecorder:
+    """A probe that records the side states it is put in and counts nothing else."""
+
+    def __init__(self):
+        self.count = 0
+        self.used = []
+        self.side = None
+
+    def use(self, side):
+        self.side = side
+        self.used.append(side.label)
+
+
+class Side:
+    def __init__(self, label):
+        self.label = label
+
+
+# setup and hold of two side states, the larger setup in one and the larger hold in the other
+SIDE_VALUES = {"SCD = 0": {"setup": 100 * PS, "hold": -20 * PS}, "SCD = 1": {"setup": 90 * PS, "hold": -10 * PS}}
+
+
+def stub_searches(monkeypatch):
+    from types import SimpleNamespace
+
+    from itwin import modes
+
+    monkeypatch.setattr(modes, "place", lambda probe, clock, data, pairing, where: probe.side.label)
+    monkeypatch.setattr(modes, "independent", lambda probe, placement, edge, estimate, where, tolerance=None: (
+        SimpleNamespace(result=SIDE_VALUES[placement][edge]), []))
+
+
+def flat_tables(setup, hold):
+    axes = {"index_1": [0.01e-9, 1.5e-9], "index_2": [0.01e-9, 1.5e-9]}
+    return {("A", "setup"): {**axes, "values": [[setup] * 2] * 2, "timing_type": "setup_rising",
+                             "kind": "rise_constraint"},
+            ("A", "hold"): {**axes, "values": [[hold] * 2] * 2, "timing_type": "hold_rising",
+                            "kind": "fall_constraint"}}
+
+
+@pytest.mark.parametrize("order", [("SCD = 0", "SCD = 1"), ("SCD = 1", "SCD = 0")])
+def test_side_states_keep_the_larger_of_each_edge(monkeypatch, order):
+    stub_searches(monkeypatch)
+    sides = [Side(label) for label in order]
+    probe = SideRecorder()
+    found = grow.scan_point(probe, 0.5e-9, 0.5e-9, "A", {}, "case", sides)
+    assert (found["setup"], found["hold"]) == (100 * PS, -10 * PS)
+    assert probe.used == list(order)
+
+    # a table at the larger values agrees, one 4 ps below the larger setup misses by 4 ps
+    entries = grow.check_point(SideRecorder(), flat_tables(100 * PS, -10 * PS), 0.5e-9, 0.5e-9, "A", "case", sides)
+    assert [(entry["edge"], entry["value"], entry["passed"]) for entry in entries] == [
+        ("setup", 100 * PS, True), ("hold", -10 * PS, True)]
+    entries = grow.check_point(SideRecorder(), flat_tables(96 * PS, -10 * PS), 0.5e-9, 0.5e-9, "A", "case", sides)
+    assert entries[0]["difference"] == pytest.approx(-4 * PS) and not entries[0]["passed"]
+
+
+def test_a_pin_without_side_states_is_not_put_in_one(monkeypatch):
+    from itwin import cells
+    from itwin.verify import VerifyError
+
+    stub_searches(monkeypatch)
+    found = cells.load_cells()
+    assert grow.pin_sides(found["sky130_fd_sc_hd__dfrtp_4"], "D") == [None]
+    assert [side.label for side in grow.pin_sides(found["sky130_fd_sc_hd__sdfxtp_1"], "D")] == [
+        "SCD=0,SCE=0", "SCD=1,SCE=0"]
+    probe = SideRecorder()
+    probe.side = Side("SCD = 0")
+    found = grow.scan_point(probe, 0.5e-9, 0.5e-9, "A", {}, "case", [None])
+    assert probe.used == [] and found["setup"] == 100 * PS
+
+    # no side state at all is an error, not an empty result
+    with pytest.raises(VerifyError, match="no side state to search"):
+        grow.in_sides(probe, [], 0.5e-9, 0.5e-9, "A", "case", lambda placement, where: {})
