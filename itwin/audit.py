@@ -14,7 +14,7 @@ from itwin.job import ARCS, FAILURES, journal_inputs, run_info, setting, timing_
 from itwin.journal import Journal
 from itwin.search import TOLERANCE, SearchError
 from itwin.session import Session
-from itwin.verify import degrade_of, pending_keys
+from itwin.verify import degrade_of, pending_keys, pin_sides
 
 THRESHOLD_LEAST = 3e-12
 THRESHOLD_SHARE = 0.05
@@ -433,6 +433,60 @@ def simulate_pair(probe, step, clock, data, pairing, kit_pair, own_pair, where):
     return found
 
 
+def simulate_sides(probe, step, sides, clock, data, pairing, kit_pair, own_pair, where):
+    """simulate_pair in each side state of a pin, combined as combine_sides does; a pin with no
+    side states (sides [None]) is simulated once, as before."""
+    if not sides:
+        raise AuditError(f"{where}: no side state to simulate")
+    if sides == [None]:
+        return simulate_pair(probe, step, clock, data, pairing, kit_pair, own_pair, where)
+    found = {}
+    for side in sides:
+        probe.use(side)
+
+        def side_step(name, label, compute, side=side):
+            return step(f"{side.label}/{name}", f"{label} ({side.label})", compute)
+
+        found[side.label] = simulate_pair(probe, side_step, clock, data, pairing, kit_pair, own_pair,
+                                          f"{where} ({side.label})")
+    return combine_sides(found)
+
+
+def combine_sides(found):
+    """One pair result from the results of every side state, keyed by label.
+
+    The kit pair passes only where its direct run passes in every side state. A contour placement
+    passes only where it passes in every side state, and its value is the largest of theirs, the
+    searched edge that works in all of them.
+    """
+    if not found:
+        raise AuditError("no side state to combine")
+    labels = list(found)
+
+    def total(searches, key):
+        return sum(search[key] for search in searches)
+
+    directs = [found[label]["direct"] for label in labels]
+    failing = [label for label in labels if not found[label]["direct"]["runs"]["pair"]["passed"]]
+    pair = ({"passed": True, "reason": "pass"} if not failing else
+            {"passed": False, "reason": f"{found[failing[0]]['direct']['runs']['pair']['reason']} "
+                                        f"({failing[0]})"})
+    combined = {"sides": found, "direct": {"runs": {"pair": pair}, "passed": not failing,
+                                           "probes": total(directs, "probes"), "seconds": total(directs, "seconds")}}
+    for edge in contour.EDGES:
+        searches = [found[label][f"contour_{edge}"] for label in labels]
+        entry = {"probes": total(searches, "probes"), "seconds": total(searches, "seconds")}
+        stopped = [label for label, search in zip(labels, searches) if not search["passes"]]
+        if stopped:
+            entry.update(passes=False, value=None,
+                         reason=f"{found[stopped[0]][f'contour_{edge}']['reason']} ({stopped[0]})")
+        else:
+            binding = max(labels, key=lambda label: found[label][f"contour_{edge}"]["value"])
+            entry.update(passes=True, value=found[binding][f"contour_{edge}"]["value"], binding=binding)
+        combined[f"contour_{edge}"] = entry
+    return combined
+
+
 def pair_sums(found, kit_pair, pairs_entry=None):
     """Measured sums at one point: each contour placement that passes, the kit pair itself when its
     direct run passes, and the least-sum pair.
@@ -575,7 +629,8 @@ class Audit:
                     try:
                         pairs_entry = (study_pair(self.pairs_path, self.cell.name, pin, pairing, clock, data)
                                        if entry["study_point"] else None)
-                        found = simulate_pair(probe, step, clock, data, pairing, kit_pair, own_pair, where)
+                        found = simulate_sides(probe, step, pin_sides(self.cell, pin), clock, data,
+                                               pairing, kit_pair, own_pair, where)
                         least, source = least_sum(pair_sums(found, kit_pair, pairs_entry))
                         direct = found["direct"]["runs"]["pair"]
                         entry.update(found, least_sum=least, least_source=source, study_pair=pairs_entry,

@@ -14,7 +14,7 @@ from itwin.job import ARCS, FAILURES, journal_inputs, run_info, setting, write_r
 from itwin.journal import Journal
 from itwin.session import Session, Workers, side_by_side
 from itwin.study import interpolate
-from itwin.verify import VerifyError, bound, degrade_of, written_tables
+from itwin.verify import VerifyError, bound, degrade_of, pin_sides, written_tables
 
 
 
@@ -32,12 +32,6 @@ def compare(found, table, clock, data):
     limit = bound(found)
     return {"value": found, "interpolated": interpolated, "difference": difference, "bound": limit,
             "passed": abs(difference) <= limit}
-
-
-def pin_sides(cell, pin):
-    """The side states a pin is measured in, or None alone for a pin with none."""
-    states = cell.side_states(pin)
-    return states if len(states) > 1 or states[0].label else [None]
 
 
 def in_sides(probe, sides, clock, data, pairing, where, search):

@@ -169,6 +169,12 @@ def sample_value(probe, placement, edge, value, where):
             "passed": runs["plus"]["passed"] and not runs["minus"]["passed"]}
 
 
+def pin_sides(cell, pin):
+    """The side states a pin is measured in, or None alone for a pin with none."""
+    states = cell.side_states(pin)
+    return states if len(states) > 1 or states[0].label else [None]
+
+
 def _label(side):
     return side.label if side is not None else ""
 
@@ -342,8 +348,7 @@ class Verification:
             points = [(clock, data, at_grid(row, column), "study point"),
                       (*last, between(*last), "off the grid in the last interval")]
         # a pin measured in side states is swept in each, and its written value is the larger
-        states = self.cell.side_states(pin)
-        sides = states if len(states) > 1 or states[0].label else [None]
+        sides = pin_sides(self.cell, pin)
         items = [(clock, data, value_of, label, pairing) for clock, data, value_of, label in points
                  for pairing in self.pairings if any((pairing, edge) in tables for edge in ("setup", "hold"))]
 

@@ -99,6 +99,41 @@ def test_a_passing_kit_pair_is_a_measured_sum():
     assert audit.least_sum(audit.pair_sums(found(False, False), kit_pair)) == (None, None)
 
 
+
+def side_result(direct_passes, setup, hold, reason="no transition"):
+    """One side state's pair result: its direct run and its two contour placements."""
+    def placement(value):
+        return ({"passes": True, "value": value, "probes": 12, "seconds": 1.0} if value is not None else
+                {"passes": False, "value": None, "reason": reason, "probes": 1, "seconds": 0.1})
+    return {"direct": {"runs": {"pair": {"passed": direct_passes, "reason": "pass" if direct_passes else reason}},
+                       "probes": 3, "seconds": 0.5},
+            "contour_setup": placement(setup), "contour_hold": placement(hold)}
+
+
+@pytest.mark.parametrize("order", [("D=0", "D=1"), ("D=1", "D=0")])
+def test_side_states_of_a_pair(order):
+    # the larger setup in one side state and the larger hold in the other
+    results = {"D=0": side_result(True, 420 * PS, -30 * PS), "D=1": side_result(True, 400 * PS, -10 * PS)}
+    combined = audit.combine_sides({label: results[label] for label in order})
+    assert combined["direct"]["runs"]["pair"]["passed"] and combined["direct"]["probes"] == 6
+    assert (combined["contour_setup"]["value"], combined["contour_setup"]["binding"]) == (420 * PS, "D=0")
+    assert (combined["contour_hold"]["value"], combined["contour_hold"]["binding"]) == (-10 * PS, "D=1")
+    kit_pair = {"setup": 300 * PS, "hold": 100 * PS}
+    # the kit pair 400 ps, setup 420 + 100 and 300 + hold -10 ps
+    assert audit.least_sum(audit.pair_sums(combined, kit_pair))[0] == pytest.approx(290 * PS)
+
+    # the kit pair fails in one side state: it fails, and that state is named
+    results["D=1"] = side_result(False, 400 * PS, None, reason="pushout")
+    combined = audit.combine_sides({label: results[label] for label in order})
+    assert not combined["direct"]["runs"]["pair"]["passed"]
+    assert combined["direct"]["runs"]["pair"]["reason"] == "pushout (D=1)"
+    assert not combined["contour_hold"]["passes"] and combined["contour_hold"]["reason"] == "pushout (D=1)"
+    assert audit.least_sum(audit.pair_sums(combined, kit_pair))[0] == pytest.approx(420 * PS + 100 * PS)
+
+    with pytest.raises(audit.AuditError, match="no side state"):
+        audit.combine_sides({})
+
+
 def table(values, index=(0.01, 0.5, 1.5)):
     return kit.Table(kind="rise_constraint", template="vio_3_3_1", variables=kit.CONSTRAINT_VARIABLES,
                      index_1=list(index), index_2=list(index), values=values)

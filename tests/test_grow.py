@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from itwin import grids, grow
+from itwin import grids, grow, verify
 
 PS = 1e-12
 
@@ -388,8 +388,8 @@ def test_a_pin_without_side_states_is_not_put_in_one(monkeypatch):
 
     stub_searches(monkeypatch)
     found = cells.load_cells()
-    assert grow.pin_sides(found["sky130_fd_sc_hd__dfrtp_4"], "D") == [None]
-    assert [side.label for side in grow.pin_sides(found["sky130_fd_sc_hd__sdfxtp_1"], "D")] == [
+    assert verify.pin_sides(found["sky130_fd_sc_hd__dfrtp_4"], "D") == [None]
+    assert [side.label for side in verify.pin_sides(found["sky130_fd_sc_hd__sdfxtp_1"], "D")] == [
         "SCD=0,SCE=0", "SCD=1,SCE=0"]
     probe = SideRecorder()
     probe.side = Side("SCD = 0")
