@@ -1516,3 +1516,80 @@ two cores, and each fault below was shown in a fresh copy.
      - ``tests/test_home.py`` (one ngspice session, one plot, one Yosys and one OpenSTA run with an
        empty HOME and empty XDG folders, which must stay empty). The whole suite with an empty HOME.
      - covered
+
+Findings of the side-state review
+---------------------------------
+
+``itwin verify``, ``itwin grow`` and ``itwin audit`` measure a pin with side states (sdfxtp_1 D,
+SCD and SCE, edfxtp_1 D and DE) in each of them, as ``itwin characterise`` does. A fresh review of
+that plan, which saw only the requirements and the plan and ran nothing, gave rows 120 to 126.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 120
+     - edfxtp_1 DE with Q stored at 0, or sdfxtp_1 SCE with D = 1 and SCD = 0: a priming edge
+       placed too close to the far data edge leaves Q at the wrong level, and every value of that
+       side state is wrong.
+     - high
+     - None in this change. Verify, grow and audit use the probe and priming edge of
+       ``itwin characterise`` unchanged.
+     - ``tests/test_sides.py`` (the stored values after the priming edge of each side state, and a
+       priming edge that leaves the stored value unknown refused). The priming edge's distance from
+       F has no test of its own.
+     - partly covered
+   * - 121
+     - edfxtp_1 DE pairing B is judged by the still criterion, which has no t0, and its
+       observation window must end before the next clock edge.
+     - medium
+     - None in this change. The still probe is the one of ``itwin characterise``.
+     - ``tests/test_still.py`` (the still judge just past p x swing, and a late DE fall that
+       departs from the rail).
+     - covered
+   * - 122
+     - Read literally, "every level of the other inputs" would add D = SCD for SCE, where Q never
+       moves in pairing A and every probe fails.
+     - medium
+     - The side states of every pin are listed in ``cells.toml``, and a select pin's list holds only
+       the opposite levels.
+     - ``tests/test_sides.py`` (the side states of every pin and their captured values).
+     - covered
+   * - 123
+     - A maximum taken by size would keep a hold of -20 ps over -5 ps, and a bound of 5% of a
+       negative value would collapse to 2 ps.
+     - medium
+     - The larger value is the signed one, and B takes 5% of the size.
+     - ``tests/test_sides.py`` (larger per entry in both orders, negative values included),
+       ``tests/test_verify.py`` (B of -50 ps is 2.5 ps).
+     - covered
+   * - 124
+     - A side state that does not bind but whose sweep passes and fails more than once stops the
+       verification of a correct written value.
+     - low
+     - None. A sweep that turns more than once breaks the monotone pass function that the
+       bisection of the written value assumed as well, so it is reported as an error.
+     - ``tests/test_verify.py`` (a sweep that passes and fails more than once is refused).
+     - covered
+   * - 125
+     - Where the binding side state changes along an axis (SCE with D = 1 against D = 0), the
+       table of maxima has a kink, and each midpoint insertion only halves the miss there.
+     - low
+     - The growth stops at 24 points per axis, and an arc that still misses is left out and listed
+       with its error.
+     - ``tests/test_grow.py`` (the limit by count). No side-state pin has been grown yet.
+     - partly covered
+   * - 126
+     - An audit contour placement takes the largest searched edge of the side states, and the
+       combined pair (that edge with the kit's other entry) is never run in each side state.
+     - low
+     - None yet. Each side state's own contour point passes there, so the combined pair passes in
+       each side state where the pass function is monotone.
+     - ``tests/test_audit.py`` (the combined pair result in both orders of the side states).
+     - partly covered

@@ -588,7 +588,9 @@ class Audit:
         with Session(text, self.folder) as session:
             modes.set_idle(session, self.cell, electrical)
             for pin, tables in pins.items():
-                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade_of(kit_cell, self.cell, pin), pin)
+                degrade = degrade_of(kit_cell, self.cell, pin)
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin,
+                                            side=pin_sides(self.cell, pin)[0])
                 result["pairs"] += self._pin(probe, pin, tables, kit_cell, journal)
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")

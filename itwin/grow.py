@@ -288,9 +288,10 @@ class Growth:
             modes.set_idle(session, self.cell, electrical)
             for pin in self.cell.constrained:
                 degrade = degrade_of(kit_cell, self.cell, pin)
-                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                first = pin_sides(self.cell, pin)[0]
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=first)
                 with Workers(text, self.folder / "scan", self.workers - 1, lambda worker: modes.FlipFlopProbe(
-                        worker, self.cell, electrical, degrade, pin)) as others:
+                        worker, self.cell, electrical, degrade, pin, side=first)) as others:
                     kit_grid = kit_cell.constraint_grid(pin, self.cell.clock)
                     placement = self._place([probe] + others.workers, pin, kit_grid, journal, unit)
                 result["placement"][pin] = placement
@@ -316,9 +317,10 @@ class Growth:
                         raise VerifyError(f"{self.library()} holds no constraint table of {self.cell.name} {pin}")
                     first = next(iter(tables.values()))
                     grid = ([value / unit for value in first["index_1"]], [value / unit for value in first["index_2"]])
-                    probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                    first = pin_sides(self.cell, pin)[0]
+                    probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=first)
                     others = Workers(text, folder, self.workers - 1, lambda worker: modes.FlipFlopProbe(
-                        worker, self.cell, electrical, degrade, pin))
+                        worker, self.cell, electrical, degrade, pin, side=first))
                     with others:
                         probes = [probe] + others.workers
                         points = [(interval_1, interval_2, None, clock, data) for interval_1, interval_2, clock, data

@@ -301,9 +301,10 @@ class Verification:
                 if not tables:
                     continue
                 degrade = degrade_of(kit_library.cell(self.cell.name), self.cell, pin)
-                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin)
+                first = pin_sides(self.cell, pin)[0]
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=first)
                 with Workers(text, self.folder, self.workers - 1, lambda worker: modes.FlipFlopProbe(
-                        worker, self.cell, electrical, degrade, pin)) as others:
+                        worker, self.cell, electrical, degrade, pin, side=first)) as others:
                     result["values"] += self._pin([probe] + others.workers, pin, tables, journal)
 
         info["finished"] = datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")

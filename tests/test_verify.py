@@ -320,3 +320,18 @@ def test_side_states_missing_or_garbled():
     placements = [(State("SCD = 0"), placement), (State("SCD = 1"), placement)]
     with pytest.raises(verify.VerifyError, match=r"gave 'maybe', not pass or fail"):
         verify.sweep_sides(probe, placements, "setup", 101 * PS, "case")
+
+
+def test_a_probe_starts_in_the_first_side_state_of_every_pin(monkeypatch):
+    from itwin import cells
+
+    monkeypatch.setattr(modes, "set_idle", lambda *arguments: None)
+    for cell in cells.load_cells().values():
+        for pin in cell.constrained:
+            first = verify.pin_sides(cell, pin)[0]
+            probe = modes.FlipFlopProbe(None, cell, None, 0.1, pin, side=first)
+            assert probe.side == cell.side_states(pin)[0]
+            print(f"{cell.short} {pin}: starts in {probe.side.label or 'its one state'}")
+    sdf = cells.load_cells()["sky130_fd_sc_hd__sdfxtp_1"]
+    with pytest.raises(modes.ProbeError, match="no one of them was chosen"):
+        modes.FlipFlopProbe(None, sdf, None, 0.1, "SCE")
