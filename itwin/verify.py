@@ -142,8 +142,9 @@ def degrade_of(kit_cell, cell, pin):
     return found.pop()
 
 
-def sweep_value(probe, placement, edge, value, where):
-    """A fresh sweep around one written value with the other edge at F, judged against t0."""
+def sweep(probe, placement, edge, value):
+    """Probes from 4 ps below to 4 ps above a written value with the other edge at F, and the
+    pushout limit they are judged against."""
     placement.configure(probe)
     threshold = (1 + probe.degrade) * placement.reference
     samples = []
@@ -151,6 +152,12 @@ def sweep_value(probe, placement, edge, value, where):
         skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
         outcome = probe.passes(*skews, placement.reference, apart=True)
         samples.append((skew, outcome.passed, outcome.reason, outcome.delay))
+    return samples, threshold
+
+
+def sweep_value(probe, placement, edge, value, where):
+    """A fresh sweep around one written value with the other edge at F, judged against t0."""
+    samples, threshold = sweep(probe, placement, edge, value)
     found = crossing(samples, threshold, where)
     return {**judge(value, found), "samples": [list(sample) for sample in samples]}
 
@@ -179,6 +186,15 @@ def _label(side):
     return side.label if side is not None else ""
 
 
+def _checked(probe, placements, where):
+    """The placements of every side state, with the probe put in the only one where there is one."""
+    if not placements:
+        raise VerifyError(f"{where}: no side state to probe")
+    if len(placements) == 1 and placements[0][0] is not None:
+        probe.use(placements[0][0])
+    return placements
+
+
 def sweep_sides(probe, placements, edge, value, where):
     """A fresh sweep around one written value in each side state of its pin.
 
@@ -187,23 +203,12 @@ def sweep_sides(probe, placements, edge, value, where):
     a side whose sweep passes throughout lies below the sweep and does not bind, but one side at
     least must cross it. With one side this is sweep_value.
     """
-    if not placements:
-        raise VerifyError(f"{where}: no side state to sweep")
-    if len(placements) == 1:
-        side, placement = placements[0]
-        if side is not None:
-            probe.use(side)
-        return sweep_value(probe, placement, edge, value, where)
+    if len(_checked(probe, placements, where)) == 1:
+        return sweep_value(probe, placements[0][1], edge, value, where)
     swept, spans = [], []
     for side, placement in placements:
         probe.use(side)
-        placement.configure(probe)
-        threshold = (1 + probe.degrade) * placement.reference
-        samples = []
-        for skew in sweep_skews(value):
-            skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
-            outcome = probe.passes(*skews, placement.reference, apart=True)
-            samples.append((skew, outcome.passed, outcome.reason, outcome.delay))
+        samples, threshold = sweep(probe, placement, edge, value)
         entry = {"side": _label(side), "samples": [list(sample) for sample in samples]}
         if samples and all(passed is True for _, passed, *_ in samples):
             entry["below"] = True
@@ -224,13 +229,8 @@ def sweep_sides(probe, placements, edge, value, where):
 def sample_sides(probe, placements, edge, value, where):
     """The CI probe pair in each side state: the written value plus B must pass in every side state,
     and minus B must fail in at least one, the one whose constraint the value is."""
-    if not placements:
-        raise VerifyError(f"{where}: no side state to probe")
-    if len(placements) == 1:
-        side, placement = placements[0]
-        if side is not None:
-            probe.use(side)
-        return sample_value(probe, placement, edge, value, where)
+    if len(_checked(probe, placements, where)) == 1:
+        return sample_value(probe, placements[0][1], edge, value, where)
     found = []
     for side, placement in placements:
         probe.use(side)
