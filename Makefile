@@ -61,10 +61,10 @@ verify: venv netlists
 paths: venv netlists
 	$(ITWIN) paths
 
-# the same path on the rebuilt tt library, on the committed ff library, and at the study point of the
-# committed hot corner, as .ci/run does
+# the same path on the rebuilt tt library, and at the study point of the committed ff and ss libraries,
+# as .ci/run does
 paths-sample: venv netlists
 	$(ITWIN) paths --corners tt_025C_1v80 --jobs 2 --build build/ci-rebuilt --lib build/lib \
 	    --reports build/ci-rebuilt/reports
-	$(ITWIN) paths --corners ff_n40C_1v95 --jobs 2 --build build/ci --reports build/ci/reports
-	$(ITWIN) paths --corners ss_100C_1v60 --study-point --jobs 1 --build build/ci --reports build/ci/reports
+	$(ITWIN) paths --corners ff_n40C_1v95 ss_100C_1v60 --study-point --jobs 2 --build build/ci \
+	    --reports build/ci/reports

@@ -1517,6 +1517,33 @@ two cores, and each fault below was shown in a fresh copy.
        empty HOME and empty XDG folders, which must stay empty). The whole suite with an empty HOME.
      - covered
 
+Findings of the CI budget
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 119
+     - ``.ci/run`` took 3717 s on two cores at the landing of commit f5dca5c, past the 60 minutes
+       it may take. The rebuilt sample of dfrtp_4 at tt and ff took about 40 minutes of it, and the
+       timed paths at three clock transitions of tt and ff and the ss study point about 16 minutes.
+     - high
+     - The rebuilt sample is dfrtp_4 at tt alone with two sessions (one pin and one corner, finding
+       37). The timed paths run at three clock transitions on the rebuilt tt library and at the
+       study point of the committed ff and ss libraries, and ``.ci/run`` prints the time at which
+       each stage starts.
+     - ``.ci/run`` on a fresh clone of commit 3a51436 held to two cores with an empty HOME, beside
+       other runs on the other six: 3181 s (tests 723 s, sample 1331 s, timed paths 989 s with ff
+       at three clock transitions). The run with ff at its study point is named in the README.
+     - covered
+
 Findings of the side-state review
 ---------------------------------
 

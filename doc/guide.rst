@@ -30,8 +30,8 @@ Commands and files
      - ``itwin verify`` on every written value, or its sample at plus and minus B on every committed
        library and on the rebuilt sample
    * - ``make paths``, ``make paths-sample``
-     - ``itwin paths`` at every corner, or on the rebuilt tt library, the committed ff library and at
-       the study point of the committed ss library
+     - ``itwin paths`` at every corner, or on the rebuilt tt library and at the study point of the
+       committed ff and ss libraries
    * - ``make map``
      - ``itwin map`` on every merged library
    * - ``make signoff``
