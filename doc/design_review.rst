@@ -1100,10 +1100,15 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
      - The study point, ``itwin verify``, ``itwin grow``, the audit and the timed path cannot serve a
        pin with side states, so sdfxtp_1 and edfxtp_1 cannot go through the whole method yet.
      - high
-     - Those commands leave out a cell listed as not built, and ``itwin characterise`` runs it only
-       when named, so ``make audit`` keeps to the built cells. The support is not built.
-     - Not covered.
-     - not covered yet
+     - ``itwin verify``, ``itwin grow`` and ``itwin audit`` measure such a pin in each side state and
+       judge the larger value (rows 120 to 126). The study point and the timed path are not built,
+       and the commands leave out a cell listed as not built, so ``make audit`` keeps to the built
+       cells.
+     - ``tests/test_verify.py``, ``tests/test_grow.py`` and ``tests/test_audit.py`` (side states in
+       both orders on synthetic probes). A trial ``itwin verify --sample`` of edfxtp_1 at tt on the
+       kit's grid at commit 397fc51, which passed at the study point of all eight tables. The study
+       point and the timed path have none.
+     - partly covered
    * - 87
      - A still arc's relaxed skew is the first skew that passes, so the other edge of its searches
        may sit within one step of its own limit, and the searched value then carries the two edges'
@@ -1467,11 +1472,14 @@ two cores, and each fault below was shown in a fresh copy.
        Liberty files before it starts, and stops with a message that names the cell or corner and
        lists the known ones. ``itwin liberty --cells`` writes the named cells alone and merges the
        others as they stand, and stops on a named cell without a finished job or when no corner has
-       one. Without ``--cells``, the result of a trial run of a cell listed as not built under the
-       same build folder still reaches the merged library.
+       one. A cell listed as not built stays out of the merged library unless it is named, and a
+       cell whose job is not under the build folder keeps its library in the merged one. A trial
+       ``itwin characterise --cells sky130_fd_sc_hd__dfbbn_1`` in a fresh build folder at commit
+       3a51436 had written a merged library of dfbbn_1 alone, without dfrtp_4.
      - ``tests/test_cli.py`` (an unknown cell and the corner nokit_025C_1v80 stop every command, the
-       named cells alone are written, a named cell without a finished job stops).
-     - partly covered
+       named cells alone are written, a named cell without a finished job stops, a cell without a
+       job here kept, a cell listed as not built left out unless named).
+     - covered
    * - 115
      - ``itwin study --corners nokit_025C_1v80`` names a missing result file instead of the unknown
        corner.

@@ -159,7 +159,8 @@ def characterise(options):
                       [run_folder(options.build, corner, cell) for cell, corner in jobs], options.resume)
 
     if not options.no_liberty:
-        write_libraries(options, sorted({corner for _, corner in _selection(options)}))
+        write_libraries(options, sorted({corner for _, corner in _selection(options)}),
+                        cells=selected_cells(options) if options.cells else None)
     if failed:
         raise SystemExit(f"itwin: {len(failed)} of {len(jobs)} jobs failed")
 
@@ -182,27 +183,34 @@ def write_libraries(options, corners, stale_ok=False, cells=None):
 
     An arc left out of a library must stand in the pending list, so it is never lost. A row of an arc
     that is now written is an error, except within a growth, which checks the rows once it ends.
-    With cells given, only their libraries are written, and the merged library takes the others as
-    they stand in the library folder.
+    With cells given, only their libraries are written; without, those of every cell with a finished
+    job under the build folder. The merged library takes every other cell's library as it stands in
+    the library folder. A cell listed as not built stays out of the merged library unless it is named.
     """
     command = " ".join(["itwin"] + sys.argv[1:])
     unlisted, stale, merged_libraries = [], [], []
+    unbuilt = _unbuilt_cells()
     for corner in corners:
         library = None
-        written = []
+        written, fresh = [], False
         for cell in cells_module.load_cells(options.cells_file):
             path = result_path(options.build, corner, cell)
-            if cells is not None and cell not in cells:
-                kept = Path(options.lib) / corner / f"{cell}.lib"
-                if kept.is_file():
-                    written.append(kept)
-                    print(f"itwin: kept {kept}", flush=True)
+            target = Path(options.lib) / corner / f"{cell}.lib"
+            named = cells is not None and cell in cells
+            if cell in unbuilt and not named:
+                if path.exists() or target.is_file():
+                    print(f"itwin: {corner} {cell} is listed in {PENDING} as not built, so the merged library "
+                          "leaves it out; name it with --cells to write it", flush=True)
+                continue
+            if not named and (cells is not None or not path.exists()):
+                if target.is_file():
+                    written.append(target)
+                    print(f"itwin: kept {target}", flush=True)
                 continue
             if not path.exists():
                 continue
             if library is None:
                 library = kit.read_kit(corner, [])
-            target = Path(options.lib) / corner / f"{cell}.lib"
             left_out = liberty.write_cell(liberty.load_result(path), library.header, target, command)
             for arc in left_out or []:
                 print(f"itwin: {corner} {cell}: {arc}", flush=True)
@@ -214,8 +222,11 @@ def write_libraries(options, corners, stale_ok=False, cells=None):
             stale += [key for key in pending_keys() if key.startswith(prefix)
                       and key.endswith(f"/{corner}") and key not in map(pending_key, left_out or [])]
             written.append(target)
+            fresh = True
             print(f"itwin: wrote {target}", flush=True)
-        if written:
+
+        # a corner with no finished job here keeps its merged library as it stands
+        if fresh:
             library = library or kit.read_kit(corner, [])
             merged = Path(options.lib) / f"itwin_{corner}.lib"
             liberty.merge(corner, written, library.header, merged, command)
@@ -544,7 +555,7 @@ def _settle(options, cell_name, corner, entries, runs):
     for arc in marked:
         print(f"itwin: {corner} {cell_name}: left out {arc['pin']} {arc['timing_type']} {arc['kind']}: "
               f"{arc['error']}", flush=True)
-    write_libraries(argparse.Namespace(**{**vars(options), "build": str(runs)}), [corner])
+    write_libraries(argparse.Namespace(**{**vars(options), "build": str(runs)}), [corner], cells=[cell_name])
     return [f"{arc['pin']} {arc['timing_type']} {arc['kind']}: {arc['error']}" for arc in marked]
 
 
@@ -558,7 +569,8 @@ def _grow(cell_name, corner, options, command):
         job = Job(cells_module.load_cells(options.cells_file)[name], at, netlist, build=runs, command=command,
                   progress=lambda text: print(text, flush=True), resume=options.resume, workers=options.workers)
         job.run()
-        write_libraries(argparse.Namespace(**{**vars(options), "build": str(runs)}), [at], stale_ok=True)
+        write_libraries(argparse.Namespace(**{**vars(options), "build": str(runs)}), [at], stale_ok=True,
+                        cells=[name])
 
     growth = grow.Growth(cell, corner, netlist, library_folder=options.lib, build=options.build,
                          command=command, progress=lambda text: print(text, flush=True),
@@ -608,7 +620,7 @@ def grow_grids(options):
     for (cell, corner, *_), result in done:
         last = result["rounds"][-1]
         if "left_out" not in last:
-            write_libraries(argparse.Namespace(**{**vars(options), "build": last["runs"]}), [corner])
+            write_libraries(argparse.Namespace(**{**vars(options), "build": last["runs"]}), [corner], cells=[cell])
 
 
 def _path(cell_name, corner, options, command, transition=None):

@@ -346,6 +346,37 @@ def test_liberty_writes_the_named_cells_alone(tmp_path, monkeypatch):
     print("a cell that is not named keeps its library, and the merged library holds both")
 
 
+
+def test_merged_library_keeps_a_cell_without_a_job_here(tmp_path, monkeypatch):
+    arguments = two_cells(tmp_path, monkeypatch)
+    cli.main(["liberty", *arguments])
+    merged = tmp_path / "lib/itwin_tt_025C_1v80.lib"
+    assert 'cell ("othercell_ff")' in merged.read_text() and 'cell ("casecell_ff")' in merged.read_text()
+
+    # a build folder that holds one cell's job alone, as a trial or a growth round does
+    (tmp_path / "build/runs/tt_025C_1v80/othercell_ff/result.json").unlink()
+    cli.main(["liberty", *arguments])
+    assert 'cell ("othercell_ff")' in merged.read_text() and 'cell ("casecell_ff")' in merged.read_text()
+    print("a cell whose job is not under the build folder keeps its library in the merged one")
+
+
+def test_a_cell_listed_as_not_built_stays_out_unless_named(tmp_path, monkeypatch):
+    arguments = two_cells(tmp_path, monkeypatch)
+    pending = tmp_path / "pending"
+    pending.write_text(pending.read_text() + "itwin:liberty:othercell_ff/*/present  not built yet: case\n")
+    merged = tmp_path / "lib/itwin_tt_025C_1v80.lib"
+    cli.main(["liberty", *arguments])
+    assert 'cell ("othercell_ff")' not in merged.read_text() and 'cell ("casecell_ff")' in merged.read_text()
+    assert not (tmp_path / "lib/tt_025C_1v80/othercell_ff.lib").exists()
+    print("a finished trial job of a cell listed as not built stays out of the libraries")
+
+    # named, it is written, and it then stays out of a merge that does not name it
+    cli.main(["liberty", "--cells", "othercell_ff", *arguments])
+    assert 'cell ("othercell_ff")' in merged.read_text() and 'cell ("casecell_ff")' in merged.read_text()
+    cli.main(["liberty", "--cells", "casecell_ff", *arguments])
+    assert 'cell ("othercell_ff")' not in merged.read_text()
+    print("named, it is written; not named, the merged library leaves it out again")
+
 def test_liberty_without_a_finished_job_stops(tmp_path, monkeypatch):
     arguments = two_cells(tmp_path, monkeypatch)
     (tmp_path / "build/runs/tt_025C_1v80/othercell_ff/result.json").unlink()
