@@ -15,6 +15,6 @@ vgnd vgnd 0 0
 xlaunch {launch} {cell}
 xcapture {capture} {cell}
 
-* capture flop's load, the one of the constraint tables
-cload {output} 0 {load}
+* capture flop's loads, the ones of the constraint tables
+{loads}
 .end

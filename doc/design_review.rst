@@ -1053,10 +1053,15 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        path, and the kit's non_seq_setup and non_seq_hold arcs between SET_B and RESET_B of
        dfbbn_1 are in no list.
      - medium
-     - ``itwin paths`` times only cells with a written library, and fails plainly for a cell that
-       its netlist does not hold. The non_seq arcs are not built.
-     - Not covered.
-     - not covered yet
+     - ``itwin paths`` writes the deck and the OpenSTA netlist of any cell with one constrained pin
+       from its ports, with the other outputs loaded in the deck and left open in the netlist, and
+       takes a falling launch edge's time off the arrival. The non_seq arcs are not built, and
+       dfbbn_1 stands in ``signoff/pending`` as a cell not built.
+     - ``tests/test_paths.py`` (the dfrtp_4 netlist equal to the one written by hand, the dfbbn_1
+       deck with Q_N loaded, and OpenSTA timing a dfbbn_1 path on the kit's tt library, checked by
+       hand against its report). No dfbbn_1 path has been run in ngspice, and sdfxtp_1 and
+       edfxtp_1, which have more than one constrained pin, have no path.
+     - partly covered
    * - 81
      - A growth that brings back arcs left out by an earlier one stopped right after its
        characterisation, because their rows in ``signoff/pending`` were then stale, so its check

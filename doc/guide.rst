@@ -820,10 +820,14 @@ then bisects to 0.1 ps between that capture edge and one that sits a clock ramp 
 on the wrong side of the arrival, with the limits of Search. Every probe uses the production
 integrator settings.
 
-On the OpenSTA side, ``sta/path.tcl`` reads the merged library ``lib/itwin_CORNER.lib`` and the
-two-register netlist ``sta/path.v``, makes one ideal clock with ``set_clock_transition`` and loads
-the capture flop's Q. ``report_checks`` then reports the setup and the hold check of each edge into
-the capture flop's D. itwin reads every line of those reports and fails on a line it cannot read, a
+On the OpenSTA side, ``sta/path.tcl`` reads the merged library ``lib/itwin_CORNER.lib`` and a
+two-register netlist that itwin writes from the cell's ports into the run folder (``path.v``), with
+the fixed pins as inputs and any other output left open. It makes one ideal clock on the cell's
+clock pin with ``set_clock_transition`` and loads the capture flop's output. ``report_checks`` then
+reports the setup and the hold check of each edge into the capture flop's data pin. A falling-edge
+cell launches half a period after the clock's rising edge, and that edge time is taken off the
+arrival. In the ngspice deck the capture flop's other outputs carry the loads of the constraint
+tables too. itwin reads every line of those reports and fails on a line it cannot read, a
 missing report, an edge other than the one asked for, or an arrival, constraint and slack that
 differ by 2 fs or more from their sum. The clock period is 1 ns, near the figure, because OpenSTA
 keeps its times in single precision. At 20 ns one float step is 1.9 fs, and a correct report can

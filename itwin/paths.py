@@ -20,7 +20,6 @@ from itwin.verify import bound as constraint_bound, degrade_of
 
 TEMPLATE = Path("decks/path.sp")
 STA_SCRIPT = Path("sta/path.tcl")
-STA_NETLIST = Path("sta/path.v")
 BOUND = 0.10
 PART_CLASS = 2
 SETTLE = 1.5e-9
@@ -59,8 +58,9 @@ def data_pin(cell):
     return cell.constrained[0]
 
 
-def instance_nodes(cell, nodes):
-    """Nodes of one flop in the netlist's port order, with the fixed pins on their own nodes."""
+def instance_nodes(cell, nodes, role):
+    """Nodes of one flop in the netlist's port order, with the fixed pins on their own nodes and each
+    other output on a node of this flop's own."""
     pins = {cell.clock: nodes["clock"], data_pin(cell): nodes["data"], cell.output: nodes["output"]}
     found = []
     for port in cell.ports:
@@ -70,10 +70,38 @@ def instance_nodes(cell, nodes):
             found.append(pins[port])
         elif port in cell.fixed:
             found.append(port.lower())
+        elif port in cell.outputs:
+            found.append(f"{port.lower()}_{role}")
         else:
-            raise PathError(f"{cell.name}: port {port} is neither the clock, the data pin, the output, "
+            raise PathError(f"{cell.name}: port {port} is neither the clock, the data pin, an output, "
                             "a supply nor a fixed pin of cells.toml")
     return found
+
+
+def sta_netlist(cell):
+    """Verilog of the two registers of a path, for OpenSTA. The launch register's output drives the
+    capture register's data pin, the fixed pins are inputs, and the other outputs are left open."""
+    data = data_pin(cell)
+    inputs = [cell.clock, data, *sorted(cell.fixed)]
+    for port in inputs + [cell.output]:
+        if port not in cell.ports:
+            raise PathError(f"{cell.name} has no port {port}")
+
+    def instance(name, data_net, output_net):
+        nets = {cell.clock: cell.clock, data: data_net, **{pin: pin for pin in cell.fixed},
+                cell.output: output_net}
+        ports = [f".{port}({nets.get(port, '')})" for port in cell.ports if port not in SUPPLY_NODES]
+        return f"  {cell.name} {name} ({', '.join(ports)});"
+
+    return "\n".join([
+        f"// Two {cell.short} registers, the launch register's {cell.output} driving the capture register's {data}",
+        f"module path ({', '.join(inputs + [cell.output])});",
+        *[f"  input {port};" for port in inputs],
+        f"  output {cell.output};",
+        "  wire launched;", "",
+        instance("launch", data, "launched"),
+        instance("capture", "launched", cell.output),
+        "endmodule", ""])
 
 
 def build_deck(cell, corner, netlist, template=TEMPLATE):
@@ -88,12 +116,17 @@ def build_deck(cell, corner, netlist, template=TEMPLATE):
     sources = [f"{name} {node} 0 pwl(0 0)" for node, name in SOURCES.items()]
     for pin, level in sorted(cell.fixed.items()):
         sources.append(f"vfixed_{pin.lower()} {pin.lower()} 0 {corner.vdd * level:g}")
+
+    # each output of the capture flop with its load of the constraint tables
+    loads = [f"cload {CAPTURE_NODES['output']} 0 {cell.load:.6e}"]
+    loads += [f"cload_{pin.lower()} {pin.lower()}_capture 0 {load:.6e}" for pin, load in cell.outputs.items()
+              if pin != cell.output]
     return template.read_text().format(
         models=deck.models_file(), process=corner.process, netlist=Path(netlist).resolve(),
         temperature=corner.temperature, vdd=corner.vdd, sources="\n".join(sources),
-        launch=" ".join(instance_nodes(cell, LAUNCH_NODES)),
-        capture=" ".join(instance_nodes(cell, CAPTURE_NODES)), cell=cell.name,
-        output=CAPTURE_NODES["output"], load=f"{cell.load:.6e}")
+        launch=" ".join(instance_nodes(cell, LAUNCH_NODES, "launch")),
+        capture=" ".join(instance_nodes(cell, CAPTURE_NODES, "capture")), cell=cell.name,
+        loads="\n".join(loads))
 
 
 @dataclass
@@ -508,8 +541,14 @@ def _report(report, test, direction, period):
             raise PathError(f"{where} has the edge {edge!r} at {description}, expected {mark!r}")
         return values
 
+    # the launch edge is at 0 for a rising clock and half a period on for a falling one
+    edges = [values for values, _, text in report["rows"] if re.fullmatch(r"clock \S+ \((rise|fall) edge\)", text)]
+    if not edges:
+        raise PathError(f"{where} has no clock edge row")
+    launch_edge = edges[0][-1]
+
     check = "setup" if test == "setup" else "hold"
-    arrival = row("data arrival time", 1)[0]
+    arrival = row("data arrival time", 1)[0] - launch_edge
     constraint = row(f"library {check} time", 2)[0]
     slack_rows = [(values, text) for values, _, text in report["rows"] if text.startswith("slack (")]
     if len(slack_rows) != 1 or len(slack_rows[0][0]) != 1:
@@ -534,8 +573,11 @@ def _report(report, test, direction, period):
             "constraint": -constraint if test == "setup" else constraint, "slack": slack, "value": value}
 
 
-def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, period=STA_PERIOD):
-    """Run sta/path.tcl on a written library and read its reports, in the library's time unit."""
+def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, period=STA_PERIOD,
+            pins=("CLK", "D", "Q")):
+    """Run sta/path.tcl on a written library and read its reports, in the library's time unit.
+
+    pins are the clock, data and output pins of the registers of the netlist."""
     if shutil.which("sta") is None:
         raise PathError("OpenSTA (sta) is not installed")
     for path in (library, netlist, script):
@@ -544,8 +586,10 @@ def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, perio
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wrapper = folder / "path.tcl"
+    clock, data, output = pins
     wrapper.write_text(f"set liberty {Path(library).resolve()}\nset netlist {Path(netlist).resolve()}\n"
                        f"set transition {transition:.6g}\nset load {load:.6g}\nset period {period:g}\n"
+                       f"set clock {clock}\nset data {data}\nset output {output}\n"
                        f"set digits {STA_DIGITS}\nsource {Path(script).resolve()}\n")
     try:
         run = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True,
@@ -565,11 +609,12 @@ def run_sta(library, netlist, transition, load, folder, script=STA_SCRIPT, perio
 def time_library(library, corner, cell, transition, folder):
     """OpenSTA's reports of one cell's path on a written library, the clock transition and every
     time in seconds."""
-    if f" {cell.name} " not in STA_NETLIST.read_text():
-        raise PathError(f"{STA_NETLIST} holds no {cell.name} registers, so its path cannot be timed")
     written = library_cell(library, corner, cell).header
-    timed = run_sta(library, STA_NETLIST, transition / written.time_unit, cell.load / written.capacitance_unit,
-                    folder)
+    netlist = Path(folder) / "path.v"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(sta_netlist(cell))
+    timed = run_sta(library, netlist, transition / written.time_unit, cell.load / written.capacitance_unit,
+                    folder, pins=(cell.clock, data_pin(cell), cell.output))
     for entry in timed:
         for key in ("arrival", "launch_transition", "constraint", "slack", "value"):
             entry[key] *= written.time_unit

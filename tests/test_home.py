@@ -69,7 +69,7 @@ def test_yosys_keeps_its_state_in_the_run_folder(empty_home, tmp_path):
 
 def test_opensta_writes_nothing_to_the_home_folder(empty_home, tmp_path):
     print("one OpenSTA run of the path script with an empty HOME")
-    found = paths.run_sta(LIBRARY, ROOT / paths.STA_NETLIST, 0.5, 0.0005, tmp_path / "sta",
+    found = paths.run_sta(LIBRARY, ROOT / "tests/cases/paths/dfrtp_4_path.v", 0.5, 0.0005, tmp_path / "sta",
                           script=ROOT / paths.STA_SCRIPT)
     print(f"{len(found)} paths read from OpenSTA's report")
     assert found

@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import math
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -11,6 +12,8 @@ import numpy
 import pytest
 
 from conftest import CASES, DFRTP, FIXTURES
+
+DFBBN = "sky130_fd_sc_hd__dfbbn_1"
 from itwin import cells, cli, deck, kit, modes, paths
 from itwin.job import corner_of
 from itwin.session import Session
@@ -22,6 +25,9 @@ TT = "tt_025C_1v80"
 TT_LIBRARY = ROOT / "lib" / f"itwin_{TT}.lib"
 CLOCK = 0.5
 LOAD = 0.0005
+
+# the two dfrtp_4 registers of a path, written by hand
+HAND_NETLIST = CASES / "paths" / "dfrtp_4_path.v"
 
 
 def tt_cell():
@@ -240,7 +246,7 @@ def test_corner_without_constraints_fails_in_the_command(tmp_path):
 def test_sta_that_is_not_installed_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(paths.PathError, match="not installed"):
-        paths.run_sta(TT_LIBRARY, ROOT / paths.STA_NETLIST, CLOCK, LOAD, tmp_path)
+        paths.run_sta(TT_LIBRARY, HAND_NETLIST, CLOCK, LOAD, tmp_path)
 
 
 # OpenSTA against a hand calculation from the Liberty
@@ -249,7 +255,7 @@ def test_sta_that_is_not_installed_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("clock", [CLOCK, 0.6, 1.4])
 def test_sta_against_the_liberty_by_hand(tmp_path, clock):
     found = {(entry["test"], entry["direction"]): entry
-             for entry in paths.run_sta(TT_LIBRARY, ROOT / paths.STA_NETLIST, clock, LOAD, tmp_path,
+             for entry in paths.run_sta(TT_LIBRARY, HAND_NETLIST, clock, LOAD, tmp_path,
                                         script=ROOT / paths.STA_SCRIPT)}
     written = kit.read_kit(TT, [DFRTP], path=TT_LIBRARY, design_rules=False).cell(DFRTP)
 
@@ -294,6 +300,50 @@ def test_deck_joins_the_launch_output_to_the_capture_data():
     assert f"xcapture clk_capture q_launch reset_b vgnd vgnd vpwr vpwr q_capture {DFRTP}" in text
     assert "vfixed_reset_b reset_b 0 1.8" in text and "cload q_capture 0 5.000000e-16" in text
 
+
+
+def test_deck_of_a_falling_edge_flop_loads_and_leaves_open_its_other_output():
+    cell = cells.attach_views(cells.load_cells(ROOT / "cells.toml")[DFBBN], FIXTURES / f"{DFBBN}.spice")
+    corner = corner_of(kit.read_kit(TT, []).header, TT)
+    text = paths.build_deck(cell, corner, FIXTURES / f"{DFBBN}.spice", ROOT / paths.TEMPLATE)
+    lines = [line for line in text.splitlines() if line.startswith(("x", "c"))]
+    print("\n".join(lines))
+    assert f"xlaunch clk_launch d_launch reset_b set_b vgnd vgnd vpwr vpwr q_launch q_n_launch {DFBBN}" in lines
+    assert f"xcapture clk_capture q_launch reset_b set_b vgnd vgnd vpwr vpwr q_capture q_n_capture {DFBBN}" in lines
+    assert "cload q_capture 0 5.000000e-16" in lines and "cload_q_n q_n_capture 0 5.000000e-16" in lines
+
+
+def test_sta_netlist_of_dfrtp_4_is_the_one_written_by_hand():
+    assert paths.sta_netlist(tt_cell()) == HAND_NETLIST.read_text()
+
+
+def test_sta_times_a_falling_edge_path(tmp_path):
+    cell = cells.attach_views(cells.load_cells(ROOT / "cells.toml")[DFBBN], FIXTURES / f"{DFBBN}.spice")
+    netlist = tmp_path / "path.v"
+    netlist.write_text(paths.sta_netlist(cell))
+    print(netlist.read_text())
+
+    # the kit's own library of the corner stands in for a written dfbbn_1, which is not built yet
+    found = paths.run_sta(kit.kit_directory() / f"{kit.LIBRARY_NAME}__{TT}.lib", netlist, CLOCK, LOAD,
+                          tmp_path / "sta", script=ROOT / paths.STA_SCRIPT, pins=(cell.clock, "D", cell.output))
+    assert sorted((entry["test"], entry["direction"]) for entry in found) == [
+        ("hold", "fall"), ("hold", "rise"), ("setup", "fall"), ("setup", "rise")]
+    log = (tmp_path / "sta" / "sta.log").read_text()
+    assert "CLK_N" in log and "(fall edge)" in log, log[-2000:]
+    print(f"{len(found)} checks of the falling-edge path read from OpenSTA")
+
+    # by hand from the report: the falling launch edge at half the period, 0.5 ns, is taken off
+    setup = next(entry for entry in found if (entry["test"], entry["direction"]) == ("setup", "rise"))
+    rows = log.split("itwin: setup rise")[1].split("itwin: hold rise")[0]
+    edge, arrival = (float(re.search(pattern, rows).group(1)) for pattern in (
+        r"([\d.]+)\s+clock clk \(fall edge\)", r"([\d.]+)\s+data arrival time"))
+    assert edge == pytest.approx(0.5) and setup["arrival"] == pytest.approx(arrival - edge, abs=1e-6)
+    assert setup["value"] == pytest.approx(arrival - edge + setup["constraint"], abs=2e-6)
+
+    # a cell without its clock port cannot be timed
+    cell.ports = [port for port in cell.ports if port != "CLK_N"]
+    with pytest.raises(paths.PathError, match="has no port CLK_N"):
+        paths.sta_netlist(cell)
 
 @pytest.mark.parametrize("test", ["setup", "hold"])
 @pytest.mark.parametrize("direction", ["rise", "fall"])
