@@ -357,6 +357,28 @@ def _written(options, action):
     return jobs
 
 
+def _other_cells(options, results, kind, folders):
+    """Results of the written cells that a run with --cells left out, so that each corner's report
+    keeps every cell. folders(cell, corner) gives the run folders of a cell's last results; a written
+    cell with none stops the report rather than dropping out of it."""
+    if not getattr(options, "cells", None):
+        return results
+    for corner, found in results.items():
+        present = {result["cell"] for result in found}
+        for cell in selected_cells(argparse.Namespace(**{**vars(options), "cells": None})):
+            if cell in present or cell in _unbuilt_cells():
+                continue
+            if not (Path(options.lib) / corner / f"{cell}.lib").is_file():
+                continue
+            paths = [folder / "result.json" for folder in folders(cell, corner)]
+            if not paths or not all(path.is_file() for path in paths):
+                raise SystemExit(f"itwin: reports/{corner}/{kind}.md would lose {cell}, which has no {kind} "
+                                 f"result under {options.build}; run itwin {kind} on it as well, or name no cells")
+            found += [json.loads(path.read_text()) for path in paths]
+            print(f"itwin: {corner} {cell}: the report keeps its last {kind} results", flush=True)
+    return results
+
+
 def verify_libraries(options):
     """Sweep every written constraint, or in sample mode probe the study point at plus and minus B."""
     from itwin import verify
@@ -375,6 +397,8 @@ def verify_libraries(options):
             if not entry["passed"]:
                 failed.append(f"{corner} {verify.describe(entry)}")
     if not options.sample:
+        results = _other_cells(options, results, "verify", lambda cell, corner: [
+            verify.run_folder(options.build, corner, cell, False, part) for part in parts])
         for corner, found in sorted(results.items()):
             target = Path(options.reports) / corner / "verify.md"
             # every growth of each cell, the earlier ones first
@@ -526,6 +550,14 @@ def audit_tables(options):
             raise SystemExit(f"itwin: {error}") from error
         results.setdefault(result["corner"], []).append(result)
         failed += audit.failures(result, options.as_it_stands)
+    results = _other_cells(options, results, "audit", lambda cell, corner: [
+        audit.run_folder(options.build, corner, cell)])
+    try:
+        for found in results.values():
+            for result in found:
+                audit.apply_history(result, Path(options.reports) / result["corner"] / "history.csv")
+    except audit.AuditError as error:
+        raise SystemExit(f"itwin: {error}") from error
     for corner, found in sorted(results.items()):
         target = Path(options.reports) / corner / "findings.md"
         audit.write_report(corner, found, target, command, study.unlike_kit(corner))
@@ -677,6 +709,9 @@ def time_paths(options):
                   f"{row['constraint_ngspice'] * 1e12:.2f} ps, library {row['constraint_library'] * 1e12:.2f} ps, "
                   f"bound {row['constraint_limit'] * 1e12:.2f} ps {verdict}", flush=True)
         failed += [f"{where}: {miss}" for miss in paths.misses(result)]
+    results = _other_cells(options, results, "paths", lambda cell, corner: sorted(
+        folder for folder in paths.run_folder(options.build, corner, cell).glob("clock_*") if folder.is_dir())
+        if not options.study_point else [paths.run_folder(options.build, corner, cell)])
     for corner, found in sorted(results.items()):
         target = Path(options.reports) / corner / "paths.md"
         paths.write_report(corner, found, target)

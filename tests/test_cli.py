@@ -1,6 +1,7 @@
 """Library writing from finished jobs, and the pending list."""
 
 import argparse
+import json
 import os
 import shutil
 from pathlib import Path
@@ -422,3 +423,39 @@ def test_cores_are_those_the_process_may_run_on(monkeypatch):
     assert cli._pool_size(None, 1) == 1
     assert cli._pool_size(5, 10) == 5
     assert cli._pool_size(None, 0) == 1
+
+
+def test_report_of_named_cells_keeps_the_other_written_cells(tmp_path, monkeypatch):
+    arguments = two_cells(tmp_path, monkeypatch)
+    cli.main(["liberty", *arguments])
+    options = argparse.Namespace(cells=["othercell_ff"], cells_file=arguments[1], build=arguments[3],
+                                 lib=arguments[5])
+    folders = lambda cell, corner: [tmp_path / "build" / "kept" / corner / cell]
+    fresh = {"tt_025C_1v80": [{"cell": "othercell_ff", "run": "this one"}]}
+
+    # without a result of casecell_ff the report would lose it, so it stops
+    with pytest.raises(SystemExit) as stopped:
+        cli._other_cells(options, {corner: list(found) for corner, found in fresh.items()}, "verify", folders)
+    message = stopped.value.code
+    print(message)
+    assert "reports/tt_025C_1v80/verify.md would lose casecell_ff" in message
+
+    # with its last result it is kept beside the new one
+    kept = tmp_path / "build" / "kept" / "tt_025C_1v80" / "casecell_ff"
+    kept.mkdir(parents=True)
+    (kept / "result.json").write_text(json.dumps({"cell": "casecell_ff", "run": "an earlier one"}))
+    merged = cli._other_cells(options, {corner: list(found) for corner, found in fresh.items()}, "verify", folders)
+    assert [result["cell"] for result in merged["tt_025C_1v80"]] == ["othercell_ff", "casecell_ff"]
+
+    # a garbled last result stops too
+    (kept / "result.json").write_text("{")
+    with pytest.raises(json.JSONDecodeError):
+        cli._other_cells(options, {corner: list(found) for corner, found in fresh.items()}, "verify", folders)
+
+    # a cell listed as not built, and a run that names no cells, take nothing more
+    pending = tmp_path / "pending"
+    pending.write_text(pending.read_text() + "itwin:liberty:casecell_ff/*/present  not built yet: case\n")
+    assert cli._other_cells(options, {"tt_025C_1v80": list(fresh["tt_025C_1v80"])}, "verify", folders) == fresh
+    options.cells = None
+    assert cli._other_cells(options, {"tt_025C_1v80": list(fresh["tt_025C_1v80"])}, "verify", folders) == fresh
+    print("the other written cells are kept from their last results, or the report stops")
