@@ -1557,30 +1557,6 @@ Findings of the CI budget
        at three clock transitions). The run with ff at its study point is named in the README.
      - covered
 
-Findings of a second cell
--------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 28 7 25 28 8
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-     - Status
-   * - 127
-     - ``itwin verify``, ``itwin paths`` and ``itwin audit`` with ``--cells`` write each corner's
-       report from that run's results alone, so a run that adds dfbbn_1 at tt would drop dfrtp_4's
-       sections from ``reports/tt_025C_1v80/verify.md``, ``paths.md`` and ``findings.md``.
-     - high
-     - With ``--cells``, the report keeps every other written cell from its last results under the
-       build folder, and stops with a message that names the cell when it has none.
-     - ``tests/test_cli.py`` (a kept cell, a cell without a result, a garbled result, a cell listed
-       as not built, and a run that names no cells).
-     - covered
-
 Findings of the side-state review
 ---------------------------------
 
@@ -1657,3 +1633,27 @@ that plan, which saw only the requirements and the plan and ran nothing, gave ro
        each side state where the pass function is monotone.
      - ``tests/test_audit.py`` (the combined pair result in both orders of the side states).
      - partly covered
+
+Findings of a second cell
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 127
+     - ``itwin verify``, ``itwin paths`` and ``itwin audit`` with ``--cells`` write each corner's
+       report from that run's results alone, so a run that adds dfbbn_1 at tt would drop dfrtp_4's
+       sections from ``reports/tt_025C_1v80/verify.md``, ``paths.md`` and ``findings.md``.
+     - high
+     - With ``--cells``, the report keeps every other written cell from its last results under the
+       build folder, and stops with a message that names the cell when it has none.
+     - ``tests/test_cli.py`` (a kept cell, a cell without a result, a garbled result, a cell listed
+       as not built, and a run that names no cells).
+     - covered
