@@ -1657,3 +1657,16 @@ Findings of a second cell
      - ``tests/test_cli.py`` (a kept cell, a cell without a result, a garbled result, a cell listed
        as not built, and a run that names no cells).
      - covered
+   * - 128
+     - dfbbn_1 at tt_025C_1v80, a trial ``itwin paths --study-point`` at commit 961b571 on the
+       library of the growth's first full pass (placed 11 x 12 grid, growth at commit 3a51436, its
+       cell-centre checks still running): the least clock period is 0.89% and the hold-breaking skew
+       2.87% below ngspice, and the constraint parts of the falling launched edge lie within 2B
+       (-1.56 and +1.23 ps), but those of the rising edge miss 2B of 6 ps: the setup part by -7.59 ps
+       (the library below ngspice, so optimistic) and the hold part by +8.57 ps.
+     - high
+     - None yet, and no cause is found. OpenSTA's launch delay of that edge is about 4 ps short of
+       ngspice's, and the capture D sees the curved rise of dfbbn_1's single-finger Q where the tables
+       were measured with a straight ramp.
+     - The trial run only. dfbbn_1 stays listed as not built.
+     - not covered yet

@@ -397,8 +397,12 @@ def verify_libraries(options):
             if not entry["passed"]:
                 failed.append(f"{corner} {verify.describe(entry)}")
     if not options.sample:
-        results = _other_cells(options, results, "verify", lambda cell, corner: [
-            verify.run_folder(options.build, corner, cell, False, part) for part in parts])
+        try:
+            results = _other_cells(options, results, "verify", lambda cell, corner: [
+                verify.run_folder(options.build, corner, cell, False, part) for part in parts])
+        except SystemExit as stop:
+            failed.append(str(stop.code).removeprefix("itwin: "))
+            results = {}
         for corner, found in sorted(results.items()):
             target = Path(options.reports) / corner / "verify.md"
             # every growth of each cell, the earlier ones first
@@ -550,8 +554,12 @@ def audit_tables(options):
             raise SystemExit(f"itwin: {error}") from error
         results.setdefault(result["corner"], []).append(result)
         failed += audit.failures(result, options.as_it_stands)
-    results = _other_cells(options, results, "audit", lambda cell, corner: [
-        audit.run_folder(options.build, corner, cell)])
+    try:
+        results = _other_cells(options, results, "audit", lambda cell, corner: [
+            audit.run_folder(options.build, corner, cell)])
+    except SystemExit as stop:
+        failed.append(str(stop.code).removeprefix("itwin: "))
+        results = {}
     try:
         for found in results.values():
             for result in found:
@@ -709,9 +717,13 @@ def time_paths(options):
                   f"{row['constraint_ngspice'] * 1e12:.2f} ps, library {row['constraint_library'] * 1e12:.2f} ps, "
                   f"bound {row['constraint_limit'] * 1e12:.2f} ps {verdict}", flush=True)
         failed += [f"{where}: {miss}" for miss in paths.misses(result)]
-    results = _other_cells(options, results, "paths", lambda cell, corner: sorted(
-        folder for folder in paths.run_folder(options.build, corner, cell).glob("clock_*") if folder.is_dir())
-        if not options.study_point else [paths.run_folder(options.build, corner, cell)])
+    try:
+        results = _other_cells(options, results, "paths", lambda cell, corner: sorted(
+            folder for folder in paths.run_folder(options.build, corner, cell).glob("clock_*") if folder.is_dir())
+            if not options.study_point else [paths.run_folder(options.build, corner, cell)])
+    except SystemExit as stop:
+        failed.append(str(stop.code).removeprefix("itwin: "))
+        results = {}
     for corner, found in sorted(results.items()):
         target = Path(options.reports) / corner / "paths.md"
         paths.write_report(corner, found, target)
