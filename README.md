@@ -38,8 +38,8 @@ make test
 | `itwin verify --split` at ss_100C_1v60 (1156 values), stopped once and resumed, 2 then 6 sessions | 66 min | 549cd14 |
 | `itwin paths` at tt and ff (three clock transitions each, `--jobs 2`), and at ss (`--jobs 3`) | 173 to 230 s, and 312 to 398 s per run | 549cd14, 8e090c5 |
 | `itwin audit --jobs 3` at the three corners side by side | 1021 s | f5dca5c |
-| `make test` (592 tests, with the virtual environment made first) inside `.ci/run`, held to two cores | 807 s | b6c55d0 |
-| `.ci/run` on a fresh clone with an empty HOME, held to two cores, other runs on the other six | 2934 s | b6c55d0 |
+| `make test` (598 tests, with the virtual environment made first) inside `.ci/run`, held to two cores | 599 s | a796a41 |
+| `.ci/run` on a fresh clone with an empty HOME, held to two cores, other runs on the other six | 2354 s | a796a41 |
 
 ## Sign-off
 
