@@ -1672,3 +1672,14 @@ Findings of a second cell
        were measured with a straight ramp.
      - The trial run only. dfbbn_1 stays listed as not built.
      - not covered yet
+   * - 129
+     - The side-state change of ``itwin grow`` named the probe's first side state ``first`` inside the
+       round loop, where ``first`` already held the first written table, so every cell-centre check
+       would have stopped with a TypeError. No test ran a growth round, and the dfbbn_1 growth ran
+       on the code before that change.
+     - high
+     - The side state has its own name.
+     - ``tests/test_grow.py`` (a whole growth of dfrtp_4 at tt on the committed library with the
+       searches stubbed to the written values: one round, no miss). With the old name the test
+       fails with that TypeError.
+     - covered

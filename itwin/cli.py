@@ -560,10 +560,13 @@ def audit_tables(options):
     except SystemExit as stop:
         failed.append(str(stop.code).removeprefix("itwin: "))
         results = {}
+    # the results kept from earlier runs are judged against the history bands as they stand now
+    judged = {id(result) for _, result in done}
     try:
         for found in results.values():
             for result in found:
-                audit.apply_history(result, Path(options.reports) / result["corner"] / "history.csv")
+                if id(result) not in judged:
+                    audit.apply_history(result, Path(options.reports) / result["corner"] / "history.csv")
     except audit.AuditError as error:
         raise SystemExit(f"itwin: {error}") from error
     for corner, found in sorted(results.items()):

@@ -36,7 +36,7 @@ def compare(found, table, clock, data):
 
 def in_sides(probe, sides, clock, data, pairing, where, search):
     """Search setup and hold in each side state and keep the larger of each, as the written table
-    does. search(placement, edge, estimate) gives one value; the probe is placed afresh in each."""
+    does. search(placement, where) gives the value of each edge; the probe is placed afresh in each."""
     if not sides:
         raise VerifyError(f"{where}: no side state to search")
     found = {}
@@ -288,10 +288,10 @@ class Growth:
             modes.set_idle(session, self.cell, electrical)
             for pin in self.cell.constrained:
                 degrade = degrade_of(kit_cell, self.cell, pin)
-                first = pin_sides(self.cell, pin)[0]
-                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=first)
+                start = pin_sides(self.cell, pin)[0]
+                probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=start)
                 with Workers(text, self.folder / "scan", self.workers - 1, lambda worker: modes.FlipFlopProbe(
-                        worker, self.cell, electrical, degrade, pin, side=first)) as others:
+                        worker, self.cell, electrical, degrade, pin, side=start)) as others:
                     kit_grid = kit_cell.constraint_grid(pin, self.cell.clock)
                     placement = self._place([probe] + others.workers, pin, kit_grid, journal, unit)
                 result["placement"][pin] = placement
@@ -317,10 +317,10 @@ class Growth:
                         raise VerifyError(f"{self.library()} holds no constraint table of {self.cell.name} {pin}")
                     first = next(iter(tables.values()))
                     grid = ([value / unit for value in first["index_1"]], [value / unit for value in first["index_2"]])
-                    first = pin_sides(self.cell, pin)[0]
-                    probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=first)
+                    start = pin_sides(self.cell, pin)[0]
+                    probe = modes.FlipFlopProbe(session, self.cell, electrical, degrade, pin, side=start)
                     others = Workers(text, folder, self.workers - 1, lambda worker: modes.FlipFlopProbe(
-                        worker, self.cell, electrical, degrade, pin, side=first))
+                        worker, self.cell, electrical, degrade, pin, side=start))
                     with others:
                         probes = [probe] + others.workers
                         points = [(interval_1, interval_2, None, clock, data) for interval_1, interval_2, clock, data

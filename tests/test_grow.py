@@ -399,3 +399,46 @@ def test_a_pin_without_side_states_is_not_put_in_one(monkeypatch):
     # no side state at all is an error, not an empty result
     with pytest.raises(VerifyError, match="no side state to search"):
         grow.in_sides(probe, [], 0.5e-9, 0.5e-9, "A", "case", lambda placement, where: {})
+
+
+def test_growth_runs_its_rounds_on_the_written_tables(tmp_path, monkeypatch):
+    import shutil
+    from pathlib import Path
+    from types import SimpleNamespace
+
+    import itwin.grow as grow_module
+    from conftest import DFRTP, FIXTURES
+    from itwin import cells, kit, modes
+    from itwin.study import interpolate
+    from test_sides import QuietSession, QuietWorkers
+
+    corner = "tt_025C_1v80"
+    root = Path(__file__).parent.parent
+    (tmp_path / "lib" / corner).mkdir(parents=True)
+    shutil.copy(root / "lib" / corner / f"{DFRTP}.lib", tmp_path / "lib" / corner / f"{DFRTP}.lib")
+    shutil.copy(root / "grids.toml", tmp_path / "grids.toml")
+    cell = cells.attach_views(cells.load_cells()[DFRTP], FIXTURES / f"{DFRTP}.spice")
+    library = kit.read_kit(corner, [DFRTP], path=tmp_path / "lib" / corner / f"{DFRTP}.lib", design_rules=False)
+    tables = verify.written_tables(library, cell, "D")
+
+    # every search finds the written table's own value at its point, so nothing misses
+    monkeypatch.setattr(grow_module, "Session", QuietSession)
+    monkeypatch.setattr(grow_module, "Workers", QuietWorkers)
+    monkeypatch.setattr(modes, "place", lambda probe, clock, data, pairing, where: SimpleNamespace(
+        clock=clock, data=data, pairing=pairing))
+
+    def independent(probe, placement, edge, estimate, where, tolerance=None):
+        table = tables[(placement.pairing, edge)]
+        value = interpolate(table["index_1"], table["index_2"], table["values"], placement.clock, placement.data)
+        return SimpleNamespace(result=value), []
+
+    monkeypatch.setattr(modes, "independent", independent)
+    characterised = []
+    growth = grow.Growth(cell, corner, FIXTURES / f"{DFRTP}.spice", library_folder=tmp_path / "lib",
+                         build=tmp_path / "build", grid_file=tmp_path / "grids.toml",
+                         characterise=lambda name, at, runs: characterised.append((name, at)))
+    result = growth.run()
+    checked = result["rounds"][0]["pins"]["D"]
+    print(f"{len(result['rounds'])} round, {len(checked['checked'])} off-grid values, {len(checked['missed'])} cells miss")
+    assert characterised == [(DFRTP, corner)] and len(result["rounds"]) == 1
+    assert checked["checked"] and not checked["missed"] and all(entry["passed"] for entry in checked["scan"])

@@ -59,6 +59,7 @@ def test_sta_report_is_read():
     (("0.540017   slack (MET)", "0.541017   slack (MET)"), "do not agree"),
     (("0.483759   slack (MET)", "0.483759   slack (MET)\nNo paths found."), "unparsed"),
     (("Endpoint: capture", "Endpoint: launch"), "endpoint"),
+    (("0.000000   clock clk (rise edge)", "0.000000   clock clk (risen edge)"), "do not agree"),
 ])
 def test_garbled_sta_report_fails(garble, message):
     old, new = garble
