@@ -120,10 +120,11 @@ def characterised(options, note):
     jobs = _selection(options)
     if options.cells:
         return jobs
-    unbuilt = _unbuilt_cells()
-    for cell in sorted({cell for cell, _ in jobs if cell in unbuilt}):
-        note(f"itwin: {cell} is listed in {PENDING} as not built, so it runs only when named with --cells")
-    return [job for job in jobs if job[0] not in unbuilt]
+    unbuilt = {(cell, corner) for cell, corner in jobs if cell in _unbuilt_cells(corner)}
+    for cell, corner in sorted(unbuilt):
+        note(f"itwin: {cell} is listed in {PENDING} as not built at {corner}, so it runs there only when "
+             "named with --cells")
+    return [job for job in jobs if job not in unbuilt]
 
 
 def _complete(path):
@@ -189,8 +190,8 @@ def write_libraries(options, corners, stale_ok=False, cells=None):
     """
     command = " ".join(["itwin"] + sys.argv[1:])
     unlisted, stale, merged_libraries = [], [], []
-    unbuilt = _unbuilt_cells()
     for corner in corners:
+        unbuilt = _unbuilt_cells(corner)
         library = None
         written, fresh = [], False
         for cell in cells_module.load_cells(options.cells_file):
@@ -276,7 +277,7 @@ def study_reports(options):
         paths = []
         for cell in cells:
             path = result_path(options.build, corner, cell)
-            if not path.exists() and not getattr(options, "cells", None) and cell in _unbuilt_cells():
+            if not path.exists() and not getattr(options, "cells", None) and cell in _unbuilt_cells(corner):
                 print(f"itwin: {corner} {cell} has no result; it is listed in {PENDING} as not built", flush=True)
                 continue
             paths.append(path)
@@ -329,16 +330,22 @@ def _verify(cell_name, corner, options, command, pairings=("A", "B")):
     return run.run()
 
 
-def _unbuilt_cells(path=None):
-    """Cells whose whole library is listed as not built in signoff/pending."""
+def _unbuilt_cells(corner, path=None):
+    """Cells whose library at this corner is listed as not built in signoff/pending: a row
+    itwin:liberty:CELL/*/present holds every corner, itwin:liberty:CELL/CORNER/present that one."""
     path = Path(path or PENDING)
     if not path.exists():
         return set()
     found = set()
     for line in path.read_text().splitlines():
         key = line.split("#", 1)[0].split()
-        if key and key[0].startswith("itwin:liberty:") and key[0].endswith("/*/present"):
-            found.add(key[0][len("itwin:liberty:"):-len("/*/present")])
+        if not key or not key[0].startswith("itwin:liberty:") or not key[0].endswith("/present"):
+            continue
+        parts = key[0][len("itwin:liberty:"):].split("/")
+        if len(parts) != 3 or not all(parts):
+            raise SystemExit(f"itwin: {path}: {key[0]} is not itwin:liberty:CELL/CORNER/present")
+        if parts[1] in ("*", corner):
+            found.add(parts[0])
     return found
 
 
@@ -348,7 +355,7 @@ def _written(options, action):
     for cell, corner in _selection(options):
         if (Path(options.lib) / corner / f"{cell}.lib").is_file():
             jobs.append((cell, corner))
-        elif cell not in _unbuilt_cells():
+        elif cell not in _unbuilt_cells(corner):
             raise SystemExit(f"itwin: {cell} has no library at {corner} and no row in {PENDING}")
         else:
             print(f"itwin: {corner} {cell} has no library; it is listed in {PENDING} as not built", flush=True)
@@ -366,7 +373,7 @@ def _other_cells(options, results, kind, folders):
     for corner, found in results.items():
         present = {result["cell"] for result in found}
         for cell in selected_cells(argparse.Namespace(**{**vars(options), "cells": None})):
-            if cell in present or cell in _unbuilt_cells():
+            if cell in present or cell in _unbuilt_cells(corner):
                 continue
             if not (Path(options.lib) / corner / f"{cell}.lib").is_file():
                 continue

@@ -155,7 +155,7 @@ def test_characterise_runs_a_cell_listed_as_not_built_only_when_named(tmp_path, 
     monkeypatch.setattr(cli, "ProcessPoolExecutor", Inline)
     monkeypatch.setattr(cli, "_job", lambda cell, corner, options, command: ran.append(cell))
     # every cell but dfrtp_4 is listed as not built
-    monkeypatch.setattr(cli, "_unbuilt_cells", lambda: set(cells.load_cells()) - {"sky130_fd_sc_hd__dfrtp_4"})
+    monkeypatch.setattr(cli, "_unbuilt_cells", lambda corner=None: set(cells.load_cells()) - {"sky130_fd_sc_hd__dfrtp_4"})
     for named, expected in ((None, ["sky130_fd_sc_hd__dfrtp_4"]),
                             (["dfbbn_1"], ["sky130_fd_sc_hd__dfbbn_1"])):
         ran.clear()
@@ -459,3 +459,20 @@ def test_report_of_named_cells_keeps_the_other_written_cells(tmp_path, monkeypat
     options.cells = None
     assert cli._other_cells(options, {"tt_025C_1v80": list(fresh["tt_025C_1v80"])}, "verify", folders) == fresh
     print("the other written cells are kept from their last results, or the report stops")
+
+
+def test_a_pending_row_of_one_corner_leaves_the_cell_out_at_that_corner_only(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n"
+                       "itwin:liberty:casecell_ff/ss_100C_1v60/present   not built yet: case\n"
+                       "itwin:liberty:othercell_ff/*/present   not built yet: case\n")
+    assert cli._unbuilt_cells("ss_100C_1v60", pending) == {"casecell_ff", "othercell_ff"}
+    assert cli._unbuilt_cells("tt_025C_1v80", pending) == {"othercell_ff"}
+    print("a row of one corner holds the cell out there alone; a row of every corner everywhere")
+
+    for garbled in ("itwin:liberty:casecell_ff/present", "itwin:liberty:casecell_ff//present",
+                    "itwin:liberty:casecell_ff/tt_025C_1v80/x/present"):
+        pending.write_text(garbled + "   not built yet: case\n")
+        with pytest.raises(SystemExit, match="is not itwin:liberty:CELL/CORNER/present"):
+            cli._unbuilt_cells("tt_025C_1v80", pending)
+    print("a garbled row of a cell's library stops the run")
