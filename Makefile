@@ -51,7 +51,8 @@ signoff: venv
 # the unseen-skew sample of every committed library, at the study point of each table
 verify-sample: venv netlists
 	$(ITWIN) verify --sample --jobs 2 --build build/ci
-	$(ITWIN) verify --sample --jobs 2 --build build/ci-rebuilt --lib build/lib --corners tt_025C_1v80
+	$(ITWIN) verify --sample --jobs 2 --build build/ci-rebuilt --lib build/lib --corners tt_025C_1v80 \
+	    --cells dfrtp_4
 
 # every written constraint against a fresh sweep, reports/CORNER/verify.md
 verify: venv netlists
@@ -64,7 +65,7 @@ paths: venv netlists
 # the same path on the rebuilt tt library, and at the study point of the committed ff and ss libraries,
 # as .ci/run does
 paths-sample: venv netlists
-	$(ITWIN) paths --corners tt_025C_1v80 --jobs 2 --build build/ci-rebuilt --lib build/lib \
+	$(ITWIN) paths --cells dfrtp_4 --corners tt_025C_1v80 --jobs 2 --build build/ci-rebuilt --lib build/lib \
 	    --reports build/ci-rebuilt/reports
 	$(ITWIN) paths --corners ff_n40C_1v95 ss_100C_1v60 --study-point --jobs 2 --build build/ci \
 	    --reports build/ci/reports

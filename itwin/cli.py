@@ -416,7 +416,12 @@ def verify_libraries(options):
             growth = sorted((json.loads(path.read_text())
                              for path in (Path(options.build) / "grow" / corner).glob("*/result*.json")),
                             key=lambda found: (found["cell"], found["run"].get("started", "")))
-            verify.write_report(corner, verify.merge(found), target, command, growth)
+            grown = {result["cell"] for result in growth}
+            carried = verify.carried_sections(target, {result["cell"] for result in found} - grown)
+            for cell in sorted(carried):
+                print(f"itwin: {corner} {cell}: {target} keeps its earlier between-grid-points section, "
+                      "because its growth result is not under the build folder", flush=True)
+            verify.write_report(corner, verify.merge(found), target, command, growth, carried)
             print(f"itwin: wrote {target}", flush=True)
     if failed:
         raise SystemExit("itwin: verification failed: " + "; ".join(failed))

@@ -461,6 +461,10 @@ def placement_lines(pin, placement, limit):
     return lines
 
 
+KEPT = ("This section is kept from the previous report, because the growth's result is not under the "
+        "build folder of this run.")
+
+
 def growth_section(result, library_path=None):
     """The line scans, placement and off-grid checks of itwin grow for one cell, round by round, and
     the last round's worst."""
@@ -551,8 +555,9 @@ def scan_lines(result, pin, found, library_path):
     return lines + worst_table(pin, entries, "Scan values")
 
 
-def write_report(corner, results, path, command, growth=None):
-    """reports/CORNER/verify.md from the results of the verification runs of one corner."""
+def write_report(corner, results, path, command, growth=None, carried=None):
+    """reports/CORNER/verify.md from the results of the verification runs of one corner. carried maps
+    a cell without a growth result to its between-grid-points section of the previous report."""
     if not results:
         raise VerifyError(f"no verification result of corner {corner}")
     lines = [f"# Direct-run verification at {corner}", "",
@@ -614,14 +619,40 @@ def write_report(corner, results, path, command, growth=None):
                 lines += [f"The sweep of {entry['pin']} {entry['timing_type']} {entry['kind']} ended in an "
                           f"error: {entry['error']}", ""]
     libraries = {result["cell"]: result["library"] for result in results}
+    grown = {result["cell"] for result in growth or []}
     for result in sorted(growth or [], key=lambda item: (item["cell"], item["run"].get("started", ""))):
         lines += growth_section(result, libraries.get(result["cell"]))
-    if not growth:
-        lines += ["No off-grid result of `itwin grow` was given, so no point between grid points is "
-                  "reported here.", ""]
+    for cell in sorted(set(libraries) - grown):
+        if cell in (carried or {}):
+            lines += carried[cell]
+        else:
+            lines += [f"## {cell} between grid points", "",
+                      "No off-grid result of `itwin grow` was given, so no point between grid points is "
+                      "reported here.", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
     return Path(path)
+
+
+def carried_sections(path, cells):
+    """The between-grid-points section of each named cell in an earlier report, marked as kept."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    found, current = {}, None
+    for line in path.read_text().splitlines():
+        if line.startswith("## "):
+            current = None
+            heading = line[3:].removesuffix(" between grid points")
+            if heading != line[3:] and heading in cells:
+                current = found.setdefault(heading, [line, "", KEPT, ""])
+            continue
+        if current is not None and line != KEPT and not (line == "" and current[-1] == ""):
+            current.append(line)
+    for lines in found.values():
+        if lines[-1] != "":
+            lines.append("")
+    return found
 
 
 def merge(results):

@@ -235,6 +235,37 @@ def test_report_of_the_growth(tmp_path):
         assert text.index("`itwin grow` at commit") < text.index("`itwin grow --rounds 0` at commit")
 
 
+def test_report_keeps_the_growth_section_of_a_cell_without_a_growth_result(tmp_path):
+    entry = {"pin": "D", "timing_type": "setup_rising", "kind": "rise_constraint", "pairing": "A",
+             "clock_transition": 0.5e-9, "data_transition": 0.5e-9, "edge": "setup", "value": 100 * PS,
+             "crossing": 99.9 * PS, "difference": 0.1 * PS, "bound": 3 * PS, "passed": True}
+    run = {"command": "itwin verify", "commit": "abc", "started": "s", "finished": "f", "cores": 2}
+    results = [{"cell": cell, "corner": "tt_025C_1v80", "library": f"lib/{cell}.lib", "library_hash": "0123",
+                "wall_s": 12.0, "values": [entry], "run": run} for cell in ("casecell_ff", "othercell_ff")]
+    earlier = tmp_path / "verify.md"
+    earlier.write_text("# Direct-run verification at tt_025C_1v80\n\n## casecell_ff\n\nvalues\n\n"
+                       "## casecell_ff between grid points\n\nThe constraint grid of D is 4 x 3 points.\n\n"
+                       "| Round | Pin |\n|---|---|\n| 0 | D |\n\n## othercell_ff\n\nvalues\n")
+
+    # the earlier section of a named cell is kept and marked, a cell without one gets none
+    carried = verify.carried_sections(earlier, {"casecell_ff", "othercell_ff"})
+    assert list(carried) == ["casecell_ff"]
+    text = verify.write_report("tt_025C_1v80", results, earlier, "itwin verify", [], carried).read_text()
+    assert "## casecell_ff between grid points\n\n" + verify.KEPT + "\n\nThe constraint grid of D is 4 x 3" in text
+    assert "| 0 | D |" in text
+    assert ("## othercell_ff between grid points\n\nNo off-grid result of `itwin grow` was given" in text)
+    print("a cell without a growth result keeps its earlier section, marked as kept")
+
+    # kept a second time, the section carries one mark
+    again = verify.write_report("tt_025C_1v80", results, earlier, "itwin verify", [],
+                                verify.carried_sections(earlier, {"casecell_ff"})).read_text()
+    assert again.count(verify.KEPT) == 1 and again == text
+    print("a section kept twice is marked once")
+
+    # no earlier report keeps nothing
+    assert verify.carried_sections(tmp_path / "none.md", {"casecell_ff"}) == {}
+
+
 class SidedProbe(FakeProbe):
     """A synthetic flop whose setup limit depends on its side state."""
 
