@@ -279,6 +279,10 @@ class Job:
                 count += 2 * (3 + 2 * (contour.DOUBLINGS + 1) + 2 * contour.FILL + 2)
                 count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained,
                                                                               self.centres[pin]))
+                # t0 of every side state at each checked point, the study point and the largest one
+                if len(self.cell.side_states(pin)) > 1 or self.cell.side_states(pin)[0].label:
+                    count += len({(item[0], item[1]) for item in check_items(related, constrained,
+                                                                             self.centres[pin])}) + 1
                 # DC-start searches, which a pin without a permissive move gives back
                 if not self._unserved(pin):
                     count += history_count(related, constrained)
@@ -468,30 +472,68 @@ class Job:
         return points, tables
 
     def _unserved(self, pin):
-        """Why the study of a pin is not built, or None."""
+        """Why the DC-start searches of a pin are not built, or None."""
         sides = self.cell.side_states(pin)
         if len(sides) > 1 or sides[0].label:
-            return (f"the study of {pin}, measured in side states ({', '.join(side.label for side in sides)}), "
-                    "is not built")
+            return (f"the DC-start searches of {pin}, measured in side states "
+                    f"({', '.join(side.label for side in sides)}), are not built")
         return None
+
+    def _start(self, probe, pin, points, pairing, row, column, where):
+        """The grid point that a study or check starts from, its placement and its probe.
+
+        A pin with side states is probed in every side state at once, from the larger independent
+        values over the side states, with F at the farthest of theirs and each side state's t0
+        simulated there.
+        """
+        found = [point for point in points if point["pin"] == pin and point["pairing"] == pairing
+                 and point["row"] == row and point["column"] == column]
+        if len(found) == 1 and "side" not in found[0]:
+            point = found[0]
+            return point, (_placement(point) if "fixed" in point else None), probe
+        every = modes.EverySide(probe, self.cell.side_states(pin))
+        if len(found) != len(every.sides):
+            raise modes.ProbeError(f"{where}: {len(found)} grid points for {len(every.sides)} side states")
+        point = {key: found[0][key] for key in ("pin", "pairing", "row", "column", "clock_transition",
+                                                "data_transition")}
+        point["sides"] = [entry["side"] for entry in found]
+        for edge in ("setup", "hold"):
+            if all(edge in entry for entry in found):
+                point[edge] = max((entry[edge] for entry in found), key=lambda entry: entry["value"])
+        if not all("fixed" in entry for entry in found):
+            return point, None, every
+        point.update(relaxed=max(entry["relaxed"] for entry in found),
+                     fixed=max(entry["fixed"] for entry in found),
+                     relax_probes=sum(entry["relax_probes"] for entry in found))
+        grid = f"{point['clock_transition'] * 1e9:g}/{point['data_transition'] * 1e9:g}"
+
+        def reference():
+            modes.Placement(point["clock_transition"], point["data_transition"], pairing, point["relaxed"],
+                            point["fixed"], None, 0).configure(every)
+            return every.reference(point["fixed"], point["fixed"], f"{where} every side state")
+
+        point["reference"] = self._step(f"{pin}/{pairing}/{grid}/every_side_reference",
+                                        f"{pin} {pairing} t0 of every side state at F", reference)
+        return point, _placement(point), every
 
     def _study(self, probes, pin, points, related, constrained):
         """Dependent setup and hold at the centre grid point."""
         row, column = self.centres[pin]
-        if self._unserved(pin):
-            return [{"pin": pin, "pairing": pairing, "clock_transition": related[row],
-                     "data_transition": constrained[column], "error": self._unserved(pin)}
-                    for pairing in ("A", "B")]
 
         def study_of(probe, pairing):
-            point = _point(points, pin, pairing, row, column)
+            where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} study point"
             study = {"pin": pin, "pairing": pairing, "clock_transition": related[row],
                      "data_transition": constrained[column]}
-            if "setup" not in point or "hold" not in point:
-                study["error"] = "independent setup or hold missing at the study point"
+            try:
+                point, placement, probe = self._start(probe, pin, points, pairing, row, column, where)
+            except FAILURES as error:
+                study["error"] = f"{where}: {error}"
                 return study
-            placement = _placement(point)
-            where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} study point"
+            if "sides" in point:
+                study["point"] = point
+            if "setup" not in point or "hold" not in point or placement is None:
+                study["error"] = "independent setup, hold or placement missing at the study point"
+                return study
             for edge, restrained in (("setup", "hold"), ("hold", "setup")):
                 try:
                     study[f"dependent_{edge}"] = self._step(
@@ -598,12 +640,15 @@ class Job:
         """
         def check(probe, item):
             (row, column), pairing, mode, edge, kinds, label = item
-            point = _point(points, pin, pairing, row, column)
             grid = f"({related[row] * 1e9:g} ns, {constrained[column] * 1e9:g} ns)"
             entry = {"pin": pin, "pairing": pairing, "mode": mode, "edge": edge, "where": label,
                      "clock_transition": related[row], "data_transition": constrained[column]}
-            if self._unserved(pin):
-                entry["error"] = self._unserved(pin)
+            try:
+                point, placement, probe = self._start(
+                    probe, pin, points, pairing, row, column,
+                    f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} at {grid}")
+            except FAILURES as error:
+                entry["error"] = f"{self.cell.name} {pin} {self.corner_name} at {grid}: {error}"
                 return entry
             other = "hold" if edge == "setup" else "setup"
             study = next((item for item in studies if item["pairing"] == pairing), {})
@@ -613,10 +658,12 @@ class Job:
             if mode == "dependent" and f"dependent_{edge}" not in study:
                 entry["error"] = f"no dependent {edge} at {grid}"
                 return entry
+            if placement is None:
+                entry["error"] = f"no placement at {grid}"
+                return entry
             value = point[edge]["value"] if mode == "independent" else study[f"dependent_{edge}"]["value"]
             restrained = point[other]["value"] if mode == "dependent" else None
             end = study[f"dependent_{edge}"]["relaxed_end"] if mode == "dependent" else None
-            placement = _placement(point)
             key = f"{pin}/{pairing}/{related[row] * 1e9:g}/{constrained[column] * 1e9:g}/{mode}_{edge}"
             integrator = probe.integrator if mode == "independent" else deck.DEPENDENT
             reference = (placement.reference if mode == "independent"
@@ -769,16 +816,18 @@ class Job:
     def _timing(self, probe, pin, points, related, constrained):
         """Time per probe with the first landing's fixed step and with the adaptive step, in one run,
         on the same five skews around the independent setup of pairing A at the largest grid point."""
-        point = _point(points, pin, "A", len(related) - 1, len(constrained) - 1)
         entry = {"pin": pin, "pairing": "A", "edge": "setup", "clock_transition": related[-1],
                  "data_transition": constrained[-1]}
-        if self._unserved(pin):
-            entry["error"] = self._unserved(pin)
+        try:
+            point, placement, probe = self._start(probe, pin, points, "A", len(related) - 1,
+                                                  len(constrained) - 1,
+                                                  f"{self.cell.name} {pin} {self.corner_name} time per probe")
+        except FAILURES as error:
+            entry["error"] = str(error)
             return entry
-        if "setup" not in point:
+        if "setup" not in point or placement is None:
             entry["error"] = "no independent setup at the largest grid point"
             return entry
-        placement = _placement(point)
         skews = [point["setup"]["value"] + step * 0.1e-12 for step in (-2, -1, 0, 1, 2)]
 
         def measure():
@@ -808,15 +857,15 @@ class Job:
         found = []
         with Session(text, folder) as session:
             for pin in cell.constrained:
-                if self._unserved(pin):
-                    found += [{"pin": pin, "pairing": pairing, "error": self._unserved(pin)} for pairing in ("A", "B")]
-                    continue
                 related, constrained = kit_cell.constraint_grid(pin, cell.clock)
                 related = [v * unit for v in related]
                 constrained = [v * unit for v in constrained]
                 row, column = len(related) // 2, len(constrained) // 2
+                sides = cell.side_states(pin)
                 probe = modes.FlipFlopProbe(session, cell, electrical, self._degrade(kit_cell, pin), pin,
-                                            self.integrator)
+                                            self.integrator, sides[0])
+                if len(sides) > 1 or sides[0].label:
+                    probe = modes.EverySide(probe, sides)
                 for pairing in ("A", "B"):
                     where = f"{cell.name} {pin} {self.corner_name} plain netlist pairing {pairing}"
 

@@ -72,6 +72,7 @@ class Outcome:
     passed: bool
     reason: str
     delay: float = None
+    departure: float = None
 
 
 def judge(session, electrical, degrade, output, captured, t_capture, window, commands, where, stored=None):
@@ -140,10 +141,24 @@ def judge_still(session, output, old, band, t_capture, window, commands, where):
 
 
 def still_outcome(high, low, rail, band):
-    """Pass while neither extreme of the output departs from its rail by more than band."""
-    if high - rail > band or rail - low > band:
-        return Outcome(False, "departure")
-    return Outcome(True, "pass")
+    """Pass while neither extreme of the output departs from its rail by more than band; the outcome
+    keeps the larger departure."""
+    departure = max(high - rail, rail - low)
+    if departure > band:
+        return Outcome(False, "departure", departure=departure)
+    return Outcome(True, "pass", departure=departure)
+
+
+def still_reference(reference):
+    """The departure of a still reference probe, or None for a reference taken without one."""
+    if reference is None:
+        return None
+    if not isinstance(reference, dict) or set(reference) != {"departure"}:
+        raise ProbeError(f"a still probe's reference is {reference!r}, not a departure")
+    departure = reference["departure"]
+    if isinstance(departure, bool) or not isinstance(departure, (int, float)) or not math.isfinite(departure):
+        raise ProbeError(f"a still probe's reference departure is {departure!r}, not a voltage")
+    return departure
 
 
 class FlipFlopProbe:
@@ -236,8 +251,15 @@ class FlipFlopProbe:
                      t_capture, window, commands, where, stored=capture.old)
 
     def passes(self, setup, hold, reference, apart=False):
-        """Judge a probe against the reference delay; a still probe has no delay and no reference."""
+        """Judge a probe against the reference delay. A still probe has no delay. Against the departure
+        of a reference taken with a restrained edge in place it is allowed p x swing on top of that."""
         outcome = self.measure(setup, hold, apart)
+        if outcome.departure is not None:
+            allowed = still_reference(reference)
+            if allowed is not None:
+                passed = outcome.departure <= self.degrade * self.electrical.vdd + allowed
+                outcome = Outcome(passed, "pass" if passed else "departure", departure=outcome.departure)
+            return outcome
         if outcome.passed and outcome.delay is not None:
             if reference is None:
                 raise ProbeError(f"{self.cell.short} {self.pin}: a delay of {outcome.delay * 1e12:.1f} ps "
@@ -246,14 +268,83 @@ class FlipFlopProbe:
                 outcome = Outcome(False, "pushout", outcome.delay)
         return outcome
 
-    def reference(self, setup, hold, where):
-        """Output delay with both data ramps apart, which must pass."""
+    def reference(self, setup, hold, where, departure=False):
+        """Output delay with both data ramps apart, which must pass. A still probe has no delay, and
+        gives its departure from the rail where one is asked for."""
         outcome = self.measure(setup, hold, apart=True)
         if not outcome.passed:
             shown = "no setup edge" if setup is None else f"setup {setup * 1e12:.1f} ps"
             raise ProbeError(f"{where}: the reference probe at {shown} and hold "
                              f"{hold * 1e12:.1f} ps fails ({outcome.reason})")
+        if outcome.departure is not None and departure:
+            return {"departure": outcome.departure}
         return outcome.delay
+
+
+class EverySide:
+    """A probe of a pin with side states that passes only where the probe passes in every side
+    state, so that each searched limit is the largest over the side states, as the written table
+    keeps it. Its reference holds each side state's own, by label. The side state that failed last
+    runs first, so a failing probe mostly costs one run."""
+
+    def __init__(self, probe, sides):
+        if len(sides) < 2 and not (sides and sides[0].label):
+            raise ProbeError(f"{probe.cell.short} {probe.pin} has no side states to combine")
+        labels = [side.label for side in sides]
+        if len(set(labels)) != len(labels):
+            raise ProbeError(f"{probe.cell.short} {probe.pin}: side states {labels} are not distinct")
+        self.probe = probe
+        self.sides = list(sides)
+        self.order = list(range(len(sides)))
+
+    def __getattr__(self, name):
+        return getattr(self.probe, name)
+
+    @property
+    def integrator(self):
+        return self.probe.integrator
+
+    @integrator.setter
+    def integrator(self, value):
+        self.probe.integrator = value
+
+    def configure(self, *arguments):
+        self.probe.configure(*arguments)
+
+    def references(self, reference):
+        """Each side state's reference from a combined one, which must name every side state."""
+        if not isinstance(reference, dict) or set(reference) != {side.label for side in self.sides}:
+            raise ProbeError(f"{self.probe.cell.short} {self.probe.pin}: a reference of {reference!r} "
+                             f"does not name the side states {[side.label for side in self.sides]}")
+        return reference
+
+    def reference(self, setup, hold, where, departure=False):
+        found = {}
+        for side in self.sides:
+            self.probe.use(side)
+            found[side.label] = self.probe.reference(setup, hold, f"{where} ({side.label})", departure)
+        return found
+
+    def measure(self, setup, hold, apart=False):
+        """The outcome of every side state, failing at the first that fails, with the longest delay."""
+        return self._every(lambda: self.probe.measure(setup, hold, apart))
+
+    def passes(self, setup, hold, reference, apart=False):
+        references = self.references(reference)
+        return self._every(lambda: self.probe.passes(setup, hold, references[self.probe.side.label], apart))
+
+    def _every(self, run):
+        delays = []
+        for position, index in enumerate(list(self.order)):
+            side = self.sides[index]
+            self.probe.use(side)
+            outcome = run()
+            if not outcome.passed:
+                self.order.insert(0, self.order.pop(position))
+                return Outcome(False, f"{outcome.reason} ({side.label})", outcome.delay, outcome.departure)
+            if outcome.delay is not None:
+                delays.append(outcome.delay)
+        return Outcome(True, "pass", max(delays) if delays else None)
 
 
 @dataclass
@@ -412,7 +503,7 @@ def dependent_reference(probe, placement, edge, restrained, where, relaxed_end=N
     """Relaxed end of the searched edge and the reference delay with the restrained edge in place."""
     end = restrained_window(probe, placement, restrained, relaxed_end)
     skews = (end, restrained) if edge == "setup" else (restrained, end)
-    return end, probe.reference(*skews, f"{where} dependent {edge} reference")
+    return end, probe.reference(*skews, f"{where} dependent {edge} reference", departure=True)
 
 
 def dependent(probe, placement, edge, restrained, estimate, where, integrator=deck.DEPENDENT):

@@ -271,7 +271,8 @@ class PathProbe:
             f"meas tran tupper when v({node})={upper:.6g} cross=last",
         ]), ["tlaunch", "tlower", "tupper"])
         transition = abs(times["tupper"] - times["tlower"]) / electrical.slew_derate
-        return PathOutcome(outcome.passed, outcome.reason, outcome.delay, times["tlaunch"], transition)
+        return PathOutcome(outcome.passed, outcome.reason, outcome.delay, launch=times["tlaunch"],
+                           launch_transition=transition)
 
     def passes(self, test, direction, skew, reference):
         outcome = self.measure(test, direction, skew)

@@ -129,10 +129,12 @@ def study_points(result):
     pins = {}
     for entry in result["study"]:
         pin, pairing = entry["pin"], entry["pairing"]
-        point = [candidate for candidate in result["points"]
-                 if candidate["pin"] == pin and candidate["pairing"] == pairing
-                 and candidate["clock_transition"] == entry["clock_transition"]
-                 and candidate["data_transition"] == entry["data_transition"]]
+        # a pin with side states starts from the point that combines them
+        point = [entry["point"]] if "point" in entry else [
+            candidate for candidate in result["points"]
+            if candidate["pin"] == pin and candidate["pairing"] == pairing
+            and candidate["clock_transition"] == entry["clock_transition"]
+            and candidate["data_transition"] == entry["data_transition"]]
         plain = [candidate for candidate in result["plain"]
                  if candidate["pin"] == pin and candidate["pairing"] == pairing]
         if len(point) != 1 or len(plain) != 1:
@@ -316,6 +318,17 @@ def picoseconds(value):
     return "error" if value is None else f"{value * 1e12:.2f}"
 
 
+def reference_text(value):
+    """A reference delay in ps, a still reference's departure in mV, or each side state's own."""
+    if isinstance(value, dict) and set(value) == {"departure"}:
+        return f"departure {value['departure'] * 1e3:.1f} mV"
+    if isinstance(value, dict):
+        return ", ".join(f"{label}: {reference_text(found)}" for label, found in sorted(value.items()))
+    if value is None:
+        return "none (still)"
+    return picoseconds(value)
+
+
 def total(first, second):
     return None if first is None or second is None else first + second
 
@@ -478,7 +491,7 @@ def margin_section(result, pin, pairings, library, folder):
         if margins is None:
             continue
         point = pairings[pairing]["point"]
-        rows.append([pairing, picoseconds(point["reference"]), picoseconds(margins["reference"])]
+        rows.append([pairing, reference_text(point["reference"]), reference_text(margins["reference"])]
                     + [picoseconds(value) for edge in contour.EDGES
                        for value in (margins["production_independent"][edge], margins["independent"][edge])])
     settings = result.get("integrator_dependent", {})
@@ -972,8 +985,8 @@ def cell_section(result, library=None, folder=None):
                     ("plain", entry["plain"], entry["plain"].get("dependent_setup", {}),
                      entry["plain"].get("dependent_hold", {}))):
                 rows.append([pairing, netlist, picoseconds(source.get("relaxed")),
-                             picoseconds(source.get("fixed")), picoseconds(source.get("reference")),
-                             picoseconds(setup.get("reference")), picoseconds(hold.get("reference"))])
+                             picoseconds(source.get("fixed")), reference_text(source.get("reference")),
+                             reference_text(setup.get("reference")), reference_text(hold.get("reference"))])
         lines += ["The independent searches held the other edge at F, at least R and a full data ramp "
                   "beyond every probe of the searched edge, and t0 was simulated with both edges at F. "
                   "The dependent setup was searched with the hold edge at the independent hold, and "

@@ -626,6 +626,8 @@ def test_constraint_part_miss_fails_the_command_after_its_report(tmp_path, monke
                                  reports=str(tmp_path / "reports"), jobs=1, study_point=False)
     monkeypatch.setattr(cli, "_pool", lambda function, tasks, jobs, label, *rest, **named: (
         [((DFRTP, TT, options, "itwin paths", CLOCK), path_result(constraints))], []))
+    # the report of dfrtp_4 alone, without the other cells written at tt
+    monkeypatch.setattr(cli, "_other_cells", lambda options, results, *rest: results)
     with pytest.raises(SystemExit, match=f"{TT} {DFRTP} clock 0.5 ns: the library setup time of the fall edge "
                                          "misses the ngspice constraint part by \\+4.13 ps, bound 4.00 ps"):
         cli.time_paths(options)
