@@ -68,6 +68,7 @@ class Cell:
     directions: dict = field(default_factory=dict)
     loads: dict = field(default_factory=dict)
     sides: dict = field(default_factory=dict)
+    windows: dict = field(default_factory=dict)
     test_cell: dict = None
     entry: dict = field(default=None, repr=False)
 
@@ -97,6 +98,11 @@ class Cell:
             return False
         raise CellError(f"{self.name}: output {output} has the function {function!r}, "
                         f"neither storage variable of {names}")
+
+    def window(self, pin):
+        """The margin mode whose least sum is the pin's window: Dependent-Hold for a data input
+        (equation 7 of the methodology paper), Dependent-Setup for a scan input (equation 8)."""
+        return self.windows.get(pin, "dependent_hold")
 
     def side_states(self, pin):
         """Every side state a constrained pin is measured in, one empty state when it has none."""
@@ -283,7 +289,8 @@ def _cell(name, entry, path):
                 constrained=list(entry["constrained"]), ff=dict(entry["ff"]),
                 functions=dict(entry.get("functions", {})),
                 loads={pin: load * 1e-12 for pin, load in loads.items()},
-                sides=_sides(name, entry, path), test_cell=_test_cell(name, entry, path), entry=entry)
+                sides=_sides(name, entry, path), windows=_windows(name, entry, path),
+                test_cell=_test_cell(name, entry, path), entry=entry)
 
     # every further output must say whether it takes the captured value or its inverse
     for pin in cell.loads:
@@ -304,6 +311,22 @@ def _level(value, where):
     if isinstance(value, bool) or value not in (0, 1):
         raise CellError(f"{where} must be 0 or 1, not {value!r}")
     return value
+
+
+WINDOWS = ("dependent_hold", "dependent_setup")
+
+
+def _windows(name, entry, path):
+    """The margin mode of each constrained pin's window, where it is not Dependent-Hold."""
+    table = entry.get("window", {})
+    if not isinstance(table, dict):
+        raise CellError(f"{path}: {name} window must map constrained pins to a margin mode")
+    for pin, mode in table.items():
+        if pin not in entry["constrained"]:
+            raise CellError(f"{path}: {name} window of {pin}: {pin} is not a constrained pin")
+        if mode not in WINDOWS:
+            raise CellError(f"{path}: {name} window of {pin} must be one of {', '.join(WINDOWS)}, not {mode!r}")
+    return dict(table)
 
 
 def _sides(name, entry, path):

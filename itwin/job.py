@@ -523,7 +523,7 @@ class Job:
         def study_of(probe, pairing):
             where = f"{self.cell.name} {pin} {self.corner_name} pairing {pairing} study point"
             study = {"pin": pin, "pairing": pairing, "clock_transition": related[row],
-                     "data_transition": constrained[column]}
+                     "data_transition": constrained[column], "window": self.cell.window(pin)}
             try:
                 point, placement, probe = self._start(probe, pin, points, pairing, row, column, where)
             except FAILURES as error:

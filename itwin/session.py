@@ -14,7 +14,7 @@ from itwin.control import Stopped
 MARKER = "@@itwin-done"
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
-TROUBLE = re.compile(r"warning|error|fail|abort|singular|too small|not found|unknown|cannot",
+TROUBLE = re.compile(r"warning|error|fail|abort|singular|too small|too many|too few|not found|unknown|cannot",
                      re.IGNORECASE)
 MODEL_CHECK = re.compile(r"^(Checking parameters for BSIM [\d.]+ model \S+|"
                          r"Warning: \w+ = [-+\d.eE]+ is (negative|too small|too large)[^,;]*\.?)$")

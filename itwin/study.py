@@ -416,6 +416,10 @@ def kit_pair(result, library, pin, pairing, clock, data):
     return found if set(found) == {"setup", "hold"} else None
 
 
+# margin mode of a pin's window: the sweep whose least sum it is, the paper's equation and its inputs
+WINDOWS = {"dependent_hold": ("hold", 7, "a data input"), "dependent_setup": ("setup", 8, "a scan input")}
+
+
 def margin_section(result, pin, pairings, library, folder):
     """Margin sweeps, the least-sum pairs and their plots of one pin."""
     from itwin import plots
@@ -484,6 +488,18 @@ def margin_section(result, pin, pairings, library, folder):
                        for source in ("setup", "hold", "pair")])
     lines += ["The sums as in Table 2. Values are in ps.", ""]
     lines += table(["Sum"] + heads, rows)
+
+    # the window of equation 7 or 8
+    mode = study.get("window", "dependent_hold")
+    if mode not in WINDOWS:
+        raise StudyError(f"{where}: the window mode {mode!r} is not one of {', '.join(WINDOWS)}")
+    edge, equation, role = WINDOWS[mode]
+    rows = [[pairing, picoseconds(least_of(margins["sweeps"][edge])["margin"]),
+             picoseconds(least_of(margins["sweeps"][edge])["sum"])]
+            for pairing, margins in found.items() if margins is not None]
+    lines += [f"The window of {pin} is the least sum of the {contour.MODE_NAMES[edge]} sweep, as equation "
+              f"{equation} of {PAPER} gives it for {role}. Values are in ps.", ""]
+    lines += table(["Pairing", "Margin", "Window"], rows)
 
     # t0 and the independent values with the contour's settings
     rows = []

@@ -1,6 +1,7 @@
 """Cell descriptions and the views they read."""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -89,3 +90,19 @@ def test_the_unchanged_entry_loads(tmp_path):
     cell = cells.load_cells(path)["casecell_ff"]
     print(f"{cell.name}: clock {cell.clock}, fixed {cell.fixed}, load {cell.load} F")
     assert (cell.clock, cell.fixed, cell.constrained) == ("CLK", {"RESET_B": 1}, ["D"])
+
+
+def test_a_garbled_window_fails(tmp_path):
+    text = (Path(__file__).parent.parent / "cells.toml").read_text()
+    good = 'window = { SCD = "dependent_setup", SCE = "dependent_setup" }'
+    assert good in text
+    assert cells.load_cells()["sky130_fd_sc_hd__sdfxtp_1"].window("SCD") == "dependent_setup"
+    assert cells.load_cells()["sky130_fd_sc_hd__sdfxtp_1"].window("D") == "dependent_hold"
+    for garbled, message in (('window = { SCD = "dependent_either" }', "must be one of"),
+                             ('window = { Q = "dependent_setup" }', "is not a constrained pin"),
+                             ('window = "dependent_setup"', "must map constrained pins")):
+        path = tmp_path / "cells.toml"
+        path.write_text(text.replace(good, garbled))
+        with pytest.raises(cells.CellError, match=message):
+            cells.load_cells(path)
+    print("a garbled window entry stops the run")

@@ -210,3 +210,13 @@ def test_every_session_keeps_the_earlier_logs(tmp_path):
     with Session("* stand-in\n", tmp_path, program=stand_in):
         pass
     assert "echo run2\n" in (tmp_path / "session.010.log").read_text()
+
+
+def test_an_alter_with_too_many_values_is_trouble():
+    # ngspice prints this on stderr and goes on with the source unchanged, so the probe would
+    # simulate a flat input
+    from itwin.session import TROUBLE
+    for line in ("alter: too many args", "Error: too few args"):
+        assert TROUBLE.search(line), line
+    assert not TROUBLE.search("tran 5p 3n")
+    print("an alter that ngspice refuses is caught as trouble")

@@ -675,3 +675,33 @@ def test_study_command_fails_only_on_restrictive_moves_and_errors(tmp_path, libr
                                                    "(1.5, 1.5) ns ended in an error: case operating point fails")):
         run(with_history(broken))
     assert report.is_file()
+
+
+def test_window_of_equation_7_or_8(tmp_path, library):
+    # the case's least Dependent-Setup step of A sums to 204.00 ps at 4 ps, the Dependent-Hold one to
+    # 219.50 ps at 2 ps, so either mode is told from the other
+    def windows(text):
+        return {row[0]: row[1:] for row in rows(text, "A") + rows(text, "B") if len(row) == 3}
+
+    text = write(tmp_path, library, [CASES / CORNER / CELL / "result.json"], {FIGURE: 19.5}).read_text()
+    assert "least sum of the Dependent-Hold sweep, as equation 7" in text
+    assert windows(text)["A"] == ["2.00", "219.50"]
+
+    def scan(result):
+        for entry in result["study"]:
+            entry["window"] = "dependent_setup"
+
+    path = case_result(tmp_path / "scan", change=scan)
+    text = write(tmp_path, library, [path], {FIGURE: 19.5}).read_text()
+    assert "least sum of the Dependent-Setup sweep, as equation 8" in text
+    assert windows(text)["A"] == ["4.00", "204.00"]
+    print("the window is the least sum of the Dependent-Hold sweep for a data input, of the "
+          "Dependent-Setup sweep for a scan input")
+
+    def garbled(result):
+        for entry in result["study"]:
+            entry["window"] = "dependent_either"
+
+    path = case_result(tmp_path / "garbled", change=garbled)
+    with pytest.raises(StudyError, match="window mode 'dependent_either'"):
+        write(tmp_path, library, [path], {FIGURE: 19.5})
