@@ -1667,11 +1667,19 @@ Findings of a second cell
        (-1.56 and +1.23 ps), but those of the rising edge miss 2B of 6 ps: the setup part by -7.59 ps
        (the library below ngspice, so optimistic) and the hold part by +8.57 ps.
      - high
-     - None yet, and no cause is found. OpenSTA's launch delay of that edge is about 4 ps short of
-       ngspice's, and the capture D sees the curved rise of dfbbn_1's single-finger Q where the tables
-       were measured with a straight ramp.
-     - The trial run only. dfbbn_1 stays listed as not built.
-     - not covered yet
+     - The trial's library was not the written one: its looked-up setup and hold of the rising edge
+       (-151.37 and 261.93 ps) lay about 4 ps beyond those of the library characterised on the
+       final grid. The same path on that library at commit b5e6503 gives the same ngspice figures
+       and rising-edge parts of -3.66 and +3.84 ps, within 2B. The rest is the shape of dfbbn_1's
+       single-finger Q: one-flop searches at the 0.5 ns clock with the recorded Q rise at D give a
+       setup of -143.64 ps and a hold of 253.56 ps, and a straight ramp of the same 20 to 80%
+       transition gives -147.23 and 256.92 ps, within 0.3 ps of the library. OpenSTA's launch delay
+       is about 4 ps short of ngspice because the delay table is interpolated between its rows at
+       0.2823 and 0.6507 ns, where the delay curves. That shortens the whole path only.
+     - The path run on the written library at commit b5e6503 and the one-flop searches with the
+       recorded and the straight-ramp D, run once each and not kept as tests; ``reports/tt_025C_1v80/paths.md``
+       once the committed paths run is made.
+     - covered
    * - 129
      - The side-state change of ``itwin grow`` named the probe's first side state ``first`` inside the
        round loop, where ``first`` already held the first written table, so every cell-centre check
@@ -1682,4 +1690,140 @@ Findings of a second cell
      - ``tests/test_grow.py`` (a whole growth of dfrtp_4 at tt on the committed library with the
        searches stubbed to the written values: one round, no miss). With the old name the test
        fails with that TypeError.
+     - covered
+
+Findings of the side-state study point
+--------------------------------------
+
+The study point, its checks, the time per probe and the plain comparison of a pin with side states
+probe every side state at once, and the study report gives each pin's window by equation 7 or 8 of
+the methodology paper. A fresh review of the first plan for that work, which saw only the
+requirements and the plan and ran nothing, gave rows 130 to 138. Rows 139 to 141 are cases found
+while the dfbbn_1 libraries were landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 130
+     - sdfxtp_1 D pairing A, worked by hand with made-up values: SCD = 0 gives iS = 120 ps and
+       iH = -10 ps, SCD = 1 gives iS = 90 ps and iH = 25 ps. The written table keeps 120 and 25 ps.
+       A study run in each side state on its own independent values would report the least-sum
+       pair of SCD = 1, (75, 30) ps, which fails by about 45 ps with SCD = 0. STA never knows the
+       side state, because SCD toggles in functional mode.
+     - high
+     - A pin with side states is probed in every side state at once (``modes.EverySide``): a probe
+       passes only where it passes in each, so each searched limit is the largest over the side
+       states. The study starts from the written (larger) independent values, F is the farthest of
+       the side states' own, and each side state's t0 is simulated there and judged on its own. The
+       margin sweeps, the contour, its fit and the direct run at the least-sum pair run on that probe.
+     - ``tests/test_every_side.py`` (the searched limit is the larger of two unequal side states in
+       both orders, and the found skew passes in both); a trial ``itwin characterise --study`` of
+       edfxtp_1 at tt_025C_1v80 on the kit's 3 x 3 grid.
+     - partly covered
+   * - 131
+     - edfxtp_1 DE timed path with the capture D held at 1: after the first capture with DE = 1,
+       D equals Q, so DE's pairing B hold cannot disturb Q and the ngspice search finds no failing
+       period or skew.
+     - high
+     - None yet. Timed paths of pins with side states are not built, and ``spec:method:side_states``
+       in ``signoff/pending`` says so.
+     - Not covered.
+     - not covered yet
+   * - 132
+     - sdfxtp_1 SCD hold at an ss grid point: the side state D = 0 has no permissive move and
+       needs 42 ps from any start, D = 1 has a written value of 38 ps and a DC-start value of 20 ps.
+       A band from 20 to 42 ps would call a kit entry of 30 ps history-dependent, while it is
+       optimistic by 12 ps.
+     - high
+     - The DC-start searches of a pin with side states are not built. Where a relaxation check of
+       such a pin moves toward the permissive side, ``itwin study`` fails and names the pin, so no
+       band is reported. The planned fix is the DC-start probe in every side state at once.
+     - ``tests/test_study.py`` (a permissive move without a DC-start search fails the study).
+     - partly covered
+   * - 133
+     - sdfxtp_1 D timed path: the side state most restrictive for the least period (SCD = 0) is not
+       the one most restrictive for the hold-breaking skew (SCD = 1), so a path compared in one side
+       state misses the 2B check of the other figure with no fault present.
+     - medium
+     - None yet; timed paths of pins with side states are not built. The side state is to be chosen
+       for each figure and launched edge on its own.
+     - Not covered.
+     - not covered yet
+   * - 134
+     - Side-state tables that cross between grid points: the written table keeps the larger of each
+       entry, so OpenSTA's interpolation between two entries from different side states lies above
+       both side states' own values (by 10 ps in a made-up case), more than 2B.
+     - medium
+     - None yet; timed paths of pins with side states are not built. The constraint part is to be
+       compared with the larger of each side state's own table interpolated at the path's slews.
+     - Not covered.
+     - not covered yet
+   * - 135
+     - The captured level of a select pin's side state is not that of the pairing table: sdfxtp_1
+       SCE with D = 1 and SCD = 0 captures 0 in pairing A; edfxtp_1 DE with D = 0 and Q primed to 1
+       captures 0 in pairing A.
+     - medium
+     - Each side state's stored, captured and released values and its criterion come from the
+       kit's next-state function with the side state's levels and priming (``Cell.capture``), never
+       from the pairing table alone.
+     - ``tests/test_sides.py`` (the captures of every side state of sdfxtp_1 and edfxtp_1 in both
+       pairings).
+     - covered
+   * - 136
+     - Running the whole study once in each side state would double its cost, about 7,200 more
+       probes over the four pins with two side states at three corners.
+     - medium
+     - The combined probe runs the side state that failed last first, so a failing probe mostly
+       costs one run and a passing one a run per side state. The time per probe and the probes per
+       value of the trial stand in the closing note of the run that measured them.
+     - ``tests/test_every_side.py`` (a failing probe after the first costs one run).
+     - covered
+   * - 137
+     - No test of the still dependent judge (finding 28), and none of the still judge on top of a
+       restrained edge's departure.
+     - low
+     - A still probe against a reference taken with the restrained edge in place is allowed p x
+       swing on top of that reference's departure; against t0 at F the band stays absolute.
+     - ``tests/test_every_side.py`` (just inside and just past the band, absolute and on top of a
+       departure; a dependent setup that stays put when the restrained hold moves by 0.1 ps, and
+       follows it by about 0.1 ps when judged against the bare band).
+     - covered
+   * - 138
+     - edfxtp_1 DE is given equation 7 without a reason, while it is a select pin like SCE.
+     - low
+     - ``cells.toml`` gives the reason (DE is on the functional path, and the paper gives equation 8
+       to scan inputs), and the study report names the equation of each pin.
+     - ``tests/test_study.py`` (the window of each equation on sweeps with unequal least steps) and
+       ``tests/test_cells.py`` (a garbled window entry fails).
+     - covered
+   * - 139
+     - ngspice prints "alter: too many args" on stderr for an alter it refuses and goes on with the
+       source unchanged, which the session did not take as trouble, so a probe would simulate a flat
+       input and fail later as "no transition" (seen in a replay of a recorded waveform).
+     - medium
+     - "too many" and "too few" are trouble, which stops the session.
+     - ``tests/test_session.py`` (both messages are trouble, a plain command is not).
+     - covered
+   * - 140
+     - ``itwin verify`` writes the between-grid-points section of a cell from its growth result
+       under the build folder. With dfrtp_4's growth result gone, a new verify report would drop
+       that section of a committed report.
+     - medium
+     - A cell without a growth result keeps its section from the earlier report, marked as kept.
+     - ``tests/test_verify.py`` (a kept section, a cell with none, a section kept twice).
+     - covered
+   * - 141
+     - A pending row that holds a cell out at one corner only was read as no row at all, so a cell
+       written at tt and ff but not at ss stopped every command at ss.
+     - medium
+     - A row ``itwin:liberty:CELL/CORNER/present`` holds the cell out at that corner, a row with
+       ``*`` at every corner, and a garbled row stops the run.
+     - ``tests/test_cli.py`` (a row of one corner, a row of every corner, three garbled rows).
      - covered
