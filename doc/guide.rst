@@ -180,7 +180,10 @@ At m = 0 no setup would pass, because the hold edge alone already pushes the out
 The first margin is 1 ps per ns of full data ramp, and at least 1 ps. It doubles until one doubling
 moves the searched result by less than 1 ps, or until it has doubled 10 times, in which case the
 sweep is reported as stopped at its cap and not as converged. The step with the least sum in either
-sweep marks the part of the contour that matters. Between that step's two neighbours, 7 more
+sweep marks the part of the contour that matters. The window of a pin is the least sum of one sweep:
+of the Dependent-Hold sweep for a data input (equation 7 of the methodology paper), and of the
+Dependent-Setup sweep for a scan input (equation 8), which ``cells.toml`` names under ``window.PIN``
+as ``dependent_setup``. Between that step's two neighbours, 7 more
 contour points of each mode are searched at evenly spaced restrained edges.
 
 The sum is flat around its least, so the least-sum step alone places the split between setup and
@@ -340,10 +343,17 @@ when the priming edge leaves the stored value unknown, or when the pin's edge do
 captured value. The delay tables are measured in the first side state of the first constrained pin,
 so that the data pin reaches the storage.
 
-The study of a pin with side states is not built. Its study, check and time-per-probe entries hold
-an error, so ``itwin study`` fails on it. ``itwin verify``, ``itwin grow`` and ``itwin audit`` cannot
-measure a pin with more than one side state yet, because each probe must be given its state and a
-probe without one is refused with an error. ``itwin paths`` needs a cell with one constrained pin.
+At the study point a pin with side states is probed in every side state at once: a probe passes
+only where it passes in each, so every searched limit is the largest over the side states, as the
+written table keeps it. The study starts from the written independent values, places F at the
+farthest of the side states' own, and simulates each side state's t0 there. A side state that failed
+last is run first, so a failing probe mostly costs one run and a passing one a run per side state.
+The dependent values, both margin sweeps, the contour, its fit, the direct run at the least-sum pair,
+the relaxation and convergence checks and the plain-netlist comparison all use that probe. The
+DC-start searches of such a pin are not built, so ``itwin study`` fails when its relaxation check
+moves toward the permissive side. ``itwin verify``, ``itwin grow`` and ``itwin audit`` measure it in
+each side state and judge the larger value. ``itwin paths`` needs a cell with one constrained pin
+without side states.
 
 Every input is a straight ramp. A transition index T of the kit becomes a full-swing ramp of
 T x derate / (upper - lower slew threshold), which is T / 0.6 with this kit's 20% and 80%
@@ -421,6 +431,10 @@ rail, or the probe is an error. From the start of the capturing clock ramp to th
 the highest and lowest output voltage must both stay within p x VDD of that rail, or the probe fails
 with "departure". Such an arc has no t0. Its relaxed skew R is the first skew at which both edges
 pass, and the independent searches run with the still criterion in place of the pushout criterion.
+In the dependent modes the restrained edge alone may already move the output up to p x VDD, so the
+reference probe with that edge in place gives its departure from the rail, and the searched edge is
+allowed p x VDD on top of it, as a delay reference is recomputed for the pushout criterion. The study
+report prints such a reference as its departure in mV.
 
 Any other trouble is an error of the probe, never a failure. Every line that ngspice prints on its
 output or its error stream during a probe is scanned for warnings and errors, and one such line
