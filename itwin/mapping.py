@@ -165,7 +165,10 @@ def map_design(written, kit_library, design=DESIGN, top=TOP, folder="build/map",
         raise MappingError(message)
     trouble = unaccounted(output)
     if trouble:
-        raise MappingError(f"Yosys warned mapping {design} onto {written}: " + " | ".join(trouble[:5]))
+        message = f"Yosys warned mapping {design} onto {written}: " + " | ".join(trouble[:5])
+        if unserved:
+            message += "; " + describe_unserved(unserved, served, written)
+        raise MappingError(message)
 
     # every register must match a written cell directly
     if registers is None:

@@ -65,9 +65,11 @@ def test_register_without_written_cell_fails(case, kind, tmp_path):
 
 
 def test_latch_fails(tmp_path):
-    with pytest.raises(mapping.MappingError, match=r"D latches are not supported.*1 of type \$_DLATCH_P_"):
+    # With dfbbn_1 written, Yosys builds the latch from its asynchronous set and reset and only warns
+    # of the inferred latch, so the register type must still be named.
+    with pytest.raises(mapping.MappingError, match=r"Latch inferred.*1 of type \$_DLATCH_P_"):
         map_case(CASES / "map" / "latch.v", tmp_path)
-    print("a latch fails with Yosys's error and the register type")
+    print("a latch fails with Yosys's warning and the register type")
 
 
 def test_design_without_register_fails(tmp_path):
@@ -118,8 +120,10 @@ def test_truncated_library_fails(tmp_path):
 
 
 def test_library_with_garbled_register_fails(tmp_path):
+    # dfrtp_4's own library, so that no other written register stands in for it
     library = tmp_path / "itwin_tt_025C_1v80.lib"
-    library.write_text(LIBRARY.read_text().replace('next_state : "D";', 'next_state : "D" @@;', 1))
+    alone = LIBRARY.parent / "tt_025C_1v80" / f"{DFRTP}.lib"
+    library.write_text(alone.read_text().replace('next_state : "D";', 'next_state : "D" @@;', 1))
     with pytest.raises(mapping.MappingError, match=r"serves no register type"):
         map_case(DESIGN, tmp_path / "run", library)
     print("a library whose register Yosys cannot read fails")
