@@ -696,7 +696,9 @@ value is optimistic. Each difference must lie within the bound B, the tighter of
 of 5% and 2 ps (2 ps for values within 40 ps of zero, 5% between 40 and 60 ps, 3 ps above).
 ``reports/CORNER/verify.md`` gives the worst difference of each written table and every value, and
 names the run and the library (with its hash) that it checked. ``itwin verify`` fails when a value
-misses B or its sweep ended in an error.
+misses B or its sweep ended in an error. ``itwin verify --report`` writes the reports again from the
+last results under the build folder and runs nothing. It stops when a result is missing, garbled or
+made on a library other than the one that stands now.
 
 With ``--sample``, ``itwin verify`` probes two points of every committed table: the study point,
 once at the written value plus B, which must pass, and once at the value minus B, which must fail,
@@ -747,6 +749,8 @@ rebuilds its sample on the committed points without growing. The line scans and 
 are kept under ``build/grow``, and ``itwin verify`` adds them to ``reports/CORNER/verify.md``: the
 demand at every scan point, the placed index, and each round with the index points it added. A growth run again on a grown library keeps the result of the earlier run beside
 its own, named by its start time, and the report gives every run of a cell, the earlier first.
+A cell whose growth result is not under the build folder keeps its section of the earlier report,
+which says that it was kept.
 Within a growth, a row of ``signoff/pending`` whose arc is written again is only reported, because
 the check after the growth may still leave that arc out. The rows are checked once the growth ends. ``itwin verify`` also refuses a library whose grid is not the one of
 ``grids.toml`` or the kit, because such a library is stale.

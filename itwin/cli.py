@@ -1,6 +1,7 @@
 """itwin command line."""
 
 import argparse
+import hashlib
 import json
 import multiprocessing
 import os
@@ -386,6 +387,32 @@ def _other_cells(options, results, kind, folders):
     return results
 
 
+def _verified(options, tasks):
+    """The last verify result of each task, made on the library as it now stands, for a report that
+    runs nothing."""
+    from itwin import verify
+
+    if options.sample:
+        raise SystemExit("itwin: --report writes reports/CORNER/verify.md, and the sample has no report")
+    done = []
+    for cell, corner, _, _, part in tasks:
+        path = verify.run_folder(options.build, corner, cell, False, part) / "result.json"
+        if not path.is_file():
+            raise SystemExit(f"itwin: no verify result {path}; run itwin verify without --report first")
+        try:
+            result = json.loads(path.read_text())
+            library_hash = result["library_hash"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise SystemExit(f"itwin: the verify result {path} is garbled ({error!r})") from error
+        library = Path(options.lib) / corner / f"{cell}.lib"
+        if library_hash != hashlib.sha256(library.read_bytes()).hexdigest()[:16]:
+            raise SystemExit(f"itwin: the verify result {path} was made on another {library} than the one "
+                             "that stands now; run itwin verify without --report")
+        print(f"itwin: {corner} {cell}: the report takes the verify result {path}", flush=True)
+        done.append(((cell, corner), result))
+    return done
+
+
 def verify_libraries(options):
     """Sweep every written constraint, or in sample mode probe the study point at plus and minus B."""
     from itwin import verify
@@ -394,9 +421,12 @@ def verify_libraries(options):
     jobs = _written(options, "verify")
     parts = [("A",), ("B",)] if options.split else [("A", "B")]
     tasks = [(cell, corner, options, command, part) for cell, corner in jobs for part in parts]
-    done, failed = _pool(_verify, tasks, options.jobs, "verification",
-                         [verify.run_folder(options.build, corner, cell, options.sample, part)
-                          for cell, corner, _, _, part in tasks], options.resume)
+    if getattr(options, "report", False):
+        done, failed = _verified(options, tasks), []
+    else:
+        done, failed = _pool(_verify, tasks, options.jobs, "verification",
+                             [verify.run_folder(options.build, corner, cell, options.sample, part)
+                              for cell, corner, _, _, part in tasks], options.resume)
     results = {}
     for (cell, corner, *_), result in done:
         results.setdefault(corner, []).append(result)
@@ -834,6 +864,8 @@ def main(argv=None):
     checker.add_argument("--split", action="store_true",
                          help="run each pairing of a cell and corner in its own session")
     checker.add_argument("--reports", default="reports")
+    checker.add_argument("--report", action="store_true",
+                         help="write the reports from the last results under the build folder, running nothing")
     checker.set_defaults(handler=verify_libraries, grids=True)
 
     grower = commands.add_parser("grow", help="place the grids from line scans and grow them where they miss")

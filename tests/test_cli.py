@@ -476,3 +476,54 @@ def test_a_pending_row_of_one_corner_leaves_the_cell_out_at_that_corner_only(tmp
         with pytest.raises(SystemExit, match="is not itwin:liberty:CELL/CORNER/present"):
             cli._unbuilt_cells("tt_025C_1v80", pending)
     print("a garbled row of a cell's library stops the run")
+
+
+def test_verify_report_runs_nothing_and_takes_results_of_the_standing_library(tmp_path, monkeypatch):
+    import hashlib
+
+    from itwin import verify
+    root = Path(__file__).parent.parent
+    lib = tmp_path / "lib"
+    (lib / "tt_025C_1v80").mkdir(parents=True)
+    library = lib / "tt_025C_1v80" / "sky130_fd_sc_hd__dfrtp_4.lib"
+    shutil.copy(root / "lib" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfrtp_4.lib", library)
+    library_hash = hashlib.sha256(library.read_bytes()).hexdigest()[:16]
+    options = argparse.Namespace(cells=["dfrtp_4"], corners=["tt_025C_1v80"], cells_file=str(root / "cells.toml"),
+                                 lib=str(lib), build=str(tmp_path / "build"), reports=str(tmp_path / "reports"),
+                                 sample=False, split=True, report=True, jobs=1, resume=False)
+    monkeypatch.setattr(cli, "_pool", lambda *arguments, **named: pytest.fail("a report ran a verification"))
+    written = []
+    monkeypatch.setattr(verify, "write_report", lambda corner, results, target, *rest: written.append(results))
+
+    def result(part, **change):
+        folder = verify.run_folder(options.build, "tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", False, (part,))
+        folder.mkdir(parents=True, exist_ok=True)
+        found = {"cell": "sky130_fd_sc_hd__dfrtp_4", "corner": "tt_025C_1v80", "library": str(library),
+                 "library_hash": library_hash, "pairings": [part], "wall_s": 1.0, "run": {"commit": "abc"},
+                 "values": [{"pin": "D", "pairing": part, "clock_transition": 0.5e-9, "data_transition": 0.5e-9,
+                             "edge": "setup", "passed": True}], **change}
+        (folder / "result.json").write_text(json.dumps(found))
+
+    # a missing pairing stops the report
+    result("A")
+    with pytest.raises(SystemExit, match="no verify result .*/B/result.json"):
+        cli.verify_libraries(options)
+
+    # both pairings of the standing library make one report
+    result("B")
+    cli.verify_libraries(options)
+    assert len(written) == 1 and [found["pairings"] for found in written[0]] == [["A", "B"]]
+    print("the report takes the last results and runs nothing")
+
+    # a result of another library, and a garbled one, stop it
+    result("B", library_hash="0123456789abcdef")
+    with pytest.raises(SystemExit, match="was made on another"):
+        cli.verify_libraries(options)
+    (verify.run_folder(options.build, "tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", False, ("B",))
+     / "result.json").write_text("{")
+    with pytest.raises(SystemExit, match="is garbled"):
+        cli.verify_libraries(options)
+    options.sample = True
+    with pytest.raises(SystemExit, match="the sample has no report"):
+        cli.verify_libraries(options)
+    print("a result of another library, a garbled one and the sample stop the report")
