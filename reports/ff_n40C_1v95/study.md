@@ -2,6 +2,211 @@
 
 This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study --corners tt_025C_1v80 ff_n40C_1v95` from the result files of the runs named below.
 
+## sky130_fd_sc_hd__dfbbn_1
+
+The values of this cell were measured by the run below.
+
+| Run | Value |
+|---|---|
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfbbn_1 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 3` |
+| Commit | 3a51436c0708 |
+| Started | 2026-12-21T03:23:20Z |
+| Finished | 2026-12-21T04:19:06Z |
+| Cores | 6 |
+
+### Pin D
+
+The study point of pin D is the centre point of the kit's constraint grid, a clock transition of 0.5 ns and a data transition of 0.5 ns.
+
+The table below follows Table 1 of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" (Section IV). Pairing A gives setup_rise and hold_fall, pairing B gives setup_fall and hold_rise. Values are in ps.
+
+| Constraint | Pairing | Independent | Dependent | Plain independent | Plain dependent |
+|---|---|---|---|---|---|
+| hold_fall | A | -108.50 | 509.41 | -102.80 | 486.24 |
+| hold_rise | B | 176.15 | 547.15 | error | error |
+| setup_fall | B | 121.44 | 502.98 | error | error |
+| setup_rise | A | -76.43 | 527.44 | -68.47 | 497.61 |
+
+The plain netlist comparison of pairing B ended in an error, so its columns read error: sky130_fd_sc_hd__dfbbn_1 D ff_n40C_1v95 plain netlist pairing B: output delay still moves after 8 doublings of the skews, to 426667 ps
+
+The independent searches held the other edge at F, at least R and a full data ramp beyond every probe of the searched edge, and t0 was simulated with both edges at F. The dependent setup was searched with the hold edge at the independent hold, and the dependent hold with the setup edge at the independent setup. Each dependent search used its own reference delay, recomputed with that edge in place and the searched edge a full data ramp beyond it. Values are in ps.
+
+| Pairing | Netlist | Relaxed skew R | Fixed edge F | t0 at F | t0 of dependent setup | t0 of dependent hold |
+|---|---|---|---|---|---|---|
+| A | extracted | 833.33 | 2800.00 | 499.92 | 550.05 | 549.86 |
+| A | plain | 833.33 | 2800.00 | 348.11 | 382.78 | 382.87 |
+| B | extracted | 833.33 | 2800.00 | 560.12 | 615.90 | 614.13 |
+| B | plain | error | error | none (still) | none (still) | none (still) |
+
+The sums follow Table 2 of the same section. Values are in ps.
+
+| Sum | Independent | Dependent | Plain independent | Plain dependent |
+|---|---|---|---|---|
+| hold_fall + setup_rise | -184.93 | 1036.86 | -171.26 | 983.86 |
+| hold_rise + setup_fall | 297.59 | 1050.12 | error | error |
+
+#### Margin sweeps and the least setup plus hold sum
+
+The margin sweeps follow Section IV of "Methodology of calculating dependent timing constraints for libraries of standard digital cells". In the Dependent-Setup mode the hold edge is placed at the independent hold plus a margin and the setup is searched; in the Dependent-Hold mode the setup edge is placed at the independent setup plus a margin and the hold is searched. Every search is judged against t0 at F, as the independent ones are, so every result is a point of the same setup-hold contour. The plain dependent values above are judged against a reference recomputed with the restrained edge in place, so they do not lie on it.
+
+The first margin is 1 ps per ns of full data ramp and at least 1 ps, 1.00 ps here. It doubles at most 10 times, until a doubling moves the result by less than 1 ps. Around the step with the least sum, 7 more contour points of each mode fill the contour between that step's two neighbours. A hyperbola is fitted there to the sum against the difference of hold and setup, and the least sum is taken where the contour's slope is -1. The least-sum pair is the contour point searched at the fitted value of the restrained edge. A direct run in that search's window must pass at the pair and fail with either edge 3 ps short.
+
+The margin sweeps of pairing A ended in an error, so their values read error: sky130_fd_sc_hd__dfbbn_1 D ff_n40C_1v95 pairing A study point margin sweeps: the contour fit did not converge
+
+The table below gives the values at the least-sum step of each mode and the least-sum pair, beside the independent and dependent values as in Table 1. Values are in ps.
+
+| Constraint | Pairing | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
+|---|---|---|---|---|---|---|
+| hold_fall | A | -108.50 | 509.41 | error | error | error |
+| hold_rise | B | 176.15 | 547.15 | 304.15 | 290.03 | 277.39 |
+| setup_fall | B | 121.44 | 502.98 | 237.41 | 249.36 | 261.34 |
+| setup_rise | A | -76.43 | 527.44 | error | error | error |
+
+The sums as in Table 2. Values are in ps.
+
+| Sum | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
+|---|---|---|---|---|---|
+| hold_fall + setup_rise | -184.93 | 1036.86 | error | error | error |
+| hold_rise + setup_fall | 297.59 | 1050.12 | 541.56 | 539.40 | 538.73 |
+
+The window of D is the least sum of the Dependent-Hold sweep, as equation 7 of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" gives it for a data input. Values are in ps.
+
+| Pairing | Margin | Window |
+|---|---|---|
+| B | 128.00 | 539.40 |
+
+The contour searches run with the tighter settings of the dependent searches (reltol 5e-06, chgtol 5e-19), so t0 and the independent setup and hold are simulated again with those settings at the study point, and the margins are added to those values. Values are in ps.
+
+| Pairing | t0 at F | t0 for the contour | Independent setup | Setup for the contour | Independent hold | Hold for the contour |
+|---|---|---|---|---|---|---|
+| B | 560.12 | 560.10 | 121.44 | 121.36 | 176.15 | 176.15 |
+
+Each sweep stops where a doubling moves its result by less than 1 ps (settled) or after its last doubling (cap). A sweep that stopped at its cap is not converged, whatever its last result. The last result is also given as its distance from the independent value of its own edge. Values are in ps.
+
+| Pairing | Mode | Margins | Stopped at | Last move | Last result from independent | Least-sum margin | Least sum |
+|---|---|---|---|---|---|---|---|
+| B | Dependent-Setup | 11 | settled | 0.00 | -0.02 | 128.00 | 541.56 |
+| B | Dependent-Hold | 11 | settled | 0.24 | 0.02 | 128.00 | 539.40 |
+
+The steps of pairing B. Values are in ps.
+
+| Mode | Margin | Setup | Hold | Sum | Probes |
+|---|---|---|---|---|---|
+| Dependent-Setup | 1.00 | 540.90 | 177.15 | 718.05 | 17 |
+| Dependent-Setup | 2.00 | 501.73 | 178.15 | 679.88 | 16 |
+| Dependent-Setup | 4.00 | 468.42 | 180.15 | 648.57 | 13 |
+| Dependent-Setup | 8.00 | 438.76 | 184.15 | 622.91 | 13 |
+| Dependent-Setup | 16.00 | 407.84 | 192.15 | 599.99 | 13 |
+| Dependent-Setup | 32.00 | 366.05 | 208.15 | 574.20 | 13 |
+| Dependent-Setup | 64.00 | 306.00 | 240.15 | 546.15 | 13 |
+| Dependent-Setup | 128.00 | 237.41 | 304.15 | 541.56 | 14 |
+| Dependent-Setup | 256.00 | 155.80 | 432.15 | 587.95 | 14 |
+| Dependent-Setup | 512.00 | 121.34 | 688.15 | 809.50 | 12 |
+| Dependent-Setup | 1024.00 | 121.34 | 1200.15 | 1321.50 | 10 |
+| Dependent-Hold | 1.00 | 122.36 | 551.97 | 674.33 | 17 |
+| Dependent-Hold | 2.00 | 123.36 | 539.16 | 662.52 | 15 |
+| Dependent-Hold | 4.00 | 125.36 | 523.77 | 649.13 | 12 |
+| Dependent-Hold | 8.00 | 129.36 | 503.84 | 633.21 | 12 |
+| Dependent-Hold | 16.00 | 137.36 | 476.56 | 613.92 | 12 |
+| Dependent-Hold | 32.00 | 153.36 | 437.21 | 590.58 | 13 |
+| Dependent-Hold | 64.00 | 185.36 | 378.46 | 563.82 | 13 |
+| Dependent-Hold | 128.00 | 249.36 | 290.03 | 539.40 | 14 |
+| Dependent-Hold | 256.00 | 377.36 | 203.41 | 580.78 | 14 |
+| Dependent-Hold | 512.00 | 633.36 | 176.41 | 809.78 | 12 |
+| Dependent-Hold | 1024.00 | 1145.36 | 176.17 | 1321.54 | 10 |
+
+The least-sum pair of each pairing, the fit it came from and the direct run. The searched edge is the one searched at the pair. The fit is made over the window and again over the 9 points nearest its least, and both counts of points and rms residuals are given. The least measured sum is the least of every sweep and contour point, each of which lies up to the 0.1 ps search tolerance beyond the contour. The hold span is where the fitted sum stays within 1 ps of its least, so a split between setup and hold anywhere in it gives nearly the same sum. Values are in ps.
+
+| Pairing | Setup | Hold | Sum | Searched edge | Fitted setup | Fitted hold | Fitted sum | Least measured sum | Fit points, window and local | Fit rms, window and local | Hold span within 1 ps | Direct run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| B | 261.34 | 277.39 | 538.73 | hold | 261.34 | 277.39 | 538.73 | 538.79 | 20, 9 | 0.19, 0.01 | 263.0 to 292.8 | pass |
+
+Pairing B: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
+
+![sums of pairing B](dfbbn_1_D_B_sums.png)
+
+![contour of pairing B](dfbbn_1_D_B_contour.png)
+
+#### Relaxation and convergence checks
+
+Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (baseline). The relaxation check doubled the distance of the relaxed edge (F, or the relaxed end of a dependent search) and simulated its reference again. The convergence check made every integrator knob twice as tight (TMAX, reltol, chgtol). The relaxation move is the value so found less the baseline, and the check fails on a move of 0.05 ps or more toward the restrictive side (a larger setup or hold), because the written value is the most restrictive over every relaxed distance from F outward. The convergence check fails on a move of 0.05 ps or more either way, and its size is given. Values are in ps.
+
+| Point (ns) | Pairing | Mode | Edge | Value | Baseline | Relaxation move | Convergence moved | Result |
+|---|---|---|---|---|---|---|---|---|
+| (0.5, 0.5) study point | A | independent | setup | -76.43 | -76.47 | -0.012 | 0.006 | pass |
+| (0.5, 0.5) study point | A | independent | hold | -108.50 | -108.50 | +0.000 | 0.019 | pass |
+| (0.5, 0.5) study point | A | dependent | setup | 527.44 | 527.39 | -0.006 | 0.006 | pass |
+| (0.5, 0.5) study point | A | dependent | hold | 509.41 | 509.41 | +0.000 | 0.000 | pass |
+| (0.01, 1.5) slowest data transition | A | independent | setup | 91.99 | 91.94 | +0.000 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | hold | -493.23 | -493.27 | -0.006 |  | pass |
+| (0.0548, 1.5) slowest data transition | A | independent | setup | 73.04 | 72.99 | -0.006 |  | pass |
+| (0.0548, 1.5) slowest data transition | A | independent | hold | -476.77 | -476.81 | -0.006 |  | pass |
+| (0.1587, 1.5) slowest data transition | A | independent | setup | 25.03 | 24.97 | -0.006 |  | pass |
+| (0.1587, 1.5) slowest data transition | A | independent | hold | -434.19 | -434.19 | +0.000 |  | pass |
+| (0.2613, 1.5) slowest data transition | A | independent | setup | -17.71 | -17.77 | +0.000 |  | pass |
+| (0.2613, 1.5) slowest data transition | A | independent | hold | -399.64 | -399.70 | -0.006 |  | pass |
+| (0.3672, 1.5) slowest data transition | A | independent | setup | -54.26 | -54.27 | -0.012 |  | pass |
+| (0.3672, 1.5) slowest data transition | A | independent | hold | -370.28 | -370.29 | -0.006 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | setup | -93.28 | -93.31 | -0.006 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | hold | -338.34 | -338.40 | -0.006 |  | pass |
+| (0.6581, 1.5) slowest data transition | A | independent | setup | -133.68 | -133.71 | +0.000 |  | pass |
+| (0.6581, 1.5) slowest data transition | A | independent | hold | -304.82 | -304.83 | +0.000 |  | pass |
+| (0.8822, 1.5) slowest data transition | A | independent | setup | -184.21 | -184.23 | -0.006 |  | pass |
+| (0.8822, 1.5) slowest data transition | A | independent | hold | -262.14 | -262.20 | -0.012 |  | pass |
+| (1.1729, 1.5) slowest data transition | A | independent | setup | -243.06 | -243.12 | -0.006 |  | pass |
+| (1.1729, 1.5) slowest data transition | A | independent | hold | -212.05 | -212.12 | -0.006 |  | pass |
+| (1.5, 1.5) largest grid point | A | independent | setup | -304.21 | -304.29 | -0.006 | 0.019 | pass |
+| (1.5, 1.5) largest grid point | A | independent | hold | -159.96 | -159.99 | -0.006 | 0.031 | pass |
+| (0.5, 0.5) study point | B | independent | setup | 121.44 | 121.37 | +0.000 | 0.019 | pass |
+| (0.5, 0.5) study point | B | independent | hold | 176.15 | 176.13 | -0.006 | 0.000 | pass |
+| (0.5, 0.5) study point | B | dependent | setup | 502.98 | 502.96 | +0.019 | 0.006 | pass |
+| (0.5, 0.5) study point | B | dependent | hold | 547.15 | 547.12 | +0.000 | 0.012 | pass |
+| (0.01, 1.5) slowest data transition | B | independent | setup | 513.26 | 513.26 | -0.006 |  | pass |
+| (0.01, 1.5) slowest data transition | B | independent | hold | 15.64 | 15.61 | -0.013 |  | pass |
+| (0.0548, 1.5) slowest data transition | B | independent | setup | 496.13 | 496.07 | +0.006 |  | pass |
+| (0.0548, 1.5) slowest data transition | B | independent | hold | 33.08 | 33.04 | -0.019 |  | pass |
+| (0.1587, 1.5) slowest data transition | B | independent | setup | 451.53 | 451.51 | +0.000 |  | pass |
+| (0.1587, 1.5) slowest data transition | B | independent | hold | 77.46 | 77.46 | -0.012 |  | pass |
+| (0.2613, 1.5) slowest data transition | B | independent | setup | 415.40 | 415.35 | +0.000 |  | pass |
+| (0.2613, 1.5) slowest data transition | B | independent | hold | 119.26 | 119.21 | -0.019 |  | pass |
+| (0.3672, 1.5) slowest data transition | B | independent | setup | 384.91 | 384.89 | -0.006 |  | pass |
+| (0.3672, 1.5) slowest data transition | B | independent | hold | 156.75 | 156.73 | -0.013 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | setup | 352.30 | 352.28 | +0.000 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | hold | 197.79 | 197.77 | -0.013 |  | pass |
+| (0.6581, 1.5) slowest data transition | B | independent | setup | 318.30 | 318.30 | +0.000 |  | pass |
+| (0.6581, 1.5) slowest data transition | B | independent | hold | 240.78 | 240.72 | -0.019 |  | pass |
+| (0.8822, 1.5) slowest data transition | B | independent | setup | 275.55 | 275.50 | +0.000 |  | pass |
+| (0.8822, 1.5) slowest data transition | B | independent | hold | 294.51 | 294.44 | -0.019 |  | pass |
+| (1.1729, 1.5) slowest data transition | B | independent | setup | 225.55 | 225.49 | -0.006 |  | pass |
+| (1.1729, 1.5) slowest data transition | B | independent | hold | 356.27 | 356.24 | -0.013 |  | pass |
+| (1.5, 1.5) largest grid point | B | independent | setup | 173.67 | 173.61 | +0.000 | 0.025 | pass |
+| (1.5, 1.5) largest grid point | B | independent | hold | 419.26 | 419.20 | -0.012 | 0.000 | pass |
+
+The relaxation check moved no value toward the permissive side by 0.05 ps or more.
+
+#### History band
+
+The relaxation check of pin D saw no permissive move of 0.05 ps or more, so no DC-start search was run.
+
+### Budget
+
+The budget below was measured in the same run.
+
+| Figure | Value |
+|---|---|
+| Probes per independent search, min, median, max of 400 | 10, 10, 16 |
+| Probes per relaxed-skew search, min, median, max of 200 | 3, 3, 5 |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.88 s |
+| Probes per contour search (sweeps, fill and pair), min, median, max of 37 | 9, 14, 17 |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.95 s |
+| Job wall time | 3345.7 s |
+
+The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
+
+| Pin | Point | Old settings | New settings | Old over new |
+|---|---|---|---|---|
+| D | (1.5 ns, 1.5 ns) | 3.82 s | 0.55 s | 7.0 |
+
 ## sky130_fd_sc_hd__dfrtp_4
 
 The values of this cell were measured by the run below.
@@ -64,6 +269,13 @@ The sums as in Table 2. Values are in ps.
 |---|---|---|---|---|---|
 | hold_fall + setup_rise | -72.53 | 938.87 | 383.07 | 388.06 | 382.66 |
 | hold_rise + setup_fall | 162.93 | 1248.39 | 534.83 | 533.09 | 532.86 |
+
+The window of D is the least sum of the Dependent-Hold sweep, as equation 7 of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" gives it for a data input. Values are in ps.
+
+| Pairing | Margin | Window |
+|---|---|---|
+| A | 256.00 | 388.06 |
+| B | 256.00 | 533.09 |
 
 The contour searches run with the tighter settings of the dependent searches (reltol 5e-06, chgtol 5e-19), so t0 and the independent setup and hold are simulated again with those settings at the study point, and the margins are added to those values. Values are in ps.
 
@@ -554,10 +766,12 @@ The time per probe below was measured in the same run on the same five skews aro
 
 ## Kit comparison
 
-itwin's own computation below interpolates the kit's table bilinearly at every written entry of every written table and gives the median of the relative errors `|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, rise_transition and fall_transition. The constraint entries are those of the written libraries `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfrtp_4.lib`, on their own grids, which signoff also reads.
+itwin's own computation below interpolates the kit's table bilinearly at every written entry of every written table and gives the median of the relative errors `|itwin - kit| / |kit|` in percent. Delays cover cell_rise, cell_fall, rise_transition and fall_transition. The constraint entries are those of the written libraries `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfbbn_1.lib`, `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfrtp_4.lib`, on their own grids, which signoff also reads.
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
+| sky130_fd_sc_hd__dfbbn_1 | 400 | 19.3 | 392 | 18.3 |
 | sky130_fd_sc_hd__dfrtp_4 | 288 | 15.4 | 196 | 15.3 |
+| All cells | 688 | 18.3 | 588 | 16.7 |
 
 At ff_n40C_1v95 these medians are findings, not gates, because the locked specification marks the corner unlike the kit (the ff models here give dfrtp_4 clock-to-Q delays and transitions a median 14% off the kit ff tables, while tt agrees to a median of 2.8%).
