@@ -294,26 +294,27 @@ def study_reports(options):
         # a failed or missing check, plain comparison or history band fails the run, after its report is written
         for path in paths:
             result = liberty.load_result(path)
+            cell = result["cell"].removeprefix("sky130_fd_sc_hd__")
             for entry in result.get("study", []):
                 if "error" in entry:
-                    failed.append(f"dependent search at {corner} {entry['pin']} pairing {entry['pairing']}")
+                    failed.append(f"dependent search at {corner} {cell} {entry['pin']} pairing {entry['pairing']}")
                 margins = study.margins_of(entry, f"{corner} {entry['pin']} pairing {entry['pairing']}")
                 if margins is None:
-                    failed.append(f"margin sweeps at {corner} {entry['pin']} pairing {entry['pairing']}")
+                    failed.append(f"margin sweeps at {corner} {cell} {entry['pin']} pairing {entry['pairing']}")
                 elif study.pair_verdict(margins) != "pass":
-                    failed.append(f"direct run at the least-sum pair at {corner} {entry['pin']} "
+                    failed.append(f"direct run at the least-sum pair at {corner} {cell} {entry['pin']} "
                                   f"pairing {entry['pairing']}")
                 checked = [check for check in result.get("checks", [])
                            if check.get("pin") == entry["pin"] and check.get("pairing") == entry["pairing"]]
                 if not checked:
-                    failed.append(f"checks at {corner} {entry['pin']} pairing {entry['pairing']}")
+                    failed.append(f"checks at {corner} {cell} {entry['pin']} pairing {entry['pairing']}")
                 for check in checked:
                     if study.check_verdict(check) != "pass":
                         failed.append(f"{check['where']} {check['mode']} {check['edge']} check at {corner} "
-                                      f"{check['pin']} pairing {check['pairing']}")
+                                      f"{cell} {check['pin']} pairing {check['pairing']}")
             for entry in result.get("plain", []):
                 if "error" in entry:
-                    failed.append(f"plain netlist at {corner} {entry['pin']} pairing {entry['pairing']}")
+                    failed.append(f"plain netlist at {corner} {cell} {entry['pin']} pairing {entry['pairing']}")
             failed += study.history_failures(result)
     if failed:
         raise SystemExit("itwin: failed or missing: " + ", ".join(failed))

@@ -660,7 +660,7 @@ def test_study_command_fails_only_on_restrictive_moves_and_errors(tmp_path, libr
     assert (tmp_path / "reports" / CORNER / "history.csv").is_file()
 
     print("a restrictive move of 0.051 ps fails after writing")
-    with pytest.raises(SystemExit, match="study point independent hold check at tt_025C_1v80 D pairing A"):
+    with pytest.raises(SystemExit, match="study point independent hold check at tt_025C_1v80 casecell_ff D pairing A"):
         run(check_change("relaxation", 0.051e-12))
     assert report.is_file() and not (tmp_path / "reports" / CORNER / "history.csv").exists()
 
