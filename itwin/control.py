@@ -9,6 +9,7 @@ import os
 import signal
 import socket
 import threading
+from concurrent.futures.process import BrokenProcessPool
 from contextlib import contextmanager
 from datetime import datetime, timezone
 from pathlib import Path
@@ -202,12 +203,24 @@ def end_pool(pool, processes, futures):
         if process.is_alive():
             process.terminate()
     concurrent.futures.wait(futures, timeout=STOP_WAIT)
+    killed = False
     for process in processes:
         process.join(STOP_WAIT)
         if process.is_alive():
             process.kill()
             process.join()
+            killed = True
     pool.shutdown(wait=True)
+
+    # The pool's manager thread may end before it sees the killed worker, which leaves that
+    # worker's task pending; mark it as the broken pool would.
+    if killed:
+        for future in futures:
+            if not future.done():
+                try:
+                    future.set_exception(BrokenProcessPool("a worker was killed after the stop"))
+                except concurrent.futures.InvalidStateError:
+                    pass
 
 
 # run folder locks

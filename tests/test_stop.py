@@ -454,3 +454,51 @@ def test_a_session_of_a_stopped_worker_is_refused_or_ended(tmp_path, monkeypatch
     with pytest.raises(control.Stopped, match="was not opened"):
         Journal(tmp_path / "late" / "journal.jsonl", SETTINGS)
     assert not (tmp_path / "late").exists()
+
+
+def test_a_killed_worker_leaves_no_task_pending():
+    # the pool's manager thread can end before it sees the killed worker, as on a loaded machine
+    class Pool:
+        def shutdown(self, wait=True, cancel_futures=False):
+            pass
+
+    class Stubborn:
+        def __init__(self):
+            self.alive = True
+
+        def is_alive(self):
+            return self.alive
+
+        def terminate(self):
+            pass
+
+        def join(self, timeout=None):
+            pass
+
+        def kill(self):
+            self.alive = False
+
+    from concurrent.futures import Future
+    from concurrent.futures.process import BrokenProcessPool
+    pending, finished = Future(), Future()
+    finished.set_result("done")
+    original = control.STOP_WAIT
+    control.STOP_WAIT = 0.1
+    try:
+        control.end_pool(Pool(), [Stubborn()], {pending: "case", finished: "case"})
+    finally:
+        control.STOP_WAIT = original
+    assert isinstance(pending.exception(), BrokenProcessPool) and finished.result() == "done"
+    print("the task of a killed worker is marked as a broken pool's, a finished one keeps its result")
+
+    # with no worker killed, a pending task stays pending
+    left = Future()
+    calm = Stubborn()
+    calm.alive = False
+    original = control.STOP_WAIT
+    control.STOP_WAIT = 0.1
+    try:
+        control.end_pool(Pool(), [calm], {left: "case"})
+    finally:
+        control.STOP_WAIT = original
+    assert not left.done()

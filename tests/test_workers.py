@@ -30,7 +30,7 @@ class FakeProbe:
 def job_in(folder, workers):
     job = Job.__new__(Job)
     job.cell = SimpleNamespace(name="sky130_fd_sc_hd__dfrtp_4", clock="CLK", clock_edge="rise",
-                               side_states=lambda pin: [cells.Side()])
+                               side_states=lambda pin: [cells.Side()], window=lambda pin: "dependent_hold")
     job.corner_name = "tt_025C_1v80"
     job.total, job.done, job.simulated, job.spent = 0, 0, 0, 0.0
     job.lock, job.workers = threading.Lock(), workers
