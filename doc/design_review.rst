@@ -1685,9 +1685,10 @@ Findings of a second cell
        transition gives -147.23 and 256.92 ps, within 0.3 ps of the library. OpenSTA's launch delay
        is about 4 ps short of ngspice because the delay table is interpolated between its rows at
        0.2823 and 0.6507 ns, where the delay curves. That shortens the whole path only.
-     - The path run on the written library at commit b5e6503 and the one-flop searches with the
-       recorded and the straight-ramp D, run once each and not kept as tests; ``reports/tt_025C_1v80/paths.md``
-       once the committed paths run is made.
+     - The one-flop searches with the recorded and the straight-ramp D, run once and not kept as
+       tests, and ``itwin paths`` at tt_025C_1v80 and ff_n40C_1v95 at commit d674fba on the written
+       libraries (``reports/CORNER/paths.md``): every dfbbn_1 path within 10% and every constraint
+       part within 2B, the largest differences 3.96 ps at tt and 2.77 ps at ff.
      - covered
    * - 129
      - The side-state change of ``itwin grow`` named the probe's first side state ``first`` inside the

@@ -862,7 +862,8 @@ transition of both sides, the constraint part of each edge beside the library's 
 difference and its bound, and the probes and time of each search. The run folders of a path are
 ``ngspice`` and ``sta`` in ``build/paths/CORNER/CELL/clock_T``, with the result in ``result.json``
 beside them (``build/paths/CORNER/CELL`` with ``--study-point``). Each path takes about 80 probes in
-one session.
+one session. ``itwin paths --report`` writes the reports again from those results and runs nothing,
+and stops where a result is missing, garbled or made on a library other than the one that stands now.
 
 Mapping
 -------

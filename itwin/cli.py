@@ -388,30 +388,36 @@ def _other_cells(options, results, kind, folders):
     return results
 
 
-def _verified(options, tasks):
-    """The last verify result of each task, made on the library as it now stands, for a report that
-    runs nothing."""
-    from itwin import verify
-
-    if options.sample:
-        raise SystemExit("itwin: --report writes reports/CORNER/verify.md, and the sample has no report")
+def _last_results(tasks, folder, library, kind):
+    """The last result of each task, made on the library as it now stands, for a report that runs
+    nothing. folder(task) gives the task's run folder, library(task) the library it was run on."""
     done = []
-    for cell, corner, _, _, part in tasks:
-        path = verify.run_folder(options.build, corner, cell, False, part) / "result.json"
+    for task in tasks:
+        path = folder(task) / "result.json"
         if not path.is_file():
-            raise SystemExit(f"itwin: no verify result {path}; run itwin verify without --report first")
+            raise SystemExit(f"itwin: no {kind} result {path}; run itwin {kind} without --report first")
         try:
             result = json.loads(path.read_text())
             library_hash = result["library_hash"]
         except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise SystemExit(f"itwin: the verify result {path} is garbled ({error!r})") from error
-        library = Path(options.lib) / corner / f"{cell}.lib"
-        if library_hash != hashlib.sha256(library.read_bytes()).hexdigest()[:16]:
-            raise SystemExit(f"itwin: the verify result {path} was made on another {library} than the one "
-                             "that stands now; run itwin verify without --report")
-        print(f"itwin: {corner} {cell}: the report takes the verify result {path}", flush=True)
-        done.append(((cell, corner), result))
+            raise SystemExit(f"itwin: the {kind} result {path} is garbled ({error!r})") from error
+        if library_hash != hashlib.sha256(library(task).read_bytes()).hexdigest()[:16]:
+            raise SystemExit(f"itwin: the {kind} result {path} was made on another {library(task)} than the "
+                             f"one that stands now; run itwin {kind} without --report")
+        print(f"itwin: {task[1]} {task[0]}: the report takes the {kind} result {path}", flush=True)
+        done.append((task, result))
     return done
+
+
+def _verified(options, tasks):
+    """The last verify result of each task."""
+    from itwin import verify
+
+    if options.sample:
+        raise SystemExit("itwin: --report writes reports/CORNER/verify.md, and the sample has no report")
+    return _last_results(
+        tasks, lambda task: verify.run_folder(options.build, task[1], task[0], False, task[4]),
+        lambda task: Path(options.lib) / task[1] / f"{task[0]}.lib", "verify")
 
 
 def verify_libraries(options):
@@ -746,9 +752,14 @@ def time_paths(options):
 
     command = " ".join(["itwin"] + sys.argv[1:])
     tasks = _path_tasks(options, command)
-    done, failed = _pool(_path, tasks, options.jobs, "path",
-                         [paths.run_folder(options.build, corner, cell, transition)
-                          for cell, corner, _, _, transition in tasks], resumable=False)
+    if getattr(options, "report", False):
+        done, failed = _last_results(
+            tasks, lambda task: paths.run_folder(options.build, task[1], task[0], task[4]),
+            lambda task: Path(options.lib) / f"itwin_{task[1]}.lib", "paths"), []
+    else:
+        done, failed = _pool(_path, tasks, options.jobs, "path",
+                             [paths.run_folder(options.build, corner, cell, transition)
+                              for cell, corner, _, _, transition in tasks], resumable=False)
     results = {}
     for (cell, corner, *_), result in done:
         results.setdefault(corner, []).append(result)
@@ -891,6 +902,8 @@ def main(argv=None):
     timer.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
     timer.add_argument("--study-point", action="store_true",
                        help="the study point's clock transition alone (default: every one of the kit's grid)")
+    timer.add_argument("--report", action="store_true",
+                       help="write the reports from the last results under the build folder, running nothing")
     timer.set_defaults(handler=time_paths)
 
     mapper = commands.add_parser("map", help="map a register design with Yosys onto each merged library, and "

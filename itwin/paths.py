@@ -719,6 +719,15 @@ def _ps(value, sign=False):
     return f"{value * 1e12:+.2f}" if sign else f"{value * 1e12:.2f}"
 
 
+def largest_part(results):
+    """The largest constraint-part difference, either sign, over every edge of every result."""
+    found = [abs(number(row.get("constraint_difference"), "a constraint-part difference"))
+             for result in results for row in result.get("edges", [])]
+    if not found:
+        raise PathError("no constraint part in the path results")
+    return max(found)
+
+
 def write_report(corner, results, path):
     """reports/CORNER/paths.md from the path runs of one corner."""
     if not results:
@@ -747,8 +756,9 @@ def write_report(corner, results, path):
              "of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up "
              "to B), the error of the data slew that OpenSTA takes from the transition table, and the "
              "difference between the launch flop's real Q waveform and the straight ramp the tables were "
-             "measured with. It measured up to 2.14 ps in the runs of the committed tt and ff libraries, so "
-             "a bound of B would fail a correct library near zero, where B is 2 ps.", ""]
+             "measured with, so a bound of B would fail a correct library near zero, where B is 2 ps. The "
+             "largest difference in the runs of this report is "
+             f"{largest_part(results) * 1e12:.2f} ps.", ""]
     for result in sorted(results, key=lambda item: (item["cell"], item["clock_transition"])):
         lines += _section(result)
     path = Path(path)

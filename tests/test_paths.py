@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import json
 import math
 import re
 import shutil
@@ -804,3 +805,55 @@ def test_constraint_part_by_hand_from_the_case():
     assert row["constraint_library"] * 1e9 == pytest.approx(library, abs=1e-6)
     assert row["constraint_difference"] * 1e12 == pytest.approx(library * 1e3 - part, abs=0.002)
     assert row["constraint_limit"] == pytest.approx(4e-12) and row["constraint_passed"]
+
+
+def test_largest_constraint_part_in_both_orders_and_signs():
+    def result(*differences):
+        return {"edges": [{"constraint_difference": value * 1e-12} for value in differences]}
+
+    for order in ([result(1.0, -3.5), result(2.0)], [result(2.0), result(-3.5, 1.0)]):
+        assert paths.largest_part(order) == pytest.approx(3.5e-12)
+    for order in ([result(3.6, -3.5)], [result(-3.5, 3.6)]):
+        assert paths.largest_part(order) == pytest.approx(3.6e-12)
+    with pytest.raises(paths.PathError, match="not a number"):
+        paths.largest_part([result(1.0), {"edges": [{"constraint_difference": "2"}]}])
+    with pytest.raises(paths.PathError, match="no constraint part"):
+        paths.largest_part([{"edges": []}])
+    print("the largest constraint-part difference is taken by size, in either order and sign")
+
+
+def test_report_states_its_own_largest_constraint_part(tmp_path):
+    constraints = dict(CONSTRAINTS)
+    constraints[("hold", "rise")] -= 4.5e-12
+    text = paths.write_report(TT, [path_result(CONSTRAINTS), path_result(constraints)],
+                              tmp_path / "paths.md").read_text()
+    # the parts differ by -1.96, -0.37, +1.90 and -0.05 ps, and by -2.60 ps where the hold is 4.5 ps short
+    assert "The largest difference in the runs of this report is 2.60 ps." in text
+    text = paths.write_report(TT, [path_result(CONSTRAINTS)], tmp_path / "alone.md").read_text()
+    assert "The largest difference in the runs of this report is 1.96 ps." in text
+
+
+def test_paths_report_runs_nothing_and_takes_results_of_the_standing_library(tmp_path, monkeypatch):
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    library = lib / f"itwin_{TT}.lib"
+    shutil.copy(ROOT / "lib" / f"itwin_{TT}.lib", library)
+    options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
+                                 netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(lib),
+                                 reports=str(tmp_path / "reports"), jobs=1, study_point=True, report=True)
+    monkeypatch.setattr(cli, "_pool", lambda *arguments, **named: pytest.fail("a report ran a path"))
+    monkeypatch.setattr(cli, "_written", lambda options, action: [(DFRTP, TT)])
+    folder = paths.run_folder(options.build, TT, DFRTP)
+    folder.mkdir(parents=True)
+    with pytest.raises(SystemExit, match="no paths result"):
+        cli.time_paths(options)
+    result = path_result(CONSTRAINTS)
+    result["library_hash"] = hashlib.sha256(library.read_bytes()).hexdigest()[:16]
+    (folder / "result.json").write_text(json.dumps(result))
+    cli.time_paths(options)
+    assert "| least clock period | fall |" in (tmp_path / "reports" / TT / "paths.md").read_text()
+    print("the paths report takes the last result and runs nothing")
+    result["library_hash"] = "0123456789abcdef"
+    (folder / "result.json").write_text(json.dumps(result))
+    with pytest.raises(SystemExit, match="was made on another"):
+        cli.time_paths(options)

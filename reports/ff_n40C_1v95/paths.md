@@ -1,27 +1,192 @@
 # Timed register-to-register path at ff_n40C_1v95
 
-Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2`.
+Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build`.
 
-A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with. It measured up to 2.14 ps in the runs of the committed tt and ff libraries, so a bound of B would fail a correct library near zero, where B is 2 ps.
+A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with, so a bound of B would fail a correct library near zero, where B is 2 ps. The largest difference in the runs of this report is 2.77 ps.
+
+## sky130_fd_sc_hd__dfbbn_1, clock transition 0.01 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:12:38Z |
+| Finished | 2026-12-21T07:19:53Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
+| Clock transition | 0.01 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 434 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 476.80 | fall | 476.58 | fall | -0.22 | -0.05% | 47.68 | pass |
+| hold-breaking skew | 291.51 | rise | 290.75 | rise | -0.76 | -0.26% | 29.15 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 291.51 | 290.75 | -0.26% | pass | 332.11 | 334.12 | 34.39 | 33.83 | 379.62 |
+| least clock period | rise | 394.93 | 393.38 | -0.39% | pass | 333.06 | 334.12 | 34.12 | 33.83 | 324.13 |
+| hold-breaking skew | fall | 463.84 | 463.50 | -0.07% | pass | 384.83 | 384.86 | 18.15 | 18.07 | 324.12 |
+| least clock period | fall | 476.80 | 476.58 | -0.05% | pass | 384.75 | 384.86 | 18.16 | 18.07 | 379.61 |
+
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
+
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 40.60 | 43.38 | +2.77 | 4.06 | pass |
+| least clock period | rise | 61.87 | 59.26 | -2.61 | 6.00 | pass |
+| hold-breaking skew | fall | -79.01 | -78.64 | +0.37 | 6.00 | pass |
+| least clock period | fall | 92.06 | 91.72 | -0.33 | 6.00 | pass |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 124.2 | 6.90 |
+| least clock period | rise | 632.78 | 2 | 14 | 17 | 100.0 | 5.88 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 111.6 | 6.20 |
+| least clock period | fall | 984.77 | 3 | 15 | 19 | 82.2 | 4.33 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
+
+## sky130_fd_sc_hd__dfbbn_1, clock transition 0.5 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:16:22Z |
+| Finished | 2026-12-21T07:24:45Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
+| Clock transition | 0.5 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 504 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 506.40 | fall | 501.81 | fall | -4.59 | -0.91% | 50.64 | pass |
+| hold-breaking skew | 294.55 | rise | 288.91 | rise | -5.64 | -1.91% | 29.45 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 294.55 | 288.91 | -1.91% | pass | 508.51 | 505.53 | 35.15 | 33.83 | 560.11 |
+| least clock period | rise | 384.80 | 378.97 | -1.52% | pass | 508.69 | 505.53 | 34.35 | 33.83 | 499.96 |
+| hold-breaking skew | fall | 493.92 | 489.28 | -0.94% | pass | 565.33 | 560.92 | 18.16 | 18.06 | 499.98 |
+| least clock period | fall | 506.40 | 501.81 | -0.91% | pass | 565.24 | 560.92 | 18.16 | 18.06 | 560.10 |
+
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
+
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 213.97 | 216.62 | +2.65 | 6.00 | pass |
+| least clock period | rise | -123.89 | -126.56 | -2.67 | 6.00 | pass |
+| hold-breaking skew | fall | 71.42 | 71.64 | +0.22 | 6.00 | pass |
+| least clock period | fall | -58.84 | -59.11 | -0.27 | 5.88 | pass |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 108.8 | 5.73 |
+| least clock period | rise | 925.31 | 2 | 15 | 18 | 82.6 | 4.59 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 181.5 | 9.55 |
+| least clock period | fall | 1398.59 | 3 | 16 | 20 | 117.0 | 5.85 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
+
+## sky130_fd_sc_hd__dfbbn_1, clock transition 1.5 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:19:53Z |
+| Finished | 2026-12-21T07:28:21Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
+| Clock transition | 1.5 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 508 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 551.56 | fall | 551.32 | fall | -0.25 | -0.05% | 55.16 | pass |
+| hold-breaking skew | 296.38 | rise | 294.87 | rise | -1.50 | -0.51% | 29.64 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 296.38 | 294.87 | -0.51% | pass | 720.50 | 721.73 | 35.63 | 33.84 | 784.45 |
+| least clock period | rise | 384.03 | 382.67 | -0.35% | pass | 720.45 | 721.73 | 34.73 | 33.84 | 711.73 |
+| hold-breaking skew | fall | 538.11 | 537.71 | -0.08% | pass | 789.69 | 789.69 | 18.14 | 18.06 | 711.73 |
+| least clock period | fall | 551.56 | 551.32 | -0.05% | pass | 789.60 | 789.69 | 18.15 | 18.06 | 784.44 |
+
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
+
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 424.13 | 426.85 | +2.73 | 6.00 | pass |
+| least clock period | rise | -336.43 | -339.06 | -2.63 | 6.00 | pass |
+| hold-breaking skew | fall | 251.57 | 251.98 | +0.41 | 6.00 | pass |
+| least clock period | fall | -238.04 | -238.37 | -0.33 | 6.00 | pass |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 163.6 | 8.18 |
+| least clock period | rise | 1970.41 | 2 | 17 | 20 | 141.1 | 7.06 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 115.5 | 5.78 |
+| least clock period | fall | 2039.59 | 2 | 17 | 20 | 69.7 | 3.49 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 0.01 ns
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T22:02:01Z |
-| Finished | 2026-12-20T22:05:12Z |
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:04:52Z |
+| Finished | 2026-12-21T07:09:41Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 73b374e7d29c5763) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 191 s |
+| Wall time | 290 s |
 
 The figures, in ps.
 
@@ -52,10 +217,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 53.8 | 2.99 |
-| least clock period | rise | 554.16 | 2 | 14 | 17 | 40.2 | 2.36 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 50.2 | 2.79 |
-| least clock period | fall | 921.79 | 3 | 15 | 19 | 38.1 | 2.00 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 82.9 | 4.61 |
+| least clock period | rise | 554.16 | 2 | 14 | 17 | 63.1 | 3.71 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 68.2 | 3.79 |
+| least clock period | fall | 921.79 | 3 | 15 | 19 | 61.6 | 3.24 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -63,20 +228,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T22:05:09Z |
-| Finished | 2026-12-20T22:08:24Z |
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:07:24Z |
+| Finished | 2026-12-21T07:12:38Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 73b374e7d29c5763) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 195 s |
+| Wall time | 315 s |
 
 The figures, in ps.
 
@@ -107,10 +272,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 37.1 | 2.06 |
-| least clock period | rise | 746.38 | 2 | 15 | 18 | 34.8 | 1.93 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 48.4 | 2.55 |
-| least clock period | fall | 1226.09 | 3 | 16 | 20 | 68.0 | 3.40 |
+| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 63.1 | 3.50 |
+| least clock period | rise | 746.38 | 2 | 15 | 18 | 62.6 | 3.48 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 88.5 | 4.66 |
+| least clock period | fall | 1226.09 | 3 | 16 | 20 | 87.9 | 4.40 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -118,20 +283,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T22:05:12Z |
-| Finished | 2026-12-20T22:09:02Z |
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:09:41Z |
+| Finished | 2026-12-21T07:16:22Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 73b374e7d29c5763) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 230 s |
+| Wall time | 400 s |
 
 The figures, in ps.
 
@@ -162,9 +327,9 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 45.8 | 2.29 |
-| least clock period | rise | 1586.22 | 2 | 17 | 20 | 39.5 | 1.97 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 72.0 | 3.60 |
-| least clock period | fall | 1641.71 | 2 | 17 | 20 | 65.5 | 3.28 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 94.2 | 4.71 |
+| least clock period | rise | 1586.22 | 2 | 17 | 20 | 94.1 | 4.71 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 111.9 | 5.60 |
+| least clock period | fall | 1641.71 | 2 | 17 | 20 | 87.4 | 4.37 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.

@@ -1,27 +1,192 @@
 # Timed register-to-register path at tt_025C_1v80
 
-Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2`.
+Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build`.
 
-A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with. It measured up to 2.14 ps in the runs of the committed tt and ff libraries, so a bound of B would fail a correct library near zero, where B is 2 ps.
+A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with, so a bound of B would fail a correct library near zero, where B is 2 ps. The largest difference in the runs of this report is 3.96 ps.
+
+## sky130_fd_sc_hd__dfbbn_1, clock transition 0.01 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T06:50:45Z |
+| Finished | 2026-12-21T07:00:05Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
+| Clock transition | 0.01 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 560 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 715.54 | fall | 713.96 | fall | -1.58 | -0.22% | 71.55 | pass |
+| hold-breaking skew | 421.73 | rise | 419.61 | rise | -2.12 | -0.50% | 42.17 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 421.73 | 419.61 | -0.50% | pass | 469.63 | 471.47 | 37.78 | 38.08 | 549.07 |
+| least clock period | rise | 557.58 | 554.63 | -0.53% | pass | 470.62 | 471.47 | 37.77 | 38.08 | 460.91 |
+| hold-breaking skew | fall | 699.53 | 697.98 | -0.22% | pass | 556.00 | 555.79 | 24.39 | 24.35 | 460.86 |
+| least clock period | fall | 715.54 | 713.96 | -0.22% | pass | 555.97 | 555.79 | 24.39 | 24.35 | 549.07 |
+
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
+
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 47.90 | 51.86 | +3.96 | 4.79 | pass |
+| least clock period | rise | 86.95 | 83.16 | -3.79 | 6.00 | pass |
+| hold-breaking skew | fall | -143.53 | -142.18 | +1.34 | 6.00 | pass |
+| least clock period | fall | 159.58 | 158.16 | -1.41 | 6.00 | pass |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 132.0 | 7.33 |
+| least clock period | rise | 770.20 | 2 | 14 | 17 | 137.8 | 8.10 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 149.7 | 8.31 |
+| least clock period | fall | 1755.90 | 4 | 15 | 20 | 125.2 | 6.26 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
+
+## sky130_fd_sc_hd__dfbbn_1, clock transition 0.5 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T06:57:02Z |
+| Finished | 2026-12-21T07:04:52Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
+| Clock transition | 0.5 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 470 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 771.48 | fall | 764.43 | fall | -7.05 | -0.91% | 77.15 | pass |
+| hold-breaking skew | 428.76 | rise | 421.18 | rise | -7.58 | -1.77% | 42.88 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 428.76 | 421.18 | -1.77% | pass | 682.12 | 678.38 | 38.46 | 38.09 | 760.99 |
+| least clock period | rise | 538.72 | 530.95 | -1.44% | pass | 682.50 | 678.38 | 37.78 | 38.09 | 672.96 |
+| hold-breaking skew | fall | 752.71 | 745.98 | -0.89% | pass | 767.92 | 762.59 | 24.38 | 24.36 | 672.96 |
+| least clock period | fall | 771.48 | 764.43 | -0.91% | pass | 767.89 | 762.59 | 24.39 | 24.36 | 760.97 |
+
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
+
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 253.35 | 257.20 | +3.84 | 6.00 | pass |
+| least clock period | rise | -143.77 | -147.44 | -3.66 | 6.00 | pass |
+| hold-breaking skew | fall | 15.22 | 16.61 | +1.39 | 4.00 | pass |
+| least clock period | fall | 3.60 | 1.85 | -1.75 | 4.00 | pass |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 136.5 | 7.18 |
+| least clock period | rise | 1515.68 | 3 | 16 | 20 | 124.5 | 6.22 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 112.2 | 5.90 |
+| least clock period | fall | 1601.18 | 3 | 16 | 20 | 79.7 | 3.98 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
+
+## sky130_fd_sc_hd__dfbbn_1, clock transition 1.5 ns
+
+| Run | Value |
+|---|---|
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T07:00:05Z |
+| Finished | 2026-12-21T07:07:24Z |
+| Cores | 8 |
+
+| Checked | Value |
+|---|---|
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
+| Clock transition | 1.5 ns |
+| Capture load | 0.0005 pF |
+| Criterion | 10% pushout |
+| Wall time | 438 s |
+
+The figures, in ps.
+
+| Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
+|---|---|---|---|---|---|---|---|---|
+| least clock period | 851.95 | fall | 850.17 | fall | -1.78 | -0.21% | 85.19 | pass |
+| hold-breaking skew | 449.92 | rise | 447.31 | rise | -2.61 | -0.58% | 44.99 | pass |
+
+Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
+
+| Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 449.92 | 447.31 | -0.58% | pass | 968.05 | 969.29 | 38.88 | 38.09 | 1048.74 |
+| least clock period | rise | 532.24 | 529.78 | -0.46% | pass | 968.13 | 969.29 | 38.34 | 38.09 | 958.70 |
+| hold-breaking skew | fall | 831.29 | 829.73 | -0.19% | pass | 1055.73 | 1055.54 | 24.36 | 24.35 | 958.70 |
+| least clock period | fall | 851.95 | 850.17 | -0.21% | pass | 1055.69 | 1055.54 | 24.36 | 24.35 | 1048.73 |
+
+The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
+
+| Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
+|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | 518.13 | 521.99 | +3.86 | 6.00 | pass |
+| least clock period | rise | -435.90 | -439.52 | -3.62 | 6.00 | pass |
+| hold-breaking skew | fall | 224.43 | 225.81 | +1.38 | 6.00 | pass |
+| least clock period | fall | -203.74 | -205.38 | -1.63 | 6.00 | pass |
+
+The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
+
+| Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
+|---|---|---|---|---|---|---|---|
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 109.3 | 5.46 |
+| least clock period | rise | 2218.07 | 2 | 17 | 20 | 104.3 | 5.21 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 112.6 | 5.63 |
+| least clock period | fall | 2305.61 | 2 | 17 | 20 | 94.5 | 4.72 |
+
+Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
 ## sky130_fd_sc_hd__dfrtp_4, clock transition 0.01 ns
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T21:59:00Z |
-| Finished | 2026-12-20T22:01:52Z |
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T06:44:40Z |
+| Finished | 2026-12-21T06:50:31Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 f189103359508581) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 173 s |
+| Wall time | 351 s |
 
 The figures, in ps.
 
@@ -52,10 +217,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 39.9 | 2.21 |
-| least clock period | rise | 676.87 | 2 | 14 | 17 | 33.5 | 1.97 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 47.2 | 2.62 |
-| least clock period | fall | 1071.66 | 3 | 15 | 19 | 42.2 | 2.22 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 98.6 | 5.48 |
+| least clock period | rise | 676.87 | 2 | 14 | 17 | 86.2 | 5.07 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 77.5 | 4.31 |
+| least clock period | fall | 1071.66 | 3 | 15 | 19 | 71.4 | 3.76 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -63,20 +228,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T21:59:00Z |
-| Finished | 2026-12-20T22:02:01Z |
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T06:44:40Z |
+| Finished | 2026-12-21T06:50:45Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 f189103359508581) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 181 s |
+| Wall time | 365 s |
 
 The figures, in ps.
 
@@ -107,10 +272,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 45.1 | 2.38 |
-| least clock period | rise | 1339.41 | 3 | 16 | 20 | 39.1 | 1.95 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 51.4 | 2.71 |
-| least clock period | fall | 1430.34 | 3 | 16 | 20 | 35.4 | 1.77 |
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 100.2 | 5.28 |
+| least clock period | rise | 1339.41 | 3 | 16 | 20 | 92.7 | 4.63 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 88.1 | 4.64 |
+| least clock period | fall | 1430.34 | 3 | 16 | 20 | 64.5 | 3.22 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -118,20 +283,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T22:01:52Z |
-| Finished | 2026-12-20T22:05:09Z |
+| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
+| Commit | d674fbad0ac7 |
+| Started | 2026-12-21T06:50:31Z |
+| Finished | 2026-12-21T06:57:02Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 f189103359508581) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 196 s |
+| Wall time | 391 s |
 
 The figures, in ps.
 
@@ -162,9 +327,9 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 53.5 | 2.68 |
-| least clock period | rise | 1850.68 | 2 | 17 | 20 | 43.3 | 2.17 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 51.9 | 2.59 |
-| least clock period | fall | 1936.13 | 2 | 17 | 20 | 38.8 | 1.94 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 87.2 | 4.36 |
+| least clock period | rise | 1850.68 | 2 | 17 | 20 | 95.4 | 4.77 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 111.6 | 5.58 |
+| least clock period | fall | 1936.13 | 2 | 17 | 20 | 81.8 | 4.09 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
