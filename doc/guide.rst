@@ -696,7 +696,7 @@ value is optimistic. Each difference must lie within the bound B, the tighter of
 of 5% and 2 ps (2 ps for values within 40 ps of zero, 5% between 40 and 60 ps, 3 ps above).
 ``reports/CORNER/verify.md`` gives the worst difference of each written table and every value, and
 names the run and the library (with its hash) that it checked. ``itwin verify`` fails when a value
-misses B or its sweep ended in an error. ``itwin verify --report`` writes the reports again from the
+misses B or its sweep ended in an error. ``itwin verify --report-only`` writes the reports again from the
 last results under the build folder and runs nothing. It stops when a result is missing, garbled or
 made on a library other than the one that stands now.
 
@@ -862,7 +862,7 @@ transition of both sides, the constraint part of each edge beside the library's 
 difference and its bound, and the probes and time of each search. The run folders of a path are
 ``ngspice`` and ``sta`` in ``build/paths/CORNER/CELL/clock_T``, with the result in ``result.json``
 beside them (``build/paths/CORNER/CELL`` with ``--study-point``). Each path takes about 80 probes in
-one session. ``itwin paths --report`` writes the reports again from those results and runs nothing,
+one session. ``itwin paths --report-only`` writes the reports again from those results and runs nothing,
 and stops where a result is missing, garbled or made on a library other than the one that stands now.
 
 Mapping

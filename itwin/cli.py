@@ -395,7 +395,7 @@ def _last_results(tasks, folder, library, kind):
     for task in tasks:
         path = folder(task) / "result.json"
         if not path.is_file():
-            raise SystemExit(f"itwin: no {kind} result {path}; run itwin {kind} without --report first")
+            raise SystemExit(f"itwin: no {kind} result {path}; run itwin {kind} without --report-only first")
         try:
             result = json.loads(path.read_text())
             library_hash = result["library_hash"]
@@ -403,7 +403,7 @@ def _last_results(tasks, folder, library, kind):
             raise SystemExit(f"itwin: the {kind} result {path} is garbled ({error!r})") from error
         if library_hash != hashlib.sha256(library(task).read_bytes()).hexdigest()[:16]:
             raise SystemExit(f"itwin: the {kind} result {path} was made on another {library(task)} than the "
-                             f"one that stands now; run itwin {kind} without --report")
+                             f"one that stands now; run itwin {kind} without --report-only")
         print(f"itwin: {task[1]} {task[0]}: the report takes the {kind} result {path}", flush=True)
         done.append((task, result))
     return done
@@ -414,7 +414,7 @@ def _verified(options, tasks):
     from itwin import verify
 
     if options.sample:
-        raise SystemExit("itwin: --report writes reports/CORNER/verify.md, and the sample has no report")
+        raise SystemExit("itwin: --report-only writes reports/CORNER/verify.md, and the sample has no report")
     return _last_results(
         tasks, lambda task: verify.run_folder(options.build, task[1], task[0], False, task[4]),
         lambda task: Path(options.lib) / task[1] / f"{task[0]}.lib", "verify")
@@ -428,7 +428,7 @@ def verify_libraries(options):
     jobs = _written(options, "verify")
     parts = [("A",), ("B",)] if options.split else [("A", "B")]
     tasks = [(cell, corner, options, command, part) for cell, corner in jobs for part in parts]
-    if getattr(options, "report", False):
+    if getattr(options, "report_only", False):
         done, failed = _verified(options, tasks), []
     else:
         done, failed = _pool(_verify, tasks, options.jobs, "verification",
@@ -752,7 +752,7 @@ def time_paths(options):
 
     command = " ".join(["itwin"] + sys.argv[1:])
     tasks = _path_tasks(options, command)
-    if getattr(options, "report", False):
+    if getattr(options, "report_only", False):
         done, failed = _last_results(
             tasks, lambda task: paths.run_folder(options.build, task[1], task[0], task[4]),
             lambda task: Path(options.lib) / f"itwin_{task[1]}.lib", "paths"), []
@@ -876,7 +876,7 @@ def main(argv=None):
     checker.add_argument("--split", action="store_true",
                          help="run each pairing of a cell and corner in its own session")
     checker.add_argument("--reports", default="reports")
-    checker.add_argument("--report", action="store_true",
+    checker.add_argument("--report-only", action="store_true",
                          help="write the reports from the last results under the build folder, running nothing")
     checker.set_defaults(handler=verify_libraries, grids=True)
 
@@ -902,7 +902,7 @@ def main(argv=None):
     timer.add_argument("--jobs", type=int, default=None, help="workers (default: the cores)")
     timer.add_argument("--study-point", action="store_true",
                        help="the study point's clock transition alone (default: every one of the kit's grid)")
-    timer.add_argument("--report", action="store_true",
+    timer.add_argument("--report-only", action="store_true",
                        help="write the reports from the last results under the build folder, running nothing")
     timer.set_defaults(handler=time_paths)
 

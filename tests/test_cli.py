@@ -490,7 +490,7 @@ def test_verify_report_runs_nothing_and_takes_results_of_the_standing_library(tm
     library_hash = hashlib.sha256(library.read_bytes()).hexdigest()[:16]
     options = argparse.Namespace(cells=["dfrtp_4"], corners=["tt_025C_1v80"], cells_file=str(root / "cells.toml"),
                                  lib=str(lib), build=str(tmp_path / "build"), reports=str(tmp_path / "reports"),
-                                 sample=False, split=True, report=True, jobs=1, resume=False)
+                                 sample=False, split=True, report_only=True, jobs=1, resume=False)
     monkeypatch.setattr(cli, "_pool", lambda *arguments, **named: pytest.fail("a report ran a verification"))
     written = []
     monkeypatch.setattr(verify, "write_report", lambda corner, results, target, *rest: written.append(results))

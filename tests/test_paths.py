@@ -840,7 +840,7 @@ def test_paths_report_runs_nothing_and_takes_results_of_the_standing_library(tmp
     shutil.copy(ROOT / "lib" / f"itwin_{TT}.lib", library)
     options = argparse.Namespace(cells=["dfrtp_4"], corners=[TT], cells_file=str(ROOT / "cells.toml"),
                                  netlists=str(FIXTURES), build=str(tmp_path / "build"), lib=str(lib),
-                                 reports=str(tmp_path / "reports"), jobs=1, study_point=True, report=True)
+                                 reports=str(tmp_path / "reports"), jobs=1, study_point=True, report_only=True)
     monkeypatch.setattr(cli, "_pool", lambda *arguments, **named: pytest.fail("a report ran a path"))
     monkeypatch.setattr(cli, "_written", lambda options, action: [(DFRTP, TT)])
     folder = paths.run_folder(options.build, TT, DFRTP)
