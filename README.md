@@ -37,6 +37,7 @@ make test
 | `itwin characterise --study` of dfrtp_4 at ss_100C_1v60 (17 x 17 points, with the DC-start searches), `--workers 6` | 5061 s | 549cd14 |
 | `itwin grow` of dfbbn_1 at tt_025C_1v80 (11 x 12 points) and ff_n40C_1v95 (10 x 10), side by side, `--workers 2` each | 6493 s and 5267 s | 3a51436 |
 | `itwin characterise --study` of dfbbn_1 at tt_025C_1v80 and ff_n40C_1v95, side by side, `--workers 3` each | 4590 s | 3a51436 |
+| `itwin verify --split` of dfrtp_4 and dfbbn_1 at tt_025C_1v80 and ff_n40C_1v95 (1536 values), `--jobs 4`, beside other runs on an overfull machine | 114 min | b5e6503 |
 | `itwin verify --split` at ss_100C_1v60 (1156 values), stopped once and resumed, 2 then 6 sessions | 66 min | 549cd14 |
 | `itwin paths` of dfrtp_4 and dfbbn_1 at tt and ff (three clock transitions each, `--jobs 2`, beside other runs on an overfull machine), and of dfrtp_4 at ss (`--jobs 3`) | 290 to 560 s, and 312 to 398 s per run | d674fba, 8e090c5 |
 | `itwin audit --jobs 3` at the three corners side by side | 1021 s | f5dca5c |
