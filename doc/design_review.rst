@@ -1837,3 +1837,76 @@ while the dfbbn_1 libraries were landed.
        ``*`` at every corner, and a garbled row stops the run.
      - ``tests/test_cli.py`` (a row of one corner, a row of every corner, three garbled rows).
      - covered
+
+Findings of the plan for t0 that does not settle
+------------------------------------------------
+
+A first plan for review row 92 took, at a grid point whose edge-start t0 does not settle, the larger
+of the edge-start value at F and the DC-start value. A fresh review, which saw only the requirements
+and that plan and ran nothing, gave rows 142 to 147. The plan is not built; the next plan must
+answer them before any code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 142
+     - The move per doubling cannot see a leak of microseconds: a single decay of 7.17 ps with a time
+       constant of 0.9 us moves t0 by 0.049 ps from 6.25 to 12.5 ns, so such a point passes R at the
+       first doubling, and a table that takes both starts only where the relaxation fails mixes
+       starts between neighbouring points. dfbbn_1's DC-start hold at tt already lies up to 0.39 ps
+       above the written one at points that settled.
+     - high
+     - None yet. To be considered: one rule over the whole pin wherever its DC-start session is
+       opened, with relaxation judged against the DC-start t0 rather than by the move per doubling.
+     - Not covered.
+     - not covered yet
+   * - 143
+     - R and F are undefined where every doubling fails the 0.05 ps test, and the edge-start t0
+       falls by 5.31 ps between 6.25 ns and 6.4 us, so the target (1 + p) t0 moves by up to 5.8 ps
+       with the choice of F.
+     - high
+     - None yet. To be considered: a stated F for such a pin, written per entry and used by verify,
+       grow and audit alike.
+     - Not covered.
+     - not covered yet
+   * - 144
+     - Judged against t0 at F from the edge start, a search accepts a delay about 7 ps above
+       (1 + p) times the relaxed DC-start t0, which can be optimistic by more than B at a 5 ns clock.
+     - high
+     - None yet. To be considered: both starts judged against the DC-start t0.
+     - Not covered.
+     - not covered yet
+   * - 145
+     - The larger of the two end values is not shown to be the most restrictive over every distance,
+       because the reference and the pushed delay can relax at different rates.
+     - medium
+     - None yet. To be considered: searches at two intermediate distances, and a point that fails by
+       name where the values are not monotonic within 0.15 ps.
+     - Not covered.
+     - not covered yet
+   * - 146
+     - Off the grid, itwin verify, itwin grow and itwin audit have no stored state of their own to
+       set a DC-start session from, and cannot tell such a point without its own relaxation ladder.
+       A failed DC-start search (an operating point in the wrong state, no bracket) has no stated
+       outcome.
+     - medium
+     - None yet. To be considered: a reference probe and a DC-start session for every such point,
+       and a failed point left out by name, never given the edge-start value.
+     - Not covered.
+     - not covered yet
+   * - 147
+     - The case point is dfbbn_1's study point at ss, and the plan does not say which start its
+       dependent modes and margin sweeps use. Its cost leaves out the DC-start t0 ladder, the
+       relaxation check and the second start of every verify sweep and cell centre, about 40 probes
+       per point and pairing, or about 2 h per pairing on a 7 x 7 grid at ss.
+     - medium
+     - None yet.
+     - Not covered.
+     - not covered yet
