@@ -1163,10 +1163,10 @@ reviewer who read only the requirements and the plan for ``itwin verify``, its C
        and the setup_falling rise and hold_falling fall arcs cannot be measured there (trial growth
        at commit 9e8d9f5).
      - medium
-     - None yet. A probe series at commit 4909d50 (data transition 2.5 ns, production settings)
-       measured t0 falling from 2250.28 ps at a relaxed skew of 6.25 ns by about 0.9 ps per doubling,
-       to 2244.97 ps at 6.4 us, following node a_1112_329 between the slave input's two series
-       pull-ups at 39.1 ps/V. The data's rising edge lifts that node about 0.19 V above VDD and it
+     - None yet. A probe series at commit b323266 (data transition 2.5 ns, production settings)
+       measured t0 falling from 2250.28 ps at a relaxed skew of 6.25 ns, by 0.07 ps at the first
+       doubling and about 0.9 ps at the last ones, to 2244.97 ps at 6.4 us after 10 doublings,
+       following node a_1112_329 between the slave input's two series pull-ups at 39.1 ps/V. The data's rising edge lifts that node about 0.19 V above VDD and it
        leaks back with a local time constant that grows from 0.9 to 8.4 us. From the DC start with no
        setup edge, t0 is 2243.11 ps and moves by 0.002 ps over the doublings. The fix proposed, not
        built or reviewed: where the edge-start t0 still moves after 8 doublings, judge the
