@@ -6,12 +6,18 @@ Where the relaxation check of a pin saw a permissive move, the cell remembers th
 
 The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct run places both data edges at the kit's pair and judges it against t0 at F, simulated again with the contour's integrator settings, as the direct run at a least-sum pair is. The pair is optimistic when that run fails. Two contour placements are searched at the same point, one with the hold edge at the kit's hold and the setup searched, and one with the setup edge at the kit's setup and the hold searched. The least measured sum is the least of the sums of those contour points, of the kit pair itself when its direct run passes, and at the study point also of the least-sum pair of `pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive shortfall is a kit sum below every measured one. A pair that passes is pessimistic when its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp never reaches the rail, so pair flags are reported once per pair and apart from the entry flags.
 
-This report was written by `itwin audit --jobs 3` at commit f5dca5ccd602 from the results of the runs named below.
+This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` at commit ef17aba55dde from the results of the runs named below.
 
 ## Summary at ff_n40C_1v95
 
 | Cell | Arc | Judged | Optimistic | Pessimistic | History-dependent | Agree | Not judged | Errors |
 |---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | entries | 3 | 4 | 0 | 2 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | entries | 8 | 0 | 0 | 1 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | entries | 4 | 3 | 0 | 2 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | entries | 3 | 5 | 0 | 1 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D pairing A (setup_falling rise_constraint with hold_falling fall_constraint) | pairs | 8 | 0 |  | 0 |  | 1 |
+| sky130_fd_sc_hd__dfbbn_1 | D pairing B (setup_falling fall_constraint with hold_falling rise_constraint) | pairs | 9 | 0 |  | 0 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | entries | 1 | 5 | 1 | 2 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | entries | 2 | 7 | 0 | 0 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | entries | 3 | 1 | 4 | 1 |  |  |
@@ -20,6 +26,23 @@ This report was written by `itwin audit --jobs 3` at commit f5dca5ccd602 from th
 | sky130_fd_sc_hd__dfrtp_4 | D pairing B (setup_rising fall_constraint with hold_rising rise_constraint) | pairs | 9 | 0 |  | 0 |  |  |
 
 ## Runs
+
+| Run | Value |
+|---|---|
+| Cell | sky130_fd_sc_hd__dfbbn_1 |
+| Command | `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
+| Commit | 43e4fe7d64f3 |
+| Started | 2026-12-21T08:00:21Z |
+| Finished | 2026-12-21T08:23:06Z |
+| Cores | 8 |
+| Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
+| Written library | `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfbbn_1.lib` |
+| Least-sum pairs | `reports/ff_n40C_1v95/pairs.csv` |
+| History bands | `reports/ff_n40C_1v95/history.csv` |
+| Wall time | 1364 s |
+| Probes per contour search that found a value (least, median, most) | 12, 20, 24 over 15 searches |
+| Probes per contour placement whose relaxed end failed | 1 |
+| Time per probe of the direct runs and contour searches | 3.37 s over 361 probes |
 
 | Run | Value |
 |---|---|
@@ -44,6 +67,12 @@ The relative error of an entry is its signed error over its independent value, a
 
 | Cell | Entries | Count | Median relative error (%) | Median of its size (%) | Median signed error (ps) |
 |---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | 9 | +0.6 | 9.6 | 0.64 |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | 9 | -18.4 | 18.4 | -34.99 |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | 9 | +1.2 | 9.3 | 1.41 |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | 9 | +12.8 | 15.9 | 14.96 |
+| sky130_fd_sc_hd__dfbbn_1 | every entry | 36 | -3.9 | 14.1 | -2.88 |
+| sky130_fd_sc_hd__dfbbn_1 | pair sums against the least measured sum | 14 | -120.8 | 120.8 | -413.69 |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | 9 | +5.1 | 6.2 | 8.80 |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | 9 | +18.2 | 23.7 | 8.81 |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | 9 | -9.5 | 9.8 | -20.03 |
@@ -54,6 +83,8 @@ The relative error of an entry is its signed error over its independent value, a
 At ff_n40C_1v95 these medians are findings, not a gate, because the locked specification marks the corner unlike the kit (the ff models here give dfrtp_4 clock-to-Q delays and transitions a median 14% off the kit ff tables, while tt agrees to a median of 2.8%).
 
 ## History bands
+
+`reports/ff_n40C_1v95/history.csv` gives no band of sky130_fd_sc_hd__dfbbn_1, so every entry of it is judged against its written value alone.
 
 The history band of each table of sky130_fd_sc_hd__dfrtp_4, over every grid point of `reports/ff_n40C_1v95/history.csv`, with its largest width and where it lies. Values are in ps, points in ns.
 
@@ -75,6 +106,156 @@ Every history-dependent entry of sky130_fd_sc_hd__dfrtp_4, which is flagged agai
 | D hold_rising fall_constraint | (0.5, 0.01) | 24.57 | 32.16 | 25.98 | -7.58 | 3.00 | optimistic |
 
 ## Entry flags
+
+Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfbbn_1, with the DC-start end of its history band where it has one. Values are in ps, points in ns.
+
+| Arc | Point | Kit | Independent | DC start | Error | Threshold | Flag |
+|---|---|---|---|---|---|---|---|
+| D setup_falling rise_constraint | (0.01, 0.01) | 48.39 | 52.54 |  | -4.16 | 3.00 | optimistic |
+| D setup_falling rise_constraint | (0.01, 0.5) | 97.82 | 108.56 |  | -10.74 | 5.43 | optimistic |
+| D setup_falling rise_constraint | (0.01, 1.5) | 68.93 | 91.99 |  | -23.06 | 4.60 | optimistic |
+| D setup_falling rise_constraint | (0.5, 0.01) | -112.13 | -133.32 |  | +21.19 | 6.67 | pessimistic |
+| D setup_falling rise_constraint | (0.5, 0.5) | -61.48 | -76.43 |  | +14.96 | 3.82 | pessimistic |
+| D setup_falling rise_constraint | (1.5, 0.01) | -287.10 | -345.82 |  | +58.72 | 17.29 | pessimistic |
+| D setup_falling rise_constraint | (1.5, 0.5) | -236.44 | -288.15 |  | +51.70 | 14.41 | pessimistic |
+| D setup_falling rise_constraint | (1.5, 1.5) | -265.33 | -304.21 |  | +38.88 | 15.21 | pessimistic |
+| D setup_falling fall_constraint | (0.01, 0.01) | 82.57 | 88.56 |  | -5.99 | 4.43 | optimistic |
+| D setup_falling fall_constraint | (0.01, 0.5) | 250.40 | 276.20 |  | -25.79 | 13.81 | optimistic |
+| D setup_falling fall_constraint | (0.01, 1.5) | 457.11 | 513.26 |  | -56.15 | 25.66 | optimistic |
+| D setup_falling fall_constraint | (0.5, 0.01) | -37.66 | -62.38 |  | +24.71 | 3.12 | pessimistic |
+| D setup_falling fall_constraint | (0.5, 1.5) | 322.23 | 352.30 |  | -30.06 | 17.61 | optimistic |
+| D setup_falling fall_constraint | (1.5, 0.01) | -180.89 | -241.52 |  | +60.63 | 12.08 | pessimistic |
+| D setup_falling fall_constraint | (1.5, 0.5) | -19.16 | -56.64 |  | +37.48 | 3.00 | pessimistic |
+| D hold_falling rise_constraint | (0.01, 0.01) | 33.74 | 50.09 |  | -16.36 | 3.00 | optimistic |
+| D hold_falling rise_constraint | (0.01, 0.5) | -15.69 | -3.10 |  | -12.60 | 3.00 | optimistic |
+| D hold_falling rise_constraint | (0.5, 0.01) | 182.05 | 222.98 |  | -40.94 | 11.15 | optimistic |
+| D hold_falling rise_constraint | (0.5, 0.5) | 141.16 | 176.15 |  | -34.99 | 8.81 | optimistic |
+| D hold_falling rise_constraint | (0.5, 1.5) | 173.71 | 197.79 |  | -24.08 | 9.89 | optimistic |
+| D hold_falling rise_constraint | (1.5, 0.01) | 353.35 | 433.06 |  | -79.71 | 21.65 | optimistic |
+| D hold_falling rise_constraint | (1.5, 0.5) | 318.57 | 392.83 |  | -74.26 | 19.64 | optimistic |
+| D hold_falling rise_constraint | (1.5, 1.5) | 354.78 | 419.26 |  | -64.47 | 20.96 | optimistic |
+| D hold_falling fall_constraint | (0.01, 0.01) | -70.02 | -75.50 |  | +5.48 | 3.77 | pessimistic |
+| D hold_falling fall_constraint | (0.01, 0.5) | -235.42 | -259.82 |  | +24.40 | 12.99 | pessimistic |
+| D hold_falling fall_constraint | (0.01, 1.5) | -437.24 | -493.23 |  | +55.98 | 24.66 | pessimistic |
+| D hold_falling fall_constraint | (0.5, 0.01) | 52.65 | 74.89 |  | -22.24 | 3.74 | optimistic |
+| D hold_falling fall_constraint | (0.5, 1.5) | -306.02 | -338.34 |  | +32.31 | 16.92 | pessimistic |
+| D hold_falling fall_constraint | (1.5, 0.01) | 197.10 | 255.13 |  | -58.03 | 12.76 | optimistic |
+| D hold_falling fall_constraint | (1.5, 0.5) | 35.37 | 70.13 |  | -34.77 | 3.51 | optimistic |
+
+### sky130_fd_sc_hd__dfbbn_1 D hold_falling fall_constraint
+
+7 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | +5.48 p | +24.40 p | +55.98 p |
+| 0.5 | -22.24 o | +0.64 | +32.31 p |
+| 1.5 | -58.03 o | -34.77 o | -1.61 |
+
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit 35.37 ps against 70.13 ps, error -34.77 ps, threshold 3.51 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -60 | -40 | 1 | 0 | 0 | 0 | `-` |
+| -40 | -20 | 2 | 0 | 0 | 0 | `--` |
+| -20 | 0 | 0 | 1 | 0 | 0 | `=` |
+| 0 | 20 | 0 | 1 | 0 | 1 | `=+` |
+| 20 | 40 | 0 | 0 | 0 | 2 | `++` |
+| 40 | 60 | 0 | 0 | 0 | 1 | `+` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D hold_falling fall_constraint errors](dfbbn_1_D_hold_falling_fall_errors.png)
+
+### sky130_fd_sc_hd__dfbbn_1 D hold_falling rise_constraint
+
+8 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | -16.36 o | -12.60 o | +1.22 |
+| 0.5 | -40.94 o | -34.99 o | -24.08 o |
+| 1.5 | -79.71 o | -74.26 o | -64.47 o |
+
+The worst entry, the largest share of its own threshold, is at (0.01, 0.01) ns: kit 33.74 ps against 50.09 ps, error -16.36 ps, threshold 3.00 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -80 | -70 | 2 | 0 | 0 | 0 | `--` |
+| -70 | -60 | 1 | 0 | 0 | 0 | `-` |
+| -60 | -50 | 0 | 0 | 0 | 0 | `` |
+| -50 | -40 | 1 | 0 | 0 | 0 | `-` |
+| -40 | -30 | 1 | 0 | 0 | 0 | `-` |
+| -30 | -20 | 1 | 0 | 0 | 0 | `-` |
+| -20 | -10 | 2 | 0 | 0 | 0 | `--` |
+| -10 | 0 | 0 | 0 | 0 | 0 | `` |
+| 0 | 10 | 0 | 1 | 0 | 0 | `=` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D hold_falling rise_constraint errors](dfbbn_1_D_hold_falling_rise_errors.png)
+
+### sky130_fd_sc_hd__dfbbn_1 D setup_falling fall_constraint
+
+7 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | -5.99 o | -25.79 o | -56.15 o |
+| 0.5 | +24.71 p | +1.41 | -30.06 o |
+| 1.5 | +60.63 p | +37.48 p | +4.11 |
+
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit -19.16 ps against -56.64 ps, error +37.48 ps, threshold 3.00 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -60 | -40 | 1 | 0 | 0 | 0 | `-` |
+| -40 | -20 | 2 | 0 | 0 | 0 | `--` |
+| -20 | 0 | 1 | 0 | 0 | 0 | `-` |
+| 0 | 20 | 0 | 2 | 0 | 0 | `==` |
+| 20 | 40 | 0 | 0 | 0 | 2 | `++` |
+| 40 | 60 | 0 | 0 | 0 | 0 | `` |
+| 60 | 80 | 0 | 0 | 0 | 1 | `+` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D setup_falling fall_constraint errors](dfbbn_1_D_setup_falling_fall_errors.png)
+
+### sky130_fd_sc_hd__dfbbn_1 D setup_falling rise_constraint
+
+8 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | -4.16 o | -10.74 o | -23.06 o |
+| 0.5 | +21.19 p | +14.96 p | +1.69 |
+| 1.5 | +58.72 p | +51.70 p | +38.88 p |
+
+The worst entry, the largest share of its own threshold, is at (0.01, 1.5) ns: kit 68.93 ps against 91.99 ps, error -23.06 ps, threshold 4.60 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -30 | -20 | 1 | 0 | 0 | 0 | `-` |
+| -20 | -10 | 1 | 0 | 0 | 0 | `-` |
+| -10 | 0 | 1 | 0 | 0 | 0 | `-` |
+| 0 | 10 | 0 | 1 | 0 | 0 | `=` |
+| 10 | 20 | 0 | 0 | 0 | 1 | `+` |
+| 20 | 30 | 0 | 0 | 0 | 1 | `+` |
+| 30 | 40 | 0 | 0 | 0 | 1 | `+` |
+| 40 | 50 | 0 | 0 | 0 | 0 | `` |
+| 50 | 60 | 0 | 0 | 0 | 2 | `++` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D setup_falling rise_constraint errors](dfbbn_1_D_setup_falling_rise_errors.png)
 
 Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfrtp_4, with the DC-start end of its history band where it has one. Values are in ps, points in ns.
 
@@ -225,6 +406,35 @@ In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-depen
 ![D setup_rising rise_constraint errors](dfrtp_4_D_setup_rising_rise_errors.png)
 
 ## Pairs
+
+Every shipped pair of sky130_fd_sc_hd__dfbbn_1, once each. The contour columns give the searched edge's value at the kit's partner entry, or none where no skew of the searched edge passes. Values are in ps, points in ns.
+
+| Pin | Pairing | Point | Kit setup | Kit hold | Kit sum | Direct run | Setup at the kit's hold | Hold at the kit's setup | Least measured sum | Least from | Shortfall | Flag |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | A | (0.01, 0.01) | 48.39 | -70.02 | -21.63 | fails (no transition) | 328.18 | none (pushout) | 258.16 | contour, setup searched, hold at the kit's hold | 279.80 | optimistic |
+| D | B | (0.01, 0.01) | 82.57 | 33.74 | 116.30 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (0.01, 0.5) | 97.82 | -235.42 | -137.60 | fails (no transition) | 638.96 | none (pushout) | 403.54 | contour, setup searched, hold at the kit's hold | 541.15 | optimistic |
+| D | B | (0.01, 0.5) | 250.40 | -15.69 | 234.71 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (0.01, 1.5) | 68.93 | -437.24 | -368.31 | fails (no transition) | 1544.90 | none (pushout) | 1107.65 | contour, setup searched, hold at the kit's hold | 1475.97 | optimistic |
+| D | B | (0.01, 1.5) | 457.11 | 16.86 | 473.97 | fails (no transition) | 1605.85 | none (no transition) | 1622.71 | contour, setup searched, hold at the kit's hold | 1148.74 | optimistic |
+| D | A | (0.5, 0.01) | -112.13 | 52.65 | -59.48 | fails (no transition) | none (no transition) | 212.56 | 100.44 | contour, hold searched, setup at the kit's setup | 159.91 | optimistic |
+| D | B | (0.5, 0.01) | -37.66 | 182.05 | 144.38 | fails (no transition) | none (no transition) | 245.42 | 207.76 | contour, hold searched, setup at the kit's setup | 63.38 | optimistic |
+| D | A | (0.5, 0.5) study point | -61.48 | -107.86 | -169.34 | error |  |  |  |  |  | error |
+| D | B | (0.5, 0.5) study point | 122.85 | 141.16 | 264.01 | fails (no transition) | none (no transition) | 544.92 | 538.73 | least-sum pair of pairs.csv | 274.72 | optimistic |
+| D | A | (0.5, 1.5) | -91.59 | -306.02 | -397.61 | fails (no transition) | 1426.43 | 1434.50 | 1120.40 | contour, setup searched, hold at the kit's hold | 1518.01 | optimistic |
+| D | B | (0.5, 1.5) | 322.23 | 173.71 | 495.94 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (1.5, 0.01) | -287.10 | 197.10 | -89.99 | fails (no transition) | none (no transition) | 387.88 | 100.78 | contour, hold searched, setup at the kit's setup | 190.78 | optimistic |
+| D | B | (1.5, 0.01) | -180.89 | 353.35 | 172.46 | fails (no transition) | none (no transition) | 443.16 | 262.26 | contour, hold searched, setup at the kit's setup | 89.81 | optimistic |
+| D | A | (1.5, 0.5) | -236.44 | 35.37 | -201.08 | fails (no transition) | none (no transition) | 673.43 | 436.98 | contour, hold searched, setup at the kit's setup | 638.06 | optimistic |
+| D | B | (1.5, 0.5) | -19.16 | 318.57 | 299.41 | fails (no transition) | none (no transition) | 604.80 | 585.64 | contour, hold searched, setup at the kit's setup | 286.23 | optimistic |
+| D | A | (1.5, 1.5) | -265.33 | -161.57 | -426.91 | fails (no transition) | none (pushout) | 1500.84 | 1235.50 | contour, hold searched, setup at the kit's setup | 1662.41 | optimistic |
+| D | B | (1.5, 1.5) | 177.78 | 354.78 | 532.56 | fails (no transition) | none (no transition) | 1536.15 | 1713.93 | contour, hold searched, setup at the kit's setup | 1181.36 | optimistic |
+
+The judgement of D pairing A at (0.5, 0.5) ns ended in an error: sky130_fd_sc_hd__dfbbn_1 D ff_n40C_1v95 pairing A at (0.5 ns, 0.5 ns): reports/ff_n40C_1v95/pairs.csv holds 0 rows of sky130_fd_sc_hd__dfbbn_1 D pairing A, expected one
+
+17 of the 18 pairs of sky130_fd_sc_hd__dfbbn_1 are flagged: 17 optimistic and 0 pessimistic.
+
+The optimistic pair with the largest shortfall is D pairing A at (1.5, 1.5) ns, 1662.41 ps below the least measured sum.
 
 Every shipped pair of sky130_fd_sc_hd__dfrtp_4, once each. The contour columns give the searched edge's value at the kit's partner entry, or none where no skew of the searched edge passes. Values are in ps, points in ns.
 

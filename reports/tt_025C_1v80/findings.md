@@ -6,12 +6,18 @@ Where the relaxation check of a pin saw a permissive move, the cell remembers th
 
 The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct run places both data edges at the kit's pair and judges it against t0 at F, simulated again with the contour's integrator settings, as the direct run at a least-sum pair is. The pair is optimistic when that run fails. Two contour placements are searched at the same point, one with the hold edge at the kit's hold and the setup searched, and one with the setup edge at the kit's setup and the hold searched. The least measured sum is the least of the sums of those contour points, of the kit pair itself when its direct run passes, and at the study point also of the least-sum pair of `pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive shortfall is a kit sum below every measured one. A pair that passes is pessimistic when its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp never reaches the rail, so pair flags are reported once per pair and apart from the entry flags.
 
-This report was written by `itwin audit --jobs 3` at commit f5dca5ccd602 from the results of the runs named below.
+This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` at commit ef17aba55dde from the results of the runs named below.
 
 ## Summary at tt_025C_1v80
 
 | Cell | Arc | Judged | Optimistic | Pessimistic | History-dependent | Agree | Not judged | Errors |
 |---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | entries | 4 | 2 | 0 | 3 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | entries | 9 | 0 | 0 | 0 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | entries | 1 | 5 | 0 | 3 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | entries | 0 | 9 | 0 | 0 |  |  |
+| sky130_fd_sc_hd__dfbbn_1 | D pairing A (setup_falling rise_constraint with hold_falling fall_constraint) | pairs | 8 | 0 |  | 0 |  | 1 |
+| sky130_fd_sc_hd__dfbbn_1 | D pairing B (setup_falling fall_constraint with hold_falling rise_constraint) | pairs | 9 | 0 |  | 0 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | entries | 1 | 5 | 0 | 3 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | entries | 0 | 7 | 0 | 2 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | entries | 7 | 0 | 0 | 2 |  |  |
@@ -20,6 +26,23 @@ This report was written by `itwin audit --jobs 3` at commit f5dca5ccd602 from th
 | sky130_fd_sc_hd__dfrtp_4 | D pairing B (setup_rising fall_constraint with hold_rising rise_constraint) | pairs | 9 | 0 |  | 0 |  |  |
 
 ## Runs
+
+| Run | Value |
+|---|---|
+| Cell | sky130_fd_sc_hd__dfbbn_1 |
+| Command | `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
+| Commit | 43e4fe7d64f3 |
+| Started | 2026-12-21T08:00:21Z |
+| Finished | 2026-12-21T08:24:57Z |
+| Cores | 8 |
+| Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| Written library | `lib/tt_025C_1v80/sky130_fd_sc_hd__dfbbn_1.lib` |
+| Least-sum pairs | `reports/tt_025C_1v80/pairs.csv` |
+| History bands | `reports/tt_025C_1v80/history.csv` |
+| Wall time | 1476 s |
+| Probes per contour search that found a value (least, median, most) | 12, 21, 25 over 17 searches |
+| Probes per contour placement whose relaxed end failed | 1 |
+| Time per probe of the direct runs and contour searches | 3.29 s over 404 probes |
 
 | Run | Value |
 |---|---|
@@ -32,7 +55,7 @@ This report was written by `itwin audit --jobs 3` at commit f5dca5ccd602 from th
 | Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Written library | `lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib` |
 | Least-sum pairs | `reports/tt_025C_1v80/pairs.csv` |
-| History bands | none |
+| History bands | `reports/tt_025C_1v80/history.csv` |
 | Wall time | 804 s |
 | Probes per contour search that found a value (least, median, most) | 12, 20, 24 over 15 searches |
 | Probes per contour placement whose relaxed end failed | 1 |
@@ -44,6 +67,12 @@ The relative error of an entry is its signed error over its independent value, a
 
 | Cell | Entries | Count | Median relative error (%) | Median of its size (%) | Median signed error (ps) |
 |---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | 9 | -4.9 | 6.5 | -9.57 |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | 9 | -26.6 | 26.6 | -46.04 |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | 9 | +5.7 | 5.8 | 12.11 |
+| sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | 9 | +17.5 | 17.5 | 34.42 |
+| sky130_fd_sc_hd__dfbbn_1 | every entry | 36 | +0.1 | 16.9 | 0.98 |
+| sky130_fd_sc_hd__dfbbn_1 | pair sums against the least measured sum | 13 | -128.8 | 128.8 | -346.65 |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | 9 | +5.0 | 5.5 | 6.47 |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | 9 | +16.9 | 16.9 | 12.77 |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | 9 | -8.6 | 8.6 | -31.79 |
@@ -55,9 +84,165 @@ At tt_025C_1v80 the kit is gated by signoff's own constraint median, which inter
 
 ## History bands
 
-No `history.csv` was read at tt_025C_1v80, so every entry of sky130_fd_sc_hd__dfrtp_4 is judged against its written value alone.
+The history band of each table of sky130_fd_sc_hd__dfbbn_1, over every grid point of `reports/tt_025C_1v80/history.csv`, with its largest width and where it lies. Values are in ps, points in ns.
+
+| Arc | Points | Largest width | At | Written | DC start |
+|---|---|---|---|---|---|
+| D hold_falling fall_constraint | 132 | 0.40 | (1.5, 1.5) | -292.01 | -291.61 |
+| D hold_falling rise_constraint | 132 | 3.91 | (0.01, 1.5) | -105.55 | -109.46 |
+| D setup_falling fall_constraint | 132 | 1.56 | (0.2862, 1.5) | 587.81 | 586.25 |
+| D setup_falling rise_constraint | 132 | 16.72 | (1.5, 1.5) | -269.94 | -286.66 |
+
+No entry of sky130_fd_sc_hd__dfbbn_1 is history-dependent at tt_025C_1v80.
+
+`reports/tt_025C_1v80/history.csv` gives no band of sky130_fd_sc_hd__dfrtp_4, so every entry of it is judged against its written value alone.
 
 ## Entry flags
+
+Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfbbn_1, with the DC-start end of its history band where it has one. Values are in ps, points in ns.
+
+| Arc | Point | Kit | Independent | DC start | Error | Threshold | Flag |
+|---|---|---|---|---|---|---|---|
+| D setup_falling rise_constraint | (0.01, 0.01) | 81.35 | 73.21 | 61.73 | +8.13 | 3.66 | pessimistic |
+| D setup_falling rise_constraint | (0.01, 0.5) | 195.47 | 179.40 | 167.68 | +16.08 | 8.97 | pessimistic |
+| D setup_falling rise_constraint | (0.01, 1.5) | 281.33 | 248.85 | 237.44 | +32.48 | 12.44 | pessimistic |
+| D setup_falling rise_constraint | (0.5, 0.01) | -131.66 | -157.49 | -170.30 | +25.83 | 7.87 | pessimistic |
+| D setup_falling rise_constraint | (0.5, 0.5) | -16.31 | -50.73 | -63.31 | +34.42 | 3.00 | pessimistic |
+| D setup_falling rise_constraint | (0.5, 1.5) | 70.77 | 19.17 | 6.44 | +51.59 | 3.00 | pessimistic |
+| D setup_falling rise_constraint | (1.5, 0.01) | -371.32 | -449.83 | -465.77 | +78.51 | 22.49 | pessimistic |
+| D setup_falling rise_constraint | (1.5, 0.5) | -254.75 | -342.07 | -358.48 | +87.32 | 17.10 | pessimistic |
+| D setup_falling rise_constraint | (1.5, 1.5) | -166.46 | -269.94 | -286.66 | +103.48 | 13.50 | pessimistic |
+| D setup_falling fall_constraint | (0.01, 1.5) | 652.42 | 692.43 | 690.95 | -40.01 | 34.62 | optimistic |
+| D setup_falling fall_constraint | (0.5, 0.01) | 17.27 | -4.34 | -5.20 | +21.60 | 3.00 | pessimistic |
+| D setup_falling fall_constraint | (0.5, 0.5) | 225.39 | 213.28 | 212.27 | +12.11 | 10.66 | pessimistic |
+| D setup_falling fall_constraint | (1.5, 0.01) | -135.73 | -211.29 | -211.76 | +75.56 | 10.56 | pessimistic |
+| D setup_falling fall_constraint | (1.5, 0.5) | 76.06 | 9.42 | 8.95 | +66.64 | 3.00 | pessimistic |
+| D setup_falling fall_constraint | (1.5, 1.5) | 353.56 | 315.62 | 314.92 | +37.94 | 15.78 | pessimistic |
+| D hold_falling rise_constraint | (0.01, 0.01) | 44.72 | 62.54 | 61.60 | -17.81 | 3.13 | optimistic |
+| D hold_falling rise_constraint | (0.01, 0.5) | -68.18 | -40.23 | -42.26 | -27.96 | 3.00 | optimistic |
+| D hold_falling rise_constraint | (0.01, 1.5) | -151.60 | -105.55 | -109.46 | -46.04 | 5.28 | optimistic |
+| D hold_falling rise_constraint | (0.5, 0.01) | 236.98 | 267.62 | 266.76 | -30.64 | 13.38 | optimistic |
+| D hold_falling rise_constraint | (0.5, 0.5) | 128.95 | 168.30 | 166.50 | -39.34 | 8.41 | optimistic |
+| D hold_falling rise_constraint | (0.5, 1.5) | 47.98 | 106.62 | 103.02 | -58.64 | 5.33 | optimistic |
+| D hold_falling rise_constraint | (1.5, 0.01) | 457.11 | 532.46 | 532.30 | -75.35 | 26.62 | optimistic |
+| D hold_falling rise_constraint | (1.5, 0.5) | 356.41 | 440.38 | 439.29 | -83.97 | 22.02 | optimistic |
+| D hold_falling rise_constraint | (1.5, 1.5) | 282.76 | 385.48 | 382.67 | -102.72 | 19.27 | optimistic |
+| D hold_falling fall_constraint | (0.01, 0.01) | -127.39 | -136.24 | -136.24 | +8.85 | 6.81 | pessimistic |
+| D hold_falling fall_constraint | (0.01, 1.5) | -626.45 | -667.67 | -667.67 | +41.22 | 33.38 | pessimistic |
+| D hold_falling fall_constraint | (0.5, 0.01) | 3.82 | 22.82 | 22.82 | -19.00 | 3.00 | optimistic |
+| D hold_falling fall_constraint | (1.5, 0.01) | 160.48 | 231.72 | 231.88 | -71.24 | 11.59 | optimistic |
+| D hold_falling fall_constraint | (1.5, 0.5) | -50.08 | 11.33 | 11.57 | -61.42 | 3.00 | optimistic |
+| D hold_falling fall_constraint | (1.5, 1.5) | -326.37 | -292.00 | -291.61 | -34.36 | 14.60 | optimistic |
+
+### sky130_fd_sc_hd__dfbbn_1 D hold_falling fall_constraint
+
+6 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | +8.85 p | +15.11 | +41.22 p |
+| 0.5 | -19.00 o | -9.57 | +16.58 |
+| 1.5 | -71.24 o | -61.42 o | -34.36 o |
+
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit -50.08 ps against 11.33 ps, error -61.42 ps, threshold 3.00 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -80 | -60 | 2 | 0 | 0 | 0 | `--` |
+| -60 | -40 | 0 | 0 | 0 | 0 | `` |
+| -40 | -20 | 1 | 0 | 0 | 0 | `-` |
+| -20 | 0 | 1 | 1 | 0 | 0 | `-=` |
+| 0 | 20 | 0 | 2 | 0 | 1 | `==+` |
+| 20 | 40 | 0 | 0 | 0 | 0 | `` |
+| 40 | 60 | 0 | 0 | 0 | 1 | `+` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D hold_falling fall_constraint errors](dfbbn_1_D_hold_falling_fall_errors.png)
+
+### sky130_fd_sc_hd__dfbbn_1 D hold_falling rise_constraint
+
+9 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | -17.81 o | -27.96 o | -46.04 o |
+| 0.5 | -30.64 o | -39.34 o | -58.64 o |
+| 1.5 | -75.35 o | -83.97 o | -102.72 o |
+
+The worst entry, the largest share of its own threshold, is at (0.5, 1.5) ns: kit 47.98 ps against 106.62 ps, error -58.64 ps, threshold 5.33 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -120 | -100 | 1 | 0 | 0 | 0 | `-` |
+| -100 | -80 | 1 | 0 | 0 | 0 | `-` |
+| -80 | -60 | 1 | 0 | 0 | 0 | `-` |
+| -60 | -40 | 2 | 0 | 0 | 0 | `--` |
+| -40 | -20 | 3 | 0 | 0 | 0 | `---` |
+| -20 | 0 | 1 | 0 | 0 | 0 | `-` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D hold_falling rise_constraint errors](dfbbn_1_D_hold_falling_rise_errors.png)
+
+### sky130_fd_sc_hd__dfbbn_1 D setup_falling fall_constraint
+
+6 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | -6.18 | -12.34 | -40.01 o |
+| 0.5 | +21.60 p | +12.11 p | -15.98 |
+| 1.5 | +75.56 p | +66.64 p | +37.94 p |
+
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit 76.06 ps against 9.42 ps, error +66.64 ps, threshold 3.00 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| -60 | -40 | 1 | 0 | 0 | 0 | `-` |
+| -40 | -20 | 0 | 0 | 0 | 0 | `` |
+| -20 | 0 | 0 | 3 | 0 | 0 | `===` |
+| 0 | 20 | 0 | 0 | 0 | 1 | `+` |
+| 20 | 40 | 0 | 0 | 0 | 2 | `++` |
+| 40 | 60 | 0 | 0 | 0 | 0 | `` |
+| 60 | 80 | 0 | 0 | 0 | 2 | `++` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D setup_falling fall_constraint errors](dfbbn_1_D_setup_falling_fall_errors.png)
+
+### sky130_fd_sc_hd__dfbbn_1 D setup_falling rise_constraint
+
+9 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+
+| Clock \ data | 0.01 | 0.5 | 1.5 |
+|---|---|---|---|
+| 0.01 | +8.13 p | +16.08 p | +32.48 p |
+| 0.5 | +25.83 p | +34.42 p | +51.59 p |
+| 1.5 | +78.51 p | +87.32 p | +103.48 p |
+
+The worst entry, the largest share of its own threshold, is at (0.5, 1.5) ns: kit 70.77 ps against 19.17 ps, error +51.59 ps, threshold 3.00 ps.
+
+The histogram of those errors.
+
+| From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
+|---|---|---|---|---|---|---|
+| 0 | 20 | 0 | 0 | 0 | 2 | `++` |
+| 20 | 40 | 0 | 0 | 0 | 3 | `+++` |
+| 40 | 60 | 0 | 0 | 0 | 1 | `+` |
+| 60 | 80 | 0 | 0 | 0 | 1 | `+` |
+| 80 | 100 | 0 | 0 | 0 | 1 | `+` |
+| 100 | 120 | 0 | 0 | 0 | 1 | `+` |
+
+In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
+
+![D setup_falling rise_constraint errors](dfbbn_1_D_setup_falling_rise_errors.png)
 
 Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfrtp_4, with the DC-start end of its history band where it has one. Values are in ps, points in ns.
 
@@ -212,6 +397,35 @@ In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-depen
 ![D setup_rising rise_constraint errors](dfrtp_4_D_setup_rising_rise_errors.png)
 
 ## Pairs
+
+Every shipped pair of sky130_fd_sc_hd__dfbbn_1, once each. The contour columns give the searched edge's value at the kit's partner entry, or none where no skew of the searched edge passes. Values are in ps, points in ns.
+
+| Pin | Pairing | Point | Kit setup | Kit hold | Kit sum | Direct run | Setup at the kit's hold | Hold at the kit's setup | Least measured sum | Least from | Shortfall | Flag |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D | A | (0.01, 0.01) | 81.35 | -127.39 | -46.05 | fails (no transition) | 448.15 | 81.35 | 162.69 | contour, hold searched, setup at the kit's setup | 208.74 | optimistic |
+| D | B | (0.01, 0.01) | 146.04 | 44.72 | 190.77 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (0.01, 0.5) | 195.47 | -340.40 | -144.93 | fails (no transition) | 812.05 | 338.38 | 471.66 | contour, setup searched, hold at the kit's hold | 616.58 | optimistic |
+| D | B | (0.01, 0.5) | 360.27 | -68.18 | 292.09 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (0.01, 1.5) | 281.33 | -626.45 | -345.12 | fails (no transition) | 1824.98 | 1109.35 | 1198.53 | contour, setup searched, hold at the kit's hold | 1543.65 | optimistic |
+| D | B | (0.01, 1.5) | 652.42 | -151.60 | 500.83 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (0.5, 0.01) | -131.66 | 3.82 | -127.84 | fails (no transition) | none (no transition) | 279.08 | 147.42 | contour, hold searched, setup at the kit's setup | 275.26 | optimistic |
+| D | B | (0.5, 0.01) | 17.27 | 236.98 | 254.24 | fails (no transition) | none (no transition) | 303.57 | 320.84 | contour, hold searched, setup at the kit's setup | 66.59 | optimistic |
+| D | A | (0.5, 0.5) study point | -16.31 | -204.30 | -220.61 | error |  |  |  |  |  | error |
+| D | B | (0.5, 0.5) study point | 225.39 | 128.95 | 354.34 | fails (no transition) | none (no transition) | 475.73 | 615.15 | least-sum pair of pairs.csv | 260.81 | optimistic |
+| D | A | (0.5, 1.5) | 70.77 | -484.25 | -413.48 | fails (no transition) | 1695.11 | 1292.45 | 1210.86 | contour, setup searched, hold at the kit's hold | 1624.34 | optimistic |
+| D | B | (0.5, 1.5) | 509.00 | 47.98 | 556.98 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
+| D | A | (1.5, 0.01) | -371.32 | 160.48 | -210.84 | fails (no transition) | none (no transition) | 507.13 | 135.81 | contour, hold searched, setup at the kit's setup | 346.65 | optimistic |
+| D | B | (1.5, 0.01) | -135.73 | 457.11 | 321.38 | fails (no transition) | none (no transition) | 548.49 | 412.76 | contour, hold searched, setup at the kit's setup | 91.38 | optimistic |
+| D | A | (1.5, 0.5) | -254.75 | -50.08 | -304.84 | fails (no transition) | none (no transition) | 731.74 | 476.99 | contour, hold searched, setup at the kit's setup | 781.82 | optimistic |
+| D | B | (1.5, 0.5) | 76.06 | 356.41 | 432.47 | fails (no transition) | none (no transition) | 558.84 | 634.89 | contour, hold searched, setup at the kit's setup | 202.42 | optimistic |
+| D | A | (1.5, 1.5) | -166.46 | -326.37 | -492.83 | fails (no transition) | none (no transition) | 1482.54 | 1316.08 | contour, hold searched, setup at the kit's setup | 1808.91 | optimistic |
+| D | B | (1.5, 1.5) | 353.56 | 282.76 | 636.32 | fails (no transition) | none (no transition) | 1394.09 | 1747.65 | contour, hold searched, setup at the kit's setup | 1111.33 | optimistic |
+
+The judgement of D pairing A at (0.5, 0.5) ns ended in an error: sky130_fd_sc_hd__dfbbn_1 D tt_025C_1v80 pairing A at (0.5 ns, 0.5 ns): reports/tt_025C_1v80/pairs.csv holds 0 rows of sky130_fd_sc_hd__dfbbn_1 D pairing A, expected one
+
+17 of the 18 pairs of sky130_fd_sc_hd__dfbbn_1 are flagged: 17 optimistic and 0 pessimistic.
+
+The optimistic pair with the largest shortfall is D pairing A at (1.5, 1.5) ns, 1808.91 ps below the least measured sum.
 
 Every shipped pair of sky130_fd_sc_hd__dfrtp_4, once each. The contour columns give the searched edge's value at the kit's partner entry, or none where no skew of the searched edge passes. Values are in ps, points in ns.
 
