@@ -279,10 +279,10 @@ class Job:
                 count += 2 * (3 + 2 * (contour.DOUBLINGS + 1) + 2 * contour.FILL + 2)
                 count += sum(1 + len(kinds) for *_, kinds, _ in check_items(related, constrained,
                                                                               self.centres[pin]))
-                # t0 of every side state at each checked point, the study point and the largest one
+                # t0 of every side state, looked up once for each check, each study pairing and the
+                # time per probe
                 if len(self.cell.side_states(pin)) > 1 or self.cell.side_states(pin)[0].label:
-                    count += len({(item[0], item[1]) for item in check_items(related, constrained,
-                                                                             self.centres[pin])}) + 1
+                    count += len(check_items(related, constrained, self.centres[pin])) + 2 + 1
                 # DC-start searches, which a pin without a permissive move gives back
                 if not self._unserved(pin):
                     count += history_count(related, constrained)
