@@ -1709,7 +1709,7 @@ The study point, its checks, the time per probe and the plain comparison of a pi
 probe every side state at once, and the study report gives each pin's window by equation 7 or 8 of
 the methodology paper. A fresh review of the first plan for that work, which saw only the
 requirements and the plan and ran nothing, gave rows 130 to 138. Rows 139 to 141 are cases found
-while the dfbbn_1 libraries were landed.
+while the dfbbn_1 libraries were landed, and rows 142 and 143 come from a trial study of edfxtp_1.
 
 .. list-table::
    :header-rows: 1
@@ -1837,13 +1837,38 @@ while the dfbbn_1 libraries were landed.
        ``*`` at every corner, and a garbled row stops the run.
      - ``tests/test_cli.py`` (a row of one corner, a row of every corner, three garbled rows).
      - covered
+   * - 142
+     - A trial ``itwin characterise --study`` of edfxtp_1 at tt_025C_1v80 on the kit's 3 x 3 grid at
+       commit c64a4f9: the relaxation check of DE's dependent hold in pairing B, a still arc, stopped
+       because its reference probe, with the setup edge at its own still limit and the hold edge at
+       twice the relaxed distance, departed from the rail by just more than p x swing and so failed.
+     - medium
+     - A reference taken with a restrained edge in place gives its departure up to half the swing,
+       on top of which the searched edge is allowed p x swing; past half the swing the stored value
+       has flipped and the reference fails.
+     - ``tests/test_every_side.py`` (a restrained edge just past its limit gives a reference, one
+       that flips the value fails, and a plain reference just past the band fails).
+     - covered
+   * - 143
+     - The same trial: the study point ran for both pins and pairings through the combined probe and
+       the report was written, but its relaxation checks moved values toward the restrictive side by
+       up to 0.29 ps (DE independent setup, both pairings, at the study point, the slowest data
+       transition and the largest grid point) and 1.7 to 4.8 ps (dependent setups of D and DE), the
+       convergence check of DE's dependent setup in pairing B moved 3.48 ps, DE's pairing A contour
+       fit did not converge, and the plain netlist did not settle in D pairing B and DE pairing A.
+       So edfxtp_1's written setups are not the most restrictive over every relaxed distance.
+     - high
+     - None yet. edfxtp_1 stays listed as not built; the cause is not looked into.
+     - The trial run only.
+     - not covered yet
+
 
 Findings of the plan for t0 that does not settle
 ------------------------------------------------
 
 A first plan for review row 92 took, at a grid point whose edge-start t0 does not settle, the larger
 of the edge-start value at F and the DC-start value. A fresh review, which saw only the requirements
-and that plan and ran nothing, gave rows 142 to 147. The plan is not built; the next plan must
+and that plan and ran nothing, gave rows 144 to 149. The plan is not built; the next plan must
 answer them before any code.
 
 .. list-table::
@@ -1856,7 +1881,7 @@ answer them before any code.
      - Fix
      - Covered by
      - Status
-   * - 142
+   * - 144
      - The move per doubling cannot see a leak of microseconds: a single decay of 7.17 ps with a time
        constant of 0.9 us moves t0 by 0.049 ps from 6.25 to 12.5 ns, so such a point passes R at the
        first doubling, and a table that takes both starts only where the relaxation fails mixes
@@ -1867,7 +1892,7 @@ answer them before any code.
        opened, with relaxation judged against the DC-start t0 rather than by the move per doubling.
      - Not covered.
      - not covered yet
-   * - 143
+   * - 145
      - R and F are undefined where every doubling fails the 0.05 ps test, and the edge-start t0
        falls by 5.31 ps between 6.25 ns and 6.4 us, so the target (1 + p) t0 moves by up to 5.8 ps
        with the choice of F.
@@ -1876,14 +1901,14 @@ answer them before any code.
        grow and audit alike.
      - Not covered.
      - not covered yet
-   * - 144
+   * - 146
      - Judged against t0 at F from the edge start, a search accepts a delay about 7 ps above
        (1 + p) times the relaxed DC-start t0, which can be optimistic by more than B at a 5 ns clock.
      - high
      - None yet. To be considered: both starts judged against the DC-start t0.
      - Not covered.
      - not covered yet
-   * - 145
+   * - 147
      - The larger of the two end values is not shown to be the most restrictive over every distance,
        because the reference and the pushed delay can relax at different rates.
      - medium
@@ -1891,7 +1916,7 @@ answer them before any code.
        name where the values are not monotonic within 0.15 ps.
      - Not covered.
      - not covered yet
-   * - 146
+   * - 148
      - Off the grid, itwin verify, itwin grow and itwin audit have no stored state of their own to
        set a DC-start session from, and cannot tell such a point without its own relaxation ladder.
        A failed DC-start search (an operating point in the wrong state, no bracket) has no stated
@@ -1901,7 +1926,7 @@ answer them before any code.
        and a failed point left out by name, never given the edge-start value.
      - Not covered.
      - not covered yet
-   * - 147
+   * - 149
      - The case point is dfbbn_1's study point at ss, and the plan does not say which start its
        dependent modes and margin sweeps use. Its cost leaves out the DC-start t0 ladder, the
        relaxation check and the second start of every verify sweep and cell centre, about 40 probes

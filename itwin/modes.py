@@ -272,12 +272,15 @@ class FlipFlopProbe:
         """Output delay with both data ramps apart, which must pass. A still probe has no delay, and
         gives its departure from the rail where one is asked for."""
         outcome = self.measure(setup, hold, apart=True)
+
+        # A restrained edge at its own still limit moves the output by about p x swing, so its
+        # reference departure may lie just past the band; past half the swing the value has flipped.
+        if outcome.departure is not None and departure and outcome.departure < 0.5 * self.electrical.vdd:
+            return {"departure": outcome.departure}
         if not outcome.passed:
             shown = "no setup edge" if setup is None else f"setup {setup * 1e12:.1f} ps"
             raise ProbeError(f"{where}: the reference probe at {shown} and hold "
                              f"{hold * 1e12:.1f} ps fails ({outcome.reason})")
-        if outcome.departure is not None and departure:
-            return {"departure": outcome.departure}
         return outcome.delay
 
 

@@ -133,6 +133,15 @@ def test_a_still_probe_is_allowed_p_times_swing_on_top_of_its_reference_departur
                                 (45 * PS, 100 * PS - (BAND + JUST) / probe.slope, False)):
         assert probe.passes(setup, hold, reference).passed is passed
     assert probe.reference(1e-9, 45 * PS, "case") is None
+
+    # a restrained edge just past its own limit still gives a reference, one that flips the value does not
+    past = 50 * PS - (BAND + JUST) / probe.slope
+    assert probe.reference(1e-9, past, "case", departure=True)["departure"] == pytest.approx(BAND + JUST)
+    with pytest.raises(modes.ProbeError, match="fails"):
+        probe.reference(1e-9, past, "case")
+    flipped = 50 * PS - 0.5 * ELECTRICAL.vdd / probe.slope
+    with pytest.raises(modes.ProbeError, match="fails"):
+        probe.reference(1e-9, flipped, "case", departure=True)
     print("a still probe passes within p x swing of its reference departure and fails just past it")
 
     for garbled in ({"departure": "0.05"}, {"departure": float("nan")}, {"delay": 0.05}, 0.05):
