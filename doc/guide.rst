@@ -433,7 +433,9 @@ with "departure". Such an arc has no t0. Its relaxed skew R is the first skew at
 pass, and the independent searches run with the still criterion in place of the pushout criterion.
 In the dependent modes the restrained edge alone may already move the output up to p x VDD, so the
 reference probe with that edge in place gives its departure from the rail, and the searched edge is
-allowed p x VDD on top of it, as a delay reference is recomputed for the pushout criterion. The study
+allowed p x VDD on top of it, as a delay reference is recomputed for the pushout criterion. A
+restrained edge at its own still limit departs by about p x VDD, so such a reference is taken up to
+half of VDD, and past that the stored value has flipped and the reference is an error. The study
 report prints such a reference as its departure in mV.
 
 Any other trouble is an error of the probe, never a failure. Every line that ngspice prints on its
