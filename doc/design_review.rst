@@ -1935,3 +1935,80 @@ answer them before any code.
      - None yet.
      - Not covered.
      - not covered yet
+
+Findings of the plan for the timed paths of pins with side states
+-----------------------------------------------------------------
+
+A first plan ran the register-to-register path of each pin once in each of its side states, with
+the side levels held in both flops, the priming as in characterisation, OpenSTA with the first
+side state's levels set by case analysis, and the most restrictive side state compared for each
+figure and edge. A fresh review, which saw only the requirements and that plan and ran nothing,
+gave rows 150 to 155. The plan is not built, and ``spec:method:side_states`` stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 150
+     - Side levels held in the launch flop break the launch: edfxtp_1 DE with D = 1 driven on DE
+       can never launch a falling Q, and sdfxtp_1 SCE with D = 1 and SCD = 0 launches the inverse.
+     - high
+     - None yet. To be considered: a launch flop wired as a plain flop (edfxtp_1 with DE = 1,
+       sdfxtp_1 with SCE = 0) and side inputs on the capture flop alone.
+     - Not covered.
+     - not covered yet
+   * - 151
+     - edfxtp_1 DE falling with D = 1: at the launch edge the capture flop still sees DE = 1 and
+       loads D, so Q equals D before the capture edge and DE's fall cannot be observed; every period
+       passes. The stored value must follow the next-state function edge by edge, not the side
+       levels alone.
+     - high
+     - None yet. To be considered: the capture flop's D switched opposite to the value it loaded at
+       the launch edge, and a test that every pin, side state, edge and figure has a failing probe.
+     - Not covered.
+     - not covered yet
+   * - 152
+     - edfxtp_1 DE rising, hold: the priming edge needs DE = 1 while the launch Q falls one
+       clock-to-Q after that edge, so near the breaking skew the capture flop is never primed and
+       the result depends on its initial state.
+     - high
+     - None yet. To be considered: earlier capture edges a full period from any launch change, and
+       a check of the stored value before the launch that makes a wrong one an error.
+     - Not covered.
+     - not covered yet
+   * - 153
+     - A still probe in a deck with several capture edges has no stated end to its window, and a
+       side state without prime levels (sdfxtp_1) can turn a switching hold into a still one.
+     - medium
+     - None yet. To be considered: the window ends before the next capture edge, and every side
+       state primes the capture flop so that each path test is the same kind as its characterised arc.
+     - Not covered.
+     - not covered yet
+   * - 154
+     - The growth's cell-centre check does not bound the crossing error of side-state tables at the
+       path's operating point (5.4 ps at a crossing against 3.0 ps at the centre in a made-up linear
+       case), and case analysis can hide a conditioned check or time another side state's arc.
+     - medium
+     - None yet. To be considered: the constraint searched in every side state at the path's
+       operating point, tables without conditions, the capture flop's side pins on ports of their own,
+       and a check that each OpenSTA report ends at the constrained pin.
+     - Not covered.
+     - not covered yet
+   * - 155
+     - A side state whose path search fails would leave the most restrictive figure to the others,
+       the 2B check should choose its side state by the constraint part and not the whole figure,
+       and the cost (about 9 path runs of 80 probes per clock transition and corner) is not priced
+       into CI.
+     - medium
+     - None yet. To be considered: an error in any side state is an error of the figure, listed by
+       name; the side state chosen by the constraint part for the 2B check; fewer side states at the
+       other clock transitions.
+     - Not covered.
+     - not covered yet
