@@ -169,3 +169,44 @@ def test_a_dependent_setup_of_a_still_edge_does_not_follow_where_the_hold_bisect
     assert found[("departure", 0.0)] == pytest.approx(100 * PS - BAND / probe.slope, abs=0.02 * PS)
     assert abs(found[("departure", 0.1 * PS)] - found[("departure", 0.0)]) < 0.02 * PS
     assert abs(found[("band", 0.1 * PS)] - found[("band", 0.0)]) > 0.05 * PS
+
+
+def test_the_study_starts_from_the_larger_values_over_the_side_states(tmp_path, monkeypatch):
+    import threading
+
+    from itwin.job import Job
+    from itwin.journal import Journal
+
+    states = sides("0", "1")
+    job = Job.__new__(Job)
+    job.cell = SimpleNamespace(name="casecell_ff", side_states=lambda pin: states)
+    job.corner_name = "tt_025C_1v80"
+    job.total, job.done, job.simulated, job.spent = 0, 0, 0, 0.0
+    job.lock, job.workers = threading.Lock(), 1
+    job.say = lambda text: None
+    job.journal = Journal(tmp_path / "journal.jsonl", {"commit": "case"})
+    references = []
+    monkeypatch.setattr(modes.EverySide, "reference",
+                        lambda self, setup, hold, where, departure=False: references.append((setup, hold))
+                        or {side.label: 300 * PS for side in self.sides})
+
+    def point(side, setup, hold, fixed):
+        return {"pin": "D", "pairing": "A", "row": 0, "column": 0, "clock_transition": 0.5e-9,
+                "data_transition": 0.5e-9, "side": side.describe(), "setup": {"value": setup * PS},
+                "hold": {"value": hold * PS}, "relaxed": fixed / 2 * PS, "fixed": fixed * PS, "relax_probes": 3}
+
+    # setup larger in one side state, hold and F in the other, in both orders
+    first, second = point(states[0], 120, -10, 1000), point(states[1], 90, 25, 1400)
+    for order in ([first, second], [second, first]):
+        references.clear()
+        job.journal = Journal(tmp_path / f"journal{len(order)}{order[0]['fixed']}.jsonl", {"commit": "case"})
+        start, placement, probe = job._start(SideProbe({"SCD=0": 0, "SCD=1": 0}), "D", order, "A", 0, 0, "case")
+        assert start["setup"]["value"] == pytest.approx(120 * PS) and start["hold"]["value"] == pytest.approx(25 * PS)
+        assert placement.fixed == pytest.approx(1400 * PS) and start["relax_probes"] == 6
+        assert references == [(1400 * PS, 1400 * PS)] and isinstance(probe, modes.EverySide)
+        assert set(placement.reference) == {"SCD=0", "SCD=1"}
+    print("the study starts from the larger setup and hold over the side states, at the farthest F")
+
+    # a missing side state's point stops the study of that pin
+    with pytest.raises(modes.ProbeError, match="1 grid points for 2 side states"):
+        job._start(SideProbe({"SCD=0": 0, "SCD=1": 0}), "D", [first], "A", 0, 0, "case")
