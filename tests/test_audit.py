@@ -317,10 +317,13 @@ def test_report(tmp_path):
     print(text[:400])
 
 
-def findings_row(pin, pairing, point):
-    """One row of the pairs table of the committed findings report at tt_025C_1v80, by its header."""
+def findings_row(pin, pairing, point, cell="sky130_fd_sc_hd__dfrtp_4"):
+    """One row of a cell's pairs table in the committed findings report at tt_025C_1v80, by its header."""
     lines = FINDINGS.read_text().splitlines()
-    start = next(number for number, line in enumerate(lines) if line.startswith("| Pin | Pairing | Point |"))
+    opening = next(number for number, line in enumerate(lines)
+                   if line.startswith(f"Every shipped pair of {cell}, once each."))
+    start = next(number for number, line in enumerate(lines)
+                 if number > opening and line.startswith("| Pin | Pairing | Point |"))
     header = [cell.strip() for cell in lines[start].strip("|").split("|")]
     for line in lines[start + 2:]:
         if not line.startswith("|"):
