@@ -20,6 +20,10 @@ MODE_NAMES = {"setup": "Dependent-Setup", "hold": "Dependent-Hold"}
 # starting shapes of the fit, as the slope K of the asymptotes in sum against difference
 FIT_STARTS = (0.3, 0.6, 0.9)
 
+# Evaluations of each fit. Near a flat least the five parameters trade off against each other, and
+# the solver's own default of 500 stopped short on 9 points of dfbbn_1 whose sums lie within 2 ps.
+FIT_EVALUATIONS = 5000
+
 
 class ContourError(Exception):
     pass
@@ -176,7 +180,8 @@ def fit_curve(setup, hold):
     best = None
     for slope in FIT_STARTS:
         start = [total[least] - spread, difference[least], 0.0, spread, slope]
-        found = least_squares(lambda parameters: sum_curve(parameters, difference) - total, start)
+        found = least_squares(lambda parameters: sum_curve(parameters, difference) - total, start,
+                              max_nfev=FIT_EVALUATIONS)
         if found.success and (best is None or found.cost < best.cost):
             best = found
     if best is None:

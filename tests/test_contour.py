@@ -286,3 +286,29 @@ def test_contour_point_inside_the_limit():
     placement = placement_for(probe)
     with pytest.raises(modes.ProbeError, match="relaxed"):
         modes.contour_point(probe, placement, "setup", -20 * PS, (40 * PS, None), "case")
+
+
+def test_a_flat_least_is_fitted_within_the_evaluation_budget(monkeypatch):
+    # dfbbn_1's contour at tt, where the 9 points nearest the least sum lie within 2 ps of it
+    import json
+    from pathlib import Path
+
+    case = json.loads((Path(__file__).parent / "cases" / "contour" / "dfbbn_1_tt_D_A.json").read_text())
+    sweeps, fills = case["sweeps"], case["fill"]
+    span = contour.window(sweeps, contour.least_step(sweeps))
+    targets = contour.fill_targets(span)
+    points = [contour.point_of(edge, step) for edge in contour.EDGES for step in sweeps[edge]["steps"]]
+    points += [contour.point_of(target["edge"], fill) for target, fill in zip(targets, fills)]
+    measured = min(point["setup"] + point["hold"] for point in points)
+
+    found = contour.fit(points, span)
+    print(f"fitted least sum {found['sum'] * 1e12:.3f} ps, least measured {measured * 1e12:.3f} ps, "
+          f"setup {found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps")
+    # the measured points lie up to the 0.1 ps search tolerance beyond the contour
+    assert measured - 0.3e-12 < found["sum"] <= measured
+    assert span["setup"][0] <= found["setup"] <= span["setup"][1]
+
+    # the solver's own budget of 500 evaluations stops short here
+    monkeypatch.setattr(contour, "FIT_EVALUATIONS", 500)
+    with pytest.raises(contour.ContourError, match="did not converge"):
+        contour.fit(points, span)
