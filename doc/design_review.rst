@@ -1861,20 +1861,6 @@ while the dfbbn_1 libraries were landed, and rows 142 and 143 come from a trial 
      - None yet. edfxtp_1 stays listed as not built; the cause is not looked into.
      - The trial run only.
      - not covered yet
-   * - 156
-     - The contour fit of dfbbn_1's pairing A at tt and ff and of edfxtp_1's DE pairing A at tt (trial)
-       stopped with "the contour fit did not converge": near a flat least the hyperbola's five
-       parameters trade off against each other, and the solver's default of 500 evaluations ran out
-       on the 9 points nearest the least, whose sums lie within 2 ps.
-     - medium
-     - Each fit may take 5000 evaluations, a count and not a time. On the journalled contour points
-       of those runs every fit then converges, with least sums 0.09 ps (tt), 0.18 ps (ff) and 0.01 ps
-       (edfxtp_1) below the least measured sum. A fit that converged within 500 evaluations is
-       unchanged. The committed dfbbn_1 study keeps its failure until it is run again.
-     - ``tests/test_contour.py`` (dfbbn_1's tt points from its journal: the fit converges within
-       0.3 ps of the least measured sum, and stops with 500 evaluations).
-     - partly covered
-
 
 Findings of the plan for t0 that does not settle
 ------------------------------------------------
@@ -2025,3 +2011,30 @@ gave rows 150 to 155. The plan is not built, and ``spec:method:side_states`` sta
        other clock transitions.
      - Not covered.
      - not covered yet
+
+Findings of the contour fit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 156
+     - The contour fit of dfbbn_1's pairing A at tt and ff and of edfxtp_1's DE pairing A at tt (trial)
+       stopped with "the contour fit did not converge": near a flat least the hyperbola's five
+       parameters trade off against each other, and the solver's default of 500 evaluations ran out
+       on the 9 points nearest the least, whose sums lie within 2 ps.
+     - medium
+     - Each fit may take 5000 evaluations, a count and not a time. On the journalled contour points
+       of those runs every fit then converges, with least sums 0.09 ps (tt), 0.18 ps (ff) and 0.01 ps
+       (edfxtp_1) below the least measured sum. A fit that converged within 500 evaluations is
+       unchanged. The committed dfbbn_1 study keeps its failure until it is run again.
+     - ``tests/test_contour.py`` (dfbbn_1's tt points from its journal: the fit converges within
+       0.3 ps of the least measured sum, and stops with 500 evaluations).
+     - partly covered
