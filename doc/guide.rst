@@ -190,8 +190,9 @@ The sum is flat around its least, so the least-sum step alone places the split b
 hold only to tens of ps. A hyperbola with a tilt term is therefore fitted by least squares to the
 sum s + h against the difference h - s, first over every contour point between the neighbours and
 then again over the 9 points nearest the first fit's least, because one hyperbola follows a wide
-window only roughly. Where the contour's slope is -1 the fitted sum has its least. The fit is
-refused when fewer than 6 points lie in the window, when a fitted sum has no least among its
+window only roughly. Where the contour's slope is -1 the fitted sum has its least. Each fit starts
+from three shapes and may take 5000 evaluations of the solver from each. The fit is refused when
+none of them converges, when fewer than 6 points lie in the window, when a fitted sum has no least among its
 points, or when a fitted contour turns (the sum's slope reaches 1 in size) in the window or among
 the nearest points. The least-sum pair is then the contour point
 searched with the restrained edge at its fitted value, so the pair itself passes. A direct run in
