@@ -1564,8 +1564,9 @@ Findings of the CI budget
      - ``.ci/run`` on a fresh clone of commit 3a51436 held to two cores with an empty HOME, beside
        other runs on the other six: 3181 s (tests 723 s, sample 1331 s, timed paths 989 s with ff
        at three clock transitions). The same on commit b6c55d0, with ff at its study point: 2934 s
-       (tests 807 s, sample 1393 s, timed paths 607 s), and on commit a796a41: 2354 s (tests 599 s,
-       sample 1141 s, timed paths 507 s).
+       (tests 807 s, sample 1393 s, timed paths 607 s), on commit a796a41: 2354 s (tests 599 s,
+       sample 1141 s, timed paths 507 s), and on commit ab9099f, with dfbbn_1 written at tt and ff:
+       2498 s (tests 565 s, sample 1079 s, off-grid sample 124 s, timed paths 684 s).
      - covered
 
 Findings of the side-state review

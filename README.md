@@ -41,8 +41,8 @@ make test
 | `itwin verify --split` at ss_100C_1v60 (1156 values), stopped once and resumed, 2 then 6 sessions | 66 min | 549cd14 |
 | `itwin paths` of dfrtp_4 and dfbbn_1 at tt and ff (three clock transitions each, `--jobs 2`, beside other runs on an overfull machine), and of dfrtp_4 at ss (`--jobs 3`) | 290 to 560 s, and 312 to 398 s per run | d674fba, 8e090c5 |
 | `itwin audit --jobs 3` at the three corners side by side | 1021 s | f5dca5c |
-| `make test` (598 tests, with the virtual environment made first) inside `.ci/run`, held to two cores | 599 s | a796a41 |
-| `.ci/run` on a fresh clone with an empty HOME, held to two cores, other runs on the other six | 2354 s | a796a41 |
+| `make test` (618 tests, with the virtual environment made first) inside `.ci/run`, held to two cores | 565 s | ab9099f |
+| `.ci/run` on a fresh clone with an empty HOME, held to two cores, other runs on the other six | 2498 s | ab9099f |
 
 ## Sign-off
 
