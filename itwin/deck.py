@@ -301,20 +301,63 @@ def capture_time(electrical, window, clock_edge):
     return window.capture_start + fraction * window.clock_ramp
 
 
-def clock_points(electrical, window, clock_edge, priming=True):
+def opposite_edge(clock_edge):
+    """Direction of the clock edge that returns the clock to its idle level."""
+    return "fall" if clock_edge == "rise" else "rise"
+
+
+def opposite_start(electrical, window, clock_edge, opposite=None):
+    """Start of the opposite clock ramp: right after the priming edge has settled, or, with opposite
+    given, where it crosses its input threshold that far before the capturing edge crosses its own."""
+    if opposite is None:
+        return window.clock_fall
+    idle, active = clock_levels(electrical, clock_edge)
+    fraction = (electrical.input_level(opposite_edge(clock_edge)) - active) / (idle - active)
+    start = capture_time(electrical, window, clock_edge) - opposite - fraction * window.clock_ramp
+    if start < window.clock_fall:
+        raise DeckError(f"an opposite clock edge {opposite * 1e12:.1f} ps before the capturing edge starts "
+                        f"before the priming edge has settled (window reach {window.reach * 1e12:.1f} ps)")
+    if start + window.clock_ramp > window.capture_start:
+        raise DeckError(f"an opposite clock edge {opposite * 1e12:.1f} ps before the capturing edge "
+                        "overlaps the capturing ramp")
+    return start
+
+
+def clock_points(electrical, window, clock_edge, priming=True, opposite=None):
     """Priming edge, opposite edge, then the capturing edge; without priming, the clock stays idle
-    until the capturing edge, which keeps its time."""
+    until the capturing edge, which keeps its time.
+
+    The opposite edge follows the priming edge once it has settled, so that the storing latch is
+    open for every data edge of the window. With opposite given it crosses its threshold that far
+    before the capturing edge instead, so that an earlier data edge comes while the latch is closed.
+    """
     idle, active = clock_levels(electrical, clock_edge)
     ramp_time = window.clock_ramp
     t_capture = capture_time(electrical, window, clock_edge)
     capturing = [(window.capture_start, idle), (window.capture_start + ramp_time, active)]
     if not priming:
+        if opposite is not None:
+            raise DeckError("a clock without a priming edge has no opposite edge to place")
         return pwl(idle, [capturing]), t_capture
+    start = opposite_start(electrical, window, clock_edge, opposite)
     return pwl(idle, [
         [(window.priming_start, idle), (window.priming_start + ramp_time, active)],
-        [(window.clock_fall, active), (window.clock_fall + ramp_time, idle)],
+        [(start, active), (start + ramp_time, idle)],
         capturing,
     ]), t_capture
+
+
+def closed_distance(electrical, window, pairing, clock_edge, opposite):
+    """Setup skew of the data's previous edge in the closed phase: its ramp ends SKEW_MARGIN before
+    the opposite clock ramp starts, which crosses its threshold opposite before the capturing edge."""
+    if pairing not in PAIRINGS:
+        raise DeckError(f"unknown pairing {pairing!r}")
+    _, setup_edge, _ = PAIRINGS[pairing]
+    idle, active = clock_levels(electrical, clock_edge)
+    clock_before = (electrical.input_level(opposite_edge(clock_edge)) - active) / (idle - active)
+    data_before = electrical.input_threshold[setup_edge]
+    data_before = data_before if setup_edge == "rise" else 1 - data_before
+    return opposite + clock_before * window.clock_ramp + (1 - data_before) * window.data_ramp + SKEW_MARGIN
 
 
 def prime_time(window):

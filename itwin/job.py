@@ -271,7 +271,7 @@ class Job:
         """Count of the searches this job will run, for the progress lines."""
         count = len(self.cell.inputs) + len(self.cell.outputs)
         for pin, (related, constrained) in grids.items():
-            count += len(related) * len(constrained) * 2 * 3 * len(self.cell.side_states(pin))
+            count += len(related) * len(constrained) * 2 * 4 * len(self.cell.side_states(pin))
             if self.study:
                 # dependent values, each check's baseline and variants, and the time per probe
                 count += 2 * 2 + 1
@@ -436,6 +436,22 @@ class Job:
                     self.say(f"{pin}{label} {pairing} {edge} at {grid}: {point[edge]['value'] * 1e12:.1f} ps "
                              f"in {point[edge]['probes']} probes")
 
+                # the hold again with the data's previous edge in the closed phase; the larger is written
+                if "hold" not in point or (pairing, "hold") in errors:
+                    continue
+                try:
+                    point["hold_closed"] = self._step(
+                        f"{key}/hold_closed", f"{pin}{label} {pairing} hold in the closed phase at {grid}",
+                        lambda: self._closed(probe, placement, point["hold"]["value"], f"{where} hold"))
+                except FAILURES as error:
+                    errors[(pairing, "hold")] = f"{where} hold in the closed phase: {error}"
+                    self.say(f"hold search in the closed phase failed: {error}")
+                    continue
+                closed = point["hold_closed"]["value"]
+                values[(side, (pairing, "hold"))][row][column] = max(point["hold"]["value"], closed)
+                self.say(f"{pin}{label} {pairing} hold in the closed phase at {grid}: {closed * 1e12:.1f} ps "
+                         f"in {point['hold_closed']['probes']} probes")
+
         probe = probes[0]
         if len(probes) == 1:
             for row in range(len(related)):
@@ -470,6 +486,16 @@ class Job:
                                   for side in sides]
             tables.append(entry)
         return points, tables
+
+    @staticmethod
+    def _closed(probe, placement, estimate, where):
+        """t0 and the independent hold with the setup edge before the opposite clock edge."""
+        started, count = time.monotonic(), probe.count
+        found = modes.closed(probe, placement, f"{where} closed phase")
+        search, trace = modes.independent_closed(probe, found, estimate, f"{where} closed phase")
+        return {"value": search.result, "previous": found.previous, "opposite": found.fixed,
+                "reference": found.reference, "probes": probe.count - count,
+                "seconds": round(time.monotonic() - started, 2), "trace": trace}
 
     def _unserved(self, pin):
         """Why the DC-start searches of a pin are not built, or None."""
@@ -763,7 +789,7 @@ class Job:
             if edge not in point:
                 found["error"] = f"{where}: no written {edge} to start from"
                 return
-            found["written"] = point[edge]["value"]
+            found["written"] = written_value(point, edge)
             key = f"{pin}/{pairing}/{related[row] * 1e9:g}/{constrained[column] * 1e9:g}/dc_start_{edge}"
             try:
                 searched = self._step(key, f"{pin} {pairing} DC-start {edge} at {grid}",
@@ -954,6 +980,15 @@ def history_count(related, constrained):
     """Searches of one pin's history: both edges of both pairings at every grid point, and the node
     figure and stored state of each pairing."""
     return len(related) * len(constrained) * 2 * 2 + 2 * 2
+
+
+def written_value(point, edge):
+    """The written value of one grid point: the setup, or the larger hold of the two phases of the
+    data's previous edge."""
+    value = point[edge]["value"]
+    if edge == "hold" and "hold_closed" in point:
+        value = max(value, point["hold_closed"]["value"])
+    return value
 
 
 def larger(tables):

@@ -802,8 +802,10 @@ def describe_cell(result, checker):
 # what the setup and hold tables hold, the same in every written library
 HISTORY_NOTE = (
     " * Setup and hold are the independent values, each searched with the other data edge at F after a",
-    " * priming clock edge, and the most restrictive over every relaxed distance from F outward. Where the",
-    " * cell remembers the data's last edge, the study report of the corner gives the history band.",
+    " * priming clock edge, and the most restrictive over every relaxed distance from F outward. Each hold",
+    " * is the larger of two searches: with the setup edge after the opposite clock edge, and with it",
+    " * before that edge, which then comes F before the capturing edge. Where the cell remembers the",
+    " * data's last edge, the study report of the corner gives the history band.",
 )
 
 

@@ -179,6 +179,7 @@ class FlipFlopProbe:
         self.count = 0
         self.window = None
         self.pairing = None
+        self.opposite = None
         self.use(side)
         set_idle(session, cell, electrical)
 
@@ -215,12 +216,15 @@ class FlipFlopProbe:
             sources[second] = deck.level_points(0.0)
         return sources
 
-    def configure(self, clock_transition, data_transition, pairing, reach):
+    def configure(self, clock_transition, data_transition, pairing, reach, opposite=None):
+        """Window of the probes that follow. With opposite given, the opposite clock edge crosses its
+        threshold that far before the capturing edge, and the setup edge must come before it."""
         self.clock_transition = clock_transition
         self.data_transition = data_transition
         self.pairing = pairing
         self.window = deck.flip_flop_window(self.electrical, clock_transition, data_transition, reach,
                                             self.cell.clock_edge)
+        self.opposite = opposite
 
     def measure(self, setup, hold, apart=False):
         """Run one probe and return its outcome with the output delay, without a criterion.
@@ -233,10 +237,19 @@ class FlipFlopProbe:
         edge_start = self.start == "edge"
         if setup is None and edge_start:
             raise ProbeError(f"{self.cell.short} {self.pin}: a probe from the priming edge needs its setup edge")
-        clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge, priming=edge_start)
+        clock, t_capture = deck.clock_points(electrical, window, self.cell.clock_edge, priming=edge_start,
+                                             opposite=self.opposite)
         prime = dict(self.side.prime).get(self.pin) if edge_start else None
         setup_points, hold_points = deck.data_points(electrical, window, t_capture,
                                                      self.pairing, setup, hold, apart, prime)
+
+        # in the closed phase the setup edge ends before the opposite clock edge starts
+        if self.opposite is not None:
+            opens = deck.opposite_start(electrical, window, self.cell.clock_edge, self.opposite)
+            if setup_points[-1][0] - opens > deck.OVERLAP_TOLERANCE:
+                raise ProbeError(f"{self.cell.short} {self.pin}: the setup edge at {setup * 1e12:.1f} ps ends "
+                                 f"{(setup_points[-1][0] - opens) * 1e12:.1f} ps after the opposite clock edge "
+                                 f"starts, {self.opposite * 1e12:.1f} ps before the capturing edge")
         clock_source, _ = deck.source_names(self.cell.clock)
         first, second = deck.source_names(self.pin)
         sources = {clock_source: clock, first: setup_points, second: hold_points}
@@ -311,8 +324,8 @@ class EverySide:
     def integrator(self, value):
         self.probe.integrator = value
 
-    def configure(self, *arguments):
-        self.probe.configure(*arguments)
+    def configure(self, *arguments, **keywords):
+        self.probe.configure(*arguments, **keywords)
 
     def references(self, reference):
         """Each side state's reference from a combined one, which must name every side state."""
@@ -397,9 +410,19 @@ def relax(probe, clock_transition, data_transition, pairing, where):
                      f"of the skews, to {skew * 1e12:.0f} ps")
 
 
+# where the data's previous edge comes: after the opposite clock edge, while the storing latch is
+# open, or before it, while the clock is still at its active level after the priming edge
+PHASES = ("open", "closed")
+
+
 @dataclass
 class Placement:
-    """Where the fixed edge of the independent modes sits, and t0 with both edges there."""
+    """Where the fixed edge of the independent modes sits, and t0 with both edges there.
+
+    In the closed phase (previous given) the opposite clock edge crosses its threshold F before the
+    capturing edge, and the setup edge, the data's previous edge in a hold search, sits at previous,
+    before it; t0 is taken with the setup edge there and the hold edge at F.
+    """
     clock_transition: float
     data_transition: float
     pairing: str
@@ -407,10 +430,31 @@ class Placement:
     fixed: float
     reference: float
     probes: int
+    previous: float = None
+
+    @property
+    def phase(self):
+        return "open" if self.previous is None else "closed"
+
+    def other(self, edge):
+        """Skew of the edge held while this one is searched."""
+        if edge == "hold" and self.previous is not None:
+            return self.previous
+        if edge == "setup" and self.previous is not None:
+            raise ProbeError("a setup search has no previous data edge to place in the closed phase")
+        return self.fixed
+
+    def skews(self, edge, skew):
+        """Setup and hold skew of a probe of one edge at skew, the other held."""
+        return (skew, self.other(edge)) if edge == "setup" else (self.other(edge), skew)
 
     def configure(self, probe, fixed=None):
-        probe.configure(self.clock_transition, self.data_transition, self.pairing,
-                        self.fixed if fixed is None else fixed)
+        fixed = self.fixed if fixed is None else fixed
+        if self.previous is None:
+            probe.configure(self.clock_transition, self.data_transition, self.pairing, fixed)
+        else:
+            probe.configure(self.clock_transition, self.data_transition, self.pairing,
+                            max(fixed, self.previous), opposite=fixed)
 
 
 def cold_failing(probe):
@@ -444,6 +488,31 @@ def place(probe, clock_transition, data_transition, pairing, where):
     reference = probe.reference(fixed, fixed, where)
     return Placement(clock_transition, data_transition, pairing, relaxed.skew, fixed, reference,
                      relaxed.probes + 1)
+
+
+def closed(probe, placement, where):
+    """The placement of the closed phase: the opposite clock edge F before the capturing edge, the
+    setup edge one clearance of both ramps and SKEW_MARGIN before it, and t0 there with the hold
+    edge at F."""
+    if placement.previous is not None:
+        raise ProbeError(f"{where}: the placement is in the closed phase already")
+    placement.configure(probe)
+    previous = deck.closed_distance(probe.electrical, probe.window, placement.pairing, probe.cell.clock_edge,
+                                    placement.fixed)
+    found = Placement(placement.clock_transition, placement.data_transition, placement.pairing,
+                      placement.relaxed, placement.fixed, None, 1, previous)
+    found.configure(probe)
+    found.reference = probe.reference(previous, placement.fixed, f"{where} closed phase")
+    return found
+
+
+def independent_closed(probe, placement, estimate, where, **limits):
+    """Independent hold in the closed phase, from 10 ps either side of the open phase's hold."""
+    if placement.previous is None:
+        raise ProbeError(f"{where}: the placement is not in the closed phase")
+    placement.configure(probe)
+    return searched(probe, "hold", placement.previous, placement.reference, estimate - 10e-12,
+                    estimate + 10e-12, {}, where, apart=True, **limits)
 
 
 def searched(probe, edge, fixed, reference, failing, passing, known, where, apart=False, **limits):

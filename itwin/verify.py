@@ -149,8 +149,7 @@ def sweep(probe, placement, edge, value):
     threshold = (1 + probe.degrade) * placement.reference
     samples = []
     for skew in sweep_skews(value):
-        skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
-        outcome = probe.passes(*skews, placement.reference, apart=True)
+        outcome = probe.passes(*placement.skews(edge, skew), placement.reference, apart=True)
         samples.append((skew, outcome.passed, outcome.reason, outcome.delay))
     return samples, threshold
 
@@ -168,8 +167,7 @@ def sample_value(probe, placement, edge, value, where):
     limit = bound(value)
     runs = {}
     for name, skew in (("plus", value + limit), ("minus", value - limit)):
-        skews = (skew, placement.fixed) if edge == "setup" else (placement.fixed, skew)
-        outcome = probe.passes(*skews, placement.reference, apart=True)
+        outcome = probe.passes(*placement.skews(edge, skew), placement.reference, apart=True)
         runs[name] = {"skew": skew, "passed": outcome.passed, "reason": outcome.reason,
                       "delay": outcome.delay}
     return {"value": value, "bound": limit, "runs": runs,
@@ -182,8 +180,12 @@ def pin_sides(cell, pin):
     return states if len(states) > 1 or states[0].label else [None]
 
 
-def _label(side):
-    return side.label if side is not None else ""
+def _label(side, placement=None):
+    """The side state and the phase of the data's previous edge that a sweep ran in."""
+    parts = [side.label if side is not None else ""]
+    if placement is not None and placement.phase == "closed":
+        parts.append("previous edge in the closed phase")
+    return ", ".join(part for part in parts if part)
 
 
 def _checked(probe, placements, where):
@@ -198,10 +200,11 @@ def _checked(probe, placements, where):
 def sweep_sides(probe, placements, edge, value, where):
     """A fresh sweep around one written value in each side state of its pin.
 
-    placements holds (side, placement) pairs, side None for a pin with no side states. The written
-    value is the larger of the side states' constraints, so its crossing is the largest of theirs:
-    a side whose sweep passes throughout lies below the sweep and does not bind, but one side at
-    least must cross it. With one side this is sweep_value.
+    placements holds (side, placement) pairs, side None for a pin with no side states, and a hold
+    has a pair in each phase of the data's previous edge. The written value is the larger of the
+    constraints of every pair, so its crossing is the largest of theirs: a pair whose sweep passes
+    throughout lies below the sweep and does not bind, but one pair at least must cross it. With one
+    pair this is sweep_value.
     """
     if len(_checked(probe, placements, where)) == 1:
         return sweep_value(probe, placements[0][1], edge, value, where)
@@ -209,13 +212,14 @@ def sweep_sides(probe, placements, edge, value, where):
     for side, placement in placements:
         probe.use(side)
         samples, threshold = sweep(probe, placement, edge, value)
-        entry = {"side": _label(side), "samples": [list(sample) for sample in samples]}
+        label = _label(side, placement)
+        entry = {"side": label, "samples": [list(sample) for sample in samples]}
         if samples and all(passed is True for _, passed, *_ in samples):
             entry["below"] = True
         else:
-            span = crossing(samples, threshold, f"{where} ({_label(side)})")
+            span = crossing(samples, threshold, f"{where} ({label})")
             entry["crossing_span"] = list(span)
-            spans.append((span, _label(side)))
+            spans.append((span, label))
         swept.append(entry)
     if not spans:
         raise VerifyError(f"{where}: every probe of the sweep passes in every side state, down to "
@@ -227,14 +231,14 @@ def sweep_sides(probe, placements, edge, value, where):
 
 
 def sample_sides(probe, placements, edge, value, where):
-    """The CI probe pair in each side state: the written value plus B must pass in every side state,
-    and minus B must fail in at least one, the one whose constraint the value is."""
+    """The CI probe pair in each side state and phase: the written value plus B must pass in every
+    one, and minus B must fail in at least one, the one whose constraint the value is."""
     if len(_checked(probe, placements, where)) == 1:
         return sample_value(probe, placements[0][1], edge, value, where)
     found = []
     for side, placement in placements:
         probe.use(side)
-        found.append({"side": _label(side), **sample_value(probe, placement, edge, value, where)})
+        found.append({"side": _label(side, placement), **sample_value(probe, placement, edge, value, where)})
     plus = all(entry["runs"]["plus"]["passed"] for entry in found)
     minus = any(not entry["runs"]["minus"]["passed"] for entry in found)
     # the pair as a whole: plus B passes in every side state, minus B passes only if in every one
@@ -372,13 +376,25 @@ class Verification:
                     except FAILURES as error:
                         failure = f"{where}: {error}"
                         break
+                # a hold is probed in both phases of the data's previous edge
+                closed = []
+                if failure is None and "hold" in edges:
+                    try:
+                        for side, placement in placements:
+                            if side is not None:
+                                probe.use(side)
+                            closed.append((side, modes.closed(probe, placement, where + (
+                                f" ({side.label})" if side is not None else ""))))
+                    except FAILURES as error:
+                        failure = f"{where} closed phase: {error}"
                 for edge in edges:
                     value = value_of(tables[(pairing, edge)])
                     check = sample_sides if self.sample else sweep_sides
                     try:
                         if failure is not None:
                             raise VerifyError(failure)
-                        entry = check(probe, placements, edge, value, f"{where} {edge}")
+                        entry = check(probe, placements + (closed if edge == "hold" else []), edge, value,
+                                      f"{where} {edge}")
                     except (VerifyError, *FAILURES) as error:
                         entry = {"value": value, "bound": bound(value), "error": str(error),
                                  "passed": False}

@@ -1,5 +1,6 @@
 """Side inputs held at each level, select pins and the larger constraint kept."""
 
+import dataclasses
 import threading
 import time
 from types import SimpleNamespace
@@ -186,6 +187,11 @@ def stub(monkeypatch, shift, fail=None):
 
     monkeypatch.setattr(modes, "place", place)
     monkeypatch.setattr(modes, "independent", independent)
+
+    # the hold of the closed phase lies 1 ps below the open one, so the open one is written
+    monkeypatch.setattr(modes, "closed", lambda probe, placement, where: dataclasses.replace(placement, previous=3e-9))
+    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where: (
+        SimpleNamespace(result=estimate - 1e-12), []))
 
 
 @pytest.mark.parametrize("workers", [1, 2])

@@ -1,5 +1,6 @@
 """Searches run side by side in several sessions."""
 
+import dataclasses
 import threading
 import time
 from types import SimpleNamespace
@@ -57,6 +58,11 @@ def stub_searches(monkeypatch, seen):
 
     monkeypatch.setattr(modes, "place", place)
     monkeypatch.setattr(modes, "independent", independent)
+
+    # the hold of the closed phase lies 1 ps below the open one, so the open one is written
+    monkeypatch.setattr(modes, "closed", lambda probe, placement, where: dataclasses.replace(placement, previous=3e-9))
+    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where: (
+        SimpleNamespace(result=estimate - 1e-12), []))
 
 
 def test_rows_side_by_side_give_the_results_of_one_session(tmp_path, monkeypatch):
