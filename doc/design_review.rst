@@ -2039,3 +2039,112 @@ Findings of the contour fit
      - ``tests/test_contour.py`` (dfbbn_1's tt points from its journal: the fit converges within
        0.3 ps of the least measured sum, and stops with 500 evaluations).
      - partly covered
+
+Findings on the phase of the data's previous edge
+-------------------------------------------------
+
+Row 157 is the fault itself. Rows 158 to 169 come from one fresh review of the plan of its repair by
+a reviewer who saw only the requirement and the plan, each checked afterwards against the code and
+against single-point runs at commit 13e59f3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 157
+     - dfrtp_4's pairing A hold at ss (0.02809, 4.641) ns was 13.9 ps optimistic when the data's
+       previous edge came before the opposite clock edge, because every search placed it after.
+     - high
+     - Each hold is searched in both phases and the larger written; verify sweeps both.
+     - ``tests/test_phase.py``, with the direct run of ``tests/cases/phase/dfrtp_4_ss_hold_fall.toml``
+     - covered
+   * - 158
+     - A setup edge at Fc could start before the priming edge has settled, so the closed phase would
+       be partly open.
+     - high
+     - None needed: the window's reach covers Fc, so the setup ramp starts at least a clock ramp after
+       the priming edge has settled, and a skew beyond the reach is refused.
+     - ``tests/test_phase.py`` (the farthest setup edge of a closed window)
+     - covered
+   * - 159
+     - The setup is searched in one phase only, while the data's old level may have been set by an
+       edge that came while the latch was closed.
+     - high
+     - Not built. A probe with one more clock cycle before the priming edge, in both phases, moved no
+       setup by more than 0.08 ps at four points in both pairings. Listed as
+       ``spec:method:setup_previous_edge``.
+     - Single-point runs only (guide, Method).
+     - not covered yet
+   * - 160
+     - The closed phase is probed at one opposite-edge distance, F, which may not be the worst.
+     - medium
+     - None yet. Nearer edges raise the closed hold by at most 1.3 ps where the data ramp allows them,
+       and by 14 ps at a 0.5 ns clock low phase at ss, which is left to the minimum pulse width arc.
+     - Single-point runs only (guide, Method); ``spec:arc:...dfrtp_4/CLK/min_pulse_width``.
+     - not covered yet
+   * - 161
+     - The bench row uses itwin's own closed placement, so it checks the tool against itself.
+     - medium
+     - None. The issue's own timing (data edge 1.7 ns after the priming edge, clock falling midway)
+       gave -1310.9 ps, within 0.2 ps of the closed search's -1311.1 ps.
+     - ``tests/cases/phase/dfrtp_4_ss_hold_fall.toml``
+     - partly covered
+   * - 162
+     - A phase whose sweep passes throughout could be taken as an error, or could hide a crossing
+       above the sweep.
+     - medium
+     - A sweep that passes throughout lies below the written value and does not bind; a sweep that
+       fails throughout, or no crossing in any phase, is an error.
+     - ``tests/test_phase.py`` (both orders of the two phases), ``tests/test_verify.py``
+     - covered
+   * - 163
+     - The dependent modes, margin sweeps, contour and relaxation checks of the study point run in the
+       open phase, while a closed-phase hold may be the written one.
+     - medium
+     - None yet. The study report says that its searches run in the open phase.
+     - Not covered.
+     - not covered yet
+   * - 164
+     - A failed closed-phase search fails its hold table, so a row that holds now could be lost.
+     - medium
+     - Every written arc of the earlier libraries must be written again; the runs of this change are
+       compared arc by arc before the libraries are committed.
+     - The characterisation runs of this change.
+     - covered
+   * - 165
+     - The closed phase could be left out for pins with side states.
+     - medium
+     - The job and verify run the closed phase in every side state, and the written value is the
+       largest over states and phases.
+     - ``tests/test_sides.py``, ``tests/test_phase.py``
+     - partly covered
+   * - 166
+     - A strict expected failure of the bench row would fail CI once the libraries are written again.
+     - low
+     - The row's miss is removed in the change that writes the libraries again.
+     - ``tests/test_phase.py``
+     - covered
+   * - 167
+     - Fc could be read with 20-80% slews instead of full ramps.
+     - low
+     - Fc is computed from the full ramps of the window, and the guide says so.
+     - ``tests/test_phase.py`` (Fc by hand)
+     - covered
+   * - 168
+     - "Active level" reads ambiguously for the falling-edge dfbbn_1.
+     - low
+     - The guide speaks of the level that follows the priming edge.
+     - ``tests/test_phase.py`` (falling capture)
+     - covered
+   * - 169
+     - Each phase must be judged against its own t0.
+     - low
+     - Each phase simulates its own t0: 652.66 ps open and 653.56 ps closed at the ss point of row 157.
+     - ``tests/test_phase.py``
+     - covered

@@ -794,7 +794,7 @@ def write_report(corner, results, path, command, reason=None):
              "of 3 ps and 5% of that end, and pessimistic only when it lies above the upper end by more than "
              "the larger of 3 ps and 5% of that end. An entry that would be flagged against the written value "
              "alone but not against the band is history-dependent, because a direct run with the data settled "
-             "for microseconds lands inside the band.", "",
+             "for microseconds lands near the DC-start end of the band.", "",
              "The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup "
              "fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct "
              "run places both data edges at the kit's pair and judges it against t0 at F, simulated again "

@@ -51,6 +51,14 @@ def in_sides(probe, sides, clock, data, pairing, where, search):
     return found
 
 
+def larger_hold(probe, placement, opened, where, **limits):
+    """The hold searched again in the closed phase from the open one, and the larger of the two, as
+    the written table keeps it."""
+    closed = modes.closed(probe, placement, where)
+    found = modes.independent_closed(probe, closed, opened, f"{where} hold closed phase", **limits)[0].result
+    return max(opened, found)
+
+
 def check_point(probe, tables, clock, data, pairing, where, sides=(None,)):
     """Independent setup and hold at one point between grid points, against the tables."""
     edges = [edge for edge in ("setup", "hold") if (pairing, edge) in tables]
@@ -61,6 +69,8 @@ def check_point(probe, tables, clock, data, pairing, where, sides=(None,)):
             table = tables[(pairing, edge)]
             estimate = interpolate(table["index_1"], table["index_2"], table["values"], clock, data)
             found[edge] = modes.independent(probe, placement, edge, estimate, f"{where} {edge}")[0].result
+            if edge == "hold":
+                found[edge] = larger_hold(probe, placement, found[edge], where)
         return found
 
     found = in_sides(probe, sides, clock, data, pairing, where, search)
@@ -93,8 +103,10 @@ def scan_point(probe, clock, data, pairing, estimates, where, sides=(None,)):
     start = probe.count
 
     def search(placement, where):
-        return {edge: modes.independent(probe, placement, edge, estimates.get(edge), f"{where} {edge}",
-                                        tolerance=modes.FINE_TOLERANCE)[0].result for edge in ("setup", "hold")}
+        found = {edge: modes.independent(probe, placement, edge, estimates.get(edge), f"{where} {edge}",
+                                         tolerance=modes.FINE_TOLERANCE)[0].result for edge in ("setup", "hold")}
+        found["hold"] = larger_hold(probe, placement, found["hold"], where, tolerance=modes.FINE_TOLERANCE)
+        return found
 
     found = in_sides(probe, sides, clock, data, pairing, where, search)
     return {**found, "probes": probe.count - start}

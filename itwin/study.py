@@ -225,6 +225,7 @@ def budget(result):
         raise StudyError(f"{where}: the result has no wall time")
 
     counts = [search["probes"] for search in searches]
+    closed = [point["hold_closed"] for point in points if "hold_closed" in point]
     contours = []
     for study in result.get("study", []):
         margins = study.get("margins")
@@ -236,11 +237,24 @@ def budget(result):
         raise StudyError(f"{where}: the result has no time per probe with the old and new settings")
     return {"searches": (min(counts), median(counts), max(counts), len(counts)),
             "relaxed": (min(relaxed), median(relaxed), max(relaxed), len(relaxed)),
+            "closed": closed,
             "largest": largest,
             "per_probe": sum(search["seconds"] for search in last) / sum(search["probes"] for search in last),
             "timings": timings,
             "contours": contours,
             "wall": result["budget"]["wall_s"]}
+
+
+def closed_budget(searches):
+    """Rows of the closed-phase hold searches' probe counts, t0 included, and time per probe."""
+    if not searches:
+        return []
+    counts = [search["probes"] for search in searches]
+    seconds = sum(search["seconds"] for search in searches)
+    return [[f"Probes per closed-phase hold search with its t0, min, median, max of {len(counts)}",
+             f"{min(counts)}, {median(counts):g}, {max(counts)}"],
+            ["Time per probe of the closed-phase hold searches, over every grid point",
+             f"{seconds / sum(counts):.2f} s"]]
 
 
 def contour_budget(searches, settings):
@@ -811,12 +825,13 @@ def history_section(result, pin, checks):
     lines += [f"The relaxation check of pin {pin} saw a permissive move of {CHECK_LIMIT * 1e12:.2f} ps or "
               "more, so the cell remembers the data's last edge"
               + (f" ({', '.join(triggers)})" if triggers else "") + ". The written setup and hold are "
-              "searched with the other data edge at F, after a priming clock edge. They were therefore "
-              "also searched from the DC start at every grid point of the four tables, with the circuit "
-              "started from its DC operating point instead of from the other data edge at F. The history "
-              "band of an entry runs between the written value and the DC-start value, and its width is "
-              "their difference. A direct run with the data settled for microseconds lands inside this "
-              "band, not within B of the written value." + restrictive + " Values are in ps, points in ns.", ""]
+              "searched with the other data edge at F, after a priming clock edge, and each written hold "
+              "is the larger of the searches with that edge before and after the opposite clock edge. They "
+              "were therefore also searched from the DC start at every grid point of the four tables, with "
+              "the circuit started from its DC operating point instead of from the other data edge at F. "
+              "The history band of an entry runs between the written value and the DC-start value, and its "
+              "width is their difference. A direct run with the data settled for microseconds lands near "
+              "the DC-start end of the band, not within B of the written value." + restrictive + " Values are in ps, points in ns.", ""]
 
     # the largest width of each table
     rows = []
@@ -983,6 +998,22 @@ def cell_section(result, library=None, folder=None):
                                            ("independent", "dependent", "plain_independent", "plain_dependent")])
         lines += table(["Constraint", "Pairing", "Independent", "Dependent", "Plain independent",
                         "Plain dependent"], rows)
+
+        # the hold of both phases of the data's previous edge
+        rows = []
+        for name, pairing, edge in ROWS:
+            if edge != "hold":
+                continue
+            point = pairings[pairing]["point"]
+            closed = point.get("hold_closed", {}).get("value")
+            rows.append([name, pairing, picoseconds(point["hold"]["value"]),
+                         "not searched" if closed is None else picoseconds(closed),
+                         picoseconds(point["hold"]["value"] if closed is None else max(point["hold"]["value"], closed))])
+        lines += ["Every search of the study point runs in the open phase, with the setup edge after the opposite "
+                  "clock edge. The written hold is the larger of that and the hold of the closed phase, searched "
+                  "with the setup edge before the opposite clock edge, which then comes F before the capturing "
+                  "edge. Values are in ps.", ""]
+        lines += table(["Constraint", "Pairing", "Open phase", "Closed phase", "Written"], rows)
         for pairing in ("A", "B"):
             if "error" in pairings[pairing]["study"]:
                 lines += [f"A dependent search of pairing {pairing} ended in an error, so its missing "
@@ -1086,6 +1117,7 @@ def cell_section(result, library=None, folder=None):
          f"{relaxed[0]}, {relaxed[1]:g}, {relaxed[2]}"],
         [f"Time per probe of the independent searches at ({clock * 1e9:g} ns, {data * 1e9:g} ns)",
          f"{spent['per_probe']:.2f} s"]]
+        + closed_budget(spent["closed"])
         + contour_budget(spent["contours"], result.get("integrator_dependent", {}))
         + [["Job wall time", f"{spent['wall']:.1f} s"]])
 

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from itwin import deck, kit, modes, verify
+from itwin import deck, grow, kit, modes, verify
 from itwin.study import interpolate
 from conftest import CASES, DFRTP, flop_session
 from test_history import RecordingSession, attached
@@ -179,6 +179,14 @@ def test_a_failed_closed_search_fails_the_hold_table(tmp_path, monkeypatch):
     status = {(table["timing_type"], table["pairing"]): table["status"] for table in tables}
     assert status == {("setup_rising", "A"): "ok", ("setup_rising", "B"): "ok",
                       ("hold_rising", "A"): "error", ("hold_rising", "B"): "error"}
+
+
+@pytest.mark.parametrize("closed_value, expected", [(-95e-12, -95e-12), (-105e-12, -100e-12)])
+def test_grow_keeps_the_larger_hold_of_the_two_phases(monkeypatch, closed_value, expected):
+    monkeypatch.setattr(modes, "closed", lambda probe, placement, where: placement)
+    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where, **limits: (
+        SimpleNamespace(result=closed_value), []))
+    assert grow.larger_hold(None, None, -100e-12, "case") == expected
 
 
 class PhaseProbe:

@@ -461,8 +461,8 @@ def test_history_band(tmp_path, library):
     path = write(tmp_path, library, [case_result(tmp_path, change=with_history())], {FIGURE: 19.5})
     text = path.read_text()
     assert f"{PERMISSIVE} 0.350 ps." in text
-    assert "A direct run with the data settled for microseconds lands inside this band, not within B of the " \
-           "written value." in text
+    assert "A direct run with the data settled for microseconds lands near the DC-start end of the band, not " \
+           "within B of the written value." in text
     assert "pairing A independent hold at (0.5, 1.5) ns by -0.350 ps" in text
 
     print("checking the largest width of each table and where it lies")
@@ -705,3 +705,22 @@ def test_window_of_equation_7_or_8(tmp_path, library):
     path = case_result(tmp_path / "garbled", change=garbled)
     with pytest.raises(StudyError, match="window mode 'dependent_either'"):
         write(tmp_path, library, [path], {FIGURE: 19.5})
+
+
+@pytest.mark.parametrize("closed, written", [(-45e-12, "-45.00"), (-55e-12, "-50.00")])
+def test_study_gives_the_hold_of_both_phases(tmp_path, library, closed, written):
+    print("writing the case report with a closed-phase hold above and below the open one")
+
+    def with_closed(result):
+        for point in result["points"]:
+            if point["pairing"] == "A" and abs(point.get("hold", {}).get("value", 0) + 50e-12) < 1e-16:
+                point["hold_closed"] = {"value": closed, "probes": 11, "seconds": 5.5}
+
+    report = signoff_report(tmp_path, {FIGURE: 19.5})
+    text = write(tmp_path, library, [case_result(tmp_path, change=with_closed)], report).read_text()
+    assert ["hold_fall", "A", "-50.00", f"{closed * 1e12:.2f}", written] in rows(text, "hold_fall")
+    assert ["hold_rise", "B", "-78.00", "not searched", "-78.00"] in rows(text, "hold_rise")
+    assert rows(text, "Probes per closed-phase hold search with its t0, min, median, max of 1") == [
+        ["Probes per closed-phase hold search with its t0, min, median, max of 1", "11, 11, 11"]]
+    assert rows(text, "Time per probe of the closed-phase hold searches, over every grid point") == [
+        ["Time per probe of the closed-phase hold searches, over every grid point", "0.50 s"]]

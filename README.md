@@ -1,6 +1,6 @@
 # itwin
 
-itwin measures the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each constraint is found by bisection over the data-to-clock skew and judged by the 10% clock-to-output pushout criterion of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" (Section III). The cells are simulated on the kit's layout extracted with capacitance, which is the netlist that signoff also simulates. The written Liberty holds the independent setup and hold of every grid point. The dependent values at the centre grid point, the Dependent-Setup and Dependent-Hold margin sweeps of the same paper (Section IV), the setup-hold contour and the least setup plus hold sum are published in a study report beside them, with plots and a table of least-sum pairs. The index points of each table are placed from the measured curvature of the constraints, so that OpenSTA's interpolation between them stays within the accuracy bound, and every shipped setup and hold entry of the kit is audited against the measured values at the typical, hot and cold corners.
+itwin measures the setup and hold constraints of sky130_fd_sc_hd sequential cells with ngspice and writes them as Liberty that OpenSTA and Yosys read. Each constraint is found by bisection over the data-to-clock skew and judged by the 10% clock-to-output pushout criterion of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" (Section III). Each hold is searched twice, with the data's previous edge before and after the opposite clock edge, and the larger is written. The cells are simulated on the kit's layout extracted with capacitance, which is the netlist that signoff also simulates. The written Liberty holds the independent setup and hold of every grid point. The dependent values at the centre grid point, the Dependent-Setup and Dependent-Hold margin sweeps of the same paper (Section IV), the setup-hold contour and the least setup plus hold sum are published in a study report beside them, with plots and a table of least-sum pairs. The index points of each table are placed from the measured curvature of the constraints, so that OpenSTA's interpolation between them stays within the accuracy bound, and every shipped setup and hold entry of the kit is audited against the measured values at the typical, hot and cold corners.
 
 ## What the machine needs
 
