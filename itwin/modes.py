@@ -410,11 +410,6 @@ def relax(probe, clock_transition, data_transition, pairing, where):
                      f"of the skews, to {skew * 1e12:.0f} ps")
 
 
-# where the data's previous edge comes: after the opposite clock edge, while the storing latch is
-# open, or before it, while the clock is still at its active level after the priming edge
-PHASES = ("open", "closed")
-
-
 @dataclass
 class Placement:
     """Where the fixed edge of the independent modes sits, and t0 with both edges there.
@@ -492,8 +487,8 @@ def place(probe, clock_transition, data_transition, pairing, where):
 
 def closed(probe, placement, where):
     """The placement of the closed phase: the opposite clock edge F before the capturing edge, the
-    setup edge one clearance of both ramps and SKEW_MARGIN before it, and t0 there with the hold
-    edge at F."""
+    setup edge ending SKEW_MARGIN before that edge starts, and t0 with the setup edge there and the
+    hold edge at F."""
     if placement.previous is not None:
         raise ProbeError(f"{where}: the placement is in the closed phase already")
     placement.configure(probe)
