@@ -334,7 +334,8 @@ def test_margin_tables(tmp_path, library):
     # Dependent-Setup least step of A is margin 4 ps (-46 + 250), Dependent-Hold's is 2 ps (139.5 + 80)
     assert rows(text, "setup_rise")[1] == ["setup_rise", "A", "137.50", "151.50", "250.00", "139.50",
                                            "252.05"]
-    assert rows(text, "hold_fall")[1] == ["hold_fall", "A", "-50.00", "-33.00", "-46.00", "80.00", "-47.00"]
+    # the second hold_fall row is that of both phases, the third the margin table's
+    assert rows(text, "hold_fall")[2] == ["hold_fall", "A", "-50.00", "-33.00", "-46.00", "80.00", "-47.00"]
     assert rows(text, "hold_fall + setup_rise")[1][1:] == ["87.50", "118.50", "204.00", "219.50", "205.05"]
 
     print("checking the sweep rows, the pair and its direct run")
