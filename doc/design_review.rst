@@ -3,14 +3,15 @@ Design review
 
 This file keeps each finding of the "Design review of the first plan", with the failing case, its
 severity, the fix and the test or run that covers it. The project holds dfrtp_4 at its three
-corners: the independent setup and hold by bisection with the other edge placed clear of the
-searched one, the dependent values at the study point with their relaxation and convergence checks,
+corners and dfbbn_1 at tt and ff: the independent setup and hold by bisection with the other edge
+placed clear of the searched one, each hold in both phases of the data's previous edge, the dependent values at the study point with their relaxation and convergence checks,
 the clock-to-output tables, the pin capacitances and the slew and load limits, a journal of
 finished searches, Liberty, the study reports with the margin sweeps, the contour and the
 least-sum pairs, the verification of the written constraints at unseen skews and between grid
 points with grid growth, the timed register-to-register paths, the audit of the kit's tables, and
-signoff. The other cells are not built yet. A finding on a part that is not built yet names that part and stands as not covered yet. A row is covered when every test or run it names
-exists in the project, and partly covered when some of them do.
+signoff. The other cells are not built yet. A finding on a part that is not built yet names that
+part and stands as not covered yet. A row is covered when every test or run it names exists in the
+project, and partly covered when some of them do.
 
 .. list-table::
    :header-rows: 1
