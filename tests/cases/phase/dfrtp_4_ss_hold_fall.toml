@@ -1,7 +1,6 @@
 # A direct search that the written table must meet: dfrtp_4 at ss_100C_1v60, pairing A hold
 # (hold_rising fall_constraint) at (0.02809, 4.641) ns, with the data's previous (rising) edge before
-# the falling CLK edge that follows the priming edge. Before the hold was searched in both phases,
-# the written value there was 13.9 ps optimistic.
+# the falling CLK edge that follows the priming edge.
 name = "dfrtp_4 ss_100C_1v60 pairing A hold in the closed phase at (0.02809, 4.641) ns"
 cell = "sky130_fd_sc_hd__dfrtp_4"
 corner = "ss_100C_1v60"
@@ -12,4 +11,3 @@ timing_type = "hold_rising"
 kind = "fall_constraint"
 clock_transition = 0.02809
 data_transition = 4.641
-miss = "the committed ss library was written from the open phase alone: -1324.8 ps against -1311.1 ps direct"
