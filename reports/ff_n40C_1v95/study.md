@@ -1,6 +1,6 @@
 # Dependent setup and hold at ff_n40C_1v95
 
-This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study --corners tt_025C_1v80 ff_n40C_1v95` from the result files of the runs named below.
+This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study` from the result files of the runs named below.
 
 ## sky130_fd_sc_hd__dfbbn_1
 
@@ -8,11 +8,11 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfbbn_1 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 3` |
-| Commit | 3a51436c0708 |
-| Started | 2026-12-21T03:23:20Z |
-| Finished | 2026-12-21T04:19:06Z |
-| Cores | 6 |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfbbn_1 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --resume --workers 3` |
+| Commit | 13e59f373358 |
+| Started | 2026-12-21T17:23:00Z |
+| Finished | 2026-12-21T18:26:46Z |
+| Cores | 8 |
 
 ### Pin D
 
@@ -22,10 +22,17 @@ The table below follows Table 1 of "Methodology of calculating dependent timing 
 
 | Constraint | Pairing | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|---|
-| hold_fall | A | -108.50 | 509.41 | -102.80 | 486.24 |
+| hold_fall | A | -108.48 | 509.43 | -102.80 | 486.24 |
 | hold_rise | B | 176.15 | 547.15 | error | error |
 | setup_fall | B | 121.44 | 502.98 | error | error |
-| setup_rise | A | -76.43 | 527.44 | -68.47 | 497.61 |
+| setup_rise | A | -76.43 | 527.36 | -68.47 | 497.61 |
+
+Every search of the study point runs in the open phase, with the setup edge after the opposite clock edge. The written hold is the larger of that and the hold of the closed phase, searched with the setup edge before the opposite clock edge, which then comes F before the capturing edge. Values are in ps.
+
+| Constraint | Pairing | Open phase | Closed phase | Written |
+|---|---|---|---|---|
+| hold_fall | A | -108.48 | -108.48 | -108.48 |
+| hold_rise | B | 176.15 | 176.23 | 176.23 |
 
 The plain netlist comparison of pairing B ended in an error, so its columns read error: sky130_fd_sc_hd__dfbbn_1 D ff_n40C_1v95 plain netlist pairing B: output delay still moves after 8 doublings of the skews, to 426667 ps
 
@@ -33,7 +40,7 @@ The independent searches held the other edge at F, at least R and a full data ra
 
 | Pairing | Netlist | Relaxed skew R | Fixed edge F | t0 at F | t0 of dependent setup | t0 of dependent hold |
 |---|---|---|---|---|---|---|
-| A | extracted | 833.33 | 2800.00 | 499.92 | 550.05 | 549.86 |
+| A | extracted | 833.33 | 2800.00 | 499.92 | 549.89 | 549.86 |
 | A | plain | 833.33 | 2800.00 | 348.11 | 382.78 | 382.87 |
 | B | extracted | 833.33 | 2800.00 | 560.12 | 615.90 | 614.13 |
 | B | plain | error | error | none (still) | none (still) | none (still) |
@@ -42,7 +49,7 @@ The sums follow Table 2 of the same section. Values are in ps.
 
 | Sum | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|
-| hold_fall + setup_rise | -184.93 | 1036.86 | -171.26 | 983.86 |
+| hold_fall + setup_rise | -184.91 | 1036.79 | -171.26 | 983.86 |
 | hold_rise + setup_fall | 297.59 | 1050.12 | error | error |
 
 #### Margin sweeps and the least setup plus hold sum
@@ -57,16 +64,16 @@ The table below gives the values at the least-sum step of each mode and the leas
 
 | Constraint | Pairing | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
 |---|---|---|---|---|---|---|
-| hold_fall | A | -108.50 | 509.41 | error | error | error |
+| hold_fall | A | -108.48 | 509.43 | error | error | error |
 | hold_rise | B | 176.15 | 547.15 | 304.15 | 290.03 | 277.39 |
 | setup_fall | B | 121.44 | 502.98 | 237.41 | 249.36 | 261.34 |
-| setup_rise | A | -76.43 | 527.44 | error | error | error |
+| setup_rise | A | -76.43 | 527.36 | error | error | error |
 
 The sums as in Table 2. Values are in ps.
 
 | Sum | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
 |---|---|---|---|---|---|
-| hold_fall + setup_rise | -184.93 | 1036.86 | error | error | error |
+| hold_fall + setup_rise | -184.91 | 1036.79 | error | error | error |
 | hold_rise + setup_fall | 297.59 | 1050.12 | 541.56 | 539.40 | 538.73 |
 
 The window of D is the least sum of the Dependent-Hold sweep, as equation 7 of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" gives it for a data input. Values are in ps.
@@ -134,53 +141,53 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | Point (ns) | Pairing | Mode | Edge | Value | Baseline | Relaxation move | Convergence moved | Result |
 |---|---|---|---|---|---|---|---|---|
 | (0.5, 0.5) study point | A | independent | setup | -76.43 | -76.47 | -0.012 | 0.006 | pass |
-| (0.5, 0.5) study point | A | independent | hold | -108.50 | -108.50 | +0.000 | 0.019 | pass |
-| (0.5, 0.5) study point | A | dependent | setup | 527.44 | 527.39 | -0.006 | 0.006 | pass |
-| (0.5, 0.5) study point | A | dependent | hold | 509.41 | 509.41 | +0.000 | 0.000 | pass |
+| (0.5, 0.5) study point | A | independent | hold | -108.48 | -108.50 | -0.006 | 0.019 | pass |
+| (0.5, 0.5) study point | A | dependent | setup | 527.36 | 527.33 | -0.006 | 0.000 | pass |
+| (0.5, 0.5) study point | A | dependent | hold | 509.43 | 509.41 | +0.000 | 0.000 | pass |
 | (0.01, 1.5) slowest data transition | A | independent | setup | 91.99 | 91.94 | +0.000 |  | pass |
-| (0.01, 1.5) slowest data transition | A | independent | hold | -493.23 | -493.27 | -0.006 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | hold | -493.26 | -493.27 | -0.006 |  | pass |
 | (0.0548, 1.5) slowest data transition | A | independent | setup | 73.04 | 72.99 | -0.006 |  | pass |
-| (0.0548, 1.5) slowest data transition | A | independent | hold | -476.77 | -476.81 | -0.006 |  | pass |
+| (0.0548, 1.5) slowest data transition | A | independent | hold | -476.78 | -476.81 | -0.006 |  | pass |
 | (0.1587, 1.5) slowest data transition | A | independent | setup | 25.03 | 24.97 | -0.006 |  | pass |
 | (0.1587, 1.5) slowest data transition | A | independent | hold | -434.19 | -434.19 | +0.000 |  | pass |
 | (0.2613, 1.5) slowest data transition | A | independent | setup | -17.71 | -17.77 | +0.000 |  | pass |
-| (0.2613, 1.5) slowest data transition | A | independent | hold | -399.64 | -399.70 | -0.006 |  | pass |
+| (0.2613, 1.5) slowest data transition | A | independent | hold | -399.69 | -399.69 | -0.006 |  | pass |
 | (0.3672, 1.5) slowest data transition | A | independent | setup | -54.26 | -54.27 | -0.012 |  | pass |
-| (0.3672, 1.5) slowest data transition | A | independent | hold | -370.28 | -370.29 | -0.006 |  | pass |
+| (0.3672, 1.5) slowest data transition | A | independent | hold | -370.24 | -370.29 | +0.000 |  | pass |
 | (0.5, 1.5) slowest data transition | A | independent | setup | -93.28 | -93.31 | -0.006 |  | pass |
-| (0.5, 1.5) slowest data transition | A | independent | hold | -338.34 | -338.40 | -0.006 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | hold | -338.41 | -338.41 | +0.000 |  | pass |
 | (0.6581, 1.5) slowest data transition | A | independent | setup | -133.68 | -133.71 | +0.000 |  | pass |
 | (0.6581, 1.5) slowest data transition | A | independent | hold | -304.82 | -304.83 | +0.000 |  | pass |
 | (0.8822, 1.5) slowest data transition | A | independent | setup | -184.21 | -184.23 | -0.006 |  | pass |
 | (0.8822, 1.5) slowest data transition | A | independent | hold | -262.14 | -262.20 | -0.012 |  | pass |
 | (1.1729, 1.5) slowest data transition | A | independent | setup | -243.06 | -243.12 | -0.006 |  | pass |
-| (1.1729, 1.5) slowest data transition | A | independent | hold | -212.05 | -212.12 | -0.006 |  | pass |
+| (1.1729, 1.5) slowest data transition | A | independent | hold | -212.09 | -212.12 | -0.006 |  | pass |
 | (1.5, 1.5) largest grid point | A | independent | setup | -304.21 | -304.29 | -0.006 | 0.019 | pass |
-| (1.5, 1.5) largest grid point | A | independent | hold | -159.96 | -159.99 | -0.006 | 0.031 | pass |
+| (1.5, 1.5) largest grid point | A | independent | hold | -159.98 | -160.00 | +0.000 | 0.037 | pass |
 | (0.5, 0.5) study point | B | independent | setup | 121.44 | 121.37 | +0.000 | 0.019 | pass |
 | (0.5, 0.5) study point | B | independent | hold | 176.15 | 176.13 | -0.006 | 0.000 | pass |
 | (0.5, 0.5) study point | B | dependent | setup | 502.98 | 502.96 | +0.019 | 0.006 | pass |
 | (0.5, 0.5) study point | B | dependent | hold | 547.15 | 547.12 | +0.000 | 0.012 | pass |
 | (0.01, 1.5) slowest data transition | B | independent | setup | 513.26 | 513.26 | -0.006 |  | pass |
-| (0.01, 1.5) slowest data transition | B | independent | hold | 15.64 | 15.61 | -0.013 |  | pass |
+| (0.01, 1.5) slowest data transition | B | independent | hold | 15.65 | 15.61 | -0.013 |  | pass |
 | (0.0548, 1.5) slowest data transition | B | independent | setup | 496.13 | 496.07 | +0.006 |  | pass |
-| (0.0548, 1.5) slowest data transition | B | independent | hold | 33.08 | 33.04 | -0.019 |  | pass |
+| (0.0548, 1.5) slowest data transition | B | independent | hold | 33.10 | 33.03 | -0.012 |  | pass |
 | (0.1587, 1.5) slowest data transition | B | independent | setup | 451.53 | 451.51 | +0.000 |  | pass |
-| (0.1587, 1.5) slowest data transition | B | independent | hold | 77.46 | 77.46 | -0.012 |  | pass |
+| (0.1587, 1.5) slowest data transition | B | independent | hold | 77.46 | 77.46 | -0.013 |  | pass |
 | (0.2613, 1.5) slowest data transition | B | independent | setup | 415.40 | 415.35 | +0.000 |  | pass |
-| (0.2613, 1.5) slowest data transition | B | independent | hold | 119.26 | 119.21 | -0.019 |  | pass |
+| (0.2613, 1.5) slowest data transition | B | independent | hold | 119.27 | 119.20 | -0.013 |  | pass |
 | (0.3672, 1.5) slowest data transition | B | independent | setup | 384.91 | 384.89 | -0.006 |  | pass |
-| (0.3672, 1.5) slowest data transition | B | independent | hold | 156.75 | 156.73 | -0.013 |  | pass |
+| (0.3672, 1.5) slowest data transition | B | independent | hold | 156.74 | 156.73 | -0.013 |  | pass |
 | (0.5, 1.5) slowest data transition | B | independent | setup | 352.30 | 352.28 | +0.000 |  | pass |
-| (0.5, 1.5) slowest data transition | B | independent | hold | 197.79 | 197.77 | -0.013 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | hold | 197.84 | 197.77 | -0.013 |  | pass |
 | (0.6581, 1.5) slowest data transition | B | independent | setup | 318.30 | 318.30 | +0.000 |  | pass |
 | (0.6581, 1.5) slowest data transition | B | independent | hold | 240.78 | 240.72 | -0.019 |  | pass |
 | (0.8822, 1.5) slowest data transition | B | independent | setup | 275.55 | 275.50 | +0.000 |  | pass |
-| (0.8822, 1.5) slowest data transition | B | independent | hold | 294.51 | 294.44 | -0.019 |  | pass |
+| (0.8822, 1.5) slowest data transition | B | independent | hold | 294.48 | 294.44 | -0.019 |  | pass |
 | (1.1729, 1.5) slowest data transition | B | independent | setup | 225.55 | 225.49 | -0.006 |  | pass |
-| (1.1729, 1.5) slowest data transition | B | independent | hold | 356.27 | 356.24 | -0.013 |  | pass |
+| (1.1729, 1.5) slowest data transition | B | independent | hold | 356.28 | 356.25 | -0.012 |  | pass |
 | (1.5, 1.5) largest grid point | B | independent | setup | 173.67 | 173.61 | +0.000 | 0.025 | pass |
-| (1.5, 1.5) largest grid point | B | independent | hold | 419.26 | 419.20 | -0.012 | 0.000 | pass |
+| (1.5, 1.5) largest grid point | B | independent | hold | 419.26 | 419.20 | -0.019 | 0.000 | pass |
 
 The relaxation check moved no value toward the permissive side by 0.05 ps or more.
 
@@ -196,16 +203,18 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 400 | 10, 10, 16 |
 | Probes per relaxed-skew search, min, median, max of 200 | 3, 3, 5 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.88 s |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.72 s |
+| Probes per closed-phase hold search with its t0, min, median, max of 200 | 11, 11, 11 |
+| Time per probe of the closed-phase hold searches, over every grid point | 0.80 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 37 | 9, 14, 17 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.95 s |
-| Job wall time | 3345.7 s |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.83 s |
+| Job wall time | 3825.5 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 3.82 s | 0.55 s | 7.0 |
+| D | (1.5 ns, 1.5 ns) | 3.68 s | 0.61 s | 6.1 |
 
 ## sky130_fd_sc_hd__dfrtp_4
 
@@ -213,10 +222,10 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 2` |
-| Commit | 2dda2d697b83 |
-| Started | 2026-12-20T20:50:08Z |
-| Finished | 2026-12-20T21:45:10Z |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ff_n40C_1v95 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
+| Commit | 13e59f373358 |
+| Started | 2026-12-21T17:12:24Z |
+| Finished | 2026-12-21T18:47:23Z |
 | Cores | 8 |
 
 ### Pin D
@@ -231,6 +240,13 @@ The table below follows Table 1 of "Methodology of calculating dependent timing 
 | hold_rise | B | -48.31 | 455.12 | -46.36 | 412.70 |
 | setup_fall | B | 211.24 | 793.27 | 208.65 | 662.51 |
 | setup_rise | A | 69.77 | 544.46 | 52.49 | 557.92 |
+
+Every search of the study point runs in the open phase, with the setup edge after the opposite clock edge. The written hold is the larger of that and the hold of the closed phase, searched with the setup edge before the opposite clock edge, which then comes F before the capturing edge. Values are in ps.
+
+| Constraint | Pairing | Open phase | Closed phase | Written |
+|---|---|---|---|---|
+| hold_fall | A | -142.30 | -141.20 | -141.20 |
+| hold_rise | B | -48.31 | -48.31 | -48.31 |
 
 The independent searches held the other edge at F, at least R and a full data ramp beyond every probe of the searched edge, and t0 was simulated with both edges at F. The dependent setup was searched with the hold edge at the independent hold, and the dependent hold with the setup edge at the independent setup. Each dependent search used its own reference delay, recomputed with that edge in place and the searched edge a full data ramp beyond it. Values are in ps.
 
@@ -377,21 +393,21 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (0.5, 0.5) study point | A | dependent | setup | 544.46 | 544.46 | -0.006 | 0.000 | pass |
 | (0.5, 0.5) study point | A | dependent | hold | 394.41 | 394.41 | -0.006 | 0.000 | pass |
 | (0.01, 1.5) slowest data transition | A | independent | setup | 100.10 | 100.07 | +0.000 |  | pass |
-| (0.01, 1.5) slowest data transition | A | independent | hold | -400.82 | -400.86 | -0.025 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | hold | -400.84 | -400.86 | -0.019 |  | pass |
 | (0.07125, 1.5) slowest data transition | A | independent | setup | 78.87 | 78.87 | +0.000 |  | pass |
-| (0.07125, 1.5) slowest data transition | A | independent | hold | -391.76 | -391.77 | -0.012 |  | pass |
+| (0.07125, 1.5) slowest data transition | A | independent | hold | -391.70 | -391.78 | -0.006 |  | pass |
 | (0.1325, 1.5) slowest data transition | A | independent | setup | 64.54 | 64.53 | +0.000 |  | pass |
-| (0.1325, 1.5) slowest data transition | A | independent | hold | -386.02 | -386.05 | -0.012 |  | pass |
+| (0.1325, 1.5) slowest data transition | A | independent | hold | -386.04 | -386.04 | -0.013 |  | pass |
 | (0.255, 1.5) slowest data transition | A | independent | setup | 51.69 | 51.64 | -0.006 |  | pass |
-| (0.255, 1.5) slowest data transition | A | independent | hold | -376.21 | -376.22 | -0.013 |  | pass |
+| (0.255, 1.5) slowest data transition | A | independent | hold | -376.15 | -376.22 | -0.013 |  | pass |
 | (0.3775, 1.5) slowest data transition | A | independent | setup | 48.05 | 48.04 | +0.000 |  | pass |
-| (0.3775, 1.5) slowest data transition | A | independent | hold | -370.03 | -370.08 | -0.013 |  | pass |
+| (0.3775, 1.5) slowest data transition | A | independent | hold | -370.06 | -370.09 | -0.013 |  | pass |
 | (0.5, 1.5) slowest data transition | A | independent | setup | 48.97 | 48.92 | -0.006 |  | pass |
-| (0.5, 1.5) slowest data transition | A | independent | hold | -366.37 | -366.44 | -0.013 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | hold | -366.40 | -366.44 | -0.013 |  | pass |
 | (0.75, 1.5) slowest data transition | A | independent | setup | 56.98 | 56.97 | -0.006 |  | pass |
-| (0.75, 1.5) slowest data transition | A | independent | hold | -364.26 | -364.26 | -0.019 |  | pass |
+| (0.75, 1.5) slowest data transition | A | independent | hold | -364.21 | -364.26 | -0.019 |  | pass |
 | (1, 1.5) slowest data transition | A | independent | setup | 69.31 | 69.30 | -0.006 |  | pass |
-| (1, 1.5) slowest data transition | A | independent | hold | -366.72 | -366.79 | -0.025 |  | pass |
+| (1, 1.5) slowest data transition | A | independent | hold | -366.75 | -366.79 | -0.019 |  | pass |
 | (1.5, 1.5) largest grid point | A | independent | setup | 100.69 | 100.65 | -0.013 | 0.000 | pass |
 | (1.5, 1.5) largest grid point | A | independent | hold | -379.80 | -379.82 | -0.019 | 0.025 | pass |
 | (0.5, 0.5) study point | B | independent | setup | 211.24 | 211.17 | +0.000 | 0.006 | pass |
@@ -407,7 +423,7 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (0.255, 1.5) slowest data transition | B | independent | setup | 483.19 | 483.17 | +0.000 |  | pass |
 | (0.255, 1.5) slowest data transition | B | independent | hold | -13.39 | -13.41 | -0.006 |  | pass |
 | (0.3775, 1.5) slowest data transition | B | independent | setup | 474.78 | 474.74 | +0.006 |  | pass |
-| (0.3775, 1.5) slowest data transition | B | independent | hold | -14.11 | -14.17 | +0.000 |  | pass |
+| (0.3775, 1.5) slowest data transition | B | independent | hold | -14.10 | -14.17 | +0.000 |  | pass |
 | (0.5, 1.5) slowest data transition | B | independent | setup | 469.82 | 469.80 | +0.000 |  | pass |
 | (0.5, 1.5) slowest data transition | B | independent | hold | -17.31 | -17.36 | +0.000 |  | pass |
 | (0.75, 1.5) slowest data transition | B | independent | setup | 466.11 | 466.11 | +0.006 |  | pass |
@@ -421,11 +437,11 @@ The relaxation check moved 1 value toward the permissive side by 0.05 ps or more
 
 #### History band
 
-The relaxation check of pin D saw a permissive move of 0.05 ps or more, so the cell remembers the data's last edge (pairing B dependent setup at (0.5, 0.5) ns by -0.212 ps). The written setup and hold are searched with the other data edge at F, after a priming clock edge. They were therefore also searched from the DC start at every grid point of the four tables, with the circuit started from its DC operating point instead of from the other data edge at F. The history band of an entry runs between the written value and the DC-start value, and its width is their difference. A direct run with the data settled for microseconds lands inside this band, not within B of the written value. A DC-start value more than 0.15 ps above the written one (the relaxation limit plus the tolerance of the two searches) would make the written value optimistic for settled data, and fails `itwin study`. Values are in ps, points in ns.
+The relaxation check of pin D saw a permissive move of 0.05 ps or more, so the cell remembers the data's last edge (pairing B dependent setup at (0.5, 0.5) ns by -0.212 ps). The written setup and hold are searched with the other data edge at F, after a priming clock edge, and each written hold is the larger of the searches with that edge before and after the opposite clock edge. They were therefore also searched from the DC start at every grid point of the four tables, with the circuit started from its DC operating point instead of from the other data edge at F. The history band of an entry runs between the written value and the DC-start value, and its width is their difference. A direct run with the data settled for microseconds lands near the DC-start end of the band, not within B of the written value. A DC-start value more than 0.15 ps above the written one (the relaxation limit plus the tolerance of the two searches) would make the written value optimistic for settled data, and fails `itwin study`. Values are in ps, points in ns.
 
 | Table | Constraint | Pairing | Points | Largest width | At | Written | DC start |
 |---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | hold_fall | A | 72 | 14.84 | (0.01, 1.5) | -400.82 | -415.66 |
+| hold_rising fall_constraint | hold_fall | A | 72 | 19.84 | (0.01, 1.5) | -395.84 | -415.68 |
 | hold_rising rise_constraint | hold_rise | B | 72 | 0.31 | (0.01, 1.5) | -41.30 | -41.62 |
 | setup_rising fall_constraint | setup_fall | B | 72 | 19.30 | (0.5, 1.5) | 469.82 | 450.53 |
 | setup_rising rise_constraint | setup_rise | A | 72 | 0.78 | (0.01, 0.07125) | 65.55 | 64.77 |
@@ -435,77 +451,77 @@ Every point of hold_rising fall_constraint (hold_fall, pairing A). t0 is the ref
 | Point | Written | DC start | Width | t0 from the DC start | Probes |
 |---|---|---|---|---|---|
 | (0.01, 0.01) | -24.88 | -29.88 | 5.00 | 248.45 | 11 |
-| (0.01, 0.07125) | -49.33 | -54.41 | 5.08 | 248.45 | 11 |
-| (0.01, 0.1325) | -75.42 | -80.74 | 5.31 | 248.45 | 11 |
-| (0.01, 0.255) | -122.38 | -128.63 | 6.25 | 248.45 | 11 |
-| (0.01, 0.5) | -196.13 | -204.17 | 8.05 | 248.45 | 11 |
-| (0.01, 0.75) | -256.85 | -266.62 | 9.77 | 248.45 | 11 |
-| (0.01, 1) | -309.37 | -320.93 | 11.56 | 248.45 | 12 |
-| (0.01, 1.5) | -400.82 | -415.66 | 14.84 | 248.45 | 12 |
-| (0.07125, 0.01) | -8.78 | -14.02 | 5.23 | 267.62 | 11 |
-| (0.07125, 0.07125) | -32.69 | -37.92 | 5.23 | 267.62 | 11 |
-| (0.07125, 0.1325) | -58.39 | -63.86 | 5.47 | 267.62 | 11 |
-| (0.07125, 0.255) | -105.50 | -111.91 | 6.41 | 267.62 | 11 |
-| (0.07125, 0.5) | -180.27 | -188.39 | 8.12 | 267.62 | 11 |
-| (0.07125, 0.75) | -242.42 | -252.10 | 9.69 | 267.62 | 11 |
-| (0.07125, 1) | -296.68 | -307.77 | 11.09 | 267.62 | 12 |
-| (0.07125, 1.5) | -391.76 | -405.82 | 14.06 | 267.62 | 12 |
-| (0.1325, 0.01) | 3.72 | -2.06 | 5.78 | 283.67 | 11 |
-| (0.1325, 0.07125) | -20.89 | -26.44 | 5.55 | 283.67 | 11 |
-| (0.1325, 0.1325) | -46.52 | -52.22 | 5.70 | 283.67 | 11 |
-| (0.1325, 0.255) | -93.39 | -99.95 | 6.56 | 283.67 | 11 |
-| (0.1325, 0.5) | -168.63 | -176.91 | 8.28 | 283.67 | 11 |
-| (0.1325, 0.75) | -231.88 | -241.57 | 9.69 | 283.67 | 11 |
-| (0.1325, 1) | -287.56 | -298.42 | 10.86 | 283.67 | 12 |
-| (0.1325, 1.5) | -386.02 | -399.06 | 13.05 | 283.67 | 12 |
-| (0.255, 0.01) | 19.26 | 12.94 | 6.33 | 303.82 | 11 |
-| (0.255, 0.07125) | -6.44 | -12.45 | 6.02 | 303.82 | 11 |
-| (0.255, 0.1325) | -32.30 | -38.39 | 6.09 | 303.82 | 11 |
-| (0.255, 0.255) | -79.17 | -86.05 | 6.88 | 303.82 | 11 |
-| (0.255, 0.5) | -154.80 | -163.24 | 8.44 | 303.82 | 11 |
-| (0.255, 0.75) | -218.76 | -228.45 | 9.69 | 303.82 | 11 |
-| (0.255, 1) | -275.38 | -286.17 | 10.78 | 303.82 | 12 |
-| (0.255, 1.5) | -376.21 | -388.86 | 12.66 | 303.82 | 12 |
-| (0.3775, 0.01) | 27.70 | 21.37 | 6.33 | 316.11 | 11 |
-| (0.3775, 0.07125) | 1.84 | -4.33 | 6.17 | 316.11 | 11 |
-| (0.3775, 0.1325) | -24.25 | -30.58 | 6.33 | 316.11 | 11 |
-| (0.3775, 0.255) | -71.20 | -78.24 | 7.03 | 316.11 | 11 |
-| (0.3775, 0.5) | -146.83 | -155.42 | 8.59 | 316.11 | 11 |
-| (0.3775, 0.75) | -211.11 | -220.95 | 9.84 | 316.11 | 11 |
-| (0.3775, 1) | -268.20 | -279.06 | 10.86 | 316.11 | 12 |
-| (0.3775, 1.5) | -370.03 | -382.69 | 12.66 | 316.11 | 12 |
-| (0.5, 0.01) | 32.16 | 25.98 | 6.17 | 324.25 | 11 |
-| (0.5, 0.07125) | 6.37 | 0.20 | 6.17 | 324.25 | 11 |
-| (0.5, 0.1325) | -19.64 | -26.05 | 6.41 | 324.25 | 11 |
-| (0.5, 0.255) | -66.59 | -73.70 | 7.11 | 324.25 | 11 |
-| (0.5, 0.5) | -142.30 | -151.05 | 8.75 | 324.25 | 11 |
-| (0.5, 0.75) | -206.73 | -216.66 | 9.92 | 324.25 | 11 |
-| (0.5, 1) | -263.98 | -274.92 | 10.94 | 324.25 | 12 |
-| (0.5, 1.5) | -366.37 | -379.10 | 12.73 | 324.25 | 12 |
-| (0.75, 0.01) | 33.95 | 28.17 | 5.78 | 333.34 | 11 |
-| (0.75, 0.07125) | 8.72 | 2.62 | 6.09 | 333.34 | 11 |
-| (0.75, 0.1325) | -17.06 | -23.47 | 6.41 | 333.34 | 11 |
-| (0.75, 0.255) | -63.55 | -70.81 | 7.27 | 333.34 | 11 |
-| (0.75, 0.5) | -139.25 | -148.08 | 8.83 | 333.34 | 11 |
-| (0.75, 0.75) | -203.76 | -213.92 | 10.16 | 333.34 | 12 |
-| (0.75, 1) | -261.25 | -272.42 | 11.17 | 333.34 | 12 |
-| (0.75, 1.5) | -364.26 | -376.99 | 12.73 | 333.34 | 12 |
+| (0.01, 0.07125) | -49.25 | -54.41 | 5.16 | 248.45 | 11 |
+| (0.01, 0.1325) | -75.27 | -80.74 | 5.47 | 248.45 | 11 |
+| (0.01, 0.255) | -121.99 | -128.63 | 6.64 | 248.45 | 11 |
+| (0.01, 0.5) | -195.03 | -204.17 | 9.14 | 248.45 | 11 |
+| (0.01, 0.75) | -254.88 | -266.60 | 11.72 | 248.45 | 12 |
+| (0.01, 1) | -306.45 | -320.90 | 14.45 | 248.45 | 12 |
+| (0.01, 1.5) | -395.84 | -415.68 | 19.84 | 248.45 | 12 |
+| (0.07125, 0.01) | -8.70 | -14.02 | 5.31 | 267.62 | 11 |
+| (0.07125, 0.07125) | -32.61 | -37.92 | 5.31 | 267.62 | 11 |
+| (0.07125, 0.1325) | -58.24 | -63.86 | 5.62 | 267.62 | 11 |
+| (0.07125, 0.255) | -105.11 | -111.91 | 6.80 | 267.62 | 11 |
+| (0.07125, 0.5) | -179.17 | -188.39 | 9.22 | 267.62 | 11 |
+| (0.07125, 0.75) | -240.53 | -252.09 | 11.56 | 267.62 | 12 |
+| (0.07125, 1) | -293.91 | -307.82 | 13.91 | 267.62 | 12 |
+| (0.07125, 1.5) | -386.86 | -405.84 | 18.98 | 267.62 | 12 |
+| (0.1325, 0.01) | 3.87 | -2.06 | 5.94 | 283.67 | 11 |
+| (0.1325, 0.07125) | -20.74 | -26.44 | 5.70 | 283.67 | 11 |
+| (0.1325, 0.1325) | -46.28 | -52.22 | 5.94 | 283.67 | 11 |
+| (0.1325, 0.255) | -93.00 | -99.95 | 6.95 | 283.67 | 11 |
+| (0.1325, 0.5) | -167.53 | -176.91 | 9.37 | 283.67 | 11 |
+| (0.1325, 0.75) | -230.07 | -241.55 | 11.48 | 283.67 | 12 |
+| (0.1325, 1) | -284.87 | -298.39 | 13.52 | 283.67 | 12 |
+| (0.1325, 1.5) | -381.66 | -399.01 | 17.34 | 283.67 | 12 |
+| (0.255, 0.01) | 19.34 | 12.94 | 6.41 | 303.82 | 11 |
+| (0.255, 0.07125) | -6.28 | -12.45 | 6.17 | 303.82 | 11 |
+| (0.255, 0.1325) | -32.14 | -38.39 | 6.25 | 303.82 | 11 |
+| (0.255, 0.255) | -78.78 | -86.05 | 7.27 | 303.82 | 11 |
+| (0.255, 0.5) | -153.70 | -163.24 | 9.53 | 303.82 | 11 |
+| (0.255, 0.75) | -216.95 | -228.51 | 11.56 | 303.82 | 12 |
+| (0.255, 1) | -272.78 | -286.14 | 13.36 | 303.82 | 12 |
+| (0.255, 1.5) | -372.16 | -388.80 | 16.64 | 303.82 | 12 |
+| (0.3775, 0.01) | 27.86 | 21.37 | 6.48 | 316.11 | 11 |
+| (0.3775, 0.07125) | 1.92 | -4.33 | 6.25 | 316.11 | 11 |
+| (0.3775, 0.1325) | -24.02 | -30.58 | 6.56 | 316.11 | 11 |
+| (0.3775, 0.255) | -70.74 | -78.24 | 7.50 | 316.11 | 11 |
+| (0.3775, 0.5) | -145.74 | -155.42 | 9.69 | 316.11 | 11 |
+| (0.3775, 0.75) | -209.30 | -220.94 | 11.64 | 316.11 | 12 |
+| (0.3775, 1) | -265.59 | -279.11 | 13.52 | 316.11 | 12 |
+| (0.3775, 1.5) | -366.08 | -382.64 | 16.56 | 316.11 | 12 |
+| (0.5, 0.01) | 32.31 | 25.98 | 6.33 | 324.25 | 11 |
+| (0.5, 0.07125) | 6.53 | 0.20 | 6.33 | 324.25 | 11 |
+| (0.5, 0.1325) | -19.41 | -26.05 | 6.64 | 324.25 | 11 |
+| (0.5, 0.255) | -66.13 | -73.70 | 7.58 | 324.25 | 11 |
+| (0.5, 0.5) | -141.20 | -151.05 | 9.84 | 324.25 | 11 |
+| (0.5, 0.75) | -204.85 | -216.64 | 11.80 | 324.25 | 12 |
+| (0.5, 1) | -261.38 | -274.97 | 13.59 | 324.25 | 12 |
+| (0.5, 1.5) | -362.41 | -379.05 | 16.64 | 324.25 | 12 |
+| (0.75, 0.01) | 34.11 | 28.17 | 5.94 | 333.34 | 11 |
+| (0.75, 0.07125) | 8.87 | 2.62 | 6.25 | 333.34 | 11 |
+| (0.75, 0.1325) | -16.75 | -23.47 | 6.72 | 333.34 | 11 |
+| (0.75, 0.255) | -63.00 | -70.81 | 7.81 | 333.34 | 11 |
+| (0.75, 0.5) | -138.08 | -148.08 | 10.00 | 333.34 | 12 |
+| (0.75, 0.75) | -201.88 | -213.91 | 12.03 | 333.34 | 12 |
+| (0.75, 1) | -258.64 | -272.39 | 13.75 | 333.34 | 12 |
+| (0.75, 1.5) | -360.15 | -377.02 | 16.88 | 333.34 | 12 |
 | (1, 0.01) | 29.89 | 24.58 | 5.31 | 336.27 | 11 |
-| (1, 0.07125) | 5.12 | -0.66 | 5.78 | 336.27 | 11 |
-| (1, 0.1325) | -20.19 | -26.52 | 6.33 | 336.27 | 11 |
-| (1, 0.255) | -66.05 | -73.39 | 7.34 | 336.27 | 11 |
-| (1, 0.5) | -141.28 | -150.27 | 8.98 | 336.26 | 11 |
-| (1, 0.75) | -205.86 | -216.10 | 10.23 | 336.27 | 12 |
-| (1, 1) | -263.42 | -274.74 | 11.33 | 336.26 | 12 |
-| (1, 1.5) | -366.72 | -379.69 | 12.97 | 336.26 | 12 |
+| (1, 0.07125) | 5.20 | -0.66 | 5.86 | 336.27 | 11 |
+| (1, 0.1325) | -20.03 | -26.52 | 6.48 | 336.27 | 11 |
+| (1, 0.255) | -65.66 | -73.39 | 7.73 | 336.27 | 11 |
+| (1, 0.5) | -140.27 | -150.27 | 10.00 | 336.26 | 12 |
+| (1, 0.75) | -204.21 | -216.09 | 11.87 | 336.27 | 12 |
+| (1, 1) | -261.05 | -274.72 | 13.67 | 336.26 | 12 |
+| (1, 1.5) | -363.08 | -379.72 | 16.64 | 336.26 | 12 |
 | (1.5, 0.01) | 11.84 | 7.70 | 4.14 | 331.33 | 11 |
 | (1.5, 0.07125) | -12.06 | -16.99 | 4.92 | 331.33 | 11 |
 | (1.5, 0.1325) | -36.52 | -42.30 | 5.78 | 331.33 | 11 |
 | (1.5, 0.255) | -80.97 | -88.16 | 7.19 | 331.33 | 11 |
 | (1.5, 0.5) | -154.72 | -163.86 | 9.14 | 331.33 | 11 |
-| (1.5, 0.75) | -218.72 | -229.19 | 10.47 | 331.33 | 12 |
-| (1.5, 1) | -276.17 | -287.65 | 11.48 | 331.33 | 12 |
-| (1.5, 1.5) | -379.80 | -392.93 | 13.12 | 331.33 | 12 |
+| (1.5, 0.75) | -218.33 | -229.19 | 10.86 | 331.33 | 12 |
+| (1.5, 1) | -275.31 | -287.65 | 12.34 | 331.33 | 12 |
+| (1.5, 1.5) | -378.01 | -392.93 | 14.92 | 331.33 | 12 |
 
 Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the reference delay of the DC-start search.
 
@@ -517,7 +533,7 @@ Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the ref
 | (0.01, 0.255) | -64.48 | -64.72 | 0.23 | 317.62 | 11 |
 | (0.01, 0.5) | -73.39 | -73.70 | 0.31 | 317.62 | 11 |
 | (0.01, 0.75) | -72.16 | -72.48 | 0.31 | 317.62 | 11 |
-| (0.01, 1) | -65.32 | -65.55 | 0.23 | 317.62 | 11 |
+| (0.01, 1) | -65.24 | -65.55 | 0.31 | 317.62 | 11 |
 | (0.01, 1.5) | -41.30 | -41.62 | 0.31 | 317.62 | 11 |
 | (0.07125, 0.01) | -9.87 | -10.03 | 0.16 | 336.38 | 11 |
 | (0.07125, 0.07125) | -27.14 | -27.30 | 0.16 | 336.38 | 11 |
@@ -525,8 +541,8 @@ Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the ref
 | (0.07125, 0.255) | -49.95 | -50.19 | 0.23 | 336.38 | 11 |
 | (0.07125, 0.5) | -58.08 | -58.31 | 0.23 | 336.38 | 11 |
 | (0.07125, 0.75) | -56.37 | -56.60 | 0.23 | 336.38 | 11 |
-| (0.07125, 1) | -49.27 | -49.50 | 0.23 | 336.38 | 11 |
-| (0.07125, 1.5) | -25.30 | -25.54 | 0.23 | 336.38 | 11 |
+| (0.07125, 1) | -49.19 | -49.50 | 0.31 | 336.38 | 11 |
+| (0.07125, 1.5) | -25.22 | -25.54 | 0.31 | 336.38 | 11 |
 | (0.1325, 0.01) | -4.01 | -4.17 | 0.16 | 351.67 | 11 |
 | (0.1325, 0.07125) | -20.97 | -21.12 | 0.16 | 351.66 | 11 |
 | (0.1325, 0.1325) | -31.67 | -31.83 | 0.16 | 351.66 | 11 |
@@ -537,20 +553,20 @@ Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the ref
 | (0.1325, 1.5) | -17.77 | -18.01 | 0.23 | 351.66 | 11 |
 | (0.255, 0.01) | 0.13 | -0.03 | 0.16 | 370.34 | 11 |
 | (0.255, 0.07125) | -16.20 | -16.36 | 0.16 | 370.34 | 11 |
-| (0.255, 0.1325) | -26.91 | -26.98 | 0.08 | 370.34 | 11 |
+| (0.255, 0.1325) | -26.83 | -26.98 | 0.16 | 370.34 | 11 |
 | (0.255, 0.255) | -38.47 | -38.62 | 0.16 | 370.34 | 11 |
 | (0.255, 0.5) | -46.12 | -46.28 | 0.16 | 370.34 | 11 |
 | (0.255, 0.75) | -44.33 | -44.48 | 0.16 | 370.34 | 11 |
 | (0.255, 1) | -37.22 | -37.37 | 0.16 | 370.34 | 11 |
 | (0.255, 1.5) | -13.39 | -13.55 | 0.16 | 370.34 | 11 |
 | (0.3775, 0.01) | -0.11 | -0.26 | 0.16 | 381.48 | 11 |
-| (0.3775, 0.07125) | -16.12 | -16.20 | 0.08 | 381.48 | 11 |
+| (0.3775, 0.07125) | -16.05 | -16.20 | 0.16 | 381.48 | 11 |
 | (0.3775, 0.1325) | -26.59 | -26.75 | 0.16 | 381.48 | 11 |
 | (0.3775, 0.255) | -38.23 | -38.39 | 0.16 | 381.47 | 11 |
-| (0.3775, 0.5) | -46.05 | -46.12 | 0.08 | 381.48 | 11 |
-| (0.3775, 0.75) | -44.41 | -44.49 | 0.08 | 381.48 | 11 |
-| (0.3775, 1) | -37.54 | -37.61 | 0.08 | 381.48 | 11 |
-| (0.3775, 1.5) | -14.11 | -14.26 | 0.16 | 381.48 | 11 |
+| (0.3775, 0.5) | -45.97 | -46.12 | 0.16 | 381.48 | 11 |
+| (0.3775, 0.75) | -44.41 | -44.48 | 0.08 | 381.48 | 11 |
+| (0.3775, 1) | -37.46 | -37.61 | 0.16 | 381.48 | 11 |
+| (0.3775, 1.5) | -14.10 | -14.26 | 0.16 | 381.48 | 11 |
 | (0.5, 0.01) | -2.76 | -2.84 | 0.08 | 388.59 | 11 |
 | (0.5, 0.07125) | -18.39 | -18.47 | 0.08 | 388.59 | 11 |
 | (0.5, 0.1325) | -28.78 | -28.94 | 0.16 | 388.59 | 11 |
@@ -564,7 +580,7 @@ Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the ref
 | (0.75, 0.1325) | -37.61 | -37.69 | 0.08 | 395.73 | 11 |
 | (0.75, 0.255) | -49.41 | -49.48 | 0.08 | 395.73 | 11 |
 | (0.75, 0.5) | -57.37 | -57.45 | 0.08 | 395.73 | 11 |
-| (0.75, 0.75) | -56.21 | -56.29 | 0.08 | 395.73 | 11 |
+| (0.75, 0.75) | -56.13 | -56.29 | 0.16 | 395.73 | 11 |
 | (0.75, 1) | -49.89 | -49.96 | 0.08 | 395.73 | 11 |
 | (0.75, 1.5) | -27.95 | -28.02 | 0.08 | 395.73 | 11 |
 | (1, 0.01) | -25.26 | -25.34 | 0.08 | 396.71 | 11 |
@@ -580,8 +596,8 @@ Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the ref
 | (1.5, 0.1325) | -81.51 | -81.59 | 0.08 | 387.63 | 11 |
 | (1.5, 0.255) | -93.31 | -93.39 | 0.08 | 387.63 | 11 |
 | (1.5, 0.5) | -101.67 | -101.75 | 0.08 | 387.63 | 11 |
-| (1.5, 0.75) | -100.83 | -100.90 | 0.08 | 387.63 | 11 |
-| (1.5, 1) | -95.06 | -95.14 | 0.08 | 387.63 | 11 |
+| (1.5, 0.75) | -100.75 | -100.90 | 0.16 | 387.63 | 11 |
+| (1.5, 1) | -94.98 | -95.14 | 0.16 | 387.63 | 11 |
 | (1.5, 1.5) | -74.70 | -74.78 | 0.08 | 387.63 | 11 |
 
 Every point of setup_rising fall_constraint (setup_fall, pairing B). t0 is the reference delay of the DC-start search.
@@ -753,16 +769,18 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 288 | 10, 10, 17 |
 | Probes per relaxed-skew search, min, median, max of 144 | 3, 3, 6 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.48 s |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.56 s |
+| Probes per closed-phase hold search with its t0, min, median, max of 144 | 11, 11, 11 |
+| Time per probe of the closed-phase hold searches, over every grid point | 0.57 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 14, 17 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.93 s |
-| Job wall time | 3302.5 s |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.52 s |
+| Job wall time | 5698.6 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 3.25 s | 0.57 s | 5.7 |
+| D | (1.5 ns, 1.5 ns) | 3.78 s | 0.50 s | 7.6 |
 
 ## Kit comparison
 

@@ -1,6 +1,6 @@
 # Dependent setup and hold at ss_100C_1v60
 
-This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study --corners ss_100C_1v60` from the result files of the runs named below.
+This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study` from the result files of the runs named below.
 
 ## sky130_fd_sc_hd__dfrtp_4
 
@@ -8,10 +8,10 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 6` |
-| Commit | 549cd148f7e8 |
-| Started | 2026-12-20T21:58:32Z |
-| Finished | 2026-12-20T23:22:54Z |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners ss_100C_1v60 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 3` |
+| Commit | 13e59f373358 |
+| Started | 2026-12-21T17:12:24Z |
+| Finished | 2026-12-21T19:15:02Z |
 | Cores | 8 |
 
 ### Pin D
@@ -23,25 +23,32 @@ The table below follows Table 1 of "Methodology of calculating dependent timing 
 | Constraint | Pairing | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|---|
 | hold_fall | A | -506.47 | 2189.30 | -605.24 | 2179.74 |
-| hold_rise | B | -274.44 | 2545.14 | -245.32 | 2326.92 |
-| setup_fall | B | 714.25 | 3285.87 | 705.89 | 2966.71 |
+| hold_rise | B | -274.42 | 2545.15 | -245.32 | 2326.92 |
+| setup_fall | B | 714.25 | 3285.69 | 705.89 | 2966.71 |
 | setup_rise | A | 337.06 | 2692.38 | 260.78 | 2695.20 |
+
+Every search of the study point runs in the open phase, with the setup edge after the opposite clock edge. The written hold is the larger of that and the hold of the closed phase, searched with the setup edge before the opposite clock edge, which then comes F before the capturing edge. Values are in ps.
+
+| Constraint | Pairing | Open phase | Closed phase | Written |
+|---|---|---|---|---|
+| hold_fall | A | -506.47 | -502.88 | -502.88 |
+| hold_rise | B | -274.42 | -274.34 | -274.34 |
 
 The independent searches held the other edge at F, at least R and a full data ramp beyond every probe of the searched edge, and t0 was simulated with both edges at F. The dependent setup was searched with the hold edge at the independent hold, and the dependent hold with the setup edge at the independent setup. Each dependent search used its own reference delay, recomputed with that edge in place and the searched edge a full data ramp beyond it. Values are in ps.
 
 | Pairing | Netlist | Relaxed skew R | Fixed edge F | t0 at F | t0 of dependent setup | t0 of dependent hold |
 |---|---|---|---|---|---|---|
-| A | extracted | 4166.67 | 12800.00 | 1244.76 | 1369.11 | 1369.07 |
+| A | extracted | 4166.67 | 12800.00 | 1244.76 | 1369.12 | 1369.07 |
 | A | plain | 4166.67 | 12800.00 | 781.83 | 860.03 | 859.67 |
-| B | extracted | 4166.67 | 12800.00 | 1379.45 | 1517.72 | 1517.23 |
+| B | extracted | 4166.67 | 12800.00 | 1379.45 | 1517.39 | 1517.23 |
 | B | plain | 4166.67 | 12800.00 | 853.66 | 939.08 | 938.52 |
 
 The sums follow Table 2 of the same section. Values are in ps.
 
 | Sum | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|
-| hold_fall + setup_rise | -169.41 | 4881.69 | -344.45 | 4874.94 |
-| hold_rise + setup_fall | 439.81 | 5831.01 | 460.57 | 5293.62 |
+| hold_fall + setup_rise | -169.41 | 4881.68 | -344.45 | 4874.94 |
+| hold_rise + setup_fall | 439.83 | 5830.84 | 460.57 | 5293.62 |
 
 #### Margin sweeps and the least setup plus hold sum
 
@@ -53,94 +60,101 @@ The table below gives the values at the least-sum step of each mode and the leas
 
 | Constraint | Pairing | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
 |---|---|---|---|---|---|---|
-| hold_fall | A | -506.47 | 2189.30 | 26.87 | -329.18 | -17.86 |
-| hold_rise | B | -274.44 | 2545.14 | 258.97 | 876.40 | 175.28 |
-| setup_fall | B | 714.25 | 3285.87 | 2354.43 | 1780.92 | 2435.97 |
-| setup_rise | A | 337.06 | 2692.38 | 2059.42 | 2470.40 | 2103.42 |
+| hold_fall | A | -506.47 | 2189.30 | 26.86 | -329.18 | -17.24 |
+| hold_rise | B | -274.42 | 2545.15 | 258.99 | 876.42 | 175.40 |
+| setup_fall | B | 714.25 | 3285.69 | 2354.39 | 1780.92 | 2435.85 |
+| setup_rise | A | 337.06 | 2692.38 | 2059.44 | 2470.40 | 2102.80 |
 
 The sums as in Table 2. Values are in ps.
 
 | Sum | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
 |---|---|---|---|---|---|
-| hold_fall + setup_rise | -169.41 | 4881.69 | 2086.29 | 2141.22 | 2085.56 |
-| hold_rise + setup_fall | 439.81 | 5831.01 | 2613.40 | 2657.32 | 2611.25 |
+| hold_fall + setup_rise | -169.41 | 4881.68 | 2086.30 | 2141.21 | 2085.57 |
+| hold_rise + setup_fall | 439.83 | 5830.84 | 2613.38 | 2657.34 | 2611.24 |
+
+The window of D is the least sum of the Dependent-Hold sweep, as equation 7 of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" gives it for a data input. Values are in ps.
+
+| Pairing | Margin | Window |
+|---|---|---|
+| A | 2133.33 | 2141.21 |
+| B | 1066.67 | 2657.34 |
 
 The contour searches run with the tighter settings of the dependent searches (reltol 5e-06, chgtol 5e-19), so t0 and the independent setup and hold are simulated again with those settings at the study point, and the margins are added to those values. Values are in ps.
 
 | Pairing | t0 at F | t0 for the contour | Independent setup | Setup for the contour | Independent hold | Hold for the contour |
 |---|---|---|---|---|---|---|
 | A | 1244.76 | 1244.75 | 337.06 | 337.06 | -506.47 | -506.47 |
-| B | 1379.45 | 1379.43 | 714.25 | 714.25 | -274.44 | -274.36 |
+| B | 1379.45 | 1379.43 | 714.25 | 714.25 | -274.42 | -274.34 |
 
 Each sweep stops where a doubling moves its result by less than 1 ps (settled) or after its last doubling (cap). A sweep that stopped at its cap is not converged, whatever its last result. The last result is also given as its distance from the independent value of its own edge. Values are in ps.
 
 | Pairing | Mode | Margins | Stopped at | Last move | Last result from independent | Least-sum margin | Least sum |
 |---|---|---|---|---|---|---|---|
-| A | Dependent-Setup | 11 | cap of 10 doublings | 337.86 | 0.02 | 533.33 | 2086.29 |
-| A | Dependent-Hold | 11 | cap of 10 doublings | 177.05 | 0.24 | 2133.33 | 2141.22 |
-| B | Dependent-Setup | 11 | cap of 10 doublings | 314.47 | -0.02 | 533.33 | 2613.40 |
-| B | Dependent-Hold | 11 | cap of 10 doublings | 159.59 | 0.02 | 1066.67 | 2657.32 |
+| A | Dependent-Setup | 11 | cap of 10 doublings | 337.86 | 0.02 | 533.33 | 2086.30 |
+| A | Dependent-Hold | 11 | cap of 10 doublings | 177.05 | 0.24 | 2133.33 | 2141.21 |
+| B | Dependent-Setup | 11 | cap of 10 doublings | 314.43 | -0.02 | 533.33 | 2613.38 |
+| B | Dependent-Hold | 11 | cap of 10 doublings | 159.67 | -0.06 | 1066.67 | 2657.34 |
 
 The steps of pairing A. Values are in ps.
 
 | Mode | Margin | Setup | Hold | Sum | Probes |
 |---|---|---|---|---|---|
-| Dependent-Setup | 4.17 | 2730.83 | -502.30 | 2228.53 | 19 |
-| Dependent-Setup | 8.33 | 2720.19 | -498.13 | 2222.06 | 18 |
-| Dependent-Setup | 16.67 | 2703.23 | -489.80 | 2213.42 | 11 |
-| Dependent-Setup | 33.33 | 2674.98 | -473.13 | 2201.85 | 12 |
-| Dependent-Setup | 66.67 | 2624.45 | -439.80 | 2184.65 | 13 |
-| Dependent-Setup | 133.33 | 2529.86 | -373.13 | 2156.73 | 13 |
-| Dependent-Setup | 266.67 | 2355.48 | -239.80 | 2115.68 | 14 |
-| Dependent-Setup | 533.33 | 2059.42 | 26.87 | 2086.29 | 15 |
-| Dependent-Setup | 1066.67 | 1562.24 | 560.20 | 2122.44 | 16 |
-| Dependent-Setup | 2133.33 | 674.95 | 1626.87 | 2301.81 | 17 |
-| Dependent-Setup | 4266.67 | 337.08 | 3760.20 | 4097.28 | 15 |
+| Dependent-Setup | 4.17 | 2730.83 | -502.31 | 2228.52 | 19 |
+| Dependent-Setup | 8.33 | 2720.26 | -498.14 | 2222.13 | 18 |
+| Dependent-Setup | 16.67 | 2703.24 | -489.81 | 2213.43 | 11 |
+| Dependent-Setup | 33.33 | 2675.03 | -473.14 | 2201.89 | 12 |
+| Dependent-Setup | 66.67 | 2624.45 | -439.81 | 2184.65 | 13 |
+| Dependent-Setup | 133.33 | 2529.88 | -373.14 | 2156.75 | 13 |
+| Dependent-Setup | 266.67 | 2355.44 | -239.81 | 2115.63 | 14 |
+| Dependent-Setup | 533.33 | 2059.44 | 26.86 | 2086.30 | 15 |
+| Dependent-Setup | 1066.67 | 1562.29 | 560.19 | 2122.49 | 16 |
+| Dependent-Setup | 2133.33 | 674.94 | 1626.86 | 2301.80 | 17 |
+| Dependent-Setup | 4266.67 | 337.08 | 3760.19 | 4097.28 | 15 |
 | Dependent-Hold | 4.17 | 341.23 | 2317.06 | 2658.29 | 20 |
 | Dependent-Hold | 8.33 | 345.40 | 2278.49 | 2623.89 | 18 |
-| Dependent-Hold | 16.67 | 353.73 | 2230.58 | 2584.31 | 13 |
-| Dependent-Hold | 33.33 | 370.40 | 2167.41 | 2537.80 | 13 |
-| Dependent-Hold | 66.67 | 403.73 | 2078.06 | 2481.79 | 14 |
-| Dependent-Hold | 133.33 | 470.40 | 1943.55 | 2413.94 | 14 |
-| Dependent-Hold | 266.67 | 603.73 | 1728.77 | 2332.50 | 15 |
-| Dependent-Hold | 533.33 | 870.40 | 1369.11 | 2239.51 | 16 |
-| Dependent-Hold | 1066.67 | 1403.73 | 738.05 | 2141.78 | 16 |
-| Dependent-Hold | 2133.33 | 2470.40 | -329.18 | 2141.22 | 17 |
+| Dependent-Hold | 16.67 | 353.73 | 2230.57 | 2584.30 | 13 |
+| Dependent-Hold | 33.33 | 370.40 | 2167.40 | 2537.80 | 13 |
+| Dependent-Hold | 66.67 | 403.73 | 2078.05 | 2481.78 | 14 |
+| Dependent-Hold | 133.33 | 470.40 | 1943.54 | 2413.94 | 14 |
+| Dependent-Hold | 266.67 | 603.73 | 1728.76 | 2332.49 | 15 |
+| Dependent-Hold | 533.33 | 870.40 | 1369.11 | 2239.50 | 16 |
+| Dependent-Hold | 1066.67 | 1403.73 | 738.04 | 2141.77 | 16 |
+| Dependent-Hold | 2133.33 | 2470.40 | -329.18 | 2141.21 | 17 |
 | Dependent-Hold | 4266.67 | 4603.73 | -506.23 | 4097.50 | 14 |
 
 The steps of pairing B. Values are in ps.
 
 | Mode | Margin | Setup | Hold | Sum | Probes |
 |---|---|---|---|---|---|
-| Dependent-Setup | 4.17 | 3311.71 | -270.20 | 3041.52 | 19 |
-| Dependent-Setup | 8.33 | 3249.72 | -266.03 | 2983.69 | 18 |
-| Dependent-Setup | 16.67 | 3187.85 | -257.70 | 2930.15 | 14 |
-| Dependent-Setup | 33.33 | 3121.27 | -241.03 | 2880.24 | 14 |
-| Dependent-Setup | 66.67 | 3036.30 | -207.70 | 2828.61 | 14 |
-| Dependent-Setup | 133.33 | 2897.59 | -141.03 | 2756.56 | 14 |
-| Dependent-Setup | 266.67 | 2665.18 | -7.70 | 2657.49 | 15 |
-| Dependent-Setup | 533.33 | 2354.43 | 258.97 | 2613.40 | 16 |
-| Dependent-Setup | 1066.67 | 1856.17 | 792.30 | 2648.48 | 16 |
-| Dependent-Setup | 2133.33 | 1028.70 | 1858.97 | 2887.67 | 17 |
-| Dependent-Setup | 4266.67 | 714.23 | 3992.30 | 4706.53 | 15 |
-| Dependent-Hold | 4.17 | 718.42 | 2639.43 | 3357.85 | 19 |
-| Dependent-Hold | 8.33 | 722.58 | 2594.46 | 3317.05 | 18 |
-| Dependent-Hold | 16.67 | 730.92 | 2534.43 | 3265.34 | 13 |
-| Dependent-Hold | 33.33 | 747.58 | 2453.38 | 3200.96 | 14 |
-| Dependent-Hold | 66.67 | 780.92 | 2342.21 | 3123.12 | 14 |
-| Dependent-Hold | 133.33 | 847.58 | 2181.89 | 3029.47 | 15 |
-| Dependent-Hold | 266.67 | 980.92 | 1936.20 | 2917.11 | 15 |
-| Dependent-Hold | 533.33 | 1247.58 | 1539.13 | 2786.72 | 16 |
-| Dependent-Hold | 1066.67 | 1780.92 | 876.40 | 2657.32 | 16 |
-| Dependent-Hold | 2133.33 | 2847.58 | -114.75 | 2732.83 | 17 |
-| Dependent-Hold | 4266.67 | 4980.92 | -274.34 | 4706.57 | 14 |
+| Dependent-Setup | 4.17 | 3311.25 | -270.18 | 3041.08 | 19 |
+| Dependent-Setup | 8.33 | 3249.43 | -266.01 | 2983.42 | 18 |
+| Dependent-Setup | 16.67 | 3187.72 | -257.68 | 2930.05 | 14 |
+| Dependent-Setup | 33.33 | 3121.14 | -241.01 | 2880.13 | 14 |
+| Dependent-Setup | 66.67 | 3036.30 | -207.68 | 2828.63 | 14 |
+| Dependent-Setup | 133.33 | 2897.55 | -141.01 | 2756.54 | 14 |
+| Dependent-Setup | 266.67 | 2665.14 | -7.68 | 2657.46 | 15 |
+| Dependent-Setup | 533.33 | 2354.39 | 258.99 | 2613.38 | 16 |
+| Dependent-Setup | 1066.67 | 1856.20 | 792.32 | 2648.52 | 16 |
+| Dependent-Setup | 2133.33 | 1028.66 | 1858.99 | 2887.65 | 17 |
+| Dependent-Setup | 4266.67 | 714.23 | 3992.32 | 4706.55 | 15 |
+| Dependent-Hold | 4.17 | 718.42 | 2639.45 | 3357.87 | 19 |
+| Dependent-Hold | 8.33 | 722.58 | 2594.48 | 3317.06 | 18 |
+| Dependent-Hold | 16.67 | 730.92 | 2534.44 | 3265.36 | 13 |
+| Dependent-Hold | 33.33 | 747.58 | 2453.40 | 3200.98 | 14 |
+| Dependent-Hold | 66.67 | 780.92 | 2342.22 | 3123.14 | 14 |
+| Dependent-Hold | 133.33 | 847.58 | 2181.91 | 3029.49 | 15 |
+| Dependent-Hold | 266.67 | 980.92 | 1936.21 | 2917.13 | 15 |
+| Dependent-Hold | 533.33 | 1247.58 | 1539.15 | 2786.74 | 16 |
+| Dependent-Hold | 1066.67 | 1780.92 | 876.42 | 2657.34 | 16 |
+| Dependent-Hold | 2133.33 | 2847.58 | -114.73 | 2732.85 | 17 |
+| Dependent-Hold | 4266.67 | 4980.92 | -274.40 | 4706.51 | 14 |
 
 The least-sum pair of each pairing, the fit it came from and the direct run. The searched edge is the one searched at the pair. The fit is made over the window and again over the 9 points nearest its least, and both counts of points and rms residuals are given. The least measured sum is the least of every sweep and contour point, each of which lies up to the 0.1 ps search tolerance beyond the contour. The hold span is where the fitted sum stays within 1 ps of its least, so a split between setup and hold anywhere in it gives nearly the same sum. Values are in ps.
 
 | Pairing | Setup | Hold | Sum | Searched edge | Fitted setup | Fitted hold | Fitted sum | Least measured sum | Fit points, window and local | Fit rms, window and local | Hold span within 1 ps | Direct run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | 2103.42 | -17.86 | 2085.56 | setup | 2103.49 | -17.86 | 2085.62 | 2085.83 | 17, 9 | 0.48, 0.04 | -61.5 to 40.3 | pass |
-| B | 2435.97 | 175.28 | 2611.25 | setup | 2435.97 | 175.28 | 2611.25 | 2611.38 | 17, 9 | 0.63, 0.03 | 139.9 to 227.0 | pass |
+| A | 2102.80 | -17.24 | 2085.57 | setup | 2102.87 | -17.24 | 2085.63 | 2085.81 | 17, 9 | 0.48, 0.05 | -60.9 to 40.8 | pass |
+| B | 2435.85 | 175.40 | 2611.24 | setup | 2435.85 | 175.40 | 2611.24 | 2611.38 | 17, 9 | 0.63, 0.03 | 139.9 to 227.0 | pass |
 
 Pairing A: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
 
@@ -161,92 +175,92 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | Point (ns) | Pairing | Mode | Edge | Value | Baseline | Relaxation move | Convergence moved | Result |
 |---|---|---|---|---|---|---|---|---|
 | (2.5, 2.5) study point | A | independent | setup | 337.06 | 337.03 | +0.019 | 0.000 | pass |
-| (2.5, 2.5) study point | A | independent | hold | -506.47 | -506.54 | -0.344 | 0.006 | pass |
-| (2.5, 2.5) study point | A | dependent | setup | 2692.38 | 2692.34 | +0.056 | 0.000 | FAIL |
-| (2.5, 2.5) study point | A | dependent | hold | 2189.30 | 2189.30 | +0.000 | 0.006 | pass |
+| (2.5, 2.5) study point | A | independent | hold | -506.47 | -506.54 | -0.350 | 0.006 | pass |
+| (2.5, 2.5) study point | A | dependent | setup | 2692.38 | 2692.35 | +0.056 | 0.000 | FAIL |
+| (2.5, 2.5) study point | A | dependent | hold | 2189.30 | 2189.30 | +0.006 | 0.000 | pass |
 | (0.01, 5) slowest data transition | A | independent | setup | 901.02 | 900.97 | +0.056 |  | FAIL |
-| (0.01, 5) slowest data transition | A | independent | hold | -1392.42 | -1392.47 | -0.625 |  | pass |
+| (0.01, 5) slowest data transition | A | independent | hold | -1392.41 | -1392.46 | -0.644 |  | pass |
 | (0.0617, 5) slowest data transition | A | independent | setup | 876.58 | 876.55 | +0.044 |  | pass |
-| (0.0617, 5) slowest data transition | A | independent | hold | -1381.20 | -1381.27 | -0.656 |  | pass |
+| (0.0617, 5) slowest data transition | A | independent | hold | -1381.22 | -1381.26 | -0.669 |  | pass |
 | (0.1275, 5) slowest data transition | A | independent | setup | 845.74 | 845.74 | +0.056 |  | FAIL |
-| (0.1275, 5) slowest data transition | A | independent | hold | -1375.98 | -1376.00 | -0.681 |  | pass |
+| (0.1275, 5) slowest data transition | A | independent | hold | -1375.99 | -1376.00 | -0.663 |  | pass |
 | (0.2126, 5) slowest data transition | A | independent | setup | 810.28 | 810.28 | +0.031 |  | pass |
-| (0.2126, 5) slowest data transition | A | independent | hold | -1376.55 | -1376.56 | -0.744 |  | pass |
+| (0.2126, 5) slowest data transition | A | independent | hold | -1376.49 | -1376.56 | -0.719 |  | pass |
 | (0.3183, 5) slowest data transition | A | independent | setup | 774.18 | 774.18 | +0.037 |  | pass |
-| (0.3183, 5) slowest data transition | A | independent | hold | -1378.75 | -1378.79 | -0.713 |  | pass |
+| (0.3183, 5) slowest data transition | A | independent | hold | -1378.72 | -1378.77 | -0.719 |  | pass |
 | (0.4451, 5) slowest data transition | A | independent | setup | 740.09 | 740.08 | +0.044 |  | pass |
-| (0.4451, 5) slowest data transition | A | independent | hold | -1374.31 | -1374.33 | -0.656 |  | pass |
+| (0.4451, 5) slowest data transition | A | independent | hold | -1374.30 | -1374.34 | -0.613 |  | pass |
 | (0.5997, 5) slowest data transition | A | independent | setup | 707.30 | 707.23 | +0.050 |  | pass |
-| (0.5997, 5) slowest data transition | A | independent | hold | -1358.15 | -1358.16 | -0.538 |  | pass |
+| (0.5997, 5) slowest data transition | A | independent | hold | -1358.12 | -1358.16 | -0.544 |  | pass |
 | (0.7937, 5) slowest data transition | A | independent | setup | 674.67 | 674.65 | +0.037 |  | pass |
-| (0.7937, 5) slowest data transition | A | independent | hold | -1331.13 | -1331.19 | -0.538 |  | pass |
+| (0.7937, 5) slowest data transition | A | independent | hold | -1331.12 | -1331.20 | -0.525 |  | pass |
 | (1.0213, 5) slowest data transition | A | independent | setup | 643.97 | 643.96 | +0.031 |  | pass |
-| (1.0213, 5) slowest data transition | A | independent | hold | -1298.58 | -1298.60 | -0.531 |  | pass |
+| (1.0213, 5) slowest data transition | A | independent | hold | -1298.57 | -1298.60 | -0.538 |  | pass |
 | (1.2954, 5) slowest data transition | A | independent | setup | 613.73 | 613.71 | +0.025 |  | pass |
-| (1.2954, 5) slowest data transition | A | independent | hold | -1261.25 | -1261.27 | -0.525 |  | pass |
+| (1.2954, 5) slowest data transition | A | independent | hold | -1261.28 | -1261.28 | -0.519 |  | pass |
 | (1.6153, 5) slowest data transition | A | independent | setup | 584.62 | 584.62 | +0.019 |  | pass |
-| (1.6153, 5) slowest data transition | A | independent | hold | -1220.97 | -1220.97 | -0.481 |  | pass |
+| (1.6153, 5) slowest data transition | A | independent | hold | -1220.97 | -1220.97 | -0.494 |  | pass |
 | (2.0361, 5) slowest data transition | A | independent | setup | 553.44 | 553.43 | +0.019 |  | pass |
 | (2.0361, 5) slowest data transition | A | independent | hold | -1172.66 | -1172.73 | -0.556 |  | pass |
 | (2.5, 5) slowest data transition | A | independent | setup | 525.68 | 525.67 | +0.019 |  | pass |
-| (2.5, 5) slowest data transition | A | independent | hold | -1125.21 | -1125.24 | -0.544 |  | pass |
+| (2.5, 5) slowest data transition | A | independent | hold | -1125.20 | -1125.25 | -0.550 |  | pass |
 | (3.0644, 5) slowest data transition | A | independent | setup | 498.50 | 498.45 | +0.019 |  | pass |
 | (3.0644, 5) slowest data transition | A | independent | hold | -1074.13 | -1074.19 | -0.575 |  | pass |
 | (3.7096, 5) slowest data transition | A | independent | setup | 473.55 | 473.50 | +0.025 |  | pass |
-| (3.7096, 5) slowest data transition | A | independent | hold | -1023.20 | -1023.24 | -0.575 |  | pass |
+| (3.7096, 5) slowest data transition | A | independent | hold | -1023.16 | -1023.24 | -0.581 |  | pass |
 | (4.3548, 5) slowest data transition | A | independent | setup | 453.28 | 453.28 | +0.031 |  | pass |
-| (4.3548, 5) slowest data transition | A | independent | hold | -978.55 | -978.62 | -0.600 |  | pass |
+| (4.3548, 5) slowest data transition | A | independent | hold | -978.61 | -978.62 | -0.600 |  | pass |
 | (5, 5) largest grid point | A | independent | setup | 436.84 | 436.78 | +0.031 | 0.006 | pass |
-| (5, 5) largest grid point | A | independent | hold | -939.12 | -939.14 | -0.644 | 0.019 | pass |
+| (5, 5) largest grid point | A | independent | hold | -939.08 | -939.14 | -0.644 | 0.025 | pass |
 | (2.5, 2.5) study point | B | independent | setup | 714.25 | 714.24 | +0.031 | 0.006 | pass |
-| (2.5, 2.5) study point | B | independent | hold | -274.44 | -274.45 | -0.050 | 0.006 | pass |
-| (2.5, 2.5) study point | B | dependent | setup | 3285.87 | 3285.81 | -0.319 | 0.044 | pass |
-| (2.5, 2.5) study point | B | dependent | hold | 2545.14 | 2545.10 | +0.069 | 0.006 | FAIL |
+| (2.5, 2.5) study point | B | independent | hold | -274.42 | -274.46 | -0.044 | 0.013 | pass |
+| (2.5, 2.5) study point | B | dependent | setup | 3285.69 | 3285.60 | -0.319 | 0.044 | pass |
+| (2.5, 2.5) study point | B | dependent | hold | 2545.15 | 2545.10 | +0.069 | 0.000 | FAIL |
 | (0.01, 5) slowest data transition | B | independent | setup | 1974.18 | 1974.15 | -0.019 |  | pass |
-| (0.01, 5) slowest data transition | B | independent | hold | -706.82 | -706.84 | -0.019 |  | pass |
+| (0.01, 5) slowest data transition | B | independent | hold | -706.83 | -706.84 | -0.025 |  | pass |
 | (0.0617, 5) slowest data transition | B | independent | setup | 1951.50 | 1951.45 | +0.000 |  | pass |
-| (0.0617, 5) slowest data transition | B | independent | hold | -685.98 | -686.04 | -0.038 |  | pass |
+| (0.0617, 5) slowest data transition | B | independent | hold | -686.01 | -686.04 | -0.044 |  | pass |
 | (0.1275, 5) slowest data transition | B | independent | setup | 1922.93 | 1922.87 | +0.025 |  | pass |
-| (0.1275, 5) slowest data transition | B | independent | hold | -664.70 | -664.71 | -0.031 |  | pass |
+| (0.1275, 5) slowest data transition | B | independent | hold | -664.71 | -664.71 | -0.025 |  | pass |
 | (0.2126, 5) slowest data transition | B | independent | setup | 1886.28 | 1886.25 | +0.012 |  | pass |
-| (0.2126, 5) slowest data transition | B | independent | hold | -641.68 | -641.74 | -0.044 |  | pass |
+| (0.2126, 5) slowest data transition | B | independent | hold | -641.73 | -641.74 | -0.044 |  | pass |
 | (0.3183, 5) slowest data transition | B | independent | setup | 1843.90 | 1843.85 | +0.019 |  | pass |
-| (0.3183, 5) slowest data transition | B | independent | hold | -618.87 | -618.89 | -0.031 |  | pass |
+| (0.3183, 5) slowest data transition | B | independent | hold | -618.82 | -618.89 | -0.038 |  | pass |
 | (0.4451, 5) slowest data transition | B | independent | setup | 1800.06 | 1800.02 | +0.012 |  | pass |
-| (0.4451, 5) slowest data transition | B | independent | hold | -596.66 | -596.72 | -0.044 |  | pass |
+| (0.4451, 5) slowest data transition | B | independent | hold | -596.71 | -596.71 | -0.050 |  | pass |
 | (0.5997, 5) slowest data transition | B | independent | setup | 1754.00 | 1754.00 | +0.013 |  | pass |
-| (0.5997, 5) slowest data transition | B | independent | hold | -574.25 | -574.25 | -0.044 |  | pass |
+| (0.5997, 5) slowest data transition | B | independent | hold | -574.19 | -574.25 | -0.044 |  | pass |
 | (0.7937, 5) slowest data transition | B | independent | setup | 1704.25 | 1704.19 | +0.025 |  | pass |
-| (0.7937, 5) slowest data transition | B | independent | hold | -550.55 | -550.55 | -0.037 |  | pass |
+| (0.7937, 5) slowest data transition | B | independent | hold | -550.50 | -550.55 | -0.037 |  | pass |
 | (1.0213, 5) slowest data transition | B | independent | setup | 1653.27 | 1653.24 | +0.006 |  | pass |
-| (1.0213, 5) slowest data transition | B | independent | hold | -527.27 | -527.33 | -0.037 |  | pass |
+| (1.0213, 5) slowest data transition | B | independent | hold | -527.30 | -527.33 | -0.037 |  | pass |
 | (1.2954, 5) slowest data transition | B | independent | setup | 1599.45 | 1599.45 | +0.025 |  | pass |
-| (1.2954, 5) slowest data transition | B | independent | hold | -503.83 | -503.87 | -0.038 |  | pass |
+| (1.2954, 5) slowest data transition | B | independent | hold | -503.80 | -503.87 | -0.038 |  | pass |
 | (1.6153, 5) slowest data transition | B | independent | setup | 1544.42 | 1544.41 | +0.013 |  | pass |
-| (1.6153, 5) slowest data transition | B | independent | hold | -481.10 | -481.11 | -0.044 |  | pass |
+| (1.6153, 5) slowest data transition | B | independent | hold | -481.05 | -481.11 | -0.044 |  | pass |
 | (2.0361, 5) slowest data transition | B | independent | setup | 1481.37 | 1481.29 | +0.031 |  | pass |
-| (2.0361, 5) slowest data transition | B | independent | hold | -456.74 | -456.78 | -0.031 |  | pass |
+| (2.0361, 5) slowest data transition | B | independent | hold | -456.72 | -456.79 | -0.025 |  | pass |
 | (2.5, 5) slowest data transition | B | independent | setup | 1420.83 | 1420.77 | +0.013 |  | pass |
-| (2.5, 5) slowest data transition | B | independent | hold | -435.34 | -435.37 | -0.044 |  | pass |
+| (2.5, 5) slowest data transition | B | independent | hold | -435.33 | -435.36 | -0.050 |  | pass |
 | (3.0644, 5) slowest data transition | B | independent | setup | 1356.96 | 1356.90 | +0.019 |  | pass |
-| (3.0644, 5) slowest data transition | B | independent | hold | -415.02 | -415.03 | -0.044 |  | pass |
+| (3.0644, 5) slowest data transition | B | independent | hold | -414.99 | -415.03 | -0.044 |  | pass |
 | (3.7096, 5) slowest data transition | B | independent | setup | 1294.16 | 1294.09 | +0.012 |  | pass |
-| (3.7096, 5) slowest data transition | B | independent | hold | -397.57 | -397.57 | -0.044 |  | pass |
+| (3.7096, 5) slowest data transition | B | independent | hold | -397.52 | -397.57 | -0.050 |  | pass |
 | (4.3548, 5) slowest data transition | B | independent | setup | 1239.86 | 1239.80 | +0.013 |  | pass |
-| (4.3548, 5) slowest data transition | B | independent | hold | -384.89 | -384.89 | -0.044 |  | pass |
+| (4.3548, 5) slowest data transition | B | independent | hold | -384.84 | -384.89 | -0.037 |  | pass |
 | (5, 5) largest grid point | B | independent | setup | 1192.36 | 1192.35 | +0.025 | 0.006 | pass |
-| (5, 5) largest grid point | B | independent | hold | -375.93 | -375.96 | -0.044 | 0.013 | pass |
+| (5, 5) largest grid point | B | independent | hold | -375.92 | -375.96 | -0.050 | 0.012 | pass |
 
-The relaxation check moved 20 values toward the permissive side by 0.05 ps or more. Such a move passes, because it is the cell's memory of the data's last edge and not an unsettled search: pairing A independent hold at (2.5, 2.5) ns (study point) by 0.344 ps, pairing A independent hold at (0.01, 5) ns (slowest data transition) by 0.625 ps, pairing A independent hold at (0.0617, 5) ns (slowest data transition) by 0.656 ps, pairing A independent hold at (0.1275, 5) ns (slowest data transition) by 0.681 ps, pairing A independent hold at (0.2126, 5) ns (slowest data transition) by 0.744 ps, pairing A independent hold at (0.3183, 5) ns (slowest data transition) by 0.713 ps, pairing A independent hold at (0.4451, 5) ns (slowest data transition) by 0.656 ps, pairing A independent hold at (0.5997, 5) ns (slowest data transition) by 0.538 ps, pairing A independent hold at (0.7937, 5) ns (slowest data transition) by 0.538 ps, pairing A independent hold at (1.0213, 5) ns (slowest data transition) by 0.531 ps, pairing A independent hold at (1.2954, 5) ns (slowest data transition) by 0.525 ps, pairing A independent hold at (1.6153, 5) ns (slowest data transition) by 0.481 ps, pairing A independent hold at (2.0361, 5) ns (slowest data transition) by 0.556 ps, pairing A independent hold at (2.5, 5) ns (slowest data transition) by 0.544 ps, pairing A independent hold at (3.0644, 5) ns (slowest data transition) by 0.575 ps, pairing A independent hold at (3.7096, 5) ns (slowest data transition) by 0.575 ps, pairing A independent hold at (4.3548, 5) ns (slowest data transition) by 0.600 ps, pairing A independent hold at (5, 5) ns (largest grid point) by 0.644 ps, pairing B independent hold at (2.5, 2.5) ns (study point) by 0.050 ps, pairing B dependent setup at (2.5, 2.5) ns (study point) by 0.319 ps.
+The relaxation check moved 22 values toward the permissive side by 0.05 ps or more. Such a move passes, because it is the cell's memory of the data's last edge and not an unsettled search: pairing A independent hold at (2.5, 2.5) ns (study point) by 0.350 ps, pairing A independent hold at (0.01, 5) ns (slowest data transition) by 0.644 ps, pairing A independent hold at (0.0617, 5) ns (slowest data transition) by 0.669 ps, pairing A independent hold at (0.1275, 5) ns (slowest data transition) by 0.663 ps, pairing A independent hold at (0.2126, 5) ns (slowest data transition) by 0.719 ps, pairing A independent hold at (0.3183, 5) ns (slowest data transition) by 0.719 ps, pairing A independent hold at (0.4451, 5) ns (slowest data transition) by 0.613 ps, pairing A independent hold at (0.5997, 5) ns (slowest data transition) by 0.544 ps, pairing A independent hold at (0.7937, 5) ns (slowest data transition) by 0.525 ps, pairing A independent hold at (1.0213, 5) ns (slowest data transition) by 0.538 ps, pairing A independent hold at (1.2954, 5) ns (slowest data transition) by 0.519 ps, pairing A independent hold at (1.6153, 5) ns (slowest data transition) by 0.494 ps, pairing A independent hold at (2.0361, 5) ns (slowest data transition) by 0.556 ps, pairing A independent hold at (2.5, 5) ns (slowest data transition) by 0.550 ps, pairing A independent hold at (3.0644, 5) ns (slowest data transition) by 0.575 ps, pairing A independent hold at (3.7096, 5) ns (slowest data transition) by 0.581 ps, pairing A independent hold at (4.3548, 5) ns (slowest data transition) by 0.600 ps, pairing A independent hold at (5, 5) ns (largest grid point) by 0.644 ps, pairing B dependent setup at (2.5, 2.5) ns (study point) by 0.319 ps, pairing B independent hold at (2.5, 5) ns (slowest data transition) by 0.050 ps, pairing B independent hold at (3.7096, 5) ns (slowest data transition) by 0.050 ps, pairing B independent hold at (5, 5) ns (largest grid point) by 0.050 ps.
 
 #### History band
 
-The relaxation check of pin D saw a permissive move of 0.05 ps or more, so the cell remembers the data's last edge (pairing A independent hold at (2.5, 2.5) ns by -0.344 ps, pairing A independent hold at (0.01, 5) ns by -0.625 ps, pairing A independent hold at (0.0617, 5) ns by -0.656 ps, pairing A independent hold at (0.1275, 5) ns by -0.681 ps, pairing A independent hold at (0.2126, 5) ns by -0.744 ps, pairing A independent hold at (0.3183, 5) ns by -0.713 ps, pairing A independent hold at (0.4451, 5) ns by -0.656 ps, pairing A independent hold at (0.5997, 5) ns by -0.538 ps, pairing A independent hold at (0.7937, 5) ns by -0.538 ps, pairing A independent hold at (1.0213, 5) ns by -0.531 ps, pairing A independent hold at (1.2954, 5) ns by -0.525 ps, pairing A independent hold at (1.6153, 5) ns by -0.481 ps, pairing A independent hold at (2.0361, 5) ns by -0.556 ps, pairing A independent hold at (2.5, 5) ns by -0.544 ps, pairing A independent hold at (3.0644, 5) ns by -0.575 ps, pairing A independent hold at (3.7096, 5) ns by -0.575 ps, pairing A independent hold at (4.3548, 5) ns by -0.600 ps, pairing A independent hold at (5, 5) ns by -0.644 ps, pairing B independent hold at (2.5, 2.5) ns by -0.050 ps, pairing B dependent setup at (2.5, 2.5) ns by -0.319 ps). The written setup and hold are searched with the other data edge at F, after a priming clock edge. They were therefore also searched from the DC start at every grid point of the four tables, with the circuit started from its DC operating point instead of from the other data edge at F. The history band of an entry runs between the written value and the DC-start value, and its width is their difference. A direct run with the data settled for microseconds lands inside this band, not within B of the written value. A DC-start value more than 0.15 ps above the written one (the relaxation limit plus the tolerance of the two searches) would make the written value optimistic for settled data, and fails `itwin study`. Values are in ps, points in ns.
+The relaxation check of pin D saw a permissive move of 0.05 ps or more, so the cell remembers the data's last edge (pairing A independent hold at (2.5, 2.5) ns by -0.350 ps, pairing A independent hold at (0.01, 5) ns by -0.644 ps, pairing A independent hold at (0.0617, 5) ns by -0.669 ps, pairing A independent hold at (0.1275, 5) ns by -0.663 ps, pairing A independent hold at (0.2126, 5) ns by -0.719 ps, pairing A independent hold at (0.3183, 5) ns by -0.719 ps, pairing A independent hold at (0.4451, 5) ns by -0.613 ps, pairing A independent hold at (0.5997, 5) ns by -0.544 ps, pairing A independent hold at (0.7937, 5) ns by -0.525 ps, pairing A independent hold at (1.0213, 5) ns by -0.538 ps, pairing A independent hold at (1.2954, 5) ns by -0.519 ps, pairing A independent hold at (1.6153, 5) ns by -0.494 ps, pairing A independent hold at (2.0361, 5) ns by -0.556 ps, pairing A independent hold at (2.5, 5) ns by -0.550 ps, pairing A independent hold at (3.0644, 5) ns by -0.575 ps, pairing A independent hold at (3.7096, 5) ns by -0.581 ps, pairing A independent hold at (4.3548, 5) ns by -0.600 ps, pairing A independent hold at (5, 5) ns by -0.644 ps, pairing B dependent setup at (2.5, 2.5) ns by -0.319 ps, pairing B independent hold at (2.5, 5) ns by -0.050 ps, pairing B independent hold at (3.7096, 5) ns by -0.050 ps, pairing B independent hold at (5, 5) ns by -0.050 ps). The written setup and hold are searched with the other data edge at F, after a priming clock edge, and each written hold is the larger of the searches with that edge before and after the opposite clock edge. They were therefore also searched from the DC start at every grid point of the four tables, with the circuit started from its DC operating point instead of from the other data edge at F. The history band of an entry runs between the written value and the DC-start value, and its width is their difference. A direct run with the data settled for microseconds lands near the DC-start end of the band, not within B of the written value. A DC-start value more than 0.15 ps above the written one (the relaxation limit plus the tolerance of the two searches) would make the written value optimistic for settled data, and fails `itwin study`. Values are in ps, points in ns.
 
 | Table | Constraint | Pairing | Points | Largest width | At | Written | DC start |
 |---|---|---|---|---|---|---|---|
-| hold_rising fall_constraint | hold_fall | A | 289 | 52.34 | (0.2126, 5) | -1376.55 | -1428.89 |
-| hold_rising rise_constraint | hold_rise | B | 289 | 4.06 | (0.01, 5) | -706.82 | -710.88 |
+| hold_rising fall_constraint | hold_fall | A | 289 | 67.73 | (0.2126, 5) | -1361.18 | -1428.91 |
+| hold_rising rise_constraint | hold_rise | B | 289 | 4.77 | (0.01, 5) | -706.13 | -710.89 |
 | setup_rising fall_constraint | setup_fall | B | 289 | 60.00 | (0.3183, 5) | 1843.90 | 1783.90 |
 | setup_rising rise_constraint | setup_rise | A | 289 | 0.78 | (0.01, 1.7162) | 565.24 | 564.46 |
 
@@ -256,293 +270,293 @@ Every point of hold_rising fall_constraint (hold_fall, pairing A). t0 is the ref
 |---|---|---|---|---|---|
 | (0.01, 0.01) | -46.39 | -55.68 | 9.30 | 642.05 | 11 |
 | (0.01, 0.0438) | -60.92 | -70.29 | 9.38 | 642.04 | 11 |
-| (0.01, 0.1163) | -96.23 | -105.45 | 9.22 | 642.04 | 11 |
-| (0.01, 0.276) | -175.73 | -185.73 | 10.00 | 642.04 | 12 |
-| (0.01, 0.4494) | -258.92 | -269.70 | 10.78 | 642.04 | 12 |
-| (0.01, 0.6428) | -345.22 | -357.49 | 12.27 | 642.04 | 12 |
-| (0.01, 0.8617) | -432.67 | -446.89 | 14.22 | 642.04 | 12 |
-| (0.01, 1.1129) | -523.33 | -539.97 | 16.64 | 642.05 | 12 |
-| (0.01, 1.395) | -615.15 | -634.92 | 19.77 | 642.05 | 12 |
-| (0.01, 1.7162) | -708.91 | -733.13 | 24.22 | 642.04 | 12 |
-| (0.01, 2.0906) | -806.41 | -836.33 | 29.92 | 642.04 | 12 |
-| (0.01, 2.5) | -903.09 | -938.09 | 35.00 | 642.05 | 14 |
-| (0.01, 2.95) | -1001.79 | -1040.38 | 38.59 | 642.05 | 14 |
-| (0.01, 3.4625) | -1107.24 | -1148.88 | 41.64 | 642.04 | 14 |
-| (0.01, 3.975) | -1206.83 | -1251.05 | 44.22 | 642.05 | 14 |
-| (0.01, 4.4875) | -1301.66 | -1348.22 | 46.56 | 642.04 | 14 |
-| (0.01, 5) | -1392.42 | -1441.25 | 48.83 | 642.05 | 14 |
+| (0.01, 0.1163) | -96.15 | -105.45 | 9.30 | 642.04 | 11 |
+| (0.01, 0.276) | -175.55 | -185.71 | 10.16 | 642.04 | 12 |
+| (0.01, 0.4494) | -258.64 | -269.66 | 11.02 | 642.04 | 12 |
+| (0.01, 0.6428) | -344.75 | -357.49 | 12.73 | 642.04 | 12 |
+| (0.01, 0.8617) | -431.83 | -446.91 | 15.08 | 642.04 | 12 |
+| (0.01, 1.1129) | -522.07 | -539.96 | 17.89 | 642.05 | 12 |
+| (0.01, 1.395) | -613.17 | -634.96 | 21.80 | 642.05 | 12 |
+| (0.01, 1.7162) | -705.80 | -733.14 | 27.34 | 642.04 | 12 |
+| (0.01, 2.0906) | -801.82 | -836.36 | 34.53 | 642.04 | 14 |
+| (0.01, 2.5) | -896.98 | -938.08 | 41.09 | 642.05 | 14 |
+| (0.01, 2.95) | -994.07 | -1040.40 | 46.33 | 642.05 | 14 |
+| (0.01, 3.4625) | -1097.78 | -1148.87 | 51.09 | 642.04 | 14 |
+| (0.01, 3.975) | -1195.78 | -1251.09 | 55.31 | 642.05 | 14 |
+| (0.01, 4.4875) | -1288.94 | -1348.23 | 59.30 | 642.04 | 14 |
+| (0.01, 5) | -1378.26 | -1441.23 | 62.97 | 642.05 | 14 |
 | (0.0617, 0.01) | -27.25 | -36.23 | 8.98 | 663.92 | 11 |
 | (0.0617, 0.0438) | -41.23 | -50.37 | 9.14 | 663.92 | 11 |
-| (0.0617, 0.1163) | -75.99 | -85.21 | 9.22 | 663.92 | 11 |
-| (0.0617, 0.276) | -155.06 | -165.06 | 10.00 | 663.92 | 12 |
-| (0.0617, 0.4494) | -238.26 | -249.04 | 10.78 | 663.92 | 12 |
-| (0.0617, 0.6428) | -324.81 | -337.07 | 12.27 | 663.92 | 12 |
-| (0.0617, 0.8617) | -412.61 | -426.90 | 14.30 | 663.92 | 12 |
-| (0.0617, 1.1129) | -503.83 | -520.39 | 16.56 | 663.92 | 12 |
-| (0.0617, 1.395) | -596.43 | -616.04 | 19.61 | 663.92 | 12 |
-| (0.0617, 1.7162) | -691.48 | -715.15 | 23.67 | 663.92 | 12 |
-| (0.0617, 2.0906) | -790.47 | -819.84 | 29.37 | 663.92 | 12 |
-| (0.0617, 2.5) | -888.24 | -923.09 | 34.84 | 663.92 | 14 |
-| (0.0617, 2.95) | -987.75 | -1026.65 | 38.91 | 663.92 | 14 |
-| (0.0617, 3.4625) | -1093.96 | -1136.07 | 42.11 | 663.92 | 14 |
-| (0.0617, 3.975) | -1194.24 | -1239.08 | 44.84 | 663.92 | 14 |
-| (0.0617, 4.4875) | -1289.75 | -1336.86 | 47.11 | 663.92 | 14 |
-| (0.0617, 5) | -1381.20 | -1430.57 | 49.37 | 663.92 | 14 |
-| (0.1275, 0.01) | -4.12 | -13.73 | 9.61 | 691.92 | 11 |
-| (0.1275, 0.0438) | -18.26 | -27.79 | 9.53 | 691.93 | 11 |
-| (0.1275, 0.1163) | -52.11 | -61.72 | 9.61 | 691.92 | 11 |
-| (0.1275, 0.276) | -130.26 | -140.65 | 10.39 | 691.92 | 12 |
-| (0.1275, 0.4494) | -213.47 | -224.49 | 11.02 | 691.92 | 12 |
-| (0.1275, 0.6428) | -300.42 | -312.85 | 12.42 | 691.92 | 12 |
-| (0.1275, 0.8617) | -389.00 | -403.29 | 14.30 | 691.92 | 12 |
-| (0.1275, 1.1129) | -481.27 | -497.75 | 16.48 | 691.92 | 12 |
-| (0.1275, 1.395) | -575.51 | -594.65 | 19.14 | 691.92 | 12 |
-| (0.1275, 1.7162) | -672.97 | -695.55 | 22.58 | 691.92 | 12 |
-| (0.1275, 2.0906) | -775.48 | -802.98 | 27.50 | 691.92 | 12 |
-| (0.1275, 2.5) | -876.40 | -909.84 | 33.44 | 691.92 | 14 |
-| (0.1275, 2.95) | -977.95 | -1016.78 | 38.83 | 691.92 | 14 |
-| (0.1275, 3.4625) | -1085.57 | -1128.77 | 43.20 | 691.92 | 14 |
-| (0.1275, 3.975) | -1187.01 | -1233.26 | 46.25 | 691.92 | 14 |
-| (0.1275, 4.4875) | -1283.52 | -1332.27 | 48.75 | 691.92 | 14 |
-| (0.1275, 5) | -1375.98 | -1426.84 | 50.86 | 691.92 | 14 |
-| (0.2126, 0.01) | 25.49 | 15.02 | 10.47 | 728.40 | 12 |
-| (0.2126, 0.0438) | 10.80 | 0.49 | 10.31 | 728.39 | 12 |
-| (0.2126, 0.1163) | -23.59 | -33.83 | 10.23 | 728.39 | 12 |
-| (0.2126, 0.276) | -100.92 | -111.70 | 10.78 | 728.39 | 12 |
-| (0.2126, 0.4494) | -183.47 | -194.96 | 11.48 | 728.40 | 12 |
-| (0.2126, 0.6428) | -270.70 | -283.28 | 12.58 | 728.39 | 12 |
-| (0.2126, 0.8617) | -359.98 | -374.28 | 14.30 | 728.39 | 12 |
-| (0.2126, 1.1129) | -453.45 | -469.70 | 16.25 | 728.39 | 12 |
-| (0.2126, 1.395) | -549.51 | -567.87 | 18.36 | 728.39 | 12 |
-| (0.2126, 1.7162) | -649.67 | -670.76 | 21.09 | 728.40 | 12 |
-| (0.2126, 2.0906) | -756.42 | -781.02 | 24.61 | 728.39 | 12 |
-| (0.2126, 2.5) | -862.90 | -891.97 | 29.06 | 728.40 | 12 |
-| (0.2126, 2.95) | -969.56 | -1004.17 | 34.61 | 728.39 | 14 |
-| (0.2126, 3.4625) | -1080.88 | -1121.66 | 40.78 | 728.39 | 14 |
-| (0.2126, 3.975) | -1184.54 | -1230.32 | 45.78 | 728.39 | 14 |
-| (0.2126, 4.4875) | -1282.73 | -1332.18 | 49.45 | 728.39 | 14 |
-| (0.2126, 5) | -1376.55 | -1428.89 | 52.34 | 728.39 | 14 |
-| (0.3183, 0.01) | 60.25 | 48.85 | 11.41 | 771.71 | 12 |
-| (0.3183, 0.0438) | 45.02 | 33.85 | 11.17 | 771.71 | 12 |
-| (0.3183, 0.1163) | 9.84 | -1.10 | 10.94 | 771.71 | 12 |
-| (0.3183, 0.276) | -67.25 | -78.66 | 11.41 | 771.71 | 12 |
-| (0.3183, 0.4494) | -149.32 | -161.20 | 11.87 | 771.71 | 12 |
-| (0.3183, 0.6428) | -236.17 | -249.06 | 12.89 | 771.71 | 12 |
-| (0.3183, 0.8617) | -325.88 | -340.33 | 14.45 | 771.71 | 12 |
-| (0.3183, 1.1129) | -420.15 | -436.32 | 16.17 | 771.71 | 12 |
-| (0.3183, 1.395) | -517.50 | -535.54 | 18.05 | 771.71 | 12 |
-| (0.3183, 1.7162) | -619.75 | -639.98 | 20.23 | 771.71 | 12 |
-| (0.3183, 2.0906) | -729.56 | -752.45 | 22.89 | 771.71 | 12 |
-| (0.3183, 2.5) | -840.34 | -866.35 | 26.02 | 771.71 | 12 |
-| (0.3183, 2.95) | -952.80 | -982.57 | 29.77 | 771.71 | 12 |
-| (0.3183, 3.4625) | -1070.81 | -1105.42 | 34.61 | 771.71 | 14 |
-| (0.3183, 3.975) | -1180.00 | -1219.84 | 39.84 | 771.71 | 14 |
-| (0.3183, 4.4875) | -1282.07 | -1327.15 | 45.08 | 771.71 | 14 |
-| (0.3183, 5) | -1378.75 | -1428.52 | 49.77 | 771.71 | 14 |
-| (0.4451, 0.01) | 96.89 | 84.63 | 12.27 | 817.81 | 12 |
-| (0.4451, 0.0438) | 81.27 | 69.16 | 12.11 | 817.82 | 12 |
-| (0.4451, 0.1163) | 45.25 | 33.46 | 11.80 | 817.82 | 12 |
-| (0.4451, 0.276) | -32.05 | -44.08 | 12.03 | 817.81 | 12 |
-| (0.4451, 0.4494) | -113.71 | -126.21 | 12.50 | 817.82 | 12 |
-| (0.4451, 0.6428) | -200.43 | -213.63 | 13.20 | 817.81 | 12 |
-| (0.4451, 0.8617) | -290.29 | -304.98 | 14.69 | 817.81 | 12 |
-| (0.4451, 1.1129) | -384.90 | -401.15 | 16.25 | 817.82 | 12 |
-| (0.4451, 1.395) | -483.10 | -501.06 | 17.97 | 817.81 | 12 |
-| (0.4451, 1.7162) | -586.55 | -606.47 | 19.92 | 817.82 | 12 |
-| (0.4451, 2.0906) | -698.38 | -720.49 | 22.11 | 817.82 | 12 |
-| (0.4451, 2.5) | -811.76 | -836.45 | 24.69 | 817.81 | 12 |
-| (0.4451, 2.95) | -927.72 | -955.22 | 27.50 | 817.82 | 12 |
-| (0.4451, 3.4625) | -1050.48 | -1081.42 | 30.94 | 817.81 | 14 |
-| (0.4451, 3.975) | -1165.04 | -1199.73 | 34.69 | 817.81 | 14 |
-| (0.4451, 4.4875) | -1272.72 | -1311.24 | 38.52 | 817.81 | 14 |
-| (0.4451, 5) | -1374.31 | -1417.13 | 42.81 | 817.81 | 14 |
-| (0.5997, 0.01) | 135.64 | 122.68 | 12.97 | 867.19 | 12 |
-| (0.5997, 0.0438) | 119.79 | 107.05 | 12.73 | 867.19 | 12 |
-| (0.5997, 0.1163) | 83.27 | 70.69 | 12.58 | 867.20 | 12 |
-| (0.5997, 0.276) | 5.48 | -7.25 | 12.73 | 867.19 | 12 |
-| (0.5997, 0.4494) | -76.00 | -89.05 | 13.05 | 867.20 | 12 |
-| (0.5997, 0.6428) | -162.44 | -176.11 | 13.67 | 867.20 | 12 |
-| (0.5997, 0.8617) | -252.53 | -267.61 | 15.08 | 867.19 | 12 |
-| (0.5997, 1.1129) | -347.49 | -363.97 | 16.48 | 867.19 | 12 |
-| (0.5997, 1.395) | -446.07 | -464.20 | 18.13 | 867.19 | 12 |
-| (0.5997, 1.7162) | -550.43 | -570.27 | 19.84 | 867.20 | 12 |
-| (0.5997, 2.0906) | -663.48 | -685.36 | 21.87 | 867.20 | 12 |
-| (0.5997, 2.5) | -778.66 | -802.72 | 24.06 | 867.19 | 12 |
-| (0.5997, 2.95) | -896.90 | -923.31 | 26.41 | 867.20 | 12 |
-| (0.5997, 3.4625) | -1022.74 | -1051.88 | 29.14 | 867.19 | 12 |
-| (0.5997, 3.975) | -1140.77 | -1172.72 | 31.95 | 867.19 | 14 |
-| (0.5997, 4.4875) | -1252.23 | -1287.15 | 34.92 | 867.19 | 14 |
-| (0.5997, 5) | -1358.15 | -1396.04 | 37.89 | 867.19 | 14 |
-| (0.7937, 0.01) | 178.22 | 164.55 | 13.67 | 921.36 | 12 |
-| (0.7937, 0.0438) | 162.29 | 148.77 | 13.52 | 921.37 | 12 |
-| (0.7937, 0.1163) | 125.52 | 112.16 | 13.36 | 921.36 | 12 |
-| (0.7937, 0.276) | 47.12 | 33.60 | 13.52 | 921.36 | 12 |
-| (0.7937, 0.4494) | -34.42 | -48.09 | 13.67 | 921.36 | 12 |
-| (0.7937, 0.6428) | -120.67 | -134.81 | 14.14 | 921.37 | 12 |
-| (0.7937, 0.8617) | -210.87 | -226.34 | 15.47 | 921.37 | 12 |
-| (0.7937, 1.1129) | -305.95 | -322.82 | 16.88 | 921.37 | 12 |
-| (0.7937, 1.395) | -404.98 | -423.34 | 18.36 | 921.37 | 12 |
-| (0.7937, 1.7162) | -509.93 | -529.93 | 20.00 | 921.36 | 12 |
-| (0.7937, 2.0906) | -623.91 | -645.70 | 21.80 | 921.36 | 12 |
-| (0.7937, 2.5) | -740.25 | -764.08 | 23.83 | 921.36 | 12 |
-| (0.7937, 2.95) | -860.01 | -885.95 | 25.94 | 921.36 | 12 |
-| (0.7937, 3.4625) | -987.97 | -1016.33 | 28.36 | 921.37 | 12 |
-| (0.7937, 3.975) | -1108.35 | -1139.05 | 30.70 | 921.37 | 14 |
-| (0.7937, 4.4875) | -1222.47 | -1255.52 | 33.05 | 921.37 | 14 |
-| (0.7937, 5) | -1331.13 | -1366.52 | 35.39 | 921.36 | 14 |
-| (1.0213, 0.01) | 221.74 | 207.52 | 14.22 | 977.25 | 12 |
+| (0.0617, 0.1163) | -75.91 | -85.21 | 9.30 | 663.92 | 11 |
+| (0.0617, 0.276) | -154.97 | -165.13 | 10.16 | 663.92 | 12 |
+| (0.0617, 0.4494) | -237.99 | -249.09 | 11.09 | 663.92 | 12 |
+| (0.0617, 0.6428) | -324.27 | -337.08 | 12.81 | 663.92 | 12 |
+| (0.0617, 0.8617) | -411.84 | -426.92 | 15.08 | 663.92 | 12 |
+| (0.0617, 1.1129) | -502.56 | -520.38 | 17.81 | 663.92 | 12 |
+| (0.0617, 1.395) | -594.45 | -616.01 | 21.56 | 663.92 | 12 |
+| (0.0617, 1.7162) | -688.37 | -715.17 | 26.80 | 663.92 | 12 |
+| (0.0617, 2.0906) | -785.81 | -819.80 | 33.98 | 663.92 | 14 |
+| (0.0617, 2.5) | -882.05 | -923.07 | 41.02 | 663.92 | 14 |
+| (0.0617, 2.95) | -979.95 | -1026.67 | 46.72 | 663.92 | 14 |
+| (0.0617, 3.4625) | -1084.48 | -1136.12 | 51.64 | 663.92 | 14 |
+| (0.0617, 3.975) | -1183.08 | -1239.02 | 55.94 | 663.92 | 14 |
+| (0.0617, 4.4875) | -1276.92 | -1336.92 | 60.00 | 663.92 | 14 |
+| (0.0617, 5) | -1366.84 | -1430.52 | 63.67 | 663.92 | 14 |
+| (0.1275, 0.01) | -4.04 | -13.73 | 9.69 | 691.92 | 11 |
+| (0.1275, 0.0438) | -18.18 | -27.79 | 9.61 | 691.93 | 11 |
+| (0.1275, 0.1163) | -52.03 | -61.72 | 9.69 | 691.92 | 11 |
+| (0.1275, 0.276) | -130.18 | -140.65 | 10.47 | 691.92 | 12 |
+| (0.1275, 0.4494) | -213.16 | -224.49 | 11.33 | 691.92 | 12 |
+| (0.1275, 0.6428) | -299.93 | -312.82 | 12.89 | 691.92 | 12 |
+| (0.1275, 0.8617) | -388.14 | -403.29 | 15.16 | 691.92 | 12 |
+| (0.1275, 1.1129) | -479.99 | -497.72 | 17.73 | 691.92 | 12 |
+| (0.1275, 1.395) | -573.53 | -594.62 | 21.09 | 691.92 | 12 |
+| (0.1275, 1.7162) | -670.11 | -695.58 | 25.47 | 691.92 | 12 |
+| (0.1275, 2.0906) | -771.13 | -802.92 | 31.80 | 691.92 | 14 |
+| (0.1275, 2.5) | -870.18 | -909.79 | 39.61 | 691.92 | 14 |
+| (0.1275, 2.95) | -969.92 | -1016.79 | 46.87 | 691.92 | 14 |
+| (0.1275, 3.4625) | -1075.69 | -1128.74 | 53.05 | 691.92 | 14 |
+| (0.1275, 3.975) | -1175.46 | -1233.27 | 57.81 | 691.92 | 14 |
+| (0.1275, 4.4875) | -1270.29 | -1332.33 | 62.03 | 691.92 | 14 |
+| (0.1275, 5) | -1361.23 | -1426.85 | 65.62 | 691.92 | 14 |
+| (0.2126, 0.01) | 25.57 | 15.02 | 10.55 | 728.40 | 12 |
+| (0.2126, 0.0438) | 10.88 | 0.49 | 10.39 | 728.39 | 12 |
+| (0.2126, 0.1163) | -23.52 | -33.83 | 10.31 | 728.39 | 12 |
+| (0.2126, 0.276) | -100.76 | -111.70 | 10.94 | 728.39 | 12 |
+| (0.2126, 0.4494) | -183.23 | -194.95 | 11.72 | 728.40 | 12 |
+| (0.2126, 0.6428) | -270.13 | -283.26 | 13.12 | 728.39 | 12 |
+| (0.2126, 0.8617) | -359.20 | -374.28 | 15.08 | 728.39 | 12 |
+| (0.2126, 1.1129) | -452.26 | -469.69 | 17.42 | 728.39 | 12 |
+| (0.2126, 1.395) | -547.64 | -567.87 | 20.23 | 728.39 | 12 |
+| (0.2126, 1.7162) | -647.01 | -670.76 | 23.75 | 728.40 | 12 |
+| (0.2126, 2.0906) | -752.60 | -781.04 | 28.44 | 728.39 | 12 |
+| (0.2126, 2.5) | -857.45 | -891.98 | 34.53 | 728.40 | 14 |
+| (0.2126, 2.95) | -961.99 | -1004.17 | 42.19 | 728.39 | 14 |
+| (0.2126, 3.4625) | -1070.96 | -1121.67 | 50.70 | 728.39 | 14 |
+| (0.2126, 3.975) | -1172.68 | -1230.33 | 57.66 | 728.39 | 14 |
+| (0.2126, 4.4875) | -1269.00 | -1332.20 | 63.20 | 728.39 | 14 |
+| (0.2126, 5) | -1361.18 | -1428.91 | 67.73 | 728.39 | 14 |
+| (0.3183, 0.01) | 60.33 | 48.85 | 11.48 | 771.71 | 12 |
+| (0.3183, 0.0438) | 45.10 | 33.85 | 11.25 | 771.71 | 12 |
+| (0.3183, 0.1163) | 9.92 | -1.10 | 11.02 | 771.71 | 12 |
+| (0.3183, 0.276) | -67.10 | -78.66 | 11.56 | 771.71 | 12 |
+| (0.3183, 0.4494) | -149.00 | -161.19 | 12.19 | 771.71 | 12 |
+| (0.3183, 0.6428) | -235.67 | -249.03 | 13.36 | 771.71 | 12 |
+| (0.3183, 0.8617) | -325.01 | -340.33 | 15.31 | 771.71 | 12 |
+| (0.3183, 1.1129) | -418.95 | -436.29 | 17.34 | 771.71 | 12 |
+| (0.3183, 1.395) | -515.76 | -535.61 | 19.84 | 771.71 | 12 |
+| (0.3183, 1.7162) | -617.25 | -639.98 | 22.73 | 771.71 | 12 |
+| (0.3183, 2.0906) | -726.09 | -752.49 | 26.41 | 771.71 | 12 |
+| (0.3183, 2.5) | -835.65 | -866.35 | 30.70 | 771.71 | 14 |
+| (0.3183, 2.95) | -946.47 | -982.56 | 36.09 | 771.71 | 14 |
+| (0.3183, 3.4625) | -1062.28 | -1105.41 | 43.12 | 771.71 | 14 |
+| (0.3183, 3.975) | -1169.04 | -1219.90 | 50.86 | 771.71 | 14 |
+| (0.3183, 4.4875) | -1268.76 | -1327.12 | 58.36 | 771.71 | 14 |
+| (0.3183, 5) | -1363.25 | -1428.49 | 65.23 | 771.71 | 14 |
+| (0.4451, 0.01) | 96.97 | 84.63 | 12.34 | 817.81 | 12 |
+| (0.4451, 0.0438) | 81.35 | 69.16 | 12.19 | 817.82 | 12 |
+| (0.4451, 0.1163) | 45.33 | 33.46 | 11.87 | 817.82 | 12 |
+| (0.4451, 0.276) | -31.89 | -44.08 | 12.19 | 817.81 | 12 |
+| (0.4451, 0.4494) | -113.40 | -126.21 | 12.81 | 817.82 | 12 |
+| (0.4451, 0.6428) | -199.85 | -213.68 | 13.83 | 817.81 | 12 |
+| (0.4451, 0.8617) | -289.42 | -304.96 | 15.55 | 817.81 | 12 |
+| (0.4451, 1.1129) | -383.69 | -401.19 | 17.50 | 817.82 | 12 |
+| (0.4451, 1.395) | -481.35 | -501.04 | 19.69 | 817.81 | 12 |
+| (0.4451, 1.7162) | -584.11 | -606.46 | 22.34 | 817.82 | 12 |
+| (0.4451, 2.0906) | -695.07 | -720.54 | 25.47 | 817.82 | 12 |
+| (0.4451, 2.5) | -807.41 | -836.39 | 28.98 | 817.81 | 12 |
+| (0.4451, 2.95) | -922.06 | -955.19 | 33.12 | 817.82 | 14 |
+| (0.4451, 3.4625) | -1043.19 | -1081.47 | 38.28 | 817.81 | 14 |
+| (0.4451, 3.975) | -1155.80 | -1199.71 | 43.91 | 817.81 | 14 |
+| (0.4451, 4.4875) | -1261.22 | -1311.30 | 50.08 | 817.81 | 14 |
+| (0.4451, 5) | -1360.55 | -1417.12 | 56.56 | 817.81 | 14 |
+| (0.5997, 0.01) | 135.80 | 122.68 | 13.12 | 867.19 | 12 |
+| (0.5997, 0.0438) | 119.94 | 107.05 | 12.89 | 867.19 | 12 |
+| (0.5997, 0.1163) | 83.35 | 70.69 | 12.66 | 867.20 | 12 |
+| (0.5997, 0.276) | 5.62 | -7.27 | 12.89 | 867.19 | 12 |
+| (0.5997, 0.4494) | -75.64 | -89.08 | 13.44 | 867.20 | 12 |
+| (0.5997, 0.6428) | -161.90 | -176.12 | 14.22 | 867.20 | 12 |
+| (0.5997, 0.8617) | -251.65 | -267.58 | 15.94 | 867.19 | 12 |
+| (0.5997, 1.1129) | -346.20 | -363.93 | 17.73 | 867.19 | 12 |
+| (0.5997, 1.395) | -444.33 | -464.17 | 19.84 | 867.19 | 12 |
+| (0.5997, 1.7162) | -548.02 | -570.29 | 22.27 | 867.20 | 12 |
+| (0.5997, 2.0906) | -660.29 | -685.37 | 25.08 | 867.20 | 12 |
+| (0.5997, 2.5) | -774.46 | -802.74 | 28.28 | 867.19 | 12 |
+| (0.5997, 2.95) | -891.51 | -923.31 | 31.80 | 867.20 | 14 |
+| (0.5997, 3.4625) | -1015.92 | -1051.86 | 35.94 | 867.19 | 14 |
+| (0.5997, 3.975) | -1132.43 | -1172.75 | 40.31 | 867.19 | 14 |
+| (0.5997, 4.4875) | -1242.31 | -1287.15 | 44.84 | 867.19 | 14 |
+| (0.5997, 5) | -1346.40 | -1396.01 | 49.61 | 867.19 | 14 |
+| (0.7937, 0.01) | 178.30 | 164.55 | 13.75 | 921.36 | 12 |
+| (0.7937, 0.0438) | 162.36 | 148.77 | 13.59 | 921.37 | 12 |
+| (0.7937, 0.1163) | 125.60 | 112.16 | 13.44 | 921.36 | 12 |
+| (0.7937, 0.276) | 47.20 | 33.60 | 13.59 | 921.36 | 12 |
+| (0.7937, 0.4494) | -34.18 | -48.09 | 13.91 | 921.36 | 12 |
+| (0.7937, 0.6428) | -120.10 | -134.79 | 14.69 | 921.37 | 12 |
+| (0.7937, 0.8617) | -210.01 | -226.34 | 16.33 | 921.37 | 12 |
+| (0.7937, 1.1129) | -304.67 | -322.79 | 18.13 | 921.37 | 12 |
+| (0.7937, 1.395) | -403.24 | -423.31 | 20.08 | 921.37 | 12 |
+| (0.7937, 1.7162) | -507.57 | -529.92 | 22.34 | 921.36 | 12 |
+| (0.7937, 2.0906) | -620.75 | -645.68 | 24.92 | 921.36 | 12 |
+| (0.7937, 2.5) | -736.16 | -764.05 | 27.89 | 921.36 | 12 |
+| (0.7937, 2.95) | -854.88 | -885.97 | 31.09 | 921.36 | 14 |
+| (0.7937, 3.4625) | -981.58 | -1016.34 | 34.77 | 921.37 | 14 |
+| (0.7937, 3.975) | -1100.62 | -1139.05 | 38.44 | 921.37 | 14 |
+| (0.7937, 4.4875) | -1213.33 | -1255.51 | 42.19 | 921.37 | 14 |
+| (0.7937, 5) | -1320.49 | -1366.51 | 46.02 | 921.36 | 14 |
+| (1.0213, 0.01) | 221.82 | 207.52 | 14.30 | 977.25 | 12 |
 | (1.0213, 0.0438) | 205.96 | 191.82 | 14.14 | 977.25 | 12 |
-| (1.0213, 0.1163) | 169.14 | 155.08 | 14.06 | 977.26 | 12 |
-| (1.0213, 0.276) | 90.30 | 76.16 | 14.14 | 977.26 | 12 |
-| (1.0213, 0.4494) | 8.45 | -5.77 | 14.22 | 977.25 | 12 |
-| (1.0213, 0.6428) | -77.61 | -92.22 | 14.61 | 977.26 | 12 |
-| (1.0213, 0.8617) | -167.90 | -183.76 | 15.86 | 977.25 | 12 |
-| (1.0213, 1.1129) | -263.08 | -280.19 | 17.11 | 977.26 | 12 |
-| (1.0213, 1.395) | -362.32 | -380.99 | 18.67 | 977.26 | 12 |
-| (1.0213, 1.7162) | -467.65 | -487.88 | 20.23 | 977.26 | 12 |
-| (1.0213, 2.0906) | -582.38 | -604.25 | 21.87 | 977.24 | 12 |
-| (1.0213, 2.5) | -699.63 | -723.46 | 23.83 | 977.25 | 12 |
-| (1.0213, 2.95) | -820.62 | -846.40 | 25.78 | 977.25 | 12 |
-| (1.0213, 3.4625) | -949.97 | -978.02 | 28.05 | 977.26 | 12 |
-| (1.0213, 3.975) | -1072.06 | -1102.22 | 30.16 | 977.26 | 14 |
-| (1.0213, 4.4875) | -1187.98 | -1220.17 | 32.19 | 977.25 | 14 |
-| (1.0213, 5) | -1298.58 | -1332.88 | 34.30 | 977.25 | 14 |
+| (1.0213, 0.1163) | 169.13 | 155.06 | 14.06 | 977.26 | 12 |
+| (1.0213, 0.276) | 90.34 | 76.12 | 14.22 | 977.26 | 12 |
+| (1.0213, 0.4494) | 8.78 | -5.75 | 14.53 | 977.25 | 12 |
+| (1.0213, 0.6428) | -77.03 | -92.18 | 15.16 | 977.26 | 12 |
+| (1.0213, 0.8617) | -167.04 | -183.76 | 16.72 | 977.25 | 12 |
+| (1.0213, 1.1129) | -261.82 | -280.18 | 18.36 | 977.26 | 12 |
+| (1.0213, 1.395) | -360.61 | -380.92 | 20.31 | 977.26 | 12 |
+| (1.0213, 1.7162) | -465.35 | -487.85 | 22.50 | 977.26 | 12 |
+| (1.0213, 2.0906) | -579.23 | -604.31 | 25.08 | 977.24 | 12 |
+| (1.0213, 2.5) | -695.64 | -723.45 | 27.81 | 977.25 | 12 |
+| (1.0213, 2.95) | -815.55 | -846.40 | 30.86 | 977.25 | 14 |
+| (1.0213, 3.4625) | -943.82 | -978.04 | 34.22 | 977.26 | 14 |
+| (1.0213, 3.975) | -1064.68 | -1102.18 | 37.50 | 977.26 | 14 |
+| (1.0213, 4.4875) | -1179.28 | -1220.22 | 40.94 | 977.25 | 14 |
+| (1.0213, 5) | -1288.57 | -1332.87 | 44.30 | 977.25 | 14 |
 | (1.2954, 0.01) | 267.83 | 252.99 | 14.84 | 1036.87 | 12 |
 | (1.2954, 0.0438) | 252.05 | 237.29 | 14.77 | 1036.86 | 12 |
-| (1.2954, 0.1163) | 215.31 | 200.70 | 14.61 | 1036.87 | 12 |
-| (1.2954, 0.276) | 136.25 | 121.49 | 14.77 | 1036.87 | 12 |
-| (1.2954, 0.4494) | 54.09 | 39.24 | 14.84 | 1036.87 | 12 |
-| (1.2954, 0.6428) | -31.85 | -47.01 | 15.16 | 1036.87 | 12 |
-| (1.2954, 0.8617) | -122.33 | -138.58 | 16.25 | 1036.88 | 12 |
-| (1.2954, 1.1129) | -217.56 | -235.14 | 17.58 | 1036.87 | 12 |
-| (1.2954, 1.395) | -317.01 | -335.91 | 18.91 | 1036.88 | 12 |
-| (1.2954, 1.7162) | -422.66 | -443.05 | 20.39 | 1036.88 | 12 |
-| (1.2954, 2.0906) | -537.76 | -559.95 | 22.19 | 1036.87 | 12 |
-| (1.2954, 2.5) | -655.81 | -679.72 | 23.91 | 1036.86 | 12 |
-| (1.2954, 2.95) | -777.76 | -803.54 | 25.78 | 1036.86 | 12 |
-| (1.2954, 3.4625) | -908.43 | -936.32 | 27.89 | 1036.86 | 12 |
-| (1.2954, 3.975) | -1031.85 | -1061.77 | 29.92 | 1036.88 | 12 |
-| (1.2954, 4.4875) | -1149.17 | -1180.96 | 31.80 | 1036.88 | 14 |
-| (1.2954, 5) | -1261.25 | -1294.92 | 33.67 | 1036.86 | 14 |
+| (1.2954, 0.1163) | 215.39 | 200.70 | 14.69 | 1036.87 | 12 |
+| (1.2954, 0.276) | 136.35 | 121.43 | 14.92 | 1036.87 | 12 |
+| (1.2954, 0.4494) | 54.35 | 39.28 | 15.08 | 1036.87 | 12 |
+| (1.2954, 0.6428) | -31.39 | -47.02 | 15.62 | 1036.87 | 12 |
+| (1.2954, 0.8617) | -121.49 | -138.60 | 17.11 | 1036.88 | 12 |
+| (1.2954, 1.1129) | -216.37 | -235.12 | 18.75 | 1036.87 | 12 |
+| (1.2954, 1.395) | -315.34 | -335.97 | 20.63 | 1036.88 | 12 |
+| (1.2954, 1.7162) | -420.38 | -443.03 | 22.66 | 1036.88 | 12 |
+| (1.2954, 2.0906) | -534.76 | -559.92 | 25.16 | 1036.87 | 12 |
+| (1.2954, 2.5) | -651.87 | -679.76 | 27.89 | 1036.86 | 12 |
+| (1.2954, 2.95) | -772.85 | -803.56 | 30.70 | 1036.86 | 14 |
+| (1.2954, 3.4625) | -902.36 | -936.27 | 33.91 | 1036.86 | 14 |
+| (1.2954, 3.975) | -1024.60 | -1061.71 | 37.11 | 1036.88 | 14 |
+| (1.2954, 4.4875) | -1140.75 | -1180.99 | 40.23 | 1036.88 | 14 |
+| (1.2954, 5) | -1251.59 | -1294.87 | 43.28 | 1036.86 | 14 |
 | (1.6153, 0.01) | 314.94 | 299.55 | 15.39 | 1098.78 | 12 |
 | (1.6153, 0.0438) | 299.24 | 283.93 | 15.31 | 1098.78 | 12 |
 | (1.6153, 0.1163) | 262.66 | 247.43 | 15.23 | 1098.79 | 12 |
 | (1.6153, 0.276) | 183.59 | 168.20 | 15.39 | 1098.79 | 12 |
-| (1.6153, 0.4494) | 101.24 | 85.77 | 15.47 | 1098.78 | 12 |
-| (1.6153, 0.6428) | 15.18 | -0.52 | 15.70 | 1098.79 | 12 |
-| (1.6153, 0.8617) | -75.43 | -92.15 | 16.72 | 1098.78 | 12 |
-| (1.6153, 1.1129) | -170.82 | -188.79 | 17.97 | 1098.79 | 12 |
-| (1.6153, 1.395) | -270.37 | -289.67 | 19.30 | 1098.78 | 12 |
-| (1.6153, 1.7162) | -376.21 | -396.92 | 20.70 | 1098.78 | 12 |
-| (1.6153, 2.0906) | -491.70 | -514.04 | 22.34 | 1098.77 | 12 |
-| (1.6153, 2.5) | -610.24 | -634.30 | 24.06 | 1098.78 | 12 |
-| (1.6153, 2.95) | -732.89 | -758.82 | 25.94 | 1098.77 | 12 |
-| (1.6153, 3.4625) | -864.52 | -892.49 | 27.97 | 1098.79 | 12 |
-| (1.6153, 3.975) | -989.12 | -1018.88 | 29.77 | 1098.78 | 12 |
-| (1.6153, 4.4875) | -1107.62 | -1139.26 | 31.64 | 1098.78 | 14 |
-| (1.6153, 5) | -1220.97 | -1254.33 | 33.36 | 1098.78 | 14 |
+| (1.6153, 0.4494) | 101.40 | 85.77 | 15.62 | 1098.78 | 12 |
+| (1.6153, 0.6428) | 15.67 | -0.51 | 16.17 | 1098.79 | 12 |
+| (1.6153, 0.8617) | -74.65 | -92.15 | 17.50 | 1098.78 | 12 |
+| (1.6153, 1.1129) | -169.62 | -188.76 | 19.14 | 1098.79 | 12 |
+| (1.6153, 1.395) | -268.70 | -289.64 | 20.94 | 1098.78 | 12 |
+| (1.6153, 1.7162) | -373.93 | -396.90 | 22.97 | 1098.78 | 12 |
+| (1.6153, 2.0906) | -488.70 | -514.01 | 25.31 | 1098.77 | 12 |
+| (1.6153, 2.5) | -606.39 | -634.28 | 27.89 | 1098.78 | 12 |
+| (1.6153, 2.95) | -728.01 | -758.79 | 30.78 | 1098.77 | 14 |
+| (1.6153, 3.4625) | -858.55 | -892.46 | 33.91 | 1098.79 | 14 |
+| (1.6153, 3.975) | -981.99 | -1018.94 | 36.95 | 1098.78 | 14 |
+| (1.6153, 4.4875) | -1099.33 | -1139.26 | 39.92 | 1098.78 | 14 |
+| (1.6153, 5) | -1211.52 | -1254.33 | 42.81 | 1098.78 | 14 |
 | (2.0361, 0.01) | 368.93 | 352.99 | 15.94 | 1170.97 | 12 |
 | (2.0361, 0.0438) | 353.30 | 337.44 | 15.86 | 1170.96 | 12 |
 | (2.0361, 0.1163) | 316.82 | 301.11 | 15.70 | 1170.96 | 12 |
 | (2.0361, 0.276) | 237.86 | 222.00 | 15.86 | 1170.96 | 12 |
-| (2.0361, 0.4494) | 155.41 | 139.39 | 16.02 | 1170.97 | 12 |
-| (2.0361, 0.6428) | 69.38 | 53.13 | 16.25 | 1170.97 | 12 |
-| (2.0361, 0.8617) | -21.42 | -38.53 | 17.11 | 1170.96 | 12 |
-| (2.0361, 1.1129) | -116.87 | -135.31 | 18.44 | 1170.97 | 12 |
-| (2.0361, 1.395) | -216.64 | -236.33 | 19.69 | 1170.96 | 12 |
-| (2.0361, 1.7162) | -322.67 | -343.84 | 21.17 | 1170.97 | 12 |
-| (2.0361, 2.0906) | -438.44 | -461.09 | 22.66 | 1170.97 | 12 |
-| (2.0361, 2.5) | -557.37 | -581.75 | 24.37 | 1170.97 | 12 |
-| (2.0361, 2.95) | -680.68 | -706.78 | 26.09 | 1170.97 | 12 |
-| (2.0361, 3.4625) | -813.15 | -841.20 | 28.05 | 1170.97 | 12 |
-| (2.0361, 3.975) | -938.67 | -968.59 | 29.92 | 1170.96 | 12 |
-| (2.0361, 4.4875) | -1058.24 | -1089.96 | 31.72 | 1170.97 | 14 |
-| (2.0361, 5) | -1172.66 | -1206.18 | 33.52 | 1170.97 | 14 |
+| (2.0361, 0.4494) | 155.56 | 139.39 | 16.17 | 1170.97 | 12 |
+| (2.0361, 0.6428) | 69.79 | 53.15 | 16.64 | 1170.97 | 12 |
+| (2.0361, 0.8617) | -20.73 | -38.54 | 17.81 | 1170.96 | 12 |
+| (2.0361, 1.1129) | -115.77 | -135.30 | 19.53 | 1170.97 | 12 |
+| (2.0361, 1.395) | -215.09 | -236.34 | 21.25 | 1170.96 | 12 |
+| (2.0361, 1.7162) | -320.51 | -343.80 | 23.28 | 1170.97 | 12 |
+| (2.0361, 2.0906) | -435.51 | -461.14 | 25.63 | 1170.97 | 12 |
+| (2.0361, 2.5) | -553.60 | -581.73 | 28.12 | 1170.97 | 12 |
+| (2.0361, 2.95) | -675.90 | -706.76 | 30.86 | 1170.97 | 14 |
+| (2.0361, 3.4625) | -807.30 | -841.20 | 33.91 | 1170.97 | 14 |
+| (2.0361, 3.975) | -931.66 | -968.62 | 36.95 | 1170.96 | 14 |
+| (2.0361, 4.4875) | -1050.17 | -1089.93 | 39.77 | 1170.97 | 14 |
+| (2.0361, 5) | -1163.52 | -1206.17 | 42.66 | 1170.97 | 14 |
 | (2.5, 0.01) | 420.49 | 404.24 | 16.25 | 1241.46 | 12 |
 | (2.5, 0.0438) | 405.02 | 388.77 | 16.25 | 1241.45 | 12 |
 | (2.5, 0.1163) | 368.48 | 352.31 | 16.17 | 1241.46 | 12 |
 | (2.5, 0.276) | 289.63 | 273.31 | 16.33 | 1241.46 | 12 |
-| (2.5, 0.4494) | 207.23 | 190.82 | 16.41 | 1241.45 | 12 |
-| (2.5, 0.6428) | 121.33 | 104.61 | 16.72 | 1241.45 | 12 |
-| (2.5, 0.8617) | 30.43 | 12.93 | 17.50 | 1241.46 | 12 |
-| (2.5, 1.1129) | -65.12 | -84.03 | 18.91 | 1241.46 | 12 |
-| (2.5, 1.395) | -165.01 | -185.09 | 20.08 | 1241.46 | 12 |
-| (2.5, 1.7162) | -271.24 | -292.65 | 21.41 | 1241.46 | 12 |
-| (2.5, 2.0906) | -387.26 | -410.23 | 22.97 | 1241.46 | 12 |
-| (2.5, 2.5) | -506.47 | -531.08 | 24.61 | 1241.45 | 12 |
-| (2.5, 2.95) | -630.23 | -656.56 | 26.33 | 1241.46 | 12 |
-| (2.5, 3.4625) | -763.29 | -791.49 | 28.20 | 1241.46 | 12 |
-| (2.5, 3.975) | -889.55 | -919.55 | 30.00 | 1241.46 | 14 |
-| (2.5, 4.4875) | -1009.88 | -1041.68 | 31.80 | 1241.45 | 14 |
-| (2.5, 5) | -1125.21 | -1158.72 | 33.52 | 1241.45 | 14 |
+| (2.5, 0.4494) | 207.38 | 190.82 | 16.56 | 1241.45 | 12 |
+| (2.5, 0.6428) | 121.66 | 104.63 | 17.03 | 1241.45 | 12 |
+| (2.5, 0.8617) | 31.12 | 12.92 | 18.20 | 1241.46 | 12 |
+| (2.5, 1.1129) | -64.11 | -84.03 | 19.92 | 1241.46 | 12 |
+| (2.5, 1.395) | -163.48 | -185.04 | 21.56 | 1241.46 | 12 |
+| (2.5, 1.7162) | -269.11 | -292.71 | 23.59 | 1241.46 | 12 |
+| (2.5, 2.0906) | -384.43 | -410.21 | 25.78 | 1241.46 | 12 |
+| (2.5, 2.5) | -502.88 | -531.08 | 28.20 | 1241.45 | 12 |
+| (2.5, 2.95) | -625.57 | -656.51 | 30.94 | 1241.46 | 14 |
+| (2.5, 3.4625) | -757.65 | -791.55 | 33.91 | 1241.46 | 14 |
+| (2.5, 3.975) | -882.69 | -919.57 | 36.87 | 1241.46 | 14 |
+| (2.5, 4.4875) | -1002.03 | -1041.64 | 39.61 | 1241.45 | 14 |
+| (2.5, 5) | -1116.22 | -1158.72 | 42.50 | 1241.45 | 14 |
 | (3.0644, 0.01) | 474.79 | 458.30 | 16.48 | 1317.54 | 12 |
 | (3.0644, 0.0438) | 459.39 | 442.91 | 16.48 | 1317.54 | 12 |
 | (3.0644, 0.1163) | 422.55 | 406.15 | 16.41 | 1317.54 | 12 |
 | (3.0644, 0.276) | 343.75 | 327.18 | 16.56 | 1317.54 | 12 |
-| (3.0644, 0.4494) | 261.69 | 244.90 | 16.80 | 1317.54 | 12 |
-| (3.0644, 0.6428) | 175.96 | 158.85 | 17.11 | 1317.54 | 12 |
-| (3.0644, 0.8617) | 85.17 | 67.28 | 17.89 | 1317.54 | 12 |
-| (3.0644, 1.1129) | -10.58 | -29.80 | 19.22 | 1317.54 | 12 |
-| (3.0644, 1.395) | -110.37 | -130.91 | 20.55 | 1317.54 | 12 |
-| (3.0644, 1.7162) | -216.73 | -238.60 | 21.87 | 1317.54 | 12 |
-| (3.0644, 2.0906) | -332.96 | -356.32 | 23.36 | 1317.54 | 12 |
-| (3.0644, 2.5) | -452.49 | -477.41 | 24.92 | 1317.54 | 12 |
-| (3.0644, 2.95) | -576.60 | -603.17 | 26.56 | 1317.54 | 12 |
-| (3.0644, 3.4625) | -710.22 | -738.66 | 28.44 | 1317.54 | 12 |
-| (3.0644, 3.975) | -837.04 | -867.28 | 30.23 | 1317.54 | 14 |
-| (3.0644, 4.4875) | -958.08 | -990.04 | 31.95 | 1317.54 | 14 |
-| (3.0644, 5) | -1074.13 | -1107.72 | 33.59 | 1317.54 | 14 |
+| (3.0644, 0.4494) | 261.77 | 244.90 | 16.88 | 1317.54 | 12 |
+| (3.0644, 0.6428) | 176.20 | 158.78 | 17.42 | 1317.54 | 12 |
+| (3.0644, 0.8617) | 85.76 | 67.24 | 18.52 | 1317.54 | 12 |
+| (3.0644, 1.1129) | -9.60 | -29.75 | 20.16 | 1317.54 | 12 |
+| (3.0644, 1.395) | -108.94 | -130.90 | 21.95 | 1317.54 | 12 |
+| (3.0644, 1.7162) | -214.72 | -238.55 | 23.83 | 1317.54 | 12 |
+| (3.0644, 2.0906) | -330.28 | -356.30 | 26.02 | 1317.54 | 12 |
+| (3.0644, 2.5) | -448.99 | -477.42 | 28.44 | 1317.54 | 12 |
+| (3.0644, 2.95) | -572.20 | -603.14 | 30.94 | 1317.54 | 14 |
+| (3.0644, 3.4625) | -704.71 | -738.62 | 33.91 | 1317.54 | 14 |
+| (3.0644, 3.975) | -830.43 | -867.31 | 36.87 | 1317.54 | 14 |
+| (3.0644, 4.4875) | -950.45 | -989.98 | 39.53 | 1317.54 | 14 |
+| (3.0644, 5) | -1065.46 | -1107.73 | 42.27 | 1317.54 | 14 |
 | (3.7096, 0.01) | 527.91 | 511.43 | 16.48 | 1394.46 | 12 |
 | (3.7096, 0.0438) | 512.68 | 496.04 | 16.64 | 1394.46 | 12 |
 | (3.7096, 0.1163) | 475.47 | 458.90 | 16.56 | 1394.47 | 12 |
 | (3.7096, 0.276) | 396.47 | 379.83 | 16.64 | 1394.46 | 12 |
 | (3.7096, 0.4494) | 314.85 | 297.81 | 17.03 | 1394.47 | 12 |
-| (3.7096, 0.6428) | 229.43 | 212.01 | 17.42 | 1394.46 | 12 |
-| (3.7096, 0.8617) | 138.84 | 120.56 | 18.28 | 1394.46 | 12 |
-| (3.7096, 1.1129) | 43.17 | 23.56 | 19.61 | 1394.46 | 12 |
-| (3.7096, 1.395) | -56.62 | -77.48 | 20.86 | 1394.47 | 12 |
-| (3.7096, 1.7162) | -162.97 | -185.16 | 22.19 | 1394.47 | 12 |
-| (3.7096, 2.0906) | -279.35 | -302.95 | 23.59 | 1394.46 | 12 |
-| (3.7096, 2.5) | -399.12 | -424.28 | 25.16 | 1394.46 | 12 |
-| (3.7096, 2.95) | -523.58 | -550.37 | 26.80 | 1394.47 | 12 |
-| (3.7096, 3.4625) | -657.59 | -686.18 | 28.59 | 1394.46 | 12 |
-| (3.7096, 3.975) | -784.95 | -815.27 | 30.31 | 1394.47 | 14 |
-| (3.7096, 4.4875) | -906.54 | -938.49 | 31.95 | 1394.46 | 14 |
-| (3.7096, 5) | -1023.20 | -1056.87 | 33.67 | 1394.46 | 14 |
+| (3.7096, 0.6428) | 229.58 | 212.01 | 17.58 | 1394.46 | 12 |
+| (3.7096, 0.8617) | 139.25 | 120.58 | 18.67 | 1394.46 | 12 |
+| (3.7096, 1.1129) | 43.95 | 23.56 | 20.39 | 1394.46 | 12 |
+| (3.7096, 1.395) | -55.34 | -77.45 | 22.11 | 1394.47 | 12 |
+| (3.7096, 1.7162) | -161.13 | -185.19 | 24.06 | 1394.47 | 12 |
+| (3.7096, 2.0906) | -276.78 | -302.95 | 26.17 | 1394.46 | 12 |
+| (3.7096, 2.5) | -395.74 | -424.34 | 28.59 | 1394.46 | 12 |
+| (3.7096, 2.95) | -519.24 | -550.33 | 31.09 | 1394.47 | 14 |
+| (3.7096, 3.4625) | -652.31 | -686.22 | 33.91 | 1394.46 | 14 |
+| (3.7096, 3.975) | -778.51 | -815.22 | 36.72 | 1394.47 | 14 |
+| (3.7096, 4.4875) | -899.07 | -938.53 | 39.45 | 1394.46 | 14 |
+| (3.7096, 5) | -1014.72 | -1056.83 | 42.11 | 1394.46 | 14 |
 | (4.3548, 0.01) | 573.54 | 557.21 | 16.33 | 1462.89 | 12 |
 | (4.3548, 0.0438) | 558.54 | 541.97 | 16.56 | 1462.88 | 12 |
 | (4.3548, 0.1163) | 520.89 | 504.33 | 16.56 | 1462.89 | 12 |
 | (4.3548, 0.276) | 441.57 | 424.93 | 16.64 | 1462.89 | 12 |
 | (4.3548, 0.4494) | 360.36 | 343.25 | 17.11 | 1462.89 | 12 |
 | (4.3548, 0.6428) | 275.33 | 257.67 | 17.66 | 1462.89 | 12 |
-| (4.3548, 0.8617) | 184.95 | 166.51 | 18.44 | 1462.89 | 12 |
-| (4.3548, 1.1129) | 89.36 | 69.52 | 19.84 | 1462.89 | 12 |
-| (4.3548, 1.395) | -10.18 | -31.27 | 21.09 | 1462.89 | 12 |
-| (4.3548, 1.7162) | -116.48 | -138.90 | 22.42 | 1462.89 | 12 |
-| (4.3548, 2.0906) | -232.81 | -256.72 | 23.91 | 1462.89 | 12 |
-| (4.3548, 2.5) | -352.75 | -378.14 | 25.39 | 1462.88 | 12 |
-| (4.3548, 2.95) | -477.32 | -504.35 | 27.03 | 1462.89 | 12 |
-| (4.3548, 3.4625) | -611.69 | -640.44 | 28.75 | 1462.88 | 12 |
-| (4.3548, 3.975) | -739.42 | -769.89 | 30.47 | 1462.89 | 14 |
-| (4.3548, 4.4875) | -861.44 | -893.55 | 32.11 | 1462.89 | 14 |
-| (4.3548, 5) | -978.55 | -1012.30 | 33.75 | 1462.88 | 14 |
+| (4.3548, 0.8617) | 185.26 | 166.51 | 18.75 | 1462.89 | 12 |
+| (4.3548, 1.1129) | 90.03 | 69.56 | 20.47 | 1462.89 | 12 |
+| (4.3548, 1.395) | -9.03 | -31.29 | 22.27 | 1462.89 | 12 |
+| (4.3548, 1.7162) | -114.78 | -138.92 | 24.14 | 1462.89 | 12 |
+| (4.3548, 2.0906) | -230.40 | -256.72 | 26.33 | 1462.89 | 12 |
+| (4.3548, 2.5) | -349.55 | -378.15 | 28.59 | 1462.88 | 12 |
+| (4.3548, 2.95) | -473.26 | -504.35 | 31.09 | 1462.89 | 14 |
+| (4.3548, 3.4625) | -606.57 | -640.48 | 33.91 | 1462.88 | 14 |
+| (4.3548, 3.975) | -733.24 | -769.88 | 36.64 | 1462.89 | 14 |
+| (4.3548, 4.4875) | -854.29 | -893.58 | 39.30 | 1462.89 | 14 |
+| (4.3548, 5) | -970.41 | -1012.29 | 41.87 | 1462.88 | 14 |
 | (5, 0.01) | 613.14 | 597.13 | 16.02 | 1524.36 | 12 |
 | (5, 0.0438) | 598.38 | 581.97 | 16.41 | 1524.35 | 12 |
 | (5, 0.1163) | 560.30 | 543.89 | 16.41 | 1524.35 | 12 |
 | (5, 0.276) | 480.64 | 464.08 | 16.56 | 1524.35 | 12 |
 | (5, 0.4494) | 399.78 | 382.67 | 17.11 | 1524.36 | 12 |
 | (5, 0.6428) | 315.13 | 297.39 | 17.73 | 1524.36 | 12 |
-| (5, 0.8617) | 225.02 | 206.51 | 18.52 | 1524.35 | 12 |
-| (5, 1.1129) | 129.52 | 109.59 | 19.92 | 1524.35 | 12 |
-| (5, 1.395) | 30.30 | 9.05 | 21.25 | 1524.36 | 12 |
-| (5, 1.7162) | -75.78 | -98.44 | 22.66 | 1524.36 | 12 |
-| (5, 2.0906) | -192.10 | -216.16 | 24.06 | 1524.35 | 12 |
-| (5, 2.5) | -312.02 | -337.57 | 25.55 | 1524.36 | 12 |
-| (5, 2.95) | -436.72 | -463.83 | 27.11 | 1524.35 | 12 |
-| (5, 3.4625) | -571.25 | -600.16 | 28.91 | 1524.36 | 12 |
-| (5, 3.975) | -699.21 | -729.84 | 30.62 | 1524.36 | 14 |
-| (5, 4.4875) | -821.63 | -853.82 | 32.19 | 1524.36 | 14 |
-| (5, 5) | -939.12 | -972.87 | 33.75 | 1524.36 | 14 |
+| (5, 0.8617) | 225.26 | 206.51 | 18.75 | 1524.35 | 12 |
+| (5, 1.1129) | 130.17 | 109.63 | 20.55 | 1524.35 | 12 |
+| (5, 1.395) | 31.29 | 9.02 | 22.27 | 1524.36 | 12 |
+| (5, 1.7162) | -74.28 | -98.42 | 24.14 | 1524.36 | 12 |
+| (5, 2.0906) | -189.83 | -216.16 | 26.33 | 1524.35 | 12 |
+| (5, 2.5) | -308.99 | -337.59 | 28.59 | 1524.36 | 12 |
+| (5, 2.95) | -432.79 | -463.88 | 31.09 | 1524.35 | 14 |
+| (5, 3.4625) | -566.35 | -600.18 | 33.83 | 1524.36 | 14 |
+| (5, 3.975) | -693.36 | -729.84 | 36.48 | 1524.36 | 14 |
+| (5, 4.4875) | -814.66 | -853.80 | 39.14 | 1524.36 | 14 |
+| (5, 5) | -931.19 | -972.83 | 41.64 | 1524.36 | 14 |
 
 Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the reference delay of the DC-start search.
 
@@ -553,290 +567,290 @@ Every point of hold_rising rise_constraint (hold_rise, pairing B). t0 is the ref
 | (0.01, 0.1163) | -125.53 | -126.71 | 1.17 | 797.83 | 11 |
 | (0.01, 0.276) | -182.61 | -183.78 | 1.17 | 797.84 | 11 |
 | (0.01, 0.4494) | -232.87 | -234.20 | 1.33 | 797.84 | 11 |
-| (0.01, 0.6428) | -279.94 | -281.42 | 1.48 | 797.83 | 11 |
-| (0.01, 0.8617) | -325.71 | -327.35 | 1.64 | 797.84 | 11 |
-| (0.01, 1.1129) | -371.21 | -373.01 | 1.80 | 797.84 | 11 |
-| (0.01, 1.395) | -415.59 | -417.62 | 2.03 | 797.84 | 11 |
-| (0.01, 1.7162) | -459.55 | -461.81 | 2.27 | 797.84 | 11 |
-| (0.01, 2.0906) | -503.92 | -506.42 | 2.50 | 797.84 | 11 |
-| (0.01, 2.5) | -545.64 | -548.45 | 2.81 | 797.85 | 11 |
-| (0.01, 2.95) | -585.17 | -588.22 | 3.05 | 797.84 | 11 |
-| (0.01, 3.4625) | -623.40 | -626.76 | 3.36 | 797.84 | 11 |
-| (0.01, 3.975) | -655.84 | -659.43 | 3.59 | 797.84 | 11 |
-| (0.01, 4.4875) | -683.36 | -687.19 | 3.83 | 797.84 | 11 |
-| (0.01, 5) | -706.82 | -710.88 | 4.06 | 797.85 | 11 |
+| (0.01, 0.6428) | -279.86 | -281.42 | 1.56 | 797.83 | 11 |
+| (0.01, 0.8617) | -325.62 | -327.34 | 1.72 | 797.84 | 11 |
+| (0.01, 1.1129) | -371.11 | -373.06 | 1.95 | 797.84 | 11 |
+| (0.01, 1.395) | -415.47 | -417.66 | 2.19 | 797.84 | 11 |
+| (0.01, 1.7162) | -459.42 | -461.84 | 2.42 | 797.84 | 11 |
+| (0.01, 2.0906) | -503.70 | -506.43 | 2.73 | 797.84 | 11 |
+| (0.01, 2.5) | -545.47 | -548.44 | 2.97 | 797.85 | 11 |
+| (0.01, 2.95) | -584.82 | -588.18 | 3.36 | 797.84 | 11 |
+| (0.01, 3.4625) | -623.00 | -626.75 | 3.75 | 797.84 | 11 |
+| (0.01, 3.975) | -655.32 | -659.38 | 4.06 | 797.84 | 11 |
+| (0.01, 4.4875) | -682.79 | -687.25 | 4.45 | 797.84 | 11 |
+| (0.01, 5) | -706.13 | -710.89 | 4.77 | 797.85 | 11 |
 | (0.0617, 0.01) | -61.35 | -62.52 | 1.17 | 819.57 | 11 |
 | (0.0617, 0.0438) | -75.88 | -77.05 | 1.17 | 819.57 | 11 |
 | (0.0617, 0.1163) | -105.41 | -106.51 | 1.09 | 819.58 | 11 |
 | (0.0617, 0.276) | -162.64 | -163.81 | 1.17 | 819.57 | 11 |
 | (0.0617, 0.4494) | -212.75 | -214.08 | 1.33 | 819.58 | 11 |
 | (0.0617, 0.6428) | -259.50 | -260.99 | 1.48 | 819.57 | 11 |
-| (0.0617, 0.8617) | -305.07 | -306.71 | 1.64 | 819.57 | 11 |
-| (0.0617, 1.1129) | -350.33 | -352.21 | 1.87 | 819.57 | 11 |
-| (0.0617, 1.395) | -394.60 | -396.63 | 2.03 | 819.57 | 11 |
-| (0.0617, 1.7162) | -438.44 | -440.71 | 2.27 | 819.57 | 11 |
-| (0.0617, 2.0906) | -482.82 | -485.25 | 2.42 | 819.57 | 11 |
-| (0.0617, 2.5) | -524.56 | -527.29 | 2.73 | 819.57 | 11 |
-| (0.0617, 2.95) | -564.10 | -567.07 | 2.97 | 819.58 | 11 |
-| (0.0617, 3.4625) | -602.42 | -605.70 | 3.28 | 819.57 | 11 |
-| (0.0617, 3.975) | -634.88 | -638.40 | 3.52 | 819.57 | 11 |
-| (0.0617, 4.4875) | -662.50 | -666.33 | 3.83 | 819.58 | 11 |
-| (0.0617, 5) | -685.98 | -690.04 | 4.06 | 819.57 | 11 |
+| (0.0617, 0.8617) | -304.99 | -306.71 | 1.72 | 819.57 | 11 |
+| (0.0617, 1.1129) | -350.32 | -352.20 | 1.87 | 819.57 | 11 |
+| (0.0617, 1.395) | -394.51 | -396.62 | 2.11 | 819.57 | 11 |
+| (0.0617, 1.7162) | -438.33 | -440.76 | 2.42 | 819.57 | 11 |
+| (0.0617, 2.0906) | -482.62 | -485.28 | 2.66 | 819.57 | 11 |
+| (0.0617, 2.5) | -524.33 | -527.30 | 2.97 | 819.57 | 11 |
+| (0.0617, 2.95) | -563.77 | -567.05 | 3.28 | 819.58 | 11 |
+| (0.0617, 3.4625) | -601.97 | -605.64 | 3.67 | 819.57 | 11 |
+| (0.0617, 3.975) | -634.38 | -638.45 | 4.06 | 819.57 | 11 |
+| (0.0617, 4.4875) | -661.96 | -666.33 | 4.37 | 819.58 | 11 |
+| (0.0617, 5) | -685.39 | -690.08 | 4.69 | 819.57 | 11 |
 | (0.1275, 0.01) | -41.59 | -42.84 | 1.25 | 847.30 | 11 |
 | (0.1275, 0.0438) | -56.43 | -57.68 | 1.25 | 847.32 | 11 |
 | (0.1275, 0.1163) | -86.63 | -87.88 | 1.25 | 847.33 | 11 |
 | (0.1275, 0.276) | -143.70 | -144.95 | 1.25 | 847.31 | 11 |
-| (0.1275, 0.4494) | -193.16 | -194.57 | 1.41 | 847.31 | 11 |
-| (0.1275, 0.6428) | -239.11 | -240.67 | 1.56 | 847.31 | 11 |
-| (0.1275, 0.8617) | -283.85 | -285.57 | 1.72 | 847.32 | 11 |
-| (0.1275, 1.1129) | -328.48 | -330.35 | 1.87 | 847.31 | 11 |
-| (0.1275, 1.395) | -372.26 | -374.29 | 2.03 | 847.31 | 11 |
-| (0.1275, 1.7162) | -415.79 | -418.06 | 2.27 | 847.32 | 11 |
-| (0.1275, 2.0906) | -459.97 | -462.47 | 2.50 | 847.32 | 11 |
-| (0.1275, 2.5) | -501.79 | -504.44 | 2.66 | 847.31 | 11 |
-| (0.1275, 2.95) | -541.50 | -544.39 | 2.89 | 847.31 | 11 |
-| (0.1275, 3.4625) | -580.09 | -583.22 | 3.13 | 847.30 | 11 |
-| (0.1275, 3.975) | -612.91 | -616.27 | 3.36 | 847.31 | 11 |
-| (0.1275, 4.4875) | -640.87 | -644.47 | 3.59 | 847.31 | 11 |
-| (0.1275, 5) | -664.70 | -668.53 | 3.83 | 847.31 | 11 |
-| (0.2126, 0.01) | -21.51 | -23.15 | 1.64 | 883.39 | 11 |
-| (0.2126, 0.0438) | -36.12 | -37.84 | 1.72 | 883.40 | 11 |
-| (0.2126, 0.1163) | -66.99 | -68.31 | 1.33 | 883.39 | 11 |
-| (0.2126, 0.276) | -124.20 | -125.53 | 1.33 | 883.39 | 11 |
-| (0.2126, 0.4494) | -173.35 | -174.84 | 1.48 | 883.40 | 11 |
-| (0.2126, 0.6428) | -218.64 | -220.28 | 1.64 | 883.39 | 11 |
-| (0.2126, 0.8617) | -262.64 | -264.44 | 1.80 | 883.40 | 11 |
-| (0.2126, 1.1129) | -306.64 | -308.52 | 1.87 | 883.39 | 11 |
-| (0.2126, 1.395) | -349.81 | -351.84 | 2.03 | 883.39 | 11 |
-| (0.2126, 1.7162) | -392.87 | -395.13 | 2.27 | 883.40 | 11 |
-| (0.2126, 2.0906) | -436.65 | -439.07 | 2.42 | 883.40 | 11 |
-| (0.2126, 2.5) | -478.20 | -480.85 | 2.66 | 883.40 | 11 |
-| (0.2126, 2.95) | -517.85 | -520.66 | 2.81 | 883.39 | 11 |
-| (0.2126, 3.4625) | -556.44 | -559.57 | 3.12 | 883.40 | 11 |
-| (0.2126, 3.975) | -589.41 | -592.69 | 3.28 | 883.40 | 11 |
-| (0.2126, 4.4875) | -617.62 | -621.13 | 3.52 | 883.39 | 11 |
-| (0.2126, 5) | -641.68 | -645.35 | 3.67 | 883.40 | 11 |
-| (0.3183, 0.01) | -2.21 | -3.54 | 1.33 | 925.84 | 11 |
+| (0.1275, 0.4494) | -193.08 | -194.57 | 1.48 | 847.31 | 11 |
+| (0.1275, 0.6428) | -239.10 | -240.66 | 1.56 | 847.31 | 11 |
+| (0.1275, 0.8617) | -283.84 | -285.56 | 1.72 | 847.32 | 11 |
+| (0.1275, 1.1129) | -328.39 | -330.34 | 1.95 | 847.31 | 11 |
+| (0.1275, 1.395) | -372.17 | -374.28 | 2.11 | 847.31 | 11 |
+| (0.1275, 1.7162) | -415.68 | -418.03 | 2.34 | 847.32 | 11 |
+| (0.1275, 2.0906) | -459.85 | -462.42 | 2.58 | 847.32 | 11 |
+| (0.1275, 2.5) | -501.57 | -504.46 | 2.89 | 847.31 | 11 |
+| (0.1275, 2.95) | -541.19 | -544.39 | 3.20 | 847.31 | 11 |
+| (0.1275, 3.4625) | -579.67 | -583.26 | 3.59 | 847.30 | 11 |
+| (0.1275, 3.975) | -612.44 | -616.27 | 3.83 | 847.31 | 11 |
+| (0.1275, 4.4875) | -640.29 | -644.51 | 4.22 | 847.31 | 11 |
+| (0.1275, 5) | -664.08 | -668.54 | 4.45 | 847.31 | 11 |
+| (0.2126, 0.01) | -19.87 | -23.15 | 3.28 | 883.39 | 11 |
+| (0.2126, 0.0438) | -34.32 | -37.84 | 3.52 | 883.40 | 11 |
+| (0.2126, 0.1163) | -66.96 | -68.29 | 1.33 | 883.39 | 11 |
+| (0.2126, 0.276) | -124.18 | -125.51 | 1.33 | 883.39 | 11 |
+| (0.2126, 0.4494) | -173.33 | -174.82 | 1.48 | 883.40 | 11 |
+| (0.2126, 0.6428) | -218.63 | -220.27 | 1.64 | 883.39 | 11 |
+| (0.2126, 0.8617) | -262.63 | -264.42 | 1.80 | 883.40 | 11 |
+| (0.2126, 1.1129) | -306.55 | -308.51 | 1.95 | 883.39 | 11 |
+| (0.2126, 1.395) | -349.72 | -351.82 | 2.11 | 883.39 | 11 |
+| (0.2126, 1.7162) | -392.77 | -395.11 | 2.34 | 883.40 | 11 |
+| (0.2126, 2.0906) | -436.46 | -439.12 | 2.66 | 883.40 | 11 |
+| (0.2126, 2.5) | -477.99 | -480.88 | 2.89 | 883.40 | 11 |
+| (0.2126, 2.95) | -517.55 | -520.67 | 3.13 | 883.39 | 11 |
+| (0.2126, 3.4625) | -556.11 | -559.55 | 3.44 | 883.40 | 11 |
+| (0.2126, 3.975) | -589.05 | -592.72 | 3.67 | 883.40 | 11 |
+| (0.2126, 4.4875) | -617.15 | -621.13 | 3.98 | 883.39 | 11 |
+| (0.2126, 5) | -641.10 | -645.40 | 4.30 | 883.40 | 11 |
+| (0.3183, 0.01) | -2.13 | -3.54 | 1.41 | 925.84 | 11 |
 | (0.3183, 0.0438) | -16.74 | -18.15 | 1.41 | 925.84 | 11 |
-| (0.3183, 0.1163) | -47.05 | -48.46 | 1.41 | 925.84 | 11 |
-| (0.3183, 0.276) | -104.36 | -105.77 | 1.41 | 925.85 | 11 |
-| (0.3183, 0.4494) | -153.47 | -155.03 | 1.56 | 925.85 | 11 |
-| (0.3183, 0.6428) | -198.47 | -200.11 | 1.64 | 925.86 | 11 |
-| (0.3183, 0.8617) | -241.90 | -243.70 | 1.80 | 925.85 | 11 |
-| (0.3183, 1.1129) | -285.26 | -287.22 | 1.95 | 925.84 | 11 |
-| (0.3183, 1.395) | -327.94 | -329.97 | 2.03 | 925.84 | 11 |
-| (0.3183, 1.7162) | -370.52 | -372.78 | 2.27 | 925.84 | 11 |
-| (0.3183, 2.0906) | -413.90 | -416.32 | 2.42 | 925.85 | 11 |
-| (0.3183, 2.5) | -455.24 | -457.82 | 2.58 | 925.85 | 11 |
-| (0.3183, 2.95) | -494.66 | -497.40 | 2.73 | 925.86 | 11 |
-| (0.3183, 3.4625) | -533.24 | -536.20 | 2.97 | 925.85 | 11 |
-| (0.3183, 3.975) | -566.26 | -569.46 | 3.20 | 925.84 | 11 |
-| (0.3183, 4.4875) | -594.60 | -597.96 | 3.36 | 925.84 | 11 |
-| (0.3183, 5) | -618.87 | -622.39 | 3.52 | 925.85 | 11 |
+| (0.3183, 0.1163) | -47.06 | -48.47 | 1.41 | 925.84 | 11 |
+| (0.3183, 0.276) | -104.32 | -105.73 | 1.41 | 925.85 | 11 |
+| (0.3183, 0.4494) | -153.45 | -155.01 | 1.56 | 925.85 | 11 |
+| (0.3183, 0.6428) | -198.39 | -200.11 | 1.72 | 925.86 | 11 |
+| (0.3183, 0.8617) | -241.92 | -243.72 | 1.80 | 925.85 | 11 |
+| (0.3183, 1.1129) | -285.23 | -287.26 | 2.03 | 925.84 | 11 |
+| (0.3183, 1.395) | -327.85 | -329.96 | 2.11 | 925.84 | 11 |
+| (0.3183, 1.7162) | -370.45 | -372.79 | 2.34 | 925.84 | 11 |
+| (0.3183, 2.0906) | -413.77 | -416.34 | 2.58 | 925.85 | 11 |
+| (0.3183, 2.5) | -455.04 | -457.85 | 2.81 | 925.85 | 11 |
+| (0.3183, 2.95) | -494.39 | -497.44 | 3.05 | 925.86 | 11 |
+| (0.3183, 3.4625) | -532.96 | -536.24 | 3.28 | 925.85 | 11 |
+| (0.3183, 3.975) | -565.91 | -569.42 | 3.52 | 925.84 | 11 |
+| (0.3183, 4.4875) | -594.16 | -597.91 | 3.75 | 925.84 | 11 |
+| (0.3183, 5) | -618.36 | -622.34 | 3.98 | 925.85 | 11 |
 | (0.4451, 0.01) | 17.24 | 15.84 | 1.41 | 970.94 | 11 |
-| (0.4451, 0.0438) | 2.79 | 1.38 | 1.41 | 970.94 | 11 |
-| (0.4451, 0.1163) | -27.20 | -28.60 | 1.41 | 970.94 | 11 |
-| (0.4451, 0.276) | -84.34 | -85.75 | 1.41 | 970.95 | 11 |
-| (0.4451, 0.4494) | -133.58 | -135.14 | 1.56 | 970.94 | 11 |
-| (0.4451, 0.6428) | -178.41 | -180.05 | 1.64 | 970.93 | 11 |
-| (0.4451, 0.8617) | -221.58 | -223.38 | 1.80 | 970.94 | 11 |
-| (0.4451, 1.1129) | -264.56 | -266.51 | 1.95 | 970.93 | 11 |
-| (0.4451, 1.395) | -306.81 | -308.84 | 2.03 | 970.94 | 11 |
-| (0.4451, 1.7162) | -348.97 | -351.16 | 2.19 | 970.93 | 11 |
-| (0.4451, 2.0906) | -392.03 | -394.37 | 2.34 | 970.95 | 11 |
-| (0.4451, 2.5) | -433.10 | -435.60 | 2.50 | 970.94 | 11 |
-| (0.4451, 2.95) | -472.30 | -474.95 | 2.66 | 970.94 | 11 |
-| (0.4451, 3.4625) | -510.85 | -513.66 | 2.81 | 970.94 | 11 |
-| (0.4451, 3.975) | -543.85 | -546.90 | 3.05 | 970.94 | 11 |
-| (0.4451, 4.4875) | -572.32 | -575.45 | 3.12 | 970.94 | 11 |
-| (0.4451, 5) | -596.66 | -600.02 | 3.36 | 970.94 | 11 |
+| (0.4451, 0.0438) | 2.87 | 1.38 | 1.48 | 970.94 | 11 |
+| (0.4451, 0.1163) | -27.19 | -28.59 | 1.41 | 970.94 | 11 |
+| (0.4451, 0.276) | -84.32 | -85.81 | 1.48 | 970.95 | 11 |
+| (0.4451, 0.4494) | -133.55 | -135.19 | 1.64 | 970.94 | 11 |
+| (0.4451, 0.6428) | -178.37 | -180.09 | 1.72 | 970.93 | 11 |
+| (0.4451, 0.8617) | -221.53 | -223.40 | 1.88 | 970.94 | 11 |
+| (0.4451, 1.1129) | -264.49 | -266.52 | 2.03 | 970.93 | 11 |
+| (0.4451, 1.395) | -306.72 | -308.83 | 2.11 | 970.94 | 11 |
+| (0.4451, 1.7162) | -348.87 | -351.14 | 2.27 | 970.93 | 11 |
+| (0.4451, 2.0906) | -391.91 | -394.41 | 2.50 | 970.95 | 11 |
+| (0.4451, 2.5) | -432.87 | -435.60 | 2.73 | 970.94 | 11 |
+| (0.4451, 2.95) | -472.04 | -475.01 | 2.97 | 970.94 | 11 |
+| (0.4451, 3.4625) | -510.55 | -513.68 | 3.13 | 970.94 | 11 |
+| (0.4451, 3.975) | -543.52 | -546.88 | 3.36 | 970.94 | 11 |
+| (0.4451, 4.4875) | -571.87 | -575.47 | 3.59 | 970.94 | 11 |
+| (0.4451, 5) | -596.25 | -600.07 | 3.83 | 970.94 | 11 |
 | (0.5997, 0.01) | 37.16 | 35.76 | 1.41 | 1019.04 | 11 |
-| (0.5997, 0.0438) | 22.87 | 21.46 | 1.41 | 1019.02 | 11 |
-| (0.5997, 0.1163) | -6.71 | -8.19 | 1.48 | 1019.04 | 11 |
-| (0.5997, 0.276) | -63.49 | -65.05 | 1.56 | 1019.04 | 11 |
-| (0.5997, 0.4494) | -113.03 | -114.59 | 1.56 | 1019.03 | 11 |
-| (0.5997, 0.6428) | -157.74 | -159.46 | 1.72 | 1019.03 | 11 |
-| (0.5997, 0.8617) | -200.77 | -202.57 | 1.80 | 1019.04 | 11 |
-| (0.5997, 1.1129) | -243.51 | -245.38 | 1.87 | 1019.03 | 11 |
-| (0.5997, 1.395) | -285.41 | -287.36 | 1.95 | 1019.04 | 11 |
-| (0.5997, 1.7162) | -327.26 | -329.37 | 2.11 | 1019.04 | 11 |
-| (0.5997, 2.0906) | -369.94 | -372.29 | 2.34 | 1019.04 | 11 |
-| (0.5997, 2.5) | -410.76 | -413.18 | 2.42 | 1019.03 | 11 |
-| (0.5997, 2.95) | -449.76 | -452.42 | 2.66 | 1019.02 | 11 |
-| (0.5997, 3.4625) | -488.17 | -490.90 | 2.73 | 1019.05 | 11 |
-| (0.5997, 3.975) | -521.26 | -524.15 | 2.89 | 1019.04 | 11 |
-| (0.5997, 4.4875) | -549.67 | -552.72 | 3.05 | 1019.03 | 11 |
-| (0.5997, 5) | -574.25 | -577.37 | 3.13 | 1019.04 | 11 |
-| (0.7937, 0.01) | 58.49 | 57.01 | 1.48 | 1071.48 | 11 |
-| (0.7937, 0.0438) | 44.35 | 42.87 | 1.48 | 1071.48 | 11 |
-| (0.7937, 0.1163) | 15.11 | 13.63 | 1.48 | 1071.48 | 11 |
+| (0.5997, 0.0438) | 22.95 | 21.46 | 1.48 | 1019.02 | 11 |
+| (0.5997, 0.1163) | -6.69 | -8.18 | 1.48 | 1019.04 | 11 |
+| (0.5997, 0.276) | -63.47 | -65.03 | 1.56 | 1019.04 | 11 |
+| (0.5997, 0.4494) | -112.92 | -114.64 | 1.72 | 1019.03 | 11 |
+| (0.5997, 0.6428) | -157.77 | -159.49 | 1.72 | 1019.03 | 11 |
+| (0.5997, 0.8617) | -200.72 | -202.59 | 1.88 | 1019.04 | 11 |
+| (0.5997, 1.1129) | -243.44 | -245.39 | 1.95 | 1019.03 | 11 |
+| (0.5997, 1.395) | -285.25 | -287.43 | 2.19 | 1019.04 | 11 |
+| (0.5997, 1.7162) | -327.15 | -329.41 | 2.27 | 1019.04 | 11 |
+| (0.5997, 2.0906) | -369.81 | -372.23 | 2.42 | 1019.04 | 11 |
+| (0.5997, 2.5) | -410.60 | -413.18 | 2.58 | 1019.03 | 11 |
+| (0.5997, 2.95) | -449.59 | -452.40 | 2.81 | 1019.02 | 11 |
+| (0.5997, 3.4625) | -487.89 | -490.93 | 3.05 | 1019.05 | 11 |
+| (0.5997, 3.975) | -520.87 | -524.16 | 3.28 | 1019.04 | 11 |
+| (0.5997, 4.4875) | -549.33 | -552.77 | 3.44 | 1019.03 | 11 |
+| (0.5997, 5) | -573.80 | -577.40 | 3.59 | 1019.04 | 11 |
+| (0.7937, 0.01) | 58.57 | 57.01 | 1.56 | 1071.48 | 11 |
+| (0.7937, 0.0438) | 44.43 | 42.87 | 1.56 | 1071.48 | 11 |
+| (0.7937, 0.1163) | 15.19 | 13.63 | 1.56 | 1071.48 | 11 |
 | (0.7937, 0.276) | -41.24 | -42.80 | 1.56 | 1071.48 | 11 |
-| (0.7937, 0.4494) | -90.95 | -92.59 | 1.64 | 1071.46 | 11 |
-| (0.7937, 0.6428) | -135.84 | -137.48 | 1.64 | 1071.48 | 11 |
-| (0.7937, 0.8617) | -178.68 | -180.48 | 1.80 | 1071.48 | 11 |
-| (0.7937, 1.1129) | -221.21 | -223.08 | 1.88 | 1071.48 | 11 |
-| (0.7937, 1.395) | -262.87 | -264.82 | 1.95 | 1071.49 | 11 |
-| (0.7937, 1.7162) | -304.45 | -306.48 | 2.03 | 1071.49 | 11 |
-| (0.7937, 2.0906) | -346.82 | -349.00 | 2.19 | 1071.47 | 11 |
-| (0.7937, 2.5) | -387.36 | -389.71 | 2.34 | 1071.48 | 11 |
-| (0.7937, 2.95) | -426.23 | -428.65 | 2.42 | 1071.49 | 11 |
-| (0.7937, 3.4625) | -464.48 | -467.14 | 2.66 | 1071.47 | 11 |
-| (0.7937, 3.975) | -497.49 | -500.23 | 2.73 | 1071.48 | 11 |
-| (0.7937, 4.4875) | -525.98 | -528.87 | 2.89 | 1071.47 | 11 |
-| (0.7937, 5) | -550.55 | -553.52 | 2.97 | 1071.48 | 11 |
-| (1.0213, 0.01) | 79.59 | 78.18 | 1.41 | 1125.63 | 11 |
+| (0.7937, 0.4494) | -90.88 | -92.52 | 1.64 | 1071.46 | 11 |
+| (0.7937, 0.6428) | -135.77 | -137.49 | 1.72 | 1071.48 | 11 |
+| (0.7937, 0.8617) | -178.69 | -180.48 | 1.80 | 1071.48 | 11 |
+| (0.7937, 1.1129) | -221.14 | -223.10 | 1.95 | 1071.48 | 11 |
+| (0.7937, 1.395) | -262.73 | -264.84 | 2.11 | 1071.49 | 11 |
+| (0.7937, 1.7162) | -304.29 | -306.48 | 2.19 | 1071.49 | 11 |
+| (0.7937, 2.0906) | -346.65 | -349.00 | 2.34 | 1071.47 | 11 |
+| (0.7937, 2.5) | -387.19 | -389.69 | 2.50 | 1071.48 | 11 |
+| (0.7937, 2.95) | -425.96 | -428.70 | 2.73 | 1071.49 | 11 |
+| (0.7937, 3.4625) | -464.19 | -467.08 | 2.89 | 1071.47 | 11 |
+| (0.7937, 3.975) | -497.17 | -500.22 | 3.05 | 1071.48 | 11 |
+| (0.7937, 4.4875) | -525.55 | -528.83 | 3.28 | 1071.47 | 11 |
+| (0.7937, 5) | -550.10 | -553.54 | 3.44 | 1071.48 | 11 |
+| (1.0213, 0.01) | 79.66 | 78.18 | 1.48 | 1125.63 | 11 |
 | (1.0213, 0.0438) | 65.60 | 64.12 | 1.48 | 1125.62 | 11 |
-| (1.0213, 0.1163) | 36.78 | 35.29 | 1.48 | 1125.63 | 11 |
-| (1.0213, 0.276) | -19.06 | -20.62 | 1.56 | 1125.63 | 11 |
-| (1.0213, 0.4494) | -68.90 | -70.47 | 1.56 | 1125.62 | 11 |
-| (1.0213, 0.6428) | -113.95 | -115.59 | 1.64 | 1125.63 | 11 |
-| (1.0213, 0.8617) | -156.89 | -158.61 | 1.72 | 1125.62 | 11 |
-| (1.0213, 1.1129) | -199.22 | -201.09 | 1.88 | 1125.63 | 11 |
-| (1.0213, 1.395) | -240.65 | -242.60 | 1.95 | 1125.63 | 11 |
-| (1.0213, 1.7162) | -281.97 | -284.00 | 2.03 | 1125.62 | 11 |
-| (1.0213, 2.0906) | -324.12 | -326.23 | 2.11 | 1125.62 | 11 |
-| (1.0213, 2.5) | -364.42 | -366.69 | 2.27 | 1125.62 | 11 |
-| (1.0213, 2.95) | -403.10 | -405.45 | 2.34 | 1125.62 | 11 |
-| (1.0213, 3.4625) | -441.21 | -443.71 | 2.50 | 1125.62 | 11 |
-| (1.0213, 3.975) | -474.17 | -476.75 | 2.58 | 1125.63 | 11 |
-| (1.0213, 4.4875) | -502.60 | -505.33 | 2.73 | 1125.63 | 11 |
-| (1.0213, 5) | -527.27 | -530.08 | 2.81 | 1125.62 | 11 |
-| (1.2954, 0.01) | 101.07 | 99.66 | 1.41 | 1183.28 | 11 |
-| (1.2954, 0.0438) | 87.09 | 85.68 | 1.41 | 1183.27 | 11 |
+| (1.0213, 0.1163) | 36.84 | 35.28 | 1.56 | 1125.63 | 11 |
+| (1.0213, 0.276) | -19.00 | -20.64 | 1.64 | 1125.63 | 11 |
+| (1.0213, 0.4494) | -68.86 | -70.50 | 1.64 | 1125.62 | 11 |
+| (1.0213, 0.6428) | -113.92 | -115.63 | 1.72 | 1125.63 | 11 |
+| (1.0213, 0.8617) | -156.79 | -158.66 | 1.88 | 1125.62 | 11 |
+| (1.0213, 1.1129) | -199.19 | -201.07 | 1.88 | 1125.63 | 11 |
+| (1.0213, 1.395) | -240.56 | -242.60 | 2.03 | 1125.63 | 11 |
+| (1.0213, 1.7162) | -281.89 | -284.00 | 2.11 | 1125.62 | 11 |
+| (1.0213, 2.0906) | -324.04 | -326.30 | 2.27 | 1125.62 | 11 |
+| (1.0213, 2.5) | -364.27 | -366.69 | 2.42 | 1125.62 | 11 |
+| (1.0213, 2.95) | -402.87 | -405.45 | 2.58 | 1125.62 | 11 |
+| (1.0213, 3.4625) | -440.97 | -443.70 | 2.73 | 1125.62 | 11 |
+| (1.0213, 3.975) | -473.83 | -476.72 | 2.89 | 1125.63 | 11 |
+| (1.0213, 4.4875) | -502.32 | -505.37 | 3.05 | 1125.63 | 11 |
+| (1.0213, 5) | -526.91 | -530.11 | 3.20 | 1125.62 | 11 |
+| (1.2954, 0.01) | 101.15 | 99.66 | 1.48 | 1183.28 | 11 |
+| (1.2954, 0.0438) | 87.16 | 85.68 | 1.48 | 1183.27 | 11 |
 | (1.2954, 0.1163) | 58.73 | 57.25 | 1.48 | 1183.28 | 11 |
-| (1.2954, 0.276) | 3.46 | 1.97 | 1.48 | 1183.27 | 11 |
-| (1.2954, 0.4494) | -46.32 | -47.88 | 1.56 | 1183.27 | 11 |
-| (1.2954, 0.6428) | -91.61 | -93.25 | 1.64 | 1183.27 | 11 |
-| (1.2954, 0.8617) | -134.66 | -136.31 | 1.64 | 1183.27 | 11 |
-| (1.2954, 1.1129) | -176.96 | -178.76 | 1.80 | 1183.27 | 11 |
-| (1.2954, 1.395) | -218.29 | -220.09 | 1.80 | 1183.27 | 11 |
-| (1.2954, 1.7162) | -259.42 | -261.37 | 1.95 | 1183.29 | 11 |
-| (1.2954, 2.0906) | -301.33 | -303.36 | 2.03 | 1183.27 | 11 |
-| (1.2954, 2.5) | -341.39 | -343.49 | 2.11 | 1183.28 | 11 |
-| (1.2954, 2.95) | -379.86 | -382.05 | 2.19 | 1183.29 | 11 |
-| (1.2954, 3.4625) | -417.83 | -420.17 | 2.34 | 1183.29 | 11 |
-| (1.2954, 3.975) | -450.71 | -453.06 | 2.34 | 1183.27 | 11 |
-| (1.2954, 4.4875) | -479.15 | -481.65 | 2.50 | 1183.28 | 11 |
-| (1.2954, 5) | -503.83 | -506.41 | 2.58 | 1183.28 | 11 |
-| (1.6153, 0.01) | 122.09 | 120.76 | 1.33 | 1242.95 | 11 |
-| (1.6153, 0.0438) | 108.18 | 106.85 | 1.33 | 1242.95 | 11 |
-| (1.6153, 0.1163) | 80.15 | 78.74 | 1.41 | 1242.95 | 11 |
-| (1.6153, 0.276) | 25.59 | 24.18 | 1.41 | 1242.94 | 11 |
-| (1.6153, 0.4494) | -24.12 | -25.60 | 1.48 | 1242.95 | 11 |
-| (1.6153, 0.6428) | -69.64 | -71.20 | 1.56 | 1242.96 | 11 |
-| (1.6153, 0.8617) | -112.88 | -114.44 | 1.56 | 1242.95 | 11 |
-| (1.6153, 1.1129) | -155.24 | -156.88 | 1.64 | 1242.94 | 11 |
-| (1.6153, 1.395) | -196.55 | -198.19 | 1.64 | 1242.94 | 11 |
-| (1.6153, 1.7162) | -237.50 | -239.30 | 1.80 | 1242.96 | 11 |
-| (1.6153, 2.0906) | -279.29 | -281.09 | 1.80 | 1242.97 | 11 |
-| (1.6153, 2.5) | -319.13 | -321.09 | 1.95 | 1242.97 | 11 |
-| (1.6153, 2.95) | -357.46 | -359.41 | 1.95 | 1242.96 | 11 |
-| (1.6153, 3.4625) | -395.24 | -397.35 | 2.11 | 1242.94 | 11 |
-| (1.6153, 3.975) | -428.03 | -430.22 | 2.19 | 1242.94 | 11 |
-| (1.6153, 4.4875) | -456.44 | -458.71 | 2.27 | 1242.97 | 11 |
-| (1.6153, 5) | -481.10 | -483.45 | 2.34 | 1242.97 | 11 |
-| (2.0361, 0.01) | 144.82 | 143.49 | 1.33 | 1312.20 | 11 |
-| (2.0361, 0.0438) | 130.99 | 129.66 | 1.33 | 1312.19 | 11 |
-| (2.0361, 0.1163) | 103.28 | 102.03 | 1.25 | 1312.20 | 11 |
-| (2.0361, 0.276) | 49.44 | 48.11 | 1.33 | 1312.20 | 11 |
-| (2.0361, 0.4494) | -0.04 | -1.45 | 1.41 | 1312.20 | 11 |
-| (2.0361, 0.6428) | -45.86 | -47.26 | 1.41 | 1312.19 | 11 |
-| (2.0361, 0.8617) | -89.27 | -90.76 | 1.48 | 1312.19 | 11 |
-| (2.0361, 1.1129) | -131.83 | -133.31 | 1.48 | 1312.20 | 11 |
-| (2.0361, 1.395) | -173.06 | -174.62 | 1.56 | 1312.20 | 11 |
-| (2.0361, 1.7162) | -214.06 | -215.63 | 1.56 | 1312.19 | 11 |
-| (2.0361, 2.0906) | -255.61 | -257.33 | 1.72 | 1312.20 | 11 |
-| (2.0361, 2.5) | -295.34 | -297.06 | 1.72 | 1312.19 | 11 |
-| (2.0361, 2.95) | -333.46 | -335.18 | 1.72 | 1312.20 | 11 |
-| (2.0361, 3.4625) | -371.10 | -372.97 | 1.87 | 1312.20 | 11 |
-| (2.0361, 3.975) | -403.73 | -405.69 | 1.95 | 1312.20 | 11 |
-| (2.0361, 4.4875) | -432.07 | -434.10 | 2.03 | 1312.18 | 11 |
-| (2.0361, 5) | -456.74 | -458.85 | 2.11 | 1312.19 | 11 |
-| (2.5, 0.01) | 164.90 | 163.73 | 1.17 | 1379.38 | 11 |
-| (2.5, 0.0438) | 151.07 | 149.90 | 1.17 | 1379.39 | 11 |
-| (2.5, 0.1163) | 123.75 | 122.58 | 1.17 | 1379.37 | 11 |
-| (2.5, 0.276) | 70.61 | 69.36 | 1.25 | 1379.38 | 11 |
-| (2.5, 0.4494) | 21.43 | 20.18 | 1.25 | 1379.39 | 11 |
-| (2.5, 0.6428) | -24.60 | -25.93 | 1.33 | 1379.39 | 11 |
-| (2.5, 0.8617) | -68.27 | -69.59 | 1.33 | 1379.39 | 11 |
-| (2.5, 1.1129) | -111.03 | -112.35 | 1.33 | 1379.39 | 11 |
-| (2.5, 1.395) | -152.33 | -153.73 | 1.41 | 1379.39 | 11 |
-| (2.5, 1.7162) | -193.26 | -194.74 | 1.48 | 1379.39 | 11 |
-| (2.5, 2.0906) | -234.80 | -236.28 | 1.48 | 1379.37 | 11 |
-| (2.5, 2.5) | -274.44 | -275.93 | 1.48 | 1379.39 | 11 |
-| (2.5, 2.95) | -312.39 | -313.95 | 1.56 | 1379.39 | 11 |
-| (2.5, 3.4625) | -349.91 | -351.47 | 1.56 | 1379.39 | 11 |
-| (2.5, 3.975) | -382.42 | -384.06 | 1.64 | 1379.39 | 11 |
-| (2.5, 4.4875) | -410.72 | -412.36 | 1.64 | 1379.39 | 11 |
-| (2.5, 5) | -435.34 | -437.14 | 1.80 | 1379.39 | 11 |
-| (3.0644, 0.01) | 184.12 | 183.02 | 1.09 | 1451.28 | 11 |
-| (3.0644, 0.0438) | 170.37 | 169.27 | 1.09 | 1451.26 | 11 |
-| (3.0644, 0.1163) | 143.30 | 142.20 | 1.09 | 1451.27 | 11 |
-| (3.0644, 0.276) | 90.85 | 89.76 | 1.09 | 1451.26 | 11 |
-| (3.0644, 0.4494) | 41.95 | 40.86 | 1.09 | 1451.26 | 11 |
-| (3.0644, 0.6428) | -4.14 | -5.24 | 1.09 | 1451.27 | 11 |
-| (3.0644, 0.8617) | -48.04 | -49.21 | 1.17 | 1451.27 | 11 |
-| (3.0644, 1.1129) | -90.99 | -92.16 | 1.17 | 1451.26 | 11 |
-| (3.0644, 1.395) | -132.51 | -133.68 | 1.17 | 1451.26 | 11 |
-| (3.0644, 1.7162) | -173.53 | -174.70 | 1.17 | 1451.27 | 11 |
-| (3.0644, 2.0906) | -215.09 | -216.26 | 1.17 | 1451.27 | 11 |
-| (3.0644, 2.5) | -254.52 | -255.77 | 1.25 | 1451.27 | 11 |
-| (3.0644, 2.95) | -292.40 | -293.65 | 1.25 | 1451.27 | 11 |
-| (3.0644, 3.4625) | -329.75 | -331.08 | 1.33 | 1451.27 | 11 |
-| (3.0644, 3.975) | -362.19 | -363.51 | 1.33 | 1451.26 | 11 |
-| (3.0644, 4.4875) | -390.40 | -391.81 | 1.41 | 1451.26 | 11 |
-| (3.0644, 5) | -415.02 | -416.43 | 1.41 | 1451.27 | 11 |
-| (3.7096, 0.01) | 200.68 | 199.74 | 0.94 | 1523.13 | 11 |
-| (3.7096, 0.0438) | 186.93 | 186.07 | 0.86 | 1523.12 | 11 |
-| (3.7096, 0.1163) | 160.17 | 159.23 | 0.94 | 1523.11 | 11 |
-| (3.7096, 0.276) | 108.34 | 107.40 | 0.94 | 1523.13 | 11 |
-| (3.7096, 0.4494) | 59.87 | 58.93 | 0.94 | 1523.12 | 11 |
-| (3.7096, 0.6428) | 13.70 | 12.76 | 0.94 | 1523.13 | 11 |
-| (3.7096, 0.8617) | -30.43 | -31.37 | 0.94 | 1523.11 | 11 |
-| (3.7096, 1.1129) | -73.65 | -74.59 | 0.94 | 1523.13 | 11 |
-| (3.7096, 1.395) | -115.39 | -116.33 | 0.94 | 1523.12 | 11 |
-| (3.7096, 1.7162) | -156.51 | -157.45 | 0.94 | 1523.12 | 11 |
-| (3.7096, 2.0906) | -198.03 | -199.05 | 1.02 | 1523.12 | 11 |
-| (3.7096, 2.5) | -237.50 | -238.51 | 1.02 | 1523.11 | 11 |
-| (3.7096, 2.95) | -275.26 | -276.27 | 1.02 | 1523.12 | 11 |
-| (3.7096, 3.4625) | -312.55 | -313.57 | 1.02 | 1523.12 | 11 |
-| (3.7096, 3.975) | -344.85 | -345.86 | 1.02 | 1523.12 | 11 |
-| (3.7096, 4.4875) | -373.01 | -374.10 | 1.09 | 1523.11 | 11 |
-| (3.7096, 5) | -397.57 | -398.66 | 1.09 | 1523.11 | 11 |
-| (4.3548, 0.01) | 212.79 | 212.01 | 0.78 | 1586.16 | 11 |
-| (4.3548, 0.0438) | 199.04 | 198.34 | 0.70 | 1586.18 | 11 |
-| (4.3548, 0.1163) | 172.51 | 171.73 | 0.78 | 1586.16 | 11 |
-| (4.3548, 0.276) | 121.12 | 120.34 | 0.78 | 1586.16 | 11 |
-| (4.3548, 0.4494) | 73.13 | 72.34 | 0.78 | 1586.17 | 11 |
-| (4.3548, 0.6428) | 27.02 | 26.16 | 0.86 | 1586.17 | 11 |
-| (4.3548, 0.8617) | -17.35 | -18.13 | 0.78 | 1586.16 | 11 |
-| (4.3548, 1.1129) | -60.77 | -61.63 | 0.86 | 1586.16 | 11 |
-| (4.3548, 1.395) | -102.74 | -103.52 | 0.78 | 1586.17 | 11 |
-| (4.3548, 1.7162) | -143.96 | -144.82 | 0.86 | 1586.17 | 11 |
-| (4.3548, 2.0906) | -185.60 | -186.46 | 0.86 | 1586.16 | 11 |
-| (4.3548, 2.5) | -225.11 | -225.89 | 0.78 | 1586.16 | 11 |
-| (4.3548, 2.95) | -262.84 | -263.62 | 0.78 | 1586.16 | 11 |
-| (4.3548, 3.4625) | -300.03 | -300.89 | 0.86 | 1586.17 | 11 |
-| (4.3548, 3.975) | -332.23 | -333.09 | 0.86 | 1586.17 | 11 |
-| (4.3548, 4.4875) | -360.35 | -361.21 | 0.86 | 1586.18 | 11 |
-| (4.3548, 5) | -384.89 | -385.67 | 0.78 | 1586.16 | 11 |
-| (5, 0.01) | 221.30 | 220.68 | 0.63 | 1642.01 | 11 |
-| (5, 0.0438) | 207.63 | 207.01 | 0.62 | 1642.01 | 11 |
-| (5, 0.1163) | 181.28 | 180.57 | 0.70 | 1641.99 | 11 |
-| (5, 0.276) | 130.25 | 129.55 | 0.70 | 1642.00 | 11 |
-| (5, 0.4494) | 82.58 | 81.88 | 0.70 | 1641.99 | 11 |
-| (5, 0.6428) | 36.60 | 35.90 | 0.70 | 1642.00 | 11 |
-| (5, 0.8617) | -7.87 | -8.57 | 0.70 | 1641.99 | 11 |
-| (5, 1.1129) | -51.55 | -52.25 | 0.70 | 1642.00 | 11 |
-| (5, 1.395) | -93.65 | -94.36 | 0.70 | 1642.01 | 11 |
-| (5, 1.7162) | -135.11 | -135.81 | 0.70 | 1642.00 | 11 |
-| (5, 2.0906) | -176.86 | -177.57 | 0.70 | 1642.00 | 11 |
-| (5, 2.5) | -216.43 | -217.06 | 0.62 | 1641.99 | 11 |
-| (5, 2.95) | -254.14 | -254.77 | 0.63 | 1642.01 | 11 |
-| (5, 3.4625) | -291.31 | -291.93 | 0.63 | 1642.00 | 11 |
-| (5, 3.975) | -323.47 | -324.10 | 0.62 | 1642.01 | 11 |
-| (5, 4.4875) | -351.50 | -352.12 | 0.62 | 1641.99 | 11 |
-| (5, 5) | -375.93 | -376.63 | 0.70 | 1641.99 | 11 |
+| (1.2954, 0.276) | 3.52 | 2.04 | 1.48 | 1183.27 | 11 |
+| (1.2954, 0.4494) | -46.27 | -47.91 | 1.64 | 1183.27 | 11 |
+| (1.2954, 0.6428) | -91.57 | -93.21 | 1.64 | 1183.27 | 11 |
+| (1.2954, 0.8617) | -134.64 | -136.36 | 1.72 | 1183.27 | 11 |
+| (1.2954, 1.1129) | -176.87 | -178.75 | 1.88 | 1183.27 | 11 |
+| (1.2954, 1.395) | -218.21 | -220.09 | 1.88 | 1183.27 | 11 |
+| (1.2954, 1.7162) | -259.34 | -261.29 | 1.95 | 1183.29 | 11 |
+| (1.2954, 2.0906) | -301.27 | -303.38 | 2.11 | 1183.27 | 11 |
+| (1.2954, 2.5) | -341.25 | -343.52 | 2.27 | 1183.28 | 11 |
+| (1.2954, 2.95) | -379.74 | -382.08 | 2.34 | 1183.29 | 11 |
+| (1.2954, 3.4625) | -417.63 | -420.13 | 2.50 | 1183.29 | 11 |
+| (1.2954, 3.975) | -450.44 | -453.10 | 2.66 | 1183.27 | 11 |
+| (1.2954, 4.4875) | -478.88 | -481.69 | 2.81 | 1183.28 | 11 |
+| (1.2954, 5) | -503.49 | -506.46 | 2.97 | 1183.28 | 11 |
+| (1.6153, 0.01) | 122.16 | 120.76 | 1.41 | 1242.95 | 11 |
+| (1.6153, 0.0438) | 108.26 | 106.85 | 1.41 | 1242.95 | 11 |
+| (1.6153, 0.1163) | 80.23 | 78.74 | 1.48 | 1242.95 | 11 |
+| (1.6153, 0.276) | 25.67 | 24.18 | 1.48 | 1242.94 | 11 |
+| (1.6153, 0.4494) | -24.04 | -25.60 | 1.56 | 1242.95 | 11 |
+| (1.6153, 0.6428) | -69.56 | -71.20 | 1.64 | 1242.96 | 11 |
+| (1.6153, 0.8617) | -112.80 | -114.44 | 1.64 | 1242.95 | 11 |
+| (1.6153, 1.1129) | -155.16 | -156.88 | 1.72 | 1242.94 | 11 |
+| (1.6153, 1.395) | -196.40 | -198.19 | 1.80 | 1242.94 | 11 |
+| (1.6153, 1.7162) | -237.41 | -239.29 | 1.87 | 1242.96 | 11 |
+| (1.6153, 2.0906) | -279.20 | -281.16 | 1.95 | 1242.97 | 11 |
+| (1.6153, 2.5) | -319.05 | -321.08 | 2.03 | 1242.97 | 11 |
+| (1.6153, 2.95) | -357.29 | -359.48 | 2.19 | 1242.96 | 11 |
+| (1.6153, 3.4625) | -395.07 | -397.33 | 2.27 | 1242.94 | 11 |
+| (1.6153, 3.975) | -427.76 | -430.19 | 2.42 | 1242.94 | 11 |
+| (1.6153, 4.4875) | -456.17 | -458.67 | 2.50 | 1242.97 | 11 |
+| (1.6153, 5) | -480.82 | -483.47 | 2.66 | 1242.97 | 11 |
+| (2.0361, 0.01) | 144.98 | 143.49 | 1.48 | 1312.20 | 11 |
+| (2.0361, 0.0438) | 131.07 | 129.66 | 1.41 | 1312.19 | 11 |
+| (2.0361, 0.1163) | 103.43 | 102.02 | 1.41 | 1312.20 | 11 |
+| (2.0361, 0.276) | 49.57 | 48.09 | 1.48 | 1312.20 | 11 |
+| (2.0361, 0.4494) | 0.08 | -1.40 | 1.48 | 1312.20 | 11 |
+| (2.0361, 0.6428) | -45.74 | -47.30 | 1.56 | 1312.19 | 11 |
+| (2.0361, 0.8617) | -89.17 | -90.73 | 1.56 | 1312.19 | 11 |
+| (2.0361, 1.1129) | -131.74 | -133.30 | 1.56 | 1312.20 | 11 |
+| (2.0361, 1.395) | -172.99 | -174.63 | 1.64 | 1312.20 | 11 |
+| (2.0361, 1.7162) | -213.93 | -215.65 | 1.72 | 1312.19 | 11 |
+| (2.0361, 2.0906) | -255.57 | -257.29 | 1.72 | 1312.20 | 11 |
+| (2.0361, 2.5) | -295.23 | -297.03 | 1.80 | 1312.19 | 11 |
+| (2.0361, 2.95) | -333.29 | -335.24 | 1.95 | 1312.20 | 11 |
+| (2.0361, 3.4625) | -370.92 | -372.96 | 2.03 | 1312.20 | 11 |
+| (2.0361, 3.975) | -403.56 | -405.67 | 2.11 | 1312.20 | 11 |
+| (2.0361, 4.4875) | -431.90 | -434.09 | 2.19 | 1312.18 | 11 |
+| (2.0361, 5) | -456.49 | -458.83 | 2.34 | 1312.19 | 11 |
+| (2.5, 0.01) | 165.05 | 163.73 | 1.33 | 1379.38 | 11 |
+| (2.5, 0.0438) | 151.23 | 149.90 | 1.33 | 1379.39 | 11 |
+| (2.5, 0.1163) | 123.91 | 122.58 | 1.33 | 1379.37 | 11 |
+| (2.5, 0.276) | 70.69 | 69.36 | 1.33 | 1379.38 | 11 |
+| (2.5, 0.4494) | 21.50 | 20.17 | 1.33 | 1379.39 | 11 |
+| (2.5, 0.6428) | -24.46 | -25.95 | 1.48 | 1379.39 | 11 |
+| (2.5, 0.8617) | -68.20 | -69.61 | 1.41 | 1379.39 | 11 |
+| (2.5, 1.1129) | -110.89 | -112.38 | 1.48 | 1379.39 | 11 |
+| (2.5, 1.395) | -152.27 | -153.76 | 1.48 | 1379.39 | 11 |
+| (2.5, 1.7162) | -193.22 | -194.70 | 1.48 | 1379.39 | 11 |
+| (2.5, 2.0906) | -234.69 | -236.25 | 1.56 | 1379.37 | 11 |
+| (2.5, 2.5) | -274.34 | -275.90 | 1.56 | 1379.39 | 11 |
+| (2.5, 2.95) | -312.22 | -313.94 | 1.72 | 1379.39 | 11 |
+| (2.5, 3.4625) | -349.74 | -351.45 | 1.72 | 1379.39 | 11 |
+| (2.5, 3.975) | -382.25 | -384.05 | 1.80 | 1379.39 | 11 |
+| (2.5, 4.4875) | -410.55 | -412.42 | 1.87 | 1379.39 | 11 |
+| (2.5, 5) | -435.17 | -437.12 | 1.95 | 1379.39 | 11 |
+| (3.0644, 0.01) | 184.27 | 183.02 | 1.25 | 1451.28 | 11 |
+| (3.0644, 0.0438) | 170.52 | 169.27 | 1.25 | 1451.26 | 11 |
+| (3.0644, 0.1163) | 143.45 | 142.20 | 1.25 | 1451.27 | 11 |
+| (3.0644, 0.276) | 90.93 | 89.76 | 1.17 | 1451.26 | 11 |
+| (3.0644, 0.4494) | 42.10 | 40.85 | 1.25 | 1451.26 | 11 |
+| (3.0644, 0.6428) | -3.99 | -5.24 | 1.25 | 1451.27 | 11 |
+| (3.0644, 0.8617) | -47.97 | -49.22 | 1.25 | 1451.27 | 11 |
+| (3.0644, 1.1129) | -90.93 | -92.18 | 1.25 | 1451.26 | 11 |
+| (3.0644, 1.395) | -132.45 | -133.70 | 1.25 | 1451.26 | 11 |
+| (3.0644, 1.7162) | -173.41 | -174.73 | 1.33 | 1451.27 | 11 |
+| (3.0644, 2.0906) | -214.97 | -216.30 | 1.33 | 1451.27 | 11 |
+| (3.0644, 2.5) | -254.41 | -255.81 | 1.41 | 1451.27 | 11 |
+| (3.0644, 2.95) | -292.28 | -293.69 | 1.41 | 1451.27 | 11 |
+| (3.0644, 3.4625) | -329.64 | -331.12 | 1.48 | 1451.27 | 11 |
+| (3.0644, 3.975) | -362.07 | -363.56 | 1.48 | 1451.26 | 11 |
+| (3.0644, 4.4875) | -390.29 | -391.77 | 1.48 | 1451.26 | 11 |
+| (3.0644, 5) | -414.83 | -416.40 | 1.56 | 1451.27 | 11 |
+| (3.7096, 0.01) | 200.84 | 199.74 | 1.09 | 1523.13 | 11 |
+| (3.7096, 0.0438) | 187.09 | 186.07 | 1.02 | 1523.12 | 11 |
+| (3.7096, 0.1163) | 160.33 | 159.23 | 1.09 | 1523.11 | 11 |
+| (3.7096, 0.276) | 108.41 | 107.40 | 1.02 | 1523.13 | 11 |
+| (3.7096, 0.4494) | 60.02 | 58.92 | 1.09 | 1523.12 | 11 |
+| (3.7096, 0.6428) | 13.85 | 12.76 | 1.09 | 1523.13 | 11 |
+| (3.7096, 0.8617) | -30.28 | -31.37 | 1.09 | 1523.11 | 11 |
+| (3.7096, 1.1129) | -73.57 | -74.59 | 1.02 | 1523.13 | 11 |
+| (3.7096, 1.395) | -115.24 | -116.34 | 1.09 | 1523.12 | 11 |
+| (3.7096, 1.7162) | -156.36 | -157.45 | 1.09 | 1523.12 | 11 |
+| (3.7096, 2.0906) | -197.96 | -199.05 | 1.09 | 1523.12 | 11 |
+| (3.7096, 2.5) | -237.43 | -238.52 | 1.09 | 1523.11 | 11 |
+| (3.7096, 2.95) | -275.19 | -276.28 | 1.09 | 1523.12 | 11 |
+| (3.7096, 3.4625) | -312.41 | -313.59 | 1.17 | 1523.12 | 11 |
+| (3.7096, 3.975) | -344.72 | -345.89 | 1.17 | 1523.12 | 11 |
+| (3.7096, 4.4875) | -372.88 | -374.05 | 1.17 | 1523.11 | 11 |
+| (3.7096, 5) | -397.45 | -398.62 | 1.17 | 1523.11 | 11 |
+| (4.3548, 0.01) | 212.95 | 212.01 | 0.94 | 1586.16 | 11 |
+| (4.3548, 0.0438) | 199.20 | 198.34 | 0.86 | 1586.18 | 11 |
+| (4.3548, 0.1163) | 172.67 | 171.73 | 0.94 | 1586.16 | 11 |
+| (4.3548, 0.276) | 121.27 | 120.34 | 0.94 | 1586.16 | 11 |
+| (4.3548, 0.4494) | 73.20 | 72.34 | 0.86 | 1586.17 | 11 |
+| (4.3548, 0.6428) | 27.09 | 26.15 | 0.94 | 1586.17 | 11 |
+| (4.3548, 0.8617) | -17.22 | -18.15 | 0.94 | 1586.16 | 11 |
+| (4.3548, 1.1129) | -60.71 | -61.57 | 0.86 | 1586.16 | 11 |
+| (4.3548, 1.395) | -102.61 | -103.55 | 0.94 | 1586.17 | 11 |
+| (4.3548, 1.7162) | -143.91 | -144.77 | 0.86 | 1586.17 | 11 |
+| (4.3548, 2.0906) | -185.56 | -186.42 | 0.86 | 1586.16 | 11 |
+| (4.3548, 2.5) | -225.01 | -225.95 | 0.94 | 1586.16 | 11 |
+| (4.3548, 2.95) | -262.75 | -263.61 | 0.86 | 1586.16 | 11 |
+| (4.3548, 3.4625) | -299.95 | -300.89 | 0.94 | 1586.17 | 11 |
+| (4.3548, 3.975) | -332.15 | -333.09 | 0.94 | 1586.17 | 11 |
+| (4.3548, 4.4875) | -360.21 | -361.15 | 0.94 | 1586.18 | 11 |
+| (4.3548, 5) | -384.76 | -385.70 | 0.94 | 1586.16 | 11 |
+| (5, 0.01) | 221.46 | 220.68 | 0.78 | 1642.01 | 11 |
+| (5, 0.0438) | 207.79 | 207.01 | 0.78 | 1642.01 | 11 |
+| (5, 0.1163) | 181.43 | 180.57 | 0.86 | 1641.99 | 11 |
+| (5, 0.276) | 130.33 | 129.55 | 0.78 | 1642.00 | 11 |
+| (5, 0.4494) | 82.73 | 81.95 | 0.78 | 1641.99 | 11 |
+| (5, 0.6428) | 36.67 | 35.89 | 0.78 | 1642.00 | 11 |
+| (5, 0.8617) | -7.72 | -8.58 | 0.86 | 1641.99 | 11 |
+| (5, 1.1129) | -51.41 | -52.26 | 0.86 | 1642.00 | 11 |
+| (5, 1.395) | -93.58 | -94.37 | 0.78 | 1642.01 | 11 |
+| (5, 1.7162) | -135.05 | -135.83 | 0.78 | 1642.00 | 11 |
+| (5, 2.0906) | -176.81 | -177.52 | 0.70 | 1642.00 | 11 |
+| (5, 2.5) | -216.31 | -217.10 | 0.78 | 1641.99 | 11 |
+| (5, 2.95) | -254.03 | -254.81 | 0.78 | 1642.01 | 11 |
+| (5, 3.4625) | -291.20 | -291.98 | 0.78 | 1642.00 | 11 |
+| (5, 3.975) | -323.37 | -324.15 | 0.78 | 1642.01 | 11 |
+| (5, 4.4875) | -351.40 | -352.10 | 0.70 | 1641.99 | 11 |
+| (5, 5) | -375.84 | -376.62 | 0.78 | 1641.99 | 11 |
 
 Every point of setup_rising fall_constraint (setup_fall, pairing B). t0 is the reference delay of the DC-start search.
 
@@ -1443,16 +1457,18 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 1156 | 10, 10, 17 |
 | Probes per relaxed-skew search, min, median, max of 578 | 3, 3, 6 |
-| Time per probe of the independent searches at (5 ns, 5 ns) | 0.81 s |
+| Time per probe of the independent searches at (5 ns, 5 ns) | 0.60 s |
+| Probes per closed-phase hold search with its t0, min, median, max of 578 | 11, 11, 11 |
+| Time per probe of the closed-phase hold searches, over every grid point | 0.56 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 16, 20 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.50 s |
-| Job wall time | 5061.4 s |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.21 s |
+| Job wall time | 7357.8 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (5 ns, 5 ns) | 14.94 s | 1.03 s | 14.5 |
+| D | (5 ns, 5 ns) | 6.52 s | 0.38 s | 17.2 |
 
 ## Kit comparison
 
@@ -1460,6 +1476,6 @@ itwin's own computation below interpolates the kit's table bilinearly at every w
 
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 1156 | 21.8 | 196 | 14.0 |
+| sky130_fd_sc_hd__dfrtp_4 | 1156 | 21.7 | 196 | 14.0 |
 
 At ss_100C_1v60 these medians are findings, not gates, because the locked specification marks the corner unlike the kit (the ss models here give dfrtp_4 clock-to-Q delays and transitions 12 to 23% shorter than the kit ss tables, while tt agrees to a median of 2.8%).

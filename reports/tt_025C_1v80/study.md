@@ -1,6 +1,6 @@
 # Dependent setup and hold at tt_025C_1v80
 
-This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study --corners tt_025C_1v80 ff_n40C_1v95` from the result files of the runs named below.
+This report gives the setup and hold of each cell at its study point, measured independently and dependently on the extracted netlist and on the plain kit netlist. It was written by `itwin study` from the result files of the runs named below.
 
 ## sky130_fd_sc_hd__dfbbn_1
 
@@ -8,11 +8,11 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 3` |
-| Commit | 3a51436c0708 |
-| Started | 2026-12-21T03:23:20Z |
-| Finished | 2026-12-21T04:39:47Z |
-| Cores | 6 |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 2` |
+| Commit | 13e59f373358 |
+| Started | 2026-12-21T17:12:24Z |
+| Finished | 2026-12-21T18:59:28Z |
+| Cores | 8 |
 
 ### Pin D
 
@@ -23,9 +23,16 @@ The table below follows Table 1 of "Methodology of calculating dependent timing 
 | Constraint | Pairing | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|---|
 | hold_fall | A | -194.73 | 536.92 | error | error |
-| hold_rise | B | 168.29 | 527.95 | error | error |
-| setup_fall | B | 213.28 | 678.98 | error | error |
+| hold_rise | B | 168.31 | 527.96 | error | error |
+| setup_fall | B | 213.28 | 678.69 | error | error |
 | setup_rise | A | -50.73 | 696.70 | error | error |
+
+Every search of the study point runs in the open phase, with the setup edge after the opposite clock edge. The written hold is the larger of that and the hold of the closed phase, searched with the setup edge before the opposite clock edge, which then comes F before the capturing edge. Values are in ps.
+
+| Constraint | Pairing | Open phase | Closed phase | Written |
+|---|---|---|---|---|
+| hold_fall | A | -194.73 | -194.73 | -194.73 |
+| hold_rise | B | 168.31 | 168.38 | 168.38 |
 
 The plain netlist comparison of pairing A ended in an error, so its columns read error: sky130_fd_sc_hd__dfbbn_1 D tt_025C_1v80 plain netlist pairing A: output delay still moves after 8 doublings of the skews, to 426667 ps
 
@@ -37,7 +44,7 @@ The independent searches held the other edge at F, at least R and a full data ra
 |---|---|---|---|---|---|---|
 | A | extracted | 833.33 | 2800.00 | 672.88 | 740.21 | 740.13 |
 | A | plain | error | error | none (still) | none (still) | none (still) |
-| B | extracted | 1666.67 | 3333.33 | 761.11 | 837.28 | 835.25 |
+| B | extracted | 1666.67 | 3333.33 | 761.11 | 837.10 | 835.25 |
 | B | plain | error | error | none (still) | none (still) | none (still) |
 
 The sums follow Table 2 of the same section. Values are in ps.
@@ -45,7 +52,7 @@ The sums follow Table 2 of the same section. Values are in ps.
 | Sum | Independent | Dependent | Plain independent | Plain dependent |
 |---|---|---|---|---|
 | hold_fall + setup_rise | -245.46 | 1233.62 | error | error |
-| hold_rise + setup_fall | 381.58 | 1206.93 | error | error |
+| hold_rise + setup_fall | 381.59 | 1206.65 | error | error |
 
 #### Margin sweeps and the least setup plus hold sum
 
@@ -53,75 +60,111 @@ The margin sweeps follow Section IV of "Methodology of calculating dependent tim
 
 The first margin is 1 ps per ns of full data ramp and at least 1 ps, 1.00 ps here. It doubles at most 10 times, until a doubling moves the result by less than 1 ps. Around the step with the least sum, 7 more contour points of each mode fill the contour between that step's two neighbours. A hyperbola is fitted there to the sum against the difference of hold and setup, and the least sum is taken where the contour's slope is -1. The least-sum pair is the contour point searched at the fitted value of the restrained edge. A direct run in that search's window must pass at the pair and fail with either edge 3 ps short.
 
-The margin sweeps of pairing A ended in an error, so their values read error: sky130_fd_sc_hd__dfbbn_1 D tt_025C_1v80 pairing A study point margin sweeps: the contour fit did not converge
-
 The table below gives the values at the least-sum step of each mode and the least-sum pair, beside the independent and dependent values as in Table 1. Values are in ps.
 
 | Constraint | Pairing | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
 |---|---|---|---|---|---|---|
-| hold_fall | A | -194.73 | 536.92 | error | error | error |
-| hold_rise | B | 168.29 | 527.95 | 296.37 | 274.46 | 282.90 |
-| setup_fall | B | 213.28 | 678.98 | 319.96 | 341.20 | 332.25 |
-| setup_rise | A | -50.73 | 696.70 | error | error | error |
+| hold_fall | A | -194.73 | 536.92 | 61.35 | -24.71 | 95.78 |
+| hold_rise | B | 168.31 | 527.96 | 296.31 | 274.43 | 283.03 |
+| setup_fall | B | 213.28 | 678.69 | 319.99 | 341.20 | 332.10 |
+| setup_rise | A | -50.73 | 696.70 | 371.03 | 461.27 | 336.12 |
 
 The sums as in Table 2. Values are in ps.
 
 | Sum | Independent | Dependent | Dependent-Setup least step | Dependent-Hold least step | Least-sum pair |
 |---|---|---|---|---|---|
-| hold_fall + setup_rise | -245.46 | 1233.62 | error | error | error |
-| hold_rise + setup_fall | 381.58 | 1206.93 | 616.34 | 615.66 | 615.15 |
+| hold_fall + setup_rise | -245.46 | 1233.62 | 432.38 | 436.56 | 431.89 |
+| hold_rise + setup_fall | 381.59 | 1206.65 | 616.30 | 615.63 | 615.13 |
 
 The window of D is the least sum of the Dependent-Hold sweep, as equation 7 of "Methodology of calculating dependent timing constraints for libraries of standard digital cells" gives it for a data input. Values are in ps.
 
 | Pairing | Margin | Window |
 |---|---|---|
-| B | 128.00 | 615.66 |
+| A | 512.00 | 436.56 |
+| B | 128.00 | 615.63 |
 
 The contour searches run with the tighter settings of the dependent searches (reltol 5e-06, chgtol 5e-19), so t0 and the independent setup and hold are simulated again with those settings at the study point, and the margins are added to those values. Values are in ps.
 
 | Pairing | t0 at F | t0 for the contour | Independent setup | Setup for the contour | Independent hold | Hold for the contour |
 |---|---|---|---|---|---|---|
-| B | 761.11 | 761.11 | 213.28 | 213.20 | 168.29 | 168.37 |
+| A | 672.88 | 672.88 | -50.73 | -50.73 | -194.73 | -194.65 |
+| B | 761.11 | 761.11 | 213.28 | 213.20 | 168.31 | 168.31 |
 
 Each sweep stops where a doubling moves its result by less than 1 ps (settled) or after its last doubling (cap). A sweep that stopped at its cap is not converged, whatever its last result. The last result is also given as its distance from the independent value of its own edge. Values are in ps.
 
 | Pairing | Mode | Margins | Stopped at | Last move | Last result from independent | Least-sum margin | Least sum |
 |---|---|---|---|---|---|---|---|
-| B | Dependent-Setup | 11 | settled | 0.00 | -0.03 | 128.00 | 616.34 |
-| B | Dependent-Hold | 11 | cap of 10 doublings | 1.53 | 0.00 | 128.00 | 615.66 |
+| A | Dependent-Setup | 11 | cap of 10 doublings | 181.02 | 0.08 | 256.00 | 432.38 |
+| A | Dependent-Hold | 11 | cap of 10 doublings | 169.92 | 0.02 | 512.00 | 436.56 |
+| B | Dependent-Setup | 11 | settled | 0.00 | -0.03 | 128.00 | 616.30 |
+| B | Dependent-Hold | 11 | cap of 10 doublings | 1.53 | 0.02 | 128.00 | 615.63 |
+
+The steps of pairing A. Values are in ps.
+
+| Mode | Margin | Setup | Hold | Sum | Probes |
+|---|---|---|---|---|---|
+| Dependent-Setup | 1.00 | 775.80 | -193.65 | 582.15 | 17 |
+| Dependent-Setup | 2.00 | 738.63 | -192.65 | 545.98 | 17 |
+| Dependent-Setup | 4.00 | 706.99 | -190.65 | 516.34 | 13 |
+| Dependent-Setup | 8.00 | 678.81 | -186.65 | 492.16 | 13 |
+| Dependent-Setup | 16.00 | 650.30 | -178.65 | 471.64 | 13 |
+| Dependent-Setup | 32.00 | 618.84 | -162.65 | 456.19 | 13 |
+| Dependent-Setup | 64.00 | 576.60 | -130.65 | 445.94 | 13 |
+| Dependent-Setup | 128.00 | 505.71 | -66.65 | 439.06 | 13 |
+| Dependent-Setup | 256.00 | 371.03 | 61.35 | 432.38 | 14 |
+| Dependent-Setup | 512.00 | 130.36 | 317.35 | 447.71 | 15 |
+| Dependent-Setup | 1024.00 | -50.66 | 829.35 | 778.69 | 14 |
+| Dependent-Hold | 1.00 | -49.73 | 648.38 | 598.65 | 17 |
+| Dependent-Hold | 2.00 | -48.73 | 633.44 | 584.71 | 17 |
+| Dependent-Hold | 4.00 | -46.73 | 616.97 | 570.24 | 12 |
+| Dependent-Hold | 8.00 | -42.73 | 596.62 | 553.89 | 12 |
+| Dependent-Hold | 16.00 | -34.73 | 569.59 | 534.85 | 12 |
+| Dependent-Hold | 32.00 | -18.73 | 531.51 | 512.77 | 13 |
+| Dependent-Hold | 64.00 | 13.27 | 474.69 | 487.96 | 13 |
+| Dependent-Hold | 128.00 | 77.27 | 383.68 | 460.95 | 14 |
+| Dependent-Hold | 256.00 | 205.27 | 232.12 | 437.39 | 14 |
+| Dependent-Hold | 512.00 | 461.27 | -24.71 | 436.56 | 15 |
+| Dependent-Hold | 1024.00 | 973.27 | -194.64 | 778.63 | 14 |
 
 The steps of pairing B. Values are in ps.
 
 | Mode | Margin | Setup | Hold | Sum | Probes |
 |---|---|---|---|---|---|
-| Dependent-Setup | 1.00 | 757.15 | 169.37 | 926.52 | 17 |
-| Dependent-Setup | 2.00 | 700.41 | 170.37 | 870.79 | 16 |
-| Dependent-Setup | 4.00 | 643.52 | 172.37 | 815.89 | 14 |
-| Dependent-Setup | 8.00 | 588.36 | 176.37 | 764.73 | 14 |
-| Dependent-Setup | 16.00 | 534.28 | 184.37 | 718.65 | 14 |
-| Dependent-Setup | 32.00 | 473.47 | 200.37 | 673.84 | 14 |
-| Dependent-Setup | 64.00 | 396.28 | 232.37 | 628.66 | 14 |
-| Dependent-Setup | 128.00 | 319.96 | 296.37 | 616.34 | 14 |
-| Dependent-Setup | 256.00 | 243.40 | 424.37 | 667.77 | 14 |
-| Dependent-Setup | 512.00 | 213.17 | 680.37 | 893.55 | 12 |
-| Dependent-Setup | 1024.00 | 213.17 | 1192.37 | 1405.55 | 10 |
-| Dependent-Hold | 1.00 | 214.20 | 541.97 | 756.17 | 17 |
-| Dependent-Hold | 2.00 | 215.20 | 530.54 | 745.75 | 15 |
-| Dependent-Hold | 4.00 | 217.20 | 514.70 | 731.91 | 11 |
-| Dependent-Hold | 8.00 | 221.20 | 492.81 | 714.02 | 12 |
-| Dependent-Hold | 16.00 | 229.20 | 462.73 | 691.93 | 12 |
-| Dependent-Hold | 32.00 | 245.20 | 420.13 | 665.33 | 13 |
-| Dependent-Hold | 64.00 | 277.20 | 358.60 | 635.80 | 13 |
-| Dependent-Hold | 128.00 | 341.20 | 274.46 | 615.66 | 14 |
-| Dependent-Hold | 256.00 | 469.20 | 201.79 | 671.00 | 14 |
-| Dependent-Hold | 512.00 | 725.20 | 169.91 | 895.11 | 12 |
-| Dependent-Hold | 1024.00 | 1237.20 | 168.37 | 1405.58 | 10 |
+| Dependent-Setup | 1.00 | 762.78 | 169.31 | 932.09 | 17 |
+| Dependent-Setup | 2.00 | 703.22 | 170.31 | 873.53 | 16 |
+| Dependent-Setup | 4.00 | 644.91 | 172.31 | 817.22 | 14 |
+| Dependent-Setup | 8.00 | 588.98 | 176.31 | 765.29 | 14 |
+| Dependent-Setup | 16.00 | 534.64 | 184.31 | 718.95 | 14 |
+| Dependent-Setup | 32.00 | 473.70 | 200.31 | 674.00 | 14 |
+| Dependent-Setup | 64.00 | 396.41 | 232.31 | 628.72 | 14 |
+| Dependent-Setup | 128.00 | 319.99 | 296.31 | 616.30 | 14 |
+| Dependent-Setup | 256.00 | 243.41 | 424.31 | 667.71 | 14 |
+| Dependent-Setup | 512.00 | 213.18 | 680.31 | 893.48 | 12 |
+| Dependent-Setup | 1024.00 | 213.18 | 1192.31 | 1405.48 | 10 |
+| Dependent-Hold | 1.00 | 214.20 | 541.91 | 756.11 | 17 |
+| Dependent-Hold | 2.00 | 215.20 | 530.58 | 745.78 | 15 |
+| Dependent-Hold | 4.00 | 217.20 | 514.68 | 731.88 | 11 |
+| Dependent-Hold | 8.00 | 221.20 | 492.83 | 714.04 | 12 |
+| Dependent-Hold | 16.00 | 229.20 | 462.72 | 691.93 | 12 |
+| Dependent-Hold | 32.00 | 245.20 | 420.15 | 665.36 | 13 |
+| Dependent-Hold | 64.00 | 277.20 | 358.57 | 635.78 | 13 |
+| Dependent-Hold | 128.00 | 341.20 | 274.43 | 615.63 | 14 |
+| Dependent-Hold | 256.00 | 469.20 | 201.80 | 671.00 | 14 |
+| Dependent-Hold | 512.00 | 725.20 | 169.86 | 895.06 | 12 |
+| Dependent-Hold | 1024.00 | 1237.20 | 168.32 | 1405.53 | 10 |
 
 The least-sum pair of each pairing, the fit it came from and the direct run. The searched edge is the one searched at the pair. The fit is made over the window and again over the 9 points nearest its least, and both counts of points and rms residuals are given. The least measured sum is the least of every sweep and contour point, each of which lies up to the 0.1 ps search tolerance beyond the contour. The hold span is where the fitted sum stays within 1 ps of its least, so a split between setup and hold anywhere in it gives nearly the same sum. Values are in ps.
 
 | Pairing | Setup | Hold | Sum | Searched edge | Fitted setup | Fitted hold | Fitted sum | Least measured sum | Fit points, window and local | Fit rms, window and local | Hold span within 1 ps | Direct run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| B | 332.25 | 282.90 | 615.15 | hold | 332.25 | 282.90 | 615.15 | 615.23 | 19, 9 | 0.52, 0.02 | 270.7 to 295.2 | pass |
+| A | 336.12 | 95.78 | 431.89 | setup | 336.18 | 95.78 | 431.96 | 432.05 | 19, 9 | 0.14, 0.02 | 43.5 to 153.7 | pass |
+| B | 332.10 | 283.03 | 615.13 | hold | 332.10 | 283.03 | 615.13 | 615.21 | 19, 9 | 0.53, 0.02 | 270.9 to 295.2 | pass |
+
+Pairing A: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
+
+![sums of pairing A](dfbbn_1_D_A_sums.png)
+
+![contour of pairing A](dfbbn_1_D_A_contour.png)
 
 Pairing B: the sums against margin (as Figures 9 and 10) and the contour with the kit's pair marked.
 
@@ -148,7 +191,7 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (0.2862, 1.5) slowest data transition | A | independent | setup | 112.43 | 112.40 | -0.006 |  | pass |
 | (0.2862, 1.5) slowest data transition | A | independent | hold | -563.88 | -563.95 | -0.006 |  | pass |
 | (0.3926, 1.5) slowest data transition | A | independent | setup | 63.32 | 63.27 | -0.012 |  | pass |
-| (0.3926, 1.5) slowest data transition | A | independent | hold | -530.80 | -530.87 | +0.000 |  | pass |
+| (0.3926, 1.5) slowest data transition | A | independent | hold | -530.85 | -530.87 | +0.000 |  | pass |
 | (0.5, 1.5) slowest data transition | A | independent | setup | 19.17 | 19.13 | -0.006 |  | pass |
 | (0.5, 1.5) slowest data transition | A | independent | hold | -500.83 | -500.90 | +0.000 |  | pass |
 | (0.6483, 1.5) slowest data transition | A | independent | setup | -34.74 | -34.79 | -0.013 |  | pass |
@@ -160,44 +203,44 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (1.2637, 1.5) slowest data transition | A | independent | setup | -213.00 | -213.07 | -0.006 |  | pass |
 | (1.2637, 1.5) slowest data transition | A | independent | hold | -334.62 | -334.62 | +0.006 |  | pass |
 | (1.5, 1.5) largest grid point | A | independent | setup | -269.94 | -269.97 | -0.006 | 0.000 | pass |
-| (1.5, 1.5) largest grid point | A | independent | hold | -292.01 | -292.01 | -0.006 | 0.056 | FAIL |
+| (1.5, 1.5) largest grid point | A | independent | hold | -291.96 | -292.01 | +0.000 | 0.062 | FAIL |
 | (0.5, 0.5) study point | B | independent | setup | 213.28 | 213.21 | +0.044 | 0.025 | pass |
-| (0.5, 0.5) study point | B | independent | hold | 168.29 | 168.28 | -0.038 | 0.013 | pass |
-| (0.5, 0.5) study point | B | dependent | setup | 678.98 | 678.94 | -0.675 | 0.013 | pass |
-| (0.5, 0.5) study point | B | dependent | hold | 527.95 | 527.90 | +0.256 | 0.000 | FAIL |
+| (0.5, 0.5) study point | B | independent | hold | 168.31 | 168.28 | -0.038 | 0.013 | pass |
+| (0.5, 0.5) study point | B | dependent | setup | 678.69 | 678.69 | -0.669 | 0.006 | pass |
+| (0.5, 0.5) study point | B | dependent | hold | 527.96 | 527.90 | +0.263 | 0.000 | FAIL |
 | (0.01, 1.5) slowest data transition | B | independent | setup | 692.43 | 692.37 | +0.013 |  | pass |
-| (0.01, 1.5) slowest data transition | B | independent | hold | -105.55 | -105.61 | -0.031 |  | pass |
+| (0.01, 1.5) slowest data transition | B | independent | hold | -105.54 | -105.61 | -0.031 |  | pass |
 | (0.0637, 1.5) slowest data transition | B | independent | setup | 670.83 | 670.77 | +0.013 |  | pass |
-| (0.0637, 1.5) slowest data transition | B | independent | hold | -82.60 | -82.64 | -0.025 |  | pass |
+| (0.0637, 1.5) slowest data transition | B | independent | hold | -82.64 | -82.64 | -0.031 |  | pass |
 | (0.1669, 1.5) slowest data transition | B | independent | setup | 629.99 | 629.99 | +0.019 |  | pass |
-| (0.1669, 1.5) slowest data transition | B | independent | hold | -35.22 | -35.27 | -0.031 |  | pass |
+| (0.1669, 1.5) slowest data transition | B | independent | hold | -35.26 | -35.27 | -0.025 |  | pass |
 | (0.2862, 1.5) slowest data transition | B | independent | setup | 587.81 | 587.77 | +0.025 |  | pass |
-| (0.2862, 1.5) slowest data transition | B | independent | hold | 19.41 | 19.39 | -0.025 |  | pass |
+| (0.2862, 1.5) slowest data transition | B | independent | hold | 19.46 | 19.38 | -0.025 |  | pass |
 | (0.3926, 1.5) slowest data transition | B | independent | setup | 554.92 | 554.90 | +0.025 |  | pass |
-| (0.3926, 1.5) slowest data transition | B | independent | hold | 64.99 | 64.98 | -0.031 |  | pass |
+| (0.3926, 1.5) slowest data transition | B | independent | hold | 65.05 | 64.98 | -0.037 |  | pass |
 | (0.5, 1.5) slowest data transition | B | independent | setup | 524.98 | 524.94 | +0.037 |  | pass |
-| (0.5, 1.5) slowest data transition | B | independent | hold | 106.62 | 106.56 | -0.031 |  | pass |
+| (0.5, 1.5) slowest data transition | B | independent | hold | 106.61 | 106.56 | -0.031 |  | pass |
 | (0.6483, 1.5) slowest data transition | B | independent | setup | 487.37 | 487.33 | +0.044 |  | pass |
-| (0.6483, 1.5) slowest data transition | B | independent | hold | 158.14 | 158.14 | -0.037 |  | pass |
+| (0.6483, 1.5) slowest data transition | B | independent | hold | 158.15 | 158.13 | -0.038 |  | pass |
 | (0.8236, 1.5) slowest data transition | B | independent | setup | 447.05 | 447.00 | +0.038 |  | pass |
-| (0.8236, 1.5) slowest data transition | B | independent | hold | 212.75 | 212.70 | -0.038 |  | pass |
+| (0.8236, 1.5) slowest data transition | B | independent | hold | 212.71 | 212.70 | -0.038 |  | pass |
 | (1.0274, 1.5) slowest data transition | B | independent | setup | 404.12 | 404.09 | +0.044 |  | pass |
-| (1.0274, 1.5) slowest data transition | B | independent | hold | 269.91 | 269.88 | -0.038 |  | pass |
+| (1.0274, 1.5) slowest data transition | B | independent | hold | 269.92 | 269.88 | -0.038 |  | pass |
 | (1.2637, 1.5) slowest data transition | B | independent | setup | 358.29 | 358.29 | +0.038 |  | pass |
-| (1.2637, 1.5) slowest data transition | B | independent | hold | 330.08 | 330.08 | -0.038 |  | pass |
+| (1.2637, 1.5) slowest data transition | B | independent | hold | 330.15 | 330.08 | -0.044 |  | pass |
 | (1.5, 1.5) largest grid point | B | independent | setup | 315.62 | 315.61 | +0.050 | 0.038 | FAIL |
-| (1.5, 1.5) largest grid point | B | independent | hold | 385.48 | 385.42 | -0.044 | 0.019 | pass |
+| (1.5, 1.5) largest grid point | B | independent | hold | 385.47 | 385.42 | -0.044 | 0.019 | pass |
 
-The relaxation check moved 1 value toward the permissive side by 0.05 ps or more. Such a move passes, because it is the cell's memory of the data's last edge and not an unsettled search: pairing B dependent setup at (0.5, 0.5) ns (study point) by 0.675 ps.
+The relaxation check moved 1 value toward the permissive side by 0.05 ps or more. Such a move passes, because it is the cell's memory of the data's last edge and not an unsettled search: pairing B dependent setup at (0.5, 0.5) ns (study point) by 0.669 ps.
 
 #### History band
 
-The relaxation check of pin D saw a permissive move of 0.05 ps or more, so the cell remembers the data's last edge (pairing B dependent setup at (0.5, 0.5) ns by -0.675 ps). The written setup and hold are searched with the other data edge at F, after a priming clock edge. They were therefore also searched from the DC start at every grid point of the four tables, with the circuit started from its DC operating point instead of from the other data edge at F. The history band of an entry runs between the written value and the DC-start value, and its width is their difference. A direct run with the data settled for microseconds lands inside this band, not within B of the written value. A DC-start value more than 0.15 ps above the written one (the relaxation limit plus the tolerance of the two searches) would make the written value optimistic for settled data, and fails `itwin study`. Values are in ps, points in ns.
+The relaxation check of pin D saw a permissive move of 0.05 ps or more, so the cell remembers the data's last edge (pairing B dependent setup at (0.5, 0.5) ns by -0.669 ps). The written setup and hold are searched with the other data edge at F, after a priming clock edge, and each written hold is the larger of the searches with that edge before and after the opposite clock edge. They were therefore also searched from the DC start at every grid point of the four tables, with the circuit started from its DC operating point instead of from the other data edge at F. The history band of an entry runs between the written value and the DC-start value, and its width is their difference. A direct run with the data settled for microseconds lands near the DC-start end of the band, not within B of the written value. A DC-start value more than 0.15 ps above the written one (the relaxation limit plus the tolerance of the two searches) would make the written value optimistic for settled data, and fails `itwin study`. Values are in ps, points in ns.
 
 | Table | Constraint | Pairing | Points | Largest width | At | Written | DC start |
 |---|---|---|---|---|---|---|---|
-| hold_falling fall_constraint | hold_fall | A | 132 | 0.39 | (1.5, 1.5) | -292.01 | -291.61 |
-| hold_falling rise_constraint | hold_rise | B | 132 | 3.91 | (0.01, 1.5) | -105.55 | -109.46 |
+| hold_falling fall_constraint | hold_fall | A | 132 | 0.31 | (1.2637, 1.2671) | -274.24 | -273.93 |
+| hold_falling rise_constraint | hold_rise | B | 132 | 4.06 | (0.01, 1.5) | -105.38 | -109.44 |
 | setup_falling fall_constraint | setup_fall | B | 132 | 1.56 | (0.2862, 1.5) | 587.81 | 586.25 |
 | setup_falling rise_constraint | setup_rise | A | 132 | 16.72 | (1.5, 1.0342) | -291.98 | -308.69 |
 
@@ -255,16 +298,16 @@ Every point of hold_falling fall_constraint (hold_fall, pairing A). t0 is the re
 | (0.2862, 1.5) | -563.88 | -563.96 | 0.08 | 584.10 | 11 |
 | (0.3926, 0.01) | -7.10 | -7.10 | 0.00 | 629.83 | 11 |
 | (0.3926, 0.0519) | -24.99 | -25.07 | 0.08 | 629.83 | 11 |
-| (0.3926, 0.0976) | -45.91 | -45.91 | 0.00 | 629.83 | 11 |
-| (0.3926, 0.1633) | -76.22 | -76.30 | 0.08 | 629.83 | 11 |
-| (0.3926, 0.2537) | -117.93 | -118.00 | 0.08 | 629.83 | 11 |
-| (0.3926, 0.3727) | -171.03 | -171.10 | 0.08 | 629.83 | 11 |
-| (0.3926, 0.5) | -223.69 | -223.69 | 0.00 | 629.82 | 11 |
-| (0.3926, 0.6564) | -281.83 | -281.83 | 0.00 | 629.83 | 11 |
+| (0.3926, 0.0976) | -45.84 | -45.91 | 0.08 | 629.83 | 11 |
+| (0.3926, 0.1633) | -76.19 | -76.27 | 0.08 | 629.83 | 11 |
+| (0.3926, 0.2537) | -117.95 | -118.03 | 0.08 | 629.83 | 11 |
+| (0.3926, 0.3727) | -171.05 | -171.05 | 0.00 | 629.83 | 11 |
+| (0.3926, 0.5) | -223.64 | -223.72 | 0.08 | 629.82 | 11 |
+| (0.3926, 0.6564) | -281.84 | -281.84 | 0.00 | 629.83 | 11 |
 | (0.3926, 0.8312) | -340.72 | -340.72 | 0.00 | 629.83 | 11 |
-| (0.3926, 1.0342) | -403.32 | -403.32 | 0.00 | 629.83 | 11 |
-| (0.3926, 1.2671) | -469.44 | -469.44 | 0.00 | 629.83 | 11 |
-| (0.3926, 1.5) | -530.80 | -530.88 | 0.08 | 629.82 | 11 |
+| (0.3926, 1.0342) | -403.31 | -403.31 | 0.00 | 629.83 | 11 |
+| (0.3926, 1.2671) | -469.43 | -469.43 | 0.00 | 629.83 | 11 |
+| (0.3926, 1.5) | -530.85 | -530.85 | 0.00 | 629.82 | 11 |
 | (0.5, 0.01) | 22.82 | 22.82 | 0.00 | 671.91 | 11 |
 | (0.5, 0.0519) | 4.69 | 4.69 | 0.00 | 671.91 | 11 |
 | (0.5, 0.0976) | -16.48 | -16.48 | 0.00 | 671.90 | 11 |
@@ -312,7 +355,7 @@ Every point of hold_falling fall_constraint (hold_fall, pairing A). t0 is the re
 | (1.0274, 0.8312) | -192.82 | -192.67 | 0.16 | 838.45 | 11 |
 | (1.0274, 1.0342) | -254.57 | -254.41 | 0.16 | 838.44 | 11 |
 | (1.0274, 1.2671) | -319.71 | -319.55 | 0.16 | 838.44 | 11 |
-| (1.0274, 1.5) | -380.32 | -380.08 | 0.23 | 838.44 | 11 |
+| (1.0274, 1.5) | -380.24 | -380.08 | 0.16 | 838.44 | 11 |
 | (1.2637, 0.01) | 189.07 | 189.22 | 0.16 | 900.17 | 11 |
 | (1.2637, 0.0519) | 171.80 | 171.96 | 0.16 | 900.17 | 11 |
 | (1.2637, 0.0976) | 150.71 | 150.86 | 0.16 | 900.17 | 11 |
@@ -324,19 +367,19 @@ Every point of hold_falling fall_constraint (hold_fall, pairing A). t0 is the re
 | (1.2637, 0.8312) | -147.50 | -147.27 | 0.23 | 900.17 | 11 |
 | (1.2637, 1.0342) | -209.18 | -208.95 | 0.23 | 900.17 | 11 |
 | (1.2637, 1.2671) | -274.24 | -273.93 | 0.31 | 900.17 | 11 |
-| (1.2637, 1.5) | -334.62 | -334.31 | 0.31 | 900.17 | 11 |
+| (1.2637, 1.5) | -334.54 | -334.31 | 0.23 | 900.17 | 11 |
 | (1.5, 0.01) | 231.72 | 231.88 | 0.16 | 956.96 | 11 |
 | (1.5, 0.0519) | 214.46 | 214.69 | 0.23 | 956.96 | 11 |
 | (1.5, 0.0976) | 193.60 | 193.83 | 0.23 | 956.96 | 11 |
 | (1.5, 0.1633) | 162.12 | 162.35 | 0.23 | 956.96 | 11 |
 | (1.5, 0.2537) | 118.34 | 118.57 | 0.23 | 956.96 | 11 |
 | (1.5, 0.3727) | 64.22 | 64.46 | 0.23 | 956.96 | 11 |
-| (1.5, 0.5) | 11.33 | 11.57 | 0.23 | 956.96 | 11 |
-| (1.5, 0.6564) | -46.77 | -46.54 | 0.23 | 956.96 | 11 |
-| (1.5, 0.8312) | -105.15 | -104.84 | 0.31 | 956.96 | 11 |
-| (1.5, 1.0342) | -166.77 | -166.54 | 0.23 | 956.96 | 11 |
-| (1.5, 1.2671) | -231.69 | -231.38 | 0.31 | 956.96 | 11 |
-| (1.5, 1.5) | -292.01 | -291.61 | 0.39 | 956.96 | 11 |
+| (1.5, 0.5) | 11.41 | 11.57 | 0.16 | 956.96 | 11 |
+| (1.5, 0.6564) | -46.75 | -46.52 | 0.23 | 956.96 | 11 |
+| (1.5, 0.8312) | -105.12 | -104.89 | 0.23 | 956.96 | 11 |
+| (1.5, 1.0342) | -166.81 | -166.50 | 0.31 | 956.96 | 11 |
+| (1.5, 1.2671) | -231.73 | -231.42 | 0.31 | 956.96 | 11 |
+| (1.5, 1.5) | -291.96 | -291.65 | 0.31 | 956.96 | 11 |
 
 Every point of hold_falling rise_constraint (hold_rise, pairing B). t0 is the reference delay of the DC-start search.
 
@@ -344,136 +387,136 @@ Every point of hold_falling rise_constraint (hold_rise, pairing B). t0 is the re
 |---|---|---|---|---|---|
 | (0.01, 0.01) | 62.54 | 61.60 | 0.94 | 549.10 | 11 |
 | (0.01, 0.0519) | 46.60 | 45.66 | 0.94 | 549.11 | 11 |
-| (0.01, 0.0976) | 33.83 | 32.27 | 1.56 | 549.10 | 11 |
-| (0.01, 0.1633) | 16.71 | 15.62 | 1.09 | 549.10 | 11 |
-| (0.01, 0.2537) | -2.22 | -3.63 | 1.41 | 549.12 | 11 |
-| (0.01, 0.3727) | -22.62 | -24.34 | 1.72 | 549.10 | 11 |
-| (0.01, 0.5) | -40.23 | -42.26 | 2.03 | 549.11 | 11 |
-| (0.01, 0.6564) | -57.40 | -59.82 | 2.42 | 549.11 | 11 |
-| (0.01, 0.8312) | -72.53 | -75.26 | 2.73 | 549.11 | 11 |
-| (0.01, 1.0342) | -86.04 | -89.16 | 3.13 | 549.11 | 11 |
-| (0.01, 1.2671) | -97.48 | -100.99 | 3.52 | 549.10 | 11 |
-| (0.01, 1.5) | -105.55 | -109.46 | 3.91 | 549.10 | 11 |
+| (0.01, 0.0976) | 33.91 | 32.27 | 1.64 | 549.10 | 11 |
+| (0.01, 0.1633) | 16.75 | 15.58 | 1.17 | 549.10 | 11 |
+| (0.01, 0.2537) | -2.17 | -3.66 | 1.48 | 549.12 | 11 |
+| (0.01, 0.3727) | -22.55 | -24.34 | 1.80 | 549.10 | 11 |
+| (0.01, 0.5) | -40.13 | -42.23 | 2.11 | 549.11 | 11 |
+| (0.01, 0.6564) | -57.35 | -59.85 | 2.50 | 549.11 | 11 |
+| (0.01, 0.8312) | -72.45 | -75.26 | 2.81 | 549.11 | 11 |
+| (0.01, 1.0342) | -85.93 | -89.21 | 3.28 | 549.11 | 11 |
+| (0.01, 1.2671) | -97.34 | -101.01 | 3.67 | 549.10 | 11 |
+| (0.01, 1.5) | -105.38 | -109.44 | 4.06 | 549.10 | 11 |
 | (0.0637, 0.01) | 84.80 | 83.87 | 0.94 | 571.52 | 11 |
 | (0.0637, 0.0519) | 68.87 | 67.93 | 0.94 | 571.52 | 11 |
 | (0.0637, 0.0976) | 55.00 | 53.98 | 1.02 | 571.52 | 11 |
 | (0.0637, 0.1633) | 38.66 | 37.49 | 1.17 | 571.52 | 11 |
 | (0.0637, 0.2537) | 20.08 | 18.67 | 1.41 | 571.52 | 11 |
 | (0.0637, 0.3727) | 0.23 | -1.49 | 1.72 | 571.52 | 11 |
-| (0.0637, 0.5) | -17.10 | -19.13 | 2.03 | 571.52 | 11 |
-| (0.0637, 0.6564) | -34.25 | -36.59 | 2.34 | 571.52 | 11 |
-| (0.0637, 0.8312) | -49.35 | -52.08 | 2.73 | 571.52 | 11 |
-| (0.0637, 1.0342) | -62.90 | -66.03 | 3.13 | 571.52 | 11 |
-| (0.0637, 1.2671) | -74.47 | -77.98 | 3.52 | 571.53 | 11 |
-| (0.0637, 1.5) | -82.60 | -86.50 | 3.91 | 571.52 | 11 |
-| (0.1669, 0.01) | 131.44 | 130.51 | 0.94 | 618.44 | 11 |
-| (0.1669, 0.0519) | 115.59 | 114.65 | 0.94 | 618.44 | 11 |
+| (0.0637, 0.5) | -17.02 | -19.13 | 2.11 | 571.52 | 11 |
+| (0.0637, 0.6564) | -34.15 | -36.57 | 2.42 | 571.52 | 11 |
+| (0.0637, 0.8312) | -49.23 | -52.04 | 2.81 | 571.52 | 11 |
+| (0.0637, 1.0342) | -62.76 | -66.04 | 3.28 | 571.52 | 11 |
+| (0.0637, 1.2671) | -74.30 | -77.97 | 3.67 | 571.53 | 11 |
+| (0.0637, 1.5) | -82.40 | -86.47 | 4.06 | 571.52 | 11 |
+| (0.1669, 0.01) | 131.52 | 130.51 | 1.02 | 618.44 | 11 |
+| (0.1669, 0.0519) | 115.66 | 114.65 | 1.02 | 618.44 | 11 |
 | (0.1669, 0.0976) | 101.33 | 100.32 | 1.02 | 618.45 | 11 |
-| (0.1669, 0.1633) | 84.60 | 83.43 | 1.17 | 618.44 | 11 |
-| (0.1669, 0.2537) | 66.10 | 64.77 | 1.33 | 618.44 | 11 |
+| (0.1669, 0.1633) | 84.64 | 83.39 | 1.25 | 618.44 | 11 |
+| (0.1669, 0.2537) | 66.12 | 64.72 | 1.41 | 618.44 | 11 |
 | (0.1669, 0.3727) | 46.67 | 44.95 | 1.72 | 618.44 | 11 |
-| (0.1669, 0.5) | 29.71 | 27.76 | 1.95 | 618.43 | 11 |
-| (0.1669, 0.6564) | 12.94 | 10.60 | 2.34 | 618.45 | 11 |
-| (0.1669, 0.8312) | -2.05 | -4.71 | 2.66 | 618.44 | 11 |
-| (0.1669, 1.0342) | -15.56 | -18.60 | 3.05 | 618.44 | 11 |
-| (0.1669, 1.2671) | -27.07 | -30.50 | 3.44 | 618.44 | 11 |
-| (0.1669, 1.5) | -35.22 | -39.04 | 3.83 | 618.44 | 11 |
+| (0.1669, 0.5) | 29.77 | 27.74 | 2.03 | 618.43 | 11 |
+| (0.1669, 0.6564) | 12.99 | 10.56 | 2.42 | 618.45 | 11 |
+| (0.1669, 0.8312) | -1.94 | -4.68 | 2.73 | 618.44 | 11 |
+| (0.1669, 1.0342) | -15.37 | -18.58 | 3.20 | 618.44 | 11 |
+| (0.1669, 1.2671) | -26.88 | -30.47 | 3.59 | 618.44 | 11 |
+| (0.1669, 1.5) | -35.02 | -39.08 | 4.06 | 618.44 | 11 |
 | (0.2862, 0.01) | 184.96 | 184.02 | 0.94 | 673.07 | 11 |
 | (0.2862, 0.0519) | 169.26 | 168.24 | 1.02 | 673.07 | 11 |
-| (0.2862, 0.0976) | 155.02 | 154.01 | 1.02 | 673.07 | 11 |
-| (0.2862, 0.1633) | 137.91 | 136.74 | 1.17 | 673.07 | 11 |
-| (0.2862, 0.2537) | 119.53 | 118.12 | 1.41 | 673.07 | 11 |
-| (0.2862, 0.3727) | 100.10 | 98.46 | 1.64 | 673.07 | 11 |
-| (0.2862, 0.5) | 83.45 | 81.49 | 1.95 | 673.07 | 11 |
-| (0.2862, 0.6564) | 66.90 | 64.63 | 2.27 | 673.07 | 11 |
-| (0.2862, 0.8312) | 52.23 | 49.66 | 2.58 | 673.07 | 11 |
-| (0.2862, 1.0342) | 38.95 | 35.98 | 2.97 | 673.07 | 11 |
-| (0.2862, 1.2671) | 27.62 | 24.18 | 3.44 | 673.07 | 11 |
-| (0.2862, 1.5) | 19.41 | 15.66 | 3.75 | 673.07 | 11 |
+| (0.2862, 0.0976) | 155.10 | 154.01 | 1.09 | 673.07 | 11 |
+| (0.2862, 0.1633) | 137.95 | 136.78 | 1.17 | 673.07 | 11 |
+| (0.2862, 0.2537) | 119.50 | 118.10 | 1.41 | 673.07 | 11 |
+| (0.2862, 0.3727) | 100.15 | 98.43 | 1.72 | 673.07 | 11 |
+| (0.2862, 0.5) | 83.50 | 81.47 | 2.03 | 673.07 | 11 |
+| (0.2862, 0.6564) | 66.96 | 64.69 | 2.27 | 673.07 | 11 |
+| (0.2862, 0.8312) | 52.38 | 49.64 | 2.73 | 673.07 | 11 |
+| (0.2862, 1.0342) | 39.11 | 35.99 | 3.13 | 673.07 | 11 |
+| (0.2862, 1.2671) | 27.72 | 24.21 | 3.52 | 673.07 | 11 |
+| (0.2862, 1.5) | 19.62 | 15.71 | 3.91 | 673.07 | 11 |
 | (0.3926, 0.01) | 228.32 | 227.38 | 0.94 | 718.96 | 11 |
 | (0.3926, 0.0519) | 212.77 | 211.76 | 1.02 | 718.96 | 11 |
-| (0.3926, 0.0976) | 198.71 | 197.69 | 1.02 | 718.96 | 11 |
-| (0.3926, 0.1633) | 181.77 | 180.67 | 1.09 | 718.97 | 11 |
-| (0.3926, 0.2537) | 163.38 | 161.97 | 1.41 | 718.96 | 11 |
+| (0.3926, 0.0976) | 198.78 | 197.69 | 1.09 | 718.96 | 11 |
+| (0.3926, 0.1633) | 181.80 | 180.63 | 1.17 | 718.97 | 11 |
+| (0.3926, 0.2537) | 163.43 | 162.02 | 1.41 | 718.96 | 11 |
 | (0.3926, 0.3727) | 144.33 | 142.69 | 1.64 | 718.96 | 11 |
-| (0.3926, 0.5) | 127.86 | 125.98 | 1.88 | 718.96 | 11 |
-| (0.3926, 0.6564) | 111.68 | 109.50 | 2.19 | 718.96 | 11 |
-| (0.3926, 0.8312) | 97.28 | 94.78 | 2.50 | 718.96 | 11 |
-| (0.3926, 1.0342) | 84.30 | 81.41 | 2.89 | 718.96 | 11 |
-| (0.3926, 1.2671) | 73.08 | 69.80 | 3.28 | 718.97 | 11 |
-| (0.3926, 1.5) | 64.99 | 61.39 | 3.59 | 718.96 | 11 |
+| (0.3926, 0.5) | 127.95 | 126.00 | 1.95 | 718.96 | 11 |
+| (0.3926, 0.6564) | 111.74 | 109.48 | 2.27 | 718.96 | 11 |
+| (0.3926, 0.8312) | 97.37 | 94.80 | 2.58 | 718.96 | 11 |
+| (0.3926, 1.0342) | 84.36 | 81.39 | 2.97 | 718.96 | 11 |
+| (0.3926, 1.2671) | 73.26 | 69.82 | 3.44 | 718.97 | 11 |
+| (0.3926, 1.5) | 65.20 | 61.37 | 3.83 | 718.96 | 11 |
 | (0.5, 0.01) | 267.62 | 266.76 | 0.86 | 761.31 | 11 |
-| (0.5, 0.0519) | 252.07 | 251.21 | 0.86 | 761.30 | 11 |
-| (0.5, 0.0976) | 238.24 | 237.30 | 0.94 | 761.30 | 11 |
-| (0.5, 0.1633) | 221.56 | 220.46 | 1.09 | 761.30 | 11 |
-| (0.5, 0.2537) | 203.21 | 201.96 | 1.25 | 761.31 | 11 |
-| (0.5, 0.3727) | 184.45 | 182.97 | 1.48 | 761.30 | 11 |
-| (0.5, 0.5) | 168.29 | 166.50 | 1.80 | 761.30 | 11 |
-| (0.5, 0.6564) | 152.35 | 150.24 | 2.11 | 761.31 | 11 |
-| (0.5, 0.8312) | 138.20 | 135.77 | 2.42 | 761.30 | 11 |
-| (0.5, 1.0342) | 125.43 | 122.70 | 2.73 | 761.30 | 11 |
-| (0.5, 1.2671) | 114.46 | 111.34 | 3.13 | 761.30 | 11 |
-| (0.5, 1.5) | 106.62 | 103.02 | 3.59 | 761.31 | 11 |
+| (0.5, 0.0519) | 252.15 | 251.21 | 0.94 | 761.30 | 11 |
+| (0.5, 0.0976) | 238.32 | 237.31 | 1.02 | 761.30 | 11 |
+| (0.5, 0.1633) | 221.57 | 220.48 | 1.09 | 761.30 | 11 |
+| (0.5, 0.2537) | 203.29 | 201.96 | 1.33 | 761.31 | 11 |
+| (0.5, 0.3727) | 184.54 | 182.98 | 1.56 | 761.30 | 11 |
+| (0.5, 0.5) | 168.38 | 166.51 | 1.88 | 761.30 | 11 |
+| (0.5, 0.6564) | 152.44 | 150.26 | 2.19 | 761.31 | 11 |
+| (0.5, 0.8312) | 138.30 | 135.80 | 2.50 | 761.30 | 11 |
+| (0.5, 1.0342) | 125.62 | 122.65 | 2.97 | 761.30 | 11 |
+| (0.5, 1.2671) | 114.67 | 111.31 | 3.36 | 761.30 | 11 |
+| (0.5, 1.5) | 106.77 | 103.10 | 3.67 | 761.31 | 11 |
 | (0.6483, 0.01) | 316.29 | 315.51 | 0.78 | 814.07 | 11 |
 | (0.6483, 0.0519) | 300.82 | 300.04 | 0.78 | 814.07 | 11 |
-| (0.6483, 0.0976) | 287.23 | 286.37 | 0.86 | 814.07 | 11 |
-| (0.6483, 0.1633) | 270.89 | 269.96 | 0.94 | 814.08 | 11 |
-| (0.6483, 0.2537) | 252.79 | 251.62 | 1.17 | 814.07 | 11 |
-| (0.6483, 0.3727) | 234.36 | 232.87 | 1.48 | 814.08 | 11 |
-| (0.6483, 0.5) | 218.54 | 216.82 | 1.72 | 814.07 | 11 |
-| (0.6483, 0.6564) | 202.86 | 200.90 | 1.95 | 814.07 | 11 |
-| (0.6483, 0.8312) | 189.00 | 186.66 | 2.34 | 814.07 | 11 |
-| (0.6483, 1.0342) | 176.50 | 173.85 | 2.66 | 814.07 | 11 |
-| (0.6483, 1.2671) | 165.84 | 162.79 | 3.05 | 814.07 | 11 |
-| (0.6483, 1.5) | 158.14 | 154.78 | 3.36 | 814.07 | 11 |
+| (0.6483, 0.0976) | 287.31 | 286.37 | 0.94 | 814.07 | 11 |
+| (0.6483, 0.1633) | 271.01 | 269.91 | 1.09 | 814.08 | 11 |
+| (0.6483, 0.2537) | 252.80 | 251.55 | 1.25 | 814.07 | 11 |
+| (0.6483, 0.3727) | 234.45 | 232.89 | 1.56 | 814.08 | 11 |
+| (0.6483, 0.5) | 218.65 | 216.86 | 1.80 | 814.07 | 11 |
+| (0.6483, 0.6564) | 202.91 | 200.88 | 2.03 | 814.07 | 11 |
+| (0.6483, 0.8312) | 189.08 | 186.65 | 2.42 | 814.07 | 11 |
+| (0.6483, 1.0342) | 176.68 | 173.86 | 2.81 | 814.07 | 11 |
+| (0.6483, 1.2671) | 165.97 | 162.84 | 3.13 | 814.07 | 11 |
+| (0.6483, 1.5) | 158.38 | 154.79 | 3.59 | 814.07 | 11 |
 | (0.8236, 0.01) | 367.93 | 367.30 | 0.62 | 870.27 | 11 |
-| (0.8236, 0.0519) | 352.46 | 351.84 | 0.62 | 870.28 | 11 |
-| (0.8236, 0.0976) | 339.10 | 338.40 | 0.70 | 870.27 | 11 |
-| (0.8236, 0.1633) | 323.11 | 322.33 | 0.78 | 870.28 | 11 |
-| (0.8236, 0.2537) | 305.39 | 304.30 | 1.09 | 870.27 | 11 |
-| (0.8236, 0.3727) | 287.15 | 285.82 | 1.33 | 870.28 | 11 |
-| (0.8236, 0.5) | 271.77 | 270.21 | 1.56 | 870.28 | 11 |
-| (0.8236, 0.6564) | 256.40 | 254.53 | 1.87 | 870.28 | 11 |
-| (0.8236, 0.8312) | 242.81 | 240.63 | 2.19 | 870.28 | 11 |
-| (0.8236, 1.0342) | 230.63 | 228.05 | 2.58 | 870.28 | 11 |
-| (0.8236, 1.2671) | 220.16 | 217.27 | 2.89 | 870.28 | 11 |
-| (0.8236, 1.5) | 212.75 | 209.47 | 3.28 | 870.28 | 11 |
-| (1.0274, 0.01) | 422.23 | 421.76 | 0.47 | 929.55 | 11 |
-| (1.0274, 0.0519) | 406.76 | 406.21 | 0.55 | 929.56 | 11 |
-| (1.0274, 0.0976) | 393.64 | 393.01 | 0.63 | 929.56 | 11 |
-| (1.0274, 0.1633) | 377.97 | 377.27 | 0.70 | 929.56 | 11 |
-| (1.0274, 0.2537) | 360.57 | 359.71 | 0.86 | 929.56 | 11 |
-| (1.0274, 0.3727) | 342.65 | 341.48 | 1.17 | 929.55 | 11 |
-| (1.0274, 0.5) | 327.55 | 326.14 | 1.41 | 929.55 | 11 |
-| (1.0274, 0.6564) | 312.66 | 310.87 | 1.80 | 929.55 | 11 |
-| (1.0274, 0.8312) | 299.31 | 297.28 | 2.03 | 929.55 | 11 |
-| (1.0274, 1.0342) | 287.40 | 284.98 | 2.42 | 929.55 | 11 |
-| (1.0274, 1.2671) | 277.17 | 274.36 | 2.81 | 929.55 | 11 |
-| (1.0274, 1.5) | 269.91 | 266.78 | 3.12 | 929.55 | 11 |
-| (1.2637, 0.01) | 479.57 | 479.26 | 0.31 | 992.17 | 11 |
-| (1.2637, 0.0519) | 464.02 | 463.71 | 0.31 | 992.17 | 11 |
-| (1.2637, 0.0976) | 451.05 | 450.66 | 0.39 | 992.17 | 11 |
-| (1.2637, 0.1633) | 435.76 | 435.21 | 0.55 | 992.17 | 11 |
-| (1.2637, 0.2537) | 418.78 | 418.00 | 0.78 | 992.17 | 11 |
+| (0.8236, 0.0519) | 352.62 | 351.84 | 0.78 | 870.28 | 11 |
+| (0.8236, 0.0976) | 339.20 | 338.42 | 0.78 | 870.27 | 11 |
+| (0.8236, 0.1633) | 323.19 | 322.33 | 0.86 | 870.28 | 11 |
+| (0.8236, 0.2537) | 305.45 | 304.28 | 1.17 | 870.27 | 11 |
+| (0.8236, 0.3727) | 287.26 | 285.86 | 1.41 | 870.28 | 11 |
+| (0.8236, 0.5) | 271.87 | 270.15 | 1.72 | 870.28 | 11 |
+| (0.8236, 0.6564) | 256.55 | 254.51 | 2.03 | 870.28 | 11 |
+| (0.8236, 0.8312) | 242.94 | 240.67 | 2.27 | 870.28 | 11 |
+| (0.8236, 1.0342) | 230.73 | 228.07 | 2.66 | 870.28 | 11 |
+| (0.8236, 1.2671) | 220.32 | 217.27 | 3.05 | 870.28 | 11 |
+| (0.8236, 1.5) | 212.95 | 209.51 | 3.44 | 870.28 | 11 |
+| (1.0274, 0.01) | 422.30 | 421.76 | 0.55 | 929.55 | 11 |
+| (1.0274, 0.0519) | 406.84 | 406.21 | 0.62 | 929.56 | 11 |
+| (1.0274, 0.0976) | 393.71 | 393.01 | 0.70 | 929.56 | 11 |
+| (1.0274, 0.1633) | 378.05 | 377.27 | 0.78 | 929.56 | 11 |
+| (1.0274, 0.2537) | 360.64 | 359.71 | 0.94 | 929.56 | 11 |
+| (1.0274, 0.3727) | 342.73 | 341.48 | 1.25 | 929.55 | 11 |
+| (1.0274, 0.5) | 327.63 | 326.14 | 1.48 | 929.55 | 11 |
+| (1.0274, 0.6564) | 312.74 | 310.87 | 1.87 | 929.55 | 11 |
+| (1.0274, 0.8312) | 299.47 | 297.28 | 2.19 | 929.55 | 11 |
+| (1.0274, 1.0342) | 287.49 | 284.99 | 2.50 | 929.55 | 11 |
+| (1.0274, 1.2671) | 277.34 | 274.37 | 2.97 | 929.55 | 11 |
+| (1.0274, 1.5) | 270.08 | 266.80 | 3.28 | 929.55 | 11 |
+| (1.2637, 0.01) | 479.65 | 479.26 | 0.39 | 992.17 | 11 |
+| (1.2637, 0.0519) | 464.10 | 463.71 | 0.39 | 992.17 | 11 |
+| (1.2637, 0.0976) | 451.13 | 450.66 | 0.47 | 992.17 | 11 |
+| (1.2637, 0.1633) | 435.84 | 435.21 | 0.62 | 992.17 | 11 |
+| (1.2637, 0.2537) | 418.86 | 418.00 | 0.86 | 992.17 | 11 |
 | (1.2637, 0.3727) | 401.20 | 400.11 | 1.09 | 992.17 | 11 |
-| (1.2637, 0.5) | 386.38 | 385.05 | 1.33 | 992.17 | 11 |
-| (1.2637, 0.6564) | 371.84 | 370.28 | 1.56 | 992.17 | 11 |
-| (1.2637, 0.8312) | 358.87 | 356.99 | 1.88 | 992.17 | 11 |
-| (1.2637, 1.0342) | 347.17 | 344.90 | 2.27 | 992.17 | 11 |
-| (1.2637, 1.2671) | 337.18 | 334.52 | 2.66 | 992.18 | 11 |
-| (1.2637, 1.5) | 330.08 | 327.11 | 2.97 | 992.17 | 11 |
-| (1.5, 0.01) | 532.46 | 532.30 | 0.16 | 1049.84 | 11 |
-| (1.5, 0.0519) | 516.84 | 516.68 | 0.16 | 1049.84 | 11 |
-| (1.5, 0.0976) | 504.01 | 503.78 | 0.23 | 1049.84 | 11 |
-| (1.5, 0.1633) | 488.94 | 488.62 | 0.31 | 1049.84 | 11 |
-| (1.5, 0.2537) | 472.33 | 471.71 | 0.62 | 1049.84 | 11 |
-| (1.5, 0.3727) | 455.01 | 454.23 | 0.78 | 1049.84 | 11 |
-| (1.5, 0.5) | 440.38 | 439.29 | 1.09 | 1049.84 | 11 |
-| (1.5, 0.6564) | 426.24 | 424.83 | 1.41 | 1049.84 | 11 |
-| (1.5, 0.8312) | 413.64 | 411.84 | 1.80 | 1049.84 | 11 |
-| (1.5, 1.0342) | 402.13 | 400.02 | 2.11 | 1049.84 | 11 |
-| (1.5, 1.2671) | 392.36 | 389.94 | 2.42 | 1049.84 | 11 |
-| (1.5, 1.5) | 385.48 | 382.67 | 2.81 | 1049.84 | 11 |
+| (1.2637, 0.5) | 386.45 | 385.05 | 1.41 | 992.17 | 11 |
+| (1.2637, 0.6564) | 371.92 | 370.28 | 1.64 | 992.17 | 11 |
+| (1.2637, 0.8312) | 358.97 | 356.93 | 2.03 | 992.17 | 11 |
+| (1.2637, 1.0342) | 347.28 | 344.93 | 2.34 | 992.17 | 11 |
+| (1.2637, 1.2671) | 337.31 | 334.57 | 2.73 | 992.18 | 11 |
+| (1.2637, 1.5) | 330.30 | 327.18 | 3.13 | 992.17 | 11 |
+| (1.5, 0.01) | 532.54 | 532.30 | 0.23 | 1049.84 | 11 |
+| (1.5, 0.0519) | 516.91 | 516.68 | 0.23 | 1049.84 | 11 |
+| (1.5, 0.0976) | 504.09 | 503.78 | 0.31 | 1049.84 | 11 |
+| (1.5, 0.1633) | 489.09 | 488.62 | 0.47 | 1049.84 | 11 |
+| (1.5, 0.2537) | 472.36 | 471.74 | 0.62 | 1049.84 | 11 |
+| (1.5, 0.3727) | 455.11 | 454.17 | 0.94 | 1049.84 | 11 |
+| (1.5, 0.5) | 440.47 | 439.30 | 1.17 | 1049.84 | 11 |
+| (1.5, 0.6564) | 426.32 | 424.84 | 1.48 | 1049.84 | 11 |
+| (1.5, 0.8312) | 413.71 | 411.84 | 1.87 | 1049.84 | 11 |
+| (1.5, 1.0342) | 402.27 | 400.08 | 2.19 | 1049.84 | 11 |
+| (1.5, 1.2671) | 392.50 | 389.92 | 2.58 | 1049.84 | 11 |
+| (1.5, 1.5) | 385.62 | 382.65 | 2.97 | 1049.84 | 11 |
 
 Every point of setup_falling fall_constraint (setup_fall, pairing B). t0 is the reference delay of the DC-start search.
 
@@ -756,7 +799,7 @@ The node whose voltage at the clock edge moved most between F and 8 F is a_1340_
 | A | (0.5, 0.5) | 2.8 | a_1363_47 | 1.1849 | 1.2404 | +55.4 |
 | B | (0.5, 0.5) | 3.33333 | a_1340_413 | 0.7416 | 0.6579 | -83.7 |
 
-The history band of this pin fails `itwin study`: the DC-start value of D hold_falling fall_constraint at (0.8236, 0.8312) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (0.8236, 1.0342) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (0.8236, 1.2671) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (0.8236, 1.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.01) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.0519) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.0976) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.1633) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.2537) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.3727) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.6564) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.8312) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 1.0342) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 1.2671) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 1.5) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.01) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.0519) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.0976) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.1633) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.2537) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.3727) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.6564) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.8312) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 1.0342) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 1.2671) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 1.5) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.01) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.0519) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.0976) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.1633) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.2537) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.3727) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.5) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.6564) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.8312) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 1.0342) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 1.2671) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 1.5) ns lies 0.39 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps).
+The history band of this pin fails `itwin study`: the DC-start value of D hold_falling fall_constraint at (0.8236, 0.8312) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (0.8236, 1.0342) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (0.8236, 1.2671) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (0.8236, 1.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.01) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.0519) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.0976) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.1633) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.2537) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.3727) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.6564) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 0.8312) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 1.0342) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 1.2671) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.0274, 1.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.01) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.0519) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.0976) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.1633) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.2537) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.3727) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.6564) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 0.8312) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 1.0342) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 1.2671) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.2637, 1.5) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.01) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.0519) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.0976) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.1633) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.2537) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.3727) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.5) ns lies 0.16 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.6564) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 0.8312) ns lies 0.23 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 1.0342) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 1.2671) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps); the DC-start value of D hold_falling fall_constraint at (1.5, 1.5) ns lies 0.31 ps above the written value, so the written value is optimistic for settled data (limit 0.15 ps).
 
 ### Budget
 
@@ -766,16 +809,18 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 528 | 10, 10, 19 |
 | Probes per relaxed-skew search, min, median, max of 264 | 3, 3, 9 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.55 s |
-| Probes per contour search (sweeps, fill and pair), min, median, max of 37 | 9, 14, 17 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 2.18 s |
-| Job wall time | 4586.1 s |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.53 s |
+| Probes per closed-phase hold search with its t0, min, median, max of 264 | 11, 11, 11 |
+| Time per probe of the closed-phase hold searches, over every grid point | 0.72 s |
+| Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 14, 17 |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 2.19 s |
+| Job wall time | 6423.5 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 3.91 s | 0.54 s | 7.3 |
+| D | (1.5 ns, 1.5 ns) | 2.94 s | 0.53 s | 5.6 |
 
 ## sky130_fd_sc_hd__dfrtp_4
 
@@ -783,10 +828,10 @@ The values of this cell were measured by the run below.
 
 | Run | Value |
 |---|---|
-| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study --workers 2` |
-| Commit | 2dda2d697b83 |
-| Started | 2026-12-20T20:50:08Z |
-| Finished | 2026-12-20T21:36:13Z |
+| Command | `itwin characterise --cells sky130_fd_sc_hd__dfrtp_4 --corners tt_025C_1v80 --jobs 1 --no-liberty --build build --netlists build/extracted --cells-file cells.toml --study` |
+| Commit | 13e59f373358 |
+| Started | 2026-12-21T17:12:24Z |
+| Finished | 2026-12-21T18:38:10Z |
 | Cores | 8 |
 
 ### Pin D
@@ -801,6 +846,13 @@ The table below follows Table 1 of "Methodology of calculating dependent timing 
 | hold_rise | B | -75.47 | 502.82 | -67.59 | 452.03 |
 | setup_fall | B | 222.63 | 979.76 | 217.16 | 761.84 |
 | setup_rise | A | 104.05 | 584.81 | 78.53 | 588.43 |
+
+Every search of the study point runs in the open phase, with the setup edge after the opposite clock edge. The written hold is the larger of that and the hold of the closed phase, searched with the setup edge before the opposite clock edge, which then comes F before the capturing edge. Values are in ps.
+
+| Constraint | Pairing | Open phase | Closed phase | Written |
+|---|---|---|---|---|
+| hold_fall | A | -128.98 | -128.20 | -128.20 |
+| hold_rise | B | -75.47 | -75.47 | -75.47 |
 
 The independent searches held the other edge at F, at least R and a full data ramp beyond every probe of the searched edge, and t0 was simulated with both edges at F. The dependent setup was searched with the hold edge at the independent hold, and the dependent hold with the setup edge at the independent setup. Each dependent search used its own reference delay, recomputed with that edge in place and the searched edge a full data ramp beyond it. Values are in ps.
 
@@ -947,25 +999,25 @@ Each checked value was searched again to 0.01 ps from 0.2 ps either side of it (
 | (0.5, 0.5) study point | A | dependent | setup | 584.81 | 584.74 | -0.006 | 0.000 | pass |
 | (0.5, 0.5) study point | A | dependent | hold | 418.63 | 418.60 | -0.012 | 0.000 | pass |
 | (0.01, 1.5) slowest data transition | A | independent | setup | 262.35 | 262.35 | +0.000 |  | pass |
-| (0.01, 1.5) slowest data transition | A | independent | hold | -483.53 | -483.60 | -0.025 |  | pass |
+| (0.01, 1.5) slowest data transition | A | independent | hold | -483.56 | -483.60 | -0.019 |  | pass |
 | (0.07125, 1.5) slowest data transition | A | independent | setup | 238.09 | 238.05 | -0.006 |  | pass |
-| (0.07125, 1.5) slowest data transition | A | independent | hold | -469.46 | -469.48 | -0.013 |  | pass |
+| (0.07125, 1.5) slowest data transition | A | independent | hold | -469.42 | -469.48 | -0.006 |  | pass |
 | (0.1325, 1.5) slowest data transition | A | independent | setup | 216.99 | 216.96 | -0.006 |  | pass |
-| (0.1325, 1.5) slowest data transition | A | independent | hold | -459.34 | -459.40 | -0.019 |  | pass |
+| (0.1325, 1.5) slowest data transition | A | independent | hold | -459.39 | -459.39 | -0.019 |  | pass |
 | (0.255, 1.5) slowest data transition | A | independent | setup | 190.78 | 190.75 | +0.000 |  | pass |
-| (0.255, 1.5) slowest data transition | A | independent | hold | -438.64 | -438.65 | +0.000 |  | pass |
+| (0.255, 1.5) slowest data transition | A | independent | hold | -438.61 | -438.65 | +0.000 |  | pass |
 | (0.3775, 1.5) slowest data transition | A | independent | setup | 175.94 | 175.90 | -0.006 |  | pass |
-| (0.3775, 1.5) slowest data transition | A | independent | hold | -420.99 | -421.04 | -0.025 |  | pass |
+| (0.3775, 1.5) slowest data transition | A | independent | hold | -421.03 | -421.03 | -0.025 |  | pass |
 | (0.5, 1.5) slowest data transition | A | independent | setup | 166.45 | 166.37 | +0.000 |  | pass |
-| (0.5, 1.5) slowest data transition | A | independent | hold | -406.39 | -406.40 | -0.025 |  | pass |
+| (0.5, 1.5) slowest data transition | A | independent | hold | -406.35 | -406.40 | -0.031 |  | pass |
 | (0.75, 1.5) slowest data transition | A | independent | setup | 155.08 | 155.06 | +0.000 |  | pass |
-| (0.75, 1.5) slowest data transition | A | independent | hold | -383.03 | -383.09 | -0.031 |  | pass |
+| (0.75, 1.5) slowest data transition | A | independent | hold | -383.07 | -383.09 | -0.031 |  | pass |
 | (1, 1.5) slowest data transition | A | independent | setup | 150.05 | 150.00 | -0.013 |  | pass |
-| (1, 1.5) slowest data transition | A | independent | hold | -365.99 | -366.02 | -0.031 |  | pass |
+| (1, 1.5) slowest data transition | A | independent | hold | -365.96 | -366.03 | -0.019 |  | pass |
 | (1.25, 1.5) slowest data transition | A | independent | setup | 148.80 | 148.75 | -0.006 |  | pass |
-| (1.25, 1.5) slowest data transition | A | independent | hold | -353.32 | -353.33 | -0.031 |  | pass |
+| (1.25, 1.5) slowest data transition | A | independent | hold | -353.28 | -353.32 | -0.031 |  | pass |
 | (1.5, 1.5) largest grid point | A | independent | setup | 150.19 | 150.19 | -0.006 | 0.006 | pass |
-| (1.5, 1.5) largest grid point | A | independent | hold | -343.83 | -343.85 | -0.031 | 0.031 | pass |
+| (1.5, 1.5) largest grid point | A | independent | hold | -343.79 | -343.85 | -0.037 | 0.031 | pass |
 | (0.5, 0.5) study point | B | independent | setup | 222.63 | 222.59 | +0.006 | 0.006 | pass |
 | (0.5, 0.5) study point | B | independent | hold | -75.47 | -75.53 | +0.000 | 0.006 | pass |
 | (0.5, 0.5) study point | B | dependent | setup | 979.76 | 979.76 | +0.000 | 0.013 | pass |
@@ -1005,16 +1057,18 @@ The budget below was measured in the same run.
 |---|---|
 | Probes per independent search, min, median, max of 320 | 10, 10, 19 |
 | Probes per relaxed-skew search, min, median, max of 160 | 3, 3, 8 |
-| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.55 s |
+| Time per probe of the independent searches at (1.5 ns, 1.5 ns) | 0.49 s |
+| Probes per closed-phase hold search with its t0, min, median, max of 160 | 11, 11, 11 |
+| Time per probe of the closed-phase hold searches, over every grid point | 0.50 s |
 | Probes per contour search (sweeps, fill and pair), min, median, max of 74 | 9, 14, 18 |
-| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.79 s |
-| Job wall time | 2764.9 s |
+| Time per probe of the contour searches at the study point (reltol 5e-06, chgtol 5e-19) | 1.41 s |
+| Job wall time | 5146.0 s |
 
 The time per probe below was measured in the same run on the same five skews around the independent setup of pairing A at the largest grid point. The old settings are those of the first landing: ngspice's default tolerances with TMAX at the fixed step. The new ones are reltol 0.0001, chgtol 1e-17, trtol 1.0 and an adaptive step with TMAX 100.00 ps.
 
 | Pin | Point | Old settings | New settings | Old over new |
 |---|---|---|---|---|
-| D | (1.5 ns, 1.5 ns) | 3.05 s | 0.43 s | 7.2 |
+| D | (1.5 ns, 1.5 ns) | 3.22 s | 0.41 s | 7.9 |
 
 ## Kit comparison
 
@@ -1023,7 +1077,7 @@ itwin's own computation below interpolates the kit's table bilinearly at every w
 | Cell | Constraint entries | Constraint median (%) | Delay entries | Delay median (%) |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dfbbn_1 | 528 | 21.7 | 392 | 8.0 |
-| sky130_fd_sc_hd__dfrtp_4 | 320 | 14.3 | 196 | 3.2 |
+| sky130_fd_sc_hd__dfrtp_4 | 320 | 13.7 | 196 | 3.2 |
 | All cells | 848 | 19.2 | 588 | 6.6 |
 
 | Constraint median | Value (%) |
