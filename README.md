@@ -33,10 +33,8 @@ make test
 | Run | Time | Commit |
 |---|---|---|
 | `itwin grow` of dfrtp_4 at ss_100C_1v60: line scans, a 17 x 17 placement, one full pass and 256 cell centres, `--workers 5` | 3986 s | 2dda2d6 |
-| `itwin characterise --study` of dfrtp_4 at tt_025C_1v80 (10 x 8 points) and ff_n40C_1v95 (9 x 8), side by side, `--workers 2` each | 2765 s and 3303 s | 2dda2d6 |
-| `itwin characterise --study` of dfrtp_4 at ss_100C_1v60 (17 x 17 points, with the DC-start searches), `--workers 6` | 5061 s | 549cd14 |
 | `itwin grow` of dfbbn_1 at tt_025C_1v80 (11 x 12 points) and ff_n40C_1v95 (10 x 10), side by side, `--workers 2` each | 6493 s and 5267 s | 3a51436 |
-| `itwin characterise --study` of dfbbn_1 at tt_025C_1v80 and ff_n40C_1v95, side by side, `--workers 3` each | 4590 s | 3a51436 |
+| `itwin characterise --study` of dfrtp_4 at tt_025C_1v80 (10 x 8 points) and ff_n40C_1v95 (9 x 8), `--workers 1` each, of dfrtp_4 at ss_100C_1v60 (17 x 17 points, with the DC-start searches), `--workers 3`, and of dfbbn_1 at tt_025C_1v80 (11 x 12), `--workers 2`, and ff_n40C_1v95 (10 x 10), `--workers 3` after a resumed stop, all side by side on eight cores | 5146 s, 5699 s, 7358 s, 6424 s and 3826 s | 13e59f3 |
 | `itwin verify --split` of dfrtp_4 and dfbbn_1 at tt_025C_1v80 and ff_n40C_1v95 (1536 values), `--jobs 4`, beside other runs on an overfull machine | 114 min | b5e6503 |
 | `itwin verify --split` at ss_100C_1v60 (1156 values), stopped once and resumed, 2 then 6 sessions | 66 min | 549cd14 |
 | `itwin paths` of dfrtp_4 and dfbbn_1 at tt and ff (three clock transitions each, `--jobs 2`, beside other runs on an overfull machine), and of dfrtp_4 at ss (`--jobs 3`) | 290 to 560 s, and 312 to 398 s per run | d674fba, 8e090c5 |
