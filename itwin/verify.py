@@ -478,7 +478,11 @@ def placement_lines(pin, placement, limit):
 
 
 KEPT = ("This section is kept from the previous report, because the growth's result is not under the "
-        "build folder of this run.")
+        "build folder of this run. Its off-grid values were compared with the tables that the growth wrote, "
+        "not with the library checked above.")
+
+# every wording of the mark that a kept section has carried
+KEPT_OPENING = "This section is kept from the previous report"
 
 
 def growth_section(result, library_path=None):
@@ -663,7 +667,7 @@ def carried_sections(path, cells):
             if heading != line[3:] and heading in cells:
                 current = found.setdefault(heading, [line, "", KEPT, ""])
             continue
-        if current is not None and line != KEPT and not (line == "" and current[-1] == ""):
+        if current is not None and not line.startswith(KEPT_OPENING) and not (line == "" and current[-1] == ""):
             current.append(line)
     for lines in found.values():
         if lines[-1] != "":

@@ -262,6 +262,13 @@ def test_report_keeps_the_growth_section_of_a_cell_without_a_growth_result(tmp_p
     assert again.count(verify.KEPT) == 1 and again == text
     print("a section kept twice is marked once")
 
+    # an earlier wording of the mark gives way to the present one
+    earlier.write_text(text.replace(verify.KEPT, "This section is kept from the previous report, because the "
+                                                 "growth's result is not under the build folder of this run."))
+    assert verify.write_report("tt_025C_1v80", results, earlier, "itwin verify", [],
+                               verify.carried_sections(earlier, {"casecell_ff"})).read_text() == text
+    print("an earlier mark is replaced")
+
     # no earlier report keeps nothing
     assert verify.carried_sections(tmp_path / "none.md", {"casecell_ff"}) == {}
 

@@ -1,6 +1,6 @@
 # Timed register-to-register path at ff_n40C_1v95
 
-Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build`.
+Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --jobs 3`.
 
 A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with, so a bound of B would fail a correct library near zero, where B is 2 ps. The largest difference in the runs of this report is 2.77 ps.
 
@@ -8,20 +8,20 @@ A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a libra
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:12:38Z |
-| Finished | 2026-12-21T07:19:53Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:31:52Z |
+| Finished | 2026-12-21T19:37:05Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 41cc440c08e0a161) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 434 s |
+| Wall time | 313 s |
 
 The figures, in ps.
 
@@ -36,7 +36,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 291.51 | 290.75 | -0.26% | pass | 332.11 | 334.12 | 34.39 | 33.83 | 379.62 |
 | least clock period | rise | 394.93 | 393.38 | -0.39% | pass | 333.06 | 334.12 | 34.12 | 33.83 | 324.13 |
-| hold-breaking skew | fall | 463.84 | 463.50 | -0.07% | pass | 384.83 | 384.86 | 18.15 | 18.07 | 324.12 |
+| hold-breaking skew | fall | 463.84 | 463.47 | -0.08% | pass | 384.83 | 384.86 | 18.15 | 18.07 | 324.12 |
 | least clock period | fall | 476.80 | 476.58 | -0.05% | pass | 384.75 | 384.86 | 18.16 | 18.07 | 379.61 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -45,17 +45,17 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 40.60 | 43.38 | +2.77 | 4.06 | pass |
 | least clock period | rise | 61.87 | 59.26 | -2.61 | 6.00 | pass |
-| hold-breaking skew | fall | -79.01 | -78.64 | +0.37 | 6.00 | pass |
+| hold-breaking skew | fall | -79.01 | -78.61 | +0.40 | 6.00 | pass |
 | least clock period | fall | 92.06 | 91.72 | -0.33 | 6.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 124.2 | 6.90 |
-| least clock period | rise | 632.78 | 2 | 14 | 17 | 100.0 | 5.88 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 111.6 | 6.20 |
-| least clock period | fall | 984.77 | 3 | 15 | 19 | 82.2 | 4.33 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 76.0 | 4.22 |
+| least clock period | rise | 632.78 | 2 | 14 | 17 | 62.4 | 3.67 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 90.0 | 5.00 |
+| least clock period | fall | 984.77 | 3 | 15 | 19 | 75.3 | 3.97 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -63,20 +63,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:16:22Z |
-| Finished | 2026-12-21T07:24:45Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:32:19Z |
+| Finished | 2026-12-21T19:37:46Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 41cc440c08e0a161) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 504 s |
+| Wall time | 326 s |
 
 The figures, in ps.
 
@@ -91,7 +91,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 294.55 | 288.91 | -1.91% | pass | 508.51 | 505.53 | 35.15 | 33.83 | 560.11 |
 | least clock period | rise | 384.80 | 378.97 | -1.52% | pass | 508.69 | 505.53 | 34.35 | 33.83 | 499.96 |
-| hold-breaking skew | fall | 493.92 | 489.28 | -0.94% | pass | 565.33 | 560.92 | 18.16 | 18.06 | 499.98 |
+| hold-breaking skew | fall | 493.92 | 489.21 | -0.95% | pass | 565.33 | 560.92 | 18.16 | 18.06 | 499.98 |
 | least clock period | fall | 506.40 | 501.81 | -0.91% | pass | 565.24 | 560.92 | 18.16 | 18.06 | 560.10 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -100,17 +100,17 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 213.97 | 216.62 | +2.65 | 6.00 | pass |
 | least clock period | rise | -123.89 | -126.56 | -2.67 | 6.00 | pass |
-| hold-breaking skew | fall | 71.42 | 71.64 | +0.22 | 6.00 | pass |
+| hold-breaking skew | fall | 71.42 | 71.72 | +0.30 | 6.00 | pass |
 | least clock period | fall | -58.84 | -59.11 | -0.27 | 5.88 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 108.8 | 5.73 |
-| least clock period | rise | 925.31 | 2 | 15 | 18 | 82.6 | 4.59 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 181.5 | 9.55 |
-| least clock period | fall | 1398.59 | 3 | 16 | 20 | 117.0 | 5.85 |
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 76.9 | 4.05 |
+| least clock period | rise | 925.31 | 2 | 15 | 18 | 65.5 | 3.64 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 99.8 | 5.25 |
+| least clock period | fall | 1398.59 | 3 | 16 | 20 | 74.1 | 3.71 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -118,20 +118,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:19:53Z |
-| Finished | 2026-12-21T07:28:21Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 67441843dab3 |
+| Started | 2026-12-21T19:33:51Z |
+| Finished | 2026-12-21T19:39:24Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 41cc440c08e0a161) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 508 s |
+| Wall time | 333 s |
 
 The figures, in ps.
 
@@ -162,10 +162,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 163.6 | 8.18 |
-| least clock period | rise | 1970.41 | 2 | 17 | 20 | 141.1 | 7.06 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 115.5 | 5.78 |
-| least clock period | fall | 2039.59 | 2 | 17 | 20 | 69.7 | 3.49 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 88.6 | 4.43 |
+| least clock period | rise | 1970.41 | 2 | 17 | 20 | 94.6 | 4.73 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 90.2 | 4.51 |
+| least clock period | fall | 2039.59 | 2 | 17 | 20 | 46.1 | 2.31 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -173,20 +173,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:04:52Z |
-| Finished | 2026-12-21T07:09:41Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:28:36Z |
+| Finished | 2026-12-21T19:31:52Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 41cc440c08e0a161) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 290 s |
+| Wall time | 196 s |
 
 The figures, in ps.
 
@@ -201,7 +201,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 285.59 | 284.57 | -0.36% | pass | 254.27 | 255.00 | 35.04 | 34.43 | 317.50 |
 | least clock period | rise | 310.99 | 309.93 | -0.34% | pass | 254.32 | 255.00 | 35.04 | 34.43 | 249.18 |
-| hold-breaking skew | fall | 359.66 | 359.77 | +0.03% | pass | 321.81 | 321.93 | 42.63 | 42.47 | 249.18 |
+| hold-breaking skew | fall | 359.66 | 359.73 | +0.02% | pass | 321.81 | 321.93 | 42.63 | 42.47 | 249.18 |
 | least clock period | fall | 409.19 | 408.98 | -0.05% | pass | 321.83 | 321.93 | 42.64 | 42.47 | 317.50 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -210,17 +210,17 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | -31.33 | -29.57 | +1.75 | 4.00 | pass |
 | least clock period | rise | 56.67 | 54.93 | -1.73 | 5.67 | pass |
-| hold-breaking skew | fall | -37.84 | -37.84 | +0.00 | 4.00 | pass |
+| hold-breaking skew | fall | -37.84 | -37.80 | +0.04 | 4.00 | pass |
 | least clock period | fall | 87.36 | 87.06 | -0.30 | 6.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 82.9 | 4.61 |
-| least clock period | rise | 554.16 | 2 | 14 | 17 | 63.1 | 3.71 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 68.2 | 3.79 |
-| least clock period | fall | 921.79 | 3 | 15 | 19 | 61.6 | 3.24 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 46.0 | 2.56 |
+| least clock period | rise | 554.16 | 2 | 14 | 17 | 40.7 | 2.40 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 52.3 | 2.91 |
+| least clock period | fall | 921.79 | 3 | 15 | 19 | 49.0 | 2.58 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -228,20 +228,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:07:24Z |
-| Finished | 2026-12-21T07:12:38Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:28:59Z |
+| Finished | 2026-12-21T19:32:19Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 41cc440c08e0a161) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 315 s |
+| Wall time | 200 s |
 
 The figures, in ps.
 
@@ -256,7 +256,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 340.58 | 336.29 | -1.26% | pass | 329.92 | 327.29 | 35.18 | 34.45 | 388.47 |
 | least clock period | rise | 355.49 | 351.19 | -1.21% | pass | 329.92 | 327.29 | 35.17 | 34.45 | 324.70 |
-| hold-breaking skew | fall | 374.38 | 371.22 | -0.84% | pass | 392.63 | 389.72 | 42.56 | 42.46 | 324.71 |
+| hold-breaking skew | fall | 374.38 | 371.07 | -0.88% | pass | 392.63 | 389.72 | 42.56 | 42.46 | 324.71 |
 | least clock period | fall | 428.07 | 424.83 | -0.76% | pass | 392.72 | 389.72 | 42.57 | 42.46 | 388.47 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -265,17 +265,17 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | -10.67 | -9.00 | +1.67 | 4.00 | pass |
 | least clock period | rise | 25.57 | 23.89 | -1.68 | 4.00 | pass |
-| hold-breaking skew | fall | 18.25 | 18.50 | +0.24 | 4.00 | pass |
+| hold-breaking skew | fall | 18.25 | 18.65 | +0.40 | 4.00 | pass |
 | least clock period | fall | 35.35 | 35.11 | -0.24 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 63.1 | 3.50 |
-| least clock period | rise | 746.38 | 2 | 15 | 18 | 62.6 | 3.48 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 88.5 | 4.66 |
-| least clock period | fall | 1226.09 | 3 | 16 | 20 | 87.9 | 4.40 |
+| hold-breaking skew | rise | -416.67 | 2 | 15 | 18 | 46.1 | 2.56 |
+| least clock period | rise | 746.38 | 2 | 15 | 18 | 40.1 | 2.23 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 53.7 | 2.83 |
+| least clock period | fall | 1226.09 | 3 | 16 | 20 | 52.1 | 2.61 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -283,20 +283,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:09:41Z |
-| Finished | 2026-12-21T07:16:22Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:29:57Z |
+| Finished | 2026-12-21T19:33:51Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 c6768349dc8a5be4) |
+| Library | `lib/itwin_ff_n40C_1v95.lib` (sha256 41cc440c08e0a161) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 400 s |
+| Wall time | 235 s |
 
 The figures, in ps.
 
@@ -327,9 +327,9 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 94.2 | 4.71 |
-| least clock period | rise | 1586.22 | 2 | 17 | 20 | 94.1 | 4.71 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 111.9 | 5.60 |
-| least clock period | fall | 1641.71 | 2 | 17 | 20 | 87.4 | 4.37 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 54.9 | 2.75 |
+| least clock period | rise | 1586.22 | 2 | 17 | 20 | 49.3 | 2.47 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 64.7 | 3.24 |
+| least clock period | fall | 1641.71 | 2 | 17 | 20 | 57.5 | 2.87 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.

@@ -1,6 +1,6 @@
 # Timed register-to-register path at tt_025C_1v80
 
-Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build`.
+Two flops of one cell form the path, the launch flop's Q driving the capture flop's D directly, with both clocks at one clock transition of the kit's constraint grid and the capture flop's Q at the load of the constraint tables. OpenSTA timed the path with the written library named below. Its least clock period is the arrival at D plus the library setup time, and its hold-breaking skew is the hold slack at zero skew, which is how far the capture clock may come after the launch clock. ngspice simulated the same path on the extracted netlists in one session. Its least period is the least capture edge time, with the launch edge at 0, at which the capture flop's clock-to-output stays within the kit's violation_delay_degrade_pct of its relaxed reference t0. Its breaking skew is the greatest capture edge time after the launch edge at which the capture flop still takes the old value by the same criterion. Each was found by bisection to 0.1 ps for both edges of the launched value, and the worse edge gives the figure. Each OpenSTA figure, and each edge, must lie within 10% of the ngspice figure. The report was written by `itwin paths --jobs 3`.
 
 A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a library whose rise and fall constraint tables are swapped. The constraint part of each edge is therefore held on its own. It is the least period less the launch delay to D, or the launch delay less the breaking skew, in ngspice, and the setup or hold time that OpenSTA looked up must lie within 2B of it, twice the constraint bound B taken at the ngspice part (4 ps within 40 ps of zero, 10% between 40 and 60 ps, and 6 ps above). The part carries the table's own error (up to B), the error of the data slew that OpenSTA takes from the transition table, and the difference between the launch flop's real Q waveform and the straight ramp the tables were measured with, so a bound of B would fail a correct library near zero, where B is 2 ps. The largest difference in the runs of this report is 3.96 ps.
 
@@ -8,20 +8,20 @@ A whole path is mostly the launch flop's clock-to-Q, so 10% of it passes a libra
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T06:50:45Z |
-| Finished | 2026-12-21T07:00:05Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:20:41Z |
+| Finished | 2026-12-21T19:25:23Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 12068544ceb94044) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 560 s |
+| Wall time | 282 s |
 
 The figures, in ps.
 
@@ -52,10 +52,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 132.0 | 7.33 |
-| least clock period | rise | 770.20 | 2 | 14 | 17 | 137.8 | 8.10 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 149.7 | 8.31 |
-| least clock period | fall | 1755.90 | 4 | 15 | 20 | 125.2 | 6.26 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 79.7 | 4.43 |
+| least clock period | rise | 770.20 | 2 | 14 | 17 | 70.1 | 4.12 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 66.3 | 3.69 |
+| least clock period | fall | 1755.90 | 4 | 15 | 20 | 57.5 | 2.88 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -63,33 +63,33 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T06:57:02Z |
-| Finished | 2026-12-21T07:04:52Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:20:47Z |
+| Finished | 2026-12-21T19:25:29Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 12068544ceb94044) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 470 s |
+| Wall time | 282 s |
 
 The figures, in ps.
 
 | Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
 | least clock period | 771.48 | fall | 764.43 | fall | -7.05 | -0.91% | 77.15 | pass |
-| hold-breaking skew | 428.76 | rise | 421.18 | rise | -7.58 | -1.77% | 42.88 | pass |
+| hold-breaking skew | 428.76 | rise | 421.13 | rise | -7.63 | -1.78% | 42.88 | pass |
 
 Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
 
 | Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 428.76 | 421.18 | -1.77% | pass | 682.12 | 678.38 | 38.46 | 38.09 | 760.99 |
+| hold-breaking skew | rise | 428.76 | 421.13 | -1.78% | pass | 682.12 | 678.38 | 38.46 | 38.09 | 760.99 |
 | least clock period | rise | 538.72 | 530.95 | -1.44% | pass | 682.50 | 678.38 | 37.78 | 38.09 | 672.96 |
 | hold-breaking skew | fall | 752.71 | 745.98 | -0.89% | pass | 767.92 | 762.59 | 24.38 | 24.36 | 672.96 |
 | least clock period | fall | 771.48 | 764.43 | -0.91% | pass | 767.89 | 762.59 | 24.39 | 24.36 | 760.97 |
@@ -98,7 +98,7 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 
 | Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
 |---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 253.35 | 257.20 | +3.84 | 6.00 | pass |
+| hold-breaking skew | rise | 253.35 | 257.25 | +3.89 | 6.00 | pass |
 | least clock period | rise | -143.77 | -147.44 | -3.66 | 6.00 | pass |
 | hold-breaking skew | fall | 15.22 | 16.61 | +1.39 | 4.00 | pass |
 | least clock period | fall | 3.60 | 1.85 | -1.75 | 4.00 | pass |
@@ -107,10 +107,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 136.5 | 7.18 |
-| least clock period | rise | 1515.68 | 3 | 16 | 20 | 124.5 | 6.22 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 112.2 | 5.90 |
-| least clock period | fall | 1601.18 | 3 | 16 | 20 | 79.7 | 3.98 |
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 71.6 | 3.77 |
+| least clock period | rise | 1515.68 | 3 | 16 | 20 | 77.1 | 3.85 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 69.4 | 3.65 |
+| least clock period | fall | 1601.18 | 3 | 16 | 20 | 55.2 | 2.76 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -118,33 +118,33 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T07:00:05Z |
-| Finished | 2026-12-21T07:07:24Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:20:55Z |
+| Finished | 2026-12-21T19:26:09Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 12068544ceb94044) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfbbn_1.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 438 s |
+| Wall time | 313 s |
 
 The figures, in ps.
 
 | Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
 | least clock period | 851.95 | fall | 850.17 | fall | -1.78 | -0.21% | 85.19 | pass |
-| hold-breaking skew | 449.92 | rise | 447.31 | rise | -2.61 | -0.58% | 44.99 | pass |
+| hold-breaking skew | 449.92 | rise | 447.23 | rise | -2.69 | -0.60% | 44.99 | pass |
 
 Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
 
 | Figure | Launched edge | ngspice | OpenSTA | Share | Result | ngspice launch delay | OpenSTA arrival | ngspice launch transition | OpenSTA slew at D | ngspice t0 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 449.92 | 447.31 | -0.58% | pass | 968.05 | 969.29 | 38.88 | 38.09 | 1048.74 |
+| hold-breaking skew | rise | 449.92 | 447.23 | -0.60% | pass | 968.05 | 969.29 | 38.88 | 38.09 | 1048.74 |
 | least clock period | rise | 532.24 | 529.78 | -0.46% | pass | 968.13 | 969.29 | 38.34 | 38.09 | 958.70 |
 | hold-breaking skew | fall | 831.29 | 829.73 | -0.19% | pass | 1055.73 | 1055.54 | 24.36 | 24.35 | 958.70 |
 | least clock period | fall | 851.95 | 850.17 | -0.21% | pass | 1055.69 | 1055.54 | 24.36 | 24.35 | 1048.73 |
@@ -153,7 +153,7 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 
 | Figure | Launched edge | ngspice | Library | Difference | Bound | Result |
 |---|---|---|---|---|---|---|
-| hold-breaking skew | rise | 518.13 | 521.99 | +3.86 | 6.00 | pass |
+| hold-breaking skew | rise | 518.13 | 522.07 | +3.94 | 6.00 | pass |
 | least clock period | rise | -435.90 | -439.52 | -3.62 | 6.00 | pass |
 | hold-breaking skew | fall | 224.43 | 225.81 | +1.38 | 6.00 | pass |
 | least clock period | fall | -203.74 | -205.38 | -1.63 | 6.00 | pass |
@@ -162,10 +162,10 @@ The ngspice searches. Each relaxed its reference by doubling the margin at D unt
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 109.3 | 5.46 |
-| least clock period | rise | 2218.07 | 2 | 17 | 20 | 104.3 | 5.21 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 112.6 | 5.63 |
-| least clock period | fall | 2305.61 | 2 | 17 | 20 | 94.5 | 4.72 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 82.7 | 4.13 |
+| least clock period | rise | 2218.07 | 2 | 17 | 20 | 75.4 | 3.77 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 79.0 | 3.95 |
+| least clock period | fall | 2305.61 | 2 | 17 | 20 | 65.3 | 3.26 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -173,20 +173,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T06:44:40Z |
-| Finished | 2026-12-21T06:50:31Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:17:44Z |
+| Finished | 2026-12-21T19:20:47Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 12068544ceb94044) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.01 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 351 s |
+| Wall time | 183 s |
 
 The figures, in ps.
 
@@ -201,7 +201,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 429.66 | 428.54 | -0.26% | pass | 377.07 | 377.97 | 46.07 | 45.57 | 465.44 |
 | least clock period | rise | 464.06 | 462.71 | -0.29% | pass | 377.16 | 377.97 | 46.09 | 45.57 | 370.81 |
-| hold-breaking skew | fall | 521.39 | 521.34 | -0.01% | pass | 471.72 | 471.81 | 57.05 | 56.79 | 370.83 |
+| hold-breaking skew | fall | 521.39 | 521.28 | -0.02% | pass | 471.72 | 471.81 | 57.05 | 56.79 | 370.83 |
 | least clock period | fall | 601.79 | 601.03 | -0.13% | pass | 471.90 | 471.81 | 57.26 | 56.79 | 465.40 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -210,17 +210,17 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | -52.59 | -50.57 | +2.03 | 5.26 | pass |
 | least clock period | rise | 86.90 | 84.74 | -2.16 | 6.00 | pass |
-| hold-breaking skew | fall | -49.68 | -49.53 | +0.14 | 4.97 | pass |
+| hold-breaking skew | fall | -49.68 | -49.47 | +0.20 | 4.97 | pass |
 | least clock period | fall | 129.89 | 129.22 | -0.67 | 6.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 98.6 | 5.48 |
-| least clock period | rise | 676.87 | 2 | 14 | 17 | 86.2 | 5.07 |
-| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 77.5 | 4.31 |
-| least clock period | fall | 1071.66 | 3 | 15 | 19 | 71.4 | 3.76 |
+| hold-breaking skew | rise | -300.00 | 2 | 15 | 18 | 43.5 | 2.42 |
+| least clock period | rise | 676.87 | 2 | 14 | 17 | 39.6 | 2.33 |
+| hold-breaking skew | fall | -300.00 | 2 | 15 | 18 | 56.3 | 3.13 |
+| least clock period | fall | 1071.66 | 3 | 15 | 19 | 35.7 | 1.88 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -228,20 +228,20 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T06:44:40Z |
-| Finished | 2026-12-21T06:50:45Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:17:44Z |
+| Finished | 2026-12-21T19:20:41Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 12068544ceb94044) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 0.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 365 s |
+| Wall time | 177 s |
 
 The figures, in ps.
 
@@ -256,7 +256,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 500.40 | 494.98 | -1.08% | pass | 506.34 | 502.86 | 46.18 | 45.58 | 590.75 |
 | least clock period | rise | 521.71 | 516.22 | -1.05% | pass | 506.37 | 502.86 | 46.15 | 45.58 | 499.94 |
-| hold-breaking skew | fall | 544.09 | 539.98 | -0.75% | pass | 596.85 | 593.01 | 56.92 | 56.81 | 499.94 |
+| hold-breaking skew | fall | 544.09 | 539.89 | -0.77% | pass | 596.85 | 593.01 | 56.92 | 56.81 | 499.94 |
 | least clock period | fall | 625.28 | 620.80 | -0.72% | pass | 597.14 | 593.01 | 57.16 | 56.81 | 590.78 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -265,17 +265,17 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 5.94 | 7.89 | +1.94 | 4.00 | pass |
 | least clock period | rise | 15.34 | 13.36 | -1.99 | 4.00 | pass |
-| hold-breaking skew | fall | 52.76 | 53.03 | +0.27 | 5.28 | pass |
+| hold-breaking skew | fall | 52.76 | 53.13 | +0.37 | 5.28 | pass |
 | least clock period | fall | 28.13 | 27.79 | -0.35 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 100.2 | 5.28 |
-| least clock period | rise | 1339.41 | 3 | 16 | 20 | 92.7 | 4.63 |
-| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 88.1 | 4.64 |
-| least clock period | fall | 1430.34 | 3 | 16 | 20 | 64.5 | 3.22 |
+| hold-breaking skew | rise | -416.67 | 2 | 16 | 19 | 43.7 | 2.30 |
+| least clock period | rise | 1339.41 | 3 | 16 | 20 | 43.8 | 2.19 |
+| hold-breaking skew | fall | -416.67 | 2 | 16 | 19 | 44.0 | 2.32 |
+| least clock period | fall | 1430.34 | 3 | 16 | 20 | 35.0 | 1.75 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
 
@@ -283,27 +283,27 @@ Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constr
 
 | Run | Value |
 |---|---|
-| Command | `itwin paths --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2 --build /work/main/build` |
-| Commit | d674fbad0ac7 |
-| Started | 2026-12-21T06:50:31Z |
-| Finished | 2026-12-21T06:57:02Z |
+| Command | `itwin paths --jobs 3` |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:17:44Z |
+| Finished | 2026-12-21T19:20:55Z |
 | Cores | 8 |
 
 | Checked | Value |
 |---|---|
-| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 42a2c1b36daa13b8) |
+| Library | `lib/itwin_tt_025C_1v80.lib` (sha256 12068544ceb94044) |
 | Netlist | `build/extracted/sky130_fd_sc_hd__dfrtp_4.spice` |
 | Clock transition | 1.5 ns |
 | Capture load | 0.0005 pF |
 | Criterion | 10% pushout |
-| Wall time | 391 s |
+| Wall time | 191 s |
 
 The figures, in ps.
 
 | Figure | ngspice | Launched edge | OpenSTA | Launched edge | Difference | Share | Bound | Result |
 |---|---|---|---|---|---|---|---|---|
 | least clock period | 648.39 | fall | 648.23 | fall | -0.16 | -0.03% | 64.84 | pass |
-| hold-breaking skew | 570.31 | fall | 570.31 | fall | -0.00 | -0.00% | 57.03 | pass |
+| hold-breaking skew | 570.31 | fall | 570.23 | fall | -0.08 | -0.01% | 57.03 | pass |
 
 Each edge of the launched value, in ps, each held to the same bound. The launch delay and transition are those of the launch flop's Q at D, from the ngspice probe at the found value and from OpenSTA's arrival and slew.
 
@@ -311,7 +311,7 @@ Each edge of the launched value, in ps, each held to the same bound. The launch 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 589.99 | 588.87 | -0.19% | pass | 600.96 | 601.72 | 46.18 | 45.62 | 679.86 |
 | least clock period | rise | 609.00 | 607.88 | -0.19% | pass | 600.97 | 601.72 | 46.15 | 45.62 | 594.49 |
-| hold-breaking skew | fall | 570.31 | 570.31 | -0.00% | pass | 685.98 | 686.28 | 57.05 | 56.81 | 594.49 |
+| hold-breaking skew | fall | 570.31 | 570.23 | -0.01% | pass | 685.98 | 686.28 | 57.05 | 56.81 | 594.49 |
 | least clock period | fall | 648.39 | 648.23 | -0.03% | pass | 686.14 | 686.28 | 57.21 | 56.81 | 679.86 |
 
 The constraint part of each edge, in ps, from ngspice against the setup or hold time that OpenSTA looked up, each held to 2B.
@@ -320,16 +320,16 @@ The constraint part of each edge, in ps, from ngspice against the setup or hold 
 |---|---|---|---|---|---|---|
 | hold-breaking skew | rise | 10.96 | 12.85 | +1.89 | 4.00 | pass |
 | least clock period | rise | 8.03 | 6.16 | -1.87 | 4.00 | pass |
-| hold-breaking skew | fall | 115.67 | 115.97 | +0.31 | 6.00 | pass |
+| hold-breaking skew | fall | 115.67 | 116.05 | +0.38 | 6.00 | pass |
 | least clock period | fall | -37.75 | -38.06 | -0.31 | 4.00 | pass |
 
 The ngspice searches. Each relaxed its reference by doubling the margin at D until the capture delay moved by less than 0.05 ps, simulated t0 again in the window of the search, and then bisected from there.
 
 | Figure | Launched edge | Relaxed skew (ps) | Relaxation probes | Search probes | All probes | Time (s) | Time per probe (s) |
 |---|---|---|---|---|---|---|---|
-| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 87.2 | 4.36 |
-| least clock period | rise | 1850.68 | 2 | 17 | 20 | 95.4 | 4.77 |
-| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 111.6 | 5.58 |
-| least clock period | fall | 1936.13 | 2 | 17 | 20 | 81.8 | 4.09 |
+| hold-breaking skew | rise | -1250.00 | 2 | 17 | 20 | 49.7 | 2.49 |
+| least clock period | rise | 1850.68 | 2 | 17 | 20 | 41.2 | 2.06 |
+| hold-breaking skew | fall | -1250.00 | 2 | 17 | 20 | 51.8 | 2.59 |
+| least clock period | fall | 1936.13 | 2 | 17 | 20 | 40.5 | 2.03 |
 
 Both OpenSTA figures, and each edge, lie within 10% of ngspice, and every constraint part within 2B.
