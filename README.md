@@ -35,10 +35,9 @@ make test
 | `itwin grow` of dfrtp_4 at ss_100C_1v60: line scans, a 17 x 17 placement, one full pass and 256 cell centres, `--workers 5` | 3986 s | 2dda2d6 |
 | `itwin grow` of dfbbn_1 at tt_025C_1v80 (11 x 12 points) and ff_n40C_1v95 (10 x 10), side by side, `--workers 2` each | 6493 s and 5267 s | 3a51436 |
 | `itwin characterise --study` of dfrtp_4 at tt_025C_1v80 (10 x 8 points) and ff_n40C_1v95 (9 x 8), `--workers 1` each, of dfrtp_4 at ss_100C_1v60 (17 x 17 points, with the DC-start searches), `--workers 3`, and of dfbbn_1 at tt_025C_1v80 (11 x 12), `--workers 2`, and ff_n40C_1v95 (10 x 10), `--workers 3` after a resumed stop, all side by side on eight cores | 5146 s, 5699 s, 7358 s, 6424 s and 3826 s | 13e59f3 |
-| `itwin verify --split` of dfrtp_4 and dfbbn_1 at tt_025C_1v80 and ff_n40C_1v95 (1536 values), `--jobs 4`, beside other runs on an overfull machine | 114 min | b5e6503 |
-| `itwin verify --split` at ss_100C_1v60 (1156 values), stopped once and resumed, 2 then 6 sessions | 66 min | 549cd14 |
-| `itwin paths` of dfrtp_4 and dfbbn_1 at tt and ff (three clock transitions each, `--jobs 2`, beside other runs on an overfull machine), and of dfrtp_4 at ss (`--jobs 3`) | 290 to 560 s, and 312 to 398 s per run | d674fba, 8e090c5 |
-| `itwin audit --jobs 3` at the three corners side by side | 1021 s | f5dca5c |
+| `itwin verify --split`, one run per cell and corner with `--jobs 2` and one to three sessions per pairing, side by side with the characterisation, paths and audit runs on eight cores: dfrtp_4 at tt, ff and ss (320, 288 and 1156 values), dfbbn_1 at tt (528, stopped once and resumed) and ff (400) | 2817 s, 3484 s and 4084 s, 1334 s after the resume, and 2204 s | 8473ba9 to 36129e8 |
+| `itwin paths --jobs 3` of dfrtp_4 and dfbbn_1 at tt and ff and of dfrtp_4 at ss (15 runs, three clock transitions each, beside verify and audit runs on an overfull machine) | 177 to 333 s per run | 48ea45f |
+| `itwin audit --jobs 3` at the three corners, beside verify and paths runs on an overfull machine | 784 to 2890 s per cell and corner | 6874f1f to 6744184 |
 | `make test` (618 tests, with the virtual environment made first) inside `.ci/run`, held to two cores | 565 s | ab9099f |
 | `.ci/run` on a fresh clone with an empty HOME, held to two cores, other runs on the other six | 2498 s | ab9099f |
 

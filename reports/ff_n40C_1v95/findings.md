@@ -2,11 +2,11 @@
 
 Each shipped setup and hold entry of the kit is judged against its own independent value, the entry of the written library at the same index point, which is the limit of the measured contour with the partner edge relaxed. The signed error is the kit's entry minus the independent value. An entry is optimistic when its error lies below minus the larger of 3 ps and 5% of the independent value, pessimistic when it lies above that, and it agrees otherwise, a value exactly at the threshold included.
 
-Where the relaxation check of a pin saw a permissive move, the cell remembers the data's last edge, and `history.csv` of the corner gives the DC-start value at every grid point of its tables. The history band of an entry runs from its written value to its DC-start value. The entry is then optimistic only when it lies below the band's lower end by more than the larger of 3 ps and 5% of that end, and pessimistic only when it lies above the upper end by more than the larger of 3 ps and 5% of that end. An entry that would be flagged against the written value alone but not against the band is history-dependent, because a direct run with the data settled for microseconds lands inside the band.
+Where the relaxation check of a pin saw a permissive move, the cell remembers the data's last edge, and `history.csv` of the corner gives the DC-start value at every grid point of its tables. The history band of an entry runs from its written value to its DC-start value. The entry is then optimistic only when it lies below the band's lower end by more than the larger of 3 ps and 5% of that end, and pessimistic only when it lies above the upper end by more than the larger of 3 ps and 5% of that end. An entry that would be flagged against the written value alone but not against the band is history-dependent, because a direct run with the data settled for microseconds lands near the DC-start end of the band.
 
 The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct run places both data edges at the kit's pair and judges it against t0 at F, simulated again with the contour's integrator settings, as the direct run at a least-sum pair is. The pair is optimistic when that run fails. Two contour placements are searched at the same point, one with the hold edge at the kit's hold and the setup searched, and one with the setup edge at the kit's setup and the hold searched. The least measured sum is the least of the sums of those contour points, of the kit pair itself when its direct run passes, and at the study point also of the least-sum pair of `pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive shortfall is a kit sum below every measured one. A pair that passes is pessimistic when its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp never reaches the rail, so pair flags are reported once per pair and apart from the entry flags.
 
-This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` at commit ef17aba55dde from the results of the runs named below.
+This report was written by `itwin audit --jobs 3` at commit 8d03d13f7fb0 from the results of the runs named below.
 
 ## Summary at ff_n40C_1v95
 
@@ -18,7 +18,7 @@ This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corne
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | entries | 3 | 5 | 0 | 1 |  |  |
 | sky130_fd_sc_hd__dfbbn_1 | D pairing A (setup_falling rise_constraint with hold_falling fall_constraint) | pairs | 8 | 0 |  | 0 |  | 1 |
 | sky130_fd_sc_hd__dfbbn_1 | D pairing B (setup_falling fall_constraint with hold_falling rise_constraint) | pairs | 9 | 0 |  | 0 |  |  |
-| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | entries | 1 | 5 | 1 | 2 |  |  |
+| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | entries | 1 | 3 | 1 | 4 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | entries | 2 | 7 | 0 | 0 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | entries | 3 | 1 | 4 | 1 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising rise_constraint | entries | 7 | 0 | 0 | 2 |  |  |
@@ -30,36 +30,36 @@ This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corne
 | Run | Value |
 |---|---|
 | Cell | sky130_fd_sc_hd__dfbbn_1 |
-| Command | `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 43e4fe7d64f3 |
-| Started | 2026-12-21T08:00:21Z |
-| Finished | 2026-12-21T08:23:06Z |
+| Command | `itwin audit --jobs 3` |
+| Commit | 67441843dab3 |
+| Started | 2026-12-21T19:33:02Z |
+| Finished | 2026-12-21T20:21:12Z |
 | Cores | 8 |
 | Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Written library | `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfbbn_1.lib` |
 | Least-sum pairs | `reports/ff_n40C_1v95/pairs.csv` |
 | History bands | `reports/ff_n40C_1v95/history.csv` |
-| Wall time | 1364 s |
+| Wall time | 2890 s |
 | Probes per contour search that found a value (least, median, most) | 12, 20, 24 over 15 searches |
 | Probes per contour placement whose relaxed end failed | 1 |
-| Time per probe of the direct runs and contour searches | 3.37 s over 361 probes |
+| Time per probe of the direct runs and contour searches | 7.29 s over 361 probes |
 
 | Run | Value |
 |---|---|
 | Cell | sky130_fd_sc_hd__dfrtp_4 |
 | Command | `itwin audit --jobs 3` |
-| Commit | f5dca5ccd602 |
-| Started | 2026-12-21T00:54:47Z |
-| Finished | 2026-12-21T01:11:49Z |
+| Commit | 48ea45f5f71e |
+| Started | 2026-12-21T19:30:25Z |
+| Finished | 2026-12-21T20:11:36Z |
 | Cores | 8 |
 | Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib` |
 | Written library | `lib/ff_n40C_1v95/sky130_fd_sc_hd__dfrtp_4.lib` |
 | Least-sum pairs | `reports/ff_n40C_1v95/pairs.csv` |
 | History bands | `reports/ff_n40C_1v95/history.csv` |
-| Wall time | 1021 s |
+| Wall time | 2471 s |
 | Probes per contour search that found a value (least, median, most) | 14, 20, 24 over 17 searches |
 | Probes per contour placement whose relaxed end failed | 1 |
-| Time per probe of the direct runs and contour searches | 2.24 s over 411 probes |
+| Time per probe of the direct runs and contour searches | 5.50 s over 411 probes |
 
 ## Kit medians
 
@@ -67,13 +67,13 @@ The relative error of an entry is its signed error over its independent value, a
 
 | Cell | Entries | Count | Median relative error (%) | Median of its size (%) | Median signed error (ps) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | 9 | +0.6 | 9.6 | 0.64 |
-| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | 9 | -18.4 | 18.4 | -34.99 |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | 9 | +0.6 | 9.6 | 0.61 |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | 9 | -18.4 | 18.4 | -35.07 |
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | 9 | +1.2 | 9.3 | 1.41 |
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | 9 | +12.8 | 15.9 | 14.96 |
 | sky130_fd_sc_hd__dfbbn_1 | every entry | 36 | -3.9 | 14.1 | -2.88 |
 | sky130_fd_sc_hd__dfbbn_1 | pair sums against the least measured sum | 14 | -120.8 | 120.8 | -413.69 |
-| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | 9 | +5.1 | 6.2 | 8.80 |
+| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | 9 | +4.6 | 5.5 | 7.71 |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | 9 | +18.2 | 23.7 | 8.81 |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | 9 | -9.5 | 9.8 | -20.03 |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising rise_constraint | 9 | -23.4 | 23.4 | -14.06 |
@@ -90,7 +90,7 @@ The history band of each table of sky130_fd_sc_hd__dfrtp_4, over every grid poin
 
 | Arc | Points | Largest width | At | Written | DC start |
 |---|---|---|---|---|---|
-| D hold_rising fall_constraint | 72 | 14.84 | (0.01, 1.5) | -400.82 | -415.66 |
+| D hold_rising fall_constraint | 72 | 19.84 | (0.01, 1.5) | -395.84 | -415.68 |
 | D hold_rising rise_constraint | 72 | 0.32 | (0.01, 0.75) | -72.16 | -72.48 |
 | D setup_rising fall_constraint | 72 | 19.30 | (0.75, 1.5) | 466.11 | 446.81 |
 | D setup_rising rise_constraint | 72 | 0.78 | (0.01, 0.1325) | 79.22 | 78.44 |
@@ -103,7 +103,7 @@ Every history-dependent entry of sky130_fd_sc_hd__dfrtp_4, which is flagged agai
 | D setup_rising fall_constraint | (0.5, 0.5) | 191.21 | 211.24 | 197.33 | -20.03 | 10.56 | optimistic |
 | D setup_rising fall_constraint | (1.5, 0.5) | 214.00 | 225.69 | 212.26 | -11.70 | 11.28 | optimistic |
 | D setup_rising fall_constraint | (1.5, 1.5) | 443.89 | 482.79 | 464.04 | -38.90 | 24.14 | optimistic |
-| D hold_rising fall_constraint | (0.5, 0.01) | 24.57 | 32.16 | 25.98 | -7.58 | 3.00 | optimistic |
+| D hold_rising fall_constraint | (0.5, 0.01) | 24.57 | 32.31 | 25.98 | -7.74 | 3.00 | optimistic |
 
 ## Entry flags
 
@@ -129,18 +129,18 @@ Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfbbn_1, with the DC-
 | D hold_falling rise_constraint | (0.01, 0.01) | 33.74 | 50.09 |  | -16.36 | 3.00 | optimistic |
 | D hold_falling rise_constraint | (0.01, 0.5) | -15.69 | -3.10 |  | -12.60 | 3.00 | optimistic |
 | D hold_falling rise_constraint | (0.5, 0.01) | 182.05 | 222.98 |  | -40.94 | 11.15 | optimistic |
-| D hold_falling rise_constraint | (0.5, 0.5) | 141.16 | 176.15 |  | -34.99 | 8.81 | optimistic |
-| D hold_falling rise_constraint | (0.5, 1.5) | 173.71 | 197.79 |  | -24.08 | 9.89 | optimistic |
+| D hold_falling rise_constraint | (0.5, 0.5) | 141.16 | 176.23 |  | -35.07 | 8.81 | optimistic |
+| D hold_falling rise_constraint | (0.5, 1.5) | 173.71 | 198.00 |  | -24.28 | 9.90 | optimistic |
 | D hold_falling rise_constraint | (1.5, 0.01) | 353.35 | 433.06 |  | -79.71 | 21.65 | optimistic |
 | D hold_falling rise_constraint | (1.5, 0.5) | 318.57 | 392.83 |  | -74.26 | 19.64 | optimistic |
-| D hold_falling rise_constraint | (1.5, 1.5) | 354.78 | 419.26 |  | -64.47 | 20.96 | optimistic |
+| D hold_falling rise_constraint | (1.5, 1.5) | 354.78 | 419.34 |  | -64.56 | 20.97 | optimistic |
 | D hold_falling fall_constraint | (0.01, 0.01) | -70.02 | -75.50 |  | +5.48 | 3.77 | pessimistic |
-| D hold_falling fall_constraint | (0.01, 0.5) | -235.42 | -259.82 |  | +24.40 | 12.99 | pessimistic |
-| D hold_falling fall_constraint | (0.01, 1.5) | -437.24 | -493.23 |  | +55.98 | 24.66 | pessimistic |
-| D hold_falling fall_constraint | (0.5, 0.01) | 52.65 | 74.89 |  | -22.24 | 3.74 | optimistic |
-| D hold_falling fall_constraint | (0.5, 1.5) | -306.02 | -338.34 |  | +32.31 | 16.92 | pessimistic |
+| D hold_falling fall_constraint | (0.01, 0.5) | -235.42 | -259.79 |  | +24.37 | 12.99 | pessimistic |
+| D hold_falling fall_constraint | (0.01, 1.5) | -437.24 | -493.26 |  | +56.02 | 24.66 | pessimistic |
+| D hold_falling fall_constraint | (0.5, 0.01) | 52.65 | 74.97 |  | -22.32 | 3.75 | optimistic |
+| D hold_falling fall_constraint | (0.5, 1.5) | -306.02 | -338.41 |  | +32.38 | 16.92 | pessimistic |
 | D hold_falling fall_constraint | (1.5, 0.01) | 197.10 | 255.13 |  | -58.03 | 12.76 | optimistic |
-| D hold_falling fall_constraint | (1.5, 0.5) | 35.37 | 70.13 |  | -34.77 | 3.51 | optimistic |
+| D hold_falling fall_constraint | (1.5, 0.5) | 35.37 | 70.14 |  | -34.77 | 3.51 | optimistic |
 
 ### sky130_fd_sc_hd__dfbbn_1 D hold_falling fall_constraint
 
@@ -148,11 +148,11 @@ Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfbbn_1, with the DC-
 
 | Clock \ data | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | +5.48 p | +24.40 p | +55.98 p |
-| 0.5 | -22.24 o | +0.64 | +32.31 p |
-| 1.5 | -58.03 o | -34.77 o | -1.61 |
+| 0.01 | +5.48 p | +24.37 p | +56.02 p |
+| 0.5 | -22.32 o | +0.61 | +32.38 p |
+| 1.5 | -58.03 o | -34.77 o | -1.60 |
 
-The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit 35.37 ps against 70.13 ps, error -34.77 ps, threshold 3.51 ps.
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit 35.37 ps against 70.14 ps, error -34.77 ps, threshold 3.51 ps.
 
 The histogram of those errors.
 
@@ -175,9 +175,9 @@ In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-depen
 
 | Clock \ data | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -16.36 o | -12.60 o | +1.22 |
-| 0.5 | -40.94 o | -34.99 o | -24.08 o |
-| 1.5 | -79.71 o | -74.26 o | -64.47 o |
+| 0.01 | -16.36 o | -12.60 o | +0.98 |
+| 0.5 | -40.94 o | -35.07 o | -24.28 o |
+| 1.5 | -79.71 o | -74.26 o | -64.56 o |
 
 The worst entry, the largest share of its own threshold, is at (0.01, 0.01) ns: kit 33.74 ps against 50.09 ps, error -16.36 ps, threshold 3.00 ps.
 
@@ -281,22 +281,20 @@ Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfrtp_4, with the DC-
 | D hold_rising rise_constraint | (1.5, 0.01) | -62.91 | -57.30 | -57.37 | -5.61 | 3.00 | optimistic |
 | D hold_rising rise_constraint | (1.5, 0.5) | -96.47 | -101.67 | -101.75 | +5.20 | 5.08 | pessimistic |
 | D hold_rising rise_constraint | (1.5, 1.5) | -51.71 | -74.70 | -74.78 | +22.99 | 3.73 | pessimistic |
-| D hold_rising fall_constraint | (0.01, 0.5) | -181.71 | -196.13 | -204.17 | +14.42 | 9.81 | pessimistic |
-| D hold_rising fall_constraint | (0.01, 1.5) | -378.65 | -400.82 | -415.66 | +22.17 | 20.04 | pessimistic |
-| D hold_rising fall_constraint | (0.5, 0.5) | -133.50 | -142.30 | -151.05 | +8.80 | 7.11 | pessimistic |
-| D hold_rising fall_constraint | (0.5, 1.5) | -340.20 | -366.37 | -379.10 | +26.16 | 18.32 | pessimistic |
+| D hold_rising fall_constraint | (0.01, 0.5) | -181.71 | -195.03 | -204.17 | +13.32 | 9.75 | pessimistic |
+| D hold_rising fall_constraint | (0.5, 0.5) | -133.50 | -141.20 | -151.05 | +7.71 | 7.06 | pessimistic |
+| D hold_rising fall_constraint | (0.5, 1.5) | -340.20 | -362.41 | -379.05 | +22.21 | 18.12 | pessimistic |
 | D hold_rising fall_constraint | (1.5, 0.01) | -3.09 | 11.84 | 7.70 | -14.94 | 3.00 | optimistic |
-| D hold_rising fall_constraint | (1.5, 1.5) | -360.55 | -379.80 | -392.93 | +19.25 | 18.99 | pessimistic |
 
 ### sky130_fd_sc_hd__dfrtp_4 D hold_rising fall_constraint
 
-7 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+5 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
 
 | Clock \ data | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | +1.24 | +14.42 p | +22.17 p |
-| 0.5 | -7.58 h | +8.80 p | +26.16 p |
-| 1.5 | -14.94 o | +3.32 | +19.25 p |
+| 0.01 | +1.24 | +13.32 p | +17.19 |
+| 0.5 | -7.74 h | +7.71 p | +22.21 p |
+| 1.5 | -14.94 o | +3.32 | +17.46 |
 
 The worst entry, the largest share of its own threshold, is at (1.5, 0.01) ns: kit -3.09 ps against 11.84 ps, error -14.94 ps, threshold 3.00 ps.
 
@@ -310,9 +308,8 @@ The histogram of those errors.
 | 0 | 5 | 0 | 2 | 0 | 0 | `==` |
 | 5 | 10 | 0 | 0 | 0 | 1 | `+` |
 | 10 | 15 | 0 | 0 | 0 | 1 | `+` |
-| 15 | 20 | 0 | 0 | 0 | 1 | `+` |
+| 15 | 20 | 0 | 2 | 0 | 0 | `==` |
 | 20 | 25 | 0 | 0 | 0 | 1 | `+` |
-| 25 | 30 | 0 | 0 | 0 | 1 | `+` |
 
 In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
 
@@ -421,20 +418,20 @@ Every shipped pair of sky130_fd_sc_hd__dfbbn_1, once each. The contour columns g
 | D | B | (0.5, 0.01) | -37.66 | 182.05 | 144.38 | fails (no transition) | none (no transition) | 245.42 | 207.76 | contour, hold searched, setup at the kit's setup | 63.38 | optimistic |
 | D | A | (0.5, 0.5) study point | -61.48 | -107.86 | -169.34 | error |  |  |  |  |  | error |
 | D | B | (0.5, 0.5) study point | 122.85 | 141.16 | 264.01 | fails (no transition) | none (no transition) | 544.92 | 538.73 | least-sum pair of pairs.csv | 274.72 | optimistic |
-| D | A | (0.5, 1.5) | -91.59 | -306.02 | -397.61 | fails (no transition) | 1426.43 | 1434.50 | 1120.40 | contour, setup searched, hold at the kit's hold | 1518.01 | optimistic |
+| D | A | (0.5, 1.5) | -91.59 | -306.02 | -397.61 | fails (no transition) | 1426.43 | 1434.51 | 1120.40 | contour, setup searched, hold at the kit's hold | 1518.01 | optimistic |
 | D | B | (0.5, 1.5) | 322.23 | 173.71 | 495.94 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
 | D | A | (1.5, 0.01) | -287.10 | 197.10 | -89.99 | fails (no transition) | none (no transition) | 387.88 | 100.78 | contour, hold searched, setup at the kit's setup | 190.78 | optimistic |
 | D | B | (1.5, 0.01) | -180.89 | 353.35 | 172.46 | fails (no transition) | none (no transition) | 443.16 | 262.26 | contour, hold searched, setup at the kit's setup | 89.81 | optimistic |
-| D | A | (1.5, 0.5) | -236.44 | 35.37 | -201.08 | fails (no transition) | none (no transition) | 673.43 | 436.98 | contour, hold searched, setup at the kit's setup | 638.06 | optimistic |
+| D | A | (1.5, 0.5) | -236.44 | 35.37 | -201.08 | fails (no transition) | none (no transition) | 673.44 | 436.99 | contour, hold searched, setup at the kit's setup | 638.07 | optimistic |
 | D | B | (1.5, 0.5) | -19.16 | 318.57 | 299.41 | fails (no transition) | none (no transition) | 604.80 | 585.64 | contour, hold searched, setup at the kit's setup | 286.23 | optimistic |
-| D | A | (1.5, 1.5) | -265.33 | -161.57 | -426.91 | fails (no transition) | none (pushout) | 1500.84 | 1235.50 | contour, hold searched, setup at the kit's setup | 1662.41 | optimistic |
-| D | B | (1.5, 1.5) | 177.78 | 354.78 | 532.56 | fails (no transition) | none (no transition) | 1536.15 | 1713.93 | contour, hold searched, setup at the kit's setup | 1181.36 | optimistic |
+| D | A | (1.5, 1.5) | -265.33 | -161.57 | -426.91 | fails (no transition) | none (pushout) | 1500.82 | 1235.49 | contour, hold searched, setup at the kit's setup | 1662.39 | optimistic |
+| D | B | (1.5, 1.5) | 177.78 | 354.78 | 532.56 | fails (no transition) | none (no transition) | 1536.16 | 1713.94 | contour, hold searched, setup at the kit's setup | 1181.37 | optimistic |
 
 The judgement of D pairing A at (0.5, 0.5) ns ended in an error: sky130_fd_sc_hd__dfbbn_1 D ff_n40C_1v95 pairing A at (0.5 ns, 0.5 ns): reports/ff_n40C_1v95/pairs.csv holds 0 rows of sky130_fd_sc_hd__dfbbn_1 D pairing A, expected one
 
 17 of the 18 pairs of sky130_fd_sc_hd__dfbbn_1 are flagged: 17 optimistic and 0 pessimistic.
 
-The optimistic pair with the largest shortfall is D pairing A at (1.5, 1.5) ns, 1662.41 ps below the least measured sum.
+The optimistic pair with the largest shortfall is D pairing A at (1.5, 1.5) ns, 1662.39 ps below the least measured sum.
 
 Every shipped pair of sky130_fd_sc_hd__dfrtp_4, once each. The contour columns give the searched edge's value at the kit's partner entry, or none where no skew of the searched edge passes. Values are in ps, points in ns.
 

@@ -2,11 +2,11 @@
 
 Each shipped setup and hold entry of the kit is judged against its own independent value, the entry of the written library at the same index point, which is the limit of the measured contour with the partner edge relaxed. The signed error is the kit's entry minus the independent value. An entry is optimistic when its error lies below minus the larger of 3 ps and 5% of the independent value, pessimistic when it lies above that, and it agrees otherwise, a value exactly at the threshold included.
 
-Where the relaxation check of a pin saw a permissive move, the cell remembers the data's last edge, and `history.csv` of the corner gives the DC-start value at every grid point of its tables. The history band of an entry runs from its written value to its DC-start value. The entry is then optimistic only when it lies below the band's lower end by more than the larger of 3 ps and 5% of that end, and pessimistic only when it lies above the upper end by more than the larger of 3 ps and 5% of that end. An entry that would be flagged against the written value alone but not against the band is history-dependent, because a direct run with the data settled for microseconds lands inside the band.
+Where the relaxation check of a pin saw a permissive move, the cell remembers the data's last edge, and `history.csv` of the corner gives the DC-start value at every grid point of its tables. The history band of an entry runs from its written value to its DC-start value. The entry is then optimistic only when it lies below the band's lower end by more than the larger of 3 ps and 5% of that end, and pessimistic only when it lies above the upper end by more than the larger of 3 ps and 5% of that end. An entry that would be flagged against the written value alone but not against the band is history-dependent, because a direct run with the data settled for microseconds lands near the DC-start end of the band.
 
 The two entries of each shipped pair (pairing A: setup rise with hold fall, pairing B: setup fall with hold rise) are judged once more as a pair at every grid point of the kit. A direct run places both data edges at the kit's pair and judges it against t0 at F, simulated again with the contour's integrator settings, as the direct run at a least-sum pair is. The pair is optimistic when that run fails. Two contour placements are searched at the same point, one with the hold edge at the kit's hold and the setup searched, and one with the setup edge at the kit's setup and the hold searched. The least measured sum is the least of the sums of those contour points, of the kit pair itself when its direct run passes, and at the study point also of the least-sum pair of `pairs.csv`. The shortfall is the least measured sum minus the kit's sum, so a positive shortfall is a kit sum below every measured one. A pair that passes is pessimistic when its sum lies above the least measured sum by more than the larger of 3 ps and 5% of it. A slow data ramp makes most shipped pairs fail, because a pulse narrower than the ramp never reaches the rail, so pair flags are reported once per pair and apart from the entry flags.
 
-This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` at commit ef17aba55dde from the results of the runs named below.
+This report was written by `itwin audit --jobs 3` at commit 8d03d13f7fb0 from the results of the runs named below.
 
 ## Summary at tt_025C_1v80
 
@@ -16,9 +16,9 @@ This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corne
 | sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | entries | 9 | 0 | 0 | 0 |  |  |
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | entries | 1 | 5 | 0 | 3 |  |  |
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | entries | 0 | 9 | 0 | 0 |  |  |
-| sky130_fd_sc_hd__dfbbn_1 | D pairing A (setup_falling rise_constraint with hold_falling fall_constraint) | pairs | 8 | 0 |  | 0 |  | 1 |
+| sky130_fd_sc_hd__dfbbn_1 | D pairing A (setup_falling rise_constraint with hold_falling fall_constraint) | pairs | 9 | 0 |  | 0 |  |  |
 | sky130_fd_sc_hd__dfbbn_1 | D pairing B (setup_falling fall_constraint with hold_falling rise_constraint) | pairs | 9 | 0 |  | 0 |  |  |
-| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | entries | 1 | 5 | 0 | 3 |  |  |
+| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | entries | 1 | 3 | 0 | 5 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | entries | 0 | 7 | 0 | 2 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | entries | 7 | 0 | 0 | 2 |  |  |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising rise_constraint | entries | 8 | 0 | 0 | 1 |  |  |
@@ -30,36 +30,36 @@ This report was written by `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corne
 | Run | Value |
 |---|---|
 | Cell | sky130_fd_sc_hd__dfbbn_1 |
-| Command | `itwin audit --cells sky130_fd_sc_hd__dfbbn_1 --corners tt_025C_1v80 ff_n40C_1v95 --jobs 2` |
-| Commit | 43e4fe7d64f3 |
-| Started | 2026-12-21T08:00:21Z |
-| Finished | 2026-12-21T08:24:57Z |
+| Command | `itwin audit --jobs 3` |
+| Commit | 6874f1f32b1c |
+| Started | 2026-12-21T19:17:21Z |
+| Finished | 2026-12-21T19:51:56Z |
 | Cores | 8 |
 | Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Written library | `lib/tt_025C_1v80/sky130_fd_sc_hd__dfbbn_1.lib` |
 | Least-sum pairs | `reports/tt_025C_1v80/pairs.csv` |
 | History bands | `reports/tt_025C_1v80/history.csv` |
-| Wall time | 1476 s |
-| Probes per contour search that found a value (least, median, most) | 12, 21, 25 over 17 searches |
+| Wall time | 2075 s |
+| Probes per contour search that found a value (least, median, most) | 12, 21, 25 over 18 searches |
 | Probes per contour placement whose relaxed end failed | 1 |
-| Time per probe of the direct runs and contour searches | 3.29 s over 404 probes |
+| Time per probe of the direct runs and contour searches | 4.44 s over 430 probes |
 
 | Run | Value |
 |---|---|
 | Cell | sky130_fd_sc_hd__dfrtp_4 |
 | Command | `itwin audit --jobs 3` |
-| Commit | f5dca5ccd602 |
-| Started | 2026-12-21T00:54:47Z |
-| Finished | 2026-12-21T01:08:12Z |
+| Commit | 6874f1f32b1c |
+| Started | 2026-12-21T19:17:21Z |
+| Finished | 2026-12-21T19:30:25Z |
 | Cores | 8 |
 | Kit library | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | Written library | `lib/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4.lib` |
 | Least-sum pairs | `reports/tt_025C_1v80/pairs.csv` |
 | History bands | `reports/tt_025C_1v80/history.csv` |
-| Wall time | 804 s |
+| Wall time | 784 s |
 | Probes per contour search that found a value (least, median, most) | 12, 20, 24 over 15 searches |
 | Probes per contour placement whose relaxed end failed | 1 |
-| Time per probe of the direct runs and contour searches | 1.93 s over 369 probes |
+| Time per probe of the direct runs and contour searches | 1.89 s over 369 probes |
 
 ## Kit medians
 
@@ -68,16 +68,16 @@ The relative error of an entry is its signed error over its independent value, a
 | Cell | Entries | Count | Median relative error (%) | Median of its size (%) | Median signed error (ps) |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfbbn_1 | D hold_falling fall_constraint | 9 | -4.9 | 6.5 | -9.57 |
-| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | 9 | -26.6 | 26.6 | -46.04 |
+| sky130_fd_sc_hd__dfbbn_1 | D hold_falling rise_constraint | 9 | -26.7 | 26.7 | -46.22 |
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling fall_constraint | 9 | +5.7 | 5.8 | 12.11 |
 | sky130_fd_sc_hd__dfbbn_1 | D setup_falling rise_constraint | 9 | +17.5 | 17.5 | 34.42 |
 | sky130_fd_sc_hd__dfbbn_1 | every entry | 36 | +0.1 | 16.9 | 0.98 |
-| sky130_fd_sc_hd__dfbbn_1 | pair sums against the least measured sum | 13 | -128.8 | 128.8 | -346.65 |
-| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | 9 | +5.0 | 5.5 | 6.47 |
+| sky130_fd_sc_hd__dfbbn_1 | pair sums against the least measured sum | 14 | -129.8 | 129.8 | -481.62 |
+| sky130_fd_sc_hd__dfrtp_4 | D hold_rising fall_constraint | 9 | +4.4 | 4.7 | 5.69 |
 | sky130_fd_sc_hd__dfrtp_4 | D hold_rising rise_constraint | 9 | +16.9 | 16.9 | 12.77 |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising fall_constraint | 9 | -8.6 | 8.6 | -31.79 |
 | sky130_fd_sc_hd__dfrtp_4 | D setup_rising rise_constraint | 9 | -16.0 | 16.0 | -14.15 |
-| sky130_fd_sc_hd__dfrtp_4 | every entry | 36 | -2.6 | 13.4 | -4.95 |
+| sky130_fd_sc_hd__dfrtp_4 | every entry | 36 | -2.6 | 13.4 | -5.91 |
 | sky130_fd_sc_hd__dfrtp_4 | pair sums against the least measured sum | 15 | -80.0 | 80.0 | -463.29 |
 
 At tt_025C_1v80 the kit is gated by signoff's own constraint median, which interpolates the kit at the written entries and divides by the kit's value. The medians here are findings.
@@ -88,8 +88,8 @@ The history band of each table of sky130_fd_sc_hd__dfbbn_1, over every grid poin
 
 | Arc | Points | Largest width | At | Written | DC start |
 |---|---|---|---|---|---|
-| D hold_falling fall_constraint | 132 | 0.40 | (1.5, 1.5) | -292.01 | -291.61 |
-| D hold_falling rise_constraint | 132 | 3.91 | (0.01, 1.5) | -105.55 | -109.46 |
+| D hold_falling fall_constraint | 132 | 0.31 | (1.2637, 1.2671) | -274.24 | -273.93 |
+| D hold_falling rise_constraint | 132 | 4.07 | (0.0637, 1.5) | -82.40 | -86.47 |
 | D setup_falling fall_constraint | 132 | 1.56 | (0.2862, 1.5) | 587.81 | 586.25 |
 | D setup_falling rise_constraint | 132 | 16.72 | (1.5, 1.5) | -269.94 | -286.66 |
 
@@ -119,20 +119,20 @@ Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfbbn_1, with the DC-
 | D setup_falling fall_constraint | (1.5, 0.5) | 76.06 | 9.42 | 8.95 | +66.64 | 3.00 | pessimistic |
 | D setup_falling fall_constraint | (1.5, 1.5) | 353.56 | 315.62 | 314.92 | +37.94 | 15.78 | pessimistic |
 | D hold_falling rise_constraint | (0.01, 0.01) | 44.72 | 62.54 | 61.60 | -17.81 | 3.13 | optimistic |
-| D hold_falling rise_constraint | (0.01, 0.5) | -68.18 | -40.23 | -42.26 | -27.96 | 3.00 | optimistic |
-| D hold_falling rise_constraint | (0.01, 1.5) | -151.60 | -105.55 | -109.46 | -46.04 | 5.28 | optimistic |
+| D hold_falling rise_constraint | (0.01, 0.5) | -68.18 | -40.13 | -42.23 | -28.06 | 3.00 | optimistic |
+| D hold_falling rise_constraint | (0.01, 1.5) | -151.60 | -105.38 | -109.44 | -46.22 | 5.27 | optimistic |
 | D hold_falling rise_constraint | (0.5, 0.01) | 236.98 | 267.62 | 266.76 | -30.64 | 13.38 | optimistic |
-| D hold_falling rise_constraint | (0.5, 0.5) | 128.95 | 168.30 | 166.50 | -39.34 | 8.41 | optimistic |
-| D hold_falling rise_constraint | (0.5, 1.5) | 47.98 | 106.62 | 103.02 | -58.64 | 5.33 | optimistic |
-| D hold_falling rise_constraint | (1.5, 0.01) | 457.11 | 532.46 | 532.30 | -75.35 | 26.62 | optimistic |
-| D hold_falling rise_constraint | (1.5, 0.5) | 356.41 | 440.38 | 439.29 | -83.97 | 22.02 | optimistic |
-| D hold_falling rise_constraint | (1.5, 1.5) | 282.76 | 385.48 | 382.67 | -102.72 | 19.27 | optimistic |
+| D hold_falling rise_constraint | (0.5, 0.5) | 128.95 | 168.38 | 166.51 | -39.43 | 8.42 | optimistic |
+| D hold_falling rise_constraint | (0.5, 1.5) | 47.98 | 106.77 | 103.10 | -58.79 | 5.34 | optimistic |
+| D hold_falling rise_constraint | (1.5, 0.01) | 457.11 | 532.54 | 532.30 | -75.43 | 26.63 | optimistic |
+| D hold_falling rise_constraint | (1.5, 0.5) | 356.41 | 440.47 | 439.30 | -84.06 | 22.02 | optimistic |
+| D hold_falling rise_constraint | (1.5, 1.5) | 282.76 | 385.62 | 382.65 | -102.86 | 19.28 | optimistic |
 | D hold_falling fall_constraint | (0.01, 0.01) | -127.39 | -136.24 | -136.24 | +8.85 | 6.81 | pessimistic |
 | D hold_falling fall_constraint | (0.01, 1.5) | -626.45 | -667.67 | -667.67 | +41.22 | 33.38 | pessimistic |
 | D hold_falling fall_constraint | (0.5, 0.01) | 3.82 | 22.82 | 22.82 | -19.00 | 3.00 | optimistic |
 | D hold_falling fall_constraint | (1.5, 0.01) | 160.48 | 231.72 | 231.88 | -71.24 | 11.59 | optimistic |
-| D hold_falling fall_constraint | (1.5, 0.5) | -50.08 | 11.33 | 11.57 | -61.42 | 3.00 | optimistic |
-| D hold_falling fall_constraint | (1.5, 1.5) | -326.37 | -292.00 | -291.61 | -34.36 | 14.60 | optimistic |
+| D hold_falling fall_constraint | (1.5, 0.5) | -50.08 | 11.41 | 11.57 | -61.49 | 3.00 | optimistic |
+| D hold_falling fall_constraint | (1.5, 1.5) | -326.37 | -291.96 | -291.65 | -34.41 | 14.60 | optimistic |
 
 ### sky130_fd_sc_hd__dfbbn_1 D hold_falling fall_constraint
 
@@ -142,9 +142,9 @@ Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfbbn_1, with the DC-
 |---|---|---|---|
 | 0.01 | +8.85 p | +15.11 | +41.22 p |
 | 0.5 | -19.00 o | -9.57 | +16.58 |
-| 1.5 | -71.24 o | -61.42 o | -34.36 o |
+| 1.5 | -71.24 o | -61.49 o | -34.41 o |
 
-The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit -50.08 ps against 11.33 ps, error -61.42 ps, threshold 3.00 ps.
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit -50.08 ps against 11.41 ps, error -61.49 ps, threshold 3.00 ps.
 
 The histogram of those errors.
 
@@ -168,11 +168,11 @@ In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-depen
 
 | Clock \ data | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -17.81 o | -27.96 o | -46.04 o |
-| 0.5 | -30.64 o | -39.34 o | -58.64 o |
-| 1.5 | -75.35 o | -83.97 o | -102.72 o |
+| 0.01 | -17.81 o | -28.06 o | -46.22 o |
+| 0.5 | -30.64 o | -39.43 o | -58.79 o |
+| 1.5 | -75.43 o | -84.06 o | -102.86 o |
 
-The worst entry, the largest share of its own threshold, is at (0.5, 1.5) ns: kit 47.98 ps against 106.62 ps, error -58.64 ps, threshold 5.33 ps.
+The worst entry, the largest share of its own threshold, is at (0.5, 1.5) ns: kit 47.98 ps against 106.77 ps, error -58.79 ps, threshold 5.34 ps.
 
 The histogram of those errors.
 
@@ -266,44 +266,41 @@ Every optimistic and pessimistic entry of sky130_fd_sc_hd__dfrtp_4, with the DC-
 | D hold_rising rise_constraint | (0.01, 0.01) | -32.18 | -38.05 |  | +5.87 | 3.00 | pessimistic |
 | D hold_rising rise_constraint | (0.5, 0.01) | 34.34 | 20.00 |  | +14.34 | 3.00 | pessimistic |
 | D hold_rising rise_constraint | (0.5, 0.5) | -62.70 | -75.47 |  | +12.77 | 3.77 | pessimistic |
-| D hold_rising rise_constraint | (0.5, 1.5) | -113.15 | -122.20 |  | +9.04 | 6.11 | pessimistic |
+| D hold_rising rise_constraint | (0.5, 1.5) | -113.15 | -122.12 |  | +8.97 | 6.11 | pessimistic |
 | D hold_rising rise_constraint | (1.5, 0.01) | 60.38 | 24.30 |  | +36.08 | 3.00 | pessimistic |
 | D hold_rising rise_constraint | (1.5, 0.5) | -32.99 | -68.83 |  | +35.83 | 3.44 | pessimistic |
 | D hold_rising rise_constraint | (1.5, 1.5) | -83.45 | -115.28 |  | +31.83 | 5.76 | pessimistic |
 | D hold_rising fall_constraint | (0.01, 0.01) | -35.84 | -29.84 |  | -6.00 | 3.00 | optimistic |
-| D hold_rising fall_constraint | (0.5, 0.5) | -122.51 | -128.98 |  | +6.47 | 6.45 | pessimistic |
-| D hold_rising fall_constraint | (0.5, 1.5) | -384.15 | -406.39 |  | +22.24 | 20.32 | pessimistic |
-| D hold_rising fall_constraint | (1.5, 0.01) | 154.38 | 136.33 |  | +18.04 | 6.82 | pessimistic |
-| D hold_rising fall_constraint | (1.5, 0.5) | -39.10 | -63.75 |  | +24.65 | 3.19 | pessimistic |
-| D hold_rising fall_constraint | (1.5, 1.5) | -300.73 | -343.83 |  | +43.09 | 17.19 | pessimistic |
+| D hold_rising fall_constraint | (1.5, 0.01) | 154.38 | 136.41 |  | +17.97 | 6.82 | pessimistic |
+| D hold_rising fall_constraint | (1.5, 0.5) | -39.10 | -62.96 |  | +23.87 | 3.15 | pessimistic |
+| D hold_rising fall_constraint | (1.5, 1.5) | -300.73 | -340.51 |  | +39.77 | 17.03 | pessimistic |
 
 ### sky130_fd_sc_hd__dfrtp_4 D hold_rising fall_constraint
 
-6 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
+4 of its 9 entries are flagged or history-dependent. The signed error of every entry against its written value, in ps, by clock transition (rows) and data transition (columns) in ns, with the flag of each entry after it (o optimistic, p pessimistic, h history-dependent).
 
 | Clock \ data | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | -6.00 o | -3.89 | -1.32 |
-| 0.5 | +1.62 | +6.47 p | +22.24 p |
-| 1.5 | +18.04 p | +24.65 p | +43.09 p |
+| 0.01 | -6.00 o | -4.67 | -5.82 |
+| 0.5 | +1.46 | +5.69 | +18.76 |
+| 1.5 | +17.97 p | +23.87 p | +39.77 p |
 
-The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit -39.10 ps against -63.75 ps, error +24.65 ps, threshold 3.19 ps.
+The worst entry, the largest share of its own threshold, is at (1.5, 0.5) ns: kit -39.10 ps against -62.96 ps, error +23.87 ps, threshold 3.15 ps.
 
 The histogram of those errors.
 
 | From (ps) | To (ps) | Optimistic | Agree | History-dependent | Pessimistic | |
 |---|---|---|---|---|---|---|
-| -10 | -5 | 1 | 0 | 0 | 0 | `-` |
-| -5 | 0 | 0 | 2 | 0 | 0 | `==` |
+| -10 | -5 | 1 | 1 | 0 | 0 | `-=` |
+| -5 | 0 | 0 | 1 | 0 | 0 | `=` |
 | 0 | 5 | 0 | 1 | 0 | 0 | `=` |
-| 5 | 10 | 0 | 0 | 0 | 1 | `+` |
+| 5 | 10 | 0 | 1 | 0 | 0 | `=` |
 | 10 | 15 | 0 | 0 | 0 | 0 | `` |
-| 15 | 20 | 0 | 0 | 0 | 1 | `+` |
-| 20 | 25 | 0 | 0 | 0 | 2 | `++` |
+| 15 | 20 | 0 | 1 | 0 | 1 | `=+` |
+| 20 | 25 | 0 | 0 | 0 | 1 | `+` |
 | 25 | 30 | 0 | 0 | 0 | 0 | `` |
 | 30 | 35 | 0 | 0 | 0 | 0 | `` |
-| 35 | 40 | 0 | 0 | 0 | 0 | `` |
-| 40 | 45 | 0 | 0 | 0 | 1 | `+` |
+| 35 | 40 | 0 | 0 | 0 | 1 | `+` |
 
 In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-dependent one and `+` a pessimistic one. A bin holds its lower edge, and the last bin its upper edge too.
 
@@ -315,8 +312,8 @@ In the bar, `-` is an optimistic entry, `=` one that agrees, `~` a history-depen
 
 | Clock \ data | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| 0.01 | +5.87 p | +4.36 | +2.33 |
-| 0.5 | +14.34 p | +12.77 p | +9.04 p |
+| 0.01 | +5.87 p | +4.36 | +2.26 |
+| 0.5 | +14.34 p | +12.77 p | +8.97 p |
 | 1.5 | +36.08 p | +35.83 p | +31.83 p |
 
 The worst entry, the largest share of its own threshold, is at (1.5, 0.01) ns: kit 60.38 ps against 24.30 ps, error +36.08 ps, threshold 3.00 ps.
@@ -410,22 +407,20 @@ Every shipped pair of sky130_fd_sc_hd__dfbbn_1, once each. The contour columns g
 | D | B | (0.01, 1.5) | 652.42 | -151.60 | 500.83 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
 | D | A | (0.5, 0.01) | -131.66 | 3.82 | -127.84 | fails (no transition) | none (no transition) | 279.08 | 147.42 | contour, hold searched, setup at the kit's setup | 275.26 | optimistic |
 | D | B | (0.5, 0.01) | 17.27 | 236.98 | 254.24 | fails (no transition) | none (no transition) | 303.57 | 320.84 | contour, hold searched, setup at the kit's setup | 66.59 | optimistic |
-| D | A | (0.5, 0.5) study point | -16.31 | -204.30 | -220.61 | error |  |  |  |  |  | error |
-| D | B | (0.5, 0.5) study point | 225.39 | 128.95 | 354.34 | fails (no transition) | none (no transition) | 475.73 | 615.15 | least-sum pair of pairs.csv | 260.81 | optimistic |
+| D | A | (0.5, 0.5) study point | -16.31 | -204.30 | -220.61 | fails (no transition) | none (no transition) | 526.61 | 431.89 | least-sum pair of pairs.csv | 652.50 | optimistic |
+| D | B | (0.5, 0.5) study point | 225.39 | 128.95 | 354.34 | fails (no transition) | none (no transition) | 475.74 | 615.13 | least-sum pair of pairs.csv | 260.79 | optimistic |
 | D | A | (0.5, 1.5) | 70.77 | -484.25 | -413.48 | fails (no transition) | 1695.11 | 1292.45 | 1210.86 | contour, setup searched, hold at the kit's hold | 1624.34 | optimistic |
 | D | B | (0.5, 1.5) | 509.00 | 47.98 | 556.98 | fails (no transition) | none (no transition) | none (no transition) | none |  |  | optimistic |
 | D | A | (1.5, 0.01) | -371.32 | 160.48 | -210.84 | fails (no transition) | none (no transition) | 507.13 | 135.81 | contour, hold searched, setup at the kit's setup | 346.65 | optimistic |
 | D | B | (1.5, 0.01) | -135.73 | 457.11 | 321.38 | fails (no transition) | none (no transition) | 548.49 | 412.76 | contour, hold searched, setup at the kit's setup | 91.38 | optimistic |
 | D | A | (1.5, 0.5) | -254.75 | -50.08 | -304.84 | fails (no transition) | none (no transition) | 731.74 | 476.99 | contour, hold searched, setup at the kit's setup | 781.82 | optimistic |
-| D | B | (1.5, 0.5) | 76.06 | 356.41 | 432.47 | fails (no transition) | none (no transition) | 558.84 | 634.89 | contour, hold searched, setup at the kit's setup | 202.42 | optimistic |
-| D | A | (1.5, 1.5) | -166.46 | -326.37 | -492.83 | fails (no transition) | none (no transition) | 1482.54 | 1316.08 | contour, hold searched, setup at the kit's setup | 1808.91 | optimistic |
-| D | B | (1.5, 1.5) | 353.56 | 282.76 | 636.32 | fails (no transition) | none (no transition) | 1394.09 | 1747.65 | contour, hold searched, setup at the kit's setup | 1111.33 | optimistic |
+| D | B | (1.5, 0.5) | 76.06 | 356.41 | 432.47 | fails (no transition) | none (no transition) | 558.85 | 634.90 | contour, hold searched, setup at the kit's setup | 202.44 | optimistic |
+| D | A | (1.5, 1.5) | -166.46 | -326.37 | -492.83 | fails (no transition) | none (no transition) | 1482.51 | 1316.05 | contour, hold searched, setup at the kit's setup | 1808.88 | optimistic |
+| D | B | (1.5, 1.5) | 353.56 | 282.76 | 636.32 | fails (no transition) | none (no transition) | 1394.08 | 1747.64 | contour, hold searched, setup at the kit's setup | 1111.31 | optimistic |
 
-The judgement of D pairing A at (0.5, 0.5) ns ended in an error: sky130_fd_sc_hd__dfbbn_1 D tt_025C_1v80 pairing A at (0.5 ns, 0.5 ns): reports/tt_025C_1v80/pairs.csv holds 0 rows of sky130_fd_sc_hd__dfbbn_1 D pairing A, expected one
+18 of the 18 pairs of sky130_fd_sc_hd__dfbbn_1 are flagged: 18 optimistic and 0 pessimistic.
 
-17 of the 18 pairs of sky130_fd_sc_hd__dfbbn_1 are flagged: 17 optimistic and 0 pessimistic.
-
-The optimistic pair with the largest shortfall is D pairing A at (1.5, 1.5) ns, 1808.91 ps below the least measured sum.
+The optimistic pair with the largest shortfall is D pairing A at (1.5, 1.5) ns, 1808.88 ps below the least measured sum.
 
 Every shipped pair of sky130_fd_sc_hd__dfrtp_4, once each. The contour columns give the searched edge's value at the kit's partner entry, or none where no skew of the searched edge passes. Values are in ps, points in ns.
 
