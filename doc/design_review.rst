@@ -2044,9 +2044,9 @@ Findings of the contour fit
 Findings on the phase of the data's previous edge
 -------------------------------------------------
 
-Row 157 is the fault itself. Rows 158 to 169 come from one fresh review of the plan of its repair by
-a reviewer who saw only the requirement and the plan, each checked afterwards against the code and
-against single-point runs at commit 13e59f3.
+Row 157 is the fault itself. Rows 158 to 169 come from one fresh review of the plan of its repair
+that saw only the requirement and the plan, each checked afterwards against the code and against
+single-point runs at commit 13e59f3.
 
 .. list-table::
    :header-rows: 1

@@ -245,28 +245,27 @@ def budget(result):
             "wall": result["budget"]["wall_s"]}
 
 
-def closed_budget(searches):
-    """Rows of the closed-phase hold searches' probe counts, t0 included, and time per probe."""
+def probe_rows(searches, counted, timed):
+    """Rows of the probe counts of some searches, min, median and max, and their time per probe."""
     if not searches:
         return []
     counts = [search["probes"] for search in searches]
     seconds = sum(search["seconds"] for search in searches)
-    return [[f"Probes per closed-phase hold search with its t0, min, median, max of {len(counts)}",
-             f"{min(counts)}, {median(counts):g}, {max(counts)}"],
-            ["Time per probe of the closed-phase hold searches, over every grid point",
-             f"{seconds / sum(counts):.2f} s"]]
+    return [[f"{counted}, min, median, max of {len(counts)}", f"{min(counts)}, {median(counts):g}, {max(counts)}"],
+            [timed, f"{seconds / sum(counts):.2f} s"]]
+
+
+def closed_budget(searches):
+    """Rows of the closed-phase hold searches' probe counts, t0 included, and time per probe."""
+    return probe_rows(searches, "Probes per closed-phase hold search with its t0",
+                      "Time per probe of the closed-phase hold searches, over every grid point")
 
 
 def contour_budget(searches, settings):
     """Rows of the contour searches' probe counts and time per probe."""
-    if not searches:
-        return []
-    counts = [search["probes"] for search in searches]
-    seconds = sum(search["seconds"] for search in searches)
-    return [[f"Probes per contour search (sweeps, fill and pair), min, median, max of {len(counts)}",
-             f"{min(counts)}, {median(counts):g}, {max(counts)}"],
-            [f"Time per probe of the contour searches at the study point (reltol {settings.get('reltol')}, "
-             f"chgtol {settings.get('chgtol')})", f"{seconds / sum(counts):.2f} s"]]
+    return probe_rows(searches, "Probes per contour search (sweeps, fill and pair)",
+                      f"Time per probe of the contour searches at the study point (reltol {settings.get('reltol')}, "
+                      f"chgtol {settings.get('chgtol')})")
 
 
 def check_verdict(entry):
