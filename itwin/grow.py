@@ -55,7 +55,7 @@ def larger_hold(probe, placement, opened, where, **limits):
     """The hold searched again in the closed phase from the open one, and the larger of the two, as
     the written table keeps it."""
     closed = modes.closed(probe, placement, where)
-    found = modes.independent_closed(probe, closed, opened, f"{where} hold closed phase", **limits)[0].result
+    found = modes.independent(probe, closed, "hold", opened, f"{where} hold closed phase", **limits)[0].result
     return max(opened, found)
 
 

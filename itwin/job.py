@@ -492,7 +492,7 @@ class Job:
         """t0 and the independent hold with the setup edge before the opposite clock edge."""
         started, count = time.monotonic(), probe.count
         found = modes.closed(probe, placement, f"{where} closed phase")
-        search, trace = modes.independent_closed(probe, found, estimate, f"{where} closed phase")
+        search, trace = modes.independent(probe, found, "hold", estimate, f"{where} closed phase")
         return {"value": search.result, "previous": found.previous, "opposite": found.fixed,
                 "reference": found.reference, "probes": probe.count - count,
                 "seconds": round(time.monotonic() - started, 2), "trace": trace}

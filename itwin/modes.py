@@ -501,15 +501,6 @@ def closed(probe, placement, where):
     return found
 
 
-def independent_closed(probe, placement, estimate, where, **limits):
-    """Independent hold in the closed phase, from 10 ps either side of the open phase's hold."""
-    if placement.previous is None:
-        raise ProbeError(f"{where}: the placement is not in the closed phase")
-    placement.configure(probe)
-    return searched(probe, "hold", placement.previous, placement.reference, estimate - 10e-12,
-                    estimate + 10e-12, {}, where, apart=True, **limits)
-
-
 def searched(probe, edge, fixed, reference, failing, passing, known, where, apart=False, **limits):
     """Least passing skew of one edge with the other edge held at fixed, and every probe's outcome."""
     trace = []
@@ -525,14 +516,15 @@ def searched(probe, edge, fixed, reference, failing, passing, known, where, apar
 
 
 def independent(probe, placement, edge, estimate, where, **limits):
-    """Independent setup or hold with the other edge at F, from an estimate or the cold bracket."""
+    """Independent setup or hold with the other edge at F, or a hold with the setup edge where the
+    closed phase places it, from an estimate or the cold bracket."""
     placement.configure(probe)
     if estimate is None:
         failing, passing = cold_failing(probe), placement.fixed
     else:
         failing, passing = estimate - 10e-12, estimate + 10e-12
     known = {placement.fixed: True} if passing == placement.fixed else {}
-    return searched(probe, edge, placement.fixed, placement.reference, failing, passing, known,
+    return searched(probe, edge, placement.other(edge), placement.reference, failing, passing, known,
                     where, apart=True, **limits)
 
 

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from itwin import contour, kit, liberty
-from itwin.job import ARCS
+from itwin.job import ARCS, written_value
 
 SPECIFICATION = Path("signoff/itwin.limits.toml")
 PAPER = ('"Methodology of calculating dependent timing constraints for libraries of standard '
@@ -830,7 +830,8 @@ def history_section(result, pin, checks):
               "the circuit started from its DC operating point instead of from the other data edge at F. "
               "The history band of an entry runs between the written value and the DC-start value, and its "
               "width is their difference. A direct run with the data settled for microseconds lands near "
-              "the DC-start end of the band, not within B of the written value." + restrictive + " Values are in ps, points in ns.", ""]
+              "the DC-start end of the band, not within B of the written value." + restrictive
+              + " Values are in ps, points in ns.", ""]
 
     # the largest width of each table
     rows = []
@@ -1007,7 +1008,7 @@ def cell_section(result, library=None, folder=None):
             closed = point.get("hold_closed", {}).get("value")
             rows.append([name, pairing, picoseconds(point["hold"]["value"]),
                          "not searched" if closed is None else picoseconds(closed),
-                         picoseconds(point["hold"]["value"] if closed is None else max(point["hold"]["value"], closed))])
+                         picoseconds(written_value(point, "hold"))])
         lines += ["Every search of the study point runs in the open phase, with the setup edge after the opposite "
                   "clock edge. The written hold is the larger of that and the hold of the closed phase, searched "
                   "with the setup edge before the opposite clock edge, which then comes F before the capturing "

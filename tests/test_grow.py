@@ -356,10 +356,8 @@ def stub_searches(monkeypatch):
     monkeypatch.setattr(modes, "independent", lambda probe, placement, edge, estimate, where, tolerance=None: (
         SimpleNamespace(result=SIDE_VALUES[placement][edge]), []))
 
-    # the closed phase lies 1 ps below the open hold, so the open one stands
+    # the closed phase gets the stubbed search as well, so it gives the open hold again
     monkeypatch.setattr(modes, "closed", lambda probe, placement, where: placement)
-    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where, tolerance=None: (
-        SimpleNamespace(result=estimate - PS), []))
 
 
 def flat_tables(setup, hold):
@@ -439,8 +437,6 @@ def test_growth_runs_its_rounds_on_the_written_tables(tmp_path, monkeypatch):
 
     monkeypatch.setattr(modes, "independent", independent)
     monkeypatch.setattr(modes, "closed", lambda probe, placement, where: placement)
-    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where, tolerance=None: (
-        SimpleNamespace(result=estimate - PS), []))
     characterised = []
     growth = grow.Growth(cell, corner, FIXTURES / f"{DFRTP}.spice", library_folder=tmp_path / "lib",
                          build=tmp_path / "build", grid_file=tmp_path / "grids.toml",

@@ -135,8 +135,21 @@ def test_placement_holds_the_setup_edge_in_the_closed_phase():
     assert (probe.window.reach, probe.opposite) == (11 * NS, 8 * NS)
     placement.configure(probe)
     assert (probe.window.reach, probe.opposite) == (8 * NS, None)
-    with pytest.raises(modes.ProbeError, match="not in the closed phase"):
-        modes.independent_closed(probe, placement, -1 * NS, "case")
+
+
+@pytest.mark.parametrize("previous, held", [(None, 8 * NS), (11 * NS, 11 * NS)])
+def test_independent_hold_holds_the_setup_edge_of_its_phase(monkeypatch, previous, held):
+    placement = modes.Placement(0.6 * NS, 1.2 * NS, "A", 4 * NS, 8 * NS, 300e-12, 4, previous)
+    seen = {}
+
+    def searched(probe, edge, fixed, reference, failing, passing, known, where, apart=False, **limits):
+        seen.update(edge=edge, fixed=fixed, bracket=(failing, passing), apart=apart)
+        return SimpleNamespace(result=failing), []
+
+    monkeypatch.setattr(modes, "searched", searched)
+    probe, _ = closed_probe("A")
+    modes.independent(probe, placement, "hold", -1 * NS, "case")
+    assert seen == {"edge": "hold", "fixed": held, "bracket": (-1 * NS - 10e-12, -1 * NS + 10e-12), "apart": True}
 
 
 RELATED = [0.01e-9, 0.5e-9, 1.5e-9]
@@ -149,10 +162,14 @@ def test_job_writes_the_larger_hold_of_the_two_phases(tmp_path, monkeypatch, shi
     stub_searches(monkeypatch, seen)
 
     # the closed phase lies above the open one on pairing A and below it on pairing B, or the other way
-    def independent_closed(probe, placement, estimate, where):
+    opened = modes.independent
+
+    def independent(probe, placement, edge, estimate, where):
+        if placement.previous is None:
+            return opened(probe, placement, edge, estimate, where)
         return SimpleNamespace(result=estimate + (shift if placement.pairing == "A" else -shift)), []
 
-    monkeypatch.setattr(modes, "independent_closed", independent_closed)
+    monkeypatch.setattr(modes, "independent", independent)
     job = job_in(tmp_path, 1)
     points, tables = job._constraints([FakeProbe("session 0")], "D", RELATED, CONSTRAINED)
     for table in tables:
@@ -170,10 +187,14 @@ def test_job_writes_the_larger_hold_of_the_two_phases(tmp_path, monkeypatch, shi
 def test_a_failed_closed_search_fails_the_hold_table(tmp_path, monkeypatch):
     stub_searches(monkeypatch, {})
 
-    def independent_closed(probe, placement, estimate, where):
+    opened = modes.independent
+
+    def independent(probe, placement, edge, estimate, where):
+        if placement.previous is None:
+            return opened(probe, placement, edge, estimate, where)
         raise modes.ProbeError(f"{where}: planted failure")
 
-    monkeypatch.setattr(modes, "independent_closed", independent_closed)
+    monkeypatch.setattr(modes, "independent", independent)
     job = job_in(tmp_path, 1)
     _, tables = job._constraints([FakeProbe("session 0")], "D", RELATED, CONSTRAINED)
     status = {(table["timing_type"], table["pairing"]): table["status"] for table in tables}
@@ -184,7 +205,7 @@ def test_a_failed_closed_search_fails_the_hold_table(tmp_path, monkeypatch):
 @pytest.mark.parametrize("closed_value, expected", [(-95e-12, -95e-12), (-105e-12, -100e-12)])
 def test_grow_keeps_the_larger_hold_of_the_two_phases(monkeypatch, closed_value, expected):
     monkeypatch.setattr(modes, "closed", lambda probe, placement, where: placement)
-    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where, **limits: (
+    monkeypatch.setattr(modes, "independent", lambda probe, placement, edge, estimate, where, **limits: (
         SimpleNamespace(result=closed_value), []))
     assert grow.larger_hold(None, None, -100e-12, "case") == expected
 

@@ -188,10 +188,8 @@ def stub(monkeypatch, shift, fail=None):
     monkeypatch.setattr(modes, "place", place)
     monkeypatch.setattr(modes, "independent", independent)
 
-    # the hold of the closed phase lies 1 ps below the open one, so the open one is written
+    # the closed phase gets the stubbed search as well, so it gives the open hold again
     monkeypatch.setattr(modes, "closed", lambda probe, placement, where: dataclasses.replace(placement, previous=3e-9))
-    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where: (
-        SimpleNamespace(result=estimate - 1e-12), []))
 
 
 @pytest.mark.parametrize("workers", [1, 2])

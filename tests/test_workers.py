@@ -59,10 +59,8 @@ def stub_searches(monkeypatch, seen):
     monkeypatch.setattr(modes, "place", place)
     monkeypatch.setattr(modes, "independent", independent)
 
-    # the hold of the closed phase lies 1 ps below the open one, so the open one is written
+    # the closed phase gets the stubbed search as well, so it gives the open hold again
     monkeypatch.setattr(modes, "closed", lambda probe, placement, where: dataclasses.replace(placement, previous=3e-9))
-    monkeypatch.setattr(modes, "independent_closed", lambda probe, placement, estimate, where: (
-        SimpleNamespace(result=estimate - 1e-12), []))
 
 
 def test_rows_side_by_side_give_the_results_of_one_session(tmp_path, monkeypatch):
